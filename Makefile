@@ -1,0 +1,52 @@
+CORNER ?= tt
+N ?= 21
+export N
+export SPICE_USERINIT_DIR := $(CURDIR)/benches/ngspice
+export TMPDIR ?= /tmp
+
+SIGNOFF_CONFIG := signoff/pll.toml
+
+.PHONY: all meas tables dco loop prescaler bbpd clock logic cosim model layout datasheet check clean
+
+all: meas cosim
+
+# MEASUREMENT LIBRARY
+meas:
+	cmake -S meas -B build/meas -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/meas -j4
+	ctest --test-dir build/meas --output-on-failure
+
+# SIZING TABLES
+tables:
+	bash tables/sweep.sh
+
+# LOGIC IN THE LOOP DECKS
+cosim:
+	bash benches/cosim/build.sh
+
+# BENCHES AT ONE CORNER
+dco: meas
+	signoff sim $(SIGNOFF_CONFIG) dco --corner $(CORNER)
+	mkdir -p build/tables
+	cp build/signoff/pll.sim.dco/spec/dco/$(CORNER)/dco_table.csv build/tables/dco_$(CORNER).csv
+
+loop: meas cosim
+	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
+
+prescaler bbpd clock: meas
+	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
+
+logic:
+	bash tb/run.sh
+
+# NOT BUILT YET
+model layout datasheet:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2
+	@exit 1
+
+# WHOLE CHECK
+check:
+	bash tests/check.sh
+
+clean:
+	rm -rf build
