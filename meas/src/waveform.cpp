@@ -1,8 +1,9 @@
 #include "waveform.hpp"
 
-#include <cerrno>
+#include <cctype>
+#include <charconv>
 #include <cmath>
-#include <cstdlib>
+#include <cstring>
 #include <fstream>
 #include <set>
 
@@ -22,13 +23,12 @@ const std::vector<double>& Waveform::column(const std::string& name) const
 
 bool parse_number(const std::string& token, double& value)
 {
-    if (token.empty())
-        return false;
     const char* begin = token.c_str();
-    char* end = nullptr;
-    errno = 0;
-    value = std::strtod(begin, &end);
-    return end == begin + token.size() && errno != ERANGE && std::isfinite(value);
+    const char* end = begin + token.size();
+    if (begin != end && *begin == '+')
+        ++begin;
+    auto [stop, status] = std::from_chars(begin, end, value);
+    return begin != end && status == std::errc() && stop == end && std::isfinite(value);
 }
 
 std::vector<std::string> split_fields(const std::string& line, char separator)
@@ -93,18 +93,36 @@ Waveform read_waveform(const std::string& path)
     std::vector<double> row;
     while (std::getline(in, line)) {
         ++line_number;
-        auto fields = split_fields(line);
-        if (fields.empty())
+        auto where = [&] { return path + ":" + std::to_string(line_number) + ": "; };
+
+        // Fields parsed in place, because tables run to millions of rows
+        row.clear();
+        const char* cursor = line.c_str();
+        while (true) {
+            while (std::isspace(static_cast<unsigned char>(*cursor)))
+                ++cursor;
+            if (*cursor == '\0')
+                break;
+            double value = 0;
+            auto [end, status] = std::from_chars(cursor, line.c_str() + line.size(), value);
+            bool separated = *end == '\0' || std::isspace(static_cast<unsigned char>(*end));
+            if (status != std::errc() || !separated || !std::isfinite(value)) {
+                std::size_t length = std::strcspn(cursor, " \t\r\n");
+                throw Error(where() + "not a number: '" + std::string(cursor, length) + "'");
+            }
+            row.push_back(value);
+            cursor = end;
+        }
+        if (row.empty())
             continue;
-        std::string where = path + ":" + std::to_string(line_number) + ": ";
 
         // Names from the first data row
         if (width == 0) {
-            width = fields.size();
+            width = row.size();
             if (header.size() + 1 == width)
                 header.insert(header.begin(), "time");  // scale left unnamed
             else if (header.size() != width)
-                throw Error(where + std::to_string(width) + " fields under a header of " +
+                throw Error(where() + std::to_string(width) + " fields under a header of " +
                             std::to_string(header.size()) + " names");
             std::set<std::string> seen;
             for (const auto& name : header)
@@ -115,18 +133,13 @@ Waveform read_waveform(const std::string& path)
             wave.columns.assign(width, {});
         }
 
-        if (fields.size() != width)
-            throw Error(where + std::to_string(fields.size()) + " fields, expected " +
+        if (row.size() != width)
+            throw Error(where() + std::to_string(row.size()) + " fields, expected " +
                         std::to_string(width));
 
-        row.resize(width);
-        for (std::size_t i = 0; i < width; ++i)
-            if (!parse_number(fields[i], row[i]))
-                throw Error(where + "not a number: '" + fields[i] + "'");
-
-        const auto& time = wave.columns.front();
+        auto& time = wave.columns.front();
         if (!time.empty() && !(row[0] > time.back()))
-            throw Error(where + "time " + fields[0] + " does not increase");
+            throw Error(where() + "time does not increase");
 
         for (std::size_t i = 0; i < width; ++i)
             wave.columns[i].push_back(row[i]);

@@ -1,0 +1,233 @@
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "clock.hpp"
+#include "dco_table.hpp"
+#include "spur.hpp"
+#include "waveform.hpp"
+
+using namespace strobe;
+
+namespace {
+
+const char* usage =
+    "usage: strobe-meas COMMAND ...\n"
+    "  edges FILE COL [--level V] [--falling] [--from T] [--to T]\n"
+    "  period FILE COL [--level V] [--from T] [--to T]\n"
+    "  steps FILE COL --t0 T --dwell D --count N [--skip K] [--level V]\n"
+    "  duty FILE COL [--level V] [--from T] [--to T]\n"
+    "  phase FILE A B [--level V] [--from T] [--to T]\n"
+    "  count FILE REF CLK [--level V] [--from T] [--to T]\n"
+    "  spur FILE COL --fref F [--level V] [--from T] [--to T]\n"
+    "  dco-figures TABLE.csv\n";
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct Arguments {
+    std::vector<std::string> positional;
+    std::map<std::string, double> values;
+    std::set<std::string> flags;
+
+    bool has(const std::string& name) const { return values.count(name) > 0; }
+
+    double value(const std::string& name, double fallback) const
+    {
+        auto it = values.find(name);
+        return it == values.end() ? fallback : it->second;
+    }
+
+    double required(const std::string& name) const
+    {
+        if (!has(name))
+            throw UsageError("missing --" + name);
+        return values.at(name);
+    }
+};
+
+Arguments parse(int argc, char** argv, std::size_t positional_count,
+                const std::set<std::string>& value_options, const std::set<std::string>& flag_options)
+{
+    Arguments args;
+    for (int i = 2; i < argc; ++i) {
+        std::string word = argv[i];
+        if (word.rfind("--", 0) != 0) {
+            args.positional.push_back(word);
+            continue;
+        }
+        std::string name = word.substr(2);
+        if (flag_options.count(name)) {
+            args.flags.insert(name);
+        } else if (value_options.count(name)) {
+            if (i + 1 >= argc)
+                throw UsageError(word + " needs a value");
+            double value;
+            if (!parse_number(argv[++i], value))
+                throw UsageError(word + ": not a number: '" + argv[i] + "'");
+            args.values[name] = value;
+        } else {
+            throw UsageError("unknown option " + word);
+        }
+    }
+    if (args.positional.size() != positional_count)
+        throw UsageError(std::string(argv[1]) + " takes " + std::to_string(positional_count) +
+                         " arguments, got " + std::to_string(args.positional.size()));
+    return args;
+}
+
+void print(const char* name, double value) { std::printf("%s = %.10g\n", name, value); }
+
+void print(const char* name, int value) { std::printf("%s = %d\n", name, value); }
+
+const std::set<std::string> window_options{"level", "from", "to"};
+
+Window window_of(const Arguments& args)
+{
+    Window window;
+    window.from = args.value("from", window.from);
+    window.to = args.value("to", window.to);
+    if (!(window.from < window.to))
+        throw UsageError("--from must be before --to");
+    return window;
+}
+
+std::vector<double> rising_edges(const Waveform& wave, const std::string& name, const Arguments& args,
+                                 Window window = {})
+{
+    return crossings(wave.time(), wave.column(name), args.value("level", 0.6), Edge::rising, window);
+}
+
+int run(int argc, char** argv)
+{
+    if (argc < 2)
+        throw UsageError("no command");
+    std::string command = argv[1];
+
+    if (command == "edges") {
+        auto args = parse(argc, argv, 2, window_options, {"falling"});
+        auto wave = read_waveform(args.positional[0]);
+        Edge edge = args.flags.count("falling") ? Edge::falling : Edge::rising;
+        auto edges = crossings(wave.time(), wave.column(args.positional[1]), args.value("level", 0.6),
+                               edge, window_of(args));
+        if (edges.empty())
+            throw Error("no crossing of " + args.positional[1] + " in the window");
+        for (double t : edges)
+            std::printf("%.12g\n", t);
+        return 0;
+    }
+
+    if (command == "period") {
+        auto args = parse(argc, argv, 2, window_options, {});
+        auto wave = read_waveform(args.positional[0]);
+        auto period = mean_period(rising_edges(wave, args.positional[1], args, window_of(args)));
+        print("period_s", period.period_s);
+        print("cycles", period.cycles);
+        return 0;
+    }
+
+    if (command == "steps") {
+        auto args = parse(argc, argv, 2, {"level", "t0", "dwell", "count", "skip"}, {});
+        double count = args.required("count");
+        double skip = args.value("skip", 1);
+        if (count != std::floor(count) || skip != std::floor(skip))
+            throw UsageError("--count and --skip must be whole numbers");
+        auto wave = read_waveform(args.positional[0]);
+        auto periods = step_periods(rising_edges(wave, args.positional[1], args), args.required("t0"),
+                                    args.required("dwell"), static_cast<int>(count), static_cast<int>(skip));
+        for (std::size_t k = 0; k < periods.size(); ++k)
+            std::printf("%zu %.10g %d\n", k, periods[k].period_s, periods[k].cycles);
+        return 0;
+    }
+
+    if (command == "duty") {
+        auto args = parse(argc, argv, 2, window_options, {});
+        auto wave = read_waveform(args.positional[0]);
+        const auto& name = args.positional[1];
+        auto rising = rising_edges(wave, name, args, window_of(args));
+        auto falling = crossings(wave.time(), wave.column(name), args.value("level", 0.6), Edge::falling);
+        print("duty_pct", duty_pct(rising, falling));
+        return 0;
+    }
+
+    if (command == "phase") {
+        auto args = parse(argc, argv, 3, window_options, {});
+        auto wave = read_waveform(args.positional[0]);
+        auto result = phase(rising_edges(wave, args.positional[1], args, window_of(args)),
+                            rising_edges(wave, args.positional[2], args));
+        print("delay_s", result.delay_s);
+        print("phase_deg", result.phase_deg);
+        return 0;
+    }
+
+    if (command == "count") {
+        auto args = parse(argc, argv, 3, window_options, {});
+        auto wave = read_waveform(args.positional[0]);
+        auto result = count_edges(rising_edges(wave, args.positional[1], args, window_of(args)),
+                                  rising_edges(wave, args.positional[2], args));
+        print("count_min", result.count_min);
+        print("count_max", result.count_max);
+        print("periods", result.periods);
+        return 0;
+    }
+
+    if (command == "spur") {
+        auto args = parse(argc, argv, 2, {"level", "from", "to", "fref"}, {});
+        auto wave = read_waveform(args.positional[0]);
+        double fref = args.required("fref");
+        if (!(fref > 0))
+            throw UsageError("--fref must be positive");
+
+        // Window cut down to whole reference periods from its start
+        Window window = window_of(args);
+        window.from = std::max(window.from, wave.time().front());
+        window.to = std::min(window.to, wave.time().back());
+        int ref_periods = static_cast<int>(std::floor((window.to - window.from) * fref + 1e-6));
+        window.to = window.from + ref_periods / fref;
+
+        auto result = reference_spur(rising_edges(wave, args.positional[1], args, window), fref, ref_periods);
+        print("spur_dbc", result.spur_dbc);
+        print("subspur_dbc", result.subspur_dbc);
+        print("subspur_mhz", result.subspur_hz * 1e-6);
+        print("ref_periods", result.ref_periods);
+        return 0;
+    }
+
+    if (command == "dco-figures") {
+        auto args = parse(argc, argv, 1, {}, {});
+        auto fig = dco_figures(read_dco_table(args.positional[0]));
+        print("fmin_mhz", fig.fmin_mhz);
+        print("fmax_mhz", fig.fmax_mhz);
+        print("overlap_min_mhz", fig.overlap_min_mhz);
+        print("fine_reversals", fig.fine_reversals);
+        print("finefine_reversals", fig.finefine_reversals);
+        print("fine_span_steps", fig.fine_span_steps);
+        print("finefine_span_steps", fig.finefine_span_steps);
+        print("finefine_step_ps", fig.finefine_step_ps);
+        print("duty_pct", fig.duty_pct);
+        print("coarse_step_ps", fig.coarse_step_ps);
+        print("fine_step_ps", fig.fine_step_ps);
+        return 0;
+    }
+
+    throw UsageError("unknown command '" + command + "'");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        return run(argc, argv);
+    } catch (const UsageError& e) {
+        std::fprintf(stderr, "strobe-meas: %s\n%s", e.what(), usage);
+        return 1;
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "strobe-meas: %s\n", e.what());
+        return 2;
+    }
+}

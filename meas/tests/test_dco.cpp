@@ -1,0 +1,219 @@
+#include <fstream>
+
+#include "check.hpp"
+#include "dco_table.hpp"
+#include "waveform.hpp"
+
+using namespace strobe;
+
+namespace {
+
+std::string scratch;
+std::string cases;
+
+struct Table {
+    double fast[16];
+    double slow[16];
+    std::vector<double> fine_low, fine_high;    // bands 3 and 12, fine 0..63 at ffine 32
+    std::vector<double> ffine_low, ffine_high;  // bands 3 and 12, ffine 0..64 at fine 31
+};
+
+// Coarse step 100 ps, band 15 fastest, every band overlapping the next by 50 ps
+Table baseline()
+{
+    Table table;
+    for (int b = 0; b < 16; ++b) {
+        table.fast[b] = 3000 - 100 * b;
+        table.slow[b] = table.fast[b] + 150;
+    }
+    for (int k = 0; k < 64; ++k) {
+        table.fine_low.push_back(2700 + 2.5 * k);
+        table.fine_high.push_back(1800 + 2.0 * k);
+    }
+    for (int k = 0; k <= 64; ++k) {
+        table.ffine_low.push_back(2750 - 0.5 * k);
+        table.ffine_high.push_back(1850 - 0.35 * k);
+    }
+    return table;
+}
+
+std::vector<DcoPoint> points_of(const Table& table)
+{
+    std::vector<DcoPoint> points;
+    for (int b = 0; b < 16; ++b) {
+        points.push_back({"band", b, 0, 64, table.fast[b], 50.0});
+        points.push_back({"band", b, 63, 0, table.slow[b], 50.0});
+    }
+    for (int k = 0; k < 64; ++k) {
+        points.push_back({"fine", 3, k, 32, table.fine_low[k], 50.0});
+        points.push_back({"fine", 12, k, 32, table.fine_high[k], 50.0});
+    }
+    for (int k = 0; k <= 64; ++k) {
+        points.push_back({"ffine", 3, 31, k, table.ffine_low[k], 55.0 - 0.1 * k});
+        points.push_back({"ffine", 12, 31, k, table.ffine_high[k], 45.0 + 0.1 * k});
+    }
+    return points;
+}
+
+void write_csv(const std::string& path, const std::vector<DcoPoint>& points)
+{
+    std::ofstream out(path);
+    out << "# dco table written by test_dco\n";
+    out << "tier,band,fine,ffine,period_ps,duty_pct\n";
+    out.precision(10);
+    for (const auto& p : points)
+        out << p.tier << "," << p.band << "," << p.fine << "," << p.ffine << "," << p.period_ps << ","
+            << p.duty_pct << "\n";
+}
+
+void test_baseline()
+{
+    auto fig = dco_figures(points_of(baseline()));
+    CHECK_NEAR(fig.fmin_mhz, 1e6 / 3150, 1e-9);
+    CHECK_NEAR(fig.fmax_mhz, 1e6 / 1500, 1e-9);
+    CHECK_NEAR(fig.overlap_min_mhz, 1e6 / 3000 - 1e6 / 3050, 1e-9);
+    CHECK_NEAR(fig.coarse_step_ps, 100, 1e-9);
+    CHECK(fig.fine_reversals == 0);
+    CHECK_NEAR(fig.fine_step_ps, 2.5, 1e-9);
+    CHECK_NEAR(fig.fine_span_steps, 126.0 / 100, 1e-9);
+    CHECK(fig.finefine_reversals == 0);
+    CHECK_NEAR(fig.finefine_span_steps, 22.4 / 2.5, 1e-9);
+    CHECK(fig.fast_band == 12);
+    CHECK_NEAR(fig.finefine_step_ps, 0.35, 1e-9);
+    CHECK_NEAR(fig.duty_pct, 45 + 3.2, 1e-9);
+
+    // Through the file
+    write_csv(scratch + "/dco_table.csv", points_of(baseline()));
+    auto read = dco_figures(read_dco_table(scratch + "/dco_table.csv"));
+    CHECK_NEAR(read.overlap_min_mhz, fig.overlap_min_mhz, 1e-9);
+    CHECK_NEAR(read.finefine_step_ps, 0.35, 1e-9);
+}
+
+void test_worst_picks()
+{
+    // Coarse: worst step and overlap at band 0 from the fast end
+    auto bottom = baseline();
+    bottom.fast[0] = 3070;
+    auto fig = dco_figures(points_of(bottom));
+    CHECK_NEAR(fig.coarse_step_ps, 170, 1e-9);
+    CHECK_NEAR(fig.overlap_min_mhz, 1e6 / 3070 - 1e6 / 3050, 1e-9);
+
+    // and at band 14 from the slow end
+    auto top = baseline();
+    top.slow[15] = 1595;
+    fig = dco_figures(points_of(top));
+    CHECK_NEAR(fig.coarse_step_ps, 155, 1e-9);
+    CHECK_NEAR(fig.overlap_min_mhz, 1e6 / 1600 - 1e6 / 1595, 1e-9);
+    CHECK(fig.overlap_min_mhz < 0);
+
+    // Fine: one reversal a band, the largest step in the lower band
+    auto fine = baseline();
+    fine.fine_high[10] -= 3;
+    fine.fine_low[40] -= 4;
+    fig = dco_figures(points_of(fine));
+    CHECK(fig.fine_reversals == 2);
+    CHECK_NEAR(fig.fine_step_ps, 6.5, 1e-9);
+
+    // and in the upper band, with the narrower span there too
+    fine = baseline();
+    fine.fine_high[10] -= 5;
+    fine.fine_low[40] -= 1;
+    fig = dco_figures(points_of(fine));
+    CHECK(fig.fine_reversals == 1);
+    CHECK_NEAR(fig.fine_step_ps, 7, 1e-9);
+    CHECK_NEAR(fig.fine_span_steps, 1.26, 1e-9);
+
+    // Narrower fine span in the lower band
+    fine = baseline();
+    for (int k = 0; k < 64; ++k)
+        fine.fine_low[k] = 2700 + 1.5 * k;
+    fig = dco_figures(points_of(fine));
+    CHECK_NEAR(fig.fine_span_steps, 0.945, 1e-9);
+
+    // Fine-fine: a bump in each band, only the faster band sets the step
+    auto ffine = baseline();
+    ffine.ffine_high[20] += 0.2;
+    ffine.ffine_low[50] += 0.8;
+    fig = dco_figures(points_of(ffine));
+    CHECK(fig.finefine_reversals == 1);
+    CHECK_NEAR(fig.finefine_step_ps, 0.55, 1e-9);
+
+    // With band 3 made the faster one, its bump and its duty count
+    for (int k = 0; k <= 64; ++k)
+        ffine.ffine_low[k] -= 1000;
+    fig = dco_figures(points_of(ffine));
+    CHECK(fig.fast_band == 3);
+    CHECK_NEAR(fig.finefine_step_ps, 1.3, 1e-9);
+    CHECK_NEAR(fig.duty_pct, 55 - 3.2, 1e-9);
+
+    // Narrower fine-fine span in the lower band
+    ffine = baseline();
+    for (int k = 0; k <= 64; ++k)
+        ffine.ffine_low[k] = 2750 - 0.2 * k;
+    fig = dco_figures(points_of(ffine));
+    CHECK_NEAR(fig.finefine_span_steps, 12.8 / 2.5, 1e-9);
+}
+
+void test_incomplete()
+{
+    auto points = points_of(baseline());
+    auto without = [&](auto drop) {
+        std::vector<DcoPoint> kept;
+        for (const auto& p : points)
+            if (!drop(p))
+                kept.push_back(p);
+        return kept;
+    };
+
+    CHECK_THROWS(dco_figures(without([](const DcoPoint& p) { return p.tier == "band" && p.band == 7 && p.fine == 63; })));
+    CHECK_THROWS(dco_figures(without([](const DcoPoint& p) { return p.tier == "fine"; })));
+    CHECK_THROWS(dco_figures(without([](const DcoPoint& p) { return p.tier == "ffine"; })));
+    CHECK_THROWS(dco_figures(without([](const DcoPoint& p) { return p.tier == "fine" && p.band == 12 && p.fine == 63; })));
+    CHECK_THROWS(dco_figures(without([](const DcoPoint& p) { return p.tier == "ffine" && p.band == 3 && p.ffine == 64; })));
+    CHECK_THROWS(dco_figures(without([](const DcoPoint& p) { return p.tier == "ffine" && p.band == 12; })));
+
+    auto extra = points;
+    extra.push_back({"band", 4, 0, 64, 2600, 50});
+    CHECK_THROWS(dco_figures(extra));
+    extra = points;
+    extra.push_back({"band", 4, 31, 32, 2650, 50});
+    CHECK_THROWS(dco_figures(extra));
+    extra = points;
+    for (int k = 0; k < 64; ++k)
+        extra.push_back({"fine", 8, k, 32, 2200 + 2.0 * k, 50});
+    CHECK_THROWS(dco_figures(extra));
+    extra = points;
+    for (auto& p : extra)
+        if (p.tier == "ffine" && p.band == 3 && p.ffine == 10)
+            p.fine = 30;
+    CHECK_THROWS(dco_figures(extra));
+
+    // Files
+    CHECK_THROWS(read_dco_table(scratch + "/no_such_table.csv"));
+    CHECK_THROWS(read_dco_table(cases + "/empty.txt"));
+    CHECK_THROWS(read_dco_table(cases + "/dco_no_duty_column.csv"));
+    CHECK_THROWS(read_dco_table(cases + "/dco_garbled_period.csv"));
+    CHECK_THROWS(read_dco_table(cases + "/dco_short_row.csv"));
+    std::ofstream(scratch + "/dco_comments_only.csv") << "# nothing\n";
+    CHECK_THROWS(read_dco_table(scratch + "/dco_comments_only.csv"));
+    std::ofstream(scratch + "/dco_bad_tier.csv") << "tier,band,fine,ffine,period_ps,duty_pct\ncoarse,0,0,64,2000,50\n";
+    CHECK_THROWS(read_dco_table(scratch + "/dco_bad_tier.csv"));
+    std::ofstream(scratch + "/dco_bad_code.csv") << "tier,band,fine,ffine,period_ps,duty_pct\nband,0,0.5,64,2000,50\n";
+    CHECK_THROWS(read_dco_table(scratch + "/dco_bad_code.csv"));
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 3) {
+        std::printf("usage: test_dco SCRATCH_DIR CASES_DIR\n");
+        return 1;
+    }
+    scratch = argv[1];
+    cases = argv[2];
+    test_baseline();
+    test_worst_picks();
+    test_incomplete();
+    return check::finish();
+}
