@@ -1,0 +1,347 @@
+// Self-checking bench that closes the pll_ctrl filter around the behavioural oscillator.
+`timescale 1ps/1fs
+module tb_pll_ctrl;
+
+  localparam real REF_PERIOD = 40000.0;
+  localparam real BAND_STEP = 250.0;
+  localparam real FINE_STEP = 6.0;
+  localparam real UNIT = 0.35;
+
+  // 20 us of the specification less the 240 cycles planned for start-up and the searches
+  localparam int LOCK_BUDGET = 260;
+
+  // DUT REGISTERS
+
+  logic        ref_clk = 1'b0, rstb = 1'b1;
+  logic [4:0]  n = 5'd21;
+  logic        ovr_en = 1'b1, ovr_track = 1'b0;
+  logic [3:0]  ovr_band = 4'd12;
+  logic [5:0]  ovr_fine = 6'd32;
+  logic [6:0]  ovr_ffine = 7'd32;
+  logic [5:0]  ovr_frac = 6'd0;
+  logic [4:0]  r_carry = 5'd17;
+  logic [2:0]  kp = 3'd1, m_len = 3'd2, ki_shift = 3'd4;
+  logic [1:0]  kp_acq = 2'd2;
+  logic [2:0]  m_acq = 3'd4, ki_acq = 3'd4;
+  logic [3:0]  open_cycles = 4'd4;
+  logic [2:0]  settle_run = 3'd6;
+  logic [5:0]  lock_window = 6'd32, lock_toggles = 6'd6, lol_run = 6'd16;
+  logic [2:0]  freq_tol = 3'd2;
+
+  wire  [15:0] band;
+  wire  [62:0] fine;
+  wire  [63:0] ffine;
+  wire  [2:0]  p;
+  wire  [1:0]  s;
+  wire  [6:0]  dtrim;
+  wire         dco_en, cal, restart, lock, cal_fail, dchop, q4, fb, early;
+
+  pll_ctrl dut (
+    .ref_clk, .q4, .rstb, .early, .dcc_dec(1'b0),
+    .n, .ovr_en, .ovr_track, .ovr_band, .ovr_fine, .ovr_ffine, .ovr_frac, .r_carry,
+    .kp, .m_len, .ki_shift, .kp_acq, .m_acq, .ki_acq, .open_cycles, .settle_run,
+    .lock_window, .lock_toggles, .lol_run, .freq_tol,
+    .band, .fine, .ffine, .dco_en, .p, .s, .cal, .restart, .lock, .cal_fail, .dtrim, .dchop
+  );
+
+  pll_behav model (
+    .ref_clk, .dco_en, .band, .fine, .ffine, .p, .s, .cal, .restart, .q4, .fb, .early
+  );
+
+  // REFERENCE
+
+  logic ref_run = 1'b1;
+  real  ref_shift = 0.0;        // one-time phase step, taken at the next rising edge
+  int   ref_cycle = 0;          // rising edges since reset release
+
+  initial forever begin
+    #(REF_PERIOD / 2.0);
+    if (!ref_clk) begin
+      #(ref_shift);
+      ref_shift = 0.0;
+    end
+    if (ref_run || ref_clk)
+      ref_clk = ~ref_clk;
+  end
+
+  always @(posedge ref_clk)
+    ref_cycle <= rstb ? ref_cycle + 1 : 0;
+
+  // fb edge against the ref edge it is nearest, negative when fb leads
+  real ref_time = 0.0, phase_ps = 0.0;
+
+  always @(posedge ref_clk)
+    ref_time = $realtime;
+
+  always @(posedge fb)
+    phase_ps = ($realtime - ref_time > REF_PERIOD / 2.0) ? $realtime - ref_time - REF_PERIOD : $realtime - ref_time;
+
+  // BOOKKEEPING
+
+  int failures = 0, cases = 0;
+  int wrong_steps = 0, carries_up = 0, carries_down = 0, lock_outside_tracking = 0;
+  int lock_cycle = -1, lock_falls = 0, frac_values = 0;
+  logic [63:0] frac_seen;
+  real  last_period;
+  logic [19:0] last_drift;
+  logic [5:0]  last_fine_code;
+  logic        watching = 1'b0;
+
+  // period set by the integral path alone, without kick, dither or drift
+  function automatic real integral_period();
+    int b;
+    b = 0;
+    for (int i = 0; i < 16; i++)
+      if (band[i])
+        b = i;
+    return model.scale * (model.grid[b][$countones(dut.fine_th)] + model.ffine_shift[$countones(dut.ffine_th)]);
+  endfunction
+
+  task automatic check(input logic ok, input string what);
+    if (!ok) begin
+      failures++;
+      $display("FAIL %s", what);
+    end
+  endtask
+
+  // The integral path alone must never move the period against the integral, carries included.
+  always @(posedge ref_clk) begin
+    #1000;
+    if (watching && dut.state == 3'd5) begin
+      real now_period, step;
+      int  drift_step;
+      now_period = integral_period();
+      step = now_period - last_period;
+      drift_step = $signed(dut.drift - last_drift);
+      if ((drift_step > 0 && step > 0.01) || (drift_step < 0 && step < -0.01)) begin
+        wrong_steps++;
+        $display("  wrong-sign step at cycle %0d: integral %0d lsb, period %.3f ps", ref_cycle, drift_step, step);
+      end
+      if (dut.fine_code < last_fine_code)
+        carries_up++;
+      if (dut.fine_code > last_fine_code)
+        carries_down++;
+      if (dut.stage == 3'd4 && !frac_seen[dut.acc[5:0]]) begin
+        frac_seen[dut.acc[5:0]] = 1'b1;
+        frac_values++;
+      end
+    end
+    last_period = integral_period();
+    last_drift = dut.drift;
+    last_fine_code = dut.fine_code;
+    if (lock && dut.stage != 3'd4)
+      lock_outside_tracking++;
+    if (lock && lock_cycle < 0)
+      lock_cycle = ref_cycle;
+  end
+
+  always @(negedge lock)
+    if (rstb)
+      lock_falls++;
+
+  // CASE SET-UP
+
+  // Codes for a period on the linear table: nearest band at mid fine, then fine, then fine-fine.
+  task automatic codes_for(input real target, output int b, output int f, output int g);
+    real rest;
+    b = 12 - int'($floor((target - 1905.0) / BAND_STEP + 0.5));
+    b = (b < 0) ? 0 : (b > 15) ? 15 : b;
+    rest = target - model.grid[b][32];
+    f = 32 + int'($floor(rest / FINE_STEP + 0.5));
+    rest = target - model.grid[b][f];
+    g = 32 - int'($floor(rest / UNIT + 0.5));
+  endtask
+
+  task automatic start_case(input string name, input int divide, input real offset_pct, input logic track);
+    int b, f, g;
+    cases++;
+    $display("case %s at N %0d", name, divide);
+    rstb = 1'b0;
+    watching = 1'b0;
+    ref_run = 1'b1;
+    model.load_linear(1905.0, 12, BAND_STEP, FINE_STEP, UNIT);
+    model.drift_ps = 0.0;
+    model.scale = 1.0;
+    model.force_n = 0;
+    n = 5'(divide);
+    m_acq = (divide / 4 - 1 < 4) ? 3'(divide / 4 - 1) : 3'd4;
+    ovr_track = track;
+    codes_for(REF_PERIOD / divide * (1.0 + offset_pct / 100.0), b, f, g);
+    ovr_band = 4'(b);
+    ovr_fine = 6'(f);
+    ovr_ffine = 7'(g);
+    ovr_frac = 6'd0;
+    wrong_steps = 0;
+    carries_up = 0;
+    carries_down = 0;
+    lock_outside_tracking = 0;
+    lock_cycle = -1;
+    lock_falls = 0;
+    frac_values = 0;
+    frac_seen = '0;
+    repeat (3) @(posedge ref_clk);
+    #(REF_PERIOD / 4.0) rstb = 1'b1;
+    watching = 1'b1;
+  endtask
+
+  // The reference steps when the first decision after restart is taken.
+  task automatic shift_at_restart(input real shift);
+    @(negedge restart);
+    ref_shift = shift;
+  endtask
+
+  task automatic settle(input string name, input int divide, input int max_cycle);
+    start_case(name, divide, 1.0, 1'b0);
+    shift_at_restart(200.0);
+    wait (lock === 1'b1 || ref_cycle >= 400);
+    repeat (200) @(posedge ref_clk);
+    $display("  lock at cycle %0d", lock_cycle);
+    check(lock_cycle >= 0 && lock_cycle <= max_cycle, $sformatf("%s: lock by cycle %0d", name, max_cycle));
+    check(lock === 1'b1 && lock_falls == 0, $sformatf("%s: lock held 200 cycles", name));
+    check(wrong_steps == 0, $sformatf("%s: no wrong-sign integral step", name));
+    check(lock_outside_tracking == 0, $sformatf("%s: lock only under tracking gains", name));
+    check(model.code_errors == 0, $sformatf("%s: band code one-hot", name));
+  endtask
+
+  task automatic run_cycles(input int count);
+    repeat (count) @(posedge ref_clk);
+  endtask
+
+  task automatic wait_lock(input string name);
+    wait (lock === 1'b1 || ref_cycle >= 400);
+    check(lock === 1'b1, $sformatf("%s: lock before the disturbance", name));
+    run_cycles(40);
+  endtask
+
+  // CASES
+
+  initial begin
+    int fall_cycle, stages_seen;
+
+    // settling from a 1% step and a 200 ps reference step at every N
+    for (int divide = 21; divide >= 14; divide--)
+      settle($sformatf("settle_n%0d", divide), divide, LOCK_BUDGET);
+
+    // staged gain reduction, from the settling run at N = 21
+    start_case("stages", 21, 1.0, 1'b0);
+    stages_seen = 0;
+    fork
+      begin
+        for (int k = 1; k <= 4; k++) begin
+          wait (dut.stage == 3'(k));
+          stages_seen++;
+          $display("  stage %0d at cycle %0d", k, ref_cycle);
+        end
+      end
+      run_cycles(200);
+    join_any
+    disable fork;
+    check(stages_seen == 4, "stages: four settled gain steps before tracking");
+    check(lock_outside_tracking == 0, "stages: lock only under tracking gains");
+
+    // slow drift of the natural period across several fine carries in both directions
+    start_case("ramp", 21, 1.0, 1'b0);
+    wait_lock("ramp");
+    repeat (5500) begin
+      @(posedge ref_clk);
+      model.drift_ps += 0.004;
+    end
+    repeat (11000) begin
+      @(posedge ref_clk);
+      model.drift_ps -= 0.004;
+    end
+    run_cycles(200);
+    $display("  carries up %0d, down %0d, wrong-sign steps %0d", carries_up, carries_down, wrong_steps);
+    check(carries_up >= 3 && carries_down >= 3, "ramp: three carries each way");
+    check(wrong_steps == 0, "ramp: no wrong-sign integral step");
+    check(lock === 1'b1 && lock_falls == 0, "ramp: lock held through the ramp");
+
+    // tracking integral below one unit a decision
+    start_case("ki_fraction", 18, 1.0, 1'b0);
+    ki_shift = 3'd6;
+    wait_lock("ki_fraction");
+    repeat (3000) begin
+      @(posedge ref_clk);
+      model.drift_ps += 0.001;
+    end
+    $display("  fractional codes seen: %0d", frac_values);
+    check(frac_values >= 16, "ki_fraction: integral fraction in use");
+    check(lock === 1'b1 && lock_falls == 0, "ki_fraction: lock held");
+    ki_shift = 3'd4;
+
+    // reference stops
+    start_case("ref_stop", 21, 1.0, 1'b0);
+    wait_lock("ref_stop");
+    ref_run = 1'b0;
+    #(400000.0);
+    check(lock === 1'b0, "ref_stop: lock low 400 ns after ref stops");
+    ref_run = 1'b1;
+    run_cycles(300);
+    check(lock === 1'b1, "ref_stop: lock regained after ref returns");
+
+    // frequency jump of 3%
+    start_case("freq_jump", 21, 1.0, 1'b0);
+    wait_lock("freq_jump");
+    fall_cycle = ref_cycle;
+    model.drift_ps += 0.03 * REF_PERIOD / 21.0;
+    wait (lock === 1'b0 || ref_cycle >= fall_cycle + 100);
+    $display("  lock fell after %0d cycles", ref_cycle - fall_cycle);
+    check(lock === 1'b0, "freq_jump: lock falls within 100 cycles");
+
+    // divider slips to N = 17 at the same fb rate, so decisions keep alternating
+    start_case("wrong_count", 21, 1.0, 1'b0);
+    wait_lock("wrong_count");
+    @(posedge fb);
+    fall_cycle = ref_cycle;
+    model.force_n = 17;
+    model.scale = 21.0 / 17.0;
+    model.drift_ps *= 21.0 / 17.0;
+    wait (lock === 1'b0 || ref_cycle >= fall_cycle + 100);
+    $display("  lock fell after %0d cycles", ref_cycle - fall_cycle);
+    check(lock === 1'b0 && !dut.freq_ok, "wrong_count: frequency check drops lock");
+
+    // start in tracking, as the short transistor run does
+    start_case("track_start", 21, 0.0, 1'b1);
+    wait (dut.state == 3'd5);
+    @(posedge ref_clk);
+    #1000;
+    begin
+      logic leads;
+      leads = early;
+      do @(posedge q4); while (!dut.kick_down && !dut.kick_up);
+      #1;
+      if (leads)
+        check(dut.kick_down && dut.ffine_down != 0 && (ffine & dut.ffine_down) == 0,
+              "track_start: kick removes fine-fine enables when fb leads");
+      else
+        check(dut.kick_up && dut.ffine_up != 0 && (ffine & dut.ffine_up) == dut.ffine_up,
+              "track_start: kick adds fine-fine enables when fb lags");
+    end
+    begin
+      real first;
+      first = phase_ps;
+      run_cycles(20);
+      $display("  phase %.1f ps, 20 cycles later %.1f ps", first, phase_ps);
+      check($abs(phase_ps) < $abs(first) - 20.0, "track_start: phase error shrinks over 20 cycles");
+    end
+
+    // the step check itself catches a carry with R too large
+    start_case("r_too_large", 21, 1.0, 1'b0);
+    r_carry = 5'd20;
+    wait_lock("r_too_large");
+    repeat (3000) begin
+      @(posedge ref_clk);
+      model.drift_ps += 0.004;
+    end
+    $display("  wrong-sign steps: %0d", wrong_steps);
+    check(wrong_steps > 0, "r_too_large: wrong-sign carry seen");
+    r_carry = 5'd17;
+
+    $display("filter_failures = %0d", failures);
+    $display("filter_cases = %0d", cases);
+    if (failures != 0)
+      $fatal(1, "filter bench failed");
+    $finish;
+  end
+
+endmodule
