@@ -1,0 +1,63 @@
+# Prescaler
+
+The prescaler divides the dco output by N = 4P + S, with P = 3 to 5 and S = 0 to 3. It is a TSPC 4/5 stage followed by a static program counter, 155 transistors in all.
+
+## Design
+
+The 4/5 stage is three positive-edge TSPC flops (q1, q2, q3), each with a NAND folded into its input stage. With mod low the state runs 100, 110, 010, 000, which divides by 4. With mod high it runs 100, 110, 011, 001, 000, which divides by 5. q4 is a buffered copy of q2, so it is exactly clk/4 with 50% duty while cal is high.
+
+The program counter is three static master-slave flops that step on the rising edge of q1. It counts P, P-1 and so on down to 1, then reloads P. mod is high while the count is at most S, so the last S counts of every frame take 5 clk cycles and the frame takes 4P + S. cal forces mod low. A new count reaches mod two clk cycles before the 4/5 stage first samples it, which leaves a wide margin at every corner.
+
+fb is bit 1 of the count. It rises once a frame, as the count enters 3, and stays high for two counts (8 to 10 clk cycles).
+
+The swallow count is taken from the program counter by the compare with S, in place of a second 2-bit counter. The compare holds no state, so it is right from the first frame after restart whatever P and S are. A loaded swallow counter would need an asynchronous load of S under restart and a flop for fb, about 80 transistors more.
+
+## Restart
+
+While restart is high the counter is held at 3 asynchronously and the 4/5 stage is held in state 100 through the input of ff2. That is the state just after fb has risen, so the first fb edge comes one whole frame after the stage starts again. restart needs no synchroniser, because it reaches the 4/5 stage only through ff2 and either outcome of a close race is a legal state one cycle apart.
+
+| Timing rule | Value |
+|---|---|
+| First fb rising edge after restart falls | after the N-th rising clk edge |
+| Uncertainty from the asynchronous release | one clk cycle |
+| Delay from that clk edge to fb | 0.62 ns tt, 0.88 ns ss, 0.43 ns ff |
+| Delay from clk to q4 | 0.17 ns tt, 0.24 ns ss, 0.12 ns ff |
+| restart high time | at least 4 clk cycles, one reference cycle in use |
+
+The delays were read from the bench waveforms at the bench clock rates. The 4/5 stage reaches state 100 within three clk cycles, which sets the shortest restart. The bench runs 8 clk cycles and one reference cycle. Note the following:
+
+- q4 stops while restart is high, so the q4 domain of the logic sees no edges for that reference cycle.
+- p and s must only change while restart is high. A change in the middle of a frame gives one frame of a mixed ratio.
+- P outside 3 to 5 is not supported.
+
+## Bench
+
+`benches/prescaler.sh` is a command bench. The clock runs about 20% above the fastest dco band of the corner: 1.2 GHz at tt, 0.85 GHz at ss and 1.8 GHz at ff, against about 1.0, 0.69 and 1.47 GHz for band 15. At ss a second run at 300 MHz covers the slowest band, where the dynamic TSPC nodes hold longest at the highest leakage.
+
+The clock comes from a pulse source through 2 kOhm and two inverters, the second standing in for the dco output buffer, with the 15 fF of dco output wire and the dcc input inverter on the same net. fb carries 7.5 fF of wire and the bbpd input inverter. q4 carries 10.3 fF, the CLK pin of sg13g2_dfrbp_1 (2.8 fF from the kit Liberty) and about 50 um of wire. The control lines are driven through 2 kOhm with 50 ps edges.
+
+One transient first holds cal high and checks 11 or more q4 periods. It then steps N from 14 to 21. For each N, restart rises, p, s and cal change, restart falls at a new phase of clk, and three fb edges follow. The first restart lasts one 25 MHz reference cycle and the others 8 clk cycles. The 300 MHz run does N = 14 and 21 only. Edges and counts come from `build/meas/strobe-meas`.
+
+| Figure | Meaning |
+|---|---|
+| count_errors | fb periods whose clk count is not N, two periods for each N |
+| restart_errors | restarts whose first fb edge is not within one cycle of the N-th clk edge |
+| q4_errors | q4 periods other than 4 clk cycles with cal high |
+| restart_latency_cycles | rising clk edges from restart falling to the first fb edge, at N = 21 |
+| cpu_s | ngspice CPU time of the bench |
+
+## Results
+
+Schematic with junction areas and estimated wire loads, run through `signoff sim` at each corner.
+
+| Corner | Clock | count_errors | restart_errors | q4_errors | restart_latency_cycles | cpu_s |
+|---|---|---|---|---|---|---|
+| tt | 1.2 GHz | 0 | 0 | 0 | 21 | 168 |
+| ss | 0.85 GHz and 300 MHz | 0 | 0 | 0 | 21 | 240 |
+| ff | 1.8 GHz | 0 | 0 | 0 | 21 | 178 |
+
+Every restart gave a latency of exactly N, except N = 15 at ff, which gave 16 because restart fell just before a clock edge.
+
+To see the margin, we also ran the bench with the clock at 1.3 GHz at ss and 2.6 GHz at ff, for N = 14 and 21. The counts were right in both. The latency read N + 1 and N + 2 there, because the clk to fb delay exceeds one clock period at those rates and one restart fell 0.03 cycle before a clock edge. Those runs are not part of the bench.
+
+Not run: slower clocks than 300 MHz at ss, and mismatch.
