@@ -89,6 +89,42 @@ cmasterf masterf vss 1f
 cslavef slavef vss 1f
 .ends prescaler_dffclr
 
+* As prescaler_dffset, with q taking !valueb while load is high.
+* Only the master is forced. count is high once restart has held the 4/5 stage for three clk
+* cycles, and the slave then passes the load on. load must be rstb inverted once more. It then
+* falls after rstb has risen, and the gate never sees both of its terms off, which would pull
+* masterb high at the release.
+* The AOI22 has 0.3 um nmos and 0.5 um pmos, two in series as in the gates above, a few NAND2
+* delays of 59 ps at fanout 4 (tables/gates_tt.csv) against two clk cycles. The slave inverter is
+* at Wp/Wn = 1.5, where rise and fall are equal (tables/inv_delay_tt.csv).
+.subckt prescaler_dffload d ck ckb load rstb valueb q qb vdd vss
+* master, transparent while ck is low
+xtmn d ckb master vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xtmp d ck master vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xg1na masterb rstb stack1 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xg1nb stack1 master vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xg1nc masterb load stack2 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xg1nd stack2 valueb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xg1pa stack3 rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xg1pb stack3 master vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xg1pc masterb load stack3 vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xg1pd masterb valueb stack3 vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xfm masterb masterf vdd vss prescaler_inv wn=0.2u wp=0.2u
+xtfmn masterf ck master vss sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xtfmp masterf ckb master vdd sg13_lv_pmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+* slave, transparent while ck is high
+xtsn masterb ck q vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xtsp masterb ckb q vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xiq q qb vdd vss prescaler_inv wn=0.3u wp=0.45u
+xfs qb slavef vdd vss prescaler_inv wn=0.2u wp=0.2u
+xtfsn slavef ckb q vss sg13_lv_nmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xtfsp slavef ck q vdd sg13_lv_pmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+cmaster master vss 1f
+cmasterb masterb vss 1f
+cmasterf masterf vss 1f
+cslavef slavef vss 1f
+.ends prescaler_dffload
+
 * PRESCALER
 
 .subckt prescaler clk p0 p1 p2 s0 s1 cal restart q4 fb vdd vss
@@ -113,77 +149,107 @@ xick1 q1 countb vdd vss prescaler_inv
 xick2 countb count vdd vss prescaler_inv
 
 * PROGRAM COUNTER
-* Counts P, P-1 .. 1 in binary and reloads P after 1. restart holds it at 3, the count at which fb
-* has just risen. The first fb edge then comes one whole frame after the stage starts, and follows
-* the N-th rising clk edge after restart falls. P outside 3 .. 5 is not supported.
-xc0 next0b count countb restart rstb c0 c0b vdd vss prescaler_dffset
+* Counts up from 6 and reloads 6 after P counts, from 0 (P = 3), 1 (P = 4) or 2 (P = 5). fb is c2,
+* which rises only at the reload. restart holds the count at 6 and the swallow counter at S, the
+* state just after a reload, so the first fb edge follows the N-th rising clk edge after restart
+* falls. P outside 3 .. 5 is not supported. Counts 3, 4 and 5 are never reached, and lead back into
+* the sequence within two counts.
+xc0 next0b count countb restart rstb c0 c0b vdd vss prescaler_dffclr
 xc1 next1b count countb restart rstb c1 c1b vdd vss prescaler_dffset
-xc2 next2b count countb restart rstb c2 c2b vdd vss prescaler_dffclr
+xc2 next2b count countb restart rstb c2 c2b vdd vss prescaler_dffset
 
 * NEXT STATE
 * 0.4 um nmos and 0.6 um pmos, at most three in series, settle in a few FO4 delays (72 ps at
-* tables/inv_delay_tt.csv) against two clk cycles.
+* tables/inv_delay_tt.csv) against two clk cycles. Inverters on the code lines are 0.2/0.3 um, at
+* Wp/Wn = 1.5 and near the smallest, because the codes change only while restart is high.
+xip0 p0 p0b vdd vss prescaler_inv wn=0.2u wp=0.3u
 
-* next0 = !c0 | p0 & !c1 & !c2
-xy0n1 next0b c0b vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xy0n2 next0b p0 y0n2 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xy0n3 y0n2 c1b y0n3 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xy0n4 y0n3 c2b vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xy0p1 y0p1 c0b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xy0p2 next0b p0 y0p1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xy0p3 next0b c1b y0p1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xy0p4 next0b c2b y0p1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* tc = !c2 & (c1 | c0 & !p0 | p1)
+xtn1 tcb c2b tn1 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xtn2 tn1 c1 vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xtn3 tn1 c0 tn3 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xtn4 tn3 p0b vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xtn5 tn1 p1 vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xtp1 tcb c2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xtp2 tp2 c1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xtp3 tp3 c0 tp2 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xtp4 tp3 p0b tp2 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xtp5 tcb p1 tp3 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* tc drives four gates of 1 um and 2 fF of wire, about fanout five for this inverter
+xitc tcb tc vdd vss prescaler_inv wn=0.4u wp=0.6u
 
-* next1 = c2 & !c0 | !c2 & c0 & (c1 | p1)
-xy1n1 next1b c2 y1n1 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xy1n2 y1n1 c0b vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xy1n3 next1b c2b y1n3 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xy1n4 y1n3 c0 y1n4 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xy1n5 y1n4 c1 vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xy1n6 y1n4 p1 vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xy1p1 y1p1 c2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xy1p2 y1p1 c0b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xy1p3 next1b c2b y1p1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xy1p4 next1b c0 y1p1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xy1p5 y1p5 c1 y1p1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xy1p6 next1b p1 y1p5 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* next0 = !tc & !c0
+xz0n1 next0b tcb z0n1 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xz0n2 z0n1 c0b vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xz0p1 next0b tcb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xz0p2 next0b c0b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
-* next2 = c0 & (c2 | !c1 & p2)
-xy2n1 next2b c0 y2n1 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xy2n2 y2n1 c2 vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xy2n3 y2n1 c1b y2n3 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xy2n4 y2n3 p2 vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xy2p1 next2b c0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xy2p2 y2p2 c2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xy2p3 next2b c1b y2p2 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xy2p4 next2b p2 y2p2 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* next1 = tc | c1 & !c0 | !c2 & c0
+xz1n1 next1b tc vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xz1n2 next1b c1 z1n2 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xz1n3 z1n2 c0b vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xz1n4 next1b c2b z1n4 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xz1n5 z1n4 c0 vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xz1p1 z1p1 tc vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xz1p2 z1p2 c1 z1p1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xz1p3 z1p2 c0b z1p1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xz1p4 next1b c2b z1p2 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xz1p5 next1b c0 z1p2 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
-* SWALLOW CONTROL
-* mod is high in the last S counts of a frame (count <= S), and never while cal is high.
-* Four pmos are in series, so they are 0.8 um.
+* next2 = tc | c2 & !c0
+xz2n1 next2b tc vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xz2n2 next2b c2 z2n2 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xz2n3 z2n2 c0b vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xz2p1 z2p1 tc vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xz2p2 next2b c2 z2p1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xz2p3 next2b c0b z2p1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* SWALLOW COUNTER
+* Takes S at every reload and counts down to 0, where it stays. mod is high while it is not 0, so
+* the first S counts of a frame take 5 clk cycles. The count left at a reload is 1 at most
+* (P = 3, S = 3). w1 is therefore low there, and the count-down terms need no gating by tc.
+* load switches only at restart and takes the same small inverter as the code lines.
 xis0 s0 s0b vdd vss prescaler_inv wn=0.2u wp=0.3u
 xis1 s1 s1b vdd vss prescaler_inv wn=0.2u wp=0.3u
-xmn1 mod c2 vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xmn2 mod cal vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xmn3 mod s1b mn3 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xmn4 mn3 c1 vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xmn5 mod c0 mn5 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xmn6 mn5 s0b mn6 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xmn7 mn6 c1 vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xmn8 mn6 s1b vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xmp1 mp1 c2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
-xmp2 mp2 cal mp1 vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
-xmp3 mp3 s1b mp2 vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
-xmp4 mp3 c1 mp2 vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
-xmp5 mod c0 mp3 vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
-xmp6 mod s0b mp3 vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
-xmp7 mp7 c1 mp3 vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
-xmp8 mod s1b mp7 vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xiload rstb load vdd vss prescaler_inv wn=0.2u wp=0.3u
+xw0 wnext0b count countb load rstb s0b w0 w0b vdd vss prescaler_dffload
+xw1 wnext1b count countb load rstb s1b w1 w1b vdd vss prescaler_dffload
+
+* wnext0 = tc & s0 | w1 & !w0
+xv0n1 wnext0b tc v0n1 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xv0n2 v0n1 s0 vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xv0n3 wnext0b w1 v0n3 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xv0n4 v0n3 w0b vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xv0p1 v0p1 tc vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xv0p2 v0p1 s0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xv0p3 wnext0b w1 v0p1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xv0p4 wnext0b w0b v0p1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* wnext1 = tc & s1 | w1 & w0
+xv1n1 wnext1b tc v1n1 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xv1n2 v1n1 s1 vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xv1n3 wnext1b w1 v1n3 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xv1n4 v1n3 w0 vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xv1p1 v1p1 tc vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xv1p2 v1p1 s1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xv1p3 wnext1b w1 v1p1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xv1p4 wnext1b w0 v1p1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* MODULUS CONTROL
+* mod = !cal & (w0 | w1)
+* Sized as the next-state gates. mod drives 1.4 um of ff3 input and 2 fF of wire, under fanout
+* three at 2 fF/um (tables/inv_delay_tt.csv), well inside the two clk cycles it has.
+xmn1 mod cal vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xmn2 mod w0b mn2 vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xmn3 mn2 w1b vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xmp1 mp1 cal vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmp2 mod w0b mp1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmp3 mod w1b mp1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * OUTPUT
-* fb is c1, which rises once a frame as the count enters 3. fb and q4 drive about 10 fF each, about
-* four times their own input, which is the fanout-of-four point of tables/inv_delay_tt.csv.
-xifb c1b fb vdd vss prescaler_inv wn=0.6u wp=1.2u
+* fb is c2, high for the first two counts of a frame. fb and q4 drive about 10 fF each, about four
+* times their own input, which is the fanout-of-four point of tables/inv_delay_tt.csv.
+xifb c2b fb vdd vss prescaler_inv wn=0.6u wp=1.2u
 
 * WIRE LOADS
 cq1b q1b vss 1f
@@ -203,7 +269,17 @@ cc2b c2b vss 2f
 cnext0b next0b vss 1f
 cnext1b next1b vss 1f
 cnext2b next2b vss 1f
+cp0b p0b vss 1f
+ctcb tcb vss 1f
+ctc tc vss 2f
 cs0b s0b vss 1f
 cs1b s1b vss 1f
+cload load vss 1f
+cw0 w0 vss 1.5f
+cw0b w0b vss 1.5f
+cw1 w1 vss 1.5f
+cw1b w1b vss 1.5f
+cwnext0b wnext0b vss 1f
+cwnext1b wnext1b vss 1f
 cmod mod vss 2f
 .ends prescaler

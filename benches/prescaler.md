@@ -1,32 +1,41 @@
 # Prescaler
 
-The prescaler divides the dco output by N = 4P + S, with P = 3 to 5 and S = 0 to 3. It is a TSPC 4/5 stage followed by a static program counter, 155 transistors in all.
+The prescaler divides the dco output by N = 4P + S, with P = 3 to 5 and S = 0 to 3. It is a TSPC 4/5 stage with a static 3-bit program counter and a static 2-bit swallow counter, 213 transistors in all.
 
 ## Design
 
 The 4/5 stage is three positive-edge TSPC flops (q1, q2, q3), each with a NAND folded into its input stage. With mod low the state runs 100, 110, 010, 000, which divides by 4. With mod high it runs 100, 110, 011, 001, 000, which divides by 5. q4 is a buffered copy of q2, so it is exactly clk/4 with 50% duty while cal is high.
 
-The program counter is three static master-slave flops that step on the rising edge of q1. It counts P, P-1 and so on down to 1, then reloads P. mod is high while the count is at most S, so the last S counts of every frame take 5 clk cycles and the frame takes 4P + S. cal forces mod low. A new count reaches mod two clk cycles before the 4/5 stage first samples it, which leaves a wide margin at every corner.
+The program counter is three static master-slave flops that step on the rising edge of q1. It counts up from 6 and reloads 6 after P counts. The start is fixed, so restart can hold it with plain set and clear flops, and only the point where it turns back depends on P.
 
-fb is bit 1 of the count. It rises once a frame, as the count enters 3, and stays high for two counts (8 to 10 clk cycles).
+| P | Program count sequence |
+|---|---|
+| 3 | 6, 7, 0 |
+| 4 | 6, 7, 0, 1 |
+| 5 | 6, 7, 0, 1, 2 |
 
-The swallow count is taken from the program counter by the compare with S, in place of a second 2-bit counter. The compare holds no state, so it is right from the first frame after restart whatever P and S are. A loaded swallow counter would need an asynchronous load of S under restart and a flop for fb, about 80 transistors more.
+fb is bit 2 of the program count. It rises only at the reload and stays high for the first two counts of a frame (8 to 10 clk cycles). Counts 3, 4 and 5 are never reached in use, and lead back into the sequence within two counts if they are ever entered.
+
+The swallow counter is two static master-slave flops on the same clock. It takes S at every reload, counts down by one at each count edge and stays at 0. mod is high while the swallow count is not 0, so the first S counts of every frame take 5 clk cycles and the frame takes 4P + S. cal forces mod low. A new swallow count reaches mod two clk cycles before the 4/5 stage first samples it, which leaves a wide margin at every corner. With P = 3 and S = 3 the swallow count is still 1 at the reload, and the load wins.
 
 ## Restart
 
-While restart is high the counter is held at 3 asynchronously and the 4/5 stage is held in state 100 through the input of ff2. That is the state just after fb has risen, so the first fb edge comes one whole frame after the stage starts again. restart needs no synchroniser, because it reaches the 4/5 stage only through ff2 and either outcome of a close race is a legal state one cycle apart.
+While restart is high the program counter is held at 6 and the swallow counter at S, both asynchronously, and the 4/5 stage is held in state 100 through the input of ff2. That is the state just after a reload, so the first fb edge comes one whole frame after the stage starts again. restart needs no synchroniser, because it reaches the 4/5 stage only through ff2 and either outcome of a close race is a legal state one cycle apart.
+
+The swallow flops force only their master latch and rely on the count clock being high, which holds once the 4/5 stage has sat in 100 for three clk cycles. Their load line is rstb inverted once more, so at the release rstb takes over the master gate before the load lets go.
 
 | Timing rule | Value |
 |---|---|
 | First fb rising edge after restart falls | after the N-th rising clk edge |
 | Uncertainty from the asynchronous release | one clk cycle |
-| Delay from that clk edge to fb | 0.62 ns tt, 0.88 ns ss, 0.43 ns ff |
+| Delay from that clk edge to fb | 0.55 ns tt, 0.80 ns ss, 0.39 ns ff |
 | Delay from clk to q4 | 0.17 ns tt, 0.24 ns ss, 0.12 ns ff |
 | restart high time | at least 4 clk cycles, one reference cycle in use |
 
 The delays were read from the bench waveforms at the bench clock rates. The 4/5 stage reaches state 100 within three clk cycles, which sets the shortest restart. The bench runs 8 clk cycles and one reference cycle. Note the following:
 
 - q4 stops while restart is high, so the q4 domain of the logic sees no edges for that reference cycle.
+- fb is held high while restart is high, so it can rise at the start of restart. It falls two counts after the release.
 - p and s must only change while restart is high. A change in the middle of a frame gives one frame of a mixed ratio.
 - P outside 3 to 5 is not supported.
 
@@ -48,16 +57,16 @@ One transient first holds cal high and checks 11 or more q4 periods. It then ste
 
 ## Results
 
-Schematic with junction areas and estimated wire loads, run through `signoff sim` at each corner.
+Schematic with junction areas and estimated wire loads, run through `signoff sim` of the prescaler bench at each corner, one corner a run, with the prescaler as the only cell in the netlist.
 
 | Corner | Clock | count_errors | restart_errors | q4_errors | restart_latency_cycles | cpu_s |
 |---|---|---|---|---|---|---|
-| tt | 1.2 GHz | 0 | 0 | 0 | 21 | 168 |
-| ss | 0.85 GHz and 300 MHz | 0 | 0 | 0 | 21 | 240 |
-| ff | 1.8 GHz | 0 | 0 | 0 | 21 | 178 |
+| tt | 1.2 GHz | 0 | 0 | 0 | 21 | 266 |
+| ss | 0.85 GHz and 300 MHz | 0 | 0 | 0 | 21 | 368 |
+| ff | 1.8 GHz | 0 | 0 | 0 | 21 | 276 |
 
-Every restart gave a latency of exactly N, except N = 15 at ff, which gave 16 because restart fell just before a clock edge.
+Every restart gave a latency of exactly N, except N = 15 at ff, which gave 16 because restart fell 0.03 cycle before a clock edge.
 
-To see the margin, we also ran the bench with the clock at 1.3 GHz at ss and 2.6 GHz at ff, for N = 14 and 21. The counts were right in both. The latency read N + 1 and N + 2 there, because the clk to fb delay exceeds one clock period at those rates and one restart fell 0.03 cycle before a clock edge. Those runs are not part of the bench.
+To see the margin, we also ran the bench with the clock at 1.3 GHz at ss and 2.6 GHz at ff, for N = 14, 15, 18 and 21. The fb and q4 counts were right in both. The latency read N + 1, because the clk to fb delay exceeds one clock period at those rates, and N + 2 for one restart in each run that fell 0.03 cycle (ss) and 0.04 cycle (ff) before a clock edge. Those runs are not part of the bench.
 
 Not run: slower clocks than 300 MHz at ss, and mismatch.
