@@ -1,11 +1,13 @@
 .subckt pll_top
+* The supply is avdd, not vdd: ngspice 45 turns a node named like the header's vdd parameter into
+* that value when it stands past about the hundredth place of an instance line.
 + ref en b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11
 + f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36
 + f37 f38 f39 f40 f41 f42 f43 f44 f45 f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61
 + f62 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25
 + g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39 g40 g41 g42 g43 g44 g45 g46 g47 g48 g49 g50
 + g51 g52 g53 g54 g55 g56 g57 g58 g59 g60 g61 g62 g63 p0 p1 p2 s0 s1 cal restart t0 t1 t2 t3 t4 t5 t6
-+ chop early q4 fb dec ck dqs90 vdd vss
++ chop early q4 fb dec ck dqs90 avdd vss
 
 * OSCILLATOR
 Xdco en
@@ -15,16 +17,16 @@ Xdco en
 + g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27
 + g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39 g40 g41 g42 g43 g44 g45 g46 g47 g48 g49 g50 g51 g52
 + g53 g54 g55 g56 g57 g58 g59 g60 g61 g62 g63
-+ dco_out vdd vss dco
++ dco_out avdd vss dco
 
 * FEEDBACK PATH
-Xprescaler dco_out p0 p1 p2 s0 s1 cal restart q4 fb vdd vss prescaler
-Xbbpd ref fb early vdd vss bbpd
+Xprescaler dco_out p0 p1 p2 s0 s1 cal restart q4 fb avdd vss prescaler
+Xbbpd ref fb early avdd vss bbpd
 
 * CLOCK PATH
-Xdcc dco_out t0 t1 t2 t3 t4 t5 t6 chop ref clkp clkn dec vdd vss dcc
-Xdiv2 clkp clkn ck_int dqs_int vdd vss div2
-Xckbuf ck_int dqs_int ck dqs90 vdd vss ckbuf
+Xdcc dco_out t0 t1 t2 t3 t4 t5 t6 chop ref clkp clkn dec avdd vss dcc
+Xdiv2 clkp clkn ck_int dqs_int avdd vss div2
+Xckbuf ck_int dqs_int ck dqs90 avdd vss ckbuf
 
 * WIRE LOADS BETWEEN BLOCKS
 * dco out runs about 40 um to the prescaler and 60 um to the dcc
@@ -40,5 +42,5 @@ Cw_fb fb vss 7.5f
 
 * DECOUPLING
 * 105 pF of MIM (1.5 fF/um2) keeps the package resonance with 1 nH near 490 MHz and well damped by 0.5 Ohm
-Xdecap vdd vss cap_cmim w=100u l=100u m=7
+Xdecap avdd vss cap_cmim w=100u l=100u m=7
 .ends pll_top
