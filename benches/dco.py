@@ -1,0 +1,421 @@
+#!/usr/bin/env python3
+# Short runs for other benches, from the same signoff command environment:
+#   python3 benches/dco.py --points BAND,FINE,FFINE[;BAND,FINE,FFINE...] --out FILE
+# simulates the codes in one transient under $SIGNOFF_DIR/points and writes their rows (tier "point") to FILE.
+
+import argparse
+import math
+import os
+import resource
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MEAS = os.path.join(ROOT, "build", "meas", "strobe-meas")
+
+BANDS = 16
+FINE_LINES = 63
+FFINE_LINES = 64
+TARGETS_MHZ = (350, 525)
+PARALLEL = int(os.environ.get("DCO_JOBS", "6"))  # ngspice runs at once
+
+# Period guess at tt, used only to size windows, steps and enable gaps before anything is measured.
+# Other corners scale it by process, temperature and overdrive, which gives 1.5 at ss and 0.7 at ff.
+FASTEST_PS = 1200
+CELL_PS = 315
+FINE_SPAN_PS = 560
+PROCESS_SCALE = {"tt": 1.0, "ss": 1.2, "ff": 0.85}
+GUESS_MARGIN = 1.15
+
+HOLD_CYCLES = 4.2
+BAND_STEPS = 50
+FINE_STEPS = 80
+FFINE_STEPS = 200
+PIECES = 2
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER",
+             "SIGNOFF_PROCESS", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("missing environment: " + " ".join(missing))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ[name]):
+            raise BenchError(f"{name} names no file: {os.environ[name]}")
+    if os.environ["SIGNOFF_PROCESS"] not in PROCESS_SCALE:
+        raise BenchError(f"no period guess for process {os.environ['SIGNOFF_PROCESS']}")
+    if not os.access(MEAS, os.X_OK):
+        raise BenchError(f"{MEAS} is not built (make meas)")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    scale = PROCESS_SCALE[os.environ["SIGNOFF_PROCESS"]] * (1 + 0.0017 * (temp - 27)) * 0.75 / (vdd - 0.45)
+    return {
+        "dir": os.environ["SIGNOFF_DIR"],
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": vdd,
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "scale": scale,
+    }
+
+
+def guess_period_ps(env, band, fine):
+    tt = FASTEST_PS + (BANDS - 1 - band) * CELL_PS + fine / FINE_LINES * FINE_SPAN_PS
+    return GUESS_MARGIN * env["scale"] * tt
+
+
+# CODE SCHEDULE
+
+class Segment:
+    """One code, held for hold_ps. A restart drops en for gap_ps and changes the code halfway."""
+
+    def __init__(self, band, fine, ffine, hold_ps, gap_ps=0.0):
+        self.band, self.fine, self.ffine = band, fine, ffine
+        self.hold_ps = hold_ps
+        self.gap_ps = gap_ps
+        self.start_ps = 0.0
+        self.change_ps = 0.0
+
+
+def schedule(segments):
+    t = 1000.0
+    for index, segment in enumerate(segments):
+        if index == 0:
+            segment.change_ps = 0.0
+        elif segment.gap_ps > 0:
+            segment.change_ps = t + segment.gap_ps / 2
+            t += segment.gap_ps
+        else:
+            segment.change_ps = t
+        segment.start_ps = t
+        t += segment.hold_ps
+    return t
+
+
+def restart_gaps(env, segments):
+    """en stays low for a slow cycle on each side of a band change, so no edge is left in the line."""
+    for previous, segment in zip(segments, segments[1:]):
+        if segment.band != previous.band:
+            segment.gap_ps = 1.3 * max(guess_period_ps(env, previous.band, previous.fine),
+                                       guess_period_ps(env, segment.band, segment.fine))
+
+
+def pwl(events, vdd, edge_ps=50.0):
+    points = [(0.0, events[0][1])]
+    for change, value in events[1:]:
+        if value != points[-1][1]:
+            points.append((change, points[-1][1]))
+            points.append((change + edge_ps, value))
+    if len(points) == 1:
+        return f"dc {points[0][1] * vdd:g}"
+    return "pwl(" + " ".join(f"{t:.6g}p {v * vdd:g}" for t, v in points) + ")"
+
+
+def en_events(segments):
+    events = [(0.0, 0), (segments[0].start_ps, 1)]
+    for segment in segments[1:]:
+        if segment.gap_ps > 0:
+            events += [(segment.start_ps - segment.gap_ps, 0), (segment.start_ps, 1)]
+    return events
+
+
+# DECK
+
+LOAD = """
+* OUTPUT LOAD
+* 100 um of wire to the prescaler and the dcc
+cwire out 0 15f
+* clock gates of the three prescaler TSPC flops, summed into one inverter
+xprescaler_p prescaler_in out supply supply sg13_lv_pmos w=3.9u l=0.13u ad=1.326p as=1.326p pd=8.48u ps=8.48u
+xprescaler_n prescaler_in out 0 0 sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+cprescaler_in prescaler_in 0 5f
+* dcc input inverter
+xdcc_p dcc_in out supply supply sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdcc_n dcc_in out 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cdcc_in dcc_in 0 3f
+"""
+
+
+def deck(env, title, segments, stop_ps, step_ps, wave):
+    vdd = env["vdd"]
+    lines = [f"* dco {title}, corner {env['corner']}",
+             f".include {env['header']}",
+             f".include {env['netlist']}",
+             "",
+             "* SUPPLY",
+             "vsupply supply 0 {vdd}",
+             "",
+             "* CODE LINES",
+             f"ven en_drive 0 {pwl(en_events(segments), vdd)}",
+             "ren en_drive en 2k"]
+
+    def line(name, level):
+        events = [(segment.change_ps, 1 if level(segment) else 0) for segment in segments]
+        lines.append(f"v{name} {name}_drive 0 {pwl(events, vdd)}")
+        lines.append(f"r{name} {name}_drive {name} 2k")
+
+    for k in range(BANDS):
+        line(f"b{k}", lambda segment: segment.band == k)
+    for k in range(FINE_LINES):
+        line(f"f{k}", lambda segment: segment.fine > k)
+    for k in range(FFINE_LINES):
+        line(f"g{k}", lambda segment: segment.ffine > k)
+
+    # The supply net is not called vdd: ngspice 45 substitutes a parameter of that name
+    # for a net past about the hundredth node of an instance line.
+    ports = ["en"] + [f"b{k}" for k in range(BANDS)] + [f"f{k}" for k in range(FINE_LINES)] + \
+        [f"g{k}" for k in range(FFINE_LINES)] + ["out", "supply", "0"]
+    lines += ["", "* OSCILLATOR", "xdco"]
+    lines += ["+ " + " ".join(ports[first:first + 16]) for first in range(0, len(ports), 16)]
+    lines[-1] += " dco"
+    # The keepers make the enabled-low state bistable, so the operating point gets the enable-low levels
+    lines.append(".nodeset v(xdco.n0)={vdd} v(xdco.n1)=0 v(xdco.n2)={vdd} v(xdco.n3)=0 v(xdco.n4)={vdd}")
+
+    lines += [LOAD,
+              ".options method=trap",
+              ".control",
+              "set num_threads=1",
+              f"tran {step_ps:.4g}p {stop_ps:.6g}p 0 {step_ps:.4g}p",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "set numdgt=15",
+              f"wrdata {wave} v(out)",
+              "quit",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class Run:
+    """One transient over a list of segments, in its own folder under $SIGNOFF_DIR."""
+
+    def __init__(self, env, name, segments, step_ps):
+        self.env, self.name, self.segments = env, name, segments
+        self.folder = os.path.join(env["dir"], name)
+        os.makedirs(self.folder, exist_ok=True)
+        self.wave = os.path.join(self.folder, "out.txt")
+        self.log = os.path.join(self.folder, "ngspice.log")
+        stop_ps = schedule(segments)
+        self.points = stop_ps / step_ps
+        with open(os.path.join(self.folder, "deck.cir"), "w") as handle:
+            handle.write(deck(env, name, segments, stop_ps, step_ps, self.wave))
+        self.process = None
+
+    def start(self):
+        with open(self.log, "w") as log:
+            self.process = subprocess.Popen(["ngspice", "-b", "deck.cir"], cwd=self.folder,
+                                            stdout=log, stderr=subprocess.STDOUT)
+
+    def finish(self):
+        code = self.process.wait()
+        text = open(self.log, errors="replace").read()
+        if code != 0:
+            raise BenchError(f"{self.name}: ngspice exited with {code}, see {self.log}")
+        for marker in ("Error", "error:", "Timestep too small", "singular matrix", "aborted"):
+            if marker in text:
+                raise BenchError(f"{self.name}: ngspice reported '{marker}', see {self.log}")
+        if not os.path.isfile(self.wave):
+            raise BenchError(f"{self.name}: no waveform written, see {self.log}")
+
+    def measure(self, tier):
+        level = f"{self.env['vdd'] / 2:g}"
+        rows = []
+        for segment in self.segments:
+            t0 = segment.start_ps * 1e-12
+            t1 = t0 + segment.hold_ps * 1e-12
+            fields = meas("steps", self.wave, "v(out)", "--t0", f"{t0:.9g}", "--dwell",
+                          f"{segment.hold_ps * 1e-12:.9g}", "--count", "1", "--skip", "1",
+                          "--level", level).split()
+            if len(fields) != 3 or fields[0] != "0":
+                raise BenchError(f"{self.name}: unexpected steps output '{' '.join(fields)}'")
+            period_ps = float(fields[1]) * 1e12
+
+            # duty over the same whole cycles, starting between the skipped edge and the next
+            edges = [float(v) for v in meas("edges", self.wave, "v(out)", "--from", f"{t0:.9g}",
+                                            "--to", f"{t1:.9g}", "--level", level).split()]
+            if len(edges) < 3:
+                raise BenchError(f"{self.name}: fewer than 3 rising edges from {t0:.4g} s")
+            duty = figure(meas("duty", self.wave, "v(out)", "--from", f"{(edges[0] + edges[1]) / 2:.9g}",
+                               "--to", f"{t1:.9g}", "--level", level), "duty_pct")
+            rows.append((tier, segment.band, segment.fine, segment.ffine, period_ps, duty))
+        return rows
+
+
+def meas(*args):
+    result = subprocess.run([MEAS, *args], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"strobe-meas {' '.join(args)}: {result.stderr.strip()}")
+    return result.stdout
+
+
+def figure(text, name):
+    for line in text.splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() == name:
+            return float(value)
+    raise BenchError(f"no {name} in '{text.strip()}'")
+
+
+def run_all(runs):
+    """Runs the transients, longest first and at most PARALLEL at once, and stops at the first failure."""
+    waiting = sorted(runs, key=lambda run: -run.points)
+    active = []
+    try:
+        while waiting or active:
+            while waiting and len(active) < PARALLEL:
+                run = waiting.pop(0)
+                run.start()
+                active.append(run)
+            finished = [run for run in active if run.process.poll() is not None]
+            if not finished:
+                time.sleep(0.5)
+                continue
+            for run in finished:
+                active.remove(run)
+                run.finish()
+    finally:
+        for run in active:
+            if run.process.poll() is None:
+                run.process.kill()
+                run.process.wait()
+
+
+# TIERS
+
+def band_runs(env):
+    """Two runs for each fine end, split by band for speed. All take the step of band 15, because the
+    period bias of a step must be the same for every band or it shows up as a coarse step."""
+    step = guess_period_ps(env, BANDS - 1, 0) / GUESS_MARGIN / BAND_STEPS
+    runs = []
+    for name, fine, ffine in (("band_fast", 0, FFINE_LINES), ("band_slow", FINE_LINES, 0)):
+        for half, bands in (("high", range(BANDS // 2, BANDS)), ("low", range(BANDS // 2))):
+            segments = [Segment(band, fine, ffine, HOLD_CYCLES * guess_period_ps(env, band, fine))
+                        for band in bands]
+            restart_gaps(env, segments)
+            runs.append(Run(env, f"{name}_{half}", segments, step))
+    return runs
+
+
+def band_range(rows, band):
+    fast = [row[4] for row in rows if row[1] == band and row[2] == 0]
+    slow = [row[4] for row in rows if row[1] == band and row[2] == FINE_LINES]
+    if len(fast) != 1 or len(slow) != 1:
+        raise BenchError(f"band tier has no single fast and slow row for band {band}")
+    return fast[0], slow[0]
+
+
+def pick_band(rows, target_mhz):
+    """The band whose range holds the target period nearest its middle."""
+    target = 1e6 / target_mhz
+    best = None
+    for band in range(BANDS):
+        fast, slow = band_range(rows, band)
+        if fast <= target <= slow:
+            distance = abs(target - (fast + slow) / 2) / (slow - fast)
+            if best is None or distance < best[0]:
+                best = (distance, band)
+    if best is None:
+        raise BenchError(f"no band holds {target_mhz} MHz")
+    return best[1]
+
+
+def tier_runs(env, tier, band, fast_ps, slow_ps):
+    """Holds follow a straight line from the fast to the slow end of the band, which lies above the
+    measured curve, with 10% to spare."""
+    def period(fine):
+        return 1.1 * (fast_ps + (slow_ps - fast_ps) * fine / FINE_LINES)
+
+    if tier == "fine":
+        codes = [(band, fine, 32) for fine in range(FINE_LINES + 1)]
+        step = period(32) / FINE_STEPS
+    else:
+        codes = [(band, 32, ffine) for ffine in range(FFINE_LINES + 1)]
+        step = period(32) / 1.1 / FFINE_STEPS
+    size = math.ceil(len(codes) / PIECES)
+    runs = []
+    for piece in range(PIECES):
+        segments = [Segment(*code, HOLD_CYCLES * period(code[1])) for code in codes[piece * size:(piece + 1) * size]]
+        runs.append(Run(env, f"{tier}_band{band}_{piece}", segments, step))
+    return runs
+
+
+def write_table(path, env, title, rows):
+    with open(path, "w") as handle:
+        handle.write(f"# {title}, corner {env['corner']}\n")
+        handle.write("tier,band,fine,ffine,period_ps,duty_pct\n")
+        for tier, band, fine, ffine, period, duty in rows:
+            handle.write(f"{tier},{band},{fine},{ffine},{period:.4f},{duty:.3f}\n")
+
+
+def full_bench(env):
+    runs = band_runs(env)
+    run_all(runs)
+    rows = []
+    for run in runs:
+        rows += run.measure("band")
+
+    picks = {target: pick_band(rows, target) for target in TARGETS_MHZ}
+    runs = []
+    for tier in ("ffine", "fine"):
+        for target in TARGETS_MHZ:
+            runs += tier_runs(env, tier, picks[target], *band_range(rows, picks[target]))
+    run_all(runs)
+    for run in runs:
+        rows += run.measure(run.name.split("_")[0])
+
+    table = os.path.join(env["dir"], "dco_table.csv")
+    write_table(table, env, "dco bench", rows)
+    print(meas("dco-figures", table).strip())
+    for target in TARGETS_MHZ:
+        print(f"band{target} = {picks[target]}")
+
+
+def points_bench(env, text, out):
+    codes = []
+    for item in text.split(";"):
+        fields = item.split(",")
+        if len(fields) != 3 or not all(field.strip().isdigit() for field in fields):
+            raise BenchError(f"point '{item}' is not BAND,FINE,FFINE")
+        band, fine, ffine = (int(field) for field in fields)
+        if not (band < BANDS and fine <= FINE_LINES and ffine <= FFINE_LINES):
+            raise BenchError(f"point '{item}' is out of range")
+        codes.append((band, fine, ffine))
+    segments = [Segment(band, fine, ffine, HOLD_CYCLES * guess_period_ps(env, band, fine))
+                for band, fine, ffine in codes]
+    restart_gaps(env, segments)
+    fastest = min(guess_period_ps(env, band, fine) for band, fine, _ in codes)
+    run = Run(env, "points", segments, fastest / FINE_STEPS)
+    run_all([run])
+    write_table(out, env, "dco bench, points", run.measure("point"))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--points")
+    parser.add_argument("--out")
+    args = parser.parse_args()
+    if bool(args.points) != bool(args.out):
+        parser.error("--points and --out go together")
+    try:
+        env = environment()
+        if args.points:
+            points_bench(env, args.points, args.out)
+            return 0
+        full_bench(env)
+    except BenchError as error:
+        print(f"dco bench: {error}", file=sys.stderr)
+        return 1
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
