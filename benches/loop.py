@@ -27,9 +27,11 @@ CLOSED_CYCLES = 10
 START_LEAD_PS = 20.0
 
 # Logic sequence under override: reset synchroniser, load, one open cycle, restart, two blank cycles.
+# rstb must fall once, or Icarus never applies the asynchronous reset and the flops stay unknown.
 # Until restart falls the reference only steps the sequencer, so its first six edges come fast and the
 # static part of the transient stays short.
-RESET_PS = 500.0
+RESET_FALL_PS = 300.0
+RESET_RISE_PS = 1000.0
 STARTUP_EDGES_PS = [2000.0, 7000.0, 12000.0, 17000.0, 27000.0, 37000.0]
 OPEN_CYCLES = 1
 
@@ -217,7 +219,8 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, probe_from_ps, pow
         "xref_driver ref ref_drive bench 0 sg13g2_inv_4",
         "",
         "* RESET",
-        f"vrstb rstb 0 pwl(0 0 {RESET_PS:.0f}p 0 {RESET_PS + 50:.0f}p {vdd:g})",
+        f"vrstb rstb 0 pwl(0 {vdd:g} {RESET_FALL_PS:.0f}p {vdd:g} {RESET_FALL_PS + 50:.0f}p 0 "
+        f"{RESET_RISE_PS:.0f}p 0 {RESET_RISE_PS + 50:.0f}p {vdd:g})",
         "",
         "* PLL",
         "xtop ref en " + " ".join(f"b{i}" for i in range(16)),
@@ -352,13 +355,14 @@ def closed_run(env, tuning, fine, ffine, opened, predicted_fb_ps):
 
     start_s, stop_s = start * 1e-12, stop * 1e-12
     counted = figures(meas("count", wave, "v(ref)", "v(xtop.dco_out)", "--from", start_s, "--to", stop_s))
-    divided = figures(meas("count", wave, "v(ref)", "v(fb)", "--from", start_s, "--to", stop_s))
+    divided = figures(meas("count", wave, "v(fb)", "v(xtop.dco_out)", "--from", start_s, "--to", stop_s))
     spur = figures(meas("spur", wave, "v(ck)", "--fref", 25e6, "--from", start_s, "--to", stop_s))
 
     # phase error at each reference edge from the loop's first decision on
     ref_edges = edges(wave, "v(ref)", (aligned - 1000) * 1e-12, stop_s)
     fb_edges = edges(wave, "v(fb)", (aligned - 5000) * 1e-12, stop_s)
     errors = [(r - min(fb_edges, key=lambda f: abs(f - r))) * 1e12 for r in ref_edges]
+    print("closed run phase errors, ps: " + " ".join(f"{e:.1f}" for e in errors))
     turns = sum(1 for a, b in zip(errors, errors[1:]) if (a > 0) != (b > 0))
 
     power = None
@@ -406,8 +410,8 @@ def main():
         errors = closed["errors"]
         print(f"count_min = {closed['count_min']:g}")
         print(f"count_max = {closed['count_max']:g}")
-        print(f"fb_per_ref_min = {closed['fb_min']:g}")
-        print(f"fb_per_ref_max = {closed['fb_max']:g}")
+        print(f"dco_per_fb_min = {closed['fb_min']:g}")
+        print(f"dco_per_fb_max = {closed['fb_max']:g}")
         print(f"first_error_ps = {errors[0]:.1f}")
         print(f"last_error_ps = {errors[-1]:.1f}")
         print(f"max_error_ps = {max(abs(e) for e in errors):.1f}")
@@ -416,7 +420,7 @@ def main():
         print(f"cpu_per_ref_cycle_s = {closed['cpu_s'] / (CLOSED_CYCLES + 4):.1f}")
 
         right_count = (closed["count_min"] == closed["count_max"] == env["n"]
-                       and closed["fb_min"] == closed["fb_max"] == 1)
+                       and closed["fb_min"] == closed["fb_max"] == env["n"])
         # A correction of the wrong sign lets the starting lead grow every cycle and never turn.
         right_sign = closed["turns"] >= 1 and max(abs(e) for e in errors) < 4 * START_LEAD_PS + 100
         locked = settled["held"] == 1 and settled["lock_cycle"] >= 0 and right_count and right_sign
