@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 SIGNOFF_CONFIG := signoff/pll.toml
 
-.PHONY: all meas tables dco loop prescaler bbpd clock logic cosim model layout datasheet check clean
+.PHONY: all meas tables dco loop prescaler bbpd dcc div2 logic cosim model layout datasheet check clean
 
 all: meas cosim
 
@@ -33,7 +33,7 @@ dco: meas
 loop: meas cosim
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
 
-prescaler bbpd clock: meas
+prescaler bbpd dcc div2: meas
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
 
 logic:

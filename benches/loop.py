@@ -421,8 +421,18 @@ def main():
 
         right_count = (closed["count_min"] == closed["count_max"] == env["n"]
                        and closed["fb_min"] == closed["fb_max"] == env["n"])
-        # A correction of the wrong sign lets the starting lead grow every cycle and never turn.
-        right_sign = closed["turns"] >= 1 and max(abs(e) for e in errors) < 4 * START_LEAD_PS + 100
+
+        # The phase error must stay bounded and either swing about zero, or drift ever more slowly
+        # back toward it as the integral acts. A correction of the wrong sign does neither.
+        rates = [b - a for a, b in zip(errors, errors[1:])]
+        mean_index = (len(rates) - 1) / 2
+        slope = (sum((k - mean_index) * r for k, r in enumerate(rates))
+                 / sum((k - mean_index) ** 2 for k in range(len(rates))))
+        mean_error = sum(errors) / len(errors)
+        print(f"mean_error_ps = {mean_error:.1f}")
+        print(f"rate_slope_ps = {slope:.2f}")
+        bounded = max(abs(e) for e in errors) < 4 * START_LEAD_PS + 100
+        right_sign = bounded and (closed["turns"] >= 2 or mean_error * slope < 0)
         locked = settled["held"] == 1 and settled["lock_cycle"] >= 0 and right_count and right_sign
         print("figures: locked from the settling run (behavioural oscillator and dividers on the deck's own "
               "period) and the closed transistor run; spur, sub-spur and power from the closed transistor run")
