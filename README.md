@@ -77,7 +77,7 @@ The closed loop is judged in the split form. A whole transistor deck of the loop
 
 | Command | What it does |
 |---|---|
-| `make loop` | the closed loop on transistors at `CORNER=tt` and `N=21` by default (split form, see below) |
+| `make loop` | the closed loop on transistors at `CORNER=tt` and `N=21` by default (split form, see Results) |
 | `make check` | the test command: builds the measurement tool and the logic link, runs the unit tests, runs `signoff run signoff/pll.toml` whole, and prints `signoff/pending` and the total time |
 | `make dco CORNER=ff` | the oscillator bench at one corner, leaving its code table in `build/tables/` |
 | `make tables` | the gm/ID and gate-delay sweeps that size the circuits |
