@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+# Writes the PNG plots of doc/plots from a dco table and a settling-run trace.
+#   python3 doc/plots/plots.py DCO_TABLE.csv CTRL_TRACE.txt OUT_DIR
+
+import csv
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def tuning(table, out):
+    rows = [r for r in csv.DictReader(line for line in open(table) if not line.startswith("#"))]
+    figure, (coarse, fine, ffine) = plt.subplots(1, 3, figsize=(11, 3.4))
+
+    # BANDS
+    for code, label in (("0", "fine 0, fine-fine 64"), ("63", "fine 63, fine-fine 0")):
+        points = sorted((int(r["band"]), 1e6 / float(r["period_ps"])) for r in rows
+                        if r["tier"] == "band" and r["fine"] == code)
+        coarse.plot(*zip(*points), marker="o", markersize=3, label=label)
+    coarse.axhspan(332, 551, color="0.9")
+    coarse.set_xlabel("band")
+    coarse.set_ylabel("frequency (MHz)")
+    coarse.legend(fontsize=7)
+
+    # FINE AND FINE-FINE
+    for axis, tier, key, label in ((fine, "fine", "fine", "fine code"), (ffine, "ffine", "ffine", "fine-fine count")):
+        for band in sorted({r["band"] for r in rows if r["tier"] == tier}, key=int):
+            points = sorted((int(r[key]), float(r["period_ps"])) for r in rows if r["tier"] == tier and r["band"] == band)
+            axis.plot([c for c, _ in points], [t - points[0][1] for _, t in points],
+                      marker=".", markersize=2, label=f"band {band}")
+        axis.set_xlabel(label)
+        axis.set_ylabel("period change from code 0 (ps)")
+        axis.legend(fontsize=7)
+
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def lock(trace, out):
+    with open(trace) as handle:
+        names = handle.readline().split()
+        rows = [dict(zip(names, line.split())) for line in handle if line.strip()]
+    cycle = [int(r["cycle"]) for r in rows]
+    figure, (code, state) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True)
+
+    # integral in fine-fine units, with each fine code worth R of them
+    code.plot(cycle, [int(r["acc"]) / 64 for r in rows], linewidth=0.8, label="integral (fine-fine units)")
+    twin = code.twinx()
+    twin.step(cycle, [int(r["fine_code"]) for r in rows], where="post", color="C1", linewidth=0.8)
+    twin.set_ylabel("fine code", color="C1")
+    code.set_ylabel("integral")
+    state.step(cycle, [int(r["stage"]) for r in rows], where="post", label="gain stage")
+    state.step(cycle, [int(r["lock"]) for r in rows], where="post", label="lock")
+    state.set_xlabel("reference cycle")
+    state.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def main():
+    if len(sys.argv) != 4:
+        sys.exit("usage: plots.py DCO_TABLE.csv CTRL_TRACE.txt OUT_DIR")
+    table, trace, out = sys.argv[1:]
+    tuning(table, f"{out}/tuning_tt.png")
+    lock(trace, f"{out}/lock_tt.png")
+
+
+if __name__ == "__main__":
+    main()
