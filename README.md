@@ -73,6 +73,8 @@ The closed loop is judged in the split form. A whole transistor deck of the loop
 
 `locked` is 1 only when both the settling run and the closed transistor run pass.
 
+Tuning curves and the settling of the loop at tt are plotted in doc/plots/. Design failures met on the way, each with its cause and fix, are in doc/failures/, and the review of the plan is in doc/design_review.rst.
+
 ## Use
 
 | Command | What it does |
