@@ -8,7 +8,6 @@ import os
 import resource
 import subprocess
 import sys
-import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MEAS = os.path.join(ROOT, "build", "meas", "strobe-meas")
@@ -192,7 +191,7 @@ def ref_source(edges_ps, vdd, stop_ps):
     return "pwl(" + " ".join(f"{t:.3f}p {v:g}" for t, v in points) + ")"
 
 
-def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, probe_from_ps, power_window=None):
+def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None):
     vdd = env["vdd"]
     folder = os.path.join(env["dir"], name)
     os.makedirs(folder, exist_ok=True)
@@ -239,7 +238,7 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, probe_from_ps, pow
         "set wr_singlescale",
         "set wr_vecnames",
         "option method=trap",
-        f"tran 2p {stop_ps:.0f}p {probe_from_ps:.0f}p {MAX_STEP_PS:.0f}p",
+        f"tran 2p {stop_ps:.0f}p 0 {MAX_STEP_PS:.0f}p",
         f"wrdata {wave} v(ref) v(fb) v(early) v(q4) v(en) v(restart) v(lock) v(xtop.dco_out) v(ck) v(dqs90) "
         "v(ref_source) i(vsupply)",
         *([f"meas tran supply_current avg i(vsupply) from={power_window[0]:.0f}p to={power_window[1]:.0f}p"]
@@ -251,7 +250,6 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, probe_from_ps, pow
     deck = os.path.join(folder, "deck.sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    started = time.process_time()
     log = run(["ngspice", "-b", deck], folder, os.path.join(folder, "ngspice.log"))
     for bad in ("Error", "error:", "aborted", "Timestep too small"):
         if bad in log:
@@ -296,7 +294,7 @@ def open_run(env, tuning, fine, ffine):
     """Holds the code through the open and blank cycles, to time the deck's own oscillator and fb."""
     stop = STARTUP_EDGES_PS[-1] + REF_PS * 2.3
     fields = base_fields(env, tuning, fine, ffine)
-    wave, log = transistor_deck(env, "open", fields, reference(STARTUP_EDGES_PS[-1] + REF_PS, stop), stop, 0)
+    wave, log = transistor_deck(env, "open", fields, reference(STARTUP_EDGES_PS[-1] + REF_PS, stop), stop)
     stop_s = stop * 1e-12
     restart_fall = edges(wave, "v(restart)", 0, stop_s, falling=True)[0]
     fb = edges(wave, "v(fb)", restart_fall, stop_s)
@@ -351,7 +349,7 @@ def closed_run(env, tuning, fine, ffine, opened, predicted_fb_ps):
     ref = reference(aligned, stop)
     fields = base_fields(env, tuning, fine, ffine)
     start = aligned + REF_PS / 2
-    wave, log = transistor_deck(env, "closed", fields, ref, stop, 0, (start, stop))
+    wave, log = transistor_deck(env, "closed", fields, ref, stop, (start, stop))
 
     start_s, stop_s = start * 1e-12, stop * 1e-12
     counted = figures(meas("count", wave, "v(ref)", "v(xtop.dco_out)", "--from", start_s, "--to", stop_s))
