@@ -1,0 +1,68 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace model {
+
+struct DcoRow {
+    int band;
+    int fine;
+    int ffine;
+    double period_ps;
+};
+
+// Reads tier,band,fine,ffine,period_ps,duty_pct rows of any tier; # lines are comments.
+std::vector<DcoRow> read_dco_rows(const std::string& path);
+
+// Measured curve of one tier against its code. Between measured codes it is interpolated, and
+// outside them it continues with the least-squares slope of the measured sweep.
+class Sweep {
+public:
+    void add(int code, double period_ps);
+    double at(double code) const;
+    double slope() const;
+    int size() const { return static_cast<int>(points_.size()); }
+    int first() const { return points_.begin()->first; }
+    int last() const { return points_.rbegin()->first; }
+
+private:
+    std::map<int, double> points_;
+};
+
+// Period against band, fine count and fine-fine count. Each band holds a fine sweep at one
+// fine-fine count (its base) and a fine-fine sweep at one fine code. The fine-fine sweep is taken
+// as a shift that does not depend on the fine code.
+class DcoTable {
+public:
+    DcoTable() = default;
+    explicit DcoTable(const std::vector<DcoRow>& rows);
+
+    bool has_band(int band) const;
+    double period_ps(int band, double fine, double ffine) const;
+    double fine_step_ps(int band) const;
+    double ffine_step_ps(int band) const;  // negative: more enables are faster
+
+    // Band, fine code and fine-fine count (with a fraction) for a period, with the count as near
+    // its middle (32) as the fine code allows
+    struct Code {
+        int band;
+        int fine;
+        double ffine;
+    };
+    Code code_for(double target_ps) const;
+
+    double shift_ps = 0.0;  // added to every period, such as the offset of a whole deck
+
+private:
+    struct Band {
+        Sweep fine;
+        int ffine_base;
+        Sweep ffine;
+    };
+    const Band& band_of(int band) const;
+    std::map<int, Band> bands_;
+};
+
+}  // namespace model
