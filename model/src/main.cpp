@@ -97,7 +97,8 @@ Corner corner_from(const Options& options)
 
 // START
 
-// Registers of the override start, with the kick length kept under P - 1 q4 cycles
+// Registers of the override start, with the kick length kept under P - 1 q4 cycles. A start stage
+// above 0 loads the integral with the fine-fine count and its fraction.
 Registers start_registers(const Corner& corner, int n, const DcoTable::Code& code, int stage)
 {
     Registers r;
@@ -112,11 +113,14 @@ Registers start_registers(const Corner& corner, int n, const DcoTable::Code& cod
     r.set("m_acq", std::min(4, p - 1));
     double units = corner.table.fine_step_ps(code.band) / -corner.table.ffine_step_ps(code.band);
     r.set("r_carry", std::clamp(static_cast<int>(std::floor(units)), 1, 31));
-    if (stage > 0) {
-        r.set("ovr_track", 1);
+    if (stage < 0 || stage > 4)
+        throw Error("start stage must be 0 to 4");
+    if (stage > 0)
         r.set("ovr_frac", std::min(63, static_cast<int>((code.ffine - whole) * 64)));
+    if (stage == 4)
+        r.set("ovr_track", 1);
+    else if (stage > 0)
         r.set("ovr_stage", stage);
-    }
     return r;
 }
 
@@ -133,12 +137,19 @@ double first_ref_ps(unsigned seed)
 }
 
 // Override start in acquisition, from the code for a period off by the FLL's residue
-std::unique_ptr<Loop> acquisition_start(const Corner& corner, int n, unsigned seed)
+std::unique_ptr<Loop> acquisition_start(const Corner& corner, int n, unsigned seed, bool keep_lock = false)
 {
     double sign = (seed % 2 == 0) ? 1.0 : -1.0;
     auto code = corner.table.code_for(ref_period_ps / n * (1 + sign * start_error));
     auto loop = std::make_unique<Loop>(corner, seed);
-    loop->write(start_registers(corner, n, code, 0));
+    Registers registers = start_registers(corner, n, code, 0);
+    if (keep_lock) {
+        // A long run of equal decisions under a slow tone would restart the loop, which the
+        // transfer measurement cannot follow; the loop's own dynamics do not depend on these.
+        registers.set("lol_run", 63);
+        registers.set("freq_tol", 7);
+    }
+    loop->write(registers);
     loop->start(first_ref_ps(seed));
     return loop;
 }
@@ -186,7 +197,7 @@ Transfer jitter_transfer(const Corner& corner, int n, unsigned seed)
 {
     Transfer transfer;
     {
-        auto loop = acquisition_start(corner, n, seed);
+        auto loop = acquisition_start(corner, n, seed, true);
         if (!run_to_lock(*loop).held)
             throw Error("bandwidth: no lock at N = " + std::to_string(n));
         loop->run(200);
@@ -200,7 +211,7 @@ Transfer jitter_transfer(const Corner& corner, int n, unsigned seed)
     const std::vector<double> frequencies_mhz = {0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.0};
     double previous_f = 0, previous_h = 0, bandwidth = -1;
     for (double f_mhz : frequencies_mhz) {
-        auto loop = acquisition_start(corner, n, seed);
+        auto loop = acquisition_start(corner, n, seed, true);
         if (!run_to_lock(*loop).held)
             throw Error("bandwidth: no lock at N = " + std::to_string(n));
         loop->run(200);
@@ -211,7 +222,7 @@ Transfer jitter_transfer(const Corner& corner, int n, unsigned seed)
         std::vector<double> t, out;
         for (const auto& record : loop->run(cycles)) {
             if (!record.codes.lock)
-                throw Error("bandwidth: lock fell under modulation at N = " + std::to_string(n));
+                throw Error("bandwidth: lock fell under the tone at N = " + std::to_string(n));
             // fb moves with ref less the phase error that the loop leaves
             double nominal = record.ref_ps;  // modulation is small against the period
             double modulation = amplitude * std::sin(2 * M_PI * f * (nominal * 1e-12));
@@ -293,11 +304,190 @@ int command_lock(const Options& options)
     return 0;
 }
 
+int command_figures(const Options& options)
+{
+    Corner corner = corner_from(options);
+    int n_low = options.integer("n-low", 14), n_high = options.integer("n-high", 21);
+    int seeds = options.integer("seeds", 4);
+    int jitter_n = options.integer("jitter-n", 21);
+    bool bandwidth = options.integer("bandwidth", 1) != 0;
+    options.finish();
+    if (n_low < 14 || n_high > 21 || n_low > n_high || seeds < 1)
+        throw Error("N must lie in 14 to 21 and seeds be at least 1");
+
+    // lock time from reset, worst over N and reference phases
+    double worst_lock = 0;
+    int unlocked = 0, worst_n = 0;
+    for (int n = n_low; n <= n_high; ++n) {
+        double worst_here = 0;
+        for (int seed = 1; seed <= seeds; ++seed) {
+            auto loop = acquisition_start(corner, n, seed);
+            LockRun result = run_to_lock(*loop);
+            double time = result.held ? result.lock_time_us : (loop->now_ps() - loop->reset_release_ps()) * 1e-6;
+            if (!result.held)
+                ++unlocked;
+            worst_here = std::max(worst_here, time);
+        }
+        std::printf("lock_time_n%d_us = %.3f\n", n, worst_here);
+        if (worst_here > worst_lock) {
+            worst_lock = worst_here;
+            worst_n = n;
+        }
+    }
+    std::printf("lock_runs = %d\n", (n_high - n_low + 1) * seeds);
+    std::printf("unlocked_runs = %d\n", unlocked);
+    std::printf("lock_time_worst_n = %d\n", worst_n);
+    std::printf("lock_time_us = %.3f\n", worst_lock);
+
+    // jitter transfer at every N
+    if (bandwidth) {
+        double worst_bandwidth = 0;
+        for (int n = n_low; n <= n_high; ++n) {
+            Transfer transfer = jitter_transfer(corner, n, 1);
+            std::printf("bandwidth_n%d_mhz = %.3f\n", n, transfer.bandwidth_mhz);
+            std::printf("pd_rms_error_n%d_ps = %.3f\n", n, transfer.rms_error_ps);
+            std::printf("transfer_n%d:", n);
+            for (const auto& [f, h] : transfer.points)
+                std::printf(" %g MHz %.3f", f, h);
+            std::printf("\n");
+            worst_bandwidth = std::max(worst_bandwidth, transfer.bandwidth_mhz);
+        }
+        std::printf("bandwidth_mhz = %.3f\n", worst_bandwidth);
+    }
+
+    // CK jitter with and without the oscillator's noise
+    if (jitter_n > 0) {
+        Corner quiet = corner;
+        quiet.noise.on = false;
+        double rms_error = 0;
+        std::printf("limit_cycle_ps = %.3f\n", ck_jitter(quiet, jitter_n, 1, &rms_error));
+        std::printf("limit_cycle_pd_rms_ps = %.3f\n", rms_error);
+        if (corner.noise.on) {
+            std::printf("rj_ps = %.3f\n", ck_jitter(corner, jitter_n, 1, &rms_error));
+            std::printf("rj_pd_rms_ps = %.3f\n", rms_error);
+            double f0 = 1e12 / (ref_period_ps / jitter_n);
+            std::printf("free_running_rj_ps = %.3f\n",
+                        phase_noise_jitter_s(corner.noise, f0, jitter_low_hz, jitter_high_hz) * 1e12);
+        }
+    }
+    return 0;
+}
+
+// Closed transistor run's start: the given code with the integral stepped, the table shifted to
+// the deck's own period at that code, and ref placed behind the first fb edge after restart.
+int command_step(const Options& options)
+{
+    Corner corner = corner_from(options);
+    int n = options.integer("n");
+    DcoTable::Code code{options.integer("band"), options.integer("fine"), options.number("ffine")};
+    int stage = options.integer("stage");
+    double step_units = options.number("step-units");
+    double lead_ps = options.number("ref-offset-ps");
+    int cycles = options.integer("cycles");
+    corner.prescaler.fb_delay_ps = options.number("fb-delay-ps", corner.prescaler.fb_delay_ps);
+    corner.prescaler.q4_delay_ps = options.number("q4-delay-ps", corner.prescaler.q4_delay_ps);
+    corner.prescaler.latency_extra = options.integer("latency-extra", corner.prescaler.latency_extra);
+    double deck_period_ps = options.number("deck-period-ps");
+    unsigned seed = options.integer("seed", 1);
+    options.finish();
+
+    corner.table.shift_ps += deck_period_ps - corner.table.period_ps(code.band, code.fine, code.ffine);
+    DcoTable::Code start = code;
+    start.ffine += step_units;
+    if (start.ffine < 0 || start.ffine >= 64)
+        throw Error("the stepped fine-fine count leaves 0 to 63");
+
+    Loop loop(corner, seed);
+    loop.write(start_registers(corner, n, start, stage));
+    loop.align_after_restart(lead_ps);
+    loop.start(first_ref_ps(seed));
+
+    // run up to the first edge after restart, which the alignment placed
+    int guard = 0;
+    double aligned = 0;
+    while (true) {
+        const CycleRecord& record = loop.cycle();
+        if (std::abs(record.error_ps - lead_ps) < 1.0 && record.codes.fine >= 0) {
+            aligned = record.ref_ps;
+            std::printf("cycle 0 error_ps %.3f early %d fine %d ffine %d\n", record.error_ps, record.early,
+                        record.codes.fine, record.codes.ffine);
+            break;
+        }
+        if (++guard > 20)
+            throw Error("step: the reference was not aligned within 20 cycles of reset");
+    }
+    for (int k = 1; k < cycles; ++k) {
+        const CycleRecord& r = loop.cycle();
+        std::printf("cycle %d error_ps %.3f early %d fine %d ffine %d\n", k, r.error_ps, r.early, r.codes.fine,
+                    r.codes.ffine);
+    }
+    std::printf("aligned_ref_ps = %.1f\n", aligned);
+    return 0;
+}
+
+// N stepped in lock: the frequency-step response and its settling
+int command_nstep(const Options& options)
+{
+    Corner corner = corner_from(options);
+    int n = options.integer("n");
+    int to = options.integer("to");
+    std::string out_path = options.text("out");
+    int cycles = options.integer("cycles", 1000);
+    options.finish();
+    if (to < 14 || to > 21)
+        throw Error("--to must lie in 14 to 21");
+
+    auto loop = acquisition_start(corner, n, 1);
+    LockRun locked = run_to_lock(*loop);
+    if (!locked.held)
+        throw Error("nstep: no lock at N = " + std::to_string(n));
+    loop->run(50);
+
+    std::ofstream out(out_path);
+    if (!out)
+        throw Error(out_path + ": cannot write");
+    out << "cycle,ref_ps,error_ps,early,band,fine,ffine,period_ps,lock\n";
+    Registers registers = start_registers(corner, n, corner.table.code_for(ref_period_ps / n), 0);
+    registers.set("n", to);
+    loop->write(registers);
+
+    int lost = -1, regained = -1, held = 0;
+    double peak = 0;
+    for (int k = 0; k < cycles; ++k) {
+        const CycleRecord& r = loop->cycle();
+        double period = r.codes.band >= 0 ? corner.table.period_ps(r.codes.band, r.codes.fine, r.codes.ffine) : 0.0;
+        out << k << ',' << r.ref_ps << ',' << r.error_ps << ',' << r.early << ',' << r.codes.band << ','
+            << r.codes.fine << ',' << r.codes.ffine << ',' << period << ',' << r.codes.lock << '\n';
+        if (std::isfinite(r.error_ps))
+            peak = std::max(peak, std::abs(r.error_ps));
+        if (lost < 0 && !r.codes.lock)
+            lost = k;
+        if (lost >= 0 && regained < 0 && r.codes.lock)
+            regained = k;
+        if (regained >= 0)
+            held = r.codes.lock ? held + 1 : 0;
+        if (held >= hold_cycles)
+            break;
+    }
+    std::printf("step_from_n = %d\n", n);
+    std::printf("step_to_n = %d\n", to);
+    std::printf("lock_lost_cycle = %d\n", lost);
+    std::printf("lock_regained_cycle = %d\n", regained);
+    std::printf("settling_us = %.3f\n", regained >= 0 ? regained * ref_period_ps * 1e-6 : -1.0);
+    std::printf("peak_error_ps = %.1f\n", peak);
+    return 0;
+}
+
 int usage()
 {
     std::fprintf(stderr,
                  "usage: strobe-model COMMAND --table TABLE.csv --figures FIGURES.txt [options]\n"
-                 "  lock --n N [--seed S] [--trace FILE]\n");
+                 "  figures [--n-low 14] [--n-high 21] [--seeds 4] [--jitter-n 21] [--bandwidth 1]\n"
+                 "          [--pn-white DBC_HZ2 --pn-flicker DBC_HZ3]\n"
+                 "  lock --n N [--seed S] [--trace FILE]\n"
+                 "  step --n N --band B --fine F --ffine G --stage S --step-units U --ref-offset-ps P\n"
+                 "       --cycles C --deck-period-ps T [--fb-delay-ps D] [--q4-delay-ps D] [--latency-extra L]\n"
+                 "  nstep --n N --to M --out FILE.csv [--cycles C]\n");
     return 1;
 }
 
@@ -312,6 +502,12 @@ int main(int argc, char** argv)
         Options options(argc, argv, 2);
         if (command == "lock")
             return command_lock(options);
+        if (command == "figures")
+            return command_figures(options);
+        if (command == "step")
+            return command_step(options);
+        if (command == "nstep")
+            return command_nstep(options);
         return usage();
     } catch (const Error& error) {
         std::fprintf(stderr, "strobe-model: %s\n", error.what());

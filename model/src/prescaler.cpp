@@ -30,10 +30,10 @@ int Prescaler::swallow() const
 
 bool Prescaler::q4_level(int position) const
 {
+    // q2 of the 4/5 stage is high in the two states after 100, where each sub-cycle starts
     int swallow_edges = 5 * swallow();
-    if (position < swallow_edges)
-        return position % 5 < 2;
-    return (position - swallow_edges) % 4 < 2;
+    int phase = position < swallow_edges ? position % 5 : (position - swallow_edges) % 4;
+    return phase == 1 || phase == 2;
 }
 
 bool Prescaler::fb_level(int position) const

@@ -10,8 +10,8 @@ struct PrescalerFigures {
 };
 
 // Counts rising dco edges through the 4/5 stage, the swallow counter and the program counter.
-// A frame holds S sub-cycles of 5 edges, then P - S of 4; q4 is high for the first two edges of each
-// sub-cycle and fb for the first two sub-cycles of a frame.
+// A frame holds S sub-cycles of 5 edges, then P - S of 4. q4 is high for the second and third edge
+// of each sub-cycle, and fb for the first two sub-cycles of a frame.
 class Prescaler {
 public:
     struct Step {

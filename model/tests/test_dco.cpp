@@ -1,0 +1,96 @@
+#include <fstream>
+#include <string>
+
+#include "check.hpp"
+#include "dco.hpp"
+#include "error.hpp"
+
+using namespace model;
+
+namespace {
+
+// A band with a curved fine tier (steps of 5, 6 and 8 ps repeating) and a bowed fine-fine tier
+double fine_curve(int fine)
+{
+    static const double steps[3] = {5.0, 6.0, 8.0};
+    double period = 1900.0;
+    for (int k = 0; k < fine - 28; ++k)
+        period += steps[k % 3];
+    return period;
+}
+
+double ffine_curve(int ffine)
+{
+    return -0.4 * (ffine - 32) + 0.002 * (ffine - 32) * (ffine - 32);
+}
+
+std::vector<DcoRow> rows()
+{
+    std::vector<DcoRow> list;
+    for (int fine = 28; fine <= 36; ++fine)
+        list.push_back({14, fine, 32, fine_curve(fine)});
+    for (int ffine : {16, 24, 40, 48})
+        list.push_back({14, 32, ffine, fine_curve(32) + ffine_curve(ffine)});
+    return list;
+}
+
+std::string write(const std::string& folder, const std::string& name, const std::string& text)
+{
+    std::string path = folder + "/" + name;
+    std::ofstream(path) << text;
+    return path;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    std::string scratch = argc > 1 ? argv[1] : ".";
+    DcoTable table(rows());
+
+    // measured codes are exact, and codes between them follow the measured steps
+    CHECK_NEAR(table.period_ps(14, 30, 32), fine_curve(30), 1e-9);
+    CHECK_NEAR(table.period_ps(14, 33, 32) - table.period_ps(14, 32, 32), 6.0, 1e-9);
+    CHECK_NEAR(table.period_ps(14, 34, 32) - table.period_ps(14, 33, 32), 8.0, 1e-9);
+    CHECK_NEAR(table.period_ps(14, 32, 40) - table.period_ps(14, 32, 32), ffine_curve(40), 1e-9);
+    CHECK_NEAR(table.period_ps(14, 32, 20), fine_curve(32) + (ffine_curve(16) + ffine_curve(24)) / 2, 1e-9);
+
+    // the fine-fine shift applies at every fine code
+    CHECK_NEAR(table.period_ps(14, 29, 48) - table.period_ps(14, 29, 32), ffine_curve(48), 1e-9);
+
+    // Outside the sweep the least-squares slope continues from the end. The mean step is 19/3 ps,
+    // where a line through the two ends of this sweep would give 6.25.
+    double slope = table.fine_step_ps(14);
+    CHECK(slope > 6.2 && slope < 6.5);
+    CHECK_NEAR(table.period_ps(14, 38, 32) - fine_curve(36), 2 * slope, 1e-9);
+    CHECK(table.ffine_step_ps(14) < 0);
+
+    // the code for a period lands on it, with the count inside 16 to 48
+    auto code = table.code_for(fine_curve(33) - 3.0);
+    CHECK(code.band == 14);
+    CHECK(code.ffine >= 16 && code.ffine <= 48);
+    CHECK_NEAR(table.period_ps(code.band, code.fine, code.ffine), fine_curve(33) - 3.0, 1e-6);
+
+    // a shift moves every period
+    DcoTable shifted = table;
+    shifted.shift_ps = 2.5;
+    CHECK_NEAR(shifted.period_ps(14, 31, 24) - table.period_ps(14, 31, 24), 2.5, 1e-12);
+
+    // bad input
+    CHECK_THROWS(table.period_ps(13, 32, 32));
+    CHECK_THROWS(table.code_for(100.0));
+    CHECK_THROWS(DcoTable({{14, 32, 32, 1900.0}}));
+    CHECK_THROWS(read_dco_rows(scratch + "/no_such_table.csv"));
+    CHECK_THROWS(read_dco_rows(write(scratch, "garbled.csv",
+                                     "tier,band,fine,ffine,period_ps,duty_pct\npoint,14,32,32,19x0,50\n")));
+    CHECK_THROWS(read_dco_rows(write(scratch, "short.csv",
+                                     "tier,band,fine,ffine,period_ps,duty_pct\npoint,14,32,32,1900\n")));
+    CHECK_THROWS(read_dco_rows(write(scratch, "no_period.csv", "tier,band,fine,ffine,duty_pct\npoint,14,32,32,50\n")));
+    CHECK_THROWS(read_dco_rows(write(scratch, "band_range.csv",
+                                     "tier,band,fine,ffine,period_ps,duty_pct\npoint,16,32,32,1900,50\n")));
+    auto good = read_dco_rows(write(scratch, "good.csv",
+                                    "# points\ntier,band,fine,ffine,period_ps,duty_pct\npoint,14,32,32,1900.5,50\n"));
+    CHECK(good.size() == 1 && good[0].band == 14 && good[0].period_ps == 1900.5);
+
+    return check::finish();
+}

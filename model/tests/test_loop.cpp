@@ -1,0 +1,149 @@
+#include <cmath>
+#include <vector>
+
+#include "check.hpp"
+#include "error.hpp"
+#include "loop.hpp"
+
+using namespace model;
+
+namespace {
+
+// Plain table of bands 12 to 15: 250 ps a band, 6 ps a fine code, 0.35 ps a fine-fine unit
+Corner linear_corner(double ffine_unit_ps = 0.35)
+{
+    std::vector<DcoRow> rows;
+    for (int band = 12; band <= 15; ++band) {
+        for (int fine = 0; fine <= 63; ++fine)
+            rows.push_back({band, fine, 32, 1905.0 + (12 - band) * 250.0 + (fine - 32) * 6.0});
+        for (int ffine = 0; ffine <= 64; ffine += 8)
+            rows.push_back({band, 32, ffine, 1905.0 + (12 - band) * 250.0 - (ffine - 32) * ffine_unit_ps});
+    }
+    Corner corner;
+    corner.table = DcoTable(rows);
+    corner.bbpd.offset_ps = 1.0;
+    corner.bbpd.aperture_ps = 0.1;
+    return corner;
+}
+
+Registers override_start(int n, int band, int fine, int ffine)
+{
+    Registers r;
+    r.set("n", n);
+    r.set("ovr_en", 1);
+    r.set("ovr_band", band);
+    r.set("ovr_fine", fine);
+    r.set("ovr_ffine", ffine);
+    r.set("open_cycles", 1);
+    r.set("m_acq", std::min(4, n / 4 - 1));
+    return r;
+}
+
+int lock_cycle(Loop& loop, int cycles)
+{
+    for (int k = 0; k < cycles; ++k) {
+        const CycleRecord& record = loop.cycle();
+        if (record.codes.lock)
+            return record.cycle;
+    }
+    return -1;
+}
+
+}  // namespace
+
+int main()
+{
+    // The ring steps by exactly the table's period: 1905 - 250 + 6 - 4 x 0.35 = 1659.6 ps at band 13,
+    // fine 33, ffine 36, so CK edges come 3319.2 ps apart while the codes are held open.
+    {
+        Corner corner = linear_corner();
+        Loop loop(corner, 1);
+        Registers r = override_start(21, 13, 33, 36);
+        r.set("open_cycles", 15);
+        loop.write(r);
+        loop.record_ck(true);
+        loop.start();
+        loop.run(14);
+        const auto& edges = loop.ck_edges();
+        CHECK(edges.size() > 40);
+        double largest = 0;
+        for (std::size_t i = 1; i < edges.size(); ++i)
+            largest = std::max(largest, std::abs(edges[i] - edges[i - 1] - 3319.2));
+        CHECK(largest < 1e-6);
+    }
+
+    // A locked loop at N = 21 from a 0.3% start, and its phase error within a few kicks of zero
+    {
+        Corner corner = linear_corner();
+        auto code = corner.table.code_for(40000.0 / 21 * 1.003);
+        Loop loop(corner, 2);
+        loop.write(override_start(21, code.band, code.fine, static_cast<int>(code.ffine)));
+        loop.start();
+        int locked = lock_cycle(loop, 400);
+        CHECK(locked > 0 && locked < 300);
+        double largest = 0;
+        for (const auto& record : loop.run(100)) {
+            CHECK(record.codes.lock);
+            largest = std::max(largest, std::abs(record.error_ps));
+        }
+        CHECK(largest < 30.0);
+
+        // a wrong divide ratio drops lock
+        loop.force_modulus(20);
+        bool dropped = false;
+        for (const auto& record : loop.run(80))
+            dropped = dropped || !record.codes.lock;
+        CHECK(dropped);
+    }
+
+    // the reference stopping drops lock, which returns after it comes back
+    {
+        Corner corner = linear_corner();
+        auto code = corner.table.code_for(40000.0 / 20);
+        Loop loop(corner, 3);
+        loop.write(override_start(20, code.band, code.fine, static_cast<int>(code.ffine)));
+        loop.start();
+        CHECK(lock_cycle(loop, 400) > 0);
+        loop.run(20);
+        loop.ref_gap(12);
+        const CycleRecord& after = loop.cycle();
+        CHECK(!after.codes.lock);
+        CHECK(lock_cycle(loop, 600) > 0);
+    }
+
+    // A fine-fine tier of the wrong sign never locks: the integral runs away from the target.
+    {
+        Corner corner = linear_corner(-0.35);
+        Loop loop(corner, 4);
+        loop.write(override_start(21, 13, 10, 32));
+        loop.start();
+        CHECK(lock_cycle(loop, 400) < 0);
+    }
+
+    // a small frequency step in lock is absorbed without losing lock
+    {
+        Corner corner = linear_corner();
+        auto code = corner.table.code_for(40000.0 / 21);
+        Loop loop(corner, 5);
+        loop.write(override_start(21, code.band, code.fine, static_cast<int>(code.ffine)));
+        loop.start();
+        CHECK(lock_cycle(loop, 400) > 0);
+        loop.run(30);
+        loop.period_step(0.1);
+        bool held = true;
+        for (const auto& record : loop.run(150))
+            held = held && record.codes.lock;
+        CHECK(held);
+    }
+
+    // a band code that is not one-hot while the ring runs is an error
+    {
+        Corner corner = linear_corner();
+        Loop loop(corner, 6);
+        loop.write(override_start(21, 3, 32, 32));
+        loop.start();
+        CHECK_THROWS(loop.run(10));
+    }
+
+    return check::finish();
+}
