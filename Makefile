@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 SIGNOFF_CONFIG := signoff/pll.toml
 
-.PHONY: all meas tables dco loop prescaler bbpd dcc div2 logic cosim model layout datasheet check clean
+.PHONY: all meas tables dco loop prescaler bbpd dcc div2 logic cosim model model-build layout datasheet check clean
 
 all: meas cosim
 
@@ -39,8 +39,26 @@ prescaler bbpd dcc div2: meas
 logic:
 	bash tb/run.sh
 
+# LOOP MODEL
+# make model [CORNER=tt] runs the model bench and records its figures; STEP=M also steps N to M in lock.
+model-build:
+	verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv
+	cmake -S model -B build/model -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/model -j4
+	ctest --test-dir build/model --output-on-failure
+
+model: meas model-build
+	signoff sim $(SIGNOFF_CONFIG) model --corner $(CORNER) | tee build/model/result_$(CORNER).txt
+	grep -q "^lock_time_us = " build/model/result_$(CORNER).txt
+ifdef STEP
+	build/model/strobe-model nstep --n $(N) --to $(STEP) \
+		--table build/signoff/pll.sim.model/spec/model/$(CORNER)/model_table.csv \
+		--figures build/signoff/pll.sim.model/spec/model/$(CORNER)/model_figures.txt \
+		--out build/model/step_$(N)_$(STEP)_$(CORNER).csv | tee build/model/step_$(N)_$(STEP)_$(CORNER).txt
+endif
+
 # NOT BUILT YET
-model layout datasheet:
+layout datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

@@ -388,10 +388,12 @@ int command_step(const Options& options)
     corner.prescaler.q4_delay_ps = options.number("q4-delay-ps", corner.prescaler.q4_delay_ps);
     corner.prescaler.latency_extra = options.integer("latency-extra", corner.prescaler.latency_extra);
     double deck_period_ps = options.number("deck-period-ps");
+    double offset_pct = options.number("offset-pct", 0.0);
     unsigned seed = options.integer("seed", 1);
     options.finish();
 
-    corner.table.shift_ps += deck_period_ps - corner.table.period_ps(code.band, code.fine, code.ffine);
+    corner.table.shift_ps += deck_period_ps * (1 + offset_pct / 100) -
+                             corner.table.period_ps(code.band, code.fine, code.ffine);
     DcoTable::Code start = code;
     start.ffine += step_units;
     if (start.ffine < 0 || start.ffine >= 64)
@@ -405,23 +407,27 @@ int command_step(const Options& options)
     // run up to the first edge after restart, which the alignment placed
     int guard = 0;
     double aligned = 0;
-    while (true) {
-        const CycleRecord& record = loop.cycle();
-        if (std::abs(record.error_ps - lead_ps) < 1.0 && record.codes.fine >= 0) {
-            aligned = record.ref_ps;
-            std::printf("cycle 0 error_ps %.3f early %d fine %d ffine %d\n", record.error_ps, record.early,
-                        record.codes.fine, record.codes.ffine);
-            break;
-        }
-        if (++guard > 20)
-            throw Error("step: the reference was not aligned within 20 cycles of reset");
-    }
-    for (int k = 1; k < cycles; ++k) {
+    int lock_cycle = -1, held = 0;
+    for (int k = 0; k < cycles;) {
         const CycleRecord& r = loop.cycle();
-        std::printf("cycle %d error_ps %.3f early %d fine %d ffine %d\n", k, r.error_ps, r.early, r.codes.fine,
-                    r.codes.ffine);
+        if (k == 0) {
+            if (!(std::abs(r.error_ps - lead_ps) <= 1.0)) {
+                if (++guard > 20)
+                    throw Error("step: the reference was not aligned within 20 cycles of reset");
+                continue;
+            }
+            aligned = r.ref_ps;
+        }
+        std::printf("cycle %d error_ps %.3f early %d fine %d ffine %d lock %d\n", k, r.error_ps, r.early,
+                    r.codes.fine, r.codes.ffine, r.codes.lock);
+        if (lock_cycle < 0 && r.codes.lock)
+            lock_cycle = k;
+        held = r.codes.lock ? held + 1 : 0;
+        ++k;
     }
     std::printf("aligned_ref_ps = %.1f\n", aligned);
+    std::printf("lock_cycle = %d\n", lock_cycle);
+    std::printf("held_to_end = %d\n", lock_cycle >= 0 && held == cycles - lock_cycle ? 1 : 0);
     return 0;
 }
 
@@ -486,7 +492,8 @@ int usage()
                  "          [--pn-white DBC_HZ2 --pn-flicker DBC_HZ3]\n"
                  "  lock --n N [--seed S] [--trace FILE]\n"
                  "  step --n N --band B --fine F --ffine G --stage S --step-units U --ref-offset-ps P\n"
-                 "       --cycles C --deck-period-ps T [--fb-delay-ps D] [--q4-delay-ps D] [--latency-extra L]\n"
+                 "       --cycles C --deck-period-ps T [--offset-pct X] [--fb-delay-ps D] [--q4-delay-ps D]\n"
+                 "       [--latency-extra L]\n"
                  "  nstep --n N --to M --out FILE.csv [--cycles C]\n");
     return 1;
 }

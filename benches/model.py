@@ -1,0 +1,475 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import resource
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL = os.path.join(ROOT, "build", "model", "strobe-model")
+MEAS = os.path.join(ROOT, "build", "meas", "strobe-meas")
+OSC_NOISE = os.path.join(ROOT, "benches", "osc_noise.py")
+
+REF_PS = 40000.0
+N_LOW, N_HIGH = 14, 21
+JITTER_N = 21
+SEEDS = 4
+
+# Oscillator points. Three probe bands at two fine codes place every target, then each N gets a
+# fine sweep around its own code and fine-fine counts at that code. The 525 MHz code, where
+# jitter and the fine-fine step matter most, gets a wider sweep.
+PROBE_BANDS = (7, 11, 15)
+PROBE_FINE = (16, 48)
+FINE_HALF = 2
+FINE_HALF_525 = 3
+FFINE_COUNTS = (16, 48)
+FFINE_COUNTS_525 = (8, 16, 24, 40, 48, 56)
+
+# Prescaler deck at the 525 MHz period: P = 5, S = 1, restart released half a clock cycle after an edge
+PRESCALER_CYCLES_HELD = 8
+PRESCALER_FRAMES = 2
+STEPS_A_CYCLE = 50
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("missing environment: " + " ".join(missing))
+    for path in (MODEL, MEAS, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]):
+        if not os.path.exists(path):
+            raise BenchError(f"{path} is missing (make meas model)")
+    return {
+        "dir": os.environ["SIGNOFF_DIR"],
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        name, equal, value = line.partition("=")
+        if equal:
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                pass
+    return values
+
+
+def run(command, folder, log_name, env=None):
+    log = os.path.join(folder, log_name)
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=ROOT, env=env, stdout=handle, stderr=subprocess.STDOUT)
+    text = open(log, errors="replace").read()
+    if result.returncode != 0:
+        raise BenchError(f"{' '.join(command[:2])} failed, see {log}")
+    return text
+
+
+# OSCILLATOR POINTS
+
+class Points:
+    def __init__(self, env):
+        self.env = env
+        self.periods = {}
+        self.runs = 0
+
+    def measure(self, codes):
+        codes = sorted(set(codes) - set(self.periods), key=lambda c: (-c[0], c[1], c[2]))
+        if not codes:
+            return
+        self.runs += 1
+        folder = os.path.join(self.env["dir"], f"points_{self.runs}")
+        os.makedirs(folder, exist_ok=True)
+        out = os.path.join(folder, "points.csv")
+        text = ";".join(f"{b},{f},{g}" for b, f, g in codes)
+        run([sys.executable, os.path.join(ROOT, "benches", "dco.py"), "--points", text, "--out", out],
+            folder, "dco.log", dict(os.environ, SIGNOFF_DIR=folder))
+        with open(out) as handle:
+            for line in handle:
+                if line.startswith("#") or line.startswith("tier"):
+                    continue
+                fields = line.strip().split(",")
+                self.periods[(int(fields[1]), int(fields[2]), int(fields[3]))] = float(fields[4])
+        missing = [code for code in codes if code not in self.periods]
+        if missing:
+            raise BenchError(f"dco points gave no period for {missing}")
+
+    def write(self, path):
+        with open(path, "w") as handle:
+            handle.write(f"# dco points of the model bench, corner {self.env['corner']}\n")
+            handle.write("tier,band,fine,ffine,period_ps,duty_pct\n")
+            for (band, fine, ffine), period in sorted(self.periods.items()):
+                handle.write(f"point,{band},{fine},{ffine},{period:.4f},50\n")
+
+
+def quadratic(points):
+    """Quadratic through three (x, y) points, as a function."""
+    (x0, y0), (x1, y1), (x2, y2) = points
+
+    def value(x):
+        return (y0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
+                + y1 * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2))
+                + y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1)))
+    return value
+
+
+def operating_codes(points):
+    """Band and fine code for each N, placed from the probe bands."""
+    low = quadratic([(b, points.periods[(b, PROBE_FINE[0], 32)]) for b in PROBE_BANDS])
+    high = quadratic([(b, points.periods[(b, PROBE_FINE[1], 32)]) for b in PROBE_BANDS])
+    codes = {}
+    for n in range(N_LOW, N_HIGH + 1):
+        target = REF_PS / n
+        band = min(range(16), key=lambda b: abs((low(b) + high(b)) / 2 - target))
+        fine = PROBE_FINE[0] + (PROBE_FINE[1] - PROBE_FINE[0]) * (target - low(band)) / (high(band) - low(band))
+        codes[n] = (band, min(max(round(fine), 0), 63))
+    return codes
+
+
+def sweep_codes(band, fine, half, counts):
+    fines = [f for f in range(fine - half, fine + half + 1) if 0 <= f <= 63]
+    return [(band, f, 32) for f in fines] + [(band, fine, g) for g in counts]
+
+
+def dco_points(env):
+    points = Points(env)
+    points.measure([(b, f, 32) for b in PROBE_BANDS for f in PROBE_FINE])
+    placed = operating_codes(points)
+    wanted = []
+    for n, (band, fine) in placed.items():
+        wide = n == JITTER_N
+        wanted += sweep_codes(band, fine, FINE_HALF_525 if wide else FINE_HALF,
+                              FFINE_COUNTS_525 if wide else FFINE_COUNTS)
+    points.measure(wanted)
+
+    # A target that the fine-fine range at the measured codes cannot reach moves the sweep once.
+    again = []
+    for n, (band, fine) in placed.items():
+        target = REF_PS / n
+        fines = sorted(f for b, f, g in points.periods if b == band and g == 32)
+        shift = points.periods[(band, fine, 16)] - points.periods[(band, fine, 48)]
+        lowest = points.periods[(band, fines[0], 32)] - shift / 2
+        highest = points.periods[(band, fines[-1], 32)] + shift / 2
+        if not lowest <= target <= highest:
+            step = (points.periods[(band, fines[-1], 32)] - points.periods[(band, fines[0], 32)]) / (len(fines) - 1)
+            moved = min(max(round(fine + (target - points.periods[(band, fine, 32)]) / step), 0), 63)
+            again += sweep_codes(band, moved, FINE_HALF, FFINE_COUNTS)
+    points.measure(again)
+    return points
+
+
+# PRESCALER
+
+def prescaler_deck(env, folder, period_ps, wave):
+    vdd = env["vdd"]
+    release_ps = (PRESCALER_CYCLES_HELD + 0.5) * period_ps + 100
+    stop_ps = release_ps + ((PRESCALER_FRAMES + 1) * 21 + 4) * period_ps
+
+    def pwl(name, level, change_ps=None, after=None):
+        if change_ps is None:
+            return f"v{name} {name}_src 0 {level * vdd:g}\nr{name} {name}_src {name} 2k"
+        return (f"v{name} {name}_src 0 pwl(0 {level * vdd:g} {change_ps:.1f}p {level * vdd:g} "
+                f"{change_ps + 50:.1f}p {after * vdd:g})\nr{name} {name}_src {name} 2k")
+
+    step = period_ps / STEPS_A_CYCLE
+    lines = [
+        f"* model bench, prescaler delays at the 525 MHz period, corner {env['corner']}",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        "",
+        ".subckt bench_inv a y vdd vss wn=0.5u wp=1u",
+        "xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34u} as={wn*0.34u} pd={2*(wn+0.34u)} ps={2*(wn+0.34u)}",
+        "xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*(wp+0.34u)} ps={2*(wp+0.34u)}",
+        ".ends bench_inv",
+        "",
+        "vdd vdd 0 {vdd}",
+        "",
+        "* CLOCK",
+        "* A stand-in for the dco output buffer drives clk, with the dco output wire and the dcc input inverter.",
+        f"vclk clk_src 0 pulse(0 {vdd:g} 100p 50p 50p {period_ps / 2 - 50:.2f}p {period_ps:.2f}p)",
+        "rclk clk_src clk_drive 2k",
+        "xdrive1 clk_drive clk_mid vdd 0 bench_inv",
+        "xdrive2 clk_mid clk vdd 0 bench_inv wn=1u wp=2u",
+        "cclk_wire clk 0 15f",
+        "xdcc_in clk dcc_in vdd 0 bench_inv",
+        "cdcc_in dcc_in 0 1f",
+        "",
+        "* CONTROL LINES, N = 21",
+        pwl("p0", 1), pwl("p1", 0), pwl("p2", 1), pwl("s0", 1), pwl("s1", 0),
+        pwl("cal", 1, 4 * period_ps, 0),
+        pwl("restart", 1, release_ps, 0),
+        "",
+        "xdut clk p0 p1 p2 s0 s1 cal restart q4 fb vdd 0 prescaler",
+        "",
+        "* LOADS",
+        "cfb_wire fb 0 7.5f",
+        "xbbpd_in fb bbpd_in vdd 0 bench_inv",
+        "cbbpd_in bbpd_in 0 1f",
+        "cq4 q4 0 10.3f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option method=trap",
+        f"tran {step:.3f}p {stop_ps:.1f}p 0 {step:.3f}p",
+        f"wrdata {wave} v(clk) v(fb) v(q4) v(restart)",
+        ".endc",
+        ".end",
+    ]
+    with open(os.path.join(folder, "prescaler.sp"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def edges(wave, column, level, falling=False):
+    command = [MEAS, "edges", wave, column, "--level", f"{level:g}"]
+    if falling:
+        command.append("--falling")
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"strobe-meas edges {column}: {result.stderr.strip()}")
+    return [float(v) * 1e12 for v in result.stdout.split()]
+
+
+def prescaler_figures(env, period_ps):
+    folder = os.path.join(env["dir"], "prescaler")
+    os.makedirs(folder, exist_ok=True)
+    wave = os.path.join(folder, "prescaler.txt")
+    prescaler_deck(env, folder, period_ps, wave)
+    log = run(["ngspice", "-b", os.path.join(folder, "prescaler.sp")], folder, "ngspice.log")
+    for bad in ("Error", "error:", "Timestep too small", "aborted"):
+        if bad in log:
+            raise BenchError(f"prescaler deck: ngspice reported '{bad}', see {folder}/ngspice.log")
+    level = env["vdd"] / 2
+    clk = edges(wave, "v(clk)", level)
+    fb = edges(wave, "v(fb)", level)
+    q4 = edges(wave, "v(q4)", level)
+    release = edges(wave, "v(restart)", level, falling=True)
+    if len(release) != 1:
+        raise BenchError("prescaler deck: restart did not fall once")
+    after = [t for t in fb if t > release[0]]
+    if len(after) < PRESCALER_FRAMES + 1:
+        raise BenchError(f"prescaler deck: {len(after)} fb edges after restart")
+
+    def delay(edge):
+        before = [t for t in clk if t < edge]
+        if not before:
+            raise BenchError("prescaler deck: an output edge before the first clk edge")
+        return edge - before[-1]
+
+    latency = sum(1 for t in clk if release[0] < t < after[0])
+    counts = [sum(1 for t in clk if a < t <= b) for a, b in zip(after, after[1:])]
+    if any(c != 21 for c in counts):
+        raise BenchError(f"prescaler deck: fb periods of {counts} clk cycles at N = 21")
+    q4_after = [t for t in q4 if t > after[0]]
+    return {
+        "fb_delay_ps": sum(delay(t) for t in after) / len(after),
+        "q4_delay_ps": sum(delay(t) for t in q4_after) / len(q4_after),
+        "latency_extra": latency - 21,
+    }
+
+
+# BBPD
+
+# One short cycle a trial with ref high for 2 ns, as in the bbpd bench but with fewer bisection steps:
+# the offset to 0.08 ps and each edge of the aperture to 0.08 ps.
+BBPD_DECK = """model bench, bbpd offset and aperture
+.include {header}
+.include {netlist}
+
+.param delay=0
+vdd vdd 0 {{vdd}}
+
+* INPUTS
+* Both pins are driven alike, with 50 ps edges through 2 kOhm. delay is how far fb leads ref.
+vref ref_src 0 pulse(0 {{vdd}} {{2n-25p}} 50p 50p {{2n-50p}} 40n)
+rref ref_src ref 2k
+vfb fb_src 0 pulse(0 {{vdd}} {{2n-25p-delay}} 50p 50p {{3n-50p}} 40n)
+rfb fb_src fb 2k
+
+xdut ref fb early vdd 0 bbpd
+cearly early 0 9f
+
+.control
+set num_threads=1
+set half = {half}
+
+* Ends of the range. early keeps its power-up level until the falling ref edge, so the delay to early
+* is read from whichever end changes it.
+foreach end -10e-12 10e-12
+  alterparam delay=$end
+  reset
+  tran 1p 5.6n 0 5p
+  let value = -1
+  let tfall = -1
+  let tout = -1
+  meas tran value find v(early) at=5.5n
+  meas tran tfall when v(ref)=$half fall=1
+  meas tran tout when v(early)=$half cross=1 td=$&tfall
+  echo end $end $&value $&tfall $&tout
+end
+
+* offset
+set low = -10e-12
+set high = 10e-12
+repeat 8
+  let mid = ($low + $high) / 2
+  set mid = "$&mid"
+  alterparam delay=$mid
+  reset
+  tran 1p 5.6n 0 5p
+  let value = -1
+  meas tran value find v(early) at=5.5n
+  if value < -0.5
+    echo trial failed
+    quit 1
+  end
+  if value > $half
+    set high = $mid
+  else
+    set low = $mid
+  end
+end
+let offset = ($low + $high) / 2
+set offset = "$&offset"
+echo offset $offset
+
+* aperture, each side of the offset
+foreach side -1 1
+  set near = $offset
+  let far = $offset + $side * 5e-12
+  set far = "$&far"
+  repeat 6
+    let mid = ($near + $far) / 2
+    set mid = "$&mid"
+    alterparam delay=$mid
+    reset
+    tran 1p 3n 0 5p
+    let tshut = -1
+    let vref = -1
+    let vfb = -1
+    meas tran tshut when v(xdut.refd)=$half rise=1
+    meas tran vref find v(xdut.reffirst) at=$&tshut
+    meas tran vfb find v(xdut.fbfirst) at=$&tshut
+    if tshut < 0 | vref < -0.5 | vfb < -0.5
+      echo trial failed
+      quit 1
+    end
+    if abs(vref - vfb) > $half
+      set far = $mid
+    else
+      set near = $mid
+    end
+  end
+  echo resolved $side $far
+end
+.endc
+.end
+"""
+
+
+def bbpd_figures(env):
+    folder = os.path.join(env["dir"], "bbpd")
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, "flip.sp")
+    with open(deck, "w") as handle:
+        handle.write(BBPD_DECK.format(header=env["header"], netlist=env["netlist"], half=env["vdd"] / 2))
+    log = run(["ngspice", "-b", deck], folder, "ngspice.log")
+    # One end may leave early where it powered up, so its delay measure fails and is passed over.
+    errors = [line for line in log.splitlines() if "rror" in line and "measure  tout" not in line]
+    if "trial failed" in log or errors:
+        raise BenchError(f"bbpd deck failed, see {folder}/ngspice.log")
+    found, delays = {}, []
+    for line in log.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "end":
+            lead, value, fall, out = (float(v) for v in fields[1:5])
+            if value < -0.5 or (lead > 0) != (value > env["vdd"] / 2):
+                raise BenchError(f"bbpd deck: wrong decision with fb {lead * 1e12:g} ps ahead")
+            if fall > 0 and out > fall:
+                delays.append(out - fall)
+            found[f"end{lead > 0}"] = True
+        elif fields and fields[0] in ("offset", "resolved"):
+            found[fields[0] if fields[0] != "resolved" else f"resolved{fields[1]}"] = [float(v) for v in fields[1:]]
+    if set(found) != {"endTrue", "endFalse", "offset", "resolved-1", "resolved1"} or not delays:
+        raise BenchError(f"bbpd deck printed {sorted(found)} and {len(delays)} delays, see {folder}/ngspice.log")
+    return {
+        "bbpd_offset_ps": found["offset"][0] * 1e12,
+        "bbpd_aperture_ps": (found["resolved1"][1] - found["resolved-1"][1]) * 1e12,
+        "clk_to_early_ps": max(delays) * 1e12,
+    }
+
+
+# PHASE NOISE
+
+def phase_noise(env, args):
+    if args.pn_white is not None and args.pn_flicker is not None:
+        return args.pn_white, args.pn_flicker, "command line"
+    if env["corner"] != "tt" or not os.path.exists(OSC_NOISE):
+        return None
+    folder = os.path.join(env["dir"], "osc_noise")
+    os.makedirs(folder, exist_ok=True)
+    values = figures(run([sys.executable, OSC_NOISE], folder, "osc_noise.log", dict(os.environ, SIGNOFF_DIR=folder)))
+    for name in ("pn_white_dbc_hz2", "pn_flicker_dbc_hz3"):
+        if name not in values:
+            raise BenchError(f"osc_noise.py printed no {name}, see {folder}/osc_noise.log")
+    return values["pn_white_dbc_hz2"], values["pn_flicker_dbc_hz3"], "benches/osc_noise.py"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--pn-white", type=float, help="L(f) f^2 of the 1/f^2 part, dBc Hz^2")
+    parser.add_argument("--pn-flicker", type=float, help="L(f) f^3 of the 1/f^3 part, dBc Hz^3")
+    args = parser.parse_args()
+    if (args.pn_white is None) != (args.pn_flicker is None):
+        parser.error("--pn-white and --pn-flicker go together")
+    try:
+        env = environment()
+        points = dco_points(env)
+        table = os.path.join(env["dir"], "model_table.csv")
+        points.write(table)
+        print(f"dco_points = {len(points.periods)}")
+
+        blocks = prescaler_figures(env, REF_PS / JITTER_N)
+        blocks.update(bbpd_figures(env))
+        corner_file = os.path.join(env["dir"], "model_figures.txt")
+        with open(corner_file, "w") as handle:
+            for name, value in blocks.items():
+                handle.write(f"{name} = {value:.4f}\n")
+                print(f"{name} = {value:.4f}")
+
+        command = [MODEL, "figures", "--table", table, "--figures", corner_file,
+                   "--n-low", str(N_LOW), "--n-high", str(N_HIGH), "--seeds", str(SEEDS)]
+        noise = phase_noise(env, args)
+        if noise:
+            command += ["--pn-white", f"{noise[0]:g}", "--pn-flicker", f"{noise[1]:g}"]
+            print(f"pn_white_dbc_hz2 = {noise[0]:g}")
+            print(f"pn_flicker_dbc_hz3 = {noise[1]:g}")
+            print(f"phase noise from {noise[2]}")
+        else:
+            print("no phase-noise estimate at this corner: rj_ps is not printed and the transfer runs without noise")
+        print("lock time from the override start in acquisition, 0.3% off frequency, because the searches "
+              "are not in the logic yet")
+        print(run(command, env["dir"], "model.log").strip())
+    except BenchError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    finally:
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
