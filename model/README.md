@@ -1,0 +1,119 @@
+# Loop model
+
+The loop model is an event-driven C++17 simulation of the closed abbey-strobe loop. The logic is the real pll_ctrl, Verilated and clocked on `ref` and `q4`. The analog blocks are replaced by the figures that their transistor decks give at the same corner:
+
+- The oscillator steps one period at a time, T(band, fine, ffine), from the dco points of that corner. The period is read at the start of each cycle from the code lines as they stand then, and a random period error is added when a phase-noise estimate is given.
+- The prescaler counts rising oscillator edges through the 4/5 stage, the swallow counter and the program counter, with `cal`, `restart` and the measured delays from the clock edge to `fb` and to `q4`.
+- The bbpd is an arbiter between the rising `ref` and `fb` edges. `early` is 1 when `fb` rose first by more than the measured offset and is still high at the `ref` edge. Inside the measured aperture the decision is a seeded coin. `early` changes the measured delay after the falling `ref` edge.
+- The code lines reach the blocks 200 ps after the logic's clock edge. This delay is assumed, because no netlist of the logic exists yet.
+
+Because the model is the logic itself plus measured block figures, one description of the loop serves the model bench, the loop bench's comparison run and the logic bench.
+
+## Oscillator table
+
+The model reads rows of `tier,band,fine,ffine,period_ps,duty_pct` in any tier, either the `--points` output of benches/dco.py or the whole table of `make dco`. For each band it takes the fine sweep at the fine-fine count that most rows share, and the fine-fine sweep at the fine code that most of the other rows share. A band without both sweeps is left out.
+
+- Between measured codes a sweep is interpolated linearly. Outside them it continues from the end code with the least-squares slope of the whole sweep, never with a line through its two ends.
+- The fine-fine sweep is applied as a shift that does not depend on the fine code. The model bench measures it at each operating fine code, where the loop runs.
+- The fine code counts the high `fine` lines and the fine-fine count the high `ffine` lines, so the kick and the sigma-delta line 63 move the period as they do on the ring.
+
+## Oscillator noise
+
+The phase noise of the free-running ring is given as two coefficients, L(f)·f² of the 1/f² part (`pn_white_dbc_hz2`) and L(f)·f³ of the 1/f³ part (`pn_flicker_dbc_hz3`). The white part becomes an independent period error of σ = √(L·f²/f0³) each cycle. The flicker part becomes a fractional frequency error with the one-sided density h/f, h = 2·L·f³/f0², built from first-order sections two to a decade between 100 Hz and 50 MHz. Each section has the variance h·ln√10, and the sum follows h/f to within a fraction of a dB between the end poles.
+
+## Figures
+
+| Figure | Definition |
+|---|---|
+| `lock_time_us` | Worst time from reset release to the rising `lock`, over N = 14 to 21 and 4 seeded reference phases each, where `lock` must then hold for 24 cycles. A run that does not lock within 1,000 cycles counts with its whole length. |
+| `bandwidth_mhz` | Worst over N of the −3 dB point of the jitter transfer from `ref` to `fb`. The reference is phase-modulated by a tone whose amplitude is the rms bbpd phase error of the locked loop, and the tone in `fb` is fitted by least squares at 13 frequencies from 0.1 to 11 MHz. The point is interpolated in log frequency where the gain first falls below 1/√2. |
+| `rj_ps` | rms time error of the CK rising edges (every second oscillator edge) from 10 kHz to 12.5 MHz at N = 21, with the oscillator noise on. It comes from a Hann-windowed periodogram of 2^18 edges (1 ms) after a straight line is removed. |
+| `limit_cycle_ps` | The same integral with the noise off, which is the bang-bang limit cycle alone. |
+
+`rj_ps` includes the limit cycle, because in a noisy bang-bang loop the two cannot be separated. Jitter added by the dcc, the divider and the buffers is not included.
+
+Under the tone the transfer runs set `lol_run` to 63 and `freq_tol` to 7. A long run of equal decisions at a low tone frequency would otherwise restart the loop, which a transfer measurement cannot follow. These fields do not enter the loop's dynamics.
+
+The searches are not in the logic yet, so every run starts under override: band, fine and fine-fine from the table for a period 0.3% off the target (the residue that the fine FLL may leave, alternating in sign with the seed), in acquisition, with one open cycle. `m_acq` is set to P − 1 (at most 4) and R to the whole number of fine-fine units in the measured fine step. Once the searches are in, lock time will be taken from reset without override.
+
+## Build and test
+
+`make model-build` lints pll_ctrl with `verilator --lint-only -Wall`, Verilates it into build/model through CMake and builds the library `strobe_model`, the tool `build/model/strobe-model` and the unit tests, and runs them. Verilated files are generated in the build tree only.
+
+| Test | Known answer |
+|---|---|
+| dco | periods at measured codes, interpolation across a graded fine tier, the least-squares slope outside the sweep, the code for a period, and garbled, short or out-of-range rows that must fail |
+| prescaler | N edges a frame for N = 14 to 21 with S sub-cycles of 5, q4 at exactly a quarter of the clock with `cal`, the first `fb` edge N plus the latency after `restart`, a forced modulus |
+| bbpd | early for `fb` ahead of the offset and not behind it, in both signs of the lead and of the offset, a coin inside the aperture only, the sign of the phase error |
+| jitter | a tone in and out of the band, white samples, a ramp removed, the phase-noise integral worked by hand, the white period error against √(L·f²/f0³), and the edge jitter of a free-running ring against the integral of its own phase-noise curve |
+| loop | the period of a held code on CK, lock at N = 21 from 0.3% off, loss of lock on a wrong divide ratio and on a stopped reference, no lock with a fine-fine tier of the wrong sign, a small frequency step absorbed in lock, a band code that is not one-hot |
+
+## Library
+
+The logic bench and the loop bench can use the model through `loop.hpp`.
+
+| Call | Action |
+|---|---|
+| `Corner` | the dco table (`DcoTable`), `PrescalerFigures`, `BbpdFigures`, `PhaseNoise` and the code delay; `read_corner(table, figures)` fills it from the two files that the model bench writes |
+| `Loop(corner, seed)` | a loop in reset; the seed sets the bbpd coin and the oscillator noise |
+| `write(Registers)` | writes register fields by name (`Registers::set("n", 18)`), before `start()` or while running |
+| `start(first_ref_ps)` | holds reset for two reference cycles and releases it a quarter cycle after a falling `ref` edge |
+| `cycle()`, `run(n)` | runs one or n reference cycles and returns a `CycleRecord` each: time of the `ref` edge, phase error (`ref` minus the nearest `fb` edge, ps), the decision, and the code lines and `lock` after the logic has acted on the edge |
+| `ref_gap(n)` | the next n rising `ref` edges are missing |
+| `period_step(ps)` | every oscillator period from now on is longer by this |
+| `force_modulus(n)` | the prescaler divides by n whatever `p` and `s` say (a wrong S), 0 to follow them again |
+| `ref_step(ps)`, `ref_modulation(ps, hz)` | a reference phase step, or a sinusoidal reference phase modulation |
+| `align_after_restart(ps)` | places `ref` this far behind the first `fb` edge after `restart` falls |
+| `record_ck(true)`, `ck_edges()` | CK edge times for jitter |
+
+## Commands
+
+```
+strobe-model COMMAND --table TABLE.csv --figures FIGURES.txt [options]
+```
+
+The figures file holds `name = number` lines: `fb_delay_ps`, `q4_delay_ps`, `latency_extra` (clock edges from `restart` falling to the first `fb` edge, less N), `bbpd_offset_ps`, `bbpd_aperture_ps`, `clk_to_early_ps` and, if given, `code_delay_ps`. `--pn-white` and `--pn-flicker` switch the oscillator noise on. The tool exits with 2 on a bad input or a loop that cannot run, and with 1 on a bad command line.
+
+| Command | Prints |
+|---|---|
+| `figures [--n-low 14 --n-high 21 --seeds 4 --jitter-n 21 --bandwidth 1]` | lock time at each N and the worst, the transfer at each N and the worst bandwidth, `limit_cycle_ps`, and `rj_ps` with noise |
+| `lock --n N [--seed S --trace FILE]` | lock cycle and time of one run, and a CSV of every cycle |
+| `step` (below) | the phase error at each reference cycle of the closed transistor run's start |
+| `nstep --n N --to M --out FILE.csv [--cycles 1000]` | the response to a change of N in lock |
+
+### Closed-run start
+
+The loop bench runs the model from the same start as its closed transistor run and compares the two phase-error trajectories:
+
+```
+strobe-model step --table T --figures F --n 21 --band 14 --fine 33 --ffine 31.40 \
+    --stage 2 --step-units 3 --ref-offset-ps 20 --cycles 10 \
+    --fb-delay-ps 557.6 --q4-delay-ps 168.9 --latency-extra 0 --deck-period-ps 1904.1
+```
+
+| Option | Meaning |
+|---|---|
+| `--band --fine --ffine` | start code; `--ffine` carries the fraction that goes into `ovr_frac` |
+| `--deck-period-ps` | the deck's own period at that code; the table is shifted to meet it |
+| `--step-units` | frequency step in fine-fine units, added to the start integral (the start period is then off by the step) |
+| `--stage` | start gain stage, 0 to 4 (4 is `ovr_track`, 1 to 3 need the logic's `ovr_stage` field) |
+| `--ref-offset-ps` | `ref` placed this far behind the first `fb` edge after `restart` |
+| `--cycles` | reference cycles printed from that edge on |
+| `--fb-delay-ps --q4-delay-ps --latency-extra` | the measured prescaler figures, in place of those in the figures file |
+| `--offset-pct` | optional further period offset in percent, for a settling run from an off-frequency start |
+
+Each cycle prints `cycle K error_ps E early D fine F ffine G lock L`, where E is `ref` minus `fb` in ps (positive when `fb` leads) and cycle 0 is the aligned edge. The run ends with `lock_cycle` and `held_to_end`.
+
+## Model bench
+
+`benches/model.py` is the command bench `model`, with every block in its cell list. At each corner it measures through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` only what the model reads, one ngspice run at a time:
+
+1. Six dco points: bands 7, 11 and 15 at fine 16 and 48. A quadratic in the band places each target period of N = 14 to 21 in a band and a fine code.
+2. One points run for every N: the fine codes within 2 of its code at fine-fine 32, and fine-fine 16 and 48 at its code. At N = 21 the sweep holds 3 codes each side and fine-fine 8, 16, 24, 40, 48 and 56. A target that the measured codes cannot reach moves its sweep in one more run.
+3. The prescaler at N = 21 on a 525 MHz clock: the delays from the clock edge to `fb` and to `q4`, and the clock edges from `restart` falling to the first `fb` edge.
+4. The bbpd flip search: offset and aperture by bisection to 0.08 ps, and the delay from the falling `ref` edge to `early`.
+5. `strobe-model figures` with the table and figures it wrote (model_table.csv and model_figures.txt in its run folder).
+
+At tt the phase-noise coefficients come from benches/osc_noise.py when it is present, or from `--pn-white` and `--pn-flicker` when the bench is run by hand. Without them `rj_ps` is not printed, and the transfer runs with the limit cycle alone, which gives a smaller tone and so a wider bandwidth than with noise.
+
+`make model CORNER=tt` runs the bench through `signoff sim` and keeps its output in build/model/result_tt.txt. `make model N=18 STEP=19` then locks at N = 18, writes N = 19 in lock and records the trajectory (phase error, codes, period and `lock` each cycle) in build/model/step_18_19_tt.csv, with a short result in build/model/step_18_19_tt.txt: the cycles at which lock fell and returned, the settling time and the largest phase error.
