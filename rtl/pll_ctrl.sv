@@ -30,6 +30,7 @@ module pll_ctrl (
   input  logic [5:0]  lock_toggles,
   input  logic [5:0]  lol_run,
   input  logic [2:0]  freq_tol,
+  input  logic [2:0]  ovr_stage,
 
   output logic [15:0] band,
   output logic [62:0] fine,
@@ -196,8 +197,8 @@ module pll_ctrl (
       LOAD: begin
         band_n      = 16'd1 << ovr_band;
         fine_code_n = ovr_fine;
-        acc_n       = ACC_W'({ovr_ffine, ovr_track ? ovr_frac : 6'd0});
-        stage_n     = ovr_track ? 3'(TRACK) : 3'd0;
+        stage_n     = ovr_track ? 3'(TRACK) : (ovr_stage > 3'(TRACK)) ? 3'(TRACK) : ovr_stage;
+        acc_n       = ACC_W'({ovr_ffine, (stage_n != 3'd0) ? ovr_frac : 6'd0});
         count_n     = '0;
         state_n     = OPEN;
       end

@@ -27,6 +27,7 @@ module tb_pll_ctrl;
   logic [2:0]  settle_run = 3'd6;
   logic [5:0]  lock_window = 6'd32, lock_toggles = 6'd6, lol_run = 6'd16;
   logic [2:0]  freq_tol = 3'd2;
+  logic [2:0]  ovr_stage = 3'd0;
 
   wire  [15:0] band;
   wire  [62:0] fine;
@@ -40,7 +41,7 @@ module tb_pll_ctrl;
     .ref_clk, .q4, .rstb, .early, .dcc_dec(1'b0),
     .n, .ovr_en, .ovr_track, .ovr_band, .ovr_fine, .ovr_ffine, .ovr_frac, .r_carry,
     .kp, .m_len, .ki_shift, .kp_acq, .m_acq, .ki_acq, .open_cycles, .settle_run,
-    .lock_window, .lock_toggles, .lol_run, .freq_tol,
+    .lock_window, .lock_toggles, .lol_run, .freq_tol, .ovr_stage,
     .band, .fine, .ffine, .dco_en, .p, .s, .cal, .restart, .lock, .cal_fail, .dtrim, .dchop
   );
 
@@ -324,6 +325,27 @@ module tb_pll_ctrl;
       $display("  phase %.1f ps, 20 cycles later %.1f ps", first, phase_ps);
       check($abs(phase_ps) < $abs(first) - 20.0, "track_start: phase error shrinks over 20 cycles");
     end
+
+    // start at stage 2 with a step of 3 fine-fine units, as the closed transistor run does
+    start_case("stage_start", 21, 0.0, 1'b0);
+    ovr_stage = 3'd2;
+    ovr_ffine = ovr_ffine + 7'd3;
+    wait (dut.state == 3'd5);
+    check(dut.stage == 3'd2, "stage_start: RUN starts in stage 2");
+    begin
+      int kick_cycles;
+      kick_cycles = 0;
+      do @(posedge q4); while (!dut.kick_down && !dut.kick_up);
+      while (dut.kick_down || dut.kick_up) begin
+        kick_cycles++;
+        check($countones(dut.kick_up ? dut.ffine_up : dut.ffine_down) == 16, "stage_start: kick of 16 units");
+        @(posedge q4);
+      end
+      check(kick_cycles == int'(m_len), "stage_start: kick lasts m_len q4 cycles");
+    end
+    wait (lock === 1'b1 || ref_cycle >= 400);
+    check(lock === 1'b1, "stage_start: lock from stage 2");
+    ovr_stage = 3'd0;
 
     // the step check itself catches a carry with R too large
     start_case("r_too_large", 21, 1.0, 1'b0);

@@ -16,7 +16,7 @@ module tb_reset;
     .n(5'd21), .ovr_en, .ovr_track(1'b0), .ovr_band(4'd12), .ovr_fine(6'd32), .ovr_ffine(7'd32),
     .ovr_frac(6'd0), .r_carry(5'd17), .kp(3'd1), .m_len(3'd1), .ki_shift(3'd5), .kp_acq(2'd2),
     .m_acq(3'd4), .ki_acq(3'd4), .open_cycles(4'd4), .settle_run(3'd6), .lock_window(6'd32),
-    .lock_toggles(6'd8), .lol_run(6'd16), .freq_tol(3'd2),
+    .lock_toggles(6'd8), .lol_run(6'd16), .freq_tol(3'd2), .ovr_stage(3'd0),
     .band, .fine, .ffine, .dco_en, .p, .s, .cal, .restart, .lock, .cal_fail, .dtrim, .dchop
   );
 

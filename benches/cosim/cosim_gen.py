@@ -27,6 +27,7 @@ REGISTERS = [
     ("lock_toggles", 6, 6),
     ("lol_run", 6, 16),
     ("freq_tol", 3, 2),
+    ("ovr_stage", 3, 0),
 ]
 
 # PORTS

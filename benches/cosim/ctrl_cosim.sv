@@ -29,6 +29,7 @@ module ctrl_cosim #(
   input  logic [5:0]  lock_toggles,
   input  logic [5:0]  lol_run,
   input  logic [2:0]  freq_tol,
+  input  logic [2:0]  ovr_stage,
 
   // The ngspice shim packs each port into 32 bits, so wide buses are split in 16.
   output logic [15:0] band,
@@ -63,7 +64,7 @@ module ctrl_cosim #(
     .ref_clk, .q4, .rstb, .early, .dcc_dec,
     .n, .ovr_en, .ovr_track, .ovr_band, .ovr_fine, .ovr_ffine, .ovr_frac, .r_carry,
     .kp, .m_len, .ki_shift, .kp_acq, .m_acq, .ki_acq, .open_cycles, .settle_run,
-    .lock_window, .lock_toggles, .lol_run, .freq_tol,
+    .lock_window, .lock_toggles, .lol_run, .freq_tol, .ovr_stage,
     .band(band_w), .fine(fine_w), .ffine(ffine_w), .dco_en(dco_en_w), .p(p_w), .s(s_w),
     .cal(cal_w), .restart(restart_w), .lock(lock_w), .cal_fail(cal_fail_w), .dtrim(dtrim_w),
     .dchop(dchop_w)

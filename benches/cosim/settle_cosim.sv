@@ -46,14 +46,15 @@ module settle_cosim (
   logic [1:0] kp_acq;
   logic [3:0] open_cycles;
   logic [5:0] lock_window, lock_toggles, lol_run;
+  logic [2:0] ovr_stage;
 
   initial begin
     int fd, got;
-    int value [20];
+    int value [21];
     fd = $fopen("regs.txt", "r");
     if (fd == 0)
       $fatal(1, "settle_cosim: cannot open regs.txt");
-    for (int i = 0; i < 20; i++) begin
+    for (int i = 0; i < 21; i++) begin
       got = $fscanf(fd, "%d", value[i]);
       if (got != 1)
         $fatal(1, "settle_cosim: regs.txt ends at field %0d", i);
@@ -65,6 +66,7 @@ module settle_cosim (
     {kp_acq, m_acq, ki_acq, open_cycles, settle_run, lock_window, lock_toggles, lol_run, freq_tol} =
       {2'(value[11]), 3'(value[12]), 3'(value[13]), 4'(value[14]), 3'(value[15]), 6'(value[16]),
        6'(value[17]), 6'(value[18]), 3'(value[19])};
+    ovr_stage = 3'(value[20]);
   end
 
   ctrl_cosim ctrl (.*);

@@ -54,6 +54,7 @@ These become serial registers. The reset value is what the register block will l
 | lock_toggles | 6 | 6 | decision changes in the window needed for lock |
 | lol_run | 6 | 16 | run of equal decisions that drops lock |
 | freq_tol | 3 | 2 | allowed q4 count error over 16 ref cycles |
+| ovr_stage | 3 | 0 | gain stage that RUN starts in under override (0 acquisition to 4 tracking), loading the integral with ovr_ffine and ovr_frac when not 0; ovr_track overrides it with 4 |
 
 The acquisition kick must end before the next decision arrives, so m_acq should be at most P − 1 (4 for N ≥ 20, 3 for N = 16 to 19, 2 for N = 14 and 15). The benches set it that way.
 
@@ -70,7 +71,7 @@ With `ovr_en` high the sequencer runs as below. It is how the loop bench starts 
 | BLANK | 2 | decisions ignored, as they compare ref with the held prescaler |
 | RUN | | acquisition, staged gains, tracking and lock detection |
 
-With `ovr_track` the integral is loaded with `ovr_ffine` and `ovr_frac` and RUN starts under tracking gains. The short transistor run started in lock uses this.
+With `ovr_track` the integral is loaded with `ovr_ffine` and `ovr_frac` and RUN starts under tracking gains. `ovr_stage` starts RUN in any other stage the same way. The closed transistor run starts in stage 2 (a kick of 16 fine-fine units for m_len q4 cycles, about 45 ps) with `ovr_ffine` set about 3 units off its settled count.
 
 ## Filter
 
@@ -114,6 +115,7 @@ Of the second-review cases, the staged gains (1) and the loss of lock on a stopp
 | freq_jump | 3% period step drops lock |
 | wrong_count | divider slips to N = 17 with fb unchanged: the frequency check drops lock |
 | track_start | kick sign follows the first decision, phase error shrinks |
+| stage_start | ovr_stage 2 and a 3-unit step: RUN starts in stage 2, each kick is 16 units for m_len q4 cycles, lock follows |
 | r_too_large | with R = 20 the step check sees wrong-sign carries |
 
 The 260-cycle limit is the specification's 20 µs less the 240 cycles planned for start-up and the searches. It is looser than the plan's BB budget of 70 plus 32 cycles, which the staged gains exceed (see doc/failures/logic-lock-time.md).
