@@ -9,13 +9,17 @@ rtl=(rtl/pll_sync.sv rtl/pll_ctrl.sv)
 
 iverilog -g2012 -Wall -o "$out/filter.vvp" -s tb_pll_ctrl tb/tb_pll_ctrl.sv benches/cosim/pll_behav.sv "${rtl[@]}" || exit 1
 iverilog -g2012 -Wall -o "$out/reset.vvp" -s tb_reset tb/tb_reset.sv "${rtl[@]}" || exit 1
+iverilog -g2012 -Wall -o "$out/trim.vvp" -s tb_duty_trim tb/tb_duty_trim.sv rtl/duty_trim.sv || exit 1
 
 vvp -n "$out/filter.vvp" | tee "$out/filter.log" || status=1
 vvp -n "$out/reset.vvp" | tee "$out/reset.log" || status=1
+vvp -n "$out/trim.vvp" | tee "$out/trim.log" || status=1
 
 # A missing figure fails like a failed check.
 grep -qx 'filter_failures = 0' "$out/filter.log" || status=1
 grep -q '^filter_cases = [1-9]' "$out/filter.log" || status=1
 grep -qx 'reset_code_errors = 0' "$out/reset.log" || status=1
 grep -qx 'reset_unknowns = 0' "$out/reset.log" || status=1
+grep -qx 'trim_failures = 0' "$out/trim.log" || status=1
+grep -q '^trim_cases = [1-9]' "$out/trim.log" || status=1
 exit $status

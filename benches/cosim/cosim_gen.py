@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the ngspice includes that put pll_ctrl (and the behavioural loop) into a deck through d_cosim."""
+"""Writes the ngspice includes that put pll_ctrl, the behavioural loop or duty_trim into a deck through d_cosim."""
 import argparse
 import sys
 from pathlib import Path
@@ -30,8 +30,14 @@ REGISTERS = [
     ("ovr_stage", 3, 0),
 ]
 
+# Trim search window: name, width, lowest and highest value; the deck sets each as .param <name>
+TRIM_FIELDS = [
+    ("trim_centre", 7, -64, 63),
+    ("trim_half", 7, 0, 127),
+]
+
 # PORTS
-# Order and widths follow the port lists of ctrl_cosim and settle_cosim, MSB first.
+# Order and widths follow the port lists of ctrl_cosim, settle_cosim and trim_cosim, MSB first.
 
 
 def bus(prefix, high, low):
@@ -51,6 +57,11 @@ CTRL_OUTPUTS = (
 SETTLE_INPUTS = ["ref", "dec", "rstb"]
 SETTLE_OUTPUTS = CTRL_OUTPUTS + ["q4", "fb", "early"]
 
+TRIM_INPUTS = ["ref", "rstb", "trim_run", "dec"] + [
+    net for name, width, _, _ in TRIM_FIELDS for net in bus(name, width - 1, 0)
+]
+TRIM_OUTPUTS = bus("t", 6, 0) + ["chop", "trim_done", "trim_miss"] + bus("flip0_", 7, 0) + bus("flip1_", 7, 0)
+
 GROUP = 32                    # bridge nodes an instance
 
 
@@ -61,15 +72,16 @@ def wrap(prefix, items, width=8):
     return "\n".join(lines)
 
 
-def bit_source(name, width):
+# The floor form gives two's complement bits for a negative value.
+def bit_source(param, width):
     lines = []
     for bit in range(width):
-        value = f"floor(reg_{name}/{2**bit})-2*floor(reg_{name}/{2**(bit+1)})"
-        lines.append(f"vreg_{name}{bit} reg_{name}{bit} 0 {{vdd*({value})}}")
+        value = f"floor({param}/{2**bit})-2*floor({param}/{2**(bit+1)})"
+        lines.append(f"v{param}{bit} {param}{bit} 0 {{vdd*({value})}}")
     return lines
 
 
-def bridges(inputs, outputs, vvp, register_ports=True):
+def bridges(inputs, outputs, vvp, fields=()):
     text = []
     text.append("* D_COSIM LINK")
     # The instance delay must exceed the deck's largest time step, or ngspice truncates the step
@@ -105,10 +117,10 @@ def bridges(inputs, outputs, vvp, register_ports=True):
         text.append(f"rcosim_{net} {net}_o {net} 2k")
     text.append("")
 
-    if register_ports:
+    if fields:
         text.append("* register fields")
-        for name, width, _ in REGISTERS:
-            text.extend(bit_source(name, width))
+        for param, width in fields:
+            text.extend(bit_source(param, width))
     return "\n".join(text) + "\n"
 
 
@@ -131,6 +143,20 @@ def params(overrides):
     return "\n".join(f".param reg_{name} = {fields[name]}" for name, _, _ in REGISTERS) + "\n"
 
 
+def trim_params(overrides):
+    result = {}
+    for name, _, low, high in TRIM_FIELDS:
+        key = name[len("trim_"):]
+        if key not in overrides:
+            raise SystemExit(f"trim-params needs {key}")
+        result[name] = int(overrides.pop(key))
+        if not low <= result[name] <= high:
+            raise SystemExit(f"{key} = {result[name]} is outside {low} to {high}")
+    if overrides:
+        raise SystemExit(f"unknown trim field {next(iter(overrides))}")
+    return "\n".join(f".param {name} = {value}" for name, value in result.items()) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     sub = parser.add_subparsers(dest="command", required=True)
@@ -138,17 +164,24 @@ def main():
     inc.add_argument("--dir", required=True)
     par = sub.add_parser("params", help="print .param lines for the register fields")
     par.add_argument("fields", nargs="*", help="name=value")
+    trim = sub.add_parser("trim-params", help="print .param lines for the trim search window")
+    trim.add_argument("fields", nargs=2, help="centre=CODE half=WIDTH")
     args = parser.parse_args()
 
     if args.command == "params":
         sys.stdout.write(params(dict(field.split("=", 1) for field in args.fields)))
         return
+    if args.command == "trim-params":
+        sys.stdout.write(trim_params(dict(field.split("=", 1) for field in args.fields)))
+        return
 
     out = Path(args.dir).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    (out / "ctrl.inc").write_text(bridges(CTRL_INPUTS, CTRL_OUTPUTS, str(out / "pll_ctrl.vvp")))
-    (out / "settle.inc").write_text(
-        bridges(SETTLE_INPUTS, SETTLE_OUTPUTS, str(out / "settle.vvp"), register_ports=False))
+    register_fields = [(f"reg_{name}", width) for name, width, _ in REGISTERS]
+    (out / "ctrl.inc").write_text(bridges(CTRL_INPUTS, CTRL_OUTPUTS, str(out / "pll_ctrl.vvp"), register_fields))
+    (out / "settle.inc").write_text(bridges(SETTLE_INPUTS, SETTLE_OUTPUTS, str(out / "settle.vvp")))
+    trim_fields = [(name, width) for name, width, _, _ in TRIM_FIELDS]
+    (out / "trim.inc").write_text(bridges(TRIM_INPUTS, TRIM_OUTPUTS, str(out / "trim.vvp"), trim_fields))
 
 
 if __name__ == "__main__":

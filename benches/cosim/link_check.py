@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs pll_ctrl inside ngspice through ctrl.inc and checks every code line's level and polarity."""
+"""Runs pll_ctrl and duty_trim inside ngspice through ctrl.inc and trim.inc and checks every line's level and polarity."""
 import argparse
 import subprocess
 import sys
@@ -49,6 +49,52 @@ def deck(root):
     return "\n".join(lines) + "\n"
 
 
+# The comparator stand-in reads the sign line, so dec is high from code 0 up and both flips are -1.
+TRIM_WINDOW = {"centre": -5, "half": 6}
+TRIM_STOP = 1700e-9
+
+
+def trim_deck(root):
+    lines = ["cosim trim link check", f".param vdd={VDD}",
+             cosim_gen.trim_params({key: str(value) for key, value in TRIM_WINDOW.items()})]
+    lines.append(f".include {root / 'build/cosim/trim.inc'}")
+    lines += [
+        "vref ref_src 0 pulse(0 {vdd} 20n 50p 50p 19.95n 40n)",
+        "rref ref_src ref 2k",
+        f"vrstb rstb_src 0 pwl(0 {{vdd}} 5n {{vdd}} 5.05n 0 {RESET_RELEASE * 1e9:.3f}n 0 "
+        f"{RESET_RELEASE * 1e9 + 0.05:.3f}n {{vdd}})",
+        "rrstb rstb_src rstb 2k",
+        "vrun run_src 0 pwl(0 0 150n 0 150.05n {vdd})",
+        "rrun run_src trim_run 2k",
+        "bdec dec_src 0 v={v(t6) > vdd/2 ? 0 : vdd}",
+        "rdec dec_src dec 2k",
+    ]
+    for net in cosim_gen.TRIM_OUTPUTS:
+        lines.append(f"cload_{net} {net} 0 {LINE_LOAD}")
+    columns = " ".join(f"v({net})" for net in cosim_gen.TRIM_OUTPUTS)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 50p {TRIM_STOP * 1e9:.0f}n 0 50p",
+        f"wrdata trim.txt {columns}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(run, name, text):
+    (run / f"{name}.cir").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=run, capture_output=True, text=True)
+    (run / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not (run / f"{name}.txt").exists():
+        print(result.stdout[-2000:], result.stderr[-2000:])
+        raise SystemExit(f"ngspice failed on {name}.cir")
+    return load(run / f"{name}.txt")
+
+
 def load(path):
     with open(path) as handle:
         names = handle.readline().split()
@@ -90,13 +136,7 @@ def main():
     root = Path(__file__).resolve().parents[2]
     run = Path(args.dir).resolve()
     run.mkdir(parents=True, exist_ok=True)
-    (run / "link.cir").write_text(deck(root))
-    result = subprocess.run(["ngspice", "-b", "link.cir"], cwd=run, capture_output=True, text=True)
-    (run / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not (run / "link.txt").exists():
-        print(result.stdout[-2000:], result.stderr[-2000:])
-        raise SystemExit("ngspice failed")
-    names, rows = load(run / "link.txt")
+    names, rows = run_deck(run, "link", deck(root))
 
     errors = 0
 
@@ -150,7 +190,29 @@ def main():
     expect("ffine count falls", min(counts) < OVERRIDE["ovr_ffine"], True)
     expect("fine untouched in tracking", lines_high("f", 63, rows[-1][0]), [i < OVERRIDE["ovr_fine"] for i in range(63)])
 
+    # trim search: reset code, then the midpoint of two flips at -1
+    names, rows = run_deck(run, "trim", trim_deck(root))
+
+    def signed_code(prefix, width, time):
+        value = sum(bit << (width - 1 - k) for k, bit in enumerate(bits(names, rows, bus(prefix, width), time)))
+        return value - (1 << width) if value >> (width - 1) else value
+
+    def bus(prefix, width):
+        return [f"{prefix}{i}" for i in range(width - 1, -1, -1)]
+
+    t = RESET_RELEASE - 20e-9
+    expect("dtrim at reset", signed_code("t", 7, t), 0)
+    expect("chop, done at reset", bits(names, rows, ["chop", "trim_done"], t), [False, False])
+    t = TRIM_STOP - 1e-9
+    expect("trim flips", [signed_code("flip0_", 8, t), signed_code("flip1_", 8, t)], [-1, -1])
+    expect("dtrim after the search", signed_code("t", 7, t), 0)
+    expect("chop, done, miss after the search", bits(names, rows, ["chop", "trim_done", "trim_miss"], t),
+           [False, True, False])
+    chop_high = [row[0] for row in rows if row[names.index("v(chop)")] > VDD / 2]
+    expect("chop high during the second search", bool(chop_high), True)
+
     print(f"link_lines = {len(cosim_gen.CTRL_OUTPUTS)}")
+    print(f"link_trim_lines = {len(cosim_gen.TRIM_OUTPUTS)}")
     print(f"link_ffine_min = {min(counts)}")
     print(f"link_delay_ps = {delay * 1e12:.1f}")
     print(f"link_errors = {errors}")

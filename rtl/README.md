@@ -101,9 +101,41 @@ Lock is judged under tracking gains only. At the end of each lock_window, lock r
 
 Of the second-review cases, the staged gains (1) and the loss of lock on a stopped `ref` or a wrong frequency (4) are built. The gradual carry (2) and the pinned margin (5) belong to the searches and are not built yet.
 
+## Duty trim search
+
+`duty_trim` (rtl/duty_trim.sv) runs on `ref` and finds the trim code at which `dcc_dec` flips in each chop state, then sets `dtrim` to the midpoint of the two flips, which cancels the comparator offset to one code. A positive `dtrim` raises the duty of `outp`. The dcc undoes its own chop at the comparator output, so `dcc_dec` = 1 means the duty of `outp` is above 50% in both chop states, and the search reads it the same way in both.
+
+A rising edge of `run` starts a search in chop state 0. Inside the window it bisects for the largest code at which `dcc_dec` is still low (the flip code). Each trial code is held for three reference cycles, and the decision of the third rising edge is read at the fourth, which also sets the next trial, so a trial takes four cycles. The same search is then made with `dchop` high. `dtrim` is set to (flip0 + flip1 + 2) >> 1, because each flip lies half a code above its found code, `dchop` returns low and `done` rises. If `run` falls during a search, `dtrim` returns to the last result and `dchop` to 0.
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| ref_clk, rstb | in | 1 | reference and asynchronous reset |
+| run | in | 1 | a rising edge starts a search, low aborts it |
+| dcc_dec | in | 1 | comparator decision, read at the rising `ref` edge without a synchroniser |
+| centre | in | 7 | window centre, two's complement |
+| half_width | in | 7 | window half width, the window is clamped to -64 to 63 |
+| dtrim | out | 7 | trim code, two's complement, 0 at reset |
+| dchop | out | 1 | detector chop, high during the second search |
+| done | out | 1 | the result is set, cleared when a search starts |
+| miss | out | 1 | a flip code lay at a window bound (no flip inside the window) |
+| flip_chop0, flip_chop1 | out | 8 | the two flip codes, two's complement |
+
+The full search (centre 0, half width 64) takes 57 reference cycles. A window of 12 codes either side takes 41.
+
+### In a deck
+
+benches/cosim/build.sh also writes build/cosim/trim.inc, which closes duty_trim alone around the transistor dcc through d_cosim. A deck sets the window with `.param trim_centre` and `.param trim_half` (`python3 benches/cosim/cosim_gen.py trim-params centre=41 half=12` prints both lines) and drives `trim_run` and `rstb` itself. The outputs have the same 2 kΩ and delay as ctrl.inc.
+
+| Direction | Nets |
+|---|---|
+| in, through adc_bridge at 0.6 V | ref rstb trim_run dec, trim_centre6..0 and trim_half6..0 from the parameters |
+| out, dac_bridge with 50 ps edges, then 2 kΩ | t6..t0 chop trim_done trim_miss flip0_7..flip0_0 flip1_7..flip1_0 |
+
+`t0`..`t6` and `chop` connect to the dcc's trim and chop inputs and `dec` to its decision output. Read the flips and the result from their lines after `trim_done` rises.
+
 ## Verification
 
-`tb/run.sh` builds and runs both Icarus benches and fails unless it sees `filter_failures = 0` and `reset_unknowns = 0`. The filter bench closes the loop around the behavioural oscillator, prescaler and detector of benches/cosim/pll_behav.sv on a linear table (1.905 ns at band 12, fine 32, ffine 32, 250 ps a band, 6 ps a fine code, 0.35 ps a fine-fine unit).
+`tb/run.sh` builds and runs the Icarus benches and fails unless it sees `filter_failures = 0`, `reset_unknowns = 0` and `trim_failures = 0`. The filter bench closes the loop around the behavioural oscillator, prescaler and detector of benches/cosim/pll_behav.sv on a linear table (1.905 ns at band 12, fine 32, ffine 32, 250 ps a band, 6 ps a fine code, 0.35 ps a fine-fine unit).
 
 | Case | Checks |
 |---|---|
@@ -119,6 +151,8 @@ Of the second-review cases, the staged gains (1) and the loss of lock on a stopp
 | r_too_large | with R = 20 the step check sees wrong-sign carries |
 
 The 260-cycle limit is the specification's 20 µs less the 240 cycles planned for start-up and the searches. It is looser than the plan's BB budget of 70 plus 32 cycles, which the staged gains exceed (see doc/failures/logic-lock-time.md).
+
+`tb/tb_duty_trim.sv` runs the trim search around a detector that settles 87% of a step each reference cycle and a comparator with an offset that changes sign with `dchop`. Its cases search the full range at 44%, 50% and 56% input duty with offsets of about ±5 and ±7 codes, a window of 12 codes around a nominal code in both directions, a window that misses the flip and a duty beyond the trim range (both must raise `miss`), and an aborted search. The result must lie within one code of the true centre, each flip within one code of its own, and every trial must be held at least four edges (`trim_failures`).
 
 `tb/tb_reset.sv` holds reset with and without clocks, releases it with and without override, and counts unknown output bits (`reset_unknowns`) and reset codes that differ (`reset_code_errors`). A bench must give `rstb` a falling edge. If `rstb` starts low, Icarus never applies the asynchronous reset to the q4 domain, whose clock is stopped during reset.
 
