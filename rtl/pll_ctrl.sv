@@ -8,6 +8,7 @@ module pll_ctrl (
   /* verilator lint_off UNUSEDSIGNAL */
   input  logic        dcc_dec,      // read by the trim search, not built yet
   /* verilator lint_on UNUSEDSIGNAL */
+  input  logic        ck_mon,       // CK, for the frequency check
 
   // register fields
   input  logic [4:0]  n,
@@ -50,8 +51,6 @@ module pll_ctrl (
   localparam int FRAC = 6;                     // integral bits below one fine-fine unit
   localparam int ACC_W = 9 + FRAC;             // signed, integer part -256..255
   localparam int DRIFT_W = 20;
-  localparam int FREQ_WINDOW = 16;             // reference cycles a frequency count
-  localparam int COUNT_AGE_MAX = 40;           // reference cycles without a new count
   localparam int REF_TIMEOUT = 31;             // q4 cycles without a reference edge
 
   typedef enum logic [2:0] {IDLE, LOAD, OPEN, RESTART, BLANK, RUN} state_t;
@@ -112,30 +111,27 @@ module pll_ctrl (
   logic [5:0]                 window, window_n, toggles, toggles_n;
   logic                       kick_toggle, kick_toggle_n, kick_faster, kick_faster_n;
   logic [2:0]                 kick_len, kick_len_n;
-  logic [3:0]                 freq_window, freq_window_n;
-  logic                       freq_toggle, freq_toggle_n;
-  logic                       freq_ok, freq_ok_n;
-  logic [5:0]                 count_age, count_age_n;
-  logic                       count_seen, count_seen_n;
   logic                       ref_toggle;
 
   // CROSSINGS
 
-  logic       count_ready_s, ref_lost_s, lock_s;
-  logic       count_toggle, ref_lost;
-  logic [7:0] held_count;
+  logic       ref_lost_s, lock_s;
+  logic       ref_lost;
+  logic       freq_ok;
 
-  pll_sync sync_count (.clk(ref_clk), .rstb(rstb_ref), .d(count_toggle), .q(count_ready_s));
   pll_sync sync_lost  (.clk(ref_clk), .rstb(rstb_ref), .d(ref_lost),     .q(ref_lost_s));
 
-  wire       count_arrived = count_ready_s != count_seen;
+  freq_monitor monitor (
+    .ref_clk, .rstb, .rstb_ref, .ck_mon, .n, .freq_tol, .freq_ok
+  );
+
   wire [2:0] p_field = n[4:2];
   wire [1:0] s_field = n[1:0];
 
   // NEXT STATE
 
   always_comb begin
-    int ki, kick, base, carry, freq_error, acc_i, delta;
+    int ki, kick, base, carry, acc_i, delta;
     logic lose_lock, changed;
 
     state_n       = state;
@@ -161,32 +157,12 @@ module pll_ctrl (
     kick_toggle_n = kick_toggle;
     kick_faster_n = kick_faster;
     kick_len_n    = kick_len;
-    freq_toggle_n = freq_toggle;
-    freq_ok_n     = freq_ok;
-    count_age_n   = count_age;
-    count_seen_n  = count_seen;
     lose_lock     = 1'b0;
     changed       = 1'b0;
     ki            = 0;
     delta         = 0;
     acc_i         = 0;
     carry         = 0;
-    freq_error    = 0;
-
-    // frequency check
-    freq_window_n = freq_window + 4'd1;
-    if (freq_window == 4'(FREQ_WINDOW - 1))
-      freq_toggle_n = ~freq_toggle;
-    if (count_arrived) begin
-      count_seen_n = count_ready_s;
-      count_age_n  = '0;
-      freq_error   = int'(held_count) - FREQ_WINDOW * int'(p_field);
-      freq_ok_n    = (freq_error <= int'(freq_tol)) && (freq_error >= -int'(freq_tol));
-    end else if (count_age != 6'(COUNT_AGE_MAX)) begin
-      count_age_n = count_age + 6'd1;
-    end else begin
-      freq_ok_n = 1'b0;
-    end
 
     // sequencer
     case (state)
@@ -368,11 +344,6 @@ module pll_ctrl (
       kick_toggle <= 1'b0;
       kick_faster <= 1'b0;
       kick_len    <= '0;
-      freq_window <= '0;
-      freq_toggle <= 1'b0;
-      freq_ok     <= 1'b0;
-      count_age   <= '0;
-      count_seen  <= 1'b0;
       ref_toggle  <= 1'b0;
     end else begin
       state       <= state_n;
@@ -408,11 +379,6 @@ module pll_ctrl (
       kick_toggle <= kick_toggle_n;
       kick_faster <= kick_faster_n;
       kick_len    <= kick_len_n;
-      freq_window <= freq_window_n;
-      freq_toggle <= freq_toggle_n;
-      freq_ok     <= freq_ok_n;
-      count_age   <= count_age_n;
-      count_seen  <= count_seen_n;
       ref_toggle  <= ~ref_toggle;
     end
 
@@ -420,13 +386,10 @@ module pll_ctrl (
 
   logic       kick_s, kick_seen, kick_up, kick_down;
   logic [2:0] kick_count;
-  logic       freq_s, freq_seen;
-  logic [7:0] q4_count;
   logic       ref_s, ref_seen;
   logic [4:0] ref_timer;
 
   pll_sync sync_kick (.clk(q4), .rstb(rstb_q4), .d(kick_toggle), .q(kick_s));
-  pll_sync sync_freq (.clk(q4), .rstb(rstb_q4), .d(freq_toggle), .q(freq_s));
   pll_sync sync_ref  (.clk(q4), .rstb(rstb_q4), .d(ref_toggle),  .q(ref_s));
   pll_sync sync_lock (.clk(q4), .rstb(rstb_q4), .d(lock_q),      .q(lock_s));
 
@@ -466,24 +429,6 @@ module pll_ctrl (
       if (kick_s != kick_seen)
         fraction <= acc[FRAC-1:0];
       {dither, sigma} <= {1'b0, sigma} + {1'b0, fraction};
-    end
-
-  // q4 count over each frequency window, held for the reference domain
-  always_ff @(posedge q4 or negedge rstb_q4)
-    if (!rstb_q4) begin
-      freq_seen    <= 1'b0;
-      q4_count     <= '0;
-      held_count   <= '0;
-      count_toggle <= 1'b0;
-    end else begin
-      freq_seen <= freq_s;
-      if (freq_s != freq_seen) begin
-        held_count   <= q4_count;
-        q4_count     <= 8'd1;
-        count_toggle <= ~count_toggle;
-      end else if (q4_count != 8'hff) begin
-        q4_count <= q4_count + 8'd1;
-      end
     end
 
   // The timeout stays set until the reference domain has dropped lock, because that

@@ -5,7 +5,7 @@ out=build/tb
 mkdir -p "$out"
 status=0
 
-rtl=(rtl/pll_sync.sv rtl/pll_ctrl.sv)
+rtl=(rtl/pll_sync.sv rtl/freq_monitor.sv rtl/pll_ctrl.sv)
 
 iverilog -g2012 -Wall -o "$out/filter.vvp" -s tb_pll_ctrl tb/tb_pll_ctrl.sv benches/cosim/pll_behav.sv "${rtl[@]}" || exit 1
 iverilog -g2012 -Wall -o "$out/reset.vvp" -s tb_reset tb/tb_reset.sv "${rtl[@]}" || exit 1

@@ -35,10 +35,10 @@ module tb_pll_ctrl;
   wire  [2:0]  p;
   wire  [1:0]  s;
   wire  [6:0]  dtrim;
-  wire         dco_en, cal, restart, lock, cal_fail, dchop, q4, fb, early;
+  wire         dco_en, cal, restart, lock, cal_fail, dchop, q4, fb, early, ck_mon;
 
   pll_ctrl dut (
-    .ref_clk, .q4, .rstb, .early, .dcc_dec(1'b0),
+    .ref_clk, .q4, .rstb, .early, .dcc_dec(1'b0), .ck_mon,
     .n, .ovr_en, .ovr_track, .ovr_band, .ovr_fine, .ovr_ffine, .ovr_frac, .r_carry,
     .kp, .m_len, .ki_shift, .kp_acq, .m_acq, .ki_acq, .open_cycles, .settle_run,
     .lock_window, .lock_toggles, .lol_run, .freq_tol, .ovr_stage,
@@ -46,7 +46,7 @@ module tb_pll_ctrl;
   );
 
   pll_behav model (
-    .ref_clk, .dco_en, .band, .fine, .ffine, .p, .s, .cal, .restart, .q4, .fb, .early
+    .ref_clk, .dco_en, .band, .fine, .ffine, .p, .s, .cal, .restart, .q4, .fb, .early, .ck_mon
   );
 
   // REFERENCE
@@ -300,6 +300,27 @@ module tb_pll_ctrl;
     wait (lock === 1'b0 || ref_cycle >= fall_cycle + 100);
     $display("  lock fell after %0d cycles", ref_cycle - fall_cycle);
     check(lock === 1'b0 && !dut.freq_ok, "wrong_count: frequency check drops lock");
+
+    // swallow count one short at N = 21, fb rate unchanged
+    start_case("wrong_s", 21, 1.0, 1'b0);
+    wait_lock("wrong_s");
+    @(posedge fb);
+    fall_cycle = ref_cycle;
+    model.force_n = 20;
+    model.scale = 21.0 / 20.0;
+    model.drift_ps *= 21.0 / 20.0;
+    wait (lock === 1'b0 || ref_cycle >= fall_cycle + 200);
+    $display("  lock fell after %0d cycles", ref_cycle - fall_cycle);
+    check(lock === 1'b0 && !dut.freq_ok, "wrong_s: frequency check drops lock");
+
+    // frequency jump of 3.5% at N = 14
+    start_case("freq_jump_n14", 14, 1.0, 1'b0);
+    wait_lock("freq_jump_n14");
+    fall_cycle = ref_cycle;
+    model.drift_ps += 0.035 * REF_PERIOD / 14.0;
+    wait (lock === 1'b0 || ref_cycle >= fall_cycle + 200);
+    $display("  lock fell after %0d cycles", ref_cycle - fall_cycle);
+    check(lock === 1'b0, "freq_jump_n14: lock falls within 200 cycles");
 
     // start in tracking, as the short transistor run does
     start_case("track_start", 21, 0.0, 1'b1);

@@ -2,7 +2,7 @@
 `timescale 1ps/1ps
 module tb_reset;
 
-  logic ref_clk = 1'b0, q4 = 1'b0, rstb = 1'bx, early = 1'bx, dcc_dec = 1'bx, ovr_en = 1'b0;
+  logic ref_clk = 1'b0, q4 = 1'b0, ck_mon = 1'b0, rstb = 1'bx, early = 1'bx, dcc_dec = 1'bx, ovr_en = 1'b0;
   wire  [15:0] band;
   wire  [62:0] fine;
   wire  [63:0] ffine;
@@ -12,7 +12,7 @@ module tb_reset;
   wire         dco_en, cal, restart, lock, cal_fail, dchop;
 
   pll_ctrl dut (
-    .ref_clk, .q4, .rstb, .early, .dcc_dec,
+    .ref_clk, .q4, .rstb, .early, .dcc_dec, .ck_mon,
     .n(5'd21), .ovr_en, .ovr_track(1'b0), .ovr_band(4'd12), .ovr_fine(6'd32), .ovr_ffine(7'd32),
     .ovr_frac(6'd0), .r_carry(5'd17), .kp(3'd1), .m_len(3'd1), .ki_shift(3'd5), .kp_acq(2'd2),
     .m_acq(3'd4), .ki_acq(3'd4), .open_cycles(4'd4), .settle_run(3'd6), .lock_window(6'd32),
@@ -45,6 +45,7 @@ module tb_reset;
     fork
       repeat (8) #20000 ref_clk = ~ref_clk;
       repeat (40) #3800 q4 = ~q4;
+      repeat (160) #950 ck_mon = ~ck_mon;
     join
     sample("in reset with clocks");
 
@@ -55,6 +56,7 @@ module tb_reset;
     fork
       repeat (20) #20000 ref_clk = ~ref_clk;
       repeat (100) #3800 q4 = ~q4;
+      repeat (400) #950 ck_mon = ~ck_mon;
     join
     sample("after release, override off");
     if (band !== 16'h0100 || $countones(fine) != 32 || $countones(ffine) != 32 || dco_en !== 1'b0 || cal !== 1'b1) begin
@@ -68,6 +70,7 @@ module tb_reset;
     fork
       repeat (80) #20000 ref_clk = ~ref_clk;
       repeat (400) #3800 q4 = ~q4;
+      repeat (1600) #950 ck_mon = ~ck_mon;
       repeat (40) #40000 early = ~early;
     join
     sample("in the override sequence");

@@ -44,7 +44,7 @@ def bus(prefix, high, low):
     return [f"{prefix}{i}" for i in range(high, low - 1, -1)]
 
 
-CTRL_INPUTS = ["ref", "q4", "early", "dec", "rstb"] + [
+CTRL_INPUTS = ["ref", "q4", "early", "dec", "rstb", "ckmon"] + [
     net for name, width, _ in REGISTERS for net in bus(f"reg_{name}", width - 1, 0)
 ]
 CTRL_OUTPUTS = (

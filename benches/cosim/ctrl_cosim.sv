@@ -8,6 +8,7 @@ module ctrl_cosim #(
   input  logic        early,
   input  logic        dcc_dec,
   input  logic        rstb,
+  input  logic        ck_mon,
 
   input  logic [4:0]  n,
   input  logic        ovr_en,
@@ -61,7 +62,7 @@ module ctrl_cosim #(
   wire        dco_en_w, cal_w, restart_w, lock_w, cal_fail_w, dchop_w;
 
   pll_ctrl ctrl (
-    .ref_clk, .q4, .rstb, .early, .dcc_dec,
+    .ref_clk, .q4, .rstb, .early, .dcc_dec, .ck_mon,
     .n, .ovr_en, .ovr_track, .ovr_band, .ovr_fine, .ovr_ffine, .ovr_frac, .r_carry,
     .kp, .m_len, .ki_shift, .kp_acq, .m_acq, .ki_acq, .open_cycles, .settle_run,
     .lock_window, .lock_toggles, .lol_run, .freq_tol, .ovr_stage,

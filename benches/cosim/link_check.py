@@ -28,6 +28,7 @@ def deck(root):
         "vearly early_src 0 {vdd}",
         "rearly early_src early 2k",
         "vdec dec 0 0",
+        "vckmon ckmon 0 0",
         f"vrstb rstb_src 0 pwl(0 {{vdd}} 5n {{vdd}} 5.05n 0 {RESET_RELEASE * 1e9:.3f}n 0 "
         f"{RESET_RELEASE * 1e9 + 0.05:.3f}n {{vdd}})",
         "rrstb rstb_src rstb 2k",

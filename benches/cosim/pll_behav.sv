@@ -12,7 +12,8 @@ module pll_behav (
   input  logic        restart,
   output logic        q4,
   output logic        fb,
-  output logic        early
+  output logic        early,
+  output logic        ck_mon
 );
 
   real grid [16][64];           // period against band and fine count at ffine_base, ps
@@ -35,6 +36,7 @@ module pll_behav (
     q4 = 1'b0;
     fb = 1'b0;
     early = 1'b0;
+    ck_mon = 1'b0;
   end
 
   // LINEAR TABLE
@@ -132,6 +134,11 @@ module pll_behav (
       fb <= #(out_delay_ps) !fresh && position < modulus() / 2;
     end
   end
+
+  // DIVIDE BY 2
+
+  always @(posedge clk)
+    ck_mon <= #(out_delay_ps) ~ck_mon;
 
   // PHASE DETECTOR
 

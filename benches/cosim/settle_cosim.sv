@@ -69,13 +69,15 @@ module settle_cosim (
     ovr_stage = 3'(value[20]);
   end
 
+  logic ck_mon;
+
   ctrl_cosim ctrl (.*);
 
   pll_behav model (
     .ref_clk, .dco_en, .band,
     .fine({fine_3, fine_2, fine_1, fine_0}),
     .ffine({ffine_3, ffine_2, ffine_1, ffine_0}),
-    .p, .s, .cal, .restart, .q4, .fb, .early
+    .p, .s, .cal, .restart, .q4, .fb, .early, .ck_mon
   );
 
   // MODEL SET-UP
@@ -119,7 +121,7 @@ module settle_cosim (
       ref_cycle++;
       $fdisplay(trace_fd, "%0d %0t %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", ref_cycle, $time, ctrl.ctrl.state,
                 ctrl.ctrl.stage, early, ctrl.ctrl.fine_code, $signed(ctrl.ctrl.acc), $signed(ctrl.ctrl.drift),
-                ctrl.ctrl.lock, ctrl.ctrl.freq_ok, ctrl.ctrl.held_count, longint'((fb_time - ref_time) * 1000));
+                ctrl.ctrl.lock, ctrl.ctrl.freq_ok, ctrl.ctrl.monitor.held_count, longint'((fb_time - ref_time) * 1000));
       $fflush(trace_fd);
     end
     ref_time = $realtime - 1;

@@ -1,0 +1,94 @@
+// Frequency check for loss of lock: CK divided by four, counted over 64 reference cycles against 8N.
+`timescale 1ns/1ps
+module freq_monitor (
+  input  logic       ref_clk,
+  input  logic       rstb,                 // raw reset, for the ripple and its synchroniser
+  input  logic       rstb_ref,             // reset released in the ref domain
+  input  logic       ck_mon,               // CK, fdco/2
+  input  logic [4:0] n,
+  input  logic [2:0] freq_tol,             // allowed count error
+  output logic       freq_ok
+);
+
+  localparam int AGE_LIMIT = 80;           // ref cycles without a count before freq_ok falls
+
+  // RIPPLE DIVIDER
+
+  // The ripple is reset straight from rstb. Its release may race ck_mon, which moves
+  // the first count by one at most.
+  logic half_rate, quarter_rate;
+
+  always_ff @(posedge ck_mon or negedge rstb)
+    if (!rstb)
+      half_rate <= 1'b0;
+    else
+      half_rate <= ~half_rate;
+
+  always_ff @(negedge half_rate or negedge rstb)
+    if (!rstb)
+      quarter_rate <= 1'b0;
+    else
+      quarter_rate <= ~quarter_rate;
+
+  // COUNTER ON FDCO/8
+
+  logic       rstb_mon, window_s, window_seen, count_toggle;
+  logic       window_toggle;
+  logic [7:0] count, held_count;
+
+  pll_sync reset_mon  (.clk(quarter_rate), .rstb(rstb),     .d(1'b1),          .q(rstb_mon));
+  pll_sync sync_window(.clk(quarter_rate), .rstb(rstb_mon), .d(window_toggle), .q(window_s));
+
+  always_ff @(posedge quarter_rate or negedge rstb_mon)
+    if (!rstb_mon) begin
+      window_seen  <= 1'b0;
+      count        <= '0;
+      held_count   <= '0;
+      count_toggle <= 1'b0;
+    end else begin
+      window_seen <= window_s;
+      if (window_s != window_seen) begin
+        held_count   <= count;
+        count        <= 8'd1;
+        count_toggle <= ~count_toggle;
+      end else if (count != 8'hff) begin
+        count <= count + 8'd1;
+      end
+    end
+
+  // REFERENCE DOMAIN
+
+  logic       count_s, count_seen;
+  logic [5:0] window;
+  logic [6:0] age;
+  logic [8:0] expected, error;
+
+  pll_sync sync_count (.clk(ref_clk), .rstb(rstb_ref), .d(count_toggle), .q(count_s));
+
+  assign expected = {1'b0, n, 3'b000};
+  assign error    = ({1'b0, held_count} > expected) ? {1'b0, held_count} - expected : expected - {1'b0, held_count};
+
+  // held_count is read two ref cycles after it settled, through the toggle's synchroniser.
+  always_ff @(posedge ref_clk or negedge rstb_ref)
+    if (!rstb_ref) begin
+      window        <= '0;
+      window_toggle <= 1'b0;
+      count_seen    <= 1'b0;
+      age           <= '0;
+      freq_ok       <= 1'b0;
+    end else begin
+      window <= window + 6'd1;
+      if (window == 6'd63)
+        window_toggle <= ~window_toggle;
+      if (count_s != count_seen) begin
+        count_seen <= count_s;
+        age        <= '0;
+        freq_ok    <= error <= {6'd0, freq_tol};
+      end else if (age != 7'(AGE_LIMIT)) begin
+        age <= age + 7'd1;
+      end else begin
+        freq_ok <= 1'b0;
+      end
+    end
+
+endmodule

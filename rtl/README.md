@@ -15,6 +15,7 @@ The port `ref` is called `ref_clk` in the RTL because `ref` is a SystemVerilog k
 | rstb | in | 1 | asynchronous reset, low active |
 | early | in | 1 | retimed bbpd decision, 1 when fb leads |
 | dcc_dec | in | 1 | comparator decision of the dcc, not read yet |
+| ck_mon | in | 1 | CK (fdco/2), counted by the frequency check |
 | band | out | 16 | one-hot band, band 15 fastest |
 | fine | out | 63 | thermometer keeper count, more is slower |
 | ffine | out | 64 | fine-fine enables, n of 64, more is faster |
@@ -53,7 +54,7 @@ These become serial registers. The reset value is what the register block will l
 | lock_window | 6 | 32 | lock window, ref cycles |
 | lock_toggles | 6 | 6 | decision changes in the window needed for lock |
 | lol_run | 6 | 16 | run of equal decisions that drops lock |
-| freq_tol | 3 | 2 | allowed q4 count error over 16 ref cycles |
+| freq_tol | 3 | 2 | allowed error of the fdco/8 count over 64 ref cycles (1.2% at N = 21, 1.8% at N = 14) |
 | ovr_stage | 3 | 0 | gain stage that RUN starts in under override (0 acquisition to 4 tracking), loading the integral with ovr_ffine and ovr_frac when not 0; ovr_track overrides it with 4 |
 
 The acquisition kick must end before the next decision arrives, so m_acq should be at most P − 1 (4 for N ≥ 20, 3 for N = 16 to 19, 2 for N = 14 and 15). The benches set it that way.
@@ -96,8 +97,10 @@ Acquisition steps to stage 1 after three runs in a row no longer than settle_run
 Lock is judged under tracking gains only. At the end of each lock_window, lock rises if the decisions changed at least lock_toggles times and the last frequency count was right. Once locked, lock falls and the loop restarts from acquisition when any of these hold:
 
 - a run of equal decisions exceeds lol_run;
-- the q4 count over 16 ref cycles differs from 16·P by more than freq_tol, or no count has arrived for 40 ref cycles;
+- the count of fdco/8 over 64 ref cycles differs from 8N by more than freq_tol, or no count has arrived for 80 ref cycles;
 - `ref` has stopped, seen as 31 q4 cycles without a ref edge. The `lock` output falls at once, because the ref domain cannot act until `ref` returns.
+
+The frequency check (rtl/freq_monitor.sv) divides `ck_mon` by four in a 2-bit ripple and counts the result in its own clock domain. `q4` and `fb` would see neither S nor P, so a divider that runs at the wrong N with `fb` on time keeps its decisions alternating, and only a count of a fixed division of the oscillator catches it. The ripple is reset straight from `rstb`.
 
 Of the second-review cases, the staged gains (1) and the loss of lock on a stopped `ref` or a wrong frequency (4) are built. The gradual carry (2) and the pinned margin (5) belong to the searches and are not built yet.
 
@@ -146,6 +149,8 @@ benches/cosim/build.sh also writes build/cosim/trim.inc, which closes duty_trim 
 | ref_stop | lock low 400 ns after `ref` stops, regained after it returns |
 | freq_jump | 3% period step drops lock |
 | wrong_count | divider slips to N = 17 with fb unchanged: the frequency check drops lock |
+| wrong_s | divider at N = 20 where N = 21 is set, fb unchanged: the frequency check drops lock |
+| freq_jump_n14 | 3.5% period step at N = 14 drops lock within 200 cycles |
 | track_start | kick sign follows the first decision, phase error shrinks |
 | stage_start | ovr_stage 2 and a 3-unit step: RUN starts in stage 2, each kick is 16 units for m_len q4 cycles, lock follows |
 | r_too_large | with R = 20 the step check sees wrong-sign carries |
@@ -172,7 +177,7 @@ benches/cosim/build.sh compiles the logic for d_cosim (Icarus, `ivlng`) into bui
 
 | Direction | Nets |
 |---|---|
-| in, through adc_bridge at 0.6 V | ref q4 early dec rstb, reg_FIELDk for each register bit |
+| in, through adc_bridge at 0.6 V | ref q4 early dec rstb ckmon, reg_FIELDk for each register bit |
 | out, dac_bridge with 50 ps edges, then 2 kΩ | b0..b15 f0..f62 g0..g63 en p0..p2 s0 s1 cal restart lock cal_fail t0..t6 chop |
 
 A deck sets each register field as `.param reg_FIELD`; `python3 benches/cosim/cosim_gen.py params n=21 ovr_en=1 ...` prints the lines with the reset values for the rest. A high code line means the bit is 1, as in pll_ctrl. A code line changes about 200 ps after the rising `ref` edge (150 ps in the wrapper and the instance, the rest from the edge and the 2 kΩ). `benches/cosim/link_check.py` runs the logic in ngspice with 10 fF on each line and checks every line at reset and after the override load, the restart pulse, and that with fb leading the fine-fine count only falls.
