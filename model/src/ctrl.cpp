@@ -41,6 +41,19 @@ bool write_stage(Top&, int value, long)
     return value == 0;
 }
 
+template <class Top>
+auto write_ck(Top& top, bool level, int) -> decltype(top.ck_mon = 0, bool())
+{
+    top.ck_mon = level;
+    return true;
+}
+
+template <class Top>
+bool write_ck(Top&, bool, long)
+{
+    return false;
+}
+
 }  // namespace
 
 Registers::Registers()
@@ -141,6 +154,12 @@ void Ctrl::early(bool level)
 {
     top_->early = level;
     top_->eval();
+}
+
+void Ctrl::ck(bool level)
+{
+    if (write_ck(*top_, level, 0))
+        top_->eval();
 }
 
 Codes Ctrl::codes() const

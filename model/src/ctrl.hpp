@@ -52,6 +52,7 @@ public:
     void ref(bool level);
     void q4(bool level);
     void early(bool level);
+    void ck(bool level);  // CK for the logic's frequency check, where the logic has that input
     Codes codes() const;
 
 private:

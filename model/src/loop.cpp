@@ -217,7 +217,9 @@ void Loop::step()
         if (event.tag != dco_tag_)
             break;
         ++dco_count_;
-        if (record_ck_ && dco_count_ % 2 == 0)
+        ck_level_ = !ck_level_;
+        ctrl_.ck(ck_level_);
+        if (record_ck_ && ck_level_)
             ck_.push_back(now_);
         prescaler_step(prescaler_.edge(), now_);
         double period = dco_period_ps();

@@ -124,6 +124,7 @@ private:
     double period_step_ps_ = 0.0;
     long dco_count_ = 0;
     bool record_ck_ = false;
+    bool ck_level_ = false;
     std::vector<double> ck_;
 
     // cycle records

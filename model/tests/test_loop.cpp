@@ -88,12 +88,12 @@ int main()
         }
         CHECK(largest < 30.0);
 
-        // a wrong divide ratio drops lock
+        // A prescaler forced to 20 brings fb one oscillator period earlier each reference cycle.
+        double period = loop.dco_period_ps();
         loop.force_modulus(20);
-        bool dropped = false;
-        for (const auto& record : loop.run(80))
-            dropped = dropped || !record.codes.lock;
-        CHECK(dropped);
+        auto slipped = loop.run(4);
+        for (int k = 2; k < 4; ++k)
+            CHECK_NEAR(slipped[k].error_ps - slipped[k - 1].error_ps, period, 10.0);
     }
 
     // the reference stopping drops lock, which returns after it comes back
