@@ -16,15 +16,16 @@ N_LOW, N_HIGH = 14, 21
 JITTER_N = 21
 SEEDS = 4
 
-# Oscillator points. Three probe bands at two fine codes place every target, then each N gets a
-# fine sweep around its own code and fine-fine counts at that code. The 525 MHz code, where
-# jitter and the fine-fine step matter most, gets a wider sweep.
+# Oscillator points. Three probe bands place every target period, and the fine slope is taken in the
+# middle one, as the keepers add the same delay in every band. Each N then gets a fine sweep around its
+# own code and fine-fine counts at that code. The 525 MHz code, where jitter and bandwidth are read,
+# gets a wider sweep.
 PROBE_BANDS = (7, 11, 15)
 PROBE_FINE = (16, 48)
-FINE_HALF = 2
-FINE_HALF_525 = 3
+FINE_HALF = 1
+FINE_HALF_525 = 2
 FFINE_COUNTS = (16, 48)
-FFINE_COUNTS_525 = (8, 16, 24, 40, 48, 56)
+FFINE_COUNTS_525 = (16, 24, 40, 48)
 
 # Prescaler deck at the 525 MHz period: P = 5, S = 1, restart released half a clock cycle after an edge
 PRESCALER_CYCLES_HELD = 8
@@ -123,16 +124,24 @@ def quadratic(points):
     return value
 
 
+def probe_codes():
+    middle = PROBE_BANDS[1]
+    return [(middle, f, 32) for f in PROBE_FINE] + [(b, 32, 32) for b in PROBE_BANDS if b != middle]
+
+
 def operating_codes(points):
-    """Band and fine code for each N, placed from the probe bands."""
-    low = quadratic([(b, points.periods[(b, PROBE_FINE[0], 32)]) for b in PROBE_BANDS])
-    high = quadratic([(b, points.periods[(b, PROBE_FINE[1], 32)]) for b in PROBE_BANDS])
+    """Band and fine code for each N, placed from the probe points."""
+    middle = PROBE_BANDS[1]
+    low, high = (points.periods[(middle, f, 32)] for f in PROBE_FINE)
+    fine_ps = (high - low) / (PROBE_FINE[1] - PROBE_FINE[0])
+    at_32 = {b: points.periods[(b, 32, 32)] for b in PROBE_BANDS if b != middle}
+    at_32[middle] = low + (32 - PROBE_FINE[0]) * fine_ps
+    mid = quadratic(sorted(at_32.items()))
     codes = {}
     for n in range(N_LOW, N_HIGH + 1):
         target = REF_PS / n
-        band = min(range(16), key=lambda b: abs((low(b) + high(b)) / 2 - target))
-        fine = PROBE_FINE[0] + (PROBE_FINE[1] - PROBE_FINE[0]) * (target - low(band)) / (high(band) - low(band))
-        codes[n] = (band, min(max(round(fine), 0), 63))
+        band = min(range(16), key=lambda b: abs(mid(b) - target))
+        codes[n] = (band, min(max(round(32 + (target - mid(band)) / fine_ps), 0), 63))
     return codes
 
 
@@ -143,7 +152,7 @@ def sweep_codes(band, fine, half, counts):
 
 def dco_points(env):
     points = Points(env)
-    points.measure([(b, f, 32) for b in PROBE_BANDS for f in PROBE_FINE])
+    points.measure(probe_codes())
     placed = operating_codes(points)
     wanted = []
     for n, (band, fine) in placed.items():

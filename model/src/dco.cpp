@@ -200,21 +200,21 @@ double DcoTable::ffine_step_ps(int band) const
 
 DcoTable::Code DcoTable::code_for(double target_ps) const
 {
+    // Two codes past either end of a sweep are allowed, on its least-squares slope. The count may
+    // run from 4 to 60, so a fine step wider than the 16 to 48 window leaves no gap, and the count
+    // nearest the middle wins.
     bool found = false;
     Code best{};
     double best_distance = 0.0;
     for (const auto& [band, entry] : bands_) {
-        // fine codes inside the measured sweep only
-        for (int fine = entry.fine.first(); fine <= entry.fine.last(); ++fine) {
-            double at_mid = period_ps(band, fine, 32);
-            double ffine = 32 + (target_ps - at_mid) / ffine_step_ps(band);
-            if (ffine < 16 || ffine > 48)
+        for (int fine = std::max(0, entry.fine.first() - 2); fine <= std::min(63, entry.fine.last() + 2); ++fine) {
+            double ffine = 32 + (target_ps - period_ps(band, fine, 32)) / ffine_step_ps(band);
+            for (int pass = 0; pass < 4; ++pass)
+                ffine += (target_ps - period_ps(band, fine, ffine)) / ffine_step_ps(band);
+            if (ffine < 4 || ffine > 60)
                 continue;
             double distance = std::abs(ffine - 32);
             if (!found || distance < best_distance) {
-                // refine the count on the measured curve, which is not straight
-                for (int pass = 0; pass < 4; ++pass)
-                    ffine += (target_ps - period_ps(band, fine, ffine)) / ffine_step_ps(band);
                 found = true;
                 best = {band, fine, ffine};
                 best_distance = distance;

@@ -45,7 +45,7 @@ public:
     double ffine_step_ps(int band) const;  // negative: more enables are faster
 
     // Band, fine code and fine-fine count (with a fraction) for a period, with the count as near
-    // its middle (32) as the fine code allows
+    // its middle (32) as the fine codes allow
     struct Code {
         int band;
         int fine;

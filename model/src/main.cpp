@@ -137,19 +137,17 @@ double first_ref_ps(unsigned seed)
 }
 
 // Override start in acquisition, from the code for a period off by the FLL's residue
-std::unique_ptr<Loop> acquisition_start(const Corner& corner, int n, unsigned seed, bool keep_lock = false)
+Registers acquisition_registers(const Corner& corner, int n, unsigned seed)
 {
     double sign = (seed % 2 == 0) ? 1.0 : -1.0;
     auto code = corner.table.code_for(ref_period_ps / n * (1 + sign * start_error));
+    return start_registers(corner, n, code, 0);
+}
+
+std::unique_ptr<Loop> acquisition_start(const Corner& corner, int n, unsigned seed)
+{
     auto loop = std::make_unique<Loop>(corner, seed);
-    Registers registers = start_registers(corner, n, code, 0);
-    if (keep_lock) {
-        // A long run of equal decisions under a slow tone would restart the loop, which the
-        // transfer measurement cannot follow; the loop's own dynamics do not depend on these.
-        registers.set("lol_run", 63);
-        registers.set("freq_tol", 7);
-    }
-    loop->write(registers);
+    loop->write(acquisition_registers(corner, n, seed));
     loop->start(first_ref_ps(seed));
     return loop;
 }
@@ -177,6 +175,7 @@ LockRun run_to_lock(Loop& loop, int cycles_max = lock_cycles_max)
 // FIGURES
 
 struct Transfer {
+    bool held = true;  // lock held without the relaxed checks over the untoned run
     double bandwidth_mhz;
     double rms_error_ps;
     std::vector<std::pair<double, double>> points;  // MHz, |H|
@@ -193,28 +192,55 @@ double rms_about_mean(const std::vector<double>& values)
     return std::sqrt(sum / values.size());
 }
 
+// Seed of the first of four runs that locks, 0 when none does
+unsigned locking_seed(const Corner& corner, int n)
+{
+    for (unsigned seed = 1; seed <= 4; ++seed) {
+        auto loop = acquisition_start(corner, n, seed);
+        if (run_to_lock(*loop).held)
+            return seed;
+    }
+    return 0;
+}
+
+// Locked loop, then the loss-of-lock checks relaxed. A long run of equal decisions under a slow tone
+// would restart the loop, which a transfer measurement cannot follow, and these fields do not enter
+// the loop's dynamics.
+std::unique_ptr<Loop> locked_for_transfer(const Corner& corner, int n, unsigned seed, bool relax)
+{
+    auto loop = acquisition_start(corner, n, seed);
+    if (!run_to_lock(*loop).held)
+        throw Error("bandwidth: no lock at N = " + std::to_string(n));
+    if (relax) {
+        Registers registers = acquisition_registers(corner, n, seed);
+        registers.set("lol_run", 63);
+        registers.set("freq_tol", 7);
+        loop->write(registers);
+    }
+    loop->run(200);
+    return loop;
+}
+
 Transfer jitter_transfer(const Corner& corner, int n, unsigned seed)
 {
     Transfer transfer;
     {
-        auto loop = acquisition_start(corner, n, seed, true);
-        if (!run_to_lock(*loop).held)
-            throw Error("bandwidth: no lock at N = " + std::to_string(n));
-        loop->run(200);
+        auto loop = locked_for_transfer(corner, n, seed, false);
         std::vector<double> errors;
-        for (const auto& record : loop->run(1000))
+        for (const auto& record : loop->run(1000)) {
             errors.push_back(record.error_ps);
+            transfer.held = transfer.held && record.codes.lock;
+        }
         transfer.rms_error_ps = rms_about_mean(errors);
+        if (!transfer.held)
+            return transfer;
     }
 
     double amplitude = transfer.rms_error_ps;
     const std::vector<double> frequencies_mhz = {0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.0};
     double previous_f = 0, previous_h = 0, bandwidth = -1;
     for (double f_mhz : frequencies_mhz) {
-        auto loop = acquisition_start(corner, n, seed, true);
-        if (!run_to_lock(*loop).held)
-            throw Error("bandwidth: no lock at N = " + std::to_string(n));
-        loop->run(200);
+        auto loop = locked_for_transfer(corner, n, seed, true);
         double f = f_mhz * 1e6;
         loop->ref_modulation(amplitude, f);
         loop->run(100);
@@ -328,6 +354,11 @@ int command_figures(const Options& options)
                 ++unlocked;
             worst_here = std::max(worst_here, time);
         }
+        auto code = corner.table.code_for(ref_period_ps / n);
+        double units = corner.table.fine_step_ps(code.band) / -corner.table.ffine_step_ps(code.band);
+        std::printf("code_n%d: band %d fine %d ffine %.2f, fine step %.3f ps, fine-fine unit %.4f ps, R %.1f\n", n,
+                    code.band, code.fine, code.ffine, corner.table.fine_step_ps(code.band),
+                    -corner.table.ffine_step_ps(code.band), units);
         std::printf("lock_time_n%d_us = %.3f\n", n, worst_here);
         if (worst_here > worst_lock) {
             worst_lock = worst_here;
@@ -342,8 +373,20 @@ int command_figures(const Options& options)
     // jitter transfer at every N
     if (bandwidth) {
         double worst_bandwidth = 0;
+        int skipped = 0;
         for (int n = n_low; n <= n_high; ++n) {
-            Transfer transfer = jitter_transfer(corner, n, 1);
+            unsigned seed = locking_seed(corner, n);
+            if (seed == 0) {
+                std::printf("transfer_n%d: no lock in four runs, left out\n", n);
+                ++skipped;
+                continue;
+            }
+            Transfer transfer = jitter_transfer(corner, n, seed);
+            if (!transfer.held) {
+                std::printf("transfer_n%d: lock fell within 1000 cycles of the untoned run, left out\n", n);
+                ++skipped;
+                continue;
+            }
             std::printf("bandwidth_n%d_mhz = %.3f\n", n, transfer.bandwidth_mhz);
             std::printf("pd_rms_error_n%d_ps = %.3f\n", n, transfer.rms_error_ps);
             std::printf("transfer_n%d:", n);
@@ -352,6 +395,9 @@ int command_figures(const Options& options)
             std::printf("\n");
             worst_bandwidth = std::max(worst_bandwidth, transfer.bandwidth_mhz);
         }
+        std::printf("bandwidth_unlocked_n = %d\n", skipped);
+        if (skipped == n_high - n_low + 1)
+            throw Error("bandwidth: no N locked");
         std::printf("bandwidth_mhz = %.3f\n", worst_bandwidth);
     }
 
@@ -360,10 +406,16 @@ int command_figures(const Options& options)
         Corner quiet = corner;
         quiet.noise.on = false;
         double rms_error = 0;
-        std::printf("limit_cycle_ps = %.3f\n", ck_jitter(quiet, jitter_n, 1, &rms_error));
+        unsigned seed = locking_seed(quiet, jitter_n);
+        if (seed == 0)
+            throw Error("jitter: no lock in four runs at N = " + std::to_string(jitter_n));
+        std::printf("limit_cycle_ps = %.3f\n", ck_jitter(quiet, jitter_n, seed, &rms_error));
         std::printf("limit_cycle_pd_rms_ps = %.3f\n", rms_error);
         if (corner.noise.on) {
-            std::printf("rj_ps = %.3f\n", ck_jitter(corner, jitter_n, 1, &rms_error));
+            seed = locking_seed(corner, jitter_n);
+            if (seed == 0)
+                throw Error("jitter: no lock with noise in four runs at N = " + std::to_string(jitter_n));
+            std::printf("rj_ps = %.3f\n", ck_jitter(corner, jitter_n, seed, &rms_error));
             std::printf("rj_pd_rms_ps = %.3f\n", rms_error);
             double f0 = 1e12 / (ref_period_ps / jitter_n);
             std::printf("free_running_rj_ps = %.3f\n",

@@ -69,6 +69,11 @@ int main(int argc, char** argv)
     auto code = table.code_for(fine_curve(33) - 3.0);
     CHECK(code.band == 14);
     CHECK(code.ffine >= 16 && code.ffine <= 48);
+
+    // two codes past the sweep on its slope, and no further
+    auto beyond = table.code_for(fine_curve(36) + 2 * slope);
+    CHECK(beyond.fine == 38);
+    CHECK_NEAR(beyond.ffine, 32, 1e-6);
     CHECK_NEAR(table.period_ps(code.band, code.fine, code.ffine), fine_curve(33) - 3.0, 1e-6);
 
     // a shift moves every period
@@ -79,6 +84,7 @@ int main(int argc, char** argv)
     // bad input
     CHECK_THROWS(table.period_ps(13, 32, 32));
     CHECK_THROWS(table.code_for(100.0));
+    CHECK_THROWS(table.code_for(fine_curve(36) + 4 * slope));
     CHECK_THROWS(DcoTable({{14, 32, 32, 1900.0}}));
     CHECK_THROWS(read_dco_rows(scratch + "/no_such_table.csv"));
     CHECK_THROWS(read_dco_rows(write(scratch, "garbled.csv",
