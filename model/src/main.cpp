@@ -84,9 +84,26 @@ private:
     mutable std::vector<std::string> used_;
 };
 
+// Block figures from the figures file, or each from its own option, which wins over the file
 Corner corner_from(const Options& options)
 {
-    Corner corner = read_corner(options.text("table"), options.text("figures"));
+    Corner corner;
+    if (options.has("figures")) {
+        corner = read_corner(options.text("table"), options.text("figures"));
+    } else {
+        corner.table = DcoTable(read_dco_rows(options.text("table")));
+        for (const char* name : {"fb-delay-ps", "q4-delay-ps", "latency-extra", "bbpd-offset-ps", "bbpd-aperture-ps",
+                                 "clk-to-early-ps"})
+            if (!options.has(name))
+                throw Error(std::string("without --figures, --") + name + " is needed");
+    }
+    corner.prescaler.fb_delay_ps = options.number("fb-delay-ps", corner.prescaler.fb_delay_ps);
+    corner.prescaler.q4_delay_ps = options.number("q4-delay-ps", corner.prescaler.q4_delay_ps);
+    corner.prescaler.latency_extra = options.integer("latency-extra", corner.prescaler.latency_extra);
+    corner.bbpd.offset_ps = options.number("bbpd-offset-ps", corner.bbpd.offset_ps);
+    corner.bbpd.aperture_ps = options.number("bbpd-aperture-ps", corner.bbpd.aperture_ps);
+    corner.bbpd.clk_to_early_ps = options.number("clk-to-early-ps", corner.bbpd.clk_to_early_ps);
+    corner.code_delay_ps = options.number("code-delay-ps", corner.code_delay_ps);
     if (options.has("pn-white") || options.has("pn-flicker")) {
         corner.noise.on = true;
         corner.noise.white_dbc_hz2 = options.number("pn-white");
@@ -436,9 +453,6 @@ int command_step(const Options& options)
     double step_units = options.number("step-units");
     double lead_ps = options.number("ref-offset-ps");
     int cycles = options.integer("cycles");
-    corner.prescaler.fb_delay_ps = options.number("fb-delay-ps", corner.prescaler.fb_delay_ps);
-    corner.prescaler.q4_delay_ps = options.number("q4-delay-ps", corner.prescaler.q4_delay_ps);
-    corner.prescaler.latency_extra = options.integer("latency-extra", corner.prescaler.latency_extra);
     double deck_period_ps = options.number("deck-period-ps");
     double offset_pct = options.number("offset-pct", 0.0);
     unsigned seed = options.integer("seed", 1);
@@ -540,12 +554,13 @@ int usage()
 {
     std::fprintf(stderr,
                  "usage: strobe-model COMMAND --table TABLE.csv --figures FIGURES.txt [options]\n"
+                 "  (each block figure may also be given as an option: --fb-delay-ps --q4-delay-ps\n"
+                 "   --latency-extra --bbpd-offset-ps --bbpd-aperture-ps --clk-to-early-ps --code-delay-ps)\n"
                  "  figures [--n-low 14] [--n-high 21] [--seeds 4] [--jitter-n 21] [--bandwidth 1]\n"
                  "          [--pn-white DBC_HZ2 --pn-flicker DBC_HZ3]\n"
                  "  lock --n N [--seed S] [--trace FILE]\n"
                  "  step --n N --band B --fine F --ffine G --stage S --step-units U --ref-offset-ps P\n"
-                 "       --cycles C --deck-period-ps T [--offset-pct X] [--fb-delay-ps D] [--q4-delay-ps D]\n"
-                 "       [--latency-extra L]\n"
+                 "       --cycles C --deck-period-ps T [--offset-pct X]\n"
                  "  nstep --n N --to M --out FILE.csv [--cycles C]\n");
     return 1;
 }

@@ -32,7 +32,7 @@ The phase noise of the free-running ring is given as two coefficients, L(f)·f²
 
 `rj_ps` includes the limit cycle, because in a noisy bang-bang loop the two cannot be separated. Jitter added by the dcc, the divider and the buffers is not included.
 
-Under the tone the transfer runs set `lol_run` to 63 and `freq_tol` to 7. A long run of equal decisions at a low tone frequency would otherwise restart the loop, which a transfer measurement cannot follow. These fields do not enter the loop's dynamics.
+The transfer at each N starts from the first of four seeded runs that locks. Its rms phase error is taken over 1,000 cycles with the usual loss-of-lock checks, and an N whose lock falls in that time is left out and counted in `bandwidth_unlocked_n`. Under the tone the transfer runs then set `lol_run` to 63 and `freq_tol` to 7, because a long run of equal decisions at a low tone frequency would otherwise restart the loop, which a transfer measurement cannot follow. These fields do not enter the loop's dynamics.
 
 The searches are not in the logic yet, so every run starts under override: band, fine and fine-fine from the table for a period 0.3% off the target (the residue that the fine FLL may leave, alternating in sign with the seed), in acquisition, with one open cycle. `m_acq` is set to P − 1 (at most 4) and R to the whole number of fine-fine units in the measured fine step. Once the searches are in, lock time will be taken from reset without override.
 
@@ -72,11 +72,11 @@ The logic bench and the loop bench can use the model through `loop.hpp`.
 strobe-model COMMAND --table TABLE.csv --figures FIGURES.txt [options]
 ```
 
-The figures file holds `name = number` lines: `fb_delay_ps`, `q4_delay_ps`, `latency_extra` (clock edges from `restart` falling to the first `fb` edge, less N), `bbpd_offset_ps`, `bbpd_aperture_ps`, `clk_to_early_ps` and, if given, `code_delay_ps`. `--pn-white` and `--pn-flicker` switch the oscillator noise on. The tool exits with 2 on a bad input or a loop that cannot run, and with 1 on a bad command line.
+The figures file holds `name = number` lines: `fb_delay_ps`, `q4_delay_ps`, `latency_extra` (clock edges from `restart` falling to the first `fb` edge, less N), `bbpd_offset_ps`, `bbpd_aperture_ps`, `clk_to_early_ps` and, if given, `code_delay_ps`. Each can also be given as an option of the same name with dashes (`--fb-delay-ps 557.6`), which wins over the file, and without `--figures` all six options are needed. `--pn-white` and `--pn-flicker` switch the oscillator noise on. The tool exits with 2 on a bad input or a loop that cannot run, and with 1 on a bad command line.
 
 | Command | Prints |
 |---|---|
-| `figures [--n-low 14 --n-high 21 --seeds 4 --jitter-n 21 --bandwidth 1]` | lock time at each N and the worst, the transfer at each N and the worst bandwidth, `limit_cycle_ps`, and `rj_ps` with noise |
+| `figures [--n-low 14 --n-high 21 --seeds 4 --jitter-n 21 --bandwidth 1]` | the start code, fine step, fine-fine unit and R at each N, lock time at each N and the worst, the transfer at each N and the worst bandwidth, `limit_cycle_ps`, and with noise `rj_ps` and the free-running ring's jitter in the same band |
 | `lock --n N [--seed S --trace FILE]` | lock cycle and time of one run, and a CSV of every cycle |
 | `step` (below) | the phase error at each reference cycle of the closed transistor run's start |
 | `nstep --n N --to M --out FILE.csv [--cycles 1000]` | the response to a change of N in lock |
@@ -99,7 +99,7 @@ strobe-model step --table T --figures F --n 21 --band 14 --fine 33 --ffine 31.40
 | `--stage` | start gain stage, 0 to 4 (4 is `ovr_track`, 1 to 3 need the logic's `ovr_stage` field) |
 | `--ref-offset-ps` | `ref` placed this far behind the first `fb` edge after `restart` |
 | `--cycles` | reference cycles printed from that edge on |
-| `--fb-delay-ps --q4-delay-ps --latency-extra` | the measured prescaler figures, in place of those in the figures file |
+| `--fb-delay-ps --q4-delay-ps --latency-extra` | the measured prescaler figures, in place of those in the figures file (the bbpd figures likewise) |
 | `--offset-pct` | optional further period offset in percent, for a settling run from an off-frequency start |
 
 Each cycle prints `cycle K error_ps E early D fine F ffine G lock L`, where E is `ref` minus `fb` in ps (positive when `fb` leads) and cycle 0 is the aligned edge. The run ends with `lock_cycle` and `held_to_end`.
@@ -108,12 +108,12 @@ Each cycle prints `cycle K error_ps E early D fine F ffine G lock L`, where E is
 
 `benches/model.py` is the command bench `model`, with every block in its cell list. At each corner it measures through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` only what the model reads, one ngspice run at a time:
 
-1. Six dco points: bands 7, 11 and 15 at fine 16 and 48. A quadratic in the band places each target period of N = 14 to 21 in a band and a fine code.
-2. One points run for every N: the fine codes within 2 of its code at fine-fine 32, and fine-fine 16 and 48 at its code. At N = 21 the sweep holds 3 codes each side and fine-fine 8, 16, 24, 40, 48 and 56. A target that the measured codes cannot reach moves its sweep in one more run.
+1. Four dco points: band 11 at fine 16 and 48 for the fine slope, which the keepers make the same in every band, and bands 7 and 15 at fine 32. A quadratic in the band places each target period of N = 14 to 21 in a band and a fine code.
+2. One points run for every N: the fine codes within 1 of its code at fine-fine 32, and fine-fine 16 and 48 at its code. At N = 21 the sweep holds 2 codes each side and fine-fine 16, 24, 40 and 48. That makes 48 points in all. A target that the measured codes cannot reach moves its sweep in one more run.
 3. The prescaler at N = 21 on a 525 MHz clock: the delays from the clock edge to `fb` and to `q4`, and the clock edges from `restart` falling to the first `fb` edge.
 4. The bbpd flip search: offset and aperture by bisection to 0.08 ps, and the delay from the falling `ref` edge to `early`.
 5. `strobe-model figures` with the table and figures it wrote (model_table.csv and model_figures.txt in its run folder).
 
 At tt the phase-noise coefficients come from benches/osc_noise.py when it is present, or from `--pn-white` and `--pn-flicker` when the bench is run by hand. Without them `rj_ps` is not printed, and the transfer runs with the limit cycle alone, which gives a smaller tone and so a wider bandwidth than with noise.
 
-`make model CORNER=tt` runs the bench through `signoff sim` and keeps its output in build/model/result_tt.txt. `make model N=18 STEP=19` then locks at N = 18, writes N = 19 in lock and records the trajectory (phase error, codes, period and `lock` each cycle) in build/model/step_18_19_tt.csv, with a short result in build/model/step_18_19_tt.txt: the cycles at which lock fell and returned, the settling time and the largest phase error.
+`make model CORNER=tt` runs the bench through `signoff sim` and keeps its output in build/model/result_tt.txt. `make model N=18 STEP=19` then locks at N = 18, writes N = 19 in lock and records the trajectory (phase error, codes, period and `lock` each cycle) in build/model/step_18_19_tt.csv, with a short result in build/model/step_18_19_tt.txt: the cycles at which lock fell and returned, the settling time and the largest phase error. Until the searches are in the logic, a new N that needs another band never relocks, because nothing but the searches moves the band.
