@@ -23,7 +23,7 @@ SEEDS = 4
 PROBE_BANDS = (7, 11, 15)
 PROBE_FINE = (16, 48)
 FINE_HALF = 1
-FINE_HALF_525 = 2
+FINE_HALF_525 = 1
 FFINE_COUNTS = (16, 48)
 FFINE_COUNTS_525 = (16, 24, 40, 48)
 
@@ -79,15 +79,24 @@ def run(command, folder, log_name, env=None):
 # OSCILLATOR POINTS
 
 class Points:
+    """dco points in runs of benches/dco.py. The time step of a run follows its fastest code and biases
+    every period in it by up to 1%, so a later run repeats the fastest code of the first kept run
+    (the pace code) to take the same step, and the probe run is left out of the table."""
+
     def __init__(self, env):
         self.env = env
         self.periods = {}
         self.runs = 0
+        self.pace = None
 
-    def measure(self, codes):
+    def measure(self, codes, keep=True):
         codes = sorted(set(codes) - set(self.periods), key=lambda c: (-c[0], c[1], c[2]))
         if not codes:
-            return
+            return {}
+        if keep and self.pace is None:
+            self.pace = codes[0]
+        elif keep and self.pace not in codes:
+            codes.insert(0, self.pace)
         self.runs += 1
         folder = os.path.join(self.env["dir"], f"points_{self.runs}")
         os.makedirs(folder, exist_ok=True)
@@ -95,15 +104,20 @@ class Points:
         text = ";".join(f"{b},{f},{g}" for b, f, g in codes)
         run([sys.executable, os.path.join(ROOT, "benches", "dco.py"), "--points", text, "--out", out],
             folder, "dco.log", dict(os.environ, SIGNOFF_DIR=folder))
+        measured = {}
         with open(out) as handle:
             for line in handle:
                 if line.startswith("#") or line.startswith("tier"):
                     continue
                 fields = line.strip().split(",")
-                self.periods[(int(fields[1]), int(fields[2]), int(fields[3]))] = float(fields[4])
-        missing = [code for code in codes if code not in self.periods]
+                measured[(int(fields[1]), int(fields[2]), int(fields[3]))] = float(fields[4])
+        missing = [code for code in codes if code not in measured]
         if missing:
             raise BenchError(f"dco points gave no period for {missing}")
+        if keep:
+            for code, period in measured.items():
+                self.periods.setdefault(code, period)
+        return measured
 
     def write(self, path):
         with open(path, "w") as handle:
@@ -129,12 +143,12 @@ def probe_codes():
     return [(middle, f, 32) for f in PROBE_FINE] + [(b, 32, 32) for b in PROBE_BANDS if b != middle]
 
 
-def operating_codes(points):
+def operating_codes(probe):
     """Band and fine code for each N, placed from the probe points."""
     middle = PROBE_BANDS[1]
-    low, high = (points.periods[(middle, f, 32)] for f in PROBE_FINE)
+    low, high = (probe[(middle, f, 32)] for f in PROBE_FINE)
     fine_ps = (high - low) / (PROBE_FINE[1] - PROBE_FINE[0])
-    at_32 = {b: points.periods[(b, 32, 32)] for b in PROBE_BANDS if b != middle}
+    at_32 = {b: probe[(b, 32, 32)] for b in PROBE_BANDS if b != middle}
     at_32[middle] = low + (32 - PROBE_FINE[0]) * fine_ps
     mid = quadratic(sorted(at_32.items()))
     codes = {}
@@ -152,8 +166,7 @@ def sweep_codes(band, fine, half, counts):
 
 def dco_points(env):
     points = Points(env)
-    points.measure(probe_codes())
-    placed = operating_codes(points)
+    placed = operating_codes(points.measure(probe_codes(), keep=False))
     wanted = []
     for n, (band, fine) in placed.items():
         wide = n == JITTER_N
@@ -161,16 +174,17 @@ def dco_points(env):
                               FFINE_COUNTS_525 if wide else FFINE_COUNTS)
     points.measure(wanted)
 
-    # A target that the fine-fine range at the measured codes cannot reach moves the sweep once.
+    # The model reaches one code past a sweep on its slope, with the fine-fine count anywhere in
+    # 16 to 48. A target beyond that moves its sweep in one more run.
     again = []
     for n, (band, fine) in placed.items():
         target = REF_PS / n
-        fines = sorted(f for b, f, g in points.periods if b == band and g == 32)
-        shift = points.periods[(band, fine, 16)] - points.periods[(band, fine, 48)]
-        lowest = points.periods[(band, fines[0], 32)] - shift / 2
-        highest = points.periods[(band, fines[-1], 32)] + shift / 2
+        fines = sorted(f for b, f, g in points.periods if b == band and g == 32 and abs(f - fine) <= FINE_HALF)
+        step = (points.periods[(band, fines[-1], 32)] - points.periods[(band, fines[0], 32)]) / (len(fines) - 1)
+        half_span = (points.periods[(band, fine, 16)] - points.periods[(band, fine, 48)]) / 2
+        lowest = points.periods[(band, fines[0], 32)] - step - half_span
+        highest = points.periods[(band, fines[-1], 32)] + step + half_span
         if not lowest <= target <= highest:
-            step = (points.periods[(band, fines[-1], 32)] - points.periods[(band, fines[0], 32)]) / (len(fines) - 1)
             moved = min(max(round(fine + (target - points.periods[(band, fine, 32)]) / step), 0), 63)
             again += sweep_codes(band, moved, FINE_HALF, FFINE_COUNTS)
     points.measure(again)
@@ -448,6 +462,7 @@ def main():
         table = os.path.join(env["dir"], "model_table.csv")
         points.write(table)
         print(f"dco_points = {len(points.periods)}")
+        print(f"dco_point_runs = {points.runs}")
 
         blocks = prescaler_figures(env, REF_PS / JITTER_N)
         blocks.update(bbpd_figures(env))

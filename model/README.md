@@ -109,7 +109,9 @@ Each cycle prints `cycle K error_ps E early D fine F ffine G lock L`, where E is
 `benches/model.py` is the command bench `model`, with every block in its cell list. At each corner it measures through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` only what the model reads, one ngspice run at a time:
 
 1. Four dco points: band 11 at fine 16 and 48 for the fine slope, which the keepers make the same in every band, and bands 7 and 15 at fine 32. A quadratic in the band places each target period of N = 14 to 21 in a band and a fine code.
-2. One points run for every N: the fine codes within 1 of its code at fine-fine 32, and fine-fine 16 and 48 at its code. At N = 21 the sweep holds 2 codes each side and fine-fine 16, 24, 40 and 48. That makes 48 points in all. A target that the measured codes cannot reach moves its sweep in one more run.
+2. One points run for every N: the fine codes within 1 of its code at fine-fine 32, and fine-fine 16 and 48 at its code (fine-fine 16, 24, 40 and 48 at N = 21). A target more than one fine code past its sweep moves the sweep in one more run. That makes 42 points in all, or 47 with the extra run.
+
+The time step of a dco points run follows its fastest code, and it moves every period of the run by up to 1% (band 10, fine 16 read 2869.6 ps in a run that held band 13 and 2894.1 ps in a run of band 10 alone). The table therefore holds only the runs of step 2, and an extra run repeats the fastest code of the first one so that it takes the same step. The probe points only place the sweeps.
 3. The prescaler at N = 21 on a 525 MHz clock: the delays from the clock edge to `fb` and to `q4`, and the clock edges from `restart` falling to the first `fb` edge.
 4. The bbpd flip search: offset and aperture by bisection to 0.08 ps, and the delay from the falling `ref` edge to `early`.
 5. `strobe-model figures` with the table and figures it wrote (model_table.csv and model_figures.txt in its run folder).
