@@ -1,3 +1,4 @@
+#include <cstdio>
 #include <fstream>
 #include <string>
 
@@ -45,7 +46,11 @@ std::string write(const std::string& folder, const std::string& name, const std:
 
 int main(int argc, char** argv)
 {
-    std::string scratch = argc > 1 ? argv[1] : ".";
+    if (argc != 2) {
+        std::printf("usage: test_dco SCRATCH_FOLDER\n");
+        return 1;
+    }
+    std::string scratch = argv[1];
     DcoTable table(rows());
 
     // measured codes are exact, and codes between them follow the measured steps
