@@ -47,13 +47,15 @@ model-build:
 	cmake --build build/model -j4
 	ctest --test-dir build/model --output-on-failure
 
+MODEL_RUN = build/signoff/pll.sim.model/spec/model/$(CORNER)
+
 model: meas model-build
-	signoff sim $(SIGNOFF_CONFIG) model --corner $(CORNER) | tee build/model/result_$(CORNER).txt
-	grep -q "^lock_time_us = " build/model/result_$(CORNER).txt
+	signoff sim $(SIGNOFF_CONFIG) model --corner $(CORNER)
+	cp $(MODEL_RUN)/command.log build/model/result_$(CORNER).txt
+	grep "^lock_time_us = " build/model/result_$(CORNER).txt
 ifdef STEP
 	build/model/strobe-model nstep --n $(N) --to $(STEP) \
-		--table build/signoff/pll.sim.model/spec/model/$(CORNER)/model_table.csv \
-		--figures build/signoff/pll.sim.model/spec/model/$(CORNER)/model_figures.txt \
+		--table $(MODEL_RUN)/model_table.csv --figures $(MODEL_RUN)/model_figures.txt \
 		--out build/model/step_$(N)_$(STEP)_$(CORNER).csv | tee build/model/step_$(N)_$(STEP)_$(CORNER).txt
 endif
 
