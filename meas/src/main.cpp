@@ -7,6 +7,8 @@
 
 #include "clock.hpp"
 #include "dco_table.hpp"
+#include "isf.hpp"
+#include "phase_noise.hpp"
 #include "spur.hpp"
 #include "waveform.hpp"
 
@@ -23,7 +25,9 @@ const char* usage =
     "  phase FILE A B [--level V] [--from T] [--to T]\n"
     "  count FILE REF CLK [--level V] [--from T] [--to T]\n"
     "  spur FILE COL --fref F [--level V] [--from T] [--to T]\n"
-    "  dco-figures TABLE.csv\n";
+    "  dco-figures TABLE.csv\n"
+    "  isf WAVE KICKS.csv ISF.csv --from T --to T [--level V]\n"
+    "  phase-noise ISF.csv NOISE.csv --carrier F --low F --high F\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -100,6 +104,46 @@ std::vector<double> rising_edges(const Waveform& wave, const std::string& name, 
                                  Window window = {})
 {
     return crossings(wave.time(), wave.column(name), args.value("level", 0.6), Edge::rising, window);
+}
+
+int isf_command(int argc, char** argv)
+{
+    auto args = parse(argc, argv, 3, {"level", "from", "to"}, {});
+    if (!args.has("from") || !args.has("to"))
+        throw UsageError("isf needs --from and --to, the reference window");
+    auto wave = read_waveform(args.positional[0]);
+    auto isf = extract_isf(ring_series(wave, args.value("level", 0.6)), read_kicks(args.positional[1]),
+                           window_of(args));
+    write_isf(args.positional[2], isf);
+
+    double peak = 0;
+    for (const auto& point : isf.points)
+        peak = std::max(peak, std::abs(point.sensitivity));
+    print("period_s", isf.period_s);
+    print("isf_points", static_cast<int>(isf.points.size()));
+    print("isf_peak_rad_per_c", peak);
+    return 0;
+}
+
+int phase_noise_command(int argc, char** argv)
+{
+    auto args = parse(argc, argv, 2, {"carrier", "low", "high"}, {});
+    double carrier = args.required("carrier");
+    double low = args.required("low");
+    double high = args.required("high");
+    auto estimate = estimate_phase_noise(read_isf(args.positional[0]), read_noise(args.positional[1]));
+    const auto& total = estimate.total;
+
+    print("pn_white_dbc_hz2", dbc(total.white_hz2));
+    print("pn_flicker_dbc_hz3", dbc(total.flicker_hz3));
+    print("pn_1mhz_dbc", total.level_dbc_hz(1e6));
+    print("flicker_corner_hz", total.flicker_hz3 / total.white_hz2);
+    print("free_running_jitter_estimate_ps", 1e12 * rms_jitter_s(total.phase_variance_rad2(low, high), carrier));
+    for (const auto& [type, part] : estimate.by_type) {
+        std::printf("pn_white_%s_dbc_hz2 = %.10g\n", type.c_str(), dbc(part.white_hz2));
+        std::printf("pn_flicker_%s_dbc_hz3 = %.10g\n", type.c_str(), dbc(part.flicker_hz3));
+    }
+    return 0;
 }
 
 int run(int argc, char** argv)
@@ -213,6 +257,11 @@ int run(int argc, char** argv)
         print("fine_step_ps", fig.fine_step_ps);
         return 0;
     }
+
+    if (command == "isf")
+        return isf_command(argc, argv);
+    if (command == "phase-noise")
+        return phase_noise_command(argc, argv);
 
     throw UsageError("unknown command '" + command + "'");
 }

@@ -1,0 +1,313 @@
+#include "isf.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+
+namespace strobe {
+
+namespace {
+
+// Straight line t = intercept + n period through one series, the period shared by all.
+struct Reference {
+    double period_s = 0;
+    std::vector<double> intercepts;
+};
+
+Reference fit_reference(const std::vector<std::vector<double>>& series, Window window)
+{
+    std::vector<std::vector<double>> inside_window;
+    double numerator = 0;
+    double denominator = 0;
+    for (std::size_t s = 0; s < series.size(); ++s) {
+        auto edges = inside(series[s], window);
+        if (edges.size() < 2)
+            throw Error("series " + std::to_string(s) + " has " + std::to_string(edges.size()) +
+                        " crossings in the reference window, at least 2 needed");
+        double n_mean = (edges.size() - 1) / 2.0;
+        double t_mean = 0;
+        for (double t : edges)
+            t_mean += t / edges.size();
+        for (std::size_t n = 0; n < edges.size(); ++n) {
+            numerator += (n - n_mean) * (edges[n] - t_mean);
+            denominator += (n - n_mean) * (n - n_mean);
+        }
+        inside_window.push_back(std::move(edges));
+    }
+
+    Reference reference;
+    reference.period_s = numerator / denominator;
+    if (!(reference.period_s > 0))
+        throw Error("reference crossings give no positive period");
+    for (const auto& edges : inside_window) {
+        double n_mean = (edges.size() - 1) / 2.0;
+        double t_mean = 0;
+        for (double t : edges)
+            t_mean += t / edges.size();
+        reference.intercepts.push_back(t_mean - n_mean * reference.period_s);
+    }
+    return reference;
+}
+
+// Mean edge displacement from the free-running grid over the half period before t.
+double displacement(const std::vector<std::vector<double>>& series, const Reference& reference, double t)
+{
+    Window window{t - reference.period_s / 2, t};
+    double sum = 0;
+    std::size_t count = 0;
+    for (std::size_t s = 0; s < series.size(); ++s) {
+        for (double edge : inside(series[s], window)) {
+            double cycles = std::round((edge - reference.intercepts[s]) / reference.period_s);
+            double offset = edge - reference.intercepts[s] - cycles * reference.period_s;
+            if (std::abs(offset) > reference.period_s / 4)
+                throw Error("crossing at " + std::to_string(edge) + " s lies " + std::to_string(offset) +
+                            " s from its free-running place, more than a quarter period");
+            sum += offset;
+            ++count;
+        }
+    }
+    if (count == 0 || 4 * count < series.size())
+        throw Error("only " + std::to_string(count) + " crossings in the half period before " +
+                    std::to_string(t) + " s");
+    return sum / count;
+}
+
+double phase_distance(double a, double b)
+{
+    double d = std::abs(a - b);
+    return std::min(d, 1 - d);
+}
+
+// Cubic through the four samples around the bracket [i, i+1], solved by bisection.
+double cubic_crossing(const std::vector<double>& time, const std::vector<double>& value, std::size_t i,
+                      double level)
+{
+    std::size_t first = i == 0 ? 0 : std::min(i - 1, time.size() - 4);
+    auto cubic = [&](double t) {
+        double sum = 0;
+        for (std::size_t j = first; j < first + 4; ++j) {
+            double term = value[j] - level;
+            for (std::size_t k = first; k < first + 4; ++k)
+                if (k != j)
+                    term *= (t - time[k]) / (time[j] - time[k]);
+            sum += term;
+        }
+        return sum;
+    };
+
+    double low = time[i];
+    double high = time[i + 1];
+    bool rising = value[i + 1] > value[i];
+    for (int pass = 0; pass < 60; ++pass) {
+        double middle = (low + high) / 2;
+        if ((cubic(middle) >= 0) == rising)
+            high = middle;
+        else
+            low = middle;
+    }
+    return (low + high) / 2;
+}
+
+}  // namespace
+
+std::vector<std::map<std::string, std::string>> read_table(const std::string& path,
+                                                           const std::vector<std::string>& needed)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw Error(path + ": cannot open");
+    std::vector<std::string> header;
+    std::vector<std::map<std::string, std::string>> rows;
+    std::string line;
+    std::size_t line_number = 0;
+    while (std::getline(in, line)) {
+        ++line_number;
+        if (line.empty() || line[0] == '#')
+            continue;
+        auto fields = split_fields(line, ',');
+        if (header.empty()) {
+            header = fields;
+            for (const auto& name : needed)
+                if (std::find(header.begin(), header.end(), name) == header.end())
+                    throw Error(path + ": no column '" + name + "'");
+            continue;
+        }
+        if (fields.size() != header.size())
+            throw Error(path + ":" + std::to_string(line_number) + ": " + std::to_string(fields.size()) +
+                        " fields, expected " + std::to_string(header.size()));
+        std::map<std::string, std::string> row;
+        for (std::size_t i = 0; i < fields.size(); ++i)
+            row[header[i]] = fields[i];
+        rows.push_back(row);
+    }
+    if (header.empty())
+        throw Error(path + ": empty file");
+    if (rows.empty())
+        throw Error(path + ": no rows");
+    return rows;
+}
+
+double table_number(const std::map<std::string, std::string>& row, const std::string& name,
+                    const std::string& path)
+{
+    double value;
+    if (!parse_number(row.at(name), value))
+        throw Error(path + ": " + name + " is not a number: '" + row.at(name) + "'");
+    return value;
+}
+
+Isf extract_isf(const std::vector<std::vector<double>>& series, const std::vector<Kick>& kicks,
+                Window reference_window)
+{
+    if (series.empty())
+        throw Error("no crossing series");
+    if (kicks.empty())
+        throw Error("no kicks");
+    auto reference = fit_reference(series, reference_window);
+    double period = reference.period_s;
+
+    auto ordered = kicks;
+    std::sort(ordered.begin(), ordered.end(), [](const Kick& a, const Kick& b) { return a.time_s < b.time_s; });
+    if (ordered.front().time_s < reference_window.to)
+        throw Error("a kick falls before the end of the reference window");
+
+    // Each kick must settle for half a period before the next one is read
+    std::vector<double> readouts;
+    for (std::size_t k = 0; k < ordered.size(); ++k) {
+        if (k > 0 && ordered[k].time_s - ordered[k - 1].time_s < 0.999 * period)
+            throw Error("kicks at " + std::to_string(ordered[k - 1].time_s) + " and " +
+                        std::to_string(ordered[k].time_s) + " s are less than a period apart");
+        readouts.push_back(displacement(series, reference, ordered[k].time_s));
+    }
+    readouts.push_back(displacement(series, reference, ordered.back().time_s + period));
+
+    // Kicks of one node at one phase
+    struct Group {
+        IsfPoint point;
+        std::vector<double> charges;
+        std::vector<double> shifts;
+    };
+    std::vector<Group> groups;
+    for (std::size_t k = 0; k < ordered.size(); ++k) {
+        const auto& kick = ordered[k];
+        if (!(kick.weight > 0))
+            throw Error("kick at " + std::to_string(kick.time_s) + " s has no positive weight");
+        double phase = (kick.time_s - reference.intercepts.front()) / period;
+        phase -= std::floor(phase);
+        auto group = std::find_if(groups.begin(), groups.end(), [&](const Group& g) {
+            return g.point.node == kick.node && phase_distance(g.point.phase, phase) < same_phase;
+        });
+        if (group == groups.end()) {
+            groups.push_back({{kick.node, phase, kick.weight, 0, 0}, {}, {}});
+            group = groups.end() - 1;
+        } else if (group->point.weight != kick.weight) {
+            throw Error(kick.node + ": kicks at one phase carry different weights");
+        }
+        group->charges.push_back(kick.charge_c);
+        group->shifts.push_back(readouts[k + 1] - readouts[k]);
+    }
+
+    // Edge shift against charge by least squares, so a shift common to every charge (the time-step
+    // pattern a kick's breakpoints leave) drops out
+    Isf isf;
+    isf.period_s = period;
+    for (auto& group : groups) {
+        std::size_t n = group.charges.size();
+        double q_mean = 0;
+        double s_mean = 0;
+        for (std::size_t i = 0; i < n; ++i) {
+            q_mean += group.charges[i] / n;
+            s_mean += group.shifts[i] / n;
+        }
+        double covariance = 0;
+        double variance = 0;
+        for (std::size_t i = 0; i < n; ++i) {
+            covariance += (group.charges[i] - q_mean) * (group.shifts[i] - s_mean);
+            variance += (group.charges[i] - q_mean) * (group.charges[i] - q_mean);
+        }
+        if (!(variance > 0))
+            throw Error(group.point.node + " at phase " + std::to_string(group.point.phase) +
+                        ": kicks of two different charges needed");
+        double shift_per_charge = covariance / variance;
+        group.point.sensitivity = -2 * M_PI * shift_per_charge / period;
+        group.point.kicks = static_cast<int>(n);
+        isf.points.push_back(group.point);
+    }
+    std::sort(isf.points.begin(), isf.points.end(), [](const IsfPoint& a, const IsfPoint& b) {
+        return a.node != b.node ? a.node < b.node : a.phase < b.phase;
+    });
+    return isf;
+}
+
+std::vector<std::vector<double>> ring_series(const Waveform& wave, double level)
+{
+    const auto& time = wave.time();
+    if (time.size() < 4)
+        throw Error(wave.path + ": fewer than four time points");
+    std::vector<std::vector<double>> series;
+    for (std::size_t c = 1; c < wave.columns.size(); ++c) {
+        const auto& value = wave.columns[c];
+        std::vector<double> rising;
+        std::vector<double> falling;
+        for (std::size_t i = 0; i + 1 < time.size(); ++i) {
+            bool high_before = value[i] >= level;
+            bool high_after = value[i + 1] >= level;
+            if (high_before == high_after)
+                continue;
+            (high_after ? rising : falling).push_back(cubic_crossing(time, value, i, level));
+        }
+        series.push_back(std::move(rising));
+        series.push_back(std::move(falling));
+    }
+    if (series.empty())
+        throw Error(wave.path + ": no node columns");
+    return series;
+}
+
+std::vector<Kick> read_kicks(const std::string& path)
+{
+    std::vector<Kick> kicks;
+    for (const auto& row : read_table(path, {"node", "time_s", "charge_c", "weight"})) {
+        Kick kick;
+        kick.node = row.at("node");
+        kick.time_s = table_number(row, "time_s", path);
+        kick.charge_c = table_number(row, "charge_c", path);
+        kick.weight = table_number(row, "weight", path);
+        if (kick.node.empty())
+            throw Error(path + ": a kick without a node");
+        kicks.push_back(kick);
+    }
+    return kicks;
+}
+
+void write_isf(const std::string& path, const Isf& isf)
+{
+    FILE* out = std::fopen(path.c_str(), "w");
+    if (!out)
+        throw Error(path + ": cannot write");
+    std::fprintf(out, "node,phase,weight,isf_rad_per_c,kicks\n");
+    for (const auto& p : isf.points)
+        std::fprintf(out, "%s,%.9f,%.9g,%.9g,%d\n", p.node.c_str(), p.phase, p.weight, p.sensitivity, p.kicks);
+    std::fclose(out);
+}
+
+std::vector<IsfPoint> read_isf(const std::string& path)
+{
+    std::vector<IsfPoint> points;
+    for (const auto& row : read_table(path, {"node", "phase", "weight", "isf_rad_per_c"})) {
+        IsfPoint point;
+        point.node = row.at("node");
+        point.phase = table_number(row, "phase", path);
+        point.weight = table_number(row, "weight", path);
+        point.sensitivity = table_number(row, "isf_rad_per_c", path);
+        point.kicks = 0;
+        if (!(point.phase >= 0 && point.phase < 1) || !(point.weight > 0))
+            throw Error(path + ": " + point.node + ": phase outside [0, 1) or weight not positive");
+        points.push_back(point);
+    }
+    return points;
+}
+
+}  // namespace strobe

@@ -1,0 +1,58 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "clock.hpp"
+#include "waveform.hpp"
+
+namespace strobe {
+
+// Test charge injected into one ring node, positive into the node.
+struct Kick {
+    std::string node;
+    double time_s;
+    double charge_c;
+    double weight;  // quadrature weight of its phase, in cycles
+};
+
+// Impulse sensitivity of one node at one phase of the free-running cycle.
+struct IsfPoint {
+    std::string node;
+    double phase;        // cycles after the reference rising edge of the first series
+    double weight;
+    double sensitivity;  // phase advance per injected charge, rad/C
+    int kicks;
+};
+
+struct Isf {
+    double period_s;
+    std::vector<IsfPoint> points;
+};
+
+// Kicks of one node closer than this in phase share one point.
+constexpr double same_phase = 1e-3;
+
+// Crossing time series of the ring (each node's rising and its falling edges apart), the first
+// series rising. The reference window holds no kick and fixes the free-running period and phases.
+Isf extract_isf(const std::vector<std::vector<double>>& series, const std::vector<Kick>& kicks,
+                Window reference);
+
+// Crossings of every column but time, by a cubic through the four samples around each crossing.
+std::vector<std::vector<double>> ring_series(const Waveform& wave, double level);
+
+// Comma-separated rows under a header line of names, '#' lines skipped.
+std::vector<std::map<std::string, std::string>> read_table(const std::string& path,
+                                                           const std::vector<std::string>& needed);
+
+double table_number(const std::map<std::string, std::string>& row, const std::string& name,
+                    const std::string& path);
+
+std::vector<Kick> read_kicks(const std::string& path);
+
+void write_isf(const std::string& path, const Isf& isf);
+
+std::vector<IsfPoint> read_isf(const std::string& path);
+
+}  // namespace strobe
