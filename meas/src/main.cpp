@@ -7,6 +7,7 @@
 
 #include "clock.hpp"
 #include "dco_table.hpp"
+#include "lock_judge.hpp"
 #include "spur.hpp"
 #include "waveform.hpp"
 
@@ -23,7 +24,9 @@ const char* usage =
     "  phase FILE A B [--level V] [--from T] [--to T]\n"
     "  count FILE REF CLK [--level V] [--from T] [--to T]\n"
     "  spur FILE COL --fref F [--level V] [--from T] [--to T]\n"
-    "  dco-figures TABLE.csv\n";
+    "  dco-figures TABLE.csv\n"
+    "  lock closed ERRORS --kick-ps K --drift-ps D [--hysteresis-ps H]\n"
+    "  lock settle TRACE --cycles C --hold H [--ref-period S]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -102,11 +105,46 @@ std::vector<double> rising_edges(const Waveform& wave, const std::string& name, 
     return crossings(wave.time(), wave.column(name), args.value("level", 0.6), Edge::rising, window);
 }
 
+int run_lock(int argc, char** argv)
+{
+    auto args = parse(argc, argv, 2, {"kick-ps", "drift-ps", "hysteresis-ps", "cycles", "hold", "ref-period"}, {});
+    const auto& form = args.positional[0];
+
+    if (form == "closed") {
+        double bound = kick_bound_ps(args.required("kick-ps"), args.required("drift-ps"));
+        auto result = judge_closed(read_errors(args.positional[1]), bound, args.value("hysteresis-ps", 2.0));
+        print("locked", result.locked);
+        print("sign_changes", result.sign_changes);
+        print("swing_ps", result.swing_ps);
+        print("bound_ps", result.bound_ps);
+        return 0;
+    }
+
+    if (form == "settle") {
+        double cycles = args.required("cycles");
+        double hold = args.required("hold");
+        if (cycles != std::floor(cycles) || hold != std::floor(hold))
+            throw UsageError("--cycles and --hold must be whole numbers");
+        auto scan = scan_settle(read_trace(args.positional[1]), static_cast<int>(cycles), static_cast<int>(hold),
+                                args.value("ref-period", 40e-9));
+        print("lock_cycle", scan.lock_cycle);
+        print("held", scan.held);
+        print("cycles", scan.cycles);
+        print("complete", scan.complete);
+        print("drops", scan.drops);
+        return 0;
+    }
+
+    throw UsageError("lock takes closed or settle, not '" + form + "'");
+}
+
 int run(int argc, char** argv)
 {
     if (argc < 2)
         throw UsageError("no command");
     std::string command = argv[1];
+    if (command == "lock")
+        return run_lock(argc, argv);
 
     if (command == "edges") {
         auto args = parse(argc, argv, 2, window_options, {"falling"});

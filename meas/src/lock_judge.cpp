@@ -1,0 +1,146 @@
+#include "lock_judge.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+
+#include "waveform.hpp"
+
+namespace strobe {
+
+double kick_bound_ps(double kick_ps, double drift_ps)
+{
+    if (!(kick_ps > 0))
+        throw Error("the kick must be positive");
+    return 2 * (kick_ps + std::abs(drift_ps));
+}
+
+int sign_changes(const std::vector<double>& errors_ps, double hysteresis_ps)
+{
+    int side = 0;
+    int changes = 0;
+    for (double e : errors_ps) {
+        int now = e > hysteresis_ps ? 1 : e < -hysteresis_ps ? -1 : 0;
+        if (now == 0)
+            continue;
+        if (side != 0 && now != side)
+            ++changes;
+        side = now;
+    }
+    return changes;
+}
+
+ClosedJudgement judge_closed(const std::vector<double>& errors_ps, double bound_ps, double hysteresis_ps)
+{
+    if (errors_ps.size() < 3)
+        throw Error("fewer than three phase errors to judge");
+    if (!(bound_ps > 0) || !(hysteresis_ps >= 0) || hysteresis_ps >= bound_ps)
+        throw Error("the bound must be positive and above the hysteresis");
+
+    ClosedJudgement result{};
+    result.bound_ps = bound_ps;
+    result.sign_changes = sign_changes(errors_ps, hysteresis_ps);
+    for (double e : errors_ps)
+        result.swing_ps = std::max(result.swing_ps, std::abs(e));
+    result.locked = result.sign_changes >= 2 && result.swing_ps <= bound_ps;
+    return result;
+}
+
+std::vector<double> read_errors(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw Error(path + ": cannot open");
+    std::vector<double> errors;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        auto fields = split_fields(line);
+        if (fields.empty())
+            continue;
+        double value;
+        if (fields.size() != 1 || !parse_number(fields[0], value))
+            throw Error(path + ":" + std::to_string(number) + ": not a single number");
+        errors.push_back(value);
+    }
+    return errors;
+}
+
+SettleScan scan_settle(const std::vector<TraceRow>& rows, int expected_cycles, int hold_cycles,
+                       double ref_period_s)
+{
+    if (expected_cycles < 1 || hold_cycles < 1 || !(ref_period_s > 0))
+        throw Error("cycles, hold and reference period must be positive");
+    if (rows.empty())
+        throw Error("the trace holds no cycles");
+
+    SettleScan scan{};
+    scan.cycles = rows.back().cycle;
+    scan.lock_cycle = -1;
+
+    // One row a reference edge, numbered from 1, each a period after the last
+    bool whole = rows.front().cycle == 1;
+    for (std::size_t k = 1; k < rows.size(); ++k) {
+        double gap = rows[k].time_s - rows[k - 1].time_s;
+        if (rows[k].cycle != rows[k - 1].cycle + 1 || std::abs(gap - ref_period_s) > 0.025 * ref_period_s)
+            whole = false;
+    }
+    scan.complete = whole && scan.cycles >= expected_cycles;
+
+    for (std::size_t k = 0; k < rows.size(); ++k) {
+        bool high = rows[k].lock != 0;
+        bool before = k > 0 && rows[k - 1].lock != 0;
+        if (high && scan.lock_cycle < 0)
+            scan.lock_cycle = rows[k].cycle;
+        if (!high && before)
+            ++scan.drops;
+    }
+    scan.held = scan.complete && scan.lock_cycle >= 0 && scan.drops == 0 && rows.back().lock != 0 &&
+                scan.cycles - scan.lock_cycle >= hold_cycles;
+    return scan;
+}
+
+std::vector<TraceRow> read_trace(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw Error(path + ": cannot open");
+    std::string line;
+    if (!std::getline(in, line))
+        throw Error(path + ": empty");
+    auto names = split_fields(line);
+    auto find = [&](const std::string& name) {
+        auto it = std::find(names.begin(), names.end(), name);
+        if (it == names.end())
+            throw Error(path + ": no column " + name);
+        return static_cast<std::size_t>(it - names.begin());
+    };
+    std::size_t cycle = find("cycle"), time = find("time_fs"), lock = find("lock");
+
+    std::vector<TraceRow> rows;
+    int number = 1;
+    while (std::getline(in, line)) {
+        ++number;
+        auto fields = split_fields(line);
+        if (fields.empty())
+            continue;
+        if (fields.size() != names.size())
+            throw Error(path + ":" + std::to_string(number) + ": " + std::to_string(fields.size()) +
+                        " fields, the header names " + std::to_string(names.size()));
+        double values[3];
+        std::size_t columns[3] = {cycle, time, lock};
+        for (int i = 0; i < 3; ++i)
+            if (!parse_number(fields[columns[i]], values[i]) || values[i] != std::floor(values[i]))
+                throw Error(path + ":" + std::to_string(number) + ": '" + fields[columns[i]] +
+                            "' is not a whole number");
+        if (values[2] != 0 && values[2] != 1)
+            throw Error(path + ":" + std::to_string(number) + ": lock is neither 0 nor 1");
+        rows.push_back({static_cast<int>(values[0]), values[1] * 1e-15, static_cast<int>(values[2])});
+    }
+    if (rows.empty())
+        throw Error(path + ": no cycles traced");
+    return rows;
+}
+
+}  // namespace strobe
