@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-# Closed-loop bench, split form: oscillator points, an open transistor run, the behavioural
-# settling run, then reference cycles on transistors started in lock.
-#   signoff runs it with every block in cell; N comes from the environment (default 21).
-
+import bisect
 import math
 import os
 import resource
@@ -21,9 +18,28 @@ FFINE_LINES = 64
 FFINE_MID = 32
 FRAC_BITS = 6
 
-# Closed cycles on transistors and the reference lead kept at the start of them
+# Oscillator sweep around the start code, one band. The fine span is about 1.6 coarse steps,
+# which gives the first guess of the fine step.
+SWEEP_FINE = 4
+SWEEP_FFINE = list(range(8, 57, 4))
+FINE_SPAN_STEPS = 1.6
+
+# Deck slope: two open runs, this many fine-fine units either side of the start count
+SLOPE_UNITS = 4
+
+# Closed transistor run. It starts at the second acquisition stage with the integral stepped by a
+# few fine-fine units toward the middle of the window, so that no carry is due at the start.
 CLOSED_CYCLES = 10
 START_LEAD_PS = 20.0
+START_STAGE = 2
+STEP_UNITS = 3
+TRACK_STAGE = 4
+KP = 1
+M_LEN = 2
+# The bound allows one fine-fine unit beyond the step, for the integral and the deck's own drift
+DRIFT_MARGIN_UNITS = 1
+HYSTERESIS_PS = 2.0
+SETTLED_CYCLES = 6
 
 # Logic sequence under override: reset synchroniser, load, one open cycle, restart, two blank cycles.
 # rstb must fall once, or Icarus never applies the asynchronous reset and the flops stay unknown.
@@ -33,18 +49,27 @@ RESET_FALL_PS = 300.0
 RESET_RISE_PS = 1000.0
 STARTUP_EDGES_PS = [2000.0, 7000.0, 12000.0, 17000.0, 27000.0, 37000.0]
 OPEN_CYCLES = 1
+SLOPE_STOP_PS = 45000.0
+SETTLE_AFTER_ENABLE_PS = 5000.0
 
 # Settling run length in reference cycles from reset release. The staged gain steps take the lock
 # flag past cycle 100 at N = 21 (doc/failures/loop-lock-cycles.md), so the run is longer than the
 # plan's 100 cycles. It is behavioural and costs under a minute.
 SETTLE_CYCLES = 200
+SETTLE_HOLD = 24
 
-# Largest time step, about 60 a cycle at 525 MHz and under the 100 ps that the d_cosim bridges need
-MAX_STEP_PS = 30.0
+# Largest time step, under the 100 ps that the d_cosim bridges need
+MAX_STEP_PS = 38.0
 
 # Package and supply
 R_PACKAGE = 0.5
 L_PACKAGE = "1n"
+
+# Supply current of pll_ctrl: 608 flops and about 3200 gates after a generic synthesis, taken as
+# 10 fF a flop of clock pin, clock tree and internal clock nodes, and 10% of the gates at 4 fF.
+# The ref domain switches about 7 pF at 25 MHz and the q4 domain about 0.64 pF at 131 MHz.
+LOGIC_REF_SIDE_UM = 68.3
+LOGIC_Q4_SIDE_UM = 20.7
 
 
 class BenchError(Exception):
@@ -72,13 +97,21 @@ def environment():
     }
 
 
-def run(command, cwd, log):
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(command, cwd, log, env=None):
+    """Runs a step to its end and returns its log and the CPU seconds of it and its children."""
+    before = children_cpu_s()
     with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=cwd, env=env, stdout=handle, stderr=subprocess.STDOUT)
+    cpu = children_cpu_s() - before
     if result.returncode != 0:
         raise BenchError(f"{' '.join(command)} failed, see {log}")
     with open(log) as handle:
-        return handle.read()
+        return handle.read(), cpu
 
 
 def meas(*args):
@@ -112,12 +145,8 @@ def dco_points(env, codes, name):
     out = os.path.join(folder, "points.csv")
     text = ";".join(f"{b},{f},{g}" for b, f, g in codes)
     child = dict(os.environ, SIGNOFF_DIR=folder)
-    with open(os.path.join(folder, "dco.log"), "w") as handle:
-        result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "dco.py"),
-                                 "--points", text, "--out", out],
-                                cwd=ROOT, env=child, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError(f"dco points failed, see {folder}/dco.log")
+    _, cpu = run([sys.executable, os.path.join(ROOT, "benches", "dco.py"), "--points", text, "--out", out],
+                 ROOT, os.path.join(folder, "dco.log"), child)
     periods = {}
     with open(out) as handle:
         for line in handle:
@@ -128,44 +157,102 @@ def dco_points(env, codes, name):
     missing = [code for code in codes if code not in periods]
     if missing:
         raise BenchError(f"dco points gave no period for {missing}")
-    return periods
+    return periods, cpu
+
+
+def interpolate(points, x):
+    """Piecewise linear through sorted (x, y) points, extended by the end segments."""
+    xs = [p[0] for p in points]
+    i = min(max(bisect.bisect_left(xs, x), 1), len(points) - 1)
+    (x0, y0), (x1, y1) = points[i - 1], points[i]
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
 class Tuning:
-    """Linear period model of one band around its middle codes."""
+    """Period of one band around the start code: the fine sweep at the middle fine-fine count and
+    the fine-fine sweep at the start fine code, taken as separable."""
 
-    def __init__(self, band, points):
+    def __init__(self, band, start_fine, points):
         self.band = band
-        self.mid = points[(band, 32, FFINE_MID)]
-        self.fine_ps = (points[(band, 63, FFINE_MID)] - points[(band, 0, FFINE_MID)]) / 63
-        self.ffine_ps = (points[(band, 32, 64)] - points[(band, 32, 0)]) / 64
-        if self.fine_ps <= 0 or self.ffine_ps >= 0:
-            raise BenchError(f"band {band}: fine {self.fine_ps:.3f} ps and fine-fine {self.ffine_ps:.4f} ps "
-                             "a step move the period the wrong way")
+        self.start_fine = start_fine
+        self.fine_rows = sorted((f, p) for (b, f, g), p in points.items() if g == FFINE_MID)
+        self.ffine_rows = sorted((g, p) for (b, f, g), p in points.items() if f == start_fine)
         self.offset = 0.0
+        for rows, name, sign in ((self.fine_rows, "fine", 1), (self.ffine_rows, "fine-fine", -1)):
+            reversals = [a for a, b in zip(rows, rows[1:]) if sign * (b[1] - a[1]) <= 0]
+            if reversals:
+                raise BenchError(f"band {band}: the {name} sweep reverses after code {reversals[0][0]}")
 
     def period(self, fine, ffine):
-        return self.mid + self.offset + (fine - 32) * self.fine_ps + (ffine - FFINE_MID) * self.ffine_ps
+        return (interpolate(self.fine_rows, fine) + interpolate(self.ffine_rows, ffine)
+                - interpolate(self.ffine_rows, FFINE_MID) + self.offset)
 
     def code(self, target_ps):
-        """Fine code and fractional fine-fine count that give the target, with the count near its middle."""
-        fine = round(32 + (target_ps - self.mid - self.offset) / self.fine_ps)
-        fine = min(max(fine, 0), FINE_LINES)
-        ffine = FFINE_MID + (target_ps - self.period(fine, FFINE_MID)) / self.ffine_ps
+        """Swept fine code and fractional fine-fine count that give the target."""
+        fine = min((f for f, _ in self.fine_rows), key=lambda f: abs(self.period(f, FFINE_MID) - target_ps))
+        if fine != self.start_fine:
+            raise BenchError(f"band {self.band}: the target lies at fine {fine}, off the fine-fine sweep "
+                             f"at {self.start_fine}")
+        low, high = 0.0, float(FFINE_LINES)
+        for _ in range(50):
+            middle = (low + high) / 2
+            if self.period(fine, middle) > target_ps:
+                low = middle
+            else:
+                high = middle
+        ffine = (low + high) / 2
         if not 16 <= ffine <= 48:
             raise BenchError(f"band {self.band}: fine-fine count {ffine:.2f} leaves 16..48 at fine {fine}")
         return fine, ffine
 
-    def carry(self):
-        return round(self.fine_ps / -self.ffine_ps)
+    def fine_step_ps(self):
+        rows = [p for f, p in self.fine_rows if abs(f - self.start_fine) <= 2]
+        return (rows[-1] - rows[0]) / (len(rows) - 1)
+
+    def unit_ps(self, ffine):
+        return (interpolate(self.ffine_rows, ffine - SLOPE_UNITS)
+                - interpolate(self.ffine_rows, ffine + SLOPE_UNITS)) / (2 * SLOPE_UNITS)
+
+    def carry(self, ffine):
+        return round(self.fine_step_ps() / self.unit_ps(ffine))
+
+    def table(self, path):
+        with open(path, "w") as handle:
+            handle.write(f"# band {self.band} sweeps of the loop bench, shifted by {self.offset:.3f} ps "
+                         "to the open transistor run\n")
+            handle.write("tier,band,fine,ffine,period_ps,duty_pct\n")
+            for fine, period in self.fine_rows:
+                handle.write(f"fine,{self.band},{fine},{FFINE_MID},{period + self.offset:.4f},50\n")
+            for ffine, period in self.ffine_rows:
+                handle.write(f"ffine,{self.band},{self.start_fine},{ffine},{period + self.offset:.4f},50\n")
 
 
-def choose_band(env, target_ps):
+def sweep(env, target_ps):
+    """Band middles first, then the fine and fine-fine sweeps around the start code of the chosen band.
+    The second run needs the band and the first guess of the fine code, so the points take two runs."""
     candidates = list(range(8, 16))
-    points = dco_points(env, [(b, 32, FFINE_MID) for b in candidates], "points_bands")
-    band = min(candidates, key=lambda b: abs(points[(b, 32, FFINE_MID)] - target_ps))
-    codes = [(band, 32, FFINE_MID), (band, 0, FFINE_MID), (band, 63, FFINE_MID), (band, 32, 0), (band, 32, 64)]
-    return Tuning(band, dco_points(env, codes, "points_tiers"))
+    middles, cpu_bands = dco_points(env, [(b, 32, FFINE_MID) for b in candidates], "points_bands")
+    band = min(candidates, key=lambda b: abs(middles[(b, 32, FFINE_MID)] - target_ps))
+    coarse = (middles[(8, 32, FFINE_MID)] - middles[(15, 32, FFINE_MID)]) / 7
+    guess = 32 + (target_ps - middles[(band, 32, FFINE_MID)]) / (FINE_SPAN_STEPS * coarse / FINE_LINES)
+    start = min(max(round(guess), SWEEP_FINE), FINE_LINES - SWEEP_FINE)
+
+    codes = [(band, f, FFINE_MID) for f in range(start - SWEEP_FINE, start + SWEEP_FINE + 1)]
+    codes += [(band, start, g) for g in SWEEP_FFINE if g != FFINE_MID]
+    points, cpu_sweep = dco_points(env, codes, "points_sweep")
+    tuning = Tuning(band, start, points)
+
+    # A first guess that missed by more than a code is moved once and measured again.
+    best = min(range(start - SWEEP_FINE, start + SWEEP_FINE + 1),
+               key=lambda f: abs(tuning.period(f, FFINE_MID) - target_ps))
+    if best != start:
+        start = min(max(best, SWEEP_FINE), FINE_LINES - SWEEP_FINE)
+        codes = [(band, f, FFINE_MID) for f in range(start - SWEEP_FINE, start + SWEEP_FINE + 1)]
+        codes += [(band, start, g) for g in SWEEP_FFINE if g != FFINE_MID]
+        points, cpu_again = dco_points(env, codes, "points_sweep_again")
+        cpu_sweep += cpu_again
+        tuning = Tuning(band, start, points)
+    return tuning, cpu_bands + cpu_sweep
 
 
 # TRANSISTOR DECK
@@ -175,8 +262,15 @@ def registers(fields):
     command += [f"{name}={value}" for name, value in fields.items()]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
-        raise BenchError(f"register fields: {result.stderr.strip()}")
+        raise BenchError(f"register fields: {(result.stderr or result.stdout).strip()}")
     return result.stdout
+
+
+def ctrl_inputs():
+    """Input nets of the logic in the cosim include, to wire ck_mon where the logic has it."""
+    sys.path.insert(0, os.path.join(ROOT, "benches", "cosim"))
+    import cosim_gen
+    return set(cosim_gen.CTRL_INPUTS)
 
 
 def ref_source(edges_ps, vdd, stop_ps):
@@ -196,11 +290,13 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None)
     folder = os.path.join(env["dir"], name)
     os.makedirs(folder, exist_ok=True)
     wave = os.path.join(folder, "wave.txt")
+    monitor = []
+    if "ckmon" in ctrl_inputs():
+        monitor = ["* CK MONITOR INPUT OF THE LOGIC", "vckmon ck ckmon 0", ""]
     lines = [
         f"* loop bench {name}, corner {env['corner']}, N = {env['n']}",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        
         f".include {os.path.join(ROOT, 'benches', 'phy_load.sp')}",
         f".include {os.path.join(ROOT, 'circuits', 'pll_top.sp')}",
         f".include {os.path.join(COSIM, 'ctrl.inc')}",
@@ -212,6 +308,12 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None)
         f"lpackage package avdd {L_PACKAGE}",
         "vbench bench 0 {vdd}",
         "",
+        "* LOGIC SUPPLY CURRENT",
+        "xlogic_ref logic_ref ref avdd 0 sg13g2_buf_8",
+        f"xlogic_ref_load logic_ref 0 cap_cmim w={LOGIC_REF_SIDE_UM}u l={LOGIC_REF_SIDE_UM}u",
+        "xlogic_q4 logic_q4 q4 avdd 0 sg13g2_buf_2",
+        f"xlogic_q4_load logic_q4 0 cap_cmim w={LOGIC_Q4_SIDE_UM}u l={LOGIC_Q4_SIDE_UM}u",
+        "",
         "* REFERENCE, 25 MHz through a kit inverter",
         f"vref_source ref_source 0 {ref_source(ref_edges_ps, vdd, stop_ps)}",
         "rref_source ref_source ref_drive 200",
@@ -221,6 +323,7 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None)
         f"vrstb rstb 0 pwl(0 {vdd:g} {RESET_FALL_PS:.0f}p {vdd:g} {RESET_FALL_PS + 50:.0f}p 0 "
         f"{RESET_RISE_PS:.0f}p 0 {RESET_RISE_PS + 50:.0f}p {vdd:g})",
         "",
+        *monitor,
         "* PLL",
         "xtop ref en " + " ".join(f"b{i}" for i in range(16)),
         "+ " + " ".join(f"f{i}" for i in range(63)),
@@ -243,38 +346,27 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None)
         "v(ref_source) i(vsupply)",
         *([f"meas tran supply_current avg i(vsupply) from={power_window[0]:.0f}p to={power_window[1]:.0f}p"]
           if power_window else []),
-        "rusage all",
         ".endc",
         ".end",
     ]
     deck = os.path.join(folder, "deck.sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    log = run(["ngspice", "-b", deck], folder, os.path.join(folder, "ngspice.log"))
-    for bad in ("Error", "error:", "aborted", "Timestep too small"):
+    log, cpu = run(["ngspice", "-b", deck], folder, os.path.join(folder, "ngspice.log"))
+    for bad in ("Error", "error:", "aborted", "Timestep too small", "time reversal"):
         if bad in log:
             raise BenchError(f"{name}: ngspice reported '{bad}', see {folder}/ngspice.log")
-    return wave, log
+    return wave, log, cpu
 
 
-def cpu_seconds(log):
-    for line in log.splitlines():
-        if line.startswith("Total elapsed time"):
-            return float(line.split("=")[1].split()[0])
-    raise BenchError("ngspice printed no elapsed time")
-
-
-def base_fields(env, tuning, fine, ffine):
-    whole = math.floor(ffine)
+def base_fields(env, tuning, fine, ffine_count):
     return {
         "n": env["n"],
         "ovr_en": 1,
-        "ovr_track": 1,
         "ovr_band": tuning.band,
         "ovr_fine": fine,
-        "ovr_ffine": whole,
-        "ovr_frac": min(int((ffine - whole) * 2 ** FRAC_BITS), 2 ** FRAC_BITS - 1),
-        "r_carry": tuning.carry(),
+        "ovr_ffine": ffine_count,
+        "r_carry": tuning.carry(ffine_count),
         "open_cycles": OPEN_CYCLES,
     }
 
@@ -288,80 +380,101 @@ def reference(after_restart_ps, stop_ps):
     return STARTUP_EDGES_PS + periodic_edges(after_restart_ps, stop_ps)
 
 
-# MAIN STEPS
+def ring_period_ps(wave, start_s, stop_s):
+    dco = edges(wave, "v(xtop.dco_out)", start_s, stop_s)
+    if len(dco) < 8:
+        raise BenchError(f"fewer than 8 oscillator edges in {start_s * 1e9:.1f} to {stop_s * 1e9:.1f} ns")
+    return (dco[-1] - dco[0]) / (len(dco) - 1) * 1e12
 
-def open_run(env, tuning, fine, ffine):
-    """Holds the code through the open and blank cycles, to time the deck's own oscillator and fb."""
-    stop = STARTUP_EDGES_PS[-1] + REF_PS * 2.3
-    fields = base_fields(env, tuning, fine, ffine)
-    wave, log = transistor_deck(env, "open", fields, reference(STARTUP_EDGES_PS[-1] + REF_PS, stop), stop)
+
+# OPEN TRANSISTOR RUNS
+
+def open_run(env, tuning, fine, ffine_count):
+    """Holds the code through reset, load, one open cycle and restart, to time the deck's own
+    oscillator and its first fb edge. The first decision acts after the second fb edge."""
+    stop = STARTUP_EDGES_PS[-1] + REF_PS * 1.4
+    fields = base_fields(env, tuning, fine, ffine_count)
+    wave, _, cpu = transistor_deck(env, "open", fields, reference(STARTUP_EDGES_PS[-1] + REF_PS, stop), stop)
     stop_s = stop * 1e-12
     restart_fall = edges(wave, "v(restart)", 0, stop_s, falling=True)[0]
     fb = edges(wave, "v(fb)", restart_fall, stop_s)
-    if len(fb) < 2:
-        raise BenchError("open run: fewer than two fb edges after restart")
-    dco = edges(wave, "v(xtop.dco_out)", 0, stop_s)
     en = edges(wave, "v(en)", 0, stop_s)[0]
-    # The first decision acts after the second fb edge, so time the ring before it.
-    window = [t for t in dco if en + 5e-9 <= t <= fb[1]]
-    period = (window[-1] - window[0]) / (len(window) - 1) * 1e12
+    period = ring_period_ps(wave, en + SETTLE_AFTER_ENABLE_PS * 1e-12, fb[0])
+    dco = edges(wave, "v(xtop.dco_out)", 0, stop_s)
     cycles_to_fb = sum(1 for t in dco if en < t <= fb[0])
     latency = sum(1 for t in dco if restart_fall < t <= fb[0])
     out_delay = (fb[0] - max(t for t in dco if t <= fb[0])) * 1e12
     source = edges(wave, "v(ref_source)", 0, stop_s, falling=True)
     ref = edges(wave, "v(ref)", 0, stop_s)
     chain = sum(r - s for r, s in zip(ref, source)) / min(len(ref), len(source)) * 1e12
-    return {"period_ps": period, "fb_ps": [t * 1e12 for t in fb], "cycles_to_fb": cycles_to_fb,
-            "chain_ps": chain, "restart_ps": restart_fall * 1e12,
-            "latency": latency, "out_delay_ps": out_delay, "cpu_s": cpu_seconds(log)}
+    return {"period_ps": period, "fb_ps": fb[0] * 1e12, "cycles_to_fb": cycles_to_fb, "chain_ps": chain,
+            "latency": latency, "out_delay_ps": out_delay, "cpu_s": cpu}
 
+
+def slope_run(env, tuning, fine, ffine_count):
+    """Second fine-fine count, held only until the ring has run a few nanoseconds."""
+    fields = base_fields(env, tuning, fine, ffine_count)
+    wave, _, cpu = transistor_deck(env, "slope", fields, STARTUP_EDGES_PS[:4], SLOPE_STOP_PS)
+    en = edges(wave, "v(en)", 0, SLOPE_STOP_PS * 1e-12)[0]
+    period = ring_period_ps(wave, en + SETTLE_AFTER_ENABLE_PS * 1e-12, SLOPE_STOP_PS * 1e-12)
+    return {"period_ps": period, "cpu_s": cpu}
+
+
+# SETTLING RUN
 
 def settle_run(env, tuning, target_ps, opened):
-    """Behavioural settling run from the acquisition state, on the deck's own period table."""
+    """Behavioural settling run from the acquisition state, on the sweeps shifted to the deck."""
     folder = os.path.join(env["dir"], "settle")
     os.makedirs(folder, exist_ok=True)
     table = os.path.join(folder, "table.csv")
-    with open(table, "w") as handle:
-        handle.write(f"# linear table of band {tuning.band}, shifted to the open transistor run\n")
-        handle.write("tier,band,fine,ffine,period_ps,duty_pct\n")
-        for fine in (0, 63):
-            for ffine in (0, 64):
-                handle.write(f"point,{tuning.band},{fine},{ffine},{tuning.period(fine, ffine):.4f},50\n")
+    tuning.table(table)
     fine, ffine = tuning.code(target_ps)
     command = [sys.executable, os.path.join(ROOT, "benches", "settle.py"), "--table", table,
                "--n", str(env["n"]), "--band", str(tuning.band), "--fine", str(fine),
-               "--ffine", f"{ffine:.4f}", "--r-carry", str(tuning.carry()),
+               "--ffine", f"{ffine:.4f}", "--r-carry", str(tuning.carry(ffine)),
                "--latency", str(opened["latency"]), "--out-delay-ps", f"{opened['out_delay_ps']:.1f}",
-               "--vdd", f"{env['vdd']:g}",
-               "--offset-pct", "1", "--ref-offset-ps", "200", "--cycles", str(SETTLE_CYCLES), "--dir", folder]
-    text = run(command, ROOT, os.path.join(folder, "settle.log"))
+               "--vdd", f"{env['vdd']:g}", "--offset-pct", "1", "--ref-offset-ps", "200",
+               "--cycles", str(SETTLE_CYCLES), "--hold", str(SETTLE_HOLD), "--dir", folder]
+    text, cpu = run(command, ROOT, os.path.join(folder, "settle.log"))
     values = figures(text)
-    for name in ("lock_cycle", "held"):
+    for name in ("lock_cycle", "held", "complete", "cycles"):
         if name not in values:
             raise BenchError(f"settling run printed no {name}")
+    values["cpu_s"] = cpu
     return values
 
 
-def closed_run(env, tuning, fine, ffine, opened, predicted_fb_ps):
-    """Transistor run started in lock: the reference is placed on the predicted fb edges."""
-    aligned = predicted_fb_ps + START_LEAD_PS - opened["chain_ps"]
-    stop = aligned + REF_PS * (CLOSED_CYCLES + 2.5)
-    ref = reference(aligned, stop)
-    fields = base_fields(env, tuning, fine, ffine)
-    start = aligned + REF_PS / 2
-    wave, log = transistor_deck(env, "closed", fields, ref, stop, (start, stop))
+# CLOSED TRANSISTOR RUN
 
-    start_s, stop_s = start * 1e-12, stop * 1e-12
+def stage_kick_units(stage):
+    return min(16, KP << (2 * (TRACK_STAGE - stage)))
+
+
+def closed_run(env, tuning, fine, start_count, opened, predicted_fb_ps):
+    """Transistor run from the second acquisition stage, with the reference placed just after the
+    predicted fb edge."""
+    aligned = predicted_fb_ps + START_LEAD_PS - opened["chain_ps"]
+    stop = aligned + REF_PS * (CLOSED_CYCLES + 1.5)
+    ref = reference(aligned, stop)
+    whole = math.floor(start_count)
+    fields = base_fields(env, tuning, fine, whole)
+    fields.update({"ovr_track": 1, "ovr_stage": START_STAGE, "kp": KP, "m_len": M_LEN,
+                   "ovr_frac": min(int((start_count - whole) * 2 ** FRAC_BITS), 2 ** FRAC_BITS - 1)})
+    settled = (stop - SETTLED_CYCLES * REF_PS, stop)
+    wave, log, cpu = transistor_deck(env, "closed", fields, ref, stop, settled)
+
+    start_s, stop_s = (aligned + REF_PS / 2) * 1e-12, stop * 1e-12
     counted = figures(meas("count", wave, "v(ref)", "v(xtop.dco_out)", "--from", start_s, "--to", stop_s))
     divided = figures(meas("count", wave, "v(fb)", "v(xtop.dco_out)", "--from", start_s, "--to", stop_s))
-    spur = figures(meas("spur", wave, "v(ck)", "--fref", 25e6, "--from", start_s, "--to", stop_s))
+    spur = figures(meas("spur", wave, "v(ck)", "--fref", 25e6, "--from", settled[0] * 1e-12, "--to", stop_s))
 
-    # phase error at each reference edge from the loop's first decision on
+    # phase error at each reference edge, from the first one that the closed loop sees
     ref_edges = edges(wave, "v(ref)", (aligned - 1000) * 1e-12, stop_s)
     fb_edges = edges(wave, "v(fb)", (aligned - 5000) * 1e-12, stop_s)
     errors = [(r - min(fb_edges, key=lambda f: abs(f - r))) * 1e12 for r in ref_edges]
-    print("closed run phase errors, ps: " + " ".join(f"{e:.1f}" for e in errors))
-    turns = sum(1 for a, b in zip(errors, errors[1:]) if (a > 0) != (b > 0))
+    folder = os.path.join(env["dir"], "closed")
+    with open(os.path.join(folder, "errors.txt"), "w") as handle:
+        handle.write("\n".join(f"{e:.3f}" for e in errors) + "\n")
 
     power = None
     for line in log.splitlines():
@@ -371,8 +484,8 @@ def closed_run(env, tuning, fine, ffine, opened, predicted_fb_ps):
         raise BenchError("closed run: the supply current was not measured")
     return {"count_min": counted["count_min"], "count_max": counted["count_max"],
             "fb_min": divided["count_min"], "fb_max": divided["count_max"],
-            "errors": errors, "turns": turns, "spur": spur, "power_mw": power,
-            "cycles": len(ref_edges), "cpu_s": cpu_seconds(log)}
+            "errors": errors, "errors_file": os.path.join(folder, "errors.txt"),
+            "spur": spur, "power_mw": power, "cpu_s": cpu}
 
 
 def main():
@@ -381,59 +494,82 @@ def main():
         target_ps = REF_PS / env["n"]
 
         # oscillator points on the dco alone
-        tuning = choose_band(env, target_ps)
+        tuning, cpu_points = sweep(env, target_ps)
         fine, ffine = tuning.code(target_ps)
         print(f"band = {tuning.band}")
-        print(f"fine_step_ps = {tuning.fine_ps:.3f}")
-        print(f"finefine_unit_ps = {-tuning.ffine_ps:.4f}")
-        print(f"r_carry = {tuning.carry()}")
+        print(f"fine = {fine}")
+        print(f"fine_step_ps = {tuning.fine_step_ps():.3f}")
+        print(f"finefine_unit_ps = {tuning.unit_ps(ffine):.4f}")
+        print(f"r_carry = {tuning.carry(ffine)}")
+        print(f"points_cpu_s = {cpu_points:.1f}")
 
-        # open transistor run: the deck's own period
-        opened = open_run(env, tuning, fine, ffine)
-        tuning.offset = opened["period_ps"] - tuning.period(fine, math.floor(ffine))
+        # open transistor runs at two counts around the start: the deck's own period and slope
+        low, high = round(ffine) - SLOPE_UNITS, round(ffine) + SLOPE_UNITS
+        opened = open_run(env, tuning, fine, low)
+        sloped = slope_run(env, tuning, fine, high)
+        unit_ps = (opened["period_ps"] - sloped["period_ps"]) / (high - low)
+        if unit_ps <= 0:
+            raise BenchError(f"the deck's period rose from {opened['period_ps']:.3f} to "
+                             f"{sloped['period_ps']:.3f} ps with more fine-fine units")
+        settled_count = low + (opened["period_ps"] - target_ps) / unit_ps
+        tuning.offset = opened["period_ps"] - tuning.period(fine, low)
         print(f"open_period_ps = {opened['period_ps']:.3f}")
+        print(f"slope_period_ps = {sloped['period_ps']:.3f}")
+        print(f"deck_unit_ps = {unit_ps:.4f}")
         print(f"deck_shift_ps = {tuning.offset:.3f}")
-        print(f"open_cpu_s = {opened['cpu_s']:.1f}")
+        print(f"settled_count = {settled_count:.3f}")
+        print(f"open_cpu_s = {opened['cpu_s'] + sloped['cpu_s']:.1f}")
+        if not 16 <= settled_count <= 48:
+            raise BenchError(f"the deck settles at fine-fine count {settled_count:.2f}, outside 16..48")
 
-        # behavioural settling run on the shifted table
+        # behavioural settling run on the shifted sweeps
         settled = settle_run(env, tuning, target_ps, opened)
         print(f"settle_lock_cycle = {settled['lock_cycle']:g}")
+        print(f"settle_cycles = {settled['cycles']:g}")
+        print(f"settle_complete = {settled['complete']:g}")
         print(f"settle_held = {settled['held']:g}")
+        print(f"settle_cpu_s = {settled['cpu_s']:.1f}")
 
-        # transistor run started in lock at the corrected code
-        fine2, ffine2 = tuning.code(target_ps)
-        change_ps = tuning.period(fine2, math.floor(ffine2)) - tuning.period(fine, math.floor(ffine))
-        predicted = opened["fb_ps"][0] + opened["cycles_to_fb"] * change_ps
-        closed = closed_run(env, tuning, fine2, ffine2, opened, predicted)
+        # closed transistor run from the second acquisition stage with a frequency step
+        step = STEP_UNITS if settled_count < FFINE_MID else -STEP_UNITS
+        start_count = settled_count + step
+        if not 16 <= start_count <= 48:
+            raise BenchError(f"the closed run would start at fine-fine count {start_count:.2f}, outside 16..48")
+
+        # The fraction is dithered only once the filter runs, so the ring holds the whole count
+        # up to the first fb edge.
+        change_ps = -(math.floor(start_count) - low) * unit_ps
+        predicted = opened["fb_ps"] + opened["cycles_to_fb"] * change_ps
+        closed = closed_run(env, tuning, fine, start_count, opened, predicted)
+        kick_ps = 4 * M_LEN * stage_kick_units(START_STAGE) * unit_ps
+        drift_ps = env["n"] * (abs(step) + DRIFT_MARGIN_UNITS) * unit_ps
+        verdict = meas("lock", "closed", closed["errors_file"], "--kick-ps", f"{kick_ps:.4f}",
+                       "--drift-ps", f"{drift_ps:.4f}", "--hysteresis-ps", HYSTERESIS_PS)
+        with open(os.path.join(env["dir"], "closed", "judgement.txt"), "w") as handle:
+            handle.write(verdict)
+        judged = figures(verdict)
         errors = closed["errors"]
+        print("closed run phase errors, ps: " + " ".join(f"{e:.1f}" for e in errors))
+        print(f"step_units = {step}")
+        print(f"kick_ps = {kick_ps:.1f}")
         print(f"count_min = {closed['count_min']:g}")
         print(f"count_max = {closed['count_max']:g}")
         print(f"dco_per_fb_min = {closed['fb_min']:g}")
         print(f"dco_per_fb_max = {closed['fb_max']:g}")
         print(f"first_error_ps = {errors[0]:.1f}")
         print(f"last_error_ps = {errors[-1]:.1f}")
-        print(f"max_error_ps = {max(abs(e) for e in errors):.1f}")
-        print(f"error_turns = {closed['turns']}")
+        print(f"sign_changes = {judged['sign_changes']:g}")
+        print(f"swing_ps = {judged['swing_ps']:.1f}")
+        print(f"bound_ps = {judged['bound_ps']:.1f}")
+        print(f"closed_locked = {judged['locked']:g}")
         print(f"closed_cpu_s = {closed['cpu_s']:.1f}")
-        print(f"cpu_per_ref_cycle_s = {closed['cpu_s'] / (CLOSED_CYCLES + 4):.1f}")
 
         right_count = (closed["count_min"] == closed["count_max"] == env["n"]
                        and closed["fb_min"] == closed["fb_max"] == env["n"])
-
-        # The phase error must stay bounded and either swing about zero, or drift ever more slowly
-        # back toward it as the integral acts. A correction of the wrong sign does neither.
-        rates = [b - a for a, b in zip(errors, errors[1:])]
-        mean_index = (len(rates) - 1) / 2
-        slope = (sum((k - mean_index) * r for k, r in enumerate(rates))
-                 / sum((k - mean_index) ** 2 for k in range(len(rates))))
-        mean_error = sum(errors) / len(errors)
-        print(f"mean_error_ps = {mean_error:.1f}")
-        print(f"rate_slope_ps = {slope:.2f}")
-        bounded = max(abs(e) for e in errors) < 4 * START_LEAD_PS + 100
-        right_sign = bounded and (closed["turns"] >= 2 or mean_error * slope < 0)
-        locked = settled["held"] == 1 and settled["lock_cycle"] >= 0 and right_count and right_sign
+        locked = settled["held"] == 1 and right_count and judged["locked"] == 1
         print("figures: locked from the settling run (behavioural oscillator and dividers on the deck's own "
-              "period) and the closed transistor run; spur, sub-spur and power from the closed transistor run")
+              "period and slope) and the closed transistor run; spur, sub-spur and power from the last "
+              f"{SETTLED_CYCLES} reference cycles of the closed transistor run")
         print(f"locked = {1 if locked else 0}")
         print(f"spur_dbc = {closed['spur']['spur_dbc']:.1f}")
         print(f"subspur_dbc = {closed['spur']['subspur_dbc']:.1f}")
@@ -442,8 +578,7 @@ def main():
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
     finally:
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+        print(f"cpu_s = {children_cpu_s():.1f}")
     return 0
 
 

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+MEAS = ROOT / "build" / "meas" / "strobe-meas"
 sys.path.insert(0, str(ROOT / "benches" / "cosim"))
 import cosim_gen  # noqa: E402
 
@@ -19,13 +20,15 @@ FIRST_REF_EDGE_NS = 20.0
 # open cycles: two for the reset synchroniser, then IDLE, LOAD, RESTART and one more.
 EDGES_AROUND_OPEN = 5
 HOLD_CYCLES = 24
+# A step that ngspice rejects after the Icarus image has run past it loses edges, and the shim says so
+LOG_MARKERS = ("time reversal", "Error", "error:", "aborted", "Timestep too small")
 RUN_STATE = 5                 # state code of RUN in pll_ctrl
 
 
 # DCO TABLE
 
 def read_table(path):
-    rows = {"band": [], "fine": [], "ffine": [], "point": []}
+    rows = {"band": [], "fine": [], "ffine": []}
     with open(path, newline="") as handle:
         reader = csv.DictReader(line for line in handle if not line.startswith("#"))
         need = {"tier", "band", "fine", "ffine", "period_ps", "duty_pct"}
@@ -40,8 +43,8 @@ def read_table(path):
             if tier not in rows:
                 raise SystemExit(f"{path}:{line}: unknown tier {tier}")
             rows[tier].append(point)
-    if not rows["point"] and (not rows["band"] or not rows["ffine"]):
-        raise SystemExit(f"{path}: needs band and ffine rows, or point rows")
+    if not (rows["band"] or rows["fine"]) or not rows["ffine"]:
+        raise SystemExit(f"{path}: needs band or fine rows, and ffine rows")
     return rows
 
 
@@ -55,44 +58,29 @@ def interpolate(points, x):
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
-def point_grid(points):
-    """Bilinear period over fine and fine-fine from the four corner points of one band."""
-    bands = {p[0] for p in points}
-    corners = {(p[1], p[2]): p[3] for p in points}
-    if len(bands) != 1 or set(corners) != {(0, 0), (0, 64), (63, 0), (63, 64)}:
-        raise SystemExit("point rows must give fine 0 and 63 against ffine 0 and 64 of one band")
-
-    def period(fine, ffine):
-        low = corners[(0, 0)] + (corners[(63, 0)] - corners[(0, 0)]) * fine / 63
-        high = corners[(0, 64)] + (corners[(63, 64)] - corners[(0, 64)]) * fine / 63
-        return low + (high - low) * ffine / 64
-
-    # The cross term is kept at mid fine only, where the loop settles.
-    row = [period(f, 32) for f in range(64)]
-    return [row] * 16, [period(32, g) - period(32, 32) for g in range(65)], bands
-
-
 def build_grid(rows):
-    """Period against band and fine count at the band rows' fine-fine count, and the fine-fine shift."""
-    if rows["point"]:
-        return point_grid(rows["point"])
-    ffine_base = rows["band"][0][2]
+    """Period against band and fine count at the base fine-fine count, and the fine-fine shift.
+    Only bands with two or more fine or band rows are built."""
+    ffine_base = (rows["fine"] or rows["band"])[0][2]
     shift_band = min({r[0] for r in rows["ffine"]}, key=lambda b: abs(b - 12))
     shift_points = [(r[2], r[3]) for r in rows["ffine"] if r[0] == shift_band]
+    if len(shift_points) < 2:
+        raise SystemExit(f"table has fewer than two ffine points for band {shift_band}")
     shift_zero = interpolate(shift_points, ffine_base)
     shift = [interpolate(shift_points, g) - shift_zero for g in range(65)]
 
-    grid = []
+    grid = {}
     for band in range(16):
         fine_rows = [(r[1], r[3] - interpolate(shift_points, r[2]) + shift_zero)
                      for r in rows["fine"] if r[0] == band]
         band_rows = [(r[1], r[3] - interpolate(shift_points, r[2]) + shift_zero)
                      for r in rows["band"] if r[0] == band]
         points = fine_rows if len(fine_rows) >= 2 else band_rows
-        if len(points) < 2:
-            raise SystemExit(f"table has fewer than two fine points for band {band}")
-        grid.append([interpolate(points, f) for f in range(64)])
-    return grid, shift, set(range(16))
+        if len(points) >= 2:
+            grid[band] = [interpolate(points, f) for f in range(64)]
+    if not grid:
+        raise SystemExit("table has fewer than two fine points in every band")
+    return grid, shift, set(grid)
 
 
 def linear_table(path):
@@ -213,6 +201,7 @@ def main():
     parser.add_argument("--offset-pct", type=float, default=1.0, help="start period above the settled one")
     parser.add_argument("--ref-offset-ps", type=float, default=200.0, help="ref step at the first decision")
     parser.add_argument("--cycles", type=int, default=100, help="reference cycles after reset release")
+    parser.add_argument("--hold", type=int, default=HOLD_CYCLES, help="cycles that lock must hold, to the end")
     parser.add_argument("--track", action="store_true", help="start in tracking at the given codes")
     parser.add_argument("--frac", type=int, default=0, help="integral fraction for --track, 64ths")
     parser.add_argument("--latency", type=int, default=0, help="restart to first fb edge, clk cycles (0 for N)")
@@ -227,6 +216,8 @@ def main():
     run.mkdir(parents=True, exist_ok=True)
     if not (ROOT / "build/cosim/settle.inc").exists():
         raise SystemExit("build/cosim/settle.inc missing: run benches/cosim/build.sh")
+    if not MEAS.exists():
+        raise SystemExit(f"{MEAS} missing: run make meas")
 
     # table and codes
     if args.linear:
@@ -247,8 +238,14 @@ def main():
     start_fine = min(range(64), key=lambda f: abs(grid[band][f] + shift[32] - start_target))
     start_ffine = min(range(16, 49), key=lambda g: abs(grid[band][start_fine] + shift[g] - start_target))
 
+    if band not in bands:
+        raise SystemExit(f"the table holds no fine points for band {band}")
+
+    # The image reads every band. Under override the band never changes, so a band left out of the
+    # table takes the nearest measured band's row.
     with open(run / "dco_grid.txt", "w") as handle:
-        for band_row in grid:
+        for row in range(16):
+            band_row = grid[min(bands, key=lambda b: abs(b - row))]
             handle.write("\n".join(f"{value:.4f}" for value in band_row) + "\n")
         handle.write("\n".join(f"{value:.4f}" for value in shift) + "\n")
     latency = args.latency if args.latency else args.n
@@ -277,6 +274,9 @@ def main():
     if result.returncode != 0 or not (run / "settle.txt").exists():
         print(result.stdout[-3000:], result.stderr[-3000:])
         raise SystemExit("ngspice failed")
+    for marker in LOG_MARKERS:
+        if marker in result.stdout + result.stderr:
+            raise SystemExit(f"ngspice reported '{marker}', see {run / 'ngspice.log'}")
 
     # the ref step must land on the first edge after restart falls
     names, data = read_waves(run / "settle.txt")
@@ -300,13 +300,11 @@ def main():
     phase_ps = following[0]["phase_fs"] / 1000.0
     if phase_ps > REF_PERIOD_PS / 2:
         phase_ps -= REF_PERIOD_PS
-    lock_cycle = -1
-    held = 0
-    for i, row in enumerate(trace):
-        if row["lock"] and lock_cycle < 0:
-            lock_cycle = row["cycle"]
-            window = trace[i:i + HOLD_CYCLES + 1]
-            held = int(len(window) == HOLD_CYCLES + 1 and all(r["lock"] for r in window))
+    scan = subprocess.run([str(MEAS), "lock", "settle", str(run / "ctrl_trace.txt"), "--cycles", str(args.cycles),
+                           "--hold", str(args.hold), "--ref-period", f"{REF_PERIOD_PS * 1e-12:g}"],
+                          capture_output=True, text=True)
+    if scan.returncode != 0:
+        raise SystemExit(f"strobe-meas lock settle: {scan.stderr.strip()}")
     last = trace[-1]
     base = last["acc"] >> 6
 
@@ -319,9 +317,7 @@ def main():
     print(f"start_fine = {start_fine}")
     print(f"start_ffine = {start_ffine}")
     print(f"initial_phase_ps = {phase_ps:.1f}")
-    print(f"lock_cycle = {lock_cycle}")
-    print(f"held = {held}")
-    print(f"cycles = {last['cycle']}")
+    print(scan.stdout.strip())
     print(f"band = {band}")
     print(f"fine = {last['fine_code']}")
     print(f"ffine = {min(max(base, 0), 64)}")

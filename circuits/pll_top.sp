@@ -41,6 +41,10 @@ Cw_dqs dqs_int vss 4.5f
 Cw_fb fb vss 7.5f
 
 * DECOUPLING
-* 105 pF of MIM (1.5 fF/um2) keeps the package resonance with 1 nH near 490 MHz and well damped by 0.5 Ohm
+* Bare, 105 pF of MIM (1.5 fF/um2) resonates with the 1 nH package near 490 MHz with a Q of 6, inside the
+* band. A second 105 pF through 3.1 Ohm of rsil, about the characteristic impedance, damps it: the supply
+* impedance then peaks at 4.8 Ohm near 379 MHz (tt) instead of 19 Ohm at 492 MHz.
 Xdecap avdd vss cap_cmim w=100u l=100u m=7
+Xdamp_res avdd damp vss rsil w=30u l=12u  ; 3.1 Ohm at 7 Ohm/sq with its heads (res_typ)
+Xdamp_cap damp vss cap_cmim w=100u l=100u m=7
 .ends pll_top

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-# Writes the PNG plots of doc/plots from a dco table and a settling-run trace.
-#   python3 doc/plots/plots.py DCO_TABLE.csv CTRL_TRACE.txt OUT_DIR
 
 import csv
 import sys
@@ -39,33 +37,52 @@ def tuning(table, out):
     figure.savefig(out, dpi=80)
 
 
-def lock(trace, out):
-    with open(trace) as handle:
+def lock(run, out):
+    """Settling run and closed transistor run of one loop bench corner, from its run folder."""
+    with open(f"{run}/settle/ctrl_trace.txt") as handle:
         names = handle.readline().split()
         rows = [dict(zip(names, line.split())) for line in handle if line.strip()]
+    with open(f"{run}/closed/errors.txt") as handle:
+        errors = [float(line) for line in handle if line.strip()]
+    with open(f"{run}/closed/judgement.txt") as handle:
+        bound = float(next(line for line in handle if line.startswith("bound_ps")).split("=")[1])
     cycle = [int(r["cycle"]) for r in rows]
-    figure, (code, state) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True)
+    figure, (code, state, closed) = plt.subplots(3, 1, figsize=(7, 6.2), gridspec_kw={"height_ratios": [2, 1, 2]})
 
+    # SETTLING RUN
     # integral in fine-fine units, with each fine code worth R of them
     code.plot(cycle, [int(r["acc"]) / 64 for r in rows], linewidth=0.8, label="integral (fine-fine units)")
     twin = code.twinx()
     twin.step(cycle, [int(r["fine_code"]) for r in rows], where="post", color="C1", linewidth=0.8)
     twin.set_ylabel("fine code", color="C1")
     code.set_ylabel("integral")
+    code.set_title("settling run, behavioural oscillator", fontsize=9)
     state.step(cycle, [int(r["stage"]) for r in rows], where="post", label="gain stage")
     state.step(cycle, [int(r["lock"]) for r in rows], where="post", label="lock")
-    state.set_xlabel("reference cycle")
+    state.set_xlabel("reference cycle from reset release")
     state.legend(fontsize=7)
+
+    # CLOSED TRANSISTOR RUN
+    closed.plot(range(len(errors)), errors, marker="o", markersize=3)
+    for level in (bound, -bound):
+        closed.axhline(level, color="0.5", linestyle="--", linewidth=0.8)
+    closed.axhline(0, color="0.8", linewidth=0.8)
+    closed.set_xlabel("reference edge of the closed transistor run")
+    closed.set_ylabel("ref - fb (ps)")
+    closed.set_title("closed transistor run from the second acquisition stage, with its bound", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
 
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: plots.py DCO_TABLE.csv CTRL_TRACE.txt OUT_DIR")
-    table, trace, out = sys.argv[1:]
+    if len(sys.argv) == 5 and sys.argv[1] == "lock":
+        run, corner, out = sys.argv[2:]
+        lock(run, f"{out}/lock_{corner}.png")
+        return
+    if len(sys.argv) != 3:
+        sys.exit("usage: plots.py DCO_TABLE.csv OUT_DIR\n       plots.py lock LOOP_RUN_DIR CORNER OUT_DIR")
+    table, out = sys.argv[1:]
     tuning(table, f"{out}/tuning_tt.png")
-    lock(trace, f"{out}/lock_tt.png")
 
 
 if __name__ == "__main__":
