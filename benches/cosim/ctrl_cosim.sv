@@ -8,6 +8,7 @@ module ctrl_cosim #(
   input  logic        early,
   input  logic        dcc_dec,
   input  logic        rstb,
+  input  logic        ck_mon,
 
   input  logic [4:0]  n,
   input  logic        ovr_en,
@@ -29,6 +30,7 @@ module ctrl_cosim #(
   input  logic [5:0]  lock_toggles,
   input  logic [5:0]  lol_run,
   input  logic [2:0]  freq_tol,
+  input  logic [2:0]  ovr_stage,
 
   // The ngspice shim packs each port into 32 bits, so wide buses are split in 16.
   output logic [15:0] band,
@@ -60,10 +62,10 @@ module ctrl_cosim #(
   wire        dco_en_w, cal_w, restart_w, lock_w, cal_fail_w, dchop_w;
 
   pll_ctrl ctrl (
-    .ref_clk, .q4, .rstb, .early, .dcc_dec,
+    .ref_clk, .q4, .rstb, .early, .dcc_dec, .ck_mon,
     .n, .ovr_en, .ovr_track, .ovr_band, .ovr_fine, .ovr_ffine, .ovr_frac, .r_carry,
     .kp, .m_len, .ki_shift, .kp_acq, .m_acq, .ki_acq, .open_cycles, .settle_run,
-    .lock_window, .lock_toggles, .lol_run, .freq_tol,
+    .lock_window, .lock_toggles, .lol_run, .freq_tol, .ovr_stage,
     .band(band_w), .fine(fine_w), .ffine(ffine_w), .dco_en(dco_en_w), .p(p_w), .s(s_w),
     .cal(cal_w), .restart(restart_w), .lock(lock_w), .cal_fail(cal_fail_w), .dtrim(dtrim_w),
     .dchop(dchop_w)
