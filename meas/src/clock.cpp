@@ -84,6 +84,15 @@ Phase phase(const std::vector<double>& rising_a, const std::vector<double>& risi
 {
     Period period_a = mean_period(rising_a);
 
+    // B at another rate, or with a missing or extra edge, has no single phase to A
+    for (std::size_t i = 0; i + 1 < rising_a.size(); ++i) {
+        auto first = std::lower_bound(rising_b.begin(), rising_b.end(), rising_a[i]);
+        auto last = std::lower_bound(rising_b.begin(), rising_b.end(), rising_a[i + 1]);
+        if (last - first != 1)
+            throw Error("period of A at " + std::to_string(rising_a[i]) + " s holds " +
+                        std::to_string(last - first) + " rising edges of B");
+    }
+
     // An A edge with no B edge after it (end of file) has no delay
     double sum = 0;
     int edges = 0;

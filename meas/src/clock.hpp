@@ -40,7 +40,8 @@ struct Phase {
     int edges;
 };
 
-// rising_a holds the edges of A in the window, rising_b every edge of B.
+// rising_a holds the edges of A in the window, rising_b every edge of B. Every period of A in the
+// window must hold exactly one edge of B.
 Phase phase(const std::vector<double>& rising_a, const std::vector<double>& rising_b);
 
 struct Count {

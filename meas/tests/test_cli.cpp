@@ -79,10 +79,8 @@ void test_clock_case()
     CHECK(steps.output == "0 4e-09 2\n1 4e-09 1\n");
     CHECK(run("steps " + file + "'v(clk)' --t0 0 --dwell 10e-9 --count 2").code == 2);
 
-    auto phase = run("phase " + file + "'v(ref)' 'v(clk)'");
-    CHECK(phase.code == 0);
-    CHECK_NEAR(figure(phase, "delay_s"), 0.5e-9, 1e-18);
-    CHECK_NEAR(figure(phase, "phase_deg"), 22.5, 1e-6);
+    // clk runs at twice the rate of ref, so it has no phase to ref
+    CHECK(run("phase " + file + "'v(ref)' 'v(clk)'").code == 2);
 
     auto count = run("count " + file + "'v(ref)' 'v(clk)'");
     CHECK(count.code == 0);

@@ -157,6 +157,38 @@ void test_phase()
     CHECK_THROWS(phase({1 * ns, 2 * ns}, {0.5 * ns}));
 }
 
+void test_phase_rate()
+{
+    // A DQS90 at twice the CK rate, a quarter of the CK period late, would read exactly 90 degrees
+    auto ck = signals::square(4 * ns, 0.5, 1 * ns, 41 * ns);
+    auto ck_edges = edges_of(ck, Edge::rising, 0.6, {0, 30 * ns});
+    auto fast = signals::square(2 * ns, 0.5, 2 * ns, 41 * ns);
+    CHECK_THROWS(phase(ck_edges, edges_of(fast, Edge::rising)));
+
+    // At half the rate every other period of A holds no edge of B
+    auto slow = signals::square(8 * ns, 0.5, 2 * ns, 41 * ns);
+    CHECK_THROWS(phase(ck_edges, edges_of(slow, Edge::rising)));
+
+    // The same two clocks the other way round: A slower than B, then A faster than B
+    CHECK_THROWS(phase(edges_of(fast, Edge::rising, 0.6, {0, 30 * ns}), edges_of(ck, Edge::rising)));
+    CHECK_THROWS(phase(edges_of(slow, Edge::rising, 0.6, {0, 30 * ns}), edges_of(ck, Edge::rising)));
+
+    // One missing edge of B, then one extra edge of B
+    std::vector<double> a{1 * ns, 5 * ns, 9 * ns, 13 * ns};
+    CHECK_THROWS(phase(a, {2 * ns, 10 * ns, 14 * ns}));
+    CHECK_THROWS(phase(a, {2 * ns, 6 * ns, 7 * ns, 10 * ns, 14 * ns}));
+
+    // One edge of B in every period, including one on an edge of A, is measured
+    auto right = phase(a, {2 * ns, 5 * ns, 10 * ns, 14 * ns});
+    CHECK(right.edges == 4);
+    CHECK_NEAR(right.delay_s, (1 + 0 + 1 + 1) * ns / 4, 1e-6 * ps);
+
+    // Edges of B past the window still serve the last edge of A
+    auto tail = phase({1 * ns, 5 * ns}, {2 * ns, 6 * ns, 10 * ns, 14 * ns});
+    CHECK(tail.edges == 2);
+    CHECK_NEAR(tail.delay_s, 1 * ns, 1e-6 * ps);
+}
+
 void test_count()
 {
     // 40 ns reference, 14 then 15 clock edges, and the other way round
@@ -193,6 +225,7 @@ int main()
     test_period_and_duty();
     test_steps();
     test_phase();
+    test_phase_rate();
     test_count();
     return check::finish();
 }

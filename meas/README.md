@@ -28,7 +28,7 @@ Every command prints `name = number` lines, except `edges` and `steps`. The thre
 | `period FILE COL [--from T] [--to T]` | `period_s`, `cycles` | (last - first) / (n - 1) over the n rising edges in the window |
 | `steps FILE COL --t0 T --dwell D --count N [--skip K]` | rows `k period_s cycles` | window k is [t0 + kD, t0 + (k+1)D); the first K rising edges of each window are dropped (K = 1 by default), then as `period` |
 | `duty FILE COL [--from T] [--to T]` | `duty_pct` | high time over whole cycles between rising edges in the window, each cycle holding exactly one falling edge |
-| `phase FILE A B [--from T] [--to T]` | `delay_s`, `phase_deg` | mean delay from each rising edge of A in the window to the next rising edge of B, and 360 times that over the mean period of A |
+| `phase FILE A B [--from T] [--to T]` | `delay_s`, `phase_deg` | mean delay from each rising edge of A in the window to the next rising edge of B, and 360 times that over the mean period of A, where every period [a_i, a_i+1) between rising edges of A in the window holds exactly one rising edge of B |
 | `count FILE REF CLK [--from T] [--to T]` | `count_min`, `count_max`, `periods` | rising CLK edges in [ref_i, ref_i+1) for each pair of rising REF edges in the window |
 | `spur FILE COL --fref F [--from T] [--to T]` | `spur_dbc`, `subspur_dbc`, `subspur_mhz`, `ref_periods` | phase modulation line at fref, and the largest line at m fref / M for m = 1 .. M-1 |
 | `dco-figures TABLE.csv` | the dco figures below | from the dco code table |
