@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 SIGNOFF_CONFIG := signoff/pll.toml
 
-.PHONY: all meas tables dco loop prescaler bbpd dcc div2 logic cosim model layout datasheet check clean
+.PHONY: all meas tables dco loop prescaler bbpd dcc div2 clock clock-codes logic cosim model layout datasheet check clean
 
 all: meas cosim
 
@@ -33,8 +33,13 @@ dco: meas
 loop: meas cosim
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
 
-prescaler bbpd dcc div2: meas
+prescaler bbpd dcc div2 clock: meas
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
+
+# NOMINAL TRIM CODES
+# The clock bench's full search on nominal devices at every corner, written to benches/clock_codes.csv.
+clock-codes: meas
+	python3 benches/clock_codes.py
 
 logic:
 	bash tb/run.sh

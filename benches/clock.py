@@ -1,0 +1,488 @@
+#!/usr/bin/env python3
+# Clock path from the dcc input to both PHY trees at 525 MHz, with the duty trim searched in the deck.
+#   python3 benches/clock.py            one mismatch sample, searched from the nominal code in benches/clock_codes.csv
+#   CLOCK_SEARCH=nominal python3 ...    the full search from 44% and 56% input duty, which make clock-codes runs
+
+import csv
+import os
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MEAS = os.path.join(ROOT, "build", "meas", "strobe-meas")
+CODES = os.path.join(ROOT, "benches", "clock_codes.csv")
+
+SAMPLE_DUTY = 44
+NOMINAL_DUTIES = (44, 56)
+WINDOW_BITS = 3  # 8 codes a chop state, centred on the flip that the sample's own offset predicts
+OFFSET_RANGE_MV = 64
+OFFSET_STEPS = 7
+SLOPE_SPAN = 8  # codes either side of the nominal midpoint for the detector slope
+
+# Waveform windows. CK runs at 262.5 MHz, so 7 to 22 ns holds three whole CK cycles.
+MEASURE_FROM = 7e-9
+RUN_NS = 22
+PAIR_FROM = 5e-9
+PAIR_NS = 14
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("missing environment: " + " ".join(missing))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ[name]):
+            raise BenchError(f"{name} names no file: {os.environ[name]}")
+    if not os.access(MEAS, os.X_OK):
+        raise BenchError(f"{MEAS} is not built (make meas)")
+    mode = os.environ.get("CLOCK_SEARCH", "sample")
+    if mode not in ("sample", "nominal"):
+        raise BenchError(f"CLOCK_SEARCH is '{mode}', not sample or nominal")
+    return {
+        "dir": os.environ["SIGNOFF_DIR"],
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "mode": mode,
+    }
+
+
+def nominal_code(corner, duty):
+    """Midpoint and detector slope that the nominal search left for this corner and input duty."""
+    if not os.path.isfile(CODES):
+        raise BenchError(f"{CODES} is missing (make clock-codes)")
+    with open(CODES) as handle:
+        rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
+    found = [row for row in rows if row.get("corner") == corner and row.get("duty_pct") == str(duty)]
+    if len(found) != 1:
+        raise BenchError(f"{CODES} holds {len(found)} rows for corner {corner} at {duty}%")
+    try:
+        midpoint = float(found[0]["midpoint"])
+        slope = float(found[0]["slope_mv"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"{CODES}: unreadable row for corner {corner}: {error}")
+    if not slope > 0:
+        raise BenchError(f"{CODES}: slope {slope} mV a code for corner {corner} is not positive")
+    return midpoint, slope
+
+
+# DECK
+
+CIRCUIT = """\
+.param freq=525e6 duty=0.44 trim=0 chop=0 clock=1 force=0 dv=0 refdelay=40n
+.param period={1/freq} code={trim+128}
+.param vfp1={vdd/2} vfn1={vdd/2} vcp={vdd/2} vcn={vdd/2}
+.func bit(k) {vdd*(floor(code/pow(2,k)) - 2*floor(code/pow(2,k+1)))}
+.csparam half={vdd/2}
+
+vdd vdd 0 {vdd}
+
+* INPUT CLOCK
+* The kit inverter gives the dco-like edge, and the source's low time sets the duty at in.
+vsrc src 0 pulse(0 {vdd*clock} 0.3n 50p 50p {(1-duty)*period-50p} {period})
+xdrv in src vdd 0 sg13g2_inv_4
+cw_in in 0 9f  ; 60 um from the dco
+
+* REFERENCE AND CODE LINES
+vref refsrc 0 pulse(0 {vdd} {refdelay} 50p 50p {20n-50p} 40n)
+rref refsrc ref 2k
+vt0 t0src 0 {bit(0)}
+vt1 t1src 0 {bit(1)}
+vt2 t2src 0 {bit(2)}
+vt3 t3src 0 {bit(3)}
+vt4 t4src 0 {bit(4)}
+vt5 t5src 0 {bit(5)}
+vt6 t6src 0 {bit(6)}
+vchop chopsrc 0 {vdd*chop}
+rt0 t0src t0 2k
+rt1 t1src t1 2k
+rt2 t2src t2 2k
+rt3 t3src t3 2k
+rt4 t4src t4 2k
+rt5 t5src t5 2k
+rt6 t6src t6 2k
+rchop chopsrc chop 2k
+
+* CLOCK PATH
+xdcc in t0 t1 t2 t3 t4 t5 t6 chop ref clkp clkn dec vdd 0 dcc
+cw_clkp clkp 0 3f  ; 20 um into div2
+cw_clkn clkn 0 3f
+xdiv2 clkp clkn ck_int dqs_int vdd 0 div2
+cw_ck ck_int 0 4.5f  ; 30 um to the buffers
+cw_dqs dqs_int 0 4.5f
+xckbuf ck_int dqs_int ck dqs90 vdd 0 ckbuf
+xtree_ck ck vdd 0 phy_load
+xtree_dqs dqs90 vdd 0 phy_load
+cw_dec dec 0 15f  ; 100 um to the logic
+
+* FILTER STATE AND FORCING
+* Each trial starts from the filter voltages that the trial before it ended with, as the running loop would.
+* For the offset runs the clock is stopped and 10 mOhm sources hold fp1 and fn1 at vdd/2 +- dv/2.
+.ic v(xdcc.fp1)={vfp1} v(xdcc.fn1)={vfn1} v(xdcc.cp)={vcp} v(xdcc.cn)={vcn}
+vfp fpsrc 0 {vdd/2 + dv/2}
+vfn fnsrc 0 {vdd/2 - dv/2}
+rfp fpsrc xdcc.fp1 {force > 0.5 ? 0.01 : 1e12}
+rfn fnsrc xdcc.fn1 {force > 0.5 ? 0.01 : 1e12}
+"""
+
+# A trial holds its code for three ref cycles: ref rises at 40, 80 and 120 ns, and dec is read at the
+# last time point, after the third decision has been latched. The filter state is carried to the next trial.
+# Vectors belong to the plot of one run, so whatever outlives a run is kept in a variable.
+TRIAL = """\
+  set trial = "$&trial"
+  alterparam trim=$trial
+  alterparam vfp1=$fp1
+  alterparam vfn1=$fn1
+  alterparam vcp=$cp
+  alterparam vcn=$cn
+  reset
+  tran 20p 122n 0 40p
+  let last = length(time) - 1
+  let endfp1 = v(xdcc.fp1)[last]
+  let endfn1 = v(xdcc.fn1)[last]
+  let endcp = v(xdcc.cp)[last]
+  let endcn = v(xdcc.cn)[last]
+  set fp1 = "$&endfp1"
+  set fn1 = "$&endfn1"
+  set cp = "$&endcp"
+  set cn = "$&endcn"
+  let decision = v(dec)[last]
+  let high = decision gt half
+  echo "clockbench trial chop $chop code $trial dec $&high"
+  if decision lt half
+    set base = $trial
+  end
+"""
+
+
+def search_block(chop, start, bits):
+    """Successive approximation upward from start: the largest code in the window with dec low."""
+    lines = [f"* CHOP {chop}",
+             f"alterparam chop={chop}",
+             f"set chop = {chop}",
+             f"set base = {start}"]
+    for bit in reversed(range(bits)):
+        lines.append(f"let trial = $base + {1 << bit}")
+        lines.append(TRIAL.rstrip("\n"))
+    lines.append(f"set flip{chop} = $base")
+    return "\n".join(lines)
+
+
+def run_block(name, trim, stop_ns, vectors, step_ps=10):
+    return "\n".join([f"alterparam trim={trim}",
+                      "reset",
+                      f"tran {step_ps}p {stop_ns}n 0 {step_ps}p",
+                      f"wrdata {name} {vectors}"])
+
+
+def deck(env, control):
+    return "\n".join([
+        "clock path from the dcc input to both PHY trees, duty trim searched in the deck",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {os.path.join(ROOT, 'benches', 'phy_load.sp')}",
+        "",
+        CIRCUIT,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        control,
+        ".endc",
+        ".end",
+        ""])
+
+
+TREES = "v(xtree_ck.far) v(xtree_dqs.far)"
+PAIR = "v(clkp) v(clkn)"
+FILTER_AT_HALF = "\n".join(f"set {node} = \"$&half\"" for node in ("fp1", "fn1", "cp", "cn"))
+
+
+def sample_control(env, midpoint, slope):
+    """Offset with the clock stopped, then a window search in each chop state around its predicted flip."""
+    window = 1 << WINDOW_BITS
+    low = -OFFSET_RANGE_MV / 1000
+    lines = [
+        "* UNTRIMMED",
+        f"alterparam duty={SAMPLE_DUTY / 100}",
+        run_block("clock_raw", 0, RUN_NS, TREES),
+        "",
+        "* COMPARATOR OFFSET",
+        "* dec rises at the ref edge of 4 ns when dv is above the offset, and each run starts with the",
+        "* comparator inputs at the forced levels. The chop 1 offset is the same with its sign changed,",
+        "* because chop only swaps the comparator inputs and undoes the swap at dec.",
+        "alterparam clock=0",
+        "alterparam force=1",
+        "alterparam refdelay=4n",
+        "alterparam trim=0",
+        f"set low = {low}",
+        f"set high = {-low}",
+        f"repeat {OFFSET_STEPS}",
+        "  let dv = ($low + $high)/2",
+        "  let fpforce = half + dv/2",
+        "  let fnforce = half - dv/2",
+        "  set dv = \"$&dv\"",
+        "  alterparam dv=$dv",
+        "  alterparam vfp1=$&fpforce",
+        "  alterparam vfn1=$&fnforce",
+        "  alterparam vcp=$&fpforce",
+        "  alterparam vcn=$&fnforce",
+        "  reset",
+        "  tran 20p 8n 0 100p",
+        "  let last = length(time) - 1",
+        "  let decision = v(dec)[last]",
+        "  if decision gt half",
+        "    set high = $dv",
+        "  else",
+        "    set low = $dv",
+        "  end",
+        "end",
+        "let offset_mv = ($low + $high)/2*1000",
+        "echo \"clockbench cmp_offset_mv = $&offset_mv\"",
+        "alterparam clock=1",
+        "alterparam force=0",
+        "alterparam dv=0",
+        "alterparam refdelay=40n",
+        "",
+        "* WINDOWS",
+        "* The flips sit at the nominal midpoint shifted by the offset over the detector slope, up in chop 0",
+        f"* and down in chop 1. Each window of {window} codes is centred on its flip, so a found code on",
+        "* either end of it means that the flip may lie outside.",
+        f"let shift = offset_mv/{slope:.6g}",
+        f"let start0 = floor({midpoint:.6g} + shift - {window / 2:g} + 0.5)",
+        f"let start1 = floor({midpoint:.6g} - shift - {window / 2:g} + 0.5)",
+    ]
+    for chop in (0, 1):
+        lines += [f"if start{chop} lt -65",
+                  f"  let start{chop} = -65",
+                  "end",
+                  f"if start{chop} gt {64 - window}",
+                  f"  let start{chop} = {64 - window}",
+                  "end",
+                  f"set start{chop} = \"$&start{chop}\"",
+                  f"echo \"clockbench start_chop{chop} = $start{chop}\""]
+    lines += [
+        FILTER_AT_HALF,
+        "",
+        search_block(0, "$start0", WINDOW_BITS),
+        search_block(1, "$start1", WINDOW_BITS),
+        "echo \"clockbench flip_chop0 = $flip0\"",
+        "echo \"clockbench flip_chop1 = $flip1\"",
+        "",
+        "* MIDPOINT",
+        "* Each flip lies half a code above its found code, so the midpoint code is the rounded mean plus one half.",
+        "let middle = floor(($flip0 + $flip1 + 1)/2 + 0.5)",
+        "echo \"clockbench trim_code = $&middle\"",
+        "",
+        "* TRIMMED",
+        "alterparam chop=0",
+        run_block("clock_trim", "$&middle", RUN_NS, TREES),
+    ]
+    if env["corner"] == "ff":
+        lines += [
+            "",
+            "* TRIM RANGE AT 350 MHZ",
+            "alterparam freq=350e6",
+            "alterparam duty=0.5",
+            run_block("range350_m64", -64, PAIR_NS, PAIR, 20),
+            run_block("range350_p63", 63, PAIR_NS, PAIR, 20),
+        ]
+    return "\n".join(lines)
+
+
+def nominal_control():
+    """Full search over every code from each input duty, the trimmed run and the detector slope."""
+    lines = []
+    for duty in NOMINAL_DUTIES:
+        lines += [
+            f"* INPUT DUTY {duty}%",
+            f"alterparam duty={duty / 100}",
+            FILTER_AT_HALF,
+            search_block(0, -65, 7),
+            search_block(1, -65, 7),
+            "let middle = floor(($flip0 + $flip1 + 1)/2 + 0.5)",
+            "let midpoint = ($flip0 + $flip1 + 1)/2",
+            f"let below = middle - {SLOPE_SPAN}",
+            f"let above = middle + {SLOPE_SPAN}",
+            "if below lt -64",
+            "  let below = -64",
+            "end",
+            "if above gt 63",
+            "  let above = 63",
+            "end",
+            f"echo \"clockbench trim_code_{duty} = $&middle\"",
+            f"echo \"clockbench midpoint_{duty} = $&midpoint\"",
+            f"echo \"clockbench flip_chop0_{duty} = $flip0\"",
+            f"echo \"clockbench flip_chop1_{duty} = $flip1\"",
+            f"echo \"clockbench below_{duty} = $&below\"",
+            f"echo \"clockbench above_{duty} = $&above\"",
+            "set middle = \"$&middle\"",
+            "set below = \"$&below\"",
+            "set above = \"$&above\"",
+            "alterparam chop=0",
+            run_block(f"clock_trim_{duty}", "$middle", RUN_NS, TREES),
+            run_block(f"slope_{duty}_below", "$below", PAIR_NS, PAIR, 20),
+            run_block(f"slope_{duty}_above", "$above", PAIR_NS, PAIR, 20),
+            "",
+        ]
+    return "\n".join(lines)
+
+
+# RUN AND MEASUREMENT
+
+def run_ngspice(env, control):
+    path = os.path.join(env["dir"], "clock.sp")
+    with open(path, "w") as handle:
+        handle.write(deck(env, control))
+    log = os.path.join(env["dir"], "clock.log")
+    environ = dict(os.environ)
+    environ.setdefault("SPICE_USERINIT_DIR", os.path.join(ROOT, "benches", "ngspice"))
+    with open(log, "w") as handle:
+        code = subprocess.run(["ngspice", "-b", "clock.sp"], cwd=env["dir"], stdout=handle,
+                              stderr=subprocess.STDOUT, env=environ).returncode
+    text = open(log, errors="replace").read()
+    if code != 0:
+        raise BenchError(f"ngspice exited with {code}, see {log}")
+    for marker in ("Error", "error:", "Timestep too small", "singular matrix", "aborted"):
+        if marker in text:
+            raise BenchError(f"ngspice reported '{marker}', see {log}")
+    figures = {}
+    trials = []
+    for line in text.splitlines():
+        match = re.match(r"clockbench (\w+) = (\S+)$", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+        elif line.strip().startswith("clockbench trial"):
+            trials.append(line.strip()[len("clockbench "):])
+    return figures, trials
+
+
+def meas(env, *args):
+    level = f"{env['vdd'] / 2:g}"
+    result = subprocess.run([MEAS, *args, "--level", level], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"strobe-meas {' '.join(args)}: {result.stderr.strip()}")
+    values = {}
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=":
+            values[fields[0]] = float(fields[2])
+    return values
+
+
+def pick(values, name, what):
+    if name not in values:
+        raise BenchError(f"{what}: no {name} printed")
+    return values[name]
+
+
+def clock_figures(env, name):
+    """CK duty and the CK to DQS90 error at the far end of both trees."""
+    wave = os.path.join(env["dir"], name)
+    if not os.path.isfile(wave):
+        raise BenchError(f"no waveform {wave}")
+    window = ["--from", f"{MEASURE_FROM:g}"]
+    duty = pick(meas(env, "duty", wave, "v(xtree_ck.far)", *window), "duty_pct", name)
+    phase = pick(meas(env, "phase", wave, "v(xtree_ck.far)", "v(xtree_dqs.far)", *window), "phase_deg", name)
+    return duty, phase - 90
+
+
+def pair_duties(env, name):
+    wave = os.path.join(env["dir"], name)
+    if not os.path.isfile(wave):
+        raise BenchError(f"no waveform {wave}")
+    window = ["--from", f"{PAIR_FROM:g}"]
+    high = pick(meas(env, "duty", wave, "v(clkp)", *window), "duty_pct", name)
+    low = pick(meas(env, "duty", wave, "v(clkn)", *window), "duty_pct", name)
+    return high, low
+
+
+def need(figures, name):
+    if name not in figures:
+        raise BenchError(f"the deck printed no {name}")
+    return figures[name]
+
+
+def sample_bench(env):
+    midpoint, slope = nominal_code(env["corner"], SAMPLE_DUTY)
+    figures, trials = run_ngspice(env, sample_control(env, midpoint, slope))
+    if len(trials) != 2 * WINDOW_BITS:
+        raise BenchError(f"{len(trials)} search trials ran, not {2 * WINDOW_BITS}")
+
+    window = 1 << WINDOW_BITS
+    edges = 0
+    for chop in (0, 1):
+        start = need(figures, f"start_chop{chop}")
+        flip = need(figures, f"flip_chop{chop}")
+        if flip in (start, start + window - 1):
+            edges += 1
+
+    duty_raw, quad_raw = clock_figures(env, "clock_raw")
+    duty, quad = clock_figures(env, "clock_trim")
+    print(f"duty_raw_pct = {duty_raw:.4f}")
+    print(f"quad_error_raw_deg = {quad_raw:.4f}")
+    print(f"duty_pct = {duty:.4f}")
+    print(f"quad_error_deg = {quad:.4f}")
+    print(f"trim_code = {need(figures, 'trim_code'):.0f}")
+    print(f"flip_chop0 = {need(figures, 'flip_chop0'):.0f}")
+    print(f"flip_chop1 = {need(figures, 'flip_chop1'):.0f}")
+    print(f"cmp_offset_mv = {need(figures, 'cmp_offset_mv'):.3f}")
+    print(f"window_edges = {edges}")
+    for line in trials:
+        print(f"# {line}")
+
+    if env["corner"] == "ff":
+        low = pair_duties(env, "range350_m64")[0]
+        high = pair_duties(env, "range350_p63")[0]
+        print(f"range_350_pct = {min(50 - low, high - 50):.3f}")
+
+
+def nominal_bench(env):
+    figures, trials = run_ngspice(env, nominal_control())
+    if len(trials) != 14 * len(NOMINAL_DUTIES):
+        raise BenchError(f"{len(trials)} search trials ran, not {14 * len(NOMINAL_DUTIES)}")
+    for duty in NOMINAL_DUTIES:
+        middle = need(figures, f"trim_code_{duty}")
+        trimmed, quad = clock_figures(env, f"clock_trim_{duty}")
+        below = pair_duties(env, f"slope_{duty}_below")
+        above = pair_duties(env, f"slope_{duty}_above")
+        # the detector compares the averages of clkp and clkn, vdd times the difference of their duties
+        span = need(figures, f"above_{duty}") - need(figures, f"below_{duty}")
+        slope = env["vdd"] * 1000 * ((above[0] - above[1]) - (below[0] - below[1])) / 100 / span
+        edges = sum(need(figures, f"flip_chop{chop}_{duty}") in (-65, 62) for chop in (0, 1))
+        print(f"trim_code_{duty} = {middle:.0f}")
+        print(f"midpoint_{duty} = {need(figures, f'midpoint_{duty}'):.1f}")
+        print(f"flip_chop0_{duty} = {need(figures, f'flip_chop0_{duty}'):.0f}")
+        print(f"flip_chop1_{duty} = {need(figures, f'flip_chop1_{duty}'):.0f}")
+        print(f"slope_mv_{duty} = {slope:.4f}")
+        print(f"duty_pct_{duty} = {trimmed:.4f}")
+        print(f"quad_error_deg_{duty} = {quad:.4f}")
+        print(f"search_edges_{duty} = {edges}")
+
+
+def main():
+    try:
+        env = environment()
+        if env["mode"] == "nominal":
+            nominal_bench(env)
+        else:
+            sample_bench(env)
+    except BenchError as error:
+        print(f"clock bench: {error}", file=sys.stderr)
+        return 1
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
