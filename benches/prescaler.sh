@@ -14,10 +14,15 @@ level=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 # The fastest dco band is about 1.0 GHz at tt, 0.69 GHz at ss and 1.47 GHz at ff, and the clock
 # here runs about 20% above it. The slowest band at ss (300 MHz) is run as well, because that is
 # where the dynamic nodes of the 4/5 stage hold longest at the highest leakage.
+# The crossing corners scale the fast clock by their FO4 inverter delay (99.6 ps at ss and -40 C,
+# 66.7 ps at ff, 1.14 V and 125 C, against 52.8 ps at ff). ff at 125 C leaks most, so its slow run
+# goes down to 100 MHz, below the lowest band of any corner.
 case $SIGNOFF_CORNER in
     tt) runs="fast:1.2e9" ;;
-    ss) runs="fast:0.85e9 slow:0.3e9" ;;
-    ff) runs="fast:1.8e9" ;;
+    ss | ss_bcs) runs="fast:0.85e9 slow:0.3e9" ;;
+    ff | ff_wcs) runs="fast:1.8e9" ;;
+    ss_cold) runs="fast:0.95e9" ;;
+    ff_hot_low) runs="fast:1.45e9 slow:0.1e9" ;;
     *) echo "prescaler bench: no clock rate for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
 esac
 
