@@ -5,11 +5,11 @@ out=build/tb
 mkdir -p "$out"
 status=0
 
-rtl=(rtl/pll_sync.sv rtl/freq_monitor.sv rtl/pll_ctrl.sv)
+rtl=(rtl/*.sv)
 
 iverilog -g2012 -Wall -o "$out/filter.vvp" -s tb_pll_ctrl tb/tb_pll_ctrl.sv benches/cosim/pll_behav.sv "${rtl[@]}" || exit 1
 iverilog -g2012 -Wall -o "$out/reset.vvp" -s tb_reset tb/tb_reset.sv "${rtl[@]}" || exit 1
-iverilog -g2012 -Wall -o "$out/trim.vvp" -s tb_duty_trim tb/tb_duty_trim.sv rtl/duty_trim.sv || exit 1
+iverilog -g2012 -Wall -o "$out/trim.vvp" -s tb_duty_trim tb/tb_duty_trim.sv "${rtl[@]}" || exit 1
 
 vvp -n "$out/filter.vvp" | tee "$out/filter.log" || status=1
 vvp -n "$out/reset.vvp" | tee "$out/reset.log" || status=1

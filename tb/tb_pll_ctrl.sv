@@ -1,4 +1,4 @@
-// Self-checking bench that closes the pll_ctrl filter around the behavioural oscillator.
+// Self-checking bench that closes the pll_core filter around the behavioural oscillator.
 `timescale 1ps/1fs
 module tb_pll_ctrl;
 
@@ -28,6 +28,9 @@ module tb_pll_ctrl;
   logic [5:0]  lock_window = 6'd32, lock_toggles = 6'd6, lol_run = 6'd16;
   logic [2:0]  freq_tol = 3'd2;
   logic [2:0]  ovr_stage = 3'd0;
+  logic        trim_en = 1'b1;
+  logic [6:0]  trim_centre = 7'd0, trim_half = 7'd64, track_high = 7'd48;
+  logic [5:0]  track_low = 6'd16;
 
   wire  [15:0] band;
   wire  [62:0] fine;
@@ -37,12 +40,15 @@ module tb_pll_ctrl;
   wire  [6:0]  dtrim;
   wire         dco_en, cal, restart, lock, cal_fail, dchop, q4, fb, early, ck_mon;
 
-  pll_ctrl dut (
-    .ref_clk, .q4, .rstb, .early, .dcc_dec(1'b0), .ck_mon,
+  pll_core dut (
+    .ref_clk, .q4, .rstb, .early, .dcc_dec(1'b0), .ck_mon, .rerun(1'b0),
     .n, .ovr_en, .ovr_track, .ovr_band, .ovr_fine, .ovr_ffine, .ovr_frac, .r_carry,
     .kp, .m_len, .ki_shift, .kp_acq, .m_acq, .ki_acq, .open_cycles, .settle_run,
-    .lock_window, .lock_toggles, .lol_run, .freq_tol, .ovr_stage,
-    .band, .fine, .ffine, .dco_en, .p, .s, .cal, .restart, .lock, .cal_fail, .dtrim, .dchop
+    .lock_window, .lock_toggles, .lol_run, .freq_tol, .ovr_stage, .trim_en, .trim_centre, .trim_half,
+    .track_low, .track_high,
+    .band, .fine, .ffine, .dco_en, .p, .s, .cal, .restart, .lock, .cal_fail, .dtrim, .dchop,
+    .state_code(), .stage(), .band_code(), .fine_code(), .base(), .trim_done(), .trim_miss(),
+    .flip_chop0(), .flip_chop1()
   );
 
   pll_behav model (
@@ -88,14 +94,26 @@ module tb_pll_ctrl;
   logic [5:0]  last_fine_code;
   logic        watching = 1'b0;
 
-  // period set by the integral path alone, without kick, dither or drift
+  // Period set by the integral path alone, without kick, dither or drift. During a carry ramp it
+  // is the mean of the two codes that the ramp dithers between, weighted by the ramp density.
   function automatic real integral_period();
-    int b;
+    int b, f, g, f2, g2;
+    real density, period_now, period_next;
     b = 0;
     for (int i = 0; i < 16; i++)
       if (band[i])
         b = i;
-    return model.scale * (model.grid[b][$countones(dut.fine_th)] + model.ffine_shift[$countones(dut.ffine_th)]);
+    f = $countones(dut.lines.fine_th);
+    g = $countones(dut.lines.ffine_th);
+    period_now = model.grid[b][f] + model.ffine_shift[g];
+    if (!dut.filter.ramp_on)
+      return model.scale * period_now;
+    f2 = dut.filter.ramp_up ? f + 1 : f - 1;
+    g2 = dut.filter.ramp_up ? g + int'(dut.filter.ramp_size) : g - int'(dut.filter.ramp_size);
+    g2 = (g2 < 0) ? 0 : (g2 > 64) ? 64 : g2;
+    period_next = model.grid[b][f2] + model.ffine_shift[g2];
+    density = real'(dut.filter.ramp_count) / 512.0;
+    return model.scale * ((1.0 - density) * period_now + density * period_next);
   endfunction
 
   task automatic check(input logic ok, input string what);
@@ -108,12 +126,12 @@ module tb_pll_ctrl;
   // The integral path alone must never move the period against the integral, carries included.
   always @(posedge ref_clk) begin
     #1000;
-    if (watching && dut.state == 3'd5) begin
+    if (watching && dut.active) begin
       real now_period, step;
       int  drift_step;
       now_period = integral_period();
       step = now_period - last_period;
-      drift_step = $signed(dut.drift - last_drift);
+      drift_step = $signed(dut.filter.drift - last_drift);
       if ((drift_step > 0 && step > 0.01) || (drift_step < 0 && step < -0.01)) begin
         wrong_steps++;
         $display("  wrong-sign step at cycle %0d: integral %0d lsb, period %.3f ps", ref_cycle, drift_step, step);
@@ -128,7 +146,7 @@ module tb_pll_ctrl;
       end
     end
     last_period = integral_period();
-    last_drift = dut.drift;
+    last_drift = dut.filter.drift;
     last_fine_code = dut.fine_code;
     if (lock && dut.stage != 3'd4)
       lock_outside_tracking++;
@@ -299,7 +317,8 @@ module tb_pll_ctrl;
     model.drift_ps *= 21.0 / 17.0;
     wait (lock === 1'b0 || ref_cycle >= fall_cycle + 100);
     $display("  lock fell after %0d cycles", ref_cycle - fall_cycle);
-    check(lock === 1'b0 && !dut.freq_ok, "wrong_count: frequency check drops lock");
+    run_cycles(300);
+    check(lock === 1'b0 && !dut.freq_ok, "wrong_count: frequency check keeps lock low");
 
     // swallow count one short at N = 21, fb rate unchanged
     start_case("wrong_s", 21, 1.0, 1'b0);
@@ -311,7 +330,8 @@ module tb_pll_ctrl;
     model.drift_ps *= 21.0 / 20.0;
     wait (lock === 1'b0 || ref_cycle >= fall_cycle + 200);
     $display("  lock fell after %0d cycles", ref_cycle - fall_cycle);
-    check(lock === 1'b0 && !dut.freq_ok, "wrong_s: frequency check drops lock");
+    run_cycles(300);
+    check(lock === 1'b0 && !dut.freq_ok, "wrong_s: frequency check keeps lock low");
 
     // frequency jump of 3.5% at N = 14
     start_case("freq_jump_n14", 14, 1.0, 1'b0);
@@ -324,7 +344,7 @@ module tb_pll_ctrl;
 
     // start in tracking, as the short transistor run does
     start_case("track_start", 21, 0.0, 1'b1);
-    wait (dut.state == 3'd5);
+    wait (dut.active);
     @(posedge ref_clk);
     #1000;
     begin
@@ -333,10 +353,10 @@ module tb_pll_ctrl;
       do @(posedge q4); while (!dut.kick_down && !dut.kick_up);
       #1;
       if (leads)
-        check(dut.kick_down && dut.ffine_down != 0 && (ffine & dut.ffine_down) == 0,
+        check(dut.kick_down && dut.lines.ffine_kick_remove != 0 && (ffine & dut.lines.ffine_kick_remove) == 0,
               "track_start: kick removes fine-fine enables when fb leads");
       else
-        check(dut.kick_up && dut.ffine_up != 0 && (ffine & dut.ffine_up) == dut.ffine_up,
+        check(dut.kick_up && dut.lines.ffine_kick_add != 0 && (ffine & dut.lines.ffine_kick_add) == dut.lines.ffine_kick_add,
               "track_start: kick adds fine-fine enables when fb lags");
     end
     begin
@@ -351,7 +371,7 @@ module tb_pll_ctrl;
     start_case("stage_start", 21, 0.0, 1'b0);
     ovr_stage = 3'd2;
     ovr_ffine = ovr_ffine + 7'd3;
-    wait (dut.state == 3'd5);
+    wait (dut.active);
     check(dut.stage == 3'd2, "stage_start: RUN starts in stage 2");
     begin
       int kick_cycles;
@@ -359,7 +379,7 @@ module tb_pll_ctrl;
       do @(posedge q4); while (!dut.kick_down && !dut.kick_up);
       while (dut.kick_down || dut.kick_up) begin
         kick_cycles++;
-        check($countones(dut.kick_up ? dut.ffine_up : dut.ffine_down) == 16, "stage_start: kick of 16 units");
+        check($countones(dut.kick_up ? dut.lines.ffine_kick_add : dut.lines.ffine_kick_remove) == 16, "stage_start: kick of 16 units");
         @(posedge q4);
       end
       check(kick_cycles == int'(m_len), "stage_start: kick lasts m_len q4 cycles");
@@ -368,16 +388,38 @@ module tb_pll_ctrl;
     check(lock === 1'b1, "stage_start: lock from stage 2");
     ovr_stage = 3'd0;
 
-    // the step check itself catches a carry with R too large
-    start_case("r_too_large", 21, 1.0, 1'b0);
-    r_carry = 5'd20;
-    wait_lock("r_too_large");
+    // R 10 units above the true step: the ramps absorb it and the carries back learn the step
+    start_case("r_off", 21, 1.0, 1'b0);
+    r_carry = 5'd27;
+    wait_lock("r_off");
+    // Carries in acquisition are immediate, so only the ones in lock are judged here.
+    carries_up = 0;
+    carries_down = 0;
+    wrong_steps = 0;
     repeat (3000) begin
       @(posedge ref_clk);
-      model.drift_ps += 0.004;
+      model.drift_ps += 0.002;
     end
-    $display("  wrong-sign steps: %0d", wrong_steps);
-    check(wrong_steps > 0, "r_too_large: wrong-sign carry seen");
+    repeat (6000) begin
+      @(posedge ref_clk);
+      model.drift_ps -= 0.002;
+    end
+    run_cycles(300);
+    begin
+      int learned;
+      learned = 0;
+      for (int k = 0; k < 63; k++)
+        if (dut.filter.r_table[k] != 6'd27) begin
+          learned++;
+          $display("  R of step %0d learned as %0d", k, dut.filter.r_table[k]);
+          check(dut.filter.r_table[k] >= 6'd13 && dut.filter.r_table[k] <= 6'd21, "r_off: learned R within 4 units of 17.1");
+        end
+      $display("  carries up %0d, down %0d, wrong-sign steps %0d", carries_up, carries_down, wrong_steps);
+      check(learned > 0, "r_off: R learned after a ramp");
+    end
+    check(carries_up >= 1 && carries_down >= 1, "r_off: carries each way in lock");
+    check(wrong_steps == 0, "r_off: no wrong-sign step of the integral path");
+    check(lock === 1'b1 && lock_falls == 0, "r_off: lock held");
     r_carry = 5'd17;
 
     $display("filter_failures = %0d", failures);

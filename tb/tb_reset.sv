@@ -2,27 +2,24 @@
 `timescale 1ps/1ps
 module tb_reset;
 
-  logic ref_clk = 1'b0, q4 = 1'b0, ck_mon = 1'b0, rstb = 1'bx, early = 1'bx, dcc_dec = 1'bx, ovr_en = 1'b0;
+  logic ref_clk = 1'b0, q4 = 1'b0, ck_mon = 1'b0, rstb = 1'bx, early = 1'bx, dcc_dec = 1'bx;
+  logic sclk = 1'b0, sdi = 1'b0, csb = 1'b0;
   wire  [15:0] band;
   wire  [62:0] fine;
   wire  [63:0] ffine;
   wire  [2:0]  p;
   wire  [1:0]  s;
   wire  [6:0]  dtrim;
-  wire         dco_en, cal, restart, lock, cal_fail, dchop;
+  wire         dco_en, cal, restart, lock, cal_fail, dchop, sdo;
 
   pll_ctrl dut (
-    .ref_clk, .q4, .rstb, .early, .dcc_dec, .ck_mon,
-    .n(5'd21), .ovr_en, .ovr_track(1'b0), .ovr_band(4'd12), .ovr_fine(6'd32), .ovr_ffine(7'd32),
-    .ovr_frac(6'd0), .r_carry(5'd17), .kp(3'd1), .m_len(3'd1), .ki_shift(3'd5), .kp_acq(2'd2),
-    .m_acq(3'd4), .ki_acq(3'd4), .open_cycles(4'd4), .settle_run(3'd6), .lock_window(6'd32),
-    .lock_toggles(6'd8), .lol_run(6'd16), .freq_tol(3'd2), .ovr_stage(3'd0),
+    .ref_clk, .q4, .rstb, .early, .dcc_dec, .ck_mon, .sclk, .sdi, .csb, .sdo,
     .band, .fine, .ffine, .dco_en, .p, .s, .cal, .restart, .lock, .cal_fail, .dtrim, .dchop
   );
 
-  wire [167:0] outputs = {band, fine, ffine, dco_en, p, s, cal, restart, lock, cal_fail, dtrim, dchop};
+  wire [168:0] outputs = {band, fine, ffine, dco_en, p, s, cal, restart, lock, cal_fail, dtrim, dchop, sdo};
 
-  int unknowns = 0, samples = 0, code_errors = 0;
+  int unknowns = 0, samples = 0, code_errors = 0, serial_errors = 0;
 
   task automatic sample(input string when);
     int bad;
@@ -36,9 +33,40 @@ module tb_reset;
     samples++;
   endtask
 
+  // SERIAL FRAMES
+  task automatic frame(input logic write, input logic [6:0] address, input logic [7:0] data,
+                       output logic [7:0] read);
+    logic [15:0] bits;
+    bits = {write, address, data};
+    read = '0;
+    csb = 1'b0;
+    #50000;
+    for (int i = 15; i >= 0; i--) begin
+      sdi = bits[i];
+      #50000 sclk = 1'b1;
+      if (i < 8)
+        read[i] = sdo;
+      #50000 sclk = 1'b0;
+    end
+    #50000 csb = 1'b1;
+    #100000;
+  endtask
+
+  task automatic run_clocks(input int ref_edges);
+    fork
+      repeat (ref_edges) #20000 ref_clk = ~ref_clk;
+      repeat (ref_edges * 5) #3800 q4 = ~q4;
+      repeat (ref_edges * 20) #950 ck_mon = ~ck_mon;
+      repeat (ref_edges / 2) #40000 early = ~early;
+    join
+  endtask
+
   initial begin
-    // reset with no clock edge at all
-    #1000 rstb = 1'b0;
+    logic [7:0] read;
+
+    // reset with no clock edge at all, and csb rising once as it leaves its power-up level
+    #500 csb = 1'b1;
+    #500 rstb = 1'b0;
     #1000 sample("in reset before any clock");
 
     // clocks run in reset, early and dcc_dec still unknown
@@ -48,35 +76,42 @@ module tb_reset;
       repeat (160) #950 ck_mon = ~ck_mon;
     join
     sample("in reset with clocks");
+    if (band !== 16'h0100 || $countones(fine) != 32 || $countones(ffine) != 32 || dco_en !== 1'b0 ||
+        cal !== 1'b1 || lock !== 1'b0 || dtrim !== 7'd0) begin
+      code_errors++;
+      $display("  reset codes differ: band %h fine %0d ffine %0d dco_en %b cal %b lock %b dtrim %0d",
+               band, $countones(fine), $countones(ffine), dco_en, cal, lock, dtrim);
+    end
 
-    // release without override: reset values are held
+    // release into the searches
     early = 1'b0;
     dcc_dec = 1'b0;
     rstb = 1'b1;
-    fork
-      repeat (20) #20000 ref_clk = ~ref_clk;
-      repeat (100) #3800 q4 = ~q4;
-      repeat (400) #950 ck_mon = ~ck_mon;
-    join
-    sample("after release, override off");
-    if (band !== 16'h0100 || $countones(fine) != 32 || $countones(ffine) != 32 || dco_en !== 1'b0 || cal !== 1'b1) begin
-      code_errors++;
-      $display("  reset codes differ: band %h fine %0d ffine %0d dco_en %b cal %b",
-               band, $countones(fine), $countones(ffine), dco_en, cal);
-    end
+    run_clocks(200);
+    sample("in the searches");
 
-    // override start with alternating decisions
-    ovr_en = 1'b1;
-    fork
-      repeat (80) #20000 ref_clk = ~ref_clk;
-      repeat (400) #3800 q4 = ~q4;
-      repeat (1600) #950 ck_mon = ~ck_mon;
-      repeat (40) #40000 early = ~early;
-    join
+    // serial port: read N back, then start again under override by writing N
+    frame(1'b0, 7'h00, 8'h00, read);
+    if (read !== 8'd21) begin
+      serial_errors++;
+      $display("  N read back as %0d", read);
+    end
+    frame(1'b1, 7'h01, 8'h01, read);
+    frame(1'b1, 7'h00, 8'd18, read);
+    frame(1'b0, 7'h00, 8'h00, read);
+    if (read !== 8'd18) begin
+      serial_errors++;
+      $display("  N read back as %0d after the write", read);
+    end
+    run_clocks(160);
     sample("in the override sequence");
+    frame(1'b0, 7'h20, 8'h00, read);
+    if (^read === 1'bx)
+      serial_errors++;
 
     $display("reset_samples = %0d", samples);
     $display("reset_code_errors = %0d", code_errors);
+    $display("reset_serial_errors = %0d", serial_errors);
     $display("reset_unknowns = %0d", unknowns);
     $finish;
   end

@@ -4,10 +4,10 @@ cd "$(dirname "$0")/../.."
 out=build/cosim
 mkdir -p "$out"
 
-rtl=(rtl/pll_sync.sv rtl/freq_monitor.sv rtl/pll_ctrl.sv)
+rtl=(rtl/*.sv)
 
 iverilog -g2012 -o "$out/pll_ctrl.vvp" -s ctrl_cosim benches/cosim/ctrl_cosim.sv "${rtl[@]}"
-iverilog -g2012 -o "$out/trim.vvp" -s trim_cosim benches/cosim/trim_cosim.sv rtl/duty_trim.sv
+iverilog -g2012 -o "$out/trim.vvp" -s trim_cosim benches/cosim/trim_cosim.sv "${rtl[@]}"
 iverilog -g2012 -o "$out/settle.vvp" -s settle_cosim \
     benches/cosim/settle_cosim.sv benches/cosim/ctrl_cosim.sv benches/cosim/pll_behav.sv "${rtl[@]}"
 

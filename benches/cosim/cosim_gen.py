@@ -28,6 +28,11 @@ REGISTERS = [
     ("lol_run", 6, 16),
     ("freq_tol", 3, 2),
     ("ovr_stage", 3, 0),
+    ("trim_en", 1, 1),
+    ("trim_centre", 7, 0),
+    ("trim_half", 7, 64),
+    ("track_low", 6, 16),
+    ("track_high", 7, 48),
 ]
 
 # Trim search window: name, width, lowest and highest value; the deck sets each as .param <name>

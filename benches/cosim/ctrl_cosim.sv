@@ -1,4 +1,4 @@
-// pll_ctrl with the port widths and output delay that the ngspice d_cosim link needs.
+// pll_core with the port widths and output delay that the ngspice d_cosim link needs.
 `timescale 1ps/1ps
 module ctrl_cosim #(
   parameter int OUT_DELAY = 50            // ps, plus the 100 ps of the d_cosim instance
@@ -31,6 +31,11 @@ module ctrl_cosim #(
   input  logic [5:0]  lol_run,
   input  logic [2:0]  freq_tol,
   input  logic [2:0]  ovr_stage,
+  input  logic        trim_en,
+  input  logic [6:0]  trim_centre,
+  input  logic [6:0]  trim_half,
+  input  logic [5:0]  track_low,
+  input  logic [6:0]  track_high,
 
   // The ngspice shim packs each port into 32 bits, so wide buses are split in 16.
   output logic [15:0] band,
@@ -61,15 +66,20 @@ module ctrl_cosim #(
   wire [6:0]  dtrim_w;
   wire        dco_en_w, cal_w, restart_w, lock_w, cal_fail_w, dchop_w;
 
-  pll_ctrl ctrl (
-    .ref_clk, .q4, .rstb, .early, .dcc_dec, .ck_mon,
+  // Status outputs are read by hierarchy in the settling image.
+  /* verilator lint_off PINCONNECTEMPTY */
+  pll_core ctrl (
+    .ref_clk, .q4, .rstb, .early, .dcc_dec, .ck_mon, .rerun(1'b0),
     .n, .ovr_en, .ovr_track, .ovr_band, .ovr_fine, .ovr_ffine, .ovr_frac, .r_carry,
     .kp, .m_len, .ki_shift, .kp_acq, .m_acq, .ki_acq, .open_cycles, .settle_run,
-    .lock_window, .lock_toggles, .lol_run, .freq_tol, .ovr_stage,
+    .lock_window, .lock_toggles, .lol_run, .freq_tol, .ovr_stage, .trim_en, .trim_centre, .trim_half,
+    .track_low, .track_high,
     .band(band_w), .fine(fine_w), .ffine(ffine_w), .dco_en(dco_en_w), .p(p_w), .s(s_w),
     .cal(cal_w), .restart(restart_w), .lock(lock_w), .cal_fail(cal_fail_w), .dtrim(dtrim_w),
-    .dchop(dchop_w)
+    .dchop(dchop_w), .state_code(), .stage(), .band_code(), .fine_code(), .base(), .trim_done(),
+    .trim_miss(), .flip_chop0(), .flip_chop1()
   );
+  /* verilator lint_on PINCONNECTEMPTY */
 
   // OUTPUT DELAY
   assign #(OUT_DELAY) band     = band_w;

@@ -47,14 +47,17 @@ module settle_cosim (
   logic [3:0] open_cycles;
   logic [5:0] lock_window, lock_toggles, lol_run;
   logic [2:0] ovr_stage;
+  logic       trim_en;
+  logic [6:0] trim_centre, trim_half, track_high;
+  logic [5:0] track_low;
 
   initial begin
     int fd, got;
-    int value [21];
+    int value [26];
     fd = $fopen("regs.txt", "r");
     if (fd == 0)
       $fatal(1, "settle_cosim: cannot open regs.txt");
-    for (int i = 0; i < 21; i++) begin
+    for (int i = 0; i < 26; i++) begin
       got = $fscanf(fd, "%d", value[i]);
       if (got != 1)
         $fatal(1, "settle_cosim: regs.txt ends at field %0d", i);
@@ -66,7 +69,8 @@ module settle_cosim (
     {kp_acq, m_acq, ki_acq, open_cycles, settle_run, lock_window, lock_toggles, lol_run, freq_tol} =
       {2'(value[11]), 3'(value[12]), 3'(value[13]), 4'(value[14]), 3'(value[15]), 6'(value[16]),
        6'(value[17]), 6'(value[18]), 3'(value[19])};
-    ovr_stage = 3'(value[20]);
+    {ovr_stage, trim_en, trim_centre, trim_half, track_low, track_high} =
+      {3'(value[20]), 1'(value[21]), 7'(value[22]), 7'(value[23]), 6'(value[24]), 7'(value[25])};
   end
 
   logic ck_mon;
@@ -119,8 +123,8 @@ module settle_cosim (
     #1;
     if (rstb) begin
       ref_cycle++;
-      $fdisplay(trace_fd, "%0d %0t %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", ref_cycle, $time, ctrl.ctrl.state,
-                ctrl.ctrl.stage, early, ctrl.ctrl.fine_code, $signed(ctrl.ctrl.acc), $signed(ctrl.ctrl.drift),
+      $fdisplay(trace_fd, "%0d %0t %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", ref_cycle, $time, ctrl.ctrl.state_code,
+                ctrl.ctrl.stage, early, ctrl.ctrl.fine_code, $signed(ctrl.ctrl.acc), $signed(ctrl.ctrl.filter.drift),
                 ctrl.ctrl.lock, ctrl.ctrl.freq_ok, ctrl.ctrl.monitor.held_count, longint'((fb_time - ref_time) * 1000));
       $fflush(trace_fd);
     end

@@ -1,0 +1,60 @@
+// Lock from decision changes under tracking gains, loss of lock, and recovery before lock.
+`timescale 1ns/1ps
+module lock_detect (
+  input  logic       ref_clk,
+  input  logic       rstb,
+  input  logic       clear,              // new hand-over: window, count and lock cleared
+  input  logic       active,             // a decision arrives at this edge
+  input  logic       tracking,           // stage 4 before and after this edge
+  input  logic       changed,
+  input  logic [5:0] run_next,
+  input  logic       freq_ok,
+  input  logic       ref_lost,
+  input  logic       ready,              // duty trim done, or not in use
+
+  input  logic [5:0] lock_window,
+  input  logic [5:0] lock_toggles,
+  input  logic [5:0] lol_run,
+
+  output logic       lock,
+  output logic       lose,               // pulse: lock fell, restart from acquisition
+  output logic       recover             // a long run before lock: back to stage 0
+);
+
+  logic [5:0] window, toggles;
+
+  always_ff @(posedge ref_clk or negedge rstb)
+    if (!rstb) begin
+      window  <= '0;
+      toggles <= '0;
+      lock    <= 1'b0;
+    end else begin
+      if (clear) begin
+        window  <= '0;
+        toggles <= '0;
+        lock    <= 1'b0;
+      end else if (active) begin
+        if (!tracking) begin
+          window  <= '0;
+          toggles <= '0;
+        end else if (!lock) begin
+          if (window + 6'd1 >= lock_window) begin
+            lock    <= ready && freq_ok && (toggles + {5'd0, changed} >= lock_toggles);
+            window  <= '0;
+            toggles <= '0;
+          end else begin
+            window  <= window + 6'd1;
+            toggles <= (toggles == 6'd63) ? toggles : toggles + {5'd0, changed};
+          end
+        end else if (lose) begin
+          lock <= 1'b0;
+        end
+      end
+    end
+
+  assign lose    = active && tracking && lock && (run_next > lol_run || !freq_ok || ref_lost);
+  // Before lock a stage may legitimately run for lol_run decisions while its integral settles,
+  // so recovery waits for twice that.
+  assign recover = active && !lock && {1'b0, run_next} > {lol_run, 1'b0};
+
+endmodule
