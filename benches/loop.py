@@ -23,6 +23,9 @@ FRAC_BITS = 6
 SWEEP_FINE = 4
 SWEEP_FFINE = list(range(8, 57, 4))
 FINE_SPAN_STEPS = 1.6
+# The whole deck ran about 0.4% slower than the dco alone at tt and ss (package drop and real loads),
+# so the sweep is centred on the code for a target that much shorter.
+DECK_SLOWDOWN = 0.004
 
 # Deck slope: two open runs, this many fine-fine units either side of the start count
 SLOPE_UNITS = 4
@@ -190,7 +193,7 @@ class Tuning:
     def code(self, target_ps):
         """Swept fine code and fractional fine-fine count that give the target."""
         fine = min((f for f, _ in self.fine_rows), key=lambda f: abs(self.period(f, FFINE_MID) - target_ps))
-        if fine != self.start_fine:
+        if abs(fine - self.start_fine) > 1:
             raise BenchError(f"band {self.band}: the target lies at fine {fine}, off the fine-fine sweep "
                              f"at {self.start_fine}")
         low, high = 0.0, float(FFINE_LINES)
@@ -214,7 +217,9 @@ class Tuning:
                 - interpolate(self.ffine_rows, ffine + SLOPE_UNITS)) / (2 * SLOPE_UNITS)
 
     def carry(self, ffine):
-        return round(self.fine_step_ps() / self.unit_ps(ffine))
+        """R, held to the 5-bit field. A smaller R than the true step ratio leaves a residue but never
+        moves the period the wrong way at a carry."""
+        return min(round(self.fine_step_ps() / self.unit_ps(ffine)), 31)
 
     def table(self, path):
         with open(path, "w") as handle:
@@ -232,9 +237,10 @@ def sweep(env, target_ps):
     The second run needs the band and the first guess of the fine code, so the points take two runs."""
     candidates = list(range(8, 16))
     middles, cpu_bands = dco_points(env, [(b, 32, FFINE_MID) for b in candidates], "points_bands")
-    band = min(candidates, key=lambda b: abs(middles[(b, 32, FFINE_MID)] - target_ps))
+    aim = target_ps * (1 - DECK_SLOWDOWN)
+    band = min(candidates, key=lambda b: abs(middles[(b, 32, FFINE_MID)] - aim))
     coarse = (middles[(8, 32, FFINE_MID)] - middles[(15, 32, FFINE_MID)]) / 7
-    guess = 32 + (target_ps - middles[(band, 32, FFINE_MID)]) / (FINE_SPAN_STEPS * coarse / FINE_LINES)
+    guess = 32 + (aim - middles[(band, 32, FFINE_MID)]) / (FINE_SPAN_STEPS * coarse / FINE_LINES)
     start = min(max(round(guess), SWEEP_FINE), FINE_LINES - SWEEP_FINE)
 
     codes = [(band, f, FFINE_MID) for f in range(start - SWEEP_FINE, start + SWEEP_FINE + 1)]
@@ -242,10 +248,11 @@ def sweep(env, target_ps):
     points, cpu_sweep = dco_points(env, codes, "points_sweep")
     tuning = Tuning(band, start, points)
 
-    # A first guess that missed by more than a code is moved once and measured again.
+    # The fine-fine sweep serves the fine codes next to its own. A first guess that missed by more
+    # is moved once and measured again.
     best = min(range(start - SWEEP_FINE, start + SWEEP_FINE + 1),
-               key=lambda f: abs(tuning.period(f, FFINE_MID) - target_ps))
-    if best != start:
+               key=lambda f: abs(tuning.period(f, FFINE_MID) - aim))
+    if abs(best - start) > 1:
         start = min(max(best, SWEEP_FINE), FINE_LINES - SWEEP_FINE)
         codes = [(band, f, FFINE_MID) for f in range(start - SWEEP_FINE, start + SWEEP_FINE + 1)]
         codes += [(band, start, g) for g in SWEEP_FFINE if g != FFINE_MID]
@@ -411,10 +418,10 @@ def open_run(env, tuning, fine, ffine_count):
             "latency": latency, "out_delay_ps": out_delay, "cpu_s": cpu}
 
 
-def slope_run(env, tuning, fine, ffine_count):
-    """Second fine-fine count, held only until the ring has run a few nanoseconds."""
+def short_run(env, name, tuning, fine, ffine_count):
+    """A code held only until the ring has run a few nanoseconds, for the deck's period alone."""
     fields = base_fields(env, tuning, fine, ffine_count)
-    wave, _, cpu = transistor_deck(env, "slope", fields, STARTUP_EDGES_PS[:4], SLOPE_STOP_PS)
+    wave, _, cpu = transistor_deck(env, name, fields, STARTUP_EDGES_PS[:4], SLOPE_STOP_PS)
     en = edges(wave, "v(en)", 0, SLOPE_STOP_PS * 1e-12)[0]
     period = ring_period_ps(wave, en + SETTLE_AFTER_ENABLE_PS * 1e-12, SLOPE_STOP_PS * 1e-12)
     return {"period_ps": period, "cpu_s": cpu}
@@ -458,7 +465,7 @@ def closed_run(env, tuning, fine, start_count, opened, predicted_fb_ps):
     ref = reference(aligned, stop)
     whole = math.floor(start_count)
     fields = base_fields(env, tuning, fine, whole)
-    fields.update({"ovr_track": 1, "ovr_stage": START_STAGE, "kp": KP, "m_len": M_LEN,
+    fields.update({"ovr_stage": START_STAGE, "kp": KP, "m_len": M_LEN,
                    "ovr_frac": min(int((start_count - whole) * 2 ** FRAC_BITS), 2 ** FRAC_BITS - 1)})
     settled = (stop - SETTLED_CYCLES * REF_PS, stop)
     wave, log, cpu = transistor_deck(env, "closed", fields, ref, stop, settled)
@@ -503,10 +510,19 @@ def main():
         print(f"r_carry = {tuning.carry(ffine)}")
         print(f"points_cpu_s = {cpu_points:.1f}")
 
+        # The whole deck runs slower than the dco alone (package drop, real loads), by about a fine
+        # step, so a short run at the dco's own code shifts the sweeps before the start code is chosen.
+        probe_count = round(ffine)
+        probe = short_run(env, "probe", tuning, fine, probe_count)
+        tuning.offset = probe["period_ps"] - tuning.period(fine, probe_count)
+        fine, ffine = tuning.code(target_ps)
+        print(f"probe_shift_ps = {tuning.offset:.3f}")
+        print(f"deck_fine = {fine}")
+
         # open transistor runs at two counts around the start: the deck's own period and slope
         low, high = round(ffine) - SLOPE_UNITS, round(ffine) + SLOPE_UNITS
         opened = open_run(env, tuning, fine, low)
-        sloped = slope_run(env, tuning, fine, high)
+        sloped = short_run(env, "slope", tuning, fine, high)
         unit_ps = (opened["period_ps"] - sloped["period_ps"]) / (high - low)
         if unit_ps <= 0:
             raise BenchError(f"the deck's period rose from {opened['period_ps']:.3f} to "
@@ -518,7 +534,7 @@ def main():
         print(f"deck_unit_ps = {unit_ps:.4f}")
         print(f"deck_shift_ps = {tuning.offset:.3f}")
         print(f"settled_count = {settled_count:.3f}")
-        print(f"open_cpu_s = {opened['cpu_s'] + sloped['cpu_s']:.1f}")
+        print(f"open_cpu_s = {probe['cpu_s'] + opened['cpu_s'] + sloped['cpu_s']:.1f}")
         if not 16 <= settled_count <= 48:
             raise BenchError(f"the deck settles at fine-fine count {settled_count:.2f}, outside 16..48")
 
@@ -561,6 +577,7 @@ def main():
         print(f"sign_changes = {judged['sign_changes']:g}")
         print(f"swing_ps = {judged['swing_ps']:.1f}")
         print(f"bound_ps = {judged['bound_ps']:.1f}")
+        print(f"bound_margin_ps = {judged['bound_ps'] - judged['swing_ps']:.1f}")
         print(f"closed_locked = {judged['locked']:g}")
         print(f"closed_cpu_s = {closed['cpu_s']:.1f}")
 
