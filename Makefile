@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 SIGNOFF_CONFIG := signoff/pll.toml
 
-.PHONY: all meas tables dco loop prescaler bbpd dcc div2 clock clock-codes logic cosim model layout datasheet check clean
+.PHONY: all meas tables dco loop prescaler bbpd dcc div2 clock clock-codes clock-test logic cosim model layout datasheet check clean
 
 all: meas cosim
 
@@ -40,6 +40,9 @@ prescaler bbpd dcc div2 clock: meas
 # The clock bench's full search on nominal devices at every corner, written to benches/clock_codes.csv.
 clock-codes: meas
 	python3 benches/clock_codes.py
+
+clock-test:
+	python3 benches/clock_test.py
 
 logic:
 	bash tb/run.sh

@@ -2,6 +2,8 @@
 # Clock path from the dcc input to both PHY trees at 525 MHz, with the duty trim searched in the deck.
 #   python3 benches/clock.py            one mismatch sample, searched from the nominal code in benches/clock_codes.csv
 #   CLOCK_SEARCH=nominal python3 ...    the full search from 44% and 56% input duty, which make clock-codes runs
+#   CLOCK_SEARCH=logic python3 ...      duty_trim's own search through d_cosim from the same duties
+# CLOCK_DUTIES (for example "44") narrows the duties of the last two.
 
 import csv
 import os
@@ -13,9 +15,10 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MEAS = os.path.join(ROOT, "build", "meas", "strobe-meas")
 CODES = os.path.join(ROOT, "benches", "clock_codes.csv")
+TRIM_LINK = os.path.join(ROOT, "build", "cosim", "trim.inc")
 
 SAMPLE_DUTY = 44
-NOMINAL_DUTIES = (44, 56)
+NOMINAL_DUTIES = tuple(int(duty) for duty in os.environ.get("CLOCK_DUTIES", "44 56").split())
 WINDOW_BITS = 3  # 8 codes a chop state, centred on the flip that the sample's own offset predicts
 OFFSET_RANGE_MV = 64
 OFFSET_STEPS = 7
@@ -43,8 +46,8 @@ def environment():
     if not os.access(MEAS, os.X_OK):
         raise BenchError(f"{MEAS} is not built (make meas)")
     mode = os.environ.get("CLOCK_SEARCH", "sample")
-    if mode not in ("sample", "nominal"):
-        raise BenchError(f"CLOCK_SEARCH is '{mode}', not sample or nominal")
+    if mode not in ("sample", "nominal", "logic"):
+        raise BenchError(f"CLOCK_SEARCH is '{mode}', not sample, nominal or logic")
     return {
         "dir": os.environ["SIGNOFF_DIR"],
         "header": os.environ["SIGNOFF_HEADER"],
@@ -91,6 +94,29 @@ vsrc src 0 pulse(0 {vdd*clock} 0.3n 50p 50p {(1-duty)*period-50p} {period})
 xdrv in src vdd 0 sg13g2_inv_4
 cw_in in 0 9f  ; 60 um from the dco
 
+{code_lines}* CLOCK PATH
+xdcc in t0 t1 t2 t3 t4 t5 t6 chop ref clkp clkn dec vdd 0 dcc
+cw_clkp clkp 0 3f  ; 20 um into div2
+cw_clkn clkn 0 3f
+xdiv2 clkp clkn ck_int dqs_int vdd 0 div2
+cw_ck ck_int 0 4.5f  ; 30 um to the buffers
+cw_dqs dqs_int 0 4.5f
+xckbuf ck_int dqs_int ck dqs90 vdd 0 ckbuf
+xtree_ck ck vdd 0 phy_load
+xtree_dqs dqs90 vdd 0 phy_load
+cw_dec dec 0 15f  ; 100 um to the logic
+
+* FILTER STATE AND FORCING
+* Each trial starts from the filter voltages that the trial before it ended with, as the running loop would.
+* For the offset runs the clock is stopped and 10 mOhm sources hold fp1 and fn1 at vdd/2 +- dv/2.
+.ic v(xdcc.fp1)={vfp1} v(xdcc.fn1)={vfn1} v(xdcc.cp)={vcp} v(xdcc.cn)={vcn}
+vfp fpsrc 0 {vdd/2 + dv/2}
+vfn fnsrc 0 {vdd/2 - dv/2}
+rfp fpsrc xdcc.fp1 {force > 0.5 ? 0.01 : 1e12}
+rfn fnsrc xdcc.fn1 {force > 0.5 ? 0.01 : 1e12}
+"""
+
+SOURCE_LINES = """\
 * REFERENCE AND CODE LINES
 vref refsrc 0 pulse(0 {vdd} {refdelay} 50p 50p {20n-50p} 40n)
 rref refsrc ref 2k
@@ -111,26 +137,21 @@ rt5 t5src t5 2k
 rt6 t6src t6 2k
 rchop chopsrc chop 2k
 
-* CLOCK PATH
-xdcc in t0 t1 t2 t3 t4 t5 t6 chop ref clkp clkn dec vdd 0 dcc
-cw_clkp clkp 0 3f  ; 20 um into div2
-cw_clkn clkn 0 3f
-xdiv2 clkp clkn ck_int dqs_int vdd 0 div2
-cw_ck ck_int 0 4.5f  ; 30 um to the buffers
-cw_dqs dqs_int 0 4.5f
-xckbuf ck_int dqs_int ck dqs90 vdd 0 ckbuf
-xtree_ck ck vdd 0 phy_load
-xtree_dqs dqs90 vdd 0 phy_load
-cw_dec dec 0 15f  ; 100 um to the logic
+"""
 
-* FILTER STATE AND FORCING
-* Each trial starts from the filter voltages that the trial before it ended with, as the running loop would.
-* For the offset runs the clock is stopped and 10 mOhm sources hold fp1 and fn1 at vdd/2 +- dv/2.
-.ic v(xdcc.fp1)={vfp1} v(xdcc.fn1)={vfn1} v(xdcc.cp)={vcp} v(xdcc.cn)={vcn}
-vfp fpsrc 0 {vdd/2 + dv/2}
-vfn fnsrc 0 {vdd/2 - dv/2}
-rfp fpsrc xdcc.fp1 {force > 0.5 ? 0.01 : 1e12}
-rfn fnsrc xdcc.fn1 {force > 0.5 ? 0.01 : 1e12}
+# duty_trim drives the code and chop lines through the d_cosim link of build/cosim/trim.inc, and
+# resets while rstb is low. run rises between ref edges once the reset has been released.
+LOGIC_LINES = """\
+* REFERENCE, RESET AND RUN
+vref refsrc 0 pulse(0 {vdd} 20n 50p 50p {20n-50p} 40n)
+rref refsrc ref 2k
+vrstb rstbsrc 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 50n 0 50.05n {vdd})
+rrstb rstbsrc rstb 2k
+vrun runsrc 0 pwl(0 0 90n 0 90.05n {vdd})
+rrun runsrc trim_run 2k
+.param trim_centre = 0
+.param trim_half = 64
+
 """
 
 # A trial holds its code for three ref cycles: ref rises at 40, 80 and 120 ns, and dec is read at the
@@ -183,14 +204,17 @@ def run_block(name, trim, stop_ns, vectors, step_ps=10):
                       f"wrdata {name} {vectors}"])
 
 
-def deck(env, control):
+def deck(env, control, logic=False):
+    includes = [f".include {env['header']}",
+                f".include {env['netlist']}",
+                f".include {os.path.join(ROOT, 'benches', 'phy_load.sp')}"]
+    if logic:
+        includes.append(f".include {TRIM_LINK}")
     return "\n".join([
         "clock path from the dcc input to both PHY trees, duty trim searched in the deck",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        f".include {os.path.join(ROOT, 'benches', 'phy_load.sp')}",
+        *includes,
         "",
-        CIRCUIT,
+        CIRCUIT.replace("{code_lines}", LOGIC_LINES if logic else SOURCE_LINES),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -286,15 +310,6 @@ def sample_control(env, midpoint, slope):
         "alterparam chop=0",
         run_block("clock_trim", "$&middle", RUN_NS, TREES),
     ]
-    if env["corner"] == "ff":
-        lines += [
-            "",
-            "* TRIM RANGE AT 350 MHZ",
-            "alterparam freq=350e6",
-            "alterparam duty=0.5",
-            run_block("range350_m64", -64, PAIR_NS, PAIR, 20),
-            run_block("range350_p63", 63, PAIR_NS, PAIR, 20),
-        ]
     return "\n".join(lines)
 
 
@@ -336,12 +351,42 @@ def nominal_control():
     return "\n".join(lines)
 
 
+# The search starts at the first ref edge after 90 ns and takes 57 ref cycles, so done rises near 2.38 us.
+LOGIC_DONE_BY = 2.42e-6
+LOGIC_STOP_NS = 2460
+LOGIC_OUTPUTS = ["t6", "t5", "t4", "t3", "t2", "t1", "t0", "trim_done", "trim_miss",
+                 *(f"flip0_{bit}" for bit in range(7, -1, -1)), *(f"flip1_{bit}" for bit in range(7, -1, -1))]
+
+
+def logic_control():
+    """duty_trim's own search over the whole code range from each input duty, then the trimmed clock."""
+    lines = ["* XSPICE devices force trtol to 1, which doubles the run; xtrtol restores the default.",
+             "set xtrtol=7"]
+    for duty in NOMINAL_DUTIES:
+        lines += [
+            f"* INPUT DUTY {duty}%",
+            f"alterparam duty={duty / 100}",
+            "reset",
+            "save v(xtree_ck.far) v(xtree_dqs.far) " + " ".join(f"v({net})" for net in LOGIC_OUTPUTS),
+            f"tran 20p {LOGIC_STOP_NS}n 0 40p",
+            f"meas tran done_{duty} find v(trim_done) at={LOGIC_DONE_BY:g}",
+        ]
+        for net in LOGIC_OUTPUTS:
+            lines.append(f"meas tran line_{net}_{duty} find v({net}) at={LOGIC_STOP_NS - 1}n")
+        lines += [
+            f"echo \"clockbench done_{duty} = $&done_{duty}\"",
+            *(f"echo \"clockbench line_{net}_{duty} = $&line_{net}_{duty}\"" for net in LOGIC_OUTPUTS),
+            f"wrdata logic_{duty} v(xtree_ck.far) v(xtree_dqs.far)",
+        ]
+    return "\n".join(lines)
+
+
 # RUN AND MEASUREMENT
 
-def run_ngspice(env, control):
+def run_ngspice(env, control, logic=False):
     path = os.path.join(env["dir"], "clock.sp")
     with open(path, "w") as handle:
-        handle.write(deck(env, control))
+        handle.write(deck(env, control, logic))
     log = os.path.join(env["dir"], "clock.log")
     environ = dict(os.environ)
     environ.setdefault("SPICE_USERINIT_DIR", os.path.join(ROOT, "benches", "ngspice"))
@@ -384,12 +429,12 @@ def pick(values, name, what):
     return values[name]
 
 
-def clock_figures(env, name):
+def clock_figures(env, name, start=MEASURE_FROM):
     """CK duty and the CK to DQS90 error at the far end of both trees."""
     wave = os.path.join(env["dir"], name)
     if not os.path.isfile(wave):
         raise BenchError(f"no waveform {wave}")
-    window = ["--from", f"{MEASURE_FROM:g}"]
+    window = ["--from", f"{start:g}"]
     duty = pick(meas(env, "duty", wave, "v(xtree_ck.far)", *window), "duty_pct", name)
     phase = pick(meas(env, "phase", wave, "v(xtree_ck.far)", "v(xtree_dqs.far)", *window), "phase_deg", name)
     return duty, phase - 90
@@ -405,6 +450,16 @@ def pair_duties(env, name):
     return high, low
 
 
+def window_edges(starts, flips, window):
+    """Flips found on an end of their window, where the true flip may lie outside it."""
+    return sum(flip in (start, start + window - 1) for start, flip in zip(starts, flips))
+
+
+def midpoint_code(flip0, flip1):
+    """The code nearest the midpoint of the two flips, each half a code above its found code."""
+    return (int(flip0) + int(flip1) + 2) // 2
+
+
 def need(figures, name):
     if name not in figures:
         raise BenchError(f"the deck printed no {name}")
@@ -417,13 +472,11 @@ def sample_bench(env):
     if len(trials) != 2 * WINDOW_BITS:
         raise BenchError(f"{len(trials)} search trials ran, not {2 * WINDOW_BITS}")
 
-    window = 1 << WINDOW_BITS
-    edges = 0
-    for chop in (0, 1):
-        start = need(figures, f"start_chop{chop}")
-        flip = need(figures, f"flip_chop{chop}")
-        if flip in (start, start + window - 1):
-            edges += 1
+    starts = [need(figures, f"start_chop{chop}") for chop in (0, 1)]
+    flips = [need(figures, f"flip_chop{chop}") for chop in (0, 1)]
+    if need(figures, "trim_code") != midpoint_code(*flips):
+        raise BenchError(f"the deck set trim {need(figures, 'trim_code'):g} for flips {flips}")
+    edges = window_edges(starts, flips, 1 << WINDOW_BITS)
 
     duty_raw, quad_raw = clock_figures(env, "clock_raw")
     duty, quad = clock_figures(env, "clock_trim")
@@ -438,11 +491,6 @@ def sample_bench(env):
     print(f"window_edges = {edges}")
     for line in trials:
         print(f"# {line}")
-
-    if env["corner"] == "ff":
-        low = pair_duties(env, "range350_m64")[0]
-        high = pair_duties(env, "range350_p63")[0]
-        print(f"range_350_pct = {min(50 - low, high - 50):.3f}")
 
 
 def nominal_bench(env):
@@ -468,11 +516,35 @@ def nominal_bench(env):
         print(f"search_edges_{duty} = {edges}")
 
 
+def logic_bench(env):
+    if not os.path.isfile(TRIM_LINK):
+        raise BenchError(f"{TRIM_LINK} is missing (make cosim)")
+    figures, _ = run_ngspice(env, logic_control(), logic=True)
+    half = env["vdd"] / 2
+
+    def word(prefix, duty, bits):
+        value = sum((need(figures, f"line_{prefix}{bit}_{duty}") > half) << bit for bit in range(bits))
+        return value - (1 << bits) if value >> (bits - 1) else value
+
+    for duty in NOMINAL_DUTIES:
+        if need(figures, f"done_{duty}") < half:
+            raise BenchError(f"duty_trim had not raised done by {LOGIC_DONE_BY * 1e6:g} us from {duty}%")
+        trimmed, quad = clock_figures(env, f"logic_{duty}", LOGIC_DONE_BY)
+        print(f"logic_trim_code_{duty} = {word('t', duty, 7)}")
+        print(f"logic_flip_chop0_{duty} = {word('flip0_', duty, 8)}")
+        print(f"logic_flip_chop1_{duty} = {word('flip1_', duty, 8)}")
+        print(f"logic_miss_{duty} = {int(need(figures, f'line_trim_miss_{duty}') > half)}")
+        print(f"logic_duty_pct_{duty} = {trimmed:.4f}")
+        print(f"logic_quad_error_deg_{duty} = {quad:.4f}")
+
+
 def main():
     try:
         env = environment()
         if env["mode"] == "nominal":
             nominal_bench(env)
+        elif env["mode"] == "logic":
+            logic_bench(env)
         else:
             sample_bench(env)
     except BenchError as error:

@@ -12,7 +12,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TABLE = os.path.join(ROOT, "benches", "clock_codes.csv")
 OUT = os.path.join(ROOT, "build", "clock_codes")
-DUTIES = (44, 56)
+DUTIES = tuple(int(duty) for duty in os.environ.get("CLOCK_DUTIES", "44 56").split())
 COLUMNS = ("corner", "duty_pct", "midpoint", "slope_mv", "trim_code", "flip_chop0", "flip_chop1",
            "trimmed_duty_pct", "quad_error_deg", "search_edges")
 
