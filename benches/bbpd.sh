@@ -165,7 +165,10 @@ run() {
         echo "bbpd bench: ngspice failed on $name, see $dir/$name.log" >&2
         exit 1
     fi
-    if grep -qi "error" "$dir/$name.log"; then
+    # The tout measure fails when early keeps its level across a falling ref edge: at the first edge
+    # if it powered up at the new decision, and later only after a wrong decision, because the sign
+    # run alternates them. Its -1 is left out below, so that error alone is let through.
+    if grep -i "error" "$dir/$name.log" | grep -qv "measure  tout  when(WHEN) : out of interval"; then
         echo "bbpd bench: $name.log reports an error" >&2
         exit 1
     fi
