@@ -15,6 +15,7 @@ The port `ref` is called `ref_clk` in the RTL because `ref` is a SystemVerilog k
 | rstb | in | 1 | asynchronous reset, low active |
 | early | in | 1 | retimed bbpd decision, 1 when fb leads |
 | dcc_dec | in | 1 | comparator decision of the dcc, not read yet |
+| ck_mon | in | 1 | CK (fdco/2), counted by the frequency check |
 | band | out | 16 | one-hot band, band 15 fastest |
 | fine | out | 63 | thermometer keeper count, more is slower |
 | ffine | out | 64 | fine-fine enables, n of 64, more is faster |
@@ -53,7 +54,8 @@ These become serial registers. The reset value is what the register block will l
 | lock_window | 6 | 32 | lock window, ref cycles |
 | lock_toggles | 6 | 6 | decision changes in the window needed for lock |
 | lol_run | 6 | 16 | run of equal decisions that drops lock |
-| freq_tol | 3 | 2 | allowed q4 count error over 16 ref cycles |
+| freq_tol | 3 | 2 | allowed error of the fdco/8 count over 64 ref cycles (1.2% at N = 21, 1.8% at N = 14) |
+| ovr_stage | 3 | 0 | gain stage that RUN starts in under override (0 acquisition to 4 tracking), loading the integral with ovr_ffine and ovr_frac when not 0; ovr_track overrides it with 4 |
 
 The acquisition kick must end before the next decision arrives, so m_acq should be at most P − 1 (4 for N ≥ 20, 3 for N = 16 to 19, 2 for N = 14 and 15). The benches set it that way.
 
@@ -70,7 +72,7 @@ With `ovr_en` high the sequencer runs as below. It is how the loop bench starts 
 | BLANK | 2 | decisions ignored, as they compare ref with the held prescaler |
 | RUN | | acquisition, staged gains, tracking and lock detection |
 
-With `ovr_track` the integral is loaded with `ovr_ffine` and `ovr_frac` and RUN starts under tracking gains. The short transistor run started in lock uses this.
+With `ovr_track` the integral is loaded with `ovr_ffine` and `ovr_frac` and RUN starts under tracking gains. `ovr_stage` starts RUN in any other stage the same way. The closed transistor run starts in stage 2 (a kick of 16 fine-fine units for m_len q4 cycles, about 45 ps) with `ovr_ffine` set about 3 units off its settled count.
 
 ## Filter
 
@@ -95,14 +97,48 @@ Acquisition steps to stage 1 after three runs in a row no longer than settle_run
 Lock is judged under tracking gains only. At the end of each lock_window, lock rises if the decisions changed at least lock_toggles times and the last frequency count was right. Once locked, lock falls and the loop restarts from acquisition when any of these hold:
 
 - a run of equal decisions exceeds lol_run;
-- the q4 count over 16 ref cycles differs from 16·P by more than freq_tol, or no count has arrived for 40 ref cycles;
+- the count of fdco/8 over 64 ref cycles differs from 8N by more than freq_tol, or no count has arrived for 80 ref cycles;
 - `ref` has stopped, seen as 31 q4 cycles without a ref edge. The `lock` output falls at once, because the ref domain cannot act until `ref` returns.
+
+The frequency check (rtl/freq_monitor.sv) divides `ck_mon` by four in a 2-bit ripple and counts the result in its own clock domain. `q4` and `fb` would see neither S nor P, so a divider that runs at the wrong N with `fb` on time keeps its decisions alternating, and only a count of a fixed division of the oscillator catches it. The ripple is reset straight from `rstb`.
 
 Of the second-review cases, the staged gains (1) and the loss of lock on a stopped `ref` or a wrong frequency (4) are built. The gradual carry (2) and the pinned margin (5) belong to the searches and are not built yet.
 
+## Duty trim search
+
+`duty_trim` (rtl/duty_trim.sv) runs on `ref` and finds the trim code at which `dcc_dec` flips in each chop state, then sets `dtrim` to the midpoint of the two flips, which cancels the comparator offset to one code. A positive `dtrim` raises the duty of `outp`. The dcc undoes its own chop at the comparator output, so `dcc_dec` = 1 means the duty of `outp` is above 50% in both chop states, and the search reads it the same way in both.
+
+A rising edge of `run` starts a search in chop state 0. Inside the window it bisects for the largest code at which `dcc_dec` is still low (the flip code). Each trial code is held for three reference cycles, and the decision of the third rising edge is read at the fourth, which also sets the next trial, so a trial takes four cycles. The same search is then made with `dchop` high. `dtrim` is set to (flip0 + flip1 + 2) >> 1, because each flip lies half a code above its found code, `dchop` returns low and `done` rises. If `run` falls during a search, `dtrim` returns to the last result and `dchop` to 0.
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| ref_clk, rstb | in | 1 | reference and asynchronous reset |
+| run | in | 1 | a rising edge starts a search, low aborts it |
+| dcc_dec | in | 1 | comparator decision, read at the rising `ref` edge without a synchroniser |
+| centre | in | 7 | window centre, two's complement |
+| half_width | in | 7 | window half width, the window is clamped to -64 to 63 |
+| dtrim | out | 7 | trim code, two's complement, 0 at reset |
+| dchop | out | 1 | detector chop, high during the second search |
+| done | out | 1 | the result is set, cleared when a search starts |
+| miss | out | 1 | a flip code lay at a window bound (no flip inside the window) |
+| flip_chop0, flip_chop1 | out | 8 | the two flip codes, two's complement |
+
+The full search (centre 0, half width 64) takes 57 reference cycles. A window of 12 codes either side takes 41.
+
+### In a deck
+
+benches/cosim/build.sh also writes build/cosim/trim.inc, which closes duty_trim alone around the transistor dcc through d_cosim. A deck sets the window with `.param trim_centre` and `.param trim_half` (`python3 benches/cosim/cosim_gen.py trim-params centre=41 half=12` prints both lines) and drives `trim_run` and `rstb` itself. The outputs have the same 2 kΩ and delay as ctrl.inc.
+
+| Direction | Nets |
+|---|---|
+| in, through adc_bridge at 0.6 V | ref rstb trim_run dec, trim_centre6..0 and trim_half6..0 from the parameters |
+| out, dac_bridge with 50 ps edges, then 2 kΩ | t6..t0 chop trim_done trim_miss flip0_7..flip0_0 flip1_7..flip1_0 |
+
+`t0`..`t6` and `chop` connect to the dcc's trim and chop inputs and `dec` to its decision output. Read the flips and the result from their lines after `trim_done` rises.
+
 ## Verification
 
-`tb/run.sh` builds and runs both Icarus benches and fails unless it sees `filter_failures = 0` and `reset_unknowns = 0`. The filter bench closes the loop around the behavioural oscillator, prescaler and detector of benches/cosim/pll_behav.sv on a linear table (1.905 ns at band 12, fine 32, ffine 32, 250 ps a band, 6 ps a fine code, 0.35 ps a fine-fine unit).
+`tb/run.sh` builds and runs the Icarus benches and fails unless it sees `filter_failures = 0`, `reset_unknowns = 0` and `trim_failures = 0`. The filter bench closes the loop around the behavioural oscillator, prescaler and detector of benches/cosim/pll_behav.sv on a linear table (1.905 ns at band 12, fine 32, ffine 32, 250 ps a band, 6 ps a fine code, 0.35 ps a fine-fine unit).
 
 | Case | Checks |
 |---|---|
@@ -113,10 +149,15 @@ Of the second-review cases, the staged gains (1) and the loss of lock on a stopp
 | ref_stop | lock low 400 ns after `ref` stops, regained after it returns |
 | freq_jump | 3% period step drops lock |
 | wrong_count | divider slips to N = 17 with fb unchanged: the frequency check drops lock |
+| wrong_s | divider at N = 20 where N = 21 is set, fb unchanged: the frequency check drops lock |
+| freq_jump_n14 | 3.5% period step at N = 14 drops lock within 200 cycles |
 | track_start | kick sign follows the first decision, phase error shrinks |
+| stage_start | ovr_stage 2 and a 3-unit step: RUN starts in stage 2, each kick is 16 units for m_len q4 cycles, lock follows |
 | r_too_large | with R = 20 the step check sees wrong-sign carries |
 
 The 260-cycle limit is the specification's 20 µs less the 240 cycles planned for start-up and the searches. It is looser than the plan's BB budget of 70 plus 32 cycles, which the staged gains exceed (see doc/failures/logic-lock-time.md).
+
+`tb/tb_duty_trim.sv` runs the trim search around a detector that settles 87% of a step each reference cycle and a comparator with an offset that changes sign with `dchop`. Its cases search the full range at 44%, 50% and 56% input duty with offsets of about ±5 and ±7 codes, a window of 12 codes around a nominal code in both directions, a window that misses the flip and a duty beyond the trim range (both must raise `miss`), and an aborted search. The result must lie within one code of the true centre, each flip within one code of its own, and every trial must be held at least four edges (`trim_failures`).
 
 `tb/tb_reset.sv` holds reset with and without clocks, releases it with and without override, and counts unknown output bits (`reset_unknowns`) and reset codes that differ (`reset_code_errors`). A bench must give `rstb` a falling edge. If `rstb` starts low, Icarus never applies the asynchronous reset to the q4 domain, whose clock is stopped during reset.
 
@@ -136,7 +177,7 @@ benches/cosim/build.sh compiles the logic for d_cosim (Icarus, `ivlng`) into bui
 
 | Direction | Nets |
 |---|---|
-| in, through adc_bridge at 0.6 V | ref q4 early dec rstb, reg_FIELDk for each register bit |
+| in, through adc_bridge at 0.6 V | ref q4 early dec rstb ckmon, reg_FIELDk for each register bit |
 | out, dac_bridge with 50 ps edges, then 2 kΩ | b0..b15 f0..f62 g0..g63 en p0..p2 s0 s1 cal restart lock cal_fail t0..t6 chop |
 
 A deck sets each register field as `.param reg_FIELD`; `python3 benches/cosim/cosim_gen.py params n=21 ovr_en=1 ...` prints the lines with the reset values for the rest. A high code line means the bit is 1, as in pll_ctrl. A code line changes about 200 ps after the rising `ref` edge (150 ps in the wrapper and the instance, the rest from the edge and the 2 kΩ). `benches/cosim/link_check.py` runs the logic in ngspice with 10 fF on each line and checks every line at reset and after the override load, the restart pulse, and that with fb leading the fine-fine count only falls.
