@@ -49,7 +49,7 @@ module fine_fll (
     count      = total - mark;
     error      = $signed({1'b0, count, 2'b00}) - $signed(15'(n) << window_log);
     product    = 26'(error) * $signed({16'd0, gain(n)});
-    rounded    = (product + (26'sd1 <<< (window_log + 3'd3))) >>> (window_log + 3'd4);
+    rounded    = (product + (26'sd1 <<< ({1'b0, window_log} + 4'd3))) >>> ({1'b0, window_log} + 4'd4);
     delta      = (rounded > 26'sd63) ? 9'sd63 : (rounded < -26'sd63) ? -9'sd63 : 9'(rounded);
     moved      = $signed({3'b000, fine}) + delta;
     fine_value = (moved < 9'sd0) ? 6'd0 : (moved > 9'sd63) ? 6'd63 : 6'(moved);

@@ -222,6 +222,59 @@ module tb_pll_ctrl;
     check(model.code_errors == 0, $sformatf("%s: band code one-hot", name));
   endtask
 
+  // Full start from reset: band search, FLL, hand-over and the loop, on a table given by its
+  // centre period at band 12, its fine step and a scale.
+  task automatic search_case(input string name, input int divide, input real center_ps, input real fine_step,
+                             input real scale, input logic expect_fail);
+    int band_cycle, fll_cycle, run_cycle;
+    cases++;
+    $display("case %s at N %0d", name, divide);
+    rstb = 1'b0;
+    watching = 1'b0;
+    ref_run = 1'b1;
+    ovr_en = 1'b0;
+    model.load_linear(center_ps, 12, BAND_STEP, fine_step, UNIT);
+    model.drift_ps = 0.0;
+    model.scale = scale;
+    model.force_n = 0;
+    model.code_errors = 0;
+    n = 5'(divide);
+    m_acq = (divide / 4 - 1 < 4) ? 3'(divide / 4 - 1) : 3'd4;
+    lock_cycle = -1;
+    lock_falls = 0;
+    wrong_steps = 0;
+    lock_outside_tracking = 0;
+    band_cycle = -1;
+    fll_cycle = -1;
+    run_cycle = -1;
+    repeat (3) @(posedge ref_clk);
+    #(REF_PERIOD / 4.0) rstb = 1'b1;
+    watching = 1'b1;
+    while (ref_cycle < 700 && lock !== 1'b1 && cal_fail !== 1'b1) begin
+      @(posedge ref_clk);
+      #1000;
+      if (dut.band_done && band_cycle < 0)
+        band_cycle = ref_cycle;
+      if (dut.fll_done)
+        fll_cycle = ref_cycle;
+      if (dut.active && run_cycle < 0)
+        run_cycle = ref_cycle;
+    end
+    repeat (50) @(posedge ref_clk);
+    $display("  band %0d fine %0d: band search done at %0d, FLL at %0d, loop from %0d, lock at %0d, cal_fail %b",
+             dut.band_code, dut.fine_code, band_cycle, fll_cycle, run_cycle, lock_cycle, cal_fail);
+    if (expect_fail) begin
+      check(cal_fail === 1'b1 && lock === 1'b0 && lock_cycle < 0, $sformatf("%s: cal_fail raised, lock low", name));
+    end else begin
+      check(cal_fail === 1'b0, $sformatf("%s: no cal_fail", name));
+      check(lock_cycle >= 0 && lock_cycle <= 500, $sformatf("%s: lock within 500 cycles (20 us)", name));
+      check(run_cycle >= 0 && lock_cycle - run_cycle <= 150 + 32, $sformatf("%s: acquisition within 150 cycles", name));
+      check(lock === 1'b1 && lock_falls == 0, $sformatf("%s: lock held", name));
+    end
+    check(model.code_errors == 0, $sformatf("%s: band code one-hot", name));
+    ovr_en = 1'b1;
+  endtask
+
   task automatic run_cycles(input int count);
     repeat (count) @(posedge ref_clk);
   endtask
@@ -240,6 +293,14 @@ module tb_pll_ctrl;
     // settling from a 1% step and a 200 ps reference step at every N
     for (int divide = 21; divide >= 14; divide--)
       settle($sformatf("settle_n%0d", divide), divide, LOCK_BUDGET);
+
+    // full start through the searches at every N, a target midway between two bands at a fine span
+    // of 1.3 coarse steps, and an N that no band reaches, above and below
+    for (int divide = 21; divide >= 14; divide--)
+      search_case($sformatf("search_n%0d", divide), divide, 1905.0, FINE_STEP, 1.0, 1'b0);
+    search_case("midway", 21, 2029.76, 1.3 * BAND_STEP / 63.0, 1.0, 1'b0);
+    search_case("unreachable_high", 21, 1905.0, FINE_STEP, 2.0, 1'b1);
+    search_case("unreachable_low", 14, 1905.0, FINE_STEP, 0.5, 1'b1);
 
     // staged gain reduction, from the settling run at N = 21
     start_case("stages", 21, 1.0, 1'b0);
