@@ -86,6 +86,7 @@ module tb_pll_ctrl;
   // BOOKKEEPING
 
   int failures = 0, cases = 0;
+  int kick_divides [3] = '{14, 15, 21};
   int wrong_steps = 0, carries_up = 0, carries_down = 0, lock_outside_tracking = 0;
   int lock_cycle = -1, lock_falls = 0, frac_values = 0;
   logic [63:0] frac_seen;
@@ -301,6 +302,44 @@ module tb_pll_ctrl;
     search_case("midway", 21, 2029.76, 1.3 * BAND_STEP / 63.0, 1.0, 1'b0);
     search_case("unreachable_high", 21, 1905.0, FINE_STEP, 2.0, 1'b1);
     search_case("unreachable_low", 14, 1905.0, FINE_STEP, 0.5, 1'b1);
+
+    // kick window against the ref edge, both signs, in lock at N = 14, 15 and 21
+    foreach (kick_divides[k]) begin
+      int straddles, ups, downs;
+      start_case($sformatf("kick_window_n%0d", kick_divides[k]), kick_divides[k], 1.0, 1'b0);
+      wait_lock($sformatf("kick_window_n%0d", kick_divides[k]));
+      straddles = 0;
+      ups = 0;
+      downs = 0;
+      // A kick ends at the first q4 edge of the next frame, which in lock lies within the
+      // phase error and the prescaler delay of the ref edge, so it is judged 1 ns later.
+      repeat (200) begin
+        @(posedge ref_clk);
+        #1000;
+        if (dut.kick_up || dut.kick_down)
+          straddles++;
+        @(negedge ref_clk);
+        ups += dut.kick_up;
+        downs += dut.kick_down;
+      end
+      $display("  kicks 1 ns after the ref edge %0d, up kicks seen %0d, down %0d", straddles, ups, downs);
+      check(straddles == 0, $sformatf("kick_window_n%0d: no kick over a ref edge", kick_divides[k]));
+      check(ups > 20 && downs > 20, $sformatf("kick_window_n%0d: kicks of both signs", kick_divides[k]));
+    end
+
+    // a 1 us gap of ref in acquisition: back to stage 0, then lock inside the budget
+    start_case("ref_gap", 21, 1.0, 1'b0);
+    wait (dut.stage == 3'd2);
+    ref_run = 1'b0;
+    #(1000000.0);
+    ref_run = 1'b1;
+    begin
+      int resumed;
+      resumed = ref_cycle;
+      wait (lock === 1'b1 || ref_cycle >= resumed + 400);
+      $display("  lock %0d cycles after ref returned", ref_cycle - resumed);
+      check(lock === 1'b1 && ref_cycle - resumed <= 150 + 32, "ref_gap: lock within the acquisition budget after the gap");
+    end
 
     // staged gain reduction, from the settling run at N = 21
     start_case("stages", 21, 1.0, 1'b0);
