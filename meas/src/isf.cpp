@@ -10,13 +10,16 @@ namespace strobe {
 
 namespace {
 
-// Straight line t = intercept + n period through one series, the period shared by all.
-struct Reference {
-    double period_s = 0;
-    std::vector<double> intercepts;
-};
+std::string number_text(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
 
-Reference fit_reference(const std::vector<std::vector<double>>& series, Window window)
+}  // namespace
+
+RingReference fit_ring(const std::vector<std::vector<double>>& series, Window window)
 {
     std::vector<std::vector<double>> inside_window;
     double numerator = 0;
@@ -37,7 +40,7 @@ Reference fit_reference(const std::vector<std::vector<double>>& series, Window w
         inside_window.push_back(std::move(edges));
     }
 
-    Reference reference;
+    RingReference reference;
     reference.period_s = numerator / denominator;
     if (!(reference.period_s > 0))
         throw Error("reference crossings give no positive period");
@@ -51,8 +54,10 @@ Reference fit_reference(const std::vector<std::vector<double>>& series, Window w
     return reference;
 }
 
+namespace {
+
 // Mean edge displacement from the free-running grid over the half period before t.
-double displacement(const std::vector<std::vector<double>>& series, const Reference& reference, double t)
+double displacement(const std::vector<std::vector<double>>& series, const RingReference& reference, double t)
 {
     Window window{t - reference.period_s / 2, t};
     double sum = 0;
@@ -62,15 +67,15 @@ double displacement(const std::vector<std::vector<double>>& series, const Refere
             double cycles = std::round((edge - reference.intercepts[s]) / reference.period_s);
             double offset = edge - reference.intercepts[s] - cycles * reference.period_s;
             if (std::abs(offset) > reference.period_s / 4)
-                throw Error("crossing at " + std::to_string(edge) + " s lies " + std::to_string(offset) +
-                            " s from its free-running place, more than a quarter period");
+                throw Error("series " + std::to_string(s) + ": crossing at " + number_text(edge) + " s lies " +
+                            number_text(offset) + " s from its free-running place, more than a quarter period");
             sum += offset;
             ++count;
         }
     }
     if (count == 0 || 4 * count < series.size())
         throw Error("only " + std::to_string(count) + " crossings in the half period before " +
-                    std::to_string(t) + " s");
+                    number_text(t) + " s");
     return sum / count;
 }
 
@@ -165,7 +170,7 @@ Isf extract_isf(const std::vector<std::vector<double>>& series, const std::vecto
         throw Error("no crossing series");
     if (kicks.empty())
         throw Error("no kicks");
-    auto reference = fit_reference(series, reference_window);
+    auto reference = fit_ring(series, reference_window);
     double period = reference.period_s;
 
     auto ordered = kicks;
@@ -177,8 +182,8 @@ Isf extract_isf(const std::vector<std::vector<double>>& series, const std::vecto
     std::vector<double> readouts;
     for (std::size_t k = 0; k < ordered.size(); ++k) {
         if (k > 0 && ordered[k].time_s - ordered[k - 1].time_s < 0.999 * period)
-            throw Error("kicks at " + std::to_string(ordered[k - 1].time_s) + " and " +
-                        std::to_string(ordered[k].time_s) + " s are less than a period apart");
+            throw Error("kicks at " + number_text(ordered[k - 1].time_s) + " and " +
+                        number_text(ordered[k].time_s) + " s are less than a period apart");
         readouts.push_back(displacement(series, reference, ordered[k].time_s));
     }
     readouts.push_back(displacement(series, reference, ordered.back().time_s + period));
@@ -193,7 +198,7 @@ Isf extract_isf(const std::vector<std::vector<double>>& series, const std::vecto
     for (std::size_t k = 0; k < ordered.size(); ++k) {
         const auto& kick = ordered[k];
         if (!(kick.weight > 0))
-            throw Error("kick at " + std::to_string(kick.time_s) + " s has no positive weight");
+            throw Error("kick at " + number_text(kick.time_s) + " s has no positive weight");
         double phase = (kick.time_s - reference.intercepts.front()) / period;
         phase -= std::floor(phase);
         auto group = std::find_if(groups.begin(), groups.end(), [&](const Group& g) {
@@ -228,7 +233,7 @@ Isf extract_isf(const std::vector<std::vector<double>>& series, const std::vecto
             variance += (group.charges[i] - q_mean) * (group.charges[i] - q_mean);
         }
         if (!(variance > 0))
-            throw Error(group.point.node + " at phase " + std::to_string(group.point.phase) +
+            throw Error(group.point.node + " at phase " + number_text(group.point.phase) +
                         ": kicks of two different charges needed");
         double shift_per_charge = covariance / variance;
         group.point.sensitivity = -2 * M_PI * shift_per_charge / period;
@@ -246,17 +251,31 @@ std::vector<std::vector<double>> ring_series(const Waveform& wave, double level)
     const auto& time = wave.time();
     if (time.size() < 4)
         throw Error(wave.path + ": fewer than four time points");
+
+    // An edge counts once it has left a band around the level, at its last crossing of the level,
+    // so a kick against an edge at the level cannot add a pair of crossings
+    double band = hysteresis * level;
     std::vector<std::vector<double>> series;
     for (std::size_t c = 1; c < wave.columns.size(); ++c) {
         const auto& value = wave.columns[c];
         std::vector<double> rising;
         std::vector<double> falling;
+        bool high = value[0] >= level;
+        std::size_t last = 0;
+        bool crossed = false;
         for (std::size_t i = 0; i + 1 < time.size(); ++i) {
-            bool high_before = value[i] >= level;
-            bool high_after = value[i + 1] >= level;
-            if (high_before == high_after)
-                continue;
-            (high_after ? rising : falling).push_back(cubic_crossing(time, value, i, level));
+            bool before = value[i] >= level;
+            bool after = value[i + 1] >= level;
+            if (before != after && after != high) {
+                last = i;
+                crossed = true;
+            }
+            bool left_band = high ? value[i + 1] <= level - band : value[i + 1] >= level + band;
+            if (crossed && left_band) {
+                (high ? falling : rising).push_back(cubic_crossing(time, value, last, level));
+                high = !high;
+                crossed = false;
+            }
         }
         series.push_back(std::move(rising));
         series.push_back(std::move(falling));

@@ -31,6 +31,15 @@ struct Isf {
     std::vector<IsfPoint> points;
 };
 
+// Free-running grid: crossing n of series s at intercepts[s] + n period_s.
+struct RingReference {
+    double period_s = 0;
+    std::vector<double> intercepts;
+};
+
+// Least-squares grid through the crossings of every series in the window, one period for all.
+RingReference fit_ring(const std::vector<std::vector<double>>& series, Window window);
+
 // Kicks of one node closer than this in phase share one point.
 constexpr double same_phase = 1e-3;
 
@@ -38,6 +47,9 @@ constexpr double same_phase = 1e-3;
 // series rising. The reference window holds no kick and fixes the free-running period and phases.
 Isf extract_isf(const std::vector<std::vector<double>>& series, const std::vector<Kick>& kicks,
                 Window reference);
+
+// Share of the level that an edge must pass beyond it before its crossing counts.
+constexpr double hysteresis = 0.05;
 
 // Crossings of every column but time, by a cubic through the four samples around each crossing.
 std::vector<std::vector<double>> ring_series(const Waveform& wave, double level);

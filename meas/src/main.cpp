@@ -26,6 +26,7 @@ const char* usage =
     "  count FILE REF CLK [--level V] [--from T] [--to T]\n"
     "  spur FILE COL --fref F [--level V] [--from T] [--to T]\n"
     "  dco-figures TABLE.csv\n"
+    "  ring-period WAVE --from T --to T [--level V]\n"
     "  isf WAVE KICKS.csv ISF.csv --from T --to T [--level V]\n"
     "  phase-noise ISF.csv NOISE.csv --carrier F --low F --high F\n";
 
@@ -104,6 +105,18 @@ std::vector<double> rising_edges(const Waveform& wave, const std::string& name, 
                                  Window window = {})
 {
     return crossings(wave.time(), wave.column(name), args.value("level", 0.6), Edge::rising, window);
+}
+
+int ring_period_command(int argc, char** argv)
+{
+    auto args = parse(argc, argv, 1, {"level", "from", "to"}, {});
+    if (!args.has("from") || !args.has("to"))
+        throw UsageError("ring-period needs --from and --to");
+    auto wave = read_waveform(args.positional[0]);
+    auto reference = fit_ring(ring_series(wave, args.value("level", 0.6)), window_of(args));
+    print("period_s", reference.period_s);
+    print("origin_s", reference.intercepts.front());
+    return 0;
 }
 
 int isf_command(int argc, char** argv)
@@ -258,6 +271,8 @@ int run(int argc, char** argv)
         return 0;
     }
 
+    if (command == "ring-period")
+        return ring_period_command(argc, argv);
     if (command == "isf")
         return isf_command(argc, argv);
     if (command == "phase-noise")

@@ -129,6 +129,18 @@ void test_cubic_crossings()
     for (std::size_t k = 0; k < series[1].size(); ++k)
         worst = std::max(worst, std::abs(series[1][k] - (k + 0.5) * 1e-9));
     CHECK(worst < 0.05e-12);
+
+    // A wiggle at the level on one rising edge still gives one crossing, its last
+    Waveform wiggle;
+    wiggle.path = "wiggle";
+    wiggle.names = {"time", "v(x)"};
+    wiggle.columns = {{0, 1e-12, 2e-12, 3e-12, 4e-12, 5e-12, 6e-12, 7e-12, 8e-12},
+                      {0.0, 0.3, 0.59, 0.61, 0.595, 0.605, 0.9, 1.2, 1.2}};
+    series = ring_series(wiggle, 0.6);
+    CHECK(series[0].size() == 1);
+    CHECK(series[1].empty());
+    if (series[0].size() == 1)
+        CHECK(series[0][0] > 4e-12 && series[0][0] < 5e-12);
 }
 
 void test_bad_inputs()
