@@ -12,46 +12,28 @@ namespace model {
 
 namespace {
 
-const std::map<std::string, std::pair<int, int>>& field_list()
+struct Field {
+    int reset;
+    int width;
+    int address;
+    int shift;  // position in the register
+};
+
+// Register map of pll_regs: a frame is W, A6..A0, D7..D0, most significant bit first
+const std::map<std::string, Field>& field_list()
 {
-    // name: reset value, width
-    static const std::map<std::string, std::pair<int, int>> list = {
-        {"n", {21, 5}},           {"ovr_en", {0, 1}},       {"ovr_track", {0, 1}},
-        {"ovr_band", {8, 4}},     {"ovr_fine", {32, 6}},    {"ovr_ffine", {32, 7}},
-        {"ovr_frac", {0, 6}},     {"ovr_stage", {0, 3}},    {"r_carry", {17, 5}},
-        {"kp", {1, 3}},           {"m_len", {2, 3}},        {"ki_shift", {4, 3}},
-        {"kp_acq", {2, 2}},       {"m_acq", {4, 3}},        {"ki_acq", {4, 3}},
-        {"open_cycles", {4, 4}},  {"settle_run", {6, 3}},   {"lock_window", {32, 6}},
-        {"lock_toggles", {6, 6}}, {"lol_run", {16, 6}},     {"freq_tol", {2, 3}},
+    static const std::map<std::string, Field> list = {
+        {"n", {21, 5, 0x00, 0}},           {"ovr_en", {0, 1, 0x01, 0}},       {"ovr_track", {0, 1, 0x01, 1}},
+        {"ovr_stage", {0, 3, 0x01, 2}},    {"ovr_band", {8, 4, 0x02, 0}},     {"ovr_fine", {32, 6, 0x03, 0}},
+        {"ovr_ffine", {32, 7, 0x04, 0}},   {"ovr_frac", {0, 6, 0x05, 0}},     {"r_carry", {17, 5, 0x06, 0}},
+        {"kp", {1, 3, 0x07, 0}},           {"m_len", {2, 3, 0x07, 3}},        {"ki_shift", {4, 3, 0x08, 0}},
+        {"kp_acq", {2, 2, 0x08, 3}},       {"m_acq", {4, 3, 0x09, 0}},        {"ki_acq", {4, 3, 0x09, 3}},
+        {"open_cycles", {4, 4, 0x0a, 0}},  {"settle_run", {6, 3, 0x0b, 0}},   {"freq_tol", {2, 3, 0x0b, 3}},
+        {"lock_window", {32, 6, 0x0c, 0}}, {"lock_toggles", {6, 6, 0x0d, 0}}, {"lol_run", {16, 6, 0x0e, 0}},
+        {"trim_en", {1, 1, 0x0f, 0}},      {"trim_centre", {0, 7, 0x10, 0}},  {"trim_half", {64, 7, 0x11, 0}},
+        {"track_low", {16, 6, 0x12, 0}},   {"track_high", {48, 7, 0x13, 0}},
     };
     return list;
-}
-
-// Fields that only some versions of the logic have are written where the port exists.
-template <class Top>
-auto write_stage(Top& top, int value, int) -> decltype(top.ovr_stage = 0, bool())
-{
-    top.ovr_stage = value;
-    return true;
-}
-
-template <class Top>
-bool write_stage(Top&, int value, long)
-{
-    return value == 0;
-}
-
-template <class Top>
-auto write_ck(Top& top, bool level, int) -> decltype(top.ck_mon = 0, bool())
-{
-    top.ck_mon = level;
-    return true;
-}
-
-template <class Top>
-bool write_ck(Top&, bool, long)
-{
-    return false;
 }
 
 }  // namespace
@@ -59,7 +41,25 @@ bool write_ck(Top&, bool, long)
 Registers::Registers()
 {
     for (const auto& [name, field] : field_list())
-        fields_[name] = field.first;
+        fields_[name] = field.reset;
+}
+
+std::vector<std::uint16_t> Registers::frames(const Registers& in_block, bool rerun) const
+{
+    std::map<int, int> data, old;
+    for (const auto& [name, field] : field_list()) {
+        data[field.address] |= fields_.at(name) << field.shift;
+        old[field.address] |= in_block.fields_.at(name) << field.shift;
+    }
+    std::vector<std::uint16_t> list;
+    for (const auto& [address, value] : data)
+        if (address != 0 && value != old[address])
+            list.push_back(static_cast<std::uint16_t>(0x8000 | address << 8 | value));
+    if (rerun)
+        list.push_back(static_cast<std::uint16_t>(0x8000 | data[0]));
+    else if (data[0] != old[0])
+        throw Error("N is written only with a rerun");
+    return list;
 }
 
 void Registers::set(const std::string& field, int value)
@@ -67,7 +67,7 @@ void Registers::set(const std::string& field, int value)
     auto found = field_list().find(field);
     if (found == field_list().end())
         throw Error("no register field " + field);
-    if (value < 0 || value >= (1 << found->second.second))
+    if (value < 0 || value >= (1 << found->second.width))
         throw Error("register field " + field + " cannot hold " + std::to_string(value));
     fields_[field] = value;
 }
@@ -83,7 +83,8 @@ int Registers::get(const std::string& field) const
 bool Codes::operator==(const Codes& o) const
 {
     return band == o.band && fine == o.fine && ffine == o.ffine && dco_en == o.dco_en && p == o.p &&
-           s == o.s && cal == o.cal && restart == o.restart && lock == o.lock && cal_fail == o.cal_fail;
+           s == o.s && cal == o.cal && restart == o.restart && lock == o.lock && cal_fail == o.cal_fail &&
+           dtrim == o.dtrim && dchop == o.dchop;
 }
 
 // ADAPTER
@@ -96,7 +97,11 @@ Ctrl::Ctrl() : context_(std::make_unique<VerilatedContext>())
     top_->rstb = 1;
     top_->early = 0;
     top_->dcc_dec = 0;
-    write(Registers());
+    top_->ck_mon = 0;
+    top_->sclk = 0;
+    top_->sdi = 0;
+    top_->csb = 1;
+    top_->eval();
 }
 
 Ctrl::~Ctrl()
@@ -104,32 +109,17 @@ Ctrl::~Ctrl()
     top_->final();
 }
 
-void Ctrl::write(const Registers& r)
+void Ctrl::serial(bool sclk, bool sdi, bool csb)
 {
-    Vpll_ctrl& t = *top_;
-    t.n = r.get("n");
-    t.ovr_en = r.get("ovr_en");
-    t.ovr_track = r.get("ovr_track");
-    t.ovr_band = r.get("ovr_band");
-    t.ovr_fine = r.get("ovr_fine");
-    t.ovr_ffine = r.get("ovr_ffine");
-    t.ovr_frac = r.get("ovr_frac");
-    t.r_carry = r.get("r_carry");
-    t.kp = r.get("kp");
-    t.m_len = r.get("m_len");
-    t.ki_shift = r.get("ki_shift");
-    t.kp_acq = r.get("kp_acq");
-    t.m_acq = r.get("m_acq");
-    t.ki_acq = r.get("ki_acq");
-    t.open_cycles = r.get("open_cycles");
-    t.settle_run = r.get("settle_run");
-    t.lock_window = r.get("lock_window");
-    t.lock_toggles = r.get("lock_toggles");
-    t.lol_run = r.get("lol_run");
-    t.freq_tol = r.get("freq_tol");
-    if (!write_stage(t, r.get("ovr_stage"), 0))
-        throw Error("this pll_ctrl has no ovr_stage field");
-    t.eval();
+    top_->sclk = sclk;
+    top_->sdi = sdi;
+    top_->csb = csb;
+    top_->eval();
+}
+
+bool Ctrl::sdo() const
+{
+    return top_->sdo;
 }
 
 void Ctrl::reset(bool asserted)
@@ -158,8 +148,13 @@ void Ctrl::early(bool level)
 
 void Ctrl::ck(bool level)
 {
-    if (write_ck(*top_, level, 0))
-        top_->eval();
+    top_->ck_mon = level;
+    top_->eval();
+}
+
+void Ctrl::dcc_dec(bool level)
+{
+    top_->dcc_dec = level;
 }
 
 Codes Ctrl::codes() const
@@ -177,6 +172,8 @@ Codes Ctrl::codes() const
     c.restart = t.restart;
     c.lock = t.lock;
     c.cal_fail = t.cal_fail;
+    c.dtrim = (t.dtrim & 0x40) ? static_cast<int>(t.dtrim) - 128 : static_cast<int>(t.dtrim);
+    c.dchop = t.dchop;
     return c;
 }
 

@@ -4,6 +4,7 @@
 #include <map>
 #include <memory>
 #include <string>
+#include <vector>
 
 class Vpll_ctrl;
 class VerilatedContext;
@@ -13,6 +14,10 @@ namespace model {
 // Register fields of pll_ctrl by name, with their reset values
 class Registers {
 public:
+    // 16-bit write frames of the registers that differ from those in the block, and with rerun the
+    // register of N, last, because writing it restarts the sequence with every field as written
+    std::vector<std::uint16_t> frames(const Registers& in_block, bool rerun = true) const;
+
     Registers();
     void set(const std::string& field, int value);
     int get(const std::string& field) const;
@@ -34,6 +39,8 @@ struct Codes {
     bool restart = false;
     bool lock = false;
     bool cal_fail = false;
+    int dtrim = 0;        // two's complement
+    bool dchop = false;
 
     bool operator==(const Codes& other) const;
     bool operator!=(const Codes& other) const { return !(*this == other); }
@@ -47,12 +54,14 @@ public:
     Ctrl(const Ctrl&) = delete;
     Ctrl& operator=(const Ctrl&) = delete;
 
-    void write(const Registers& registers);
+    void serial(bool sclk, bool sdi, bool csb);
+    bool sdo() const;
     void reset(bool asserted);
     void ref(bool level);
     void q4(bool level);
     void early(bool level);
-    void ck(bool level);  // CK for the logic's frequency check, where the logic has that input
+    void ck(bool level);
+    void dcc_dec(bool level);
     Codes codes() const;
 
 private:

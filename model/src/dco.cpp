@@ -70,7 +70,8 @@ std::vector<DcoRow> read_dco_rows(const std::string& path)
             if (!row.count(name))
                 throw Error(path + ": header has no " + name + " column");
         DcoRow point{static_cast<int>(number(row["band"], where)), static_cast<int>(number(row["fine"], where)),
-                     static_cast<int>(number(row["ffine"], where)), number(row["period_ps"], where)};
+                     static_cast<int>(number(row["ffine"], where)), number(row["period_ps"], where),
+                     row.count("tier") && row["tier"] == "probe"};
         if (point.band < 0 || point.band > 15 || point.fine < 0 || point.fine > 63 || point.ffine < 0 ||
             point.ffine > 64 || point.period_ps <= 0)
             throw Error(where + ": code or period out of range");
@@ -124,8 +125,9 @@ double Sweep::at(double code) const
 DcoTable::DcoTable(const std::vector<DcoRow>& rows)
 {
     std::map<int, std::vector<DcoRow>> by_band;
+    std::vector<DcoRow> probes;
     for (const auto& row : rows)
-        by_band[row.band].push_back(row);
+        (row.probe ? probes : by_band[row.band]).push_back(row);
 
     for (auto& [band, list] : by_band) {
         // The base is the fine-fine count that most rows share, and the fine-fine sweep runs at
@@ -167,6 +169,36 @@ DcoTable::DcoTable(const std::vector<DcoRow>& rows)
     }
     if (bands_.empty())
         throw Error("dco table: no band holds both a fine and a fine-fine sweep");
+
+    // anchors of the bands that only the searches visit
+    for (const auto& [band, entry] : bands_) {
+        mean_fine_ps_ += entry.fine.slope() / bands_.size();
+        mean_ffine_ps_ += entry.ffine.slope() / bands_.size();
+        anchors_[band] = period_ps(band, 32, 32);
+    }
+    std::map<int, std::pair<double, int>> probe_sum;
+    for (const auto& row : probes) {
+        if (bands_.count(row.band))
+            continue;
+        probe_sum[row.band].first += row.period_ps + (32 - row.fine) * mean_fine_ps_ + (32 - row.ffine) * mean_ffine_ps_;
+        probe_sum[row.band].second += 1;
+    }
+    for (const auto& [band, sum] : probe_sum)
+        anchors_[band] = sum.first / sum.second;
+}
+
+double DcoTable::unswept_ps(int band, double fine, double ffine) const
+{
+    if (anchors_.size() < 2)
+        throw Error("dco table: band " + std::to_string(band) + " has no sweeps and fewer than two bands place it");
+    auto high = anchors_.upper_bound(band);
+    if (high == anchors_.begin())
+        ++high;
+    if (high == anchors_.end())
+        --high;
+    auto low = std::prev(high);
+    double at = low->second + (band - low->first) * (high->second - low->second) / (high->first - low->first);
+    return at + (fine - 32) * mean_fine_ps_ + (ffine - 32) * mean_ffine_ps_ + shift_ps;
 }
 
 bool DcoTable::has_band(int band) const
@@ -184,6 +216,8 @@ const DcoTable::Band& DcoTable::band_of(int band) const
 
 double DcoTable::period_ps(int band, double fine, double ffine) const
 {
+    if (!has_band(band))
+        return unswept_ps(band, fine, ffine);
     const Band& entry = band_of(band);
     return entry.fine.at(fine) + entry.ffine.at(ffine) - entry.ffine.at(entry.ffine_base) + shift_ps;
 }

@@ -11,6 +11,7 @@ struct DcoRow {
     int fine;
     int ffine;
     double period_ps;
+    bool probe = false;  // tier "probe": places its band only
 };
 
 // Reads tier,band,fine,ffine,period_ps,duty_pct rows of any tier; # lines are comments.
@@ -31,15 +32,17 @@ private:
     std::map<int, double> points_;
 };
 
-// Period against band, fine count and fine-fine count. Each band holds a fine sweep at one
+// Period against band, fine count and fine-fine count. Each swept band holds a fine sweep at one
 // fine-fine count (its base) and a fine-fine sweep at one fine code. The fine-fine sweep is taken
-// as a shift that does not depend on the fine code.
+// as a shift that does not depend on the fine code. A band without sweeps, which only the searches
+// visit, is placed between the swept bands and the probe rows at fine 32 and fine-fine 32, with the
+// mean slopes of the swept bands.
 class DcoTable {
 public:
     DcoTable() = default;
     explicit DcoTable(const std::vector<DcoRow>& rows);
 
-    bool has_band(int band) const;
+    bool has_band(int band) const;  // swept
     double period_ps(int band, double fine, double ffine) const;
     double fine_step_ps(int band) const;
     double ffine_step_ps(int band) const;  // negative: more enables are faster
@@ -62,7 +65,10 @@ private:
         Sweep ffine;
     };
     const Band& band_of(int band) const;
+    double unswept_ps(int band, double fine, double ffine) const;
     std::map<int, Band> bands_;
+    std::map<int, double> anchors_;  // period at fine 32, fine-fine 32
+    double mean_fine_ps_ = 0.0, mean_ffine_ps_ = 0.0;
 };
 
 }  // namespace model

@@ -20,11 +20,31 @@ Loop::Loop(const Corner& corner, unsigned seed)
     prescaler_.latency_extra = corner.prescaler.latency_extra;
 }
 
-void Loop::write(const Registers& registers)
+void Loop::write(const Registers& registers, bool rerun)
 {
-    ctrl_.write(registers);
-    if (now_ > 0)
-        observe(now_);
+    if (started_)
+        send(registers, now_ + 1000.0, rerun);
+    else
+        pending_registers_ = std::make_unique<Registers>(registers);
+}
+
+// sdi changes at the falling sclk edge and is taken at the rising one, and csb rises for one sclk
+// period between frames
+void Loop::send(const Registers& registers, double t, bool rerun)
+{
+    auto pins = [](bool sclk, bool sdi, bool csb) { return std::uint64_t(sclk) | std::uint64_t(sdi) << 1 | std::uint64_t(csb) << 2; };
+    auto frames = registers.frames(in_block_, rerun);
+    in_block_ = registers;
+    for (std::uint16_t frame : frames) {
+        for (int bit = 0; bit < 16; ++bit) {
+            bool value = (frame >> (15 - bit)) & 1;
+            push(t, Kind::serial, false, pins(false, value, false));
+            push(t + sclk_period_ps / 2, Kind::serial, false, pins(true, value, false));
+            t += sclk_period_ps;
+        }
+        push(t, Kind::serial, false, pins(false, false, true));
+        t += sclk_period_ps;
+    }
 }
 
 void Loop::push(double t, Kind kind, bool level, std::uint64_t tag)
@@ -177,6 +197,14 @@ void Loop::step()
     case Kind::release:
         ctrl_.reset(false);
         observe(now_);
+        if (pending_registers_) {
+            send(*pending_registers_, now_ + 1000.0, true);
+            pending_registers_.reset();
+        }
+        break;
+
+    case Kind::serial:
+        ctrl_.serial(event.tag & 1, event.tag & 2, event.tag & 4);
         break;
 
     case Kind::ref_rise: {
@@ -188,6 +216,7 @@ void Loop::step()
             --gap_;
             break;
         }
+        ctrl_.dcc_dec(logic_.dtrim >= corner_.dcc_flip_code);
         ctrl_.ref(true);
         observe(now_);
         CycleRecord record;

@@ -24,7 +24,10 @@ struct Corner {
     BbpdFigures bbpd;
     PhaseNoise noise;
     double code_delay_ps = 200.0;  // clock edge of the logic to its code lines
+    int dcc_flip_code = 0;         // trim code above which the dcc reads the duty as high
 };
+
+constexpr double sclk_period_ps = 20000.0;
 
 // One reference cycle as the loop saw it
 struct CycleRecord {
@@ -41,8 +44,10 @@ class Loop {
 public:
     Loop(const Corner& corner, unsigned seed);
 
-    // Registers are written before start() and may be written again while the loop runs.
-    void write(const Registers& registers);
+    // Registers go through the serial port, a frame for each register that changed, and with
+    // rerun the register of N last, which restarts the sequence. Written before start(), they go out
+    // at reset release.
+    void write(const Registers& registers, bool rerun = true);
 
     // Reset is held for two reference cycles and released a quarter cycle after a falling edge.
     // The first rising ref edge comes at first_ref_ps.
@@ -70,7 +75,7 @@ public:
     Ctrl& ctrl() { return ctrl_; }
 
 private:
-    enum class Kind { ref_rise, ref_fall, release, dco, q4, fb, early, apply };
+    enum class Kind { ref_rise, ref_fall, release, dco, q4, fb, early, apply, serial };
     struct Event {
         double t;
         std::uint64_t order;
@@ -84,6 +89,7 @@ private:
     };
 
     void push(double t, Kind kind, bool level = false, std::uint64_t tag = 0);
+    void send(const Registers& registers, double t, bool rerun);
     void step();
     double ref_edge_ps(long k) const;
     void schedule_ref();
@@ -113,6 +119,8 @@ private:
     double align_lead_ps_ = 0.0;
     double release_ps_ = 0.0;
     bool started_ = false;
+    std::unique_ptr<Registers> pending_registers_;
+    Registers in_block_;
 
     // oscillator and code lines
     Codes logic_;                   // latest outputs of the logic

@@ -16,7 +16,6 @@ using namespace model;
 
 namespace {
 
-constexpr double start_error = 0.003;   // frequency error that the fine FLL may leave
 constexpr int lock_cycles_max = 1000;
 constexpr int hold_cycles = 24;
 constexpr double jitter_low_hz = 10e3;
@@ -145,6 +144,7 @@ struct LockRun {
     int lock_cycle = -1;
     double lock_time_us = 0;
     bool held = false;
+    int band = -1;  // band at lock
 };
 
 double first_ref_ps(unsigned seed)
@@ -153,18 +153,24 @@ double first_ref_ps(unsigned seed)
     return 10000.0 + std::uniform_real_distribution<double>(0, ref_period_ps)(random);
 }
 
-// Override start in acquisition, from the code for a period off by the FLL's residue
-Registers acquisition_registers(const Corner& corner, int n, unsigned seed)
+// Registers of a start by the searches: N, the acquisition kick kept under P - 1 q4 cycles, and R of
+// the band that the table gives for the target
+Registers search_registers(const Corner& corner, int n)
 {
-    double sign = (seed % 2 == 0) ? 1.0 : -1.0;
-    auto code = corner.table.code_for(ref_period_ps / n * (1 + sign * start_error));
-    return start_registers(corner, n, code, 0);
+    Registers r;
+    r.set("n", n);
+    r.set("m_acq", std::min(4, n / 4 - 1));
+    int band = corner.table.code_for(ref_period_ps / n).band;
+    double units = corner.table.fine_step_ps(band) / -corner.table.ffine_step_ps(band);
+    r.set("r_carry", std::clamp(static_cast<int>(std::floor(units)), 1, 31));
+    return r;
 }
 
-std::unique_ptr<Loop> acquisition_start(const Corner& corner, int n, unsigned seed)
+// Reset, the registers written at its release, and the searches
+std::unique_ptr<Loop> reset_start(const Corner& corner, int n, unsigned seed)
 {
     auto loop = std::make_unique<Loop>(corner, seed);
-    loop->write(acquisition_registers(corner, n, seed));
+    loop->write(search_registers(corner, n));
     loop->start(first_ref_ps(seed));
     return loop;
 }
@@ -178,6 +184,7 @@ LockRun run_to_lock(Loop& loop, int cycles_max = lock_cycles_max)
         if (result.lock_cycle < 0 && record.codes.lock) {
             result.lock_cycle = record.cycle;
             result.lock_time_us = (record.ref_ps - loop.reset_release_ps()) * 1e-6;
+            result.band = record.codes.band;
         }
         if (result.lock_cycle >= 0) {
             held = record.codes.lock ? held + 1 : -1000000;
@@ -213,7 +220,7 @@ double rms_about_mean(const std::vector<double>& values)
 unsigned locking_seed(const Corner& corner, int n)
 {
     for (unsigned seed = 1; seed <= 4; ++seed) {
-        auto loop = acquisition_start(corner, n, seed);
+        auto loop = reset_start(corner, n, seed);
         if (run_to_lock(*loop).held)
             return seed;
     }
@@ -225,14 +232,14 @@ unsigned locking_seed(const Corner& corner, int n)
 // the loop's dynamics.
 std::unique_ptr<Loop> locked_for_transfer(const Corner& corner, int n, unsigned seed, bool relax)
 {
-    auto loop = acquisition_start(corner, n, seed);
+    auto loop = reset_start(corner, n, seed);
     if (!run_to_lock(*loop).held)
         throw Error("bandwidth: no lock at N = " + std::to_string(n));
     if (relax) {
-        Registers registers = acquisition_registers(corner, n, seed);
+        Registers registers = search_registers(corner, n);
         registers.set("lol_run", 63);
         registers.set("freq_tol", 7);
-        loop->write(registers);
+        loop->write(registers, false);
     }
     loop->run(200);
     return loop;
@@ -255,45 +262,49 @@ Transfer jitter_transfer(const Corner& corner, int n, unsigned seed)
 
     double amplitude = transfer.rms_error_ps;
     const std::vector<double> frequencies_mhz = {0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.0};
-    double previous_f = 0, previous_h = 0, bandwidth = -1;
     for (double f_mhz : frequencies_mhz) {
         auto loop = locked_for_transfer(corner, n, seed, true);
         double f = f_mhz * 1e6;
         loop->ref_modulation(amplitude, f);
         loop->run(100);
-        int cycles = std::max(1500, static_cast<int>(std::ceil(10 / (f * ref_period_ps * 1e-12))));
+        int cycles = std::max(1500, static_cast<int>(std::ceil(20 / (f * ref_period_ps * 1e-12))));
         std::vector<double> t, out;
         for (const auto& record : loop->run(cycles)) {
             if (!record.codes.lock)
                 throw Error("bandwidth: lock fell under the tone at N = " + std::to_string(n));
             // fb moves with ref less the phase error that the loop leaves
-            double nominal = record.ref_ps;  // modulation is small against the period
-            double modulation = amplitude * std::sin(2 * M_PI * f * (nominal * 1e-12));
+            double modulation = amplitude * std::sin(2 * M_PI * f * (record.ref_ps * 1e-12));
             t.push_back(record.ref_ps * 1e-12);
             out.push_back(modulation - record.error_ps);
         }
-        double h = fit_tone(t, out, f).amplitude / amplitude;
-        transfer.points.push_back({f_mhz, h});
-        if (bandwidth < 0 && h < 1 / std::sqrt(2.0)) {
-            if (previous_f == 0)
-                bandwidth = f_mhz;
-            else {
-                double x = (previous_h - 1 / std::sqrt(2.0)) / (previous_h - h);
-                bandwidth = std::exp(std::log(previous_f) + x * (std::log(f_mhz) - std::log(previous_f)));
-            }
-        }
-        previous_f = f_mhz;
-        previous_h = h;
+        transfer.points.push_back({f_mhz, fit_tone(t, out, f).amplitude / amplitude});
     }
-    if (bandwidth < 0)
-        bandwidth = frequencies_mhz.back();
+
+    // The highest frequency at which the gain still reaches 1/sqrt(2), interpolated in log frequency
+    // toward the next point, so that the wander of a slow limit cycle at the lowest tones does not
+    // pass for the corner.
+    const double corner_gain = 1 / std::sqrt(2.0);
+    double bandwidth = frequencies_mhz.front();
+    for (std::size_t i = transfer.points.size(); i-- > 0;) {
+        auto [f_low, h_low] = transfer.points[i];
+        if (h_low < corner_gain)
+            continue;
+        if (i + 1 == transfer.points.size()) {
+            bandwidth = f_low;
+        } else {
+            auto [f_high, h_high] = transfer.points[i + 1];
+            double x = (h_low - corner_gain) / (h_low - h_high);
+            bandwidth = std::exp(std::log(f_low) + x * (std::log(f_high) - std::log(f_low)));
+        }
+        break;
+    }
     transfer.bandwidth_mhz = bandwidth;
     return transfer;
 }
 
 double ck_jitter(const Corner& corner, int n, unsigned seed, double* rms_error = nullptr)
 {
-    auto loop = acquisition_start(corner, n, seed);
+    auto loop = reset_start(corner, n, seed);
     if (!run_to_lock(*loop).held)
         throw Error("jitter: no lock at N = " + std::to_string(n));
     loop->run(200);
@@ -321,7 +332,7 @@ int command_lock(const Options& options)
     std::string trace = options.has("trace") ? options.text("trace") : "";
     options.finish();
 
-    auto loop = acquisition_start(corner, n, seed);
+    auto loop = reset_start(corner, n, seed);
     std::ofstream out;
     if (!trace.empty()) {
         out.open(trace);
@@ -360,15 +371,19 @@ int command_figures(const Options& options)
 
     // lock time from reset, worst over N and reference phases
     double worst_lock = 0;
-    int unlocked = 0, worst_n = 0;
+    int unlocked = 0, worst_n = 0, unswept = 0;
     for (int n = n_low; n <= n_high; ++n) {
         double worst_here = 0;
+        std::string bands;
         for (int seed = 1; seed <= seeds; ++seed) {
-            auto loop = acquisition_start(corner, n, seed);
+            auto loop = reset_start(corner, n, seed);
             LockRun result = run_to_lock(*loop);
             double time = result.held ? result.lock_time_us : (loop->now_ps() - loop->reset_release_ps()) * 1e-6;
             if (!result.held)
                 ++unlocked;
+            if (result.held && !corner.table.has_band(result.band))
+                ++unswept;
+            bands += " " + std::to_string(result.band);
             worst_here = std::max(worst_here, time);
         }
         auto code = corner.table.code_for(ref_period_ps / n);
@@ -376,6 +391,7 @@ int command_figures(const Options& options)
         std::printf("code_n%d: band %d fine %d ffine %.2f, fine step %.3f ps, fine-fine unit %.4f ps, R %.1f\n", n,
                     code.band, code.fine, code.ffine, corner.table.fine_step_ps(code.band),
                     -corner.table.ffine_step_ps(code.band), units);
+        std::printf("lock_bands_n%d:%s\n", n, bands.c_str());
         std::printf("lock_time_n%d_us = %.3f\n", n, worst_here);
         if (worst_here > worst_lock) {
             worst_lock = worst_here;
@@ -384,6 +400,7 @@ int command_figures(const Options& options)
     }
     std::printf("lock_runs = %d\n", (n_high - n_low + 1) * seeds);
     std::printf("unlocked_runs = %d\n", unlocked);
+    std::printf("unswept_lock_runs = %d\n", unswept);
     std::printf("lock_time_worst_n = %d\n", worst_n);
     std::printf("lock_time_us = %.3f\n", worst_lock);
 
@@ -465,10 +482,14 @@ int command_step(const Options& options)
     if (start.ffine < 0 || start.ffine >= 64)
         throw Error("the stepped fine-fine count leaves 0 to 63");
 
+    // The override goes in once the searches have ended, because a write of N during a search does
+    // not stop the search, which then keeps its own band.
     Loop loop(corner, seed);
+    loop.write(search_registers(corner, n));
+    loop.start(first_ref_ps(seed));
+    run_to_lock(loop);
     loop.write(start_registers(corner, n, start, stage));
     loop.align_after_restart(lead_ps);
-    loop.start(first_ref_ps(seed));
 
     // run up to the first edge after restart, which the alignment placed
     int guard = 0;
@@ -478,8 +499,8 @@ int command_step(const Options& options)
         const CycleRecord& r = loop.cycle();
         if (k == 0) {
             if (!(std::abs(r.error_ps - lead_ps) <= 1.0)) {
-                if (++guard > 20)
-                    throw Error("step: the reference was not aligned within 20 cycles of reset");
+                if (++guard > 200)
+                    throw Error("step: the reference was not aligned within 200 cycles of the override");
                 continue;
             }
             aligned = r.ref_ps;
@@ -509,7 +530,7 @@ int command_nstep(const Options& options)
     if (to < 14 || to > 21)
         throw Error("--to must lie in 14 to 21");
 
-    auto loop = acquisition_start(corner, n, 1);
+    auto loop = reset_start(corner, n, 1);
     LockRun locked = run_to_lock(*loop);
     if (!locked.held)
         throw Error("nstep: no lock at N = " + std::to_string(n));
@@ -519,9 +540,7 @@ int command_nstep(const Options& options)
     if (!out)
         throw Error(out_path + ": cannot write");
     out << "cycle,ref_ps,error_ps,early,band,fine,ffine,period_ps,lock\n";
-    Registers registers = start_registers(corner, n, corner.table.code_for(ref_period_ps / n), 0);
-    registers.set("n", to);
-    loop->write(registers);
+    loop->write(search_registers(corner, to));
 
     int lost = -1, regained = -1, held = 0;
     double peak = 0;

@@ -86,6 +86,22 @@ int main(int argc, char** argv)
     shifted.shift_ps = 2.5;
     CHECK_NEAR(shifted.period_ps(14, 31, 24) - table.period_ps(14, 31, 24), 2.5, 1e-12);
 
+    // A band that only the searches visit lies between the swept band and a probe row, with the
+    // swept band's slopes: band 10 probed at 2700 ps at fine 30 (2700 + 2 x 19/3 at fine 32).
+    {
+        auto list = rows();
+        list.push_back({10, 30, 32, 2700.0, true});
+        DcoTable placed(list);
+        double probe_at_32 = 2700.0 + 2 * placed.fine_step_ps(14);
+        double swept_at_32 = placed.period_ps(14, 32, 32);
+        CHECK(!placed.has_band(12));
+        CHECK_NEAR(placed.period_ps(12, 32, 32), (probe_at_32 + swept_at_32) / 2, 1e-9);
+        CHECK_NEAR(placed.period_ps(12, 35, 40) - placed.period_ps(12, 32, 32),
+                   3 * placed.fine_step_ps(14) + 8 * placed.ffine_step_ps(14), 1e-9);
+        CHECK_NEAR(placed.period_ps(10, 32, 32), probe_at_32, 1e-9);
+        CHECK(placed.code_for(fine_curve(33)).band == 14);
+    }
+
     // bad input
     CHECK_THROWS(table.period_ps(13, 32, 32));
     CHECK_THROWS(table.code_for(100.0));

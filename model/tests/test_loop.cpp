@@ -26,6 +26,14 @@ Corner linear_corner(double ffine_unit_ps = 0.35)
     return corner;
 }
 
+Registers search_start(int n)
+{
+    Registers r;
+    r.set("n", n);
+    r.set("m_acq", std::min(4, n / 4 - 1));
+    return r;
+}
+
 Registers override_start(int n, int band, int fine, int ffine)
 {
     Registers r;
@@ -56,31 +64,39 @@ int main()
     // The ring steps by exactly the table's period: 1905 - 250 + 6 - 4 x 0.35 = 1659.6 ps at band 13,
     // fine 33, ffine 36, so CK edges come 3319.2 ps apart while the codes are held open.
     {
+        // The override goes in after the searches, which a write of N does not stop.
         Corner corner = linear_corner();
         Loop loop(corner, 1);
+        loop.write(search_start(21));
+        loop.start();
+        CHECK(lock_cycle(loop, 800) > 0);
         Registers r = override_start(21, 13, 33, 36);
         r.set("open_cycles", 15);
         loop.write(r);
+        for (int guard = 0; guard < 200; ++guard) {
+            const CycleRecord& record = loop.cycle();
+            if (record.codes.band == 13 && record.codes.dco_en && !record.codes.cal)
+                break;
+        }
+        loop.cycle();
         loop.record_ck(true);
-        loop.start();
-        loop.run(14);
+        loop.run(6);
         const auto& edges = loop.ck_edges();
         CHECK(edges.size() > 40);
         double largest = 0;
-        for (std::size_t i = 1; i < edges.size(); ++i)
+        for (std::size_t i = 2; i < edges.size(); ++i)
             largest = std::max(largest, std::abs(edges[i] - edges[i - 1] - 3319.2));
-        CHECK(largest < 1e-6);
+        CHECK_NEAR(largest, 0.0, 1e-6);
     }
 
-    // A locked loop at N = 21 from a 0.3% start, and its phase error within a few kicks of zero
+    // Lock at N = 21 from reset through the searches, and a phase error within a few kicks of zero
     {
         Corner corner = linear_corner();
-        auto code = corner.table.code_for(40000.0 / 21 * 1.003);
         Loop loop(corner, 2);
-        loop.write(override_start(21, code.band, code.fine, static_cast<int>(code.ffine)));
+        loop.write(search_start(21));
         loop.start();
-        int locked = lock_cycle(loop, 400);
-        CHECK(locked > 0 && locked < 300);
+        int locked = lock_cycle(loop, 800);
+        CHECK(locked > 0 && locked < 500);
         double largest = 0;
         for (const auto& record : loop.run(100)) {
             CHECK(record.codes.lock);
@@ -99,35 +115,33 @@ int main()
     // the reference stopping drops lock, which returns after it comes back
     {
         Corner corner = linear_corner();
-        auto code = corner.table.code_for(40000.0 / 20);
         Loop loop(corner, 3);
-        loop.write(override_start(20, code.band, code.fine, static_cast<int>(code.ffine)));
+        loop.write(search_start(20));
         loop.start();
-        CHECK(lock_cycle(loop, 400) > 0);
+        CHECK(lock_cycle(loop, 800) > 0);
         loop.run(20);
         loop.ref_gap(12);
         const CycleRecord& after = loop.cycle();
         CHECK(!after.codes.lock);
-        CHECK(lock_cycle(loop, 600) > 0);
+        CHECK(lock_cycle(loop, 800) > 0);
     }
 
     // A fine-fine tier of the wrong sign never locks: the integral runs away from the target.
     {
         Corner corner = linear_corner(-0.35);
         Loop loop(corner, 4);
-        loop.write(override_start(21, 13, 10, 32));
+        loop.write(search_start(21));
         loop.start();
-        CHECK(lock_cycle(loop, 400) < 0);
+        CHECK(lock_cycle(loop, 800) < 0);
     }
 
     // a small frequency step in lock is absorbed without losing lock
     {
         Corner corner = linear_corner();
-        auto code = corner.table.code_for(40000.0 / 21);
         Loop loop(corner, 5);
-        loop.write(override_start(21, code.band, code.fine, static_cast<int>(code.ffine)));
+        loop.write(search_start(21));
         loop.start();
-        CHECK(lock_cycle(loop, 400) > 0);
+        CHECK(lock_cycle(loop, 800) > 0);
         loop.run(30);
         loop.period_step(0.1);
         bool held = true;
@@ -136,13 +150,14 @@ int main()
         CHECK(held);
     }
 
-    // a band code that is not one-hot while the ring runs is an error
+    // the searches keep band 12 for N = 21 (1905 ps at fine 32)
     {
         Corner corner = linear_corner();
         Loop loop(corner, 6);
-        loop.write(override_start(21, 3, 32, 32));
+        loop.write(search_start(21));
         loop.start();
-        CHECK_THROWS(loop.run(10));
+        CHECK(lock_cycle(loop, 800) > 0);
+        CHECK(loop.cycle().codes.band == 12);
     }
 
     return check::finish();
