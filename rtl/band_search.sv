@@ -78,10 +78,16 @@ module band_search (
             found     <= '0;
             target    <= search ? 4'd8 : move_band;
             trial     <= 4'd8;
-            if (dco_en)
+            // With the ring already stopped a move sets the band at once, which keeps the
+            // override start on the timing of the first logic.
+            if (dco_en) begin
               phase <= STOP;
-            else
+            end else if (move) begin
+              band  <= move_band;
+              phase <= WAKE;
+            end else begin
               phase <= SWITCH;
+            end
           end
 
         STOP: begin

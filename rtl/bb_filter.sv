@@ -159,9 +159,10 @@ module bb_filter #(
       end
 
       // STAGE STEPS
-      // A stage is settled when its run ends short. Acquisition must first show three short
-      // runs in a row, because the mean of its first overshoot is biased.
-      if (stage != TRACK && changed && run_len <= {3'd0, settle_run} && (stage != 3'd0 || short_runs_n == 2'd3)) begin
+      // A stage is settled when its runs end short: three in a row in acquisition, because the
+      // mean of its first overshoot is biased, and two in the later stages, because one short
+      // run can pass on an integral that is still a few units off.
+      if (stage != TRACK && changed && run_len <= {3'd0, settle_run} && (short_runs_n == ((stage == 3'd0) ? 2'd3 : 2'd2))) begin
         step_pending_n = 1'b1;
         step_wait_n    = (run_len > 6'd2) ? run_len - 6'd2 : 6'd0;
       end else if (step_wait != 6'd0) begin
@@ -181,7 +182,9 @@ module bb_filter #(
         step_wait_n    = '0;
         short_runs_n   = '0;
       end else begin
-        delta = early ? -(DRIFT_W'(stage_ki(stage))) : DRIFT_W'(stage_ki(stage));
+        // During a ramp the integral runs at the stage-3 gain, so it can follow the residue of
+        // an R that is several units off while the tracking kick holds the phase.
+        delta = early ? -(DRIFT_W'(stage_ki(ramp_on ? 3'd3 : stage))) : DRIFT_W'(stage_ki(ramp_on ? 3'd3 : stage));
       end
 
       if (restage) begin

@@ -5,6 +5,7 @@ module freq_monitor (
   input  logic       rstb,                 // raw reset, for the ripple and its synchroniser
   input  logic       rstb_ref,             // reset released in the ref domain
   input  logic       ck_mon,               // CK, fdco/2
+  input  logic       align,                // start a new window now and forget the last count
   input  logic [4:0] n,
   input  logic [2:0] freq_tol,             // allowed count error
   output logic       freq_ok
@@ -58,7 +59,7 @@ module freq_monitor (
 
   // REFERENCE DOMAIN
 
-  logic       count_s, count_seen;
+  logic       count_s, count_seen, discard;
   logic [5:0] window;
   logic [6:0] age;
   logic [8:0] expected, error;
@@ -69,11 +70,20 @@ module freq_monitor (
   assign error    = ({1'b0, held_count} > expected) ? {1'b0, held_count} - expected : expected - {1'b0, held_count};
 
   // held_count is read two ref cycles after it settled, through the toggle's synchroniser.
+  // An align at the hand-over cuts the running window short, so the count it closes is dropped
+  // and the first count of the loop covers 64 cycles of its own.
   always_ff @(posedge ref_clk or negedge rstb_ref)
     if (!rstb_ref) begin
       window        <= '0;
       window_toggle <= 1'b0;
       count_seen    <= 1'b0;
+      discard       <= 1'b1;
+      age           <= '0;
+      freq_ok       <= 1'b0;
+    end else if (align) begin
+      window        <= 6'd1;
+      window_toggle <= ~window_toggle;
+      discard       <= 1'b1;
       age           <= '0;
       freq_ok       <= 1'b0;
     end else begin
@@ -83,7 +93,9 @@ module freq_monitor (
       if (count_s != count_seen) begin
         count_seen <= count_s;
         age        <= '0;
-        freq_ok    <= error <= {6'd0, freq_tol};
+        discard    <= 1'b0;
+        if (!discard)
+          freq_ok <= error <= {6'd0, freq_tol};
       end else if (age != 7'(AGE_LIMIT)) begin
         age <= age + 7'd1;
       end else begin

@@ -76,7 +76,7 @@ module pll_core (
 
   q4_counter counter (.q4, .rstb_q4, .ref_clk, .rstb_ref, .total);
 
-  freq_monitor monitor (.ref_clk, .rstb, .rstb_ref, .ck_mon, .n, .freq_tol, .freq_ok);
+  freq_monitor monitor (.ref_clk, .rstb, .rstb_ref, .ck_mon, .align(restart), .n, .freq_tol, .freq_ok);
 
   // SEQUENCE AND SEARCHES
   logic       search, move, band_done, fll_start, fll_done, fll_load;
@@ -91,7 +91,7 @@ module pll_core (
   pll_sequencer sequencer (
     .ref_clk, .rstb(rstb_ref), .rerun,
     .ovr_en, .ovr_track, .ovr_stage, .ovr_band, .ovr_fine, .ovr_ffine, .ovr_frac, .open_cycles,
-    .band(band_code), .fine_code, .band_done, .fll_done, .fine_end, .lock(lock_q), .lose,
+    .band(band_code), .fine_code, .dco_en, .band_done, .fll_done, .fine_end, .lock(lock_q), .lose,
     .state_code, .cal, .restart, .cal_fail, .search, .move, .move_band, .fll_start,
     .fine_load(seq_fine_load), .fine_value(seq_fine_value), .start, .start_keep, .start_base,
     .start_frac, .start_stage, .r_clear, .active, .lock_clear

@@ -16,6 +16,7 @@ module pll_sequencer (
 
   input  logic [3:0] band,
   input  logic [5:0] fine_code,
+  input  logic       dco_en,
   input  logic       band_done,
   input  logic       fll_done,
   input  logic       fine_end,           // the filter found fine at an end before tracking
@@ -176,17 +177,19 @@ module pll_sequencer (
 
         OVR_LOAD: begin
           count <= '0;
-          if (band_done)
-            state <= OPEN;
+          state <= OPEN;
         end
 
-        OPEN: begin
-          count <= count + 4'd1;
-          if (count + 4'd1 >= open_cycles) begin
-            restart <= 1'b1;
-            state   <= RESTART;
+        // The open cycles are counted once the ring runs, which is at once after reset and
+        // three cycles later when the ring was running and had to stop for the band change.
+        OPEN:
+          if (dco_en) begin
+            count <= count + 4'd1;
+            if (count + 4'd1 >= open_cycles) begin
+              restart <= 1'b1;
+              state   <= RESTART;
+            end
           end
-        end
 
         RESTART: begin
           count <= '0;

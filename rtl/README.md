@@ -1,112 +1,189 @@
 # pll_ctrl
 
-pll_ctrl closes the abbey-strobe loop. It starts the oscillator from preset codes, aligns the prescaler to the reference, runs the bang-bang proportional-integral filter on the fine and fine-fine codes and reports lock. The main logic runs on `ref`. The proportional kick, the integral dither and the frequency counter run on `q4` and meet the `ref` domain through two-flop synchronisers and held values. Every flop has an asynchronous reset on `rstb`, released through a synchroniser in each domain.
+pll_ctrl closes the abbey-strobe loop. From reset it searches the coarse band on `q4` counts, sets the fine code with an FLL, hands the loop to the bang-bang proportional-integral filter with a `restart` of the prescaler, trims the duty of the clock path while the loop acquires, and reports lock. The registers are written and read through a serial port.
 
-This step holds the override start-up only. The coarse search, the fine FLL, `cal_fail`, the duty-cycle trim search and the serial registers are not built yet. Until they are, the register fields are input ports, `cal_fail`, `dtrim` and `dchop` are held at 0, and without `ovr_en` the logic holds its reset codes.
+The main logic runs on `ref`. The kick and the dithers run on `q4`, the frequency check on CK divided by four, and the register shift chain on `sclk`. The domains meet through two-flop synchronisers, a Gray-coded count and values that are held before they are read. Every flop has an asynchronous reset on `rstb`, released through a synchroniser in each domain. The port `ref` is called `ref_clk` in the RTL because `ref` is a SystemVerilog keyword.
 
-The port `ref` is called `ref_clk` in the RTL because `ref` is a SystemVerilog keyword.
+## Modules
+
+`pll_ctrl` is the top. It holds the register block and `pll_core`, whose register fields are plain input ports, so the ngspice decks can set them as parameters.
+
+| Module | File | Purpose |
+|---|---|---|
+| pll_ctrl | pll_ctrl.sv | top with the serial port |
+| pll_regs | pll_regs.sv | serial frames on `sclk`, fields handed to `ref` by a synchronised write strobe, status readback |
+| pll_core | pll_core.sv | the loop with its fields as ports |
+| pll_sequencer | pll_sequencer.sv | start-up states, band retry, `cal_fail`, hand-over, override start |
+| band_search | band_search.sv | binary search of the band and the nearer of two bands, `dco_en` dropped around every band change |
+| fine_fll | fine_fll.sv | fine code from the free-running `q4` count |
+| q4_counter | q4_counter.sv | free-running `q4` count read in the `ref` domain through Gray code |
+| bb_filter | bb_filter.sv | integral, staged gains, carries into fine, R for each fine step |
+| kick_timer | kick_timer.sv | kick timed by the prescaler position, fraction and carry-ramp dithers (`q4` domain) |
+| code_lines | code_lines.sv | band, fine and fine-fine lines from registered masks gated by the `q4`-domain pulses |
+| lock_detect | lock_detect.sv | lock, loss of lock and recovery before lock |
+| freq_monitor | freq_monitor.sv | 64-cycle count of CK divided by four against 8N |
+| ref_watch | ref_watch.sv | `ref` timeout in the `q4` domain |
+| duty_trim | duty_trim.sv | flip code in each chop state and their midpoint |
+| pll_sync | pll_sync.sv | two-flop synchroniser |
 
 ## Ports
 
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
 | ref_clk | in | 1 | 25 MHz reference |
-| q4 | in | 1 | prescaler 4/5 stage output, clock of the kick, dither and frequency counter |
+| q4 | in | 1 | prescaler 4/5 stage output |
 | rstb | in | 1 | asynchronous reset, low active |
 | early | in | 1 | retimed bbpd decision, 1 when fb leads |
-| dcc_dec | in | 1 | comparator decision of the dcc, not read yet |
+| dcc_dec | in | 1 | dcc comparator decision, 1 when the duty of `outp` is above 50% |
 | ck_mon | in | 1 | CK (fdco/2), counted by the frequency check |
+| sclk, sdi, csb | in | 1 | serial port |
+| sdo | out | 1 | serial read data, 0 outside a read |
 | band | out | 16 | one-hot band, band 15 fastest |
 | fine | out | 63 | thermometer keeper count, more is slower |
 | ffine | out | 64 | fine-fine enables, n of 64, more is faster |
 | dco_en | out | 1 | ring enable |
 | p, s | out | 3, 2 | prescaler program and swallow values, N = 4P + S |
-| cal | out | 1 | prescaler modulus held at 4 |
+| cal | out | 1 | prescaler modulus held at 4, so `q4` is fdco/4 |
 | restart | out | 1 | prescaler reload, one ref cycle |
 | lock | out | 1 | lock flag |
-| cal_fail | out | 1 | calibration failed, 0 until the searches exist |
-| dtrim, dchop | out | 7, 1 | duty trim and detector chop, 0 until the trim search exists |
+| cal_fail | out | 1 | calibration failed |
+| dtrim, dchop | out | 7, 1 | duty trim (two's complement) and detector chop |
 
-Every output is a flop output, except `fine` and `ffine`, which gate registered ref-domain masks with the q4-domain kick and dither flops, and `lock`, which is the registered lock flag gated by the q4-domain reference timeout.
+Every output is a flop output except these. `band` is decoded from the band register, which changes only while `dco_en` is low. `fine` and `ffine` gate registered `ref`-domain masks with the `q4`-domain kick and dither flops. `lock` is the registered flag gated by the `ref` timeout.
 
-## Register fields
+## Serial port
 
-These become serial registers. The reset value is what the register block will load.
+A frame is 16 bits, sent MSB first with `csb` low. `sdi` is sampled on the rising edge of `sclk` and `sdo` changes on the falling edge. A write takes effect at the 16th rising edge.
 
-| Field | Bits | Reset | Meaning |
+| Bits | Meaning |
+|---|---|
+| 15 | 1 write, 0 read |
+| 14:8 | address |
+| 7:0 | data, driven on `sdo` in a read |
+
+The fields reach the `ref` domain two to three reference cycles after the write. Frames must therefore be at least three reference cycles apart, which holds for any `sclk` up to 100 MHz. A write to address 0x00 (N) restarts the whole sequence from the band search, or from the override start if `ovr_en` is set. Status bits pass a two-flop synchroniser on `sclk`, so a multi-bit status value can change during a read and is read until two reads agree.
+
+The frame logic is reset by `rstb` while `csb` is low and by `csb` rising. In Icarus, where a flop sees its reset only on an edge, a bench must raise `csb` once before the first frame, as tb/tb_reset.sv does.
+
+## Register map
+
+Unused bits read 0. The reset values are those of the `ref`-domain fields after reset.
+
+| Address | Bits | Field | Reset | Meaning |
+|---|---|---|---|---|
+| 0x00 | 4:0 | n | 21 | divide ratio, P = n >> 2, S = n & 3; a write restarts the sequence |
+| 0x01 | 0 | ovr_en | 0 | start from the override codes, skipping the searches |
+| 0x01 | 1 | ovr_track | 0 | start in tracking (stage 4) |
+| 0x01 | 4:2 | ovr_stage | 0 | stage that RUN starts in under override (0 acquisition to 4 tracking) |
+| 0x02 | 3:0 | ovr_band | 8 | override band |
+| 0x03 | 5:0 | ovr_fine | 32 | override fine count |
+| 0x04 | 6:0 | ovr_ffine | 32 | override fine-fine count (integral integer part) |
+| 0x05 | 5:0 | ovr_frac | 0 | integral fraction in 64ths, loaded when the start stage is not 0 |
+| 0x06 | 4:0 | r_carry | 17 | starting R, the fine step in fine-fine units |
+| 0x07 | 2:0 | kp | 1 | tracking kick, fine-fine units |
+| 0x07 | 5:3 | m_len | 2 | kick length from stage 2 on, `q4` cycles |
+| 0x08 | 2:0 | ki_shift | 4 | tracking integral gain, 2^-ki_shift units a decision |
+| 0x08 | 4:3 | kp_acq | 2 | acquisition kick, fine codes |
+| 0x09 | 2:0 | m_acq | 4 | kick length in stages 0 and 1, `q4` cycles |
+| 0x09 | 5:3 | ki_acq | 4 | acquisition integral gain, units a decision |
+| 0x0a | 3:0 | open_cycles | 4 | ref cycles run open before restart under override |
+| 0x0b | 2:0 | settle_run | 6 | longest run of equal decisions that counts as settled |
+| 0x0b | 5:3 | freq_tol | 2 | allowed error of the fdco/8 count over 64 ref cycles |
+| 0x0c | 5:0 | lock_window | 32 | lock window, ref cycles |
+| 0x0d | 5:0 | lock_toggles | 6 | decision changes in the window needed for lock |
+| 0x0e | 5:0 | lol_run | 16 | run of equal decisions that drops lock; twice this before lock returns the loop to stage 0 |
+| 0x0f | 0 | trim_en | 1 | duty trim search in acquisition, and lock waits for it |
+| 0x10 | 6:0 | trim_centre | 0 | trim search window centre, two's complement |
+| 0x11 | 6:0 | trim_half | 64 | trim search window half width |
+| 0x12 | 5:0 | track_low | 16 | lowest fine-fine base before a carry |
+| 0x13 | 6:0 | track_high | 48 | highest fine-fine base before a carry |
+| 0x20 | 0 | lock | | read only |
+| 0x20 | 1 | cal_fail | | read only |
+| 0x20 | 2, 3 | trim done, trim miss | | read only |
+| 0x20 | 4, 5 | dco_en, cal | | read only |
+| 0x21 | 3:0, 6:4 | sequencer state, gain stage | | read only, state codes below |
+| 0x22 | 3:0 | band | | read only |
+| 0x23 | 5:0 | fine code | | read only |
+| 0x24 | 6:0 | fine-fine base | | read only |
+| 0x25 | 6:0 | dtrim | | read only |
+| 0x26, 0x27 | 7:0 | trim flip codes, chop 0 and 1 | | read only, two's complement |
+
+The kick lengths are clamped to P − 1 in the logic, so m_acq = 4 is safe at every N. R can be at most track_high − track_low, or a carry lands outside the window.
+
+## Start-up sequence
+
+The cycle counts below are reference cycles. The totals were taken from the filter bench's full-start cases on the linear table.
+
+| Step | State code | Cycles | Action |
 |---|---|---|---|
-| n | 5 | 21 | divide ratio, P = n >> 2, S = n & 3 |
-| ovr_en | 1 | 0 | start from the override codes |
-| ovr_track | 1 | 0 | start in tracking, skipping acquisition |
-| ovr_band | 4 | 8 | override band |
-| ovr_fine | 6 | 32 | override fine count |
-| ovr_ffine | 7 | 32 | override fine-fine count (integral integer part), 16 to 48 |
-| ovr_frac | 6 | 0 | integral fraction in 64ths, with ovr_track |
-| r_carry | 5 | 17 | R, the fine step in fine-fine units |
-| kp | 3 | 1 | tracking kick, fine-fine units |
-| m_len | 3 | 2 | tracking kick length, q4 cycles |
-| ki_shift | 3 | 4 | tracking integral gain, 2^-ki_shift units a decision |
-| kp_acq | 2 | 2 | acquisition kick, fine codes |
-| m_acq | 3 | 4 | acquisition kick length, q4 cycles |
-| ki_acq | 3 | 4 | acquisition integral gain, units a decision |
-| open_cycles | 4 | 4 | ref cycles run open before restart |
-| settle_run | 3 | 6 | longest run of equal decisions that counts as settled |
-| lock_window | 6 | 32 | lock window, ref cycles |
-| lock_toggles | 6 | 6 | decision changes in the window needed for lock |
-| lol_run | 6 | 16 | run of equal decisions that drops lock |
-| freq_tol | 3 | 2 | allowed error of the fdco/8 count over 64 ref cycles (1.2% at N = 21, 1.8% at N = 14) |
-| ovr_stage | 3 | 0 | gain stage that RUN starts in under override (0 acquisition to 4 tracking), loading the integral with ovr_ffine and ovr_frac when not 0; ovr_track overrides it with 4 |
+| Reset | 0 (IDLE) | | band 8, fine 32, ffine 32, dtrim 0, `dco_en` and lock low, `cal` high |
+| Reset release | 0 | 3 | synchroniser and one idle cycle |
+| Band search | 6 (SEARCH) | 123 | four binary steps with windows of 8, 8, 16 and 32 cycles, then the other band of the last pair for 32 cycles, and the nearer of the two is kept |
+| Fine FLL | 7, 8 | 134 | windows of 8, 16, 32 and 64 cycles on the free-running count, fine moved by the error after each |
+| Pinned check | 8 | | a fine code within 3 of an end moves one band (state 9) and repeats the FLL once |
+| Hand-over | 3, 4 | 3 | `cal` falls with `restart` high for one cycle, then two cycles blanked |
+| Acquisition and lock detect | 5 (RUN) | 82 to 148 | staged gains with the duty trim search in parallel, then one lock window under tracking gains and a frequency count of 64 cycles |
+| Total to lock | | 346 to 412 | 13.8 to 16.5 µs against the specification's 20 µs |
 
-The acquisition kick must end before the next decision arrives, so m_acq should be at most P − 1 (4 for N ≥ 20, 3 for N = 16 to 19, 2 for N = 14 and 15). The benches set it that way.
+Each band trial costs its window plus five cycles: one to switch the band with `dco_en` low, one to wake the ring, and three for the count's two-cycle latency and the stop. `dco_en` falls one cycle before the band changes and rises one cycle after, because a new entry point in a running line can trap a second edge. Each FLL window costs its window plus three cycles, because the count is read two cycles late and the first cycle after a code change is not counted. The count of `q4` is compared as 4 count against N W oscillator cycles, with `cal` high so that `q4` is exactly fdco/4.
 
-## Start-up under override
+The FLL moves fine by the window's error times a gain taken from a table over N for a nominal fine step of 7 ps. A fine step of half or twice that still converges, because each window measures the error left by the one before.
 
-With `ovr_en` high the sequencer runs as below. It is how the loop bench starts and it stays as a bring-up feature.
+A band retry also follows when the filter drives fine to an end before lock. A second pinned result, or a pinned end in band 0 or 15, raises `cal_fail` and stops in state 10 (FAIL) with lock low. Writing N clears `cal_fail` and starts again.
 
-| State | Ref cycles | Action |
-|---|---|---|
-| IDLE | | reset codes (band 8, fine 32, ffine 32), `dco_en` low, `cal` high |
-| LOAD | 1 | override codes loaded with `dco_en` low, `cal` falls |
-| OPEN | open_cycles | `dco_en` high, divide by N, filter frozen |
-| RESTART | 1 | `restart` high |
-| BLANK | 2 | decisions ignored, as they compare ref with the held prescaler |
-| RUN | | acquisition, staged gains, tracking and lock detection |
+Under override (`ovr_en`) the searches are skipped:
 
-With `ovr_track` the integral is loaded with `ovr_ffine` and `ovr_frac` and RUN starts under tracking gains. `ovr_stage` starts RUN in any other stage the same way. The closed transistor run starts in stage 2 (a kick of 16 fine-fine units for m_len q4 cycles, about 45 ps) with `ovr_ffine` set about 3 units off its settled count.
+| Step | State code | Cycles | Action |
+|---|---|---|---|
+| Load | 1 (OVR_LOAD) | 2 | override band with `dco_en` low, override fine and fine-fine codes, `cal` falls |
+| Open | 2 (OPEN) | open_cycles + 1 | `dco_en` high, divide by N, filter frozen |
+| Restart | 3 | 1 | `restart` high |
+| Blank | 4 | 2 | decisions ignored, as they compare ref with the held prescaler |
+| Run | 5 | | starts in stage `ovr_stage`, or 4 with `ovr_track` |
+
+The override states keep the state codes of the first logic. The ring now starts one cycle after the band is set, so the open run is one cycle longer than before. The closed transistor run starts in stage 2 (a kick of 16 fine-fine units for m_len `q4` cycles, about 45 ps) with `ovr_ffine` set about 3 units off its settled count.
 
 ## Filter
 
-Fine-fine is the tracking tier. The integral is a signed word with 6 bits below one fine-fine unit (u, about 0.35 ps). Its integer part is the ffine base, held in 16 to 48. When a step takes the base outside that window, fine moves one code toward the same period change and the base moves back by R, so a carry never moves the period the wrong way as long as R·u does not exceed the true fine step. `early` = 1 means the ring is fast, so the integral falls and the kick removes fine-fine enables (or adds keepers in acquisition).
+Fine-fine is the tracking tier. The integral is a word with 6 bits below one fine-fine unit (u, about 0.35 ps). Its integer part is the ffine base, which is kept between track_low and track_high. `early` = 1 means the ring is fast, so the integral falls and the kick removes fine-fine enables (or adds keepers in acquisition). The fraction is dithered onto ffine line 63 by a first-order sigma-delta at the `q4` rate, without which the tracking loop cannot hold a period that lies between two codes (see doc/failures/logic-ffine-quantisation.md).
 
-The fraction is dithered onto ffine line 63 by a first-order sigma-delta at the q4 rate. Without it the tracking loop cannot hold a period that lies between two fine-fine codes (see doc/failures/logic-ffine-quantisation.md).
+The gains fall in stages:
 
-Each decision is read on the rising `ref` edge after its retiming, updates the integral and toggles a kick request. The q4 domain synchronises the request and drives the kick for the stage's length. The gains fall in stages:
+| Stage | Kick | Length, q4 cycles | Integral gain, units a decision |
+|---|---|---|---|
+| 0, acquisition | kp_acq fine codes | m_acq | ki_acq (4) |
+| 1 | 16 fine-fine | m_acq | 1/2 |
+| 2 | 16 fine-fine | m_len | 1/4 |
+| 3 | 4 fine-fine | m_len | 1/8 |
+| 4, tracking | kp fine-fine | m_len | 1/16 |
 
-| Stage | Kick | Length, q4 cycles | θp (u = 0.35 ps) | Integral gain, units a decision |
-|---|---|---|---|---|
-| 0, acquisition | kp_acq fine codes | m_acq | 192 ps | ki_acq (4) |
-| 1 | 16 fine-fine | m_acq | 90 ps | 1/2 |
-| 2 | 16 fine-fine | m_len | 45 ps | 1/4 |
-| 3 | 4 fine-fine | m_len | 11 ps | 1/8 |
-| 4, tracking | kp fine-fine | m_len | 2.8 ps | 1/16 |
+Acquisition steps to stage 1 after three runs in a row no longer than settle_run, and later stages after two. A step waits until the phase should cross zero, and it then loads the integral with the mean of the last peak and trough. Before lock, a run longer than twice lol_run in any stage returns the loop to stage 0 with the codes kept, so a disturbance during acquisition cannot strand it. A stage may legitimately run for lol_run decisions while its integral settles, which is why recovery waits for twice that.
 
-Acquisition steps to stage 1 after three runs in a row no longer than settle_run. Later stages step after one such run. A step waits until the phase should cross zero, which is the last run length less two cycles of loop latency after the turning point, and it then loads the integral with the mean of the last peak and trough, which is the average over one whole limit cycle.
+### Kick timing
+
+The kick is timed by the prescaler's own position. kick_timer counts `q4` edges modulo P. Position 0 is the first `q4` edge of a frame, one clk cycle after `fb` rises, and after `restart` the first `q4` edge is position 0, because the prescaler restarts in its reload state with `q4` stopped. The kick runs from position 1 for the stage's length, clamped to P − 1, so it ends by the next frame's first edge and never straddles a ref edge in lock. Early and late kicks therefore have the same latency at every N. The sign is read at position 1 from `early` through a synchroniser, which then shows `early` as it was a `q4` cycle before the frame. Read at position 0 it raced the bbpd's retiming on the falling ref edge (see doc/failures/logic-kick-sign-race.md).
+
+### Carries
+
+When the base leaves the window, fine moves one code toward the same period change and the base moves back by R for that fine step. Before tracking the carry is applied at once. Under tracking gains it is a ramp: the `q4`-rate dither moves the new fine code and the base change together, with a density that rises over 512 reference cycles, so a residue from a wrong R appears only as a slow frequency error that the integral follows. The integral runs at the stage-3 gain while a ramp is on, because at the tracking gain a residue of 10 units gave runs longer than lol_run (see doc/failures/logic-ramp-range.md). Sixteen cycles after the ramp the integral's distance from where the ramp began is the true step, and it is kept as R for that transition (clamped to 4 to 40). All R values return to r_carry at each start. A carry blocked at fine 0 or 63 freezes the integral. The window must hold R plus the residue and drift of one ramp, so the fine-fine span must be at least 2.5 largest fine steps.
+
+Each kick and ramp owns its own lines next to the base (the kick first, the ramp beyond it), so the counts of the tiers add.
 
 ## Lock
 
-Lock is judged under tracking gains only. At the end of each lock_window, lock rises if the decisions changed at least lock_toggles times and the last frequency count was right. Once locked, lock falls and the loop restarts from acquisition when any of these hold:
+Lock is judged under tracking gains only. At the end of each lock_window, lock rises if the decisions changed at least lock_toggles times, the last frequency count was right, and the duty trim is done. Once locked, lock falls and the loop restarts from acquisition when any of these hold:
 
 - a run of equal decisions exceeds lol_run;
 - the count of fdco/8 over 64 ref cycles differs from 8N by more than freq_tol, or no count has arrived for 80 ref cycles;
-- `ref` has stopped, seen as 31 q4 cycles without a ref edge. The `lock` output falls at once, because the ref domain cannot act until `ref` returns.
+- `ref` has stopped, seen as 31 `q4` cycles without a ref edge. The `lock` output falls at once, because the ref domain cannot act until `ref` returns.
 
-The frequency check (rtl/freq_monitor.sv) divides `ck_mon` by four in a 2-bit ripple and counts the result in its own clock domain. `q4` and `fb` would see neither S nor P, so a divider that runs at the wrong N with `fb` on time keeps its decisions alternating, and only a count of a fixed division of the oscillator catches it. The ripple is reset straight from `rstb`.
-
-Of the second-review cases, the staged gains (1) and the loss of lock on a stopped `ref` or a wrong frequency (4) are built. The gradual carry (2) and the pinned margin (5) belong to the searches and are not built yet.
+The frequency window restarts with every `restart`, and the count it cuts short is dropped, so the first count of the loop covers 64 cycles of its own and lock cannot rise before it. freq_monitor divides `ck_mon` by four in a 2-bit ripple and counts the result in its own clock domain. `q4` and `fb` would see neither S nor P, so a divider that runs at the wrong N with `fb` on time keeps its decisions alternating, and only a count of a fixed division of the oscillator catches it. freq_tol = 2 is 1.2% at N = 21 and 1.8% at N = 14.
 
 ## Duty trim search
 
-`duty_trim` (rtl/duty_trim.sv) runs on `ref` and finds the trim code at which `dcc_dec` flips in each chop state, then sets `dtrim` to the midpoint of the two flips, which cancels the comparator offset to one code. A positive `dtrim` raises the duty of `outp`. The dcc undoes its own chop at the comparator output, so `dcc_dec` = 1 means the duty of `outp` is above 50% in both chop states, and the search reads it the same way in both.
+`duty_trim` runs on `ref` and finds the trim code at which `dcc_dec` flips in each chop state, then sets `dtrim` to the midpoint of the two flips, which cancels the comparator offset to one code. A positive `dtrim` raises the duty of `outp`. The dcc undoes its own chop at the comparator output, so `dcc_dec` = 1 means the duty of `outp` is above 50% in both chop states, and the search reads it the same way in both.
+
+In pll_core the search starts when RUN starts and runs only until lock, which waits for it. `dtrim` is held in lock, because a search steps it to both chop flips, which would move DQS90 by the comparator offset.
 
 A rising edge of `run` starts a search in chop state 0. Inside the window it bisects for the largest code at which `dcc_dec` is still low (the flip code). Each trial code is held for three reference cycles, and the decision of the third rising edge is read at the fourth, which also sets the next trial, so a trial takes four cycles. The same search is then made with `dchop` high. `dtrim` is set to (flip0 + flip1 + 2) >> 1, because each flip lies half a code above its found code, `dchop` returns low and `done` rises. If `run` falls during a search, `dtrim` returns to the last result and `dchop` to 0.
 
@@ -136,51 +213,78 @@ benches/cosim/build.sh also writes build/cosim/trim.inc, which closes duty_trim 
 
 `t0`..`t6` and `chop` connect to the dcc's trim and chop inputs and `dec` to its decision output. Read the flips and the result from their lines after `trim_done` rises.
 
+## Synthesis
+
+The RTL reads with the stock front end: `yosys -p "read_verilog -sv rtl/*.sv; synth -top pll_ctrl"` runs with no error, so the flow needs no slang front end. It avoids casts such as `int'(x)`, which that reader rejects, and `-W'(x)`, which it reads as a cast of width −W. `verilator --lint-only -Wall` is clean on pll_ctrl with every file of rtl/.
+
 ## Verification
 
-`tb/run.sh` builds and runs the Icarus benches and fails unless it sees `filter_failures = 0`, `reset_unknowns = 0` and `trim_failures = 0`. The filter bench closes the loop around the behavioural oscillator, prescaler and detector of benches/cosim/pll_behav.sv on a linear table (1.905 ns at band 12, fine 32, ffine 32, 250 ps a band, 6 ps a fine code, 0.35 ps a fine-fine unit).
+`tb/run.sh` builds and runs the three Icarus benches and fails unless it sees `filter_failures = 0`, `reset_unknowns = 0` and `trim_failures = 0`. The filter bench closes pll_core around the behavioural oscillator, prescaler, divide-by-2 and detector of benches/cosim/pll_behav.sv on a linear table (1.905 ns at band 12, fine 32, ffine 32, 250 ps a band, 6 ps a fine code, 0.35 ps a fine-fine unit), with `dcc_dec` held low.
 
 | Case | Checks |
 |---|---|
-| settle_n14 .. settle_n21 | 1% start and 200 ps ref step, lock within 260 cycles of reset release, held 200 cycles, no wrong-sign integral step, lock only under tracking gains |
+| settle_n14 .. settle_n21 | override start with a 1% offset and a 200 ps ref step: lock within 260 cycles of reset release, held 200 cycles, no wrong-sign integral step, lock only under tracking gains |
+| search_n14 .. search_n21 | full start from reset: no `cal_fail`, lock within 500 cycles, at most 182 cycles from RUN to lock, lock held |
+| midway | fine span of 1.3 coarse steps and a target midway between two bands: no `cal_fail`, lock |
+| unreachable_high, unreachable_low | table scaled so no band reaches N, above and below: `cal_fail` raised, lock low |
+| kick_window_n14, _n15, _n21 | in lock no kick is on 1 ns after a ref edge, and kicks of both signs occur |
+| ref_gap | a 1 µs gap of `ref` in stage 2: lock within 182 cycles after it returns |
 | stages | four gain steps before tracking |
-| ramp | natural period ramped 22 ps up and 44 ps down while locked: at least three carries each way, no wrong-sign step, lock held |
+| ramp | natural period ramped 22 ps up and 44 ps down while locked: carries each way, no wrong-sign step of the integral path (the ramp's two codes weighted by its density), lock held |
 | ki_fraction | ki_shift 6: the integral fraction takes at least 16 values, lock held |
 | ref_stop | lock low 400 ns after `ref` stops, regained after it returns |
 | freq_jump | 3% period step drops lock |
-| wrong_count | divider slips to N = 17 with fb unchanged: the frequency check drops lock |
-| wrong_s | divider at N = 20 where N = 21 is set, fb unchanged: the frequency check drops lock |
+| wrong_count | divider slips to N = 17 with fb unchanged: lock falls and the frequency check keeps it low |
+| wrong_s | divider at N = 20 where N = 21 is set, fb unchanged: the same |
 | freq_jump_n14 | 3.5% period step at N = 14 drops lock within 200 cycles |
 | track_start | kick sign follows the first decision, phase error shrinks |
 | stage_start | ovr_stage 2 and a 3-unit step: RUN starts in stage 2, each kick is 16 units for m_len q4 cycles, lock follows |
-| r_too_large | with R = 20 the step check sees wrong-sign carries |
+| r_off | R 10 units above the true step: in lock, carries each way, no wrong-sign step, every learned R within 4 units of the true 17.1, lock held |
 
-The 260-cycle limit is the specification's 20 µs less the 240 cycles planned for start-up and the searches. It is looser than the plan's BB budget of 70 plus 32 cycles, which the staged gains exceed (see doc/failures/logic-lock-time.md).
+The r_off case replaces r_too_large, which checked that the step check saw wrong-sign carries with R = 20. With ramped carries a wrong R no longer makes a wrong-sign step in lock, so the step check can no longer be shown to fail that way.
 
 `tb/tb_duty_trim.sv` runs the trim search around a detector that settles 87% of a step each reference cycle and a comparator with an offset that changes sign with `dchop`. Its cases search the full range at 44%, 50% and 56% input duty with offsets of about ±5 and ±7 codes, a window of 12 codes around a nominal code in both directions, a window that misses the flip and a duty beyond the trim range (both must raise `miss`), and an aborted search. The result must lie within one code of the true centre, each flip within one code of its own, and every trial must be held at least four edges (`trim_failures`).
 
-`tb/tb_reset.sv` holds reset with and without clocks, releases it with and without override, and counts unknown output bits (`reset_unknowns`) and reset codes that differ (`reset_code_errors`). A bench must give `rstb` a falling edge. If `rstb` starts low, Icarus never applies the asynchronous reset to the q4 domain, whose clock is stopped during reset.
+`tb/tb_reset.sv` holds pll_ctrl in reset with and without clocks, checks the reset codes, releases it into the searches, reads N back and writes `ovr_en` and then N through the serial port, and counts unknown output bits (`reset_unknowns`), reset codes that differ (`reset_code_errors`) and wrong read-backs (`reset_serial_errors`). A bench must give `rstb` a falling edge, or Icarus never applies the asynchronous reset to the domains whose clocks are stopped during reset.
+
+### Cases for the logic bench
+
+The self-checking bench around the C++ model is built separately. Each part of the logic is meant to pass these of its cases:
+
+| Part | Logic-bench case |
+|---|---|
+| band_search, pll_sequencer | target one step above a band's mid; an N that no band reaches, above and below, raising `cal_fail`; each corner's tables |
+| pll_sequencer | target midway between two bands at a fine span of 1.3 coarse steps, with no `cal_fail` and no retry |
+| fine_fll | N = 14 and 21 with the worst count phase |
+| bb_filter | locked drift on each corner's measured fine table with carries both ways across the largest and smallest steps; R deliberately 5 to 10 units off; Ki below one unit |
+| kick_timer | kick window against the ref edge at N = 14, 15 and 21 for both signs |
+| freq_monitor | frequency jumps at N = 14 and 21; a mis-set S |
+| lock_detect | a `ref` gap during acquisition, with lock inside the lock-time limit afterwards |
+| duty_trim | a simulated comparator offset in both directions |
+| all | acquisition within 150 reference cycles at every N; lock time at every N and corner |
 
 Results of the last runs, with the linear table:
 
 | Run | Figures |
 |---|---|
-| tb/run.sh | filter_failures = 0, filter_cases = 16, reset_unknowns = 0, reset_code_errors = 0 |
-| filter bench, lock cycle from reset release | 127 at N = 21, 107 to 194 over N = 14 to 21 |
-| link_check.py | link_errors = 0 over 161 lines, code line 200 ps after the ref edge |
-| settle.py, N = 21, 100 cycles | lock_cycle = 97, held = 0 (held = 1 in a run of 170 cycles) |
-| settle.py --track, N = 21, 12 cycles | first_early = 1, first_step_lsb = −4 |
+| tb/run.sh | filter_failures = 0, filter_cases = 34, reset_unknowns = 0, reset_code_errors = 0, reset_serial_errors = 0, trim_failures = 0, trim_cases = 12 |
+| filter bench, override start, lock cycle from reset release | 105 to 158 over N = 14 to 21 |
+| filter bench, full start, lock cycle from reset release | 346 to 412 over N = 14 to 21, 346 in the midway case |
+| filter bench, ref_gap | lock 127 cycles after `ref` returns |
+| filter bench, r_off | R of the step crossed both ways learned as 14 (true 17.1) |
+| settle.py --linear, N = 21, 1% and 200 ps, 170 cycles | lock_cycle = 148, held = 0 (lock 24 cycles before the end is needed) |
+| link_check.py | link_errors = 0 over 161 lines and 26 trim lines, code line 200 ps after the ref edge |
 
 ## ngspice link
 
-benches/cosim/build.sh compiles the logic for d_cosim (Icarus, `ivlng`) into build/cosim and writes the includes from benches/cosim/cosim_gen.py. ctrl.inc connects pll_ctrl to these nets:
+benches/cosim/build.sh compiles the logic for d_cosim (Icarus, `ivlng`) into build/cosim and writes the includes from benches/cosim/cosim_gen.py. ctrl.inc connects pll_core to these nets:
 
 | Direction | Nets |
 |---|---|
 | in, through adc_bridge at 0.6 V | ref q4 early dec rstb ckmon, reg_FIELDk for each register bit |
 | out, dac_bridge with 50 ps edges, then 2 kΩ | b0..b15 f0..f62 g0..g63 en p0..p2 s0 s1 cal restart lock cal_fail t0..t6 chop |
 
-A deck sets each register field as `.param reg_FIELD`; `python3 benches/cosim/cosim_gen.py params n=21 ovr_en=1 ...` prints the lines with the reset values for the rest. A high code line means the bit is 1, as in pll_ctrl. A code line changes about 200 ps after the rising `ref` edge (150 ps in the wrapper and the instance, the rest from the edge and the 2 kΩ). `benches/cosim/link_check.py` runs the logic in ngspice with 10 fF on each line and checks every line at reset and after the override load, the restart pulse, and that with fb leading the fine-fine count only falls.
+A deck sets each register field as `.param reg_FIELD`; `python3 benches/cosim/cosim_gen.py params n=21 ovr_en=1 ...` prints the lines with the reset values for the rest. trim_centre is given as its 7-bit two's complement there (120 for −8). `ckmon` must be driven, from CK in the loop decks. A high code line means the bit is 1, as in pll_ctrl. A code line changes about 200 ps after the rising `ref` edge (150 ps in the wrapper and the instance, the rest from the edge and the 2 kΩ). `benches/cosim/link_check.py` runs the logic in ngspice with 10 fF on each line and checks every line at reset and after the override load, the restart pulse, and that with fb leading the fine-fine count only falls. It then runs trim.inc with a comparator stand-in that reads the sign line and checks the reset code, both flips, the result and the chop line.
 
 `benches/settle.py` runs the settling run of the split loop bench with the logic and the behavioural loop in one Icarus image:
 
