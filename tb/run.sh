@@ -11,6 +11,16 @@ iverilog -g2012 -Wall -o "$out/filter.vvp" -s tb_pll_ctrl tb/tb_pll_ctrl.sv benc
 iverilog -g2012 -Wall -o "$out/reset.vvp" -s tb_reset tb/tb_reset.sv "${rtl[@]}" || exit 1
 iverilog -g2012 -Wall -o "$out/trim.vvp" -s tb_duty_trim tb/tb_duty_trim.sv "${rtl[@]}" || exit 1
 
+# The top must lint clean for the C++ model and read with the flow's stock front end.
+verilator --lint-only -Wall --top-module pll_ctrl "${rtl[@]}" > "$out/lint.log" 2>&1
+lint_exit=$?
+lint_errors=$(grep -c '^%' "$out/lint.log")
+[ "$lint_exit" != 0 ] && [ "$lint_errors" = 0 ] && lint_errors=1
+echo "lint_errors = $lint_errors"
+synth_errors=0
+yosys -q -l "$out/synth.log" -p "read_verilog -sv ${rtl[*]}; synth -top pll_ctrl" > /dev/null 2>&1 || synth_errors=1
+echo "synth_errors = $synth_errors"
+
 vvp -n "$out/filter.vvp" | tee "$out/filter.log" || status=1
 vvp -n "$out/reset.vvp" | tee "$out/reset.log" || status=1
 vvp -n "$out/trim.vvp" | tee "$out/trim.log" || status=1
@@ -22,4 +32,5 @@ grep -qx 'reset_code_errors = 0' "$out/reset.log" || status=1
 grep -qx 'reset_unknowns = 0' "$out/reset.log" || status=1
 grep -qx 'trim_failures = 0' "$out/trim.log" || status=1
 grep -q '^trim_cases = [1-9]' "$out/trim.log" || status=1
+[ "$lint_errors" = 0 ] && [ "$synth_errors" = 0 ] || status=1
 exit $status

@@ -219,7 +219,7 @@ The RTL reads with the stock front end: `yosys -p "read_verilog -sv rtl/*.sv; sy
 
 ## Verification
 
-`tb/run.sh` builds and runs the three Icarus benches and fails unless it sees `filter_failures = 0`, `reset_unknowns = 0` and `trim_failures = 0`. The filter bench closes pll_core around the behavioural oscillator, prescaler, divide-by-2 and detector of benches/cosim/pll_behav.sv on a linear table (1.905 ns at band 12, fine 32, ffine 32, 250 ps a band, 6 ps a fine code, 0.35 ps a fine-fine unit), with `dcc_dec` held low.
+`tb/run.sh` lints pll_ctrl with `verilator --lint-only -Wall` (`lint_errors`), reads and synthesises it with `yosys read_verilog -sv` (`synth_errors`), builds and runs the three Icarus benches, and fails unless it sees `filter_failures = 0`, `reset_unknowns = 0`, `trim_failures = 0` and no lint or synthesis error. The filter bench closes pll_core around the behavioural oscillator, prescaler, divide-by-2 and detector of benches/cosim/pll_behav.sv on a linear table (1.905 ns at band 12, fine 32, ffine 32, 250 ps a band, 6 ps a fine code, 0.35 ps a fine-fine unit), with `dcc_dec` held low.
 
 | Case | Checks |
 |---|---|
@@ -267,7 +267,7 @@ Results of the last runs, with the linear table:
 
 | Run | Figures |
 |---|---|
-| tb/run.sh | filter_failures = 0, filter_cases = 34, reset_unknowns = 0, reset_code_errors = 0, reset_serial_errors = 0, trim_failures = 0, trim_cases = 12 |
+| tb/run.sh | lint_errors = 0, synth_errors = 0, filter_failures = 0, filter_cases = 34, reset_unknowns = 0, reset_code_errors = 0, reset_serial_errors = 0, trim_failures = 0, trim_cases = 12 |
 | filter bench, override start, lock cycle from reset release | 105 to 158 over N = 14 to 21 |
 | filter bench, full start, lock cycle from reset release | 346 to 412 over N = 14 to 21, 346 in the midway case |
 | filter bench, ref_gap | lock 127 cycles after `ref` returns |
