@@ -30,6 +30,7 @@ grep -qx 'filter_failures = 0' "$out/filter.log" || status=1
 grep -q '^filter_cases = [1-9]' "$out/filter.log" || status=1
 grep -qx 'reset_code_errors = 0' "$out/reset.log" || status=1
 grep -qx 'reset_unknowns = 0' "$out/reset.log" || status=1
+grep -qx 'reset_serial_errors = 0' "$out/reset.log" || status=1
 grep -qx 'trim_failures = 0' "$out/trim.log" || status=1
 grep -q '^trim_cases = [1-9]' "$out/trim.log" || status=1
 [ "$lint_errors" = 0 ] && [ "$synth_errors" = 0 ] || status=1

@@ -61,6 +61,10 @@ module tb_reset;
     join
   endtask
 
+  // Register map at reset, address 0x00 to 0x13
+  logic [7:0] reset_map [20] = '{8'd21, 8'h00, 8'd8, 8'd32, 8'd32, 8'd0, 8'd17, 8'h11, 8'h14, 8'h24,
+                                 8'd4, 8'h16, 8'd32, 8'd6, 8'd16, 8'd1, 8'd0, 8'd64, 8'd16, 8'd48};
+
   initial begin
     logic [7:0] read;
 
@@ -90,13 +94,30 @@ module tb_reset;
     run_clocks(200);
     sample("in the searches");
 
-    // serial port: read N back, then start again under override by writing N
-    frame(1'b0, 7'h00, 8'h00, read);
-    if (read !== 8'd21) begin
-      serial_errors++;
-      $display("  N read back as %0d", read);
+    // serial port: every field register at its reset value, then fields packed in one register
+    foreach (reset_map[a]) begin
+      frame(1'b0, 7'(a), 8'h00, read);
+      if (read !== reset_map[a]) begin
+        serial_errors++;
+        $display("  register %h reads %h at reset, not %h", a, read, reset_map[a]);
+      end
     end
+    // Writes must be three ref cycles apart, so the clocks run between them.
+    frame(1'b1, 7'h07, 8'h2b, read);
+    run_clocks(4);
+    frame(1'b1, 7'h09, 8'h1a, read);
+    run_clocks(4);
+    frame(1'b1, 7'h10, 8'h78, read);
+    run_clocks(8);
+    if (dut.kp !== 3'd3 || dut.m_len !== 3'd5 || dut.m_acq !== 3'd2 || dut.ki_acq !== 3'd3 || dut.trim_centre !== 7'h78) begin
+      serial_errors++;
+      $display("  fields after the writes: kp %0d m_len %0d m_acq %0d ki_acq %0d trim_centre %h",
+               dut.kp, dut.m_len, dut.m_acq, dut.ki_acq, dut.trim_centre);
+    end
+
+    // then start again under override by writing N
     frame(1'b1, 7'h01, 8'h01, read);
+    run_clocks(4);
     frame(1'b1, 7'h00, 8'd18, read);
     frame(1'b0, 7'h00, 8'h00, read);
     if (read !== 8'd18) begin
@@ -105,6 +126,10 @@ module tb_reset;
     end
     run_clocks(160);
     sample("in the override sequence");
+    if (p !== 3'd4 || s !== 2'd2 || cal !== 1'b0 || dut.state_code == 4'd10) begin
+      serial_errors++;
+      $display("  the write of N did not restart under override: p %0d s %0d cal %b state %0d", p, s, cal, dut.state_code);
+    end
     frame(1'b0, 7'h20, 8'h00, read);
     if (^read === 1'bx)
       serial_errors++;

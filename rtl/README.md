@@ -61,7 +61,7 @@ A frame is 16 bits, sent MSB first with `csb` low. `sdi` is sampled on the risin
 | 14:8 | address |
 | 7:0 | data, driven on `sdo` in a read |
 
-The fields reach the `ref` domain two to three reference cycles after the write. Frames must therefore be at least three reference cycles apart, which holds for any `sclk` up to 100 MHz. A write to address 0x00 (N) restarts the whole sequence from the band search, or from the override start if `ovr_en` is set. Status bits pass a two-flop synchroniser on `sclk`, so a multi-bit status value can change during a read and is read until two reads agree.
+The fields reach the `ref` domain two to three reference cycles after the write, through a write strobe that toggles once a frame. Writes must therefore be at least three running reference cycles apart, which holds for any `sclk` up to 100 MHz while `ref` runs. Two writes with `ref` stopped between them toggle the strobe back, and neither reaches the `ref` domain. A write to address 0x00 (N) restarts the whole sequence from the band search, or from the override start if `ovr_en` is set. Status bits pass a two-flop synchroniser on `sclk`, so a multi-bit status value can change during a read and is read until two reads agree.
 
 The frame logic is reset by `rstb` while `csb` is low and by `csb` rising. In Icarus, where a flop sees its reset only on an edge, a bench must raise `csb` once before the first frame, as tb/tb_reset.sv does.
 
@@ -245,7 +245,7 @@ The r_off case replaces r_too_large, which checked that the step check saw wrong
 
 `tb/tb_duty_trim.sv` runs the trim search around a detector that settles 87% of a step each reference cycle and a comparator with an offset that changes sign with `dchop`. Its cases search the full range at 44%, 50% and 56% input duty with offsets of about ±5 and ±7 codes, a window of 12 codes around a nominal code in both directions, a window that misses the flip and a duty beyond the trim range (both must raise `miss`), and an aborted search. The result must lie within one code of the true centre, each flip within one code of its own, and every trial must be held at least four edges (`trim_failures`).
 
-`tb/tb_reset.sv` holds pll_ctrl in reset with and without clocks, checks the reset codes, releases it into the searches, reads N back and writes `ovr_en` and then N through the serial port, and counts unknown output bits (`reset_unknowns`), reset codes that differ (`reset_code_errors`) and wrong read-backs (`reset_serial_errors`). A bench must give `rstb` a falling edge, or Icarus never applies the asynchronous reset to the domains whose clocks are stopped during reset.
+`tb/tb_reset.sv` holds pll_ctrl in reset with and without clocks, checks the reset codes, releases it into the searches, reads every field register back against the reset values of the register map, writes three registers with packed fields and checks the fields in the `ref` domain, then writes `ovr_en` and N and checks that the sequence restarted under override with the new P and S. It counts unknown output bits (`reset_unknowns`), reset codes that differ (`reset_code_errors`) and serial errors (`reset_serial_errors`). A bench must give `rstb` a falling edge, or Icarus never applies the asynchronous reset to the domains whose clocks are stopped during reset.
 
 ### Cases for the logic bench
 
