@@ -112,8 +112,8 @@ def points(env, codes, name):
 
 
 def find_code(env):
-    """The band whose middle is nearest the target on a line through two bands, then the fine code
-    from the band's own fine sweep at three codes."""
+    """The band whose period at fine 32, on a line through two measured bands, is nearest the target,
+    then the fine code from that band's own sweep at three codes."""
     target = 1e6 / TARGET_MHZ
     fast, slow = SEARCH_BANDS
     measured = points(env, [(band, 32, FFINE_MID) for band in SEARCH_BANDS], "points_bands")
