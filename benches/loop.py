@@ -68,7 +68,7 @@ MAX_STEP_PS = 38.0
 R_PACKAGE = 0.5
 L_PACKAGE = "1n"
 
-# Supply current of pll_ctrl: 608 flops and about 3200 gates after a generic synthesis, taken as
+# Supply current of pll_ctrl: 615 flops and about 3300 gates after a generic synthesis, taken as
 # 10 fF a flop of clock pin, clock tree and internal clock nodes, and 10% of the gates at 4 fF.
 # The ref domain switches about 7 pF at 25 MHz and the q4 domain about 0.64 pF at 131 MHz.
 LOGIC_REF_SIDE_UM = 68.3
@@ -204,8 +204,8 @@ class Tuning:
             else:
                 high = middle
         ffine = (low + high) / 2
-        if not 16 <= ffine <= 48:
-            raise BenchError(f"band {self.band}: fine-fine count {ffine:.2f} leaves 16..48 at fine {fine}")
+        if not SLOPE_UNITS <= ffine <= FFINE_LINES - SLOPE_UNITS:
+            raise BenchError(f"band {self.band}: fine-fine count {ffine:.2f} at fine {fine} leaves the sweep")
         return fine, ffine
 
     def fine_step_ps(self):
@@ -528,15 +528,17 @@ def main():
             raise BenchError(f"the deck's period rose from {opened['period_ps']:.3f} to "
                              f"{sloped['period_ps']:.3f} ps with more fine-fine units")
         settled_count = low + (opened["period_ps"] - target_ps) / unit_ps
-        tuning.offset = opened["period_ps"] - tuning.period(fine, low)
+        tuning.offset += opened["period_ps"] - tuning.period(fine, low)
         print(f"open_period_ps = {opened['period_ps']:.3f}")
         print(f"slope_period_ps = {sloped['period_ps']:.3f}")
         print(f"deck_unit_ps = {unit_ps:.4f}")
         print(f"deck_shift_ps = {tuning.offset:.3f}")
         print(f"settled_count = {settled_count:.3f}")
         print(f"open_cpu_s = {probe['cpu_s'] + opened['cpu_s'] + sloped['cpu_s']:.1f}")
-        if not 16 <= settled_count <= 48:
-            raise BenchError(f"the deck settles at fine-fine count {settled_count:.2f}, outside 16..48")
+        # A settled count outside the tracking window means that no fine code holds the target
+        # without carries. Both runs still go ahead, each starting inside the window.
+        if not 0 <= settled_count <= FFINE_LINES:
+            raise BenchError(f"the deck settles at fine-fine count {settled_count:.2f}, outside 0..64")
 
         # behavioural settling run on the shifted sweeps
         settled = settle_run(env, tuning, target_ps, opened)
@@ -548,7 +550,7 @@ def main():
 
         # closed transistor run from the second acquisition stage with a frequency step
         step = STEP_UNITS if settled_count < FFINE_MID else -STEP_UNITS
-        start_count = settled_count + step
+        start_count = min(max(settled_count, 16), 48) + step
         if not 16 <= start_count <= 48:
             raise BenchError(f"the closed run would start at fine-fine count {start_count:.2f}, outside 16..48")
 
@@ -558,7 +560,7 @@ def main():
         predicted = opened["fb_ps"] + opened["cycles_to_fb"] * change_ps
         closed = closed_run(env, tuning, fine, start_count, opened, predicted)
         kick_ps = 4 * M_LEN * stage_kick_units(START_STAGE) * unit_ps
-        drift_ps = env["n"] * (abs(step) + DRIFT_MARGIN_UNITS) * unit_ps
+        drift_ps = env["n"] * (abs(start_count - settled_count) + DRIFT_MARGIN_UNITS) * unit_ps
         verdict = meas("lock", "closed", closed["errors_file"], "--kick-ps", f"{kick_ps:.4f}",
                        "--drift-ps", f"{drift_ps:.4f}", "--hysteresis-ps", HYSTERESIS_PS)
         with open(os.path.join(env["dir"], "closed", "judgement.txt"), "w") as handle:
@@ -566,7 +568,7 @@ def main():
         judged = figures(verdict)
         errors = closed["errors"]
         print("closed run phase errors, ps: " + " ".join(f"{e:.1f}" for e in errors))
-        print(f"step_units = {step}")
+        print(f"step_units = {start_count - settled_count:.2f}")
         print(f"kick_ps = {kick_ps:.1f}")
         print(f"count_min = {closed['count_min']:g}")
         print(f"count_max = {closed['count_max']:g}")
