@@ -1,4 +1,4 @@
-// Self-checking bench that closes the pll_ctrl filter around the behavioural oscillator.
+// Self-checking bench that closes the pll_core filter around the behavioural oscillator.
 `timescale 1ps/1fs
 module tb_pll_ctrl;
 
@@ -28,6 +28,9 @@ module tb_pll_ctrl;
   logic [5:0]  lock_window = 6'd32, lock_toggles = 6'd6, lol_run = 6'd16;
   logic [2:0]  freq_tol = 3'd2;
   logic [2:0]  ovr_stage = 3'd0;
+  logic        trim_en = 1'b1;
+  logic [6:0]  trim_centre = 7'd0, trim_half = 7'd64, track_high = 7'd48;
+  logic [5:0]  track_low = 6'd16;
 
   wire  [15:0] band;
   wire  [62:0] fine;
@@ -37,12 +40,15 @@ module tb_pll_ctrl;
   wire  [6:0]  dtrim;
   wire         dco_en, cal, restart, lock, cal_fail, dchop, q4, fb, early, ck_mon;
 
-  pll_ctrl dut (
-    .ref_clk, .q4, .rstb, .early, .dcc_dec(1'b0), .ck_mon,
+  pll_core dut (
+    .ref_clk, .q4, .rstb, .early, .dcc_dec(1'b0), .ck_mon, .rerun(1'b0),
     .n, .ovr_en, .ovr_track, .ovr_band, .ovr_fine, .ovr_ffine, .ovr_frac, .r_carry,
     .kp, .m_len, .ki_shift, .kp_acq, .m_acq, .ki_acq, .open_cycles, .settle_run,
-    .lock_window, .lock_toggles, .lol_run, .freq_tol, .ovr_stage,
-    .band, .fine, .ffine, .dco_en, .p, .s, .cal, .restart, .lock, .cal_fail, .dtrim, .dchop
+    .lock_window, .lock_toggles, .lol_run, .freq_tol, .ovr_stage, .trim_en, .trim_centre, .trim_half,
+    .track_low, .track_high,
+    .band, .fine, .ffine, .dco_en, .p, .s, .cal, .restart, .lock, .cal_fail, .dtrim, .dchop,
+    .state_code(), .stage(), .band_code(), .fine_code(), .base(), .trim_done(), .trim_miss(),
+    .flip_chop0(), .flip_chop1()
   );
 
   pll_behav model (
@@ -80,6 +86,7 @@ module tb_pll_ctrl;
   // BOOKKEEPING
 
   int failures = 0, cases = 0;
+  int kick_divides [3] = '{14, 15, 21};
   int wrong_steps = 0, carries_up = 0, carries_down = 0, lock_outside_tracking = 0;
   int lock_cycle = -1, lock_falls = 0, frac_values = 0;
   logic [63:0] frac_seen;
@@ -88,14 +95,26 @@ module tb_pll_ctrl;
   logic [5:0]  last_fine_code;
   logic        watching = 1'b0;
 
-  // period set by the integral path alone, without kick, dither or drift
+  // Period set by the integral path alone, without kick, dither or drift. During a carry ramp it
+  // is the mean of the two codes that the ramp dithers between, weighted by the ramp density.
   function automatic real integral_period();
-    int b;
+    int b, f, g, f2, g2;
+    real density, period_now, period_next;
     b = 0;
     for (int i = 0; i < 16; i++)
       if (band[i])
         b = i;
-    return model.scale * (model.grid[b][$countones(dut.fine_th)] + model.ffine_shift[$countones(dut.ffine_th)]);
+    f = $countones(dut.lines.fine_th);
+    g = $countones(dut.lines.ffine_th);
+    period_now = model.grid[b][f] + model.ffine_shift[g];
+    if (!dut.filter.ramp_on)
+      return model.scale * period_now;
+    f2 = dut.filter.ramp_up ? f + 1 : f - 1;
+    g2 = dut.filter.ramp_up ? g + int'(dut.filter.ramp_size) : g - int'(dut.filter.ramp_size);
+    g2 = (g2 < 0) ? 0 : (g2 > 64) ? 64 : g2;
+    period_next = model.grid[b][f2] + model.ffine_shift[g2];
+    density = real'(dut.filter.ramp_count) / 512.0;
+    return model.scale * ((1.0 - density) * period_now + density * period_next);
   endfunction
 
   task automatic check(input logic ok, input string what);
@@ -108,12 +127,12 @@ module tb_pll_ctrl;
   // The integral path alone must never move the period against the integral, carries included.
   always @(posedge ref_clk) begin
     #1000;
-    if (watching && dut.state == 3'd5) begin
+    if (watching && dut.active) begin
       real now_period, step;
       int  drift_step;
       now_period = integral_period();
       step = now_period - last_period;
-      drift_step = $signed(dut.drift - last_drift);
+      drift_step = $signed(dut.filter.drift - last_drift);
       if ((drift_step > 0 && step > 0.01) || (drift_step < 0 && step < -0.01)) begin
         wrong_steps++;
         $display("  wrong-sign step at cycle %0d: integral %0d lsb, period %.3f ps", ref_cycle, drift_step, step);
@@ -128,7 +147,7 @@ module tb_pll_ctrl;
       end
     end
     last_period = integral_period();
-    last_drift = dut.drift;
+    last_drift = dut.filter.drift;
     last_fine_code = dut.fine_code;
     if (lock && dut.stage != 3'd4)
       lock_outside_tracking++;
@@ -204,6 +223,59 @@ module tb_pll_ctrl;
     check(model.code_errors == 0, $sformatf("%s: band code one-hot", name));
   endtask
 
+  // Full start from reset: band search, FLL, hand-over and the loop, on a table given by its
+  // centre period at band 12, its fine step and a scale.
+  task automatic search_case(input string name, input int divide, input real center_ps, input real fine_step,
+                             input real scale, input logic expect_fail);
+    int band_cycle, fll_cycle, run_cycle;
+    cases++;
+    $display("case %s at N %0d", name, divide);
+    rstb = 1'b0;
+    watching = 1'b0;
+    ref_run = 1'b1;
+    ovr_en = 1'b0;
+    model.load_linear(center_ps, 12, BAND_STEP, fine_step, UNIT);
+    model.drift_ps = 0.0;
+    model.scale = scale;
+    model.force_n = 0;
+    model.code_errors = 0;
+    n = 5'(divide);
+    m_acq = (divide / 4 - 1 < 4) ? 3'(divide / 4 - 1) : 3'd4;
+    lock_cycle = -1;
+    lock_falls = 0;
+    wrong_steps = 0;
+    lock_outside_tracking = 0;
+    band_cycle = -1;
+    fll_cycle = -1;
+    run_cycle = -1;
+    repeat (3) @(posedge ref_clk);
+    #(REF_PERIOD / 4.0) rstb = 1'b1;
+    watching = 1'b1;
+    while (ref_cycle < 700 && lock !== 1'b1 && cal_fail !== 1'b1) begin
+      @(posedge ref_clk);
+      #1000;
+      if (dut.band_done && band_cycle < 0)
+        band_cycle = ref_cycle;
+      if (dut.fll_done)
+        fll_cycle = ref_cycle;
+      if (dut.active && run_cycle < 0)
+        run_cycle = ref_cycle;
+    end
+    repeat (50) @(posedge ref_clk);
+    $display("  band %0d fine %0d: band search done at %0d, FLL at %0d, loop from %0d, lock at %0d, cal_fail %b",
+             dut.band_code, dut.fine_code, band_cycle, fll_cycle, run_cycle, lock_cycle, cal_fail);
+    if (expect_fail) begin
+      check(cal_fail === 1'b1 && lock === 1'b0 && lock_cycle < 0, $sformatf("%s: cal_fail raised, lock low", name));
+    end else begin
+      check(cal_fail === 1'b0, $sformatf("%s: no cal_fail", name));
+      check(lock_cycle >= 0 && lock_cycle <= 500, $sformatf("%s: lock within 500 cycles (20 us)", name));
+      check(run_cycle >= 0 && lock_cycle - run_cycle <= 150 + 32, $sformatf("%s: acquisition within 150 cycles", name));
+      check(lock === 1'b1 && lock_falls == 0, $sformatf("%s: lock held", name));
+    end
+    check(model.code_errors == 0, $sformatf("%s: band code one-hot", name));
+    ovr_en = 1'b1;
+  endtask
+
   task automatic run_cycles(input int count);
     repeat (count) @(posedge ref_clk);
   endtask
@@ -222,6 +294,52 @@ module tb_pll_ctrl;
     // settling from a 1% step and a 200 ps reference step at every N
     for (int divide = 21; divide >= 14; divide--)
       settle($sformatf("settle_n%0d", divide), divide, LOCK_BUDGET);
+
+    // full start through the searches at every N, a target midway between two bands at a fine span
+    // of 1.3 coarse steps, and an N that no band reaches, above and below
+    for (int divide = 21; divide >= 14; divide--)
+      search_case($sformatf("search_n%0d", divide), divide, 1905.0, FINE_STEP, 1.0, 1'b0);
+    search_case("midway", 21, 2029.76, 1.3 * BAND_STEP / 63.0, 1.0, 1'b0);
+    search_case("unreachable_high", 21, 1905.0, FINE_STEP, 2.0, 1'b1);
+    search_case("unreachable_low", 14, 1905.0, FINE_STEP, 0.5, 1'b1);
+
+    // kick window against the ref edge, both signs, in lock at N = 14, 15 and 21
+    foreach (kick_divides[k]) begin
+      int straddles, ups, downs;
+      start_case($sformatf("kick_window_n%0d", kick_divides[k]), kick_divides[k], 1.0, 1'b0);
+      wait_lock($sformatf("kick_window_n%0d", kick_divides[k]));
+      straddles = 0;
+      ups = 0;
+      downs = 0;
+      // A kick ends at the first q4 edge of the next frame, which in lock lies within the
+      // phase error and the prescaler delay of the ref edge, so it is judged 1 ns later.
+      repeat (200) begin
+        @(posedge ref_clk);
+        #1000;
+        if (dut.kick_up || dut.kick_down)
+          straddles++;
+        @(negedge ref_clk);
+        ups += dut.kick_up;
+        downs += dut.kick_down;
+      end
+      $display("  kicks 1 ns after the ref edge %0d, up kicks seen %0d, down %0d", straddles, ups, downs);
+      check(straddles == 0, $sformatf("kick_window_n%0d: no kick over a ref edge", kick_divides[k]));
+      check(ups > 20 && downs > 20, $sformatf("kick_window_n%0d: kicks of both signs", kick_divides[k]));
+    end
+
+    // a 1 us gap of ref in acquisition: back to stage 0, then lock inside the budget
+    start_case("ref_gap", 21, 1.0, 1'b0);
+    wait (dut.stage == 3'd2);
+    ref_run = 1'b0;
+    #(1000000.0);
+    ref_run = 1'b1;
+    begin
+      int resumed;
+      resumed = ref_cycle;
+      wait (lock === 1'b1 || ref_cycle >= resumed + 400);
+      $display("  lock %0d cycles after ref returned", ref_cycle - resumed);
+      check(lock === 1'b1 && ref_cycle - resumed <= 150 + 32, "ref_gap: lock within the acquisition budget after the gap");
+    end
 
     // staged gain reduction, from the settling run at N = 21
     start_case("stages", 21, 1.0, 1'b0);
@@ -299,7 +417,8 @@ module tb_pll_ctrl;
     model.drift_ps *= 21.0 / 17.0;
     wait (lock === 1'b0 || ref_cycle >= fall_cycle + 100);
     $display("  lock fell after %0d cycles", ref_cycle - fall_cycle);
-    check(lock === 1'b0 && !dut.freq_ok, "wrong_count: frequency check drops lock");
+    run_cycles(300);
+    check(lock === 1'b0 && !dut.freq_ok, "wrong_count: frequency check keeps lock low");
 
     // swallow count one short at N = 21, fb rate unchanged
     start_case("wrong_s", 21, 1.0, 1'b0);
@@ -311,7 +430,8 @@ module tb_pll_ctrl;
     model.drift_ps *= 21.0 / 20.0;
     wait (lock === 1'b0 || ref_cycle >= fall_cycle + 200);
     $display("  lock fell after %0d cycles", ref_cycle - fall_cycle);
-    check(lock === 1'b0 && !dut.freq_ok, "wrong_s: frequency check drops lock");
+    run_cycles(300);
+    check(lock === 1'b0 && !dut.freq_ok, "wrong_s: frequency check keeps lock low");
 
     // frequency jump of 3.5% at N = 14
     start_case("freq_jump_n14", 14, 1.0, 1'b0);
@@ -324,7 +444,7 @@ module tb_pll_ctrl;
 
     // start in tracking, as the short transistor run does
     start_case("track_start", 21, 0.0, 1'b1);
-    wait (dut.state == 3'd5);
+    wait (dut.active);
     @(posedge ref_clk);
     #1000;
     begin
@@ -333,10 +453,10 @@ module tb_pll_ctrl;
       do @(posedge q4); while (!dut.kick_down && !dut.kick_up);
       #1;
       if (leads)
-        check(dut.kick_down && dut.ffine_down != 0 && (ffine & dut.ffine_down) == 0,
+        check(dut.kick_down && dut.lines.ffine_kick_remove != 0 && (ffine & dut.lines.ffine_kick_remove) == 0,
               "track_start: kick removes fine-fine enables when fb leads");
       else
-        check(dut.kick_up && dut.ffine_up != 0 && (ffine & dut.ffine_up) == dut.ffine_up,
+        check(dut.kick_up && dut.lines.ffine_kick_add != 0 && (ffine & dut.lines.ffine_kick_add) == dut.lines.ffine_kick_add,
               "track_start: kick adds fine-fine enables when fb lags");
     end
     begin
@@ -351,7 +471,7 @@ module tb_pll_ctrl;
     start_case("stage_start", 21, 0.0, 1'b0);
     ovr_stage = 3'd2;
     ovr_ffine = ovr_ffine + 7'd3;
-    wait (dut.state == 3'd5);
+    wait (dut.active);
     check(dut.stage == 3'd2, "stage_start: RUN starts in stage 2");
     begin
       int kick_cycles;
@@ -359,7 +479,7 @@ module tb_pll_ctrl;
       do @(posedge q4); while (!dut.kick_down && !dut.kick_up);
       while (dut.kick_down || dut.kick_up) begin
         kick_cycles++;
-        check($countones(dut.kick_up ? dut.ffine_up : dut.ffine_down) == 16, "stage_start: kick of 16 units");
+        check($countones(dut.kick_up ? dut.lines.ffine_kick_add : dut.lines.ffine_kick_remove) == 16, "stage_start: kick of 16 units");
         @(posedge q4);
       end
       check(kick_cycles == int'(m_len), "stage_start: kick lasts m_len q4 cycles");
@@ -368,16 +488,38 @@ module tb_pll_ctrl;
     check(lock === 1'b1, "stage_start: lock from stage 2");
     ovr_stage = 3'd0;
 
-    // the step check itself catches a carry with R too large
-    start_case("r_too_large", 21, 1.0, 1'b0);
-    r_carry = 5'd20;
-    wait_lock("r_too_large");
+    // R 10 units above the true step: the ramps absorb it and the carries back learn the step
+    start_case("r_off", 21, 1.0, 1'b0);
+    r_carry = 5'd27;
+    wait_lock("r_off");
+    // Carries in acquisition are immediate, so only the ones in lock are judged here.
+    carries_up = 0;
+    carries_down = 0;
+    wrong_steps = 0;
     repeat (3000) begin
       @(posedge ref_clk);
-      model.drift_ps += 0.004;
+      model.drift_ps += 0.002;
     end
-    $display("  wrong-sign steps: %0d", wrong_steps);
-    check(wrong_steps > 0, "r_too_large: wrong-sign carry seen");
+    repeat (6000) begin
+      @(posedge ref_clk);
+      model.drift_ps -= 0.002;
+    end
+    run_cycles(300);
+    begin
+      int learned;
+      learned = 0;
+      for (int k = 0; k < 63; k++)
+        if (dut.filter.r_table[k] != 6'd27) begin
+          learned++;
+          $display("  R of step %0d learned as %0d", k, dut.filter.r_table[k]);
+          check(dut.filter.r_table[k] >= 6'd13 && dut.filter.r_table[k] <= 6'd21, "r_off: learned R within 4 units of 17.1");
+        end
+      $display("  carries up %0d, down %0d, wrong-sign steps %0d", carries_up, carries_down, wrong_steps);
+      check(learned > 0, "r_off: R learned after a ramp");
+    end
+    check(carries_up >= 1 && carries_down >= 1, "r_off: carries each way in lock");
+    check(wrong_steps == 0, "r_off: no wrong-sign step of the integral path");
+    check(lock === 1'b1 && lock_falls == 0, "r_off: lock held");
     r_carry = 5'd17;
 
     $display("filter_failures = %0d", failures);
