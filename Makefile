@@ -30,7 +30,7 @@ dco: meas
 	mkdir -p build/tables
 	cp build/signoff/pll.sim.dco/spec/dco/$(CORNER)/dco_table.csv build/tables/dco_$(CORNER).csv
 
-loop: meas cosim
+loop: meas cosim model-build
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
 
 prescaler bbpd dcc div2 clock: meas

@@ -502,7 +502,7 @@ def main():
 
         # oscillator points on the dco alone
         tuning, cpu_points = sweep(env, target_ps)
-        fine, ffine = tuning.code(target_ps)
+        fine, ffine = tuning.code(target_ps * (1 - DECK_SLOWDOWN))
         print(f"band = {tuning.band}")
         print(f"fine = {fine}")
         print(f"fine_step_ps = {tuning.fine_step_ps():.3f}")
@@ -511,18 +511,23 @@ def main():
         print(f"points_cpu_s = {cpu_points:.1f}")
 
         # The whole deck runs slower than the dco alone (package drop, real loads), by about a fine
-        # step, so a short run at the dco's own code shifts the sweeps before the start code is chosen.
-        probe_count = round(ffine)
-        probe = short_run(env, "probe", tuning, fine, probe_count)
-        tuning.offset = probe["period_ps"] - tuning.period(fine, probe_count)
+        # step, so a short run at the expected code shifts the sweeps before the start code is chosen.
+        probe_fine, probe_count = fine, round(ffine) + SLOPE_UNITS
+        probe = short_run(env, "probe", tuning, probe_fine, probe_count)
+        tuning.offset = probe["period_ps"] - tuning.period(probe_fine, probe_count)
         fine, ffine = tuning.code(target_ps)
         print(f"probe_shift_ps = {tuning.offset:.3f}")
         print(f"deck_fine = {fine}")
 
-        # open transistor runs at two counts around the start: the deck's own period and slope
-        low, high = round(ffine) - SLOPE_UNITS, round(ffine) + SLOPE_UNITS
+        # open transistor run below the start count, and the probe or a second short run above it,
+        # for the deck's own period and slope
+        low = round(ffine) - SLOPE_UNITS
         opened = open_run(env, tuning, fine, low)
-        sloped = short_run(env, "slope", tuning, fine, high)
+        if probe_fine == fine and probe_count - low >= SLOPE_UNITS:
+            high, sloped = probe_count, dict(probe, cpu_s=0.0)
+        else:
+            high = round(ffine) + SLOPE_UNITS
+            sloped = short_run(env, "slope", tuning, fine, high)
         unit_ps = (opened["period_ps"] - sloped["period_ps"]) / (high - low)
         if unit_ps <= 0:
             raise BenchError(f"the deck's period rose from {opened['period_ps']:.3f} to "
