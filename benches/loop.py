@@ -8,6 +8,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MEAS = os.path.join(ROOT, "build", "meas", "strobe-meas")
+MODEL = os.path.join(ROOT, "build", "model", "strobe-model")
 COSIM = os.path.join(ROOT, "build", "cosim")
 STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
@@ -44,15 +45,16 @@ DRIFT_MARGIN_UNITS = 1
 HYSTERESIS_PS = 2.0
 SETTLED_CYCLES = 6
 
-# Logic sequence under override: reset synchroniser, load, one open cycle, restart, two blank cycles.
-# rstb must fall once, or Icarus never applies the asynchronous reset and the flops stay unknown.
-# Until restart falls the reference only steps the sequencer, so its first six edges come fast and the
-# static part of the transient stays short.
+# Logic sequence under override: reset synchroniser, three cycles to switch the band in with the ring
+# stopped, one open cycle, restart, two blank cycles. rstb must fall once, or Icarus never applies the
+# asynchronous reset and the flops stay unknown. Until restart falls the reference only steps the
+# sequencer, so its first eight edges come fast and the static part of the transient stays short.
 RESET_FALL_PS = 300.0
 RESET_RISE_PS = 1000.0
-STARTUP_EDGES_PS = [2000.0, 7000.0, 12000.0, 17000.0, 27000.0, 37000.0]
+STARTUP_EDGES_PS = [2000.0, 7000.0, 12000.0, 17000.0, 22000.0, 27000.0, 37000.0, 47000.0]
+RING_EDGES = 6
 OPEN_CYCLES = 1
-SLOPE_STOP_PS = 45000.0
+SLOPE_STOP_PS = 55000.0
 SETTLE_AFTER_ENABLE_PS = 5000.0
 
 # Settling run length in reference cycles from reset release. The staged gain steps take the lock
@@ -404,6 +406,8 @@ def open_run(env, tuning, fine, ffine_count):
     wave, _, cpu = transistor_deck(env, "open", fields, reference(STARTUP_EDGES_PS[-1] + REF_PS, stop), stop)
     stop_s = stop * 1e-12
     restart_fall = edges(wave, "v(restart)", 0, stop_s, falling=True)[0]
+    if not STARTUP_EDGES_PS[-2] < restart_fall * 1e12 < STARTUP_EDGES_PS[-1] + 1000:
+        raise BenchError(f"restart fell at {restart_fall * 1e9:.2f} ns, off the logic's start-up sequence")
     fb = edges(wave, "v(fb)", restart_fall, stop_s)
     en = edges(wave, "v(en)", 0, stop_s)[0]
     period = ring_period_ps(wave, en + SETTLE_AFTER_ENABLE_PS * 1e-12, fb[0])
@@ -411,17 +415,19 @@ def open_run(env, tuning, fine, ffine_count):
     cycles_to_fb = sum(1 for t in dco if en < t <= fb[0])
     latency = sum(1 for t in dco if restart_fall < t <= fb[0])
     out_delay = (fb[0] - max(t for t in dco if t <= fb[0])) * 1e12
+    q4 = edges(wave, "v(q4)", restart_fall, fb[0])
+    q4_delay = sum(t - max(d for d in dco if d <= t) for t in q4) / len(q4) * 1e12
     source = edges(wave, "v(ref_source)", 0, stop_s, falling=True)
     ref = edges(wave, "v(ref)", 0, stop_s)
     chain = sum(r - s for r, s in zip(ref, source)) / min(len(ref), len(source)) * 1e12
     return {"period_ps": period, "fb_ps": fb[0] * 1e12, "cycles_to_fb": cycles_to_fb, "chain_ps": chain,
-            "latency": latency, "out_delay_ps": out_delay, "cpu_s": cpu}
+            "latency": latency, "out_delay_ps": out_delay, "q4_delay_ps": q4_delay, "cpu_s": cpu}
 
 
 def short_run(env, name, tuning, fine, ffine_count):
     """A code held only until the ring has run a few nanoseconds, for the deck's period alone."""
     fields = base_fields(env, tuning, fine, ffine_count)
-    wave, _, cpu = transistor_deck(env, name, fields, STARTUP_EDGES_PS[:4], SLOPE_STOP_PS)
+    wave, _, cpu = transistor_deck(env, name, fields, STARTUP_EDGES_PS[:RING_EDGES], SLOPE_STOP_PS)
     en = edges(wave, "v(en)", 0, SLOPE_STOP_PS * 1e-12)[0]
     period = ring_period_ps(wave, en + SETTLE_AFTER_ENABLE_PS * 1e-12, SLOPE_STOP_PS * 1e-12)
     return {"period_ps": period, "cpu_s": cpu}
@@ -493,6 +499,51 @@ def closed_run(env, tuning, fine, start_count, opened, predicted_fb_ps):
             "fb_min": divided["count_min"], "fb_max": divided["count_max"],
             "errors": errors, "errors_file": os.path.join(folder, "errors.txt"),
             "spur": spur, "power_mw": power, "cpu_s": cpu}
+
+
+# MODEL FROM THE CLOSED RUN'S START
+
+def model_run(env, closed, opened, band, fine, settled_count, start_count, target_ps):
+    """The loop model from the closed transistor run's start, on the bench's own sweeps and block
+    figures, and its phase-error trajectory against the deck's."""
+    if not os.access(MODEL, os.X_OK):
+        raise BenchError(f"{MODEL} is not built (make model-build)")
+    folder = os.path.join(env["dir"], "model")
+    os.makedirs(folder, exist_ok=True)
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import model as model_bench
+    try:
+        bbpd = model_bench.bbpd_figures(dict(env, dir=folder))
+    except model_bench.BenchError as error:
+        raise BenchError(f"bbpd figures: {error}")
+    blocks = {"fb_delay_ps": opened["out_delay_ps"], "q4_delay_ps": opened["q4_delay_ps"],
+              "latency_extra": opened["latency"] - env["n"], **bbpd}
+    figures_file = os.path.join(folder, "figures.txt")
+    with open(figures_file, "w") as handle:
+        handle.write("".join(f"{name} = {value:.4f}\n" for name, value in blocks.items()))
+
+    errors = closed["errors"]
+    command = [MODEL, "step", "--table", os.path.join(env["dir"], "points_sweep", "points.csv"),
+               "--figures", figures_file, "--n", str(env["n"]), "--band", str(band), "--fine", str(fine),
+               "--ffine", f"{settled_count:.4f}", "--stage", str(START_STAGE),
+               "--step-units", f"{start_count - settled_count:.4f}", "--ref-offset-ps", f"{errors[0]:.2f}",
+               "--cycles", str(len(errors) - 1), "--deck-period-ps", f"{target_ps:.4f}"]
+    text, cpu = run(command, folder, os.path.join(folder, "model.log"))
+    trajectory = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0] == "cycle" and fields[2] == "error_ps":
+            trajectory[int(fields[1])] = float(fields[3])
+    if sorted(trajectory) != list(range(len(errors))):
+        raise BenchError(f"the model printed cycles {sorted(trajectory)}, see {folder}/model.log")
+    model_file = os.path.join(folder, "errors.txt")
+    with open(model_file, "w") as handle:
+        handle.write("".join(f"{trajectory[k]:.3f}\n" for k in range(len(errors))))
+    compared = figures(meas("lock", "compare", closed["errors_file"], model_file,
+                            "--hysteresis-ps", HYSTERESIS_PS))
+    compared["trajectory"] = [trajectory[k] for k in range(len(errors))]
+    compared["bbpd"] = bbpd
+    return compared
 
 
 def main():
@@ -598,6 +649,20 @@ def main():
         print(f"spur_dbc = {closed['spur']['spur_dbc']:.1f}")
         print(f"subspur_dbc = {closed['spur']['subspur_dbc']:.1f}")
         print(f"power_mw = {closed['power_mw']:.2f}")
+
+        # the loop model from the same start
+        try:
+            compared = model_run(env, closed, opened, tuning.band, fine, settled_count, start_count, target_ps)
+        except BenchError as error:
+            print(f"model comparison not made: {error}")
+        else:
+            print("model run phase errors, ps: " + " ".join(f"{e:.1f}" for e in compared["trajectory"]))
+            print(f"bbpd_offset_ps = {compared['bbpd']['bbpd_offset_ps']:.2f}")
+            print(f"limit_cycle_window = {compared['window']:g}")
+            print(f"step_response_ps = {compared['response_ps']:.1f}")
+            print("figures: step_error_pct from the loop model against the closed transistor run, each phase "
+                  "error averaged over one limit-cycle period of the deck and taken against its own last window")
+            print(f"step_error_pct = {compared['step_error_pct']:.1f}")
     except BenchError as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1

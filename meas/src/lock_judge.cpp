@@ -67,6 +67,58 @@ std::vector<double> read_errors(const std::string& path)
     return errors;
 }
 
+int limit_cycle_window(const std::vector<double>& errors_ps, double hysteresis_ps)
+{
+    int side = 0, first = -1, last = -1, changes = 0;
+    for (std::size_t k = 0; k < errors_ps.size(); ++k) {
+        double e = errors_ps[k];
+        int now = e > hysteresis_ps ? 1 : e < -hysteresis_ps ? -1 : 0;
+        if (now == 0)
+            continue;
+        if (side != 0 && now != side) {
+            if (first < 0)
+                first = static_cast<int>(k);
+            last = static_cast<int>(k);
+            ++changes;
+        }
+        side = now;
+    }
+    if (changes < 2)
+        throw Error("fewer than two sign changes, so no limit cycle to average over");
+    return std::max(2, static_cast<int>(std::lround(2.0 * (last - first) / (changes - 1))));
+}
+
+StepComparison compare_steps(const std::vector<double>& deck_ps, const std::vector<double>& model_ps,
+                             double hysteresis_ps)
+{
+    if (deck_ps.size() != model_ps.size())
+        throw Error("the trajectories differ in length");
+    StepComparison result{};
+    result.window = limit_cycle_window(deck_ps, hysteresis_ps);
+    int count = static_cast<int>(deck_ps.size()) - result.window + 1;
+    if (count < 2)
+        throw Error("the trajectories are shorter than two limit-cycle windows");
+
+    auto average = [&](const std::vector<double>& e, int from) {
+        double sum = 0;
+        for (int k = from; k < from + result.window; ++k)
+            sum += e[k];
+        return sum / result.window;
+    };
+    double deck_settled = average(deck_ps, count - 1);
+    double model_settled = average(model_ps, count - 1);
+    for (int k = 0; k < count; ++k) {
+        double deck = average(deck_ps, k) - deck_settled;
+        double model = average(model_ps, k) - model_settled;
+        result.response_ps = std::max(result.response_ps, std::abs(deck));
+        result.difference_ps = std::max(result.difference_ps, std::abs(deck - model));
+    }
+    if (!(result.response_ps > 0))
+        throw Error("the deck trajectory shows no response to compare against");
+    result.error_pct = 100 * result.difference_ps / result.response_ps;
+    return result;
+}
+
 SettleScan scan_settle(const std::vector<TraceRow>& rows, int expected_cycles, int hold_cycles,
                        double ref_period_s)
 {

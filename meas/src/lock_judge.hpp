@@ -27,6 +27,24 @@ ClosedJudgement judge_closed(const std::vector<double>& errors_ps, double bound_
 
 std::vector<double> read_errors(const std::string& path);
 
+// MODEL AGREEMENT
+
+struct StepComparison {
+    double error_pct;   // largest difference of the averaged trajectories over the deck's response
+    double difference_ps;
+    double response_ps;  // largest averaged excursion of the deck from its settled value
+    int window;          // samples in one limit-cycle period of the deck
+};
+
+// Limit-cycle period of a phase-error sequence in samples: twice the mean spacing of its sign
+// changes (counted with hysteresis). Needs two changes.
+int limit_cycle_window(const std::vector<double>& errors_ps, double hysteresis_ps);
+
+// Both trajectories start on the same reference edge. Each is averaged over a sliding window of one
+// limit-cycle period of the deck and taken against its own last window (its settled value).
+StepComparison compare_steps(const std::vector<double>& deck_ps, const std::vector<double>& model_ps,
+                             double hysteresis_ps);
+
 // SETTLING RUN
 
 struct TraceRow {

@@ -31,7 +31,8 @@ const char* usage =
     "  isf WAVE KICKS.csv ISF.csv --from T --to T [--level V]\n"
     "  phase-noise ISF.csv NOISE.csv --carrier F --low F --high F\n"
     "  lock closed ERRORS --kick-ps K --drift-ps D [--hysteresis-ps H]\n"
-    "  lock settle TRACE --cycles C --hold H [--ref-period S]\n";
+    "  lock settle TRACE --cycles C --hold H [--ref-period S]\n"
+    "  lock compare DECK_ERRORS MODEL_ERRORS [--hysteresis-ps H]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -164,7 +165,19 @@ int phase_noise_command(int argc, char** argv)
 
 int run_lock(int argc, char** argv)
 {
-    auto args = parse(argc, argv, 2, {"kick-ps", "drift-ps", "hysteresis-ps", "cycles", "hold", "ref-period"}, {});
+    std::set<std::string> options{"kick-ps", "drift-ps", "hysteresis-ps", "cycles", "hold", "ref-period"};
+    if (argc > 2 && std::string(argv[2]) == "compare") {
+        auto args = parse(argc, argv, 3, options, {});
+        auto result = compare_steps(read_errors(args.positional[1]), read_errors(args.positional[2]),
+                                    args.value("hysteresis-ps", 2.0));
+        print("step_error_pct", result.error_pct);
+        print("difference_ps", result.difference_ps);
+        print("response_ps", result.response_ps);
+        print("window", result.window);
+        return 0;
+    }
+
+    auto args = parse(argc, argv, 2, options, {});
     const auto& form = args.positional[0];
 
     if (form == "closed") {
@@ -192,7 +205,7 @@ int run_lock(int argc, char** argv)
         return 0;
     }
 
-    throw UsageError("lock takes closed or settle, not '" + form + "'");
+    throw UsageError("lock takes closed, settle or compare, not '" + form + "'");
 }
 
 int run(int argc, char** argv)

@@ -1,3 +1,4 @@
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <map>
@@ -182,6 +183,63 @@ void test_swing()
     CHECK_THROWS(judge_closed(e, 1, hysteresis));
 }
 
+// MODEL AGREEMENT
+
+void test_window()
+{
+    std::vector<double> square{10, 12, -10, -12, 10, 12, -10, -12, 10, 12};
+    CHECK(limit_cycle_window(square, hysteresis) == 4);
+    std::vector<double> six{10, 12, 14, -10, -12, -14, 10, 12, 14, -10, -12, -14};
+    CHECK(limit_cycle_window(six, hysteresis) == 6);
+    CHECK(limit_cycle_window(negate(six), hysteresis) == 6);
+    CHECK_THROWS(limit_cycle_window(ramp(-20, 10, 8, 0), hysteresis));
+}
+
+void test_compare()
+{
+    auto deck = bang_bang(20, drift, ki, 13);
+    int window = limit_cycle_window(deck, hysteresis);
+
+    // a constant offset is taken out by each trajectory's own settled value
+    std::vector<double> shifted = deck;
+    for (double& e : shifted)
+        e += 7;
+    auto same = compare_steps(deck, shifted, hysteresis);
+    CHECK_NEAR(same.error_pct, 0, 1e-9);
+    CHECK(same.window == window);
+    CHECK(same.response_ps > 10);
+
+    // twice the response about the same settled value
+    double settled = 0;
+    for (std::size_t k = deck.size() - window; k < deck.size(); ++k)
+        settled += deck[k] / window;
+    std::vector<double> doubled;
+    for (double e : deck)
+        doubled.push_back(settled + 2 * (e - settled));
+    CHECK_NEAR(compare_steps(deck, doubled, hysteresis).error_pct, 100, 1e-9);
+
+    // a known difference, early in the run and in the middle
+    for (std::size_t at : {std::size_t(0), std::size_t(4)}) {
+        std::vector<double> bumped = deck;
+        for (std::size_t k = at; k < at + window; ++k)
+            bumped[k] += 6;
+        auto result = compare_steps(deck, bumped, hysteresis);
+        CHECK_NEAR(result.difference_ps, 6, 1e-9);
+        CHECK_NEAR(result.error_pct, 600 / result.response_ps, 1e-9);
+    }
+
+    // mirrored step
+    auto mirrored = compare_steps(negate(deck), negate(shifted), hysteresis);
+    CHECK_NEAR(mirrored.error_pct, 0, 1e-9);
+    CHECK_NEAR(mirrored.response_ps, same.response_ps, 1e-9);
+
+    std::vector<double> shorter(deck.begin(), deck.end() - 1);
+    CHECK_THROWS(compare_steps(deck, shorter, hysteresis));
+    CHECK_THROWS(compare_steps(ramp(-20, 10, 8, 0), ramp(-20, 10, 8, 0), hysteresis));
+    std::vector<double> brief(deck.begin(), deck.begin() + 4);
+    CHECK_THROWS(compare_steps(brief, brief, hysteresis));
+}
+
 // TRACES
 
 std::vector<TraceRow> trace(int cycles, int rise, int fall = -1)
@@ -341,6 +399,23 @@ void test_command()
     CHECK(scan["held"] == 0);
     CHECK(scan["lock_cycle"] == 121);
 
+    std::string model = scratch + "/errors_model.txt";
+    text.clear();
+    for (double e : bang_bang(20, -drift, ki, 10))
+        text += std::to_string(e + 5) + "\n";
+    write(model, text);
+    auto compared = run("lock compare " + converging + " " + model, code);
+    CHECK(code == 0);
+    CHECK(std::abs(compared["step_error_pct"]) < 1e-3);
+    CHECK(compared["window"] >= 2);
+    auto apart = run("lock compare " + converging + " " + dead, code);
+    CHECK(code == 0);
+    CHECK(apart["step_error_pct"] > 50);
+    run("lock compare " + converging + " " + scratch + "/errors_good.txt", code);
+    CHECK(code != 0);
+    run("lock compare " + converging, code);
+    CHECK(code != 0);
+
     run("lock closed " + dead, code);
     CHECK(code != 0);
     run("lock settle " + scratch + "/no_such_trace.txt --cycles 200 --hold 24", code);
@@ -366,6 +441,8 @@ int main(int argc, char** argv)
     test_drift_with_noise();
     test_diverging();
     test_swing();
+    test_window();
+    test_compare();
     test_settle_scan();
     test_files();
     test_command();
