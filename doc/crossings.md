@@ -1,0 +1,82 @@
+# Crossing runs
+
+The specification's corners pair slow devices with heat and low supply, and fast devices with cold and high supply. The ranges (1.2 V ± 5%, −40 to 125 °C) also allow the other pairings, so we run each block's shortest bench once at four crossings. They are corners of benches/crossings.toml, which lies outside signoff/, so CI does not run them.
+
+| Crossing | Devices | Supply | Temperature | Resistors, capacitors, bipolars |
+|---|---|---|---|---|
+| ss_cold | ss | 1.14 V | −40 °C | wcs |
+| ff_hot_low | ff | 1.14 V | 125 °C | bcs |
+| ss_bcs | ss | 1.14 V | 125 °C | bcs |
+| ff_wcs | ff | 1.26 V | −40 °C | wcs |
+
+The benches are those of signoff/pll.toml, and the configuration repeats the project rows of the block benches and the two oscillator range rows. Each run is one bench at one crossing on the schematic, with junction areas and estimated wire loads and nominal devices:
+
+```
+signoff sim benches/crossings.toml BENCH --corner CROSSING
+```
+
+CPU time is the user and system time of that command from /usr/bin/time, one run at a time.
+
+## Prescaler clock
+
+The prescaler bench runs its clock about 20% above the fastest dco band of the corner, and a slow clock where leakage is highest. At the crossings the fast clock is scaled by the FO4 delay of a 0.5/1 um inverter, taken from a scratch run of one fanout-of-four stage at each corner:
+
+| Corner | FO4 delay | Fast clock | Slow clock |
+|---|---|---|---|
+| tt | 72.7 ps | 1.2 GHz | |
+| ss | 101.7 ps | 0.85 GHz | 300 MHz |
+| ff | 52.8 ps | 1.8 GHz | |
+| ss_cold | 99.6 ps | 0.95 GHz | |
+| ff_hot_low | 66.7 ps | 1.45 GHz | 100 MHz |
+
+ff at 125 °C leaks most, so its slow run goes down to 100 MHz, below the lowest oscillator frequency of any corner (110.3 MHz at ss). ss_bcs and ff_wcs take the clocks of ss and ff.
+
+## Results
+
+Every row held at every crossing that was run, so nothing was mended. The figures of the specification's corners are those in the README.
+
+### prescaler
+
+| Crossing | Clocks | count_errors | restart_errors | q4_errors | restart_latency_cycles | CPU |
+|---|---|---|---|---|---|---|
+| ss_cold | 0.95 GHz | 0 | 0 | 0 | 21 | 219 s |
+| ff_hot_low | 1.45 GHz and 100 MHz | 0 | 0 | 0 | 21 | 248 s |
+
+Every restart at both crossings gave a latency of exactly N.
+
+### bbpd
+
+| Crossing | sign_errors | offset_ps | aperture_ps | clk_to_early_ns | CPU |
+|---|---|---|---|---|---|
+| ss_cold | 0 | 1.920 | 2.129 | 0.529 | 92 s |
+| ff_hot_low | 0 | 1.266 | 0.117 | 0.344 | 83 s |
+
+The aperture at ss_cold is four times that at ss (0.488 ps), and its cause was not looked into. It stays well inside the ±5 ps of the sign run.
+
+### dcc
+
+| Crossing | range_350_pct | range_525_pct | dec 45%, chop 0 and 1 | dec 55%, chop 0 and 1 | cmp_resolution_mv | CPU |
+|---|---|---|---|---|---|---|
+| ss_cold | 12.13 | 18.17 | 0, 0 | 1, 1 | 0.01 | 143 s |
+| ff_hot_low | 11.01 | 16.49 | 0, 0 | 1, 1 | 0.2 | 158 s |
+| ss_bcs | 14.60 | 22.03 | 0, 0 | 1, 1 | 0.01 | 134 s |
+| ff_wcs | 8.12 | 12.16 | 0, 0 | 1, 1 | 0.1 | 153 s |
+
+The smallest range is at ff_wcs, as at ff, where the trim acts through the fastest gates.
+
+### div2 and ckbuf
+
+| Crossing | quad_error_deg | CK duty from 50% | DQS90 duty from 50% | CK rise, fall at the far end | CPU |
+|---|---|---|---|---|---|
+| ss_cold | 0.302 | 49.93% | 49.85% | 606, 556 ps | 20 s |
+| ff_hot_low | 0.247 | 49.83% | 49.79% | 428, 410 ps | 21 s |
+| ss_bcs | 0.294 | 49.86% | 49.80% | 464, 418 ps | 21 s |
+| ff_wcs | 0.127 | 49.84% | 49.82% | 560, 539 ps | 15 s |
+
+The far-end edges are slowest at the two wcs crossings, where the tree's rppd is highest.
+
+## Not run
+
+- The prescaler and bbpd at ss_bcs and ff_wcs. Their decks hold no kit resistor or capacitor, so these runs would repeat the ss and ff runs exactly.
+- The dco, whose circuit is being redesigned.
+- Mismatch, at any crossing.
