@@ -1,0 +1,132 @@
+#include "judge.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace logic {
+
+// LOCK
+
+int lock_rise(const std::vector<bool>& lock, int from, int hold)
+{
+    int size = static_cast<int>(lock.size());
+    from = std::max(from, 0);
+    for (int k = from; k + hold <= size; ++k) {
+        bool rises = lock[k] && (k == from || !lock[k - 1]);
+        if (rises && held(lock, k, k + hold))
+            return k;
+    }
+    return -1;
+}
+
+bool held(const std::vector<bool>& lock, int from, int to)
+{
+    if (from < 0 || to > static_cast<int>(lock.size()) || from >= to)
+        return false;
+    return std::all_of(lock.begin() + from, lock.begin() + to, [](bool high) { return high; });
+}
+
+int first_drop(const std::vector<bool>& lock, int from)
+{
+    for (int k = std::max(from, 0); k < static_cast<int>(lock.size()); ++k)
+        if (!lock[k])
+            return k;
+    return -1;
+}
+
+// PERIOD STEPS
+
+StepVerdict period_steps(const std::vector<double>& fb_ps, const std::vector<bool>& early,
+                         const std::vector<double>& drift_ps, int n, int lag, double tolerance_ps)
+{
+    if (fb_ps.size() != early.size() || fb_ps.size() != drift_ps.size())
+        throw std::invalid_argument("period_steps: sequences of different length");
+    if (n <= 0 || lag < 2)
+        throw std::invalid_argument("period_steps: N must be positive and the lag at least 2");
+    StepVerdict verdict;
+    int size = static_cast<int>(fb_ps.size());
+    for (int j = 0; j + lag < size; ++j) {
+        int k = j + lag;
+        if (!std::isfinite(fb_ps[k]) || !std::isfinite(fb_ps[k - 1]) || !std::isfinite(fb_ps[k - 2]))
+            continue;
+        double period = (fb_ps[k] - fb_ps[k - 1]) / n;
+        double before = (fb_ps[k - 1] - fb_ps[k - 2]) / n;
+        double change = period - before - drift_ps[k];
+        // early: the ring was fast, so its period must not fall
+        double against = early[j] ? -change : change;
+        ++verdict.checked;
+        if (against > tolerance_ps) {
+            ++verdict.wrong;
+            if (against > verdict.worst_ps) {
+                verdict.worst_ps = against;
+                verdict.worst_cycle = k;
+            }
+        }
+    }
+    return verdict;
+}
+
+// KICK WINDOW
+
+std::vector<Kick> find_kicks(const std::vector<Sample>& trace, int start_base, int threshold)
+{
+    std::vector<Kick> kicks;
+    int base = start_base;
+    bool open = false;
+    Kick current{};
+    for (const Sample& sample : trace) {
+        int offset = sample.ffine - base;
+        int sign = offset >= threshold ? 1 : offset <= -threshold ? -1 : 0;
+        if (open && sign != current.sign) {
+            current.end_ps = sample.t_ps;
+            kicks.push_back(current);
+            open = false;
+        }
+        if (sign == 0)
+            base = sample.ffine;
+        else if (!open) {
+            current = Kick{sample.t_ps, sample.t_ps, sign};
+            open = true;
+        }
+    }
+    return kicks;
+}
+
+KickVerdict judge_kicks(const std::vector<Kick>& kicks, const std::vector<double>& q4_ps,
+                        const std::vector<double>& ref_ps, double delay_ps, int limit_q4)
+{
+    constexpr double slack_ps = 0.5;
+    KickVerdict verdict;
+    for (const Kick& kick : kicks) {
+        if (kick.end_ps <= kick.start_ps)
+            throw std::invalid_argument("judge_kicks: a kick that ends before it starts");
+        (kick.sign > 0 ? verdict.up : verdict.down) += 1;
+        double from = kick.start_ps - delay_ps - slack_ps;
+        double to = kick.end_ps - delay_ps - slack_ps;
+        int cycles = static_cast<int>(std::count_if(q4_ps.begin(), q4_ps.end(),
+                                                    [&](double t) { return t >= from && t < to; }));
+        verdict.longest_q4 = std::max(verdict.longest_q4, cycles);
+        if (cycles > limit_q4)
+            ++verdict.too_long;
+        if (std::any_of(ref_ps.begin(), ref_ps.end(),
+                        [&](double t) { return t > kick.start_ps && t < kick.end_ps; }))
+            ++verdict.straddling;
+    }
+    return verdict;
+}
+
+// WORST CASE
+
+void keep_worst(Worst& worst, double value, const std::string& name)
+{
+    if (!std::isfinite(value))
+        throw std::invalid_argument("keep_worst: " + name + " is not a number");
+    if (!worst.any || value > worst.value) {
+        worst.value = value;
+        worst.name = name;
+        worst.any = true;
+    }
+}
+
+}  // namespace logic

@@ -1,0 +1,74 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace logic {
+
+// LOCK
+
+// First cycle from which lock stays high for hold cycles, or -1
+int lock_rise(const std::vector<bool>& lock, int from, int hold);
+
+// lock high at every cycle of [from, to)
+bool held(const std::vector<bool>& lock, int from, int to);
+
+// First cycle at or after from with lock low, or -1
+int first_drop(const std::vector<bool>& lock, int from);
+
+// PERIOD STEPS
+// The mean oscillator period of reference cycle k is the time between the fb edges nearest
+// ref edges k - 1 and k, over N. A decision early[j] (fb ahead, the ring fast) must not shorten
+// the period of cycle j + lag against cycle j + lag - 1 by more than the tolerance. drift_ps
+// is the natural period change the bench applied in each cycle, which is taken out first.
+struct StepVerdict {
+    int checked = 0;
+    int wrong = 0;
+    int worst_cycle = -1;
+    double worst_ps = 0.0;   // largest period change against its decision
+};
+
+StepVerdict period_steps(const std::vector<double>& fb_ps, const std::vector<bool>& early,
+                         const std::vector<double>& drift_ps, int n, int lag, double tolerance_ps);
+
+// KICK WINDOW
+// A trace of the fine-fine count as the ring sees it, with every rising q4 and ref edge.
+struct Sample {
+    double t_ps;
+    int ffine;
+};
+
+struct Kick {
+    double start_ps;
+    double end_ps;
+    int sign;                // +1 when the kick adds enables (ring faster)
+};
+
+// Intervals where the count stands at least threshold away from the running base. The base
+// follows the count wherever it lies closer than the threshold.
+std::vector<Kick> find_kicks(const std::vector<Sample>& trace, int start_base, int threshold);
+
+struct KickVerdict {
+    int up = 0;
+    int down = 0;
+    int too_long = 0;        // kicks longer than the q4 limit
+    int straddling = 0;      // kicks that hold a ref edge
+    int longest_q4 = 0;
+};
+
+// The length of a kick counts the q4 rising edges from its start to its end. delay_ps is the
+// delay from a logic edge to the ring, taken off the kick's times to meet the q4 edges.
+KickVerdict judge_kicks(const std::vector<Kick>& kicks, const std::vector<double>& q4_ps,
+                        const std::vector<double>& ref_ps, double delay_ps, int limit_q4);
+
+// WORST CASE
+struct Worst {
+    double value = 0.0;
+    std::string name;
+    bool any = false;
+};
+
+// Larger is worse.
+void keep_worst(Worst& worst, double value, const std::string& name);
+
+}  // namespace logic
