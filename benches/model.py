@@ -86,6 +86,7 @@ class Points:
     def __init__(self, env):
         self.env = env
         self.periods = {}
+        self.probes = {}
         self.runs = 0
         self.pace = None
 
@@ -125,6 +126,9 @@ class Points:
             handle.write("tier,band,fine,ffine,period_ps,duty_pct\n")
             for (band, fine, ffine), period in sorted(self.periods.items()):
                 handle.write(f"point,{band},{fine},{ffine},{period:.4f},50\n")
+            # the model places the bands that only the searches visit from these
+            for (band, fine, ffine), period in sorted(self.probes.items()):
+                handle.write(f"probe,{band},{fine},{ffine},{period:.4f},50\n")
 
 
 def quadratic(points):
@@ -166,7 +170,8 @@ def sweep_codes(band, fine, half, counts):
 
 def dco_points(env):
     points = Points(env)
-    placed = operating_codes(points.measure(probe_codes(), keep=False))
+    points.probes = points.measure(probe_codes(), keep=False)
+    placed = operating_codes(points.probes)
     wanted = []
     for n, (band, fine) in placed.items():
         wide = n == JITTER_N
@@ -482,8 +487,6 @@ def main():
             print(f"phase noise from {noise[2]}")
         else:
             print("no phase-noise estimate at this corner: rj_ps is not printed and the transfer runs without noise")
-        print("lock time from the override start in acquisition, 0.3% off frequency, because the searches "
-              "are not in the logic yet")
         print(run(command, env["dir"], "model.log").strip())
     except BenchError as error:
         print(f"model bench: {error}", file=sys.stderr)
