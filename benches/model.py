@@ -86,6 +86,7 @@ class Points:
     def __init__(self, env):
         self.env = env
         self.periods = {}
+        self.duties = {}
         self.probes = {}
         self.runs = 0
         self.pace = None
@@ -111,7 +112,9 @@ class Points:
                 if line.startswith("#") or line.startswith("tier"):
                     continue
                 fields = line.strip().split(",")
-                measured[(int(fields[1]), int(fields[2]), int(fields[3]))] = float(fields[4])
+                code = (int(fields[1]), int(fields[2]), int(fields[3]))
+                measured[code] = float(fields[4])
+                self.duties.setdefault(code, float(fields[5]))
         missing = [code for code in codes if code not in measured]
         if missing:
             raise BenchError(f"dco points gave no period for {missing}")
@@ -125,10 +128,10 @@ class Points:
             handle.write(f"# dco points of the model bench, corner {self.env['corner']}\n")
             handle.write("tier,band,fine,ffine,period_ps,duty_pct\n")
             for (band, fine, ffine), period in sorted(self.periods.items()):
-                handle.write(f"point,{band},{fine},{ffine},{period:.4f},50\n")
+                handle.write(f"point,{band},{fine},{ffine},{period:.4f},{self.duties[(band, fine, ffine)]:.3f}\n")
             # the model places the bands that only the searches visit from these
             for (band, fine, ffine), period in sorted(self.probes.items()):
-                handle.write(f"probe,{band},{fine},{ffine},{period:.4f},50\n")
+                handle.write(f"probe,{band},{fine},{ffine},{period:.4f},{self.duties[(band, fine, ffine)]:.3f}\n")
 
 
 def quadratic(points):
