@@ -6,12 +6,17 @@ The loop model is an event-driven C++17 simulation of the closed abbey-strobe lo
 - The prescaler counts rising oscillator edges through the 4/5 stage, the swallow counter and the program counter, with `cal`, `restart` and the measured delays from the clock edge to `fb` and to `q4`.
 - The bbpd is an arbiter between the rising `ref` and `fb` edges. `early` is 1 when `fb` rose first by more than the measured offset and is still high at the `ref` edge. Inside the measured aperture the decision is a seeded coin. `early` changes the measured delay after the falling `ref` edge.
 - The code lines reach the blocks 200 ps after the logic's clock edge. This delay is assumed, because no netlist of the logic exists yet.
+- `ck_mon` toggles at every rising oscillator edge, so the logic's frequency check counts CK.
+- The dcc is represented by its decision only: `dcc_dec` is 1 when `dtrim` is at or above a flip code (0 unless the corner gives `dcc_flip_code`). The trim search takes the same number of cycles wherever the flip lies, and lock waits for it.
+- Registers are written through the serial port (`sclk` at 50 MHz, a 16-bit frame W, A6..A0, D7..D0 for each register that changed, `csb` high for one period between frames), and N is written last because that write restarts the sequence.
 
 Because the model is the logic itself plus measured block figures, one description of the loop serves the model bench, the loop bench's comparison run and the logic bench.
 
 ## Oscillator table
 
-The model reads rows of `tier,band,fine,ffine,period_ps,duty_pct` in any tier, either the `--points` output of benches/dco.py or the whole table of `make dco`. For each band it takes the fine sweep at the fine-fine count that most rows share, and the fine-fine sweep at the fine code that most of the other rows share. A band without both sweeps is left out.
+The model reads rows of `tier,band,fine,ffine,period_ps,duty_pct`, either the `--points` output of benches/dco.py or the whole table of `make dco`. For each band it takes the fine sweep at the fine-fine count that most rows share, and the fine-fine sweep at the fine code that most of the other rows share. Rows of tier `probe` only place their band.
+
+- A band without both sweeps is visited only by the searches. Its period at fine 32 and fine-fine 32 is interpolated in the band between the swept bands and the probe rows, and it takes the mean fine and fine-fine slopes of the swept bands.
 
 - Between measured codes a sweep is interpolated linearly. Outside them it continues from the end code with the least-squares slope of the whole sweep, never with a line through its two ends.
 - The fine-fine sweep is applied as a shift that does not depend on the fine code. The model bench measures it at each operating fine code, where the loop runs.
@@ -25,8 +30,8 @@ The phase noise of the free-running ring is given as two coefficients, L(f)·f²
 
 | Figure | Definition |
 |---|---|
-| `lock_time_us` | Worst time from reset release to the rising `lock`, over N = 14 to 21 and 4 seeded reference phases each, where `lock` must then hold for 24 cycles. A run that does not lock within 1,000 cycles counts with its whole length. |
-| `bandwidth_mhz` | Worst over N of the −3 dB point of the jitter transfer from `ref` to `fb`. The reference is phase-modulated by a tone whose amplitude is the rms bbpd phase error of the locked loop, and the tone in `fb` is fitted by least squares at 13 frequencies from 0.1 to 11 MHz. The point is interpolated in log frequency where the gain first falls below 1/√2. |
+| `lock_time_us` | Worst time from reset release to the rising `lock`, over N = 14 to 21 and 4 seeded reference phases each, where `lock` must then hold for 24 cycles. The registers (N, R and `m_acq`) are written at reset release, so the time holds the searches, the trim search and about 1 µs of frames. A run that does not lock within 1,000 cycles counts with its whole length. |
+| `bandwidth_mhz` | Worst over N of the −3 dB point of the jitter transfer from `ref` to `fb`. The reference is phase-modulated by a tone whose amplitude is the rms bbpd phase error of the locked loop, and the tone in `fb` is fitted by least squares at 13 frequencies from 0.1 to 11 MHz, over at least 20 tone periods. The point is the highest frequency at which the gain still reaches 1/√2, interpolated in log frequency toward the next point, because the slow wander of some limit cycles pulls single low-frequency points under it. |
 | `rj_ps` | rms time error of the CK rising edges (every second oscillator edge) from 10 kHz to 12.5 MHz at N = 21, with the oscillator noise on. It comes from a Hann-windowed periodogram of 2^18 edges (1 ms) after a straight line is removed. |
 | `limit_cycle_ps` | The same integral with the noise off, which is the bang-bang limit cycle alone. |
 
@@ -34,7 +39,9 @@ The phase noise of the free-running ring is given as two coefficients, L(f)·f²
 
 The transfer at each N starts from the first of four seeded runs that locks. Its rms phase error is taken over 1,000 cycles with the usual loss-of-lock checks, and an N whose lock falls in that time is left out and counted in `bandwidth_unlocked_n`. Under the tone the transfer runs then set `lol_run` to 63 and `freq_tol` to 7, because a long run of equal decisions at a low tone frequency would otherwise restart the loop, which a transfer measurement cannot follow. These fields do not enter the loop's dynamics.
 
-The searches are not in the logic yet, so every run starts under override: band, fine and fine-fine from the table for a period 0.3% off the target (the residue that the fine FLL may leave, alternating in sign with the seed), in acquisition, with one open cycle. `m_acq` is set to P − 1 (at most 4) and R to the whole number of fine-fine units in the measured fine step. Once the searches are in, lock time will be taken from reset without override.
+Every run starts from reset through the searches. `m_acq` is set to P − 1 (at most 4) and R to the whole number of fine-fine units in the measured fine step of the band that the table gives for the target, at most 31. The figures command prints the band each run locked in, and `unswept_lock_runs` counts the runs that locked in a band without sweeps.
+
+A write of N does not stop a band search that is under way (doc/failures/logic-rerun-during-search.md), so an override start is written only after the searches have locked.
 
 ## Build and test
 
@@ -42,11 +49,11 @@ The searches are not in the logic yet, so every run starts under override: band,
 
 | Test | Known answer |
 |---|---|
-| dco | periods at measured codes, interpolation across a graded fine tier, the least-squares slope outside the sweep, the code for a period, and garbled, short or out-of-range rows that must fail |
+| dco | periods at measured codes, interpolation across a graded fine tier, the least-squares slope outside the sweep, the code for a period, a band placed between a swept band and a probe row, and garbled, short or out-of-range rows that must fail |
 | prescaler | N edges a frame for N = 14 to 21 with S sub-cycles of 5, q4 at exactly a quarter of the clock with `cal`, the first `fb` edge N plus the latency after `restart`, a forced modulus |
 | bbpd | early for `fb` ahead of the offset and not behind it, in both signs of the lead and of the offset, a coin inside the aperture only, the sign of the phase error |
 | jitter | a tone in and out of the band, white samples, a ramp removed, the phase-noise integral worked by hand, the white period error against √(L·f²/f0³), and the edge jitter of a free-running ring against the integral of its own phase-noise curve |
-| loop | the period of a held code on CK, lock at N = 21 from 0.3% off, loss of lock on a wrong divide ratio and on a stopped reference, no lock with a fine-fine tier of the wrong sign, a small frequency step absorbed in lock, a band code that is not one-hot |
+| loop | the period of a held override code on CK, lock at N = 21 from reset, a slip of one oscillator period a cycle with the prescaler forced to N − 1, loss of lock on a stopped reference and its return, no lock with a fine-fine tier of the wrong sign, a small frequency step absorbed in lock, band 12 kept by the searches for 1905 ps |
 
 ## Library
 
@@ -56,7 +63,7 @@ The logic bench and the loop bench can use the model through `loop.hpp`.
 |---|---|
 | `Corner` | the dco table (`DcoTable`), `PrescalerFigures`, `BbpdFigures`, `PhaseNoise` and the code delay; `read_corner(table, figures)` fills it from the two files that the model bench writes |
 | `Loop(corner, seed)` | a loop in reset; the seed sets the bbpd coin and the oscillator noise |
-| `write(Registers)` | writes register fields by name (`Registers::set("n", 18)`), before `start()` or while running |
+| `write(Registers, rerun)` | writes register fields by name (`Registers::set("n", 18)`) through the serial port, before `start()` (sent at reset release) or while running; with `rerun` false N is not written and the sequence goes on |
 | `start(first_ref_ps)` | holds reset for two reference cycles and releases it a quarter cycle after a falling `ref` edge |
 | `cycle()`, `run(n)` | runs one or n reference cycles and returns a `CycleRecord` each: time of the `ref` edge, phase error (`ref` minus the nearest `fb` edge, ps), the decision, and the code lines and `lock` after the logic has acted on the edge |
 | `ref_gap(n)` | the next n rising `ref` edges are missing |
@@ -65,6 +72,7 @@ The logic bench and the loop bench can use the model through `loop.hpp`.
 | `ref_step(ps)`, `ref_modulation(ps, hz)` | a reference phase step, or a sinusoidal reference phase modulation |
 | `align_after_restart(ps)` | places `ref` this far behind the first `fb` edge after `restart` falls |
 | `record_ck(true)`, `ck_edges()` | CK edge times for jitter |
+| `ctrl()` | the adapter of the Verilated pll_ctrl, with `sdo()` for reading registers |
 
 ## Commands
 
@@ -83,7 +91,7 @@ The figures file holds `name = number` lines: `fb_delay_ps`, `q4_delay_ps`, `lat
 
 ### Closed-run start
 
-The loop bench runs the model from the same start as its closed transistor run and compares the two phase-error trajectories:
+The loop bench runs the model from the same start as its closed transistor run and compares the two phase-error trajectories. The model first locks through the searches, then writes the override and places `ref` behind the first `fb` edge after `restart`:
 
 ```
 strobe-model step --table T --figures F --n 21 --band 14 --fine 33 --ffine 31.40 \
@@ -111,11 +119,11 @@ Each cycle prints `cycle K error_ps E early D fine F ffine G lock L`, where E is
 1. Four dco points: band 11 at fine 16 and 48 for the fine slope, which the keepers make the same in every band, and bands 7 and 15 at fine 32. A quadratic in the band places each target period of N = 14 to 21 in a band and a fine code.
 2. One points run for every N: the fine codes within 1 of its code at fine-fine 32, and fine-fine 16 and 48 at its code (fine-fine 16, 24, 40 and 48 at N = 21). A target more than one fine code past its sweep moves the sweep in one more run. That makes 42 points in all, or 47 with the extra run.
 
-The time step of a dco points run follows its fastest code, and it moves every period of the run by up to 1% (band 10, fine 16 read 2869.6 ps in a run that held band 13 and 2894.1 ps in a run of band 10 alone). The table therefore holds only the runs of step 2, and an extra run repeats the fastest code of the first one so that it takes the same step. The probe points only place the sweeps.
+The time step of a dco points run follows its fastest code, and it moves every period of the run by up to 1% (band 10, fine 16 read 2869.6 ps in a run that held band 13 and 2894.1 ps in a run of band 10 alone). The table therefore takes its sweeps from the runs of step 2 only, and an extra run repeats the fastest code of the first one so that it takes the same step. The probe points go into the table as rows of tier `probe`, which only place the bands that the searches visit.
 3. The prescaler at N = 21 on a 525 MHz clock: the delays from the clock edge to `fb` and to `q4`, and the clock edges from `restart` falling to the first `fb` edge.
 4. The bbpd flip search: offset and aperture by bisection to 0.08 ps, and the delay from the falling `ref` edge to `early`.
 5. `strobe-model figures` with the table and figures it wrote (model_table.csv and model_figures.txt in its run folder).
 
 At tt the phase-noise coefficients come from benches/osc_noise.py when it is present, or from `--pn-white` and `--pn-flicker` when the bench is run by hand. Without them `rj_ps` is not printed, and the transfer runs with the limit cycle alone, which gives a smaller tone and so a wider bandwidth than with noise.
 
-`make model CORNER=tt` runs the bench through `signoff sim` and keeps its output in build/model/result_tt.txt. `make model N=18 STEP=19` then locks at N = 18, writes N = 19 in lock and records the trajectory (phase error, codes, period and `lock` each cycle) in build/model/step_18_19_tt.csv, with a short result in build/model/step_18_19_tt.txt: the cycles at which lock fell and returned, the settling time and the largest phase error. Until the searches are in the logic, a new N that needs another band never relocks, because nothing but the searches moves the band.
+`make model CORNER=tt` runs the bench through `signoff sim` and keeps its output in build/model/result_tt.txt. `make model N=18 STEP=19` then locks at N = 18, writes N = 19 in lock and records the trajectory (phase error, codes, period and `lock` each cycle) in build/model/step_18_19_tt.csv, with a short result in build/model/step_18_19_tt.txt: the cycles at which lock fell and returned, the settling time and the largest phase error. The write of the new N restarts the searches, as it does on the chip.
