@@ -189,8 +189,14 @@ DcoTable::DcoTable(const std::vector<DcoRow>& rows)
 
 double DcoTable::unswept_ps(int band, double fine, double ffine) const
 {
-    if (anchors_.size() < 2)
-        throw Error("dco table: band " + std::to_string(band) + " has no sweeps and fewer than two bands place it");
+    if (anchors_.size() < 2) {
+        // One band alone: the others lie a coarse step apart, taken as the plan's fine span of 1.6
+        // coarse steps. This only lets the searches run before an override start.
+        double coarse_ps = 63 * mean_fine_ps_ / 1.6;
+        const auto& [swept, at] = *anchors_.begin();
+        return at + (swept - band) * coarse_ps + (fine - 32) * mean_fine_ps_ + (ffine - 32) * mean_ffine_ps_ +
+               shift_ps;
+    }
     auto high = anchors_.upper_bound(band);
     if (high == anchors_.begin())
         ++high;

@@ -487,7 +487,11 @@ int command_step(const Options& options)
     Loop loop(corner, seed);
     loop.write(search_registers(corner, n));
     loop.start(first_ref_ps(seed));
-    run_to_lock(loop);
+    for (int k = 0; k < lock_cycles_max; ++k) {
+        const Codes& codes = loop.cycle().codes;
+        if (codes.lock || codes.cal_fail)
+            break;
+    }
     loop.write(start_registers(corner, n, start, stage));
     loop.align_after_restart(lead_ps);
 
@@ -495,7 +499,7 @@ int command_step(const Options& options)
     int guard = 0;
     double aligned = 0;
     int lock_cycle = -1, held = 0;
-    for (int k = 0; k < cycles;) {
+    for (int k = 0; k <= cycles;) {
         const CycleRecord& r = loop.cycle();
         if (k == 0) {
             if (!(std::abs(r.error_ps - lead_ps) <= 1.0)) {
@@ -514,7 +518,7 @@ int command_step(const Options& options)
     }
     std::printf("aligned_ref_ps = %.1f\n", aligned);
     std::printf("lock_cycle = %d\n", lock_cycle);
-    std::printf("held_to_end = %d\n", lock_cycle >= 0 && held == cycles - lock_cycle ? 1 : 0);
+    std::printf("held_to_end = %d\n", lock_cycle >= 0 && held == cycles + 1 - lock_cycle ? 1 : 0);
     return 0;
 }
 

@@ -102,8 +102,10 @@ int main(int argc, char** argv)
         CHECK(placed.code_for(fine_curve(33)).band == 14);
     }
 
+    // A band beside a lone swept band lies a coarse step of 63 fine steps over 1.6 away.
+    CHECK_NEAR(table.period_ps(13, 32, 32) - table.period_ps(14, 32, 32), 63 * table.fine_step_ps(14) / 1.6, 1e-9);
+
     // bad input
-    CHECK_THROWS(table.period_ps(13, 32, 32));
     CHECK_THROWS(table.code_for(100.0));
     CHECK_THROWS(table.code_for(fine_curve(36) + 4 * slope));
     CHECK_THROWS(DcoTable({{14, 32, 32, 1900.0}}));

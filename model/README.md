@@ -16,7 +16,7 @@ Because the model is the logic itself plus measured block figures, one descripti
 
 The model reads rows of `tier,band,fine,ffine,period_ps,duty_pct`, either the `--points` output of benches/dco.py or the whole table of `make dco`. For each band it takes the fine sweep at the fine-fine count that most rows share, and the fine-fine sweep at the fine code that most of the other rows share. Rows of tier `probe` only place their band.
 
-- A band without both sweeps is visited only by the searches. Its period at fine 32 and fine-fine 32 is interpolated in the band between the swept bands and the probe rows, and it takes the mean fine and fine-fine slopes of the swept bands.
+- A band without both sweeps is visited only by the searches. Its period at fine 32 and fine-fine 32 is interpolated in the band between the swept bands and the probe rows, and it takes the mean fine and fine-fine slopes of the swept bands. A table of one swept band and no probe rows places the other bands a coarse step apart, taken as 63 fine steps over 1.6 (the plan's fine span), which only lets the searches run before an override start.
 
 - Between measured codes a sweep is interpolated linearly. Outside them it continues from the end code with the least-squares slope of the whole sweep, never with a line through its two ends.
 - The fine-fine sweep is applied as a shift that does not depend on the fine code. The model bench measures it at each operating fine code, where the loop runs.
@@ -49,7 +49,7 @@ A write of N does not stop a band search that is under way (doc/failures/logic-r
 
 | Test | Known answer |
 |---|---|
-| dco | periods at measured codes, interpolation across a graded fine tier, the least-squares slope outside the sweep, the code for a period, a band placed between a swept band and a probe row, and garbled, short or out-of-range rows that must fail |
+| dco | periods at measured codes, interpolation across a graded fine tier, the least-squares slope outside the sweep, the code for a period, a band placed between a swept band and a probe row or a coarse step from a lone swept band, and garbled, short or out-of-range rows that must fail |
 | prescaler | N edges a frame for N = 14 to 21 with S sub-cycles of 5, q4 at exactly a quarter of the clock with `cal`, the first `fb` edge N plus the latency after `restart`, a forced modulus |
 | bbpd | early for `fb` ahead of the offset and not behind it, in both signs of the lead and of the offset, a coin inside the aperture only, the sign of the phase error |
 | jitter | a tone in and out of the band, white samples, a ramp removed, the phase-noise integral worked by hand, the white period error against √(L·f²/f0³), and the edge jitter of a free-running ring against the integral of its own phase-noise curve |
@@ -106,11 +106,11 @@ strobe-model step --table T --figures F --n 21 --band 14 --fine 33 --ffine 31.40
 | `--step-units` | frequency step in fine-fine units, added to the start integral (the start period is then off by the step) |
 | `--stage` | start gain stage, 0 to 4 (4 is `ovr_track`, 1 to 3 need the logic's `ovr_stage` field) |
 | `--ref-offset-ps` | `ref` placed this far behind the first `fb` edge after `restart` |
-| `--cycles` | reference cycles printed from that edge on |
+| `--cycles` | reference cycles printed after that edge |
 | `--fb-delay-ps --q4-delay-ps --latency-extra` | the measured prescaler figures, in place of those in the figures file (the bbpd figures likewise) |
 | `--offset-pct` | optional further period offset in percent, for a settling run from an off-frequency start |
 
-Each cycle prints `cycle K error_ps E early D fine F ffine G lock L`, where E is `ref` minus `fb` in ps (positive when `fb` leads) and cycle 0 is the aligned edge. The run ends with `lock_cycle` and `held_to_end`.
+Each cycle prints `cycle K error_ps E early D fine F ffine G lock L`, where E is `ref` minus `fb` in ps (positive when `fb` leads). Cycle 0 is the aligned edge, and cycles 1 to C follow. The run ends with `lock_cycle` and `held_to_end`.
 
 ## Model bench
 
