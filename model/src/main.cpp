@@ -155,6 +155,8 @@ double first_ref_ps(unsigned seed)
 
 // Registers of a start by the searches: N, the acquisition kick kept under P - 1 q4 cycles, and R of
 // the band that the table gives for the target
+std::map<std::string, int> register_overrides;  // --reg FIELD=VALUE, applied to every start
+
 Registers search_registers(const Corner& corner, int n)
 {
     Registers r;
@@ -163,6 +165,8 @@ Registers search_registers(const Corner& corner, int n)
     int band = corner.table.code_for(ref_period_ps / n).band;
     double units = corner.table.fine_step_ps(band) / -corner.table.ffine_step_ps(band);
     r.set("r_carry", std::clamp(static_cast<int>(std::floor(units)), 1, 31));
+    for (const auto& [field, value] : register_overrides)
+        r.set(field, value);
     return r;
 }
 
@@ -365,6 +369,19 @@ int command_figures(const Options& options)
     int seeds = options.integer("seeds", 4);
     int jitter_n = options.integer("jitter-n", 21);
     bool bandwidth = options.integer("bandwidth", 1) != 0;
+    if (options.has("reg")) {
+        std::string text = options.text("reg");
+        std::size_t start = 0;
+        while (start < text.size()) {
+            std::size_t end = text.find(',', start);
+            std::string item = text.substr(start, end == std::string::npos ? std::string::npos : end - start);
+            auto equal = item.find('=');
+            if (equal == std::string::npos)
+                throw Error("--reg takes FIELD=VALUE[,FIELD=VALUE...]");
+            register_overrides[item.substr(0, equal)] = std::stoi(item.substr(equal + 1));
+            start = end == std::string::npos ? text.size() : end + 1;
+        }
+    }
     options.finish();
     if (n_low < 14 || n_high > 21 || n_low > n_high || seeds < 1)
         throw Error("N must lie in 14 to 21 and seeds be at least 1");
@@ -431,8 +448,9 @@ int command_figures(const Options& options)
         }
         std::printf("bandwidth_unlocked_n = %d\n", skipped);
         if (skipped == n_high - n_low + 1)
-            throw Error("bandwidth: no N locked");
-        std::printf("bandwidth_mhz = %.3f\n", worst_bandwidth);
+            std::printf("no N held lock, so bandwidth_mhz is not printed\n");
+        else
+            std::printf("bandwidth_mhz = %.3f\n", worst_bandwidth);
     }
 
     // CK jitter with and without the oscillator's noise
@@ -441,19 +459,24 @@ int command_figures(const Options& options)
         quiet.noise.on = false;
         double rms_error = 0;
         unsigned seed = locking_seed(quiet, jitter_n);
-        if (seed == 0)
-            throw Error("jitter: no lock in four runs at N = " + std::to_string(jitter_n));
-        std::printf("limit_cycle_ps = %.3f\n", ck_jitter(quiet, jitter_n, seed, &rms_error));
-        std::printf("limit_cycle_pd_rms_ps = %.3f\n", rms_error);
+        if (seed == 0) {
+            std::printf("no lock in four runs without noise at N = %d, so limit_cycle_ps is not printed\n", jitter_n);
+        } else {
+            std::printf("limit_cycle_ps = %.3f\n", ck_jitter(quiet, jitter_n, seed, &rms_error));
+            std::printf("limit_cycle_pd_rms_ps = %.3f\n", rms_error);
+        }
         if (corner.noise.on) {
-            seed = locking_seed(corner, jitter_n);
-            if (seed == 0)
-                throw Error("jitter: no lock with noise in four runs at N = " + std::to_string(jitter_n));
-            std::printf("rj_ps = %.3f\n", ck_jitter(corner, jitter_n, seed, &rms_error));
-            std::printf("rj_pd_rms_ps = %.3f\n", rms_error);
             double f0 = 1e12 / (ref_period_ps / jitter_n);
             std::printf("free_running_rj_ps = %.3f\n",
                         phase_noise_jitter_s(corner.noise, f0, jitter_low_hz, jitter_high_hz) * 1e12);
+            std::printf("period_jitter_ps = %.4f\n", PeriodNoise(corner.noise, 1e12 / f0, 1).white_sigma_ps());
+            seed = locking_seed(corner, jitter_n);
+            if (seed == 0) {
+                std::printf("no lock in four runs with noise at N = %d, so rj_ps is not printed\n", jitter_n);
+            } else {
+                std::printf("rj_ps = %.3f\n", ck_jitter(corner, jitter_n, seed, &rms_error));
+                std::printf("rj_pd_rms_ps = %.3f\n", rms_error);
+            }
         }
     }
     return 0;
@@ -580,6 +603,7 @@ int usage()
                  "  (each block figure may also be given as an option: --fb-delay-ps --q4-delay-ps\n"
                  "   --latency-extra --bbpd-offset-ps --bbpd-aperture-ps --clk-to-early-ps --code-delay-ps)\n"
                  "  figures [--n-low 14] [--n-high 21] [--seeds 4] [--jitter-n 21] [--bandwidth 1]\n"
+                 "          [--reg FIELD=VALUE,...]\n"
                  "          [--pn-white DBC_HZ2 --pn-flicker DBC_HZ3]\n"
                  "  lock --n N [--seed S] [--trace FILE]\n"
                  "  step --n N --band B --fine F --ffine G --stage S --step-units U --ref-offset-ps P\n"
