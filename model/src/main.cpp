@@ -2,6 +2,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <limits>
 #include <map>
 #include <random>
 #include <string>
@@ -318,7 +319,7 @@ double ck_jitter(const Corner& corner, int n, unsigned seed, double* rms_error =
     std::vector<double> errors;
     for (const auto& record : loop->run(cycles)) {
         if (!record.codes.lock)
-            throw Error("jitter: lock fell at N = " + std::to_string(n));
+            return std::numeric_limits<double>::quiet_NaN();
         errors.push_back(record.error_ps);
     }
     if (rms_error)
@@ -462,8 +463,13 @@ int command_figures(const Options& options)
         if (seed == 0) {
             std::printf("no lock in four runs without noise at N = %d, so limit_cycle_ps is not printed\n", jitter_n);
         } else {
-            std::printf("limit_cycle_ps = %.3f\n", ck_jitter(quiet, jitter_n, seed, &rms_error));
-            std::printf("limit_cycle_pd_rms_ps = %.3f\n", rms_error);
+            double jitter = ck_jitter(quiet, jitter_n, seed, &rms_error);
+            if (std::isnan(jitter)) {
+                std::printf("lock fell in the 1 ms record without noise, so limit_cycle_ps is not printed\n");
+            } else {
+                std::printf("limit_cycle_ps = %.3f\n", jitter);
+                std::printf("limit_cycle_pd_rms_ps = %.3f\n", rms_error);
+            }
         }
         if (corner.noise.on) {
             double f0 = 1e12 / (ref_period_ps / jitter_n);
@@ -474,8 +480,13 @@ int command_figures(const Options& options)
             if (seed == 0) {
                 std::printf("no lock in four runs with noise at N = %d, so rj_ps is not printed\n", jitter_n);
             } else {
-                std::printf("rj_ps = %.3f\n", ck_jitter(corner, jitter_n, seed, &rms_error));
-                std::printf("rj_pd_rms_ps = %.3f\n", rms_error);
+                double jitter = ck_jitter(corner, jitter_n, seed, &rms_error);
+                if (std::isnan(jitter)) {
+                    std::printf("lock fell in the 1 ms record with noise, so rj_ps is not printed\n");
+                } else {
+                    std::printf("rj_ps = %.3f\n", jitter);
+                    std::printf("rj_pd_rms_ps = %.3f\n", rms_error);
+                }
             }
         }
     }
