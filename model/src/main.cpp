@@ -587,7 +587,7 @@ int command_nstep(const Options& options)
         double period = r.codes.band >= 0 ? corner.table.period_ps(r.codes.band, r.codes.fine, r.codes.ffine) : 0.0;
         out << k << ',' << r.ref_ps << ',' << r.error_ps << ',' << r.early << ',' << r.codes.band << ','
             << r.codes.fine << ',' << r.codes.ffine << ',' << period << ',' << r.codes.lock << '\n';
-        if (std::isfinite(r.error_ps))
+        if (regained >= 0 && std::isfinite(r.error_ps))
             peak = std::max(peak, std::abs(r.error_ps));
         if (lost < 0 && !r.codes.lock)
             lost = k;
@@ -603,7 +603,7 @@ int command_nstep(const Options& options)
     std::printf("lock_lost_cycle = %d\n", lost);
     std::printf("lock_regained_cycle = %d\n", regained);
     std::printf("settling_us = %.3f\n", regained >= 0 ? regained * ref_period_ps * 1e-6 : -1.0);
-    std::printf("peak_error_ps = %.1f\n", peak);
+    std::printf("locked_peak_error_ps = %.1f\n", peak);
     return 0;
 }
 

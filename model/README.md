@@ -126,4 +126,4 @@ The time step of a dco points run follows its fastest code, and it moves every p
 
 At tt the phase-noise coefficients come from benches/osc_noise.py when it is present, or from `--pn-white` and `--pn-flicker` when the bench is run by hand. Without them `rj_ps` is not printed, and the transfer runs with the limit cycle alone, which gives a smaller tone and so a wider bandwidth than with noise.
 
-`make model CORNER=tt` runs the bench through `signoff sim` and keeps its output in build/model/result_tt.txt. `make model N=18 STEP=19` then locks at N = 18, writes N = 19 in lock and records the trajectory (phase error, codes, period and `lock` each cycle) in build/model/step_18_19_tt.csv, with a short result in build/model/step_18_19_tt.txt: the cycles at which lock fell and returned, the settling time and the largest phase error. The write of the new N restarts the searches, as it does on the chip.
+`make model CORNER=tt` runs the bench through `signoff sim` and keeps its output in build/model/result_tt.txt. `make model N=18 STEP=19` then locks at N = 18, writes N = 19 in lock and records the trajectory (phase error, codes, period and `lock` each cycle) in build/model/step_18_19_tt.csv, with a short result in build/model/step_18_19_tt.txt: the cycles at which lock fell and returned, the settling time (from the write to the return of lock) and the largest phase error over the 24 locked cycles that end the run. The write of the new N restarts the searches, as it does on the chip.
