@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import os
 import resource
 import subprocess
@@ -18,8 +17,8 @@ SEEDS = 4
 
 # Oscillator points. Three probe bands place every target period, and the fine slope is taken in the
 # middle one, as the keepers add the same delay in every band. Each N then gets a fine sweep around its
-# own code and fine-fine counts at that code. The 525 MHz code, where jitter and bandwidth are read,
-# gets a wider sweep.
+# own code and fine-fine counts at that code. The 525 MHz code, where jitter is read, gets two more
+# fine-fine counts.
 PROBE_BANDS = (7, 11, 15)
 PROBE_FINE = (16, 48)
 FINE_HALF = 1
@@ -44,7 +43,7 @@ def environment():
         raise BenchError("missing environment: " + " ".join(missing))
     for path in (MODEL, MEAS, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]):
         if not os.path.exists(path):
-            raise BenchError(f"{path} is missing (make meas model)")
+            raise BenchError(f"{path} is missing (make meas model-build)")
     return {
         "dir": os.environ["SIGNOFF_DIR"],
         "header": os.environ["SIGNOFF_HEADER"],
