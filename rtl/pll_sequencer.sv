@@ -99,16 +99,21 @@ module pll_sequencer (
       FLL_START:
         fll_start = 1'b1;
 
+      // A retry starts the new band from the mid codes, and the R values belong to the old band.
       FLL:
         if (fll_done && (pinned_fast || pinned_slow) && !retried && !outermost) begin
           move      = 1'b1;
           fine_load = 1'b1;
+          start     = 1'b1;
+          r_clear   = 1'b1;
         end
 
       RUN:
         if (fine_end && !lock && !retried && !outermost) begin
           move      = 1'b1;
           fine_load = 1'b1;
+          start     = 1'b1;
+          r_clear   = 1'b1;
         end
 
       // The decisions read in blanking compare ref with a held prescaler.

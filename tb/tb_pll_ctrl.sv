@@ -226,7 +226,7 @@ module tb_pll_ctrl;
   // Full start from reset: band search, FLL, hand-over and the loop, on a table given by its
   // centre period at band 12, its fine step and a scale.
   task automatic search_case(input string name, input int divide, input real center_ps, input real fine_step,
-                             input real scale, input logic expect_fail);
+                             input real scale, input logic expect_fail, input logic expect_retry);
     int band_cycle, fll_cycle, run_cycle;
     cases++;
     $display("case %s at N %0d", name, divide);
@@ -262,8 +262,9 @@ module tb_pll_ctrl;
         run_cycle = ref_cycle;
     end
     repeat (50) @(posedge ref_clk);
-    $display("  band %0d fine %0d: band search done at %0d, FLL at %0d, loop from %0d, lock at %0d, cal_fail %b",
-             dut.band_code, dut.fine_code, band_cycle, fll_cycle, run_cycle, lock_cycle, cal_fail);
+    $display("  band %0d fine %0d: band search done at %0d, FLL at %0d, loop from %0d, lock at %0d, cal_fail %b, retried %b",
+             dut.band_code, dut.fine_code, band_cycle, fll_cycle, run_cycle, lock_cycle, cal_fail, dut.sequencer.retried);
+    check(dut.sequencer.retried === expect_retry, $sformatf("%s: band retry %b", name, expect_retry));
     if (expect_fail) begin
       check(cal_fail === 1'b1 && lock === 1'b0 && lock_cycle < 0, $sformatf("%s: cal_fail raised, lock low", name));
     end else begin
@@ -298,10 +299,14 @@ module tb_pll_ctrl;
     // full start through the searches at every N, a target midway between two bands at a fine span
     // of 1.3 coarse steps, and an N that no band reaches, above and below
     for (int divide = 21; divide >= 14; divide--)
-      search_case($sformatf("search_n%0d", divide), divide, 1905.0, FINE_STEP, 1.0, 1'b0);
-    search_case("midway", 21, 2029.76, 1.3 * BAND_STEP / 63.0, 1.0, 1'b0);
-    search_case("unreachable_high", 21, 1905.0, FINE_STEP, 2.0, 1'b1);
-    search_case("unreachable_low", 14, 1905.0, FINE_STEP, 0.5, 1'b1);
+      search_case($sformatf("search_n%0d", divide), divide, 1905.0, FINE_STEP, 1.0, 1'b0, 1'b0);
+    search_case("midway", 21, 2029.76, 1.3 * BAND_STEP / 63.0, 1.0, 1'b0, 1'b0);
+    search_case("unreachable_high", 21, 1905.0, FINE_STEP, 2.0, 1'b1, 1'b0);
+    search_case("unreachable_low", 14, 1905.0, FINE_STEP, 0.5, 1'b1, 1'b0);
+
+    // a fine span of 0.7 coarse steps cannot reach a target midway between two bands, so the
+    // search retries the other band once and then raises cal_fail
+    search_case("retry_fail", 21, 2029.76, 0.7 * BAND_STEP / 63.0, 1.0, 1'b1, 1'b1);
 
     // kick window against the ref edge, both signs, in lock at N = 14, 15 and 21
     foreach (kick_divides[k]) begin

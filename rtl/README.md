@@ -224,9 +224,10 @@ The RTL reads with the stock front end: `yosys -p "read_verilog -sv rtl/*.sv; sy
 | Case | Checks |
 |---|---|
 | settle_n14 .. settle_n21 | override start with a 1% offset and a 200 ps ref step: lock within 260 cycles of reset release, held 200 cycles, no wrong-sign integral step, lock only under tracking gains |
-| search_n14 .. search_n21 | full start from reset: no `cal_fail`, lock within 500 cycles, at most 182 cycles from RUN to lock, lock held |
+| search_n14 .. search_n21 | full start from reset: no `cal_fail`, no band retry, lock within 500 cycles, at most 182 cycles from RUN to lock, lock held |
 | midway | fine span of 1.3 coarse steps and a target midway between two bands: no `cal_fail`, lock |
-| unreachable_high, unreachable_low | table scaled so no band reaches N, above and below: `cal_fail` raised, lock low |
+| unreachable_high, unreachable_low | table scaled so no band reaches N, above and below: `cal_fail` raised, lock low, no retry from band 0 or 15 |
+| retry_fail | fine span of 0.7 coarse steps and a midway target: one band retry, then `cal_fail` |
 | kick_window_n14, _n15, _n21 | in lock no kick is on 1 ns after a ref edge, and kicks of both signs occur |
 | ref_gap | a 1 µs gap of `ref` in stage 2: lock within 182 cycles after it returns |
 | stages | four gain steps before tracking |
@@ -267,9 +268,9 @@ Results of the last runs, with the linear table:
 
 | Run | Figures |
 |---|---|
-| tb/run.sh | lint_errors = 0, synth_errors = 0, filter_failures = 0, filter_cases = 34, reset_unknowns = 0, reset_code_errors = 0, reset_serial_errors = 0, trim_failures = 0, trim_cases = 12 |
+| tb/run.sh | lint_errors = 0, synth_errors = 0, filter_failures = 0, filter_cases = 35, reset_unknowns = 0, reset_code_errors = 0, reset_serial_errors = 0, trim_failures = 0, trim_cases = 12 |
 | filter bench, override start, lock cycle from reset release | 105 to 158 over N = 14 to 21 |
-| filter bench, full start, lock cycle from reset release | 346 to 412 over N = 14 to 21, 346 in the midway case |
+| filter bench, full start, lock cycle from reset release | 346 to 412 over N = 14 to 21, 346 in the midway case; the full-start cases run on their own gave up to 419, because the loop starts from the phase that the case before left |
 | filter bench, ref_gap | lock 127 cycles after `ref` returns |
 | filter bench, r_off | R of the step crossed both ways learned as 14 (true 17.1) |
 | settle.py --linear, N = 21, 1% and 200 ps, 170 cycles | lock_cycle = 148, held = 0 (lock 24 cycles before the end is needed) |
