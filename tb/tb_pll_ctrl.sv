@@ -40,8 +40,10 @@ module tb_pll_ctrl;
   wire  [6:0]  dtrim;
   wire         dco_en, cal, restart, lock, cal_fail, dchop, q4, fb, early, ck_mon;
 
+  logic dcc_dec = 1'b0;
+
   pll_core dut (
-    .ref_clk, .q4, .rstb, .early, .dcc_dec(1'b0), .ck_mon, .rerun(1'b0),
+    .ref_clk, .q4, .rstb, .early, .dcc_dec, .ck_mon, .rerun(1'b0),
     .n, .ovr_en, .ovr_track, .ovr_band, .ovr_fine, .ovr_ffine, .ovr_frac, .r_carry,
     .kp, .m_len, .ki_shift, .kp_acq, .m_acq, .ki_acq, .open_cycles, .settle_run,
     .lock_window, .lock_toggles, .lol_run, .freq_tol, .ovr_stage, .trim_en, .trim_centre, .trim_half,
@@ -54,6 +56,19 @@ module tb_pll_ctrl;
   pll_behav model (
     .ref_clk, .dco_en, .band, .fine, .ffine, .p, .s, .cal, .restart, .q4, .fb, .early, .ck_mon
   );
+
+  // DUTY DETECTOR
+  // Off, dcc_dec stays low. On, it settles 87% of a step each ref cycle toward the duty that
+  // dtrim sets (0.14% a code) and adds a comparator offset that changes sign with dchop.
+  logic dcc_on = 1'b0;
+  real  dcc_duty = 50.0, dcc_offset = 0.0, dcc_seen = 50.0;
+
+  always @(posedge ref_clk) begin
+    real offset;
+    dcc_seen = dcc_seen + 0.87 * (dcc_duty + 0.14 * $itor($signed(dtrim)) - dcc_seen);
+    offset = (dchop ? -dcc_offset : dcc_offset) * 0.14;
+    dcc_dec <= #500 dcc_on && (dcc_seen + offset > 50.0);
+  end
 
   // REFERENCE
 
@@ -307,6 +322,29 @@ module tb_pll_ctrl;
     // a fine span of 0.7 coarse steps cannot reach a target midway between two bands, so the
     // search retries the other band once and then raises cal_fail
     search_case("retry_fail", 21, 2029.76, 0.7 * BAND_STEP / 63.0, 1.0, 1'b1, 1'b1);
+
+    // duty trim in acquisition: 44% input and 6 codes of comparator offset, dtrim held in lock
+    start_case("trim_in_loop", 21, 1.0, 1'b0);
+    dcc_on = 1'b1;
+    dcc_duty = 44.0;
+    dcc_offset = 6.0;
+    wait_lock("trim_in_loop");
+    begin
+      logic signed [6:0] at_lock;
+      int moves;
+      at_lock = dtrim;
+      moves = 0;
+      repeat (200) begin
+        @(posedge ref_clk);
+        if (dtrim !== at_lock || dchop !== 1'b0)
+          moves++;
+      end
+      $display("  dtrim %0d at lock against %.2f, flips %0d and %0d", at_lock, 6.0 / 0.14,
+               $signed(dut.flip_chop0), $signed(dut.flip_chop1));
+      check($abs($itor(at_lock) - 6.0 / 0.14) <= 1.0, "trim_in_loop: dtrim within one code of the centre");
+      check(moves == 0, "trim_in_loop: dtrim and dchop held in lock");
+    end
+    dcc_on = 1'b0;
 
     // kick window against the ref edge, both signs, in lock at N = 14, 15 and 21
     foreach (kick_divides[k]) begin

@@ -228,6 +228,7 @@ The RTL reads with the stock front end: `yosys -p "read_verilog -sv rtl/*.sv; sy
 | midway | fine span of 1.3 coarse steps and a target midway between two bands: no `cal_fail`, lock |
 | unreachable_high, unreachable_low | table scaled so no band reaches N, above and below: `cal_fail` raised, lock low, no retry from band 0 or 15 |
 | retry_fail | fine span of 0.7 coarse steps and a midway target: one band retry, then `cal_fail` |
+| trim_in_loop | 44% input duty and 6 codes of comparator offset: `dtrim` within one code of the true centre at lock, `dtrim` and `dchop` unchanged for 200 cycles in lock |
 | kick_window_n14, _n15, _n21 | in lock no kick is on 1 ns after a ref edge, and kicks of both signs occur |
 | ref_gap | a 1 µs gap of `ref` in stage 2: lock within 182 cycles after it returns |
 | stages | four gain steps before tracking |
@@ -268,7 +269,7 @@ Results of the last runs, with the linear table:
 
 | Run | Figures |
 |---|---|
-| tb/run.sh | lint_errors = 0, synth_errors = 0, filter_failures = 0, filter_cases = 35, reset_unknowns = 0, reset_code_errors = 0, reset_serial_errors = 0, trim_failures = 0, trim_cases = 12 |
+| tb/run.sh | lint_errors = 0, synth_errors = 0, filter_failures = 0, filter_cases = 36, reset_unknowns = 0, reset_code_errors = 0, reset_serial_errors = 0, trim_failures = 0, trim_cases = 12 |
 | filter bench, override start, lock cycle from reset release | 105 to 158 over N = 14 to 21 |
 | filter bench, full start, lock cycle from reset release | 346 to 412 over N = 14 to 21, 346 in the midway case; the full-start cases run on their own gave up to 419, because the loop starts from the phase that the case before left |
 | filter bench, ref_gap | lock 127 cycles after `ref` returns |
