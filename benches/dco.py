@@ -4,12 +4,10 @@
 # simulates the codes in one transient under $SIGNOFF_DIR/points and writes their rows (tier "point") to FILE.
 
 import argparse
-import math
 import os
 import resource
 import subprocess
 import sys
-import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MEAS = os.path.join(ROOT, "build", "meas", "strobe-meas")
@@ -18,7 +16,6 @@ BANDS = 16
 FINE_LINES = 63
 FFINE_LINES = 64
 TARGETS_MHZ = (350, 525)
-PARALLEL = int(os.environ.get("DCO_JOBS", "6"))  # ngspice runs at once
 
 # Period guess at tt, used only to size windows, steps and enable gaps before anything is measured.
 # Other corners scale it by process, temperature and overdrive, which gives 1.5 at ss and 0.7 at ff.
@@ -28,11 +25,13 @@ FINE_SPAN_PS = 560
 PROCESS_SCALE = {"tt": 1.0, "ss": 1.2, "ff": 0.85}
 GUESS_MARGIN = 1.15
 
-HOLD_CYCLES = 4.2
-BAND_STEPS = 50
-FINE_STEPS = 80
+HOLD_CYCLES = 3
+SETTLE_CYCLES = 0.25
+FREQUENCY_STEPS = 50
+# The fine tier takes 100 steps a cycle because at 50 the period of one held code wanders by about
+# 0.4 ps from hold to hold, which is too coarse for the ratio of the largest to the smallest fine step.
+FINE_STEPS = 100
 FFINE_STEPS = 200
-PIECES = 2
 
 
 class BenchError(Exception):
@@ -75,9 +74,10 @@ def guess_period_ps(env, band, fine):
 class Segment:
     """One code, held for hold_ps. A restart drops en for gap_ps and changes the code halfway."""
 
-    def __init__(self, band, fine, ffine, hold_ps, gap_ps=0.0):
+    def __init__(self, band, fine, ffine, period_ps, gap_ps=0.0):
         self.band, self.fine, self.ffine = band, fine, ffine
-        self.hold_ps = hold_ps
+        self.period_ps = period_ps
+        self.hold_ps = HOLD_CYCLES * period_ps
         self.gap_ps = gap_ps
         self.start_ps = 0.0
         self.change_ps = 0.0
@@ -202,18 +202,13 @@ class Run:
         self.wave = os.path.join(self.folder, "out.txt")
         self.log = os.path.join(self.folder, "ngspice.log")
         stop_ps = schedule(segments)
-        self.points = stop_ps / step_ps
         with open(os.path.join(self.folder, "deck.cir"), "w") as handle:
             handle.write(deck(env, name, segments, stop_ps, step_ps, self.wave))
-        self.process = None
 
-    def start(self):
+    def simulate(self):
         with open(self.log, "w") as log:
-            self.process = subprocess.Popen(["ngspice", "-b", "deck.cir"], cwd=self.folder,
-                                            stdout=log, stderr=subprocess.STDOUT)
-
-    def finish(self):
-        code = self.process.wait()
+            code = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=self.folder,
+                                  stdout=log, stderr=subprocess.STDOUT).returncode
         text = open(self.log, errors="replace").read()
         if code != 0:
             raise BenchError(f"{self.name}: ngspice exited with {code}, see {self.log}")
@@ -224,26 +219,24 @@ class Run:
             raise BenchError(f"{self.name}: no waveform written, see {self.log}")
 
     def measure(self, tier):
-        level = f"{self.env['vdd'] / 2:g}"
+        """Edges in the first quarter cycle after a code change are left out, because the code
+        lines are still moving and the edge in flight has seen both codes."""
+        windows = os.path.join(self.folder, "segments.txt")
+        with open(windows, "w") as handle:
+            for segment in self.segments:
+                start = segment.start_ps + SETTLE_CYCLES * segment.period_ps
+                handle.write(f"{start * 1e-12:.9g} {(segment.start_ps + segment.hold_ps) * 1e-12:.9g}\n")
+        lines = meas("dco-segments", self.wave, "v(out)", windows, "--level",
+                     f"{self.env['vdd'] / 2:g}").splitlines()
+        if len(lines) != len(self.segments):
+            raise BenchError(f"{self.name}: {len(lines)} segment results for {len(self.segments)} codes")
         rows = []
-        for segment in self.segments:
-            t0 = segment.start_ps * 1e-12
-            t1 = t0 + segment.hold_ps * 1e-12
-            fields = meas("steps", self.wave, "v(out)", "--t0", f"{t0:.9g}", "--dwell",
-                          f"{segment.hold_ps * 1e-12:.9g}", "--count", "1", "--skip", "1",
-                          "--level", level).split()
-            if len(fields) != 3 or fields[0] != "0":
-                raise BenchError(f"{self.name}: unexpected steps output '{' '.join(fields)}'")
-            period_ps = float(fields[1]) * 1e12
-
-            # duty over the same whole cycles, starting between the skipped edge and the next
-            edges = [float(v) for v in meas("edges", self.wave, "v(out)", "--from", f"{t0:.9g}",
-                                            "--to", f"{t1:.9g}", "--level", level).split()]
-            if len(edges) < 3:
-                raise BenchError(f"{self.name}: fewer than 3 rising edges from {t0:.4g} s")
-            duty = figure(meas("duty", self.wave, "v(out)", "--from", f"{(edges[0] + edges[1]) / 2:.9g}",
-                               "--to", f"{t1:.9g}", "--level", level), "duty_pct")
-            rows.append((tier, segment.band, segment.fine, segment.ffine, period_ps, duty))
+        for segment, line in zip(self.segments, lines):
+            fields = line.split()
+            if len(fields) != 4:
+                raise BenchError(f"{self.name}: unexpected segment output '{line}'")
+            rows.append((tier, segment.band, segment.fine, segment.ffine, float(fields[1]) * 1e12,
+                         float(fields[2])))
         return rows
 
 
@@ -254,52 +247,24 @@ def meas(*args):
     return result.stdout
 
 
-def figure(text, name):
-    for line in text.splitlines():
-        key, _, value = line.partition("=")
-        if key.strip() == name:
-            return float(value)
-    raise BenchError(f"no {name} in '{text.strip()}'")
-
-
-def run_all(runs):
-    """Runs the transients, longest first and at most PARALLEL at once, and stops at the first failure."""
-    waiting = sorted(runs, key=lambda run: -run.points)
-    active = []
-    try:
-        while waiting or active:
-            while waiting and len(active) < PARALLEL:
-                run = waiting.pop(0)
-                run.start()
-                active.append(run)
-            finished = [run for run in active if run.process.poll() is not None]
-            if not finished:
-                time.sleep(0.5)
-                continue
-            for run in finished:
-                active.remove(run)
-                run.finish()
-    finally:
-        for run in active:
-            if run.process.poll() is None:
-                run.process.kill()
-                run.process.wait()
+def simulate(env, name, segments, step_ps, tier):
+    run = Run(env, name, segments, step_ps)
+    run.simulate()
+    return run.measure(tier)
 
 
 # TIERS
 
-def band_runs(env):
-    """Two runs for each fine end, split by band for speed. All take the step of band 15, because the
-    period bias of a step must be the same for every band or it shows up as a coarse step."""
-    step = guess_period_ps(env, BANDS - 1, 0) / GUESS_MARGIN / BAND_STEPS
-    runs = []
-    for name, fine, ffine in (("band_fast", 0, FFINE_LINES), ("band_slow", FINE_LINES, 0)):
-        for half, bands in (("high", range(BANDS // 2, BANDS)), ("low", range(BANDS // 2))):
-            segments = [Segment(band, fine, ffine, HOLD_CYCLES * guess_period_ps(env, band, fine))
-                        for band in bands]
-            restart_gaps(env, segments)
-            runs.append(Run(env, f"{name}_{half}", segments, step))
-    return runs
+def band_tier(env):
+    """Both ends of every band in one run, fastest first. Every band takes the step of band 15,
+    because a period bias that changed with the band would show up as a coarse step."""
+    segments = []
+    for band in reversed(range(BANDS)):
+        segments.append(Segment(band, 0, FFINE_LINES, guess_period_ps(env, band, 0)))
+        segments.append(Segment(band, FINE_LINES, 0, guess_period_ps(env, band, FINE_LINES)))
+    restart_gaps(env, segments)
+    step = guess_period_ps(env, BANDS - 1, 0) / GUESS_MARGIN / FREQUENCY_STEPS
+    return simulate(env, "band", segments, step, "band")
 
 
 def band_range(rows, band):
@@ -325,24 +290,38 @@ def pick_band(rows, target_mhz):
     return best[1]
 
 
-def tier_runs(env, tier, band, fast_ps, slow_ps):
+def fine_tier(env, band_rows, picks):
     """Holds follow a straight line from the fast to the slow end of the band, which lies above the
     measured curve, with 10% to spare."""
-    def period(fine):
-        return 1.1 * (fast_ps + (slow_ps - fast_ps) * fine / FINE_LINES)
+    segments = []
+    for target in TARGETS_MHZ:
+        fast, slow = band_range(band_rows, picks[target])
+        segments += [Segment(picks[target], fine, 32, 1.1 * (fast + (slow - fast) * fine / FINE_LINES))
+                     for fine in range(FINE_LINES + 1)]
+    restart_gaps(env, segments)
+    step = min(segment.period_ps for segment in segments) / 1.1 / FINE_STEPS
+    return simulate(env, "fine", segments, step, "fine")
 
-    if tier == "fine":
-        codes = [(band, fine, 32) for fine in range(FINE_LINES + 1)]
-        step = period(32) / FINE_STEPS
-    else:
-        codes = [(band, 32, ffine) for ffine in range(FFINE_LINES + 1)]
-        step = period(32) / 1.1 / FFINE_STEPS
-    size = math.ceil(len(codes) / PIECES)
-    runs = []
-    for piece in range(PIECES):
-        segments = [Segment(*code, HOLD_CYCLES * period(code[1])) for code in codes[piece * size:(piece + 1) * size]]
-        runs.append(Run(env, f"{tier}_band{band}_{piece}", segments, step))
-    return runs
+
+def pick_fine(fine_rows, band, target_mhz):
+    """The fine code whose period at the middle fine-fine count is nearest the target."""
+    sweep = [(abs(row[4] - 1e6 / target_mhz), row[2], row[4]) for row in fine_rows if row[1] == band]
+    if len(sweep) != FINE_LINES + 1:
+        raise BenchError(f"fine tier holds {len(sweep)} codes at band {band}")
+    _, fine, period = min(sweep)
+    return fine, period
+
+
+def ffine_tier(env, fine_rows, picks):
+    segments = []
+    codes = {}
+    for target in TARGETS_MHZ:
+        fine, period = pick_fine(fine_rows, picks[target], target)
+        codes[target] = fine
+        segments += [Segment(picks[target], fine, ffine, 1.05 * period) for ffine in range(FFINE_LINES + 1)]
+    restart_gaps(env, segments)
+    step = min(segment.period_ps for segment in segments) / 1.05 / FFINE_STEPS
+    return simulate(env, "ffine", segments, step, "ffine"), codes
 
 
 def write_table(path, env, title, rows):
@@ -354,26 +333,18 @@ def write_table(path, env, title, rows):
 
 
 def full_bench(env):
-    runs = band_runs(env)
-    run_all(runs)
-    rows = []
-    for run in runs:
-        rows += run.measure("band")
-
+    rows = band_tier(env)
     picks = {target: pick_band(rows, target) for target in TARGETS_MHZ}
-    runs = []
-    for tier in ("ffine", "fine"):
-        for target in TARGETS_MHZ:
-            runs += tier_runs(env, tier, picks[target], *band_range(rows, picks[target]))
-    run_all(runs)
-    for run in runs:
-        rows += run.measure(run.name.split("_")[0])
+    fine_rows = fine_tier(env, rows, picks)
+    ffine_rows, codes = ffine_tier(env, fine_rows, picks)
+    rows += fine_rows + ffine_rows
 
     table = os.path.join(env["dir"], "dco_table.csv")
     write_table(table, env, "dco bench", rows)
     print(meas("dco-figures", table).strip())
     for target in TARGETS_MHZ:
         print(f"band{target} = {picks[target]}")
+        print(f"fine{target} = {codes[target]}")
 
 
 def points_bench(env, text, out):
@@ -386,13 +357,10 @@ def points_bench(env, text, out):
         if not (band < BANDS and fine <= FINE_LINES and ffine <= FFINE_LINES):
             raise BenchError(f"point '{item}' is out of range")
         codes.append((band, fine, ffine))
-    segments = [Segment(band, fine, ffine, HOLD_CYCLES * guess_period_ps(env, band, fine))
-                for band, fine, ffine in codes]
+    segments = [Segment(band, fine, ffine, guess_period_ps(env, band, fine)) for band, fine, ffine in codes]
     restart_gaps(env, segments)
-    fastest = min(guess_period_ps(env, band, fine) for band, fine, _ in codes)
-    run = Run(env, "points", segments, fastest / FINE_STEPS)
-    run_all([run])
-    write_table(out, env, "dco bench, points", run.measure("point"))
+    step = min(segment.period_ps for segment in segments) / GUESS_MARGIN / FREQUENCY_STEPS
+    write_table(out, env, "dco bench, points", simulate(env, "points", segments, step, "point"))
 
 
 def main():

@@ -25,11 +25,15 @@ int parse_code(const std::string& token, const std::string& where)
     return static_cast<int>(value);
 }
 
-// Period against one code for every band of a tier, in code order.
-std::map<int, std::vector<double>> tier_sweeps(const std::vector<DcoPoint>& points,
-                                                const std::string& tier, int codes)
+struct Sweep {
+    std::vector<double> period;
+    std::vector<double> duty;
+};
+
+// Period and duty against one code for every band of a tier, in code order.
+std::map<int, Sweep> tier_sweeps(const std::vector<DcoPoint>& points, const std::string& tier, int codes)
 {
-    std::map<int, std::map<int, double>> by_band;
+    std::map<int, std::map<int, const DcoPoint*>> by_band;
     std::map<int, int> held_code;
     for (const auto& p : points) {
         if (p.tier != tier)
@@ -43,7 +47,7 @@ std::map<int, std::vector<double>> tier_sweeps(const std::vector<DcoPoint>& poin
         if (code >= codes)
             throw Error(tier + " tier, band " + std::to_string(p.band) + ": code " +
                         std::to_string(code) + " out of range");
-        if (!by_band[p.band].emplace(code, p.period_ps).second)
+        if (!by_band[p.band].emplace(code, &p).second)
             throw Error(tier + " tier, band " + std::to_string(p.band) + ": code " +
                         std::to_string(code) + " given twice");
     }
@@ -51,16 +55,21 @@ std::map<int, std::vector<double>> tier_sweeps(const std::vector<DcoPoint>& poin
     if (by_band.size() != 2)
         throw Error(tier + " tier holds " + std::to_string(by_band.size()) + " bands, expected 2");
 
-    std::map<int, std::vector<double>> sweeps;
+    std::map<int, Sweep> sweeps;
     for (const auto& [band, rows] : by_band) {
         if (static_cast<int>(rows.size()) != codes)
             throw Error(tier + " tier, band " + std::to_string(band) + ": " +
                         std::to_string(rows.size()) + " of " + std::to_string(codes) + " codes");
-        for (const auto& row : rows)
-            sweeps[band].push_back(row.second);
+        for (const auto& row : rows) {
+            sweeps[band].period.push_back(row.second->period_ps);
+            sweeps[band].duty.push_back(row.second->duty_pct);
+        }
     }
     return sweeps;
 }
+
+// A step of zero or less counts as a thousandth of the reference, so a ratio stays finite
+double ratio_to(double reference, double step) { return reference / std::max(step, 1e-3 * reference); }
 
 }  // namespace
 
@@ -168,21 +177,37 @@ DcoFigures dco_figures(const std::vector<DcoPoint>& points)
     // Fine tier, period rises with the count
     auto fine = tier_sweeps(points, "fine", fine_codes);
     fig.fine_span_steps = std::numeric_limits<double>::infinity();
-    for (const auto& [band, period] : fine) {
+    fig.duty_min_pct = std::numeric_limits<double>::infinity();
+    fig.duty_max_pct = -std::numeric_limits<double>::infinity();
+    for (const auto& [band, sweep] : fine) {
+        const auto& period = sweep.period;
+        double largest = -std::numeric_limits<double>::infinity();
+        double smallest = std::numeric_limits<double>::infinity();
         for (int k = 0; k + 1 < fine_codes; ++k) {
-            if (period[k + 1] < period[k])
+            double step = period[k + 1] - period[k];
+            if (step < 0)
                 ++fig.fine_reversals;
-            fig.fine_step_ps = std::max(fig.fine_step_ps, std::abs(period[k + 1] - period[k]));
+            fig.fine_step_ps = std::max(fig.fine_step_ps, std::abs(step));
+            largest = std::max(largest, step);
+            smallest = std::min(smallest, step);
+            fig.duty_code_step_pct = std::max(fig.duty_code_step_pct, std::abs(sweep.duty[k + 1] - sweep.duty[k]));
         }
         fig.fine_span_steps = std::min(fig.fine_span_steps, (period[63] - period[0]) / fig.coarse_step_ps);
+        if (largest > 0)
+            fig.fine_step_ratio = std::max(fig.fine_step_ratio, ratio_to(largest, smallest));
+        for (double duty : sweep.duty) {
+            fig.duty_min_pct = std::min(fig.duty_min_pct, duty);
+            fig.duty_max_pct = std::max(fig.duty_max_pct, duty);
+        }
     }
-    if (!(fig.fine_step_ps > 0))
-        throw Error("fine tier does not move the period");
+    if (!(fig.fine_step_ps > 0) || !(fig.fine_step_ratio > 0))
+        throw Error("fine tier does not lengthen the period");
 
     // Fine-fine tier, period falls with the count
     auto ffine = tier_sweeps(points, "ffine", ffine_codes);
     fig.finefine_span_steps = std::numeric_limits<double>::infinity();
-    for (const auto& [band, period] : ffine) {
+    for (const auto& [band, sweep] : ffine) {
+        const auto& period = sweep.period;
         for (int k = 0; k + 1 < ffine_codes; ++k)
             if (period[k + 1] > period[k])
                 ++fig.finefine_reversals;
@@ -191,17 +216,129 @@ DcoFigures dco_figures(const std::vector<DcoPoint>& points)
 
     // Faster band by its period at mid count
     fig.fast_band = -1;
-    for (const auto& [band, period] : ffine)
-        if (fig.fast_band < 0 || period[32] < ffine[fig.fast_band][32])
+    for (const auto& [band, sweep] : ffine)
+        if (fig.fast_band < 0 || sweep.period[32] < ffine[fig.fast_band].period[32])
             fig.fast_band = band;
     const auto& fast_sweep = ffine[fig.fast_band];
-    for (int k = 0; k + 1 < ffine_codes; ++k)
-        fig.finefine_step_ps = std::max(fig.finefine_step_ps, std::abs(fast_sweep[k + 1] - fast_sweep[k]));
-
-    for (const auto& p : points)
-        if (p.tier == "ffine" && p.band == fig.fast_band && p.ffine == 32)
-            fig.duty_pct = p.duty_pct;
+    double mean_step = (fast_sweep.period[0] - fast_sweep.period[64]) / 64;
+    if (!(mean_step > 0))
+        throw Error("fine-fine tier does not shorten the period at band " + std::to_string(fig.fast_band));
+    for (int k = 0; k + 1 < ffine_codes; ++k) {
+        double step = fast_sweep.period[k] - fast_sweep.period[k + 1];
+        fig.finefine_step_ps = std::max(fig.finefine_step_ps, std::abs(step));
+        fig.finefine_step_spread = std::max({fig.finefine_step_spread, step / mean_step, ratio_to(mean_step, step)});
+    }
+    fig.duty_pct = fast_sweep.duty[32];
     return fig;
+}
+
+std::vector<double> cubic_crossings(const std::vector<double>& time, const std::vector<double>& value,
+                                    double level, Edge edge)
+{
+    std::size_t n = time.size();
+    std::vector<double> edges;
+    for (std::size_t i = 0; i + 1 < n; ++i) {
+        bool high_before = value[i] >= level;
+        bool high_after = value[i + 1] >= level;
+        if (high_before == high_after || high_after != (edge == Edge::rising))
+            continue;
+
+        // Lagrange cubic through four samples, shifted inward at either end of the record
+        std::size_t first = i == 0 ? 0 : std::min(i - 1, n >= 4 ? n - 4 : 0);
+        std::size_t count = std::min<std::size_t>(4, n);
+        auto cubic = [&](double t) {
+            double sum = 0;
+            for (std::size_t a = first; a < first + count; ++a) {
+                double term = value[a] - level;
+                for (std::size_t b = first; b < first + count; ++b)
+                    if (b != a)
+                        term *= (t - time[b]) / (time[a] - time[b]);
+                sum += term;
+            }
+            return sum;
+        };
+
+        // Illinois regula falsi on the bracketing samples
+        double t_low = time[i], t_high = time[i + 1];
+        double f_low = value[i] - level, f_high = value[i + 1] - level;
+        double t = t_low;
+        int side = 0;
+        for (int iteration = 0; iteration < 60 && f_high != f_low; ++iteration) {
+            t = (t_low * f_high - t_high * f_low) / (f_high - f_low);
+            double f = cubic(t);
+            if (f == 0 || t_high - t_low < 1e-9 * (time[i + 1] - time[i]))
+                break;
+            if ((f < 0) == (f_low < 0)) {
+                t_low = t, f_low = f;
+                if (side == -1)
+                    f_high /= 2;
+                side = -1;
+            } else {
+                t_high = t, f_high = f;
+                if (side == 1)
+                    f_low /= 2;
+                side = 1;
+            }
+        }
+        edges.push_back(t);
+    }
+    return edges;
+}
+
+SegmentResult segment_result(const std::vector<double>& rising, const std::vector<double>& falling,
+                             Window window)
+{
+    auto up = inside(rising, window);
+    if (up.size() < 2)
+        throw Error("segment from " + std::to_string(window.from) + " s has " + std::to_string(up.size()) +
+                    " rising edges, no whole cycle");
+    int cycles = static_cast<int>(up.size()) - 1;
+
+    // each whole cycle must hold exactly one falling edge
+    std::vector<double> down;
+    double high_s = 0;
+    for (int k = 0; k < cycles; ++k) {
+        auto in_cycle = inside(falling, {up[k], up[k + 1]});
+        if (in_cycle.size() != 1)
+            throw Error("cycle from " + std::to_string(up[k]) + " s holds " + std::to_string(in_cycle.size()) +
+                        " falling edges");
+        down.push_back(in_cycle.front());
+        high_s += in_cycle.front() - up[k];
+    }
+
+    double span_s = up.back() - up.front();
+    double sum_s = span_s;
+    int intervals = cycles;
+    if (down.size() >= 2) {
+        sum_s += down.back() - down.front();
+        intervals += static_cast<int>(down.size()) - 1;
+    }
+    return {sum_s / intervals, 100 * high_s / span_s, cycles};
+}
+
+std::vector<Window> read_segments(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw Error(path + ": cannot open");
+    std::vector<Window> segments;
+    std::string line;
+    std::size_t line_number = 0;
+    while (std::getline(in, line)) {
+        ++line_number;
+        std::size_t first = line.find_first_not_of(" \t\r");
+        if (first == std::string::npos || line[first] == '#')
+            continue;
+        auto fields = split_fields(line);
+        Window window;
+        if (fields.size() != 2 || !parse_number(fields[0], window.from) || !parse_number(fields[1], window.to) ||
+            !(window.from < window.to))
+            throw Error(path + ":" + std::to_string(line_number) + ": expected FROM TO with FROM < TO");
+        segments.push_back(window);
+    }
+    if (segments.empty())
+        throw Error(path + ": no segments");
+    return segments;
 }
 
 }  // namespace strobe

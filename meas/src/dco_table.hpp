@@ -3,6 +3,8 @@
 #include <string>
 #include <vector>
 
+#include "clock.hpp"
+
 namespace strobe {
 
 struct DcoPoint {
@@ -29,8 +31,31 @@ struct DcoFigures {
     double finefine_step_ps;
     int fast_band;  // band of the finefine_step_ps and duty_pct figures
     double duty_pct;
+    double duty_min_pct;         // fine tier, both bands
+    double duty_max_pct;
+    double duty_code_step_pct;   // largest duty change between adjacent fine codes
+    double fine_step_ratio;      // largest over smallest fine step of a band, worse band
+    double finefine_step_spread; // faster band, worst of largest/mean and mean/smallest
 };
 
 DcoFigures dco_figures(const std::vector<DcoPoint>& points);
+
+// Threshold crossings through a cubic fitted to the two samples on each side. The crossing
+// falls between the same two samples as a linear one, so edges still alternate.
+std::vector<double> cubic_crossings(const std::vector<double>& time, const std::vector<double>& value,
+                                    double level, Edge edge);
+
+struct SegmentResult {
+    double period_s;
+    double duty_pct;
+    int cycles;
+};
+
+// One held code, measured from its first rising edge in the window to its last. The period
+// averages the rising and the falling edges over the same span.
+SegmentResult segment_result(const std::vector<double>& rising, const std::vector<double>& falling,
+                             Window window);
+
+std::vector<Window> read_segments(const std::string& path);
 
 }  // namespace strobe

@@ -23,7 +23,8 @@ const char* usage =
     "  phase FILE A B [--level V] [--from T] [--to T]\n"
     "  count FILE REF CLK [--level V] [--from T] [--to T]\n"
     "  spur FILE COL --fref F [--level V] [--from T] [--to T]\n"
-    "  dco-figures TABLE.csv\n";
+    "  dco-figures TABLE.csv\n"
+    "  dco-segments FILE COL SEGMENTS [--level V]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -100,6 +101,23 @@ std::vector<double> rising_edges(const Waveform& wave, const std::string& name, 
                                  Window window = {})
 {
     return crossings(wave.time(), wave.column(name), args.value("level", 0.6), Edge::rising, window);
+}
+
+// One line a held code: index, period, duty and whole cycles, crossings through a cubic
+int dco_segments(int argc, char** argv)
+{
+    auto args = parse(argc, argv, 3, {"level"}, {});
+    auto wave = read_waveform(args.positional[0]);
+    const auto& value = wave.column(args.positional[1]);
+    double level = args.value("level", 0.6);
+    auto rising = cubic_crossings(wave.time(), value, level, Edge::rising);
+    auto falling = cubic_crossings(wave.time(), value, level, Edge::falling);
+    auto segments = read_segments(args.positional[2]);
+    for (std::size_t k = 0; k < segments.size(); ++k) {
+        auto result = segment_result(rising, falling, segments[k]);
+        std::printf("%zu %.12g %.10g %d\n", k, result.period_s, result.duty_pct, result.cycles);
+    }
+    return 0;
 }
 
 int run(int argc, char** argv)
@@ -211,8 +229,16 @@ int run(int argc, char** argv)
         print("duty_pct", fig.duty_pct);
         print("coarse_step_ps", fig.coarse_step_ps);
         print("fine_step_ps", fig.fine_step_ps);
+        print("duty_min_pct", fig.duty_min_pct);
+        print("duty_max_pct", fig.duty_max_pct);
+        print("duty_code_step_pct", fig.duty_code_step_pct);
+        print("fine_step_ratio", fig.fine_step_ratio);
+        print("finefine_step_spread", fig.finefine_step_spread);
         return 0;
     }
+
+    if (command == "dco-segments")
+        return dco_segments(argc, argv);
 
     throw UsageError("unknown command '" + command + "'");
 }

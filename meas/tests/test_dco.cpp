@@ -1,3 +1,4 @@
+#include <cmath>
 #include <fstream>
 
 #include "check.hpp"
@@ -16,6 +17,7 @@ struct Table {
     double slow[16];
     std::vector<double> fine_low, fine_high;    // bands 3 and 12, fine 0..63 at ffine 32
     std::vector<double> ffine_low, ffine_high;  // bands 3 and 12, ffine 0..64 at fine 31
+    std::vector<double> duty_low, duty_high;    // fine tier duty, bands 3 and 12
 };
 
 // Coarse step 100 ps, band 15 fastest, every band overlapping the next by 50 ps
@@ -29,6 +31,8 @@ Table baseline()
     for (int k = 0; k < 64; ++k) {
         table.fine_low.push_back(2700 + 2.5 * k);
         table.fine_high.push_back(1800 + 2.0 * k);
+        table.duty_low.push_back(50.0);
+        table.duty_high.push_back(50.0);
     }
     for (int k = 0; k <= 64; ++k) {
         table.ffine_low.push_back(2750 - 0.5 * k);
@@ -45,8 +49,8 @@ std::vector<DcoPoint> points_of(const Table& table)
         points.push_back({"band", b, 63, 0, table.slow[b], 50.0});
     }
     for (int k = 0; k < 64; ++k) {
-        points.push_back({"fine", 3, k, 32, table.fine_low[k], 50.0});
-        points.push_back({"fine", 12, k, 32, table.fine_high[k], 50.0});
+        points.push_back({"fine", 3, k, 32, table.fine_low[k], table.duty_low[k]});
+        points.push_back({"fine", 12, k, 32, table.fine_high[k], table.duty_high[k]});
     }
     for (int k = 0; k <= 64; ++k) {
         points.push_back({"ffine", 3, 31, k, table.ffine_low[k], 55.0 - 0.1 * k});
@@ -81,6 +85,11 @@ void test_baseline()
     CHECK(fig.fast_band == 12);
     CHECK_NEAR(fig.finefine_step_ps, 0.35, 1e-9);
     CHECK_NEAR(fig.duty_pct, 45 + 3.2, 1e-9);
+    CHECK_NEAR(fig.duty_min_pct, 50, 1e-9);
+    CHECK_NEAR(fig.duty_max_pct, 50, 1e-9);
+    CHECK_NEAR(fig.duty_code_step_pct, 0, 1e-9);
+    CHECK_NEAR(fig.fine_step_ratio, 1, 1e-9);
+    CHECK_NEAR(fig.finefine_step_spread, 1, 1e-9);
 
     // Through the file
     write_csv(scratch + "/dco_table.csv", points_of(baseline()));
@@ -154,6 +163,165 @@ void test_worst_picks()
     CHECK_NEAR(fig.finefine_span_steps, 12.8 / 2.5, 1e-9);
 }
 
+// Adds delta to every period above code k, which changes step k alone
+void shift_above(std::vector<double>& period, int k, double delta)
+{
+    for (std::size_t i = k + 1; i < period.size(); ++i)
+        period[i] += delta;
+}
+
+void test_fine_shape()
+{
+    // One wide step in band 12 and one narrow step in band 3, the narrow one sets the ratio
+    auto table = baseline();
+    shift_above(table.fine_high, 10, 1.0);
+    shift_above(table.fine_low, 40, -1.0);
+    auto fig = dco_figures(points_of(table));
+    CHECK_NEAR(fig.fine_step_ratio, 2.5 / 1.5, 1e-9);
+
+    // and the other way round, band 12 worse
+    table = baseline();
+    shift_above(table.fine_high, 10, 2.0);
+    shift_above(table.fine_low, 40, 0.5);
+    fig = dco_figures(points_of(table));
+    CHECK_NEAR(fig.fine_step_ratio, 4.0 / 2.0, 1e-9);
+
+    // A flat step counts as a thousandth of the largest
+    table = baseline();
+    shift_above(table.fine_low, 5, -2.5);
+    fig = dco_figures(points_of(table));
+    CHECK_NEAR(fig.fine_step_ratio, 1000, 1e-6);
+    CHECK(fig.fine_reversals == 0);
+
+    // Duty over the fine tier: a rising band, a falling band and one jump
+    table = baseline();
+    for (int k = 0; k < 64; ++k) {
+        table.duty_low[k] = 50 + 0.01 * k + (k > 20 ? 0.1 : 0.0);
+        table.duty_high[k] = 48 - 0.02 * k;
+    }
+    fig = dco_figures(points_of(table));
+    CHECK_NEAR(fig.duty_min_pct, 48 - 0.02 * 63, 1e-9);
+    CHECK_NEAR(fig.duty_max_pct, 50 + 0.63 + 0.1, 1e-9);
+    CHECK_NEAR(fig.duty_code_step_pct, 0.11, 1e-9);
+
+    // the jump falling in the other band
+    for (int k = 0; k < 64; ++k) {
+        table.duty_low[k] = 52 - 0.01 * k;
+        table.duty_high[k] = 47 + 0.02 * k - (k > 40 ? 0.3 : 0.0);
+    }
+    fig = dco_figures(points_of(table));
+    CHECK_NEAR(fig.duty_min_pct, 47, 1e-9);
+    CHECK_NEAR(fig.duty_max_pct, 52, 1e-9);
+    CHECK_NEAR(fig.duty_code_step_pct, 0.28, 1e-9);
+}
+
+void test_finefine_spread()
+{
+    // A double step in the faster band (12)
+    auto table = baseline();
+    shift_above(table.ffine_high, 20, -0.35);
+    auto fig = dco_figures(points_of(table));
+    double mean = (22.4 + 0.35) / 64;
+    CHECK_NEAR(fig.finefine_step_spread, 0.7 / mean, 1e-9);
+
+    // A narrow step, where the mean over the step sets the spread
+    table = baseline();
+    shift_above(table.ffine_high, 30, 0.25);
+    fig = dco_figures(points_of(table));
+    mean = (22.4 - 0.25) / 64;
+    CHECK_NEAR(fig.finefine_step_spread, mean / 0.1, 1e-9);
+
+    // Bumps in the slower band do not count
+    table = baseline();
+    shift_above(table.ffine_low, 30, 0.4);
+    fig = dco_figures(points_of(table));
+    CHECK_NEAR(fig.finefine_step_spread, 1, 1e-9);
+
+    // A reversal gives the thousandth clamp
+    table = baseline();
+    shift_above(table.ffine_high, 30, 0.5);
+    fig = dco_figures(points_of(table));
+    CHECK(fig.finefine_reversals == 1);
+    CHECK_NEAR(fig.finefine_step_spread, 1000, 1e-6);
+}
+
+// Samples of a sine of period 1 ns, 20 samples a cycle, starting at phase -pi/2 + 0.3
+std::vector<double> sine_time, sine_value;
+
+void make_sine()
+{
+    for (int i = 0; i <= 100; ++i) {
+        double t = i * 50e-12;
+        sine_time.push_back(t);
+        sine_value.push_back(0.6 + 0.6 * std::sin(2 * M_PI * (t / 1e-9) - M_PI / 2 + 0.3));
+    }
+}
+
+void test_cubic_crossings()
+{
+    make_sine();
+
+    // rising crossings at phase 0: t = (k + 0.25 - 0.3 / 2pi) ns, falling half a period later
+    double first = (0.25 - 0.3 / (2 * M_PI)) * 1e-9;
+    auto rising = cubic_crossings(sine_time, sine_value, 0.6, Edge::rising);
+    auto falling = cubic_crossings(sine_time, sine_value, 0.6, Edge::falling);
+    CHECK(rising.size() == 5);
+    CHECK(falling.size() == 5);
+    for (std::size_t k = 0; k < rising.size(); ++k) {
+        CHECK_NEAR(rising[k], first + k * 1e-9, 0.05e-12);
+        CHECK_NEAR(falling[k], first + (k + 0.5) * 1e-9, 0.05e-12);
+    }
+
+    // At another level the crossing moves the right way on both edges
+    auto high = cubic_crossings(sine_time, sine_value, 1.0, Edge::rising);
+    double shift = std::asin(0.4 / 0.6) / (2 * M_PI) * 1e-9;
+
+    // where a linear crossing of the same samples is far off, so the test sees the cubic
+    auto linear = crossings(sine_time, sine_value, 1.0, Edge::rising);
+    CHECK(std::abs(linear[0] - (first + shift)) > 1e-12);
+    CHECK_NEAR(high[0], first + shift, 0.05e-12);
+    auto high_falling = cubic_crossings(sine_time, sine_value, 1.0, Edge::falling);
+    CHECK_NEAR(high_falling[0], first + 0.5e-9 - shift, 0.05e-12);
+}
+
+void test_segment_result()
+{
+    // 40% duty, period 2 ns, rising at 1, 3, 5, 7 ns
+    std::vector<double> rising{1e-9, 3e-9, 5e-9, 7e-9};
+    std::vector<double> falling{1.8e-9, 3.8e-9, 5.8e-9, 7.8e-9};
+    auto result = segment_result(rising, falling, {0.5e-9, 7.5e-9});
+    CHECK_NEAR(result.period_s, 2e-9, 1e-21);
+    CHECK_NEAR(result.duty_pct, 40, 1e-9);
+    CHECK(result.cycles == 3);
+
+    // the falling edges carry half the period information
+    falling = {1.8e-9, 3.7e-9, 5.6e-9, 7.8e-9};
+    result = segment_result(rising, falling, {0.5e-9, 7.5e-9});
+    CHECK_NEAR(result.period_s, (6e-9 + 3.8e-9) / 5, 1e-21);
+    CHECK_NEAR(result.duty_pct, 100 * (0.8 + 0.7 + 0.6) / 6, 1e-9);
+
+    // a window that starts after the first edge drops it
+    falling = {1.8e-9, 3.8e-9, 5.8e-9, 7.8e-9};
+    result = segment_result(rising, falling, {1.5e-9, 7.5e-9});
+    CHECK(result.cycles == 2);
+
+    // too few edges, and a cycle with two falling edges
+    CHECK_THROWS(segment_result(rising, falling, {5.5e-9, 7.5e-9}));
+    CHECK_THROWS(segment_result(rising, {1.8e-9, 2.5e-9, 3.8e-9, 5.8e-9}, {0.5e-9, 7.5e-9}));
+    CHECK_THROWS(segment_result(rising, {1.8e-9, 5.8e-9}, {0.5e-9, 7.5e-9}));
+
+    // Segment files
+    std::ofstream(scratch + "/dco_segments.txt") << "# windows\n1e-9 3e-9\n\n4e-9 6e-9\n";
+    auto segments = read_segments(scratch + "/dco_segments.txt");
+    CHECK(segments.size() == 2);
+    CHECK_NEAR(segments[1].from, 4e-9, 1e-21);
+    CHECK_NEAR(segments[1].to, 6e-9, 1e-21);
+    CHECK_THROWS(read_segments(scratch + "/no_such_segments.txt"));
+    CHECK_THROWS(read_segments(cases + "/empty.txt"));
+    CHECK_THROWS(read_segments(cases + "/dco_segments_garbled.txt"));
+    CHECK_THROWS(read_segments(cases + "/dco_segments_backwards.txt"));
+}
+
 void test_incomplete()
 {
     auto points = points_of(baseline());
@@ -214,6 +382,10 @@ int main(int argc, char** argv)
     cases = argv[2];
     test_baseline();
     test_worst_picks();
+    test_fine_shape();
+    test_finefine_spread();
+    test_cubic_crossings();
+    test_segment_result();
     test_incomplete();
     return check::finish();
 }
