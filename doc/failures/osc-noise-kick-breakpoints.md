@@ -10,8 +10,8 @@ Each kick is a PWL current pulse, and its corners are breakpoints that force the
 
 ## Fix
 
-Every phase is kicked twice, with +8 fC and -8 fC one cycle apart. Both kicks leave the same breakpoint pattern, so the measurement takes the slope of edge shift against charge, and a shift common to both charges drops out. The larger charge also raises the wanted shift to about 10 ps at the peak of the ISF, and the pair cancels the even-order part of any nonlinearity.
+Every phase is kicked twice, with +q and -q one cycle apart, where q is 4% of the charge the node swings (0.5 fC on the mux nodes, up to 7 fC on n2). Both kicks leave the same breakpoint pattern, so the measurement takes the slope of edge shift against charge and a shift common to both charges drops out. The pair also cancels the even-order part of any nonlinearity. With the pairs, a rerun at 2% instead of 4% moved the white and flicker coefficients by 0.04 and 0.03 dB.
 
 ## Run that showed it
 
-The n1 trial and its zero-charge twin, outside the repository, in the command environment of `signoff sim` at tt.
+The n1 trial and its zero-charge twin, outside the repository, in the command environment of `signoff sim` at tt. The 2% rerun was made the same way, on an earlier form of the bench that kicked three grid phases around each crossing.
