@@ -192,12 +192,8 @@ class Tuning:
         return (interpolate(self.fine_rows, fine) + interpolate(self.ffine_rows, ffine)
                 - interpolate(self.ffine_rows, FFINE_MID) + self.offset)
 
-    def code(self, target_ps):
-        """Swept fine code and fractional fine-fine count that give the target."""
-        fine = min((f for f, _ in self.fine_rows), key=lambda f: abs(self.period(f, FFINE_MID) - target_ps))
-        if abs(fine - self.start_fine) > 1:
-            raise BenchError(f"band {self.band}: the target lies at fine {fine}, off the fine-fine sweep "
-                             f"at {self.start_fine}")
+    def count(self, fine, target_ps):
+        """Fractional fine-fine count that gives the target at this fine code."""
         low, high = 0.0, float(FFINE_LINES)
         for _ in range(50):
             middle = (low + high) / 2
@@ -205,7 +201,14 @@ class Tuning:
                 low = middle
             else:
                 high = middle
-        ffine = (low + high) / 2
+        return (low + high) / 2
+
+    def code(self, target_ps):
+        """Fine code next to the fine-fine sweep whose count for the target lies nearest the middle of
+        the tracking window, and that count."""
+        codes = [f for f, _ in self.fine_rows if abs(f - self.start_fine) <= 1]
+        fine = min(codes, key=lambda f: abs(self.count(f, target_ps) - FFINE_MID))
+        ffine = self.count(fine, target_ps)
         if not SLOPE_UNITS <= ffine <= FFINE_LINES - SLOPE_UNITS:
             raise BenchError(f"band {self.band}: fine-fine count {ffine:.2f} at fine {fine} leaves the sweep")
         return fine, ffine
@@ -570,23 +573,27 @@ def main():
         print(f"probe_shift_ps = {tuning.offset:.3f}")
         print(f"deck_fine = {fine}")
 
-        # open transistor run below the start count, and the probe or a second short run above it,
-        # for the deck's own period and slope
+        # The deck's slope comes from two short runs alike, below and above the start count (the
+        # probe serves as the upper one where it sits at the start fine code). The open run at the
+        # lower count gives the period under the closed run's own conditions, which differ from a
+        # short run's by about half a picosecond (ref edges, restart and the trim search).
         low = round(ffine) - SLOPE_UNITS
-        opened = open_run(env, tuning, fine, low)
         if probe_fine == fine and probe_count - low >= SLOPE_UNITS:
-            high, sloped = probe_count, dict(probe, cpu_s=0.0)
+            high, upper = probe_count, dict(probe, cpu_s=0.0)
         else:
             high = round(ffine) + SLOPE_UNITS
-            sloped = short_run(env, "slope", tuning, fine, high)
-        unit_ps = (opened["period_ps"] - sloped["period_ps"]) / (high - low)
+            upper = short_run(env, "slope_high", tuning, fine, high)
+        lower = short_run(env, "slope_low", tuning, fine, low)
+        unit_ps = (lower["period_ps"] - upper["period_ps"]) / (high - low)
         if unit_ps <= 0:
-            raise BenchError(f"the deck's period rose from {opened['period_ps']:.3f} to "
-                             f"{sloped['period_ps']:.3f} ps with more fine-fine units")
+            raise BenchError(f"the deck's period rose from {lower['period_ps']:.3f} to "
+                             f"{upper['period_ps']:.3f} ps with more fine-fine units")
+        opened = open_run(env, tuning, fine, low)
+        sloped = {"period_ps": upper["period_ps"], "cpu_s": upper["cpu_s"] + lower["cpu_s"]}
         settled_count = low + (opened["period_ps"] - target_ps) / unit_ps
         tuning.offset += opened["period_ps"] - tuning.period(fine, low)
         print(f"open_period_ps = {opened['period_ps']:.3f}")
-        print(f"slope_period_ps = {sloped['period_ps']:.3f}")
+        print(f"slope_periods_ps = {lower['period_ps']:.3f} at {low}, {upper['period_ps']:.3f} at {high}")
         print(f"deck_unit_ps = {unit_ps:.4f}")
         print(f"deck_shift_ps = {tuning.offset:.3f}")
         print(f"settled_count = {settled_count:.3f}")
@@ -615,7 +622,11 @@ def main():
         change_ps = -(math.floor(start_count) - low) * unit_ps
         predicted = opened["fb_ps"] + opened["cycles_to_fb"] * change_ps
         closed = closed_run(env, tuning, fine, start_count, opened, predicted)
-        kick_ps = 4 * M_LEN * stage_kick_units(START_STAGE) * unit_ps
+        # The kick spans 16 graded units, so it is taken from the sweep either side of the start base.
+        kick = stage_kick_units(START_STAGE)
+        base = math.floor(start_count)
+        kick_ps = 4 * M_LEN * (tuning.period(fine, max(base - kick, 0))
+                               - tuning.period(fine, min(base + kick, FFINE_LINES))) / 2
         drift_ps = env["n"] * (abs(start_count - settled_count) + DRIFT_MARGIN_UNITS) * unit_ps
         verdict = meas("lock", "closed", closed["errors_file"], "--kick-ps", f"{kick_ps:.4f}",
                        "--drift-ps", f"{drift_ps:.4f}", "--hysteresis-ps", HYSTERESIS_PS)
