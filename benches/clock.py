@@ -20,6 +20,10 @@ TRIM_LINK = os.path.join(ROOT, "build", "cosim", "trim.inc")
 SAMPLE_DUTY = 44
 NOMINAL_DUTIES = tuple(int(duty) for duty in os.environ.get("CLOCK_DUTIES", "44 56").split())
 WINDOW_BITS = 3  # 8 codes a chop state, centred on the flip that the sample's own offset predicts
+
+# The flips move by about half the stopped-clock offset over the slope (0.48 and 0.53 in the first two
+# samples at tt), so the windows are centred on half of it. A window that misses still shows in window_edges.
+OFFSET_SHARE = 0.5
 OFFSET_RANGE_MV = 64
 OFFSET_STEPS = 7
 SLOPE_SPAN = 8  # codes either side of the nominal midpoint for the detector slope
@@ -277,10 +281,10 @@ def sample_control(env, midpoint, slope):
         "alterparam refdelay=40n",
         "",
         "* WINDOWS",
-        "* The flips sit at the nominal midpoint shifted by the offset over the detector slope, up in chop 0",
-        f"* and down in chop 1. Each window of {window} codes is centred on its flip, so a found code on",
-        "* either end of it means that the flip may lie outside.",
-        f"let shift = offset_mv/{slope:.6g}",
+        "* The flips sit near the nominal midpoint, shifted up in chop 0 and down in chop 1 by part of the",
+        f"* offset over the detector slope. Each window of {window} codes is centred on its predicted flip, so",
+        "* a found code on either end of it means that the flip may lie outside.",
+        f"let shift = {OFFSET_SHARE:g}*offset_mv/{slope:.6g}",
         f"let start0 = floor({midpoint:.6g} + shift - {window / 2:g} + 0.5)",
         f"let start1 = floor({midpoint:.6g} - shift - {window / 2:g} + 0.5)",
     ]

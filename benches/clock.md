@@ -1,0 +1,40 @@
+# Clock bench
+
+The clock bench runs the whole clock path on transistors: a 525 MHz clock at 44% duty from a kit inverter (sg13g2_inv_4) into the dcc, the div2 on the dcc's pair, the ckbuf chains and both PHY tree loads. It finds the duty trim the way the logic does and measures CK duty and the CK to DQS90 error at the far end of both trees, before and after trim. The reference and every code line come through 2 kOhm with 50 ps edges, and `dec` carries 100 um of wire to the logic.
+
+## Search
+
+A trial sets a code, holds it for three reference cycles and reads the decision of the third rising `ref` edge, because the detector's slow pole leaves 13% of a step after one cycle. The next trial starts from the filter voltages (fp1, fn1, cp, cn) that the last one ended with, as in the running loop. In each chop state a bisection finds the flip code, which is the largest code at which `dec` is still low, and the trim is set to (flip0 + flip1 + 2) / 2 rounded down, as in duty_trim.
+
+We use two forms of the search.
+
+- The nominal search (`make clock-codes`) bisects all 128 codes in both chop states on nominal devices at each corner, 14 trials for each input duty. It writes `benches/clock_codes.csv`, a generated file that holds the midpoint of the two flips and the detector slope in mV a code, the latter from the clkp and clkn duties 8 codes either side of the midpoint.
+- Each mismatch sample searches a window of 8 codes in each chop state, 6 trials in all. The sample first measures its own comparator offset with the clock stopped (fp1 and fn1 held at vdd/2 ± dv/2 through 10 mOhm, 7 bisection steps over ±64 mV), and each window is centred on the nominal midpoint shifted by half that offset over the slope, upward in chop 0 and downward in chop 1.
+
+The windows are centred per sample because a window around the nominal code alone must hold ±4σ of comparator offset. With the clock stopped the offset of 10 samples at ff had σ = 8.5 mV, which is 2.5 codes at 3.36 mV a code, so that window would need 32 codes (10 trials, about 390 CPU seconds a sample at ff). A flip found on either end of its window may lie outside it, and the sample then counts it in `window_edges`, which the row `clock_search_window` holds at 0.
+
+The running detector moves the flips by only about half of what the stopped-clock offset predicts. In the first two samples at tt, with windows centred on the whole offset, the flips lay 1.5 and 2 codes either side of their midpoint for offsets of 13.5 and 16.5 mV, 0.48 and 0.53 of the prediction at 4.36 mV a code. The cause is not known yet, so the share of one half is an empirical setting (`OFFSET_SHARE`).
+
+With `CLOCK_SEARCH=logic` the bench instead closes duty_trim (through build/cosim/trim.inc) around the same deck, runs its full search from each input duty and measures the trimmed clock after `done`. This takes 2.46 us of simulation for each duty.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| duty_raw_pct, quad_error_raw_deg | CK duty and CK to DQS90 error minus 90°, trim 0 |
+| duty_pct, quad_error_deg | the same with the trim found |
+| trim_code, flip_chop0, flip_chop1 | the codes found |
+| cmp_offset_mv | comparator offset with the clock stopped, chop 0 |
+| window_edges | flips found on an end of their window |
+| cpu_s | CPU time of the sample, from process accounting |
+
+Duty and phase are measured over whole CK cycles from 7 ns to 22 ns, with a 10 ps maximum step.
+
+## Results
+
+Schematic with junction areas and estimated wire loads. The nominal search ran through `signoff sim signoff/pll.toml clock --samples 0` with `CLOCK_SEARCH=nominal CLOCK_DUTIES=44`.
+
+| Corner | Flips | Midpoint | Slope | Trimmed duty | Quadrature error | CPU |
+|---|---|---|---|---|---|---|
+| tt | 27, 27 | 27.5 | 4.363 mV | 49.893% | 0.502° | 543 s |
+| ff | 37, 37 | 37.5 | 3.358 mV | 49.899% | 0.388° | 629 s |
