@@ -86,6 +86,8 @@ class Points:
     def __init__(self, env):
         self.env = env
         self.periods = {}
+        self.duties = {}
+        self.probes = {}
         self.runs = 0
         self.pace = None
 
@@ -110,7 +112,9 @@ class Points:
                 if line.startswith("#") or line.startswith("tier"):
                     continue
                 fields = line.strip().split(",")
-                measured[(int(fields[1]), int(fields[2]), int(fields[3]))] = float(fields[4])
+                code = (int(fields[1]), int(fields[2]), int(fields[3]))
+                measured[code] = float(fields[4])
+                self.duties.setdefault(code, float(fields[5]))
         missing = [code for code in codes if code not in measured]
         if missing:
             raise BenchError(f"dco points gave no period for {missing}")
@@ -124,7 +128,10 @@ class Points:
             handle.write(f"# dco points of the model bench, corner {self.env['corner']}\n")
             handle.write("tier,band,fine,ffine,period_ps,duty_pct\n")
             for (band, fine, ffine), period in sorted(self.periods.items()):
-                handle.write(f"point,{band},{fine},{ffine},{period:.4f},50\n")
+                handle.write(f"point,{band},{fine},{ffine},{period:.4f},{self.duties[(band, fine, ffine)]:.3f}\n")
+            # the model places the bands that only the searches visit from these
+            for (band, fine, ffine), period in sorted(self.probes.items()):
+                handle.write(f"probe,{band},{fine},{ffine},{period:.4f},{self.duties[(band, fine, ffine)]:.3f}\n")
 
 
 def quadratic(points):
@@ -166,7 +173,8 @@ def sweep_codes(band, fine, half, counts):
 
 def dco_points(env):
     points = Points(env)
-    placed = operating_codes(points.measure(probe_codes(), keep=False))
+    points.probes = points.measure(probe_codes(), keep=False)
+    placed = operating_codes(points.probes)
     wanted = []
     for n, (band, fine) in placed.items():
         wide = n == JITTER_N
@@ -482,8 +490,6 @@ def main():
             print(f"phase noise from {noise[2]}")
         else:
             print("no phase-noise estimate at this corner: rj_ps is not printed and the transfer runs without noise")
-        print("lock time from the override start in acquisition, 0.3% off frequency, because the searches "
-              "are not in the logic yet")
         print(run(command, env["dir"], "model.log").strip())
     except BenchError as error:
         print(f"model bench: {error}", file=sys.stderr)
