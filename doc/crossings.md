@@ -75,8 +75,21 @@ The smallest range is at ff_wcs, as at ff, where the trim acts through the faste
 
 The far-end edges are slowest at the two wcs crossings, where the tree's rppd is highest.
 
+### dco
+
+The full dco bench takes over an hour a crossing, so the bench `dco_range` runs `benches/dco.py --points` on six end codes in one transient: band 0 at fine 0 and at fine 63 with fine-fine 0 and 64, and band 15 at fine 0 with fine-fine 0 and 64 and at fine 63 with fine-fine 64. The circuit is the three-tier ring of circuits/dco.sp as first built, before its redesign.
+
+| Crossing | band 0, fine 63, ffine 0 | band 0, fine 0, ffine 0 | band 15, fine 63, ffine 64 | band 15, fine 0, ffine 64 | CPU |
+|---|---|---|---|---|---|
+| ss_cold | 131.9 MHz | 148.7 MHz | 439.6 MHz | 692.8 MHz | 137 s |
+| ff_hot_low | 147.8 MHz | 156.6 MHz | 642.6 MHz | 839.5 MHz | 104 s |
+| ss_bcs | 110.7 MHz | 119.1 MHz | 437.6 MHz | 600.5 MHz | 140 s |
+| ff_wcs | 212.9 MHz | 233.2 MHz | 803.6 MHz | 1166.6 MHz | 126 s |
+
+The slowest code stays below 332 MHz and the fastest above 551 MHz at every crossing. ss_cold is the slow crossing that matters for the top of the range. Its band 15 reaches 692.8 MHz, faster than at ss (598.7 MHz), because the ring is faster cold at this supply. The dco holds no kit resistor or capacitor, so ss_bcs repeats the ss corner. Its 600.5 MHz differs from the dco bench's 598.7 MHz only by the shorter hold of the points run.
+
 ## Not run
 
-- The prescaler and bbpd at ss_bcs and ff_wcs. Their decks hold no kit resistor or capacitor, so these runs would repeat the ss and ff runs exactly.
-- The dco, whose circuit is being redesigned.
+- The prescaler at ss_bcs and ff_wcs, and the bbpd at ff_wcs. Their decks hold no kit resistor or capacitor, so these runs would repeat the ss and ff runs. The bbpd at ss_bcs was run to confirm this, and gave exactly the figures of ss (1.461 ps offset, 0.4883 ps aperture, 0.544 ns to early, 0 sign errors) in 93 s.
+- The full dco bench, at any crossing.
 - Mismatch, at any crossing.
