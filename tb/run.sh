@@ -22,4 +22,18 @@ grep -qx 'reset_code_errors = 0' "$out/reset.log" || status=1
 grep -qx 'reset_unknowns = 0' "$out/reset.log" || status=1
 grep -qx 'trim_failures = 0' "$out/trim.log" || status=1
 grep -q '^trim_cases = [1-9]' "$out/trim.log" || status=1
+
+# LOGIC BENCH AROUND THE MODEL
+# Its cases judge the loop, so only a build or run that cannot finish fails here.
+logic=build/logic
+if ! { cmake -S tb/logic -B "$logic" -DCMAKE_BUILD_TYPE=Release && cmake --build "$logic" -j1; } > "$out/logic_build.log" 2>&1; then
+  echo "logic bench: build failed, see $out/logic_build.log" >&2
+  exit 1
+fi
+"$logic/test_judge" > "$out/logic_judge.log" || { cat "$out/logic_judge.log"; exit 1; }
+"$logic/logic-bench" tests/cases/logic > "$out/logic.log" || { cat "$out/logic.log"; exit 1; }
+cat "$out/logic.log"
+for figure in failures cases cal_fail_raised; do
+  grep -q "^$figure = [0-9]" "$out/logic.log" || { echo "logic bench: no $figure line" >&2; exit 1; }
+done
 exit $status

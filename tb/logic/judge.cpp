@@ -93,6 +93,23 @@ std::vector<Kick> find_kicks(const std::vector<Sample>& trace, int start_base, i
     return kicks;
 }
 
+std::vector<Kick> aligned_kicks(const std::vector<Kick>& kicks, const std::vector<double>& ref_ps,
+                                const std::vector<double>& error_ps, double limit_ps)
+{
+    if (ref_ps.size() != error_ps.size())
+        throw std::invalid_argument("aligned_kicks: ref edges and phase errors of different length");
+    std::vector<Kick> kept;
+    for (const Kick& kick : kicks) {
+        auto after = std::upper_bound(ref_ps.begin(), ref_ps.end(), kick.start_ps);
+        if (after == ref_ps.begin() || after == ref_ps.end())
+            continue;
+        std::size_t k = static_cast<std::size_t>(after - ref_ps.begin()) - 1;
+        if (std::abs(error_ps[k]) <= limit_ps && std::abs(error_ps[k + 1]) <= limit_ps)
+            kept.push_back(kick);
+    }
+    return kept;
+}
+
 KickVerdict judge_kicks(const std::vector<Kick>& kicks, const std::vector<double>& q4_ps,
                         const std::vector<double>& ref_ps, double delay_ps, int limit_q4)
 {

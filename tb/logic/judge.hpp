@@ -48,6 +48,11 @@ struct Kick {
 // follows the count wherever it lies closer than the threshold.
 std::vector<Kick> find_kicks(const std::vector<Sample>& trace, int start_base, int threshold);
 
+// Kicks that start in a reference cycle whose phase error, and that of the next, lie within
+// limit_ps. Only there does the kick window have a fixed place against ref.
+std::vector<Kick> aligned_kicks(const std::vector<Kick>& kicks, const std::vector<double>& ref_ps,
+                                const std::vector<double>& error_ps, double limit_ps);
+
 struct KickVerdict {
     int up = 0;
     int down = 0;

@@ -165,6 +165,15 @@ void kick_tests()
     EXPECT(logic::find_kicks(moving, 32, 8).size() == 1);
     EXPECT(logic::find_kicks(moving, 32, 20).empty());
 
+    // only kicks between two aligned ref edges are judged; NaN counts as unaligned
+    std::vector<double> errors = {5.0, -900.0, 3000.0, std::nan("")};
+    std::vector<logic::Kick> spread = {{10000.0, 20000.0, 1}, {50000.0, 60000.0, -1},
+                                       {90000.0, 95000.0, 1}, {130000.0, 131000.0, -1}};
+    auto kept = logic::aligned_kicks(spread, ref, errors, 1000.0);
+    EXPECT(kept.size() == 1 && kept[0].start_ps == 10000.0);
+    EXPECT(logic::aligned_kicks(spread, ref, errors, 3000.0).size() == 2);
+    EXPECT(throws([&] { logic::aligned_kicks(spread, ref, {1.0}, 1000.0); }));
+
     std::vector<logic::Kick> backwards = {{100.0, 50.0, 1}};
     EXPECT(throws([&] { logic::judge_kicks(backwards, q4, ref, 0.0, 3); }));
 }

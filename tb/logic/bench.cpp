@@ -1,0 +1,554 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "error.hpp"
+#include "figures.hpp"
+#include "judge.hpp"
+#include "kick_probe.hpp"
+#include "loop.hpp"
+
+namespace {
+
+using model::CycleRecord;
+using model::Loop;
+using model::Registers;
+
+// LIMITS
+constexpr double lock_limit_ps = 20e6;        // the specification's lock time
+constexpr int lock_hold = 24;                  // cycles lock must hold once it rises
+constexpr int drop_within = 200;               // cycles for a disturbance to drop lock
+constexpr double step_tolerance_ps = 1.5;      // mean period change against a decision
+constexpr int decision_lag = 2;                // decision to the fb interval it moves
+constexpr int midway_n = 18;                   // the midway table is placed for this N
+constexpr int kick_threshold = 8;              // fine-fine units that mark a kick of stages 1 and 2
+constexpr double kick_aligned_ps = 2000.0;     // phase error within which kicks are judged
+
+// CASE RECORD
+struct Case {
+    std::string name;
+    std::vector<std::string> misses;
+    std::vector<std::string> notes;
+
+    void expect(bool ok, const std::string& what)
+    {
+        if (!ok)
+            misses.push_back(what);
+    }
+    void note(const std::string& text) { notes.push_back(text); }
+};
+
+std::string format(const char* pattern, double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
+std::vector<bool> locks(const std::vector<CycleRecord>& records)
+{
+    std::vector<bool> out;
+    for (const auto& record : records)
+        out.push_back(record.codes.lock);
+    return out;
+}
+
+bool any_cal_fail(const std::vector<CycleRecord>& records)
+{
+    return std::any_of(records.begin(), records.end(), [](const CycleRecord& r) { return r.codes.cal_fail; });
+}
+
+double first_ref_ps(unsigned seed)
+{
+    return 10000.0 + std::fmod(seed * 7919.0, model::ref_period_ps);
+}
+
+void append(std::vector<CycleRecord>& to, const std::vector<CycleRecord>& more)
+{
+    to.insert(to.end(), more.begin(), more.end());
+}
+
+// Runs from reset until lock has held lock_hold cycles or the lock-time limit has passed,
+// and returns the index of the rising lock, or -1.
+int run_to_lock(Loop& loop, std::vector<CycleRecord>& records)
+{
+    while (true) {
+        records.push_back(loop.cycle());
+        auto lock = locks(records);
+        int size = static_cast<int>(records.size());
+        int rise = logic::lock_rise(lock, 0, lock_hold);
+        if (rise >= 0)
+            return rise;
+        double since = records.back().ref_ps - loop.reset_release_ps();
+        if (since > lock_limit_ps + lock_hold * model::ref_period_ps || size > 2000)
+            return -1;
+    }
+}
+
+// LOCK FROM RESET
+
+Case lock_from_reset(const std::string& name, const model::Corner& corner, int n, unsigned seed,
+                     std::vector<double>& times)
+{
+    Case result{name, {}, {}};
+    Loop loop(corner, seed);
+    Registers registers;
+    registers.set("n", n);
+    loop.write(registers);
+    loop.start(first_ref_ps(seed));
+
+    std::vector<CycleRecord> records;
+    int rise = run_to_lock(loop, records);
+    result.expect(rise >= 0, "no lock that held 24 cycles");
+    if (rise >= 0) {
+        double time = records[rise].ref_ps - loop.reset_release_ps();
+        times.push_back(time);
+        result.note(format("lock at %.2f us", time * 1e-6));
+        result.expect(time <= lock_limit_ps, format("lock at %.2f us, past 20 us", time * 1e-6));
+        append(records, loop.run(200));
+        result.expect(logic::held(locks(records), rise, static_cast<int>(records.size())),
+                      "lock fell within 200 cycles of its rise");
+    }
+    result.expect(!any_cal_fail(records), "cal_fail raised");
+    return result;
+}
+
+// AN N THAT NO BAND REACHES
+
+Case unreachable(const std::string& name, const model::Corner& corner, int n, bool& raised)
+{
+    Case result{name, {}, {}};
+    Loop loop(corner, 1);
+    Registers registers;
+    registers.set("n", n);
+    loop.write(registers);
+    loop.start(first_ref_ps(1));
+    auto records = loop.run(1200);
+
+    int when = -1;
+    for (int k = 0; k < static_cast<int>(records.size()) && when < 0; ++k)
+        if (records[k].codes.cal_fail)
+            when = k;
+    raised = when >= 0;
+    result.expect(raised, "cal_fail stayed low over 1200 cycles");
+    if (raised)
+        result.note(format("cal_fail at %.2f us", (records[when].ref_ps - loop.reset_release_ps()) * 1e-6));
+    auto lock = locks(records);
+    result.expect(std::none_of(lock.begin(), lock.end(), [](bool high) { return high; }), "lock rose");
+    return result;
+}
+
+// LOCKED DRIFT ACROSS A FINE STEP
+
+struct Step {
+    int band;
+    int code;          // the step from code to code + 1
+    double size_ps;
+};
+
+// Largest and smallest steps between neighbouring measured codes, away from the ends
+std::pair<Step, Step> extreme_steps(const model::DcoTable& table, int band)
+{
+    Step largest{band, -1, 0.0}, smallest{band, -1, 1e9};
+    for (int code = 4; code < 59; ++code) {
+        double size = table.period_ps(band, code + 1, 32) - table.period_ps(band, code, 32);
+        if (size > largest.size_ps)
+            largest = {band, code, size};
+        if (size < smallest.size_ps)
+            smallest = {band, code, size};
+    }
+    return {largest, smallest};
+}
+
+Case drift(const std::string& name, model::Corner corner, const Step& step, int r_offset)
+{
+    Case result{name, {}, {}};
+    const int n = 21;
+    double unit = -corner.table.ffine_step_ps(step.band);
+    int r_true = static_cast<int>(std::lround(step.size_ps / unit));
+    int r_set = std::clamp(r_true + r_offset, 4, 31);
+    result.note(format("step %.2f ps", step.size_ps) + " at fine " + std::to_string(step.code) + ", R " +
+                std::to_string(r_true) + " true, " + std::to_string(r_set) + " set");
+
+    // The table moves so that the target sits at the lower code of the step with the base at 32.
+    double target = model::ref_period_ps / n;
+    corner.table.shift_ps = target - corner.table.period_ps(step.band, step.code, 32);
+
+    Loop loop(corner, 3);
+    Registers registers;
+    registers.set("n", n);
+    registers.set("ovr_en", 1);
+    registers.set("ovr_track", 1);
+    registers.set("ovr_band", step.band);
+    registers.set("ovr_fine", step.code);
+    registers.set("ovr_ffine", 32);
+    registers.set("r_carry", r_set);
+    loop.write(registers);
+    loop.align_after_restart(10.0);
+    loop.start(first_ref_ps(3));
+
+    std::vector<CycleRecord> records;
+    int rise = run_to_lock(loop, records);
+    result.expect(rise >= 0, "no lock before the drift");
+    if (rise < 0)
+        return result;
+
+    // Down across the step and back: a faster ring takes keepers on, so fine moves up one code.
+    double span = 1.6 * step.size_ps;
+    double rate = 0.004;                       // ps a cycle, a quarter of the tracking slew
+    int ramp = static_cast<int>(span / rate);
+    std::vector<double> drift_ps(records.size(), 0.0);
+    std::vector<int> fines;
+    int first = static_cast<int>(records.size());
+    for (double direction : {-1.0, 1.0}) {
+        for (int k = 0; k < ramp; ++k) {
+            loop.period_step(direction * rate);
+            records.push_back(loop.cycle());
+            drift_ps.push_back(direction * rate);
+        }
+        auto settle = loop.run(1200);
+        append(records, settle);
+        drift_ps.resize(records.size(), 0.0);
+    }
+
+    // Fine codes seen as the most common code of each 64-cycle window, which passes over the ramp dither
+    int up = 0, down = 0;
+    bool crossed_up = false, crossed_back = false;
+    int last = -1;
+    for (int from = first; from + 64 <= static_cast<int>(records.size()); from += 64) {
+        std::map<int, int> votes;
+        for (int k = from; k < from + 64; ++k)
+            ++votes[records[k].codes.fine];
+        int code = std::max_element(votes.begin(), votes.end(),
+                                    [](auto a, auto b) { return a.second < b.second; })->first;
+        if (last >= 0 && code > last) {
+            ++up;
+            crossed_up |= last <= step.code && code > step.code;
+        }
+        if (last >= 0 && code < last) {
+            ++down;
+            crossed_back |= crossed_up && last > step.code && code <= step.code;
+        }
+        last = code;
+    }
+    result.note("carries " + std::to_string(up) + " up, " + std::to_string(down) + " down");
+    result.expect(crossed_up, "no carry up across the step");
+    result.expect(crossed_back, "no carry back across the step");
+    result.expect(logic::held(locks(records), rise, static_cast<int>(records.size())), "lock fell during the drift");
+
+    std::vector<double> fb;
+    std::vector<bool> early;
+    // Steps are judged in lock only, where the nearest fb edge is the one of the same cycle.
+    for (const auto& record : records) {
+        fb.push_back(record.codes.lock ? record.ref_ps - record.error_ps : std::nan(""));
+        early.push_back(record.early);
+    }
+    std::vector<double> tail_fb(fb.begin() + first, fb.end());
+    std::vector<bool> tail_early(early.begin() + first, early.end());
+    std::vector<double> tail_drift(drift_ps.begin() + first, drift_ps.end());
+    auto steps = logic::period_steps(tail_fb, tail_early, tail_drift, n, decision_lag, step_tolerance_ps);
+    result.expect(steps.wrong == 0, std::to_string(steps.wrong) + " period steps of the wrong sign, worst " +
+                                        format("%.2f ps", steps.worst_ps));
+    return result;
+}
+
+// DISTURBANCES IN LOCK
+
+struct Locked {
+    Loop loop;
+    std::vector<CycleRecord> records;
+    int rise;
+    Locked(const model::Corner& corner, int n, unsigned seed) : loop(corner, seed)
+    {
+        Registers registers;
+        registers.set("n", n);
+        loop.write(registers);
+        loop.start(first_ref_ps(seed));
+        rise = run_to_lock(loop, records);
+    }
+};
+
+Case jump(const std::string& name, const model::Corner& corner, int n, double percent)
+{
+    Case result{name, {}, {}};
+    Locked locked(corner, n, 5);
+    result.expect(locked.rise >= 0, "no lock before the jump");
+    if (locked.rise < 0)
+        return result;
+    locked.loop.period_step(percent / 100.0 * locked.loop.dco_period_ps());
+    auto after = locked.loop.run(drop_within);
+    int drop = logic::first_drop(locks(after), 0);
+    result.expect(drop >= 0, "lock held 200 cycles after the jump");
+    if (drop >= 0)
+        result.note("lock fell after " + std::to_string(drop + 1) + " cycles");
+    return result;
+}
+
+Case wrong_modulus(const std::string& name, const model::Corner& corner, int modulus)
+{
+    Case result{name, {}, {}};
+    Locked locked(corner, 21, 7);
+    result.expect(locked.rise >= 0, "no lock before the divider slipped");
+    if (locked.rise < 0)
+        return result;
+    locked.loop.force_modulus(modulus);
+    auto after = locked.loop.run(800);
+    auto lock = locks(after);
+    int drop = logic::first_drop(lock, 0);
+    result.expect(drop >= 0 && drop < drop_within, "lock held 200 cycles with the divider at " +
+                                                        std::to_string(modulus));
+    if (drop >= 0) {
+        result.note("lock fell after " + std::to_string(drop + 1) + " cycles");
+        int again = logic::lock_rise(lock, drop, 1);
+        result.expect(again < 0, "lock rose again after " + std::to_string(again + 1) + " cycles at the wrong N");
+    }
+    return result;
+}
+
+Case ref_stop(const std::string& name, const model::Corner& corner)
+{
+    Case result{name, {}, {}};
+    Locked locked(corner, 21, 9);
+    result.expect(locked.rise >= 0, "no lock before ref stopped");
+    if (locked.rise < 0)
+        return result;
+    locked.loop.ref_gap(10);
+    auto after = locked.loop.run(600);
+    result.expect(!after.front().codes.lock, "lock high at the first ref edge after 400 ns without ref");
+    auto lock = locks(after);
+    int again = logic::lock_rise(lock, 0, lock_hold);
+    result.expect(again >= 0, "lock not regained within 600 cycles");
+    if (again >= 0)
+        result.note("lock again after " + std::to_string(again) + " cycles");
+    return result;
+}
+
+// The divider runs at the wrong N from reset, so the searches and the loop settle the ring
+// at that N with fb on time. Only the count of CK can keep lock low.
+Case wrong_modulus_from_reset(const std::string& name, const model::Corner& corner, int modulus)
+{
+    Case result{name, {}, {}};
+    Loop loop(corner, 15);
+    Registers registers;
+    registers.set("n", 21);
+    loop.write(registers);
+    loop.force_modulus(modulus);
+    loop.start(first_ref_ps(15));
+    auto records = loop.run(1000);
+    int rise = logic::lock_rise(locks(records), 0, 1);
+    result.expect(rise < 0, "lock rose at " + format("%.2f us", (rise < 0 ? 0.0 : records[rise].ref_ps -
+                                                                     loop.reset_release_ps()) * 1e-6) +
+                                " with the divider at " + std::to_string(modulus));
+    const auto& last = records.back();
+    result.note(format("period at the end %.1f ps", loop.dco_period_ps()) + ", band " +
+                std::to_string(last.codes.band) + ", fine " + std::to_string(last.codes.fine));
+    return result;
+}
+
+// A REFERENCE GAP DURING ACQUISITION
+
+Case acquisition_gap(const std::string& name, const model::Corner& corner)
+{
+    Case result{name, {}, {}};
+    Loop loop(corner, 11);
+    Registers registers;
+    registers.set("n", 21);
+    loop.write(registers);
+    loop.start(first_ref_ps(11));
+
+    // hand-over, then 20 cycles into acquisition
+    std::vector<CycleRecord> records;
+    bool handed = false;
+    while (records.size() < 1000 && !handed) {
+        records.push_back(loop.cycle());
+        handed = records.back().codes.restart;
+    }
+    result.expect(handed, "no restart within 1000 cycles");
+    if (!handed)
+        return result;
+    append(records, loop.run(20));
+    result.expect(!records.back().codes.lock, "lock already high 20 cycles after the hand-over");
+
+    // 1 us without ref
+    loop.ref_gap(25);
+    auto after = loop.run(700);
+    double resumed = after.front().ref_ps;
+    int rise = logic::lock_rise(locks(after), 0, lock_hold);
+    result.expect(rise >= 0, "no lock within 700 cycles after the gap");
+    if (rise >= 0) {
+        double time = after[rise].ref_ps - resumed;
+        result.note(format("lock %.2f us after the gap", time * 1e-6));
+        result.expect(time <= lock_limit_ps, format("lock %.2f us after the gap, past 20 us", time * 1e-6));
+    }
+    result.expect(!any_cal_fail(after), "cal_fail raised");
+    return result;
+}
+
+// KICK WINDOW
+
+Case kick_window(const std::string& name, const model::Corner& corner, int n)
+{
+    Case result{name, {}, {}};
+    int p = n >> 2;
+    auto code = corner.table.code_for(model::ref_period_ps / n);
+    int whole = static_cast<int>(std::floor(code.ffine));
+
+    // Start in stage 1 with the longest kick the fields allow, so the P - 1 limit is what holds it.
+    logic::KickProbe probe(corner, 13);
+    Registers registers;
+    registers.set("n", n);
+    registers.set("ovr_en", 1);
+    registers.set("ovr_stage", 1);
+    registers.set("ovr_band", code.band);
+    registers.set("ovr_fine", code.fine);
+    registers.set("ovr_ffine", whole);
+    registers.set("ovr_frac", static_cast<int>((code.ffine - whole) * 64));
+    registers.set("m_acq", 7);
+    registers.set("m_len", 7);
+    probe.write(registers);
+    probe.start(20.0);
+    probe.run(160);
+
+    // Kicks are judged from the tenth ref edge, once RUN has begun.
+    double from = probe.ref_rises().at(10);
+    std::vector<logic::Sample> trace;
+    int base = whole;
+    for (const auto& sample : probe.trace()) {
+        if (sample.t_ps < from)
+            base = sample.ffine;
+        else
+            trace.push_back(sample);
+    }
+    auto kicks = logic::find_kicks(trace, base, kick_threshold);
+    const auto& errors = probe.errors_ps();
+    std::vector<double> decided(probe.ref_rises().begin(), probe.ref_rises().begin() + errors.size());
+    auto verdict = logic::judge_kicks(logic::aligned_kicks(kicks, decided, errors, kick_aligned_ps),
+                                      probe.q4_rises(), probe.ref_rises(), probe.code_delay_ps(), p - 1);
+    result.note(std::to_string(verdict.up) + " kicks up, " + std::to_string(verdict.down) + " down, longest " +
+                std::to_string(verdict.longest_q4) + " q4 cycles against " + std::to_string(p - 1));
+    result.expect(verdict.up >= 5 && verdict.down >= 5, "fewer than 5 kicks of each sign");
+    result.expect(verdict.too_long == 0, std::to_string(verdict.too_long) + " kicks longer than P - 1 q4 cycles");
+    result.expect(verdict.straddling == 0, std::to_string(verdict.straddling) + " kicks over a ref edge");
+    return result;
+}
+
+// RUN
+
+// A case whose run stops stays in as a miss.
+Case guarded(const std::string& name, const std::function<Case()>& body)
+{
+    try {
+        return body();
+    } catch (const std::exception& error) {
+        return Case{name, {std::string("the run stopped: ") + error.what()}, {}};
+    }
+}
+
+model::Corner load(const std::string& folder, const std::string& table, const std::string& figures)
+{
+    return model::read_corner(folder + "/" + table, folder + "/" + figures);
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: logic-bench CASE_FOLDER\n");
+        return 1;
+    }
+    std::string folder = argv[1];
+    std::vector<Case> cases;
+    std::vector<double> lock_times;
+    bool raised_all = true;
+
+    try {
+        std::map<std::string, model::Corner> corners;
+        for (const char* corner : {"tt", "ss", "ff"})
+            corners[corner] = load(folder, std::string("dco_") + corner + ".csv", std::string("figures_") + corner + ".txt");
+        model::Corner midway = load(folder, "dco_midway.csv", "figures_tt.txt");
+        const model::Corner& tt = corners["tt"];
+        auto add = [&](const std::string& name, const std::function<Case(const std::string&)>& body) {
+            cases.push_back(guarded(name, [&] { return body(name); }));
+        };
+
+        for (const char* corner : {"tt", "ss", "ff"})
+            for (int n : {14, 21})
+                add(std::string("lock_") + corner + "_n" + std::to_string(n), [&](const std::string& name) {
+                    return lock_from_reset(name, corners[corner], n, 1, lock_times);
+                });
+        for (int n = 15; n <= 20; ++n)
+            add("lock_tt_n" + std::to_string(n),
+                [&](const std::string& name) { return lock_from_reset(name, tt, n, 1, lock_times); });
+
+        // below the slowest band at tt and ff, above the fastest at ss
+        for (const auto& entry : std::vector<std::pair<std::string, int>>{{"tt", 5}, {"ff", 8}, {"ss", 25}}) {
+            std::string corner = entry.first;
+            int n = entry.second;
+            bool raised = false;
+            std::string side = n < 14 ? "low" : "high";
+            add("unreachable_" + side + "_" + corner + "_n" + std::to_string(n),
+                [&](const std::string& name) { return unreachable(name, corners[corner], n, raised); });
+            raised_all = raised_all && raised;
+        }
+
+        add("midway_n" + std::to_string(midway_n),
+            [&](const std::string& name) { return lock_from_reset(name, midway, midway_n, 1, lock_times); });
+
+        int band = tt.table.code_for(model::ref_period_ps / 21).band;
+        auto steps = extreme_steps(tt.table, band);
+        Step largest = steps.first, smallest = steps.second;
+        add("drift_largest_step", [&](const std::string& name) { return drift(name, tt, largest, 0); });
+        add("drift_largest_step_r_low", [&](const std::string& name) { return drift(name, tt, largest, -8); });
+        add("drift_smallest_step", [&](const std::string& name) { return drift(name, tt, smallest, 0); });
+        add("drift_smallest_step_r_high", [&](const std::string& name) { return drift(name, tt, smallest, 8); });
+
+        add("ref_gap_acquisition", [&](const std::string& name) { return acquisition_gap(name, tt); });
+        add("ref_stop_locked", [&](const std::string& name) { return ref_stop(name, tt); });
+
+        for (int n : {14, 21})
+            for (double percent : {3.75, -3.75})
+                add(std::string("jump_n") + std::to_string(n) + (percent > 0 ? "_slower" : "_faster"),
+                    [&](const std::string& name) { return jump(name, tt, n, percent); });
+        for (int modulus : {20, 22}) {
+            add("wrong_s_locked_divider_" + std::to_string(modulus),
+                [&](const std::string& name) { return wrong_modulus(name, tt, modulus); });
+            add("wrong_s_reset_divider_" + std::to_string(modulus),
+                [&](const std::string& name) { return wrong_modulus_from_reset(name, tt, modulus); });
+        }
+
+        for (int n : {14, 15, 21})
+            add("kick_window_n" + std::to_string(n), [&](const std::string& name) { return kick_window(name, tt, n); });
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic bench: %s\n", error.what());
+        return 2;
+    }
+
+    int failures = 0;
+    for (const auto& c : cases) {
+        std::string notes;
+        for (const auto& text : c.notes)
+            notes += (notes.empty() ? "" : ", ") + text;
+        if (c.misses.empty()) {
+            std::printf("case %s: pass (%s)\n", c.name.c_str(), notes.c_str());
+            continue;
+        }
+        failures += static_cast<int>(c.misses.size());
+        std::string what;
+        for (const auto& text : c.misses)
+            what += (what.empty() ? "" : "; ") + text;
+        std::printf("case %s: MISS: %s (%s)\n", c.name.c_str(), what.c_str(), notes.c_str());
+    }
+    std::printf("duty trim case not built: the model holds dcc_dec low and carries no dcc stand-in\n");
+
+    if (!lock_times.empty())
+        std::printf("lock_time_worst_us = %.3f\n", *std::max_element(lock_times.begin(), lock_times.end()) * 1e-6);
+    std::printf("failures = %d\n", failures);
+    std::printf("cases = %d\n", static_cast<int>(cases.size()));
+    std::printf("cal_fail_raised = %d\n", raised_all ? 1 : 0);
+    return 0;
+}
