@@ -3,6 +3,7 @@
 # and device noise, because ngspice has no periodic noise analysis and its devices are silent in
 # transient. Runs standalone in the signoff command environment, or through estimate(env).
 
+import math
 import os
 import re
 import resource
@@ -19,15 +20,18 @@ SEARCH_BANDS = (15, 13)
 FINE_POINTS = (0, 32, 63)
 FFINE_MID = 32
 
-# Transient. The kick pairs cancel the step's own pattern, so 70 steps a cycle are enough.
-STEPS_PER_CYCLE = 70
+# Transient. The kicks of both signs cancel the step's own pattern.
+STEPS_PER_CYCLE = 80
 SETTLE_CYCLES = 4
 REFERENCE_CYCLES = 3
 
-# Kicks: each node at three grid phases around each of its crossings, +q and -q one cycle apart,
-# q a small share of the charge the node swings
+# Kicks at the grid phases of each node's own lobes, q a small share of the charge the node swings.
+# Every node at a phase is kicked with +q in one cycle, then each with -q in a cycle of its own.
+# A node is sensitive from the crossing of the stage before it until its own edge has passed, so a
+# lobe runs from 1.5 grid steps before the one to 1.5 steps after the other. Outside its lobes a
+# node's ISF is taken as zero.
 GRID = 24
-LOBE = (-1, 0, 1)
+LOBE_MARGINS = (1.5, 1.5)
 KICK_SHARE = 0.04
 KICK_WIDTH_PS = 30.0
 CAPACITANCE_HZ = 1e9
@@ -225,13 +229,16 @@ def reference_run(env, code, nodes, period_ps):
 # KICK RUN
 
 def kick_plan(nodes, crossings):
-    """Grid phases of each node, three around each crossing, each weighted by the grid step."""
+    """Grid phases in each node's lobes, each weighted by the grid step."""
     plan = []
-    for node in nodes:
+    for position, node in enumerate(nodes):
+        before = nodes[position - 1]
         indices = set()
         for falling in (False, True):
-            centre = round(crossings[(node, falling)] * GRID)
-            indices |= {(centre + offset) % GRID for offset in LOBE}
+            own = crossings[(node, falling)] * GRID
+            lead = (own - crossings[(before, not falling)] * GRID) % GRID
+            first = math.ceil(own - lead - LOBE_MARGINS[0])
+            indices |= {index % GRID for index in range(first, math.floor(own + LOBE_MARGINS[1]) + 1)}
         plan += [(index, node) for index in sorted(indices)]
     return sorted(plan)
 
@@ -242,26 +249,30 @@ def kick_run(env, code, nodes, period, origin, plan, step_ps, capacitance):
     times = {node: [] for node in nodes}
     charges = {node: [] for node in nodes}
     rows = []
-    slot = 2
+    kicked_cycles = 0
+    cycle = 2
     last = origin
-    for index, node in plan:
-        size = KICK_SHARE * capacitance[node] * env["vdd"]
-        for charge in (size, -size):
-            t = origin + (slot + index / GRID) * period
+    for index in sorted({index for index, _ in plan}):
+        kicked = [node for i, node in plan if i == index]
+        for negative in [None] + kicked:
+            t = origin + (cycle + index / GRID) * period
             while t - last < 0.9999 * period:
-                slot += 1
-                t = origin + (slot + index / GRID) * period
-            times[node].append(t)
-            charges[node].append(charge)
-            rows.append(f"{node},{t:.12e},{charge:.6e},{1 / GRID:.9g}")
+                cycle += 1
+                t = origin + (cycle + index / GRID) * period
+            for node in kicked:
+                charge = KICK_SHARE * capacitance[node] * env["vdd"] * (-1 if node == negative else 1)
+                times[node].append(t)
+                charges[node].append(charge)
+                rows.append(f"{node},{t:.12e},{charge:.6e},{1 / GRID:.9g}")
             last = t
+            kicked_cycles += 1
     with open(os.path.join(folder, "kicks.csv"), "w") as handle:
         handle.write("node,time_s,charge_c,weight\n" + "\n".join(rows) + "\n")
 
     stop_ps = (last + 1.7 * period) * 1e12
     sources = [kick_source(node, times[node], charges[node]) for node in nodes if times[node]]
     ngspice(folder, transient_deck(env, code, nodes, stop_ps, step_ps, sources))
-    return os.path.join(folder, "ring.txt"), os.path.join(folder, "kicks.csv"), len(rows)
+    return os.path.join(folder, "ring.txt"), os.path.join(folder, "kicks.csv"), len(rows), kicked_cycles
 
 
 # DEVICES BEHIND EACH NODE
@@ -482,7 +493,7 @@ def estimate(env, folder=None):
     samples, worst_fit, capacitance = noise_run(env, code, nodes, bias_points(wave, nodes, period, origin, indices),
                                                 homes)
 
-    kicked, kicks, count = kick_run(env, code, nodes, period, origin, plan, step_ps, capacitance)
+    kicked, kicks, count, kicked_cycles = kick_run(env, code, nodes, period, origin, plan, step_ps, capacitance)
     isf_path = os.path.join(env["dir"], "isf.csv")
     isf = figures(meas("isf", kicked, kicks, isf_path, "--from", f"{window[0]:.9g}", "--to",
                        f"{window[1]:.9g}", "--level", f"{env['vdd'] / 2:g}"))
@@ -507,6 +518,7 @@ def estimate(env, folder=None):
         "band": code[0], "fine": code[1], "ffine": code[2],
         "freq_mhz": 1e-6 / isf["period_s"],
         "kicks": count,
+        "kicked_cycles": kicked_cycles,
         "isf_peak_rad_per_c": isf["isf_peak_rad_per_c"],
         "noise_points": len(indices),
         "noise_fit_error_pct": 100 * worst_fit,

@@ -85,6 +85,32 @@ double phase_distance(double a, double b)
     return std::min(d, 1 - d);
 }
 
+// Gaussian elimination with partial pivoting on an augmented matrix; empty when singular.
+std::vector<double> solve(std::vector<std::vector<double>> matrix)
+{
+    std::size_t n = matrix.size();
+    for (std::size_t column = 0; column < n; ++column) {
+        std::size_t pivot = column;
+        for (std::size_t row = column + 1; row < n; ++row)
+            if (std::abs(matrix[row][column]) > std::abs(matrix[pivot][column]))
+                pivot = row;
+        if (std::abs(matrix[pivot][column]) < 1e-9)
+            return {};
+        std::swap(matrix[pivot], matrix[column]);
+        for (std::size_t row = 0; row < n; ++row) {
+            if (row == column)
+                continue;
+            double factor = matrix[row][column] / matrix[column][column];
+            for (std::size_t k = column; k <= n; ++k)
+                matrix[row][k] -= factor * matrix[column][k];
+        }
+    }
+    std::vector<double> solution(n);
+    for (std::size_t row = 0; row < n; ++row)
+        solution[row] = matrix[row][n] / matrix[row][row];
+    return solution;
+}
+
 // Cubic through the four samples around the bracket [i, i+1], solved by bisection.
 double cubic_crossing(const std::vector<double>& time, const std::vector<double>& value, std::size_t i,
                       double level)
@@ -173,72 +199,110 @@ Isf extract_isf(const std::vector<std::vector<double>>& series, const std::vecto
     auto reference = fit_ring(series, reference_window);
     double period = reference.period_s;
 
+    // Kicks at one instant form a slot
     auto ordered = kicks;
     std::sort(ordered.begin(), ordered.end(), [](const Kick& a, const Kick& b) { return a.time_s < b.time_s; });
-    if (ordered.front().time_s < reference_window.to)
+    std::vector<std::vector<Kick>> slots;
+    for (const auto& kick : ordered) {
+        if (!(kick.weight > 0))
+            throw Error("kick at " + number_text(kick.time_s) + " s has no positive weight");
+        if (slots.empty() || kick.time_s - slots.back().front().time_s > simultaneous_s)
+            slots.push_back({});
+        for (const auto& other : slots.back())
+            if (other.node == kick.node)
+                throw Error(kick.node + " is kicked twice at " + number_text(kick.time_s) + " s");
+        slots.back().push_back(kick);
+    }
+    if (slots.front().front().time_s < reference_window.to)
         throw Error("a kick falls before the end of the reference window");
 
-    // Each kick must settle for half a period before the next one is read
+    // Each slot must settle for half a period before the next one is read
     std::vector<double> readouts;
-    for (std::size_t k = 0; k < ordered.size(); ++k) {
-        if (k > 0 && ordered[k].time_s - ordered[k - 1].time_s < 0.999 * period)
-            throw Error("kicks at " + number_text(ordered[k - 1].time_s) + " and " +
-                        number_text(ordered[k].time_s) + " s are less than a period apart");
-        readouts.push_back(displacement(series, reference, ordered[k].time_s));
+    for (std::size_t k = 0; k < slots.size(); ++k) {
+        double t = slots[k].front().time_s;
+        if (k > 0 && t - slots[k - 1].front().time_s < 0.999 * period)
+            throw Error("kicks at " + number_text(slots[k - 1].front().time_s) + " and " + number_text(t) +
+                        " s are less than a period apart");
+        readouts.push_back(displacement(series, reference, t));
     }
-    readouts.push_back(displacement(series, reference, ordered.back().time_s + period));
+    readouts.push_back(displacement(series, reference, slots.back().front().time_s + period));
 
-    // Kicks of one node at one phase
+    // Slots at one phase, with every node kicked there
     struct Group {
-        IsfPoint point;
-        std::vector<double> charges;
+        double phase;
+        std::vector<std::string> nodes;
+        std::vector<double> weights;
+        std::vector<std::map<std::string, double>> charges;
         std::vector<double> shifts;
     };
     std::vector<Group> groups;
-    for (std::size_t k = 0; k < ordered.size(); ++k) {
-        const auto& kick = ordered[k];
-        if (!(kick.weight > 0))
-            throw Error("kick at " + number_text(kick.time_s) + " s has no positive weight");
-        double phase = (kick.time_s - reference.intercepts.front()) / period;
+    for (std::size_t k = 0; k < slots.size(); ++k) {
+        double phase = (slots[k].front().time_s - reference.intercepts.front()) / period;
         phase -= std::floor(phase);
-        auto group = std::find_if(groups.begin(), groups.end(), [&](const Group& g) {
-            return g.point.node == kick.node && phase_distance(g.point.phase, phase) < same_phase;
-        });
+        auto group = std::find_if(groups.begin(), groups.end(),
+                                  [&](const Group& g) { return phase_distance(g.phase, phase) < same_phase; });
         if (group == groups.end()) {
-            groups.push_back({{kick.node, phase, kick.weight, 0, 0}, {}, {}});
+            groups.push_back({phase, {}, {}, {}, {}});
             group = groups.end() - 1;
-        } else if (group->point.weight != kick.weight) {
-            throw Error(kick.node + ": kicks at one phase carry different weights");
         }
-        group->charges.push_back(kick.charge_c);
+        std::map<std::string, double> charges;
+        for (const auto& kick : slots[k]) {
+            auto known = std::find(group->nodes.begin(), group->nodes.end(), kick.node);
+            if (known == group->nodes.end()) {
+                group->nodes.push_back(kick.node);
+                group->weights.push_back(kick.weight);
+            } else if (group->weights[known - group->nodes.begin()] != kick.weight) {
+                throw Error(kick.node + ": kicks at one phase carry different weights");
+            }
+            charges[kick.node] = kick.charge_c;
+        }
+        group->charges.push_back(charges);
         group->shifts.push_back(readouts[k + 1] - readouts[k]);
     }
 
-    // Edge shift against charge by least squares, so a shift common to every charge (the time-step
-    // pattern a kick's breakpoints leave) drops out
+    // Shift = common part + sum of shift per charge times charge, by least squares. The common part
+    // is the time-step pattern that the kicks' breakpoints leave, the same in every slot of a phase.
     Isf isf;
     isf.period_s = period;
-    for (auto& group : groups) {
-        std::size_t n = group.charges.size();
-        double q_mean = 0;
-        double s_mean = 0;
-        for (std::size_t i = 0; i < n; ++i) {
-            q_mean += group.charges[i] / n;
-            s_mean += group.shifts[i] / n;
+    for (const auto& group : groups) {
+        std::size_t unknowns = group.nodes.size() + 1;
+        // Charges scaled to their largest, so the pivot test sees numbers near one
+        std::vector<double> scale(unknowns, 0.0);
+        scale[0] = 1;
+        for (const auto& row : group.charges)
+            for (std::size_t j = 1; j < unknowns; ++j)
+                if (row.count(group.nodes[j - 1]))
+                    scale[j] = std::max(scale[j], std::abs(row.at(group.nodes[j - 1])));
+        if (std::find(scale.begin(), scale.end(), 0.0) != scale.end())
+            throw Error("a kick of zero charge at phase " + number_text(group.phase));
+
+        std::vector<std::vector<double>> normal(unknowns, std::vector<double>(unknowns + 1, 0.0));
+        for (std::size_t s = 0; s < group.shifts.size(); ++s) {
+            std::vector<double> row(unknowns, 0.0);
+            row[0] = 1;
+            for (std::size_t j = 1; j < unknowns; ++j) {
+                auto it = group.charges[s].find(group.nodes[j - 1]);
+                row[j] = it == group.charges[s].end() ? 0 : it->second / scale[j];
+            }
+            for (std::size_t a = 0; a < unknowns; ++a) {
+                for (std::size_t b = 0; b < unknowns; ++b)
+                    normal[a][b] += row[a] * row[b];
+                normal[a][unknowns] += row[a] * group.shifts[s];
+            }
         }
-        double covariance = 0;
-        double variance = 0;
-        for (std::size_t i = 0; i < n; ++i) {
-            covariance += (group.charges[i] - q_mean) * (group.shifts[i] - s_mean);
-            variance += (group.charges[i] - q_mean) * (group.charges[i] - q_mean);
+        auto solution = solve(normal);
+        if (solution.empty())
+            throw Error("kicks at phase " + number_text(group.phase) +
+                        " do not separate the nodes from the common shift (two charges a node needed)");
+
+        for (std::size_t j = 1; j < unknowns; ++j) {
+            int count = 0;
+            for (const auto& row : group.charges)
+                count += static_cast<int>(row.count(group.nodes[j - 1]));
+            double shift_per_charge = solution[j] / scale[j];
+            isf.points.push_back({group.nodes[j - 1], group.phase, group.weights[j - 1],
+                                  -2 * M_PI * shift_per_charge / period, count});
         }
-        if (!(variance > 0))
-            throw Error(group.point.node + " at phase " + number_text(group.point.phase) +
-                        ": kicks of two different charges needed");
-        double shift_per_charge = covariance / variance;
-        group.point.sensitivity = -2 * M_PI * shift_per_charge / period;
-        group.point.kicks = static_cast<int>(n);
-        isf.points.push_back(group.point);
     }
     std::sort(isf.points.begin(), isf.points.end(), [](const IsfPoint& a, const IsfPoint& b) {
         return a.node != b.node ? a.node < b.node : a.phase < b.phase;

@@ -40,11 +40,14 @@ struct RingReference {
 // Least-squares grid through the crossings of every series in the window, one period for all.
 RingReference fit_ring(const std::vector<std::vector<double>>& series, Window window);
 
-// Kicks of one node closer than this in phase share one point.
+// Kicks closer than this in time form one slot, and slots closer than this in phase share one point.
+constexpr double simultaneous_s = 1e-12;
 constexpr double same_phase = 1e-3;
 
 // Crossing time series of the ring (each node's rising and its falling edges apart), the first
 // series rising. The reference window holds no kick and fixes the free-running period and phases.
+// Kicks at one instant may fall on several nodes, and each phase needs one more slot than it has
+// nodes, with charges that separate them.
 Isf extract_isf(const std::vector<std::vector<double>>& series, const std::vector<Kick>& kicks,
                 Window reference);
 

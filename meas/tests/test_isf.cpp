@@ -107,6 +107,69 @@ void test_known_sinusoid()
         CHECK_NEAR(rising_a->sensitivity, 4.3e12, 1e6);
 }
 
+// All three nodes at three shared phases: one slot kicks every node with +q, then one slot for each
+// node with its own charge negative
+Ring shared_ring()
+{
+    Ring ring;
+    int slot = 8;
+    for (double phase : {0.2, 0.5, 0.8})
+        for (std::size_t minus = 0; minus <= nodes.size(); ++minus) {
+            for (std::size_t n = 0; n < nodes.size(); ++n) {
+                double sign = n + 1 == minus ? -1.0 : 1.0;
+                ring.kicks.push_back({nodes[n].name, (slot + phase) * period, sign * charge * (1 + 0.5 * n), 0.05});
+            }
+            ++slot;
+        }
+    double stop = (slot + 3) * period;
+
+    std::vector<double> shifts(ring.kicks.size(), 0.0);
+    for (std::size_t k = 0; k < ring.kicks.size(); ++k) {
+        double phase = ring.kicks[k].time_s / period - std::floor(ring.kicks[k].time_s / period);
+        const Node& node = *std::find_if(nodes.begin(), nodes.end(), [&](const Node& n) { return n.name == ring.kicks[k].node; });
+        shifts[k] = -isf(node, phase) * ring.kicks[k].charge_c * period / (2 * M_PI);
+        if (ring.kicks[k].node == "a")
+            shifts[k] += artifact(phase);
+    }
+    auto shifted = [&](double t) {
+        double total = 0;
+        for (std::size_t k = 0; k < ring.kicks.size(); ++k)
+            if (t > ring.kicks[k].time_s + 0.1 * period)
+                total += shifts[k];
+        return t + total;
+    };
+    for (const auto& node : nodes) {
+        std::vector<double> rising;
+        std::vector<double> falling;
+        for (int n = 0; (n + node.offset) * period < stop; ++n) {
+            rising.push_back(shifted((n + node.offset) * period));
+            falling.push_back(shifted((n + node.offset + node.duty) * period));
+        }
+        ring.series.push_back(rising);
+        ring.series.push_back(falling);
+    }
+    return ring;
+}
+
+void test_shared_slots()
+{
+    auto ring = shared_ring();
+    auto result = extract_isf(ring.series, ring.kicks, {0, reference_end});
+    CHECK(result.points.size() == 9);
+    for (const auto& point : result.points) {
+        const Node& node = *std::find_if(nodes.begin(), nodes.end(), [&](const Node& n) { return n.name == point.node; });
+        CHECK(point.kicks == 4);
+        CHECK_NEAR(point.sensitivity, isf(node, point.phase), 1e-6 * node.amplitude);
+    }
+
+    // Nodes b and c always kicked alike cannot be told apart
+    auto tied = ring;
+    for (std::size_t k = 0; k < tied.kicks.size(); ++k)
+        if (tied.kicks[k].node == "c")
+            tied.kicks[k].charge_c = tied.kicks[k - 1].charge_c;
+    CHECK_THROWS(extract_isf(tied.series, tied.kicks, {0, reference_end}));
+}
+
 void test_cubic_crossings()
 {
     // A 1 GHz sine at 20 samples a cycle crosses mid-level at k/2 ns
@@ -201,6 +264,7 @@ int main(int argc, char** argv)
 {
     scratch = argc > 1 ? argv[1] : ".";
     test_known_sinusoid();
+    test_shared_slots();
     test_cubic_crossings();
     test_bad_inputs();
     test_file_round_trip();

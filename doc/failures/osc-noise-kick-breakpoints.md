@@ -10,8 +10,8 @@ Each kick is a PWL current pulse, and its corners are breakpoints that force the
 
 ## Fix
 
-Every phase is kicked twice, with +q and -q one cycle apart, where q is 4% of the charge the node swings (0.5 fC on the mux nodes, up to 7 fC on n2). Both kicks leave the same breakpoint pattern, so the measurement takes the slope of edge shift against charge and a shift common to both charges drops out. The pair also cancels the even-order part of any nonlinearity. With the pairs, a rerun at 2% instead of 4% moved the white and flicker coefficients by 0.04 and 0.03 dB.
+Every node at a phase is kicked with +q in one cycle and then with -q in a cycle of its own, while the other nodes at that phase keep +q. Here q is 4% of the charge the node swings (0.5 fC on the mux nodes, up to 7 fC on n2). All cycles of one phase leave the same breakpoint pattern, so the measurement fits the edge shift as a common part plus a slope against each node's charge, and the common part drops out. Each node's own +q and -q also cancel the even-order part of its nonlinearity. A rerun at 2% instead of 4% moved the white and flicker coefficients by 0.04 and 0.03 dB.
 
 ## Run that showed it
 
-The n1 trial and its zero-charge twin, outside the repository, in the command environment of `signoff sim` at tt. The 2% rerun was made the same way, on an earlier form of the bench that kicked three grid phases around each crossing.
+The n1 trial and its zero-charge twin, outside the repository, in the command environment of `signoff sim` at tt. The 2% rerun was made the same way, on an earlier form of the bench that kicked one node at a time with +q and -q at three grid phases around each crossing.
