@@ -31,7 +31,9 @@ const char* usage =
     "  isf WAVE KICKS.csv ISF.csv --from T --to T [--level V]\n"
     "  phase-noise ISF.csv NOISE.csv --carrier F --low F --high F\n"
     "  lock closed ERRORS --kick-ps K --drift-ps D [--hysteresis-ps H]\n"
-    "  lock settle TRACE --cycles C --hold H [--ref-period S]\n";
+    "  lock settle TRACE --cycles C --hold H [--ref-period S]\n"
+    "  lock compare DECK_ERRORS MODEL_ERRORS [--hysteresis-ps H]\n"
+    "  dco-segments FILE COL SEGMENTS [--level V]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -162,9 +164,38 @@ int phase_noise_command(int argc, char** argv)
     return 0;
 }
 
+// One line a held code: index, period, duty and whole cycles, crossings through a cubic
+int dco_segments(int argc, char** argv)
+{
+    auto args = parse(argc, argv, 3, {"level"}, {});
+    auto wave = read_waveform(args.positional[0]);
+    const auto& value = wave.column(args.positional[1]);
+    double level = args.value("level", 0.6);
+    auto rising = cubic_crossings(wave.time(), value, level, Edge::rising);
+    auto falling = cubic_crossings(wave.time(), value, level, Edge::falling);
+    auto segments = read_segments(args.positional[2]);
+    for (std::size_t k = 0; k < segments.size(); ++k) {
+        auto result = segment_result(rising, falling, segments[k]);
+        std::printf("%zu %.12g %.10g %d\n", k, result.period_s, result.duty_pct, result.cycles);
+    }
+    return 0;
+}
+
 int run_lock(int argc, char** argv)
 {
-    auto args = parse(argc, argv, 2, {"kick-ps", "drift-ps", "hysteresis-ps", "cycles", "hold", "ref-period"}, {});
+    std::set<std::string> options{"kick-ps", "drift-ps", "hysteresis-ps", "cycles", "hold", "ref-period"};
+    if (argc > 2 && std::string(argv[2]) == "compare") {
+        auto args = parse(argc, argv, 3, options, {});
+        auto result = compare_steps(read_errors(args.positional[1]), read_errors(args.positional[2]),
+                                    args.value("hysteresis-ps", 2.0));
+        print("step_error_pct", result.error_pct);
+        print("difference_ps", result.difference_ps);
+        print("response_ps", result.response_ps);
+        print("window", result.window);
+        return 0;
+    }
+
+    auto args = parse(argc, argv, 2, options, {});
     const auto& form = args.positional[0];
 
     if (form == "closed") {
@@ -192,7 +223,7 @@ int run_lock(int argc, char** argv)
         return 0;
     }
 
-    throw UsageError("lock takes closed or settle, not '" + form + "'");
+    throw UsageError("lock takes closed, settle or compare, not '" + form + "'");
 }
 
 int run(int argc, char** argv)
@@ -306,6 +337,11 @@ int run(int argc, char** argv)
         print("duty_pct", fig.duty_pct);
         print("coarse_step_ps", fig.coarse_step_ps);
         print("fine_step_ps", fig.fine_step_ps);
+        print("duty_min_pct", fig.duty_min_pct);
+        print("duty_max_pct", fig.duty_max_pct);
+        print("duty_code_step_pct", fig.duty_code_step_pct);
+        print("fine_step_ratio", fig.fine_step_ratio);
+        print("finefine_step_spread", fig.finefine_step_spread);
         return 0;
     }
 
@@ -315,6 +351,8 @@ int run(int argc, char** argv)
         return isf_command(argc, argv);
     if (command == "phase-noise")
         return phase_noise_command(argc, argv);
+    if (command == "dco-segments")
+        return dco_segments(argc, argv);
 
     throw UsageError("unknown command '" + command + "'");
 }
