@@ -153,9 +153,9 @@ def ring_nodes(band):
     return nodes
 
 
-def dco_netlist(env, code, hold_ps):
+def dco_netlist(env, code):
     """The dco bench's own deck up to its analysis, so code lines, load and supply match it."""
-    segment = dco.Segment(*code, hold_ps)
+    segment = dco.Segment(*code, 1e6 / TARGET_MHZ)
     stop = dco.schedule([segment])
     text = dco.deck(env, "osc_noise", [segment], stop, 10.0, "unused.txt")
     cut = text.find(".options method=trap")
@@ -165,7 +165,7 @@ def dco_netlist(env, code, hold_ps):
 
 
 def transient_deck(env, code, nodes, stop_ps, step_ps, kick_sources):
-    netlist, _ = dco_netlist(env, code, stop_ps)
+    netlist, _ = dco_netlist(env, code)
     probes = " ".join(f"v(xdco.{node})" for node in nodes)
     return netlist + "\n".join(kick_sources) + f"""
 .options method=trap
@@ -197,7 +197,7 @@ def kick_source(node, times_s, charges):
 def reference_run(env, code, nodes, period_ps):
     folder = os.path.join(env["dir"], "reference")
     os.makedirs(folder, exist_ok=True)
-    _, start_ps = dco_netlist(env, code, 0)
+    _, start_ps = dco_netlist(env, code)
     stop_ps = start_ps + (SETTLE_CYCLES + REFERENCE_CYCLES + 0.5) * period_ps
     step_ps = period_ps / STEPS_PER_CYCLE
     ngspice(folder, transient_deck(env, code, nodes, stop_ps, step_ps, []))
@@ -375,7 +375,7 @@ def bias_points(wave, nodes, period, origin, indices):
 def noise_deck(env, code, nodes, biases):
     """Every core node held at its voltage of the cycle. The output sums the hold currents, so each
     device shows the noise current it drives into its own node."""
-    netlist, _ = dco_netlist(env, code, 1000.0)
+    netlist, _ = dco_netlist(env, code)
     netlist = re.sub(r"^ven en_drive 0 .*$", "ven en_drive 0 dc {vdd}", netlist, flags=re.M)
     netlist = re.sub(r"^\.nodeset .*$", "", netlist, flags=re.M)
     lines = []
