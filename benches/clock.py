@@ -20,6 +20,7 @@ TRIM_LINK = os.path.join(ROOT, "build", "cosim", "trim.inc")
 SAMPLE_DUTY = 44
 NOMINAL_DUTIES = tuple(int(duty) for duty in os.environ.get("CLOCK_DUTIES", "44 56").split())
 WINDOW_BITS = 3  # 8 codes a chop state, centred on the flip that the sample's own offset predicts
+WINDOW_EXTEND = 4  # trials that follow a flip past an end of its window
 
 # The flips move by about half the stopped-clock offset over the slope (0.48 and 0.53 in the first two
 # samples at tt), so the windows are centred on half of it. A window that misses still shows in window_edges.
@@ -188,15 +189,59 @@ TRIAL = """\
 """
 
 
-def search_block(chop, start, bits):
-    """Successive approximation upward from start: the largest code in the window with dec low."""
+def search_block(chop, start, bits, extend=0):
+    """Successive approximation upward from start: the largest code in the window with dec low.
+
+    A flip found on an end of the window is followed outward one code a trial, at most extend trials.
+    """
+    window = 1 << bits
     lines = [f"* CHOP {chop}",
              f"alterparam chop={chop}",
              f"set chop = {chop}",
-             f"set base = {start}"]
+             f"set base = {start}",
+             f"let top = $base + {window - 1}",
+             "set top = \"$&top\""]
     for bit in reversed(range(bits)):
         lines.append(f"let trial = $base + {1 << bit}")
         lines.append(TRIAL.rstrip("\n"))
+    if extend:
+        lines += [
+            "* WINDOW ENDS",
+            "set going = 0",
+            "if $base eq $top",
+            "  set going = 1",
+            "end",
+            f"if $base eq {start}",
+            "  set going = 2",
+            "end",
+            f"repeat {extend}",
+            "  let trial = $base + 1",
+            "  if $going eq 2",
+            "    let trial = $base",
+            "  end",
+            "  if trial gt 63",
+            "    set going = 0",
+            "  end",
+            "  if trial lt -64",
+            "    set going = 0",
+            "  end",
+            "  if $going ne 0",
+            TRIAL.rstrip("\n").replace("\n  ", "\n    ").replace("  set trial", "    set trial", 1),
+            "    if $going eq 1",
+            "      if decision gt half",
+            "        set going = 0",
+            "      end",
+            "    else",
+            "      if decision lt half",
+            "        set going = 0",
+            "      else",
+            "        let lower = $base - 1",
+            "        set base = \"$&lower\"",
+            "      end",
+            "    end",
+            "  end",
+            "end",
+        ]
     lines.append(f"set flip{chop} = $base")
     return "\n".join(lines)
 
@@ -300,8 +345,8 @@ def sample_control(env, midpoint, slope):
     lines += [
         FILTER_AT_HALF,
         "",
-        search_block(0, "$start0", WINDOW_BITS),
-        search_block(1, "$start1", WINDOW_BITS),
+        search_block(0, "$start0", WINDOW_BITS, WINDOW_EXTEND),
+        search_block(1, "$start1", WINDOW_BITS, WINDOW_EXTEND),
         "echo \"clockbench flip_chop0 = $flip0\"",
         "echo \"clockbench flip_chop1 = $flip1\"",
         "",
@@ -454,9 +499,31 @@ def pair_duties(env, name):
     return high, low
 
 
-def window_edges(starts, flips, window):
-    """Flips found on an end of their window, where the true flip may lie outside it."""
-    return sum(flip in (start, start + window - 1) for start, flip in zip(starts, flips))
+def parse_trials(lines):
+    """(chop, code, dec) of each trial line 'trial chop C code K dec D'."""
+    trials = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) != 7 or (fields[0], fields[1], fields[3], fields[5]) != ("trial", "chop", "code", "dec"):
+            raise BenchError(f"unreadable trial line '{line}'")
+        try:
+            trials.append((int(fields[2]), int(float(fields[4])), int(float(fields[6]))))
+        except ValueError:
+            raise BenchError(f"unreadable trial line '{line}'")
+    return trials
+
+
+def unbracketed(trials, flips):
+    """Flips whose own code was not seen low and the code above it seen high, in that chop state."""
+    count = 0
+    for chop, flip in enumerate(flips):
+        last = {}
+        for trial_chop, code, dec in trials:
+            if trial_chop == chop:
+                last[code] = dec
+        if last.get(int(flip)) != 0 or last.get(int(flip) + 1) != 1:
+            count += 1
+    return count
 
 
 def midpoint_code(flip0, flip1):
@@ -473,14 +540,13 @@ def need(figures, name):
 def sample_bench(env):
     midpoint, slope = nominal_code(env["corner"], SAMPLE_DUTY)
     figures, trials = run_ngspice(env, sample_control(env, midpoint, slope))
-    if len(trials) != 2 * WINDOW_BITS:
-        raise BenchError(f"{len(trials)} search trials ran, not {2 * WINDOW_BITS}")
+    if not 2 * WINDOW_BITS <= len(trials) <= 2 * (WINDOW_BITS + WINDOW_EXTEND):
+        raise BenchError(f"{len(trials)} search trials ran")
 
-    starts = [need(figures, f"start_chop{chop}") for chop in (0, 1)]
     flips = [need(figures, f"flip_chop{chop}") for chop in (0, 1)]
     if need(figures, "trim_code") != midpoint_code(*flips):
         raise BenchError(f"the deck set trim {need(figures, 'trim_code'):g} for flips {flips}")
-    edges = window_edges(starts, flips, 1 << WINDOW_BITS)
+    edges = unbracketed(parse_trials(trials), flips)
 
     duty_raw, quad_raw = clock_figures(env, "clock_raw")
     duty, quad = clock_figures(env, "clock_trim")

@@ -10,23 +10,50 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import clock  # noqa: E402
 
 
-class WindowEdges(unittest.TestCase):
+def trial_lines(chop, decisions):
+    return [f"trial chop {chop} code {code} dec {dec}" for code, dec in decisions]
+
+
+class Bracketing(unittest.TestCase):
+    # window from 20: trials 24, 22, 23 in chop 0 and 24, 26, 25 in chop 1
+    INSIDE = trial_lines(0, [(24, 1), (22, 0), (23, 1)]) + trial_lines(1, [(24, 0), (26, 1), (25, 0)])
+
+    def judge(self, lines, flips):
+        return clock.unbracketed(clock.parse_trials(lines), flips)
+
     def test_inside(self):
-        # window of 8 from start 20: codes 20 to 27, flips 21 to 26 are inside
-        self.assertEqual(clock.window_edges([20, 20], [21, 26], 8), 0)
-        self.assertEqual(clock.window_edges([-65, 10], [-64, 13], 8), 0)
+        self.assertEqual(self.judge(self.INSIDE, [22, 25]), 0)
 
-    def test_low_end_either_chop(self):
-        self.assertEqual(clock.window_edges([20, 12], [20, 14], 8), 1)
-        self.assertEqual(clock.window_edges([20, 12], [23, 12], 8), 1)
+    def test_wrong_flip_either_chop(self):
+        self.assertEqual(self.judge(self.INSIDE, [23, 25]), 1)
+        self.assertEqual(self.judge(self.INSIDE, [22, 24]), 1)
 
-    def test_high_end_either_chop(self):
-        self.assertEqual(clock.window_edges([20, 12], [27, 14], 8), 1)
-        self.assertEqual(clock.window_edges([20, 12], [23, 19], 8), 1)
+    def test_top_of_window_unresolved(self):
+        lines = trial_lines(0, [(24, 0), (26, 0), (27, 0)]) + trial_lines(1, [(24, 0), (26, 1), (25, 0)])
+        self.assertEqual(self.judge(lines, [27, 25]), 1)
 
-    def test_both(self):
-        self.assertEqual(clock.window_edges([20, 12], [20, 19], 8), 2)
-        self.assertEqual(clock.window_edges([-65, -65], [62, -65], 128), 2)
+    def test_bottom_of_window_unresolved(self):
+        lines = trial_lines(0, [(24, 1), (22, 0), (23, 1)]) + trial_lines(1, [(24, 1), (22, 1), (21, 1)])
+        self.assertEqual(self.judge(lines, [22, 20]), 1)
+
+    def test_followed_past_both_ends(self):
+        lines = (trial_lines(0, [(24, 0), (26, 0), (27, 0), (28, 0), (29, 1)]) +
+                 trial_lines(1, [(24, 1), (22, 1), (21, 1), (20, 1), (19, 0)]))
+        self.assertEqual(self.judge(lines, [28, 19]), 0)
+        self.assertEqual(self.judge(lines[:4] + lines[5:], [28, 19]), 1)
+
+    def test_both_unresolved(self):
+        lines = trial_lines(0, [(24, 0), (26, 0), (27, 0)]) + trial_lines(1, [(24, 1), (22, 1), (21, 1)])
+        self.assertEqual(self.judge(lines, [27, 20]), 2)
+
+    def test_last_decision_counts(self):
+        lines = self.INSIDE + trial_lines(0, [(23, 0)])
+        self.assertEqual(self.judge(lines, [22, 25]), 1)
+
+    def test_garbled_line(self):
+        for line in ("trial chop 0 code 24", "trial chop 0 code x dec 1", "trial chip 0 code 24 dec 1"):
+            with self.assertRaises(clock.BenchError):
+                clock.parse_trials([line])
 
 
 class Midpoint(unittest.TestCase):

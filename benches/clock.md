@@ -11,7 +11,7 @@ We use two forms of the search.
 - The nominal search (`make clock-codes`) bisects all 128 codes in both chop states on nominal devices at each corner, 14 trials for each input duty. It writes `benches/clock_codes.csv`, a generated file that holds the midpoint of the two flips and the detector slope in mV a code, the latter from the clkp and clkn duties 8 codes either side of the midpoint.
 - Each mismatch sample searches a window of 8 codes in each chop state, 6 trials in all. The sample first measures its own comparator offset with the clock stopped (fp1 and fn1 held at vdd/2 ± dv/2 through 10 mOhm, 7 bisection steps over ±64 mV), and each window is centred on the nominal midpoint shifted by half that offset over the slope, upward in chop 0 and downward in chop 1.
 
-The windows are centred per sample because a window around the nominal code alone must hold ±4σ of comparator offset. With the clock stopped the offset of 10 samples at ff had σ = 8.5 mV, which is 2.5 codes at 3.36 mV a code, so that window would need 32 codes (10 trials, about 390 CPU seconds a sample at ff). A flip found on either end of its window may lie outside it, and the sample then counts it in `window_edges`, which the row `clock_search_window` holds at 0.
+The windows are centred per sample because a window around the nominal code alone must hold ±4σ of comparator offset. With the clock stopped the offset of 10 samples at ff had σ = 8.5 mV, which is 2.5 codes at 3.36 mV a code, so that window would need 32 codes (10 trials, about 390 CPU seconds a sample at ff). A flip found on an end of its window may lie outside it, so the search then follows it outward one code a trial, for at most 4 trials. A flip counts in `window_edges` unless its own code was seen low and the code above it high, and the row `clock_search_window` holds that count at 0.
 
 The running detector moves the flips by only about half of what the stopped-clock offset predicts. In the first two samples at tt, with windows centred on the whole offset, the flips lay 1.5 and 2 codes either side of their midpoint for offsets of 13.5 and 16.5 mV, 0.48 and 0.53 of the prediction at 4.36 mV a code. The cause is not known yet, so the share of one half is an empirical setting (`OFFSET_SHARE`).
 
@@ -25,7 +25,7 @@ With `CLOCK_SEARCH=logic` the bench instead closes duty_trim (through build/cosi
 | duty_pct, quad_error_deg | the same with the trim found |
 | trim_code, flip_chop0, flip_chop1 | the codes found |
 | cmp_offset_mv | comparator offset with the clock stopped, chop 0 |
-| window_edges | flips found on an end of their window |
+| window_edges | flips not bracketed by a low decision at their code and a high one above it |
 | cpu_s | CPU time of the sample, from process accounting |
 
 Duty and phase are measured over whole CK cycles from 7 ns to 22 ns, with a 10 ps maximum step.
