@@ -8,6 +8,6 @@ Each fault is a patch that signoff applies with `patch -p1` to a copy of the pro
 
 ## Results
 
-We checked bbpd_latch_phase with a scratch configuration that held only the corners of the specification, the bbpd bench, the bbpd_sign row and this fault, run as `signoff run CONFIG --only spec,faults -j 1`. The clean bbpd gave 0 wrong decisions at tt, ss and ff, and the patched one gave 4 at each, in the cycles where fb falls inside the high half of ref. The run took 581 CPU seconds for both copies.
+We checked bbpd_latch_phase with a scratch configuration that held only the corners of the specification, the bbpd bench, the bbpd_sign row and this fault, run as `signoff run CONFIG --only spec,faults -j 1`. The clean bbpd gave 0 wrong decisions at tt, ss and ff, and the patched one gave 4 of 8 at each, two with fb leading and two with fb lagging. The run took 581 CPU seconds for both copies.
 
 A scratch configuration was used because `--only faults` on signoff/pll.toml also runs every row of the clean copy, the dco and loop benches among them.
