@@ -81,12 +81,12 @@ The full dco bench takes over an hour a crossing, so the bench `dco_range` runs 
 
 | Crossing | band 0, fine 63, ffine 0 | band 0, fine 0, ffine 0 | band 15, fine 63, ffine 64 | band 15, fine 0, ffine 64 | CPU |
 |---|---|---|---|---|---|
-| ss_cold | 131.9 MHz | 148.7 MHz | 439.6 MHz | 692.8 MHz | 137 s |
-| ff_hot_low | 147.8 MHz | 156.6 MHz | 642.6 MHz | 839.5 MHz | 104 s |
-| ss_bcs | 110.7 MHz | 119.1 MHz | 437.6 MHz | 600.5 MHz | 140 s |
-| ff_wcs | 212.9 MHz | 233.2 MHz | 803.6 MHz | 1166.6 MHz | 126 s |
+| ss_cold | 131.6 MHz | 148.3 MHz | 439.7 MHz | 691.3 MHz | 76 s |
+| ff_hot_low | 147.4 MHz | 156.1 MHz | 641.7 MHz | 836.6 MHz | 63 s |
+| ss_bcs | 110.3 MHz | 118.7 MHz | 437.2 MHz | 598.8 MHz | 67 s |
+| ff_wcs | 212.4 MHz | 232.5 MHz | 803.3 MHz | 1163.3 MHz | 51 s |
 
-The slowest code stays below 332 MHz and the fastest above 551 MHz at every crossing. ss_cold is the slow crossing that matters for the top of the range. Its band 15 reaches 692.8 MHz, faster than at ss (598.7 MHz), because the ring is faster cold at this supply. The dco holds no kit resistor or capacitor, so ss_bcs repeats the ss corner. Its 600.5 MHz differs from the dco bench's 598.7 MHz only by the shorter hold of the points run.
+The slowest code stays below 332 MHz and the fastest above 551 MHz at every crossing. ss_cold is the slow crossing that matters for the top of the range. Its band 15 reaches 691.3 MHz, faster than at ss (598.7 MHz), because the ring is faster cold at this supply. The dco holds no kit resistor or capacitor, so ss_bcs repeats the ss corner, and its 598.8 MHz agrees with the dco bench's 598.7 MHz at ss.
 
 ## Not run
 
