@@ -9,7 +9,7 @@ The specification's corners pair slow devices with heat and low supply, and fast
 | ss_bcs | ss | 1.14 V | 125 °C | bcs |
 | ff_wcs | ff | 1.26 V | −40 °C | wcs |
 
-The benches are those of signoff/pll.toml, and the configuration repeats the project rows of the block benches and the two oscillator range rows. Each run is one bench at one crossing on the schematic, with junction areas and estimated wire loads and nominal devices:
+The block benches are those of signoff/pll.toml, with a short range run in place of the dco bench, and the configuration repeats the project rows of the block benches and the two oscillator range rows. Each run is one bench at one crossing on the schematic, with junction areas and estimated wire loads and nominal devices:
 
 ```
 signoff sim benches/crossings.toml BENCH --corner CROSSING
