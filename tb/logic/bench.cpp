@@ -9,7 +9,7 @@
 #include "error.hpp"
 #include "figures.hpp"
 #include "judge.hpp"
-#include "kick_probe.hpp"
+#include "probe.hpp"
 #include "loop.hpp"
 
 namespace {
@@ -72,21 +72,34 @@ void append(std::vector<CycleRecord>& to, const std::vector<CycleRecord>& more)
     to.insert(to.end(), more.begin(), more.end());
 }
 
-// Runs from reset until lock has held lock_hold cycles or the lock-time limit has passed,
-// and returns the index of the rising lock, or -1.
-int run_to_lock(Loop& loop, std::vector<CycleRecord>& records)
+// Runs until lock has held lock_hold cycles from a rise at or after record from, or the
+// lock-time limit has passed since the start (reset release, or the record from), and returns
+// the index of the rising lock, or -1.
+int run_to_lock(Loop& loop, std::vector<CycleRecord>& records, int from = 0)
 {
+    double origin = from == 0 ? loop.reset_release_ps() : records[from - 1].ref_ps;
     while (true) {
         records.push_back(loop.cycle());
-        auto lock = locks(records);
-        int size = static_cast<int>(records.size());
-        int rise = logic::lock_rise(lock, 0, lock_hold);
+        int rise = logic::lock_rise(locks(records), from, lock_hold);
         if (rise >= 0)
             return rise;
-        double since = records.back().ref_ps - loop.reset_release_ps();
-        if (since > lock_limit_ps + lock_hold * model::ref_period_ps || size > 2000)
+        double since = records.back().ref_ps - origin;
+        if (since > lock_limit_ps + lock_hold * model::ref_period_ps || records.size() > 100000)
             return -1;
     }
+}
+
+// Runs until the sequencer pulses restart, which follows a write of N once its frames are
+// through, and returns the index of that record, or -1 after 500 cycles.
+template <class Runner>
+int run_to_restart(Runner& runner, std::vector<CycleRecord>& records)
+{
+    for (int k = 0; k < 500; ++k) {
+        records.push_back(runner.run(1).front());
+        if (records.back().codes.restart)
+            return static_cast<int>(records.size()) - 1;
+    }
+    return -1;
 }
 
 // LOCK FROM RESET
@@ -150,11 +163,21 @@ struct Step {
     double size_ps;
 };
 
-// Largest and smallest steps between neighbouring measured codes, away from the ends
+// The band whose fine tier holds the most measured codes
+int swept_band(const std::vector<model::DcoRow>& rows)
+{
+    std::map<int, int> count;
+    for (const auto& row : rows)
+        if (row.ffine == 32)
+            ++count[row.band];
+    return std::max_element(count.begin(), count.end(), [](auto a, auto b) { return a.second < b.second; })->first;
+}
+
+// Largest and smallest steps between neighbouring codes, with a code to spare at each end
 std::pair<Step, Step> extreme_steps(const model::DcoTable& table, int band)
 {
     Step largest{band, -1, 0.0}, smallest{band, -1, 1e9};
-    for (int code = 4; code < 59; ++code) {
+    for (int code = 1; code < 62; ++code) {
         double size = table.period_ps(band, code + 1, 32) - table.period_ps(band, code, 32);
         if (size > largest.size_ps)
             largest = {band, code, size};
@@ -178,31 +201,38 @@ Case drift(const std::string& name, model::Corner corner, const Step& step, int 
     double target = model::ref_period_ps / n;
     corner.table.shift_ps = target - corner.table.period_ps(step.band, step.code, 32);
 
+    // Lock through the searches, then start again in tracking at the lower code of the step.
     Loop loop(corner, 3);
     Registers registers;
     registers.set("n", n);
+    registers.set("r_carry", r_set);
+    loop.write(registers);
+    loop.start(first_ref_ps(3));
+    std::vector<CycleRecord> records;
+    result.expect(run_to_lock(loop, records) >= 0, "no lock through the searches");
+
     registers.set("ovr_en", 1);
     registers.set("ovr_track", 1);
     registers.set("ovr_band", step.band);
     registers.set("ovr_fine", step.code);
     registers.set("ovr_ffine", 32);
-    registers.set("r_carry", r_set);
     loop.write(registers);
     loop.align_after_restart(10.0);
-    loop.start(first_ref_ps(3));
-
-    std::vector<CycleRecord> records;
-    int rise = run_to_lock(loop, records);
-    result.expect(rise >= 0, "no lock before the drift");
+    int restart = run_to_restart(loop, records);
+    result.expect(restart >= 0, "no restart after the override was written");
+    if (restart < 0)
+        return result;
+    int rise = run_to_lock(loop, records, restart);
+    result.expect(rise >= 0, "no lock in tracking before the drift");
     if (rise < 0)
         return result;
 
     // Down across the step and back: a faster ring takes keepers on, so fine moves up one code.
-    double span = 1.6 * step.size_ps;
+    // A drift of 1.3 steps forces one carry each way and leaves the base inside its window.
+    double span = 1.3 * step.size_ps;
     double rate = 0.004;                       // ps a cycle, a quarter of the tracking slew
     int ramp = static_cast<int>(span / rate);
     std::vector<double> drift_ps(records.size(), 0.0);
-    std::vector<int> fines;
     int first = static_cast<int>(records.size());
     for (double direction : {-1.0, 1.0}) {
         for (int k = 0; k < ramp; ++k) {
@@ -388,42 +418,57 @@ Case acquisition_gap(const std::string& name, const model::Corner& corner)
     return result;
 }
 
+// PROBE RUNS
+
+// Runs the probe from reset until lock has held lock_hold cycles, and returns its records.
+std::vector<CycleRecord> probe_to_lock(logic::Probe& probe, int limit)
+{
+    std::vector<CycleRecord> records;
+    while (static_cast<int>(records.size()) < limit) {
+        auto more = probe.run(16);
+        append(records, more);
+        if (logic::lock_rise(locks(records), 0, lock_hold) >= 0)
+            break;
+    }
+    return records;
+}
+
 // KICK WINDOW
 
 Case kick_window(const std::string& name, const model::Corner& corner, int n)
 {
     Case result{name, {}, {}};
     int p = n >> 2;
-    auto code = corner.table.code_for(model::ref_period_ps / n);
-    int whole = static_cast<int>(std::floor(code.ffine));
-
-    // Start in stage 1 with the longest kick the fields allow, so the P - 1 limit is what holds it.
-    logic::KickProbe probe(corner, 13);
+    logic::Probe probe(corner, 13);
     Registers registers;
     registers.set("n", n);
+    probe.write(registers);
+    probe.start();
+    auto records = probe_to_lock(probe, 1000);
+    result.expect(logic::lock_rise(locks(records), 0, lock_hold) >= 0, "no lock through the searches");
+
+    // Start again in stage 1 with the longest kick the fields allow, so the P - 1 limit is what
+    // holds it, at the code the searches found, and judge the kicks from the fourth cycle of RUN.
+    const auto& codes = records.back().codes;
     registers.set("ovr_en", 1);
     registers.set("ovr_stage", 1);
-    registers.set("ovr_band", code.band);
-    registers.set("ovr_fine", code.fine);
-    registers.set("ovr_ffine", whole);
-    registers.set("ovr_frac", static_cast<int>((code.ffine - whole) * 64));
+    registers.set("ovr_band", codes.band);
+    registers.set("ovr_fine", codes.fine);
+    registers.set("ovr_ffine", std::clamp(codes.ffine, 16, 48));
     registers.set("m_acq", 7);
     registers.set("m_len", 7);
+    registers.set("settle_run", 0);            // no run counts as settled, so stage 1 holds
     probe.write(registers);
-    probe.start(20.0);
+    probe.align(20.0);
+    result.expect(run_to_restart(probe, records) >= 0, "no restart after the override was written");
+    double from = probe.run(7).back().ref_ps;
     probe.run(160);
 
-    // Kicks are judged from the tenth ref edge, once RUN has begun.
-    double from = probe.ref_rises().at(10);
     std::vector<logic::Sample> trace;
-    int base = whole;
-    for (const auto& sample : probe.trace()) {
-        if (sample.t_ps < from)
-            base = sample.ffine;
-        else
+    for (const auto& sample : probe.trace())
+        if (sample.t_ps >= from)
             trace.push_back(sample);
-    }
-    auto kicks = logic::find_kicks(trace, base, kick_threshold);
+    auto kicks = logic::find_kicks(trace, probe.q4_rises(), probe.code_delay_ps(), kick_threshold);
     const auto& errors = probe.errors_ps();
     std::vector<double> decided(probe.ref_rises().begin(), probe.ref_rises().begin() + errors.size());
     auto verdict = logic::judge_kicks(logic::aligned_kicks(kicks, decided, errors, kick_aligned_ps),
@@ -433,6 +478,35 @@ Case kick_window(const std::string& name, const model::Corner& corner, int n)
     result.expect(verdict.up >= 5 && verdict.down >= 5, "fewer than 5 kicks of each sign");
     result.expect(verdict.too_long == 0, std::to_string(verdict.too_long) + " kicks longer than P - 1 q4 cycles");
     result.expect(verdict.straddling == 0, std::to_string(verdict.straddling) + " kicks over a ref edge");
+    return result;
+}
+
+// DUTY TRIM
+// The flip lies at flip_code, and the comparator offset moves it by offset codes one way with
+// dchop low and the other way with dchop high. The search must cancel the offset to one code.
+Case duty_trim(const std::string& name, const model::Corner& corner, int flip_code, int offset)
+{
+    Case result{name, {}, {}};
+    logic::Probe probe(corner, 17);
+    probe.dcc(flip_code, offset);
+    Registers registers;
+    registers.set("n", 21);
+    probe.write(registers);
+    probe.start();
+    auto records = probe_to_lock(probe, 1000);
+    int rise = logic::lock_rise(locks(records), 0, lock_hold);
+    result.expect(rise >= 0, "no lock, which waits for the trim search");
+    if (rise < 0)
+        return result;
+    int trim = records[rise].codes.dtrim;
+    result.note("dtrim " + std::to_string(trim) + " for a flip at " + std::to_string(flip_code) + " and an offset of " +
+                std::to_string(offset) + " codes");
+    result.expect(std::abs(trim - flip_code) <= 1, "dtrim more than one code from the flip");
+    result.expect(!records[rise].codes.dchop, "dchop high in lock");
+    bool moved = false;
+    for (int k = rise; k < static_cast<int>(records.size()); ++k)
+        moved |= records[k].codes.dtrim != trim;
+    result.expect(!moved, "dtrim moved in lock");
     return result;
 }
 
@@ -499,7 +573,7 @@ int main(int argc, char** argv)
         add("midway_n" + std::to_string(midway_n),
             [&](const std::string& name) { return lock_from_reset(name, midway, midway_n, 1, lock_times); });
 
-        int band = tt.table.code_for(model::ref_period_ps / 21).band;
+        int band = swept_band(model::read_dco_rows(folder + "/dco_tt.csv"));
         auto steps = extreme_steps(tt.table, band);
         Step largest = steps.first, smallest = steps.second;
         add("drift_largest_step", [&](const std::string& name) { return drift(name, tt, largest, 0); });
@@ -523,6 +597,9 @@ int main(int argc, char** argv)
 
         for (int n : {14, 15, 21})
             add("kick_window_n" + std::to_string(n), [&](const std::string& name) { return kick_window(name, tt, n); });
+
+        add("duty_trim_offset_up", [&](const std::string& name) { return duty_trim(name, tt, 20, 6); });
+        add("duty_trim_offset_down", [&](const std::string& name) { return duty_trim(name, tt, -17, -6); });
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic bench: %s\n", error.what());
         return 2;
@@ -543,7 +620,6 @@ int main(int argc, char** argv)
             what += (what.empty() ? "" : "; ") + text;
         std::printf("case %s: MISS: %s (%s)\n", c.name.c_str(), what.c_str(), notes.c_str());
     }
-    std::printf("duty trim case not built: the model holds dcc_dec low and carries no dcc stand-in\n");
 
     if (!lock_times.empty())
         std::printf("lock_time_worst_us = %.3f\n", *std::max_element(lock_times.begin(), lock_times.end()) * 1e-6);

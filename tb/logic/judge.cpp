@@ -69,25 +69,29 @@ StepVerdict period_steps(const std::vector<double>& fb_ps, const std::vector<boo
 
 // KICK WINDOW
 
-std::vector<Kick> find_kicks(const std::vector<Sample>& trace, int start_base, int threshold)
+std::vector<Kick> find_kicks(const std::vector<Sample>& trace, const std::vector<double>& q4_ps,
+                             double delay_ps, int threshold)
 {
+    constexpr double slack_ps = 0.5;
     std::vector<Kick> kicks;
-    int base = start_base;
     bool open = false;
     Kick current{};
-    for (const Sample& sample : trace) {
-        int offset = sample.ffine - base;
-        int sign = offset >= threshold ? 1 : offset <= -threshold ? -1 : 0;
-        if (open && sign != current.sign) {
-            current.end_ps = sample.t_ps;
+    for (std::size_t k = 1; k < trace.size(); ++k) {
+        int step = trace[k].ffine - trace[k - 1].ffine;
+        if (std::abs(step) < threshold)
+            continue;
+        double edge = trace[k].t_ps - delay_ps;
+        auto near = std::lower_bound(q4_ps.begin(), q4_ps.end(), edge - slack_ps);
+        if (near == q4_ps.end() || *near > edge + slack_ps)
+            continue;
+        int sign = step > 0 ? 1 : -1;
+        if (!open) {
+            current = Kick{trace[k].t_ps, trace[k].t_ps, sign};
+            open = true;
+        } else if (sign != current.sign) {
+            current.end_ps = trace[k].t_ps;
             kicks.push_back(current);
             open = false;
-        }
-        if (sign == 0)
-            base = sample.ffine;
-        else if (!open) {
-            current = Kick{sample.t_ps, sample.t_ps, sign};
-            open = true;
         }
     }
     return kicks;

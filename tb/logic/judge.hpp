@@ -44,9 +44,11 @@ struct Kick {
     int sign;                // +1 when the kick adds enables (ring faster)
 };
 
-// Intervals where the count stands at least threshold away from the running base. The base
-// follows the count wherever it lies closer than the threshold.
-std::vector<Kick> find_kicks(const std::vector<Sample>& trace, int start_base, int threshold);
+// A kick starts with a step of at least threshold units that the ring sees delay_ps after a q4
+// edge, and ends with the next such step of the other sign. Steps that follow a ref edge are
+// the base moving with the integral, and are passed over.
+std::vector<Kick> find_kicks(const std::vector<Sample>& trace, const std::vector<double>& q4_ps,
+                             double delay_ps, int threshold);
 
 // Kicks that start in a reference cycle whose phase error, and that of the next, lie within
 // limit_ps. Only there does the kick window have a fixed place against ref.

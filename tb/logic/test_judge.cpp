@@ -135,15 +135,19 @@ void kick_tests()
     for (int k = 0; k < 4; ++k)
         ref.push_back(40000.0 * k + 100.0);
 
-    // up kick of 2 q4 cycles from 8.2 ns, dither of one unit, down kick of 3 q4 cycles from 48.2 ns
+    // up kick of 2 q4 cycles from 8.2 ns, a base step of 20 units after the ref edge at 40.1 ns,
+    // dither of one unit, down kick of 3 q4 cycles from 48.2 ns
     std::vector<logic::Sample> trace = {
         {0.0, 32},     {8200.0, 48},  {24200.0, 32}, {30000.0, 33}, {32200.0, 32},
-        {40300.0, 33}, {48200.0, 17}, {72200.0, 33}, {80300.0, 32},
+        {40300.0, 52}, {48200.0, 36}, {72200.0, 52}, {80300.0, 53},
     };
-    auto kicks = logic::find_kicks(trace, 32, 8);
+    auto kicks = logic::find_kicks(trace, q4, 200.0, 8);
     EXPECT(kicks.size() == 2);
     EXPECT(kicks[0].sign == 1 && kicks[0].start_ps == 8200.0 && kicks[0].end_ps == 24200.0);
     EXPECT(kicks[1].sign == -1 && kicks[1].start_ps == 48200.0 && kicks[1].end_ps == 72200.0);
+
+    // with the delay wrong by 100 ps no step meets a q4 edge
+    EXPECT(logic::find_kicks(trace, q4, 300.0, 8).empty());
 
     auto inside = logic::judge_kicks(kicks, q4, ref, 200.0, 3);
     EXPECT(inside.up == 1 && inside.down == 1);
@@ -155,15 +159,15 @@ void kick_tests()
     // a kick that runs over the ref edge at 80.1 ns, in each sign
     for (int sign : {1, -1}) {
         std::vector<logic::Sample> late = {{0.0, 32}, {64200.0, 32 + 16 * sign}, {88200.0, 32}};
-        auto over = logic::judge_kicks(logic::find_kicks(late, 32, 8), q4, ref, 200.0, 3);
+        auto over = logic::judge_kicks(logic::find_kicks(late, q4, 200.0, 8), q4, ref, 200.0, 3);
         EXPECT(over.straddling == 1 && over.too_long == 0);
         EXPECT((sign > 0 ? over.up : over.down) == 1);
     }
 
-    // a base that moves by one unit a cycle is followed, so only the kick counts
-    std::vector<logic::Sample> moving = {{0.0, 32}, {100.0, 33}, {200.0, 34}, {8200.0, 50}, {16200.0, 34}};
-    EXPECT(logic::find_kicks(moving, 32, 8).size() == 1);
-    EXPECT(logic::find_kicks(moving, 32, 20).empty());
+    // a kick whose end is masked by a base step at the ref edge still ends at its q4 step
+    std::vector<logic::Sample> masked = {{0.0, 32}, {8200.0, 48}, {40300.0, 60}, {48200.0, 44}};
+    auto found = logic::find_kicks(masked, q4, 200.0, 8);
+    EXPECT(found.size() == 1 && found[0].end_ps == 48200.0);
 
     // only kicks between two aligned ref edges are judged; NaN counts as unaligned
     std::vector<double> errors = {5.0, -900.0, 3000.0, std::nan("")};

@@ -2,6 +2,7 @@
 
 #include <cstdint>
 #include <deque>
+#include <memory>
 #include <queue>
 #include <vector>
 
@@ -12,16 +13,21 @@ namespace logic {
 
 // A closed loop of the model's own blocks (the Verilated pll_ctrl, the prescaler, the bbpd and
 // the dco table) that keeps what Loop does not hand out: the fine-fine count at the ring each
-// time it changes, and every rising q4 and ref edge. It follows Loop's event order and delays.
-class KickProbe {
+// time it changes, and every rising q4 and ref edge. It follows Loop's event order, delays and
+// serial frames. Its dcc decision flips at a trim code that moves with dchop, as a comparator
+// offset does.
+class Probe {
 public:
-    KickProbe(const model::Corner& corner, unsigned seed);
+    Probe(const model::Corner& corner, unsigned seed);
 
-    void write(const model::Registers& registers);
+    void write(const model::Registers& registers, bool rerun = true);
+    void dcc(int flip_code, int offset_codes);
 
-    // Reset as in Loop::start. Each time restart falls, ref is placed lead_ps behind the first fb edge.
-    void start(double lead_ps);
-    void run(int cycles);
+    // Reset as in Loop::start. Once aligned, each time restart falls ref is placed lead_ps behind
+    // the first fb edge.
+    void start();
+    void align(double lead_ps);
+    std::vector<model::CycleRecord> run(int cycles);
 
     const std::vector<Sample>& trace() const { return trace_; }
     const std::vector<double>& q4_rises() const { return q4_rises_; }
@@ -30,7 +36,7 @@ public:
     double code_delay_ps() const { return corner_.code_delay_ps; }
 
 private:
-    enum class Kind { ref_rise, ref_fall, release, dco, q4, fb, early, apply };
+    enum class Kind { ref_rise, ref_fall, release, dco, q4, fb, early, apply, serial };
     struct Event {
         double t;
         std::uint64_t order;
@@ -44,6 +50,7 @@ private:
     };
 
     void push(double t, Kind kind, bool level = false, std::uint64_t tag = 0);
+    void send(const model::Registers& registers, double t, bool rerun);
     void observe(double t);
     void apply(const model::Codes& codes, double t);
     void prescaler_step(const model::Prescaler::Step& step, double t);
@@ -63,6 +70,11 @@ private:
     std::uint64_t ref_tag_ = 0;
     bool align_ = false;
     double lead_ps_ = 0.0;
+    bool started_ = false;
+    std::unique_ptr<model::Registers> pending_registers_;
+    model::Registers in_block_;
+    int flip_code_ = 0;
+    int offset_codes_ = 0;
 
     model::Codes logic_, applied_;
     std::deque<model::Codes> pending_;
@@ -72,8 +84,9 @@ private:
 
     std::vector<Sample> trace_;
     std::vector<double> q4_rises_, ref_rises_, errors_;
-    std::deque<double> open_refs_;
-    int finished_ = 0;
+    std::deque<model::CycleRecord> open_;
+    std::vector<model::CycleRecord> done_;
+    int rises_ = 0;
 };
 
 }  // namespace logic

@@ -1,4 +1,4 @@
-#include "kick_probe.hpp"
+#include "probe.hpp"
 
 #include <stdexcept>
 
@@ -10,28 +10,59 @@ constexpr long events_per_cycle_max = 100000;
 
 }  // namespace
 
-KickProbe::KickProbe(const model::Corner& corner, unsigned seed)
+Probe::Probe(const model::Corner& corner, unsigned seed)
     : corner_(corner), bbpd_(corner.bbpd, seed * 2654435761u + 1)
 {
     prescaler_.latency_extra = corner.prescaler.latency_extra;
 }
 
-void KickProbe::write(const model::Registers& registers)
+void Probe::write(const model::Registers& registers, bool rerun)
 {
-    ctrl_.write(registers);
-    if (now_ > 0)
-        observe(now_);
+    if (started_)
+        send(registers, now_ + 1000.0, rerun);
+    else
+        pending_registers_ = std::make_unique<model::Registers>(registers);
 }
 
-void KickProbe::push(double t, Kind kind, bool level, std::uint64_t tag)
+void Probe::send(const model::Registers& registers, double t, bool rerun)
+{
+    auto pins = [](bool sclk, bool sdi, bool csb) {
+        return std::uint64_t(sclk) | std::uint64_t(sdi) << 1 | std::uint64_t(csb) << 2;
+    };
+    auto frames = registers.frames(in_block_, rerun);
+    in_block_ = registers;
+    for (std::uint16_t frame : frames) {
+        for (int bit = 0; bit < 16; ++bit) {
+            bool value = (frame >> (15 - bit)) & 1;
+            push(t, Kind::serial, false, pins(false, value, false));
+            push(t + model::sclk_period_ps / 2, Kind::serial, false, pins(true, value, false));
+            t += model::sclk_period_ps;
+        }
+        push(t, Kind::serial, false, pins(false, false, true));
+        t += model::sclk_period_ps;
+    }
+}
+
+void Probe::dcc(int flip_code, int offset_codes)
+{
+    flip_code_ = flip_code;
+    offset_codes_ = offset_codes;
+}
+
+void Probe::align(double lead_ps)
+{
+    align_ = true;
+    lead_ps_ = lead_ps;
+}
+
+void Probe::push(double t, Kind kind, bool level, std::uint64_t tag)
 {
     queue_.push(Event{t, order_++, kind, level, tag});
 }
 
-void KickProbe::start(double lead_ps)
+void Probe::start()
 {
-    align_ = true;
-    lead_ps_ = lead_ps;
+    started_ = true;
     ctrl_.reset(true);
     logic_ = ctrl_.codes();
     applied_ = logic_;
@@ -41,14 +72,14 @@ void KickProbe::start(double lead_ps)
     push(ref_origin_ps_, Kind::ref_rise, true, ref_tag_);
 }
 
-double KickProbe::period_ps() const
+double Probe::period_ps() const
 {
     if (applied_.band < 0)
         throw std::runtime_error("the band code is not one-hot while the ring runs");
     return corner_.table.period_ps(applied_.band, applied_.fine, applied_.ffine);
 }
 
-void KickProbe::observe(double t)
+void Probe::observe(double t)
 {
     model::Codes now = ctrl_.codes();
     if (now != logic_) {
@@ -58,7 +89,7 @@ void KickProbe::observe(double t)
     }
 }
 
-void KickProbe::prescaler_step(const model::Prescaler::Step& step, double t)
+void Probe::prescaler_step(const model::Prescaler::Step& step, double t)
 {
     if (step.fb_rise || step.fb_fall)
         push(t + corner_.prescaler.fb_delay_ps, Kind::fb, step.fb_rise);
@@ -66,7 +97,7 @@ void KickProbe::prescaler_step(const model::Prescaler::Step& step, double t)
         push(t + corner_.prescaler.q4_delay_ps, Kind::q4, step.q4_rise);
 }
 
-void KickProbe::apply(const model::Codes& codes, double t)
+void Probe::apply(const model::Codes& codes, double t)
 {
     model::Codes before = applied_;
     applied_ = codes;
@@ -100,10 +131,10 @@ void KickProbe::apply(const model::Codes& codes, double t)
     }
 }
 
-void KickProbe::step()
+void Probe::step()
 {
     if (queue_.empty())
-        throw std::runtime_error("the kick probe ran out of events");
+        throw std::runtime_error("the probe ran out of events");
     Event event = queue_.top();
     queue_.pop();
     now_ = event.t;
@@ -112,6 +143,14 @@ void KickProbe::step()
     case Kind::release:
         ctrl_.reset(false);
         observe(now_);
+        if (pending_registers_) {
+            send(*pending_registers_, now_ + 1000.0, true);
+            pending_registers_.reset();
+        }
+        break;
+
+    case Kind::serial:
+        ctrl_.serial(event.tag & 1, event.tag & 2, event.tag & 4);
         break;
 
     case Kind::ref_rise: {
@@ -119,23 +158,31 @@ void KickProbe::step()
             break;
         ++ref_index_;
         push(ref_origin_ps_ + ref_index_ * model::ref_period_ps, Kind::ref_rise, true, ref_tag_);
+        // The comparator offset changes sign with the chop, and the dcc undoes the chop at its output.
+        int flip = flip_code_ + (logic_.dchop ? -offset_codes_ : offset_codes_);
+        ctrl_.dcc_dec(logic_.dtrim >= flip);
         ctrl_.ref(true);
         observe(now_);
         ref_rises_.push_back(now_);
-        open_refs_.push_back(now_);
+        model::CycleRecord record;
+        record.cycle = rises_++;
+        record.ref_ps = now_;
+        record.codes = logic_;
+        open_.push_back(record);
         push(now_ + model::ref_period_ps / 2, Kind::ref_fall);
         break;
     }
 
     case Kind::ref_fall: {
-        double rise = open_refs_.front();
-        open_refs_.pop_front();
-        bool early = bbpd_.decide(rise);
-        errors_.push_back(bbpd_.phase_error_ps(rise));
-        push(now_ + corner_.bbpd.clk_to_early_ps, Kind::early, early);
+        model::CycleRecord record = open_.front();
+        open_.pop_front();
+        record.early = bbpd_.decide(record.ref_ps);
+        record.error_ps = bbpd_.phase_error_ps(record.ref_ps);
+        errors_.push_back(record.error_ps);
+        push(now_ + corner_.bbpd.clk_to_early_ps, Kind::early, record.early);
         ctrl_.ref(false);
         observe(now_);
-        ++finished_;
+        done_.push_back(record);
         break;
     }
 
@@ -177,15 +224,16 @@ void KickProbe::step()
     }
 }
 
-void KickProbe::run(int cycles)
+std::vector<model::CycleRecord> Probe::run(int cycles)
 {
-    int target = finished_ + cycles;
+    std::size_t first = done_.size();
     long events = 0;
-    while (finished_ < target) {
+    while (done_.size() < first + cycles) {
         step();
         if (++events > events_per_cycle_max * cycles)
-            throw std::runtime_error("the kick probe completed no reference cycle within the event limit");
+            throw std::runtime_error("the probe completed no reference cycle within the event limit");
     }
+    return std::vector<model::CycleRecord>(done_.begin() + first, done_.end());
 }
 
 }  // namespace logic
