@@ -605,8 +605,10 @@ int main(int argc, char** argv)
         return 2;
     }
 
-    int failures = 0;
+    int failures = 0, drift_failures = 0;
     for (const auto& c : cases) {
+        if (c.name.rfind("drift_", 0) == 0)
+            drift_failures += static_cast<int>(c.misses.size());
         std::string notes;
         for (const auto& text : c.notes)
             notes += (notes.empty() ? "" : ", ") + text;
@@ -623,6 +625,7 @@ int main(int argc, char** argv)
 
     if (!lock_times.empty())
         std::printf("lock_time_worst_us = %.3f\n", *std::max_element(lock_times.begin(), lock_times.end()) * 1e-6);
+    std::printf("drift_failures = %d\n", drift_failures);
     std::printf("failures = %d\n", failures);
     std::printf("cases = %d\n", static_cast<int>(cases.size()));
     std::printf("cal_fail_raised = %d\n", raised_all ? 1 : 0);

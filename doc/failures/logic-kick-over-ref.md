@@ -1,0 +1,9 @@
+# logic: the longest kick runs over the next ref edge
+
+In the logic bench's kick window cases the loop was restarted in stage 1 at the searched code on the tt table, with `m_acq` and `m_len` at 7 so that the P − 1 limit of the logic sets the kick length. About 80 kicks of each sign occurred and all but one were at most P − 1 `q4` cycles long, but nearly every kick was still on at the ring when the next `ref` edge came (156, 157 and 157 of 160 at N = 14, 15 and 21).
+
+- **Cause.** Two effects add up.
+  - The kick starts at the `q4` edge of position 1 and is cleared at the next frame's position 0, which is the first `q4` edge after the next `fb` edge. A kick of P − 1 cycles therefore always covers the first oscillator cycle of the next frame, and with `fb` on `ref` it ends one oscillator cycle plus the `q4` and code delays after the `ref` edge (2.5 ns at N = 15, and by the same sum about 1.7 ns at N = 21).
+  - At N = 14 and 21 the kick started one `q4` edge later, at position 2, and ended at position 1 of the next frame, 17 ns and 11 ns after the `ref` edge. The model's prescaler leaves `q4` where it was when `restart` rises. When `restart` finds `q4` high, the first `q4` edge after it is the frame's second, so the logic's position count, which takes the first edge after `restart` as position 0, runs one edge late from then on. At N = 15 `restart` found `q4` low and the kicks started at position 1.
+- **Fix.** Not made here, as neither the logic nor the model belongs to the bench. Clearing the kick at position P − 1, or counting at most P − 2 cycles from position 1, would end it before `fb`. Whether `q4` is low through `restart` on the transistor prescaler decides which of the logic and the model holds the wrong assumption.
+- **Run.** `bash tb/run.sh`, cases kick_window_n14, kick_window_n15 and kick_window_n21 on tests/cases/logic/dco_tt.csv, with the start and end of each kick printed against the `ref` edge in a scratch build of the bench.
