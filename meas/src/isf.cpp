@@ -371,8 +371,11 @@ void write_isf(const std::string& path, const Isf& isf)
     if (!out)
         throw Error(path + ": cannot write");
     std::fprintf(out, "node,phase,weight,isf_rad_per_c,kicks\n");
-    for (const auto& p : isf.points)
-        std::fprintf(out, "%s,%.9f,%.9g,%.9g,%d\n", p.node.c_str(), p.phase, p.weight, p.sensitivity, p.kicks);
+    for (const auto& p : isf.points) {
+        // a phase just below one would print as 1.000000000
+        double phase = p.phase < 1 - 5e-10 ? p.phase : 0.0;
+        std::fprintf(out, "%s,%.9f,%.9g,%.9g,%d\n", p.node.c_str(), phase, p.weight, p.sensitivity, p.kicks);
+    }
     std::fclose(out);
 }
 

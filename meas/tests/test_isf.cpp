@@ -256,6 +256,11 @@ void test_file_round_trip()
         CHECK(points[i].node == result.points[i].node);
         CHECK_NEAR(points[i].sensitivity, result.points[i].sensitivity, 1e-8 * std::abs(result.points[i].sensitivity));
     }
+
+    // A phase a hair below one comes back as zero
+    write_isf(path, Isf{period, {{"a", 1 - 1e-12, 0.1, 1e12, 2}}});
+    points = read_isf(path);
+    CHECK(points.size() == 1 && points[0].phase == 0);
 }
 
 }  // namespace
