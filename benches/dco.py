@@ -19,9 +19,9 @@ TARGETS_MHZ = (350, 525)
 
 # Period guess at tt, used only to size windows, steps and enable gaps before anything is measured.
 # Other corners scale it by process, temperature and overdrive, which gives 1.5 at ss and 0.7 at ff.
-FASTEST_PS = 1200
+FASTEST_PS = 1000
 CELL_PS = 315
-FINE_SPAN_PS = 560
+FINE_SPAN_PS = 540
 PROCESS_SCALE = {"tt": 1.0, "ss": 1.2, "ff": 0.85}
 GUESS_MARGIN = 1.15
 

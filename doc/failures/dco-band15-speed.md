@@ -2,16 +2,19 @@
 
 ## Symptom
 
-The schematic reaches 849.6 MHz at tt (band 15, fine 0, ffine 64) but only 598.7 MHz at ss, against the 690 MHz that the plan keeps for an extraction loss of 0.8. The specification's 551 MHz is met on the schematic, and at ss the 525 MHz target already falls in band 15, the outermost band.
+The first schematic reached 849.6 MHz at tt (band 15, fine 0, ffine 64) but only 598.7 MHz at ss, against the 690 MHz that leaves room for an extraction loss of 20%. At ss the 525 MHz target already fell in band 15, the outermost band.
 
 ## Cause
 
-A half period of band 15 passes seven gates. The entry and output NANDs of cell 15 are at L 0.26 and take about 200 ps of the 590 ps at tt, and the keeper inverters and unit inputs put about 90 fF on every loaded core node. Sharing one keeper inverter for each node made band 14 about 10% faster in a point run, but its fine steps fell from 6 to 1.4 ps across the code, so that variant was dropped.
+A half period of band 15 passes seven gates. Probing the node crossings in a point run at tt showed two slow places:
+
+- The enable NAND (2 um pmos, 3 um nmos) took 148 ps for the rising n0 edge into the 10/5 um first inverter and the gates of 22 fine-fine units.
+- The entry and output NANDs of cell 15 were at L 0.26 and took about 130 ps between them.
 
 ## Fix
 
-None yet. The extracted dco will miss 551 MHz at ss unless band 15 gets faster, so this stays open.
+The NAND is now 4/6 um, and the pass and output gates of cell 15 are at L 0.13 and 1.5 times wider. The fine-fine units also left n0 (see dco-unit-gate-load). Point runs gave band 15 at 986 ps (1014 MHz) at tt and 1406 ps (711 MHz) at ss. The entry NAND of cell 15 was kept at L 0.26 (see dco-band15-step).
 
-## Run that showed it
+## Runs that showed it
 
-`signoff sim` of the dco bench at tt and at ss on the current schematic. The ss run reached the end of its band tier before the 30 minute limit stopped it.
+`signoff sim` of the dco bench at tt and ss on the first schematic, and point runs of `benches/dco.py --points` at tt and ss on the variants, outside the repository.

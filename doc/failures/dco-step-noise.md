@@ -22,6 +22,16 @@ The fine tier runs at 80 steps a cycle of its band's middle code, where the spre
 
 The margin in the fine-fine tier is thin: the tt run had no reversal, but its smallest step at band 11 was 0.09 ps.
 
+With three-cycle holds and crossings through a cubic, we held band 14, fine 32 and 33 in turn, six times each, on the tri-state keeper design at tt:
+
+| Steps a cycle | Spread of one code, sd (ps) | Fine step, mean and sd (ps) |
+|---|---|---|
+| 50 | 0.35 | 5.23, 0.62 |
+| 50, trtol = 1 | 0.19 | 5.07, 0.20 |
+| 100 | 0.11 | 5.32, 0.03 |
+
+At 50 steps a single fine step can read 30% off, which the ratio of the largest to the smallest fine step cannot absorb, so the fine tier now runs at 100 steps a cycle. The spread at 100 steps is a fixed pattern that repeats from hold to hold and cancels in the step.
+
 ## Run that showed it
 
-`signoff sim` of the dco bench at tt on the first design, and the eight-window runs at 50, 100 and 200 steps a cycle, outside the repository.
+`signoff sim` of the dco bench at tt on the first design, the eight-window runs at 50, 100 and 200 steps a cycle, and the twelve-hold point runs of the second design, all outside the repository.

@@ -10,7 +10,7 @@ The unit's own inverter is weak and lags the core stage, so the pass device conn
 
 ## Fix
 
-A unit is now the pull-down half of a tri-state inverter with the enable device at the rail: the input device sits at the core node and the long enable device at vss. A disabled unit leaves only a drain junction on the node, and an enabled one can only add pull-down current. All 64 units now shorten the period at every fine code.
+A unit is now the pull-down half of a tri-state inverter with the enable device at the rail: the input device sits at the core node and the long enable device at vss. A disabled unit leaves only a drain junction on the node, and an enabled one can only add pull-down current. All 64 units then shortened the period at every fine code. The specification asks for tri-state drivers, so the unit later gained its pull-up half (see dco-unit-gate-load).
 
 ## Run that showed it
 
