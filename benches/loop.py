@@ -37,6 +37,8 @@ CLOSED_CYCLES = 10
 START_LEAD_PS = 20.0
 START_STAGE = 2
 STEP_UNITS = 3
+TRACK_LOW = 16
+TRACK_HIGH = 48
 TRACK_STAGE = 4
 KP = 1
 M_LEN = 2
@@ -438,7 +440,7 @@ def short_run(env, name, tuning, fine, ffine_count):
 
 # SETTLING RUN
 
-def settle_run(env, tuning, target_ps, opened):
+def settle_run(env, tuning, target_ps, opened, window):
     """Behavioural settling run from the acquisition state, on the sweeps shifted to the deck."""
     folder = os.path.join(env["dir"], "settle")
     os.makedirs(folder, exist_ok=True)
@@ -450,7 +452,8 @@ def settle_run(env, tuning, target_ps, opened):
                "--ffine", f"{ffine:.4f}", "--r-carry", str(tuning.carry(ffine)),
                "--latency", str(opened["latency"]), "--out-delay-ps", f"{opened['out_delay_ps']:.1f}",
                "--vdd", f"{env['vdd']:g}", "--offset-pct", "1", "--ref-offset-ps", "200",
-               "--cycles", str(SETTLE_CYCLES), "--hold", str(SETTLE_HOLD), "--dir", folder]
+               "--cycles", str(SETTLE_CYCLES), "--hold", str(SETTLE_HOLD), "--dir", folder,
+               "--set", f"track_low={window[0]}", f"track_high={window[1]}"]
     text, cpu = run(command, ROOT, os.path.join(folder, "settle.log"))
     values = figures(text)
     for name in ("lock_cycle", "held", "complete", "cycles"):
@@ -466,7 +469,7 @@ def stage_kick_units(stage):
     return min(16, KP << (2 * (TRACK_STAGE - stage)))
 
 
-def closed_run(env, tuning, fine, start_count, opened, predicted_fb_ps):
+def closed_run(env, tuning, fine, start_count, opened, predicted_fb_ps, window):
     """Transistor run from the second acquisition stage, with the reference placed just after the
     predicted fb edge."""
     aligned = predicted_fb_ps + START_LEAD_PS - opened["chain_ps"]
@@ -475,6 +478,7 @@ def closed_run(env, tuning, fine, start_count, opened, predicted_fb_ps):
     whole = math.floor(start_count)
     fields = base_fields(env, tuning, fine, whole)
     fields.update({"ovr_stage": START_STAGE, "kp": KP, "m_len": M_LEN,
+                   "track_low": window[0], "track_high": window[1],
                    "ovr_frac": min(int((start_count - whole) * 2 ** FRAC_BITS), 2 ** FRAC_BITS - 1)})
     settled = (stop - SETTLED_CYCLES * REF_PS, stop)
     wave, log, cpu = transistor_deck(env, "closed", fields, ref, stop, settled)
@@ -598,13 +602,16 @@ def main():
         print(f"deck_shift_ps = {tuning.offset:.3f}")
         print(f"settled_count = {settled_count:.3f}")
         print(f"open_cpu_s = {probe['cpu_s'] + opened['cpu_s'] + sloped['cpu_s']:.1f}")
-        # A settled count outside the tracking window means that no fine code holds the target
-        # without carries. Both runs still go ahead, each starting inside the window.
-        if not 0 <= settled_count <= FFINE_LINES:
-            raise BenchError(f"the deck settles at fine-fine count {settled_count:.2f}, outside 0..64")
+        if not 1 <= settled_count <= FFINE_LINES - 1:
+            raise BenchError(f"the deck settles at fine-fine count {settled_count:.2f}, outside 1..63")
 
         # behavioural settling run on the shifted sweeps
-        settled = settle_run(env, tuning, target_ps, opened)
+        # Where the fine step exceeds the tracking window, the target can fall between the windows of
+        # two fine codes. The window is then widened just enough to hold the settled count.
+        window = (min(TRACK_LOW, math.floor(settled_count) - 1), max(TRACK_HIGH, math.ceil(settled_count) + 1))
+        print(f"track_window = {window[0]} to {window[1]}")
+
+        settled = settle_run(env, tuning, target_ps, opened, window)
         print(f"settle_lock_cycle = {settled['lock_cycle']:g}")
         print(f"settle_cycles = {settled['cycles']:g}")
         print(f"settle_complete = {settled['complete']:g}")
@@ -613,15 +620,15 @@ def main():
 
         # closed transistor run from the second acquisition stage with a frequency step
         step = STEP_UNITS if settled_count < FFINE_MID else -STEP_UNITS
-        start_count = min(max(settled_count, 16), 48) + step
-        if not 16 <= start_count <= 48:
-            raise BenchError(f"the closed run would start at fine-fine count {start_count:.2f}, outside 16..48")
+        start_count = settled_count + step
+        if not window[0] <= start_count <= window[1]:
+            raise BenchError(f"the closed run would start at fine-fine count {start_count:.2f}, outside the window")
 
         # The fraction is dithered only once the filter runs, so the ring holds the whole count
         # up to the first fb edge.
         change_ps = -(math.floor(start_count) - low) * unit_ps
         predicted = opened["fb_ps"] + opened["cycles_to_fb"] * change_ps
-        closed = closed_run(env, tuning, fine, start_count, opened, predicted)
+        closed = closed_run(env, tuning, fine, start_count, opened, predicted, window)
         # The kick spans 16 graded units, so it is taken from the sweep either side of the start base.
         kick = stage_kick_units(START_STAGE)
         base = math.floor(start_count)
