@@ -37,6 +37,8 @@ CLOSED_CYCLES = 10
 START_LEAD_PS = 20.0
 START_STAGE = 2
 STEP_UNITS = 3
+TRACK_LOW = 16
+TRACK_HIGH = 48
 TRACK_STAGE = 4
 KP = 1
 M_LEN = 2
@@ -192,12 +194,8 @@ class Tuning:
         return (interpolate(self.fine_rows, fine) + interpolate(self.ffine_rows, ffine)
                 - interpolate(self.ffine_rows, FFINE_MID) + self.offset)
 
-    def code(self, target_ps):
-        """Swept fine code and fractional fine-fine count that give the target."""
-        fine = min((f for f, _ in self.fine_rows), key=lambda f: abs(self.period(f, FFINE_MID) - target_ps))
-        if abs(fine - self.start_fine) > 1:
-            raise BenchError(f"band {self.band}: the target lies at fine {fine}, off the fine-fine sweep "
-                             f"at {self.start_fine}")
+    def count(self, fine, target_ps):
+        """Fractional fine-fine count that gives the target at this fine code."""
         low, high = 0.0, float(FFINE_LINES)
         for _ in range(50):
             middle = (low + high) / 2
@@ -205,7 +203,14 @@ class Tuning:
                 low = middle
             else:
                 high = middle
-        ffine = (low + high) / 2
+        return (low + high) / 2
+
+    def code(self, target_ps):
+        """Fine code next to the fine-fine sweep whose count for the target lies nearest the middle of
+        the tracking window, and that count."""
+        codes = [f for f, _ in self.fine_rows if abs(f - self.start_fine) <= 1]
+        fine = min(codes, key=lambda f: abs(self.count(f, target_ps) - FFINE_MID))
+        ffine = self.count(fine, target_ps)
         if not SLOPE_UNITS <= ffine <= FFINE_LINES - SLOPE_UNITS:
             raise BenchError(f"band {self.band}: fine-fine count {ffine:.2f} at fine {fine} leaves the sweep")
         return fine, ffine
@@ -435,7 +440,7 @@ def short_run(env, name, tuning, fine, ffine_count):
 
 # SETTLING RUN
 
-def settle_run(env, tuning, target_ps, opened):
+def settle_run(env, tuning, target_ps, opened, window):
     """Behavioural settling run from the acquisition state, on the sweeps shifted to the deck."""
     folder = os.path.join(env["dir"], "settle")
     os.makedirs(folder, exist_ok=True)
@@ -447,7 +452,8 @@ def settle_run(env, tuning, target_ps, opened):
                "--ffine", f"{ffine:.4f}", "--r-carry", str(tuning.carry(ffine)),
                "--latency", str(opened["latency"]), "--out-delay-ps", f"{opened['out_delay_ps']:.1f}",
                "--vdd", f"{env['vdd']:g}", "--offset-pct", "1", "--ref-offset-ps", "200",
-               "--cycles", str(SETTLE_CYCLES), "--hold", str(SETTLE_HOLD), "--dir", folder]
+               "--cycles", str(SETTLE_CYCLES), "--hold", str(SETTLE_HOLD), "--dir", folder,
+               "--set", f"track_low={window[0]}", f"track_high={window[1]}"]
     text, cpu = run(command, ROOT, os.path.join(folder, "settle.log"))
     values = figures(text)
     for name in ("lock_cycle", "held", "complete", "cycles"):
@@ -463,7 +469,7 @@ def stage_kick_units(stage):
     return min(16, KP << (2 * (TRACK_STAGE - stage)))
 
 
-def closed_run(env, tuning, fine, start_count, opened, predicted_fb_ps):
+def closed_run(env, tuning, fine, start_count, opened, predicted_fb_ps, window):
     """Transistor run from the second acquisition stage, with the reference placed just after the
     predicted fb edge."""
     aligned = predicted_fb_ps + START_LEAD_PS - opened["chain_ps"]
@@ -472,6 +478,7 @@ def closed_run(env, tuning, fine, start_count, opened, predicted_fb_ps):
     whole = math.floor(start_count)
     fields = base_fields(env, tuning, fine, whole)
     fields.update({"ovr_stage": START_STAGE, "kp": KP, "m_len": M_LEN,
+                   "track_low": window[0], "track_high": window[1],
                    "ovr_frac": min(int((start_count - whole) * 2 ** FRAC_BITS), 2 ** FRAC_BITS - 1)})
     settled = (stop - SETTLED_CYCLES * REF_PS, stop)
     wave, log, cpu = transistor_deck(env, "closed", fields, ref, stop, settled)
@@ -570,34 +577,41 @@ def main():
         print(f"probe_shift_ps = {tuning.offset:.3f}")
         print(f"deck_fine = {fine}")
 
-        # open transistor run below the start count, and the probe or a second short run above it,
-        # for the deck's own period and slope
+        # The deck's slope comes from two short runs alike, below and above the start count (the
+        # probe serves as the upper one where it sits at the start fine code). The open run at the
+        # lower count gives the period under the closed run's own conditions, which differ from a
+        # short run's by about half a picosecond (ref edges, restart and the trim search).
         low = round(ffine) - SLOPE_UNITS
-        opened = open_run(env, tuning, fine, low)
         if probe_fine == fine and probe_count - low >= SLOPE_UNITS:
-            high, sloped = probe_count, dict(probe, cpu_s=0.0)
+            high, upper = probe_count, dict(probe, cpu_s=0.0)
         else:
             high = round(ffine) + SLOPE_UNITS
-            sloped = short_run(env, "slope", tuning, fine, high)
-        unit_ps = (opened["period_ps"] - sloped["period_ps"]) / (high - low)
+            upper = short_run(env, "slope_high", tuning, fine, high)
+        lower = short_run(env, "slope_low", tuning, fine, low)
+        unit_ps = (lower["period_ps"] - upper["period_ps"]) / (high - low)
         if unit_ps <= 0:
-            raise BenchError(f"the deck's period rose from {opened['period_ps']:.3f} to "
-                             f"{sloped['period_ps']:.3f} ps with more fine-fine units")
+            raise BenchError(f"the deck's period rose from {lower['period_ps']:.3f} to "
+                             f"{upper['period_ps']:.3f} ps with more fine-fine units")
+        opened = open_run(env, tuning, fine, low)
+        sloped = {"period_ps": upper["period_ps"], "cpu_s": upper["cpu_s"] + lower["cpu_s"]}
         settled_count = low + (opened["period_ps"] - target_ps) / unit_ps
         tuning.offset += opened["period_ps"] - tuning.period(fine, low)
         print(f"open_period_ps = {opened['period_ps']:.3f}")
-        print(f"slope_period_ps = {sloped['period_ps']:.3f}")
+        print(f"slope_periods_ps = {lower['period_ps']:.3f} at {low}, {upper['period_ps']:.3f} at {high}")
         print(f"deck_unit_ps = {unit_ps:.4f}")
         print(f"deck_shift_ps = {tuning.offset:.3f}")
         print(f"settled_count = {settled_count:.3f}")
         print(f"open_cpu_s = {probe['cpu_s'] + opened['cpu_s'] + sloped['cpu_s']:.1f}")
-        # A settled count outside the tracking window means that no fine code holds the target
-        # without carries. Both runs still go ahead, each starting inside the window.
-        if not 0 <= settled_count <= FFINE_LINES:
-            raise BenchError(f"the deck settles at fine-fine count {settled_count:.2f}, outside 0..64")
+        if not 1 <= settled_count <= FFINE_LINES - 1:
+            raise BenchError(f"the deck settles at fine-fine count {settled_count:.2f}, outside 1..63")
 
         # behavioural settling run on the shifted sweeps
-        settled = settle_run(env, tuning, target_ps, opened)
+        # Where the fine step exceeds the tracking window, the target can fall between the windows of
+        # two fine codes. The window is then widened just enough to hold the settled count.
+        window = (min(TRACK_LOW, math.floor(settled_count) - 1), max(TRACK_HIGH, math.ceil(settled_count) + 1))
+        print(f"track_window = {window[0]} to {window[1]}")
+
+        settled = settle_run(env, tuning, target_ps, opened, window)
         print(f"settle_lock_cycle = {settled['lock_cycle']:g}")
         print(f"settle_cycles = {settled['cycles']:g}")
         print(f"settle_complete = {settled['complete']:g}")
@@ -606,16 +620,20 @@ def main():
 
         # closed transistor run from the second acquisition stage with a frequency step
         step = STEP_UNITS if settled_count < FFINE_MID else -STEP_UNITS
-        start_count = min(max(settled_count, 16), 48) + step
-        if not 16 <= start_count <= 48:
-            raise BenchError(f"the closed run would start at fine-fine count {start_count:.2f}, outside 16..48")
+        start_count = settled_count + step
+        if not window[0] <= start_count <= window[1]:
+            raise BenchError(f"the closed run would start at fine-fine count {start_count:.2f}, outside the window")
 
         # The fraction is dithered only once the filter runs, so the ring holds the whole count
         # up to the first fb edge.
         change_ps = -(math.floor(start_count) - low) * unit_ps
         predicted = opened["fb_ps"] + opened["cycles_to_fb"] * change_ps
-        closed = closed_run(env, tuning, fine, start_count, opened, predicted)
-        kick_ps = 4 * M_LEN * stage_kick_units(START_STAGE) * unit_ps
+        closed = closed_run(env, tuning, fine, start_count, opened, predicted, window)
+        # The kick spans 16 graded units, so it is taken from the sweep either side of the start base.
+        kick = stage_kick_units(START_STAGE)
+        base = math.floor(start_count)
+        kick_ps = 4 * M_LEN * (tuning.period(fine, max(base - kick, 0))
+                               - tuning.period(fine, min(base + kick, FFINE_LINES))) / 2
         drift_ps = env["n"] * (abs(start_count - settled_count) + DRIFT_MARGIN_UNITS) * unit_ps
         verdict = meas("lock", "closed", closed["errors_file"], "--kick-ps", f"{kick_ps:.4f}",
                        "--drift-ps", f"{drift_ps:.4f}", "--hysteresis-ps", HYSTERESIS_PS)

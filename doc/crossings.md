@@ -9,7 +9,7 @@ The specification's corners pair slow devices with heat and low supply, and fast
 | ss_bcs | ss | 1.14 V | 125 °C | bcs |
 | ff_wcs | ff | 1.26 V | −40 °C | wcs |
 
-The benches are those of signoff/pll.toml, and the configuration repeats the project rows of the block benches and the two oscillator range rows. Each run is one bench at one crossing on the schematic, with junction areas and estimated wire loads and nominal devices:
+The block benches are those of signoff/pll.toml, with a short range run in place of the dco bench, and the configuration repeats the project rows of the block benches and the two oscillator range rows. Each run is one bench at one crossing on the schematic, with junction areas and estimated wire loads and nominal devices:
 
 ```
 signoff sim benches/crossings.toml BENCH --corner CROSSING
@@ -75,8 +75,21 @@ The smallest range is at ff_wcs, as at ff, where the trim acts through the faste
 
 The far-end edges are slowest at the two wcs crossings, where the tree's rppd is highest.
 
+### dco
+
+The full dco bench takes over an hour a crossing, so the bench `dco_range` runs `benches/dco.py --points` on six end codes in one transient: band 0 at fine 0 and at fine 63 with fine-fine 0 and 64, and band 15 at fine 0 with fine-fine 0 and 64 and at fine 63 with fine-fine 64. The circuit is the three-tier ring of circuits/dco.sp as first built, before its redesign.
+
+| Crossing | band 0, fine 63, ffine 0 | band 0, fine 0, ffine 0 | band 15, fine 63, ffine 64 | band 15, fine 0, ffine 64 | CPU |
+|---|---|---|---|---|---|
+| ss_cold | 131.6 MHz | 148.3 MHz | 439.7 MHz | 691.3 MHz | 76 s |
+| ff_hot_low | 147.4 MHz | 156.1 MHz | 641.7 MHz | 836.6 MHz | 63 s |
+| ss_bcs | 110.3 MHz | 118.7 MHz | 437.2 MHz | 598.8 MHz | 67 s |
+| ff_wcs | 212.4 MHz | 232.5 MHz | 803.3 MHz | 1163.3 MHz | 51 s |
+
+The slowest code stays below 332 MHz and the fastest above 551 MHz at every crossing. ss_cold is the slow crossing that matters for the top of the range. Its band 15 reaches 691.3 MHz, faster than at ss (598.7 MHz), because the ring is faster cold at this supply. The dco holds no kit resistor or capacitor, so ss_bcs repeats the ss corner, and its 598.8 MHz agrees with the dco bench's 598.7 MHz at ss.
+
 ## Not run
 
-- The prescaler and bbpd at ss_bcs and ff_wcs. Their decks hold no kit resistor or capacitor, so these runs would repeat the ss and ff runs exactly.
-- The dco, whose circuit is being redesigned.
+- The prescaler at ss_bcs and ff_wcs, and the bbpd at ff_wcs. Their decks hold no kit resistor or capacitor, so these runs would repeat the ss and ff runs. The bbpd at ss_bcs was run to confirm this, and gave exactly the figures of ss (1.461 ps offset, 0.4883 ps aperture, 0.544 ns to early, 0 sign errors) in 93 s.
+- The full dco bench, at any crossing.
 - Mismatch, at any crossing.
