@@ -84,7 +84,7 @@ The figures file holds `name = number` lines: `fb_delay_ps`, `q4_delay_ps`, `lat
 
 | Command | Prints |
 |---|---|
-| `figures [--n-low 14 --n-high 21 --seeds 4 --jitter-n 21 --bandwidth 1]` | the start code, fine step, fine-fine unit and R at each N, lock time at each N and the worst, the transfer at each N and the worst bandwidth, `limit_cycle_ps`, and with noise `rj_ps` and the free-running ring's jitter in the same band |
+| `figures [--n-low 14 --n-high 21 --seeds 4 --jitter-n 21 --bandwidth 1 --reg FIELD=VALUE,...]` | the start code, fine step, fine-fine unit and R at each N, lock time at each N and the worst, the transfer at each N and the worst bandwidth, `limit_cycle_ps`, and with noise `rj_ps` and the free-running ring's jitter in the same band; `--reg` writes other register values at every start, for trials of the gains |
 | `lock --n N [--seed S --trace FILE]` | lock cycle and time of one run, and a CSV of every cycle |
 | `step` (below) | the phase error at each reference cycle of the closed transistor run's start |
 | `nstep --n N --to M --out FILE.csv [--cycles 1000]` | the response to a change of N in lock |
