@@ -130,27 +130,31 @@ At tt the phase-noise coefficients come from benches/osc_noise.py when it is pre
 
 ## Results
 
-The model bench ran once a corner through `make model CORNER=...` (`signoff sim` of the bench `model`) on the present dco, with the reset values of every register except N, R and `m_acq`. At tt the phase noise came from benches/osc_noise.py (L·f² = 16.0 dBc·Hz², L·f³ = 81.6 dBc·Hz³, 0.52 ps of white period error a cycle). At ss and ff there is no estimate, so those runs are noiseless.
+The model bench ran once a corner through `make model CORNER=...` (`signoff sim` of the bench `model`) on the redesigned dco, with the reset values of every register except N, R and `m_acq`. At tt the phase noise came from benches/osc_noise.py (L·f² = 16.4 dBc·Hz², L·f³ = 79.7 dBc·Hz³, 0.55 ps of white period error a cycle). At ss and ff there is no estimate, so those runs are noiseless.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `lock_time_us`, worst N | 39.91 (28 of 32 runs unlocked) | 39.91 (N = 17 unlocked) | 22.13 (N = 14) |
-| lock time of the other N, µs | 39.91 at every N | 13.89 to 16.53 | 13.81 to 20.25 |
-| `bandwidth_mhz`, worst N | not printed, no N held lock | 5.883 (N = 18) | 5.924 (N = 19) |
-| `limit_cycle_ps` at N = 21 | 2.007 | 2.744 | 2.955 |
-| `rj_ps` | not printed, no lock at N = 21 | | |
-| R at the operating codes | 26.7 to 36.9 | 36.6 to 47.5 | 18.7 to 26.6 |
-| dco points, runs | 42, 2 | 42, 2 | 62, 3 |
+| `lock_time_us`, worst N | 39.91 (18 of 32 runs unlocked) | 39.91 (N = 20 unlocked) | 20.77 (N = 14) |
+| lock time of the other N, µs | 34.45 and 34.77 (N = 16, 20), the rest unlocked | 13.45 to 16.85 | 14.37 to 17.57 |
+| `bandwidth_mhz`, worst N | not printed, no N held lock for 1,000 cycles | 5.983 (N = 18) | 6.080 (N = 20) |
+| `limit_cycle_ps` at N = 21 | 3.031 | 9.297 | 9.063 |
+| `rj_ps` | not printed, lock fell in the 1 ms record | | |
+| R at the operating codes | 21.8 to 32.3 | 18.5 to 38.0 | 17.3 to 43.5 |
+| dco points, runs | 52, 3 | 42, 2 | 82, 3 |
 | clock to `fb`, clock to `q4`, ps | 557.6, 168.9 | 797.1, 239.6 | 394.7, 125.0 |
 | bbpd offset, aperture, delay to `early`, ps | 1.055, 0.313, 380.9 | 1.445, 0.547, 543.8 | 0.820, 0.234, 206.8 |
-| CPU of the bench, s | 692.9 (245 of it in osc_noise.py) | 381.7 | 578.1 |
+| CPU of the bench, s | 1192.5 (osc_noise.py included) | 408.1 | 894.7 |
 
-The same tt table run without noise (`strobe-model figures` on the bench's model_table.csv and model_figures.txt) locked in all 32 runs, worst 16.53 µs at N = 14, with a bandwidth of 6.181 MHz. On that table, `strobe-model nstep --n 18 --to 19` lost lock 12 cycles after the write, regained it 411 cycles after it (16.44 µs, the searches included), and held it within 5.7 ps over the last 24 cycles.
+The CPU figures come from a machine loaded to about 11 processes on 8 cores, and the extra points runs at tt and ff moved sweeps whose targets lay more than a fine code outside the placed window.
+
+The same tt table run without noise (`strobe-model figures` on the bench's model_table.csv and model_figures.txt) locked in all 32 runs, worst 18.61 µs at N = 17, with a bandwidth of 6.212 MHz.
 
 Every lock-time miss has a cause outside the model:
 
-- At tt the tracking kick (1.75 ps) is smaller than the phase walk of the oscillator noise (2.4 ps rms a reference cycle), so lock rarely rises (doc/failures/loop-kick-noise.md).
-- At ss the code for N = 17 falls between two fine codes, because a fine step (9.9 ps) is wider than the fine-fine window and R (47.5) exceeds the 31 that `r_carry` holds (doc/failures/loop-carry-ratio.md).
-- At ff every run locks, but the searches and the staged acquisition take 22.1 µs at N = 14.
+- At tt the tracking kick (4 × 2 × 0.32 ps = 2.5 ps at N = 21) is about the phase walk of the oscillator noise (2.5 ps rms a reference cycle), so lock rises seldom and falls again (doc/failures/loop-kick-noise.md).
+- At ss the code for N = 20 lies at fine-fine 13, outside the 16 to 48 window, because a fine step (10.7 ps) is wider than the window and R (38.0) exceeds the 31 that `r_carry` holds (doc/failures/loop-carry-ratio.md).
+- At ff every run locks, but the searches and the staged acquisition take 20.8 µs at N = 14.
 
-The bandwidth exceeds the 2.5 MHz limit at ss and ff by more than a factor of 2. In these noiseless runs the tone is as small as the limit cycle (1.9 to 5.2 ps rms), and a bang-bang detector's gain grows as its input shrinks. With noise at tt no N held lock long enough to be measured.
+The bandwidth exceeds the 2.5 MHz limit at ss and ff by more than a factor of 2. In these noiseless runs the tone is as small as the limit cycle, and a bang-bang detector's gain grows as its input shrinks. With noise at tt no N held lock long enough to be measured.
+
+On the first dco the same bench gave, at tt with its own phase-noise estimate, 28 of 32 runs unlocked (all 32 locked without noise, worst 16.53 µs, bandwidth 6.181 MHz), at ss 39.91 µs (N = 17 unlocked) and 5.883 MHz, and at ff 22.13 µs and 5.924 MHz. On that first tt table, `strobe-model nstep --n 18 --to 19` lost lock 12 cycles after the write, regained it 411 cycles after it (16.44 µs, the searches included), and held it within 5.7 ps over the last 24 cycles.
