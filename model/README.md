@@ -135,7 +135,7 @@ The model bench ran once a corner through `make model CORNER=...` (`signoff sim`
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | `lock_time_us`, worst N | 39.91 (18 of 32 runs unlocked) | 39.91 (N = 20 unlocked) | 20.77 (N = 14) |
-| lock time of the other N, µs | 34.45 and 34.77 (N = 16, 20), the rest unlocked | 13.45 to 16.85 | 14.37 to 17.57 |
+| lock time of the other N, µs | 34.45 and 34.77 at N = 16 and 20, the only N at which all four runs locked | 13.45 to 16.85 | 14.37 to 17.57 |
 | `bandwidth_mhz`, worst N | not printed, no N held lock for 1,000 cycles | 5.983 (N = 18) | 6.080 (N = 20) |
 | `limit_cycle_ps` at N = 21 | 3.031 | 9.297 | 9.063 |
 | `rj_ps` | not printed, lock fell in the 1 ms record | | |
