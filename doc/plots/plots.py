@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def tuning(table, out):
     rows = [r for r in csv.DictReader(line for line in open(table) if not line.startswith("#"))]
-    figure, (coarse, fine, ffine) = plt.subplots(1, 3, figsize=(11, 3.4))
+    figure, (coarse, fine, ffine, duty) = plt.subplots(1, 4, figsize=(14, 3.4))
 
     # BANDS
     for code, label in (("0", "fine 0, fine-fine 64"), ("63", "fine 63, fine-fine 0")):
@@ -29,11 +29,21 @@ def tuning(table, out):
     for axis, tier, key, label in ((fine, "fine", "fine", "fine code"), (ffine, "ffine", "ffine", "fine-fine count")):
         for band in sorted({r["band"] for r in rows if r["tier"] == tier}, key=int):
             points = sorted((int(r[key]), float(r["period_ps"])) for r in rows if r["tier"] == tier and r["band"] == band)
+            held = next(r for r in rows if r["tier"] == tier and r["band"] == band)
+            held_label = f"fine-fine {held['ffine']}" if tier == "fine" else f"fine {held['fine']}"
             axis.plot([c for c, _ in points], [t - points[0][1] for _, t in points],
-                      marker=".", markersize=2, label=f"band {band}")
+                      marker=".", markersize=2, label=f"band {band}, {held_label}")
         axis.set_xlabel(label)
         axis.set_ylabel("period change from code 0 (ps)")
         axis.legend(fontsize=7)
+
+    # DUTY OVER THE FINE TIER
+    for band in sorted({r["band"] for r in rows if r["tier"] == "fine"}, key=int):
+        points = sorted((int(r["fine"]), float(r["duty_pct"])) for r in rows if r["tier"] == "fine" and r["band"] == band)
+        duty.plot(*zip(*points), marker=".", markersize=2, label=f"band {band}")
+    duty.set_xlabel("fine code")
+    duty.set_ylabel("dco duty (%)")
+    duty.legend(fontsize=7)
 
     figure.tight_layout()
     figure.savefig(out, dpi=80)
