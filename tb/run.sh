@@ -34,6 +34,10 @@ done
 # LOGIC BENCH AROUND THE MODEL
 # Its cases judge the loop, so only a build or run that cannot finish fails here.
 logic=build/logic
+# A copied build folder keeps the cache of the tree it was made in, which CMake refuses.
+if [ -f "$logic/CMakeCache.txt" ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$PWD/tb/logic" "$logic/CMakeCache.txt"; then
+  rm -rf "$logic"
+fi
 if ! { cmake -S tb/logic -B "$logic" -DCMAKE_BUILD_TYPE=Release && cmake --build "$logic" -j1; } > "$out/logic_build.log" 2>&1; then
   echo "logic bench: build failed, see $out/logic_build.log" >&2
   exit 1

@@ -53,3 +53,20 @@ The kick and duty trim cases need the code lines between `ref` edges, which `Loo
 | `cal_fail_raised` | 1 when every unreachable case raised `cal_fail` |
 | `drift_failures` | failed checks of the four drift cases |
 | `lock_time_worst_us` | longest lock time from reset release over the lock cases that locked |
+
+## Results
+
+`bash tb/run.sh` on the committed tables gave `failures = 8`, `cases = 35`, `cal_fail_raised = 1`, `drift_failures = 0` and `lock_time_worst_us = 16.69`.
+
+| Cases | Result |
+|---|---|
+| lock from reset, every table and N | pass, 13.8 to 16.7 µs |
+| unreachable N at tt (5), ff (8) and ss (25) | pass, `cal_fail` at 10.5, 10.5 and 9.0 µs |
+| midway_n18 | pass, lock at 14.1 µs |
+| four drift cases | pass, one carry each way across 11.70 ps (fine 61, R 38, set to 31 and 30) and 5.64 ps (fine 1, R 18, set to 18 and 26) |
+| ref_gap_acquisition, ref_stop_locked | pass, lock 5.7 µs after the gap, and 97 cycles after `ref` returned |
+| four jumps | pass, lock fell after 80 to 94 cycles |
+| wrong_s_reset_divider_20, _22 | pass, lock never rose |
+| wrong_s_locked_divider_20, _22 | miss: lock held 200 cycles while `fb` slipped (doc/failures/logic-wrong-modulus-lock.md) |
+| kick_window_n14, _n15, _n21 | miss: 156 to 157 of 160 kicks over a `ref` edge, and in each one kick a `q4` cycle longer than P − 1 (doc/failures/logic-kick-over-ref.md) |
+| duty_trim_offset_up, _down | pass, `dtrim` on the flip code |
