@@ -13,9 +13,9 @@ We use two forms of the search.
 
 The windows are centred per sample because a window around the nominal code alone must hold ±4σ of comparator offset. With the clock stopped the offset of 10 samples at ff had σ = 8.5 mV, which is 2.5 codes at 3.36 mV a code, so that window would need 32 codes (10 trials, about 390 CPU seconds a sample at ff). A flip found on an end of its window may lie outside it, so the search then follows it outward one code a trial, for at most 4 trials. A flip counts in `window_edges` unless its own code was seen low and the code above it high, and the row `clock_search_window` holds that count at 0.
 
-The running detector moves the flips by only about half of what the stopped-clock offset predicts. In the first two samples at tt, with windows centred on the whole offset, the flips lay 1.5 and 2 codes either side of their midpoint for offsets of 13.5 and 16.5 mV, 0.48 and 0.53 of the prediction at 4.36 mV a code. The cause is not known yet, so the share of one half is an empirical setting (`OFFSET_SHARE`).
+The running detector moves the flips by less than the stopped-clock offset predicts. In the first two samples at tt, with windows centred on the whole offset, the flips lay 1.5 and 2 codes either side of their midpoint for offsets of 13.5 and 16.5 mV, 0.48 and 0.53 of the prediction at 4.36 mV a code, and the windows are centred on one half of it since (`OFFSET_SHARE`). A line through the flip separations of the later samples gives about 0.7 at tt and at ff, which the window ends absorb. The cause is not known yet.
 
-With `CLOCK_SEARCH=logic` the bench instead closes duty_trim (through build/cosim/trim.inc) around the same deck, runs its full search from each input duty and measures the trimmed clock after `done`. This takes 2.46 us of simulation for each duty.
+With `CLOCK_SEARCH=logic` the bench instead closes duty_trim (through build/cosim/trim.inc) around the same deck, runs its full search from each input duty and measures the trimmed clock after `done`. This takes 2.54 us of simulation for each duty.
 
 ## Figures
 
