@@ -19,7 +19,7 @@ CPU time is the user and system time of that command from /usr/bin/time, one run
 
 ## Prescaler clock
 
-The prescaler bench runs its clock about 20% above the fastest dco band of the corner, and a slow clock where leakage is highest. At the crossings the fast clock is scaled by the FO4 delay of a 0.5/1 um inverter, taken from a scratch run of one fanout-of-four stage at each corner:
+The prescaler bench runs its clock about 20% above the fastest dco band of the corner, and a slow clock where leakage is highest. At the crossings the fast clock is scaled by the FO4 delay of the 0.5/1 um inverter in tables/inv_delay.sp. At tt, ss and ff it is read from tables/inv_delay_CORNER.csv. At ss_cold and ff_hot_low the same deck was run by hand with the crossing's MOS section, temperature and supply in its corner.inc (35 s each):
 
 | Corner | FO4 delay | Fast clock | Slow clock |
 |---|---|---|---|
@@ -86,7 +86,7 @@ The full dco bench takes over an hour a crossing, so the bench `dco_range` runs 
 | ss_bcs | 110.3 MHz | 118.7 MHz | 437.2 MHz | 598.8 MHz | 67 s |
 | ff_wcs | 212.4 MHz | 232.5 MHz | 803.3 MHz | 1163.3 MHz | 51 s |
 
-The slowest code stays below 332 MHz and the fastest above 551 MHz at every crossing. ss_cold is the slow crossing that matters for the top of the range. Its band 15 reaches 691.3 MHz, faster than at ss (598.7 MHz), because the ring is faster cold at this supply. The dco holds no kit resistor or capacitor, so ss_bcs repeats the ss corner, and its 598.8 MHz agrees with the dco bench's 598.7 MHz at ss.
+The slowest code stays below 332 MHz and the fastest above 551 MHz at every crossing, so both range rows hold. The dco holds no kit resistor or capacitor, so ss_bcs repeats the ss corner, and its 598.8 MHz agrees with the dco bench's 598.7 MHz at ss. That stays the lowest top of the range. At ss_cold band 15 reaches 691.3 MHz, because this ring is faster cold at 1.14 V.
 
 ## Not run
 
