@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import bisect
 import math
 import os
 import resource
@@ -167,32 +166,48 @@ def dco_points(env, codes, name):
     return periods, cpu
 
 
-def interpolate(points, x):
-    """Piecewise linear through sorted (x, y) points, extended by the end segments."""
-    xs = [p[0] for p in points]
-    i = min(max(bisect.bisect_left(xs, x), 1), len(points) - 1)
-    (x0, y0), (x1, y1) = points[i - 1], points[i]
-    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+def quadratic(rows):
+    """Least-squares quadratic through (code, period) rows, centred on their mean code."""
+    centre = sum(x for x, _ in rows) / len(rows)
+    sums = [sum((x - centre) ** k for x, _ in rows) for k in range(5)]
+    moments = [sum(y * (x - centre) ** k for x, y in rows) for k in range(3)]
+    matrix = [[sums[i + j] for j in range(3)] for i in range(3)]
+
+    def determinant(m):
+        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
+                - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
+
+    whole = determinant(matrix)
+    coefficients = []
+    for column in range(3):
+        replaced = [[moments[i] if j == column else matrix[i][j] for j in range(3)] for i in range(3)]
+        coefficients.append(determinant(replaced) / whole)
+    return lambda x: sum(c * (x - centre) ** k for k, c in enumerate(coefficients))
 
 
 class Tuning:
-    """Period of one band around the start code: the fine sweep at the middle fine-fine count and
-    the fine-fine sweep at the start fine code, taken as separable."""
+    """Period of one band around the start code: least-squares quadratics through the fine sweep at
+    the middle fine-fine count and through the fine-fine sweep at the start fine code, taken as
+    separable. A single point of the redesigned dco wanders by up to 2 ps at ff, more than a step of
+    four fine-fine units, so the sweeps are fitted rather than joined point to point."""
 
     def __init__(self, band, start_fine, points):
         self.band = band
         self.start_fine = start_fine
         self.fine_rows = sorted((f, p) for (b, f, g), p in points.items() if g == FFINE_MID)
         self.ffine_rows = sorted((g, p) for (b, f, g), p in points.items() if f == start_fine)
+        self.fine_fit = quadratic(self.fine_rows)
+        self.ffine_fit = quadratic(self.ffine_rows)
         self.offset = 0.0
-        for rows, name, sign in ((self.fine_rows, "fine", 1), (self.ffine_rows, "fine-fine", -1)):
-            reversals = [a for a, b in zip(rows, rows[1:]) if sign * (b[1] - a[1]) <= 0]
-            if reversals:
-                raise BenchError(f"band {band}: the {name} sweep reverses after code {reversals[0][0]}")
+        for rows, fit, name, sign in ((self.fine_rows, self.fine_fit, "fine", 1),
+                                      (self.ffine_rows, self.ffine_fit, "fine-fine", -1)):
+            codes = [rows[0][0] + (rows[-1][0] - rows[0][0]) * k / 64 for k in range(65)]
+            if any(sign * (fit(b) - fit(a)) <= 0 for a, b in zip(codes, codes[1:])):
+                raise BenchError(f"band {band}: the fit to the {name} sweep is not monotonic")
 
     def period(self, fine, ffine):
-        return (interpolate(self.fine_rows, fine) + interpolate(self.ffine_rows, ffine)
-                - interpolate(self.ffine_rows, FFINE_MID) + self.offset)
+        return self.fine_fit(fine) + self.ffine_fit(ffine) - self.ffine_fit(FFINE_MID) + self.offset
 
     def count(self, fine, target_ps):
         """Fractional fine-fine count that gives the target at this fine code."""
@@ -216,12 +231,10 @@ class Tuning:
         return fine, ffine
 
     def fine_step_ps(self):
-        rows = [p for f, p in self.fine_rows if abs(f - self.start_fine) <= 2]
-        return (rows[-1] - rows[0]) / (len(rows) - 1)
+        return (self.fine_fit(self.start_fine + 1) - self.fine_fit(self.start_fine - 1)) / 2
 
     def unit_ps(self, ffine):
-        return (interpolate(self.ffine_rows, ffine - SLOPE_UNITS)
-                - interpolate(self.ffine_rows, ffine + SLOPE_UNITS)) / (2 * SLOPE_UNITS)
+        return (self.ffine_fit(ffine - SLOPE_UNITS) - self.ffine_fit(ffine + SLOPE_UNITS)) / (2 * SLOPE_UNITS)
 
     def carry(self, ffine):
         """R, held to the 5-bit field. A smaller R than the true step ratio leaves a residue but never
@@ -230,13 +243,13 @@ class Tuning:
 
     def table(self, path):
         with open(path, "w") as handle:
-            handle.write(f"# band {self.band} sweeps of the loop bench, shifted by {self.offset:.3f} ps "
+            handle.write(f"# band {self.band}, fits to the loop bench's sweeps, shifted by {self.offset:.3f} ps "
                          "to the open transistor run\n")
             handle.write("tier,band,fine,ffine,period_ps,duty_pct\n")
-            for fine, period in self.fine_rows:
-                handle.write(f"fine,{self.band},{fine},{FFINE_MID},{period + self.offset:.4f},50\n")
-            for ffine, period in self.ffine_rows:
-                handle.write(f"ffine,{self.band},{self.start_fine},{ffine},{period + self.offset:.4f},50\n")
+            for fine, _ in self.fine_rows:
+                handle.write(f"fine,{self.band},{fine},{FFINE_MID},{self.period(fine, FFINE_MID):.4f},50\n")
+            for ffine in range(FFINE_LINES + 1):
+                handle.write(f"ffine,{self.band},{self.start_fine},{ffine},{self.period(self.start_fine, ffine):.4f},50\n")
 
 
 def sweep(env, target_ps):
@@ -344,6 +357,9 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None)
         "+ " + " ".join(f"g{i}" for i in range(64)),
         "+ p0 p1 p2 s0 s1 cal restart " + " ".join(f"t{i}" for i in range(7)),
         "+ chop early q4 fb dec ck dqs90 avdd 0 pll_top",
+        # The keepers make the ring's enabled-low state bistable, so the operating point is given it
+        ".nodeset v(xtop.xdco.n0)={vdd} v(xtop.xdco.n1)=0 v(xtop.xdco.n2)={vdd} v(xtop.xdco.n3)=0 "
+        "v(xtop.xdco.n4)={vdd}",
         "xload_ck ck bench 0 phy_load",
         "xload_dqs dqs90 bench 0 phy_load",
         "",
