@@ -1,4 +1,4 @@
-# loop: R does not fit its register field at tt
+# loop: R does not fit its register field at tt on the first dco
 
 ## Symptom
 
@@ -14,4 +14,4 @@ The bench holds R at 31. A smaller R than the true ratio leaves a residue of 6 t
 
 ## Run that showed it
 
-`signoff sim signoff/pll.toml loop --corner tt`, outside CI, on the present dco.
+`signoff sim signoff/pll.toml loop --corner tt`, outside CI, on the first dco.

@@ -17,4 +17,4 @@ The first closed transistor runs started under tracking gains at a code predicte
 
 ## Runs
 
-`signoff sim signoff/pll.toml loop --corner tt`, outside CI, present dco: phase errors 10.9, −10.7, −29.6, −21.7, −7.7, −1.5, 18.1, 46.9, 28.5, 7.4, −7.7 and −26.9 ps, three sign changes, swing 46.9 ps against a bound of 79.8 ps, locked = 1.
+`signoff sim signoff/pll.toml loop --corner tt`, outside CI, first dco: phase errors 10.9, −10.7, −29.6, −21.7, −7.7, −1.5, 18.1, 46.9, 28.5, 7.4, −7.7 and −26.9 ps, three sign changes, swing 46.9 ps against a bound of 79.8 ps, locked = 1.

@@ -15,4 +15,4 @@ In the whole deck the oscillator drives the real prescaler and dcc, and its supp
 
 ## Runs that showed it
 
-`signoff sim signoff/pll.toml loop --corner tt` and `--corner ss`, outside CI, on the present dco.
+`signoff sim signoff/pll.toml loop --corner tt` and `--corner ss`, outside CI, on the first dco.
