@@ -77,16 +77,18 @@ The far-end edges are slowest at the two wcs crossings, where the tree's rppd is
 
 ### dco
 
-The full dco bench takes over an hour a crossing, so the bench `dco_range` runs `benches/dco.py --points` on six end codes in one transient: band 0 at fine 0 and at fine 63 with fine-fine 0 and 64, and band 15 at fine 0 with fine-fine 0 and 64 and at fine 63 with fine-fine 64. The circuit is the three-tier ring of circuits/dco.sp as first built, before its redesign.
+The full dco bench takes over an hour a crossing, so the bench `dco_range` runs `benches/dco.py --points` on six end codes in one transient: band 0 at fine 0 and at fine 63 with fine-fine 0 and 64, and band 15 at fine 0 with fine-fine 0 and 64 and at fine 63 with fine-fine 64. The circuit is the dco with tri-state keepers and the faster band 15.
 
 | Crossing | band 0, fine 63, ffine 0 | band 0, fine 0, ffine 0 | band 15, fine 63, ffine 64 | band 15, fine 0, ffine 64 | CPU |
 |---|---|---|---|---|---|
-| ss_cold | 131.6 MHz | 148.3 MHz | 439.7 MHz | 691.3 MHz | 76 s |
-| ff_hot_low | 147.4 MHz | 156.1 MHz | 641.7 MHz | 836.6 MHz | 63 s |
-| ss_bcs | 110.3 MHz | 118.7 MHz | 437.2 MHz | 598.8 MHz | 67 s |
-| ff_wcs | 212.4 MHz | 232.5 MHz | 803.3 MHz | 1163.3 MHz | 51 s |
+| ss_cold | 134.2 MHz | 151.7 MHz | 480.0 MHz | 776.5 MHz | 162 s |
+| ff_hot_low | 152.0 MHz | 162.9 MHz | 731.6 MHz | 1048.8 MHz | 147 s |
+| ss_bcs | 112.8 MHz | 122.8 MHz | 481.1 MHz | 710.8 MHz | 184 s |
+| ff_wcs | 220.4 MHz | 241.2 MHz | 927.8 MHz | 1396.6 MHz | 155 s |
 
-The slowest code stays below 332 MHz and the fastest above 551 MHz at every crossing, so both range rows hold. The dco holds no kit resistor or capacitor, so ss_bcs repeats the ss corner, and its 598.8 MHz agrees with the dco bench's 598.7 MHz at ss. That stays the lowest top of the range. At ss_cold band 15 reaches 691.3 MHz, because this ring is faster cold at 1.14 V.
+The slowest code stays below 332 MHz and the fastest above 551 MHz at every crossing, so both range rows hold. The dco holds no kit resistor or capacitor, so ss_bcs repeats the ss corner and gives the lowest top of the range. At ss_cold band 15 reaches 776.5 MHz, because this ring is faster cold at 1.14 V.
+
+The prescaler clocks above stay at least 20% above the fastest code: 0.95 GHz against 776.5 MHz at ss_cold, 1.45 GHz against 1048.8 MHz at ff_hot_low, 0.85 GHz against 710.8 MHz at ss_bcs and 1.8 GHz against 1396.6 MHz at ff_wcs.
 
 ## Not run
 
