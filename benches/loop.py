@@ -46,16 +46,16 @@ DRIFT_MARGIN_UNITS = 1
 HYSTERESIS_PS = 2.0
 SETTLED_CYCLES = 6
 
-# Logic sequence under override: reset synchroniser, three cycles to switch the band in with the ring
-# stopped, one open cycle, restart, two blank cycles. rstb must fall once, or Icarus never applies the
-# asynchronous reset and the flops stay unknown. Until restart falls the reference only steps the
-# sequencer, so its first eight edges come fast and the static part of the transient stays short.
+# Logic sequence under override: reset synchroniser, load, one open cycle, restart, two blank cycles.
+# rstb must fall once, or Icarus never applies the asynchronous reset and the flops stay unknown.
+# Until restart falls the reference only steps the sequencer, so its first edges come every 5 ns and
+# the static part of the transient stays short. The probe run finds the edge on which restart falls,
+# and the open and closed runs keep the fast edges up to that one.
 RESET_FALL_PS = 300.0
 RESET_RISE_PS = 1000.0
-STARTUP_EDGES_PS = [2000.0, 7000.0, 12000.0, 17000.0, 22000.0, 27000.0, 37000.0, 47000.0]
-RING_EDGES = 6
+FAST_EDGES_PS = [2000.0 + 5000.0 * k for k in range(9)]
 OPEN_CYCLES = 1
-SLOPE_STOP_PS = 55000.0
+SHORT_STOP_PS = 45000.0
 SETTLE_AFTER_ENABLE_PS = 5000.0
 
 # Settling run length in reference cycles from reset release. The staged gain steps take the lock
@@ -406,8 +406,8 @@ def periodic_edges(first_ps, stop_ps):
     return [first_ps + k * REF_PS for k in range(count)]
 
 
-def reference(after_restart_ps, stop_ps):
-    return STARTUP_EDGES_PS + periodic_edges(after_restart_ps, stop_ps)
+def reference(startup_ps, after_restart_ps, stop_ps):
+    return startup_ps + periodic_edges(after_restart_ps, stop_ps)
 
 
 def ring_period_ps(wave, start_s, stop_s):
@@ -419,15 +419,15 @@ def ring_period_ps(wave, start_s, stop_s):
 
 # OPEN TRANSISTOR RUNS
 
-def open_run(env, tuning, fine, ffine_count):
+def open_run(env, tuning, fine, ffine_count, startup):
     """Holds the code through reset, load, one open cycle and restart, to time the deck's own
     oscillator and its first fb edge. The first decision acts after the second fb edge."""
-    stop = STARTUP_EDGES_PS[-1] + REF_PS * 1.4
+    stop = startup[-1] + REF_PS * 1.4
     fields = base_fields(env, tuning, fine, ffine_count)
-    wave, _, cpu = transistor_deck(env, "open", fields, reference(STARTUP_EDGES_PS[-1] + REF_PS, stop), stop)
+    wave, _, cpu = transistor_deck(env, "open", fields, reference(startup, startup[-1] + REF_PS, stop), stop)
     stop_s = stop * 1e-12
     restart_fall = edges(wave, "v(restart)", 0, stop_s, falling=True)[0]
-    if not STARTUP_EDGES_PS[-2] < restart_fall * 1e12 < STARTUP_EDGES_PS[-1] + 1000:
+    if not startup[-1] < restart_fall * 1e12 < startup[-1] + 1000:
         raise BenchError(f"restart fell at {restart_fall * 1e9:.2f} ns, off the logic's start-up sequence")
     fb = edges(wave, "v(fb)", restart_fall, stop_s)
     en = edges(wave, "v(en)", 0, stop_s)[0]
@@ -448,10 +448,17 @@ def open_run(env, tuning, fine, ffine_count):
 def short_run(env, name, tuning, fine, ffine_count):
     """A code held only until the ring has run a few nanoseconds, for the deck's period alone."""
     fields = base_fields(env, tuning, fine, ffine_count)
-    wave, _, cpu = transistor_deck(env, name, fields, STARTUP_EDGES_PS[:RING_EDGES], SLOPE_STOP_PS)
-    en = edges(wave, "v(en)", 0, SLOPE_STOP_PS * 1e-12)[0]
-    period = ring_period_ps(wave, en + SETTLE_AFTER_ENABLE_PS * 1e-12, SLOPE_STOP_PS * 1e-12)
-    return {"period_ps": period, "cpu_s": cpu}
+    wave, _, cpu = transistor_deck(env, name, fields, FAST_EDGES_PS, SHORT_STOP_PS)
+    stop_s = SHORT_STOP_PS * 1e-12
+    en = edges(wave, "v(en)", 0, stop_s)[0]
+    period = ring_period_ps(wave, en + SETTLE_AFTER_ENABLE_PS * 1e-12, stop_s)
+
+    # The fast edges end before the filter runs, so the codes hold through the window.
+    restart_fall = edges(wave, "v(restart)", 0, stop_s, falling=True)[0] * 1e12
+    last = [k for k, edge in enumerate(FAST_EDGES_PS) if edge < restart_fall < edge + 1000]
+    if not last or last[0] + 2 >= len(FAST_EDGES_PS):
+        raise BenchError(f"{name}: restart fell at {restart_fall / 1000:.2f} ns, off the fast reference edges")
+    return {"period_ps": period, "startup_ps": FAST_EDGES_PS[:last[0] + 1], "cpu_s": cpu}
 
 
 # SETTLING RUN
@@ -485,12 +492,12 @@ def stage_kick_units(stage):
     return min(16, KP << (2 * (TRACK_STAGE - stage)))
 
 
-def closed_run(env, tuning, fine, start_count, opened, predicted_fb_ps, window):
+def closed_run(env, tuning, fine, start_count, opened, predicted_fb_ps, window, startup):
     """Transistor run from the second acquisition stage, with the reference placed just after the
     predicted fb edge."""
     aligned = predicted_fb_ps + START_LEAD_PS - opened["chain_ps"]
     stop = aligned + REF_PS * (CLOSED_CYCLES + 1.5)
-    ref = reference(aligned, stop)
+    ref = reference(startup, aligned, stop)
     whole = math.floor(start_count)
     fields = base_fields(env, tuning, fine, whole)
     fields.update({"ovr_stage": START_STAGE, "kp": KP, "m_len": M_LEN,
@@ -608,7 +615,7 @@ def main():
         if unit_ps <= 0:
             raise BenchError(f"the deck's period rose from {lower['period_ps']:.3f} to "
                              f"{upper['period_ps']:.3f} ps with more fine-fine units")
-        opened = open_run(env, tuning, fine, low)
+        opened = open_run(env, tuning, fine, low, probe["startup_ps"])
         sloped = {"period_ps": upper["period_ps"], "cpu_s": upper["cpu_s"] + lower["cpu_s"]}
         settled_count = low + (opened["period_ps"] - target_ps) / unit_ps
         tuning.offset += opened["period_ps"] - tuning.period(fine, low)
@@ -644,7 +651,7 @@ def main():
         # up to the first fb edge.
         change_ps = -(math.floor(start_count) - low) * unit_ps
         predicted = opened["fb_ps"] + opened["cycles_to_fb"] * change_ps
-        closed = closed_run(env, tuning, fine, start_count, opened, predicted, window)
+        closed = closed_run(env, tuning, fine, start_count, opened, predicted, window, probe["startup_ps"])
         # The kick spans 16 graded units, so it is taken from the sweep either side of the start base.
         kick = stage_kick_units(START_STAGE)
         base = math.floor(start_count)

@@ -17,9 +17,9 @@ REF_PERIOD_PS = 40000.0
 RESET_RELEASE_NS = 110.0      # a quarter cycle after a falling ref edge
 FIRST_REF_EDGE_NS = 20.0
 # Rising ref edges from reset release to the first one after the restart pulse, less the open
-# cycles: two for the reset synchroniser, three while the override band is switched in with the ring
-# stopped, then RESTART and one more.
-EDGES_AROUND_OPEN = 7
+# cycles: two for the reset synchroniser, then the override load, RESTART and one more. The run
+# checks that the step follows the restart pulse, so a change of the sequence fails it.
+EDGES_AROUND_OPEN = 5
 HOLD_CYCLES = 24
 # A step that ngspice rejects after the Icarus image has run past it loses edges, and the shim says so
 LOG_MARKERS = ("time reversal", "Error", "error:", "aborted", "Timestep too small")
