@@ -154,6 +154,8 @@ vrstb rstbsrc 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 50n 0 50.05n {vdd})
 rrstb rstbsrc rstb 2k
 vrun runsrc 0 pwl(0 0 90n 0 90.05n {vdd})
 rrun runsrc trim_run 2k
+.param trim_centre = 0
+.param trim_half = 64
 
 """
 
@@ -399,7 +401,6 @@ def nominal_control():
 
 
 # The search starts at a ref edge soon after 90 ns and takes 57 ref cycles, so done rises near 2.4 us.
-# trim.inc sets the window to the whole code range.
 LOGIC_DONE_BY = 2.48e-6
 LOGIC_STOP_NS = 2540
 LOGIC_OUTPUTS = ["t6", "t5", "t4", "t3", "t2", "t1", "t0", "trim_done", "trim_miss",
