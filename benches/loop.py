@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import bisect
 import math
 import os
 import resource
@@ -37,6 +36,8 @@ CLOSED_CYCLES = 10
 START_LEAD_PS = 20.0
 START_STAGE = 2
 STEP_UNITS = 3
+TRACK_LOW = 16
+TRACK_HIGH = 48
 TRACK_STAGE = 4
 KP = 1
 M_LEN = 2
@@ -45,16 +46,16 @@ DRIFT_MARGIN_UNITS = 1
 HYSTERESIS_PS = 2.0
 SETTLED_CYCLES = 6
 
-# Logic sequence under override: reset synchroniser, three cycles to switch the band in with the ring
-# stopped, one open cycle, restart, two blank cycles. rstb must fall once, or Icarus never applies the
-# asynchronous reset and the flops stay unknown. Until restart falls the reference only steps the
-# sequencer, so its first eight edges come fast and the static part of the transient stays short.
+# Logic sequence under override: reset synchroniser, load, one open cycle, restart, two blank cycles.
+# rstb must fall once, or Icarus never applies the asynchronous reset and the flops stay unknown.
+# Until restart falls the reference only steps the sequencer, so its first edges come every 5 ns and
+# the static part of the transient stays short. The probe run finds the edge on which restart falls,
+# and the open and closed runs keep the fast edges up to that one.
 RESET_FALL_PS = 300.0
 RESET_RISE_PS = 1000.0
-STARTUP_EDGES_PS = [2000.0, 7000.0, 12000.0, 17000.0, 22000.0, 27000.0, 37000.0, 47000.0]
-RING_EDGES = 6
+FAST_EDGES_PS = [2000.0 + 5000.0 * k for k in range(9)]
 OPEN_CYCLES = 1
-SLOPE_STOP_PS = 55000.0
+SHORT_STOP_PS = 45000.0
 SETTLE_AFTER_ENABLE_PS = 5000.0
 
 # Settling run length in reference cycles from reset release. The staged gain steps take the lock
@@ -165,32 +166,48 @@ def dco_points(env, codes, name):
     return periods, cpu
 
 
-def interpolate(points, x):
-    """Piecewise linear through sorted (x, y) points, extended by the end segments."""
-    xs = [p[0] for p in points]
-    i = min(max(bisect.bisect_left(xs, x), 1), len(points) - 1)
-    (x0, y0), (x1, y1) = points[i - 1], points[i]
-    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+def quadratic(rows):
+    """Least-squares quadratic through (code, period) rows, centred on their mean code."""
+    centre = sum(x for x, _ in rows) / len(rows)
+    sums = [sum((x - centre) ** k for x, _ in rows) for k in range(5)]
+    moments = [sum(y * (x - centre) ** k for x, y in rows) for k in range(3)]
+    matrix = [[sums[i + j] for j in range(3)] for i in range(3)]
+
+    def determinant(m):
+        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
+                - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
+
+    whole = determinant(matrix)
+    coefficients = []
+    for column in range(3):
+        replaced = [[moments[i] if j == column else matrix[i][j] for j in range(3)] for i in range(3)]
+        coefficients.append(determinant(replaced) / whole)
+    return lambda x: sum(c * (x - centre) ** k for k, c in enumerate(coefficients))
 
 
 class Tuning:
-    """Period of one band around the start code: the fine sweep at the middle fine-fine count and
-    the fine-fine sweep at the start fine code, taken as separable."""
+    """Period of one band around the start code: least-squares quadratics through the fine sweep at
+    the middle fine-fine count and through the fine-fine sweep at the start fine code, taken as
+    separable. A single point of the redesigned dco wanders by up to 2 ps at ff, more than a step of
+    four fine-fine units, so the sweeps are fitted rather than joined point to point."""
 
     def __init__(self, band, start_fine, points):
         self.band = band
         self.start_fine = start_fine
         self.fine_rows = sorted((f, p) for (b, f, g), p in points.items() if g == FFINE_MID)
         self.ffine_rows = sorted((g, p) for (b, f, g), p in points.items() if f == start_fine)
+        self.fine_fit = quadratic(self.fine_rows)
+        self.ffine_fit = quadratic(self.ffine_rows)
         self.offset = 0.0
-        for rows, name, sign in ((self.fine_rows, "fine", 1), (self.ffine_rows, "fine-fine", -1)):
-            reversals = [a for a, b in zip(rows, rows[1:]) if sign * (b[1] - a[1]) <= 0]
-            if reversals:
-                raise BenchError(f"band {band}: the {name} sweep reverses after code {reversals[0][0]}")
+        for rows, fit, name, sign in ((self.fine_rows, self.fine_fit, "fine", 1),
+                                      (self.ffine_rows, self.ffine_fit, "fine-fine", -1)):
+            codes = [rows[0][0] + (rows[-1][0] - rows[0][0]) * k / 64 for k in range(65)]
+            if any(sign * (fit(b) - fit(a)) <= 0 for a, b in zip(codes, codes[1:])):
+                raise BenchError(f"band {band}: the fit to the {name} sweep is not monotonic")
 
     def period(self, fine, ffine):
-        return (interpolate(self.fine_rows, fine) + interpolate(self.ffine_rows, ffine)
-                - interpolate(self.ffine_rows, FFINE_MID) + self.offset)
+        return self.fine_fit(fine) + self.ffine_fit(ffine) - self.ffine_fit(FFINE_MID) + self.offset
 
     def count(self, fine, target_ps):
         """Fractional fine-fine count that gives the target at this fine code."""
@@ -214,12 +231,10 @@ class Tuning:
         return fine, ffine
 
     def fine_step_ps(self):
-        rows = [p for f, p in self.fine_rows if abs(f - self.start_fine) <= 2]
-        return (rows[-1] - rows[0]) / (len(rows) - 1)
+        return (self.fine_fit(self.start_fine + 1) - self.fine_fit(self.start_fine - 1)) / 2
 
     def unit_ps(self, ffine):
-        return (interpolate(self.ffine_rows, ffine - SLOPE_UNITS)
-                - interpolate(self.ffine_rows, ffine + SLOPE_UNITS)) / (2 * SLOPE_UNITS)
+        return (self.ffine_fit(ffine - SLOPE_UNITS) - self.ffine_fit(ffine + SLOPE_UNITS)) / (2 * SLOPE_UNITS)
 
     def carry(self, ffine):
         """R, held to the 5-bit field. A smaller R than the true step ratio leaves a residue but never
@@ -228,13 +243,13 @@ class Tuning:
 
     def table(self, path):
         with open(path, "w") as handle:
-            handle.write(f"# band {self.band} sweeps of the loop bench, shifted by {self.offset:.3f} ps "
+            handle.write(f"# band {self.band}, fits to the loop bench's sweeps, shifted by {self.offset:.3f} ps "
                          "to the open transistor run\n")
             handle.write("tier,band,fine,ffine,period_ps,duty_pct\n")
-            for fine, period in self.fine_rows:
-                handle.write(f"fine,{self.band},{fine},{FFINE_MID},{period + self.offset:.4f},50\n")
-            for ffine, period in self.ffine_rows:
-                handle.write(f"ffine,{self.band},{self.start_fine},{ffine},{period + self.offset:.4f},50\n")
+            for fine, _ in self.fine_rows:
+                handle.write(f"fine,{self.band},{fine},{FFINE_MID},{self.period(fine, FFINE_MID):.4f},50\n")
+            for ffine in range(FFINE_LINES + 1):
+                handle.write(f"ffine,{self.band},{self.start_fine},{ffine},{self.period(self.start_fine, ffine):.4f},50\n")
 
 
 def sweep(env, target_ps):
@@ -342,6 +357,9 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None)
         "+ " + " ".join(f"g{i}" for i in range(64)),
         "+ p0 p1 p2 s0 s1 cal restart " + " ".join(f"t{i}" for i in range(7)),
         "+ chop early q4 fb dec ck dqs90 avdd 0 pll_top",
+        # The keepers make the ring's enabled-low state bistable, so the operating point is given it
+        ".nodeset v(xtop.xdco.n0)={vdd} v(xtop.xdco.n1)=0 v(xtop.xdco.n2)={vdd} v(xtop.xdco.n3)=0 "
+        "v(xtop.xdco.n4)={vdd}",
         "xload_ck ck bench 0 phy_load",
         "xload_dqs dqs90 bench 0 phy_load",
         "",
@@ -388,8 +406,8 @@ def periodic_edges(first_ps, stop_ps):
     return [first_ps + k * REF_PS for k in range(count)]
 
 
-def reference(after_restart_ps, stop_ps):
-    return STARTUP_EDGES_PS + periodic_edges(after_restart_ps, stop_ps)
+def reference(startup_ps, after_restart_ps, stop_ps):
+    return startup_ps + periodic_edges(after_restart_ps, stop_ps)
 
 
 def ring_period_ps(wave, start_s, stop_s):
@@ -401,15 +419,15 @@ def ring_period_ps(wave, start_s, stop_s):
 
 # OPEN TRANSISTOR RUNS
 
-def open_run(env, tuning, fine, ffine_count):
+def open_run(env, tuning, fine, ffine_count, startup):
     """Holds the code through reset, load, one open cycle and restart, to time the deck's own
     oscillator and its first fb edge. The first decision acts after the second fb edge."""
-    stop = STARTUP_EDGES_PS[-1] + REF_PS * 1.4
+    stop = startup[-1] + REF_PS * 1.4
     fields = base_fields(env, tuning, fine, ffine_count)
-    wave, _, cpu = transistor_deck(env, "open", fields, reference(STARTUP_EDGES_PS[-1] + REF_PS, stop), stop)
+    wave, _, cpu = transistor_deck(env, "open", fields, reference(startup, startup[-1] + REF_PS, stop), stop)
     stop_s = stop * 1e-12
     restart_fall = edges(wave, "v(restart)", 0, stop_s, falling=True)[0]
-    if not STARTUP_EDGES_PS[-2] < restart_fall * 1e12 < STARTUP_EDGES_PS[-1] + 1000:
+    if not startup[-1] < restart_fall * 1e12 < startup[-1] + 1000:
         raise BenchError(f"restart fell at {restart_fall * 1e9:.2f} ns, off the logic's start-up sequence")
     fb = edges(wave, "v(fb)", restart_fall, stop_s)
     en = edges(wave, "v(en)", 0, stop_s)[0]
@@ -430,15 +448,22 @@ def open_run(env, tuning, fine, ffine_count):
 def short_run(env, name, tuning, fine, ffine_count):
     """A code held only until the ring has run a few nanoseconds, for the deck's period alone."""
     fields = base_fields(env, tuning, fine, ffine_count)
-    wave, _, cpu = transistor_deck(env, name, fields, STARTUP_EDGES_PS[:RING_EDGES], SLOPE_STOP_PS)
-    en = edges(wave, "v(en)", 0, SLOPE_STOP_PS * 1e-12)[0]
-    period = ring_period_ps(wave, en + SETTLE_AFTER_ENABLE_PS * 1e-12, SLOPE_STOP_PS * 1e-12)
-    return {"period_ps": period, "cpu_s": cpu}
+    wave, _, cpu = transistor_deck(env, name, fields, FAST_EDGES_PS, SHORT_STOP_PS)
+    stop_s = SHORT_STOP_PS * 1e-12
+    en = edges(wave, "v(en)", 0, stop_s)[0]
+    period = ring_period_ps(wave, en + SETTLE_AFTER_ENABLE_PS * 1e-12, stop_s)
+
+    # The fast edges end before the filter runs, so the codes hold through the window.
+    restart_fall = edges(wave, "v(restart)", 0, stop_s, falling=True)[0] * 1e12
+    last = [k for k, edge in enumerate(FAST_EDGES_PS) if edge < restart_fall < edge + 1000]
+    if not last or last[0] + 2 >= len(FAST_EDGES_PS):
+        raise BenchError(f"{name}: restart fell at {restart_fall / 1000:.2f} ns, off the fast reference edges")
+    return {"period_ps": period, "startup_ps": FAST_EDGES_PS[:last[0] + 1], "cpu_s": cpu}
 
 
 # SETTLING RUN
 
-def settle_run(env, tuning, target_ps, opened):
+def settle_run(env, tuning, target_ps, opened, window):
     """Behavioural settling run from the acquisition state, on the sweeps shifted to the deck."""
     folder = os.path.join(env["dir"], "settle")
     os.makedirs(folder, exist_ok=True)
@@ -450,7 +475,8 @@ def settle_run(env, tuning, target_ps, opened):
                "--ffine", f"{ffine:.4f}", "--r-carry", str(tuning.carry(ffine)),
                "--latency", str(opened["latency"]), "--out-delay-ps", f"{opened['out_delay_ps']:.1f}",
                "--vdd", f"{env['vdd']:g}", "--offset-pct", "1", "--ref-offset-ps", "200",
-               "--cycles", str(SETTLE_CYCLES), "--hold", str(SETTLE_HOLD), "--dir", folder]
+               "--cycles", str(SETTLE_CYCLES), "--hold", str(SETTLE_HOLD), "--dir", folder,
+               "--set", f"track_low={window[0]}", f"track_high={window[1]}"]
     text, cpu = run(command, ROOT, os.path.join(folder, "settle.log"))
     values = figures(text)
     for name in ("lock_cycle", "held", "complete", "cycles"):
@@ -466,15 +492,16 @@ def stage_kick_units(stage):
     return min(16, KP << (2 * (TRACK_STAGE - stage)))
 
 
-def closed_run(env, tuning, fine, start_count, opened, predicted_fb_ps):
+def closed_run(env, tuning, fine, start_count, opened, predicted_fb_ps, window, startup):
     """Transistor run from the second acquisition stage, with the reference placed just after the
     predicted fb edge."""
     aligned = predicted_fb_ps + START_LEAD_PS - opened["chain_ps"]
     stop = aligned + REF_PS * (CLOSED_CYCLES + 1.5)
-    ref = reference(aligned, stop)
+    ref = reference(startup, aligned, stop)
     whole = math.floor(start_count)
     fields = base_fields(env, tuning, fine, whole)
     fields.update({"ovr_stage": START_STAGE, "kp": KP, "m_len": M_LEN,
+                   "track_low": window[0], "track_high": window[1],
                    "ovr_frac": min(int((start_count - whole) * 2 ** FRAC_BITS), 2 ** FRAC_BITS - 1)})
     settled = (stop - SETTLED_CYCLES * REF_PS, stop)
     wave, log, cpu = transistor_deck(env, "closed", fields, ref, stop, settled)
@@ -588,7 +615,7 @@ def main():
         if unit_ps <= 0:
             raise BenchError(f"the deck's period rose from {lower['period_ps']:.3f} to "
                              f"{upper['period_ps']:.3f} ps with more fine-fine units")
-        opened = open_run(env, tuning, fine, low)
+        opened = open_run(env, tuning, fine, low, probe["startup_ps"])
         sloped = {"period_ps": upper["period_ps"], "cpu_s": upper["cpu_s"] + lower["cpu_s"]}
         settled_count = low + (opened["period_ps"] - target_ps) / unit_ps
         tuning.offset += opened["period_ps"] - tuning.period(fine, low)
@@ -598,13 +625,16 @@ def main():
         print(f"deck_shift_ps = {tuning.offset:.3f}")
         print(f"settled_count = {settled_count:.3f}")
         print(f"open_cpu_s = {probe['cpu_s'] + opened['cpu_s'] + sloped['cpu_s']:.1f}")
-        # A settled count outside the tracking window means that no fine code holds the target
-        # without carries. Both runs still go ahead, each starting inside the window.
-        if not 0 <= settled_count <= FFINE_LINES:
-            raise BenchError(f"the deck settles at fine-fine count {settled_count:.2f}, outside 0..64")
+        if not 1 <= settled_count <= FFINE_LINES - 1:
+            raise BenchError(f"the deck settles at fine-fine count {settled_count:.2f}, outside 1..63")
 
         # behavioural settling run on the shifted sweeps
-        settled = settle_run(env, tuning, target_ps, opened)
+        # Where the fine step exceeds the tracking window, the target can fall between the windows of
+        # two fine codes. The window is then widened just enough to hold the settled count.
+        window = (min(TRACK_LOW, math.floor(settled_count) - 1), max(TRACK_HIGH, math.ceil(settled_count) + 1))
+        print(f"track_window = {window[0]} to {window[1]}")
+
+        settled = settle_run(env, tuning, target_ps, opened, window)
         print(f"settle_lock_cycle = {settled['lock_cycle']:g}")
         print(f"settle_cycles = {settled['cycles']:g}")
         print(f"settle_complete = {settled['complete']:g}")
@@ -613,15 +643,15 @@ def main():
 
         # closed transistor run from the second acquisition stage with a frequency step
         step = STEP_UNITS if settled_count < FFINE_MID else -STEP_UNITS
-        start_count = min(max(settled_count, 16), 48) + step
-        if not 16 <= start_count <= 48:
-            raise BenchError(f"the closed run would start at fine-fine count {start_count:.2f}, outside 16..48")
+        start_count = settled_count + step
+        if not window[0] <= start_count <= window[1]:
+            raise BenchError(f"the closed run would start at fine-fine count {start_count:.2f}, outside the window")
 
         # The fraction is dithered only once the filter runs, so the ring holds the whole count
         # up to the first fb edge.
         change_ps = -(math.floor(start_count) - low) * unit_ps
         predicted = opened["fb_ps"] + opened["cycles_to_fb"] * change_ps
-        closed = closed_run(env, tuning, fine, start_count, opened, predicted)
+        closed = closed_run(env, tuning, fine, start_count, opened, predicted, window, probe["startup_ps"])
         # The kick spans 16 graded units, so it is taken from the sweep either side of the start base.
         kick = stage_kick_units(START_STAGE)
         base = math.floor(start_count)
