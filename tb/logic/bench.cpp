@@ -613,14 +613,14 @@ int main(int argc, char** argv)
         for (const auto& text : c.notes)
             notes += (notes.empty() ? "" : ", ") + text;
         if (c.misses.empty()) {
-            std::printf("case %s: pass (%s)\n", c.name.c_str(), notes.c_str());
+            std::printf("case %s: pass%s\n", c.name.c_str(), notes.empty() ? "" : (" (" + notes + ")").c_str());
             continue;
         }
         failures += static_cast<int>(c.misses.size());
         std::string what;
         for (const auto& text : c.misses)
             what += (what.empty() ? "" : "; ") + text;
-        std::printf("case %s: MISS: %s (%s)\n", c.name.c_str(), what.c_str(), notes.c_str());
+        std::printf("case %s: MISS: %s%s\n", c.name.c_str(), what.c_str(), notes.empty() ? "" : (" (" + notes + ")").c_str());
     }
 
     if (!lock_times.empty())
