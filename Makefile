@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 SIGNOFF_CONFIG := signoff/pll.toml
 
-.PHONY: all meas tables dco loop prescaler bbpd dcc div2 logic cosim model layout datasheet check clean
+.PHONY: all meas tables dco loop prescaler bbpd dcc div2 clock clock-codes clock-test logic cosim model model-build layout datasheet check clean
 
 all: meas cosim
 
@@ -30,17 +30,46 @@ dco: meas
 	mkdir -p build/tables
 	cp build/signoff/pll.sim.dco/spec/dco/$(CORNER)/dco_table.csv build/tables/dco_$(CORNER).csv
 
-loop: meas cosim
+loop: meas cosim model-build
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
 
-prescaler bbpd dcc div2: meas
+prescaler bbpd dcc div2 clock: meas
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
+
+# NOMINAL TRIM CODES
+# The clock bench's full search on nominal devices at every corner, written to benches/clock_codes.csv.
+clock-codes: meas
+	python3 benches/clock_codes.py
+
+clock-test:
+	python3 benches/clock_test.py
 
 logic:
 	bash tb/run.sh
 
+# LOOP MODEL
+# make model [CORNER=tt] runs the model bench and records its figures; STEP=M also steps N to M in lock.
+model-build:
+	verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv
+	cmake -S model -B build/model -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/model -j4
+	ctest --test-dir build/model --output-on-failure
+
+MODEL_RUN = build/signoff/pll.sim.model/spec/model/$(CORNER)
+
+# signoff sim fails when a row misses, and the figures are kept all the same.
+model: meas model-build
+	-signoff sim $(SIGNOFF_CONFIG) model --corner $(CORNER)
+	cp $(MODEL_RUN)/command.log build/model/result_$(CORNER).txt
+	grep "^lock_time_us = " build/model/result_$(CORNER).txt
+ifdef STEP
+	build/model/strobe-model nstep --n $(N) --to $(STEP) \
+		--table $(MODEL_RUN)/model_table.csv --figures $(MODEL_RUN)/model_figures.txt \
+		--out build/model/step_$(N)_$(STEP)_$(CORNER).csv | tee build/model/step_$(N)_$(STEP)_$(CORNER).txt
+endif
+
 # NOT BUILT YET
-model layout datasheet:
+layout datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

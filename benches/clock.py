@@ -1,0 +1,630 @@
+#!/usr/bin/env python3
+# Clock path from the dcc input to both PHY trees at 525 MHz, with the duty trim searched in the deck.
+#   python3 benches/clock.py            one mismatch sample, searched from the nominal code in benches/clock_codes.csv
+#   CLOCK_SEARCH=nominal python3 ...    the full search from 44% and 56% input duty, which make clock-codes runs
+#   CLOCK_SEARCH=logic python3 ...      duty_trim's own search through d_cosim from the same duties
+# CLOCK_DUTIES (for example "44") narrows the duties of the last two.
+
+import csv
+import os
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MEAS = os.path.join(ROOT, "build", "meas", "strobe-meas")
+CODES = os.path.join(ROOT, "benches", "clock_codes.csv")
+TRIM_LINK = os.path.join(ROOT, "build", "cosim", "trim.inc")
+
+SAMPLE_DUTY = 44
+NOMINAL_DUTIES = tuple(int(duty) for duty in os.environ.get("CLOCK_DUTIES", "44 56").split())
+WINDOW_BITS = 3  # 8 codes a chop state, centred on the flip that the sample's own offset predicts
+WINDOW_EXTEND = 4  # trials that follow a flip past an end of its window
+
+# The flips move by about half the stopped-clock offset over the slope (0.48 and 0.53 in the first two
+# samples at tt), so the windows are centred on half of it. A window that misses still shows in window_edges.
+OFFSET_SHARE = 0.5
+OFFSET_RANGE_MV = 64
+OFFSET_STEPS = 7
+SLOPE_SPAN = 8  # codes either side of the nominal midpoint for the detector slope
+
+# Waveform windows. CK runs at 262.5 MHz, so 7 to 22 ns holds three whole CK cycles.
+MEASURE_FROM = 7e-9
+RUN_NS = 22
+PAIR_FROM = 5e-9
+PAIR_NS = 14
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("missing environment: " + " ".join(missing))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ[name]):
+            raise BenchError(f"{name} names no file: {os.environ[name]}")
+    if not os.access(MEAS, os.X_OK):
+        raise BenchError(f"{MEAS} is not built (make meas)")
+    mode = os.environ.get("CLOCK_SEARCH", "sample")
+    if mode not in ("sample", "nominal", "logic"):
+        raise BenchError(f"CLOCK_SEARCH is '{mode}', not sample, nominal or logic")
+    return {
+        "dir": os.environ["SIGNOFF_DIR"],
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "mode": mode,
+    }
+
+
+def nominal_code(corner, duty):
+    """Midpoint and detector slope that the nominal search left for this corner and input duty."""
+    if not os.path.isfile(CODES):
+        raise BenchError(f"{CODES} is missing (make clock-codes)")
+    with open(CODES) as handle:
+        rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
+    found = [row for row in rows if row.get("corner") == corner and row.get("duty_pct") == str(duty)]
+    if len(found) != 1:
+        raise BenchError(f"{CODES} holds {len(found)} rows for corner {corner} at {duty}%")
+    try:
+        midpoint = float(found[0]["midpoint"])
+        slope = float(found[0]["slope_mv"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"{CODES}: unreadable row for corner {corner}: {error}")
+    if not slope > 0:
+        raise BenchError(f"{CODES}: slope {slope} mV a code for corner {corner} is not positive")
+    return midpoint, slope
+
+
+# DECK
+
+CIRCUIT = """\
+.param freq=525e6 duty=0.44 trim=0 chop=0 clock=1 force=0 dv=0 refdelay=40n
+.param period={1/freq} code={trim+128}
+.param vfp1={vdd/2} vfn1={vdd/2} vcp={vdd/2} vcn={vdd/2}
+.func bit(k) {vdd*(floor(code/pow(2,k)) - 2*floor(code/pow(2,k+1)))}
+.csparam half={vdd/2}
+
+vdd vdd 0 {vdd}
+
+* INPUT CLOCK
+* The kit inverter gives the dco-like edge, and the source's low time sets the duty at in.
+vsrc src 0 pulse(0 {vdd*clock} 0.3n 50p 50p {(1-duty)*period-50p} {period})
+xdrv in src vdd 0 sg13g2_inv_4
+cw_in in 0 9f  ; 60 um from the dco
+
+{code_lines}* CLOCK PATH
+xdcc in t0 t1 t2 t3 t4 t5 t6 chop ref clkp clkn dec vdd 0 dcc
+cw_clkp clkp 0 3f  ; 20 um into div2
+cw_clkn clkn 0 3f
+xdiv2 clkp clkn ck_int dqs_int vdd 0 div2
+cw_ck ck_int 0 4.5f  ; 30 um to the buffers
+cw_dqs dqs_int 0 4.5f
+xckbuf ck_int dqs_int ck dqs90 vdd 0 ckbuf
+xtree_ck ck vdd 0 phy_load
+xtree_dqs dqs90 vdd 0 phy_load
+cw_dec dec 0 15f  ; 100 um to the logic
+
+* FILTER STATE AND FORCING
+* Each trial starts from the filter voltages that the trial before it ended with, as the running loop would.
+* For the offset runs the clock is stopped and 10 mOhm sources hold fp1 and fn1 at vdd/2 +- dv/2.
+.ic v(xdcc.fp1)={vfp1} v(xdcc.fn1)={vfn1} v(xdcc.cp)={vcp} v(xdcc.cn)={vcn}
+vfp fpsrc 0 {vdd/2 + dv/2}
+vfn fnsrc 0 {vdd/2 - dv/2}
+rfp fpsrc xdcc.fp1 {force > 0.5 ? 0.01 : 1e12}
+rfn fnsrc xdcc.fn1 {force > 0.5 ? 0.01 : 1e12}
+"""
+
+SOURCE_LINES = """\
+* REFERENCE AND CODE LINES
+vref refsrc 0 pulse(0 {vdd} {refdelay} 50p 50p {20n-50p} 40n)
+rref refsrc ref 2k
+vt0 t0src 0 {bit(0)}
+vt1 t1src 0 {bit(1)}
+vt2 t2src 0 {bit(2)}
+vt3 t3src 0 {bit(3)}
+vt4 t4src 0 {bit(4)}
+vt5 t5src 0 {bit(5)}
+vt6 t6src 0 {bit(6)}
+vchop chopsrc 0 {vdd*chop}
+rt0 t0src t0 2k
+rt1 t1src t1 2k
+rt2 t2src t2 2k
+rt3 t3src t3 2k
+rt4 t4src t4 2k
+rt5 t5src t5 2k
+rt6 t6src t6 2k
+rchop chopsrc chop 2k
+
+"""
+
+# duty_trim drives the code and chop lines through the d_cosim link of build/cosim/trim.inc, and
+# resets while rstb is low. run rises between ref edges once the reset has been released.
+LOGIC_LINES = """\
+* REFERENCE, RESET AND RUN
+vref refsrc 0 pulse(0 {vdd} 20n 50p 50p {20n-50p} 40n)
+rref refsrc ref 2k
+vrstb rstbsrc 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 50n 0 50.05n {vdd})
+rrstb rstbsrc rstb 2k
+vrun runsrc 0 pwl(0 0 90n 0 90.05n {vdd})
+rrun runsrc trim_run 2k
+.param trim_centre = 0
+.param trim_half = 64
+
+"""
+
+# A trial holds its code for three ref cycles: ref rises at 40, 80 and 120 ns, and dec is read at the
+# last time point, after the third decision has been latched. The filter state is carried to the next trial.
+# Vectors belong to the plot of one run, so whatever outlives a run is kept in a variable.
+TRIAL = """\
+  set trial = "$&trial"
+  alterparam trim=$trial
+  alterparam vfp1=$fp1
+  alterparam vfn1=$fn1
+  alterparam vcp=$cp
+  alterparam vcn=$cn
+  reset
+  tran 20p 122n 0 40p
+  let last = length(time) - 1
+  let endfp1 = v(xdcc.fp1)[last]
+  let endfn1 = v(xdcc.fn1)[last]
+  let endcp = v(xdcc.cp)[last]
+  let endcn = v(xdcc.cn)[last]
+  set fp1 = "$&endfp1"
+  set fn1 = "$&endfn1"
+  set cp = "$&endcp"
+  set cn = "$&endcn"
+  let decision = v(dec)[last]
+  let high = decision gt half
+  echo "clockbench trial chop $chop code $trial dec $&high"
+  if decision lt half
+    set base = $trial
+  end
+"""
+
+
+def search_block(chop, start, bits, extend=0):
+    """Successive approximation upward from start: the largest code in the window with dec low.
+
+    A flip found on an end of the window is followed outward one code a trial, at most extend trials.
+    """
+    window = 1 << bits
+    lines = [f"* CHOP {chop}",
+             f"alterparam chop={chop}",
+             f"set chop = {chop}",
+             f"set base = {start}",
+             f"let top = $base + {window - 1}",
+             "set top = \"$&top\""]
+    for bit in reversed(range(bits)):
+        lines.append(f"let trial = $base + {1 << bit}")
+        lines.append(TRIAL.rstrip("\n"))
+    if extend:
+        lines += [
+            "* WINDOW ENDS",
+            "set going = 0",
+            "if $base eq $top",
+            "  set going = 1",
+            "end",
+            f"if $base eq {start}",
+            "  set going = 2",
+            "end",
+            f"repeat {extend}",
+            "  let trial = $base + 1",
+            "  if $going eq 2",
+            "    let trial = $base",
+            "  end",
+            "  if trial gt 63",
+            "    set going = 0",
+            "  end",
+            "  if trial lt -64",
+            "    set going = 0",
+            "  end",
+            "  if $going ne 0",
+            TRIAL.rstrip("\n").replace("\n  ", "\n    ").replace("  set trial", "    set trial", 1),
+            "    if $going eq 1",
+            "      if decision gt half",
+            "        set going = 0",
+            "      end",
+            "    else",
+            "      if decision lt half",
+            "        set going = 0",
+            "      else",
+            "        let lower = $base - 1",
+            "        set base = \"$&lower\"",
+            "      end",
+            "    end",
+            "  end",
+            "end",
+        ]
+    lines.append(f"set flip{chop} = $base")
+    return "\n".join(lines)
+
+
+def run_block(name, trim, stop_ns, vectors, step_ps=10):
+    return "\n".join([f"alterparam trim={trim}",
+                      "reset",
+                      f"tran {step_ps}p {stop_ns}n 0 {step_ps}p",
+                      f"wrdata {name} {vectors}"])
+
+
+def deck(env, control, logic=False):
+    includes = [f".include {env['header']}",
+                f".include {env['netlist']}",
+                f".include {os.path.join(ROOT, 'benches', 'phy_load.sp')}"]
+    if logic:
+        includes.append(f".include {TRIM_LINK}")
+    return "\n".join([
+        "clock path from the dcc input to both PHY trees, duty trim searched in the deck",
+        *includes,
+        "",
+        CIRCUIT.replace("{code_lines}", LOGIC_LINES if logic else SOURCE_LINES),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        control,
+        ".endc",
+        ".end",
+        ""])
+
+
+TREES = "v(xtree_ck.far) v(xtree_dqs.far)"
+PAIR = "v(clkp) v(clkn)"
+FILTER_AT_HALF = "\n".join(f"set {node} = \"$&half\"" for node in ("fp1", "fn1", "cp", "cn"))
+
+
+def sample_control(env, midpoint, slope):
+    """Offset with the clock stopped, then a window search in each chop state around its predicted flip."""
+    window = 1 << WINDOW_BITS
+    low = -OFFSET_RANGE_MV / 1000
+    lines = [
+        "* UNTRIMMED",
+        f"alterparam duty={SAMPLE_DUTY / 100}",
+        run_block("clock_raw", 0, RUN_NS, TREES),
+        "",
+        "* COMPARATOR OFFSET",
+        "* dec rises at the ref edge of 4 ns when dv is above the offset, and each run starts with the",
+        "* comparator inputs at the forced levels. The chop 1 offset is the same with its sign changed,",
+        "* because chop only swaps the comparator inputs and undoes the swap at dec.",
+        "alterparam clock=0",
+        "alterparam force=1",
+        "alterparam refdelay=4n",
+        "alterparam trim=0",
+        f"set low = {low}",
+        f"set high = {-low}",
+        f"repeat {OFFSET_STEPS}",
+        "  let dv = ($low + $high)/2",
+        "  let fpforce = half + dv/2",
+        "  let fnforce = half - dv/2",
+        "  set dv = \"$&dv\"",
+        "  alterparam dv=$dv",
+        "  alterparam vfp1=$&fpforce",
+        "  alterparam vfn1=$&fnforce",
+        "  alterparam vcp=$&fpforce",
+        "  alterparam vcn=$&fnforce",
+        "  reset",
+        "  tran 20p 8n 0 100p",
+        "  let last = length(time) - 1",
+        "  let decision = v(dec)[last]",
+        "  if decision gt half",
+        "    set high = $dv",
+        "  else",
+        "    set low = $dv",
+        "  end",
+        "end",
+        "let offset_mv = ($low + $high)/2*1000",
+        "echo \"clockbench cmp_offset_mv = $&offset_mv\"",
+        "alterparam clock=1",
+        "alterparam force=0",
+        "alterparam dv=0",
+        "alterparam refdelay=40n",
+        "",
+        "* WINDOWS",
+        "* The flips sit near the nominal midpoint, shifted up in chop 0 and down in chop 1 by part of the",
+        f"* offset over the detector slope. Each window of {window} codes is centred on its predicted flip, so",
+        "* a found code on either end of it means that the flip may lie outside.",
+        f"let shift = {OFFSET_SHARE:g}*offset_mv/{slope:.6g}",
+        f"let start0 = floor({midpoint:.6g} + shift - {window / 2:g} + 0.5)",
+        f"let start1 = floor({midpoint:.6g} - shift - {window / 2:g} + 0.5)",
+    ]
+    for chop in (0, 1):
+        lines += [f"if start{chop} lt -65",
+                  f"  let start{chop} = -65",
+                  "end",
+                  f"if start{chop} gt {64 - window}",
+                  f"  let start{chop} = {64 - window}",
+                  "end",
+                  f"set start{chop} = \"$&start{chop}\"",
+                  f"echo \"clockbench start_chop{chop} = $start{chop}\""]
+    lines += [
+        FILTER_AT_HALF,
+        "",
+        search_block(0, "$start0", WINDOW_BITS, WINDOW_EXTEND),
+        search_block(1, "$start1", WINDOW_BITS, WINDOW_EXTEND),
+        "echo \"clockbench flip_chop0 = $flip0\"",
+        "echo \"clockbench flip_chop1 = $flip1\"",
+        "",
+        "* MIDPOINT",
+        "* Each flip lies half a code above its found code, so the midpoint code is the rounded mean plus one half.",
+        "let middle = floor(($flip0 + $flip1 + 1)/2 + 0.5)",
+        "echo \"clockbench trim_code = $&middle\"",
+        "",
+        "* TRIMMED",
+        "alterparam chop=0",
+        run_block("clock_trim", "$&middle", RUN_NS, TREES),
+    ]
+    return "\n".join(lines)
+
+
+def nominal_control():
+    """Full search over every code from each input duty, the trimmed run and the detector slope."""
+    lines = []
+    for duty in NOMINAL_DUTIES:
+        lines += [
+            f"* INPUT DUTY {duty}%",
+            f"alterparam duty={duty / 100}",
+            FILTER_AT_HALF,
+            search_block(0, -65, 7),
+            search_block(1, -65, 7),
+            "let middle = floor(($flip0 + $flip1 + 1)/2 + 0.5)",
+            "let midpoint = ($flip0 + $flip1 + 1)/2",
+            f"let below = middle - {SLOPE_SPAN}",
+            f"let above = middle + {SLOPE_SPAN}",
+            "if below lt -64",
+            "  let below = -64",
+            "end",
+            "if above gt 63",
+            "  let above = 63",
+            "end",
+            f"echo \"clockbench trim_code_{duty} = $&middle\"",
+            f"echo \"clockbench midpoint_{duty} = $&midpoint\"",
+            f"echo \"clockbench flip_chop0_{duty} = $flip0\"",
+            f"echo \"clockbench flip_chop1_{duty} = $flip1\"",
+            f"echo \"clockbench below_{duty} = $&below\"",
+            f"echo \"clockbench above_{duty} = $&above\"",
+            "set middle = \"$&middle\"",
+            "set below = \"$&below\"",
+            "set above = \"$&above\"",
+            "alterparam chop=0",
+            run_block(f"clock_trim_{duty}", "$middle", RUN_NS, TREES),
+            run_block(f"slope_{duty}_below", "$below", PAIR_NS, PAIR, 20),
+            run_block(f"slope_{duty}_above", "$above", PAIR_NS, PAIR, 20),
+            "",
+        ]
+    return "\n".join(lines)
+
+
+# The search starts at a ref edge soon after 90 ns and takes 57 ref cycles, so done rises near 2.4 us.
+LOGIC_DONE_BY = 2.48e-6
+LOGIC_STOP_NS = 2540
+LOGIC_OUTPUTS = ["t6", "t5", "t4", "t3", "t2", "t1", "t0", "trim_done", "trim_miss",
+                 *(f"flip0_{bit}" for bit in range(7, -1, -1)), *(f"flip1_{bit}" for bit in range(7, -1, -1))]
+
+
+def logic_control():
+    """duty_trim's own search over the whole code range from each input duty, then the trimmed clock."""
+    lines = ["* XSPICE devices force trtol to 1, which doubles the run; xtrtol restores the default.",
+             "set xtrtol=7"]
+    for duty in NOMINAL_DUTIES:
+        lines += [
+            f"* INPUT DUTY {duty}%",
+            f"alterparam duty={duty / 100}",
+            "reset",
+            "save v(xtree_ck.far) v(xtree_dqs.far) " + " ".join(f"v({net})" for net in LOGIC_OUTPUTS),
+            f"tran 20p {LOGIC_STOP_NS}n 0 40p",
+            f"meas tran done_{duty} find v(trim_done) at={LOGIC_DONE_BY:g}",
+        ]
+        for net in LOGIC_OUTPUTS:
+            lines.append(f"meas tran line_{net}_{duty} find v({net}) at={LOGIC_STOP_NS - 1}n")
+        lines += [
+            f"echo \"clockbench done_{duty} = $&done_{duty}\"",
+            *(f"echo \"clockbench line_{net}_{duty} = $&line_{net}_{duty}\"" for net in LOGIC_OUTPUTS),
+            f"wrdata logic_{duty} v(xtree_ck.far) v(xtree_dqs.far)",
+        ]
+    return "\n".join(lines)
+
+
+# RUN AND MEASUREMENT
+
+def run_ngspice(env, control, logic=False):
+    path = os.path.join(env["dir"], "clock.sp")
+    with open(path, "w") as handle:
+        handle.write(deck(env, control, logic))
+    log = os.path.join(env["dir"], "clock.log")
+    environ = dict(os.environ)
+    environ.setdefault("SPICE_USERINIT_DIR", os.path.join(ROOT, "benches", "ngspice"))
+    with open(log, "w") as handle:
+        code = subprocess.run(["ngspice", "-b", "clock.sp"], cwd=env["dir"], stdout=handle,
+                              stderr=subprocess.STDOUT, env=environ).returncode
+    text = open(log, errors="replace").read()
+    if code != 0:
+        raise BenchError(f"ngspice exited with {code}, see {log}")
+    for marker in ("Error", "error:", "Timestep too small", "singular matrix", "aborted"):
+        if marker in text:
+            raise BenchError(f"ngspice reported '{marker}', see {log}")
+    figures = {}
+    trials = []
+    for line in text.splitlines():
+        match = re.match(r"clockbench (\w+) = (\S+)$", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+        elif line.strip().startswith("clockbench trial"):
+            trials.append(line.strip()[len("clockbench "):])
+    return figures, trials
+
+
+def meas(env, *args):
+    level = f"{env['vdd'] / 2:g}"
+    result = subprocess.run([MEAS, *args, "--level", level], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"strobe-meas {' '.join(args)}: {result.stderr.strip()}")
+    values = {}
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=":
+            values[fields[0]] = float(fields[2])
+    return values
+
+
+def pick(values, name, what):
+    if name not in values:
+        raise BenchError(f"{what}: no {name} printed")
+    return values[name]
+
+
+def clock_figures(env, name, start=MEASURE_FROM):
+    """CK duty and the CK to DQS90 error at the far end of both trees."""
+    wave = os.path.join(env["dir"], name)
+    if not os.path.isfile(wave):
+        raise BenchError(f"no waveform {wave}")
+    window = ["--from", f"{start:g}"]
+    duty = pick(meas(env, "duty", wave, "v(xtree_ck.far)", *window), "duty_pct", name)
+    phase = pick(meas(env, "phase", wave, "v(xtree_ck.far)", "v(xtree_dqs.far)", *window), "phase_deg", name)
+    return duty, phase - 90
+
+
+def pair_duties(env, name):
+    wave = os.path.join(env["dir"], name)
+    if not os.path.isfile(wave):
+        raise BenchError(f"no waveform {wave}")
+    window = ["--from", f"{PAIR_FROM:g}"]
+    high = pick(meas(env, "duty", wave, "v(clkp)", *window), "duty_pct", name)
+    low = pick(meas(env, "duty", wave, "v(clkn)", *window), "duty_pct", name)
+    return high, low
+
+
+def parse_trials(lines):
+    """(chop, code, dec) of each trial line 'trial chop C code K dec D'."""
+    trials = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) != 7 or (fields[0], fields[1], fields[3], fields[5]) != ("trial", "chop", "code", "dec"):
+            raise BenchError(f"unreadable trial line '{line}'")
+        try:
+            trials.append((int(fields[2]), int(float(fields[4])), int(float(fields[6]))))
+        except ValueError:
+            raise BenchError(f"unreadable trial line '{line}'")
+    return trials
+
+
+def unbracketed(trials, flips):
+    """Flips whose own code was not seen low and the code above it seen high, in that chop state."""
+    count = 0
+    for chop, flip in enumerate(flips):
+        last = {}
+        for trial_chop, code, dec in trials:
+            if trial_chop == chop:
+                last[code] = dec
+        if last.get(int(flip)) != 0 or last.get(int(flip) + 1) != 1:
+            count += 1
+    return count
+
+
+def midpoint_code(flip0, flip1):
+    """The code nearest the midpoint of the two flips, each half a code above its found code."""
+    return (int(flip0) + int(flip1) + 2) // 2
+
+
+def need(figures, name):
+    if name not in figures:
+        raise BenchError(f"the deck printed no {name}")
+    return figures[name]
+
+
+def sample_bench(env):
+    midpoint, slope = nominal_code(env["corner"], SAMPLE_DUTY)
+    figures, trials = run_ngspice(env, sample_control(env, midpoint, slope))
+    if not 2 * WINDOW_BITS <= len(trials) <= 2 * (WINDOW_BITS + WINDOW_EXTEND):
+        raise BenchError(f"{len(trials)} search trials ran")
+
+    flips = [need(figures, f"flip_chop{chop}") for chop in (0, 1)]
+    if need(figures, "trim_code") != midpoint_code(*flips):
+        raise BenchError(f"the deck set trim {need(figures, 'trim_code'):g} for flips {flips}")
+    edges = unbracketed(parse_trials(trials), flips)
+
+    duty_raw, quad_raw = clock_figures(env, "clock_raw")
+    duty, quad = clock_figures(env, "clock_trim")
+    print(f"duty_raw_pct = {duty_raw:.4f}")
+    print(f"quad_error_raw_deg = {quad_raw:.4f}")
+    print(f"duty_pct = {duty:.4f}")
+    print(f"quad_error_deg = {quad:.4f}")
+    print(f"trim_code = {need(figures, 'trim_code'):.0f}")
+    print(f"flip_chop0 = {need(figures, 'flip_chop0'):.0f}")
+    print(f"flip_chop1 = {need(figures, 'flip_chop1'):.0f}")
+    print(f"cmp_offset_mv = {need(figures, 'cmp_offset_mv'):.3f}")
+    print(f"window_edges = {edges}")
+    for line in trials:
+        print(f"# {line}")
+
+
+def nominal_bench(env):
+    figures, trials = run_ngspice(env, nominal_control())
+    if len(trials) != 14 * len(NOMINAL_DUTIES):
+        raise BenchError(f"{len(trials)} search trials ran, not {14 * len(NOMINAL_DUTIES)}")
+    for duty in NOMINAL_DUTIES:
+        middle = need(figures, f"trim_code_{duty}")
+        trimmed, quad = clock_figures(env, f"clock_trim_{duty}")
+        below = pair_duties(env, f"slope_{duty}_below")
+        above = pair_duties(env, f"slope_{duty}_above")
+        # the detector compares the averages of clkp and clkn, vdd times the difference of their duties
+        span = need(figures, f"above_{duty}") - need(figures, f"below_{duty}")
+        slope = env["vdd"] * 1000 * ((above[0] - above[1]) - (below[0] - below[1])) / 100 / span
+        edges = sum(need(figures, f"flip_chop{chop}_{duty}") in (-65, 62) for chop in (0, 1))
+        print(f"trim_code_{duty} = {middle:.0f}")
+        print(f"midpoint_{duty} = {need(figures, f'midpoint_{duty}'):.1f}")
+        print(f"flip_chop0_{duty} = {need(figures, f'flip_chop0_{duty}'):.0f}")
+        print(f"flip_chop1_{duty} = {need(figures, f'flip_chop1_{duty}'):.0f}")
+        print(f"slope_mv_{duty} = {slope:.4f}")
+        print(f"duty_pct_{duty} = {trimmed:.4f}")
+        print(f"quad_error_deg_{duty} = {quad:.4f}")
+        print(f"search_edges_{duty} = {edges}")
+
+
+def logic_bench(env):
+    if not os.path.isfile(TRIM_LINK):
+        raise BenchError(f"{TRIM_LINK} is missing (make cosim)")
+    figures, _ = run_ngspice(env, logic_control(), logic=True)
+    half = env["vdd"] / 2
+
+    def word(prefix, duty, bits):
+        value = sum((need(figures, f"line_{prefix}{bit}_{duty}") > half) << bit for bit in range(bits))
+        return value - (1 << bits) if value >> (bits - 1) else value
+
+    for duty in NOMINAL_DUTIES:
+        if need(figures, f"done_{duty}") < half:
+            raise BenchError(f"duty_trim had not raised done by {LOGIC_DONE_BY * 1e6:g} us from {duty}%")
+        trimmed, quad = clock_figures(env, f"logic_{duty}", LOGIC_DONE_BY)
+        print(f"logic_trim_code_{duty} = {word('t', duty, 7)}")
+        print(f"logic_flip_chop0_{duty} = {word('flip0_', duty, 8)}")
+        print(f"logic_flip_chop1_{duty} = {word('flip1_', duty, 8)}")
+        print(f"logic_miss_{duty} = {int(need(figures, f'line_trim_miss_{duty}') > half)}")
+        print(f"logic_duty_pct_{duty} = {trimmed:.4f}")
+        print(f"logic_quad_error_deg_{duty} = {quad:.4f}")
+
+
+def main():
+    try:
+        env = environment()
+        if env["mode"] == "nominal":
+            nominal_bench(env)
+        elif env["mode"] == "logic":
+            logic_bench(env)
+        else:
+            sample_bench(env)
+    except BenchError as error:
+        print(f"clock bench: {error}", file=sys.stderr)
+        return 1
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,156 @@
+# Loop model
+
+The loop model is an event-driven C++17 simulation of the closed abbey-strobe loop. The logic is the real pll_ctrl, Verilated and clocked on `ref` and `q4`. The analog blocks are replaced by the figures that their transistor decks give at the same corner:
+
+- The oscillator steps one period at a time, T(band, fine, ffine), from the dco points of that corner. The period is read at the start of each cycle from the code lines as they stand then, and a random period error is added when a phase-noise estimate is given.
+- The prescaler counts rising oscillator edges through the 4/5 stage, the swallow counter and the program counter, with `cal`, `restart` and the measured delays from the clock edge to `fb` and to `q4`.
+- The bbpd is an arbiter between the rising `ref` and `fb` edges. `early` is 1 when `fb` rose first by more than the measured offset and is still high at the `ref` edge. Inside the measured aperture the decision is a seeded coin. `early` changes the measured delay after the falling `ref` edge.
+- The code lines reach the blocks 200 ps after the logic's clock edge. This delay is assumed, because no netlist of the logic exists yet.
+- `ck_mon` toggles at every rising oscillator edge, so the logic's frequency check counts CK.
+- The dcc is represented by its decision only: `dcc_dec` is 1 when `dtrim` is at or above a flip code (0 unless the corner gives `dcc_flip_code`). The trim search takes the same number of cycles wherever the flip lies, and lock waits for it.
+- Registers are written through the serial port (`sclk` at 50 MHz, a 16-bit frame W, A6..A0, D7..D0 for each register that changed, `csb` high for one period between frames), and N is written last because that write restarts the sequence.
+
+Because the model is the logic itself plus measured block figures, one description of the loop serves the model bench, the loop bench's comparison run and the logic bench.
+
+## Oscillator table
+
+The model reads rows of `tier,band,fine,ffine,period_ps,duty_pct`, either the `--points` output of benches/dco.py or the whole table of `make dco`. For each band it takes the fine sweep at the fine-fine count that most rows share, and the fine-fine sweep at the fine code that most of the other rows share. Rows of tier `probe` only place their band.
+
+- A band without both sweeps is visited only by the searches. Its period at fine 32 and fine-fine 32 is interpolated in the band between the swept bands and the probe rows, and it takes the mean fine and fine-fine slopes of the swept bands. A table of one swept band and no probe rows places the other bands a coarse step apart, taken as 63 fine steps over 1.6 (the plan's fine span), which only lets the searches run before an override start.
+
+- Between measured codes a sweep is interpolated linearly. Outside them it continues from the end code with the least-squares slope of the whole sweep, never with a line through its two ends.
+- The fine-fine sweep is applied as a shift that does not depend on the fine code. The model bench measures it at each operating fine code, where the loop runs.
+- The fine code counts the high `fine` lines and the fine-fine count the high `ffine` lines, so the kick and the sigma-delta line 63 move the period as they do on the ring.
+
+## Oscillator noise
+
+The phase noise of the free-running ring is given as two coefficients, L(f)·f² of the 1/f² part (`pn_white_dbc_hz2`) and L(f)·f³ of the 1/f³ part (`pn_flicker_dbc_hz3`). The white part becomes an independent period error of σ = √(L·f²/f0³) each cycle. The flicker part becomes a fractional frequency error with the one-sided density h/f, h = 2·L·f³/f0², built from first-order sections two to a decade between 100 Hz and 50 MHz. Each section has the variance h·ln√10, and the sum follows h/f to within a fraction of a dB between the end poles.
+
+## Figures
+
+| Figure | Definition |
+|---|---|
+| `lock_time_us` | Worst time from reset release to the rising `lock`, over N = 14 to 21 and 4 seeded reference phases each, where `lock` must then hold for 24 cycles. The registers (N, R and `m_acq`) are written at reset release, so the time holds the searches, the trim search and about 1 µs of frames. A run that does not lock within 1,000 cycles counts with its whole length. |
+| `bandwidth_mhz` | Worst over N of the −3 dB point of the jitter transfer from `ref` to `fb`. The reference is phase-modulated by a tone whose amplitude is the rms bbpd phase error of the locked loop, and the tone in `fb` is fitted by least squares at 13 frequencies from 0.1 to 11 MHz, over at least 20 tone periods. The point is the highest frequency at which the gain still reaches 1/√2, interpolated in log frequency toward the next point, because the slow wander of some limit cycles pulls single low-frequency points under it. |
+| `rj_ps` | rms time error of the CK rising edges (every second oscillator edge) from 10 kHz to 12.5 MHz at N = 21, with the oscillator noise on. It comes from a Hann-windowed periodogram of 2^18 edges (1 ms) after a straight line is removed. |
+| `limit_cycle_ps` | The same integral with the noise off, which is the bang-bang limit cycle alone. |
+
+`rj_ps` includes the limit cycle, because in a noisy bang-bang loop the two cannot be separated. Jitter added by the dcc, the divider and the buffers is not included.
+
+The transfer at each N starts from the first of four seeded runs that locks. Its rms phase error is taken over 1,000 cycles with the usual loss-of-lock checks, and an N whose lock falls in that time is left out and counted in `bandwidth_unlocked_n`. Under the tone the transfer runs then set `lol_run` to 63 and `freq_tol` to 7, because a long run of equal decisions at a low tone frequency would otherwise restart the loop, which a transfer measurement cannot follow. These fields do not enter the loop's dynamics.
+
+Every run starts from reset through the searches. `m_acq` is set to P − 1 (at most 4) and R to the whole number of fine-fine units in the measured fine step of the band that the table gives for the target, at most 31. The figures command prints the band each run locked in, and `unswept_lock_runs` counts the runs that locked in a band without sweeps.
+
+A write of N does not stop a band search that is under way (doc/failures/logic-rerun-during-search.md), so an override start is written only after the searches have locked.
+
+## Build and test
+
+`make model-build` lints pll_ctrl with `verilator --lint-only -Wall`, Verilates it into build/model through CMake and builds the library `strobe_model`, the tool `build/model/strobe-model` and the unit tests, and runs them. Verilated files are generated in the build tree only.
+
+| Test | Known answer |
+|---|---|
+| dco | periods at measured codes, interpolation across a graded fine tier, the least-squares slope outside the sweep, the code for a period, a band placed between a swept band and a probe row or a coarse step from a lone swept band, and garbled, short or out-of-range rows that must fail |
+| prescaler | N edges a frame for N = 14 to 21 with S sub-cycles of 5, q4 at exactly a quarter of the clock with `cal`, the first `fb` edge N plus the latency after `restart`, a forced modulus |
+| bbpd | early for `fb` ahead of the offset and not behind it, in both signs of the lead and of the offset, a coin inside the aperture only, the sign of the phase error |
+| jitter | a tone in and out of the band, white samples, a ramp removed, the phase-noise integral worked by hand, the white period error against √(L·f²/f0³), and the edge jitter of a free-running ring against the integral of its own phase-noise curve |
+| loop | the period of a held override code on CK, lock at N = 21 from reset, a slip of one oscillator period a cycle with the prescaler forced to N − 1, loss of lock on a stopped reference and its return, no lock with a fine-fine tier of the wrong sign, a small frequency step absorbed in lock, band 12 kept by the searches for 1905 ps |
+
+## Library
+
+The logic bench and the loop bench can use the model through `loop.hpp`.
+
+| Call | Action |
+|---|---|
+| `Corner` | the dco table (`DcoTable`), `PrescalerFigures`, `BbpdFigures`, `PhaseNoise` and the code delay; `read_corner(table, figures)` fills it from the two files that the model bench writes |
+| `Loop(corner, seed)` | a loop in reset; the seed sets the bbpd coin and the oscillator noise |
+| `write(Registers, rerun)` | writes register fields by name (`Registers::set("n", 18)`) through the serial port, before `start()` (sent at reset release) or while running; with `rerun` false N is not written and the sequence goes on |
+| `start(first_ref_ps)` | holds reset for two reference cycles and releases it a quarter cycle after a falling `ref` edge |
+| `cycle()`, `run(n)` | runs one or n reference cycles and returns a `CycleRecord` each: time of the `ref` edge, phase error (`ref` minus the nearest `fb` edge, ps), the decision, and the code lines and `lock` after the logic has acted on the edge |
+| `ref_gap(n)` | the next n rising `ref` edges are missing |
+| `period_step(ps)` | every oscillator period from now on is longer by this |
+| `force_modulus(n)` | the prescaler divides by n whatever `p` and `s` say (a wrong S), 0 to follow them again |
+| `ref_step(ps)`, `ref_modulation(ps, hz)` | a reference phase step, or a sinusoidal reference phase modulation |
+| `align_after_restart(ps)` | places `ref` this far behind the first `fb` edge after `restart` falls |
+| `record_ck(true)`, `ck_edges()` | CK edge times for jitter |
+| `ctrl()` | the adapter of the Verilated pll_ctrl, with `sdo()` for reading registers |
+
+## Commands
+
+```
+strobe-model COMMAND --table TABLE.csv --figures FIGURES.txt [options]
+```
+
+The figures file holds `name = number` lines: `fb_delay_ps`, `q4_delay_ps`, `latency_extra` (clock edges from `restart` falling to the first `fb` edge, less N), `bbpd_offset_ps`, `bbpd_aperture_ps`, `clk_to_early_ps` and, if given, `code_delay_ps`. Each can also be given as an option of the same name with dashes (`--fb-delay-ps 557.6`), which wins over the file, and without `--figures` all six options are needed. `--pn-white` and `--pn-flicker` switch the oscillator noise on. The tool exits with 2 on a bad input or a loop that cannot run, and with 1 on a bad command line.
+
+| Command | Prints |
+|---|---|
+| `figures [--n-low 14 --n-high 21 --seeds 4 --jitter-n 21 --bandwidth 1 --reg FIELD=VALUE,...]` | the start code, fine step, fine-fine unit and R at each N, lock time at each N and the worst, the transfer at each N and the worst bandwidth, `limit_cycle_ps`, and with noise `rj_ps` and the free-running ring's jitter in the same band; `--reg` writes other register values at every start, for trials of the gains |
+| `lock --n N [--seed S --trace FILE]` | lock cycle and time of one run, and a CSV of every cycle |
+| `step` (below) | the phase error at each reference cycle of the closed transistor run's start |
+| `nstep --n N --to M --out FILE.csv [--cycles 1000]` | the response to a change of N in lock |
+
+### Closed-run start
+
+The loop bench runs the model from the same start as its closed transistor run and compares the two phase-error trajectories. The model first locks through the searches, then writes the override and places `ref` behind the first `fb` edge after `restart`:
+
+```
+strobe-model step --table T --figures F --n 21 --band 14 --fine 33 --ffine 31.40 \
+    --stage 2 --step-units 3 --ref-offset-ps 20 --cycles 10 \
+    --fb-delay-ps 557.6 --q4-delay-ps 168.9 --latency-extra 0 --deck-period-ps 1904.1
+```
+
+| Option | Meaning |
+|---|---|
+| `--band --fine --ffine` | start code; `--ffine` carries the fraction that goes into `ovr_frac` |
+| `--deck-period-ps` | the deck's own period at that code; the table is shifted to meet it |
+| `--step-units` | frequency step in fine-fine units, added to the start integral (the start period is then off by the step) |
+| `--stage` | start gain stage, 0 to 4 (4 is `ovr_track`, 1 to 3 need the logic's `ovr_stage` field) |
+| `--ref-offset-ps` | `ref` placed this far behind the first `fb` edge after `restart` |
+| `--cycles` | reference cycles printed after that edge |
+| `--fb-delay-ps --q4-delay-ps --latency-extra` | the measured prescaler figures, in place of those in the figures file (the bbpd figures likewise) |
+| `--offset-pct` | optional further period offset in percent, for a settling run from an off-frequency start |
+
+Each cycle prints `cycle K error_ps E early D fine F ffine G lock L`, where E is `ref` minus `fb` in ps (positive when `fb` leads). Cycle 0 is the aligned edge, and cycles 1 to C follow. The run ends with `lock_cycle` and `held_to_end`.
+
+## Model bench
+
+`benches/model.py` is the command bench `model`, with every block in its cell list. At each corner it measures through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` only what the model reads, one ngspice run at a time:
+
+1. Four dco points: band 11 at fine 16 and 48 for the fine slope, which the keepers make the same in every band, and bands 7 and 15 at fine 32. A quadratic in the band places each target period of N = 14 to 21 in a band and a fine code.
+2. One points run for every N: the fine codes within 1 of its code at fine-fine 32, and fine-fine 16 and 48 at its code (fine-fine 16, 24, 40 and 48 at N = 21). A target more than one fine code past its sweep moves the sweep in one more run. That makes 42 points in all, or 47 with the extra run.
+
+The time step of a dco points run follows its fastest code, and it moves every period of the run by up to 1% (band 10, fine 16 read 2869.6 ps in a run that held band 13 and 2894.1 ps in a run of band 10 alone). The table therefore takes its sweeps from the runs of step 2 only, and an extra run repeats the fastest code of the first one so that it takes the same step. The probe points go into the table as rows of tier `probe`, which only place the bands that the searches visit.
+3. The prescaler at N = 21 on a 525 MHz clock: the delays from the clock edge to `fb` and to `q4`, and the clock edges from `restart` falling to the first `fb` edge.
+4. The bbpd flip search: offset and aperture by bisection to 0.08 ps, and the delay from the falling `ref` edge to `early`.
+5. `strobe-model figures` with the table and figures it wrote (model_table.csv and model_figures.txt in its run folder).
+
+At tt the phase-noise coefficients come from benches/osc_noise.py when it is present, or from `--pn-white` and `--pn-flicker` when the bench is run by hand. Without them `rj_ps` is not printed, and the transfer runs with the limit cycle alone, which gives a smaller tone and so a wider bandwidth than with noise.
+
+`make model CORNER=tt` runs the bench through `signoff sim` and keeps its output in build/model/result_tt.txt. `make model N=18 STEP=19` then locks at N = 18, writes N = 19 in lock and records the trajectory (phase error, codes, period and `lock` each cycle) in build/model/step_18_19_tt.csv, with a short result in build/model/step_18_19_tt.txt: the cycles at which lock fell and returned, the settling time (from the write to the return of lock) and the largest phase error over the 24 locked cycles that end the run. The write of the new N restarts the searches, as it does on the chip.
+
+## Results
+
+The model bench ran once a corner through `make model CORNER=...` (`signoff sim` of the bench `model`) on the present dco, with the reset values of every register except N, R and `m_acq`. At tt the phase noise came from benches/osc_noise.py (L·f² = 16.0 dBc·Hz², L·f³ = 81.6 dBc·Hz³, 0.52 ps of white period error a cycle). At ss and ff there is no estimate, so those runs are noiseless.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `lock_time_us`, worst N | 39.91 (28 of 32 runs unlocked) | 39.91 (N = 17 unlocked) | 22.13 (N = 14) |
+| lock time of the other N, µs | 39.91 at every N | 13.89 to 16.53 | 13.81 to 20.25 |
+| `bandwidth_mhz`, worst N | not printed, no N held lock | 5.883 (N = 18) | 5.924 (N = 19) |
+| `limit_cycle_ps` at N = 21 | 2.007 | 2.744 | 2.955 |
+| `rj_ps` | not printed, no lock at N = 21 | | |
+| R at the operating codes | 26.7 to 36.9 | 36.6 to 47.5 | 18.7 to 26.6 |
+| dco points, runs | 42, 2 | 42, 2 | 62, 3 |
+| clock to `fb`, clock to `q4`, ps | 557.6, 168.9 | 797.1, 239.6 | 394.7, 125.0 |
+| bbpd offset, aperture, delay to `early`, ps | 1.055, 0.313, 380.9 | 1.445, 0.547, 543.8 | 0.820, 0.234, 206.8 |
+| CPU of the bench, s | 692.9 (245 of it in osc_noise.py) | 381.7 | 578.1 |
+
+The same tt table run without noise (`strobe-model figures` on the bench's model_table.csv and model_figures.txt) locked in all 32 runs, worst 16.53 µs at N = 14, with a bandwidth of 6.181 MHz. On that table, `strobe-model nstep --n 18 --to 19` lost lock 12 cycles after the write, regained it 411 cycles after it (16.44 µs, the searches included), and held it within 5.7 ps over the last 24 cycles.
+
+Every lock-time miss has a cause outside the model:
+
+- At tt the tracking kick (1.75 ps) is smaller than the phase walk of the oscillator noise (2.4 ps rms a reference cycle), so lock rarely rises (doc/failures/loop-kick-noise.md).
+- At ss the code for N = 17 falls between two fine codes, because a fine step (9.9 ps) is wider than the fine-fine window and R (47.5) exceeds the 31 that `r_carry` holds (doc/failures/loop-carry-ratio.md).
+- At ff every run locks, but the searches and the staged acquisition take 22.1 µs at N = 14.
+
+The bandwidth exceeds the 2.5 MHz limit at ss and ff by more than a factor of 2. In these noiseless runs the tone is as small as the limit cycle (1.9 to 5.2 ps rms), and a bang-bang detector's gain grows as its input shrinks. With noise at tt no N held lock long enough to be measured.
