@@ -74,13 +74,17 @@ def guess_period_ps(env, band, fine):
 class Segment:
     """One code, held for hold_ps. A restart drops en for gap_ps and changes the code halfway."""
 
-    def __init__(self, band, fine, ffine, period_ps, gap_ps=0.0):
+    def __init__(self, band, fine, ffine, hold_ps, gap_ps=0.0, period_ps=None):
         self.band, self.fine, self.ffine = band, fine, ffine
-        self.period_ps = period_ps
-        self.hold_ps = HOLD_CYCLES * period_ps
+        self.hold_ps = hold_ps
+        self.period_ps = hold_ps / HOLD_CYCLES if period_ps is None else period_ps
         self.gap_ps = gap_ps
         self.start_ps = 0.0
         self.change_ps = 0.0
+
+
+def held(band, fine, ffine, period_ps):
+    return Segment(band, fine, ffine, HOLD_CYCLES * period_ps, period_ps=period_ps)
 
 
 def schedule(segments):
@@ -260,8 +264,8 @@ def band_tier(env):
     because a period bias that changed with the band would show up as a coarse step."""
     segments = []
     for band in reversed(range(BANDS)):
-        segments.append(Segment(band, 0, FFINE_LINES, guess_period_ps(env, band, 0)))
-        segments.append(Segment(band, FINE_LINES, 0, guess_period_ps(env, band, FINE_LINES)))
+        segments.append(held(band, 0, FFINE_LINES, guess_period_ps(env, band, 0)))
+        segments.append(held(band, FINE_LINES, 0, guess_period_ps(env, band, FINE_LINES)))
     restart_gaps(env, segments)
     step = guess_period_ps(env, BANDS - 1, 0) / GUESS_MARGIN / FREQUENCY_STEPS
     return simulate(env, "band", segments, step, "band")
@@ -296,7 +300,7 @@ def fine_tier(env, band_rows, picks):
     segments = []
     for target in TARGETS_MHZ:
         fast, slow = band_range(band_rows, picks[target])
-        segments += [Segment(picks[target], fine, 32, 1.1 * (fast + (slow - fast) * fine / FINE_LINES))
+        segments += [held(picks[target], fine, 32, 1.1 * (fast + (slow - fast) * fine / FINE_LINES))
                      for fine in range(FINE_LINES + 1)]
     restart_gaps(env, segments)
     step = min(segment.period_ps for segment in segments) / 1.1 / FINE_STEPS
@@ -318,7 +322,7 @@ def ffine_tier(env, fine_rows, picks):
     for target in TARGETS_MHZ:
         fine, period = pick_fine(fine_rows, picks[target], target)
         codes[target] = fine
-        segments += [Segment(picks[target], fine, ffine, 1.05 * period) for ffine in range(FFINE_LINES + 1)]
+        segments += [held(picks[target], fine, ffine, 1.05 * period) for ffine in range(FFINE_LINES + 1)]
     restart_gaps(env, segments)
     step = min(segment.period_ps for segment in segments) / 1.05 / FFINE_STEPS
     return simulate(env, "ffine", segments, step, "ffine"), codes
@@ -357,7 +361,7 @@ def points_bench(env, text, out):
         if not (band < BANDS and fine <= FINE_LINES and ffine <= FFINE_LINES):
             raise BenchError(f"point '{item}' is out of range")
         codes.append((band, fine, ffine))
-    segments = [Segment(band, fine, ffine, guess_period_ps(env, band, fine)) for band, fine, ffine in codes]
+    segments = [held(band, fine, ffine, guess_period_ps(env, band, fine)) for band, fine, ffine in codes]
     restart_gaps(env, segments)
     step = min(segment.period_ps for segment in segments) / GUESS_MARGIN / FREQUENCY_STEPS
     write_table(out, env, "dco bench, points", simulate(env, "points", segments, step, "point"))
