@@ -31,7 +31,9 @@ FREQUENCY_STEPS = 50
 # The fine tier takes 100 steps a cycle because at 50 the period of one held code wanders by about
 # 0.4 ps from hold to hold, which is too coarse for the ratio of the largest to the smallest fine step.
 FINE_STEPS = 100
-FFINE_STEPS = 200
+# The fine-fine tier takes 100 steps a cycle, not 200. At 100 a held code's period scatters by about
+# 0.03 ps, a tenth of the smallest fine-fine step, and 200 would take the bench past CI's time.
+FFINE_STEPS = 100
 
 
 class BenchError(Exception):
@@ -296,15 +298,16 @@ def pick_band(rows, target_mhz):
 
 def fine_tier(env, band_rows, picks):
     """Holds follow a straight line from the fast to the slow end of the band, which lies above the
-    measured curve, with 10% to spare."""
-    segments = []
+    measured curve, with 10% to spare. Each band runs on its own with one step for its whole sweep."""
+    rows = []
     for target in TARGETS_MHZ:
         fast, slow = band_range(band_rows, picks[target])
-        segments += [held(picks[target], fine, 32, 1.1 * (fast + (slow - fast) * fine / FINE_LINES))
-                     for fine in range(FINE_LINES + 1)]
-    restart_gaps(env, segments)
-    step = min(segment.period_ps for segment in segments) / 1.1 / FINE_STEPS
-    return simulate(env, "fine", segments, step, "fine")
+        segments = [held(picks[target], fine, 32, 1.1 * (fast + (slow - fast) * fine / FINE_LINES))
+                    for fine in range(FINE_LINES + 1)]
+        restart_gaps(env, segments)
+        step = min(segment.period_ps for segment in segments) / 1.1 / FINE_STEPS
+        rows += simulate(env, f"fine{target}", segments, step, "fine")
+    return rows
 
 
 def pick_fine(fine_rows, band, target_mhz):
@@ -317,15 +320,16 @@ def pick_fine(fine_rows, band, target_mhz):
 
 
 def ffine_tier(env, fine_rows, picks):
-    segments = []
+    rows = []
     codes = {}
     for target in TARGETS_MHZ:
         fine, period = pick_fine(fine_rows, picks[target], target)
         codes[target] = fine
-        segments += [held(picks[target], fine, ffine, 1.05 * period) for ffine in range(FFINE_LINES + 1)]
-    restart_gaps(env, segments)
-    step = min(segment.period_ps for segment in segments) / 1.05 / FFINE_STEPS
-    return simulate(env, "ffine", segments, step, "ffine"), codes
+        segments = [held(picks[target], fine, ffine, 1.05 * period) for ffine in range(FFINE_LINES + 1)]
+        restart_gaps(env, segments)
+        step = min(segment.period_ps for segment in segments) / 1.05 / FFINE_STEPS
+        rows += simulate(env, f"ffine{target}", segments, step, "ffine")
+    return rows, codes
 
 
 def write_table(path, env, title, rows):
