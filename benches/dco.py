@@ -31,7 +31,9 @@ FREQUENCY_STEPS = 50
 # The fine tier takes 100 steps a cycle because at 50 the period of one held code wanders by about
 # 0.4 ps from hold to hold, which is too coarse for the ratio of the largest to the smallest fine step.
 FINE_STEPS = 100
-FFINE_STEPS = 200
+# The fine-fine tier takes 100 steps a cycle, not 200. At 100 a held code's period scatters by about
+# 0.03 ps, a tenth of the smallest fine-fine step, and 200 would take the bench past CI's time.
+FFINE_STEPS = 100
 
 
 class BenchError(Exception):
@@ -74,13 +76,17 @@ def guess_period_ps(env, band, fine):
 class Segment:
     """One code, held for hold_ps. A restart drops en for gap_ps and changes the code halfway."""
 
-    def __init__(self, band, fine, ffine, period_ps, gap_ps=0.0):
+    def __init__(self, band, fine, ffine, hold_ps, gap_ps=0.0, period_ps=None):
         self.band, self.fine, self.ffine = band, fine, ffine
-        self.period_ps = period_ps
-        self.hold_ps = HOLD_CYCLES * period_ps
+        self.hold_ps = hold_ps
+        self.period_ps = hold_ps / HOLD_CYCLES if period_ps is None else period_ps
         self.gap_ps = gap_ps
         self.start_ps = 0.0
         self.change_ps = 0.0
+
+
+def held(band, fine, ffine, period_ps):
+    return Segment(band, fine, ffine, HOLD_CYCLES * period_ps, period_ps=period_ps)
 
 
 def schedule(segments):
@@ -260,8 +266,8 @@ def band_tier(env):
     because a period bias that changed with the band would show up as a coarse step."""
     segments = []
     for band in reversed(range(BANDS)):
-        segments.append(Segment(band, 0, FFINE_LINES, guess_period_ps(env, band, 0)))
-        segments.append(Segment(band, FINE_LINES, 0, guess_period_ps(env, band, FINE_LINES)))
+        segments.append(held(band, 0, FFINE_LINES, guess_period_ps(env, band, 0)))
+        segments.append(held(band, FINE_LINES, 0, guess_period_ps(env, band, FINE_LINES)))
     restart_gaps(env, segments)
     step = guess_period_ps(env, BANDS - 1, 0) / GUESS_MARGIN / FREQUENCY_STEPS
     return simulate(env, "band", segments, step, "band")
@@ -292,15 +298,16 @@ def pick_band(rows, target_mhz):
 
 def fine_tier(env, band_rows, picks):
     """Holds follow a straight line from the fast to the slow end of the band, which lies above the
-    measured curve, with 10% to spare."""
-    segments = []
+    measured curve, with 10% to spare. Each band runs on its own with one step for its whole sweep."""
+    rows = []
     for target in TARGETS_MHZ:
         fast, slow = band_range(band_rows, picks[target])
-        segments += [Segment(picks[target], fine, 32, 1.1 * (fast + (slow - fast) * fine / FINE_LINES))
-                     for fine in range(FINE_LINES + 1)]
-    restart_gaps(env, segments)
-    step = min(segment.period_ps for segment in segments) / 1.1 / FINE_STEPS
-    return simulate(env, "fine", segments, step, "fine")
+        segments = [held(picks[target], fine, 32, 1.1 * (fast + (slow - fast) * fine / FINE_LINES))
+                    for fine in range(FINE_LINES + 1)]
+        restart_gaps(env, segments)
+        step = min(segment.period_ps for segment in segments) / 1.1 / FINE_STEPS
+        rows += simulate(env, f"fine{target}", segments, step, "fine")
+    return rows
 
 
 def pick_fine(fine_rows, band, target_mhz):
@@ -313,15 +320,16 @@ def pick_fine(fine_rows, band, target_mhz):
 
 
 def ffine_tier(env, fine_rows, picks):
-    segments = []
+    rows = []
     codes = {}
     for target in TARGETS_MHZ:
         fine, period = pick_fine(fine_rows, picks[target], target)
         codes[target] = fine
-        segments += [Segment(picks[target], fine, ffine, 1.05 * period) for ffine in range(FFINE_LINES + 1)]
-    restart_gaps(env, segments)
-    step = min(segment.period_ps for segment in segments) / 1.05 / FFINE_STEPS
-    return simulate(env, "ffine", segments, step, "ffine"), codes
+        segments = [held(picks[target], fine, ffine, 1.05 * period) for ffine in range(FFINE_LINES + 1)]
+        restart_gaps(env, segments)
+        step = min(segment.period_ps for segment in segments) / 1.05 / FFINE_STEPS
+        rows += simulate(env, f"ffine{target}", segments, step, "ffine")
+    return rows, codes
 
 
 def write_table(path, env, title, rows):
@@ -357,7 +365,7 @@ def points_bench(env, text, out):
         if not (band < BANDS and fine <= FINE_LINES and ffine <= FFINE_LINES):
             raise BenchError(f"point '{item}' is out of range")
         codes.append((band, fine, ffine))
-    segments = [Segment(band, fine, ffine, guess_period_ps(env, band, fine)) for band, fine, ffine in codes]
+    segments = [held(band, fine, ffine, guess_period_ps(env, band, fine)) for band, fine, ffine in codes]
     restart_gaps(env, segments)
     step = min(segment.period_ps for segment in segments) / GUESS_MARGIN / FREQUENCY_STEPS
     write_table(out, env, "dco bench, points", simulate(env, "points", segments, step, "point"))
