@@ -47,25 +47,28 @@ First review of the plan
      - serious
      - The fine tier is set by an FLL on a counter that is never restarted, until the error is
        under 0.3%.
-     - Comes with the searches and the logic bench around the model.
+     - Logic bench lock from reset at N = 14 and 21 on each corner's table and every N at tt,
+       through the band search and the FLL (``make logic``).
    * - 5
      - The coarse search ended on the band below the target, and the pinned test asked for code 0 or
        63 exactly, so neither lock nor ``cal_fail`` rose for an unreachable N.
      - serious
      - End on the nearer of two bands. Pinned means within 8 codes of an end. A pin moves one band
        and repeats the FLL once, and a second failure raises ``cal_fail``.
-     - Comes with the searches and the logic bench (rows ``cal_fail`` and ``logic_cases``).
+     - Logic bench unreachable N above and below the range and the midway target (rows
+       ``cal_fail`` and ``logic_cases``). The pinned zone is now 3 codes (case 31).
    * - 6
      - The bandwidth budget used the wrong BB gain and a ++-- limit cycle. With one cycle of
        latency the jitter transfer had its -3 dB point at 4 to 6 MHz for a 10 ps kick.
      - serious
      - The proportional kick is a pulse of M ``q4`` cycles on Kp fine-fine units (1.4 to 3 ps).
-     - Comes with the model (row ``bandwidth``).
+     - Model bench row ``bandwidth``, which misses: 6.0 to 6.1 MHz at ss and ff without noise.
    * - 7
      - A 10 ps kick gave a limit cycle of 10 to 13 ps rms on its own.
      - serious
      - The pulse kick of row 6, 4 ps in all.
-     - Comes with the model (row ``jitter``, with the noise on and off).
+     - Model bench: ``limit_cycle_ps`` with the noise off, ``rj_ps`` with it on. With the tt
+       phase-noise estimate the loop does not hold lock, so ``rj_ps`` is not measured yet.
    * - 8
      - The agreement step was 8 units against a loop step of 1 to 2, and the package drop ran the
        deck's ring 0.4% slower than the tables.
@@ -73,18 +76,19 @@ First review of the plan
      - A 1% step, trajectories against their own settled values averaged over whole limit cycles,
        and 4 open cycles that shift the model's table to the deck's own period.
      - The loop bench measures the deck's own period in open transistor runs and shifts the
-       settling run's table by it. The comparison comes with the model (row ``model_agreement``).
+       settling run's table by it. The loop bench runs the model from the closed run's start and compares the two trajectories (row ``model_agreement``).
    * - 9
      - Moving the trim only when both chop polarities agreed left a dead zone as wide as the
        comparator offset, 1.3 to 1.7 degrees.
      - serious
      - Find the flip code in each chop polarity and set the trim to the midpoint.
-     - Comes with the duty trim logic and the clock bench (rows ``ck_duty``, ``quadrature``).
+     - ``duty_trim`` bench (``tb/tb_duty_trim.sv``) and the clock bench in the sign-off run (rows
+       ``ck_duty``, ``quadrature``).
    * - 10
      - Trim legs act through gate delays, so a 6% range at tt shrank to 2.7% at ff and 350 MHz.
      - serious
      - Size the trim for 6% at ff and 350 MHz, 7 bits.
-     - The dcc deck prints the trim range at every corner. The clock bench rows come later.
+     - The dcc deck prints the trim range at every corner, and the clock bench runs the trim with mismatch.
    * - 11
      - Band 15 at 620 MHz at ss falls below 551 MHz after an extraction loss of 0.8.
      - serious
@@ -126,11 +130,10 @@ that shows each is named where one was made.
      - R cannot be measured to better than about 3 fine-fine units within the lock time, so a carry
        after lock steps the period by about 1 ps and runs the phase off by up to 0.8 ns.
      - serious
-     - Not built yet. The rule for the searches: R is measured at calibration, and each carry is
-       first applied for one ``q4`` cycle a reference cycle, then for more, with the integral
-       settling between steps. A locked drift case must force carries in both directions.
-     - Listed in ``signoff/pending`` until the searches and the model exist. The filter bench
-       already ramps across carries with R known.
+     - Each carry is a ramp over 512 reference cycles, and R is learned for each transition after
+       it (case 27 of the next review).
+     - Logic bench drift cases on the tt table with R right and off (row ``logic_drift``), filter
+       bench ``ramp`` and ``r_off``.
    * - 3
      - The port table left the polarity of ``dcc_dec``, ``dtrim`` and ``dchop`` open, so the
        circuit and the logic could each take a different reading and drive the trim to an end.
@@ -140,7 +143,8 @@ that shows each is named where one was made.
        comparator inputs and inverts its output.
      - The polarity is fixed in the dcc's port list and checked by the dcc deck. The quadrature
        figure with the trim that ``pll_ctrl`` finds against the transistor dcc, from 44% and 56%
-       input duty, comes with the trim search and stays pending.
+       input duty, comes from ``duty_trim`` run through d_cosim against the transistor dcc in the
+       nominal-code runs of the clock bench (``make clock-codes``).
    * - 4
      - Lock stays high when ``ref`` stops, because the lock logic runs on ``ref``, and after a 5%
        frequency drop, because early and late decisions alternate too often for any run threshold.
@@ -152,7 +156,149 @@ that shows each is named where one was made.
      - With a fine span of 1.3 coarse steps, a target midway between two bands ends 7.3 codes from
        a fine end in both, so the 8-code pinned rule raises ``cal_fail`` for a reachable N.
      - moderate
-     - Not built yet. The rule for the searches: pinned means within 3 codes of an end, or the
-       second attempt keeps the better band unless fine is truly at its end. A logic-bench case must
-       target a midway period with a 1.3-step span.
-     - Listed in ``signoff/pending`` until the searches exist.
+     - Pinned means within 3 codes of an end.
+     - Logic bench ``midway_n18`` on a table whose fine span is scaled to 1.3 coarse steps.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop on transistors was reviewed by reading its netlists, logic and benches, with short
+runs where a figure was needed. The plan was then revised, and the revised plan was read once more
+with a discrete-time model of the bang-bang loop (cases 27 to 32). The last column names the test or
+run that covers each case now. A case whose run still misses is named so, with the figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Band 15 reached 598.7 MHz at ss on the schematic, so an extraction loss of 8% took it below
+       551 MHz.
+     - serious
+     - Cell 15 with its pass and output gates at L 0.13 and wider, and a 4/6 um enable NAND.
+     - dco bench row ``dco_high_extracted`` (690 MHz at every corner). A points run at ss gave
+       710.8 MHz; the crossing run at ss with bcs passives gave the same.
+   * - 14
+     - Fine steps ran from 5.2 to 12.1 ps at tt against one R for every code, so a carry left 7 to
+       12 units and lock dropped in a drift.
+     - serious
+     - Keepers tapered by 0.96 a code; R learned for each fine transition; tracking window as
+       registers; integral frozen at a blocked carry.
+     - dco bench row ``fine_step_ratio`` (≤ 1.6; 1.45 at tt). Logic bench drift cases across the
+       largest and smallest step of the tt table, with R right and 5 to 10 units off (row
+       ``logic_drift``). The model shows R of 38 at ss, over the 31 that ``r_carry`` holds, so the
+       ss drift is not covered (``lock_time`` stays pending).
+   * - 15
+     - Keepers held only the low level, so the dco duty fell by 0.11 degrees of quadrature a fine code.
+     - serious
+     - Tri-state keepers with both halves, spread over n1 and n3 with a pmos ratio set a node.
+     - dco bench rows ``dco_duty_low``, ``dco_duty_high``, ``dco_duty_code_step`` (0.051% a code at
+       tt, 0.097% at ss in a points run, which misses the 0.07% row).
+   * - 16
+     - Fine-fine units only pulled down, and their step was measured at the wrong code and spread
+       fivefold.
+     - serious
+     - 64 tri-state units with both halves on the stage from n1 to n2, swept at the 525 MHz code.
+     - dco bench rows ``finefine_step`` and ``finefine_step_spread`` (1.17 at tt).
+   * - 17
+     - The kick crossed into the ``q4`` domain through a synchroniser and raced the next ``ref``
+       edge at N = 14.
+     - serious
+     - The kick is timed by the prescaler position and lasts at most P - 1 ``q4`` cycles.
+     - Filter bench cases ``kick_window_n14/15/21`` pass. The logic bench's kick-window cases
+       around the model are listed misses: a kick of P - 1 cycles from position 1 still overlaps
+       the next ``ref`` edge by about one oscillator cycle.
+   * - 18
+     - A 48-cycle ``q4`` count missed 3.5 to 4% errors at N = 14 and never saw S.
+     - serious
+     - A 64-cycle count of CK divided by four against 8N, about 1.5%.
+     - Logic bench frequency jumps at N = 14 and 21 and a divider at 20 or 22 from reset pass. A
+       divider that slips to 20 or 22 while locked keeps lock; that case is a listed miss.
+   * - 19
+     - Nothing recovered the loop before lock after a ``ref`` gap.
+     - serious
+     - A long run of equal decisions before lock returns to the first acquisition stage.
+     - Logic bench and filter bench reference-gap cases.
+   * - 20
+     - The closed transistor run started 0.5 to 1 ps of period off, and its right-sign test passed
+       a loop with no correction about half the time.
+     - serious
+     - Start from the deck's own slope at the second acquisition stage with a step of about 3
+       units; ``locked`` needs two sign changes and a swing inside the kick's bound.
+     - Loop bench at every corner; unit tests of the judgement (``meas/tests/test_lock.cpp``:
+       drift with noise, no correction, converging, diverging, each in both signs).
+   * - 21
+     - The settling run's oscillator was a straight line through four points.
+     - serious
+     - Least-squares fits to the band's fine and fine-fine sweeps around the start code.
+     - Loop bench settling run (row ``loop_settle_held``).
+   * - 22
+     - The clock bench drew no mismatch and held each trial 60 ns.
+     - serious
+     - MOS, rppd and cmim mismatch, 10 samples a corner; trials of three reference cycles;
+       ``duty_trim`` run through d_cosim for the nominal codes.
+     - Clock bench in the sign-off run (rows ``ck_duty``, ``quadrature``, ``clock_search_window``).
+   * - 23
+     - The phase measurement accepted a second clock at twice the rate.
+     - serious
+     - ``phase`` fails unless each period of the first clock holds exactly one edge of the second.
+     - ``meas/tests/test_clock.cpp`` with the second clock at twice and half the rate.
+   * - 24
+     - The settling run checked neither its own length nor lock after 24 cycles.
+     - moderate
+     - The run's trace is scanned for its full length and lock must hold to the end.
+     - ``strobe-meas lock settle`` and its unit test on a cut trace; row ``loop_settle_held``.
+   * - 25
+     - The package and 105 pF resonated at 491 MHz with a Q of 6, and the logic drew no current.
+     - moderate
+     - A damping branch of the kit's resistor in series with part of the decoupling, and the
+       logic's estimated current in the deck.
+     - Loop bench at N = 21. The supply-ripple run at N = 19 and 20 is not built.
+   * - 26
+     - The check took about 20,000 CPU seconds, with six ngspice a dco corner on top of signoff's
+       own parallel benches.
+     - moderate
+     - One ngspice at a time a bench, three-cycle holds and cubic crossings, one point run in the
+       loop bench, CPU from process accounting.
+     - The test command prints its own time and the README gives CPU a bench. The dco bench still
+       costs over an hour a corner, so the 45-minute aim is missed (listed in ``signoff/pending``).
+   * - 27
+     - One R a transition still left a residue of a unit, enough to drop lock at N = 21.
+     - serious
+     - Each carry is a ramp of the new fine code and the base change, dithered over 512 reference
+       cycles, and R is learned after it.
+     - Filter bench ``r_off`` and logic bench drift cases with R 5 to 10 units off.
+   * - 28
+     - Repeating the trim search in lock stepped DQS90 by the comparator offset.
+     - serious
+     - The search runs in acquisition only, and ``dtrim`` is held in lock.
+     - Filter bench ``trim_in_loop``; dco bench duty rows across the fine tier; clock bench.
+   * - 29
+     - Under tracking gains no step could both stand above the deck's drift and come back in ten
+       cycles.
+     - serious
+     - The closed run starts at the second acquisition stage (register ``ovr_stage``).
+     - Loop bench rows ``loop_sign_changes`` and ``loop_bound_margin``; judgement unit tests with
+       a dead loop.
+   * - 30
+     - A full trim search at three cycles a trial cost 500 to 1,500 CPU seconds a sample.
+     - serious
+     - The nominal code comes from ``duty_trim`` once a corner (``make clock-codes``), and each
+       mismatch sample searches in the deck over a window around it.
+     - Clock bench CPU a sample, printed as ``clock.cpu_s`` and in the README.
+   * - 31
+     - A pinned zone of 8 codes raised ``cal_fail`` for a reachable target midway between bands.
+     - serious
+     - Pinned within 3 codes; a retry only for an unreachable target.
+     - Logic bench ``midway_n18`` (locks, no ``cal_fail``) and unreachable N above and below.
+       Acquisition within 150 cycles is not met in the model at ss (``lock_time``).
+   * - 32
+     - A count of ``fb`` saw neither S nor P.
+     - moderate
+     - Count CK divided by four, a fixed division of the oscillator.
+     - Logic bench divider at 20 or 22 from reset; filter bench ``wrong_s``.
