@@ -32,6 +32,13 @@ Every command prints `name = number` lines, except `edges` and `steps`. The thre
 | `count FILE REF CLK [--from T] [--to T]` | `count_min`, `count_max`, `periods` | rising CLK edges in [ref_i, ref_i+1) for each pair of rising REF edges in the window |
 | `spur FILE COL --fref F [--from T] [--to T]` | `spur_dbc`, `subspur_dbc`, `subspur_mhz`, `ref_periods` | phase modulation line at fref, and the largest line at m fref / M for m = 1 .. M-1 |
 | `dco-figures TABLE.csv` | the dco figures below | from the dco code table |
+| `dco-segments FILE COL SEGMENTS` | rows `k period_s duty_pct cycles` | one row a held code; SEGMENTS holds a `start stop` window a line, and crossings are found through a cubic in time |
+| `ring-period WAVE --from T --to T` | `period_s`, `origin_s` | free-running period of the ring from a least-squares fit to its crossings |
+| `isf WAVE KICKS.csv ISF.csv --from T --to T` | `period_s`, `isf_points`, `isf_peak_rad_per_c` | impulse sensitivity of each kicked node and phase from the edge shifts that the kicks leave, fitted by least squares; written to ISF.csv |
+| `phase-noise ISF.csv NOISE.csv --carrier F --low F --high F` | `pn_white_dbc_hz2`, `pn_flicker_dbc_hz3`, `pn_1mhz_dbc`, `flicker_corner_hz`, `free_running_jitter_estimate_ps`, and the white and flicker parts by device type | phase noise of the free-running ring from the ISF and the device noise at the cycle's bias points, an estimate |
+| `lock closed ERRORS --kick-ps K --drift-ps D` | `locked`, `sign_changes`, `swing_ps`, `bound_ps` | closed transistor run: locked is 1 when the phase error changes sign at least twice (with 2 ps of hysteresis) and never leaves 2 (K + abs(D)) |
+| `lock settle TRACE --cycles C --hold H` | `lock_cycle`, `held`, `cycles`, `complete`, `drops` | settling run: held is 1 only when every cycle up to C is traced one reference period apart and lock, once risen, holds at least H cycles and to the end |
+| `lock compare DECK MODEL` | `step_error_pct`, `difference_ps`, `response_ps`, `window` | model agreement: both trajectories averaged over one limit-cycle period of the deck, each against its own settled value, largest difference as a share of the deck's response |
 
 All options take plain numbers (`25e6`, not `25meg`). `phase` searches B over the whole file, so an edge of A near the end of the window still finds its B edge. An edge of A with no B edge after it in the file is left out.
 
