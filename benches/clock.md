@@ -13,7 +13,7 @@ We use two forms of the search.
 
 The windows are centred per sample because a window around the nominal code alone must hold ±4σ of comparator offset. With the clock stopped the offset of 10 samples at ff had σ = 8.5 mV, which is 2.5 codes at 3.36 mV a code, so that window would need 32 codes (10 trials, about 390 CPU seconds a sample at ff). A flip found on an end of its window may lie outside it, so the search then follows it outward one code a trial, for at most 4 trials. A flip counts in `window_edges` unless its own code was seen low and the code above it high, and the row `clock_search_window` holds that count at 0.
 
-The running detector moves the flips by less than the stopped-clock offset predicts. In the first two samples at tt, with windows centred on the whole offset, the flips lay 1.5 and 2 codes either side of their midpoint for offsets of 13.5 and 16.5 mV, 0.48 and 0.53 of the prediction at 4.36 mV a code, and the windows are centred on one half of it since (`OFFSET_SHARE`). A line through the flip separations of all 10 samples gives 0.67 at tt and 0.66 at ff, which the window ends absorb. The cause is not known yet.
+The running detector moves the flips by less than the stopped-clock offset predicts. In the first two samples at tt, with windows centred on the whole offset, the flips lay 1.5 and 2 codes either side of their midpoint for offsets of 13.5 and 16.5 mV, 0.48 and 0.53 of the prediction at 4.36 mV a code, and the windows are centred on one half of it since (`OFFSET_SHARE`). A line through the flip separations of all 10 samples gives 0.67 at tt, 0.69 at ss and 0.66 at ff, which the window ends absorb. The cause is not known yet.
 
 With `CLOCK_SEARCH=logic` the bench instead closes duty_trim (through build/cosim/trim.inc) around the same deck, runs its full search from each input duty and measures the trimmed clock after `done`. This takes 2.54 us of simulation for each duty.
 
@@ -44,13 +44,15 @@ Mismatch samples, given as mean, sigma and the mean minus and plus 3 sigma.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| CK duty before trim (%) | 49.936, 0.087, 49.68 to 50.20 | SS_RAW | 49.931, 0.063, 49.74 to 50.12 |
-| CK duty after trim (%) | 49.933, 0.086, 49.67 to 50.19 | SS_DUTY | 49.929, 0.063, 49.74 to 50.12 |
-| quadrature error before trim (°) | -12.41, 0.48, -13.86 to -10.96 | SS_QRAW | -10.16, 0.37, -11.28 to -9.04 |
-| quadrature error after trim (°) | -0.006, 0.393, -1.18 to 1.17 | SS_QUAD | -0.012, 0.469, -1.42 to 1.40 |
-| trim codes found | 26 to 28 | SS_TRIM | 36 to 39 |
-| comparator offset, clock stopped (mV) | 6.0, 8.8 | SS_OFF | 5.9, 8.7 |
-| flips not bracketed | 0 | SS_EDGE | 0 |
-| CPU a sample (s) | 244 (210 to 273) | SS_CPU | 273 (239 to 311) |
+| CK duty before trim (%) | 49.936, 0.087, 49.68 to 50.20 | 49.722, 0.121, 49.36 to 50.08 | 49.931, 0.063, 49.74 to 50.12 |
+| CK duty after trim (%) | 49.933, 0.086, 49.67 to 50.19 | 49.717, 0.121, 49.36 to 50.08 | 49.929, 0.063, 49.74 to 50.12 |
+| quadrature error before trim (°) | -12.41, 0.48, -13.86 to -10.96 | -18.87, 0.64, -20.78 to -16.96 | -10.16, 0.37, -11.28 to -9.04 |
+| quadrature error after trim (°) | -0.006, 0.393, -1.18 to 1.17 | -0.343, 0.577, -2.07 to 1.39 | -0.012, 0.469, -1.42 to 1.40 |
+| trim codes found | 26 to 28 | 26 to 28 | 36 to 39 |
+| comparator offset, clock stopped (mV) | 6.0, 8.8 | 6.0, 8.7 | 5.9, 8.7 |
+| flips not bracketed | 0 | 0 | 0 |
+| CPU a sample (s) | 244 (210 to 273) | 191 (159 to 233) | 273 (239 to 311) |
 
-The limits are 48.5 to 51.5% for the trimmed duty and ±2° for the quadrature error, so both are met at every corner run. The stretch of ±1° is missed at tt and ff.
+The limits are 48.5 to 51.5% for the trimmed duty and ±2° for the quadrature error. The duty is met at every corner. The quadrature error is met at tt and ff and missed at ss, where its mean minus 3 sigma is -2.07° (see doc/failures/clock-quadrature-ss.md). The stretch of ±1° is missed at every corner.
+
+duty_trim itself, closed through d_cosim around the same deck on nominal devices at tt from 44% (`CLOCK_SEARCH=logic CLOCK_DUTIES=44`, 606 CPU seconds), found flips 27 and 27 and set trim 28, the same codes as the nominal search in the deck. Its trimmed clock read -0.07° against 0.50° in the nominal run. That run measures with a 40 ps maximum step and `xtrtol=7`, where the measurement runs use 10 ps, and the difference has not been looked into.
