@@ -370,7 +370,9 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None)
         "set xtrtol=7",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option method=trap",
+        # A disabled tri-state unit leaves its inner nodes to leakage, and at tt the whole deck's
+        # operating point then fails every gmin and source step; 1 TOhm to ground settles them.
+        "option method=trap rshunt=1e12",
         f"tran 2p {stop_ps:.0f}p 0 {MAX_STEP_PS:.0f}p",
         f"wrdata {wave} v(ref) v(fb) v(early) v(q4) v(en) v(restart) v(lock) v(xtop.dco_out) v(ck) v(dqs90) "
         "v(ref_source) i(vsupply)",
