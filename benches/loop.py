@@ -370,9 +370,7 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None)
         "set xtrtol=7",
         "set wr_singlescale",
         "set wr_vecnames",
-        # A disabled tri-state unit leaves its inner nodes to leakage, and at tt the whole deck's
-        # operating point then fails every gmin and source step; 1 TOhm to ground settles them.
-        "option method=trap rshunt=1e12",
+        "option method=trap" + (" rshunt=1e12" if env.get("shunt") else ""),
         f"tran 2p {stop_ps:.0f}p 0 {MAX_STEP_PS:.0f}p",
         f"wrdata {wave} v(ref) v(fb) v(early) v(q4) v(en) v(restart) v(lock) v(xtop.dco_out) v(ck) v(dqs90) "
         "v(ref_source) i(vsupply)",
@@ -384,7 +382,19 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None)
     deck = os.path.join(folder, "deck.sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    log, cpu = run(["ngspice", "-b", deck], folder, os.path.join(folder, "ngspice.log"))
+    try:
+        log, cpu = run(["ngspice", "-b", deck], folder, os.path.join(folder, "ngspice.log"))
+    except BenchError:
+        # A disabled tri-state unit leaves its inner nodes to leakage, and at tt the whole deck's
+        # operating point can fail every gmin and source step. From then on every deck of the
+        # corner carries 1 TOhm from each node to ground, so the runs that are compared still match.
+        with open(os.path.join(folder, "ngspice.log"), errors="replace") as handle:
+            failed_op = "operating point could not be simulated" in handle.read()
+        if env.get("shunt") or not failed_op:
+            raise
+        env["shunt"] = True
+        print("op_shunt = 1", flush=True)
+        return transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window)
     for bad in ("Error", "error:", "aborted", "Timestep too small", "time reversal"):
         if bad in log:
             raise BenchError(f"{name}: ngspice reported '{bad}', see {folder}/ngspice.log")

@@ -1,13 +1,13 @@
 # abbey-strobe
 
-abbey-strobe is the clock IP of a DDR PHY on IHP SG13G2 at 1.2 V. An all-digital PLL multiplies a 25 MHz reference by N = 14 to 21 into a 350 to 525 MHz ring oscillator with three tiers of tuning, and a master-slave divide-by-2 gives CK and the quarter-cycle DQS90 at 175 to 262.5 MHz. Every analog block is a hand-written ngspice subcircuit on the PDK's devices, the loop logic is SystemVerilog, and the measurements are C++.
+abbey-strobe is the clock IP of a DDR PHY on IHP SG13G2 at 1.2 V. An all-digital PLL multiplies a 25 MHz reference by N = 14 to 21 into a 350 to 525 MHz ring oscillator with three tiers of tuning, and a master-slave divide-by-2 gives CK and the quarter-cycle DQS90 at 175 to 262.5 MHz. Every analog block is a hand-written ngspice subcircuit on the PDK's devices, the loop logic is SystemVerilog, and the loop model and the measurements are C++.
 
 ```
  ref 25 MHz ──► bbpd ──early──► ┌──────────────────────────┐
-        ▲                       │ pll_ctrl (SystemVerilog) │
-        │ fb = fdco/N           │ override start-up,       │──► lock
-        │                       │ BB PI filter, lock       │
-  prescaler ◄─ p s cal restart ─│                          │
+        ▲                       │ pll_ctrl (SystemVerilog) │◄── sclk sdi csb
+        │ fb = fdco/N           │ sequencer, band search,  │──► sdo lock cal_fail
+        │                       │ FLL, BB PI filter, lock, │
+  prescaler ◄─ p s cal restart ─│ duty trim, registers     │◄── ck_mon (CK)
    │   ▲  └── q4 ──────────────►└──────────────────────────┘
    │   │                          │band  │fine   │ffine  │dtrim dchop
    │   dco ◄──────────────────────┴──────┴───────┘       ▼
@@ -16,75 +16,61 @@ abbey-strobe is the clock IP of a DDR PHY on IHP SG13G2 at 1.2 V. An all-digital
 
 ## Blocks
 
-| Block | File | Transistors | Design |
+| Block | File | MOS | Design |
 |---|---|---|---|
-| dco | circuits/dco.sp | 493 | enable NAND and 4 inverters, 16 NAND-NAND mux cells (one-hot band), 63 switched keepers in a fixed permutation (fine), 64 enabled pull-down units (fine-fine, n of 64) |
+| dco | circuits/dco.sp | 938 | enable NAND and 4 inverters, 16 NAND-NAND mux cells (one-hot band, cell 15 faster), 63 tri-state keepers on n1 and n3 in a fixed permutation with a taper of 0.96 a code (fine), 64 tri-state units with both halves on the stage from n1 to n2 (fine-fine, n of 64) |
 | prescaler | circuits/prescaler.sp | 213 | TSPC 4/5 stage, static 2-bit swallow counter and 3-bit program counter, `cal` and `restart` |
 | bbpd | circuits/bbpd.sp | 56 | NAND arbiter with a capture latch, retimed on the falling `ref` edge |
 | dcc | circuits/dcc.sp | 121 | two trim stages of 7-bit two's-complement legs, pair generator, two-section RC detector of rppd and cmim, chopped StrongARM comparator |
 | div2 | circuits/div2.sp | 26 | C2MOS master-slave toggle on the matched pair, CK from the slave, DQS90 from the inverted master |
 | ckbuf | circuits/ckbuf.sp | 16 | two identical chains into the PHY tree load |
-| pll_top | circuits/pll_top.sp | | the wiring above, wire loads between blocks and 105 pF of MIM decoupling |
+| pll_top | circuits/pll_top.sp | | the wiring above, wire loads between blocks, and 105 pF of MIM decoupling behind 3.1 Ω of rsil to damp the package resonance |
 
-The loop logic `pll_ctrl` (rtl/) holds the override start-up, the bang-bang PI filter with staged gains, and lock and loss-of-lock detection. The searches, the serial registers and the duty trim search come next; see rtl/README.md.
+The logic `pll_ctrl` (rtl/) starts the ring, searches the band on `q4` counts, sets the fine code with an FLL, hands over with `restart`, runs the bang-bang PI filter on the fine and fine-fine codes with staged gains and ramped carries, trims the duty of the clock path during acquisition, and reports lock. Its registers are written through a serial port. rtl/README.md holds the modules, the register map and the start-up sequence.
 
 Polarity of the duty trim: a positive `dtrim` raises the duty of the dcc's `outp`, and `dcc_dec` = 1 means the duty of `outp` is above 50% in both chop states.
 
+The loop model (model/) is the Verilated `pll_ctrl` clocked by an event-driven C++ loop that steps the oscillator from the dco points of the same corner, counts through the prescaler with its measured delays, and takes the bbpd decision with the measured offset and aperture. The same model closes the self-checking logic bench (tb/logic/) and the loop bench's comparison run.
+
 ## Results
 
-Every figure is on the schematic, with junction areas and estimated wire loads. None is extracted yet, and none comes from the loop model, which is not built yet.
+RESULTS_TABLE
 
-| Row | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| lowest oscillator frequency | ≤ 332 MHz | 155.2 | 110.3 | 212.4 | dco bench, clean-clone run of `make check` |
-| highest oscillator frequency | ≥ 551 MHz | 849.6 | 598.7 | 1163.9 | same |
-| smallest band overlap | ≥ 0 MHz | 6.48 | 2.74 | 9.85 | same |
-| fine and fine-fine reversals | 0 | 0, 0 | 0, 0 | 0, 0 | same |
-| fine span | ≥ 1.3 coarse steps | 1.654 | 1.385 | 1.705 | same |
-| fine-fine span | ≥ 1.5 fine steps | 1.627 | 1.532 | 1.997 | same |
-| largest fine-fine step at 525 MHz | ≤ 1 ps | 0.432 | 0.463 | 0.510 | same |
-| duty at the dco output | plan: 44 to 56% | 46.10 | 46.53 | 46.08 | same |
-| bands for 350 and 525 MHz | | 11, 14 | 13, 15 | 7, 11 | same |
-| dco bench CPU time | | 4452 s | 4281 s | 4807 s | same |
-| locked, split form | 1 (`lock_typical` at tt, `lock` at every corner) | 1 | 1 | 0 | loop bench, `signoff sim` outside CI |
-| settling run: lock rose at reference cycle, held 24 cycles | | 144, yes | 121, yes | 102, yes | same, behavioural settling run |
-| closed transistor run: oscillator cycles per reference and per fb period | 21 | 21, 21 | 21, 21 | 21, 21 | same, closed transistor run |
-| closed transistor run: phase error first, last, largest | within 180 ps | 3.4, -93.8, 93.8 ps | 10.8, -54.3, 54.3 ps | -6.0, -267.9, 267.9 ps | same |
-| reference spur on CK | ≤ -35 dBc | -66.6 | -60.0 | -65.3 | same |
-| largest sub-reference spur on CK | | -51.4 | -51.4 | -48.4 | same |
-| supply power at 525 MHz, buffers included | ≤ 70 mW at tt | 3.44 | 3.14 | 3.92 | same |
-| CPU time of the closed transistor run a reference cycle | | 109 s | 99 s | 134 s | same, on a loaded machine |
-| prescaler count, restart and q4 errors (N = 14 to 21, clock 20% above band 15) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | `signoff sim` of the prescaler bench |
-| bbpd wrong decisions at ±5 ps | 0 | 0 | 0 | 0 | `signoff sim` of the bbpd bench |
-| bbpd offset, nominal devices | | 1.02 ps | 1.46 ps | 0.82 ps | same |
-| dcc correction at 350 MHz, weaker side | ≥ 6% | 11.07 | 14.58 | 8.12 | `signoff sim` of the dcc bench |
-| dcc decision for 45% and 55% input, both chop states | 0 and 1 | right | right | right | same |
-| div2 quadrature error from a 50% input | ±0.5° | 0.19 | 0.30 | 0.13 | `signoff sim` of the div2 bench |
-| CK duty and quadrature after trim, 10 mismatch samples | 48.5 to 51.5%, ±2° | pending | pending | pending | the clock bench is not in the sign-off run yet |
-| filter bench failures, reset unknowns | 0, 0 | 0, 0 | | | `make logic` (Icarus) |
-| lock time, bandwidth, random jitter, model agreement | | pending | pending | pending | the loop model is not built yet |
+Every figure is on the schematic, with junction areas and estimated wire loads, or from the model where the row says so. None is extracted yet. Jitter and phase noise are estimates from the oscillator's impulse sensitivity and `.noise`, because ngspice's devices are silent in transient.
 
-The closed loop is judged in the split form. A whole transistor deck of the loop runs at about 110 CPU seconds a reference cycle at tt, so 100 cycles would take far more than 30 minutes a corner. The loop bench therefore makes these runs at each corner, and each figure names its run:
+The closed loop is judged in the split form, because a whole transistor deck costs about 85 CPU seconds a reference cycle. The loop bench makes these runs at each corner, and each figure names its run:
 
-1. Short oscillator runs on the dco alone find the band and codes for 525 MHz and the fine and fine-fine steps.
-2. An open transistor run of the whole deck holds that code through reset, load, one open cycle and `restart`, and measures the deck's own period, the restart latency and the clock-to-fb delay.
-3. The settling run closes pll_ctrl (through d_cosim) around a behavioural oscillator and prescaler whose table is shifted to the deck's own period. It starts from the acquisition state with a 1% frequency offset and 200 ps on the reference, and must raise lock and hold it for 24 cycles.
-4. A closed transistor run starts in tracking at the settled code, with the reference placed 20 ps after the predicted fb edge. Over its ten closed reference cycles each reference period must hold N oscillator cycles and each fb period N, and the phase error must stay within 180 ps and either swing about zero or drift ever more slowly back toward it, which a correction of the wrong sign cannot do. Spur, sub-spur and power come from this run.
+1. Oscillator points on the dco alone give the band and fine code for 525 MHz and the fine and fine-fine sweeps around it.
+2. Short open transistor runs of the whole deck measure the deck's own period and its local slope at two fine-fine counts around the start code.
+3. The settling run closes `pll_ctrl` (through d_cosim) around an oscillator fitted by least squares to those sweeps. It starts in acquisition with a 1% frequency offset and 200 ps on the reference, runs all of its 200 cycles, and must hold lock from its rise to the end.
+4. The closed transistor run starts at the second acquisition stage (`ovr_stage` = 2) with the integral 3 fine-fine units off the deck's settled count. `locked` is 1 only when both this run and the settling run pass.
+5. The model runs the same start, and `step_error_pct` compares the two phase-error trajectories, each averaged over one limit-cycle period and taken against its own settled value.
 
-`locked` is 1 only when both the settling run and the closed transistor run pass.
+The bound of the closed run follows from the kick. At the second stage each decision moves 16 fine-fine units for 2 `q4` cycles, so the kick is θp = 4·2·ΔP16, where ΔP16 is the period change of 16 units from the bench's own sweep. Uncorrected, the 3-unit offset drifts the phase by D = N·3·u a cycle, where u is the deck's own unit. A decision acts one cycle late, so once the error crosses zero it can run on for two cycles, and it peaks at 2(θp + |D|). With one more unit in D for the integral's own steps and the deck's residual drift, the bound is B = 2(θp + N(|Δn| + 1)u). `locked` needs |e| ≤ B at every reference edge and at least two sign changes, counted with 2 ps of hysteresis. A loop with no correction leaves B within the run and crosses zero at most once. The judgement (`strobe-meas lock`) has unit tests on made-up sequences: drift with noise, no correction, converging and diverging, each in both signs.
 
-Tuning curves and the settling of the loop at tt are plotted in doc/plots/. Design failures met on the way, each with its cause and fix, are in doc/failures/, and the review of the plan is in doc/design_review.rst.
+Crossing runs of each block's shortest bench (slow and cold, fast and hot at low supply, and passives against transistors) are in doc/crossings.md. They run outside CI, and every block held its rows.
+
+## Cost of the check
+
+CPU_TABLE
+
+CPU is user and system time of the bench and its children from the process accounting, one core a bench and corner, as signoff runs them. `make check` prints its own wall time.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make loop` | the closed loop on transistors at `CORNER=tt` and `N=21` by default (split form, see Results) |
-| `make check` | the test command: builds the measurement tool and the logic link, runs the unit tests, runs `signoff run signoff/pll.toml` whole, and prints `signoff/pending` and the total time |
-| `make dco CORNER=ff` | the oscillator bench at one corner, leaving its code table in `build/tables/` |
+| `make check` | the test command: builds the measurement tool, the logic link and the model, runs the unit tests, runs `signoff run signoff/pll.toml` whole, and prints `signoff/pending` and the total time |
+| `make loop CORNER=ss N=21` | the loop bench at one corner (split form, see Results) |
+| `make dco CORNER=ff` | the oscillator bench at one corner, leaving its code table in `build/tables/` for the model |
+| `make model N=18 STEP=19` | the model bench at `CORNER` (tt by default), recorded in `build/model/result_CORNER.txt`; with `STEP` it also steps N from 18 to 19 in lock and records the response in `build/model/step_*` |
+| `make logic` | the Verilator lint, the stock Yosys reader, the filter, reset and trim benches in Icarus, and the logic bench around the model |
+| `make clock CORNER=ss`, `make clock-codes` | the clock bench's mismatch samples at one corner; the full trim search on nominal devices that writes benches/clock_codes.csv |
 | `make tables` | the gm/ID and gate-delay sweeps that size the circuits |
-| `make logic` | the filter bench and the reset test of the logic in Icarus |
+| `make layout`, `make datasheet` | not built yet |
 
 The checks are judged by `signoff`, a sign-off tool that the project needs and does not contain. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints together with every row and part that is not built yet.
 
 The machine must have ngspice 45 with the OSDI models of the PDK, Icarus Verilog, Verilator, Yosys, CMake and a C++17 compiler, and the IHP SG13G2 PDK under `PDK_ROOT`. `.ci/run` installs the Debian packages it needs and then runs `make check`.
+
+Design failures met on the way, each with its cause and fix, are in doc/failures/. The review of the plan is in doc/design_review.rst, the plots in doc/plots/, and the notes of each part beside it: rtl/README.md, model/README.md, tb/logic/README.md, benches/clock.md, meas/README.md.
