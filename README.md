@@ -34,7 +34,51 @@ The loop model (model/) is the Verilated `pll_ctrl` clocked by an event-driven C
 
 ## Results
 
-RESULTS_TABLE
+Figures come from one clean-clone run of `make check` (the sign-off run at tt, ss and ff), except the loop bench at tt, whose deck failed its operating point in that run and was run again by `signoff sim signoff/pll.toml loop --corner tt` after the fix (1 TΩ shunts once an operating point fails). "Schematic" means transistor benches on the schematic; "split loop" the loop bench's runs; "model" the C++ loop model with block figures measured at that corner.
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| lowest oscillator frequency | ≤ 332 MHz | 160.9 | 112.8 | 220.3 | schematic, dco bench |
+| highest oscillator frequency | ≥ 551 MHz | 1014.1 | 711.2 | 1396.7 | same |
+| highest frequency, room for 20% extraction loss (project row) | ≥ 690 MHz | 1014.1 | 711.2 | 1396.7 | same |
+| smallest band overlap | ≥ 0 MHz | 6.33 | 4.14 | 9.68 | same |
+| fine reversals | 0 | 0 | 0 | 0 | same |
+| fine-fine reversals | 0 | **25** | 0 | **20** | same, all in the 350 MHz band (see doc/failures/dco-bench-step.md) |
+| fine span | ≥ 1.3 coarse steps | 1.576 | 1.540 | 1.641 | same |
+| fine-fine span | ≥ 1.5 fine steps | 2.614 | 2.857 | **1.362** | same |
+| largest fine-fine step at 525 MHz | ≤ 1 ps | 0.590 | 0.729 | 0.791 | same |
+| dco duty over the fine tier (project rows) | 44 to 56% | 46.44 to 47.17 | 44.85 to 47.04 | 46.08 to 46.61 | same |
+| largest duty change a fine code (project row) | ≤ 0.07% | 0.049 | **0.097** | **0.107** | same |
+| largest over smallest fine step (project row) | ≤ 1.6 | 1.592 | 1.485 | **3.856** | same |
+| fine-fine span over the largest fine step (project row) | ≥ 2.5 | 2.614 | 2.857 | **1.362** | same |
+| largest fine-fine step over their mean (project row) | ≤ 2 | 1.705 | 1.219 | **2.464** | same |
+| bands for 350 and 525 MHz | | 10, 13 | 13, 15 | 6, 11 | same |
+| CK duty after trim, 10 samples, mean ± 3σ | 48.5 to 51.5% | 49.67 to 50.19 | 49.36 to 50.08 | 49.74 to 50.12 | schematic with mismatch, clock bench |
+| CK duty before trim, mean ± 3σ | printed | 49.68 to 50.20 | 49.36 to 50.08 | 49.74 to 50.12 | same |
+| CK to DQS90 error after trim, mean ± 3σ | ±2° | -1.18 to 1.17 | **-2.07** to 1.39 | -1.42 to 1.40 | same |
+| CK to DQS90 error before trim, mean | | -12.4° | -18.9° | -10.2° | same |
+| locked, split form | 1 | **0** | 1 | 1 | split loop, N = 21 |
+| settling run: lock at cycle, held to cycle 200 | | 171, yes | 94, yes | 101, yes | same, settling run |
+| closed transistor run: sign changes, swing against bound | ≥ 2, within | 2, **298.4** of 152.2 ps | 3, 128.8 of 245.9 ps | 4, 123.1 of 149.3 ps | same, closed run |
+| reference spur on CK | ≤ -35 dBc | -48.3 | -57.9 | -60.4 | same |
+| largest sub-reference spur on CK | | -29.8 | -36.5 | -39.7 | same |
+| supply power at 525 MHz, buffers included | ≤ 70 mW at tt | 4.21 | 3.86 | 4.76 | same |
+| model against transistors, step response | ≤ 20% | **69.9** | **20.2** | **115.7** | split loop and model |
+| lock time from reset, worst N | ≤ 20 µs | **39.91** | **39.91** | **20.77** | model (tt with the phase-noise estimate, ss and ff without) |
+| jitter-transfer bandwidth, worst N | ≤ 2.5 MHz | not measured | **5.98** | **6.08** | model |
+| random jitter of CK, 10 kHz to 12.5 MHz | ≤ 15 ps | not measured | | | model, tt |
+| noiseless limit cycle of CK (not random jitter) | | 3.03 ps | 9.30 ps | 9.06 ps | model |
+| oscillator phase noise at the 525 MHz code, white and flicker | | 16.4 dBc·Hz², 79.7 dBc·Hz³ | | | estimate from the ISF and `.noise`, schematic, inside the model bench |
+| logic bench failures, cases, cal_fail raised | 0, ≥ 9, 1 | **8**, 35, 1 | | | logic bench around the model, tables of every corner |
+| worst lock time from reset in the logic bench | ≤ 20 µs | 16.69 | | | same |
+| reset unknowns, filter, trim and lint failures | 0 | 0, 0, 0, 0 | | | Icarus, Verilator and Yosys (`make logic`) |
+| prescaler count, restart and q4 errors | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, prescaler bench |
+| bbpd wrong decisions at ±5 ps, offset | 0 | 0, 1.02 ps | 0, 1.46 ps | 0, 0.82 ps | schematic, bbpd bench |
+| dcc correction at 350 MHz, weaker side | ≥ 6% | 11.07 | 14.58 | 8.12 | schematic, dcc bench |
+| div2 quadrature error from a 50% input | ±0.5° | 0.19 | 0.30 | 0.13 | schematic, div2 bench |
+| faults caught (bbpd latch phase, frequency check sign, carry sign) | 3 of 3 | 3 | | | the sign-off run's fault check |
+
+Figures in bold miss their limit and are listed in signoff/pending with their reasons.
 
 Every figure is on the schematic, with junction areas and estimated wire loads, or from the model where the row says so. None is extracted yet. Jitter and phase noise are estimates from the oscillator's impulse sensitivity and `.noise`, because ngspice's devices are silent in transient.
 
@@ -52,7 +96,17 @@ Crossing runs of each block's shortest bench (slow and cold, fast and hot at low
 
 ## Cost of the check
 
-CPU_TABLE
+| Bench | tt | ss | ff | Notes |
+|---|---|---|---|---|
+| dco | 4171 s | 3954 s | 4341 s | three tiers in turn, sets the length of the run |
+| loop | 2653 s | 2668 s | 3106 s | of which the closed transistor run 1733 s at ss and 1833 s at ff |
+| model | 1161 s | 431 s | 1079 s | tt includes the phase-noise estimate |
+| clock, 10 samples | 2523 s | 2088 s | 2682 s | at most 288, 218 and 300 s a sample |
+| prescaler | 155 s | 221 s | 204 s | |
+| bbpd | 108 s | 97 s | 76 s | |
+| logic | 153 s | | | no corners; most of it builds the model |
+
+The whole clean-clone run of `.ci/run` took 81 minutes on 8 cores, against the 45 that the plan allows (listed in signoff/pending).
 
 CPU is user and system time of the bench and its children from the process accounting, one core a bench and corner, as signoff runs them. `make check` prints its own wall time.
 
