@@ -31,8 +31,9 @@ FREQUENCY_STEPS = 50
 # The fine tier takes 100 steps a cycle because at 50 the period of one held code wanders by about
 # 0.4 ps from hold to hold, which is too coarse for the ratio of the largest to the smallest fine step.
 FINE_STEPS = 100
-# The fine-fine tier takes 100 steps a cycle, not 200. At 100 a held code's period scatters by about
-# 0.03 ps, a tenth of the smallest fine-fine step, and 200 would take the bench past CI's time.
+# The fine-fine tier takes 100 steps a cycle, not 200, to keep the bench inside CI's time. At that
+# share of a 350 MHz cycle the step nears the edge time and held periods scatter by several ps there
+# (doc/failures/dco-bench-step.md); the 525 MHz band stays within a few tenths of a ps.
 FFINE_STEPS = 100
 
 
