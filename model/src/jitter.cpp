@@ -112,8 +112,9 @@ double edge_jitter(const std::vector<double>& edges_ps, double f_low_hz, double 
 
 double phase_noise_jitter_s(const PhaseNoise& noise, double f0_hz, double f_low_hz, double f_high_hz)
 {
-    double white = std::pow(10.0, noise.white_dbc_hz2 / 10);
-    double flicker = std::pow(10.0, noise.flicker_dbc_hz3 / 10);
+    PhaseNoise here = noise.at(f0_hz);
+    double white = std::pow(10.0, here.white_dbc_hz2 / 10);
+    double flicker = std::pow(10.0, here.flicker_dbc_hz3 / 10);
     double integral = white * (1 / f_low_hz - 1 / f_high_hz) +
                       flicker / 2 * (1 / (f_low_hz * f_low_hz) - 1 / (f_high_hz * f_high_hz));
     return std::sqrt(2 * integral) / (2 * M_PI * f0_hz);

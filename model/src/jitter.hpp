@@ -14,7 +14,8 @@ double band_rms(const std::vector<double>& x, double fs_hz, double f_low_hz, dou
 // least-squares line through them, and the sample rate is the mean edge rate.
 double edge_jitter(const std::vector<double>& edges_ps, double f_low_hz, double f_high_hz);
 
-// rms jitter in s of a phase-noise curve between f_low and f_high, sigma_phi^2 = 2 integral L(f) df.
+// rms jitter in s of a phase-noise curve, moved to f0, between f_low and f_high,
+// sigma_phi^2 = 2 integral L(f) df.
 double phase_noise_jitter_s(const PhaseNoise& noise, double f0_hz, double f_low_hz, double f_high_hz);
 
 // Least-squares tone a cos(2 pi f t) + b sin(2 pi f t) with a constant and a slope beside it

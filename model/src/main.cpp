@@ -475,7 +475,7 @@ int command_figures(const Options& options)
             double f0 = 1e12 / (ref_period_ps / jitter_n);
             std::printf("free_running_rj_ps = %.3f\n",
                         phase_noise_jitter_s(corner.noise, f0, jitter_low_hz, jitter_high_hz) * 1e12);
-            std::printf("period_jitter_ps = %.4f\n", PeriodNoise(corner.noise, 1e12 / f0, 1).white_sigma_ps());
+            std::printf("period_jitter_ps = %.4f\n", PeriodNoise(corner.noise, 1e12 / f0, 1).white_sigma_ps(1e12 / f0));
             seed = locking_seed(corner, jitter_n);
             if (seed == 0) {
                 std::printf("no lock in four runs with noise at N = %d, so rj_ps is not printed\n", jitter_n);

@@ -11,6 +11,16 @@ double PhaseNoise::l_dbc_hz(double offset_hz) const
     return 10 * std::log10(white + flicker);
 }
 
+PhaseNoise PhaseNoise::at(double f0_hz) const
+{
+    PhaseNoise moved = *this;
+    double shift_db = 20 * std::log10(f0_hz / estimate_hz);
+    moved.white_dbc_hz2 += shift_db;
+    moved.flicker_dbc_hz3 += shift_db;
+    moved.estimate_hz = f0_hz;
+    return moved;
+}
+
 PeriodNoise::PeriodNoise(const PhaseNoise& noise, double nominal_ps, unsigned seed)
     : on_(noise.on), random_(seed)
 {
@@ -18,14 +28,15 @@ PeriodNoise::PeriodNoise(const PhaseNoise& noise, double nominal_ps, unsigned se
         return;
     double f0 = 1e12 / nominal_ps;
 
-    // white frequency noise
+    // white period error, sigma^2 = L f^2 / f0^3 = kappa^2 T
     double white = std::pow(10.0, noise.white_dbc_hz2 / 10);
-    white_sigma_ps_ = std::sqrt(white / (f0 * f0 * f0)) * 1e12;
+    kappa_ = std::sqrt(white) / noise.estimate_hz;
 
-    // Flicker frequency noise, one-sided S_y(f) = h / f with h = 2 L f^3 / f0^2. A section of
-    // variance h ln(r) at each pole, poles a ratio r apart, sums to h / f between the poles.
+    // Flicker frequency noise, one-sided S_y(f) = h / f with h = 2 L f^3 / f0^2, the same at every
+    // frequency. A section of variance h ln(r) at each pole, poles a ratio r apart, sums to h / f
+    // between the poles.
     double flicker = std::pow(10.0, noise.flicker_dbc_hz3 / 10);
-    double h = 2 * flicker / (f0 * f0);
+    double h = 2 * flicker / (noise.estimate_hz * noise.estimate_hz);
     double ratio = std::sqrt(10.0);
     for (double pole = lowest_hz; pole <= highest_hz * 1.0001; pole *= ratio) {
         double rho = std::exp(-2 * M_PI * pole / f0);
@@ -39,6 +50,11 @@ PeriodNoise::PeriodNoise(const PhaseNoise& noise, double nominal_ps, unsigned se
         state_[i] = gain_[i] / std::sqrt(1 - pole_[i] * pole_[i]) * normal_(random_);
 }
 
+double PeriodNoise::white_sigma_ps(double period_ps) const
+{
+    return kappa_ * std::sqrt(period_ps * 1e-12) * 1e12;
+}
+
 double PeriodNoise::next_ps(double period_ps)
 {
     if (!on_)
@@ -49,7 +65,7 @@ double PeriodNoise::next_ps(double period_ps)
         y += state_[i];
     }
     // a faster ring has a shorter period
-    return white_sigma_ps_ * normal_(random_) - y * period_ps;
+    return white_sigma_ps(period_ps) * normal_(random_) - y * period_ps;
 }
 
 }  // namespace model
