@@ -22,18 +22,35 @@ module lock_detect (
 );
 
   logic [5:0] window, toggles;
+  logic [5:0] run_last;                  // run_next at the previous decision
+  logic       long_last;                 // the run before this one exceeded lol_run
+  logic       long_pair, too_long;
+
+  // The oscillator noise alone gives runs of 40 decisions at the specification's bandwidth,
+  // so one long run is no loss of lock. A phase that slips keeps every run long, so two long
+  // runs in a row drop lock, and so does a run twice lol_run long or one that fills the count.
+  assign long_pair = long_last && run_next > lol_run;
+  assign too_long  = {1'b0, run_next} > {lol_run, 1'b0} || run_next == 6'd63;
 
   always_ff @(posedge ref_clk or negedge rstb)
     if (!rstb) begin
-      window  <= '0;
-      toggles <= '0;
-      lock    <= 1'b0;
+      window    <= '0;
+      toggles   <= '0;
+      lock      <= 1'b0;
+      run_last  <= '0;
+      long_last <= 1'b0;
     end else begin
       if (clear) begin
-        window  <= '0;
-        toggles <= '0;
-        lock    <= 1'b0;
+        window    <= '0;
+        toggles   <= '0;
+        lock      <= 1'b0;
+        run_last  <= '0;
+        long_last <= 1'b0;
       end else if (active) begin
+        run_last <= run_next;
+        if (changed)
+          long_last <= run_last > lol_run;
+
         if (!tracking) begin
           window  <= '0;
           toggles <= '0;
@@ -52,9 +69,9 @@ module lock_detect (
       end
     end
 
-  assign lose    = active && tracking && lock && (run_next > lol_run || !freq_ok || ref_lost);
+  assign lose    = active && tracking && lock && (long_pair || too_long || !freq_ok || ref_lost);
   // Before lock a stage may legitimately run for lol_run decisions while its integral settles,
   // so recovery waits for twice that.
-  assign recover = active && !lock && {1'b0, run_next} > {lol_run, 1'b0};
+  assign recover = active && !lock && too_long;
 
 endmodule

@@ -1,0 +1,204 @@
+#include <memory>
+#include <random>
+#include <vector>
+
+#include "Vlock_detect.h"
+#include "check.hpp"
+#include "verilated.h"
+
+namespace {
+
+// lock_detect alone, clocked once a decision, with the filter's run count worked out here
+class Detector {
+public:
+    Detector() : context_(std::make_unique<VerilatedContext>()), top_(std::make_unique<Vlock_detect>(context_.get()))
+    {
+        top_->lock_window = 32;
+        top_->lock_toggles = 4;
+        top_->lol_run = 40;
+        top_->freq_ok = 1;
+        top_->ready = 1;
+        top_->tracking = 1;
+        top_->rstb = 0;
+        top_->eval();
+        top_->rstb = 1;
+        top_->eval();
+    }
+
+    ~Detector() { top_->final(); }
+
+    // one decision; returns lock after the edge
+    bool decide(bool early)
+    {
+        bool changed = have_last_ && early != last_;
+        run_ = changed || !have_last_ ? 1 : std::min(run_ + 1, 63);
+        have_last_ = true;
+        last_ = early;
+        top_->active = 1;
+        top_->changed = changed;
+        top_->run_next = run_;
+        top_->eval();
+        lose_ = lose_ || top_->lose;
+        recover_ = recover_ || top_->recover;
+        top_->ref_clk = 1;
+        top_->eval();
+        top_->ref_clk = 0;
+        top_->eval();
+        return top_->lock;
+    }
+
+    // a run of equal decisions; returns whether lock held through it
+    bool run(bool early, int length)
+    {
+        bool held = true;
+        for (int k = 0; k < length; ++k)
+            held = decide(early) && held;
+        return held;
+    }
+
+    Vlock_detect& top() { return *top_; }
+    bool lost() const { return lose_; }
+    bool recovered() const { return recover_; }
+
+private:
+    std::unique_ptr<VerilatedContext> context_;
+    std::unique_ptr<Vlock_detect> top_;
+    bool have_last_ = false, last_ = false, lose_ = false, recover_ = false;
+    int run_ = 0;
+};
+
+// alternating decisions until lock rises, at most this many
+bool lock_up(Detector& detector, int decisions = 200)
+{
+    for (int k = 0; k < decisions; ++k)
+        if (detector.decide(k % 4 < 2))
+            return true;
+    return false;
+}
+
+// Runs of a noisy locked loop: mostly short, with an isolated run of the given length between
+// short ones, starting with the given sign
+bool noisy_run_holds(bool first, int long_run)
+{
+    Detector detector;
+    if (!lock_up(detector))
+        return false;
+    std::mt19937 random(7);
+    std::uniform_int_distribution<int> short_run(1, 12);
+    bool sign = first;
+    bool held = true;
+    for (int k = 0; k < 200; ++k) {
+        int length = (k % 20 == 10) ? long_run : short_run(random);
+        held = detector.run(sign, length) && held;
+        sign = !sign;
+    }
+    return held && !detector.lost();
+}
+
+// A slipping phase: every run is about 1 / (2 delta) decisions, each sign in turn
+bool slip_holds(bool first, int length)
+{
+    Detector detector;
+    if (!lock_up(detector))
+        return false;
+    bool sign = first;
+    bool held = true;
+    for (int k = 0; k < 8; ++k) {
+        held = detector.run(sign, length) && held;
+        sign = !sign;
+    }
+    return held;
+}
+
+}  // namespace
+
+int main()
+{
+    // lock rises on a window with enough changes and a right count, and not without them
+    {
+        Detector detector;
+        CHECK(lock_up(detector, 40));
+    }
+    {
+        Detector detector;
+        detector.top().freq_ok = 0;
+        CHECK(!lock_up(detector));
+    }
+    {
+        Detector detector;
+        bool locked = false;
+        for (int k = 0; k < 200; ++k)
+            locked = detector.decide(k % 22 < 11) || locked;  // at most three changes in 32
+        CHECK(!locked);
+    }
+
+    // A noisy locked loop keeps lock through isolated runs longer than lol_run, in both signs.
+    // Twice lol_run (80) lies past the count, so a run that fills it (63) drops lock.
+    CHECK(noisy_run_holds(true, 41));
+    CHECK(noisy_run_holds(false, 41));
+    CHECK(noisy_run_holds(true, 62));
+    CHECK(noisy_run_holds(false, 62));
+    CHECK(!noisy_run_holds(true, 63));
+    CHECK(!noisy_run_holds(false, 63));
+
+    // a slipping phase drops it once two runs in a row exceed lol_run, in both signs, and a
+    // phase that turns within lol_run keeps it
+    CHECK(!slip_holds(true, 41));
+    CHECK(!slip_holds(false, 41));
+    CHECK(slip_holds(true, 40));
+    CHECK(slip_holds(false, 40));
+    {
+        Detector detector;
+        lock_up(detector);
+        detector.run(true, 45);
+        detector.run(false, 3);
+        CHECK(detector.run(true, 45));  // a short run between two long ones
+        CHECK(!detector.run(false, 41));
+    }
+
+    // with a smaller lol_run one run of twice its length drops lock, in both signs
+    for (bool sign : {true, false}) {
+        Detector detector;
+        detector.top().lol_run = 16;
+        lock_up(detector);
+        detector.run(!sign, 2);
+        CHECK(detector.run(sign, 32));
+        CHECK(!detector.run(sign, 1));
+    }
+
+    // a wrong count or a lost reference drops lock at the next decision
+    {
+        Detector detector;
+        lock_up(detector);
+        detector.top().freq_ok = 0;
+        CHECK(!detector.decide(false));
+    }
+    {
+        Detector detector;
+        lock_up(detector);
+        detector.top().ref_lost = 1;
+        CHECK(!detector.decide(true));
+    }
+
+    // before lock a run twice lol_run long, or one that fills the count, returns the loop to
+    // stage 0, and a shorter one does not
+    {
+        Detector detector;
+        detector.top().tracking = 0;
+        detector.run(true, 62);
+        CHECK(!detector.recovered());
+        detector.run(true, 1);
+        CHECK(detector.recovered());
+    }
+    {
+        Detector detector;
+        detector.top().lol_run = 16;
+        detector.top().tracking = 0;
+        detector.run(false, 32);
+        CHECK(!detector.recovered());
+        detector.run(false, 1);
+        CHECK(detector.recovered());
+    }
+
+    return check::finish();
+}
