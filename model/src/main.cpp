@@ -18,6 +18,10 @@ using namespace model;
 namespace {
 
 constexpr int lock_cycles_max = 1000;
+// Records of the transfer: the untoned rms error and each tone. The oscillator's flicker noise
+// wanders over hundreds of cycles, so shorter records scatter the figure by about 10%.
+constexpr int untoned_cycles = 4000;
+constexpr int tone_cycles_min = 4000;
 constexpr int hold_cycles = 24;
 constexpr double jitter_low_hz = 10e3;
 constexpr double jitter_high_hz = 12.5e6;
@@ -148,6 +152,8 @@ struct LockRun {
     int band = -1;  // band at lock
 };
 
+unsigned seed_base = 0;  // --seed-base, added to every seed of the figures
+
 double first_ref_ps(unsigned seed)
 {
     std::mt19937_64 random(seed);
@@ -158,7 +164,7 @@ double first_ref_ps(unsigned seed)
 // the band that the table gives for the target
 std::map<std::string, int> register_overrides;  // --reg FIELD=VALUE, applied to every start
 
-Registers search_registers(const Corner& corner, int n)
+Registers search_registers(const Corner& corner, int n, bool overrides = true)
 {
     Registers r;
     r.set("n", n);
@@ -166,17 +172,50 @@ Registers search_registers(const Corner& corner, int n)
     int band = corner.table.code_for(ref_period_ps / n).band;
     double units = corner.table.fine_step_ps(band) / -corner.table.ffine_step_ps(band);
     r.set("r_carry", std::clamp(static_cast<int>(std::floor(units)), 1, 31));
+    if (overrides)
+        for (const auto& [field, value] : register_overrides)
+            r.set(field, value);
+    return r;
+}
+
+// Tracking gains for the band of N, from the band's own fine-fine unit u: a kick of about
+// kick_ps (kp units for m_len q4 cycles, 4 kp m_len u) and an integral step that moves the phase
+// by about integral_ps a reference cycle (N u 2^-ki_shift). An even kick product keeps m_len at
+// 2, which the acquisition stages share.
+double kick_ps = 2.7;
+double integral_ps = 0.416;
+
+Registers tracking_registers(const Corner& corner, int n)
+{
+    Registers r = search_registers(corner, n, false);
+    int band = corner.table.code_for(ref_period_ps / n).band;
+    double unit = -corner.table.ffine_step_ps(band);
+    int product = std::clamp(static_cast<int>(std::lround(kick_ps / (4 * unit))), 1, 7);
+    r.set("m_len", product % 2 == 0 ? 2 : 1);
+    r.set("kp", product % 2 == 0 ? product / 2 : product);
+    r.set("ki_shift", std::clamp(static_cast<int>(std::lround(std::log2(unit * n / integral_ps))), 0, 7));
     for (const auto& [field, value] : register_overrides)
         r.set(field, value);
     return r;
 }
 
-// Reset, the registers written at its release, and the searches
+// cycles from reset release to the write of the tracking gains, past the frame of N and before
+// the searches end
+constexpr int gain_write_cycles = 80;
+
+// Reset, the registers written at its release, and the searches. The tracking gains follow once N
+// is written, because every frame ahead of N delays it, and a search that has started with the
+// reset N finishes with that N.
 std::unique_ptr<Loop> reset_start(const Corner& corner, int n, unsigned seed)
 {
     auto loop = std::make_unique<Loop>(corner, seed);
-    loop->write(search_registers(corner, n));
+    loop->write(search_registers(corner, n, false));
     loop->start(first_ref_ps(seed));
+    Registers gains = tracking_registers(corner, n);
+    if (gains.fields() != search_registers(corner, n, false).fields()) {
+        loop->run(gain_write_cycles);
+        loop->write(gains, false);
+    }
     return loop;
 }
 
@@ -224,7 +263,7 @@ double rms_about_mean(const std::vector<double>& values)
 // Seed of the first of four runs that locks, 0 when none does
 unsigned locking_seed(const Corner& corner, int n)
 {
-    for (unsigned seed = 1; seed <= 4; ++seed) {
+    for (unsigned seed = seed_base + 1; seed <= seed_base + 4; ++seed) {
         auto loop = reset_start(corner, n, seed);
         if (run_to_lock(*loop).held)
             return seed;
@@ -241,7 +280,7 @@ std::unique_ptr<Loop> locked_for_transfer(const Corner& corner, int n, unsigned 
     if (!run_to_lock(*loop).held)
         throw Error("bandwidth: no lock at N = " + std::to_string(n));
     if (relax) {
-        Registers registers = search_registers(corner, n);
+        Registers registers = tracking_registers(corner, n);
         registers.set("lol_run", 63);
         registers.set("freq_tol", 7);
         loop->write(registers, false);
@@ -256,7 +295,7 @@ Transfer jitter_transfer(const Corner& corner, int n, unsigned seed)
     {
         auto loop = locked_for_transfer(corner, n, seed, false);
         std::vector<double> errors;
-        for (const auto& record : loop->run(1000)) {
+        for (const auto& record : loop->run(untoned_cycles)) {
             errors.push_back(record.error_ps);
             transfer.held = transfer.held && record.codes.lock;
         }
@@ -272,7 +311,7 @@ Transfer jitter_transfer(const Corner& corner, int n, unsigned seed)
         double f = f_mhz * 1e6;
         loop->ref_modulation(amplitude, f);
         loop->run(100);
-        int cycles = std::max(1500, static_cast<int>(std::ceil(20 / (f * ref_period_ps * 1e-12))));
+        int cycles = std::max(tone_cycles_min, static_cast<int>(std::ceil(20 / (f * ref_period_ps * 1e-12))));
         std::vector<double> t, out;
         for (const auto& record : loop->run(cycles)) {
             if (!record.codes.lock)
@@ -370,6 +409,9 @@ int command_figures(const Options& options)
     int seeds = options.integer("seeds", 4);
     int jitter_n = options.integer("jitter-n", 21);
     bool bandwidth = options.integer("bandwidth", 1) != 0;
+    seed_base = options.integer("seed-base", 0);
+    kick_ps = options.number("kick-ps", kick_ps);
+    integral_ps = options.number("integral-ps", integral_ps);
     if (options.has("reg")) {
         std::string text = options.text("reg");
         std::size_t start = 0;
@@ -394,7 +436,7 @@ int command_figures(const Options& options)
         double worst_here = 0;
         std::string bands;
         for (int seed = 1; seed <= seeds; ++seed) {
-            auto loop = reset_start(corner, n, seed);
+            auto loop = reset_start(corner, n, seed_base + seed);
             LockRun result = run_to_lock(*loop);
             double time = result.held ? result.lock_time_us : (loop->now_ps() - loop->reset_release_ps()) * 1e-6;
             if (!result.held)
@@ -409,6 +451,8 @@ int command_figures(const Options& options)
         std::printf("code_n%d: band %d fine %d ffine %.2f, fine step %.3f ps, fine-fine unit %.4f ps, R %.1f\n", n,
                     code.band, code.fine, code.ffine, corner.table.fine_step_ps(code.band),
                     -corner.table.ffine_step_ps(code.band), units);
+        Registers gains = tracking_registers(corner, n);
+        std::printf("gains_n%d: kp %d m_len %d ki_shift %d\n", n, gains.get("kp"), gains.get("m_len"), gains.get("ki_shift"));
         std::printf("lock_bands_n%d:%s\n", n, bands.c_str());
         std::printf("lock_time_n%d_us = %.3f\n", n, worst_here);
         if (worst_here > worst_lock) {
@@ -435,7 +479,7 @@ int command_figures(const Options& options)
             }
             Transfer transfer = jitter_transfer(corner, n, seed);
             if (!transfer.held) {
-                std::printf("transfer_n%d: lock fell within 1000 cycles of the untoned run, left out\n", n);
+                std::printf("transfer_n%d: lock fell within %d cycles of the untoned run, left out\n", n, untoned_cycles);
                 ++skipped;
                 continue;
             }
@@ -578,7 +622,7 @@ int command_nstep(const Options& options)
     if (!out)
         throw Error(out_path + ": cannot write");
     out << "cycle,ref_ps,error_ps,early,band,fine,ffine,period_ps,lock\n";
-    loop->write(search_registers(corner, to));
+    loop->write(tracking_registers(corner, to));
 
     int lost = -1, regained = -1, held = 0;
     double peak = 0;
@@ -613,8 +657,8 @@ int usage()
                  "usage: strobe-model COMMAND --table TABLE.csv --figures FIGURES.txt [options]\n"
                  "  (each block figure may also be given as an option: --fb-delay-ps --q4-delay-ps\n"
                  "   --latency-extra --bbpd-offset-ps --bbpd-aperture-ps --clk-to-early-ps --code-delay-ps)\n"
-                 "  figures [--n-low 14] [--n-high 21] [--seeds 4] [--jitter-n 21] [--bandwidth 1]\n"
-                 "          [--reg FIELD=VALUE,...]\n"
+                 "  figures [--n-low 14] [--n-high 21] [--seeds 4] [--seed-base 0] [--jitter-n 21] [--bandwidth 1]\n"
+                 "          [--reg FIELD=VALUE,...] [--kick-ps 2.7] [--integral-ps 0.416]\n"
                  "          [--pn-white DBC_HZ2 --pn-flicker DBC_HZ3]\n"
                  "  lock --n N [--seed S] [--trace FILE]\n"
                  "  step --n N --band B --fine F --ffine G --stage S --step-units U --ref-offset-ps P\n"
