@@ -24,13 +24,15 @@ module lock_detect (
   logic [5:0] window, toggles;
   logic [5:0] run_last;                  // run_next at the previous decision
   logic       long_last;                 // the run before this one exceeded lol_run
-  logic       long_pair, too_long;
+  logic       runs_on, long_pair, too_long;
 
   // The oscillator noise alone gives runs of 40 decisions at the specification's bandwidth,
   // so one long run is no loss of lock. A phase that slips keeps every run long, so two long
   // runs in a row drop lock, and so does a run twice lol_run long or one that fills the count.
-  assign long_pair = long_last && run_next > lol_run;
-  assign too_long  = {1'b0, run_next} > {lol_run, 1'b0} || run_next == 6'd63;
+  // lol_run = 63 switches the run checks off, for measurements under a slow reference tone.
+  assign runs_on   = lol_run != 6'd63;
+  assign long_pair = runs_on && long_last && run_next > lol_run;
+  assign too_long  = runs_on && ({1'b0, run_next} > {lol_run, 1'b0} || run_next == 6'd63);
 
   always_ff @(posedge ref_clk or negedge rstb)
     if (!rstb) begin

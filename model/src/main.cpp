@@ -178,22 +178,28 @@ Registers search_registers(const Corner& corner, int n, bool overrides = true)
     return r;
 }
 
-// Tracking gains for the band of N, from the band's own fine-fine unit u: a kick of about
+// Tracking gains for N, from the fine-fine unit u around its code: a kick of about
 // kick_ps (kp units for m_len q4 cycles, 4 kp m_len u) and an integral step that moves the phase
 // by about integral_ps a reference cycle (N u 2^-ki_shift). An even kick product keeps m_len at
-// 2, which the acquisition stages share.
-double kick_ps = 2.7;
+// 2, which the acquisition stages share. ki_shift stays at 4 or above, because at 3 the stage-3
+// gain that a carry ramp runs at kept the ff loop at N = 17 from lock for 985 cycles.
+double kick_ps = 3.0;
 double integral_ps = 0.416;
+constexpr double unit_span = 8;  // fine-fine counts either side of the code that the unit spans
 
 Registers tracking_registers(const Corner& corner, int n)
 {
     Registers r = search_registers(corner, n, false);
-    int band = corner.table.code_for(ref_period_ps / n).band;
-    double unit = -corner.table.ffine_step_ps(band);
+    auto code = corner.table.code_for(ref_period_ps / n);
+    double low = std::max(0.0, code.ffine - unit_span), high = std::min(64.0, code.ffine + unit_span);
+    double unit = (corner.table.period_ps(code.band, code.fine, low) - corner.table.period_ps(code.band, code.fine, high)) /
+                  (high - low);
+    if (!(unit > 0))
+        throw Error("gains: the fine-fine tier does not speed the ring up at N = " + std::to_string(n));
     int product = std::clamp(static_cast<int>(std::lround(kick_ps / (4 * unit))), 1, 7);
     r.set("m_len", product % 2 == 0 ? 2 : 1);
     r.set("kp", product % 2 == 0 ? product / 2 : product);
-    r.set("ki_shift", std::clamp(static_cast<int>(std::lround(std::log2(unit * n / integral_ps))), 0, 7));
+    r.set("ki_shift", std::clamp(static_cast<int>(std::lround(std::log2(unit * n / integral_ps))), 4, 7));
     for (const auto& [field, value] : register_overrides)
         r.set(field, value);
     return r;
@@ -658,7 +664,7 @@ int usage()
                  "  (each block figure may also be given as an option: --fb-delay-ps --q4-delay-ps\n"
                  "   --latency-extra --bbpd-offset-ps --bbpd-aperture-ps --clk-to-early-ps --code-delay-ps)\n"
                  "  figures [--n-low 14] [--n-high 21] [--seeds 4] [--seed-base 0] [--jitter-n 21] [--bandwidth 1]\n"
-                 "          [--reg FIELD=VALUE,...] [--kick-ps 2.7] [--integral-ps 0.416]\n"
+                 "          [--reg FIELD=VALUE,...] [--kick-ps 3.0] [--integral-ps 0.416]\n"
                  "          [--pn-white DBC_HZ2 --pn-flicker DBC_HZ3]\n"
                  "  lock --n N [--seed S] [--trace FILE]\n"
                  "  step --n N --band B --fine F --ffine G --stage S --step-units U --ref-offset-ps P\n"

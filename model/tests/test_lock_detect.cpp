@@ -166,6 +166,17 @@ int main()
         CHECK(!detector.run(sign, 1));
     }
 
+    // lol_run = 63 switches the run checks off, in both signs, and leaves the count check on
+    for (bool sign : {true, false}) {
+        Detector detector;
+        lock_up(detector);
+        detector.top().lol_run = 63;
+        CHECK(detector.run(sign, 200));
+        CHECK(detector.run(!sign, 200));
+        detector.top().freq_ok = 0;
+        CHECK(!detector.decide(sign));
+    }
+
     // a wrong count or a lost reference drops lock at the next decision
     {
         Detector detector;
