@@ -80,9 +80,9 @@ Unused bits read 0. The reset values are those of the `ref`-domain fields after 
 | 0x04 | 6:0 | ovr_ffine | 32 | override fine-fine count (integral integer part) |
 | 0x05 | 5:0 | ovr_frac | 0 | integral fraction in 64ths, loaded when the start stage is not 0 |
 | 0x06 | 4:0 | r_carry | 17 | starting R, the fine step in fine-fine units |
-| 0x07 | 2:0 | kp | 1 | tracking kick, fine-fine units |
+| 0x07 | 2:0 | kp | 1 | tracking kick, fine-fine units (set for each N, see below) |
 | 0x07 | 5:3 | m_len | 2 | kick length from stage 2 on, `q4` cycles |
-| 0x08 | 2:0 | ki_shift | 4 | tracking integral gain, 2^-ki_shift units a decision |
+| 0x08 | 2:0 | ki_shift | 4 | tracking integral gain, 2^-ki_shift units a decision, also scaling stages 1 to 3; 4 or above |
 | 0x08 | 4:3 | kp_acq | 2 | acquisition kick, fine codes |
 | 0x09 | 2:0 | m_acq | 4 | kick length in stages 0 and 1, `q4` cycles |
 | 0x09 | 5:3 | ki_acq | 4 | acquisition integral gain, units a decision |
@@ -90,8 +90,8 @@ Unused bits read 0. The reset values are those of the `ref`-domain fields after 
 | 0x0b | 2:0 | settle_run | 6 | longest run of equal decisions that counts as settled |
 | 0x0b | 5:3 | freq_tol | 2 | allowed error of the fdco/8 count over 64 ref cycles |
 | 0x0c | 5:0 | lock_window | 32 | lock window, ref cycles |
-| 0x0d | 5:0 | lock_toggles | 6 | decision changes in the window needed for lock |
-| 0x0e | 5:0 | lol_run | 16 | run of equal decisions that drops lock; twice this before lock returns the loop to stage 0 |
+| 0x0d | 5:0 | lock_toggles | 4 | decision changes in the window needed for lock |
+| 0x0e | 5:0 | lol_run | 40 | two runs in a row longer than this, or one of twice this or 63, drop lock; before lock the long run returns the loop to stage 0; 63 switches the run checks off |
 | 0x0f | 0 | trim_en | 1 | duty trim search in acquisition, and lock waits for it |
 | 0x10 | 6:0 | trim_centre | 0 | trim search window centre, two's complement |
 | 0x11 | 6:0 | trim_half | 64 | trim search window half width |
@@ -109,6 +109,8 @@ Unused bits read 0. The reset values are those of the `ref`-domain fields after 
 | 0x26, 0x27 | 7:0 | trim flip codes, chop 0 and 1 | | read only, two's complement |
 
 The kick lengths are clamped to P − 1 in the logic, so m_acq = 4 is safe at every N. R can be at most track_high − track_low, or a carry lands outside the window.
+
+The tracking kick and integral are set for each N from the fine-fine unit u around its code, which the dco tables give (the mean slope over 8 counts either side). The kick kp·m_len·4u should be about 3 ps and the integral N·u·2^-ki_shift about 0.42 ps of phase a reference cycle, with m_len = 2 when the product kp·m_len is even and 1 when it is odd. The reset values are those of N = 21 at tt. At tt the rule gives kp 3 and m_len 1 for N = 14 to 16, kp 2 and m_len 2 for N = 17, and the reset values for N = 18 to 21. model/README.md holds the analysis.
 
 ## Start-up sequence
 
@@ -173,9 +175,11 @@ Each kick and ramp owns its own lines next to the base (the kick first, the ramp
 
 Lock is judged under tracking gains only. At the end of each lock_window, lock rises if the decisions changed at least lock_toggles times, the last frequency count was right, and the duty trim is done. Once locked, lock falls and the loop restarts from acquisition when any of these hold:
 
-- a run of equal decisions exceeds lol_run;
+- two runs of equal decisions in a row exceed lol_run, or one run exceeds twice lol_run or fills the count (63);
 - the count of fdco/8 over 64 ref cycles differs from 8N by more than freq_tol, or no count has arrived for 80 ref cycles;
 - `ref` has stopped, seen as 31 `q4` cycles without a ref edge. The `lock` output falls at once, because the ref domain cannot act until `ref` returns.
+
+The oscillator noise gives a locked loop isolated runs of up to about 50 equal decisions at tt, so one long run is not taken as loss of lock. A phase that slips keeps every run long, about 1/(2δ) decisions at a frequency error δ, so two runs in a row over 40 catch a slip under 1.25%. The frequency count catches an error of 3 counts in 8N (1.8% at N = 21, 2.7% at N = 14), which leaves slips between those figures to neither check. Before lock, a run of twice lol_run (or 63) returns the loop to stage 0.
 
 The frequency window restarts with every `restart`, and the count it cuts short is dropped, so the first count of the loop covers 64 cycles of its own and lock cannot rise before it. freq_monitor divides `ck_mon` by four in a 2-bit ripple and counts the result in its own clock domain. `q4` and `fb` would see neither S nor P, so a divider that runs at the wrong N with `fb` on time keeps its decisions alternating, and only a count of a fixed division of the oscillator catches it. freq_tol = 2 is 1.2% at N = 21 and 1.8% at N = 14.
 

@@ -6,3 +6,4 @@ With the phase-noise estimate of benches/osc_noise.py at tt (L·f² = 16.0 dBc·
 - **Fix.** Not in the model. Larger tracking kicks help but do not cure it on the present table: with `kp` 2 and `m_len` 4 (7 ps) 6 of 32 runs stayed unlocked and lock fell within the 1 ms jitter record at N = 21, while the noiseless limit cycle grew from 2.0 to 8.1 ps. The kick, the integral gain and the lock rules need choosing against this noise, and the phase-noise estimate is itself an estimate.
 - **Redesigned dco.** With its own estimate (16.4 dBc·Hz², 79.7 dBc·Hz³, 0.55 ps of period error a cycle) 18 of 32 runs did not lock and lock fell within the 1 ms record at N = 21. Without noise all 32 runs locked, worst 18.6 µs.
 - **Run.** `strobe-model figures` on the table and block figures that the model bench measured at tt (`make model CORNER=tt`, the run that printed pn_white_dbc_hz2 = 15.9937 and pn_flicker_dbc_hz3 = 81.6249), with `--reg` overrides for the trials; the linear test table with the same noise gave 10 of 16 runs unlocked at the reset gains, so the R limit of doc/failures/loop-carry-ratio.md is not the cause.
+- **Later.** The noise in these runs came from the period of the band the ring started in, 2.2 times too large (doc/failures/model-noise-start-period.md). With that mended, the gains set for each N (doc/failures/loop-gain-band-unit.md) and the lock rules of doc/failures/loop-lock-rule-noise.md, every run at tt locked.
