@@ -24,24 +24,53 @@ The model reads rows of `tier,band,fine,ffine,period_ps,duty_pct`, either the `-
 
 ## Oscillator noise
 
-The phase noise of the free-running ring is given as two coefficients, L(f)·f² of the 1/f² part (`pn_white_dbc_hz2`) and L(f)·f³ of the 1/f³ part (`pn_flicker_dbc_hz3`). The white part becomes an independent period error of σ = √(L·f²/f0³) each cycle. The flicker part becomes a fractional frequency error with the one-sided density h/f, h = 2·L·f³/f0², built from first-order sections two to a decade between 100 Hz and 50 MHz. Each section has the variance h·ln√10, and the sum follows h/f to within a fraction of a dB between the end poles.
+The phase noise of the free-running ring is given as two coefficients, L(f)·f² of the 1/f² part (`pn_white_dbc_hz2`) and L(f)·f³ of the 1/f³ part (`pn_flicker_dbc_hz3`), estimated at the 525 MHz code. The white part becomes an independent period error of σ = √(L·f²/f0³) each cycle. The flicker part becomes a fractional frequency error with the one-sided density h/f, h = 2·L·f³/f0², built from first-order sections two to a decade between 100 Hz and 50 MHz. Each section has the variance h·ln√10, and the sum follows h/f to within a fraction of a dB between the end poles.
+
+Both parts are worked out at every cycle from the period that cycle runs at. Away from 525 MHz both coefficients move by 20·log(f0/525 MHz), which keeps the period jitter in proportion to the square root of the period, as in a ring whose stages keep their own noise. The white phase walk is then 2.5 ps rms a reference cycle at every N at tt. The estimate is a single point, so the scaling is an assumption.
 
 ## Figures
 
 | Figure | Definition |
 |---|---|
 | `lock_time_us` | Worst time from reset release to the rising `lock`, over N = 14 to 21 and 4 seeded reference phases each, where `lock` must then hold for 24 cycles. The registers (N, R and `m_acq`) are written at reset release, so the time holds the searches, the trim search and about 1 µs of frames. A run that does not lock within 1,000 cycles counts with its whole length. |
-| `bandwidth_mhz` | Worst over N of the −3 dB point of the jitter transfer from `ref` to `fb`. The reference is phase-modulated by a tone whose amplitude is the rms bbpd phase error of the locked loop, and the tone in `fb` is fitted by least squares at 13 frequencies from 0.1 to 11 MHz, over at least 20 tone periods. The point is the highest frequency at which the gain still reaches 1/√2, interpolated in log frequency toward the next point, because the slow wander of some limit cycles pulls single low-frequency points under it. |
+| `bandwidth_mhz` | Worst over N of the −3 dB point of the jitter transfer from `ref` to `fb`. The reference is phase-modulated by a tone whose amplitude is the rms bbpd phase error of the locked loop, and the tone in `fb` is fitted by least squares at 13 frequencies from 0.1 to 11 MHz, over 4,000 reference cycles and at least 20 tone periods. The point is the highest frequency at which the gain still reaches 1/√2, interpolated in log frequency toward the next point, because the slow wander of some limit cycles pulls single low-frequency points under it. |
 | `rj_ps` | rms time error of the CK rising edges (every second oscillator edge) from 10 kHz to 12.5 MHz at N = 21, with the oscillator noise on. It comes from a Hann-windowed periodogram of 2^18 edges (1 ms) after a straight line is removed. |
 | `limit_cycle_ps` | The same integral with the noise off, which is the bang-bang limit cycle alone. |
 
 `rj_ps` includes the limit cycle, because in a noisy bang-bang loop the two cannot be separated. Jitter added by the dcc, the divider and the buffers is not included.
 
-The transfer at each N starts from the first of four seeded runs that locks. Its rms phase error is taken over 1,000 cycles with the usual loss-of-lock checks, and an N whose lock falls in that time is left out and counted in `bandwidth_unlocked_n`. Under the tone the transfer runs then set `lol_run` to 63 and `freq_tol` to 7, because a long run of equal decisions at a low tone frequency would otherwise restart the loop, which a transfer measurement cannot follow. These fields do not enter the loop's dynamics.
+The transfer at each N starts from the first of four seeded runs that locks. Its rms phase error is taken over 4,000 cycles with the usual loss-of-lock checks, and an N whose lock falls in that time is left out and counted in `bandwidth_unlocked_n`. The flicker wander makes shorter records scatter: at N = 20 on the tt table of the clean-clone run, eight seeds gave 1.86 to 2.49 MHz with records of 1,000 and 1,500 cycles, and 1.92 to 2.29 MHz with 4,000. Under the tone the transfer runs then set `lol_run` to 63, which switches the run checks off, and `freq_tol` to 7, because a long run of equal decisions at a low tone frequency would otherwise restart the loop, which a transfer measurement cannot follow. These fields do not enter the loop's dynamics.
 
-Every run starts from reset through the searches. `m_acq` is set to P − 1 (at most 4) and R to the whole number of fine-fine units in the measured fine step of the band that the table gives for the target, at most 31. The figures command prints the band each run locked in, and `unswept_lock_runs` counts the runs that locked in a band without sweeps.
+Every run starts from reset through the searches. `m_acq` is set to P − 1 (at most 4) and R to the whole number of fine-fine units in the measured fine step of the band that the table gives for the target, at most 31. These go out with N at reset release. The tracking gains for N (below) follow 80 reference cycles later, past the frame of N, because every frame ahead of N lets the search run longer at the reset N (doc/failures/model-register-frames-before-n.md). The figures command prints the band each run locked in, and `unswept_lock_runs` counts the runs that locked in a band without sweeps.
 
 A write of N does not stop a band search that is under way (doc/failures/logic-rerun-during-search.md), so an override start is written only after the searches have locked.
+
+## Loop against the oscillator noise
+
+The tt estimate of the ring (L·f² = 16.4 dBc·Hz², L·f³ = 79.7 dBc·Hz³) gives 0.55 ps of white period error at 525 MHz, a phase walk of 2.5 ps rms a reference cycle, and a flicker corner at 2.1 MHz. The loop bandwidth may not exceed 2.5 MHz, so the loop cannot hold the flicker wander below that corner. We therefore design the loop to live with about 10 ps rms of phase error at the bbpd, and the lock rules to accept it.
+
+- **Detector gain.** With noise the bbpd acts as a gain K = √(2/π)/σ, where σ is the rms phase error at its input. A decision moves the phase two reference edges later, because the kick runs in the next frame and the integral acts from the next edge. With a proportional loop gain g = K·θp a cycle, this latency puts the −3 dB point of the transfer near 2.5 MHz at g ≈ 0.3, and the peaking grows fast above that. The bandwidth tone has the amplitude σ, which lowers K by √1.5 during the measurement. The model's transfer runs about 20% above this linear estimate.
+- **Kick.** The kick θp must stay near 0.4σ. With σ of 9 to 11 ps this is about 3 ps, 4·kp·m_len·u, where u is the fine-fine unit around the code of N. At tt u is 0.24 ps in bands 10 and 11 and 0.32 to 0.34 ps in bands 12 and 13, and single measured segments differ by up to 2 times, so one setting cannot serve every N (doc/failures/loop-gain-band-unit.md). The gains are set for each N from the unit over 8 counts either side of its code: kp·m_len is the whole number nearest 3 ps/(4u), with m_len = 2 when the product is even. At tt this gives the reset values (kp 1, m_len 2) for N = 18 to 21, kp 3 with m_len 1 for N = 14 to 16, and kp 2 with m_len 2 for N = 17.
+- **Integral.** A decision moves the phase by N·u·2^-ki_shift a reference cycle through the integral. At about 0.42 ps (ki_shift 4 at tt) the loop's natural frequency lies near 0.7 MHz with a damping of about 0.5, which shows as 1.2 to 1.4 of peaking at 0.5 to 1 MHz in the transfer. ki_shift also sets the gains of acquisition stages 1 to 3, and at 3 the ff loop at N = 17 did not lock (doc/failures/loop-ki-acquisition.md), so it stays at 4 or above.
+- **Runs of decisions.** The remaining phase error rests on components near 0.5 to 1 MHz, whose half periods are 12 to 25 reference cycles. In 100,000 locked cycles at every N and three seeds the longest run of equal decisions was 52 (N = 15), and no two runs in a row were both longer than 37 (a scratch command around `Loop`). Many 32-decision windows hold fewer than 6 changes.
+- **Lock rules.** One long run therefore no longer drops lock (doc/failures/loop-lock-rule-noise.md). Lock falls on two runs in a row longer than `lol_run` (40), on one run longer than twice `lol_run` or one that fills the 6-bit count, on a wrong frequency count and on a lost reference, and it rises on 4 changes in a 32-decision window. A phase that slips at a frequency error δ gives runs of about 1/(2δ), so the run checks catch slips under 1.25%. The frequency count (3 counts in 8N, 1.8% at N = 21 and 2.7% at N = 14) catches larger errors, a 3.75% jump and a stopped reference in the logic bench, and leaves slips between 1.25% and those figures to neither check.
+- **Jitter.** CK's random jitter is close to σ at the bbpd, because the loop leaves the noise above its bandwidth as it is and the limit cycle (3.0 ps without noise) adds little.
+
+Without noise (ss and ff, which have no estimate) the tone is as small as the limit cycle, K is large and the bandwidth reads 4 to 6 MHz. Those figures say nothing about the loop with its noise.
+
+### Attempts
+
+Each row is one design of gains and lock rules at tt with the phase-noise estimate, on the table and block figures of the clean-clone run of `make check` unless it names the model bench.
+
+| Attempt | Gains and lock rules | `lock_time_us` | `bandwidth_mhz` | `rj_ps` | Run |
+|---|---|---|---|---|---|
+| 1 | reset gains (kp 1, m_len 2, ki_shift 4), lock falls on one run over 16, noise at the period of the start band | 39.91, 18 of 32 unlocked | not measured | not printed | model bench in the clean-clone run |
+| 2 | the same, noise at the period it runs at with L·f² held at every frequency | 39.91, 11 unlocked | 2.065 (only N = 20 held lock) | not printed | `strobe-model figures` |
+| 3 | one setting for every N (kp 1 to 3, m_len 1 to 3, ki_shift 3 to 5), lock falls on one run over 40, noise moved by 20·log f0 | 43.11 with one run unlocked (N = 14) at the best bandwidth; 23.57 at the best setting without unlocked runs | 2.152 (kp 1, m_len 2, ki_shift 4); 3.275 without unlocked runs (kp 1, m_len 3, ki_shift 4) | 9.947; 8.679 | `strobe-model figures --reg` |
+| 4 | gains from the mean unit of each band (kick 2.7 ps), new lock rules | 18.45 | 1.981, N = 17 left out as lock fell in its untoned run | 9.947 | `strobe-model figures --kick-ps 2.7` with the band's mean unit |
+| 5 | gains from the unit around the code (kick 3.0 ps), new lock rules | 18.45 | 1.981 | 9.947 | `strobe-model figures`; the model bench below |
+
+With attempt 5 the worst lock time depends on the reference phases. With seeds 11 to 14, 21 to 24 and 31 to 34 (`--seed-base` 10, 20 and 30) it was 20.85, 28.89 and 22.49 µs. In the slow cases the code sat on a nearly flat segment of the measured fine-fine sweep (0.53 ps over counts 16 to 24 in band 13), where the loop has almost no gain until the integral leaves it. A run of 63 then returns it to stage 0.
 
 ## Build and test
 
@@ -52,7 +81,8 @@ A write of N does not stop a band search that is under way (doc/failures/logic-r
 | dco | periods at measured codes, interpolation across a graded fine tier, the least-squares slope outside the sweep, the code for a period, a band placed between a swept band and a probe row or a coarse step from a lone swept band, and garbled, short or out-of-range rows that must fail |
 | prescaler | N edges a frame for N = 14 to 21 with S sub-cycles of 5, q4 at exactly a quarter of the clock with `cal`, the first `fb` edge N plus the latency after `restart`, a forced modulus |
 | bbpd | early for `fb` ahead of the offset and not behind it, in both signs of the lead and of the offset, a coin inside the aperture only, the sign of the phase error |
-| jitter | a tone in and out of the band, white samples, a ramp removed, the phase-noise integral worked by hand, the white period error against √(L·f²/f0³), and the edge jitter of a free-running ring against the integral of its own phase-noise curve |
+| jitter | a tone in and out of the band, white samples, a ramp removed, the phase-noise integral worked by hand, the white period error against √(L·f²/f0³) and at half the period, the edge jitter of a free-running ring against the integral of its own phase-noise curve, the same for a source set up at a period 1.7 times longer, and an estimate made at twice the frequency moved down by 6.02 dB |
+| lock_detect | the Verilated lock_detect on made-up decision sequences, each in both signs: lock rises on a window of enough changes and a right count and not otherwise, isolated runs of 41 to 62 keep it and a run of 63 drops it, two runs in a row over `lol_run` drop it and runs of `lol_run` or a short run between long ones do not, a run of twice a smaller `lol_run` drops it, `lol_run` = 63 switches the run checks off, a wrong count or a lost reference drops it, recovery before lock at twice `lol_run` or 63 |
 | loop | the period of a held override code on CK, lock at N = 21 from reset, a slip of one oscillator period a cycle with the prescaler forced to N − 1, loss of lock on a stopped reference and its return, no lock with a fine-fine tier of the wrong sign, a small frequency step absorbed in lock, band 12 kept by the searches for 1905 ps |
 
 ## Library
@@ -84,7 +114,7 @@ The figures file holds `name = number` lines: `fb_delay_ps`, `q4_delay_ps`, `lat
 
 | Command | Prints |
 |---|---|
-| `figures [--n-low 14 --n-high 21 --seeds 4 --jitter-n 21 --bandwidth 1 --reg FIELD=VALUE,...]` | the start code, fine step, fine-fine unit and R at each N, lock time at each N and the worst, the transfer at each N and the worst bandwidth, `limit_cycle_ps`, and with noise `rj_ps` and the free-running ring's jitter in the same band; `--reg` writes other register values at every start, for trials of the gains |
+| `figures [--n-low 14 --n-high 21 --seeds 4 --seed-base 0 --jitter-n 21 --bandwidth 1 --kick-ps 3.0 --integral-ps 0.416 --reg FIELD=VALUE,...]` | the start code, fine step, fine-fine unit, R and tracking gains at each N, lock time at each N and the worst, the transfer at each N and the worst bandwidth, `limit_cycle_ps`, and with noise `rj_ps` and the free-running ring's jitter in the same band; `--seed-base` moves every seed, `--kick-ps` and `--integral-ps` set the targets of the gain rule, and `--reg` writes other register values with the gains, for trials |
 | `lock --n N [--seed S --trace FILE]` | lock cycle and time of one run, and a CSV of every cycle |
 | `step` (below) | the phase error at each reference cycle of the closed transistor run's start |
 | `nstep --n N --to M --out FILE.csv [--cycles 1000]` | the response to a change of N in lock |
