@@ -62,8 +62,12 @@ Prescaler::Step Prescaler::restart(bool high)
 Prescaler::Step Prescaler::edge()
 {
     Step step;
-    if (held_)
+    if (held_) {
+        // restart clears ff2 through its input, so q4 falls at the first clk edge and stays low
+        step.q4_fall = q4_;
+        q4_ = false;
         return step;
+    }
     bool fb_next, q4_next;
     if (countdown_ > 0) {
         // first frame after restart: fb falls two counts in, then rises at the reload

@@ -11,7 +11,9 @@ struct PrescalerFigures {
 
 // Counts rising dco edges through the 4/5 stage, the swallow counter and the program counter.
 // A frame holds S sub-cycles of 5 edges, then P - S of 4. q4 is high for the second and third edge
-// of each sub-cycle, and fb for the first two sub-cycles of a frame.
+// of each sub-cycle, and fb for the first two sub-cycles of a frame. restart holds the 4/5 stage in
+// the state just after a reload, with q4 low from the first clk edge, and the program counter at
+// its reload value with fb high.
 class Prescaler {
 public:
     struct Step {

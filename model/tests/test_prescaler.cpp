@@ -77,6 +77,34 @@ int main()
         CHECK(!trace.fb_rises.empty() && trace.fb_rises.front() == 23);
     }
 
+    // restart drops q4 at the next clk edge whatever its level, so the first q4 edge after the
+    // release is the first of a frame: P of them before the first fb edge, the first at edge 1
+    for (int n : {14, 15, 21}) {
+        for (int phase = 0; phase < 4; ++phase) {
+            Prescaler prescaler;
+            prescaler.set(n / 4, n % 4, true);
+            count(prescaler, 8 + phase);
+            bool was_high = prescaler.q4();
+            CHECK(was_high == (phase == 1 || phase == 2));
+            prescaler.set(n / 4, n % 4, false);
+            auto held = prescaler.restart(true);
+            CHECK(!held.q4_fall && !held.q4_rise);
+            auto first = prescaler.edge();
+            CHECK(first.q4_fall == was_high && !first.q4_rise && !prescaler.q4());
+            Trace idle = count(prescaler, 12);
+            CHECK(idle.q4_rises.empty() && !prescaler.q4());
+            prescaler.restart(false);
+            Trace trace = count(prescaler, n + 2);
+            CHECK(trace.fb_rises.size() == 1 && trace.fb_rises.front() == n);
+            CHECK(!trace.q4_rises.empty() && trace.q4_rises.front() == 1);
+            int before_fb = 0;
+            for (int k : trace.q4_rises)
+                before_fb += k < n;
+            CHECK(before_fb == n / 4);
+            CHECK(trace.q4_rises.back() == n + 1);
+        }
+    }
+
     // a forced modulus overrides p and s
     {
         Prescaler prescaler;
