@@ -78,37 +78,50 @@ module kick_timer #(
       position <= position + 3'd1;
 
   // KICK
-  // The kick runs from position 1 for kick_len cycles, at most P - 1, so it ends by the next fb
-  // edge and never straddles a ref edge in lock. Its sign is read at position 1, because the
+  // The kick runs from position 1 for kick_len cycles. Its sign is read at position 1, because the
   // synchroniser then shows early as it was one q4 cycle before the frame, well after the bbpd
   // retimed it on the falling ref edge. Read at position 0 it would race that edge.
-  logic       armed;
+  logic       armed, kick_up_q, kick_down_q;
   logic [2:0] remaining;
   wire        frame_start = fresh || position + 3'd1 >= p;
 
   always_ff @(posedge q4 or negedge rstb_q4)
     if (!rstb_q4) begin
-      armed     <= 1'b0;
-      remaining <= '0;
-      kick_up   <= 1'b0;
-      kick_down <= 1'b0;
+      armed       <= 1'b0;
+      remaining   <= '0;
+      kick_up_q   <= 1'b0;
+      kick_down_q <= 1'b0;
     end else begin
       if (frame_start) begin
-        armed     <= enable_q && kick_len_q != 3'd0;
-        kick_up   <= 1'b0;
-        kick_down <= 1'b0;
+        armed       <= enable_q && kick_len_q != 3'd0;
+        kick_up_q   <= 1'b0;
+        kick_down_q <= 1'b0;
       end else if (armed) begin
-        armed     <= 1'b0;
-        remaining <= kick_len_q - 3'd1;
-        kick_up   <= ~early_s;
-        kick_down <= early_s;
+        armed       <= 1'b0;
+        remaining   <= kick_len_q - 3'd1;
+        kick_up_q   <= ~early_s;
+        kick_down_q <= early_s;
       end else if (remaining != 3'd0) begin
         remaining <= remaining - 3'd1;
       end else begin
-        kick_up   <= 1'b0;
-        kick_down <= 1'b0;
+        kick_up_q   <= 1'b0;
+        kick_down_q <= 1'b0;
       end
     end
+
+  // A kick still on in the frame's last sub-cycle is cut at its falling q4 edge, one clk cycle
+  // before the clk edge that raises fb. Ending at the next position 0 would keep it on at the
+  // ring for one clk cycle past fb, and so past the ref edge in lock.
+  logic last_cut;
+
+  always_ff @(negedge q4 or negedge rstb_q4)
+    if (!rstb_q4)
+      last_cut <= 1'b0;
+    else
+      last_cut <= !fresh && position + 3'd1 >= p;
+
+  assign kick_up   = kick_up_q & ~last_cut;
+  assign kick_down = kick_down_q & ~last_cut;
 
   // DITHERS
   // The integral fraction goes onto one fine-fine line by a first-order sigma-delta. Without it

@@ -468,7 +468,7 @@ Case kick_window(const std::string& name, const model::Corner& corner, int n)
     for (const auto& sample : probe.trace())
         if (sample.t_ps >= from)
             trace.push_back(sample);
-    auto kicks = logic::find_kicks(trace, probe.q4_rises(), probe.code_delay_ps(), kick_threshold);
+    auto kicks = logic::find_kicks(trace, probe.q4_edges(), probe.code_delay_ps(), kick_threshold);
     const auto& errors = probe.errors_ps();
     std::vector<double> decided(probe.ref_rises().begin(), probe.ref_rises().begin() + errors.size());
     auto verdict = logic::judge_kicks(logic::aligned_kicks(kicks, decided, errors, kick_aligned_ps),

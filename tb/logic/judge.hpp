@@ -32,7 +32,7 @@ StepVerdict period_steps(const std::vector<double>& fb_ps, const std::vector<boo
                          const std::vector<double>& drift_ps, int n, int lag, double tolerance_ps);
 
 // KICK WINDOW
-// A trace of the fine-fine count as the ring sees it, with every rising q4 and ref edge.
+// A trace of the fine-fine count as the ring sees it, with the q4 and rising ref edges.
 struct Sample {
     double t_ps;
     int ffine;
@@ -44,9 +44,10 @@ struct Kick {
     int sign;                // +1 when the kick adds enables (ring faster)
 };
 
-// A kick starts with a step of at least threshold units that the ring sees delay_ps after a q4
-// edge, and ends with the next such step of the other sign. Steps that follow a ref edge are
-// the base moving with the integral, and are passed over.
+// A kick starts with a step of at least threshold units that the ring sees delay_ps after one of
+// the q4 edges given, and ends with the next such step of the other sign. The logic starts a kick
+// on a rising q4 edge and can cut it on a falling one, so both are given. Steps that follow a ref
+// edge are the base moving with the integral, and are passed over.
 std::vector<Kick> find_kicks(const std::vector<Sample>& trace, const std::vector<double>& q4_ps,
                              double delay_ps, int threshold);
 

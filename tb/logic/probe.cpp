@@ -200,6 +200,7 @@ void Probe::step()
     case Kind::q4:
         if (event.level)
             q4_rises_.push_back(now_);
+        q4_edges_.push_back(now_);
         ctrl_.q4(event.level);
         observe(now_);
         break;

@@ -13,7 +13,7 @@ namespace logic {
 
 // A closed loop of the model's own blocks (the Verilated pll_ctrl, the prescaler, the bbpd and
 // the dco table) that keeps what Loop does not hand out: the fine-fine count at the ring each
-// time it changes, and every rising q4 and ref edge. It follows Loop's event order, delays and
+// time it changes, every q4 edge and every rising ref edge. It follows Loop's event order, delays and
 // serial frames. Its dcc decision flips at a trim code that moves with dchop, as a comparator
 // offset does.
 class Probe {
@@ -31,6 +31,7 @@ public:
 
     const std::vector<Sample>& trace() const { return trace_; }
     const std::vector<double>& q4_rises() const { return q4_rises_; }
+    const std::vector<double>& q4_edges() const { return q4_edges_; }   // both signs
     const std::vector<double>& ref_rises() const { return ref_rises_; }
     const std::vector<double>& errors_ps() const { return errors_; }
     double code_delay_ps() const { return corner_.code_delay_ps; }
@@ -83,7 +84,7 @@ private:
     bool ck_level_ = false;
 
     std::vector<Sample> trace_;
-    std::vector<double> q4_rises_, ref_rises_, errors_;
+    std::vector<double> q4_rises_, q4_edges_, ref_rises_, errors_;
     std::deque<model::CycleRecord> open_;
     std::vector<model::CycleRecord> done_;
     int rises_ = 0;

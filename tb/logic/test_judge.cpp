@@ -169,6 +169,22 @@ void kick_tests()
     auto found = logic::find_kicks(masked, q4, 200.0, 8);
     EXPECT(found.size() == 1 && found[0].end_ps == 48200.0);
 
+    // a kick cut at a falling q4 edge 4 ns before the ref edge at 40.1 ns is found only when the
+    // falling edges are given; its length still counts rising edges
+    std::vector<double> both;
+    for (double t : q4) {
+        both.push_back(t);
+        both.push_back(t + 4000.0);
+    }
+    for (int sign : {1, -1}) {
+        std::vector<logic::Sample> cut = {{0.0, 32}, {16200.0, 32 + 16 * sign}, {36200.0, 32}};
+        auto edges = logic::find_kicks(cut, both, 200.0, 8);
+        EXPECT(edges.size() == 1 && edges[0].sign == sign && edges[0].end_ps == 36200.0);
+        auto verdict = logic::judge_kicks(edges, q4, ref, 200.0, 3);
+        EXPECT(verdict.longest_q4 == 3 && verdict.too_long == 0 && verdict.straddling == 0);
+        EXPECT(logic::find_kicks(cut, q4, 200.0, 8).empty());
+    }
+
     // only kicks between two aligned ref edges are judged; NaN counts as unaligned
     std::vector<double> errors = {5.0, -900.0, 3000.0, std::nan("")};
     std::vector<logic::Kick> spread = {{10000.0, 20000.0, 1}, {50000.0, 60000.0, -1},
