@@ -76,7 +76,7 @@ module pll_core (
 
   q4_counter counter (.q4, .rstb_q4, .ref_clk, .rstb_ref, .total);
 
-  freq_monitor monitor (.ref_clk, .rstb, .rstb_ref, .ck_mon, .align(restart), .n, .freq_tol, .freq_ok);
+  freq_monitor monitor (.ref_clk, .rstb, .rstb_ref, .ck_mon, .align(restart), .total, .n, .p, .freq_tol, .freq_ok);
 
   // SEQUENCE AND SEARCHES
   logic       search, move, band_done, fll_start, fll_done, fll_load;
