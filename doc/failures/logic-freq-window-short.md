@@ -4,4 +4,4 @@ The first CK count after the hand-over read 166 at N = 21, 157 at N = 20 and 149
 
 - **Cause.** freq_monitor restarted its window counter at 1 on the `restart` edge, while a normal window counts from 0 after the edge that ends the last one. The window opened by `restart` was therefore 63 reference cycles long, and its count was 63/64 of 8N, which is 2.6 counts low at N = 21 and 2.5 at N = 20, against a tolerance of 2.
 - **Fix.** The window counter restarts at 0, so every window is 64 cycles.
-- **Run.** The filter bench of `bash tb/run.sh` with a scratch monitor of the held count. Before the fix the settling cases locked at cycles 105 to 184 after reset release with the first count rejected at N = 20 and 19. After it the full-start cases locked 338 to 367 cycles from reset release (346 to 412 before).
+- **Run.** The filter bench of `bash tb/run.sh` with a scratch monitor of the held count showed the short counts above. After the fix (together with the `q4` count of logic-wrong-modulus-lock.md) the full-start cases of the filter bench locked 338 to 367 cycles from reset release, against 346 to 412 before.
