@@ -19,7 +19,7 @@ module bb_filter #(
   input  logic                    restage,       // back to stage 0 with the codes kept
   input  logic                    early,
 
-  input  logic [4:0]              r_carry,
+  input  logic [5:0]              r_carry,
   input  logic [2:0]              ki_shift,
   input  logic [2:0]              ki_acq,
   input  logic [2:0]              settle_run,
@@ -46,7 +46,8 @@ module bb_filter #(
   localparam int DRIFT_W = 20;
   localparam logic [4:0] LEARN_DELAY = 5'd16;   // ref cycles after a ramp before R is read
   localparam logic [5:0] R_MIN = 6'd4;
-  localparam logic [5:0] R_MAX = 6'd40;
+  localparam logic [5:0] R_MAX = 6'd48;
+  localparam logic [6:0] HYSTERESIS = 7'd3;      // fine-fine units between the two carry edges, less R
 
   // HISTORY
   logic                      have_prev, early_prev;
@@ -89,7 +90,8 @@ module bb_filter #(
   logic [4:0]                learn_wait_n;
   logic                      learn_up_n, learn_now;
   logic signed [9:0]         base_i;
-  logic [5:0]                r_down, r_up;
+  logic [5:0]                r_down, r_up, r_start;
+  logic [6:0]                centre, low_edge, high_edge;
   logic signed [ACC_W+1:0]   learned_i;
 
   // RUNS
@@ -133,8 +135,6 @@ module bb_filter #(
     mean           = '0;
     shift          = '0;
     base_i         = '0;
-    r_down         = (fine_code == 6'd0) ? r_table[0] : r_table[fine_code - 6'd1];
-    r_up           = (fine_code == 6'd63) ? r_table[62] : r_table[fine_code];
 
     if (fine_load)
       fine_code_n = fine_value;
@@ -217,7 +217,7 @@ module bb_filter #(
           learn_index_n = ramp_up ? fine_code : fine_code - 6'd1;
           learn_up_n    = ramp_up;
         end
-      end else if (base_i > $signed({3'd0, track_high})) begin
+      end else if (base_i > $signed({3'd0, high_edge})) begin
         if (fine_code == 6'd0) begin
           // blocked carry: the integral holds
           acc_i      = (ACC_W+2)'(acc);
@@ -234,7 +234,7 @@ module bb_filter #(
           acc_i       = acc_i - (ACC_W+2)'({r_down, 6'd0});
           fine_end_n  = fine_code == 6'd1;
         end
-      end else if (base_i < $signed({4'd0, track_low})) begin
+      end else if (base_i < $signed({3'd0, low_edge})) begin
         if (fine_code == 6'd63) begin
           acc_i      = (ACC_W+2)'(acc);
           drift_n    = drift;
@@ -260,6 +260,30 @@ module bb_filter #(
         learn_now    = learn_wait == 5'd1;
       end
     end
+  end
+
+  assign r_start = (r_carry < R_MIN) ? R_MIN : (r_carry > R_MAX) ? R_MAX : r_carry;
+
+  assign r_down = (fine_code == 6'd0) ? r_table[0] : r_table[fine_code - 6'd1];
+  assign r_up   = (fine_code == 6'd63) ? r_table[62] : r_table[fine_code];
+
+  // CARRY EDGES
+  // The edges are track_low and track_high, moved out from their centre where the R of the step
+  // to be carried across would not fit between them with a few units of hysteresis. A fixed wide
+  // window would take away the room outside the edges that the base needs during a ramp, for
+  // the drift and for the residue of a wrong R.
+  always_comb begin
+    logic [7:0] half_up, half_down, wide_high;
+    centre    = 7'(({1'b0, track_high} + {2'd0, track_low}) >> 1);
+    half_up   = ({2'd0, r_up} + {1'b0, HYSTERESIS}) >> 1;
+    half_down = ({2'd0, r_down} + {1'b0, HYSTERESIS}) >> 1;
+    wide_high = {1'b0, centre} + half_down;
+    low_edge  = ({1'b0, centre} < half_up) ? 7'd0 : 7'({1'b0, centre} - half_up);
+    if ({1'b0, track_low} < low_edge)
+      low_edge = {1'b0, track_low};
+    high_edge = (wide_high > 8'd63) ? 7'd63 : 7'(wide_high);
+    if (track_high > high_edge)
+      high_edge = track_high;
   end
 
   assign learned_i = learn_up ? (ACC_W+2)'(acc) - (ACC_W+2)'(ramp_start) : (ACC_W+2)'(ramp_start) - (ACC_W+2)'(acc);
@@ -321,7 +345,7 @@ module bb_filter #(
         r_table[k] <= 6'd17;
     end else if (r_clear) begin
       for (int k = 0; k < 63; k++)
-        r_table[k] <= {1'b0, r_carry};
+        r_table[k] <= r_start;
     end else if (learn_now) begin
       r_table[learn_index] <= (learned_i >>> FRAC < (ACC_W+2)'(R_MIN)) ? R_MIN :
                               (learned_i >>> FRAC > (ACC_W+2)'(R_MAX)) ? R_MAX : 6'(learned_i >>> FRAC);

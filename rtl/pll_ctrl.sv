@@ -28,10 +28,10 @@ module pll_ctrl (
 
   // FIELDS
   logic       rerun, ovr_en, ovr_track, trim_en;
-  logic [4:0] n, r_carry;
+  logic [4:0] n;
   logic [2:0] ovr_stage, kp, m_len, ki_shift, m_acq, ki_acq, settle_run, freq_tol;
   logic [3:0] ovr_band, open_cycles;
-  logic [5:0] ovr_fine, ovr_frac, lock_window, lock_toggles, lol_run, track_low;
+  logic [5:0] r_carry, ovr_fine, ovr_frac, lock_window, lock_toggles, lol_run, track_low;
   logic [6:0] ovr_ffine, trim_centre, trim_half, track_high;
   logic [1:0] kp_acq;
 

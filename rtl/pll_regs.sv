@@ -29,7 +29,7 @@ module pll_regs (
   output logic [5:0]  ovr_fine,
   output logic [6:0]  ovr_ffine,
   output logic [5:0]  ovr_frac,
-  output logic [4:0]  r_carry,
+  output logic [5:0]  r_carry,
   output logic [2:0]  kp,
   output logic [2:0]  m_len,
   output logic [2:0]  ki_shift,
@@ -49,12 +49,12 @@ module pll_regs (
   output logic [6:0]  track_high
 );
 
-  localparam int FIELD_BITS = 111;
+  localparam int FIELD_BITS = 112;
 
   // Field vector, low address first. The reset values are the ones in the register map.
   localparam logic [FIELD_BITS-1:0] RESET = {
     7'd48, 6'd16, 7'd64, 7'd0, 1'b1, 6'd16, 6'd6, 6'd32, 3'd2, 3'd6, 4'd4, 3'd4, 3'd4, 2'd2, 3'd4,
-    3'd2, 3'd1, 5'd17, 6'd0, 7'd32, 6'd32, 4'd8, 3'd0, 1'b0, 1'b0, 5'd21
+    3'd2, 3'd1, 6'd17, 6'd0, 7'd32, 6'd32, 4'd8, 3'd0, 1'b0, 1'b0, 5'd21
   };
 
   // SCLK DOMAIN
@@ -81,20 +81,20 @@ module pll_regs (
       7'h03: read_register = {2'd0, fields[19:14]};
       7'h04: read_register = {1'b0, fields[26:20]};
       7'h05: read_register = {2'd0, fields[32:27]};
-      7'h06: read_register = {3'd0, fields[37:33]};
-      7'h07: read_register = {2'd0, fields[43:41], fields[40:38]};
-      7'h08: read_register = {3'd0, fields[48:47], fields[46:44]};
-      7'h09: read_register = {2'd0, fields[54:52], fields[51:49]};
-      7'h0a: read_register = {4'd0, fields[58:55]};
-      7'h0b: read_register = {2'd0, fields[64:62], fields[61:59]};
-      7'h0c: read_register = {2'd0, fields[70:65]};
-      7'h0d: read_register = {2'd0, fields[76:71]};
-      7'h0e: read_register = {2'd0, fields[82:77]};
-      7'h0f: read_register = {7'd0, fields[83]};
-      7'h10: read_register = {1'b0, fields[90:84]};
-      7'h11: read_register = {1'b0, fields[97:91]};
-      7'h12: read_register = {2'd0, fields[103:98]};
-      7'h13: read_register = {1'b0, fields[110:104]};
+      7'h06: read_register = {2'd0, fields[38:33]};
+      7'h07: read_register = {2'd0, fields[44:42], fields[41:39]};
+      7'h08: read_register = {3'd0, fields[49:48], fields[47:45]};
+      7'h09: read_register = {2'd0, fields[55:53], fields[52:50]};
+      7'h0a: read_register = {4'd0, fields[59:56]};
+      7'h0b: read_register = {2'd0, fields[65:63], fields[62:60]};
+      7'h0c: read_register = {2'd0, fields[71:66]};
+      7'h0d: read_register = {2'd0, fields[77:72]};
+      7'h0e: read_register = {2'd0, fields[83:78]};
+      7'h0f: read_register = {7'd0, fields[84]};
+      7'h10: read_register = {1'b0, fields[91:85]};
+      7'h11: read_register = {1'b0, fields[98:92]};
+      7'h12: read_register = {2'd0, fields[104:99]};
+      7'h13: read_register = {1'b0, fields[111:105]};
       7'h20: read_register = status_s[7:0];
       7'h21: read_register = {1'b0, status_s[14:8]};
       7'h22: read_register = {4'd0, status_s[18:15]};
@@ -157,20 +157,20 @@ module pll_regs (
         7'h03: fields[19:14]   <= write_data[5:0];
         7'h04: fields[26:20]   <= write_data[6:0];
         7'h05: fields[32:27]   <= write_data[5:0];
-        7'h06: fields[37:33]   <= write_data[4:0];
-        7'h07: fields[43:38]   <= write_data[5:0];
-        7'h08: fields[48:44]   <= write_data[4:0];
-        7'h09: fields[54:49]   <= write_data[5:0];
-        7'h0a: fields[58:55]   <= write_data[3:0];
-        7'h0b: fields[64:59]   <= write_data[5:0];
-        7'h0c: fields[70:65]   <= write_data[5:0];
-        7'h0d: fields[76:71]   <= write_data[5:0];
-        7'h0e: fields[82:77]   <= write_data[5:0];
-        7'h0f: fields[83]      <= write_data[0];
-        7'h10: fields[90:84]   <= write_data[6:0];
-        7'h11: fields[97:91]   <= write_data[6:0];
-        7'h12: fields[103:98]  <= write_data[5:0];
-        7'h13: fields[110:104] <= write_data[6:0];
+        7'h06: fields[38:33]   <= write_data[5:0];
+        7'h07: fields[44:39]   <= write_data[5:0];
+        7'h08: fields[49:45]   <= write_data[4:0];
+        7'h09: fields[55:50]   <= write_data[5:0];
+        7'h0a: fields[59:56]   <= write_data[3:0];
+        7'h0b: fields[65:60]   <= write_data[5:0];
+        7'h0c: fields[71:66]   <= write_data[5:0];
+        7'h0d: fields[77:72]   <= write_data[5:0];
+        7'h0e: fields[83:78]   <= write_data[5:0];
+        7'h0f: fields[84]      <= write_data[0];
+        7'h10: fields[91:85]   <= write_data[6:0];
+        7'h11: fields[98:92]   <= write_data[6:0];
+        7'h12: fields[104:99]  <= write_data[5:0];
+        7'h13: fields[111:105] <= write_data[6:0];
         default: ;
       endcase
     end

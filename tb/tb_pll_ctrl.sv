@@ -19,7 +19,7 @@ module tb_pll_ctrl;
   logic [5:0]  ovr_fine = 6'd32;
   logic [6:0]  ovr_ffine = 7'd32;
   logic [5:0]  ovr_frac = 6'd0;
-  logic [4:0]  r_carry = 5'd17;
+  logic [5:0]  r_carry = 6'd17;
   logic [2:0]  kp = 3'd1, m_len = 3'd2, ki_shift = 3'd4;
   logic [1:0]  kp_acq = 2'd2;
   logic [2:0]  m_acq = 3'd4, ki_acq = 3'd4;
@@ -533,7 +533,7 @@ module tb_pll_ctrl;
 
     // R 10 units above the true step: the ramps absorb it and the carries back learn the step
     start_case("r_off", 21, 1.0, 1'b0);
-    r_carry = 5'd27;
+    r_carry = 6'd27;
     wait_lock("r_off");
     // Carries in acquisition are immediate, so only the ones in lock are judged here.
     carries_up = 0;
@@ -563,7 +563,7 @@ module tb_pll_ctrl;
     check(carries_up >= 1 && carries_down >= 1, "r_off: carries each way in lock");
     check(wrong_steps == 0, "r_off: no wrong-sign step of the integral path");
     check(lock === 1'b1 && lock_falls == 0, "r_off: lock held");
-    r_carry = 5'd17;
+    r_carry = 6'd17;
 
     $display("filter_failures = %0d", failures);
     $display("filter_cases = %0d", cases);

@@ -108,11 +108,14 @@ module tb_reset;
     frame(1'b1, 7'h09, 8'h1a, read);
     run_clocks(4);
     frame(1'b1, 7'h10, 8'h78, read);
+    run_clocks(4);
+    frame(1'b1, 7'h06, 8'd43, read);
     run_clocks(8);
-    if (dut.kp !== 3'd3 || dut.m_len !== 3'd5 || dut.m_acq !== 3'd2 || dut.ki_acq !== 3'd3 || dut.trim_centre !== 7'h78) begin
+    if (dut.kp !== 3'd3 || dut.m_len !== 3'd5 || dut.m_acq !== 3'd2 || dut.ki_acq !== 3'd3 || dut.trim_centre !== 7'h78 ||
+        dut.r_carry !== 6'd43) begin
       serial_errors++;
-      $display("  fields after the writes: kp %0d m_len %0d m_acq %0d ki_acq %0d trim_centre %h",
-               dut.kp, dut.m_len, dut.m_acq, dut.ki_acq, dut.trim_centre);
+      $display("  fields after the writes: kp %0d m_len %0d m_acq %0d ki_acq %0d trim_centre %h r_carry %0d",
+               dut.kp, dut.m_len, dut.m_acq, dut.ki_acq, dut.trim_centre, dut.r_carry);
     end
 
     // then start again under override by writing N

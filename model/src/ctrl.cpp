@@ -25,7 +25,7 @@ const std::map<std::string, Field>& field_list()
     static const std::map<std::string, Field> list = {
         {"n", {21, 5, 0x00, 0}},           {"ovr_en", {0, 1, 0x01, 0}},       {"ovr_track", {0, 1, 0x01, 1}},
         {"ovr_stage", {0, 3, 0x01, 2}},    {"ovr_band", {8, 4, 0x02, 0}},     {"ovr_fine", {32, 6, 0x03, 0}},
-        {"ovr_ffine", {32, 7, 0x04, 0}},   {"ovr_frac", {0, 6, 0x05, 0}},     {"r_carry", {17, 5, 0x06, 0}},
+        {"ovr_ffine", {32, 7, 0x04, 0}},   {"ovr_frac", {0, 6, 0x05, 0}},     {"r_carry", {17, 6, 0x06, 0}},
         {"kp", {1, 3, 0x07, 0}},           {"m_len", {2, 3, 0x07, 3}},        {"ki_shift", {4, 3, 0x08, 0}},
         {"kp_acq", {2, 2, 0x08, 3}},       {"m_acq", {4, 3, 0x09, 0}},        {"ki_acq", {4, 3, 0x09, 3}},
         {"open_cycles", {4, 4, 0x0a, 0}},  {"settle_run", {6, 3, 0x0b, 0}},   {"freq_tol", {2, 3, 0x0b, 3}},

@@ -129,7 +129,7 @@ Registers start_registers(const Corner& corner, int n, const DcoTable::Code& cod
     int p = n / 4;
     r.set("m_acq", std::min(4, p - 1));
     double units = corner.table.fine_step_ps(code.band) / -corner.table.ffine_step_ps(code.band);
-    r.set("r_carry", std::clamp(static_cast<int>(std::floor(units)), 1, 31));
+    r.set("r_carry", std::clamp(static_cast<int>(std::floor(units)), 1, 63));
     if (stage < 0 || stage > 4)
         throw Error("start stage must be 0 to 4");
     if (stage > 0)
@@ -165,7 +165,7 @@ Registers search_registers(const Corner& corner, int n)
     r.set("m_acq", std::min(4, n / 4 - 1));
     int band = corner.table.code_for(ref_period_ps / n).band;
     double units = corner.table.fine_step_ps(band) / -corner.table.ffine_step_ps(band);
-    r.set("r_carry", std::clamp(static_cast<int>(std::floor(units)), 1, 31));
+    r.set("r_carry", std::clamp(static_cast<int>(std::floor(units)), 1, 63));
     for (const auto& [field, value] : register_overrides)
         r.set(field, value);
     return r;

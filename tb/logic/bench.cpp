@@ -27,6 +27,7 @@ constexpr int decision_lag = 2;                // decision to the fb interval it
 constexpr int midway_n = 18;                   // the midway table is placed for this N
 constexpr int kick_threshold = 8;              // fine-fine units that mark a kick of stages 1 and 2
 constexpr double kick_aligned_ps = 2000.0;     // phase error within which kicks are judged
+constexpr int carry_hysteresis = 3;            // fine-fine units the logic adds to R between its carry edges
 
 // CASE RECORD
 struct Case {
@@ -193,7 +194,7 @@ Case drift(const std::string& name, model::Corner corner, const Step& step, int 
     const int n = 21;
     double unit = -corner.table.ffine_step_ps(step.band);
     int r_true = static_cast<int>(std::lround(step.size_ps / unit));
-    int r_set = std::clamp(r_true + r_offset, 4, 31);
+    int r_set = std::clamp(r_true + r_offset, 4, 63);
     result.note(format("step %.2f ps", step.size_ps) + " at fine " + std::to_string(step.code) + ", R " +
                 std::to_string(r_true) + " true, " + std::to_string(r_set) + " set");
 
@@ -228,13 +229,21 @@ Case drift(const std::string& name, model::Corner corner, const Step& step, int 
         return result;
 
     // Down across the step and back: a faster ring takes keepers on, so fine moves up one code.
-    // A drift of 1.3 steps forces one carry each way and leaves the base inside its window.
-    double span = 1.3 * step.size_ps;
+    // The way down takes the base half a step past the low carry edge, so fine carries up once
+    // and the base ends half a step inside. The way back spans both edges, which takes the base
+    // half a step past the high edge and carries fine down again. The edges follow R as the
+    // logic places them.
+    Registers window;
+    int low = window.get("track_low"), high = window.get("track_high"), centre = (low + high) / 2;
+    int low_edge = std::min(low, centre - (r_set + carry_hysteresis) / 2);
+    int high_edge = std::max(high, centre + (std::max(r_set, r_true) + carry_hysteresis) / 2);
+    double down_ps = (32 - low_edge) * unit + 0.5 * step.size_ps;
+    double up_ps = (high_edge - low_edge) * unit;
     double rate = 0.004;                       // ps a cycle, a quarter of the tracking slew
-    int ramp = static_cast<int>(span / rate);
     std::vector<double> drift_ps(records.size(), 0.0);
     int first = static_cast<int>(records.size());
     for (double direction : {-1.0, 1.0}) {
+        int ramp = static_cast<int>((direction < 0 ? down_ps : up_ps) / rate);
         for (int k = 0; k < ramp; ++k) {
             loop.period_step(direction * rate);
             records.push_back(loop.cycle());
@@ -573,13 +582,18 @@ int main(int argc, char** argv)
         add("midway_n" + std::to_string(midway_n),
             [&](const std::string& name) { return lock_from_reset(name, midway, midway_n, 1, lock_times); });
 
-        int band = swept_band(model::read_dco_rows(folder + "/dco_tt.csv"));
-        auto steps = extreme_steps(tt.table, band);
-        Step largest = steps.first, smallest = steps.second;
-        add("drift_largest_step", [&](const std::string& name) { return drift(name, tt, largest, 0); });
-        add("drift_largest_step_r_low", [&](const std::string& name) { return drift(name, tt, largest, -8); });
-        add("drift_smallest_step", [&](const std::string& name) { return drift(name, tt, smallest, 0); });
-        add("drift_smallest_step_r_high", [&](const std::string& name) { return drift(name, tt, smallest, 8); });
+        // tt keeps its case names, and ss adds its own with the corner in the name
+        for (const char* corner : {"tt", "ss"}) {
+            std::string prefix = std::string("drift_") + (std::string(corner) == "tt" ? "" : std::string(corner) + "_");
+            const model::Corner& table = corners[corner];
+            int band = swept_band(model::read_dco_rows(folder + "/dco_" + corner + ".csv"));
+            auto steps = extreme_steps(table.table, band);
+            Step largest = steps.first, smallest = steps.second;
+            add(prefix + "largest_step", [&](const std::string& name) { return drift(name, table, largest, 0); });
+            add(prefix + "largest_step_r_low", [&](const std::string& name) { return drift(name, table, largest, -8); });
+            add(prefix + "smallest_step", [&](const std::string& name) { return drift(name, table, smallest, 0); });
+            add(prefix + "smallest_step_r_high", [&](const std::string& name) { return drift(name, table, smallest, 8); });
+        }
 
         add("ref_gap_acquisition", [&](const std::string& name) { return acquisition_gap(name, tt); });
         add("ref_stop_locked", [&](const std::string& name) { return ref_stop(name, tt); });
