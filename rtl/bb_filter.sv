@@ -17,6 +17,7 @@ module bb_filter #(
   input  logic                    r_clear,       // every R back to r_carry
   input  logic                    active,        // a decision arrives at this edge
   input  logic                    restage,       // back to stage 0 with the codes kept
+  input  logic                    step_back,     // back one stage with the codes kept
   input  logic                    early,
 
   input  logic [5:0]              r_carry,
@@ -195,6 +196,11 @@ module bb_filter #(
         ramp_on_n      = 1'b0;
         ramp_count_n   = '0;
         learn_wait_n   = '0;
+      end else if (step_back && stage_n != 3'd0) begin
+        stage_n        = stage_n - 3'd1;
+        step_pending_n = 1'b0;
+        step_wait_n    = '0;
+        short_runs_n   = '0;
       end
 
       drift_n = drift + delta;

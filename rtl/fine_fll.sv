@@ -42,6 +42,7 @@ module fine_fll (
   logic signed [14:0] error;
   logic signed [25:0] product, rounded;
   logic signed [8:0]  delta, moved;
+  logic               beyond;
 
   always_comb begin
     window_log = 3'd3 + {1'b0, step};
@@ -54,6 +55,11 @@ module fine_fll (
     moved      = $signed({3'b000, fine}) + delta;
     fine_value = (moved < 9'sd0) ? 6'd0 : (moved > 9'sd63) ? 6'd63 : 6'(moved);
     fine_load  = busy && tick == window + 7'd2;
+
+    // A window counted at an end code that still asks to go past it by more than two counts of
+    // q4 ends the FLL early. Every later window would find the same end, so the pinned test that
+    // follows gives the answer of the full FLL about a hundred cycles sooner.
+    beyond = (fine == 6'd63 && error > 15'sd8) || (fine == 6'd0 && error < -15'sd8);
   end
 
   // SEQUENCE
@@ -79,7 +85,7 @@ module fine_fll (
         if (fine_load) begin
           tick       <= '0;
           step       <= step + 2'd1;
-          if (step == 2'd3) begin
+          if (step == 2'd3 || beyond) begin
             busy <= 1'b0;
             done <= 1'b1;
           end

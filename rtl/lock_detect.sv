@@ -18,7 +18,8 @@ module lock_detect (
 
   output logic       lock,
   output logic       lose,               // pulse: lock fell, restart from acquisition
-  output logic       recover             // a long run before lock: back to stage 0
+  output logic       recover,            // a long run before lock: back to stage 0
+  output logic       step_back           // a run before lock just passed lol_run: back one stage
 );
 
   logic [5:0] window, toggles;
@@ -56,5 +57,11 @@ module lock_detect (
   // Before lock a stage may legitimately run for lol_run decisions while its integral settles,
   // so recovery waits for twice that.
   assign recover = active && !lock && {1'b0, run_next} > {lol_run, 1'b0};
+
+  // A stage can enter with its integral a unit or two off, when the larger kick of the stage
+  // before centred its limit cycle on a fine-fine step of another size. The lower gain then
+  // pulls the frequency in so slowly that the run reaches recovery, and the whole acquisition
+  // is repeated. One stage back at lol_run settles the offset at the higher gain instead.
+  assign step_back = active && !lock && {1'b0, run_next} == {1'b0, lol_run} + 7'd1;
 
 endmodule

@@ -86,7 +86,7 @@ module pll_core (
   logic [5:0] seq_fine_value, start_frac;
   logic [6:0] start_base;
   logic [2:0] start_stage;
-  logic       fine_end, lock_q, lose, recover;
+  logic       fine_end, lock_q, lose, recover, step_back;
 
   pll_sequencer sequencer (
     .ref_clk, .rstb(rstb_ref), .rerun,
@@ -122,7 +122,7 @@ module pll_core (
     .start, .start_base(start_keep ? base : start_base),
     .start_frac(start_keep ? acc[FRAC-1:0] : start_frac), .start_stage,
     .fine_load(seq_fine_load | fll_load), .fine_value(fll_load ? fll_value : seq_fine_value),
-    .r_clear, .active, .restage(recover), .early,
+    .r_clear, .active, .restage(recover), .step_back, .early,
     .r_carry, .ki_shift, .ki_acq, .settle_run, .track_low, .track_high,
     .fine_code, .fine_next, .base_next, .acc, .stage, .stage_next, .changed, .run_next, .fine_end,
     .ramp_on, .ramp_next, .ramp_up_next, .ramp_size_next, .ramp_level
@@ -139,7 +139,7 @@ module pll_core (
     .ref_clk, .rstb(rstb_ref), .clear(lock_clear), .active,
     .tracking(stage == 3'd4 && stage_next == 3'd4), .changed, .run_next, .freq_ok,
     .ref_lost(ref_lost_s), .ready(trim_ready), .lock_window, .lock_toggles, .lol_run,
-    .lock(lock_q), .lose, .recover
+    .lock(lock_q), .lose, .recover, .step_back
   );
 
   // DUTY TRIM
