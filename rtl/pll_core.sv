@@ -17,7 +17,7 @@ module pll_core (
   input  logic [5:0]  ovr_fine,
   input  logic [6:0]  ovr_ffine,
   input  logic [5:0]  ovr_frac,
-  input  logic [4:0]  r_carry,
+  input  logic [5:0]  r_carry,
   input  logic [2:0]  kp,
   input  logic [2:0]  m_len,
   input  logic [2:0]  ki_shift,
@@ -76,7 +76,7 @@ module pll_core (
 
   q4_counter counter (.q4, .rstb_q4, .ref_clk, .rstb_ref, .total);
 
-  freq_monitor monitor (.ref_clk, .rstb, .rstb_ref, .ck_mon, .align(restart), .n, .freq_tol, .freq_ok);
+  freq_monitor monitor (.ref_clk, .rstb, .rstb_ref, .ck_mon, .align(restart), .total, .n, .p, .freq_tol, .freq_ok);
 
   // SEQUENCE AND SEARCHES
   logic       search, move, band_done, fll_start, fll_done, fll_load;
@@ -86,7 +86,7 @@ module pll_core (
   logic [5:0] seq_fine_value, start_frac;
   logic [6:0] start_base;
   logic [2:0] start_stage;
-  logic       fine_end, lock_q, lose, recover;
+  logic       fine_end, lock_q, lose, recover, step_back;
 
   pll_sequencer sequencer (
     .ref_clk, .rstb(rstb_ref), .rerun,
@@ -122,7 +122,7 @@ module pll_core (
     .start, .start_base(start_keep ? base : start_base),
     .start_frac(start_keep ? acc[FRAC-1:0] : start_frac), .start_stage,
     .fine_load(seq_fine_load | fll_load), .fine_value(fll_load ? fll_value : seq_fine_value),
-    .r_clear, .active, .restage(recover), .early,
+    .r_clear, .active, .restage(recover), .step_back, .early,
     .r_carry, .ki_shift, .ki_acq, .settle_run, .track_low, .track_high,
     .fine_code, .fine_next, .base_next, .acc, .stage, .stage_next, .changed, .run_next, .fine_end,
     .ramp_on, .ramp_next, .ramp_up_next, .ramp_size_next, .ramp_level
@@ -139,7 +139,7 @@ module pll_core (
     .ref_clk, .rstb(rstb_ref), .clear(lock_clear), .active,
     .tracking(stage == 3'd4 && stage_next == 3'd4), .changed, .run_next, .freq_ok,
     .ref_lost(ref_lost_s), .ready(trim_ready), .lock_window, .lock_toggles, .lol_run,
-    .lock(lock_q), .lose, .recover
+    .lock(lock_q), .lose, .recover, .step_back
   );
 
   // DUTY TRIM
