@@ -163,8 +163,22 @@ DcoTable::DcoTable(const std::vector<DcoRow>& rows)
         entry.ffine_base = base;
         for (const auto& [code, sum] : fine_sum)
             entry.fine.add(code, sum.first / sum.second);
+        // The fine-fine tier is 64 equal units, and its points come from runs at 50 steps a
+        // cycle, whose 8-count segments disagree by up to 7 times where the tier run at 200 steps
+        // finds every step within 1.2 times the mean. The sweep is therefore the least-squares
+        // line through its points, so that no segment reads as a dead zone of the loop.
+        Sweep measured;
         for (const auto& [code, sum] : ffine_sum)
-            entry.ffine.add(code, sum.first / sum.second);
+            measured.add(code, sum.first / sum.second);
+        double mean_code = 0, mean_ps = 0;
+        for (const auto& [code, sum] : ffine_sum) {
+            mean_code += code;
+            mean_ps += sum.first / sum.second;
+        }
+        mean_code /= ffine_sum.size();
+        mean_ps /= ffine_sum.size();
+        for (const auto& [code, sum] : ffine_sum)
+            entry.ffine.add(code, mean_ps + (code - mean_code) * measured.slope());
         bands_[band] = entry;
     }
     if (bands_.empty())
