@@ -27,7 +27,7 @@ module lock_detect (
   logic       long_last;                 // the run before this one exceeded lol_run
   logic       runs_on, long_pair, too_long;
 
-  // The oscillator noise alone gives runs of 40 decisions at the specification's bandwidth,
+  // The oscillator noise alone gives runs of 50 decisions at the specification's bandwidth,
   // so one long run is no loss of lock. A phase that slips keeps every run long, so two long
   // runs in a row drop lock, and so does a run twice lol_run long or one that fills the count.
   // lol_run = 63 switches the run checks off, for measurements under a slow reference tone.

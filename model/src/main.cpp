@@ -178,22 +178,21 @@ Registers search_registers(const Corner& corner, int n, bool overrides = true)
     return r;
 }
 
-// Tracking gains for N, from the fine-fine unit u around its code: a kick of about
-// kick_ps (kp units for m_len q4 cycles, 4 kp m_len u) and an integral step that moves the phase
-// by about integral_ps a reference cycle (N u 2^-ki_shift). An even kick product keeps m_len at
-// 2, which the acquisition stages share. ki_shift stays at 4 or above, because at 3 the stage-3
-// gain that a carry ramp runs at kept the ff loop at N = 17 from lock for 985 cycles.
+// Tracking gains for N, from the band's own fine-fine unit u: a kick of about kick_ps (kp units
+// for m_len q4 cycles, 4 kp m_len u) and an integral step that moves the phase by about
+// integral_ps a reference cycle (N u 2^-ki_shift). An even kick product keeps m_len at 2, which
+// the acquisition stages share. ki_shift stays at 4 or above, because it also sets the integral
+// gains of acquisition stages 1 to 3, and at 3 the ff loop at N = 17 did not lock. The band's
+// mean unit is used, not the unit at the code, because carries move the base across segments of
+// the measured sweep that differ by up to 2 times.
 double kick_ps = 3.0;
 double integral_ps = 0.416;
-constexpr double unit_span = 8;  // fine-fine counts either side of the code that the unit spans
 
 Registers tracking_registers(const Corner& corner, int n)
 {
     Registers r = search_registers(corner, n, false);
-    auto code = corner.table.code_for(ref_period_ps / n);
-    double low = std::max(0.0, code.ffine - unit_span), high = std::min(64.0, code.ffine + unit_span);
-    double unit = (corner.table.period_ps(code.band, code.fine, low) - corner.table.period_ps(code.band, code.fine, high)) /
-                  (high - low);
+    int band = corner.table.code_for(ref_period_ps / n).band;
+    double unit = -corner.table.ffine_step_ps(band);
     if (!(unit > 0))
         throw Error("gains: the fine-fine tier does not speed the ring up at N = " + std::to_string(n));
     int product = std::clamp(static_cast<int>(std::lround(kick_ps / (4 * unit))), 1, 7);

@@ -15,7 +15,7 @@ public:
     {
         top_->lock_window = 32;
         top_->lock_toggles = 4;
-        top_->lol_run = 40;
+        top_->lol_run = 48;
         top_->freq_ok = 1;
         top_->ready = 1;
         top_->tracking = 1;
@@ -133,9 +133,9 @@ int main()
     }
 
     // A noisy locked loop keeps lock through isolated runs longer than lol_run, in both signs.
-    // Twice lol_run (80) lies past the count, so a run that fills it (63) drops lock.
-    CHECK(noisy_run_holds(true, 41));
-    CHECK(noisy_run_holds(false, 41));
+    // Twice lol_run (96) lies past the count, so a run that fills it (63) drops lock.
+    CHECK(noisy_run_holds(true, 49));
+    CHECK(noisy_run_holds(false, 49));
     CHECK(noisy_run_holds(true, 62));
     CHECK(noisy_run_holds(false, 62));
     CHECK(!noisy_run_holds(true, 63));
@@ -143,17 +143,17 @@ int main()
 
     // a slipping phase drops it once two runs in a row exceed lol_run, in both signs, and a
     // phase that turns within lol_run keeps it
-    CHECK(!slip_holds(true, 41));
-    CHECK(!slip_holds(false, 41));
-    CHECK(slip_holds(true, 40));
-    CHECK(slip_holds(false, 40));
+    CHECK(!slip_holds(true, 49));
+    CHECK(!slip_holds(false, 49));
+    CHECK(slip_holds(true, 48));
+    CHECK(slip_holds(false, 48));
     {
         Detector detector;
         lock_up(detector);
-        detector.run(true, 45);
+        detector.run(true, 55);
         detector.run(false, 3);
-        CHECK(detector.run(true, 45));  // a short run between two long ones
-        CHECK(!detector.run(false, 41));
+        CHECK(detector.run(true, 55));  // a short run between two long ones
+        CHECK(!detector.run(false, 49));
     }
 
     // with a smaller lol_run one run of twice its length drops lock, in both signs
