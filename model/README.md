@@ -20,6 +20,7 @@ The model reads rows of `tier,band,fine,ffine,period_ps,duty_pct`, either the `-
 
 - Between measured codes a sweep is interpolated linearly. Outside them it continues from the end code with the least-squares slope of the whole sweep, never with a line through its two ends.
 - The fine-fine sweep is applied as a shift that does not depend on the fine code. The model bench measures it at each operating fine code, where the loop runs.
+- The fine-fine sweep is the least-squares line through its points. Its points come from runs at 50 steps a cycle, whose 8-count segments disagree by up to 7 times, where the dco bench's tier run at 200 steps finds every step within 1.2 times the mean (doc/failures/model-finefine-flat-segment.md).
 - The fine code counts the high `fine` lines and the fine-fine count the high `ffine` lines, so the kick and the sigma-delta line 63 move the period as they do on the ring.
 
 ## Oscillator noise
@@ -50,10 +51,10 @@ A write of N does not stop a band search that is under way (doc/failures/logic-r
 The tt estimate of the ring (L·f² = 16.4 dBc·Hz², L·f³ = 79.7 dBc·Hz³) gives 0.55 ps of white period error at 525 MHz, a phase walk of 2.5 ps rms a reference cycle, and a flicker corner at 2.1 MHz. The loop bandwidth may not exceed 2.5 MHz, so the loop cannot hold the flicker wander below that corner. We therefore design the loop to live with about 10 ps rms of phase error at the bbpd, and the lock rules to accept it.
 
 - **Detector gain.** With noise the bbpd acts as a gain K = √(2/π)/σ, where σ is the rms phase error at its input. A decision moves the phase two reference edges later, because the kick runs in the next frame and the integral acts from the next edge. With a proportional loop gain g = K·θp a cycle, this latency puts the −3 dB point of the transfer near 2.5 MHz at g ≈ 0.3, and the peaking grows fast above that. The bandwidth tone has the amplitude σ, which lowers K by √1.5 during the measurement. The model's transfer runs about 20% above this linear estimate.
-- **Kick.** The kick θp must stay near 0.4σ. With σ of 9 to 11 ps this is about 3 ps, 4·kp·m_len·u, where u is the fine-fine unit around the code of N. At tt u is 0.24 ps in bands 10 and 11 and 0.32 to 0.34 ps in bands 12 and 13, and single measured segments differ by up to 2 times, so one setting cannot serve every N (doc/failures/loop-gain-band-unit.md). The gains are set for each N from the unit over 8 counts either side of its code: kp·m_len is the whole number nearest 3 ps/(4u), with m_len = 2 when the product is even. At tt this gives the reset values (kp 1, m_len 2) for N = 18 to 21, kp 3 with m_len 1 for N = 14 to 16, and kp 2 with m_len 2 for N = 17.
+- **Kick.** The kick θp must stay near 0.4σ. With σ of 9 to 11 ps this is about 3 ps, 4·kp·m_len·u, where u is the mean fine-fine unit of the band of N. At tt u is 0.24 ps in bands 10 and 11 and 0.32 to 0.34 ps in bands 12 and 13, so one setting cannot serve every N (doc/failures/loop-gain-band-unit.md). The gains are set for each N: kp·m_len is the whole number nearest 3 ps/(4u), with m_len = 2 when the product is even. At tt this gives the reset values (kp 1, m_len 2) for N = 18 to 21 and kp 3 with m_len 1 for N = 14 to 17. The next step up, a product of 3 in bands 12 and 13, gave 3.2 to 3.5 MHz at N = 18 and 19.
 - **Integral.** A decision moves the phase by N·u·2^-ki_shift a reference cycle through the integral. At about 0.42 ps (ki_shift 4 at tt) the loop's natural frequency lies near 0.7 MHz with a damping of about 0.5, which shows as 1.2 to 1.4 of peaking at 0.5 to 1 MHz in the transfer. ki_shift also sets the gains of acquisition stages 1 to 3, and at 3 the ff loop at N = 17 did not lock (doc/failures/loop-ki-acquisition.md), so it stays at 4 or above.
-- **Runs of decisions.** The remaining phase error rests on components near 0.5 to 1 MHz, whose half periods are 12 to 25 reference cycles. In 100,000 locked cycles at every N and three seeds the longest run of equal decisions was 52 (N = 15), and no two runs in a row were both longer than 37 (a scratch command around `Loop`). Many 32-decision windows hold fewer than 6 changes.
-- **Lock rules.** One long run therefore no longer drops lock (doc/failures/loop-lock-rule-noise.md). Lock falls on two runs in a row longer than `lol_run` (40), on one run longer than twice `lol_run` or one that fills the 6-bit count, on a wrong frequency count and on a lost reference, and it rises on 4 changes in a 32-decision window. A phase that slips at a frequency error δ gives runs of about 1/(2δ), so the run checks catch slips under 1.25%. The frequency count (3 counts in 8N, 1.8% at N = 21 and 2.7% at N = 14) catches larger errors, a 3.75% jump and a stopped reference in the logic bench, and leaves slips between 1.25% and those figures to neither check.
+- **Runs of decisions.** The remaining phase error rests on components near 0.5 to 1 MHz, whose half periods are 12 to 25 reference cycles. In 50,000 locked cycles at every N and two seeds the longest run of equal decisions was 46 (N = 16), and no two runs in a row were both longer than 38 (a scratch command around `Loop`). Many 32-decision windows hold fewer than 6 changes.
+- **Lock rules.** One long run therefore no longer drops lock (doc/failures/loop-lock-rule-noise.md). Lock falls on two runs in a row longer than `lol_run` (48), on one run longer than twice `lol_run` or one that fills the 6-bit count, on a wrong frequency count and on a lost reference, and it rises on 4 changes in a 32-decision window. A phase that slips at a frequency error δ gives runs of about 1/(2δ), so the run checks catch slips under 1.04%. The frequency checks (CK against 8N and `q4` against 64P, 3 counts) catch the larger errors, a 3.75% jump, a divider slipped to 20 or 22 and a stopped reference in the logic bench, and leave slips from 1.04% to 1.17% at N = 16 to 19 and to 1.56% at N = 14 and 15 to neither check.
 - **Jitter.** CK's random jitter is close to σ at the bbpd, because the loop leaves the noise above its bandwidth as it is and the limit cycle (3.0 ps without noise) adds little.
 
 Without noise (ss and ff, which have no estimate) the tone is as small as the limit cycle, K is large and the bandwidth reads 4 to 6 MHz. Those figures say nothing about the loop with its noise.
@@ -68,9 +69,10 @@ Each row is one design of gains and lock rules at tt with the phase-noise estima
 | 2 | the same, noise at the period it runs at with L·f² held at every frequency | 39.91, 11 unlocked | 2.065 (only N = 20 held lock) | not printed | `strobe-model figures` |
 | 3 | one setting for every N (kp 1 to 3, m_len 1 to 3, ki_shift 3 to 5), lock falls on one run over 40, noise moved by 20·log f0 | 43.11 with one run unlocked (N = 14) at the best bandwidth; 23.57 at the best setting without unlocked runs | 2.152 (kp 1, m_len 2, ki_shift 4); 3.275 without unlocked runs (kp 1, m_len 3, ki_shift 4) | 9.947; 8.679 | `strobe-model figures --reg` |
 | 4 | gains from the mean unit of each band (kick 2.7 ps), new lock rules | 18.45 | 1.981, N = 17 left out as lock fell in its untoned run | 9.947 | `strobe-model figures --kick-ps 2.7` with the band's mean unit |
-| 5 | gains from the unit around the code (kick 3.0 ps), new lock rules | 18.45 | 1.981 | 9.947 | `strobe-model figures`; the model bench below |
+| 5 | gains from the unit around the code (kick 3.0 ps), new lock rules, `lol_run` 40 | 18.45 | 1.981 | 9.947 | model bench, first run below; with `--seed-base` 10, 20 and 30 the lock times were 20.85, 28.89 and 22.49 µs |
+| 6 | 5 with the logic of the sequencer, kick and frequency work merged, gains from the band's mean unit, `lol_run` 48, the fine-fine sweep fitted | 15.61 | 1.899 | 11.447 | `strobe-model figures`; with `--seed-base` 10, 20 and 30 the lock times were 17.21, 17.41 and 15.41 µs and the bandwidths 1.776, 2.127 and 2.010 MHz; the model bench, second run below |
 
-With attempt 5 the worst lock time depends on the reference phases. With seeds 11 to 14, 21 to 24 and 31 to 34 (`--seed-base` 10, 20 and 30) it was 20.85, 28.89 and 22.49 µs. In the slow cases the code sat on a nearly flat segment of the measured fine-fine sweep (0.53 ps over counts 16 to 24 in band 13), where the loop has almost no gain until the integral leaves it. A run of 63 then returns it to stage 0.
+In attempt 5 the slow cases sat on a nearly flat segment of the measured fine-fine sweep (0.53 ps over counts 16 to 24 in band 13), where the loop has almost no gain until the integral leaves it, and the same segments gave N = 20 a larger kick and bandwidth than N = 21. Its `rj_ps` of 9.947 ps came partly from the steeper segment at the code of N = 21 (0.37 ps a count). With the sweep fitted, five seeds at N = 21 gave 10.47 to 11.71 ps.
 
 ## Build and test
 
@@ -78,11 +80,11 @@ With attempt 5 the worst lock time depends on the reference phases. With seeds 1
 
 | Test | Known answer |
 |---|---|
-| dco | periods at measured codes, interpolation across a graded fine tier, the least-squares slope outside the sweep, the code for a period, a band placed between a swept band and a probe row or a coarse step from a lone swept band, and garbled, short or out-of-range rows that must fail |
+| dco | periods at measured codes, interpolation across a graded fine tier, the least-squares slope outside the sweep, the fine-fine sweep as the least-squares line with one point 2 ps off, the code for a period, a band placed between a swept band and a probe row or a coarse step from a lone swept band, and garbled, short or out-of-range rows that must fail |
 | prescaler | N edges a frame for N = 14 to 21 with S sub-cycles of 5, q4 at exactly a quarter of the clock with `cal`, the first `fb` edge N plus the latency after `restart`, a forced modulus |
 | bbpd | early for `fb` ahead of the offset and not behind it, in both signs of the lead and of the offset, a coin inside the aperture only, the sign of the phase error |
 | jitter | a tone in and out of the band, white samples, a ramp removed, the phase-noise integral worked by hand, the white period error against √(L·f²/f0³) and at half the period, the edge jitter of a free-running ring against the integral of its own phase-noise curve, the same for a source set up at a period 1.7 times longer, and an estimate made at twice the frequency moved down by 6.02 dB |
-| lock_detect | the Verilated lock_detect on made-up decision sequences, each in both signs: lock rises on a window of enough changes and a right count and not otherwise, isolated runs of 41 to 62 keep it and a run of 63 drops it, two runs in a row over `lol_run` drop it and runs of `lol_run` or a short run between long ones do not, a run of twice a smaller `lol_run` drops it, `lol_run` = 63 switches the run checks off, a wrong count or a lost reference drops it, recovery before lock at twice `lol_run` or 63 |
+| lock_detect | the Verilated lock_detect on made-up decision sequences, each in both signs: lock rises on a window of enough changes and a right count and not otherwise, isolated runs of 49 to 62 keep it and a run of 63 drops it, two runs in a row over `lol_run` drop it and runs of `lol_run` or a short run between long ones do not, a run of twice a smaller `lol_run` drops it, `lol_run` = 63 switches the run checks off, a wrong count or a lost reference drops it, recovery before lock at twice `lol_run` or 63 |
 | loop | the period of a held override code on CK, lock at N = 21 from reset, a slip of one oscillator period a cycle with the prescaler forced to N − 1, loss of lock on a stopped reference and its return, no lock with a fine-fine tier of the wrong sign, a small frequency step absorbed in lock, band 12 kept by the searches for 1905 ps |
 
 ## Library
@@ -160,31 +162,19 @@ At tt the phase-noise coefficients come from benches/osc_noise.py when it is pre
 
 ## Results
 
-The model bench ran once a corner through `make model CORNER=...` (`signoff sim` of the bench `model`) on the redesigned dco, with the reset values of every register except N, R and `m_acq`. At tt the phase noise came from benches/osc_noise.py (L·f² = 16.4 dBc·Hz², L·f³ = 79.7 dBc·Hz³, 0.55 ps of white period error a cycle). At ss and ff there is no estimate, so those runs are noiseless.
+The model bench ran twice at tt through `make model CORNER=tt` (`signoff sim` of the bench `model`), with the phase noise of benches/osc_noise.py (L·f² = 16.3958 dBc·Hz², L·f³ = 79.6841 dBc·Hz³, 0.549 ps of white period error at 525 MHz). The first run was attempt 5, and the second attempt 6, the present design. The ss and ff figures come from `strobe-model figures` with the present design on the tables and block figures that the model bench measured in the clean-clone run of `make check`. ss and ff have no phase-noise estimate, so they are noiseless. osc_noise.py costs about 570 CPU seconds a corner, and it was not run at ss and ff.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| `lock_time_us`, worst N | 39.91 (18 of 32 runs unlocked) | 39.91 (N = 20 unlocked) | 20.77 (N = 14) |
-| lock time of the other N, µs | 34.45 and 34.77 at N = 16 and 20, the only N at which all four runs locked | 13.45 to 16.85 | 14.37 to 17.57 |
-| `bandwidth_mhz`, worst N | not printed, no N held lock for 1,000 cycles | 5.983 (N = 18) | 6.080 (N = 20) |
-| `limit_cycle_ps` at N = 21 | 3.031 | 9.297 | 9.063 |
-| `rj_ps` | not printed, lock fell in the 1 ms record | | |
-| R at the operating codes | 21.8 to 32.3 | 18.5 to 38.0 | 17.3 to 43.5 |
-| dco points, runs | 52, 3 | 42, 2 | 82, 3 |
-| clock to `fb`, clock to `q4`, ps | 557.6, 168.9 | 797.1, 239.6 | 394.7, 125.0 |
-| bbpd offset, aperture, delay to `early`, ps | 1.055, 0.313, 380.9 | 1.445, 0.547, 543.8 | 0.820, 0.234, 206.8 |
-| CPU of the bench, s | 1192.5 (osc_noise.py included) | 408.1 | 894.7 |
+| Figure | tt, first run | tt, second run | ss | ff |
+|---|---|---|---|---|
+| `lock_time_us`, worst N | 18.45 (N = 21) | 15.61 (N = 15) | 16.37 (N = 15) | 15.85 (N = 14) |
+| unlocked runs of 32 | 0 | 0 | 0 | 0 |
+| `bandwidth_mhz`, worst N | 1.981 (N = 20) | 1.899 (N = 14) | 6.351, noiseless | 6.553, noiseless |
+| rms phase error at the bbpd, ps | 9.2 to 12.5 | 8.6 to 13.2 | | |
+| `rj_ps` at N = 21 | 9.947 | 11.447 | | |
+| `limit_cycle_ps` at N = 21, noiseless | 3.031 | 2.983 | 2.709 | 3.409 |
+| tracking gains (kp, m_len, ki_shift) | 3, 1, 4 at N = 14 to 16; 2, 2, 4 at N = 17; 1, 2, 4 at N = 18 to 21 | 3, 1, 4 at N = 14 to 17; 1, 2, 4 at N = 18 to 21 | 1, 2, 4 at N = 14 to 16; 3, 1, 4 at N = 17 to 20; 1, 1, 5 at N = 21 | 5, 1, 4 at N = 14, 19, 20; 3, 1, 4 at N = 15 to 18; 1, 2, 4 at N = 21 |
+| CPU of the bench, s | 979.8 | 1075.9 | 5.3 (model only) | 6.5 (model only) |
 
-The CPU figures come from a machine loaded to about 11 processes on 8 cores, and the extra points runs at tt and ff moved sweeps whose targets lay more than a fine code outside the placed window.
+Both tt runs meet the specification's rows for lock time (20 µs), bandwidth (2.5 MHz) and random jitter (15 ps). The 10 ps stretch is met by the first run and missed by the second, whose fitted fine-fine sweep gives N = 21 a kick of 2.5 ps where the measured segment at its code gave 3.0 ps. The CPU figures come from a machine loaded to 10 to 12 processes on 8 cores. The same tt table without noise gives 14.65 µs and 6.437 MHz, so the bandwidth of the ss and ff rows says nothing about the loop with its noise.
 
-The same tt table run without noise (`strobe-model figures` on the bench's model_table.csv and model_figures.txt) locked in all 32 runs, worst 18.61 µs at N = 17, with a bandwidth of 6.212 MHz.
-
-Every lock-time miss has a cause outside the model:
-
-- At tt the tracking kick (4 × 2 × 0.32 ps = 2.5 ps at N = 21) is about the phase walk of the oscillator noise (2.5 ps rms a reference cycle), so lock rises seldom and falls again (doc/failures/loop-kick-noise.md).
-- At ss the code for N = 20 lies at fine-fine 13, outside the 16 to 48 window, because a fine step (10.7 ps) is wider than the window and R (38.0) exceeds the 31 that `r_carry` holds (doc/failures/loop-carry-ratio.md).
-- At ff every run locks, but the searches and the staged acquisition take 20.8 µs at N = 14.
-
-The bandwidth exceeds the 2.5 MHz limit at ss and ff by more than a factor of 2. In these noiseless runs the tone is as small as the limit cycle, and a bang-bang detector's gain grows as its input shrinks. With noise at tt no N held lock long enough to be measured.
-
-On the first dco the same bench gave, at tt with its own phase-noise estimate, 28 of 32 runs unlocked (all 32 locked without noise, worst 16.53 µs, bandwidth 6.181 MHz), at ss 39.91 µs (N = 17 unlocked) and 5.883 MHz, and at ff 22.13 µs and 5.924 MHz. On that first tt table, `strobe-model nstep --n 18 --to 19` lost lock 12 cycles after the write, regained it 411 cycles after it (16.44 µs, the searches included), and held it within 5.7 ps over the last 24 cycles.
+On the first dco, and on the redesigned dco before this work, the bench gave at tt 28 and 18 of 32 runs unlocked with the phase-noise estimate, which attempt 1 records.

@@ -91,7 +91,7 @@ Unused bits read 0. The reset values are those of the `ref`-domain fields after 
 | 0x0b | 5:3 | freq_tol | 2 | allowed error of the fdco/8 count over 64 ref cycles |
 | 0x0c | 5:0 | lock_window | 32 | lock window, ref cycles |
 | 0x0d | 5:0 | lock_toggles | 4 | decision changes in the window needed for lock |
-| 0x0e | 5:0 | lol_run | 40 | two runs in a row longer than this, or one of twice this or 63, drop lock; before lock the long run returns the loop to stage 0; 63 switches the run checks off |
+| 0x0e | 5:0 | lol_run | 48 | two runs in a row longer than this, or one of twice this or 63, drop lock; before lock the long run returns the loop to stage 0; 63 switches the run checks off |
 | 0x0f | 0 | trim_en | 1 | duty trim search in acquisition, and lock waits for it |
 | 0x10 | 6:0 | trim_centre | 0 | trim search window centre, two's complement |
 | 0x11 | 6:0 | trim_half | 64 | trim search window half width |
@@ -110,7 +110,7 @@ Unused bits read 0. The reset values are those of the `ref`-domain fields after 
 
 The kick lengths are clamped to P − 1 in the logic, so m_acq = 4 is safe at every N. R can be at most track_high − track_low, or a carry lands outside the window.
 
-The tracking kick and integral are set for each N from the fine-fine unit u around its code, which the dco tables give (the mean slope over 8 counts either side). The kick kp·m_len·4u should be about 3 ps and the integral N·u·2^-ki_shift about 0.42 ps of phase a reference cycle, with m_len = 2 when the product kp·m_len is even and 1 when it is odd. The reset values are those of N = 21 at tt. At tt the rule gives kp 3 and m_len 1 for N = 14 to 16, kp 2 and m_len 2 for N = 17, and the reset values for N = 18 to 21. model/README.md holds the analysis.
+The tracking kick and integral are set for each N from the mean fine-fine unit u of its band, which the dco tables give. The kick kp·m_len·4u should be about 3 ps and the integral N·u·2^-ki_shift about 0.42 ps of phase a reference cycle, with m_len = 2 when the product kp·m_len is even and 1 when it is odd, and ki_shift not below 4. The reset values are those of N = 21 at tt. At tt the rule gives kp 3 and m_len 1 for N = 14 to 17 and the reset values for N = 18 to 21. model/README.md holds the analysis.
 
 ## Start-up sequence
 
@@ -179,7 +179,7 @@ Lock is judged under tracking gains only. At the end of each lock_window, lock r
 - the count of fdco/8 over 64 ref cycles differs from 8N by more than freq_tol, or no count has arrived for 80 ref cycles;
 - `ref` has stopped, seen as 31 `q4` cycles without a ref edge. The `lock` output falls at once, because the ref domain cannot act until `ref` returns.
 
-The oscillator noise gives a locked loop isolated runs of up to about 50 equal decisions at tt, so one long run is not taken as loss of lock. A phase that slips keeps every run long, about 1/(2δ) decisions at a frequency error δ, so two runs in a row over 40 catch a slip under 1.25%. The frequency count catches an error of 3 counts in 8N (1.8% at N = 21, 2.7% at N = 14), which leaves slips between those figures to neither check. Before lock, a run of twice lol_run (or 63) returns the loop to stage 0.
+The oscillator noise gives a locked loop isolated runs of up to about 50 equal decisions at tt, so one long run is not taken as loss of lock. A phase that slips keeps every run long, about 1/(2δ) decisions at a frequency error δ, so two runs in a row over 48 catch a slip under 1.04%. The `q4` count catches an error of 3 counts in 64P (0.94% at P = 5, 1.17% at P = 4, 1.56% at P = 3), which leaves slips from 1.04% to 1.17% at N = 16 to 19 and to 1.56% at N = 14 and 15 to neither check. Before lock, a run of twice lol_run, or one that fills the count (63), returns the loop to stage 0.
 
 The frequency window restarts with every `restart`, and the count it cuts short is dropped, so the first count of the loop covers 64 cycles of its own and lock cannot rise before it. freq_monitor divides `ck_mon` by four in a 2-bit ripple and counts the result in its own clock domain. `q4` and `fb` would see neither S nor P, so a divider that runs at the wrong N with `fb` on time keeps its decisions alternating, and only a count of a fixed division of the oscillator catches it. freq_tol = 2 is 1.2% at N = 21 and 1.8% at N = 14.
 
