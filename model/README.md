@@ -54,7 +54,7 @@ The tt estimate of the ring (L·f² = 16.4 dBc·Hz², L·f³ = 79.7 dBc·Hz³) g
 - **Kick.** The kick θp must stay near 0.4σ. With σ of 9 to 11 ps this is about 3 ps, 4·kp·m_len·u, where u is the mean fine-fine unit of the band of N. At tt u is 0.24 ps in bands 10 and 11 and 0.32 to 0.34 ps in bands 12 and 13, so one setting cannot serve every N (doc/failures/loop-gain-band-unit.md). The gains are set for each N: kp·m_len is the whole number nearest 3 ps/(4u), with m_len = 2 when the product is even. At tt this gives the reset values (kp 1, m_len 2) for N = 18 to 21 and kp 3 with m_len 1 for N = 14 to 17. The next step up, a product of 3 in bands 12 and 13, gave 3.2 to 3.5 MHz at N = 18 and 19.
 - **Integral.** A decision moves the phase by N·u·2^-ki_shift a reference cycle through the integral. At about 0.42 ps (ki_shift 4 at tt) the loop's natural frequency lies near 0.7 MHz with a damping of about 0.5, which shows as 1.2 to 1.4 of peaking at 0.5 to 1 MHz in the transfer. ki_shift also sets the gains of acquisition stages 1 to 3, and at 3 the ff loop at N = 17 did not lock (doc/failures/loop-ki-acquisition.md), so it stays at 4 or above.
 - **Runs of decisions.** The remaining phase error rests on components near 0.5 to 1 MHz, whose half periods are 12 to 25 reference cycles. In 50,000 locked cycles at every N and two seeds the longest run of equal decisions was 46 (N = 16), and no two runs in a row were both longer than 38 (a scratch command around `Loop`). Many 32-decision windows hold fewer than 6 changes.
-- **Lock rules.** One long run therefore no longer drops lock (doc/failures/loop-lock-rule-noise.md). Lock falls on two runs in a row longer than `lol_run` (48), on one run longer than twice `lol_run` or one that fills the 6-bit count, on a wrong frequency count and on a lost reference, and it rises on 4 changes in a 32-decision window. A phase that slips at a frequency error δ gives runs of about 1/(2δ), so the run checks catch slips under 1.04%. The frequency checks (CK against 8N and `q4` against 64P, 3 counts) catch the larger errors, a 3.75% jump, a divider slipped to 20 or 22 and a stopped reference in the logic bench, and leave slips from 1.04% to 1.17% at N = 16 to 19 and to 1.56% at N = 14 and 15 to neither check.
+- **Lock rules.** One long run therefore no longer drops lock (doc/failures/loop-lock-rule-noise.md). Lock falls on two runs in a row longer than `lol_run` (48), on one run longer than twice `lol_run` or one that fills the 6-bit count, on a wrong frequency count and on a lost reference, and it rises on 4 changes in a 32-decision window. A phase that slips at a frequency error δ gives runs of about 1/(2δ), so the run checks catch slips under 1.04%. The frequency checks (CK against 8N and `q4` against 64P, 3 counts) catch the larger errors, such as the 3.75% jumps and the divider slipped to 20 or 22 in the logic bench, and the reference watch catches a stopped reference. Slips from 1.04% to 1.17% at N = 16 to 19 and to 1.56% at N = 14 and 15 are left to neither check.
 - **Jitter.** CK's random jitter is close to σ at the bbpd, because the loop leaves the noise above its bandwidth as it is and the limit cycle (3.0 ps without noise) adds little.
 
 Without noise (ss and ff, which have no estimate) the tone is as small as the limit cycle, K is large and the bandwidth reads 4 to 6 MHz. Those figures say nothing about the loop with its noise.
