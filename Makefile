@@ -25,10 +25,18 @@ cosim:
 	bash benches/cosim/build.sh
 
 # BENCHES AT ONE CORNER
+# The two dco benches run one after the other, and the table is written even when a row misses.
+DCO_RUN = build/signoff/pll.sim.dco/spec/dco/$(CORNER)
+DCO350_RUN = build/signoff/pll.sim.dco350/spec/dco350/$(CORNER)
+
 dco: meas
-	signoff sim $(SIGNOFF_CONFIG) dco --corner $(CORNER)
-	mkdir -p build/tables
-	cp build/signoff/pll.sim.dco/spec/dco/$(CORNER)/dco_table.csv build/tables/dco_$(CORNER).csv
+	status=0; \
+	signoff sim $(SIGNOFF_CONFIG) dco --corner $(CORNER) || status=1; \
+	signoff sim $(SIGNOFF_CONFIG) dco350 --corner $(CORNER) || status=1; \
+	mkdir -p build/tables; \
+	{ cat $(DCO_RUN)/dco_table.csv && grep -E '^(fine|ffine),' $(DCO350_RUN)/dco_table.csv; } \
+	    > build/tables/dco_$(CORNER).csv || status=1; \
+	exit $$status
 
 loop: meas cosim model-build
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)

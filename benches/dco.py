@@ -26,15 +26,18 @@ PROCESS_SCALE = {"tt": 1.0, "ss": 1.2, "ff": 0.85}
 GUESS_MARGIN = 1.15
 
 HOLD_CYCLES = 3
+# The 350 MHz band's own bench finds its band from a few neighbours, not the whole band tier
+PROBE_BANDS = 3
+PROBE_ATTEMPTS = 3
 SETTLE_CYCLES = 0.25
+
+# Steps a cycle of band 15, so about 20, 19 and 14 ps at tt. A held period's error follows the step
+# and not the band's own period, because it comes from the ring's edges: in band 13 at tt the
+# fine-fine steps read 0.37 ps within 0.01 ps at 9.5 ps, 0.035 ps at 14 ps and 0.07 ps at 19 ps,
+# and in band 10 they scattered by 2 ps at 28 ps (doc/failures/dco-bench-step.md).
 FREQUENCY_STEPS = 50
-# The fine tier takes 100 steps a cycle because at 50 the period of one held code wanders by about
-# 0.4 ps from hold to hold, which is too coarse for the ratio of the largest to the smallest fine step.
-FINE_STEPS = 100
-# The fine-fine tier takes 100 steps a cycle, not 200, to keep the bench inside CI's time. At that
-# share of a 350 MHz cycle the step nears the edge time and held periods scatter by several ps there
-# (doc/failures/dco-bench-step.md); the 525 MHz band stays within a few tenths of a ps.
-FFINE_STEPS = 100
+FINE_STEPS = 52
+FFINE_STEPS = 70
 
 
 class BenchError(Exception):
@@ -185,7 +188,9 @@ def deck(env, title, segments, stop_ps, step_ps, wave):
     lines.append(".nodeset v(xdco.n0)={vdd} v(xdco.n1)=0 v(xdco.n2)={vdd} v(xdco.n3)=0 v(xdco.n4)={vdd}")
 
     lines += [LOAD,
-              ".options method=trap",
+              # The looser absolute tolerances save a tenth of the Newton iterations and move a
+              # fine-fine step by 0.02 ps at most
+              ".options method=trap abstol=1e-10 vntol=1e-5",
               ".control",
               "set num_threads=1",
               f"tran {step_ps:.4g}p {stop_ps:.6g}p 0 {step_ps:.4g}p",
@@ -270,8 +275,34 @@ def band_tier(env):
         segments.append(held(band, 0, FFINE_LINES, guess_period_ps(env, band, 0)))
         segments.append(held(band, FINE_LINES, 0, guess_period_ps(env, band, FINE_LINES)))
     restart_gaps(env, segments)
-    step = guess_period_ps(env, BANDS - 1, 0) / GUESS_MARGIN / FREQUENCY_STEPS
-    return simulate(env, "band", segments, step, "band")
+    return simulate(env, "band", segments, band_step_ps(env), "band")
+
+
+def band_probe(env, target_mhz):
+    """Both ends of a few bands around the guessed band of the target, with the band tier's step.
+    The probe moves by its width while the target lies beyond its bands."""
+    target = 1e6 / target_mhz
+    centre = min(range(BANDS), key=lambda band: abs(guess_period_ps(env, band, FINE_LINES // 2) / GUESS_MARGIN
+                                                    - target))
+    for attempt in range(PROBE_ATTEMPTS):
+        bands = range(max(centre - PROBE_BANDS // 2, 0), min(centre + PROBE_BANDS // 2, BANDS - 1) + 1)
+        segments = []
+        for band in reversed(bands):
+            segments.append(held(band, 0, FFINE_LINES, guess_period_ps(env, band, 0)))
+            segments.append(held(band, FINE_LINES, 0, guess_period_ps(env, band, FINE_LINES)))
+        restart_gaps(env, segments)
+        rows = simulate(env, f"probe{attempt}", segments, band_step_ps(env), "band")
+        if any(fast <= target <= slow for fast, slow in (band_range(rows, band) for band in bands)):
+            return rows
+        slowest = max(row[4] for row in rows)
+        centre += -(PROBE_BANDS - 1) if target > slowest else PROBE_BANDS - 1
+        if not 0 <= centre < BANDS:
+            break
+    raise BenchError(f"no probed band holds {target_mhz} MHz")
+
+
+def band_step_ps(env):
+    return guess_period_ps(env, BANDS - 1, 0) / GUESS_MARGIN / FREQUENCY_STEPS
 
 
 def band_range(rows, band):
@@ -286,29 +317,24 @@ def pick_band(rows, target_mhz):
     """The band whose range holds the target period nearest its middle."""
     target = 1e6 / target_mhz
     best = None
-    for band in range(BANDS):
+    for band in sorted({row[1] for row in rows}):
         fast, slow = band_range(rows, band)
         if fast <= target <= slow:
             distance = abs(target - (fast + slow) / 2) / (slow - fast)
             if best is None or distance < best[0]:
                 best = (distance, band)
     if best is None:
-        raise BenchError(f"no band holds {target_mhz} MHz")
+        raise BenchError(f"no band of the band tier holds {target_mhz} MHz")
     return best[1]
 
 
-def fine_tier(env, band_rows, picks):
+def fine_tier(env, band_rows, band):
     """Holds follow a straight line from the fast to the slow end of the band, which lies above the
-    measured curve, with 10% to spare. Each band runs on its own with one step for its whole sweep."""
-    rows = []
-    for target in TARGETS_MHZ:
-        fast, slow = band_range(band_rows, picks[target])
-        segments = [held(picks[target], fine, 32, 1.1 * (fast + (slow - fast) * fine / FINE_LINES))
-                    for fine in range(FINE_LINES + 1)]
-        restart_gaps(env, segments)
-        step = min(segment.period_ps for segment in segments) / 1.1 / FINE_STEPS
-        rows += simulate(env, f"fine{target}", segments, step, "fine")
-    return rows
+    measured curve, with 10% to spare."""
+    fast, slow = band_range(band_rows, band)
+    segments = [held(band, fine, 32, 1.1 * (fast + (slow - fast) * fine / FINE_LINES))
+                for fine in range(FINE_LINES + 1)]
+    return simulate(env, "fine", segments, edge_step_ps(env, FINE_STEPS), "fine")
 
 
 def pick_fine(fine_rows, band, target_mhz):
@@ -320,17 +346,16 @@ def pick_fine(fine_rows, band, target_mhz):
     return fine, period
 
 
-def ffine_tier(env, fine_rows, picks):
-    rows = []
-    codes = {}
-    for target in TARGETS_MHZ:
-        fine, period = pick_fine(fine_rows, picks[target], target)
-        codes[target] = fine
-        segments = [held(picks[target], fine, ffine, 1.05 * period) for ffine in range(FFINE_LINES + 1)]
-        restart_gaps(env, segments)
-        step = min(segment.period_ps for segment in segments) / 1.05 / FFINE_STEPS
-        rows += simulate(env, f"ffine{target}", segments, step, "ffine")
-    return rows, codes
+def ffine_tier(env, fine_rows, band, target_mhz):
+    fine, period = pick_fine(fine_rows, band, target_mhz)
+    segments = [held(band, fine, ffine, 1.05 * period) for ffine in range(FFINE_LINES + 1)]
+    return simulate(env, "ffine", segments, edge_step_ps(env, FFINE_STEPS), "ffine"), fine
+
+
+def edge_step_ps(env, steps):
+    """A share of band 15's period at the corner. The step must follow the ring's edges, which scale
+    with the corner as that period does, and not the period of the band under test."""
+    return guess_period_ps(env, BANDS - 1, 0) / GUESS_MARGIN / steps
 
 
 def write_table(path, env, title, rows):
@@ -341,19 +366,20 @@ def write_table(path, env, title, rows):
             handle.write(f"{tier},{band},{fine},{ffine},{period:.4f},{duty:.3f}\n")
 
 
-def full_bench(env):
-    rows = band_tier(env)
-    picks = {target: pick_band(rows, target) for target in TARGETS_MHZ}
-    fine_rows = fine_tier(env, rows, picks)
-    ffine_rows, codes = ffine_tier(env, fine_rows, picks)
-    rows += fine_rows + ffine_rows
+def full_bench(env, target_mhz):
+    if target_mhz == TARGETS_MHZ[-1]:
+        band_rows = band_tier(env)
+    else:
+        band_rows = band_probe(env, target_mhz)
+    band = pick_band(band_rows, target_mhz)
+    fine_rows = fine_tier(env, band_rows, band)
+    ffine_rows, fine = ffine_tier(env, fine_rows, band, target_mhz)
 
     table = os.path.join(env["dir"], "dco_table.csv")
-    write_table(table, env, "dco bench", rows)
+    write_table(table, env, f"dco bench, {target_mhz} MHz band", band_rows + fine_rows + ffine_rows)
     print(meas("dco-figures", table).strip())
-    for target in TARGETS_MHZ:
-        print(f"band{target} = {picks[target]}")
-        print(f"fine{target} = {codes[target]}")
+    print(f"band = {band}")
+    print(f"fine = {fine}")
 
 
 def points_bench(env, text, out):
@@ -374,6 +400,7 @@ def points_bench(env, text, out):
 
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("--target", type=int, choices=TARGETS_MHZ, default=TARGETS_MHZ[-1])
     parser.add_argument("--points")
     parser.add_argument("--out")
     args = parser.parse_args()
@@ -384,7 +411,7 @@ def main():
         if args.points:
             points_bench(env, args.points, args.out)
             return 0
-        full_bench(env)
+        full_bench(env, args.target)
     except BenchError as error:
         print(f"dco bench: {error}", file=sys.stderr)
         return 1

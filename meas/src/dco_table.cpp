@@ -52,8 +52,8 @@ std::map<int, Sweep> tier_sweeps(const std::vector<DcoPoint>& points, const std:
                         std::to_string(code) + " given twice");
     }
 
-    if (by_band.size() != 2)
-        throw Error(tier + " tier holds " + std::to_string(by_band.size()) + " bands, expected 2");
+    if (by_band.empty())
+        throw Error(tier + " tier holds no band");
 
     std::map<int, Sweep> sweeps;
     for (const auto& [band, rows] : by_band) {
@@ -137,9 +137,8 @@ DcoFigures dco_figures(const std::vector<DcoPoint>& points)
 {
     DcoFigures fig{};
 
-    // Coarse tier
-    std::vector<double> fast(bands, 0), slow(bands, 0);
-    std::set<std::pair<int, bool>> seen;
+    // Coarse tier, every band or a few adjacent ones around a swept band
+    std::map<int, double> fast, slow;
     for (const auto& p : points) {
         if (p.tier != "band")
             continue;
@@ -148,13 +147,16 @@ DcoFigures dco_figures(const std::vector<DcoPoint>& points)
         if (!is_fast && !is_slow)
             throw Error("band tier row at fine " + std::to_string(p.fine) + ", ffine " +
                         std::to_string(p.ffine) + " is neither end of the band");
-        if (!seen.insert({p.band, is_fast}).second)
+        if (!(is_fast ? fast : slow).emplace(p.band, p.period_ps).second)
             throw Error("band tier, band " + std::to_string(p.band) + " given twice");
-        (is_fast ? fast : slow)[p.band] = p.period_ps;
     }
-    if (seen.size() != 2 * bands)
-        throw Error("band tier holds " + std::to_string(seen.size()) + " of " +
-                    std::to_string(2 * bands) + " rows");
+    for (const auto& [band, period] : fast)
+        if (!slow.count(band))
+            throw Error("band tier, band " + std::to_string(band) + " has no slow end");
+    for (const auto& [band, period] : slow)
+        if (!fast.count(band))
+            throw Error("band tier, band " + std::to_string(band) + " has no fast end");
+    fig.whole_band_tier = static_cast<int>(fast.size()) == bands;
 
     double period_min = points.front().period_ps;
     double period_max = period_min;
@@ -167,10 +169,16 @@ DcoFigures dco_figures(const std::vector<DcoPoint>& points)
 
     fig.overlap_min_mhz = std::numeric_limits<double>::infinity();
     fig.coarse_step_ps = -std::numeric_limits<double>::infinity();
-    for (int b = 0; b + 1 < bands; ++b) {
+    int pairs = 0;
+    for (const auto& [b, period] : fast) {
+        if (!fast.count(b + 1))
+            continue;
+        ++pairs;
         fig.overlap_min_mhz = std::min(fig.overlap_min_mhz, 1e6 / fast[b] - 1e6 / slow[b + 1]);
         fig.coarse_step_ps = std::max({fig.coarse_step_ps, fast[b] - fast[b + 1], slow[b] - slow[b + 1]});
     }
+    if (pairs == 0)
+        throw Error("band tier holds no two adjacent bands");
     if (!(fig.coarse_step_ps > 0))
         throw Error("coarse step is not positive, bands do not speed up with the band code");
 
@@ -205,6 +213,10 @@ DcoFigures dco_figures(const std::vector<DcoPoint>& points)
 
     // Fine-fine tier, period falls with the count
     auto ffine = tier_sweeps(points, "ffine", ffine_codes);
+    if (ffine.size() != fine.size() ||
+        !std::equal(ffine.begin(), ffine.end(), fine.begin(),
+                    [](const auto& a, const auto& b) { return a.first == b.first; }))
+        throw Error("fine and fine-fine tiers sweep different bands");
     fig.finefine_span_steps = std::numeric_limits<double>::infinity();
     for (const auto& [band, sweep] : ffine) {
         const auto& period = sweep.period;

@@ -19,10 +19,11 @@ struct DcoPoint {
 std::vector<DcoPoint> read_dco_table(const std::string& path);
 
 struct DcoFigures {
+    bool whole_band_tier;  // all 16 bands, so fmin, fmax and the overlap cover the range
     double fmin_mhz;
     double fmax_mhz;
-    double overlap_min_mhz;
-    double coarse_step_ps;
+    double overlap_min_mhz;      // adjacent bands of the band tier
+    double coarse_step_ps;       // largest between adjacent bands of the band tier
     int fine_reversals;
     double fine_span_steps;
     double fine_step_ps;

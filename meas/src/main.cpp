@@ -326,8 +326,10 @@ int run(int argc, char** argv)
     if (command == "dco-figures") {
         auto args = parse(argc, argv, 1, {}, {});
         auto fig = dco_figures(read_dco_table(args.positional[0]));
-        print("fmin_mhz", fig.fmin_mhz);
-        print("fmax_mhz", fig.fmax_mhz);
+        if (fig.whole_band_tier) {
+            print("fmin_mhz", fig.fmin_mhz);
+            print("fmax_mhz", fig.fmax_mhz);
+        }
         print("overlap_min_mhz", fig.overlap_min_mhz);
         print("fine_reversals", fig.fine_reversals);
         print("finefine_reversals", fig.finefine_reversals);

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 
@@ -73,6 +74,7 @@ void write_csv(const std::string& path, const std::vector<DcoPoint>& points)
 void test_baseline()
 {
     auto fig = dco_figures(points_of(baseline()));
+    CHECK(fig.whole_band_tier);
     CHECK_NEAR(fig.fmin_mhz, 1e6 / 3150, 1e-9);
     CHECK_NEAR(fig.fmax_mhz, 1e6 / 1500, 1e-9);
     CHECK_NEAR(fig.overlap_min_mhz, 1e6 / 3000 - 1e6 / 3050, 1e-9);
@@ -257,6 +259,46 @@ void make_sine()
     }
 }
 
+// One swept band with its neighbours, as the bench of the 350 MHz band writes it
+void test_one_band()
+{
+    auto table = baseline();
+    table.fast[11] = 1900, table.slow[11] = 2090;
+    std::vector<DcoPoint> points;
+    for (int b = 11; b <= 13; ++b) {
+        points.push_back({"band", b, 0, 64, table.fast[b], 50.0});
+        points.push_back({"band", b, 63, 0, table.slow[b], 50.0});
+    }
+    for (int k = 0; k < 64; ++k)
+        points.push_back({"fine", 12, k, 32, table.fine_high[k], 50.0 + 0.01 * k});
+    for (int k = 0; k <= 64; ++k)
+        points.push_back({"ffine", 12, 31, k, table.ffine_high[k], 50.0});
+
+    auto fig = dco_figures(points);
+    CHECK(!fig.whole_band_tier);
+    CHECK_NEAR(fig.coarse_step_ps, 140, 1e-9);
+    CHECK_NEAR(fig.overlap_min_mhz, 1e6 / 1900.0 - 1e6 / table.slow[12], 1e-9);
+    CHECK_NEAR(fig.fine_span_steps, 126.0 / 140, 1e-9);
+    CHECK_NEAR(fig.fine_step_ps, 2.0, 1e-9);
+    CHECK_NEAR(fig.finefine_span_steps, 22.4 / 2.0, 1e-9);
+    CHECK(fig.fast_band == 12);
+    CHECK_NEAR(fig.duty_code_step_pct, 0.01, 1e-9);
+
+    // Bands that are not neighbours give no coarse step
+    auto apart = points;
+    apart.erase(std::remove_if(apart.begin(), apart.end(),
+                               [](const DcoPoint& p) { return p.tier == "band" && p.band == 12; }),
+                apart.end());
+    CHECK_THROWS(dco_figures(apart));
+
+    // The fine-fine sweep must be of the fine sweep's band
+    auto moved = points;
+    for (auto& p : moved)
+        if (p.tier == "ffine")
+            p.band = 13;
+    CHECK_THROWS(dco_figures(moved));
+}
+
 void test_cubic_crossings()
 {
     make_sine();
@@ -384,6 +426,7 @@ int main(int argc, char** argv)
     test_worst_picks();
     test_fine_shape();
     test_finefine_spread();
+    test_one_band();
     test_cubic_crossings();
     test_segment_result();
     test_incomplete();

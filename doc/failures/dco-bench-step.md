@@ -10,4 +10,18 @@ To bring the bench under CI's time limit, each band's fine and fine-fine sweep w
 
 ## Fix
 
-Not made yet. Both bands of a tier should share the step of the faster band, as the first version of the bench did (about 11 CPU-minutes more a corner), and the fine-fine tier should return to 200 steps a cycle once the bench's cost allows it. The misses are listed in signoff/pending until then.
+We measured how a held period's error follows the step, in scratch runs of ten codes with the bench's own deck at tt (fine-fine counts 26 to 35 in band 13 at fine 32, and 26 to 37 in band 10):
+
+| Step | Band 13, fine-fine steps | Band 10, fine-fine steps | CPU for ten codes, band 13 |
+|---|---|---|---|
+| 7 ps | | 0.369 to 0.389 ps | |
+| 9.5 ps | 0.367 to 0.386 ps | | 200 s |
+| 14 ps | 0.341 to 0.410 ps | 0.316 to 0.430 ps | 152 s |
+| 19 ps | 0.281 to 0.420 ps | | 128 s |
+| 28 ps | | -1.34 to +2.96 ps | |
+
+The fine steps of band 10 (fine 28 to 37) read 6.67 to 8.57 ps at 9.5 ps and 6.74 to 8.40 ps at 19 ps, which alternate with the keeper's node, so 19 ps is close enough for the fine tier. The error belongs to the step, not to the band's period, because it comes from the ring's edges. Holds of two cycles in place of three cost less but scattered twice as much at 14 ps.
+
+- Every tier now takes a share of band 15's period at the corner, which follows the edge rate: 50 steps for the band tier, 52 for the fine tier and 70 for the fine-fine tier (about 20, 19 and 14 ps at tt).
+- To keep the check's time, the bench is split in two, so the bands run side by side. The bench `dco` runs the band tier and the band for 525 MHz, and the bench `dco350` finds the band for 350 MHz from three neighbouring bands and sweeps it. The rows of the 350 MHz band are held to the same limits under dco350.
+- The decks use `abstol=1e-10 vntol=1e-5`, which saved a tenth of the Newton iterations and moved a fine-fine step by 0.02 ps at most.
