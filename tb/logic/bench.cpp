@@ -22,6 +22,7 @@ using model::Registers;
 constexpr double lock_limit_ps = 20e6;        // the specification's lock time
 constexpr int lock_hold = 24;                  // cycles lock must hold once it rises
 constexpr int drop_within = 200;               // cycles for a disturbance to drop lock
+constexpr int acquisition_limit = 150 + 32;    // hand-over to lock: acquisition and one lock window
 constexpr double step_tolerance_ps = 1.5;      // mean period change against a decision
 constexpr int decision_lag = 2;                // decision to the fb interval it moves
 constexpr int midway_n = 18;                   // the midway table is placed for this N
@@ -123,6 +124,16 @@ Case lock_from_reset(const std::string& name, const model::Corner& corner, int n
         times.push_back(time);
         result.note(format("lock at %.2f us", time * 1e-6));
         result.expect(time <= lock_limit_ps, format("lock at %.2f us, past 20 us", time * 1e-6));
+        int handover = -1;
+        for (int k = 0; k < rise; ++k)
+            if (records[k].codes.restart)
+                handover = k;
+        result.expect(handover >= 0, "no restart before lock");
+        if (handover >= 0) {
+            result.note(std::to_string(rise - handover) + " cycles from the hand-over");
+            result.expect(rise - handover <= acquisition_limit,
+                          std::to_string(rise - handover) + " cycles from the hand-over to lock, past 182");
+        }
         append(records, loop.run(200));
         result.expect(logic::held(locks(records), rise, static_cast<int>(records.size())),
                       "lock fell within 200 cycles of its rise");
@@ -560,13 +571,10 @@ int main(int argc, char** argv)
         };
 
         for (const char* corner : {"tt", "ss", "ff"})
-            for (int n : {14, 21})
+            for (int n = 14; n <= 21; ++n)
                 add(std::string("lock_") + corner + "_n" + std::to_string(n), [&](const std::string& name) {
                     return lock_from_reset(name, corners[corner], n, 1, lock_times);
                 });
-        for (int n = 15; n <= 20; ++n)
-            add("lock_tt_n" + std::to_string(n),
-                [&](const std::string& name) { return lock_from_reset(name, tt, n, 1, lock_times); });
 
         // below the slowest band at tt and ff, above the fastest at ss
         for (const auto& entry : std::vector<std::pair<std::string, int>>{{"tt", 5}, {"ff", 8}, {"ss", 25}}) {
