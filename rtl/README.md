@@ -79,7 +79,7 @@ Unused bits read 0. The reset values are those of the `ref`-domain fields after 
 | 0x03 | 5:0 | ovr_fine | 32 | override fine count |
 | 0x04 | 6:0 | ovr_ffine | 32 | override fine-fine count (integral integer part) |
 | 0x05 | 5:0 | ovr_frac | 0 | integral fraction in 64ths, loaded when the start stage is not 0 |
-| 0x06 | 4:0 | r_carry | 17 | starting R, the fine step in fine-fine units |
+| 0x06 | 5:0 | r_carry | 17 | starting R, the fine step in fine-fine units, used as 4 to 48 |
 | 0x07 | 2:0 | kp | 1 | tracking kick, fine-fine units |
 | 0x07 | 5:3 | m_len | 2 | kick length from stage 2 on, `q4` cycles |
 | 0x08 | 2:0 | ki_shift | 4 | tracking integral gain, 2^-ki_shift units a decision |
@@ -95,8 +95,8 @@ Unused bits read 0. The reset values are those of the `ref`-domain fields after 
 | 0x0f | 0 | trim_en | 1 | duty trim search in acquisition, and lock waits for it |
 | 0x10 | 6:0 | trim_centre | 0 | trim search window centre, two's complement |
 | 0x11 | 6:0 | trim_half | 64 | trim search window half width |
-| 0x12 | 5:0 | track_low | 16 | lowest fine-fine base before a carry |
-| 0x13 | 6:0 | track_high | 48 | highest fine-fine base before a carry |
+| 0x12 | 5:0 | track_low | 16 | lowest fine-fine base before a carry, when R fits the window |
+| 0x13 | 6:0 | track_high | 48 | highest fine-fine base before a carry, when R fits the window |
 | 0x20 | 0 | lock | | read only |
 | 0x20 | 1 | cal_fail | | read only |
 | 0x20 | 2, 3 | trim done, trim miss | | read only |
@@ -108,7 +108,7 @@ Unused bits read 0. The reset values are those of the `ref`-domain fields after 
 | 0x25 | 6:0 | dtrim | | read only |
 | 0x26, 0x27 | 7:0 | trim flip codes, chop 0 and 1 | | read only, two's complement |
 
-The kick lengths are clamped to P − 1 in the logic, so m_acq = 4 is safe at every N. R can be at most track_high − track_low, or a carry lands outside the window.
+The kick lengths are clamped to P − 1 in the logic, so m_acq = 4 is safe at every N. An R wider than the window moves the carry edges out (see Carries), so r_carry can be set to the measured step of any corner up to 48 units.
 
 ## Start-up sequence
 
@@ -119,15 +119,15 @@ The cycle counts below are reference cycles. The totals were taken from the filt
 | Reset | 0 (IDLE) | | band 8, fine 32, ffine 32, dtrim 0, `dco_en` and lock low, `cal` high |
 | Reset release | 0 | 3 | synchroniser and one idle cycle |
 | Band search | 6 (SEARCH) | 123 | four binary steps with windows of 8, 8, 16 and 32 cycles, then the other band of the last pair for 32 cycles, and the nearer of the two is kept |
-| Fine FLL | 7, 8 | 134 | windows of 8, 16, 32 and 64 cycles on the free-running count, fine moved by the error after each |
+| Fine FLL | 7, 8 | 134 | windows of 8, 16, 32 and 64 cycles on the free-running count, fine moved by the error after each, ended early at a pinned end |
 | Pinned check | 8 | | a fine code within 3 of an end moves one band (state 9) and repeats the FLL once |
 | Hand-over | 3, 4 | 3 | `cal` falls with `restart` high for one cycle, then two cycles blanked |
-| Acquisition and lock detect | 5 (RUN) | 82 to 148 | staged gains with the duty trim search in parallel, then one lock window under tracking gains and a frequency count of 64 cycles |
-| Total to lock | | 346 to 412 | 13.8 to 16.5 µs against the specification's 20 µs |
+| Acquisition and lock detect | 5 (RUN) | 74 to 103 | staged gains with the duty trim search in parallel, then one lock window under tracking gains and a frequency count of 64 cycles |
+| Total to lock | | 338 to 367 | 13.5 to 14.7 µs against the specification's 20 µs |
 
 Each band trial costs its window plus five cycles: one to switch the band with `dco_en` low, one to wake the ring, and three for the count's two-cycle latency and the stop. `dco_en` falls one cycle before the band changes and rises one cycle after, because a new entry point in a running line can trap a second edge. Each FLL window costs its window plus three cycles, because the count is read two cycles late and the first cycle after a code change is not counted. The count of `q4` is compared as 4 count against N W oscillator cycles, with `cal` high so that `q4` is exactly fdco/4.
 
-The FLL moves fine by the window's error times a gain taken from a table over N for a nominal fine step of 7 ps. A fine step of half or twice that still converges, because each window measures the error left by the one before.
+The FLL moves fine by the window's error times a gain taken from a table over N for a nominal fine step of 7 ps. A fine step of half or twice that still converges, because each window measures the error left by the one before. A window counted at fine 0 or 63 that still asks to go past that end by more than two counts of `q4` (8 oscillator cycles) ends the FLL at once, because every later window would find the same end. The pinned check then moves the band about 100 cycles sooner than after the full FLL.
 
 A band retry also follows when the filter drives fine to an end before lock. A second pinned result, or a pinned end in band 0 or 15, raises `cal_fail` and stops in state 10 (FAIL) with lock low. Writing N clears `cal_fail` and starts again.
 
@@ -157,15 +157,19 @@ The gains fall in stages:
 | 3 | 4 fine-fine | m_len | 1/8 |
 | 4, tracking | kp fine-fine | m_len | 1/16 |
 
-Acquisition steps to stage 1 after three runs in a row no longer than settle_run, and later stages after two. A step waits until the phase should cross zero, and it then loads the integral with the mean of the last peak and trough. Before lock, a run longer than twice lol_run in any stage returns the loop to stage 0 with the codes kept, so a disturbance during acquisition cannot strand it. A stage may legitimately run for lol_run decisions while its integral settles, which is why recovery waits for twice that.
+Acquisition steps to stage 1 after three runs in a row no longer than settle_run, and later stages after two. A step waits until the phase should cross zero, and it then loads the integral with the mean of the last peak and trough. Before lock, a run that passes lol_run steps the gains back one stage with the codes kept, and a run longer than twice lol_run in any stage returns the loop to stage 0, so a disturbance during acquisition cannot strand it.
+
+The step back is needed on a graded fine-fine tier. The up kick and the down kick of stages 1 and 2 use different lines, so the limit cycle of a stage centres its integral a few units away from where the next stage needs it (3.4 units between stages 2 and 4 on the ff table of the model bench at N = 21). The tracking gain pulls such an offset in so slowly that the run used to reach recovery and the whole acquisition was repeated (doc/failures/logic-stage-offset.md).
 
 ### Kick timing
 
-The kick is timed by the prescaler's own position. kick_timer counts `q4` edges modulo P. Position 0 is the first `q4` edge of a frame, one clk cycle after `fb` rises, and after `restart` the first `q4` edge is position 0, because the prescaler restarts in its reload state with `q4` stopped. The kick runs from position 1 for the stage's length, clamped to P − 1, so it ends by the next frame's first edge and never straddles a ref edge in lock. Early and late kicks therefore have the same latency at every N. The sign is read at position 1 from `early` through a synchroniser, which then shows `early` as it was a `q4` cycle before the frame. Read at position 0 it raced the bbpd's retiming on the falling ref edge (see doc/failures/logic-kick-sign-race.md).
+The kick is timed by the prescaler's own position. kick_timer counts `q4` edges modulo P. Position 0 is the first `q4` edge of a frame, one clk cycle after `fb` rises, and after `restart` the first `q4` edge is position 0, because the prescaler holds its reload state with `q4` low through `restart`. The kick runs from position 1 for the stage's length, clamped to P − 1. A kick still on in the last sub-cycle of the frame (position P − 1) is cut at that sub-cycle's falling `q4` edge, one clk cycle before the edge that raises `fb`, so it never straddles a ref edge in lock (doc/failures/logic-kick-over-ref.md). The longest kick is therefore P − 1 sub-cycles less two clk cycles, 7 clk cycles at N = 14 and 14 at N = 21. Early and late kicks therefore have the same latency at every N. The sign is read at position 1 from `early` through a synchroniser, which then shows `early` as it was a `q4` cycle before the frame. Read at position 0 it raced the bbpd's retiming on the falling ref edge (see doc/failures/logic-kick-sign-race.md).
 
 ### Carries
 
-When the base leaves the window, fine moves one code toward the same period change and the base moves back by R for that fine step. Before tracking the carry is applied at once. Under tracking gains it is a ramp: the `q4`-rate dither moves the new fine code and the base change together, with a density that rises over 512 reference cycles, so a residue from a wrong R appears only as a slow frequency error that the integral follows. The integral runs at the stage-3 gain while a ramp is on, because at the tracking gain a residue of 10 units gave runs longer than lol_run (see doc/failures/logic-ramp-range.md). Sixteen cycles after the ramp the integral's distance from where the ramp began is the true step, and it is kept as R for that transition (clamped to 4 to 40). All R values return to r_carry at each start. A carry blocked at fine 0 or 63 freezes the integral. The window must hold R plus the residue and drift of one ramp, so the fine-fine span must be at least 2.5 largest fine steps.
+When the base leaves the window, fine moves one code toward the same period change and the base moves back by R for that fine step. Before tracking the carry is applied at once. Under tracking gains it is a ramp: the `q4`-rate dither moves the new fine code and the base change together, with a density that rises over 512 reference cycles, so a residue from a wrong R appears only as a slow frequency error that the integral follows. The integral runs at the stage-3 gain while a ramp is on, because at the tracking gain a residue of 10 units gave runs longer than lol_run (see doc/failures/logic-ramp-range.md). Sixteen cycles after the ramp the integral's distance from where the ramp began is the true step, and it is kept as R for that transition (clamped to 4 to 48). All R values return to r_carry at each start. A carry blocked at fine 0 or 63 freezes the integral.
+
+The carry edges are track_low and track_high as long as R of the step to be crossed fits between them with 3 units to spare. A wider R moves the edge out to (R + 3) / 2 from the centre of the two fields, so at the reset values an R of 38 gives edges at 12 and 52. The carry then always lands inside the window, and the base keeps as much room outside the edges as the 64 lines allow. That room must hold the residue of a wrong R and the drift during one 512-cycle ramp. With R 8 units too high on the ss table (24 true, 32 set) the room below the edge was 14 units, and a window fixed at 8 to 56 lost lock there because the base reached line 0 during the ramp (doc/failures/logic-carry-room.md).
 
 Each kick and ramp owns its own lines next to the base (the kick first, the ramp beyond it), so the counts of the tiers add.
 
@@ -174,10 +178,17 @@ Each kick and ramp owns its own lines next to the base (the kick first, the ramp
 Lock is judged under tracking gains only. At the end of each lock_window, lock rises if the decisions changed at least lock_toggles times, the last frequency count was right, and the duty trim is done. Once locked, lock falls and the loop restarts from acquisition when any of these hold:
 
 - a run of equal decisions exceeds lol_run;
-- the count of fdco/8 over 64 ref cycles differs from 8N by more than freq_tol, or no count has arrived for 80 ref cycles;
+- the count of fdco/8 over 64 ref cycles differs from 8N by more than freq_tol, the count of `q4` over the same window differs from 64P by more than freq_tol, or no count has arrived for 80 ref cycles;
 - `ref` has stopped, seen as 31 `q4` cycles without a ref edge. The `lock` output falls at once, because the ref domain cannot act until `ref` returns.
 
-The frequency window restarts with every `restart`, and the count it cuts short is dropped, so the first count of the loop covers 64 cycles of its own and lock cannot rise before it. freq_monitor divides `ck_mon` by four in a 2-bit ripple and counts the result in its own clock domain. `q4` and `fb` would see neither S nor P, so a divider that runs at the wrong N with `fb` on time keeps its decisions alternating, and only a count of a fixed division of the oscillator catches it. freq_tol = 2 is 1.2% at N = 21 and 1.8% at N = 14.
+The frequency window restarts with every `restart`, and the count it cuts short is dropped, so the first count of the loop covers 64 cycles of its own and lock cannot rise before it. The window counter restarts at 0, because a restart at 1 made that first window 63 cycles long and its count 2.6 low at N = 21 (doc/failures/logic-freq-window-short.md). freq_monitor divides `ck_mon` by four in a 2-bit ripple and counts the result in its own clock domain. freq_tol = 2 is 1.2% at N = 21 and 1.8% at N = 14.
+
+The two counts catch the two ways a divider can be wrong:
+
+- A divider that runs at the wrong N from reset settles the ring at that N with `fb` on time. Its decisions alternate and the `q4` count is right, so only the CK count sees it.
+- A divider that slips to a wrong S or P in lock leaves the ring where it was, because a phase that slips through whole reference periods gives the bbpd no net sign. The CK count is right, but `q4`, which has exactly P edges a frame with `cal` low, runs at P times the `fb` rate (336 or 305 against 320 for a divider at 20 or 22 where N = 21 is set). The `q4` count comes from the free-running count of the FLL, and is read two reference cycles after the window ends because its Gray-coded crossing lags by two edges (doc/failures/logic-wrong-modulus-lock.md).
+
+A P that is wrong with S = 0 both in the register and in the divider keeps `q4` at fdco/4, and neither count sees it. Only `fb` would, and it is not an input of the logic.
 
 ## Duty trim search
 
@@ -247,7 +258,7 @@ The r_off case replaces r_too_large, which checked that the step check saw wrong
 
 `tb/tb_duty_trim.sv` runs the trim search around a detector that settles 87% of a step each reference cycle and a comparator with an offset that changes sign with `dchop`. Its cases search the full range at 44%, 50% and 56% input duty with offsets of about ±5 and ±7 codes, a window of 12 codes around a nominal code in both directions, a window that misses the flip and a duty beyond the trim range (both must raise `miss`), and an aborted search. The result must lie within one code of the true centre, each flip within one code of its own, and every trial must be held at least four edges (`trim_failures`).
 
-`tb/tb_reset.sv` holds pll_ctrl in reset with and without clocks, checks the reset codes, releases it into the searches, reads every field register back against the reset values of the register map, writes three registers with packed fields and checks the fields in the `ref` domain, then writes `ovr_en` and N and checks that the sequence restarted under override with the new P and S. It counts unknown output bits (`reset_unknowns`), reset codes that differ (`reset_code_errors`) and serial errors (`reset_serial_errors`). A bench must give `rstb` a falling edge, or Icarus never applies the asynchronous reset to the domains whose clocks are stopped during reset.
+`tb/tb_reset.sv` holds pll_ctrl in reset with and without clocks, checks the reset codes, releases it into the searches, reads every field register back against the reset values of the register map, writes three registers with packed fields and r_carry with a value above 31, and checks the fields in the `ref` domain, then writes `ovr_en` and N and checks that the sequence restarted under override with the new P and S. It counts unknown output bits (`reset_unknowns`), reset codes that differ (`reset_code_errors`) and serial errors (`reset_serial_errors`). A bench must give `rstb` a falling edge, or Icarus never applies the asynchronous reset to the domains whose clocks are stopped during reset.
 
 ### Cases for the logic bench
 
@@ -258,22 +269,27 @@ The self-checking bench around the C++ model is built separately. Each part of t
 | band_search, pll_sequencer | target one step above a band's mid; an N that no band reaches, above and below, raising `cal_fail`; each corner's tables |
 | pll_sequencer | target midway between two bands at a fine span of 1.3 coarse steps, with no `cal_fail` and no retry |
 | fine_fll | N = 14 and 21 with the worst count phase |
-| bb_filter | locked drift on each corner's measured fine table with carries both ways across the largest and smallest steps; R deliberately 5 to 10 units off; Ki below one unit |
+| bb_filter | locked drift on the tt and ss fine tables with carries both ways across the largest and smallest steps; R deliberately 8 units off; Ki below one unit |
 | kick_timer | kick window against the ref edge at N = 14, 15 and 21 for both signs |
-| freq_monitor | frequency jumps at N = 14 and 21; a mis-set S |
+| freq_monitor | frequency jumps at N = 14 and 21; a mis-set S from reset and a divider that slips in lock |
 | lock_detect | a `ref` gap during acquisition, with lock inside the lock-time limit afterwards |
 | duty_trim | a simulated comparator offset in both directions |
 | all | acquisition within 150 reference cycles at every N; lock time at every N and corner |
 
-Results of the last runs, with the linear table:
+Results of `bash tb/run.sh` after the changes to the kick, the frequency check, R and the FLL, with the linear table:
 
 | Run | Figures |
 |---|---|
 | tb/run.sh | lint_errors = 0, synth_errors = 0, filter_failures = 0, filter_cases = 36, reset_unknowns = 0, reset_code_errors = 0, reset_serial_errors = 0, trim_failures = 0, trim_cases = 12 |
-| filter bench, override start, lock cycle from reset release | 105 to 158 over N = 14 to 21 |
-| filter bench, full start, lock cycle from reset release | 346 to 412 over N = 14 to 21, 346 in the midway case; the full-start cases run on their own gave up to 419, because the loop starts from the phase that the case before left |
-| filter bench, ref_gap | lock 127 cycles after `ref` returns |
+| filter bench, override start, lock cycle from reset release | 105 to 184 over N = 14 to 21, against the limit of 260 (184 at N = 15 and 14, against 143 and 158 before; the longest kick there is now 7 clk cycles, against 10 and 9) |
+| filter bench, full start, lock cycle from reset release | 338 to 367 over N = 14 to 21, 360 in the midway case |
+| filter bench, ref_gap | lock 103 cycles after `ref` returns |
 | filter bench, r_off | R of the step crossed both ways learned as 14 (true 17.1) |
+
+The rows below come from earlier runs of the logic before these changes and were not run again:
+
+| Run | Figures |
+|---|---|
 | settle.py --linear, N = 21, 1% and 200 ps, 170 cycles | lock_cycle = 148, held = 0 (lock 24 cycles before the end is needed) |
 | link_check.py | link_errors = 0 over 161 lines and 26 trim lines, code line 200 ps after the ref edge |
 
