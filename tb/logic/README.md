@@ -2,7 +2,7 @@
 
 The logic bench closes pll_ctrl around the loop model (model/) and judges the loop from reset, through the band search, the fine FLL and acquisition, to lock and beyond. The logic is the Verilated RTL itself, and the oscillator, prescaler and bbpd are the model's blocks on tables measured on the transistor decks. Registers are written through the serial port as the model does it, with N last.
 
-`bash tb/run.sh` builds the bench with CMake into build/logic (the model library `strobe_model` is built with it), runs the unit tests of the judgements and then `logic-bench tests/cases/logic`. The run takes about 2 CPU seconds after a build of about 50.
+`bash tb/run.sh` builds the bench with CMake into build/logic (the model library `strobe_model` is built with it), runs the unit tests of the judgements and then `logic-bench tests/cases/logic`. The cases take under a CPU second, and the whole script about 80 with the build.
 
 ## Tables
 
@@ -19,11 +19,12 @@ dco_tables.py writes the corner's header from the specification's corner list an
 
 | Case | Pass when |
 |---|---|
-| lock_CORNER_nN | from reset, lock rises within 20 µs of reset release, holds for 200 cycles, and `cal_fail` stays low (N = 14 and 21 on each table, N = 15 to 20 at tt) |
+| lock_CORNER_nN | from reset, lock rises within 20 µs of reset release and at most 182 cycles (150 of acquisition and one lock window) after the hand-over `restart`, holds for 200 cycles, and `cal_fail` stays low (every N from 14 to 21 on each table) |
 | unreachable_low_tt_n5, unreachable_low_ff_n8, unreachable_high_ss_n25 | `cal_fail` rises within 1200 cycles and lock never does |
 | midway_n18 | as a lock case, on the midway table |
-| drift_largest_step, drift_smallest_step | locked in tracking at the lower code of the step, the natural period drifts 1.3 steps down and back at 0.004 ps a cycle: a carry each way across the step, lock held, and no period step of the wrong sign |
-| drift_largest_step_r_low, drift_smallest_step_r_high | the same with R 8 units below or above the true step (at most 31) |
+| drift_largest_step, drift_smallest_step | locked in tracking at the lower code of the step of the tt table, the natural period drifts down at 0.004 ps a cycle until the base is half a step past the low carry edge, then up by the whole span between the carry edges: a carry each way across the step, lock held, and no period step of the wrong sign |
+| drift_largest_step_r_low, drift_smallest_step_r_high | the same with R 8 units below or above the true step |
+| drift_ss_largest_step, _r_low, drift_ss_smallest_step, _r_high | the same four on the ss table, whose steps reach 35 units |
 | ref_gap_acquisition | a 1 µs gap of `ref` 20 cycles after the hand-over: lock within 20 µs of its return |
 | ref_stop_locked | lock low at the first `ref` edge after 400 ns without `ref`, and regained |
 | jump_n14_slower, _faster, jump_n21_slower, _faster | a period step of 3.75% in lock drops lock within 200 cycles |
@@ -40,7 +41,7 @@ judge.cpp holds the decisions the cases rest on, each with unit tests in test_ju
 
 - `lock_rise`, `held` and `first_drop` read the lock sequence.
 - `period_steps` takes the mean oscillator period of each reference cycle from the `fb` edges (`ref` minus the phase error) and flags a change of more than 1.5 ps against the decision two cycles earlier, after the drift the bench applied. It is judged in lock only.
-- `find_kicks` finds a kick as a fine-fine step of at least 8 units that the ring sees one code delay after a `q4` edge, so the base moving on a `ref` edge is passed over. `aligned_kicks` keeps kicks in cycles whose phase error is within 2 ns, and `judge_kicks` counts each kick's `q4` edges and any `ref` edge inside it.
+- `find_kicks` finds a kick as a fine-fine step of at least 8 units that the ring sees one code delay after a `q4` edge of either sign, because the logic starts a kick on a rising edge and can cut it on a falling one. The base moving on a `ref` edge is passed over. `aligned_kicks` keeps kicks in cycles whose phase error is within 2 ns, and `judge_kicks` counts each kick's `q4` edges and any `ref` edge inside it.
 
 The kick and duty trim cases need the code lines between `ref` edges, which `Loop` does not hand out, so they run in `Probe` (probe.cpp), which steps the same model blocks in the same event order and adds a dcc decision whose flip moves with `dchop`.
 
@@ -56,17 +57,19 @@ The kick and duty trim cases need the code lines between `ref` edges, which `Loo
 
 ## Results
 
-`bash tb/run.sh` on the committed tables gave `failures = 8`, `cases = 35`, `cal_fail_raised = 1`, `drift_failures = 0` and `lock_time_worst_us = 16.69`.
+`bash tb/run.sh` on the committed tables gave `failures = 0`, `cases = 51`, `cal_fail_raised = 1`, `drift_failures = 0` and `lock_time_worst_us = 15.65`. The whole script took 82 CPU seconds (user and system time from /usr/bin/time, on empty build folders, so the build of the bench and the model is included).
 
 | Cases | Result |
 |---|---|
-| lock from reset, every table and N | pass, 13.8 to 16.7 µs |
-| unreachable N at tt (5), ff (8) and ss (25) | pass, `cal_fail` at 10.5, 10.5 and 9.0 µs |
-| midway_n18 | pass, lock at 14.1 µs |
-| four drift cases | pass, one carry each way across 11.70 ps (fine 61, R 38, set to 31 and 30) and 5.64 ps (fine 1, R 18, set to 18 and 26) |
-| ref_gap_acquisition, ref_stop_locked | pass, lock 5.7 µs after the gap, and 97 cycles after `ref` returned |
-| four jumps | pass, lock fell after 80 to 94 cycles |
+| lock from reset, every table and N | pass, 11.8 to 15.7 µs, 72 to 131 cycles from the hand-over |
+| unreachable N at tt (5), ff (8) and ss (25) | pass, `cal_fail` at 7.8, 10.5 and 4.9 µs |
+| midway_n18 | pass, lock at 13.65 µs |
+| eight drift cases | pass, a carry each way across 11.70 ps (tt, fine 61, R 38) and 5.64 ps (tt, fine 1, R 18), 11.77 ps (ss, fine 60, R 35) and 8.12 ps (ss, fine 1, R 24), each with R right and 8 units off |
+| ref_gap_acquisition, ref_stop_locked | pass, lock 5.36 µs after the gap, and 100 cycles after `ref` returned |
+| four jumps | pass, lock fell after 36 to 80 cycles |
 | wrong_s_reset_divider_20, _22 | pass, lock never rose |
-| wrong_s_locked_divider_20, _22 | miss: lock held 200 cycles while `fb` slipped (doc/failures/logic-wrong-modulus-lock.md) |
-| kick_window_n14, _n15, _n21 | miss: 156 to 157 of 160 kicks over a `ref` edge, and in each one kick a `q4` cycle longer than P − 1 (doc/failures/logic-kick-over-ref.md) |
+| wrong_s_locked_divider_20, _22 | pass, lock fell 19 cycles after the slip |
+| kick_window_n14, _n15, _n21 | pass, 160 kicks each, none over a `ref` edge, the longest 2, 2 and 4 `q4` cycles |
 | duty_trim_offset_up, _down | pass, `dtrim` on the flip code |
+
+The vote of the most common fine code in 64-cycle windows can change twice during one ramp, when the dither density passes one half, so some drift cases print two carries each way for one real carry.
