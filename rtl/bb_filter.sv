@@ -211,6 +211,9 @@ module bb_filter #(
       // Before tracking a carry is applied at once. Under tracking gains it is a ramp: the
       // q4-domain dither moves fine and the base together with a density that rises over
       // 2^RAMP_LOG reference cycles, so a wrong R only shows as a slow frequency error.
+      // A ramp moves the base by three quarters of R. The integral takes up the rest during
+      // the ramp, toward the inside of the window where it has room, even when R is set a
+      // few units too high. Outside the carry edge the base would run out of lines.
       if (ramp_on && !restage) begin
         ramp_count_n = ramp_count + 1'b1;
         if (&ramp_count) begin
@@ -232,7 +235,7 @@ module bb_filter #(
         end else if (stage_n == TRACK && !restage) begin
           ramp_on_n    = 1'b1;
           ramp_up_n    = 1'b0;
-          ramp_size_n  = r_down;
+          ramp_size_n  = r_down - (r_down >> 2);
           ramp_count_n = 1;
           ramp_start_n = ACC_W'(acc_i);
         end else begin
@@ -248,7 +251,7 @@ module bb_filter #(
         end else if (stage_n == TRACK && !restage) begin
           ramp_on_n    = 1'b1;
           ramp_up_n    = 1'b1;
-          ramp_size_n  = r_up;
+          ramp_size_n  = r_up - (r_up >> 2);
           ramp_count_n = 1;
           ramp_start_n = ACC_W'(acc_i);
         end else begin

@@ -601,6 +601,13 @@ int main(int argc, char** argv)
             add(prefix + "largest_step_r_low", [&](const std::string& name) { return drift(name, table, largest, -8); });
             add(prefix + "smallest_step", [&](const std::string& name) { return drift(name, table, smallest, 0); });
             add(prefix + "smallest_step_r_high", [&](const std::string& name) { return drift(name, table, smallest, 8); });
+            for (int offset : {-10, -5, 5, 10}) {
+                std::string suffix = std::string(offset < 0 ? "_r_minus" : "_r_plus") + std::to_string(std::abs(offset));
+                add(prefix + "largest_step" + suffix,
+                    [&](const std::string& name) { return drift(name, table, largest, offset); });
+                add(prefix + "smallest_step" + suffix,
+                    [&](const std::string& name) { return drift(name, table, smallest, offset); });
+            }
         }
 
         add("ref_gap_acquisition", [&](const std::string& name) { return acquisition_gap(name, tt); });
