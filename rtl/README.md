@@ -169,7 +169,7 @@ The kick is timed by the prescaler's own position. kick_timer counts `q4` edges 
 
 When the base leaves the window, fine moves one code toward the same period change and the base moves back by R for that fine step. Before tracking the carry is applied at once. Under tracking gains it is a ramp: the `q4`-rate dither moves the new fine code and the base change together, with a density that rises over 512 reference cycles, so a residue from a wrong R appears only as a slow frequency error that the integral follows. The integral runs at the stage-3 gain while a ramp is on, because at the tracking gain a residue of 10 units gave runs longer than lol_run (see doc/failures/logic-ramp-range.md). Sixteen cycles after the ramp the integral's distance from where the ramp began is the true step, and it is kept as R for that transition (clamped to 4 to 48). All R values return to r_carry at each start. A carry blocked at fine 0 or 63 freezes the integral.
 
-The carry edges are track_low and track_high as long as R of the step to be crossed fits between them with 3 units to spare. A wider R moves the edge out to (R + 3) / 2 from the centre of the two fields, so at the reset values an R of 38 gives edges at 12 and 52. The carry then always lands inside the window, and the base keeps as much room outside the edges as the 64 lines allow. That room must hold the residue of a wrong R and the drift during one 512-cycle ramp. With R 8 units too high on the ss table (24 true, 32 set) the room below the edge was 14 units, and a window fixed at 8 to 56 lost lock there because the base reached line 0 during the ramp (doc/failures/logic-carry-room.md).
+The carry edges are track_low and track_high as long as R of the step to be crossed fits between them with 3 units to spare. A wider R moves the edge out to (R + 3) / 2 from the centre of the two fields, so at the reset values an R of 38 gives edges at 12 and 52. The carry then always lands inside the window, and the base keeps as much room outside the edges as the 64 lines allow. That room must hold the drift during one 512-cycle ramp and the residue of an R that is set too high. A ramp therefore moves the base by three quarters of R and leaves the rest to the integral, which takes it up toward the inside of the window, where there is room. An R up to 10 units too high still leaves the residue inside, and the learned R is the true step all the same, because it is read from the integral (doc/failures/logic-carry-room.md).
 
 Each kick and ramp owns its own lines next to the base (the kick first, the ramp beyond it), so the counts of the tiers add.
 
@@ -269,7 +269,7 @@ The self-checking bench around the C++ model is built separately. Each part of t
 | band_search, pll_sequencer | target one step above a band's mid; an N that no band reaches, above and below, raising `cal_fail`; each corner's tables |
 | pll_sequencer | target midway between two bands at a fine span of 1.3 coarse steps, with no `cal_fail` and no retry |
 | fine_fll | N = 14 and 21 with the worst count phase |
-| bb_filter | locked drift on the tt and ss fine tables with carries both ways across the largest and smallest steps; R deliberately 8 units off; Ki below one unit |
+| bb_filter | locked drift on the tt and ss fine tables with carries both ways across the largest and smallest steps; R deliberately 5, 8 and 10 units off either way; Ki below one unit |
 | kick_timer | kick window against the ref edge at N = 14, 15 and 21 for both signs |
 | freq_monitor | frequency jumps at N = 14 and 21; a mis-set S from reset and a divider that slips in lock |
 | lock_detect | a `ref` gap during acquisition, with lock inside the lock-time limit afterwards |

@@ -25,6 +25,7 @@ dco_tables.py writes the corner's header from the specification's corner list an
 | drift_largest_step, drift_smallest_step | locked in tracking at the lower code of the step of the tt table, the natural period drifts down at 0.004 ps a cycle until the base is half a step past the low carry edge, then up by the whole span between the carry edges: a carry each way across the step, lock held, and no period step of the wrong sign |
 | drift_largest_step_r_low, drift_smallest_step_r_high | the same with R 8 units below or above the true step |
 | drift_ss_largest_step, _r_low, drift_ss_smallest_step, _r_high | the same four on the ss table, whose steps reach 35 units |
+| drift_[ss_]largest_step_r_minus10, _r_minus5, _r_plus5, _r_plus10, and the same for smallest_step | the same with R 5 or 10 units either way, on both tables |
 | ref_gap_acquisition | a 1 µs gap of `ref` 20 cycles after the hand-over: lock within 20 µs of its return |
 | ref_stop_locked | lock low at the first `ref` edge after 400 ns without `ref`, and regained |
 | jump_n14_slower, _faster, jump_n21_slower, _faster | a period step of 3.75% in lock drops lock within 200 cycles |
@@ -57,14 +58,14 @@ The kick and duty trim cases need the code lines between `ref` edges, which `Loo
 
 ## Results
 
-`bash tb/run.sh` on the committed tables gave `failures = 0`, `cases = 51`, `cal_fail_raised = 1`, `drift_failures = 0` and `lock_time_worst_us = 15.65`. The whole script took 82 CPU seconds (user and system time from /usr/bin/time, on empty build folders, so the build of the bench and the model is included).
+`bash tb/run.sh` on the committed tables gave `failures = 0`, `cases = 67`, `cal_fail_raised = 1`, `drift_failures = 0` and `lock_time_worst_us = 15.65`. The whole script took 82 CPU seconds (user and system time from /usr/bin/time, on empty build folders, so the build of the bench and the model is included).
 
 | Cases | Result |
 |---|---|
 | lock from reset, every table and N | pass, 11.8 to 15.7 µs, 72 to 131 cycles from the hand-over |
 | unreachable N at tt (5), ff (8) and ss (25) | pass, `cal_fail` at 7.8, 10.5 and 4.9 µs |
 | midway_n18 | pass, lock at 13.65 µs |
-| eight drift cases | pass, a carry each way across 11.70 ps (tt, fine 61, R 38) and 5.64 ps (tt, fine 1, R 18), 11.77 ps (ss, fine 60, R 35) and 8.12 ps (ss, fine 1, R 24), each with R right and 8 units off |
+| 24 drift cases | pass, a carry each way across 11.70 ps (tt, fine 61, R 38) and 5.64 ps (tt, fine 1, R 18), 11.77 ps (ss, fine 60, R 35) and 8.12 ps (ss, fine 1, R 24), each with R right and 5, 8 and 10 units off |
 | ref_gap_acquisition, ref_stop_locked | pass, lock 5.36 µs after the gap, and 100 cycles after `ref` returned |
 | four jumps | pass, lock fell after 36 to 80 cycles |
 | wrong_s_reset_divider_20, _22 | pass, lock never rose |
