@@ -269,7 +269,7 @@ The self-checking bench around the C++ model is built separately. Each part of t
 | band_search, pll_sequencer | target one step above a band's mid; an N that no band reaches, above and below, raising `cal_fail`; each corner's tables |
 | pll_sequencer | target midway between two bands at a fine span of 1.3 coarse steps, with no `cal_fail` and no retry |
 | fine_fll | N = 14 and 21 with the worst count phase |
-| bb_filter | locked drift on the tt and ss fine tables with carries both ways across the largest and smallest steps; R deliberately 5, 8 and 10 units off either way; Ki below one unit |
+| bb_filter | locked drift on the tt and ss fine tables with carries both ways across the largest and smallest steps; R deliberately 5 and 10 units off either way and 8 off one way; Ki below one unit |
 | kick_timer | kick window against the ref edge at N = 14, 15 and 21 for both signs |
 | freq_monitor | frequency jumps at N = 14 and 21; a mis-set S from reset and a divider that slips in lock |
 | lock_detect | a `ref` gap during acquisition, with lock inside the lock-time limit afterwards |

@@ -65,7 +65,7 @@ The kick and duty trim cases need the code lines between `ref` edges, which `Loo
 | lock from reset, every table and N | pass, 11.8 to 15.7 µs, 72 to 131 cycles from the hand-over |
 | unreachable N at tt (5), ff (8) and ss (25) | pass, `cal_fail` at 7.8, 10.5 and 4.9 µs |
 | midway_n18 | pass, lock at 13.65 µs |
-| 24 drift cases | pass, a carry each way across 11.70 ps (tt, fine 61, R 38) and 5.64 ps (tt, fine 1, R 18), 11.77 ps (ss, fine 60, R 35) and 8.12 ps (ss, fine 1, R 24), each with R right and 5, 8 and 10 units off |
+| 24 drift cases | pass, a carry each way across 11.70 ps (tt, fine 61, R 38) and 5.64 ps (tt, fine 1, R 18), 11.77 ps (ss, fine 60, R 35) and 8.12 ps (ss, fine 1, R 24), each with R right and 5 and 10 units off either way, and the largest 8 below and the smallest 8 above |
 | ref_gap_acquisition, ref_stop_locked | pass, lock 5.36 µs after the gap, and 100 cycles after `ref` returned |
 | four jumps | pass, lock fell after 36 to 80 cycles |
 | wrong_s_reset_divider_20, _22 | pass, lock never rose |
