@@ -276,7 +276,7 @@ The self-checking bench around the C++ model is built separately. Each part of t
 | duty_trim | a simulated comparator offset in both directions |
 | all | acquisition within 150 reference cycles at every N; lock time at every N and corner |
 
-Results of `bash tb/run.sh` after the changes to the kick, the frequency check, R and the FLL, with the linear table:
+Results after the changes to the kick, the frequency check, R and the FLL, with the linear table:
 
 | Run | Figures |
 |---|---|
@@ -285,13 +285,10 @@ Results of `bash tb/run.sh` after the changes to the kick, the frequency check, 
 | filter bench, full start, lock cycle from reset release | 338 to 367 over N = 14 to 21, 360 in the midway case |
 | filter bench, ref_gap | lock 103 cycles after `ref` returns |
 | filter bench, r_off | R of the step crossed both ways learned as 14 (true 17.1) |
+| settle.py --linear, N = 21, 1% and 200 ps, 170 cycles | lock_cycle = 109, held = 1, no drop (148 and held = 0 before), 26 CPU seconds |
+| link_check.py | link_errors = 0 over 161 lines and 26 trim lines, code line 200 ps after the ref edge, 23 CPU seconds |
 
-The rows below come from earlier runs of the logic before these changes and were not run again:
-
-| Run | Figures |
-|---|---|
-| settle.py --linear, N = 21, 1% and 200 ps, 170 cycles | lock_cycle = 148, held = 0 (lock 24 cycles before the end is needed) |
-| link_check.py | link_errors = 0 over 161 lines and 26 trim lines, code line 200 ps after the ref edge |
+Both ngspice runs use the logic as benches/cosim/build.sh compiles it. Its wrappers still pass a 5-bit r_carry, and Icarus pads the sixth bit with 0.
 
 ## ngspice link
 
