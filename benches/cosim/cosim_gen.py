@@ -14,7 +14,7 @@ REGISTERS = [
     ("ovr_fine", 6, 32),
     ("ovr_ffine", 7, 32),
     ("ovr_frac", 6, 0),
-    ("r_carry", 5, 17),
+    ("r_carry", 6, 17),
     ("kp", 3, 1),
     ("m_len", 3, 2),
     ("ki_shift", 3, 4),

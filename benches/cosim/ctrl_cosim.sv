@@ -17,7 +17,7 @@ module ctrl_cosim #(
   input  logic [5:0]  ovr_fine,
   input  logic [6:0]  ovr_ffine,
   input  logic [5:0]  ovr_frac,
-  input  logic [4:0]  r_carry,
+  input  logic [5:0]  r_carry,
   input  logic [2:0]  kp,
   input  logic [2:0]  m_len,
   input  logic [2:0]  ki_shift,

@@ -41,7 +41,7 @@ module settle_cosim (
   logic [3:0] ovr_band;
   logic [5:0] ovr_fine, ovr_frac;
   logic [6:0] ovr_ffine;
-  logic [4:0] r_carry;
+  logic [5:0] r_carry;
   logic [2:0] kp, m_len, ki_shift, m_acq, ki_acq, settle_run, freq_tol;
   logic [1:0] kp_acq;
   logic [3:0] open_cycles;
@@ -65,7 +65,7 @@ module settle_cosim (
     $fclose(fd);
     {n, ovr_en, ovr_track, ovr_band, ovr_fine, ovr_ffine, ovr_frac, r_carry, kp, m_len, ki_shift} =
       {5'(value[0]), 1'(value[1]), 1'(value[2]), 4'(value[3]), 6'(value[4]), 7'(value[5]), 6'(value[6]),
-       5'(value[7]), 3'(value[8]), 3'(value[9]), 3'(value[10])};
+       6'(value[7]), 3'(value[8]), 3'(value[9]), 3'(value[10])};
     {kp_acq, m_acq, ki_acq, open_cycles, settle_run, lock_window, lock_toggles, lol_run, freq_tol} =
       {2'(value[11]), 3'(value[12]), 3'(value[13]), 4'(value[14]), 3'(value[15]), 6'(value[16]),
        6'(value[17]), 6'(value[18]), 3'(value[19])};
