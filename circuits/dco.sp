@@ -24,18 +24,17 @@ cout_tail out_tail vss 1f
 
 * FINE KEEPER
 * A tri-state feedback inverter driven from the next core node, with a switch in each half, so it
-* resists the rising and the falling edge of its node alike and the fine code leaves the duty alone.
-* The switches sit at the node, so an idle keeper adds only their drain junctions there.
-.subckt dco_keeper node next fine vdd vss wn=0.36u kp=3.3 l=0.26u
+* resists the rising and the falling edge of its node. The switches sit at the node, so an idle keeper
+* adds only their drain junctions there.
+.subckt dco_keeper node next fine vdd vss wn=0.36u kp=3.3 kn=1 l=0.26u
 * enable complement, off the ring
 xpc fine_b fine vdd vdd sg13_lv_pmos w=0.15u l=0.26u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xnc fine_b fine vss vss sg13_lv_nmos w=0.15u l=0.26u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* Two L 0.26 pmos in series are about kp times weaker than the nmos pair, and kp is trimmed per node
-* until one keeper moves the duty by under 0.05% at tt.
+* pull-up pair kp*wn and pull-down pair kn*wn wide, both set per keeper in the array
 xpk hold_p next vdd vdd sg13_lv_pmos w={kp*wn} l={l} ad={kp*wn*0.34u} as={kp*wn*0.34u} pd={2*kp*wn+0.68u} ps={2*kp*wn+0.68u}
 xps node fine_b hold_p vdd sg13_lv_pmos w={kp*wn} l={l} ad={kp*wn*0.34u} as={kp*wn*0.34u} pd={2*kp*wn+0.68u} ps={2*kp*wn+0.68u}
-xns node fine hold_n vss sg13_lv_nmos w={wn} l={l} ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
-xnk hold_n next vss vss sg13_lv_nmos w={wn} l={l} ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+xns node fine hold_n vss sg13_lv_nmos w={kn*wn} l={l} ad={kn*wn*0.34u} as={kn*wn*0.34u} pd={2*kn*wn+0.68u} ps={2*kn*wn+0.68u}
+xnk hold_n next vss vss sg13_lv_nmos w={kn*wn} l={l} ad={kn*wn*0.34u} as={kn*wn*0.34u} pd={2*kn*wn+0.68u} ps={2*kn*wn+0.68u}
 chold_p hold_p vss 0.5f
 chold_n hold_n vss 0.5f
 .ends
@@ -112,72 +111,76 @@ xcell15 n4 b15 c14 loop vdd vss dco_cell l=0.13u le=0.26u m=1.5
 
 * KEEPER ARRAY
 * Line k holds n1 for even k and n3 for odd k. A keeper fights harder the more keepers already hold
-* its node, so the k-th keeper of a node is 0.96^k as strong as the first (0.36 um nmos), and widths
-* below 0.15 um become a longer channel instead. Keepers on n3 are 0.88 times as wide because n3 is
-* driven from the faster n2 edge. With this taper the fine steps stay within 1.4 of each other at tt.
-xkeep0 n1 n2 f0 vdd vss dco_keeper wn=0.360u kp=3.3
-xkeep1 n3 n4 f1 vdd vss dco_keeper wn=0.317u kp=3.7
-xkeep2 n1 n2 f2 vdd vss dco_keeper wn=0.346u kp=3.3
-xkeep3 n3 n4 f3 vdd vss dco_keeper wn=0.304u kp=3.7
-xkeep4 n1 n2 f4 vdd vss dco_keeper wn=0.332u kp=3.3
-xkeep5 n3 n4 f5 vdd vss dco_keeper wn=0.292u kp=3.7
-xkeep6 n1 n2 f6 vdd vss dco_keeper wn=0.319u kp=3.3
-xkeep7 n3 n4 f7 vdd vss dco_keeper wn=0.280u kp=3.7
-xkeep8 n1 n2 f8 vdd vss dco_keeper wn=0.306u kp=3.3
-xkeep9 n3 n4 f9 vdd vss dco_keeper wn=0.269u kp=3.7
-xkeep10 n1 n2 f10 vdd vss dco_keeper wn=0.294u kp=3.3
-xkeep11 n3 n4 f11 vdd vss dco_keeper wn=0.258u kp=3.7
-xkeep12 n1 n2 f12 vdd vss dco_keeper wn=0.282u kp=3.3
-xkeep13 n3 n4 f13 vdd vss dco_keeper wn=0.248u kp=3.7
-xkeep14 n1 n2 f14 vdd vss dco_keeper wn=0.271u kp=3.3
-xkeep15 n3 n4 f15 vdd vss dco_keeper wn=0.238u kp=3.7
-xkeep16 n1 n2 f16 vdd vss dco_keeper wn=0.260u kp=3.3
-xkeep17 n3 n4 f17 vdd vss dco_keeper wn=0.229u kp=3.7
-xkeep18 n1 n2 f18 vdd vss dco_keeper wn=0.249u kp=3.3
-xkeep19 n3 n4 f19 vdd vss dco_keeper wn=0.219u kp=3.7
-xkeep20 n1 n2 f20 vdd vss dco_keeper wn=0.239u kp=3.3
-xkeep21 n3 n4 f21 vdd vss dco_keeper wn=0.211u kp=3.7
-xkeep22 n1 n2 f22 vdd vss dco_keeper wn=0.230u kp=3.3
-xkeep23 n3 n4 f23 vdd vss dco_keeper wn=0.202u kp=3.7
-xkeep24 n1 n2 f24 vdd vss dco_keeper wn=0.221u kp=3.3
-xkeep25 n3 n4 f25 vdd vss dco_keeper wn=0.194u kp=3.7
-xkeep26 n1 n2 f26 vdd vss dco_keeper wn=0.212u kp=3.3
-xkeep27 n3 n4 f27 vdd vss dco_keeper wn=0.186u kp=3.7
-xkeep28 n1 n2 f28 vdd vss dco_keeper wn=0.203u kp=3.3
-xkeep29 n3 n4 f29 vdd vss dco_keeper wn=0.179u kp=3.7
-xkeep30 n1 n2 f30 vdd vss dco_keeper wn=0.195u kp=3.3
-xkeep31 n3 n4 f31 vdd vss dco_keeper wn=0.172u kp=3.7
-xkeep32 n1 n2 f32 vdd vss dco_keeper wn=0.187u kp=3.3
-xkeep33 n3 n4 f33 vdd vss dco_keeper wn=0.165u kp=3.7
-xkeep34 n1 n2 f34 vdd vss dco_keeper wn=0.180u kp=3.3
-xkeep35 n3 n4 f35 vdd vss dco_keeper wn=0.158u kp=3.7
-xkeep36 n1 n2 f36 vdd vss dco_keeper wn=0.173u kp=3.3
-xkeep37 n3 n4 f37 vdd vss dco_keeper wn=0.152u kp=3.7
-xkeep38 n1 n2 f38 vdd vss dco_keeper wn=0.166u kp=3.3
-xkeep39 n3 n4 f39 vdd vss dco_keeper wn=0.15u kp=3.7 l=0.267u
-xkeep40 n1 n2 f40 vdd vss dco_keeper wn=0.159u kp=3.3
-xkeep41 n3 n4 f41 vdd vss dco_keeper wn=0.15u kp=3.7 l=0.279u
-xkeep42 n1 n2 f42 vdd vss dco_keeper wn=0.153u kp=3.3
-xkeep43 n3 n4 f43 vdd vss dco_keeper wn=0.15u kp=3.7 l=0.290u
-xkeep44 n1 n2 f44 vdd vss dco_keeper wn=0.15u kp=3.3 l=0.266u
-xkeep45 n3 n4 f45 vdd vss dco_keeper wn=0.15u kp=3.7 l=0.302u
-xkeep46 n1 n2 f46 vdd vss dco_keeper wn=0.15u kp=3.3 l=0.277u
-xkeep47 n3 n4 f47 vdd vss dco_keeper wn=0.15u kp=3.7 l=0.315u
-xkeep48 n1 n2 f48 vdd vss dco_keeper wn=0.15u kp=3.3 l=0.289u
-xkeep49 n3 n4 f49 vdd vss dco_keeper wn=0.15u kp=3.7 l=0.328u
-xkeep50 n1 n2 f50 vdd vss dco_keeper wn=0.15u kp=3.3 l=0.301u
-xkeep51 n3 n4 f51 vdd vss dco_keeper wn=0.15u kp=3.7 l=0.342u
-xkeep52 n1 n2 f52 vdd vss dco_keeper wn=0.15u kp=3.3 l=0.313u
-xkeep53 n3 n4 f53 vdd vss dco_keeper wn=0.15u kp=3.7 l=0.356u
-xkeep54 n1 n2 f54 vdd vss dco_keeper wn=0.15u kp=3.3 l=0.326u
-xkeep55 n3 n4 f55 vdd vss dco_keeper wn=0.15u kp=3.7 l=0.371u
-xkeep56 n1 n2 f56 vdd vss dco_keeper wn=0.15u kp=3.3 l=0.340u
-xkeep57 n3 n4 f57 vdd vss dco_keeper wn=0.15u kp=3.7 l=0.386u
-xkeep58 n1 n2 f58 vdd vss dco_keeper wn=0.15u kp=3.3 l=0.354u
-xkeep59 n3 n4 f59 vdd vss dco_keeper wn=0.15u kp=3.7 l=0.402u
-xkeep60 n1 n2 f60 vdd vss dco_keeper wn=0.15u kp=3.3 l=0.369u
-xkeep61 n3 n4 f61 vdd vss dco_keeper wn=0.15u kp=3.7 l=0.419u
-xkeep62 n1 n2 f62 vdd vss dco_keeper wn=0.15u kp=3.3 l=0.384u
+* its node, so the k-th keeper of a node is 0.96^k as wide as the first (0.342 um on n1, 0.336 um on
+* n3), and widths below 0.15 um become a longer channel instead.
+* The pull-up pair holds a falling node until the next stage has risen through its pmos, so its share
+* of a step grows at ss against tt. kn and kp are trimmed per keeper so that a code moves the duty by
+* about equal and opposite amounts at ss and tt. Note that the duty holds when the edge that ends the
+* high phase takes the duty's share of the step (0.45 to 0.47), not half. The widest pull-down goes to
+* the first keepers, because the last ones already gain rising-edge share from the keepers that are on.
+xkeep0 n1 n2 f0 vdd vss dco_keeper wn=0.342u kp=2.691 kn=1.369
+xkeep1 n3 n4 f1 vdd vss dco_keeper wn=0.336u kp=2.503 kn=1.462
+xkeep2 n1 n2 f2 vdd vss dco_keeper wn=0.328u kp=2.711 kn=1.357
+xkeep3 n3 n4 f3 vdd vss dco_keeper wn=0.322u kp=2.552 kn=1.443
+xkeep4 n1 n2 f4 vdd vss dco_keeper wn=0.315u kp=2.731 kn=1.345
+xkeep5 n3 n4 f5 vdd vss dco_keeper wn=0.309u kp=2.602 kn=1.424
+xkeep6 n1 n2 f6 vdd vss dco_keeper wn=0.303u kp=2.751 kn=1.332
+xkeep7 n3 n4 f7 vdd vss dco_keeper wn=0.297u kp=2.651 kn=1.405
+xkeep8 n1 n2 f8 vdd vss dco_keeper wn=0.290u kp=2.772 kn=1.320
+xkeep9 n3 n4 f9 vdd vss dco_keeper wn=0.285u kp=2.700 kn=1.386
+xkeep10 n1 n2 f10 vdd vss dco_keeper wn=0.279u kp=2.792 kn=1.308
+xkeep11 n3 n4 f11 vdd vss dco_keeper wn=0.274u kp=2.749 kn=1.367
+xkeep12 n1 n2 f12 vdd vss dco_keeper wn=0.268u kp=2.812 kn=1.296
+xkeep13 n3 n4 f13 vdd vss dco_keeper wn=0.263u kp=2.798 kn=1.348
+xkeep14 n1 n2 f14 vdd vss dco_keeper wn=0.257u kp=2.832 kn=1.284
+xkeep15 n3 n4 f15 vdd vss dco_keeper wn=0.252u kp=2.847 kn=1.329
+xkeep16 n1 n2 f16 vdd vss dco_keeper wn=0.247u kp=2.852 kn=1.272
+xkeep17 n3 n4 f17 vdd vss dco_keeper wn=0.242u kp=2.896 kn=1.310
+xkeep18 n1 n2 f18 vdd vss dco_keeper wn=0.237u kp=2.872 kn=1.259
+xkeep19 n3 n4 f19 vdd vss dco_keeper wn=0.233u kp=2.945 kn=1.292
+xkeep20 n1 n2 f20 vdd vss dco_keeper wn=0.227u kp=2.892 kn=1.247
+xkeep21 n3 n4 f21 vdd vss dco_keeper wn=0.223u kp=2.994 kn=1.273
+xkeep22 n1 n2 f22 vdd vss dco_keeper wn=0.218u kp=2.912 kn=1.235
+xkeep23 n3 n4 f23 vdd vss dco_keeper wn=0.214u kp=3.043 kn=1.254
+xkeep24 n1 n2 f24 vdd vss dco_keeper wn=0.210u kp=2.932 kn=1.223
+xkeep25 n3 n4 f25 vdd vss dco_keeper wn=0.206u kp=3.092 kn=1.235
+xkeep26 n1 n2 f26 vdd vss dco_keeper wn=0.201u kp=2.953 kn=1.211
+xkeep27 n3 n4 f27 vdd vss dco_keeper wn=0.198u kp=3.141 kn=1.216
+xkeep28 n1 n2 f28 vdd vss dco_keeper wn=0.193u kp=2.973 kn=1.198
+xkeep29 n3 n4 f29 vdd vss dco_keeper wn=0.190u kp=3.190 kn=1.197
+xkeep30 n1 n2 f30 vdd vss dco_keeper wn=0.185u kp=2.993 kn=1.186
+xkeep31 n3 n4 f31 vdd vss dco_keeper wn=0.182u kp=3.239 kn=1.178
+xkeep32 n1 n2 f32 vdd vss dco_keeper wn=0.178u kp=3.013 kn=1.174
+xkeep33 n3 n4 f33 vdd vss dco_keeper wn=0.175u kp=3.288 kn=1.159
+xkeep34 n1 n2 f34 vdd vss dco_keeper wn=0.171u kp=3.023 kn=1.168
+xkeep35 n3 n4 f35 vdd vss dco_keeper wn=0.168u kp=3.316 kn=1.148
+xkeep36 n1 n2 f36 vdd vss dco_keeper wn=0.164u kp=3.033 kn=1.162
+xkeep37 n3 n4 f37 vdd vss dco_keeper wn=0.161u kp=3.343 kn=1.138
+xkeep38 n1 n2 f38 vdd vss dco_keeper wn=0.157u kp=3.043 kn=1.156
+xkeep39 n3 n4 f39 vdd vss dco_keeper wn=0.155u kp=3.371 kn=1.127
+xkeep40 n1 n2 f40 vdd vss dco_keeper wn=0.151u kp=3.052 kn=1.150
+xkeep41 n3 n4 f41 vdd vss dco_keeper wn=0.15u kp=3.398 kn=1.117 l=0.263u
+xkeep42 n1 n2 f42 vdd vss dco_keeper wn=0.15u kp=3.062 kn=1.144 l=0.269u
+xkeep43 n3 n4 f43 vdd vss dco_keeper wn=0.15u kp=3.425 kn=1.106 l=0.274u
+xkeep44 n1 n2 f44 vdd vss dco_keeper wn=0.15u kp=3.072 kn=1.138 l=0.280u
+xkeep45 n3 n4 f45 vdd vss dco_keeper wn=0.15u kp=3.453 kn=1.095 l=0.285u
+xkeep46 n1 n2 f46 vdd vss dco_keeper wn=0.15u kp=3.082 kn=1.132 l=0.292u
+xkeep47 n3 n4 f47 vdd vss dco_keeper wn=0.15u kp=3.480 kn=1.085 l=0.297u
+xkeep48 n1 n2 f48 vdd vss dco_keeper wn=0.15u kp=3.092 kn=1.126 l=0.304u
+xkeep49 n3 n4 f49 vdd vss dco_keeper wn=0.15u kp=3.508 kn=1.074 l=0.309u
+xkeep50 n1 n2 f50 vdd vss dco_keeper wn=0.15u kp=3.102 kn=1.120 l=0.316u
+xkeep51 n3 n4 f51 vdd vss dco_keeper wn=0.15u kp=3.535 kn=1.064 l=0.322u
+xkeep52 n1 n2 f52 vdd vss dco_keeper wn=0.15u kp=3.112 kn=1.114 l=0.330u
+xkeep53 n3 n4 f53 vdd vss dco_keeper wn=0.15u kp=3.563 kn=1.053 l=0.336u
+xkeep54 n1 n2 f54 vdd vss dco_keeper wn=0.15u kp=3.122 kn=1.108 l=0.343u
+xkeep55 n3 n4 f55 vdd vss dco_keeper wn=0.15u kp=3.590 kn=1.042 l=0.350u
+xkeep56 n1 n2 f56 vdd vss dco_keeper wn=0.15u kp=3.132 kn=1.102 l=0.358u
+xkeep57 n3 n4 f57 vdd vss dco_keeper wn=0.15u kp=3.618 kn=1.032 l=0.364u
+xkeep58 n1 n2 f58 vdd vss dco_keeper wn=0.15u kp=3.142 kn=1.096 l=0.373u
+xkeep59 n3 n4 f59 vdd vss dco_keeper wn=0.15u kp=3.645 kn=1.021 l=0.379u
+xkeep60 n1 n2 f60 vdd vss dco_keeper wn=0.15u kp=3.151 kn=1.090 l=0.388u
+xkeep61 n3 n4 f61 vdd vss dco_keeper wn=0.15u kp=3.673 kn=1.011 l=0.395u
+xkeep62 n1 n2 f62 vdd vss dco_keeper wn=0.15u kp=3.161 kn=1.084 l=0.404u
 
 * FINE-FINE UNITS
 * Every unit sits on the same stage, so the steps differ only by the slow change of n2's edge.
