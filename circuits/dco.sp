@@ -111,8 +111,10 @@ xcell15 n4 b15 c14 loop vdd vss dco_cell l=0.13u le=0.26u m=1.5
 
 * KEEPER ARRAY
 * Line k holds n1 for even k and n3 for odd k. A keeper fights harder the more keepers already hold
-* its node, so the k-th keeper of a node is 0.96^k as wide as the first (0.342 um on n1, 0.336 um on
-* n3), and widths below 0.15 um become a longer channel instead.
+* its node, so the k-th keeper of a node is 0.96^k as wide as the first, and widths below 0.15 um
+* become a longer channel instead. The first keeper on n1 is 0.342 um, which holds the last n1 steps,
+* the largest of the tier, at about 9.7 ps at tt. The first on n3 is 0.336 um, because n3 steps ran 20%
+* smaller than those of n1 at 0.317 um.
 * The pull-up pair holds a falling node until the next stage has risen through its pmos, so its share
 * of a step grows at ss against tt. kn and kp are trimmed per keeper so that a code moves the duty by
 * about equal and opposite amounts at ss and tt. Note that the duty holds when the edge that ends the

@@ -37,7 +37,7 @@ The kept profile falls from kn 1.37 (n1) and 1.46 (n3) at the first keeper to 1.
 | ff, 11 | 0.034% | 0.030% | 5.43 to 7.43 |
 | ff, 6 | not run | 0.019% | 5.44 to 7.42 |
 
-The fixed steps at each corner land the duty change on the opposite side of zero from ss (tt and ff), so the largest figure is now at tt and the last keepers of n3. The dco duty stays within 45.09 to 47.17% over the points run. The fine span fell from 1.54 to 1.51 coarse steps at ss and rose from 1.58 to 1.66 at tt, both against the coarse steps of the clean-clone run.
+At tt and ff each keeper now moves the duty the other way from ss, and the largest change is at tt on the last keepers of n3. The dco duty stays within 45.09 to 47.17% over the points run. The fine span fell from 1.54 to 1.51 coarse steps at ss and rose from 1.58 to 1.66 at tt, both against the coarse steps of the clean-clone run.
 
 ## Runs that showed it
 
