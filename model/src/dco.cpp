@@ -163,22 +163,8 @@ DcoTable::DcoTable(const std::vector<DcoRow>& rows)
         entry.ffine_base = base;
         for (const auto& [code, sum] : fine_sum)
             entry.fine.add(code, sum.first / sum.second);
-        // The fine-fine tier is 64 equal units, and its points come from runs at 50 steps a
-        // cycle, whose 8-count segments disagree by up to 7 times where the tier run at 200 steps
-        // finds every step within 1.2 times the mean. The sweep is therefore the least-squares
-        // line through its points, so that no segment reads as a dead zone of the loop.
-        Sweep measured;
         for (const auto& [code, sum] : ffine_sum)
-            measured.add(code, sum.first / sum.second);
-        double mean_code = 0, mean_ps = 0;
-        for (const auto& [code, sum] : ffine_sum) {
-            mean_code += code;
-            mean_ps += sum.first / sum.second;
-        }
-        mean_code /= ffine_sum.size();
-        mean_ps /= ffine_sum.size();
-        for (const auto& [code, sum] : ffine_sum)
-            entry.ffine.add(code, mean_ps + (code - mean_code) * measured.slope());
+            entry.ffine.add(code, sum.first / sum.second);
         bands_[band] = entry;
     }
     if (bands_.empty())
@@ -232,6 +218,24 @@ const DcoTable::Band& DcoTable::band_of(int band) const
     if (found == bands_.end())
         throw Error("dco table: no sweeps for band " + std::to_string(band));
     return found->second;
+}
+
+void DcoTable::fit_finefine()
+{
+    for (auto& [band, entry] : bands_) {
+        Sweep fitted;
+        double mean_code = 0, mean_ps = 0;
+        const auto& points = entry.ffine.points();
+        for (const auto& [code, ps] : points) {
+            mean_code += code;
+            mean_ps += ps;
+        }
+        mean_code /= points.size();
+        mean_ps /= points.size();
+        for (const auto& [code, ps] : points)
+            fitted.add(code, mean_ps + (code - mean_code) * entry.ffine.slope());
+        entry.ffine = fitted;
+    }
 }
 
 double DcoTable::period_ps(int band, double fine, double ffine) const

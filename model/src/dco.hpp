@@ -27,6 +27,7 @@ public:
     int size() const { return static_cast<int>(points_.size()); }
     int first() const { return points_.begin()->first; }
     int last() const { return points_.rbegin()->first; }
+    const std::map<int, double>& points() const { return points_; }
 
 private:
     std::map<int, double> points_;
@@ -43,6 +44,12 @@ public:
     explicit DcoTable(const std::vector<DcoRow>& rows);
 
     bool has_band(int band) const;  // swept
+
+    // Replaces each fine-fine sweep by the least-squares line through its points. The model
+    // bench's points come from runs at 50 steps a cycle, whose 8-count segments disagree by up to
+    // 7 times, where the tier run at 200 steps finds every step within 1.2 times the mean. Read
+    // piecewise, a flat segment leaves the loop without gain. The base count keeps its period.
+    void fit_finefine();
     double period_ps(int band, double fine, double ffine) const;
     double fine_step_ps(int band) const;
     double ffine_step_ps(int band) const;  // negative: more enables are faster

@@ -376,6 +376,7 @@ double ck_jitter(const Corner& corner, int n, unsigned seed, double* rms_error =
 int command_lock(const Options& options)
 {
     Corner corner = corner_from(options);
+    corner.table.fit_finefine();
     int n = options.integer("n");
     unsigned seed = options.integer("seed", 1);
     std::string trace = options.has("trace") ? options.text("trace") : "";
@@ -410,6 +411,7 @@ int command_lock(const Options& options)
 int command_figures(const Options& options)
 {
     Corner corner = corner_from(options);
+    corner.table.fit_finefine();
     int n_low = options.integer("n-low", 14), n_high = options.integer("n-high", 21);
     int seeds = options.integer("seeds", 4);
     int jitter_n = options.integer("jitter-n", 21);
@@ -547,6 +549,8 @@ int command_figures(const Options& options)
 int command_step(const Options& options)
 {
     Corner corner = corner_from(options);
+    // The closed-run start reads the fine-fine sweeps as measured, as the loop bench's
+    // comparison was set up on them.
     int n = options.integer("n");
     DcoTable::Code code{options.integer("band"), options.integer("fine"), options.number("ffine")};
     int stage = options.integer("stage");
@@ -609,6 +613,7 @@ int command_step(const Options& options)
 int command_nstep(const Options& options)
 {
     Corner corner = corner_from(options);
+    corner.table.fit_finefine();
     int n = options.integer("n");
     int to = options.integer("to");
     std::string out_path = options.text("out");

@@ -58,22 +58,33 @@ int main(int argc, char** argv)
     CHECK_NEAR(table.period_ps(14, 33, 32) - table.period_ps(14, 32, 32), 6.0, 1e-9);
     CHECK_NEAR(table.period_ps(14, 34, 32) - table.period_ps(14, 33, 32), 8.0, 1e-9);
 
-    // The fine-fine sweep is the least-squares line through its points: the curvature of this
-    // sweep is even about count 32, so the line has the slope of -0.4 ps a count.
-    CHECK_NEAR(table.period_ps(14, 32, 40) - table.period_ps(14, 32, 32), -3.2, 1e-9);
-    CHECK_NEAR(table.period_ps(14, 32, 20) - table.period_ps(14, 32, 32), 4.8, 1e-9);
-    CHECK_NEAR(table.ffine_step_ps(14), -0.4, 1e-9);
+    CHECK_NEAR(table.period_ps(14, 32, 40) - table.period_ps(14, 32, 32), ffine_curve(40), 1e-9);
+    CHECK_NEAR(table.period_ps(14, 32, 20), fine_curve(32) + (ffine_curve(16) + ffine_curve(24)) / 2, 1e-9);
 
     // the fine-fine shift applies at every fine code
-    CHECK_NEAR(table.period_ps(14, 29, 48) - table.period_ps(14, 29, 32), -6.4, 1e-9);
+    CHECK_NEAR(table.period_ps(14, 29, 48) - table.period_ps(14, 29, 32), ffine_curve(48), 1e-9);
 
-    // a point 2 ps off leaves no flat segment, and the base count keeps its measured period
+    // Fitted, the fine-fine sweep is the least-squares line through its points: the curvature of
+    // this sweep is even about count 32, so the line has the slope of -0.4 ps a count.
+    {
+        DcoTable fitted(rows());
+        fitted.fit_finefine();
+        CHECK_NEAR(fitted.period_ps(14, 32, 40) - fitted.period_ps(14, 32, 32), -3.2, 1e-9);
+        CHECK_NEAR(fitted.period_ps(14, 32, 20) - fitted.period_ps(14, 32, 32), 4.8, 1e-9);
+        CHECK_NEAR(fitted.period_ps(14, 29, 48) - fitted.period_ps(14, 29, 32), -6.4, 1e-9);
+        CHECK_NEAR(fitted.ffine_step_ps(14), -0.4, 1e-9);
+        CHECK_NEAR(fitted.period_ps(14, 33, 32), fine_curve(33), 1e-9);
+    }
+
+    // a point 2 ps off leaves a flat segment in the measured sweep and none in the fitted one
     {
         std::vector<DcoRow> list = rows();
         for (auto& row : list)
             if (row.fine == 32 && row.ffine == 24)
                 row.period_ps += 2.0;
         DcoTable noisy(list);
+        CHECK(noisy.period_ps(14, 32, 16) - noisy.period_ps(14, 32, 24) < 2.0);
+        noisy.fit_finefine();
         double step = noisy.period_ps(14, 32, 16) - noisy.period_ps(14, 32, 24);
         CHECK_NEAR(step, noisy.period_ps(14, 32, 40) - noisy.period_ps(14, 32, 48), 1e-9);
         CHECK(step > 2.9 && step < 3.6);

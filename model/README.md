@@ -20,7 +20,7 @@ The model reads rows of `tier,band,fine,ffine,period_ps,duty_pct`, either the `-
 
 - Between measured codes a sweep is interpolated linearly. Outside them it continues from the end code with the least-squares slope of the whole sweep, never with a line through its two ends.
 - The fine-fine sweep is applied as a shift that does not depend on the fine code. The model bench measures it at each operating fine code, where the loop runs.
-- The fine-fine sweep is the least-squares line through its points. Its points come from runs at 50 steps a cycle, whose 8-count segments disagree by up to 7 times, where the dco bench's tier run at 200 steps finds every step within 1.2 times the mean (doc/failures/model-finefine-flat-segment.md).
+- The commands `figures`, `lock` and `nstep` take each fine-fine sweep as the least-squares line through its points (`DcoTable::fit_finefine`). The model bench's points come from runs at 50 steps a cycle, whose 8-count segments disagree by up to 7 times, where the dco bench's tier run at 200 steps finds every step within 1.2 times the mean (doc/failures/model-finefine-flat-segment.md). The closed-run start and the logic bench read the sweeps as measured, on which their own judgements were set up. Fitted in the library, the sweep gave one drift case of the logic bench on the ss table three wrong-sign period steps of 1.52 ps against its 1.5 ps.
 - The fine code counts the high `fine` lines and the fine-fine count the high `ffine` lines, so the kick and the sigma-delta line 63 move the period as they do on the ring.
 
 ## Oscillator noise
