@@ -33,7 +33,7 @@ Both parts are worked out at every cycle from the period that cycle runs at. Awa
 
 | Figure | Definition |
 |---|---|
-| `lock_time_us` | Worst time from reset release to the rising `lock`, over N = 14 to 21 and 4 seeded reference phases each, where `lock` must then hold for 24 cycles. The registers (N, R and `m_acq`) are written at reset release, so the time holds the searches, the trim search and about 1 µs of frames. A run that does not lock within 1,000 cycles counts with its whole length. |
+| `lock_time_us` | Worst time from reset release to the rising `lock`, over N = 14 to 21 and 4 seeded reference phases each, where `lock` must then hold for 24 cycles. The registers (N, R and `m_acq`) are written at reset release and the tracking gains 80 cycles later, so the time holds the searches, the trim search and about 1 µs of frames. A run that does not lock within 1,000 cycles counts with its whole length. |
 | `bandwidth_mhz` | Worst over N of the −3 dB point of the jitter transfer from `ref` to `fb`. The reference is phase-modulated by a tone whose amplitude is the rms bbpd phase error of the locked loop, and the tone in `fb` is fitted by least squares at 13 frequencies from 0.1 to 11 MHz, over 4,000 reference cycles and at least 20 tone periods. The point is the highest frequency at which the gain still reaches 1/√2, interpolated in log frequency toward the next point, because the slow wander of some limit cycles pulls single low-frequency points under it. |
 | `rj_ps` | rms time error of the CK rising edges (every second oscillator edge) from 10 kHz to 12.5 MHz at N = 21, with the oscillator noise on. It comes from a Hann-windowed periodogram of 2^18 edges (1 ms) after a straight line is removed. |
 | `limit_cycle_ps` | The same integral with the noise off, which is the bang-bang limit cycle alone. |
@@ -119,7 +119,7 @@ The figures file holds `name = number` lines: `fb_delay_ps`, `q4_delay_ps`, `lat
 | `figures [--n-low 14 --n-high 21 --seeds 4 --seed-base 0 --jitter-n 21 --bandwidth 1 --kick-ps 3.0 --integral-ps 0.416 --reg FIELD=VALUE,...]` | the start code, fine step, fine-fine unit, R and tracking gains at each N, lock time at each N and the worst, the transfer at each N and the worst bandwidth, `limit_cycle_ps`, and with noise `rj_ps` and the free-running ring's jitter in the same band; `--seed-base` moves every seed, `--kick-ps` and `--integral-ps` set the targets of the gain rule, and `--reg` writes other register values with the gains, for trials |
 | `lock --n N [--seed S --trace FILE]` | lock cycle and time of one run, and a CSV of every cycle |
 | `step` (below) | the phase error at each reference cycle of the closed transistor run's start |
-| `nstep --n N --to M --out FILE.csv [--cycles 1000]` | the response to a change of N in lock |
+| `nstep --n N --to M --out FILE.csv [--cycles 1000]` | the response to a change of N in lock, with the tracking gains of M written with it |
 
 ### Closed-run start
 
