@@ -10,7 +10,7 @@ The keepers were trimmed at tt, where every fine code moved the dco duty by unde
 | ss, 13 | -0.064 to -0.070% | +0.043 to +0.053% |
 | ff, 11 | -0.022 to -0.034% | +0.014 to +0.033% |
 
-The ff figure of 0.107% in the clean-clone run came from the 350 MHz band, whose fine sweep was noisy at the bench's step (see dco-bench-step).
+The ff figure of 0.107% in the clean-clone run came from the 350 MHz band (band 6), whose fine sweep was noisy at the bench's step (see dco-bench-step). At 8 ps the same band gave 0.020%.
 
 ## Cause
 
@@ -35,9 +35,9 @@ The kept profile falls from kn 1.37 (n1) and 1.46 (n3) at the first keeper to 1.
 | ss, 15 | 0.099% | 0.029% | 9.74 to 12.10 |
 | ss, 13 | 0.070% | 0.025% | 9.81 to 12.19 |
 | ff, 11 | 0.034% | 0.030% | 5.43 to 7.43 |
-| ff, 6 | not run | 0.019% | 5.44 to 7.42 |
+| ff, 6 | 0.020% | 0.019% | 5.44 to 7.42 |
 
-At tt and ff each keeper now moves the duty the other way from ss, and the largest change is at tt on the last keepers of n3. The dco duty stays within 45.09 to 47.17% over the points run. The fine span fell from 1.54 to 1.51 coarse steps at ss and rose from 1.58 to 1.66 at tt, both against the coarse steps of the clean-clone run.
+At tt and ff each keeper now moves the duty the other way from ss, and the largest change is at tt on the last keepers of n3. The dco duty stays within 45.09 to 47.17% over the points runs. Band 15 at ss (fine 0, ffine 64) went from 1399.6 to 1390.6 ps at the same step, because the idle keepers carry a little less junction and gate area, and the step from band 14 to 15 stayed at 439.5 ps. The fine-fine span at fine 38, tt, went from 27.07 to 26.79 ps in band 13 and from 27.12 to 26.84 ps in band 10, which is 2.76 of the largest fine step after the trim (9.71 ps). The fine span fell from 1.54 to 1.51 coarse steps at ss and rose from 1.58 to 1.66 at tt, both against the coarse steps of the clean-clone run.
 
 ## Runs that showed it
 
