@@ -37,7 +37,7 @@ The kept profile falls from kn 1.37 (n1) and 1.46 (n3) at the first keeper to 1.
 | ff, 11 | 0.034% | 0.030% | 5.43 to 7.43 |
 | ff, 6 | 0.020% | 0.019% | 5.44 to 7.42 |
 
-At tt and ff each keeper now moves the duty the other way from ss, and the largest change is at tt on the last keepers of n3. The dco duty stays within 45.09 to 47.17% over the points runs. Band 15 at ss (fine 0, ffine 64) went from 1399.6 to 1390.6 ps at the same step, because the idle keepers carry a little less junction and gate area, and the step from band 14 to 15 stayed at 439.5 ps. The fine-fine span at fine 38, tt, went from 27.07 to 26.79 ps in band 13 and from 27.12 to 26.84 ps in band 10, which is 2.76 of the largest fine step after the trim (9.71 ps). The fine span fell from 1.54 to 1.51 coarse steps at ss and rose from 1.58 to 1.66 at tt, both against the coarse steps of the clean-clone run.
+At tt and ff each keeper now moves the duty the other way from ss, and the largest change is at tt on the last keepers of n3. A sweep of all 64 fine codes at tt, band 13, gave at most 0.039% (keeper 55), fine steps of 7.30 to 9.68 ps (a ratio of 1.33) with no reversal, and a span of 522.2 ps. The dco duty stays within 45.09 to 47.17% over the points runs. Band 15 at ss (fine 0, ffine 64) went from 1399.6 to 1390.6 ps at the same step, because the idle keepers carry a little less junction and gate area, and the step from band 14 to 15 stayed at 439.5 ps. The fine-fine span at fine 38, tt, went from 27.07 to 26.79 ps in band 13 and from 27.12 to 26.84 ps in band 10, which is 2.76 of the largest fine step after the trim (9.71 ps). The fine span fell from 1.54 to 1.51 coarse steps at ss and rose from 1.58 to 1.66 at tt, both against the coarse steps of the clean-clone run.
 
 ## Runs that showed it
 
