@@ -41,4 +41,4 @@ At tt and ff each keeper now moves the duty the other way from ss, and the large
 
 ## Runs that showed it
 
-Points of the dco bench's own deck and load at nine fine codes, at a fixed step of 8 ps, through `signoff sim` of a scratch configuration at each corner, outside the repository. The clean-clone run of `make check` gave the tt figures before the fix.
+Points of the dco bench's own deck and load at nine fine codes (all 64 at tt, band 13), at a fixed step of 8 ps, through `signoff sim` of a scratch configuration at each corner, outside the repository. The clean-clone run of `make check` gave the tt figures before the fix.
