@@ -445,7 +445,7 @@ def bbpd_figures(env):
 def phase_noise(env, args):
     if args.pn_white is not None and args.pn_flicker is not None:
         return args.pn_white, args.pn_flicker, "command line"
-    if env["corner"] != "tt" or not os.path.exists(OSC_NOISE):
+    if not os.path.exists(OSC_NOISE):
         return None
     folder = os.path.join(env["dir"], "osc_noise")
     os.makedirs(folder, exist_ok=True)
