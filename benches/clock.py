@@ -3,6 +3,7 @@
 #   python3 benches/clock.py            one mismatch sample, searched from the nominal code in benches/clock_codes.csv
 #   CLOCK_SEARCH=nominal python3 ...    the full search from 44% and 56% input duty, which make clock-codes runs
 #   CLOCK_SEARCH=logic python3 ...      duty_trim's own search through d_cosim from the same duties
+#   CLOCK_SEARCH=fixed CLOCK_TRIM="26 28" python3 ...   no search, the split of the error at each code given
 # CLOCK_DUTIES (for example "44") narrows the duties of the last two.
 
 import csv
@@ -19,12 +20,17 @@ TRIM_LINK = os.path.join(ROOT, "build", "cosim", "trim.inc")
 
 SAMPLE_DUTY = 44
 NOMINAL_DUTIES = tuple(int(duty) for duty in os.environ.get("CLOCK_DUTIES", "44 56").split())
-WINDOW_BITS = 3  # 8 codes a chop state, centred on the flip that the sample's own offset predicts
+WINDOW_BITS = 3  # 8 codes in chop 0, centred on the flip that the sample's own offset predicts
+FOLLOW_BITS = 2  # 4 codes in chop 1, centred on the chop 0 flip less the predicted separation
 WINDOW_EXTEND = 4  # trials that follow a flip past an end of its window
 
 # The flips move by about half the stopped-clock offset over the slope (0.48 and 0.53 in the first two
-# samples at tt), so the windows are centred on half of it. A window that misses still shows in window_edges.
+# samples at tt), so the chop 0 window is centred on half of it. A window that misses still shows in window_edges.
 OFFSET_SHARE = 0.5
+
+# A line through the flip separations of the 30 samples of the clean-clone run gave 0.66 to 0.69 of the
+# stopped-clock offset over the slope, and the chop 1 window is placed from the chop 0 flip with that share.
+SEPARATION_SHARE = 0.67
 OFFSET_RANGE_MV = 64
 OFFSET_STEPS = 7
 SLOPE_SPAN = 8  # codes either side of the nominal midpoint for the detector slope
@@ -34,6 +40,8 @@ MEASURE_FROM = 7e-9
 RUN_NS = 22
 PAIR_FROM = 5e-9
 PAIR_NS = 14
+FREQUENCY = 525e6
+PAIR_CYCLES = 7  # whole dco cycles from MEASURE_FROM for the pair means
 
 
 class BenchError(Exception):
@@ -51,8 +59,8 @@ def environment():
     if not os.access(MEAS, os.X_OK):
         raise BenchError(f"{MEAS} is not built (make meas)")
     mode = os.environ.get("CLOCK_SEARCH", "sample")
-    if mode not in ("sample", "nominal", "logic"):
-        raise BenchError(f"CLOCK_SEARCH is '{mode}', not sample, nominal or logic")
+    if mode not in ("sample", "nominal", "logic", "fixed"):
+        raise BenchError(f"CLOCK_SEARCH is '{mode}', not sample, nominal, logic or fixed")
     return {
         "dir": os.environ["SIGNOFF_DIR"],
         "header": os.environ["SIGNOFF_HEADER"],
@@ -276,12 +284,14 @@ def deck(env, control, logic=False):
 
 TREES = "v(xtree_ck.far) v(xtree_dqs.far)"
 PAIR = "v(clkp) v(clkn)"
+INNER = f"{TREES} {PAIR} v(ck_int) v(dqs_int) v(ck) v(dqs90)"
 FILTER_AT_HALF = "\n".join(f"set {node} = \"$&half\"" for node in ("fp1", "fn1", "cp", "cn"))
 
 
 def sample_control(env, midpoint, slope):
     """Offset with the clock stopped, then a window search in each chop state around its predicted flip."""
     window = 1 << WINDOW_BITS
+    follow = 1 << FOLLOW_BITS
     low = -OFFSET_RANGE_MV / 1000
     lines = [
         "* UNTRIMMED",
@@ -327,26 +337,21 @@ def sample_control(env, midpoint, slope):
         "",
         "* WINDOWS",
         "* The flips sit near the nominal midpoint, shifted up in chop 0 and down in chop 1 by part of the",
-        f"* offset over the detector slope. Each window of {window} codes is centred on its predicted flip, so",
-        "* a found code on either end of it means that the flip may lie outside.",
+        "* offset over the detector slope. Each window is centred on its predicted flip, so a found code on",
+        "* either end of it means that the flip may lie outside.",
         f"let shift = {OFFSET_SHARE:g}*offset_mv/{slope:.6g}",
         f"let start0 = floor({midpoint:.6g} + shift - {window / 2:g} + 0.5)",
-        f"let start1 = floor({midpoint:.6g} - shift - {window / 2:g} + 0.5)",
-    ]
-    for chop in (0, 1):
-        lines += [f"if start{chop} lt -65",
-                  f"  let start{chop} = -65",
-                  "end",
-                  f"if start{chop} gt {64 - window}",
-                  f"  let start{chop} = {64 - window}",
-                  "end",
-                  f"set start{chop} = \"$&start{chop}\"",
-                  f"echo \"clockbench start_chop{chop} = $start{chop}\""]
-    lines += [
+        *clamp_start(0, window),
         FILTER_AT_HALF,
         "",
         search_block(0, "$start0", WINDOW_BITS, WINDOW_EXTEND),
-        search_block(1, "$start1", WINDOW_BITS, WINDOW_EXTEND),
+        "",
+        "* CHOP 1 WINDOW",
+        "* Both flips move together with the sample's own duty error, so the chop 0 flip places this window",
+        "* better than the nominal midpoint does.",
+        f"let start1 = floor($flip0 - {2 * SEPARATION_SHARE:g}*offset_mv/{slope:.6g} - {follow / 2 - 1:g} + 0.5)",
+        *clamp_start(1, follow),
+        search_block(1, "$start1", FOLLOW_BITS, WINDOW_EXTEND),
         "echo \"clockbench flip_chop0 = $flip0\"",
         "echo \"clockbench flip_chop1 = $flip1\"",
         "",
@@ -357,9 +362,30 @@ def sample_control(env, midpoint, slope):
         "",
         "* TRIMMED",
         "alterparam chop=0",
-        run_block("clock_trim", "$&middle", RUN_NS, TREES),
+        run_block("clock_trim", "$&middle", RUN_NS, INNER),
+        pair_average("trim"),
     ]
     return "\n".join(lines)
+
+
+def clamp_start(chop, window):
+    return [f"if start{chop} lt -65",
+            f"  let start{chop} = -65",
+            "end",
+            f"if start{chop} gt {64 - window}",
+            f"  let start{chop} = {64 - window}",
+            "end",
+            f"set start{chop} = \"$&start{chop}\"",
+            f"echo \"clockbench start_chop{chop} = $start{chop}\""]
+
+
+def pair_average(tag):
+    """Mean of clkp less the mean of clkn over whole dco cycles, the difference that the detector sees."""
+    return "\n".join([
+        f"meas tran mean_p avg v(clkp) from={MEASURE_FROM:g} to={MEASURE_FROM + PAIR_CYCLES / FREQUENCY:.6g}",
+        f"meas tran mean_n avg v(clkn) from={MEASURE_FROM:g} to={MEASURE_FROM + PAIR_CYCLES / FREQUENCY:.6g}",
+        "let pair_mv = (mean_p - mean_n)*1000",
+        f"echo \"clockbench pair_mv_{tag} = $&pair_mv\""])
 
 
 def nominal_control():
@@ -397,6 +423,14 @@ def nominal_control():
             run_block(f"slope_{duty}_above", "$above", PAIR_NS, PAIR, 20),
             "",
         ]
+    return "\n".join(lines)
+
+
+def fixed_control(codes):
+    lines = [f"alterparam duty={SAMPLE_DUTY / 100}"]
+    for code in codes:
+        tag = f"{code}".replace("-", "m")
+        lines += [run_block(f"clock_fixed_{tag}", code, RUN_NS, INNER), pair_average(tag)]
     return "\n".join(lines)
 
 
@@ -489,6 +523,24 @@ def clock_figures(env, name, start=MEASURE_FROM):
     return duty, phase - 90
 
 
+def split_figures(env, name, pair_mv):
+    """The trimmed error taken apart at the pair, the div2 outputs and the far ends, in degrees of CK.
+
+    The detector balances the means of clkp and clkn, and skew between the two edges is invisible to it.
+    """
+    wave = os.path.join(env["dir"], name)
+    if not os.path.isfile(wave):
+        raise BenchError(f"no waveform {wave}")
+    window = ["--from", f"{MEASURE_FROM:g}"]
+    pair = pick(meas(env, "phase", wave, "v(clkp)", "v(clkn)", *window), "phase_deg", name) / 2 - 90
+    inner = pick(meas(env, "phase", wave, "v(ck_int)", "v(dqs_int)", *window), "phase_deg", name) - 90
+    near = pick(meas(env, "phase", wave, "v(ck)", "v(dqs90)", *window), "phase_deg", name) - 90
+    outer = pick(meas(env, "phase", wave, "v(xtree_ck.far)", "v(xtree_dqs.far)", *window), "phase_deg", name) - 90
+    detector = 90 * pair_mv / (1000 * env["vdd"])
+    return {"quad_detector_deg": detector, "quad_skew_deg": pair - detector,
+            "quad_div2_deg": inner - pair, "quad_ckbuf_deg": near - inner, "quad_tree_deg": outer - near}
+
+
 def pair_duties(env, name):
     wave = os.path.join(env["dir"], name)
     if not os.path.isfile(wave):
@@ -540,7 +592,7 @@ def need(figures, name):
 def sample_bench(env):
     midpoint, slope = nominal_code(env["corner"], SAMPLE_DUTY)
     figures, trials = run_ngspice(env, sample_control(env, midpoint, slope))
-    if not 2 * WINDOW_BITS <= len(trials) <= 2 * (WINDOW_BITS + WINDOW_EXTEND):
+    if not WINDOW_BITS + FOLLOW_BITS <= len(trials) <= WINDOW_BITS + FOLLOW_BITS + 2 * WINDOW_EXTEND:
         raise BenchError(f"{len(trials)} search trials ran")
 
     flips = [need(figures, f"flip_chop{chop}") for chop in (0, 1)]
@@ -550,6 +602,7 @@ def sample_bench(env):
 
     duty_raw, quad_raw = clock_figures(env, "clock_raw")
     duty, quad = clock_figures(env, "clock_trim")
+    split = split_figures(env, "clock_trim", need(figures, "pair_mv_trim"))
     print(f"duty_raw_pct = {duty_raw:.4f}")
     print(f"quad_error_raw_deg = {quad_raw:.4f}")
     print(f"duty_pct = {duty:.4f}")
@@ -559,6 +612,8 @@ def sample_bench(env):
     print(f"flip_chop1 = {need(figures, 'flip_chop1'):.0f}")
     print(f"cmp_offset_mv = {need(figures, 'cmp_offset_mv'):.3f}")
     print(f"window_edges = {edges}")
+    for name, value in split.items():
+        print(f"{name} = {value:.4f}")
     for line in trials:
         print(f"# {line}")
 
@@ -608,6 +663,23 @@ def logic_bench(env):
         print(f"logic_quad_error_deg_{duty} = {quad:.4f}")
 
 
+def fixed_bench(env):
+    try:
+        codes = [int(code) for code in os.environ.get("CLOCK_TRIM", "").split()]
+    except ValueError:
+        raise BenchError(f"CLOCK_TRIM is '{os.environ.get('CLOCK_TRIM')}', not a list of codes")
+    if not codes or any(not -64 <= code <= 63 for code in codes):
+        raise BenchError("CLOCK_TRIM must list codes from -64 to 63")
+    figures, _ = run_ngspice(env, fixed_control(codes))
+    for code in codes:
+        tag = f"{code}".replace("-", "m")
+        duty, quad = clock_figures(env, f"clock_fixed_{tag}")
+        print(f"duty_pct_{tag} = {duty:.4f}")
+        print(f"quad_error_deg_{tag} = {quad:.4f}")
+        for name, value in split_figures(env, f"clock_fixed_{tag}", need(figures, f"pair_mv_{tag}")).items():
+            print(f"{name}_{tag} = {value:.4f}")
+
+
 def main():
     try:
         env = environment()
@@ -615,6 +687,8 @@ def main():
             nominal_bench(env)
         elif env["mode"] == "logic":
             logic_bench(env)
+        elif env["mode"] == "fixed":
+            fixed_bench(env)
         else:
             sample_bench(env)
     except BenchError as error:

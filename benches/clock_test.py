@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-# Unit tests of the clock bench's window judgement, midpoint and code table (make clock-test).
+# Unit tests of the clock bench: window judgement, midpoint, split of the error and code table (make clock-test).
 
 import os
+import shutil
 import sys
 import tempfile
 import unittest
@@ -65,6 +66,83 @@ class Midpoint(unittest.TestCase):
         self.assertEqual(clock.midpoint_code(24, 22), 24)
         self.assertEqual(clock.midpoint_code(-24, -22), -22)
         self.assertEqual(clock.midpoint_code(-3, 2), 0)
+
+
+PERIOD = 1 / 525e6
+EDGE = 20e-12
+
+
+def square(times, rises, width, high=1.2):
+    """A clock of linear 20 ps edges that rises at each time in rises and stays high for width."""
+    wave = [0.0] * len(times)
+    for rise in rises:
+        for index, time in enumerate(times):
+            if rise <= time < rise + width + EDGE:
+                up = min(1.0, (time - rise) / EDGE)
+                down = min(1.0, (rise + width + EDGE - time) / EDGE)
+                wave[index] = max(wave[index], high * min(up, down))
+    return wave
+
+
+class Split(unittest.TestCase):
+    # Each pair of delays is CK side then DQS side, in seconds, added stage by stage.
+    def wave_file(self, skew, div2, ckbuf, tree):
+        times = [step * 2e-12 for step in range(11000)]
+        cycles = range(12)
+        clkp = [0.2e-9 + k * PERIOD for k in cycles]
+        clkn = [rise + PERIOD / 2 + skew for rise in clkp]
+        ck = [clkp[k] for k in cycles if k % 2 == 0]
+        dqs = [clkn[k] for k in cycles if k % 2 == 0]
+        columns = {"v(clkp)": square(times, clkp, PERIOD / 2 - EDGE),
+                   "v(clkn)": square(times, clkn, PERIOD / 2 - EDGE)}
+        names = (("v(ck_int)", "v(dqs_int)"), ("v(ck)", "v(dqs90)"), ("v(xtree_ck.far)", "v(xtree_dqs.far)"))
+        for (ck_name, dqs_name), (ck_delay, dqs_delay) in zip(names, (div2, ckbuf, tree)):
+            ck = [rise + ck_delay for rise in ck]
+            dqs = [rise + dqs_delay for rise in dqs]
+            columns[ck_name] = square(times, ck, PERIOD - EDGE)
+            columns[dqs_name] = square(times, dqs, PERIOD - EDGE)
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        with open(os.path.join(folder, "wave"), "w") as handle:
+            handle.write("time " + " ".join(columns) + "\n")
+            for index, time in enumerate(times):
+                handle.write(f"{time:.6e} " + " ".join(f"{columns[name][index]:.6f}" for name in columns) + "\n")
+        return {"dir": folder, "vdd": 1.2}
+
+    def check(self, skew, div2, ckbuf, tree, pair_mv):
+        if not os.access(clock.MEAS, os.X_OK):
+            self.skipTest("strobe-meas is not built (make meas)")
+        env = self.wave_file(skew, div2, ckbuf, tree)
+        figures = clock.split_figures(env, "wave", pair_mv)
+        scale = 180 / PERIOD  # degrees of CK a second of delay
+        detector = 90 * pair_mv / 1200
+        self.assertAlmostEqual(figures["quad_detector_deg"], detector, places=6)
+        self.assertAlmostEqual(figures["quad_skew_deg"], scale * skew - detector, delta=0.01)
+        self.assertAlmostEqual(figures["quad_div2_deg"], scale * (div2[1] - div2[0]), delta=0.01)
+        self.assertAlmostEqual(figures["quad_ckbuf_deg"], scale * (ckbuf[1] - ckbuf[0]), delta=0.01)
+        self.assertAlmostEqual(figures["quad_tree_deg"], scale * (tree[1] - tree[0]), delta=0.01)
+
+    def test_known_delays(self):
+        self.check(10e-12, (60e-12, 55e-12), (200e-12, 203e-12), (340e-12, 333e-12), 12)
+
+    def test_signs_swapped(self):
+        self.check(-10e-12, (55e-12, 60e-12), (203e-12, 200e-12), (333e-12, 340e-12), -12)
+
+    def test_missing_column(self):
+        if not os.access(clock.MEAS, os.X_OK):
+            self.skipTest("strobe-meas is not built (make meas)")
+        env = self.wave_file(0, (60e-12, 60e-12), (200e-12, 200e-12), (340e-12, 340e-12))
+        path = os.path.join(env["dir"], "wave")
+        with open(path) as handle:
+            text = handle.read().replace("v(dqs_int)", "v(dqs_other)")
+        with open(path, "w") as handle:
+            handle.write(text)
+        with self.assertRaises(clock.BenchError):
+            clock.split_figures(env, "wave", 0)
+
+    def test_no_file(self):
+        with self.assertRaises(clock.BenchError):
+            clock.split_figures({"dir": tempfile.gettempdir(), "vdd": 1.2}, "no_such_clock_wave", 0)
 
 
 class CodeTable(unittest.TestCase):

@@ -9,13 +9,17 @@ A trial sets a code, holds it for three reference cycles and reads the decision 
 We use two forms of the search.
 
 - The nominal search (`make clock-codes`) bisects all 128 codes in both chop states on nominal devices at each corner, 14 trials for each input duty. It writes `benches/clock_codes.csv`, a generated file that holds the midpoint of the two flips and the detector slope in mV a code, the latter from the clkp and clkn duties 8 codes either side of the midpoint.
-- Each mismatch sample searches a window of 8 codes in each chop state, 6 trials in all. The sample first measures its own comparator offset with the clock stopped (fp1 and fn1 held at vdd/2 ± dv/2 through 10 mOhm, 7 bisection steps over ±64 mV), and each window is centred on the nominal midpoint shifted by half that offset over the slope, upward in chop 0 and downward in chop 1.
+- Each mismatch sample first measures its own comparator offset with the clock stopped (fp1 and fn1 held at vdd/2 ± dv/2 through 10 mOhm, 7 bisection steps over ±64 mV). It then searches a window of 8 codes in chop 0 and a window of 4 codes in chop 1, 5 trials in all. The chop 0 window is centred on the nominal midpoint shifted up by half the offset over the slope. The chop 1 window is centred on the chop 0 flip less 0.67 of twice the offset over the slope (`SEPARATION_SHARE`).
 
 The windows are centred per sample because a window around the nominal code alone must hold ±4σ of comparator offset. With the clock stopped the offset of 10 samples at ff had σ = 8.5 mV, which is 2.5 codes at 3.36 mV a code, so that window would need 32 codes (10 trials, about 390 CPU seconds a sample at ff). A flip found on an end of its window may lie outside it, so the search then follows it outward one code a trial, for at most 4 trials. A flip counts in `window_edges` unless its own code was seen low and the code above it high, and the row `clock_search_window` holds that count at 0.
 
-The running detector moves the flips by less than the stopped-clock offset predicts. In the first two samples at tt, with windows centred on the whole offset, the flips lay 1.5 and 2 codes either side of their midpoint for offsets of 13.5 and 16.5 mV, 0.48 and 0.53 of the prediction at 4.36 mV a code, and the windows are centred on one half of it since (`OFFSET_SHARE`). A line through the flip separations of all 10 samples gives 0.67 at tt, 0.69 at ss and 0.66 at ff, which the window ends absorb. The cause is not known yet.
+The running detector moves the flips by less than the stopped-clock offset predicts. In the first two samples at tt, with windows centred on the whole offset, the flips lay 1.5 and 2 codes either side of their midpoint for offsets of 13.5 and 16.5 mV, 0.48 and 0.53 of the prediction at 4.36 mV a code, and the chop 0 window is centred on one half of it since (`OFFSET_SHARE`). A line through the flip separations of the 10 samples of the clean-clone run gives 0.67 at tt, 0.69 at ss and 0.66 at ff. The cause is not known yet. Both flips also move together with the sample's own duty error, so the chop 0 flip places the chop 1 window better than the nominal midpoint does. In the 30 samples of the clean-clone run, the chop 1 flip lay within 1.2 codes of the chop 0 flip less the predicted separation, against 2.1 codes from the centre that the nominal midpoint gave, and every one of them would have fallen inside its 4-code window.
+
+Each trial restarts the clock path from its operating point, which leaves about 1 mV on the detector at the third decision (doc/failures/clock-trial-start.md). The trials are therefore not shortened.
 
 With `CLOCK_SEARCH=logic` the bench instead closes duty_trim (through build/cosim/trim.inc) around the same deck, runs its full search from each input duty and measures the trimmed clock after `done`. This takes 2.54 us of simulation for each duty.
+
+With `CLOCK_SEARCH=fixed CLOCK_TRIM="26 28"` the bench skips the search and measures the trimmed clock and its split at each code given, about 13 CPU seconds a code.
 
 ## Figures
 
@@ -26,9 +30,12 @@ With `CLOCK_SEARCH=logic` the bench instead closes duty_trim (through build/cosi
 | trim_code, flip_chop0, flip_chop1 | the codes found |
 | cmp_offset_mv | comparator offset with the clock stopped, chop 0 |
 | window_edges | flips not bracketed by a low decision at their code and a high one above it |
+| quad_detector_deg | 90° times the difference of the clkp and clkn means over vdd, the error that the detector sees |
+| quad_skew_deg | half the clkp to clkn phase less 90°, less quad_detector_deg: skew between the pair that the detector cannot see |
+| quad_div2_deg, quad_ckbuf_deg, quad_tree_deg | what the div2, the ckbuf chains and the PHY tree loads add to the CK to DQS90 error |
 | cpu_s | CPU time of the sample, from process accounting |
 
-Duty and phase are measured over whole CK cycles from 7 ns to 22 ns, with a 10 ps maximum step.
+Duty and phase are measured over whole CK cycles from 7 ns to 22 ns, with a 10 ps maximum step. The means of clkp and clkn are taken over 7 dco cycles from 7 ns. The five parts of the split add up to quad_error_deg.
 
 ## Results
 

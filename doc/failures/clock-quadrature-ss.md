@@ -1,5 +1,36 @@
 # Clock path: quadrature error at ss with mismatch
 
-- **What failed.** In the clock bench's 10 mismatch samples at ss (`signoff sim signoff/pll.toml clock --corner ss`), the CK to DQS90 error after trim had a mean of -0.34° and a sigma of 0.58°, so the mean minus 3 sigma was -2.07° against the specification's ±2°. tt (-1.18 to 1.17°) and ff (-1.42 to 1.40°) met it.
-- **Cause.** The trim step is coarse at ss. The nominal search gave a detector slope of 6.62 mV a code at ss, against 4.36 at tt and 3.36 at ff, which is about 0.28% of duty or 0.5° of quadrature a code. The samples' trim codes spread with a sigma of 0.85 code, which alone gives about 0.42° of sigma. The remaining 0.39°, found by difference, is taken to come from the div2 and ckbuf after the detector, which the trim does not see. The plan's budget assumed 0.14% a step.
-- **Fix.** Not made yet. The step at ss has to come down while the range stays 6% at ff and 350 MHz, for example with weaker unit legs and more base legs, or an eighth trim bit, which changes the width of `dtrim` in the logic.
+## Symptom
+
+In the clock bench's 10 mismatch samples at ss of the clean-clone run, the CK to DQS90 error after trim had a mean of -0.34° and a sigma of 0.58°, so the mean minus 3 sigma was -2.07° against the specification's ±2°. tt (-1.18 to 1.17°) and ff (-1.42 to 1.40°) met it.
+
+## Cause
+
+The trim step is not the cause, although it was first taken to be. We split the trimmed error of every sample at the dcc pair, the div2 outputs and the ckbuf outputs (`quad_detector_deg` to `quad_tree_deg`, see benches/clock.md). The split ran at code 28 on the same 10 seeds (`CLOCK_SEARCH=fixed CLOCK_TRIM=28 signoff sim signoff/pll.toml clock --corner ss -j 1`), and each sample's detector view was then moved to the code that the clean-clone run had found for it.
+
+| Part of the error at ss | Mean | Sigma |
+|---|---|---|
+| Detector view at the code found (trim step, flips, residual offset) | 0.01° | 0.19° |
+| Skew between clkp and clkn that the detector cannot see | -0.99° | 0.12° |
+| div2 | +0.59° | 0.26° |
+| ckbuf chains | +0.04° | 0.39° |
+| PHY tree loads | +0.02° | 0.33° |
+| Everything after the detector | -0.35° | 0.49° |
+
+Almost all of the spread and the whole mean come after the detector.
+
+- **Mean.** The pass-gate branch of the dcc pair generator gives clkn slower edges than clkp (rise and fall of 58 and 57 ps against 42 and 35 ps at ss, nominal), and the pass-gate node yb rises in 144 ps. The detector balances the means of clkp and clkn, but clkn rises 12 ps before clkp falls at half supply, and that gap moves from -34 to +9 ps between 35% and 65% of the supply, so what the div2 latches see depends on their thresholds. Nominal runs at each corner give a skew of -0.69, -1.00 and -0.49° and a div2 part of +0.44, +0.59 and +0.34° (tt, ss, ff), which leaves -0.17, -0.35 and -0.10° after the detector.
+- **Spread.** Edge times stage by stage in the same samples give sigmas of the CK less DQS90 delay of 2.0 ps in the latch stage, 1.1 ps in the div2 output, 1.7, 1.8, 1.2 and 1.1 ps in the four ckbuf stages and 3.5 ps in the tree. The kit draws length and width mismatch (2 nm and 4 nm sigma) once an instance, whatever its width or m. In a scratch run of one inverter at FO3 on the kit's ss models, 2 nm more pmos length slowed the rise by 1.03 of 56 ps, while 2 nm more nmos length slowed the fall by only 0.09 ps and 5 mV of threshold moved either edge by about 1%. Each rising stage of the CK and DQS90 paths therefore carries about 1.7% of its own delay, and upsizing a stage only helps as far as it makes that stage faster.
+
+## What was tried
+
+- Skewing the chain for the rising far-end edge (nmos of c1 and c3 1.5 to 2 times wider, pmos of c2 and of the div2 outputs 1.5 times wider, data nmos of the latches twice as wide) cut the ckbuf part, but moved CK duty at the far end to 54.1% at ss in the first two samples. It was dropped.
+- A c1 nmos of 2.25 um with a dummy on sb 7.5% narrower than the slave input pair moved the mean by +0.14, +0.19 and +0.11° (tt, ss, ff, nominal) and left the random part within 0.07° of the old one, sample by sample. The narrower dummy moves the div2 bench's own error (0.30° at ss) towards its 0.5° limit, because it corrects in the div2 what the dcc pair causes. It was not kept.
+
+## Fix
+
+Not made yet. The circuits are unchanged.
+
+- The pair generator must give clkp and clkn equal edges and aligned crossings, for example with y driven harder and the pass gate sized so that yb switches like ya. This moves the nominal trim codes, so `make clock-codes` and the dcc bench must run again. The div2's own part (+0.59° at ss) should then be balanced inside the div2.
+- The rising stages of both paths (div2 outputs, c2, c4) must be made faster or less sensitive to pmos length.
+- The tree's own mismatch gives 0.33° at ss, which no change in the IP removes. With the first two fixes, the mean near zero and the div2 and ckbuf parts halved, the sum would be about 0.47° sigma, or ±1.4° at 3 sigma.
