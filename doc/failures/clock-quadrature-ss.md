@@ -6,21 +6,21 @@ In the clock bench's 10 mismatch samples at ss of the clean-clone run, the CK to
 
 ## Cause
 
-The trim step is not the cause, although it was first taken to be. We split the trimmed error of every sample at the dcc pair, the div2 outputs and the ckbuf outputs (`quad_detector_deg` to `quad_tree_deg`, see benches/clock.md). The split ran at code 28 on the same 10 seeds (`CLOCK_SEARCH=fixed CLOCK_TRIM=28 signoff sim signoff/pll.toml clock --corner ss -j 1`), and each sample's detector view was then moved to the code that the clean-clone run had found for it.
+The trim step is not the cause, although it was first taken to be. The bench now splits the trimmed error of every sample at the dcc pair, the div2 outputs and the ckbuf outputs (`quad_detector_deg` to `quad_tree_deg`, see benches/clock.md). The split below comes from `signoff sim signoff/pll.toml clock --corner ss -j 1` on the same 10 seeds, whose trim codes and quadrature errors matched the clean-clone run within 0.01°.
 
 | Part of the error at ss | Mean | Sigma |
 |---|---|---|
-| Detector view at the code found (trim step, flips, residual offset) | 0.01° | 0.19° |
-| Skew between clkp and clkn that the detector cannot see | -0.99° | 0.12° |
-| div2 | +0.59° | 0.26° |
-| ckbuf chains | +0.04° | 0.39° |
+| Detector view at the code found (trim step, flips, residual offset) | 0.00° | 0.17° |
+| Skew between clkp and clkn that the detector cannot see | -0.97° | 0.12° |
+| div2 | +0.58° | 0.26° |
+| ckbuf chains | +0.03° | 0.39° |
 | PHY tree loads | +0.02° | 0.33° |
-| Everything after the detector | -0.35° | 0.49° |
+| Everything after the detector | -0.34° | 0.50° |
 
 Almost all of the spread and the whole mean come after the detector.
 
-- **Mean.** The pass-gate branch of the dcc pair generator gives clkn slower edges than clkp (rise and fall of 58 and 57 ps against 42 and 35 ps at ss, nominal), and the pass-gate node yb rises in 144 ps. The detector balances the means of clkp and clkn, but clkn rises 12 ps before clkp falls at half supply, and that gap moves from -34 to +9 ps between 35% and 65% of the supply, so what the div2 latches see depends on their thresholds. Nominal runs at each corner give a skew of -0.69, -1.00 and -0.49° and a div2 part of +0.44, +0.59 and +0.34° (tt, ss, ff), which leaves -0.17, -0.35 and -0.10° after the detector.
-- **Spread.** Edge times stage by stage in the same samples give sigmas of the CK less DQS90 delay of 2.0 ps in the latch stage, 1.1 ps in the div2 output, 1.7, 1.8, 1.2 and 1.1 ps in the four ckbuf stages and 3.5 ps in the tree. The kit draws length and width mismatch (2 nm and 4 nm sigma) once an instance, whatever its width or m. In a scratch run of one inverter at FO3 on the kit's ss models, 2 nm more pmos length slowed the rise by 1.03 of 56 ps, while 2 nm more nmos length slowed the fall by only 0.09 ps and 5 mV of threshold moved either edge by about 1%. Each rising stage of the CK and DQS90 paths therefore carries about 1.7% of its own delay, and upsizing a stage only helps as far as it makes that stage faster.
+- **Mean.** The pass-gate branch of the dcc pair generator gives clkn slower edges than clkp (rise and fall of 58 and 57 ps against 42 and 35 ps at ss, nominal), and the pass-gate node yb rises in 144 ps. The detector balances the means of clkp and clkn, but clkn rises 12 ps before clkp falls at half supply, and that gap moves from -34 to +9 ps between 35% and 65% of the supply, so what the div2 latches see depends on their thresholds. Nominal runs at each corner (`CLOCK_SEARCH=fixed --samples 0`, code 28, 38 at ff) give a skew of -0.69, -1.00 and -0.49° and a div2 part of +0.44, +0.59 and +0.34° (tt, ss, ff), which leaves -0.17, -0.35 and -0.10° after the detector.
+- **Spread.** Edge times stage by stage, from a fixed-code run of the same seeds at code 28 with the inner nodes of the div2 and ckbuf saved, give sigmas of the CK less DQS90 delay of 2.0 ps in the latch stage, 1.1 ps in the div2 output, 1.7, 1.8, 1.2 and 1.1 ps in the four ckbuf stages and 3.5 ps in the tree. The kit draws length and width mismatch (2 nm and 4 nm sigma) once an instance, whatever its width or m. In a scratch run of one inverter at FO3 on the kit's ss models, 2 nm more pmos length slowed the rise by 1.03 of 56 ps, while 2 nm more nmos length slowed the fall by only 0.09 ps and 5 mV of threshold moved either edge by about 1%. Each rising stage of the CK and DQS90 paths therefore carries about 1.7% of its own delay, and upsizing a stage only helps as far as it makes that stage faster.
 
 ## What was tried
 
@@ -29,8 +29,17 @@ Almost all of the spread and the whole mean come after the detector.
 
 ## Fix
 
-Not made yet. The circuits are unchanged.
+Not made yet, and the circuits are unchanged. The cross-coupled pair at the dcc outputs is the best candidate we found. In scratch copies of the dcc, run with `CLOCK_SEARCH=fixed` on nominal devices at code 28 (38 at ff), we compared four changes against the present pair generator.
 
-- The pair generator must give clkp and clkn equal edges and aligned crossings, for example with y driven harder and the pass gate sized so that yb switches like ya. This moves the nominal trim codes, so `make clock-codes` and the dcc bench must run again. The div2's own part (+0.59° at ss) should then be balanced inside the div2.
+| dcc change | Skew plus div2, tt | ss | ff |
+|---|---|---|---|
+| none (cross pair 0.75/0.5 um) | -0.25° | -0.41° | -0.15° |
+| cross pair 1.5/1.0 um | +0.05° | +0.02° | +0.06° |
+| r2 and pass gate 4.5/3 um | -0.81° | -1.18° | -0.58° |
+| a1 4.5/3 um | +0.54° | +0.71° | +0.46° |
+| cross pair 1.5/1.0 um and a1 4.5/3 um | +0.58° | +0.78° | +0.47° |
+
+The stronger cross pair pulls the clkn crossing onto the clkp crossing and gives both the same edges, so the div2 part falls as well (+0.32, +0.43 and +0.26°). It moved the detector's view at the same code by only 0.03 to 0.04°, which is under a tenth of a code. Before it can be kept, the dcc bench and `make clock-codes` must run again at every corner, and then the clock bench.
+
 - The rising stages of both paths (div2 outputs, c2, c4) must be made faster or less sensitive to pmos length.
-- The tree's own mismatch gives 0.33° at ss, which no change in the IP removes. With the first two fixes, the mean near zero and the div2 and ckbuf parts halved, the sum would be about 0.47° sigma, or ±1.4° at 3 sigma.
+- The tree's own mismatch gives 0.33° at ss, which no change in the IP removes. With the mean near zero and the div2 and ckbuf parts halved, the sum would be about 0.47° sigma, or ±1.4° at 3 sigma.
