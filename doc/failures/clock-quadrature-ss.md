@@ -6,7 +6,7 @@ In the clock bench's 10 mismatch samples at ss of the clean-clone run, the CK to
 
 ## Cause
 
-The trim step is not the cause, although it was first taken to be. The bench now splits the trimmed error of every sample at the dcc pair, the div2 outputs and the ckbuf outputs (`quad_detector_deg` to `quad_tree_deg`, see benches/clock.md). The split below comes from `signoff sim signoff/pll.toml clock --corner ss -j 1` on the same 10 seeds, whose trim codes and quadrature errors matched the clean-clone run within 0.01°.
+The trim step is not the cause, although it was first taken to be. The bench now splits the trimmed error of every sample at the dcc pair, the div2 outputs and the ckbuf outputs (`quad_detector_deg` to `quad_tree_deg`, see benches/clock.md). The split below comes from `signoff sim signoff/pll.toml clock --corner ss -j 1` on the same 10 seeds, whose trim codes matched the clean-clone run and whose quadrature errors matched it within 0.015°.
 
 | Part of the error at ss | Mean | Sigma |
 |---|---|---|
