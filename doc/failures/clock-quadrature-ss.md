@@ -39,7 +39,9 @@ Not made yet, and the circuits are unchanged. The cross-coupled pair at the dcc 
 | a1 4.5/3 um | +0.54° | +0.71° | +0.46° |
 | cross pair 1.5/1.0 um and a1 4.5/3 um | +0.58° | +0.78° | +0.47° |
 
-The stronger cross pair pulls the clkn crossing onto the clkp crossing and gives both the same edges, so the div2 part falls as well (+0.32, +0.43 and +0.26°). It moved the detector's view at the same code by only 0.03 to 0.04°, which is under a tenth of a code. Before it can be kept, the dcc bench and `make clock-codes` must run again at every corner, and then the clock bench.
+The stronger cross pair pulls the clkn crossing onto the clkp crossing, and the div2 part falls as well (+0.32, +0.43 and +0.26°). It moved the detector's view at the same code by only 0.03 to 0.04°, under a tenth of a code. If the spread stays as it is, the ss mean moves from -0.35 to about +0.1° and the row would read about -1.6 to +1.8°, which is an estimate from these nominal runs and not a mismatch run. Before the change can be kept, the dcc bench and `make clock-codes` must run again at every corner, and then the clock bench.
+
+Two further steps are needed for margin:
 
 - The rising stages of both paths (div2 outputs, c2, c4) must be made faster or less sensitive to pmos length.
 - The tree's own mismatch gives 0.33° at ss, which no change in the IP removes. With the mean near zero and the div2 and ckbuf parts halved, the sum would be about 0.47° sigma, or ±1.4° at 3 sigma.
