@@ -51,15 +51,15 @@ The mismatch samples ran through `signoff sim signoff/pll.toml clock --corner C 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| CK duty before trim (%) | 49.936, 0.087, 49.68 to 50.20 | 49.722, 0.121, 49.36 to 50.08 | not run |
-| CK duty after trim (%) | 49.933, 0.086, 49.67 to 50.19 | 49.717, 0.120, 49.36 to 50.08 | not run |
-| quadrature error before trim (°) | -12.41, 0.48, -13.86 to -10.96 | -18.87, 0.64, -20.78 to -16.96 | not run |
-| quadrature error after trim (°) | -0.003, 0.393, -1.18 to 1.18 | -0.346, 0.573, -2.06 to 1.37 | not run |
-| trim codes found | 26 to 28 | 26 to 28 | 39 to 39 |
-| comparator offset, clock stopped (mV) | 6.0, 8.8 | 6.0, 8.7 | not run |
+| CK duty before trim (%) | 49.936, 0.087, 49.68 to 50.20 | 49.722, 0.121, 49.36 to 50.08 | 49.931, 0.063, 49.74 to 50.12 |
+| CK duty after trim (%) | 49.933, 0.086, 49.67 to 50.19 | 49.717, 0.120, 49.36 to 50.08 | 49.929, 0.063, 49.74 to 50.12 |
+| quadrature error before trim (°) | -12.41, 0.48, -13.86 to -10.96 | -18.87, 0.64, -20.78 to -16.96 | -10.16, 0.37, -11.28 to -9.04 |
+| quadrature error after trim (°) | -0.003, 0.393, -1.18 to 1.18 | -0.346, 0.573, -2.06 to 1.37 | -0.012, 0.469, -1.42 to 1.40 |
+| trim codes found | 26 to 28 | 26 to 28 | 36 to 39 |
+| comparator offset, clock stopped (mV) | 6.0, 8.8 | 6.0, 8.7 | 5.9, 8.7 |
 | flips not bracketed | 0 | 0 | 0 |
-| trials a sample | 5.2 (5 to 6) | 5.5 (5 to 6) | 5.0 (5 to 5) |
-| CPU a sample (s) | 214 (171 to 279) | 157 (120 to 215) | 224 (224 to 224) |
+| trials a sample | 5.2 (5 to 6) | 5.5 (5 to 6) | 5.1 (5 to 6) |
+| CPU a sample (s) | 214 (171 to 279) | 157 (120 to 215) | 224 (180 to 280) |
 
 The limits are 48.5 to 51.5% for the trimmed duty and ±2° for the quadrature error. The duty is met at every corner. The quadrature error is met at tt and ff and missed at ss, where its mean minus 3 sigma is -2.06° (see doc/failures/clock-quadrature-ss.md). The stretch of ±1° is missed at every corner.
 
@@ -67,11 +67,11 @@ The split of the trimmed error shows where it comes from (mean and sigma, in deg
 
 | Part of the trimmed error (°), mean and sigma | tt | ss | ff |
 |---|---|---|---|
-| detector view | +0.19, 0.13 | -0.00, 0.17 | not run |
-| pair skew | -0.66, 0.09 | -0.97, 0.12 | not run |
-| div2 | +0.42, 0.19 | +0.58, 0.26 | not run |
-| ckbuf | +0.04, 0.28 | +0.03, 0.39 | not run |
-| PHY tree | +0.00, 0.28 | +0.02, 0.33 | not run |
+| detector view | +0.19, 0.13 | 0.00, 0.17 | +0.11, 0.18 |
+| pair skew | -0.66, 0.09 | -0.97, 0.12 | -0.48, 0.06 |
+| div2 | +0.42, 0.19 | +0.58, 0.26 | +0.33, 0.14 |
+| ckbuf | +0.04, 0.28 | +0.03, 0.39 | +0.03, 0.22 |
+| PHY tree | 0.00, 0.28 | +0.02, 0.33 | 0.00, 0.23 |
 
 Almost all of the spread and the whole ss mean come after the detector. The pair skew and the div2 part are systematic and grow with gate delay, and the ckbuf and tree parts are random. doc/failures/clock-quadrature-ss.md gives the causes and the dcc change that removes the systematic part in nominal runs.
 
