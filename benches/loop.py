@@ -19,13 +19,12 @@ FFINE_MID = 32
 FRAC_BITS = 6
 
 # Oscillator sweep around the start code, one band. The fine span is about 1.6 coarse steps,
-# which gives the first guess of the fine step.
-SWEEP_FINE = 4
-SWEEP_FFINE = list(range(8, 57, 4))
+# which gives the first guess of the fine step. The band for 525 MHz is 13 at tt, 15 at ss and 11
+# at ff, so the slower bands are left out of the band run.
+BAND_CANDIDATES = list(range(10, 16))
+SWEEP_FINE = 3
+SWEEP_FFINE = list(range(8, 57, 8))
 FINE_SPAN_STEPS = 1.6
-# The whole deck ran about 0.4% slower than the dco alone at tt and ss (package drop and real loads),
-# so the sweep is centred on the code for a target that much shorter.
-DECK_SLOWDOWN = 0.004
 
 # Deck slope: two open runs, this many fine-fine units either side of the start count
 SLOPE_UNITS = 4
@@ -33,6 +32,8 @@ SLOPE_UNITS = 4
 # Closed transistor run. It starts at the second acquisition stage with the integral stepped by a
 # few fine-fine units toward the middle of the window, so that no carry is due at the start.
 CLOSED_CYCLES = 10
+# The run ends past the last reference edge by more than the largest phase error it can judge
+CLOSED_TAIL_PS = 2000.0
 START_LEAD_PS = 20.0
 START_STAGE = 2
 STEP_UNITS = 3
@@ -49,14 +50,15 @@ SETTLED_CYCLES = 6
 # Logic sequence under override: reset synchroniser, load, one open cycle, restart, two blank cycles.
 # rstb must fall once, or Icarus never applies the asynchronous reset and the flops stay unknown.
 # Until restart falls the reference only steps the sequencer, so its first edges come every 5 ns and
-# the static part of the transient stays short. The probe run finds the edge on which restart falls,
-# and the open and closed runs keep the fast edges up to that one.
+# the static part of the transient stays short. Restart falls on the last fast edge, which every
+# open run checks.
 RESET_FALL_PS = 300.0
 RESET_RISE_PS = 1000.0
-FAST_EDGES_PS = [2000.0 + 5000.0 * k for k in range(9)]
+FAST_EDGES_PS = [2000.0 + 5000.0 * k for k in range(6)]
 OPEN_CYCLES = 1
-SHORT_STOP_PS = 45000.0
 SETTLE_AFTER_ENABLE_PS = 5000.0
+# The first fb edge comes about N + 1 oscillator cycles after restart falls
+OPEN_EXTRA_CYCLES = 3
 
 # Settling run length in reference cycles from reset release. The staged gain steps take the lock
 # flag past cycle 100 at N = 21 (doc/failures/loop-lock-cycles.md), so the run is longer than the
@@ -223,7 +225,8 @@ class Tuning:
     def code(self, target_ps):
         """Fine code next to the fine-fine sweep whose count for the target lies nearest the middle of
         the tracking window, and that count."""
-        codes = [f for f, _ in self.fine_rows if abs(f - self.start_fine) <= 1]
+        codes = [f for f in range(self.start_fine - 1, self.start_fine + 2)
+                 if self.fine_rows[0][0] <= f <= self.fine_rows[-1][0]]
         fine = min(codes, key=lambda f: abs(self.count(f, target_ps) - FFINE_MID))
         ffine = self.count(fine, target_ps)
         if not SLOPE_UNITS <= ffine <= FFINE_LINES - SLOPE_UNITS:
@@ -241,12 +244,27 @@ class Tuning:
         moves the period the wrong way at a carry."""
         return min(round(self.fine_step_ps() / self.unit_ps(ffine)), 31)
 
+    def model_table(self, path, count, deck_unit_ps):
+        """The fits with the fine-fine tier scaled to the deck's own unit at the settled count, for the
+        loop model. The model shifts the whole table to the deck's period itself."""
+        scale = deck_unit_ps / self.unit_ps(count)
+        with open(path, "w") as handle:
+            handle.write(f"# band {self.band}, fits to the loop bench's sweeps, fine-fine tier scaled by "
+                         f"{scale:.4f} to the deck's unit\n")
+            handle.write("tier,band,fine,ffine,period_ps,duty_pct\n")
+            for fine in range(self.fine_rows[0][0], self.fine_rows[-1][0] + 1):
+                handle.write(f"fine,{self.band},{fine},{FFINE_MID},{self.fine_fit(fine):.4f},50\n")
+            for ffine in range(FFINE_LINES + 1):
+                shift = scale * (self.ffine_fit(ffine) - self.ffine_fit(FFINE_MID))
+                handle.write(f"ffine,{self.band},{self.start_fine},{ffine},{self.fine_fit(self.start_fine) + shift:.4f},50\n")
+        return scale
+
     def table(self, path):
         with open(path, "w") as handle:
             handle.write(f"# band {self.band}, fits to the loop bench's sweeps, shifted by {self.offset:.3f} ps "
                          "to the open transistor run\n")
             handle.write("tier,band,fine,ffine,period_ps,duty_pct\n")
-            for fine, _ in self.fine_rows:
+            for fine in range(self.fine_rows[0][0], self.fine_rows[-1][0] + 1):
                 handle.write(f"fine,{self.band},{fine},{FFINE_MID},{self.period(fine, FFINE_MID):.4f},50\n")
             for ffine in range(FFINE_LINES + 1):
                 handle.write(f"ffine,{self.band},{self.start_fine},{ffine},{self.period(self.start_fine, ffine):.4f},50\n")
@@ -255,11 +273,12 @@ class Tuning:
 def sweep(env, target_ps):
     """Band middles first, then the fine and fine-fine sweeps around the start code of the chosen band.
     The second run needs the band and the first guess of the fine code, so the points take two runs."""
-    candidates = list(range(8, 16))
+    candidates = BAND_CANDIDATES
     middles, cpu_bands = dco_points(env, [(b, 32, FFINE_MID) for b in candidates], "points_bands")
-    aim = target_ps * (1 - DECK_SLOWDOWN)
+    aim = target_ps
     band = min(candidates, key=lambda b: abs(middles[(b, 32, FFINE_MID)] - aim))
-    coarse = (middles[(8, 32, FFINE_MID)] - middles[(15, 32, FFINE_MID)]) / 7
+    slowest, fastest = candidates[0], candidates[-1]
+    coarse = (middles[(slowest, 32, FFINE_MID)] - middles[(fastest, 32, FFINE_MID)]) / (fastest - slowest)
     guess = 32 + (aim - middles[(band, 32, FFINE_MID)]) / (FINE_SPAN_STEPS * coarse / FINE_LINES)
     start = min(max(round(guess), SWEEP_FINE), FINE_LINES - SWEEP_FINE)
 
@@ -370,10 +389,15 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None)
         "set xtrtol=7",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option method=trap" + (" rshunt=1e12" if env.get("shunt") else ""),
+        # A disabled tri-state unit leaves its inner nodes to leakage, and at tt the deck's operating
+        # point fails every gmin and source step without 1 TOhm from each node to ground. KLU solves
+        # the deck about 1.4 times faster than the default solver.
+        "option method=trap rshunt=1e12 klu",
         f"tran 2p {stop_ps:.0f}p 0 {MAX_STEP_PS:.0f}p",
+        "let fine_code = (" + "+".join(f"v(f{i})" for i in range(FINE_LINES)) + f")/{vdd:g}",
+        "let ffine_code = (" + "+".join(f"v(g{i})" for i in range(FFINE_LINES)) + f")/{vdd:g}",
         f"wrdata {wave} v(ref) v(fb) v(early) v(q4) v(en) v(restart) v(lock) v(xtop.dco_out) v(ck) v(dqs90) "
-        "v(ref_source) i(vsupply)",
+        "v(ref_source) i(vsupply) fine_code ffine_code",
         *([f"meas tran supply_current avg i(vsupply) from={power_window[0]:.0f}p to={power_window[1]:.0f}p"]
           if power_window else []),
         ".endc",
@@ -382,19 +406,7 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None)
     deck = os.path.join(folder, "deck.sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    try:
-        log, cpu = run(["ngspice", "-b", deck], folder, os.path.join(folder, "ngspice.log"))
-    except BenchError:
-        # A disabled tri-state unit leaves its inner nodes to leakage, and at tt the whole deck's
-        # operating point can fail every gmin and source step. From then on every deck of the
-        # corner carries 1 TOhm from each node to ground, so the runs that are compared still match.
-        with open(os.path.join(folder, "ngspice.log"), errors="replace") as handle:
-            failed_op = "operating point could not be simulated" in handle.read()
-        if env.get("shunt") or not failed_op:
-            raise
-        env["shunt"] = True
-        print("op_shunt = 1", flush=True)
-        return transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window)
+    log, cpu = run(["ngspice", "-b", deck], folder, os.path.join(folder, "ngspice.log"))
     for bad in ("Error", "error:", "aborted", "Timestep too small", "time reversal"):
         if bad in log:
             raise BenchError(f"{name}: ngspice reported '{bad}', see {folder}/ngspice.log")
@@ -410,6 +422,10 @@ def base_fields(env, tuning, fine, ffine_count):
         "ovr_ffine": ffine_count,
         "r_carry": tuning.carry(ffine_count),
         "open_cycles": OPEN_CYCLES,
+        # The duty trim search steps the dcc during acquisition and moved the ring's period by about
+        # 1.5 ps within the closed run at tt, against the 1.2 ps of the step itself, so the loop
+        # decks hold the trim at its reset code.
+        "trim_en": 0,
     }
 
 
@@ -423,25 +439,31 @@ def reference(startup_ps, after_restart_ps, stop_ps):
 
 
 def ring_period_ps(wave, start_s, stop_s):
+    """Mean period over an even number of cycles. In the whole deck the divide-by-2 loads the ring
+    differently in its two states, so its cycles alternate by about 13 ps at tt."""
     dco = edges(wave, "v(xtop.dco_out)", start_s, stop_s)
-    if len(dco) < 8:
-        raise BenchError(f"fewer than 8 oscillator edges in {start_s * 1e9:.1f} to {stop_s * 1e9:.1f} ns")
-    return (dco[-1] - dco[0]) / (len(dco) - 1) * 1e12
+    if len(dco) < 9:
+        raise BenchError(f"fewer than 9 oscillator edges in {start_s * 1e9:.1f} to {stop_s * 1e9:.1f} ns")
+    cycles = (len(dco) - 1) // 2 * 2
+    return (dco[cycles] - dco[0]) / cycles * 1e12
 
 
 # OPEN TRANSISTOR RUNS
 
-def open_run(env, tuning, fine, ffine_count, startup):
+def open_run(env, name, tuning, fine, ffine_count):
     """Holds the code through reset, load, one open cycle and restart, to time the deck's own
     oscillator and its first fb edge. The first decision acts after the second fb edge."""
-    stop = startup[-1] + REF_PS * 1.4
+    startup = FAST_EDGES_PS
+    stop = startup[-1] + (env["n"] + OPEN_EXTRA_CYCLES) * REF_PS / env["n"]
     fields = base_fields(env, tuning, fine, ffine_count)
-    wave, _, cpu = transistor_deck(env, "open", fields, reference(startup, startup[-1] + REF_PS, stop), stop)
+    wave, _, cpu = transistor_deck(env, name, fields, reference(startup, startup[-1] + REF_PS, stop), stop)
     stop_s = stop * 1e-12
     restart_fall = edges(wave, "v(restart)", 0, stop_s, falling=True)[0]
     if not startup[-1] < restart_fall * 1e12 < startup[-1] + 1000:
-        raise BenchError(f"restart fell at {restart_fall * 1e9:.2f} ns, off the logic's start-up sequence")
+        raise BenchError(f"{name}: restart fell at {restart_fall * 1e9:.2f} ns, off the logic's start-up sequence")
     fb = edges(wave, "v(fb)", restart_fall, stop_s)
+    if not fb:
+        raise BenchError(f"{name}: no fb edge by {stop / 1000:.1f} ns")
     en = edges(wave, "v(en)", 0, stop_s)[0]
     period = ring_period_ps(wave, en + SETTLE_AFTER_ENABLE_PS * 1e-12, fb[0])
     dco = edges(wave, "v(xtop.dco_out)", 0, stop_s)
@@ -454,23 +476,23 @@ def open_run(env, tuning, fine, ffine_count, startup):
     ref = edges(wave, "v(ref)", 0, stop_s)
     chain = sum(r - s for r, s in zip(ref, source)) / min(len(ref), len(source)) * 1e12
     return {"period_ps": period, "fb_ps": fb[0] * 1e12, "cycles_to_fb": cycles_to_fb, "chain_ps": chain,
-            "latency": latency, "out_delay_ps": out_delay, "q4_delay_ps": q4_delay, "cpu_s": cpu}
+            "latency": latency, "out_delay_ps": out_delay, "q4_delay_ps": q4_delay, "cpu_s": cpu,
+            "count": ffine_count}
 
 
-def short_run(env, name, tuning, fine, ffine_count):
-    """A code held only until the ring has run a few nanoseconds, for the deck's period alone."""
-    fields = base_fields(env, tuning, fine, ffine_count)
-    wave, _, cpu = transistor_deck(env, name, fields, FAST_EDGES_PS, SHORT_STOP_PS)
-    stop_s = SHORT_STOP_PS * 1e-12
-    en = edges(wave, "v(en)", 0, stop_s)[0]
-    period = ring_period_ps(wave, en + SETTLE_AFTER_ENABLE_PS * 1e-12, stop_s)
-
-    # The fast edges end before the filter runs, so the codes hold through the window.
-    restart_fall = edges(wave, "v(restart)", 0, stop_s, falling=True)[0] * 1e12
-    last = [k for k, edge in enumerate(FAST_EDGES_PS) if edge < restart_fall < edge + 1000]
-    if not last or last[0] + 2 >= len(FAST_EDGES_PS):
-        raise BenchError(f"{name}: restart fell at {restart_fall / 1000:.2f} ns, off the fast reference edges")
-    return {"period_ps": period, "startup_ps": FAST_EDGES_PS[:last[0] + 1], "cpu_s": cpu}
+def open_pair(env, tuning, fine, centre, target_ps, tag=""):
+    """Two open runs alike, SLOPE_UNITS either side of the centre count, for the deck's own unit and
+    the count at which it runs at the target period."""
+    low, high = centre - SLOPE_UNITS, centre + SLOPE_UNITS
+    lower = open_run(env, "open" + tag, tuning, fine, low)
+    upper = open_run(env, "open_high" + tag, tuning, fine, high)
+    unit_ps = (lower["period_ps"] - upper["period_ps"]) / (high - low)
+    if unit_ps <= 0:
+        raise BenchError(f"the deck's period rose from {lower['period_ps']:.3f} to "
+                         f"{upper['period_ps']:.3f} ps with more fine-fine units")
+    settled = low + (lower["period_ps"] - target_ps) / unit_ps
+    return {"fine": fine, "low": low, "high": high, "lower": lower, "upper": upper, "unit_ps": unit_ps,
+            "settled_count": settled, "cpu_s": lower["cpu_s"] + upper["cpu_s"]}
 
 
 # SETTLING RUN
@@ -508,7 +530,7 @@ def closed_run(env, tuning, fine, start_count, opened, predicted_fb_ps, window, 
     """Transistor run from the second acquisition stage, with the reference placed just after the
     predicted fb edge."""
     aligned = predicted_fb_ps + START_LEAD_PS - opened["chain_ps"]
-    stop = aligned + REF_PS * (CLOSED_CYCLES + 1.5)
+    stop = aligned + REF_PS * (CLOSED_CYCLES + 1) + CLOSED_TAIL_PS
     ref = reference(startup, aligned, stop)
     whole = math.floor(start_count)
     fields = base_fields(env, tuning, fine, whole)
@@ -545,7 +567,7 @@ def closed_run(env, tuning, fine, start_count, opened, predicted_fb_ps, window, 
 
 # MODEL FROM THE CLOSED RUN'S START
 
-def model_run(env, closed, opened, band, fine, settled_count, start_count, target_ps):
+def model_run(env, closed, opened, tuning, fine, settled_count, start_count, target_ps, unit_ps):
     """The loop model from the closed transistor run's start, on the bench's own sweeps and block
     figures, and its phase-error trajectory against the deck's."""
     if not os.access(MODEL, os.X_OK):
@@ -564,9 +586,11 @@ def model_run(env, closed, opened, band, fine, settled_count, start_count, targe
     with open(figures_file, "w") as handle:
         handle.write("".join(f"{name} = {value:.4f}\n" for name, value in blocks.items()))
 
+    table = os.path.join(folder, "table.csv")
+    scale = tuning.model_table(table, settled_count, unit_ps)
     errors = closed["errors"]
-    command = [MODEL, "step", "--table", os.path.join(env["dir"], "points_sweep", "points.csv"),
-               "--figures", figures_file, "--n", str(env["n"]), "--band", str(band), "--fine", str(fine),
+    command = [MODEL, "step", "--table", table,
+               "--figures", figures_file, "--n", str(env["n"]), "--band", str(tuning.band), "--fine", str(fine),
                "--ffine", f"{settled_count:.4f}", "--stage", str(START_STAGE),
                "--step-units", f"{start_count - settled_count:.4f}", "--ref-offset-ps", f"{errors[0]:.2f}",
                "--cycles", str(len(errors) - 1), "--deck-period-ps", f"{target_ps:.4f}"]
@@ -585,6 +609,7 @@ def model_run(env, closed, opened, band, fine, settled_count, start_count, targe
                             "--hysteresis-ps", HYSTERESIS_PS))
     compared["trajectory"] = [trajectory[k] for k in range(len(errors))]
     compared["bbpd"] = bbpd
+    compared["scale"] = scale
     return compared
 
 
@@ -595,7 +620,7 @@ def main():
 
         # oscillator points on the dco alone
         tuning, cpu_points = sweep(env, target_ps)
-        fine, ffine = tuning.code(target_ps * (1 - DECK_SLOWDOWN))
+        fine, ffine = tuning.code(target_ps)
         print(f"band = {tuning.band}")
         print(f"fine = {fine}")
         print(f"fine_step_ps = {tuning.fine_step_ps():.3f}")
@@ -603,40 +628,33 @@ def main():
         print(f"r_carry = {tuning.carry(ffine)}")
         print(f"points_cpu_s = {cpu_points:.1f}")
 
-        # The whole deck runs slower than the dco alone (package drop, real loads), by about a fine
-        # step, so a short run at the expected code shifts the sweeps before the start code is chosen.
-        probe_fine, probe_count = fine, round(ffine) + SLOPE_UNITS
-        probe = short_run(env, "probe", tuning, probe_fine, probe_count)
-        tuning.offset = probe["period_ps"] - tuning.period(probe_fine, probe_count)
-        fine, ffine = tuning.code(target_ps)
-        print(f"probe_shift_ps = {tuning.offset:.3f}")
+        # The deck's unit and settled count come from two open runs alike around the dco's own code.
+        # The whole deck runs a little off the dco alone (package drop, real loads). Where its count
+        # lands near a window edge or far from the pair, the pair is run again at the code that the
+        # shifted sweep gives.
+        centre = round(ffine)
+        pair = open_pair(env, tuning, fine, centre, target_ps)
+        cpu_open = pair["cpu_s"]
+        tuning.offset = pair["lower"]["period_ps"] - tuning.period(fine, pair["low"])
+        print(f"first_pair = fine {fine}, counts {pair['low']} and {pair['high']}, "
+              f"settled count {pair['settled_count']:.3f}")
+        near = abs(pair["settled_count"] - centre) <= 3 * SLOPE_UNITS
+        inside = TRACK_LOW + SLOPE_UNITS <= pair["settled_count"] <= TRACK_HIGH - SLOPE_UNITS
+        if not (near and inside):
+            fine, moved_count = tuning.code(target_ps)
+            pair = open_pair(env, tuning, fine, round(moved_count), target_ps, "_again")
+            cpu_open += pair["cpu_s"]
+            tuning.offset += pair["lower"]["period_ps"] - tuning.period(fine, pair["low"])
+        opened, low, unit_ps = pair["lower"], pair["low"], pair["unit_ps"]
+        settled_count = pair["settled_count"]
         print(f"deck_fine = {fine}")
-
-        # The deck's slope comes from two short runs alike, below and above the start count (the
-        # probe serves as the upper one where it sits at the start fine code). The open run at the
-        # lower count gives the period under the closed run's own conditions, which differ from a
-        # short run's by about half a picosecond (ref edges, restart and the trim search).
-        low = round(ffine) - SLOPE_UNITS
-        if probe_fine == fine and probe_count - low >= SLOPE_UNITS:
-            high, upper = probe_count, dict(probe, cpu_s=0.0)
-        else:
-            high = round(ffine) + SLOPE_UNITS
-            upper = short_run(env, "slope_high", tuning, fine, high)
-        lower = short_run(env, "slope_low", tuning, fine, low)
-        unit_ps = (lower["period_ps"] - upper["period_ps"]) / (high - low)
-        if unit_ps <= 0:
-            raise BenchError(f"the deck's period rose from {lower['period_ps']:.3f} to "
-                             f"{upper['period_ps']:.3f} ps with more fine-fine units")
-        opened = open_run(env, tuning, fine, low, probe["startup_ps"])
-        sloped = {"period_ps": upper["period_ps"], "cpu_s": upper["cpu_s"] + lower["cpu_s"]}
-        settled_count = low + (opened["period_ps"] - target_ps) / unit_ps
-        tuning.offset += opened["period_ps"] - tuning.period(fine, low)
         print(f"open_period_ps = {opened['period_ps']:.3f}")
-        print(f"slope_periods_ps = {lower['period_ps']:.3f} at {low}, {upper['period_ps']:.3f} at {high}")
+        print(f"slope_periods_ps = {opened['period_ps']:.3f} at {low}, "
+              f"{pair['upper']['period_ps']:.3f} at {pair['high']}")
         print(f"deck_unit_ps = {unit_ps:.4f}")
         print(f"deck_shift_ps = {tuning.offset:.3f}")
         print(f"settled_count = {settled_count:.3f}")
-        print(f"open_cpu_s = {probe['cpu_s'] + opened['cpu_s'] + sloped['cpu_s']:.1f}")
+        print(f"open_cpu_s = {cpu_open:.1f}")
         if not 1 <= settled_count <= FFINE_LINES - 1:
             raise BenchError(f"the deck settles at fine-fine count {settled_count:.2f}, outside 1..63")
 
@@ -663,7 +681,7 @@ def main():
         # up to the first fb edge.
         change_ps = -(math.floor(start_count) - low) * unit_ps
         predicted = opened["fb_ps"] + opened["cycles_to_fb"] * change_ps
-        closed = closed_run(env, tuning, fine, start_count, opened, predicted, window, probe["startup_ps"])
+        closed = closed_run(env, tuning, fine, start_count, opened, predicted, window, FAST_EDGES_PS)
         # The kick spans 16 graded units, so it is taken from the sweep either side of the start base.
         kick = stage_kick_units(START_STAGE)
         base = math.floor(start_count)
@@ -705,12 +723,13 @@ def main():
 
         # the loop model from the same start
         try:
-            compared = model_run(env, closed, opened, tuning.band, fine, settled_count, start_count, target_ps)
+            compared = model_run(env, closed, opened, tuning, fine, settled_count, start_count, target_ps, unit_ps)
         except BenchError as error:
             print(f"model comparison not made: {error}")
         else:
             print("model run phase errors, ps: " + " ".join(f"{e:.1f}" for e in compared["trajectory"]))
             print(f"bbpd_offset_ps = {compared['bbpd']['bbpd_offset_ps']:.2f}")
+            print(f"model_unit_scale = {compared['scale']:.3f}")
             print(f"limit_cycle_window = {compared['window']:g}")
             print(f"step_response_ps = {compared['response_ps']:.1f}")
             print("figures: step_error_pct from the loop model against the closed transistor run, each phase "
