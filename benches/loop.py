@@ -46,6 +46,7 @@ M_LEN = 2
 DRIFT_MARGIN_UNITS = 1
 HYSTERESIS_PS = 2.0
 SETTLED_CYCLES = 6
+FREE_FRAMES = 2
 
 # Logic sequence under override: reset synchroniser, load, one open cycle, restart, two blank cycles.
 # rstb must fall once, or Icarus never applies the asynchronous reset and the flops stay unknown.
@@ -589,6 +590,13 @@ def model_run(env, closed, opened, tuning, fine, settled_count, start_count, tar
     table = os.path.join(folder, "table.csv")
     scale = tuning.model_table(table, settled_count, unit_ps)
     errors = closed["errors"]
+
+    # The deck holds the whole start count until the first decision acts after the second fb edge,
+    # so its first two frames give its own period there. The open pair predicts it to about 0.3 ps,
+    # which is 15 ps of phase a frame, so the model starts from the closed run's own drift.
+    drift_ps = (errors[FREE_FRAMES] - errors[0]) / FREE_FRAMES
+    start_period_ps = target_ps - drift_ps / env["n"]
+    settled_count = math.floor(start_count) + (start_period_ps - target_ps) / unit_ps
     command = [MODEL, "step", "--table", table,
                "--figures", figures_file, "--n", str(env["n"]), "--band", str(tuning.band), "--fine", str(fine),
                "--ffine", f"{settled_count:.4f}", "--stage", str(START_STAGE),
@@ -610,6 +618,7 @@ def model_run(env, closed, opened, tuning, fine, settled_count, start_count, tar
     compared["trajectory"] = [trajectory[k] for k in range(len(errors))]
     compared["bbpd"] = bbpd
     compared["scale"] = scale
+    compared["settled_count"] = settled_count
     return compared
 
 
@@ -730,6 +739,7 @@ def main():
             print("model run phase errors, ps: " + " ".join(f"{e:.1f}" for e in compared["trajectory"]))
             print(f"bbpd_offset_ps = {compared['bbpd']['bbpd_offset_ps']:.2f}")
             print(f"model_unit_scale = {compared['scale']:.3f}")
+            print(f"model_settled_count = {compared['settled_count']:.3f}")
             print(f"limit_cycle_window = {compared['window']:g}")
             print(f"step_response_ps = {compared['response_ps']:.1f}")
             print("figures: step_error_pct from the loop model against the closed transistor run, each phase "
