@@ -392,8 +392,8 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None)
         "set wr_vecnames",
         # A disabled tri-state unit leaves its inner nodes to leakage, and at tt the deck's operating
         # point fails every gmin and source step without 1 TOhm from each node to ground. KLU solves
-        # the deck about 1.4 times faster than the default solver.
-        "option method=trap rshunt=1e12 klu",
+        # the deck about 1.4 times faster than the default solver, but its operating point fails at ff.
+        "option method=trap rshunt=1e12" + ("" if env.get("sparse") else " klu"),
         f"tran 2p {stop_ps:.0f}p 0 {MAX_STEP_PS:.0f}p",
         "let fine_code = (" + "+".join(f"v(f{i})" for i in range(FINE_LINES)) + f")/{vdd:g}",
         "let ffine_code = (" + "+".join(f"v(g{i})" for i in range(FFINE_LINES)) + f")/{vdd:g}",
@@ -407,7 +407,18 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None)
     deck = os.path.join(folder, "deck.sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    log, cpu = run(["ngspice", "-b", deck], folder, os.path.join(folder, "ngspice.log"))
+    try:
+        log, cpu = run(["ngspice", "-b", deck], folder, os.path.join(folder, "ngspice.log"))
+    except BenchError:
+        # Where KLU finds no operating point, every deck of the corner goes to the default solver, so
+        # the runs that are compared still match.
+        with open(os.path.join(folder, "ngspice.log"), errors="replace") as handle:
+            failed_op = "operating point could not be simulated" in handle.read()
+        if env.get("sparse") or not failed_op:
+            raise
+        env["sparse"] = True
+        print("sparse_solver = 1", flush=True)
+        return transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window)
     for bad in ("Error", "error:", "aborted", "Timestep too small", "time reversal"):
         if bad in log:
             raise BenchError(f"{name}: ngspice reported '{bad}', see {folder}/ngspice.log")
