@@ -18,22 +18,42 @@ module lock_detect (
 
   output logic       lock,
   output logic       lose,               // pulse: lock fell, restart from acquisition
-  output logic       recover             // a long run before lock: back to stage 0
+  output logic       recover,            // a long run before lock: back to stage 0
+  output logic       step_back           // a run before lock just passed lol_run: back one stage
 );
 
   logic [5:0] window, toggles;
+  logic [5:0] run_last;                  // run_next at the previous decision
+  logic       long_last;                 // the run before this one exceeded lol_run
+  logic       runs_on, long_pair, too_long;
+
+  // The oscillator noise alone gives runs of 50 decisions at the specification's bandwidth,
+  // so one long run is no loss of lock. A phase that slips keeps every run long, so two long
+  // runs in a row drop lock, and so does a run twice lol_run long or one that fills the count.
+  // lol_run = 63 switches the run checks off, for measurements under a slow reference tone.
+  assign runs_on   = lol_run != 6'd63;
+  assign long_pair = runs_on && long_last && run_next > lol_run;
+  assign too_long  = runs_on && ({1'b0, run_next} > {lol_run, 1'b0} || run_next == 6'd63);
 
   always_ff @(posedge ref_clk or negedge rstb)
     if (!rstb) begin
-      window  <= '0;
-      toggles <= '0;
-      lock    <= 1'b0;
+      window    <= '0;
+      toggles   <= '0;
+      lock      <= 1'b0;
+      run_last  <= '0;
+      long_last <= 1'b0;
     end else begin
       if (clear) begin
-        window  <= '0;
-        toggles <= '0;
-        lock    <= 1'b0;
+        window    <= '0;
+        toggles   <= '0;
+        lock      <= 1'b0;
+        run_last  <= '0;
+        long_last <= 1'b0;
       end else if (active) begin
+        run_last <= run_next;
+        if (changed)
+          long_last <= run_last > lol_run;
+
         if (!tracking) begin
           window  <= '0;
           toggles <= '0;
@@ -52,9 +72,15 @@ module lock_detect (
       end
     end
 
-  assign lose    = active && tracking && lock && (run_next > lol_run || !freq_ok || ref_lost);
+  assign lose    = active && tracking && lock && (long_pair || too_long || !freq_ok || ref_lost);
   // Before lock a stage may legitimately run for lol_run decisions while its integral settles,
   // so recovery waits for twice that.
-  assign recover = active && !lock && {1'b0, run_next} > {lol_run, 1'b0};
+  assign recover = active && !lock && too_long;
+
+  // A stage can enter with its integral a unit or two off, when the larger kick of the stage
+  // before centred its limit cycle on a fine-fine step of another size. The lower gain then
+  // pulls the frequency in so slowly that the run reaches recovery, and the whole acquisition
+  // is repeated. One stage back at lol_run settles the offset at the higher gain instead.
+  assign step_back = active && !lock && {1'b0, run_next} == {1'b0, lol_run} + 7'd1;
 
 endmodule

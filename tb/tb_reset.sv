@@ -63,7 +63,7 @@ module tb_reset;
 
   // Register map at reset, address 0x00 to 0x13
   logic [7:0] reset_map [20] = '{8'd21, 8'h00, 8'd8, 8'd32, 8'd32, 8'd0, 8'd17, 8'h11, 8'h14, 8'h24,
-                                 8'd4, 8'h16, 8'd32, 8'd6, 8'd16, 8'd1, 8'd0, 8'd64, 8'd16, 8'd48};
+                                 8'd4, 8'h16, 8'd32, 8'd4, 8'd48, 8'd1, 8'd0, 8'd64, 8'd16, 8'd48};
 
   initial begin
     logic [7:0] read;
@@ -108,11 +108,14 @@ module tb_reset;
     frame(1'b1, 7'h09, 8'h1a, read);
     run_clocks(4);
     frame(1'b1, 7'h10, 8'h78, read);
+    run_clocks(4);
+    frame(1'b1, 7'h06, 8'd43, read);
     run_clocks(8);
-    if (dut.kp !== 3'd3 || dut.m_len !== 3'd5 || dut.m_acq !== 3'd2 || dut.ki_acq !== 3'd3 || dut.trim_centre !== 7'h78) begin
+    if (dut.kp !== 3'd3 || dut.m_len !== 3'd5 || dut.m_acq !== 3'd2 || dut.ki_acq !== 3'd3 || dut.trim_centre !== 7'h78 ||
+        dut.r_carry !== 6'd43) begin
       serial_errors++;
-      $display("  fields after the writes: kp %0d m_len %0d m_acq %0d ki_acq %0d trim_centre %h",
-               dut.kp, dut.m_len, dut.m_acq, dut.ki_acq, dut.trim_centre);
+      $display("  fields after the writes: kp %0d m_len %0d m_acq %0d ki_acq %0d trim_centre %h r_carry %0d",
+               dut.kp, dut.m_len, dut.m_acq, dut.ki_acq, dut.trim_centre, dut.r_carry);
     end
 
     // then start again under override by writing N

@@ -220,6 +220,24 @@ const DcoTable::Band& DcoTable::band_of(int band) const
     return found->second;
 }
 
+void DcoTable::fit_finefine()
+{
+    for (auto& [band, entry] : bands_) {
+        Sweep fitted;
+        double mean_code = 0, mean_ps = 0;
+        const auto& points = entry.ffine.points();
+        for (const auto& [code, ps] : points) {
+            mean_code += code;
+            mean_ps += ps;
+        }
+        mean_code /= points.size();
+        mean_ps /= points.size();
+        for (const auto& [code, ps] : points)
+            fitted.add(code, mean_ps + (code - mean_code) * entry.ffine.slope());
+        entry.ffine = fitted;
+    }
+}
+
 double DcoTable::period_ps(int band, double fine, double ffine) const
 {
     if (!has_band(band))

@@ -22,11 +22,13 @@ using model::Registers;
 constexpr double lock_limit_ps = 20e6;        // the specification's lock time
 constexpr int lock_hold = 24;                  // cycles lock must hold once it rises
 constexpr int drop_within = 200;               // cycles for a disturbance to drop lock
+constexpr int acquisition_limit = 150 + 32;    // hand-over to lock: acquisition and one lock window
 constexpr double step_tolerance_ps = 1.5;      // mean period change against a decision
 constexpr int decision_lag = 2;                // decision to the fb interval it moves
 constexpr int midway_n = 18;                   // the midway table is placed for this N
 constexpr int kick_threshold = 8;              // fine-fine units that mark a kick of stages 1 and 2
 constexpr double kick_aligned_ps = 2000.0;     // phase error within which kicks are judged
+constexpr int carry_hysteresis = 3;            // fine-fine units the logic adds to R between its carry edges
 
 // CASE RECORD
 struct Case {
@@ -122,6 +124,16 @@ Case lock_from_reset(const std::string& name, const model::Corner& corner, int n
         times.push_back(time);
         result.note(format("lock at %.2f us", time * 1e-6));
         result.expect(time <= lock_limit_ps, format("lock at %.2f us, past 20 us", time * 1e-6));
+        int handover = -1;
+        for (int k = 0; k < rise; ++k)
+            if (records[k].codes.restart)
+                handover = k;
+        result.expect(handover >= 0, "no restart before lock");
+        if (handover >= 0) {
+            result.note(std::to_string(rise - handover) + " cycles from the hand-over");
+            result.expect(rise - handover <= acquisition_limit,
+                          std::to_string(rise - handover) + " cycles from the hand-over to lock, past 182");
+        }
         append(records, loop.run(200));
         result.expect(logic::held(locks(records), rise, static_cast<int>(records.size())),
                       "lock fell within 200 cycles of its rise");
@@ -193,7 +205,7 @@ Case drift(const std::string& name, model::Corner corner, const Step& step, int 
     const int n = 21;
     double unit = -corner.table.ffine_step_ps(step.band);
     int r_true = static_cast<int>(std::lround(step.size_ps / unit));
-    int r_set = std::clamp(r_true + r_offset, 4, 31);
+    int r_set = std::clamp(r_true + r_offset, 4, 63);
     result.note(format("step %.2f ps", step.size_ps) + " at fine " + std::to_string(step.code) + ", R " +
                 std::to_string(r_true) + " true, " + std::to_string(r_set) + " set");
 
@@ -228,13 +240,21 @@ Case drift(const std::string& name, model::Corner corner, const Step& step, int 
         return result;
 
     // Down across the step and back: a faster ring takes keepers on, so fine moves up one code.
-    // A drift of 1.3 steps forces one carry each way and leaves the base inside its window.
-    double span = 1.3 * step.size_ps;
+    // The way down takes the base half a step past the low carry edge, so fine carries up once
+    // and the base ends half a step inside. The way back spans both edges, which takes the base
+    // half a step past the high edge and carries fine down again. The edges follow R as the
+    // logic places them.
+    Registers window;
+    int low = window.get("track_low"), high = window.get("track_high"), centre = (low + high) / 2;
+    int low_edge = std::min(low, centre - (r_set + carry_hysteresis) / 2);
+    int high_edge = std::max(high, centre + (std::max(r_set, r_true) + carry_hysteresis) / 2);
+    double down_ps = (32 - low_edge) * unit + 0.5 * step.size_ps;
+    double up_ps = (high_edge - low_edge) * unit;
     double rate = 0.004;                       // ps a cycle, a quarter of the tracking slew
-    int ramp = static_cast<int>(span / rate);
     std::vector<double> drift_ps(records.size(), 0.0);
     int first = static_cast<int>(records.size());
     for (double direction : {-1.0, 1.0}) {
+        int ramp = static_cast<int>((direction < 0 ? down_ps : up_ps) / rate);
         for (int k = 0; k < ramp; ++k) {
             loop.period_step(direction * rate);
             records.push_back(loop.cycle());
@@ -468,7 +488,7 @@ Case kick_window(const std::string& name, const model::Corner& corner, int n)
     for (const auto& sample : probe.trace())
         if (sample.t_ps >= from)
             trace.push_back(sample);
-    auto kicks = logic::find_kicks(trace, probe.q4_rises(), probe.code_delay_ps(), kick_threshold);
+    auto kicks = logic::find_kicks(trace, probe.q4_edges(), probe.code_delay_ps(), kick_threshold);
     const auto& errors = probe.errors_ps();
     std::vector<double> decided(probe.ref_rises().begin(), probe.ref_rises().begin() + errors.size());
     auto verdict = logic::judge_kicks(logic::aligned_kicks(kicks, decided, errors, kick_aligned_ps),
@@ -551,13 +571,10 @@ int main(int argc, char** argv)
         };
 
         for (const char* corner : {"tt", "ss", "ff"})
-            for (int n : {14, 21})
+            for (int n = 14; n <= 21; ++n)
                 add(std::string("lock_") + corner + "_n" + std::to_string(n), [&](const std::string& name) {
                     return lock_from_reset(name, corners[corner], n, 1, lock_times);
                 });
-        for (int n = 15; n <= 20; ++n)
-            add("lock_tt_n" + std::to_string(n),
-                [&](const std::string& name) { return lock_from_reset(name, tt, n, 1, lock_times); });
 
         // below the slowest band at tt and ff, above the fastest at ss
         for (const auto& entry : std::vector<std::pair<std::string, int>>{{"tt", 5}, {"ff", 8}, {"ss", 25}}) {
@@ -573,13 +590,25 @@ int main(int argc, char** argv)
         add("midway_n" + std::to_string(midway_n),
             [&](const std::string& name) { return lock_from_reset(name, midway, midway_n, 1, lock_times); });
 
-        int band = swept_band(model::read_dco_rows(folder + "/dco_tt.csv"));
-        auto steps = extreme_steps(tt.table, band);
-        Step largest = steps.first, smallest = steps.second;
-        add("drift_largest_step", [&](const std::string& name) { return drift(name, tt, largest, 0); });
-        add("drift_largest_step_r_low", [&](const std::string& name) { return drift(name, tt, largest, -8); });
-        add("drift_smallest_step", [&](const std::string& name) { return drift(name, tt, smallest, 0); });
-        add("drift_smallest_step_r_high", [&](const std::string& name) { return drift(name, tt, smallest, 8); });
+        // tt keeps its case names, and ss adds its own with the corner in the name
+        for (const char* corner : {"tt", "ss"}) {
+            std::string prefix = std::string("drift_") + (std::string(corner) == "tt" ? "" : std::string(corner) + "_");
+            const model::Corner& table = corners[corner];
+            int band = swept_band(model::read_dco_rows(folder + "/dco_" + corner + ".csv"));
+            auto steps = extreme_steps(table.table, band);
+            Step largest = steps.first, smallest = steps.second;
+            add(prefix + "largest_step", [&](const std::string& name) { return drift(name, table, largest, 0); });
+            add(prefix + "largest_step_r_low", [&](const std::string& name) { return drift(name, table, largest, -8); });
+            add(prefix + "smallest_step", [&](const std::string& name) { return drift(name, table, smallest, 0); });
+            add(prefix + "smallest_step_r_high", [&](const std::string& name) { return drift(name, table, smallest, 8); });
+            for (int offset : {-10, -5, 5, 10}) {
+                std::string suffix = std::string(offset < 0 ? "_r_minus" : "_r_plus") + std::to_string(std::abs(offset));
+                add(prefix + "largest_step" + suffix,
+                    [&](const std::string& name) { return drift(name, table, largest, offset); });
+                add(prefix + "smallest_step" + suffix,
+                    [&](const std::string& name) { return drift(name, table, smallest, offset); });
+            }
+        }
 
         add("ref_gap_acquisition", [&](const std::string& name) { return acquisition_gap(name, tt); });
         add("ref_stop_locked", [&](const std::string& name) { return ref_stop(name, tt); });
