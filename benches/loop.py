@@ -241,9 +241,9 @@ class Tuning:
         return (self.ffine_fit(ffine - SLOPE_UNITS) - self.ffine_fit(ffine + SLOPE_UNITS)) / (2 * SLOPE_UNITS)
 
     def carry(self, ffine):
-        """R, held to the 5-bit field. A smaller R than the true step ratio leaves a residue but never
-        moves the period the wrong way at a carry."""
-        return min(round(self.fine_step_ps() / self.unit_ps(ffine)), 31)
+        """R, held to the 4 to 48 units that the logic uses. A smaller R than the true step ratio leaves
+        a residue but never moves the period the wrong way at a carry."""
+        return min(max(round(self.fine_step_ps() / self.unit_ps(ffine)), 4), 48)
 
     def model_table(self, path, count, deck_unit_ps):
         """The fits with the fine-fine tier scaled to the deck's own unit at the settled count, for the
