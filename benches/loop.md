@@ -41,10 +41,10 @@ With the trim held and the periods taken over cycle pairs, the same command gave
 | largest sub-reference spur on CK, dBc | −32.3 | −27.7 | |
 | supply power, mW | 4.24 | 3.89 | |
 | step_error_pct, model started from the open pair | 42.3 | 89.1 | |
-| step_error_pct, model started from the closed run's own drift | 73.5 | 43.8 | |
-| CPU seconds | 2127 | 1681 | |
+| step_error_pct, model started from the closed run's own drift | 73.1 | 43.8 | |
+| CPU seconds | 1998 | 1681 | |
 
-The tt and ss columns come from `signoff sim signoff/pll.toml loop --corner tt` and `--corner ss` on the bench with the trim held and the open pair. The second `step_error_pct` row was computed from the saved closed runs of those two runs with the committed hand-over of the model.
+The tt and ss columns come from `signoff sim signoff/pll.toml loop --corner tt` and `--corner ss` on the bench with the trim held and the open pair. The model's hand-over from the closed run's own drift came after these two runs. At tt the bench was run again with it and repeated every other figure (its CPU time is given). At ss the second `step_error_pct` was computed from the saved closed run with the same hand-over. The ff run on this bench had not finished its closed run when these notes were written.
 
 ## Model agreement
 
@@ -59,10 +59,10 @@ A one-cycle shift in the decision where the error first crosses zero then moves 
 
 | Step | tt before | tt after | ss before | ss after |
 |---|---|---|---|---|
-| oscillator points | 336 | 173 | | 167 |
-| open runs | 857 | 421 | | 357 |
+| oscillator points | 336 | 180 | | 167 |
+| open runs | 857 | 384 | | 357 |
 | settling run | 34 | 32 | | 34 |
-| closed run | 1526 | 1474 | 1733 | 1099 |
-| whole bench | 2876 | 2127 | 2668 | 1681 |
+| closed run | 1526 | 1377 | 1733 | 1099 |
+| whole bench | 2876 | 1998 | 2668 | 1681 |
 
-Figures are CPU seconds from the bench's own process accounting. The tt before column is the run described under Lock at tt, and the ss before figures are those of the clean-clone run of `make check`. The tt after run shared the machine with about ten other ngspice processes, which slows each one, so its closed run cost 1474 s against 1099 s at ss.
+Figures are CPU seconds from the bench's own process accounting. The tt before column is the run described under Lock at tt, and the ss before figures are those of the clean-clone run of `make check`. The tt after run shared the machine with about ten other ngspice processes, which slows each one, so its closed run cost 1377 s against 1099 s at ss. At ff the band run's first fine guess missed, so the points take a second run, and the decks use the default solver.
