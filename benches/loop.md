@@ -44,7 +44,7 @@ With the trim held and the periods taken over cycle pairs, the same command gave
 | step_error_pct, model started from the closed run's own drift | 73.1 | 43.8 | |
 | CPU seconds | 1998 | 1681 | |
 
-The tt and ss columns come from `signoff sim signoff/pll.toml loop --corner tt` and `--corner ss` on the bench with the trim held and the open pair. The model's hand-over from the closed run's own drift came after these two runs. At tt the bench was run again with it and repeated every other figure (its CPU time is given). At ss the second `step_error_pct` was computed from the saved closed run with the same hand-over. The ff run on this bench had not finished its closed run when these notes were written.
+The tt and ss columns come from `signoff sim signoff/pll.toml loop --corner tt` and `--corner ss` on the bench with the trim held and the open pair. The model's hand-over from the closed run's own drift came after these two runs. At tt the bench was run again with it and repeated every other figure (its CPU time is given). At ss the second `step_error_pct` was computed from the saved closed run with the same hand-over. The ff run on this bench was stopped in its closed run. Up to there it gave band 11, a first pair at fine 43 whose settled count (13.1) lay outside the window, a second pair at fine 44 with a unit of 0.420 ps and a settled count of 23.50 (the deck ran 12.1 ps faster than the dco alone), and a settling run that held lock from cycle 167, for 1347 CPU seconds.
 
 ## Model agreement
 
