@@ -390,10 +390,12 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None)
         "set xtrtol=7",
         "set wr_singlescale",
         "set wr_vecnames",
-        # A disabled tri-state unit leaves its inner nodes to leakage, and at tt the deck's operating
-        # point fails every gmin and source step without 1 TOhm from each node to ground. KLU solves
-        # the deck about 1.4 times faster than the default solver, but its operating point fails at ff.
-        "option method=trap rshunt=1e12" + ("" if env.get("sparse") else " klu"),
+        # A disabled tri-state unit leaves its inner nodes to leakage, and the deck's operating point
+        # fails every gmin and source step without a shunt from each node to ground. 1 TOhm was
+        # enough at tt, but at ff on the trimmed keepers both solvers failed with it, and 1 GOhm
+        # (1.3 nA a node at most) finds the point with either. KLU solves the deck about 1.4 times
+        # faster than the default solver.
+        "option method=trap rshunt=1e9" + ("" if env.get("sparse") else " klu"),
         f"tran 2p {stop_ps:.0f}p 0 {MAX_STEP_PS:.0f}p",
         "let fine_code = (" + "+".join(f"v(f{i})" for i in range(FINE_LINES)) + f")/{vdd:g}",
         "let ffine_code = (" + "+".join(f"v(g{i})" for i in range(FFINE_LINES)) + f")/{vdd:g}",

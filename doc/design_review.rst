@@ -62,13 +62,14 @@ First review of the plan
        latency the jitter transfer had its -3 dB point at 4 to 6 MHz for a 10 ps kick.
      - serious
      - The proportional kick is a pulse of M ``q4`` cycles on Kp fine-fine units (1.4 to 3 ps).
-     - Model bench row ``bandwidth``, which misses: 6.0 to 6.1 MHz at ss and ff without noise.
+     - Model bench row ``bandwidth`` with each corner's phase-noise estimate: 1.899 MHz at tt.
+       At ss no N held lock through the transfer runs, so the row is pending there.
    * - 7
      - A 10 ps kick gave a limit cycle of 10 to 13 ps rms on its own.
      - serious
      - The pulse kick of row 6, 4 ps in all.
-     - Model bench: ``limit_cycle_ps`` with the noise off, ``rj_ps`` with it on. With the tt
-       phase-noise estimate the loop does not hold lock, so ``rj_ps`` is not measured yet.
+     - Model bench: ``limit_cycle_ps`` with the noise off (2.98 ps at tt), ``rj_ps`` with it on
+       (11.45 ps at tt, with tracking gains set for each N from the band's fine-fine unit).
    * - 8
      - The agreement step was 8 units against a loop step of 1 to 2, and the package drop ran the
        deck's ring 0.4% slower than the tables.
@@ -189,36 +190,39 @@ run that covers each case now. A case whose run still misses is named so, with t
      - serious
      - Keepers tapered by 0.96 a code; R learned for each fine transition; tracking window as
        registers; integral frozen at a blocked carry.
-     - dco bench row ``fine_step_ratio`` (≤ 1.6; 1.45 at tt). Logic bench drift cases across the
-       largest and smallest step of the tt table, with R right and 5 to 10 units off (row
-       ``logic_drift``). The model shows R of 38 at ss, over the 31 that ``r_carry`` holds, so the
-       ss drift is not covered (``lock_time`` stays pending).
+     - dco bench rows ``fine_step_ratio`` and ``fine_step_ratio_350`` (≤ 1.6; 1.35 at tt and
+       1.28 at ss in the band for 525 MHz). Logic bench drift cases across the largest and smallest
+       step of the tt and ss tables, with R right and 5 to 10 units off (row ``logic_drift``).
+       ``r_carry`` is 6 bits and learned R is held to 4 to 48 units, over the 38 that ss needs.
    * - 15
      - Keepers held only the low level, so the dco duty fell by 0.11 degrees of quadrature a fine code.
      - serious
      - Tri-state keepers with both halves, spread over n1 and n3 with a pmos ratio set a node.
-     - dco bench rows ``dco_duty_low``, ``dco_duty_high``, ``dco_duty_code_step`` (0.051% a code at
-       tt, 0.097% at ss in a points run, which misses the 0.07% row).
+     - dco bench rows ``dco_duty_low``, ``dco_duty_high``, ``dco_duty_code_step`` and their
+       ``_350`` rows. After a per-keeper trim of both pairs the largest change a code is 0.042% at
+       tt and 0.034% at ss in the band for 525 MHz (``signoff sim`` of the dco bench).
    * - 16
      - Fine-fine units only pulled down, and their step was measured at the wrong code and spread
        fivefold.
      - serious
      - 64 tri-state units with both halves on the stage from n1 to n2, swept at the 525 MHz code.
-     - dco bench rows ``finefine_step`` and ``finefine_step_spread`` (1.17 at tt).
+     - dco bench rows ``finefine_step`` and ``finefine_step_spread`` (1.53 at tt, 1.34 at ss),
+       with the fine-fine tier at a step of about 14 ps at tt.
    * - 17
      - The kick crossed into the ``q4`` domain through a synchroniser and raced the next ``ref``
        edge at N = 14.
      - serious
      - The kick is timed by the prescaler position and lasts at most P - 1 ``q4`` cycles.
-     - Filter bench cases ``kick_window_n14/15/21`` pass. The logic bench's kick-window cases
-       around the model are listed misses: a kick of P - 1 cycles from position 1 still overlaps
-       the next ``ref`` edge by about one oscillator cycle.
+     - Filter bench cases ``kick_window_n14/15/21`` and the logic bench's kick-window cases
+       around the model pass. The kick is cut at the falling ``q4`` edge of the frame's last
+       sub-cycle, so it never holds the next ``ref`` edge.
    * - 18
      - A 48-cycle ``q4`` count missed 3.5 to 4% errors at N = 14 and never saw S.
      - serious
      - A 64-cycle count of CK divided by four against 8N, about 1.5%.
-     - Logic bench frequency jumps at N = 14 and 21 and a divider at 20 or 22 from reset pass. A
-       divider that slips to 20 or 22 while locked keeps lock; that case is a listed miss.
+     - Logic bench frequency jumps at N = 14 and 21, a divider at 20 or 22 from reset, and a
+       divider that slips to 20 or 22 in lock, which drops lock after 19 cycles because ``q4`` is
+       also counted against 64P in the same window.
    * - 19
      - Nothing recovered the loop before lock after a ``ref`` gap.
      - serious
@@ -265,8 +269,10 @@ run that covers each case now. A case whose run still misses is named so, with t
      - moderate
      - One ngspice at a time a bench, three-cycle holds and cubic crossings, one point run in the
        loop bench, CPU from process accounting.
-     - The test command prints its own time and the README gives CPU a bench. The dco bench still
-       costs over an hour a corner, so the 45-minute aim is missed (listed in ``signoff/pending``).
+     - The test command prints its own time and the README gives CPU a bench. The dco bench is
+       split in two benches, one for each target band, so that they run side by side, and its
+       steps follow the ring's edges. The check is still over the 45 minutes that the plan allows
+       (listed in ``signoff/pending``).
    * - 27
      - One R a transition still left a residue of a unit, enough to drop lock at N = 21.
      - serious

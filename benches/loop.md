@@ -19,7 +19,7 @@ We take these precautions in the whole deck:
 
 - Every deck holds the duty trim at its reset code (`trim_en` = 0). The search steps the dcc every three reference cycles in each acquisition stage, and within the closed run at tt it moved the ring's period by about 1.5 ps, more than the 3-unit step.
 - A period is taken over an even number of ring cycles, because the divide-by-2 loads the ring differently in its two states and successive cycles alternate by about 13 ps at tt and ss. A frame of 21 cycles therefore alternates by about 0.3 ps of period, which is 6.5 ps of phase.
-- Every deck carries 1 TΩ from each node to ground and is solved with KLU. Without the shunts the deck's operating point fails at tt, and a failed attempt cost 47 CPU seconds with KLU. At ff KLU finds no operating point even with the shunts (the default solver finds it in 25 s), so the first deck that fails sends every deck of that corner to the default solver.
+- Every deck carries 1 GΩ from each node to ground and is solved with KLU. Without the shunts the deck's operating point fails at tt, and a failed attempt cost 47 CPU seconds with KLU. With 1 TΩ the ff deck on the trimmed keepers failed its operating point with both solvers (`signoff sim` at ff, first open pair), and with 1 GΩ both found it in an `op` run of the same deck. The first deck whose operating point fails still sends every deck of that corner to the default solver.
 - The model's table is the bench's own fit with the fine-fine tier scaled to the deck's unit at the settled count, and the model starts from the closed run's own drift over its two frames without a decision.
 
 ## Lock at tt
