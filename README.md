@@ -42,18 +42,18 @@ Figures come from runs of `signoff sim signoff/pll.toml BENCH --corner C` on the
 | highest oscillator frequency | ≥ 551 MHz | 1020.1 | 715.3 | 1405.3 | same |
 | highest frequency, room for 20% extraction loss (project row) | ≥ 690 MHz | 1020.1 | 715.3 | 1405.3 | same |
 | smallest band overlap | ≥ 0 MHz | 7.03 | 3.94 | 10.45 | same |
-| bands for 525 and 350 MHz | | 13, 10 | 15, 13 | 11, see dco350 | dco and dco350 benches |
+| bands for 525 and 350 MHz | | 13, 10 | 15, 13 | 11, 6 | dco and dco350 benches |
 | fine and fine-fine reversals, 525 MHz band | 0 | 0, 0 | 0, 0 | 0, 0 | dco bench |
-| fine and fine-fine reversals, 350 MHz band (project rows) | 0 | not run | 0, 0 | not run | dco350 bench |
+| fine and fine-fine reversals, 350 MHz band (project rows) | 0 | 0, 0 | 0, 0 | 0, 0 | dco350 bench |
 | fine span, 525 MHz band | ≥ 1.3 coarse steps | 1.652 | 1.503 | 1.703 | dco bench, against the largest coarse step of all bands |
-| fine span, 350 MHz band (project row) | ≥ 1.3 coarse steps | not run | 1.513 | not run | dco350 bench, against the largest coarse step next to the band |
+| fine span, 350 MHz band (project row) | ≥ 1.3 coarse steps | 1.658 | 1.513 | 1.709 | dco350 bench, against the largest coarse step next to the band |
 | fine-fine span over the largest fine step, 525 MHz code | ≥ 1.5, and ≥ 2.5 (project row) | 2.803 | 3.064 | 3.775 | dco bench |
-| the same at the 350 MHz code (project row) | ≥ 2.5 | not run | 3.330 | not run | dco350 bench |
+| the same at the 350 MHz code (project row) | ≥ 2.5 | 2.844 | 3.330 | **1.884** | dco350 bench |
 | largest fine-fine step at 525 MHz | ≤ 1 ps | 0.535 | 0.671 | 0.533 | dco bench |
 | largest fine-fine step over their mean, 525 MHz code (project row) | ≤ 2 | 1.533 | 1.339 | 1.229 | same |
-| largest over smallest fine step (project rows) | ≤ 1.6 | 1.346, not run | 1.276, 1.328 | 1.341, not run | dco and dco350 benches, 525 and 350 MHz bands |
-| dco duty over the fine tier (project rows) | 44 to 56% | 46.85 to 47.17 | 45.08 to 47.04 | 46.35 to 46.60 (525 MHz band) | same, both bands |
-| largest duty change a fine code (project rows) | ≤ 0.07% | 0.042, not run | 0.034, 0.026 | 0.030, not run | same, 525 and 350 MHz bands |
+| largest over smallest fine step (project rows) | ≤ 1.6 | 1.346, 1.324 | 1.276, 1.328 | 1.341, 1.373 | dco and dco350 benches, 525 and 350 MHz bands |
+| dco duty over the fine tier (project rows) | 44 to 56% | 46.44 to 47.17 | 45.08 to 47.04 | 46.02 to 46.60 | same, both bands |
+| largest duty change a fine code (project rows) | ≤ 0.07% | 0.042, 0.028 | 0.034, 0.026 | 0.030, 0.020 | same, 525 and 350 MHz bands |
 | CK duty after trim, 10 samples, mean ± 3σ | 48.5 to 51.5% | 49.67 to 50.19 | 49.36 to 50.08 | 49.74 to 50.12 | schematic with mismatch, clock bench |
 | CK duty before trim, mean ± 3σ | 48.5 to 51.5% | 49.68 to 50.20 | 49.36 to 50.08 | 49.74 to 50.12 | same |
 | CK to DQS90 error after trim, mean ± 3σ | ±2° | -1.18 to 1.18 | **-2.06** to 1.37 | -1.42 to 1.40 | same |
@@ -99,7 +99,7 @@ Crossing runs of each block's shortest bench (slow and cold, fast and hot at low
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
 | dco | 2471 s | 1905 s | 2993 s | band tier, then the fine and fine-fine sweeps of the 525 MHz band |
-| dco350 | not run | 1602 s | not run | three neighbouring bands, then the sweeps of the 350 MHz band |
+| dco350 | 2488 s | 1602 s | 3530 s | three neighbouring bands, then the sweeps of the 350 MHz band |
 | loop | 2329 s | 1681 s | not measured | of which the closed transistor run about 1100 to 1400 s |
 | model | 1180 s | 847 s | not run whole | the phase-noise estimate (about 600 s) included |
 | clock, 10 samples | 2143 s | 1573 s | 2245 s | at most 279, 215 and 280 s a sample, 5 to 6 trials |
