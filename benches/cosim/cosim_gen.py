@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Writes the ngspice includes that put pll_ctrl, the behavioural loop or duty_trim into a deck through d_cosim."""
 import argparse
+import hashlib
+import tempfile
 import sys
 from pathlib import Path
 
@@ -84,6 +86,23 @@ def bit_source(param, width):
         value = f"floor({param}/{2**bit})-2*floor({param}/{2**(bit+1)})"
         lines.append(f"v{param}{bit} {param}{bit} 0 {{vdd*({value})}}")
     return lines
+
+
+def lowercase_path(folder):
+    """ngspice lowercases the netlist, the d_cosim file name included, so a folder whose path holds
+    capitals is reached through a lowercase link in the temporary folder."""
+    if str(folder) == str(folder).lower():
+        return folder
+    base = Path(tempfile.gettempdir())
+    if str(base) != str(base).lower():
+        raise SystemExit(f"cosim_gen: no lowercase path reaches {folder}")
+    link = base / ("abbey-strobe-cosim-" + hashlib.sha1(str(folder).encode()).hexdigest()[:12])
+    if link.is_symlink() or link.exists():
+        if link.resolve() != folder:
+            raise SystemExit(f"cosim_gen: {link} exists and does not lead to {folder}")
+    else:
+        link.symlink_to(folder, target_is_directory=True)
+    return link
 
 
 def bridges(inputs, outputs, vvp, fields=()):
@@ -182,11 +201,12 @@ def main():
 
     out = Path(args.dir).resolve()
     out.mkdir(parents=True, exist_ok=True)
+    vvp_dir = lowercase_path(out)
     register_fields = [(f"reg_{name}", width) for name, width, _ in REGISTERS]
-    (out / "ctrl.inc").write_text(bridges(CTRL_INPUTS, CTRL_OUTPUTS, str(out / "pll_ctrl.vvp"), register_fields))
-    (out / "settle.inc").write_text(bridges(SETTLE_INPUTS, SETTLE_OUTPUTS, str(out / "settle.vvp")))
+    (out / "ctrl.inc").write_text(bridges(CTRL_INPUTS, CTRL_OUTPUTS, str(vvp_dir / "pll_ctrl.vvp"), register_fields))
+    (out / "settle.inc").write_text(bridges(SETTLE_INPUTS, SETTLE_OUTPUTS, str(vvp_dir / "settle.vvp")))
     trim_fields = [(name, width) for name, width, _, _ in TRIM_FIELDS]
-    (out / "trim.inc").write_text(bridges(TRIM_INPUTS, TRIM_OUTPUTS, str(out / "trim.vvp"), trim_fields))
+    (out / "trim.inc").write_text(bridges(TRIM_INPUTS, TRIM_OUTPUTS, str(vvp_dir / "trim.vvp"), trim_fields))
 
 
 if __name__ == "__main__":
