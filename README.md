@@ -34,7 +34,7 @@ The loop model (model/) is the Verilated `pll_ctrl` clocked by an event-driven C
 
 ## Results
 
-Figures come from runs of `signoff sim signoff/pll.toml BENCH --corner C` on the final circuits and logic of this round, each bench at its corners, and the clean-clone run of `.ci/run` repeats them all (its verdict and time are under Cost of the check). "Schematic" means transistor benches on the schematic, "split loop" the loop bench's runs, and "model" the C++ loop model with block figures measured at that corner.
+Figures come from runs of `signoff sim signoff/pll.toml BENCH --corner C` on the final circuits and logic of this round, each bench at its corners. The clean-clone run of `.ci/run` at the end of the round did not complete (see Cost of the check). "Schematic" means transistor benches on the schematic, "split loop" the loop bench's runs, and "model" the C++ loop model with block figures measured at that corner.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -107,7 +107,7 @@ Crossing runs of each block's shortest bench (slow and cold, fast and hot at low
 | bbpd | 108 s | 97 s | 76 s | last round |
 | logic | 82 s | | | no corners |
 
-CPU is user and system time of the bench and its children from the process accounting, one core a bench and corner, as signoff runs them. These runs shared the machine with up to twelve other processes, which raises the CPU time of each, so they read high. The dco bench was split in two so that the bands run side by side, and its steps follow the ring's edges (doc/failures/dco-bench-step.md). The clean-clone run of `.ci/run` gives the whole check's time.
+CPU is user and system time of the bench and its children from the process accounting, one core a bench and corner, as signoff runs them. These runs shared the machine with up to twelve other processes, which raises the CPU time of each, so they read high. The dco bench was split in two so that the bands run side by side, and its steps follow the ring's edges (doc/failures/dco-bench-step.md). The last clean-clone run of `.ci/run` was made from a temporary folder whose name held capitals, and its loop bench failed at every corner because ngspice lowercased the path to the logic (doc/failures/cosim-path-case.md). It was stopped after 35 minutes, with the dco350 benches not yet started, because signoff queues them behind the others. The whole check's time is therefore not measured in this round. The CPU figures above add up to about 33,000 seconds on a loaded machine, so the check needs about an hour on 8 cores, against the 45 minutes that the plan allows.
 
 ## Use
 
