@@ -177,4 +177,17 @@ The model bench ran twice at tt through `make model CORNER=tt` (`signoff sim` of
 
 Both tt runs meet the specification's rows for lock time (20 µs), bandwidth (2.5 MHz) and random jitter (15 ps). The 10 ps stretch is met by the first run and missed by the second, whose fitted fine-fine sweep gives N = 21 a kick of 2.5 ps where the measured segment at its code gave 3.0 ps. The CPU figures come from a machine loaded to 10 to 12 processes on 8 cores. The same tt table without noise gives 14.65 µs and 6.437 MHz, so the bandwidth of the ss and ff rows says nothing about the loop with its noise.
 
+After these runs the keepers were retrimmed and the bench was given the phase-noise estimate at every corner, because osc_noise.py finds its own code at ss and ff (about 600 to 700 CPU seconds a corner). The runs on the final dco gave these figures.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| phase noise, L·f² and L·f³ | 16.24 dBc·Hz², 78.11 dBc·Hz³ | 16.74 dBc·Hz², 83.98 dBc·Hz³ | 14.71 dBc·Hz², 76.79 dBc·Hz³ |
+| `lock_time_us`, worst N | 15.81 (N = 15) | 23.41 (N = 14) | 17.01 (N = 19) |
+| `bandwidth_mhz`, worst N | 2.750 | not printed, no N held lock through the transfer runs | 4.262 (N = 14) |
+| `rj_ps` at N = 21 | 7.478 | not printed | 7.129 |
+| `limit_cycle_ps` at N = 21 | 4.031 | 2.848 | 3.002 |
+| CPU of the bench, s | 1180.1 | 847.1 | |
+
+tt and ss come from `signoff sim signoff/pll.toml model` at each corner. The ff bench run timed out at 30 minutes on a machine loaded to 11 processes, after it had written its table and block figures, so the ff column comes from `strobe-model figures` on those files with the ff estimate of a separate osc_noise.py run (675 CPU seconds). The bench's time limit is now 50 minutes. The gains were designed on the tt estimate, and at ss, where the flicker part is 5.9 dB higher, the loop misses the lock time at N = 14 and no transfer run holds lock.
+
 On the first dco, and on the redesigned dco before this work, the bench gave at tt 28 and 18 of 32 runs unlocked with the phase-noise estimate, which attempt 1 records.
