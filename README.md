@@ -57,13 +57,13 @@ Figures come from runs of `signoff sim signoff/pll.toml BENCH --corner C` on the
 | CK duty after trim, 10 samples, mean ± 3σ | 48.5 to 51.5% | 49.67 to 50.19 | 49.36 to 50.08 | 49.74 to 50.12 | schematic with mismatch, clock bench |
 | CK duty before trim, mean ± 3σ | 48.5 to 51.5% | 49.68 to 50.20 | 49.36 to 50.08 | 49.74 to 50.12 | same |
 | CK to DQS90 error after trim, mean ± 3σ | ±2° | -1.18 to 1.18 | **-2.06** to 1.37 | -1.42 to 1.40 | same |
-| locked, split form | 1 | 1 | 1 | not run to the end | split loop, N = 21 |
+| locked, split form | 1 | 1 | 1 | 1 | split loop, N = 21 |
 | settling run: lock at cycle, held to cycle 200 | | 113, yes | 96, yes (run before the logic merge) | 167, yes (before the shunt change) | same, settling run |
-| closed transistor run: sign changes, swing against bound | ≥ 2, within | 3, 136.6 of 156.3 ps | 3, 169.8 of 241.3 ps | not run | same, closed run |
+| closed transistor run: sign changes, swing against bound | ≥ 2, within | 3, 136.6 of 156.3 ps | 3, 169.8 of 241.3 ps | 2, 163.1 of 166.0 ps | same, closed run |
 | reference spur on CK | ≤ -35 dBc | -52.0 | -44.4 | not run | same |
 | largest sub-reference spur on CK | | -31.9 | -27.7 | not run | same |
 | supply power at 525 MHz, buffers included | ≤ 70 mW at tt | 4.23 | 3.88 |  | same |
-| model against transistors, step response | ≤ 20% | **45.8** | **80.1** | not run | split loop and model |
+| model against transistors, step response | ≤ 20% | **45.8** | **80.1** | **65.9** | split loop and model |
 | lock time from reset, worst N | ≤ 20 µs | 15.81 | **23.41** | 17.01 | model with each corner's phase-noise estimate |
 | jitter-transfer bandwidth, worst N | ≤ 2.5 MHz | **2.75** | **not measured**, no N held lock through the transfer runs | **4.26** | same |
 | random jitter of CK, 10 kHz to 12.5 MHz, N = 21 | ≤ 15 ps, stretch 10 ps | 7.48 | | | model, tt |
