@@ -270,12 +270,7 @@ def simulate(env, name, segments, step_ps, tier):
 def band_tier(env):
     """Both ends of every band in one run, fastest first. Every band takes the step of band 15,
     because a period bias that changed with the band would show up as a coarse step."""
-    segments = []
-    for band in reversed(range(BANDS)):
-        segments.append(held(band, 0, FFINE_LINES, guess_period_ps(env, band, 0)))
-        segments.append(held(band, FINE_LINES, 0, guess_period_ps(env, band, FINE_LINES)))
-    restart_gaps(env, segments)
-    return simulate(env, "band", segments, band_step_ps(env), "band")
+    return simulate(env, "band", band_ends(env, range(BANDS)), band_step_ps(env), "band")
 
 
 def band_probe(env, target_mhz):
@@ -286,12 +281,7 @@ def band_probe(env, target_mhz):
                                                     - target))
     for attempt in range(PROBE_ATTEMPTS):
         bands = range(max(centre - PROBE_BANDS // 2, 0), min(centre + PROBE_BANDS // 2, BANDS - 1) + 1)
-        segments = []
-        for band in reversed(bands):
-            segments.append(held(band, 0, FFINE_LINES, guess_period_ps(env, band, 0)))
-            segments.append(held(band, FINE_LINES, 0, guess_period_ps(env, band, FINE_LINES)))
-        restart_gaps(env, segments)
-        rows = simulate(env, f"probe{attempt}", segments, band_step_ps(env), "band")
+        rows = simulate(env, f"probe{attempt}", band_ends(env, bands), band_step_ps(env), "band")
         if any(fast <= target <= slow for fast, slow in (band_range(rows, band) for band in bands)):
             return rows
         slowest = max(row[4] for row in rows)
@@ -301,8 +291,18 @@ def band_probe(env, target_mhz):
     raise BenchError(f"no probed band holds {target_mhz} MHz")
 
 
+def band_ends(env, bands):
+    """Fast and slow end of each band, fastest band first."""
+    segments = []
+    for band in reversed(bands):
+        segments.append(held(band, 0, FFINE_LINES, guess_period_ps(env, band, 0)))
+        segments.append(held(band, FINE_LINES, 0, guess_period_ps(env, band, FINE_LINES)))
+    restart_gaps(env, segments)
+    return segments
+
+
 def band_step_ps(env):
-    return guess_period_ps(env, BANDS - 1, 0) / GUESS_MARGIN / FREQUENCY_STEPS
+    return edge_step_ps(env, FREQUENCY_STEPS)
 
 
 def band_range(rows, band):
