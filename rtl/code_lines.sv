@@ -9,6 +9,7 @@ module code_lines (
   input  logic        kicks,              // masks in use, the loop runs
   input  logic [2:0]  stage,
   input  logic [2:0]  kp,
+  input  logic [3:0]  track_kick,         // tracking kick, fine-fine units
   input  logic [1:0]  kp_acq,
   input  logic        ramp_on,
   input  logic        ramp_up,
@@ -29,11 +30,15 @@ module code_lines (
       ones[i] = i < count;
   endfunction
 
-  // Kicks fall by four a stage toward tracking, capped at 16 fine-fine units.
+  // Kicks fall by four a stage toward tracking, capped at 16 fine-fine units. Tracking takes the
+  // steered kick.
   function automatic logic [7:0] stage_kick(input logic [2:0] stage_now);
     logic [10:0] size;
     size = {8'd0, kp} << (4'd2 * (4'd4 - {1'b0, stage_now}));
-    stage_kick = (stage_now == 3'd0) ? 8'd0 : (size > 11'd16) ? 8'd16 : 8'(size);
+    if (stage_now == 3'd4)
+      stage_kick = {4'd0, track_kick};
+    else
+      stage_kick = (stage_now == 3'd0) ? 8'd0 : (size > 11'd16) ? 8'd16 : 8'(size);
   endfunction
 
   // MASKS

@@ -36,6 +36,7 @@ module pll_core (
   input  logic [6:0]  trim_half,
   input  logic [5:0]  track_low,
   input  logic [6:0]  track_high,
+  input  logic [5:0]  kick_target,
 
   output logic [15:0] band,
   output logic [62:0] fine,
@@ -142,6 +143,17 @@ module pll_core (
     .lock(lock_q), .lose, .recover, .step_back
   );
 
+  // KICK GAIN
+  logic [3:0] track_kick;
+  logic [2:0] track_len;
+
+  assign track_len = (m_len > p - 3'd1) ? p - 3'd1 : m_len;
+
+  kick_gain gain (
+    .ref_clk, .rstb(rstb_ref), .clear(r_clear), .active, .tracking(stage == 3'd4 && stage_next == 3'd4),
+    .changed, .run_next, .kp, .n, .kick_len(track_len), .ki_shift, .target(kick_target), .kick(track_kick)
+  );
+
   // DUTY TRIM
   // The search runs in acquisition only. dtrim is held in lock, because a search steps it to
   // both chop flips, which would move DQS90 by the comparator offset.
@@ -188,7 +200,7 @@ module pll_core (
   // CODE LINES
   code_lines lines (
     .ref_clk, .rstb(rstb_ref), .band_code, .fine_code(fine_next), .base(base_next),
-    .kicks(active), .stage(stage_next), .kp, .kp_acq,
+    .kicks(active), .stage(stage_next), .kp, .track_kick, .kp_acq,
     .ramp_on(ramp_next), .ramp_up(ramp_up_next), .ramp_size(ramp_size_next),
     .kick_up, .kick_down, .fraction_bit, .ramp_bit,
     .band, .fine, .ffine

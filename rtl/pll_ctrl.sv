@@ -31,7 +31,7 @@ module pll_ctrl (
   logic [4:0] n;
   logic [2:0] ovr_stage, kp, m_len, ki_shift, m_acq, ki_acq, settle_run, freq_tol;
   logic [3:0] ovr_band, open_cycles;
-  logic [5:0] r_carry, ovr_fine, ovr_frac, lock_window, lock_toggles, lol_run, track_low;
+  logic [5:0] r_carry, ovr_fine, ovr_frac, lock_window, lock_toggles, lol_run, track_low, kick_target;
   logic [6:0] ovr_ffine, trim_centre, trim_half, track_high;
   logic [1:0] kp_acq;
 
@@ -53,7 +53,7 @@ module pll_ctrl (
     .rerun, .n, .ovr_en, .ovr_track, .ovr_stage, .ovr_band, .ovr_fine, .ovr_ffine, .ovr_frac,
     .r_carry, .kp, .m_len, .ki_shift, .kp_acq, .m_acq, .ki_acq, .open_cycles, .settle_run,
     .freq_tol, .lock_window, .lock_toggles, .lol_run, .trim_en, .trim_centre, .trim_half,
-    .track_low, .track_high
+    .track_low, .track_high, .kick_target
   );
 
   pll_core core (
@@ -61,7 +61,7 @@ module pll_ctrl (
     .n, .ovr_en, .ovr_track, .ovr_band, .ovr_fine, .ovr_ffine, .ovr_frac, .r_carry, .kp, .m_len,
     .ki_shift, .kp_acq, .m_acq, .ki_acq, .open_cycles, .settle_run, .lock_window, .lock_toggles,
     .lol_run, .freq_tol, .ovr_stage, .trim_en, .trim_centre, .trim_half, .track_low, .track_high,
-    .band, .fine, .ffine, .dco_en, .p, .s, .cal, .restart, .lock, .cal_fail, .dtrim, .dchop,
+    .kick_target, .band, .fine, .ffine, .dco_en, .p, .s, .cal, .restart, .lock, .cal_fail, .dtrim, .dchop,
     .state_code, .stage, .band_code, .fine_code, .base, .trim_done, .trim_miss, .flip_chop0,
     .flip_chop1
   );

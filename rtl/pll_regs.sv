@@ -46,14 +46,15 @@ module pll_regs (
   output logic [6:0]  trim_centre,
   output logic [6:0]  trim_half,
   output logic [5:0]  track_low,
-  output logic [6:0]  track_high
+  output logic [6:0]  track_high,
+  output logic [5:0]  kick_target
 );
 
-  localparam int FIELD_BITS = 112;
+  localparam int FIELD_BITS = 118;
 
   // Field vector, low address first. The reset values are the ones in the register map.
   localparam logic [FIELD_BITS-1:0] RESET = {
-    7'd48, 6'd16, 7'd64, 7'd0, 1'b1, 6'd48, 6'd4, 6'd32, 3'd2, 3'd6, 4'd4, 3'd4, 3'd4, 2'd2, 3'd4,
+    6'd11, 7'd48, 6'd16, 7'd64, 7'd0, 1'b1, 6'd48, 6'd4, 6'd32, 3'd2, 3'd6, 4'd4, 3'd4, 3'd4, 2'd2, 3'd4,
     3'd2, 3'd1, 6'd17, 6'd0, 7'd32, 6'd32, 4'd8, 3'd0, 1'b0, 1'b0, 5'd21
   };
 
@@ -95,6 +96,7 @@ module pll_regs (
       7'h11: read_register = {1'b0, fields[98:92]};
       7'h12: read_register = {2'd0, fields[104:99]};
       7'h13: read_register = {1'b0, fields[111:105]};
+      7'h14: read_register = {2'd0, fields[117:112]};
       7'h20: read_register = status_s[7:0];
       7'h21: read_register = {1'b0, status_s[14:8]};
       7'h22: read_register = {4'd0, status_s[18:15]};
@@ -171,6 +173,7 @@ module pll_regs (
         7'h11: fields[98:92]   <= write_data[6:0];
         7'h12: fields[104:99]  <= write_data[5:0];
         7'h13: fields[111:105] <= write_data[6:0];
+        7'h14: fields[117:112] <= write_data[5:0];
         default: ;
       endcase
     end
@@ -197,7 +200,7 @@ module pll_regs (
       end
     end
 
-  assign {track_high, track_low, trim_half, trim_centre, trim_en, lol_run, lock_toggles, lock_window,
+  assign {kick_target, track_high, track_low, trim_half, trim_centre, trim_en, lol_run, lock_toggles, lock_window,
           freq_tol, settle_run, open_cycles, ki_acq, m_acq, kp_acq, ki_shift, m_len, kp, r_carry,
           ovr_frac, ovr_ffine, ovr_fine, ovr_band, ovr_stage, ovr_track, ovr_en, n} = held;
 

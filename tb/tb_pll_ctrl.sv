@@ -31,6 +31,7 @@ module tb_pll_ctrl;
   logic        trim_en = 1'b1;
   logic [6:0]  trim_centre = 7'd0, trim_half = 7'd64, track_high = 7'd48;
   logic [5:0]  track_low = 6'd16;
+  logic [5:0]  kick_target = 6'd11;
 
   wire  [15:0] band;
   wire  [62:0] fine;
@@ -47,7 +48,7 @@ module tb_pll_ctrl;
     .n, .ovr_en, .ovr_track, .ovr_band, .ovr_fine, .ovr_ffine, .ovr_frac, .r_carry,
     .kp, .m_len, .ki_shift, .kp_acq, .m_acq, .ki_acq, .open_cycles, .settle_run,
     .lock_window, .lock_toggles, .lol_run, .freq_tol, .ovr_stage, .trim_en, .trim_centre, .trim_half,
-    .track_low, .track_high,
+    .track_low, .track_high, .kick_target,
     .band, .fine, .ffine, .dco_en, .p, .s, .cal, .restart, .lock, .cal_fail, .dtrim, .dchop,
     .state_code(), .stage(), .band_code(), .fine_code(), .base(), .trim_done(), .trim_miss(),
     .flip_chop0(), .flip_chop1()

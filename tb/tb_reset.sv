@@ -61,9 +61,10 @@ module tb_reset;
     join
   endtask
 
-  // Register map at reset, address 0x00 to 0x13
-  logic [7:0] reset_map [20] = '{8'd21, 8'h00, 8'd8, 8'd32, 8'd32, 8'd0, 8'd17, 8'h11, 8'h14, 8'h24,
-                                 8'd4, 8'h16, 8'd32, 8'd4, 8'd48, 8'd1, 8'd0, 8'd64, 8'd16, 8'd48};
+  // Register map at reset, address 0x00 to 0x14
+  logic [7:0] reset_map [21] = '{8'd21, 8'h00, 8'd8, 8'd32, 8'd32, 8'd0, 8'd17, 8'h11, 8'h14, 8'h24,
+                                 8'd4, 8'h16, 8'd32, 8'd4, 8'd48, 8'd1, 8'd0, 8'd64, 8'd16, 8'd48,
+                                 8'd11};
 
   initial begin
     logic [7:0] read;

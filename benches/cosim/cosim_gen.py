@@ -35,6 +35,7 @@ REGISTERS = [
     ("trim_half", 7, 64),
     ("track_low", 6, 16),
     ("track_high", 7, 48),
+    ("kick_target", 6, 11),
 ]
 
 # Trim search window: name, width, lowest and highest value; the deck sets each as .param <name>

@@ -36,6 +36,7 @@ module ctrl_cosim #(
   input  logic [6:0]  trim_half,
   input  logic [5:0]  track_low,
   input  logic [6:0]  track_high,
+  input  logic [5:0]  kick_target,
 
   // The ngspice shim packs each port into 32 bits, so wide buses are split in 16.
   output logic [15:0] band,
@@ -73,7 +74,7 @@ module ctrl_cosim #(
     .n, .ovr_en, .ovr_track, .ovr_band, .ovr_fine, .ovr_ffine, .ovr_frac, .r_carry,
     .kp, .m_len, .ki_shift, .kp_acq, .m_acq, .ki_acq, .open_cycles, .settle_run,
     .lock_window, .lock_toggles, .lol_run, .freq_tol, .ovr_stage, .trim_en, .trim_centre, .trim_half,
-    .track_low, .track_high,
+    .track_low, .track_high, .kick_target,
     .band(band_w), .fine(fine_w), .ffine(ffine_w), .dco_en(dco_en_w), .p(p_w), .s(s_w),
     .cal(cal_w), .restart(restart_w), .lock(lock_w), .cal_fail(cal_fail_w), .dtrim(dtrim_w),
     .dchop(dchop_w), .state_code(), .stage(), .band_code(), .fine_code(), .base(), .trim_done(),

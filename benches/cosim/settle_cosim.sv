@@ -49,15 +49,15 @@ module settle_cosim (
   logic [2:0] ovr_stage;
   logic       trim_en;
   logic [6:0] trim_centre, trim_half, track_high;
-  logic [5:0] track_low;
+  logic [5:0] track_low, kick_target;
 
   initial begin
     int fd, got;
-    int value [26];
+    int value [27];
     fd = $fopen("regs.txt", "r");
     if (fd == 0)
       $fatal(1, "settle_cosim: cannot open regs.txt");
-    for (int i = 0; i < 26; i++) begin
+    for (int i = 0; i < 27; i++) begin
       got = $fscanf(fd, "%d", value[i]);
       if (got != 1)
         $fatal(1, "settle_cosim: regs.txt ends at field %0d", i);
@@ -69,8 +69,8 @@ module settle_cosim (
     {kp_acq, m_acq, ki_acq, open_cycles, settle_run, lock_window, lock_toggles, lol_run, freq_tol} =
       {2'(value[11]), 3'(value[12]), 3'(value[13]), 4'(value[14]), 3'(value[15]), 6'(value[16]),
        6'(value[17]), 6'(value[18]), 3'(value[19])};
-    {ovr_stage, trim_en, trim_centre, trim_half, track_low, track_high} =
-      {3'(value[20]), 1'(value[21]), 7'(value[22]), 7'(value[23]), 6'(value[24]), 7'(value[25])};
+    {ovr_stage, trim_en, trim_centre, trim_half, track_low, track_high, kick_target} =
+      {3'(value[20]), 1'(value[21]), 7'(value[22]), 7'(value[23]), 6'(value[24]), 7'(value[25]), 6'(value[26])};
   end
 
   logic ck_mon;

@@ -251,6 +251,7 @@ struct Transfer {
     bool held = true;  // lock held without the relaxed checks over the untoned run
     double bandwidth_mhz;
     double rms_error_ps;
+    double change_rate = 0;  // share of decisions that differ from the one before
     std::vector<std::pair<double, double>> points;  // MHz, |H|
 };
 
@@ -300,11 +301,16 @@ Transfer jitter_transfer(const Corner& corner, int n, unsigned seed)
     {
         auto loop = locked_for_transfer(corner, n, seed, false);
         std::vector<double> errors;
+        int changes = 0;
+        bool last = false;
         for (const auto& record : loop->run(untoned_cycles)) {
             errors.push_back(record.error_ps);
             transfer.held = transfer.held && record.codes.lock;
+            changes += errors.size() > 1 && record.early != last;
+            last = record.early;
         }
         transfer.rms_error_ps = rms_about_mean(errors);
+        transfer.change_rate = static_cast<double>(changes) / (errors.size() - 1);
         if (!transfer.held)
             return transfer;
     }
@@ -373,6 +379,24 @@ double ck_jitter(const Corner& corner, int n, unsigned seed, double* rms_error =
 
 // COMMANDS
 
+// --reg FIELD=VALUE,... for trials
+void read_register_overrides(const Options& options)
+{
+    if (!options.has("reg"))
+        return;
+    std::string text = options.text("reg");
+    std::size_t start = 0;
+    while (start < text.size()) {
+        std::size_t end = text.find(',', start);
+        std::string item = text.substr(start, end == std::string::npos ? std::string::npos : end - start);
+        auto equal = item.find('=');
+        if (equal == std::string::npos)
+            throw Error("--reg takes FIELD=VALUE[,FIELD=VALUE...]");
+        register_overrides[item.substr(0, equal)] = std::stoi(item.substr(equal + 1));
+        start = end == std::string::npos ? text.size() : end + 1;
+    }
+}
+
 int command_lock(const Options& options)
 {
     Corner corner = corner_from(options);
@@ -380,6 +404,8 @@ int command_lock(const Options& options)
     int n = options.integer("n");
     unsigned seed = options.integer("seed", 1);
     std::string trace = options.has("trace") ? options.text("trace") : "";
+    int after = options.integer("after", 0);
+    read_register_overrides(options);
     options.finish();
 
     auto loop = reset_start(corner, n, seed);
@@ -405,6 +431,23 @@ int command_lock(const Options& options)
     std::printf("lock_cycle = %d\n", result.lock_cycle);
     std::printf("lock_time_us = %.3f\n", result.lock_time_us);
     std::printf("held = %d\n", held >= hold_cycles ? 1 : 0);
+
+    // further cycles past lock, with the cycles at which lock fell
+    int falls = 0;
+    bool was_locked = true;
+    for (int k = 0; k < after; ++k) {
+        const CycleRecord& r = loop->cycle();
+        if (out)
+            out << r.cycle << ',' << r.ref_ps << ',' << r.error_ps << ',' << r.early << ',' << r.codes.band << ','
+                << r.codes.fine << ',' << r.codes.ffine << ',' << r.codes.lock << '\n';
+        if (was_locked && !r.codes.lock) {
+            ++falls;
+            std::printf("lock_fell_cycle = %d\n", r.cycle);
+        }
+        was_locked = r.codes.lock;
+    }
+    if (after > 0)
+        std::printf("lock_falls = %d\n", falls);
     return 0;
 }
 
@@ -419,19 +462,7 @@ int command_figures(const Options& options)
     seed_base = options.integer("seed-base", 0);
     kick_ps = options.number("kick-ps", kick_ps);
     integral_ps = options.number("integral-ps", integral_ps);
-    if (options.has("reg")) {
-        std::string text = options.text("reg");
-        std::size_t start = 0;
-        while (start < text.size()) {
-            std::size_t end = text.find(',', start);
-            std::string item = text.substr(start, end == std::string::npos ? std::string::npos : end - start);
-            auto equal = item.find('=');
-            if (equal == std::string::npos)
-                throw Error("--reg takes FIELD=VALUE[,FIELD=VALUE...]");
-            register_overrides[item.substr(0, equal)] = std::stoi(item.substr(equal + 1));
-            start = end == std::string::npos ? text.size() : end + 1;
-        }
-    }
+    read_register_overrides(options);
     options.finish();
     if (n_low < 14 || n_high > 21 || n_low > n_high || seeds < 1)
         throw Error("N must lie in 14 to 21 and seeds be at least 1");
@@ -486,12 +517,14 @@ int command_figures(const Options& options)
             }
             Transfer transfer = jitter_transfer(corner, n, seed);
             if (!transfer.held) {
-                std::printf("transfer_n%d: lock fell within %d cycles of the untoned run, left out\n", n, untoned_cycles);
+                std::printf("transfer_n%d: lock fell within %d cycles of the untoned run, left out (rms error %.3f ps, "
+                            "change rate %.3f)\n", n, untoned_cycles, transfer.rms_error_ps, transfer.change_rate);
                 ++skipped;
                 continue;
             }
             std::printf("bandwidth_n%d_mhz = %.3f\n", n, transfer.bandwidth_mhz);
             std::printf("pd_rms_error_n%d_ps = %.3f\n", n, transfer.rms_error_ps);
+            std::printf("pd_change_rate_n%d = %.3f\n", n, transfer.change_rate);
             std::printf("transfer_n%d:", n);
             for (const auto& [f, h] : transfer.points)
                 std::printf(" %g MHz %.3f", f, h);
@@ -670,7 +703,7 @@ int usage()
                  "  figures [--n-low 14] [--n-high 21] [--seeds 4] [--seed-base 0] [--jitter-n 21] [--bandwidth 1]\n"
                  "          [--reg FIELD=VALUE,...] [--kick-ps 3.0] [--integral-ps 0.416]\n"
                  "          [--pn-white DBC_HZ2 --pn-flicker DBC_HZ3]\n"
-                 "  lock --n N [--seed S] [--trace FILE]\n"
+                 "  lock --n N [--seed S] [--trace FILE] [--after CYCLES] [--reg FIELD=VALUE,...]\n"
                  "  step --n N --band B --fine F --ffine G --stage S --step-units U --ref-offset-ps P\n"
                  "       --cycles C --deck-period-ps T [--offset-pct X]\n"
                  "  nstep --n N --to M --out FILE.csv [--cycles C]\n");
