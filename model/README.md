@@ -51,7 +51,8 @@ A write of N does not stop a band search that is under way (doc/failures/logic-r
 The tt estimate of the ring (L·f² = 16.4 dBc·Hz², L·f³ = 79.7 dBc·Hz³) gives 0.55 ps of white period error at 525 MHz, a phase walk of 2.5 ps rms a reference cycle, and a flicker corner at 2.1 MHz. The loop bandwidth may not exceed 2.5 MHz, so the loop cannot hold the flicker wander below that corner. We therefore design the loop to live with about 10 ps rms of phase error at the bbpd, and the lock rules to accept it.
 
 - **Detector gain.** With noise the bbpd acts as a gain K = √(2/π)/σ, where σ is the rms phase error at its input. A decision moves the phase two reference edges later, because the kick runs in the next frame and the integral acts from the next edge. With a proportional loop gain g = K·θp a cycle, this latency puts the −3 dB point of the transfer near 2.5 MHz at g ≈ 0.3, and the peaking grows fast above that. The bandwidth tone has the amplitude σ, which lowers K by √1.5 during the measurement. The model's transfer runs about 20% above this linear estimate.
-- **Kick.** The kick θp must stay near 0.4σ. With σ of 9 to 11 ps this is about 3 ps, 4·kp·m_len·u, where u is the mean fine-fine unit of the band of N. At tt u is 0.24 ps in bands 10 and 11 and 0.32 to 0.34 ps in bands 12 and 13, so one setting cannot serve every N (doc/failures/loop-gain-band-unit.md). The gains are set for each N: kp·m_len is the whole number nearest 3 ps/(4u), with m_len = 2 when the product is even. At tt this gives the reset values (kp 1, m_len 2) for N = 18 to 21 and kp 3 with m_len 1 for N = 14 to 17. The next step up, a product of 3 in bands 12 and 13, gave 3.2 to 3.5 MHz at N = 18 and 19.
+- **Starting kick.** The kick θp must stay near 0.4σ. With σ of 9 to 11 ps this is about 3 ps, 4·kp·m_len·u, where u is the mean fine-fine unit of the band of N. At tt u is 0.24 ps in bands 10 and 11 and 0.32 to 0.34 ps in bands 12 and 13, so one setting cannot serve every N (doc/failures/loop-gain-band-unit.md). The gains are set for each N: kp·m_len is the whole number nearest 3 ps/(4u), with m_len = 2 when the product is even. At tt this gives the reset values (kp 1, m_len 2) for N = 18 to 21 and kp 3 with m_len 1 for N = 14 to 17. This kick holds through the searches and acquisition, and it is where the kick gain starts.
+- **Kick gain.** A fixed kick cannot serve every corner, because σ follows the ring's noise (the flicker part is 5.9 dB higher at ss than at tt) and the unit at the code differs from the band's mean by up to 2 times. With the fixed kick the transfer read 1.4 to 2.75 MHz over N at tt, 1.0 to 4.3 MHz at ff, and no N held lock at ss (doc/failures/loop-bandwidth-corner-noise.md). The logic now steers the tracking kick to hold the rate of decision changes at `kick_target` (11) in 64 decisions (rtl/README.md, Kick gain). The rate falls as the loop gain falls against the noise, and in the fixed-kick sweeps below one curve of transfer against rate served all three corners. A run of 12 doubles the kick, and the level stays at or above four times the integral's phase step.
 - **Integral.** A decision moves the phase by N·u·2^-ki_shift a reference cycle through the integral. At about 0.42 ps (ki_shift 4 at tt) the loop's natural frequency lies near 0.7 MHz with a damping of about 0.5, which shows as 1.2 to 1.4 of peaking at 0.5 to 1 MHz in the transfer. ki_shift also sets the gains of acquisition stages 1 to 3, and at 3 the ff loop at N = 17 did not lock (doc/failures/loop-ki-acquisition.md), so it stays at 4 or above.
 - **Runs of decisions.** The remaining phase error rests on components near 0.5 to 1 MHz, whose half periods are 12 to 25 reference cycles. In 50,000 locked cycles at every N and two seeds the longest run of equal decisions was 46 (N = 16), and no two runs in a row were both longer than 38 (a scratch command around `Loop`). Many 32-decision windows hold fewer than 6 changes.
 - **Lock rules.** One long run therefore no longer drops lock (doc/failures/loop-lock-rule-noise.md). Lock falls on two runs in a row longer than `lol_run` (48), on one run longer than twice `lol_run` or one that fills the 6-bit count, on a wrong frequency count and on a lost reference, and it rises on 4 changes in a 32-decision window. A phase that slips at a frequency error δ gives runs of about 1/(2δ), so the run checks catch slips under 1.04%. The frequency checks (CK against 8N and `q4` against 64P, 3 counts) catch the larger errors, such as the 3.75% jumps and the divider slipped to 20 or 22 in the logic bench, and the reference watch catches a stopped reference. Slips from 1.04% to 1.17% at N = 16 to 19 and to 1.56% at N = 14 and 15 are left to neither check.
@@ -72,6 +73,20 @@ Each row is one design of gains and lock rules at tt with the phase-noise estima
 | 5 | gains from the unit around the code (kick 3.0 ps), new lock rules, `lol_run` 40 | 18.45 | 1.981 | 9.947 | model bench, first run below; with `--seed-base` 10, 20 and 30 the lock times were 20.85, 28.89 and 22.49 µs |
 | 6 | 5 with the logic of the sequencer, kick and frequency work merged, gains from the band's mean unit, `lol_run` 48, the fine-fine sweep fitted | 15.61 | 1.899 | 11.447 | `strobe-model figures`; with `--seed-base` 10, 20 and 30 the lock times were 17.21, 17.41 and 15.41 µs and the bandwidths 1.776, 2.127 and 2.010 MHz; the model bench, second run below |
 
+The attempts below ran on the retrimmed dco, at each corner on the table, block figures and phase-noise estimate of the last model bench run (tt: L·f² = 16.2407 dBc·Hz², L·f³ = 78.1068 dBc·Hz³; ss: 16.7432 and 83.9761; ff: 14.71 and 76.79), with `strobe-model figures` at seed base 0 unless the row says otherwise. Each cell gives tt / ss / ff. "Falls" counts lock falls in 10,000 cycles past lock over N = 14 to 21 and 8 seeds (`strobe-model lock --after 10000`).
+
+| Attempt | Gains and lock rules | `lock_time_us` | `bandwidth_mhz` | `rj_ps` at tt | Run |
+|---|---|---|---|---|---|
+| 7 | 6 on the retrimmed dco | 15.81 / 23.41 / 17.01 | 2.750 / none held lock / 4.285 | 7.478 | the committed state, reproduced; falls 0 / 91 / 0 |
+| 8 | fixed kick kp 1 to 6 with m_len 1 at every N | 13.6 to 21.1 / 14.1 to 43.1 / 13.9 to 31.9 | 0.6 to 5.8 at each corner | | `--reg kp=K,m_len=1`; the transfer against the rate of decision changes in the untoned run fell on one curve at all three corners (1.2 to 1.55 MHz at 0.18 to 0.20, 2.0 to 2.9 MHz at 0.21 to 0.24, 3.4 to 3.9 MHz at 0.25 to 0.27), and lock fell in the untoned run below a rate of about 0.15 |
+| 9 | kick gain, target 13 of 64, no run boost, level floor a quarter unit | 15.81 / 18.93 / 17.01 | 2.631 / 2.713 / 2.734 | 8.926 | rate held at 0.20 to 0.21 at every corner and N; the tone lowers the rate, so the kick gain raises the loop gain under it and the transfer reads higher than a fixed kick of the same untoned rate |
+| 10 | 9 with targets 9 to 12 | 15.81 / 18.93 to 19.21 / 17.01 | 2.484 / 2.474 / 2.501 at 12; 2.244 / 2.279 / 2.360 at 11 | 10.008 at 12; 11.144 at 11 | `--reg kick_target=T`; at 11 one N at tt lost lock in its untoned run, and falls were 2 / 4 / 1 at 11 and 0 / 1 / 0 at 12 |
+| 11 | 10 at target 11 with the kick doubled on a run of 12 | 15.57 / 17.77 / 17.01 | 2.264 / 2.233 / 2.320 | 10.709 | no falls at targets 10 to 12; boosts at 8 and 16 and windows of 128 gave the same within 0.1 MHz; the filter bench's noiseless ramp case lost lock, because the level fell to its floor |
+| 12 | 11 with the level floor at kp/2 | 15.57 / 17.77 / 17.01 | 2.296 / 2.233 / 2.426 | 9.773 | the ramp case passes; at ff N = 14 sits on the floor, and a floor of 3kp/8 failed the ramp case again |
+| 13 | 11 with the level floor at four times the integral's phase step | 15.57 / 17.77 / 17.01 | 2.294 / 2.233 / 2.319 | 10.275 | the present design; no falls; with `--seed-base` 10, 20 and 30 the lock times were 17.85, 16.13, 16.01 / 18.09, 17.93, 16.57 / 17.33, 16.61, 17.01 µs, the bandwidths 2.210, 2.229, 2.228 / 2.203, 2.080, 2.181 / 2.373, 2.304, 2.339 MHz, and `rj_ps` at tt 10.322, 10.564, 10.191 |
+
+The kick gain trades jitter for bandwidth. Without the tone the loop now runs at a rate of 0.17, below the 0.24 at which the fixed kick ran N = 21 at tt, so `rj_ps` at tt rose from 7.48 to 10.3 ps while the transfer fell from 2.75 to 2.29 MHz. A stronger integral (`--integral-ps 0.8`) gave 10.39 ps at tt and did not help.
+
 In attempt 5 the slow cases sat on a nearly flat segment of the measured fine-fine sweep (0.53 ps over counts 16 to 24 in band 13), where the loop has almost no gain until the integral leaves it, and the same segments gave N = 20 a larger kick and bandwidth than N = 21. Its `rj_ps` of 9.947 ps came partly from the steeper segment at the code of N = 21 (0.37 ps a count). With the sweep fitted, five seeds at N = 21 gave 10.47 to 11.71 ps.
 
 ## Build and test
@@ -84,6 +99,7 @@ In attempt 5 the slow cases sat on a nearly flat segment of the measured fine-fi
 | prescaler | N edges a frame for N = 14 to 21 with S sub-cycles of 5, q4 at exactly a quarter of the clock with `cal`, the first `fb` edge N plus the latency after `restart`, a forced modulus |
 | bbpd | early for `fb` ahead of the offset and not behind it, in both signs of the lead and of the offset, a coin inside the aperture only, the sign of the phase error |
 | jitter | a tone in and out of the band, white samples, a ramp removed, the phase-noise integral worked by hand, the white period error against √(L·f²/f0³) and at half the period, the edge jitter of a free-running ring against the integral of its own phase-noise curve, the same for a source set up at a period 1.7 times longer, and an estimate made at twice the frequency moved down by 6.02 dB |
+| kick_gain | the Verilated kick_gain on made-up decision sequences: target 0 holds kp, runs of 8 raise the level by 3/32 a window and runs of 2 lower it by 21/32 (both signs), runs of 5 and 6 hold it, the floor at N = 14 for ki_shift 4 and 3 and kick_len 2, a run of 12 doubles the kick and a run of 11 does not (both signs), the level follows kp outside tracking and returns to it on a new sequence |
 | lock_detect | the Verilated lock_detect on made-up decision sequences, each in both signs: lock rises on a window of enough changes and a right count and not otherwise, isolated runs of 49 to 62 keep it and a run of 63 drops it, two runs in a row over `lol_run` drop it and runs of `lol_run` or a short run between long ones do not, a run of twice a smaller `lol_run` drops it, `lol_run` = 63 switches the run checks off, a wrong count or a lost reference drops it, recovery before lock at twice `lol_run` or 63 |
 | loop | the period of a held override code on CK, lock at N = 21 from reset, a slip of one oscillator period a cycle with the prescaler forced to N − 1, loss of lock on a stopped reference and its return, no lock with a fine-fine tier of the wrong sign, a small frequency step absorbed in lock, band 12 kept by the searches for 1905 ps |
 
@@ -116,8 +132,8 @@ The figures file holds `name = number` lines: `fb_delay_ps`, `q4_delay_ps`, `lat
 
 | Command | Prints |
 |---|---|
-| `figures [--n-low 14 --n-high 21 --seeds 4 --seed-base 0 --jitter-n 21 --bandwidth 1 --kick-ps 3.0 --integral-ps 0.416 --reg FIELD=VALUE,...]` | the start code, fine step, fine-fine unit, R and tracking gains at each N, lock time at each N and the worst, the transfer at each N and the worst bandwidth, `limit_cycle_ps`, and with noise `rj_ps` and the free-running ring's jitter in the same band; `--seed-base` moves every seed, `--kick-ps` and `--integral-ps` set the targets of the gain rule, and `--reg` writes other register values with the gains, for trials |
-| `lock --n N [--seed S --trace FILE]` | lock cycle and time of one run, and a CSV of every cycle |
+| `figures [--n-low 14 --n-high 21 --seeds 4 --seed-base 0 --jitter-n 21 --bandwidth 1 --kick-ps 3.0 --integral-ps 0.416 --reg FIELD=VALUE,...]` | the start code, fine step, fine-fine unit, R and tracking gains at each N, lock time at each N and the worst, the transfer at each N with the rms phase error and the share of decisions that change (`pd_change_rate`) in its untoned run, and the worst bandwidth, `limit_cycle_ps`, and with noise `rj_ps` and the free-running ring's jitter in the same band; `--seed-base` moves every seed, `--kick-ps` and `--integral-ps` set the targets of the gain rule, and `--reg` writes other register values with the gains, for trials |
+| `lock --n N [--seed S --trace FILE --after C --reg FIELD=VALUE,...]` | lock cycle and time of one run, and a CSV of every cycle; `--after` runs C more cycles and prints each cycle at which lock fell |
 | `step` (below) | the phase error at each reference cycle of the closed transistor run's start |
 | `nstep --n N --to M --out FILE.csv [--cycles 1000]` | the response to a change of N in lock, with the tracking gains of M written with it |
 

@@ -18,6 +18,7 @@ The main logic runs on `ref`. The kick and the dithers run on `q4`, the frequenc
 | fine_fll | fine_fll.sv | fine code from the free-running `q4` count |
 | q4_counter | q4_counter.sv | free-running `q4` count read in the `ref` domain through Gray code |
 | bb_filter | bb_filter.sv | integral, staged gains, carries into fine, R for each fine step |
+| kick_gain | kick_gain.sv | tracking kick steered to a set rate of decision changes |
 | kick_timer | kick_timer.sv | kick timed by the prescaler position, fraction and carry-ramp dithers (`q4` domain) |
 | code_lines | code_lines.sv | band, fine and fine-fine lines from registered masks gated by the `q4`-domain pulses |
 | lock_detect | lock_detect.sv | lock, loss of lock and recovery before lock |
@@ -80,7 +81,7 @@ Unused bits read 0. The reset values are those of the `ref`-domain fields after 
 | 0x04 | 6:0 | ovr_ffine | 32 | override fine-fine count (integral integer part) |
 | 0x05 | 5:0 | ovr_frac | 0 | integral fraction in 64ths, loaded when the start stage is not 0 |
 | 0x06 | 5:0 | r_carry | 17 | starting R, the fine step in fine-fine units, used as 4 to 48 |
-| 0x07 | 2:0 | kp | 1 | tracking kick, fine-fine units (set for each N, see below) |
+| 0x07 | 2:0 | kp | 1 | starting tracking kick, fine-fine units (set for each N, see below), and 4 kp as the stage-3 kick |
 | 0x07 | 5:3 | m_len | 2 | kick length from stage 2 on, `q4` cycles |
 | 0x08 | 2:0 | ki_shift | 4 | tracking integral gain, 2^-ki_shift units a decision, also scaling stages 1 to 3; 4 or above |
 | 0x08 | 4:3 | kp_acq | 2 | acquisition kick, fine codes |
@@ -97,6 +98,7 @@ Unused bits read 0. The reset values are those of the `ref`-domain fields after 
 | 0x11 | 6:0 | trim_half | 64 | trim search window half width |
 | 0x12 | 5:0 | track_low | 16 | lowest fine-fine base before a carry, when R fits the window |
 | 0x13 | 6:0 | track_high | 48 | highest fine-fine base before a carry, when R fits the window |
+| 0x14 | 5:0 | kick_target | 11 | decision changes in 64 tracking decisions that the kick gain holds; 0 holds the tracking kick at kp |
 | 0x20 | 0 | lock | | read only |
 | 0x20 | 1 | cal_fail | | read only |
 | 0x20 | 2, 3 | trim done, trim miss | | read only |
@@ -110,7 +112,7 @@ Unused bits read 0. The reset values are those of the `ref`-domain fields after 
 
 The kick lengths are clamped to P − 1 in the logic, so m_acq = 4 is safe at every N. An R wider than the window moves the carry edges out (see Carries), so r_carry can be set to the measured step of any corner up to 48 units.
 
-The tracking kick and integral are set for each N from the mean fine-fine unit u of its band, which the dco tables give. The kick kp·m_len·4u should be about 3 ps and the integral N·u·2^-ki_shift about 0.42 ps of phase a reference cycle, with m_len = 2 when the product kp·m_len is even and 1 when it is odd, and ki_shift not below 4. The reset values are those of N = 21 at tt. At tt the rule gives kp 3 and m_len 1 for N = 14 to 17 and the reset values for N = 18 to 21. model/README.md holds the analysis.
+The starting tracking kick and the integral are set for each N from the mean fine-fine unit u of its band, which the dco tables give. The kick kp·m_len·4u should be about 3 ps and the integral N·u·2^-ki_shift about 0.42 ps of phase a reference cycle, with m_len = 2 when the product kp·m_len is even and 1 when it is odd, and ki_shift not below 4. The reset values are those of N = 21 at tt. At tt the rule gives kp 3 and m_len 1 for N = 14 to 17 and the reset values for N = 18 to 21. The kick gain then moves the tracking kick away from kp to suit the ring's noise (see Kick gain). model/README.md holds the analysis.
 
 ## Start-up sequence
 
@@ -157,11 +159,22 @@ The gains fall in stages:
 | 1 | 16 fine-fine | m_acq | 1/2 |
 | 2 | 16 fine-fine | m_len | 1/4 |
 | 3 | 4 fine-fine | m_len | 1/8 |
-| 4, tracking | kp fine-fine | m_len | 1/16 |
+| 4, tracking | kick gain level, from kp | m_len | 1/16 |
 
 Acquisition steps to stage 1 after three runs in a row no longer than settle_run, and later stages after two. A step waits until the phase should cross zero, and it then loads the integral with the mean of the last peak and trough. Before lock, a run that passes lol_run steps the gains back one stage with the codes kept, and a run longer than twice lol_run in any stage returns the loop to stage 0, so a disturbance during acquisition cannot strand it.
 
 The step back is needed on a graded fine-fine tier. The up kick and the down kick of stages 1 and 2 use different lines, so the limit cycle of a stage centres its integral a few units away from where the next stage needs it (3.4 units between stages 2 and 4 on the ff table of the model bench at N = 21). The tracking gain pulls such an offset in so slowly that the run used to reach recovery and the whole acquisition was repeated (doc/failures/logic-stage-offset.md).
+
+### Kick gain
+
+With the ring's noise the bbpd acts as a gain of about √(2/π)/σ, where σ is the rms phase error at its input, so a fixed kick gives a loop bandwidth that follows the noise of the corner. kick_gain holds the loop gain instead. It counts the decision changes in windows of 64 tracking decisions and moves a level, in 1/32 of a fine-fine unit, by the target less the count at the end of each window. Few changes mean long runs and a loop gain that is low against the noise, so the level rises. The level starts at kp at every start of the sequence and follows kp until its first window ends. It is kept through a loss of lock.
+
+- The level goes onto the tracking kick by a first-order sigma-delta, one step a decision, so the mean kick follows it between whole units (0 to 15 units).
+- A run of 12 equal decisions doubles the kick until the decision flips. Such a run means the phase is slewing after a burst of flicker wander, which at the target's loop gain otherwise dropped lock a few times in 640,000 cycles at ss.
+- The level does not step down below the point where the kick's phase step, 4·level·m_len·u, is four times the integral's, N·u·2^-ki_shift. A ring far quieter than the kick keeps the decisions changing at any kick. Below about three times the integral a drifting period then grows the limit cycle into runs that drop lock (the filter bench's ramp case).
+- kick_target = 0 holds the tracking kick at kp, as in the logic before the kick gain.
+
+The target of 11 changes in 64 sets the jitter transfer near 2.2 MHz at every corner and N in the model, against 2.0 to 2.75 MHz at tt and up to 4.3 MHz at ff with the fixed kick (model/README.md).
 
 ### Kick timing
 
