@@ -3,7 +3,8 @@
 module kick_gain #(
   parameter int FRAC       = 5,                  // level bits below one fine-fine unit
   parameter int WINDOW_LOG = 6,                  // decisions in a counting window
-  parameter int BOOST_RUN  = 12                  // run of equal decisions that doubles the kick
+  parameter int BOOST_RUN  = 12,                 // run of equal decisions that doubles the kick
+  parameter int FLOOR      = 4                   // least ratio of the kick's phase step to the integral's
 ) (
   input  logic       ref_clk,
   input  logic       rstb,
@@ -18,7 +19,7 @@ module kick_gain #(
   input  logic [2:0] ki_shift,
   input  logic [5:0] target,                     // changes a window, 0 holds the kick at kp
 
-  output logic [3:0] kick                        // fine-fine units of the tracking kick
+  output logic [3:0] kick                        // fine-fine units of this decision's tracking kick
 );
 
   localparam int LEVEL_W = 4 + FRAC;
@@ -43,21 +44,24 @@ module kick_gain #(
   assign changes_n  = changes + {{WINDOW_LOG{1'b0}}, changed};
 
   // FLOOR
-  // A step down is taken only while the kick's phase step (4 level kick_len u) stays at least four
-  // times the integral's (N u 2^-ki_shift). A ring far quieter than the kick keeps the decisions
-  // changing at any kick, and below about three times the integral a drifting period grows the
-  // limit cycle into runs that drop lock.
+  // A step down is taken only while the level stays at one unit or more and the kick's phase step
+  // (4 level kick_len u) stays at least FLOOR times the integral's (N u 2^-ki_shift). A ring far
+  // quieter than the kick keeps the decisions changing at any kick, and the level then sits on
+  // the floor. Below about three times the integral a drifting period grows the limit cycle into
+  // runs that drop lock, and a kick dithered under one unit let the carry-ramp dither step the
+  // period against the decisions.
   function automatic logic above_floor(input logic [LEVEL_W-1:0] value);
-    logic [LEVEL_W+9:0] product;
-    product     = ((LEVEL_W+10)'(value) * (LEVEL_W+10)'(kick_len)) << ki_shift;
-    above_floor = product >= (LEVEL_W+10)'({n, FRAC'(0)});
+    logic [LEVEL_W+12:0] product;
+    product     = ((LEVEL_W+13)'(value) * (LEVEL_W+13)'(kick_len)) << (4'(ki_shift) + 4'd2);
+    above_floor = product >= (LEVEL_W+13)'(FLOOR) * (LEVEL_W+13)'({n, FRAC'(0)});
   endfunction
 
   always_comb begin
     stepped = $signed({2'b00, level}) + $signed((LEVEL_W+2)'(target)) - $signed((LEVEL_W+2)'(changes_n));
     if (stepped > $signed({2'b00, LEVEL_MAX}))
       level_n = LEVEL_MAX;
-    else if (stepped >= $signed({2'b00, level}) || (stepped > 0 && above_floor(LEVEL_W'(stepped))))
+    else if (stepped >= $signed({2'b00, level}) ||
+             (stepped >= $signed((LEVEL_W+2)'(1 << FRAC)) && above_floor(LEVEL_W'(stepped))))
       level_n = LEVEL_W'(stepped);
     else
       level_n = level;
@@ -103,16 +107,20 @@ module kick_gain #(
 
   // DITHER
   // The fraction of the level goes onto the kick by a first-order sigma-delta, one step a
-  // decision, so the mean kick follows the level between whole units.
+  // decision, so the mean kick follows the level between whole units. The kick is combinational,
+  // so the code lines registered at this edge take the kick of this decision and its run.
+  logic [3:0]      kick_n;
+  logic [FRAC-1:0] dither_n;
+
+  assign {kick_n, dither_n} = kick_level + {4'd0, dither};
+  assign kick = (target == 6'd0) ? {1'b0, kp} : kick_n;
+
   always_ff @(posedge ref_clk or negedge rstb)
-    if (!rstb) begin
+    if (!rstb)
       dither <= '0;
-      kick   <= 4'd1;
-    end else if (target == 6'd0) begin
+    else if (target == 6'd0)
       dither <= '0;
-      kick   <= {1'b0, kp};
-    end else if (active) begin
-      {kick, dither} <= kick_level + {4'd0, dither};
-    end
+    else if (active)
+      dither <= dither_n;
 
 endmodule

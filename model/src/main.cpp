@@ -178,13 +178,15 @@ Registers search_registers(const Corner& corner, int n, bool overrides = true)
     return r;
 }
 
-// Tracking gains for N, from the band's own fine-fine unit u: a kick of about kick_ps (kp units
-// for m_len q4 cycles, 4 kp m_len u) and an integral step that moves the phase by about
-// integral_ps a reference cycle (N u 2^-ki_shift). An even kick product keeps m_len at 2, which
-// the acquisition stages share. ki_shift stays at 4 or above, because it also sets the integral
-// gains of acquisition stages 1 to 3, and at 3 the ff loop at N = 17 did not lock. The band's
-// mean unit is used, not the unit at the code, because carries move the base across segments of
-// the measured sweep that differ by up to 2 times.
+// Tracking gains for N, from the band's own fine-fine unit u: a starting kick of about kick_ps
+// (kp units for one q4 cycle, 4 kp u), which the logic's kick gain then moves to suit the ring's
+// noise, and an integral step that moves the phase by about integral_ps a reference cycle
+// (N u 2^-ki_shift). m_len stays at 1, because the kick gain does not step the level below one
+// unit, and at m_len 2 that floor lay above the kick that the noise asked for at N = 20 and 21.
+// ki_shift stays at 4 or above, because it also sets the integral gains of acquisition stages 1
+// to 3, and at 3 the ff loop at N = 17 did not lock. The band's mean unit is used, not the unit
+// at the code, because carries move the base across segments of the measured sweep that differ
+// by up to 2 times.
 double kick_ps = 3.0;
 double integral_ps = 0.416;
 
@@ -196,8 +198,8 @@ Registers tracking_registers(const Corner& corner, int n)
     if (!(unit > 0))
         throw Error("gains: the fine-fine tier does not speed the ring up at N = " + std::to_string(n));
     int product = std::clamp(static_cast<int>(std::lround(kick_ps / (4 * unit))), 1, 7);
-    r.set("m_len", product % 2 == 0 ? 2 : 1);
-    r.set("kp", product % 2 == 0 ? product / 2 : product);
+    r.set("m_len", 1);
+    r.set("kp", product);
     r.set("ki_shift", std::clamp(static_cast<int>(std::lround(std::log2(unit * n / integral_ps))), 4, 7));
     for (const auto& [field, value] : register_overrides)
         r.set(field, value);

@@ -122,27 +122,35 @@ int main()
         CHECK(level > 3 - 12 * lsb && level <= 3 + lsb);
     }
 
-    // The floor: at N = 14, kick_len 1 and ki_shift 4 the level stops within one step above
-    // 14/16 of a unit. At ki_shift 3 the floor doubles.
-    for (int shift : {4, 3}) {
-        Gain gain(4, 11);
+    // The floor: at N = 14, kick_len 1 and ki_shift 3 the level stops within one step above
+    // 14/8 of a unit, and at ki_shift 2 above 14/4.
+    for (int shift : {3, 2}) {
+        Gain gain(5, 11);
         gain.top().n = 14;
         gain.top().ki_shift = shift;
         gain.runs(true, 2, 64 * 20);
         double floor = 14.0 / (1 << shift);
         double level = gain.level();
-        CHECK(level >= floor - lsb && level < floor + 21 * lsb + lsb);
+        CHECK(level >= floor - lsb && level < floor + 22 * lsb);
     }
 
-    // A longer kick lowers the floor: kick_len 2 halves it.
+    // A longer kick lowers that floor: kick_len 2 halves it.
     {
-        Gain gain(4, 11);
+        Gain gain(5, 11);
         gain.top().n = 14;
-        gain.top().ki_shift = 3;
+        gain.top().ki_shift = 2;
         gain.top().kick_len = 2;
         gain.runs(false, 2, 64 * 20);
         double level = gain.level();
-        CHECK(level >= 14.0 / 16 - lsb && level < 14.0 / 16 + 22 * lsb);
+        CHECK(level >= 14.0 / 8 - lsb && level < 14.0 / 8 + 22 * lsb);
+    }
+
+    // Where the integral allows less, the level stops at one unit, in both signs.
+    for (bool sign : {true, false}) {
+        Gain gain(4, 11);
+        gain.runs(sign, 2, 64 * 20);
+        double level = gain.level();
+        CHECK(level >= 1 - lsb && level < 1 + 22 * lsb);
     }
 
     // A run of 12 doubles the kick until the decision flips, and a run of 11 does not, in both
