@@ -51,8 +51,8 @@ A write of N does not stop a band search that is under way (doc/failures/logic-r
 The tt estimate of the ring (L·f² = 16.4 dBc·Hz², L·f³ = 79.7 dBc·Hz³) gives 0.55 ps of white period error at 525 MHz, a phase walk of 2.5 ps rms a reference cycle, and a flicker corner at 2.1 MHz. The loop bandwidth may not exceed 2.5 MHz, so the loop cannot hold the flicker wander below that corner. We therefore design the loop to live with about 10 ps rms of phase error at the bbpd, and the lock rules to accept it.
 
 - **Detector gain.** With noise the bbpd acts as a gain K = √(2/π)/σ, where σ is the rms phase error at its input. A decision moves the phase two reference edges later, because the kick runs in the next frame and the integral acts from the next edge. With a proportional loop gain g = K·θp a cycle, this latency puts the −3 dB point of the transfer near 2.5 MHz at g ≈ 0.3, and the peaking grows fast above that. The bandwidth tone has the amplitude σ, which lowers K by √1.5 during the measurement. The model's transfer runs about 20% above this linear estimate.
-- **Starting kick.** The kick θp must stay near 0.4σ. With σ of 9 to 11 ps this is about 3 ps, 4·kp·m_len·u, where u is the mean fine-fine unit of the band of N. At tt u is 0.24 ps in bands 10 and 11 and 0.32 to 0.34 ps in bands 12 and 13, so one setting cannot serve every N (doc/failures/loop-gain-band-unit.md). The gains are set for each N: kp·m_len is the whole number nearest 3 ps/(4u), with m_len = 2 when the product is even. At tt this gives the reset values (kp 1, m_len 2) for N = 18 to 21 and kp 3 with m_len 1 for N = 14 to 17. This kick holds through the searches and acquisition, and it is where the kick gain starts.
-- **Kick gain.** A fixed kick cannot serve every corner, because σ follows the ring's noise (the flicker part is 5.9 dB higher at ss than at tt) and the unit at the code differs from the band's mean by up to 2 times. With the fixed kick the transfer read 1.4 to 2.75 MHz over N at tt, 1.0 to 4.3 MHz at ff, and no N held lock at ss (doc/failures/loop-bandwidth-corner-noise.md). The logic now steers the tracking kick to hold the rate of decision changes at `kick_target` (11) in 64 decisions (rtl/README.md, Kick gain). The rate falls as the loop gain falls against the noise, and in the fixed-kick sweeps below one curve of transfer against rate served all three corners. A run of 12 doubles the kick, and the level stays at or above four times the integral's phase step.
+- **Starting kick.** The kick θp must stay near 0.4σ. With σ of 9 to 11 ps this is about 3 ps, 4·kp·m_len·u, where u is the mean fine-fine unit of the band of N. At tt u is 0.24 ps in bands 10 and 11 and 0.32 to 0.34 ps in bands 12 and 13, so one setting cannot serve every N (doc/failures/loop-gain-band-unit.md). The gains are set for each N: kp is the whole number nearest 3 ps/(4u), with m_len = 1. At tt this gives kp 3 for N = 14 to 19 and kp 2 for N = 20 and 21. This kick holds through acquisition, and it is where the kick gain starts.
+- **Kick gain.** A fixed kick cannot serve every corner, because σ follows the ring's noise (the flicker part is 5.9 dB higher at ss than at tt) and the unit at the code differs from the band's mean by up to 2 times. With the fixed kick the transfer read 1.4 to 2.75 MHz over N at tt, 1.0 to 4.3 MHz at ff, and no N held lock at ss (doc/failures/loop-bandwidth-corner-noise.md). The logic now steers the tracking kick to hold the rate of decision changes at `kick_target` (11) in 64 decisions (rtl/README.md, Kick gain). The rate falls as the loop gain falls against the noise, and in the fixed-kick sweeps below one curve of transfer against rate served all three corners. A run of 12 doubles the kick, and the level stays at or above one unit and four times the integral's phase step. Because of that floor m_len is 1: at m_len 2 one unit lay above the kick that the noise asked for at N = 20 and 21 at tt.
 - **Integral.** A decision moves the phase by N·u·2^-ki_shift a reference cycle through the integral. At about 0.42 ps (ki_shift 4 at tt) the loop's natural frequency lies near 0.7 MHz with a damping of about 0.5, which shows as 1.2 to 1.4 of peaking at 0.5 to 1 MHz in the transfer. ki_shift also sets the gains of acquisition stages 1 to 3, and at 3 the ff loop at N = 17 did not lock (doc/failures/loop-ki-acquisition.md), so it stays at 4 or above.
 - **Runs of decisions.** The remaining phase error rests on components near 0.5 to 1 MHz, whose half periods are 12 to 25 reference cycles. In 50,000 locked cycles at every N and two seeds the longest run of equal decisions was 46 (N = 16), and no two runs in a row were both longer than 38 (a scratch command around `Loop`). Many 32-decision windows hold fewer than 6 changes.
 - **Lock rules.** One long run therefore no longer drops lock (doc/failures/loop-lock-rule-noise.md). Lock falls on two runs in a row longer than `lol_run` (48), on one run longer than twice `lol_run` or one that fills the 6-bit count, on a wrong frequency count and on a lost reference, and it rises on 4 changes in a 32-decision window. A phase that slips at a frequency error δ gives runs of about 1/(2δ), so the run checks catch slips under 1.04%. The frequency checks (CK against 8N and `q4` against 64P, 3 counts) catch the larger errors, such as the 3.75% jumps and the divider slipped to 20 or 22 in the logic bench, and the reference watch catches a stopped reference. Slips from 1.04% to 1.17% at N = 16 to 19 and to 1.56% at N = 14 and 15 are left to neither check.
@@ -83,9 +83,10 @@ The attempts below ran on the retrimmed dco, at each corner on the table, block 
 | 10 | 9 with targets 9 to 12 | 15.81 / 18.93 to 19.21 / 17.01 | 2.484 / 2.474 / 2.501 at 12; 2.244 / 2.279 / 2.360 at 11 | 10.008 at 12; 11.144 at 11 | `--reg kick_target=T`; at 11 one N at tt lost lock in its untoned run, and falls were 2 / 4 / 1 at 11 and 0 / 1 / 0 at 12 |
 | 11 | 10 at target 11 with the kick doubled on a run of 12 | 15.57 / 17.77 / 17.01 | 2.264 / 2.233 / 2.320 | 10.709 | no falls at targets 10 to 12; boosts at 8 and 16 and windows of 128 gave the same within 0.1 MHz; the filter bench's noiseless ramp case lost lock, because the level fell to its floor |
 | 12 | 11 with the level floor at kp/2 | 15.57 / 17.77 / 17.01 | 2.296 / 2.233 / 2.426 | 9.773 | the ramp case passes; at ff N = 14 sits on the floor, and a floor of 3kp/8 failed the ramp case again |
-| 13 | 11 with the level floor at four times the integral's phase step | 15.57 / 17.77 / 17.01 | 2.294 / 2.233 / 2.319 | 10.275 | the present design; no falls; with `--seed-base` 10, 20 and 30 the lock times were 17.85, 16.13, 16.01 / 18.09, 17.93, 16.57 / 17.33, 16.61, 17.01 µs, the bandwidths 2.210, 2.229, 2.228 / 2.203, 2.080, 2.181 / 2.373, 2.304, 2.339 MHz, and `rj_ps` at tt 10.322, 10.564, 10.191 |
+| 13 | 11 with the level floor at four times the integral's phase step | 15.57 / 17.77 / 17.01 | 2.294 / 2.233 / 2.319 | 10.275 | no falls; with `--seed-base` 10, 20 and 30 the lock times were 17.85, 16.13, 16.01 / 18.09, 17.93, 16.57 / 17.33, 16.61, 17.01 µs and the bandwidths 2.210, 2.229, 2.228 / 2.203, 2.080, 2.181 / 2.373, 2.304, 2.339 MHz; the logic bench's drift cases gave 3 misses of 1.50 to 1.54 ps wrong-sign period steps against 1.5 ps, because the noiseless level of 0.66 units dithered the kick to 0 in a third of the frames, and a floor of six times gave 1 miss |
+| 14 | 13 with the kick taken in the decision's own cycle, a level floor of one unit as well, and m_len 1 in the gain rule | 15.21 / 17.77 / 17.29 | 2.187 / 2.097 / 2.333 | 9.376 | the present design; no falls; the logic bench passes; with `--seed-base` 10, 20 and 30 the lock times were 16.17, 15.13, 16.01 / 18.49, 18.33, 15.81 / 17.25, 17.13, 17.13 µs, the bandwidths 2.221, 2.218, 2.227 / 2.161, 2.087, 2.066 / 2.371, 2.352, 2.357 MHz, and `rj_ps` at tt 9.194, 9.548, 9.308 |
 
-The kick gain trades jitter for bandwidth. Without the tone the loop now runs at a rate of 0.17, below the 0.24 at which the fixed kick ran N = 21 at tt, so `rj_ps` at tt rose from 7.48 to 10.3 ps while the transfer fell from 2.75 to 2.29 MHz. A stronger integral (`--integral-ps 0.8`) gave 10.39 ps at tt and did not help.
+The kick gain trades jitter for bandwidth. Without the tone the loop now runs at a rate of about 0.17, below the 0.24 at which the fixed kick ran N = 21 at tt, so `rj_ps` at tt rose from 7.48 to 9.4 ps while the transfer fell from 2.75 to 2.19 MHz. On attempt 13 a stronger integral (`--integral-ps 0.8`) gave 10.39 ps at tt against 10.28 and did not help.
 
 In attempt 5 the slow cases sat on a nearly flat segment of the measured fine-fine sweep (0.53 ps over counts 16 to 24 in band 13), where the loop has almost no gain until the integral leaves it, and the same segments gave N = 20 a larger kick and bandwidth than N = 21. Its `rj_ps` of 9.947 ps came partly from the steeper segment at the code of N = 21 (0.37 ps a count). With the sweep fitted, five seeds at N = 21 gave 10.47 to 11.71 ps.
 
@@ -205,5 +206,19 @@ After these runs the keepers were retrimmed and the bench was given the phase-no
 | CPU of the bench, s | 1180.1 | 847.1 | |
 
 tt and ss come from `signoff sim signoff/pll.toml model` at each corner. The ff bench run timed out at 30 minutes on a machine loaded to 11 processes, after it had written its table and block figures, so the ff column comes from `strobe-model figures` on those files with the ff estimate of a separate osc_noise.py run (675 CPU seconds). The bench's time limit is now 50 minutes. The gains were designed on the tt estimate, and at ss, where the flicker part is 5.9 dB higher, the loop misses the lock time at N = 14 and no transfer run holds lock.
+
+With the kick gain (attempt 14) the same tables, block figures and estimates gave these figures through `strobe-model figures` at seed base 0.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `lock_time_us`, worst N | 15.21 (N = 14) | 17.77 (N = 21) | 17.29 (N = 19) |
+| unlocked runs of 32 | 0 | 0 | 0 |
+| `bandwidth_mhz`, worst N | 2.187 (N = 20) | 2.097 (N = 15) | 2.333 (N = 14) |
+| `bandwidth_unlocked_n` | 0 | 0 | 0 |
+| rms phase error at the bbpd, ps | 9.3 to 10.4 | 14.3 to 16.0 | 7.1 to 8.6 |
+| share of decisions that change, untoned | 0.173 to 0.178 | 0.163 to 0.171 | 0.173 to 0.189 |
+| `rj_ps` at N = 21 | 9.376 | 14.615 | 8.416 |
+| `limit_cycle_ps` at N = 21, noiseless | 2.397 | 2.841 | 2.739 |
+| CPU of `strobe-model figures`, s | 12.7 | 12.2 | 12.6 |
 
 On the first dco, and on the redesigned dco before this work, the bench gave at tt 28 and 18 of 32 runs unlocked with the phase-noise estimate, which attempt 1 records.

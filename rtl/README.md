@@ -112,7 +112,7 @@ Unused bits read 0. The reset values are those of the `ref`-domain fields after 
 
 The kick lengths are clamped to P − 1 in the logic, so m_acq = 4 is safe at every N. An R wider than the window moves the carry edges out (see Carries), so r_carry can be set to the measured step of any corner up to 48 units.
 
-The starting tracking kick and the integral are set for each N from the mean fine-fine unit u of its band, which the dco tables give. The kick kp·m_len·4u should be about 3 ps and the integral N·u·2^-ki_shift about 0.42 ps of phase a reference cycle, with m_len = 2 when the product kp·m_len is even and 1 when it is odd, and ki_shift not below 4. The reset values are those of N = 21 at tt. At tt the rule gives kp 3 and m_len 1 for N = 14 to 17 and the reset values for N = 18 to 21. The kick gain then moves the tracking kick away from kp to suit the ring's noise (see Kick gain). model/README.md holds the analysis.
+The starting tracking kick and the integral are set for each N from the mean fine-fine unit u of its band, which the dco tables give. The kick kp·4u should be about 3 ps with m_len = 1, and the integral N·u·2^-ki_shift about 0.42 ps of phase a reference cycle, with ki_shift not below 4. At tt the rule gives kp 3 for N = 14 to 19 and kp 2 for N = 20 and 21, with ki_shift 4, and 5 at N = 20 and 21. The kick gain then moves the tracking kick away from kp to suit the ring's noise (see Kick gain). model/README.md holds the analysis.
 
 ## Start-up sequence
 
@@ -169,12 +169,12 @@ The step back is needed on a graded fine-fine tier. The up kick and the down kic
 
 With the ring's noise the bbpd acts as a gain of about √(2/π)/σ, where σ is the rms phase error at its input, so a fixed kick gives a loop bandwidth that follows the noise of the corner. kick_gain holds the loop gain instead. It counts the decision changes in windows of 64 tracking decisions and moves a level, in 1/32 of a fine-fine unit, by the target less the count at the end of each window. Few changes mean long runs and a loop gain that is low against the noise, so the level rises. The level starts at kp at every start of the sequence and follows kp until its first window ends. It is kept through a loss of lock.
 
-- The level goes onto the tracking kick by a first-order sigma-delta, one step a decision, so the mean kick follows it between whole units (0 to 15 units).
+- The level goes onto the tracking kick by a first-order sigma-delta, one step a decision, so the mean kick follows it between whole units (1 to 15 units). The kick of a decision reaches the code lines registered at the same edge.
 - A run of 12 equal decisions doubles the kick until the decision flips. Such a run means the phase is slewing after a burst of flicker wander, which at the target's loop gain otherwise dropped lock a few times in 640,000 cycles at ss.
-- The level does not step down below the point where the kick's phase step, 4·level·m_len·u, is four times the integral's, N·u·2^-ki_shift. A ring far quieter than the kick keeps the decisions changing at any kick. Below about three times the integral a drifting period then grows the limit cycle into runs that drop lock (the filter bench's ramp case).
+- The level does not step down below one unit, nor below the point where the kick's phase step, 4·level·m_len·u, is four times the integral's, N·u·2^-ki_shift. A ring far quieter than the kick keeps the decisions changing at any kick, so in the noiseless benches the level sits on this floor. Below about three times the integral a drifting period grows the limit cycle into runs that drop lock (the filter bench's ramp case), and with a kick dithered under one unit the carry-ramp dither stepped the period against the decisions by more than 1.5 ps (the logic bench's drift cases). The floor is the reason m_len is 1 in the gain rule.
 - kick_target = 0 holds the tracking kick at kp, as in the logic before the kick gain.
 
-The target of 11 changes in 64 sets the jitter transfer near 2.2 MHz at every corner and N in the model, against 2.0 to 2.75 MHz at tt and up to 4.3 MHz at ff with the fixed kick (model/README.md).
+The target of 11 changes in 64 sets the jitter transfer near 2.2 MHz at every corner and N in the model, against 1.4 to 2.75 MHz at tt and up to 4.3 MHz at ff with the fixed kick (model/README.md).
 
 ### Kick timing
 
