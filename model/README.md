@@ -221,6 +221,6 @@ With the kick gain (attempt 14) the same tables, block figures and estimates gav
 | `limit_cycle_ps` at N = 21, noiseless | 2.397 | 2.841 | 2.739 |
 | CPU of `strobe-model figures`, s | 12.7 | 12.2 | 12.6 |
 
-The model bench through `signoff sim signoff/pll.toml model` measured its table, block figures and phase-noise estimate again and gave the same figures at ss (17.77 µs, 2.097 MHz, 0 unlocked N) and at tt (15.21 µs, 2.187 MHz, `rj_ps` 9.376), with 785.6 and 1098.1 CPU seconds from process accounting. The loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`, 1884.0 CPU seconds) on this logic kept `locked` at 1, with the settling run locked at cycle 112 and held.
+The model bench through `signoff sim signoff/pll.toml model` measured its table, block figures and phase-noise estimate again and gave the same figures at ss (17.77 µs, 2.097 MHz, 0 unlocked N) and at tt (15.21 µs, 2.187 MHz, `rj_ps` 9.376), with 785.6 and 1098.1 CPU seconds from process accounting. At ff its own estimate (14.7071 dBc·Hz², 76.7865 dBc·Hz³, against the rounded 14.71 and 76.79 above) gave 17.29 µs, 2.324 MHz (N = 14) and 0 unlocked N, with 1537.2 CPU seconds. The loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`, 1884.0 CPU seconds) on this logic kept `locked` at 1, with the settling run locked at cycle 112 and held.
 
 On the first dco, and on the redesigned dco before this work, the bench gave at tt 28 and 18 of 32 runs unlocked with the phase-noise estimate, which attempt 1 records.
