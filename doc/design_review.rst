@@ -262,7 +262,8 @@ run that covers each case now. A case whose run still misses is named so, with t
      - moderate
      - A damping branch of the kit's resistor in series with part of the decoupling, and the
        logic's estimated current in the deck.
-     - Loop bench at N = 21. The supply-ripple run at N = 19 and 20 is not built.
+     - Loop bench at N = 21, and the supply-ripple run at N = 19 and 20 (doc/supply_ripple.md):
+       the ripple at N = 19 and 20 is 1.19, 1.02 and 0.94 times that at N = 21 (tt, ss, ff).
    * - 26
      - The check took about 20,000 CPU seconds, with six ngspice a dco corner on top of signoff's
        own parallel benches.

@@ -6,8 +6,17 @@ Once the 350 MHz band had its own bench (dco350) with a step that follows the ri
 
 ## Cause
 
-At ff the 350 MHz target falls in band 6, where the fine step is still 7.4 ps but the 64 fine-fine units move the period by only 14.0 ps, about 0.22 ps a unit against 0.33 ps in band 11. The units load one stage of the core, so their share of a slow band's longer period is smaller, while the keepers' fine step stays close to that of the fast bands. The earlier bench took the smallest span over both bands, and its noisy 350 MHz sweep hid this behind a step error.
+The first reading blamed the slow band, and it was wrong. The span follows the fine code, not the band. The tables of the last round give about 0.43 ps a unit at fine 38 to 47 in bands 10, 11 and 13 at tt and ff, 0.58 to 0.64 ps at fine 47 to 53 at ss, and 0.22 ps at fine 16 in band 6 at ff. A run of the dco alone at ff (`benches/dco.py --points` in a scratch folder, eight codes, 103 CPU s) confirms it:
+
+| Band | Fine | Fine-fine span, 0 to 64 units |
+|---|---|---|
+| 6 | 16 | 15.4 ps |
+| 6 | 48 | 31.6 ps |
+| 11 | 16 | 12.9 ps |
+| 11 | 47 | 30.8 ps |
+
+The keepers on n1 are driven from n2, so n1, n2 and the enabled keepers form a latch that resists each edge until n2 has switched. The units drive n2 from n1, and a faster n2 also releases the keepers on n1 sooner. The step of one unit therefore grows with the number of keepers that are on. The fine steps do not shrink with the code in the same way, so the span over the largest fine step is smallest at low fine codes. At ff the 350 MHz target falls at fine 16 in band 6, because the band search keeps the band whose middle code lies nearest the target.
 
 ## Fix
 
-Not made yet. The slow bands need more fine-fine span for their fine step, either larger units or a smaller fine step there, and the loop's tracking window must then be checked at ff. The row is listed in signoff/pending.
+Not made yet. A band rule cannot mend it alone: the next faster band holds the same target about 37 codes higher, at fine 53, with little room left for drift. The candidates are circuit changes. The units could sit on a stage outside the keeper latches (in parallel with the enable NAND from the coarse line to n0), or the units could be weighted so that the low codes gain span. Either needs every dco row, the loop and the model again at all three corners. The row is listed in signoff/pending.
