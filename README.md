@@ -64,13 +64,13 @@ Figures come from runs of `signoff sim signoff/pll.toml BENCH --corner C` on the
 | largest sub-reference spur on CK | | -31.9 | -27.7 | not run | same |
 | supply power at 525 MHz, buffers included | ≤ 70 mW at tt | 4.23 | 3.88 |  | same |
 | model against transistors, step response | ≤ 20% | **45.8** | **80.1** | **65.9** | split loop and model |
-| lock time from reset, worst N | ≤ 20 µs | 15.81 | **23.41** | 17.01 | model with each corner's phase-noise estimate |
-| jitter-transfer bandwidth, worst N | ≤ 2.5 MHz | **2.75** | **not measured**, no N held lock through the transfer runs | **4.26** | same |
-| random jitter of CK, 10 kHz to 12.5 MHz, N = 21 | ≤ 15 ps, stretch 10 ps | 7.48 | | | model, tt |
-| noiseless limit cycle of CK (not random jitter) | | 4.03 ps | 2.85 ps | 3.00 ps | model |
+| lock time from reset, worst N | ≤ 20 µs | 15.21 | 17.77 | 17.29 | model with each corner's phase-noise estimate, tracking kick steered by the rate of decision changes (model bench at each corner) |
+| jitter-transfer bandwidth, worst N | ≤ 2.5 MHz | 2.187 | 2.097 | 2.324 | same |
+| random jitter of CK, 10 kHz to 12.5 MHz, N = 21 | ≤ 15 ps, stretch 10 ps | 9.38 | | | model, tt |
+| noiseless limit cycle of CK (not random jitter) | | 2.40 ps | 2.84 ps | 2.74 ps | model |
 | oscillator phase noise at the 525 MHz code, white and flicker | | 16.2 dBc·Hz², 78.1 dBc·Hz³ | 16.7 dBc·Hz², 84.0 dBc·Hz³ | 14.7 dBc·Hz², 76.8 dBc·Hz³ | estimate from the ISF and `.noise`, schematic, inside the model bench |
 | logic bench failures, cases, cal_fail raised | 0, ≥ 9, 1 | 0, 67, 1 | | | logic bench around the model, tables of every corner |
-| worst lock time from reset in the logic bench | ≤ 20 µs | 15.65 | | | same |
+| worst lock time from reset in the logic bench | ≤ 20 µs | 15.69 | | | same |
 | reset unknowns, filter, trim and lint failures | 0 | 0, 0, 0, 0 | | | Icarus, Verilator and Yosys (`make logic`) |
 | prescaler count, restart and q4 errors | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, prescaler bench (clean-clone run of the last round) |
 | bbpd wrong decisions at ±5 ps, offset | 0 | 0, 1.05 ps | 0, 1.45 ps | 0, 0.82 ps | schematic, bbpd bench (offset from the model bench) |
@@ -80,7 +80,7 @@ Figures come from runs of `signoff sim signoff/pll.toml BENCH --corner C` on the
 
 Figures in bold miss their limit and are listed in signoff/pending with their reasons.
 
-Every figure is on the schematic, with junction areas and estimated wire loads, or from the model where the row says so. None is extracted yet. The model bench at ff timed out under load in its own run, so its ff figures come from `strobe-model figures` on the tables, block figures and phase-noise estimate that the same run had measured. Jitter and phase noise are estimates from the oscillator's impulse sensitivity and `.noise`, because ngspice's devices are silent in transient.
+Every figure is on the schematic, with junction areas and estimated wire loads, or from the model where the row says so. None is extracted yet. The model's figures come from `signoff sim signoff/pll.toml model` at each corner on the kick gain (model/README.md). Jitter and phase noise are estimates from the oscillator's impulse sensitivity and `.noise`, because ngspice's devices are silent in transient.
 
 The closed loop is judged in the split form, because a whole transistor deck costs about 85 CPU seconds a reference cycle. The loop bench makes these runs at each corner, and each figure names its run:
 
@@ -101,11 +101,11 @@ Crossing runs of each block's shortest bench (slow and cold, fast and hot at low
 | dco | 2471 s | 1905 s | 2993 s | band tier, then the fine and fine-fine sweeps of the 525 MHz band |
 | dco350 | 2488 s | 1602 s | 3530 s | three neighbouring bands, then the sweeps of the 350 MHz band |
 | loop | 2093 s | 1748 s | not measured | of which the closed transistor run about 1100 to 1400 s |
-| model | 1180 s | 847 s | not run whole | the phase-noise estimate (about 600 s) included |
+| model | 1098 s | 786 s | 1537 s | the phase-noise estimate (about 500 to 700 s) included |
 | clock, 10 samples | 2143 s | 1573 s | 2245 s | at most 279, 215 and 280 s a sample, 5 to 6 trials |
 | prescaler | 155 s | 221 s | 204 s | last round |
 | bbpd | 108 s | 97 s | 76 s | last round |
-| logic | 82 s | | | no corners |
+| logic | 85 s | | | no corners |
 
 CPU is user and system time of the bench and its children from the process accounting, one core a bench and corner, as signoff runs them. These runs shared the machine with up to twelve other processes, which raises the CPU time of each, so they read high. The dco bench was split in two so that the bands run side by side, and its steps follow the ring's edges (doc/failures/dco-bench-step.md). The clean-clone run of `.ci/run` gives the whole check's time.
 
