@@ -12,13 +12,14 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TABLE = os.path.join(ROOT, "benches", "clock_codes.csv")
 OUT = os.path.join(ROOT, "build", "clock_codes")
-DUTIES = tuple(int(duty) for duty in os.environ.get("CLOCK_DUTIES", "44 56").split())
+# The mismatch samples start from 44% alone, so the table holds that duty unless CLOCK_DUTIES says otherwise.
+DUTIES = tuple(int(duty) for duty in os.environ.get("CLOCK_DUTIES", "44").split())
 COLUMNS = ("corner", "duty_pct", "midpoint", "slope_mv", "trim_code", "flip_chop0", "flip_chop1",
            "trimmed_duty_pct", "quad_error_deg", "search_edges")
 
 
 def run(corner):
-    environ = dict(os.environ, CLOCK_SEARCH="nominal")
+    environ = dict(os.environ, CLOCK_SEARCH="nominal", CLOCK_DUTIES=" ".join(str(duty) for duty in DUTIES))
     command = ["signoff", "sim", "signoff/pll.toml", "clock", "--corner", corner, "--samples", "0",
                "-j", "1", "--out", os.path.join(OUT, corner)]
     print(" ".join(command), flush=True)

@@ -33,7 +33,8 @@ rt6 t6src t6 2k
 rchop chopsrc chop 2k
 
 * DEVICE UNDER TEST AND ITS LOAD
-xdcc in t0 t1 t2 t3 t4 t5 t6 chop ref clkp clkn dec vdd 0 dcc
+vidcc vdd vdd_dcc 0  ; supply current of the dcc alone
+xdcc in t0 t1 t2 t3 t4 t5 t6 chop ref clkp clkn dec vdd_dcc 0 dcc
 cw_clkp clkp 0 3f  ; 20 um into div2
 cw_clkn clkn 0 3f
 xdiv2 clkp clkn ck dqs90 vdd 0 div2
@@ -71,6 +72,12 @@ foreach t -64 0 63
   reset
   tran 10p 16n 0 20p
   wrdata range525_$t v(clkp) v(clkn)
+  if $t eq 0
+    let stop = 6e-9 + 5/525e6
+    meas tran dcc_current avg i(vidcc) from=6n to=$&stop
+    let dcc_current_ua = dcc_current*1e6
+    echo "current_525_ua = $&dcc_current_ua"
+  end
 end
 
 * DECISIONS

@@ -96,10 +96,13 @@ Xtg_p yb vss y vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 Xtg_n yb vdd y vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xb2_p outn yb vdd vdd sg13_lv_pmos w=4.5u l=0.13u ad=1.53p as=1.53p pd=9.68u ps=9.68u
 Xb2_n outn yb vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-Xxp_p outn outp vdd vdd sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u  ; weak cross pair aligns the two crossings
-Xxp_n outn outp vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xxn_p outp outn vdd vdd sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u
-Xxn_n outp outn vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* The cross pair pulls the slower outn crossing onto outp, which the pass gate would otherwise leave 12 ps apart
+* at ss. It is a third of a2 and b2, a strength taken from nominal clock bench runs at every corner: 0.75/0.5 um left
+* -0.41 deg of pair skew and div2 error at ss, 1.5/1.0 um left +0.02 deg.
+Xxp_p outn outp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; Wp/Wn 1.5, equal edges at every corner (inv_delay_ss.csv)
+Xxp_n outn outp vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xxn_p outp outn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+Xxn_n outp outn vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * AVERAGING FILTERS AND CHOPPER
 * Two sections of 15 ns each (poles near 7.5 and 30 ns) settle to 2.5% of a step in 120 ns, so a trim step should be
