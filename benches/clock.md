@@ -39,41 +39,43 @@ Duty and phase are measured over whole CK cycles from 7 ns to 22 ns, with a 10 p
 
 ## Results
 
-Schematic with junction areas and estimated wire loads. The nominal search ran through `signoff sim signoff/pll.toml clock --samples 0` with `CLOCK_SEARCH=nominal CLOCK_DUTIES=44`.
+Schematic with junction areas and estimated wire loads, with the cross pair of 1.5/1.0 um at the dcc outputs. The nominal search ran through `make clock-codes` (`signoff sim signoff/pll.toml clock --samples 0` with `CLOCK_SEARCH=nominal CLOCK_DUTIES=44` at each corner).
 
 | Corner | Nominal flips | Midpoint | Slope | Trimmed duty | Quadrature error | CPU |
 |---|---|---|---|---|---|---|
-| tt | 27, 27 | 27.5 | 4.363 mV | 49.893% | 0.502° | 543 s |
-| ss | 27, 27 | 27.5 | 6.623 mV | 49.674% | 0.233° | 426 s |
-| ff | 37, 37 | 37.5 | 3.358 mV | 49.899% | 0.388° | 629 s |
+| tt | 26, 26 | 26.5 | 4.341 mV | 49.905% | 0.335° | 450 s |
+| ss | 27, 27 | 27.5 | 6.647 mV | 49.703% | 0.718° | 369 s |
+| ff | 30, 30 | 30.5 | 3.170 mV | 49.916% | 0.341° | 489 s |
 
-The mismatch samples ran through `signoff sim signoff/pll.toml clock --corner C -j 1` (10 samples, seeds 1 to 10), one corner at a time, with the 5-trial search and the split. They are given as mean, sigma and the mean minus and plus 3 sigma.
+Against the old cross pair the midpoint moved by one code at tt and not at ss. At ff it moved from 37.5 to 30.5, although the pair means at codes 30 and 38 moved by under 0.03°. The trim steps back by about 5 codes at the carry from 31 to 32, so at ff the pair balances near 30.4 and again near 36.7, and the old search had found the upper crossing (doc/failures/clock-trim-carry.md).
+
+The mismatch samples ran through `signoff sim signoff/pll.toml clock --corner C` (10 samples, seeds 1 to 10) with the 5-trial search and the split, with `-j 2` at ss and tt and `-j 1` at ff, the ff run beside the other two. They are given as mean, sigma and the mean minus and plus 3 sigma.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| CK duty before trim (%) | 49.936, 0.087, 49.68 to 50.20 | 49.722, 0.121, 49.36 to 50.08 | 49.931, 0.063, 49.74 to 50.12 |
-| CK duty after trim (%) | 49.933, 0.086, 49.67 to 50.19 | 49.717, 0.120, 49.36 to 50.08 | 49.929, 0.063, 49.74 to 50.12 |
-| quadrature error before trim (°) | -12.41, 0.48, -13.86 to -10.96 | -18.87, 0.64, -20.78 to -16.96 | -10.16, 0.37, -11.28 to -9.04 |
-| quadrature error after trim (°) | -0.003, 0.393, -1.18 to 1.18 | -0.346, 0.573, -2.06 to 1.37 | -0.012, 0.469, -1.42 to 1.40 |
-| trim codes found | 26 to 28 | 26 to 28 | 36 to 39 |
+| CK duty before trim (%) | 49.949, 0.086, 49.69 to 50.21 | 49.750, 0.120, 49.39 to 50.11 | 49.949, 0.064, 49.76 to 50.14 |
+| CK duty after trim (%) | 49.945, 0.086, 49.69 to 50.20 | 49.747, 0.119, 49.39 to 50.11 | 49.946, 0.064, 49.75 to 50.14 |
+| quadrature error before trim (°) | -12.10, 0.48, -13.53 to -10.67 | -18.41, 0.63, -20.30 to -16.53 | -9.94, 0.36, -11.03 to -8.84 |
+| quadrature error after trim (°) | 0.225, 0.385, -0.93 to 1.38 | -0.014, 0.435, -1.32 to 1.29 | 0.004, 0.724, -2.17 to 2.18 |
+| trim codes found | 26 to 28 | 26 to 28 | 30 to 38 |
 | comparator offset, clock stopped (mV) | 6.0, 8.8 | 6.0, 8.7 | 5.9, 8.7 |
-| flips not bracketed | 0 | 0 | 0 |
-| trials a sample | 5.2 (5 to 6) | 5.5 (5 to 6) | 5.1 (5 to 6) |
-| CPU a sample (s) | 214 (171 to 279) | 157 (120 to 215) | 224 (180 to 280) |
+| flips not bracketed | 0 | 0 | 5 samples of 10 |
+| trials a sample | 5.0 (5 to 5) | 5.4 (5 to 6) | 8.7 (5 to 10) |
+| CPU a sample (s) | 169 (142 to 201) | 155 (123 to 189) | 336 (225 to 405) |
 
-The limits are 48.5 to 51.5% for the trimmed duty and ±2° for the quadrature error. The duty is met at every corner. The quadrature error is met at tt and ff and missed at ss, where its mean minus 3 sigma is -2.06° (see doc/failures/clock-quadrature-ss.md). The stretch of ±1° is missed at every corner.
+The limits are 48.5 to 51.5% for the trimmed duty and ±2° for the quadrature error. The duty is met at every corner. The quadrature error is met at tt and ss and missed at ff, where its mean plus 3 sigma is 2.18°. At ff the chop 0 flips lay on either side of the step at code 32, most windows missed their flip, and one sample (offset -12.5 mV) found the lower crossing in chop 0 and the upper one in chop 1, was trimmed to code 32 and read -1.93° (doc/failures/clock-trim-carry.md). The other nine read -0.12 to +0.72°. The stretch of ±1° is missed at every corner.
 
 The split of the trimmed error shows where it comes from (mean and sigma, in degrees). The parts add up to the quadrature error after trim.
 
 | Part of the trimmed error (°), mean and sigma | tt | ss | ff |
 |---|---|---|---|
-| detector view | +0.19, 0.13 | 0.00, 0.17 | +0.11, 0.18 |
-| pair skew | -0.66, 0.09 | -0.97, 0.12 | -0.48, 0.06 |
-| div2 | +0.42, 0.19 | +0.58, 0.26 | +0.33, 0.14 |
-| ckbuf | +0.04, 0.28 | +0.03, 0.39 | +0.03, 0.22 |
-| PHY tree | 0.00, 0.28 | +0.02, 0.33 | 0.00, 0.23 |
+| detector view | +0.14, 0.23 | -0.10, 0.22 | -0.08, 0.47 |
+| pair skew | -0.25, 0.09 | -0.39, 0.11 | -0.20, 0.07 |
+| div2 | +0.30, 0.18 | +0.42, 0.25 | +0.25, 0.15 |
+| ckbuf | +0.04, 0.29 | +0.04, 0.39 | 0.00, 0.23 |
+| PHY tree | +0.01, 0.27 | +0.02, 0.33 | +0.03, 0.21 |
 
-Almost all of the spread and the whole ss mean come after the detector. The pair skew and the div2 part are systematic and grow with gate delay, and the ckbuf and tree parts are random. doc/failures/clock-quadrature-ss.md gives the causes and the dcc change that removes the systematic part in nominal runs.
+The pair skew and the div2 part now cancel within 0.06° at every corner, where the old cross pair left -0.24, -0.39 and -0.15° (doc/failures/clock-quadrature-ss.md). The ckbuf and tree parts are random. The detector view at ff carries the sample trimmed inside the step (-1.32°).
 
 ### Cost
 
@@ -85,5 +87,7 @@ The first search ran 6 trials a sample, 3 in each chop state. The present one ru
 | this search | 5.5 (5 to 6) | 157 s (120 to 215) |
 
 CPU a trial moved by more than a factor of 1.5 with the machine's load during the run (the 6-trial samples took 133 to 215 s), so the trial count is the firmer measure of the saving. Trials are about 85% of a sample, and each must hold three reference cycles, as the logic does, because the restart disturbance (doc/failures/clock-trial-start.md) is too large at the first decision. A sample therefore stays well above 120 CPU seconds. A larger measurement step than 10 ps was not tried. Two changes would bring it further down: one continuous transient for the whole search, which removes the restart and the reset before each trial, and a chop 0 window placed from the untrimmed run's pair means, which needs the nominal pair means at trim 0 in benches/clock_codes.csv and could leave 4 trials if it places the window within a code.
+
+With the cross pair of 1.5/1.0 um the whole bench took 1,697 CPU seconds at tt, 1,554 at ss and 3,367 at ff (process accounting of each `signoff sim` run, 10 samples). At ff most chop 0 flips lay above their window and were followed one code a trial, which nearly doubled the trials (doc/failures/clock-trim-carry.md).
 
 duty_trim itself, closed through d_cosim around the same deck on nominal devices at tt from 44% (`CLOCK_SEARCH=logic CLOCK_DUTIES=44`, 606 CPU seconds), found flips 27 and 27 and set trim 28, the same codes as the nominal search in the deck. Its trimmed clock read -0.07° against 0.50° in the nominal run. That run measures with a 40 ps maximum step and `xtrtol=7`, where the measurement runs use 10 ps, and the difference has not been looked into.

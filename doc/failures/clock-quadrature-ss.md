@@ -29,7 +29,7 @@ Almost all of the spread and the whole mean come after the detector.
 
 ## Fix
 
-Not made yet, and the circuits are unchanged. The cross-coupled pair at the dcc outputs is the best candidate we found. In scratch copies of the dcc, run with `CLOCK_SEARCH=fixed` on nominal devices at code 28 (38 at ff), we compared four changes against the present pair generator.
+The cross pair at the dcc outputs is now 1.5/1.0 um, a third of the output drivers, in place of 0.75/0.5 um. It was chosen from nominal runs in scratch copies of the dcc, with `CLOCK_SEARCH=fixed` at code 28 (38 at ff), which compared four changes against the old pair generator.
 
 | dcc change | Skew plus div2, tt | ss | ff |
 |---|---|---|---|
@@ -39,9 +39,19 @@ Not made yet, and the circuits are unchanged. The cross-coupled pair at the dcc 
 | a1 4.5/3 um | +0.54° | +0.71° | +0.46° |
 | cross pair 1.5/1.0 um and a1 4.5/3 um | +0.58° | +0.78° | +0.47° |
 
-The stronger cross pair pulls the clkn crossing onto the clkp crossing, and the div2 part falls as well (+0.32, +0.43 and +0.26°). It moved the detector's view at the same code by only 0.03 to 0.04°, under a tenth of a code. If the spread stays as it is, the ss mean moves from -0.35 to about +0.1° and the row would read about -1.6 to +1.8°, which is an estimate from these nominal runs and not a mismatch run. Before the change can be kept, the dcc bench and `make clock-codes` must run again at every corner, and then the clock bench.
+The stronger cross pair pulls the clkn crossing onto the clkp crossing, and the div2 part falls as well.
 
-Two further steps are needed for margin:
+## Result
 
-- The rising stages of both paths (div2 outputs, c2, c4) must be made faster or less sensitive to pmos length.
-- The tree's own mismatch gives 0.33° at ss, which no change in the IP removes. With the mean near zero and the div2 and ckbuf parts halved, the sum would be about 0.47° sigma, or ±1.4° at 3 sigma.
+The dcc bench still meets its rows at every corner (correction at 350 MHz on the weaker side 11.02, 14.53 and 8.07% at tt, ss and ff, against 11.07, 14.58 and 8.12% before), and the dcc draws 897.7 uA at 525 MHz and trim 0 at tt against 888.1 uA before. The 10 mismatch samples of the clock bench on the same seeds gave the following (mean, sigma, and mean minus and plus 3 sigma, in degrees).
+
+| Run | Quadrature error after trim | Pair skew | div2 |
+|---|---|---|---|
+| ss, before | -0.35, 0.57, -2.06 to 1.37 | -0.97, 0.12 | +0.58, 0.26 |
+| ss, `signoff sim signoff/pll.toml clock --corner ss -j 2` | -0.01, 0.43, -1.32 to 1.29 | -0.39, 0.11 | +0.42, 0.25 |
+| tt, `signoff sim signoff/pll.toml clock --corner tt -j 2` | +0.23, 0.38, -0.93 to 1.38 | -0.25, 0.09 | +0.30, 0.18 |
+| ff, `signoff sim signoff/pll.toml clock --corner ff -j 1` | 0.00, 0.72, -2.17 to 2.18 | -0.20, 0.07 | +0.25, 0.15 |
+
+The row is met at ss and tt. At ff it is missed by 0.18°, because the duty trim steps back at the carry from code 31 to 32 and one sample was trimmed inside the step (doc/failures/clock-trim-carry.md). That step is in the circuit before the change as well. Its ff samples all flipped above the step, which is why it did not show there.
+
+The tree's own mismatch (0.33° sigma at ss) remains, and the ckbuf part (0.39° at ss) comes from pmos length mismatch in the rising stages. Making those stages faster would add margin at ss.

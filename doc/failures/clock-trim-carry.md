@@ -1,0 +1,27 @@
+# Clock path: the duty trim steps back at its major carries
+
+## Symptom
+
+After the cross pair change at the dcc outputs, the clock bench missed two rows at ff (`signoff sim signoff/pll.toml clock --corner ff -j 1`, seeds 1 to 10). The quadrature error after trim read -2.17 to +2.18° against ±2°, with a mean of 0.00° and a sigma of 0.72°, and 5 of the 10 samples left a flip that was not bracketed after the 4 trials that follow a flip past the end of its window. The nominal search (`make clock-codes`) had moved the ff midpoint from 37.5 to 30.5, while most samples flipped at 37 to 40 in chop 0. One sample (offset -12.5 mV) flipped at 26 in chop 0 and at 37 or above in chop 1, so it was trimmed to code 32 and read -1.93°. That sample alone sets the miss.
+
+## Cause
+
+The trim is not monotonic. Fixed-code runs on nominal devices (`CLOCK_SEARCH=fixed`, `--samples 0`) give the detector's view of the pair (quad_detector_deg) at each code.
+
+| Run | Codes | Detector view |
+|---|---|---|
+| ff | 28, 29, 30, 31 | -0.98°, -0.58°, -0.18°, +0.25° |
+| ff | 32, 34, 36, 38, 40 | -1.75°, -0.99°, -0.28°, +0.52°, +1.05° |
+| ff, other carries | -1 and 0, 15 and 16, 47 and 48 | -9.03° and -9.74°, -4.70° and -5.13°, +4.08° and +3.42° |
+| tt | 31, 32 | +2.41°, -0.03° |
+| ss | 31, 32 | +2.98°, +0.29° |
+
+One code is worth about +0.4° at ff and +0.5° at tt, so the carry from 31 to 32 steps back by about 5 codes at every corner, and the carries at 0, 16 and 48 step back by one to two codes. At ff the pair therefore balances twice, near 30.4 and near 36.7. A sample whose offset shifts its chop 0 flip up by more than the small rise at code 31 loses the lower crossing and flips at the upper one, and a sample with a negative offset can find the lower crossing in chop 0 and the upper one in chop 1, which puts its trim inside the step. At tt and ss the flips lie at 25 to 30, below the carry, and neither row was affected.
+
+The circuit before the change has the same step (+0.22° at 31 and -1.77° at 32, ff), and its nominal search landed on the upper crossing (flips 37 and 37, rerun in a copy of that circuit), so every ff sample stayed there. The cross pair moved the nominal search to the lower crossing without moving the pair itself by more than 0.03° at codes 30 and 38.
+
+The code lines cause the step. Each code bit reaches the gates of its legs in both trim stages through the bench's 2 kOhm, and the gate to drain capacitance of the legs couples the swing of x1 and x2 onto the line during every edge. The line of bit 5 carries 64 legs and has the longest time constant, so its disturbance lasts longest into the edge. With the code sources at 10 Ohm instead of 2 kOhm (a scratch copy of the bench, tt), codes 31 and 32 read -1.42° and -0.96°, a normal step of +0.46°, and code 31 moved by 3.8°.
+
+## Fix
+
+Not made, because its full rerun (dcc bench, `make clock-codes` and the clock bench at every corner) did not fit in the time left. Every code line must be held stiff inside the dcc, so that its time constant is the same fraction of an edge for every bit. A local buffer on each bit, sized with its number of legs, does that. A MIM capacitor on each line in proportion to its legs only makes the disturbance smaller, because the 2 kOhm time constant then still grows with the bit. Either change moves every trim code.
