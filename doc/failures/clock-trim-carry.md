@@ -24,4 +24,14 @@ The code lines cause the step. Each code bit reaches the gates of its legs in bo
 
 ## Fix
 
-Not made, because its full rerun (dcc bench, `make clock-codes` and the clock bench at every corner) did not fit in the time left. Every code line must be held stiff inside the dcc, so that its time constant is the same fraction of an edge for every bit. A local buffer on each bit, sized with its number of legs, does that. A MIM capacitor on each line in proportion to its legs only makes the disturbance smaller, because the 2 kOhm time constant then still grows with the bit. Either change moves every trim code.
+Not made. Every code line must be held stiff inside the dcc, so that its time constant is the same fraction of an edge for every bit. A MIM capacitor on each line in proportion to its legs only makes the disturbance smaller, because the 2 kOhm time constant then still grows with the bit.
+
+We tried a local driver on each bit in a scratch copy of the dcc: two inverters a bit, the second with 0.3 um of nmos (Wp/Wn 1.5) for each leg unit it drives, and the t6 inverter at 19.2/28.8 um for its 64 units. In fixed-code runs at codes 29 to 34 the detector view then rose by 0.43 to 0.46° a code at tt and by 0.31 to 0.33° a code at ff, across the carry as well, so the trim was monotonic. The nominal search (`make clock-codes`) on that copy gave the following.
+
+| Corner | Flips | Slope | Quadrature error at the trim found |
+|---|---|---|---|
+| tt | 31, 31 | 6.199 mV | 0.506° |
+| ss | 31, 31 | 8.458 mV | 1.916° |
+| ff | 37, 37 | 5.103 mV | 0.385° |
+
+At ss the detector's own balance lay about 2.3 codes above the code at which the means of clkp and clkn are equal (fixed runs at codes 28, 30 and 32 read -0.74, +0.52 and +1.82° of detector view), in both chop states alike. The old circuit also trims to +0.72° at ss in the nominal search, but its mismatch samples averaged -0.01°, so the nominal figure alone does not show what the samples would do. The cause of that offset was not found, and the change was not kept, because its full rerun (dcc bench, `make clock-codes` and the clock bench at every corner) did not fit in the time left.
