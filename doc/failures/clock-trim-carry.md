@@ -36,4 +36,4 @@ We tried a local driver on each bit in a scratch copy of the dcc: two inverters 
 
 At ss the detector's own balance lay about 2.3 codes above the code at which the means of clkp and clkn are equal (fixed runs at codes 28, 30 and 32 read -0.74, +0.52 and +1.82° of detector view), in both chop states alike. The old circuit also trims to +0.72° at ss in the nominal search, but its mismatch samples averaged -0.01°, so the nominal figure alone does not show what the samples would do. The cause of that offset was not found.
 
-The 10 mismatch samples at ss on that copy (`signoff sim signoff/pll.toml clock --corner ss -j 3`, with the scratch table of the nominal searches above) found codes 27 to 31 and left every flip bracketed, but the quadrature error read -2.33 to +2.77° (mean +0.22°, sigma 0.85°), a miss. The detector view had a sigma of 0.27° against 0.22° without the drivers, and the ckbuf and tree parts, whose circuits were not changed, read 0.46° and 0.43° against 0.39° and 0.33°. The added devices change the mismatch draws of the other blocks, and with 10 samples a sigma is only known to about a quarter of itself. The drivers were therefore not kept. The dcc bench, tt and ff were not run on that copy.
+The 10 mismatch samples at ss on that copy (`signoff sim signoff/pll.toml clock --corner ss -j 3`, with the scratch table of the nominal searches above) found codes 27 to 31 and left every flip bracketed, but the quadrature error read -2.33 to +2.77° (mean +0.22°, sigma 0.85°), a miss. The detector view had a sigma of 0.27° against 0.22° without the drivers, and the ckbuf and tree parts, whose circuits were not changed, read 0.46° and 0.43° against 0.39° and 0.33°. We did not check whether the added devices moved the mismatch draws of those blocks. With 10 samples a sigma is only known to about a quarter of itself, so the margin that the rows show at ss and tt is smaller than it looks. The drivers were therefore not kept. The dcc bench, tt and ff were not run on that copy.
