@@ -90,4 +90,4 @@ CPU a trial moved by more than a factor of 1.5 with the machine's load during th
 
 With the cross pair of 1.5/1.0 um the whole bench took 1,697 CPU seconds at tt, 1,554 at ss and 3,367 at ff (process accounting of each `signoff sim` run, 10 samples). At ff most chop 0 flips lay above their window and were followed one code a trial, which nearly doubled the trials (doc/failures/clock-trim-carry.md).
 
-duty_trim itself, closed through d_cosim around the same deck on nominal devices at tt from 44% (`CLOCK_SEARCH=logic CLOCK_DUTIES=44`, 606 CPU seconds), found flips 27 and 27 and set trim 28, the same codes as the nominal search in the deck. Its trimmed clock read -0.07° against 0.50° in the nominal run. That run measures with a 40 ps maximum step and `xtrtol=7`, where the measurement runs use 10 ps, and the difference has not been looked into.
+Before the cross pair change, duty_trim itself, closed through d_cosim around the same deck on nominal devices at tt from 44% (`CLOCK_SEARCH=logic CLOCK_DUTIES=44`, 606 CPU seconds), found flips 27 and 27 and set trim 28, the same codes as the nominal search in the deck. Its trimmed clock read -0.07° against 0.50° in the nominal run. That run measures with a 40 ps maximum step and `xtrtol=7`, where the measurement runs use 10 ps, and the difference has not been looked into.
