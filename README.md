@@ -54,9 +54,10 @@ Figures come from runs of `signoff sim signoff/pll.toml BENCH --corner C` on the
 | largest over smallest fine step (project rows) | ≤ 1.6 | 1.346, 1.324 | 1.276, 1.328 | 1.341, 1.373 | dco and dco350 benches, 525 and 350 MHz bands |
 | dco duty over the fine tier (project rows) | 44 to 56% | 46.85 to 47.17 | 45.08 to 47.04 | 46.02 to 46.60 | same, both bands |
 | largest duty change a fine code (project rows) | ≤ 0.07% | 0.042, 0.028 | 0.034, 0.026 | 0.030, 0.020 | same, 525 and 350 MHz bands |
-| CK duty after trim, 10 samples, mean ± 3σ | 48.5 to 51.5% | 49.67 to 50.19 | 49.36 to 50.08 | 49.74 to 50.12 | schematic with mismatch, clock bench |
-| CK duty before trim, mean ± 3σ | 48.5 to 51.5% | 49.68 to 50.20 | 49.36 to 50.08 | 49.74 to 50.12 | same |
-| CK to DQS90 error after trim, mean ± 3σ | ±2° | -1.18 to 1.18 | **-2.06** to 1.37 | -1.42 to 1.40 | same |
+| CK duty after trim, 10 samples, mean ± 3σ | 48.5 to 51.5% | 49.69 to 50.20 | 49.39 to 50.11 | 49.75 to 50.14 | schematic with mismatch, clock bench, dcc cross pair 1.5/1.0 µm |
+| CK duty before trim, mean ± 3σ | 48.5 to 51.5% | 49.69 to 50.21 | 49.39 to 50.11 | 49.76 to 50.14 | same |
+| CK to DQS90 error after trim, mean ± 3σ | ±2° | -0.93 to 1.38 | -1.32 to 1.29 | **-2.17 to 2.18** | same |
+| trim flips not bracketed in the search window (project row) | 0 | 0 | 0 | **1 in 5 samples** | same |
 | locked, split form | 1 | 1 | 1 | 1 | split loop, N = 21 |
 | settling run: lock at cycle, held to cycle 200 | | 113, yes | 96, yes (run before the logic merge) | 167, yes (before the shunt change) | same, settling run |
 | closed transistor run: sign changes, swing against bound | ≥ 2, within | 3, 136.6 of 156.3 ps | 3, 169.8 of 241.3 ps | 2, 163.1 of 166.0 ps | same, closed run |
@@ -74,8 +75,8 @@ Figures come from runs of `signoff sim signoff/pll.toml BENCH --corner C` on the
 | reset unknowns, filter, trim and lint failures | 0 | 0, 0, 0, 0 | | | Icarus, Verilator and Yosys (`make logic`) |
 | prescaler count, restart and q4 errors | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, prescaler bench (clean-clone run of the last round) |
 | bbpd wrong decisions at ±5 ps, offset | 0 | 0, 1.05 ps | 0, 1.45 ps | 0, 0.82 ps | schematic, bbpd bench (offset from the model bench) |
-| dcc correction at 350 MHz, weaker side | ≥ 6% | 11.07 | 14.58 | 8.12 | schematic, dcc bench (clean-clone run of the last round) |
-| div2 quadrature error from a 50% input | ±0.5° | 0.19 | 0.30 | 0.13 | schematic, div2 bench (same) |
+| dcc correction at 350 MHz, weaker side | ≥ 6% | 11.02 | 14.53 | 8.07 | schematic, dcc bench, with the cross pair |
+| div2 quadrature error from a 50% input | ±0.5° | 0.19 | 0.30 | 0.13 | schematic, div2 bench |
 | faults caught (bbpd latch phase, frequency check sign, carry sign) | 3 of 3 | 3 | | | the sign-off run's fault check |
 
 Figures in bold miss their limit and are listed in signoff/pending with their reasons.
@@ -102,7 +103,7 @@ Crossing runs of each block's shortest bench (slow and cold, fast and hot at low
 | dco350 | 2488 s | 1602 s | 3530 s | three neighbouring bands, then the sweeps of the 350 MHz band |
 | loop | 2093 s | 1748 s | not measured | of which the closed transistor run about 1100 to 1400 s |
 | model | 1098 s | 786 s | 1537 s | the phase-noise estimate (about 500 to 700 s) included |
-| clock, 10 samples | 2143 s | 1573 s | 2245 s | at most 279, 215 and 280 s a sample, 5 to 6 trials |
+| clock, 10 samples | 1697 s | 1554 s | 3367 s | 169, 155 and 336 s a sample; at ff the search follows flips outside their window |
 | prescaler | 155 s | 221 s | 204 s | last round |
 | bbpd | 108 s | 97 s | 76 s | last round |
 | logic | 85 s | | | no corners |
