@@ -71,7 +71,7 @@ std::vector<DcoRow> read_dco_rows(const std::string& path)
                 throw Error(path + ": header has no " + name + " column");
         DcoRow point{static_cast<int>(number(row["band"], where)), static_cast<int>(number(row["fine"], where)),
                      static_cast<int>(number(row["ffine"], where)), number(row["period_ps"], where),
-                     row.count("tier") && row["tier"] == "probe"};
+                     row.count("tier") && row["tier"] == "probe", row.count("tier") && row["tier"] == "deck"};
         if (point.band < 0 || point.band > 15 || point.fine < 0 || point.fine > 63 || point.ffine < 0 ||
             point.ffine > 64 || point.period_ps <= 0)
             throw Error(where + ": code or period out of range");
@@ -124,10 +124,14 @@ double Sweep::at(double code) const
 
 DcoTable::DcoTable(const std::vector<DcoRow>& rows)
 {
-    std::map<int, std::vector<DcoRow>> by_band;
+    std::map<int, std::vector<DcoRow>> by_band, deck_rows;
     std::vector<DcoRow> probes;
-    for (const auto& row : rows)
-        (row.probe ? probes : by_band[row.band]).push_back(row);
+    for (const auto& row : rows) {
+        if (row.deck)
+            deck_rows[row.band].push_back(row);
+        else
+            (row.probe ? probes : by_band[row.band]).push_back(row);
+    }
 
     for (auto& [band, list] : by_band) {
         // The base is the fine-fine count that most rows share, and the fine-fine sweep runs at
@@ -170,6 +174,9 @@ DcoTable::DcoTable(const std::vector<DcoRow>& rows)
     if (bands_.empty())
         throw Error("dco table: no band holds both a fine and a fine-fine sweep");
 
+    for (const auto& [band, list] : deck_rows)
+        fit_deck(band, list);
+
     // anchors of the bands that only the searches visit
     for (const auto& [band, entry] : bands_) {
         mean_fine_ps_ += entry.fine.slope() / bands_.size();
@@ -185,6 +192,70 @@ DcoTable::DcoTable(const std::vector<DcoRow>& rows)
     }
     for (const auto& [band, sum] : probe_sum)
         anchors_[band] = sum.first / sum.second;
+}
+
+// DECK ROWS
+
+void DcoTable::fit_deck(int band, const std::vector<DcoRow>& rows)
+{
+    auto found = bands_.find(band);
+    if (found == bands_.end())
+        throw Error("dco table: deck rows for band " + std::to_string(band) + ", which has no sweeps");
+
+    // repeated counts are averaged, then a least-squares quadratic about the mean count
+    std::map<int, std::pair<double, int>> sums;
+    for (const auto& row : rows) {
+        sums[row.ffine].first += row.period_ps;
+        sums[row.ffine].second += 1;
+    }
+    if (sums.size() < 3)
+        throw Error("dco table: band " + std::to_string(band) + " has deck rows at fewer than three counts");
+    double centre = 0;
+    for (const auto& [count, sum] : sums)
+        centre += double(count) / sums.size();
+    double moments[5] = {}, targets[3] = {};
+    for (const auto& [count, sum] : sums) {
+        double x = count - centre, y = sum.first / sum.second, power = 1;
+        for (int k = 0; k < 5; ++k, power *= x) {
+            moments[k] += power;
+            if (k < 3)
+                targets[k] += power * y;
+        }
+    }
+    double a[3][4];
+    for (int i = 0; i < 3; ++i) {
+        for (int j = 0; j < 3; ++j)
+            a[i][j] = moments[i + j];
+        a[i][3] = targets[i];
+    }
+    for (int i = 0; i < 3; ++i) {
+        int pivot = i;
+        for (int r = i + 1; r < 3; ++r)
+            if (std::abs(a[r][i]) > std::abs(a[pivot][i]))
+                pivot = r;
+        std::swap(a[i], a[pivot]);
+        for (int r = 0; r < 3; ++r) {
+            if (r == i)
+                continue;
+            double f = a[r][i] / a[i][i];
+            for (int c = i; c < 4; ++c)
+                a[r][c] -= f * a[i][c];
+        }
+    }
+    double c0 = a[0][3] / a[0][0], c1 = a[1][3] / a[1][1], c2 = a[2][3] / a[2][2];
+
+    Sweep fitted;
+    int low = sums.begin()->first, high = sums.rbegin()->first;
+    for (int count = low; count <= high; ++count) {
+        double x = count - centre;
+        fitted.add(count, c0 + c1 * x + c2 * x * x);
+    }
+    for (int count = low + 1; count <= high; ++count)
+        if (!(fitted.at(count) < fitted.at(count - 1)))
+            throw Error("dco table: the fit to the deck rows of band " + std::to_string(band) +
+                        " does not fall at every count from " + std::to_string(low) + " to " +
+                        std::to_string(high));
+    found->second.ffine = fitted;
 }
 
 double DcoTable::unswept_ps(int band, double fine, double ffine) const

@@ -12,6 +12,7 @@ struct DcoRow {
     int ffine;
     double period_ps;
     bool probe = false;  // tier "probe": places its band only
+    bool deck = false;   // tier "deck": the whole transistor deck's own period
 };
 
 // Reads tier,band,fine,ffine,period_ps,duty_pct rows of any tier; # lines are comments.
@@ -37,7 +38,8 @@ private:
 // fine-fine count (its base) and a fine-fine sweep at one fine code. The fine-fine sweep is taken
 // as a shift that does not depend on the fine code. A band without sweeps, which only the searches
 // visit, is placed between the swept bands and the probe rows at fine 32 and fine-fine 32, with the
-// mean slopes of the swept bands.
+// mean slopes of the swept bands. Deck rows of a swept band replace its fine-fine sweep by the
+// least-squares quadratic through them, taken from their lowest count to their highest.
 class DcoTable {
 public:
     DcoTable() = default;
@@ -72,6 +74,7 @@ private:
         Sweep ffine;
     };
     const Band& band_of(int band) const;
+    void fit_deck(int band, const std::vector<DcoRow>& rows);
     double unswept_ps(int band, double fine, double ffine) const;
     std::map<int, Band> bands_;
     std::map<int, double> anchors_;  // period at fine 32, fine-fine 32

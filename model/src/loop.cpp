@@ -111,6 +111,11 @@ void Loop::align_after_restart(double lead_ps)
     align_lead_ps_ = lead_ps;
 }
 
+void Loop::divider_phase_at_fb(bool ck_rises)
+{
+    ck_at_fb_ = ck_rises ? 1 : 0;
+}
+
 void Loop::period_step(double ps)
 {
     period_step_ps_ += ps;
@@ -128,6 +133,13 @@ double Loop::dco_period_ps() const
     if (applied_.band < 0)
         throw Error("the band code is not one-hot while the ring runs");
     return corner_.table.period_ps(applied_.band, applied_.fine, applied_.ffine) + period_step_ps_;
+}
+
+// The divide-by-2 loads the ring differently in its two states, so successive cycles alternate
+// about the table's period.
+double Loop::cycle_ps(bool ck_high) const
+{
+    return dco_period_ps() + (ck_high ? 0.5 : -0.5) * corner_.divider_alternation_ps;
 }
 
 void Loop::observe(double t)
@@ -156,16 +168,25 @@ void Loop::apply(const Codes& codes, double t)
 
     if (codes.restart != before.restart) {
         prescaler_step(prescaler_.restart(codes.restart), t);
+        // Edge j from now leaves CK at ck_level_ for even j and at its inverse for odd j, and edge
+        // edges_to_fb launches the first fb edge.
+        int launch = prescaler_.edges_to_fb();
+        if (!codes.restart && ck_at_fb_ >= 0 && codes.dco_en) {
+            ck_level_ = (ck_at_fb_ == 1) != (launch % 2 == 1);
+            ck_at_fb_ = -1;
+        }
         if (!codes.restart && align_ && codes.dco_en) {
             // predicted first fb edge, with the codes held as they are through the blank cycles
-            double fb = next_dco_ps_ + (prescaler_.edges_to_fb() - 1) * dco_period_ps() +
-                        corner_.prescaler.fb_delay_ps;
+            double fb = next_dco_ps_ + corner_.prescaler.fb_delay_ps;
+            for (int j = 1; j < launch; ++j)
+                fb += cycle_ps(ck_level_ != (j % 2 == 1));
             double target = fb + align_lead_ps_;
             long k = ref_index_;
             while (ref_edge_ps(k) < target - ref_period_ps / 2)
                 ++k;
             ref_shift_ps_ += target - ref_edge_ps(k);
             ref_index_ = k;
+            aligned_ps_ = ref_edge_ps(k);
             ++ref_tag_;
             schedule_ref();
             align_ = false;
@@ -250,8 +271,10 @@ void Loop::step()
         ctrl_.ck(ck_level_);
         if (record_ck_ && ck_level_)
             ck_.push_back(now_);
+        if (record_dco_)
+            dco_.push_back(now_);
         prescaler_step(prescaler_.edge(), now_);
-        double period = dco_period_ps();
+        double period = cycle_ps(ck_level_);
         next_dco_ps_ = now_ + period + noise_->next_ps(period);
         push(next_dco_ps_, Kind::dco, true, dco_tag_);
         break;

@@ -25,6 +25,7 @@ struct Corner {
     PhaseNoise noise;
     double code_delay_ps = 200.0;  // clock edge of the logic to its code lines
     int dcc_flip_code = 0;         // trim code above which the dcc reads the duty as high
+    double divider_alternation_ps = 0.0;  // ring cycle in which CK rises, less the next one
 };
 
 constexpr double sclk_period_ps = 20000.0;
@@ -64,11 +65,17 @@ public:
     void ref_modulation(double amplitude_ps, double frequency_hz);
     // Once restart falls, move ref so that its edge after the first fb edge lies this far behind it.
     void align_after_restart(double lead_ps);
+    // Once restart falls, set the divide-by-2 so that CK rises, or falls, at the oscillator edge that
+    // launches the first fb edge.
+    void divider_phase_at_fb(bool ck_rises);
 
     // OBSERVATION
     void record_ck(bool on) { record_ck_ = on; }          // CK rising edges, every second dco edge
     const std::vector<double>& ck_edges() const { return ck_; }
+    void record_dco(bool on) { record_dco_ = on; }        // every rising dco edge
+    const std::vector<double>& dco_edges() const { return dco_; }
     double reset_release_ps() const { return release_ps_; }
+    double aligned_ref_ps() const { return aligned_ps_; }  // 0 until align_after_restart has acted
     double now_ps() const { return now_; }
     double dco_period_ps() const;
     int undecided() const { return bbpd_.undecided; }
@@ -96,6 +103,7 @@ private:
     void observe(double t);
     void apply(const Codes& codes, double t);
     void prescaler_step(const Prescaler::Step& step, double t);
+    double cycle_ps(bool ck_high) const;
 
     Corner corner_;
     Ctrl ctrl_;
@@ -117,6 +125,8 @@ private:
     std::uint64_t ref_tag_ = 0;
     bool align_ = false;
     double align_lead_ps_ = 0.0;
+    double aligned_ps_ = 0.0;
+    int ck_at_fb_ = -1;             // divide-by-2 phase to set at restart, -1 to leave it
     double release_ps_ = 0.0;
     bool started_ = false;
     std::unique_ptr<Registers> pending_registers_;
@@ -134,6 +144,8 @@ private:
     bool record_ck_ = false;
     bool ck_level_ = false;
     std::vector<double> ck_;
+    bool record_dco_ = false;
+    std::vector<double> dco_;
 
     // cycle records
     std::deque<CycleRecord> open_;   // rising edges waiting for their falling edge

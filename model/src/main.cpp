@@ -560,7 +560,12 @@ int command_step(const Options& options)
     double deck_period_ps = options.number("deck-period-ps");
     double offset_pct = options.number("offset-pct", 0.0);
     unsigned seed = options.integer("seed", 1);
+    // the deck's divide-by-2: its alternation, and CK's direction at the edge of the first fb edge
+    corner.divider_alternation_ps = options.number("divider-alternation-ps", 0.0);
+    int ck_rises_at_fb = options.integer("ck-rises-at-fb", -1);
     options.finish();
+    if (ck_rises_at_fb < -1 || ck_rises_at_fb > 1)
+        throw Error("--ck-rises-at-fb must be 0 or 1");
 
     corner.table.shift_ps += deck_period_ps * (1 + offset_pct / 100) -
                              corner.table.period_ps(code.band, code.fine, code.ffine);
@@ -581,19 +586,26 @@ int command_step(const Options& options)
     }
     loop.write(start_registers(corner, n, start, stage));
     loop.align_after_restart(lead_ps);
+    if (ck_rises_at_fb >= 0)
+        loop.divider_phase_at_fb(ck_rises_at_fb == 1);
 
-    // run up to the first edge after restart, which the alignment placed
+    // Run up to the first edge after restart, which the alignment placed. The serial writes take
+    // tens of reference cycles, and a locked error can meet the lead by chance before they land, so
+    // the edge is found by its time.
     int guard = 0;
     double aligned = 0;
     int lock_cycle = -1, held = 0;
     for (int k = 0; k <= cycles;) {
         const CycleRecord& r = loop.cycle();
         if (k == 0) {
-            if (!(std::abs(r.error_ps - lead_ps) <= 1.0)) {
+            if (!(loop.aligned_ref_ps() > 0 && r.ref_ps > loop.aligned_ref_ps() - 1.0)) {
                 if (++guard > 200)
                     throw Error("step: the reference was not aligned within 200 cycles of the override");
                 continue;
             }
+            if (!(std::abs(r.error_ps - lead_ps) <= 1.0))
+                throw Error("step: the aligned edge lies " + std::to_string(r.error_ps) + " ps behind fb, not " +
+                            std::to_string(lead_ps));
             aligned = r.ref_ps;
         }
         std::printf("cycle %d error_ps %.3f early %d fine %d ffine %d lock %d\n", k, r.error_ps, r.early,
@@ -672,7 +684,8 @@ int usage()
                  "          [--pn-white DBC_HZ2 --pn-flicker DBC_HZ3]\n"
                  "  lock --n N [--seed S] [--trace FILE]\n"
                  "  step --n N --band B --fine F --ffine G --stage S --step-units U --ref-offset-ps P\n"
-                 "       --cycles C --deck-period-ps T [--offset-pct X]\n"
+                 "       --cycles C --deck-period-ps T [--offset-pct X] [--divider-alternation-ps A]\n"
+                 "       [--ck-rises-at-fb 0|1]\n"
                  "  nstep --n N --to M --out FILE.csv [--cycles C]\n");
     return 1;
 }

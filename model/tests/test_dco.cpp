@@ -133,6 +133,55 @@ int main(int argc, char** argv)
     // A band beside a lone swept band lies a coarse step of 63 fine steps over 1.6 away.
     CHECK_NEAR(table.period_ps(13, 32, 32) - table.period_ps(14, 32, 32), 63 * table.fine_step_ps(14) / 1.6, 1e-9);
 
+    // DECK ROWS
+    // The whole deck's own periods replace the fine-fine sweep by their least-squares quadratic. Rows
+    // on 1905 - 0.33 (g - 33) - 0.002 (g - 33)^2 give it back exactly: 16 units faster from 33 is
+    // 5.792 ps shorter and 16 slower is 4.768 ps longer.
+    {
+        auto deck_period = [](int ffine) { return 1905.0 - 0.33 * (ffine - 33) - 0.002 * (ffine - 33) * (ffine - 33); };
+        auto list = rows();
+        for (int ffine : {17, 29, 37, 49}) {
+            DcoRow row{14, 32, ffine, deck_period(ffine)};
+            row.deck = true;
+            list.push_back(row);
+        }
+        DcoTable deck(list);
+        CHECK_NEAR(deck.period_ps(14, 32, 49) - deck.period_ps(14, 32, 33), -5.792, 1e-9);
+        CHECK_NEAR(deck.period_ps(14, 32, 17) - deck.period_ps(14, 32, 33), 4.768, 1e-9);
+        CHECK_NEAR(deck.period_ps(14, 32, 34) - deck.period_ps(14, 32, 33), -0.332, 1e-9);
+        // the fine tier stays the dco bench's
+        CHECK_NEAR(deck.period_ps(14, 33, 40) - deck.period_ps(14, 32, 40), 6.0, 1e-9);
+        CHECK(deck.ffine_step_ps(14) < 0);
+
+        // a deck row tier in a file
+        auto read = read_dco_rows(write(scratch, "deck.csv",
+                                        "tier,band,fine,ffine,period_ps,duty_pct\ndeck,14,32,17,1910.27,50\n"));
+        CHECK(read.size() == 1 && read[0].deck && !read[0].probe);
+
+        // too few counts, a band without sweeps, and a deck that slows as units are enabled
+        auto two = rows();
+        for (int ffine : {17, 49, 49}) {
+            DcoRow row{14, 32, ffine, deck_period(ffine)};
+            row.deck = true;
+            two.push_back(row);
+        }
+        CHECK_THROWS(DcoTable{two});
+        auto stray = rows();
+        for (int ffine : {17, 33, 49}) {
+            DcoRow row{12, 32, ffine, deck_period(ffine)};
+            row.deck = true;
+            stray.push_back(row);
+        }
+        CHECK_THROWS(DcoTable{stray});
+        auto rising = rows();
+        for (int ffine : {17, 33, 49}) {
+            DcoRow row{14, 32, ffine, 2 * 1905.0 - deck_period(ffine)};
+            row.deck = true;
+            rising.push_back(row);
+        }
+        CHECK_THROWS(DcoTable{rising});
+    }
+
     // bad input
     CHECK_THROWS(table.code_for(100.0));
     CHECK_THROWS(table.code_for(fine_curve(36) + 4 * slope));

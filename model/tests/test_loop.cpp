@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <vector>
 
@@ -87,6 +88,73 @@ int main()
         for (std::size_t i = 2; i < edges.size(); ++i)
             largest = std::max(largest, std::abs(edges[i] - edges[i - 1] - 3319.2));
         CHECK_NEAR(largest, 0.0, 1e-6);
+    }
+
+    // The divide-by-2's alternation of 10 ps: the cycle from an edge that CK rises at is 1664.6 ps and
+    // the next 1654.6 ps, so CK keeps its 3319.2 ps period.
+    {
+        Corner corner = linear_corner();
+        corner.divider_alternation_ps = 10.0;
+        Loop loop(corner, 1);
+        loop.write(search_start(21));
+        loop.start();
+        CHECK(lock_cycle(loop, 800) > 0);
+        Registers r = override_start(21, 13, 33, 36);
+        r.set("open_cycles", 15);
+        loop.write(r);
+        for (int guard = 0; guard < 200; ++guard) {
+            const CycleRecord& record = loop.cycle();
+            if (record.codes.band == 13 && record.codes.dco_en && !record.codes.cal)
+                break;
+        }
+        loop.cycle();
+        loop.record_ck(true);
+        loop.record_dco(true);
+        loop.run(6);
+        const auto& ck = loop.ck_edges();
+        const auto& dco = loop.dco_edges();
+        CHECK(dco.size() > 80);
+        int long_cycles = 0, short_cycles = 0;
+        double largest = 0;
+        for (std::size_t i = 2; i + 1 < dco.size(); ++i) {
+            bool rises = std::any_of(ck.begin(), ck.end(), [&](double t) { return std::abs(t - dco[i]) < 1e-6; });
+            double expected = rises ? 1664.6 : 1654.6;
+            (rises ? long_cycles : short_cycles) += 1;
+            largest = std::max(largest, std::abs(dco[i + 1] - dco[i] - expected));
+        }
+        CHECK_NEAR(largest, 0.0, 1e-6);
+        CHECK(long_cycles > 30 && short_cycles > 30);
+        for (std::size_t i = 2; i < ck.size(); ++i)
+            CHECK_NEAR(ck[i] - ck[i - 1], 3319.2, 1e-6);
+    }
+
+    // The divide-by-2 set at restart: CK rises, or not, at the edge that launches the first fb edge,
+    // and the reference still lands exactly the lead behind that fb edge.
+    for (bool rises : {true, false}) {
+        Corner corner = linear_corner();
+        corner.divider_alternation_ps = 10.0;
+        Loop loop(corner, 7);
+        loop.write(search_start(21));
+        loop.start();
+        CHECK(lock_cycle(loop, 800) > 0);
+        loop.write(override_start(21, 13, 33, 36));
+        loop.align_after_restart(20.0);
+        loop.divider_phase_at_fb(rises);
+        loop.record_ck(true);
+        const CycleRecord* aligned = nullptr;
+        for (int guard = 0; guard < 200 && !aligned; ++guard) {
+            const CycleRecord& record = loop.cycle();
+            if (loop.aligned_ref_ps() > 0 && record.ref_ps > loop.aligned_ref_ps() - 1.0)
+                aligned = &record;
+        }
+        CHECK(aligned != nullptr);
+        if (aligned) {
+            CHECK_NEAR(aligned->error_ps, 20.0, 1e-6);
+            double launch = aligned->ref_ps - aligned->error_ps - corner.prescaler.fb_delay_ps;
+            const auto& ck = loop.ck_edges();
+            bool found = std::any_of(ck.begin(), ck.end(), [&](double t) { return std::abs(t - launch) < 1e-6; });
+            CHECK(found == rises);
+        }
     }
 
     // Lock at N = 21 from reset through the searches, and a phase error within a few kicks of zero
