@@ -29,6 +29,14 @@ FINE_SPAN_STEPS = 1.6
 # Deck slope: two open runs, this many fine-fine units either side of the start count
 SLOPE_UNITS = 4
 
+# Decision deck: the bbpd between the deck's own ref driver and prescaler output, its threshold
+# found by bisection of the ref edge against the fb edge. The prescaler divides by 14 there,
+# the shortest frame, because its fb edge comes from the same output flop at every N.
+DECISION_N = 14
+DECISION_RANGE_PS = (-20.0, 60.0)
+DECISION_TRIALS = 7
+DECISION_HIGH_PS = 2000.0
+
 # Closed transistor run. It starts at the second acquisition stage with the integral stepped by a
 # few fine-fine units toward the middle of the window, so that no carry is due at the start.
 CLOSED_CYCLES = 10
@@ -245,20 +253,20 @@ class Tuning:
         a residue but never moves the period the wrong way at a carry."""
         return min(max(round(self.fine_step_ps() / self.unit_ps(ffine)), 4), 48)
 
-    def model_table(self, path, count, deck_unit_ps):
-        """The fits with the fine-fine tier scaled to the deck's own unit at the settled count, for the
-        loop model. The model shifts the whole table to the deck's period itself."""
-        scale = deck_unit_ps / self.unit_ps(count)
+    def model_table(self, path, fine, rows):
+        """The fits for the loop model, and the deck's own periods at the given (count, period) rows,
+        which the model fits in place of the fine-fine sweep. The model shifts the whole table to the
+        deck's period itself."""
         with open(path, "w") as handle:
-            handle.write(f"# band {self.band}, fits to the loop bench's sweeps, fine-fine tier scaled by "
-                         f"{scale:.4f} to the deck's unit\n")
+            handle.write(f"# band {self.band}, fits to the loop bench's sweeps, and the whole deck's own "
+                         f"periods at fine {fine}\n")
             handle.write("tier,band,fine,ffine,period_ps,duty_pct\n")
-            for fine in range(self.fine_rows[0][0], self.fine_rows[-1][0] + 1):
-                handle.write(f"fine,{self.band},{fine},{FFINE_MID},{self.fine_fit(fine):.4f},50\n")
+            for code in range(self.fine_rows[0][0], self.fine_rows[-1][0] + 1):
+                handle.write(f"fine,{self.band},{code},{FFINE_MID},{self.fine_fit(code):.4f},50\n")
             for ffine in range(FFINE_LINES + 1):
-                shift = scale * (self.ffine_fit(ffine) - self.ffine_fit(FFINE_MID))
-                handle.write(f"ffine,{self.band},{self.start_fine},{ffine},{self.fine_fit(self.start_fine) + shift:.4f},50\n")
-        return scale
+                handle.write(f"ffine,{self.band},{self.start_fine},{ffine},{self.period(self.start_fine, ffine):.4f},50\n")
+            for count, period in rows:
+                handle.write(f"deck,{self.band},{fine},{count},{period:.4f},50\n")
 
     def table(self, path):
         with open(path, "w") as handle:
@@ -462,15 +470,49 @@ def ring_period_ps(wave, start_s, stop_s):
     return (dco[cycles] - dco[0]) / cycles * 1e12
 
 
+def divider_figures(wave, start_s, fb_s):
+    """Divide-by-2 seen on the ring: the cycle launched by an edge that CK rises from, less the other
+    cycles, and whether CK rises from the edge that launches fb. Each CK edge belongs to the last
+    ring edge before it, which holds while the clock path is shorter than a cycle."""
+    dco = edges(wave, "v(xtop.dco_out)", start_s, fb_s)
+    ck = edges(wave, "v(ck)", start_s, fb_s + 5e-9)
+    if len(dco) < 9:
+        raise BenchError(f"fewer than 9 oscillator edges in {start_s * 1e9:.1f} to {fb_s * 1e9:.1f} ns")
+    launches = set()
+    for rise in ck:
+        before = [index for index, t in enumerate(dco) if t < rise]
+        if before:
+            launches.add(before[-1])
+    # the last ring edge before fb may launch a CK edge that lies past the window of dco edges
+    inside = sorted(index for index in launches if index < len(dco) - 1)
+    if len(inside) < 3 or any(b - a != 2 for a, b in zip(inside, inside[1:])):
+        raise BenchError(f"CK does not rise from every second ring edge in {start_s * 1e9:.1f} to "
+                         f"{fb_s * 1e9:.1f} ns")
+    periods = [(b - a) * 1e12 for a, b in zip(dco, dco[1:])]
+    rising = [p for index, p in enumerate(periods) if (index - inside[0]) % 2 == 0]
+    other = [p for index, p in enumerate(periods) if (index - inside[0]) % 2 == 1]
+    launch = len(dco) - 1
+    return sum(rising) / len(rising) - sum(other) / len(other), (launch - inside[0]) % 2 == 0
+
+
 # OPEN TRANSISTOR RUNS
+
+def open_stop_ps(n):
+    return FAST_EDGES_PS[-1] + (n + OPEN_EXTRA_CYCLES) * REF_PS / n
+
 
 def open_run(env, name, tuning, fine, ffine_count):
     """Holds the code through reset, load, one open cycle and restart, to time the deck's own
     oscillator and its first fb edge. The first decision acts after the second fb edge."""
     startup = FAST_EDGES_PS
-    stop = startup[-1] + (env["n"] + OPEN_EXTRA_CYCLES) * REF_PS / env["n"]
+    stop = open_stop_ps(env["n"])
     fields = base_fields(env, tuning, fine, ffine_count)
     wave, _, cpu = transistor_deck(env, name, fields, reference(startup, startup[-1] + REF_PS, stop), stop)
+    return dict(open_figures(wave, name, stop), cpu_s=cpu, count=ffine_count)
+
+
+def open_figures(wave, name, stop):
+    startup = FAST_EDGES_PS
     stop_s = stop * 1e-12
     restart_fall = edges(wave, "v(restart)", 0, stop_s, falling=True)[0]
     if not startup[-1] < restart_fall * 1e12 < startup[-1] + 1000:
@@ -480,6 +522,7 @@ def open_run(env, name, tuning, fine, ffine_count):
         raise BenchError(f"{name}: no fb edge by {stop / 1000:.1f} ns")
     en = edges(wave, "v(en)", 0, stop_s)[0]
     period = ring_period_ps(wave, en + SETTLE_AFTER_ENABLE_PS * 1e-12, fb[0])
+    alternation, ck_rises = divider_figures(wave, en + SETTLE_AFTER_ENABLE_PS * 1e-12, fb[0])
     dco = edges(wave, "v(xtop.dco_out)", 0, stop_s)
     cycles_to_fb = sum(1 for t in dco if en < t <= fb[0])
     latency = sum(1 for t in dco if restart_fall < t <= fb[0])
@@ -490,8 +533,8 @@ def open_run(env, name, tuning, fine, ffine_count):
     ref = edges(wave, "v(ref)", 0, stop_s)
     chain = sum(r - s for r, s in zip(ref, source)) / min(len(ref), len(source)) * 1e12
     return {"period_ps": period, "fb_ps": fb[0] * 1e12, "cycles_to_fb": cycles_to_fb, "chain_ps": chain,
-            "latency": latency, "out_delay_ps": out_delay, "q4_delay_ps": q4_delay, "cpu_s": cpu,
-            "count": ffine_count}
+            "latency": latency, "out_delay_ps": out_delay, "q4_delay_ps": q4_delay,
+            "alternation_ps": alternation, "ck_rises_at_fb": ck_rises}
 
 
 def open_pair(env, tuning, fine, centre, target_ps, tag=""):
@@ -507,6 +550,125 @@ def open_pair(env, tuning, fine, centre, target_ps, tag=""):
     settled = low + (lower["period_ps"] - target_ps) / unit_ps
     return {"fine": fine, "low": low, "high": high, "lower": lower, "upper": upper, "unit_ps": unit_ps,
             "settled_count": settled, "cpu_s": lower["cpu_s"] + upper["cpu_s"]}
+
+
+# DECISION DECK
+
+def decision_deck(env, folder, name, period_ps, ref_edge_ps):
+    """The bbpd with the ref driver and loads of the loop deck, and fb from the prescaler, clocked
+    through a kit inverter at the ring's period. Returns the first fb edge after restart, the ref
+    edge and the decision, or the fb edge alone when ref_edge_ps is None."""
+    vdd = env["vdd"]
+    p, s = DECISION_N >> 2, DECISION_N & 3
+    restart_fall_ps = 3000.0
+    stop = (restart_fall_ps + (DECISION_N + 3) * period_ps if ref_edge_ps is None
+            else ref_edge_ps + DECISION_HIGH_PS + 1000.0)
+    ref = "0" if ref_edge_ps is None else (
+        f"pwl(0 {vdd:g} {ref_edge_ps - 25:.3f}p {vdd:g} {ref_edge_ps + 25:.3f}p 0 "
+        f"{ref_edge_ps + DECISION_HIGH_PS - 25:.3f}p 0 {ref_edge_ps + DECISION_HIGH_PS + 25:.3f}p {vdd:g})")
+    lines = [
+        f"* loop bench decision deck {name}, corner {env['corner']}",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {STDCELL}",
+        # The package and decoupling of pll_top are left out: with them the threshold at tt moved by
+        # under 0.1 ps.
+        "vsupply avdd 0 {vdd}",
+        "vbench bench 0 {vdd}",
+        "",
+        "* RING OUTPUT, through a kit inverter into the wire load of pll_top",
+        f"vclock_source clock_source 0 pulse({vdd:g} 0 1n 50p 50p {period_ps / 2 - 50:.3f}p {period_ps:.3f}p)",
+        "rclock_source clock_source clock_drive 200",
+        "xclock_driver dco_out clock_drive avdd 0 sg13g2_inv_4",
+        "cw_dco_out dco_out 0 15f",
+        "",
+        "* CODE LINES, held as the logic holds them",
+        f"vp0 p0 0 {vdd * (p & 1):g}",
+        f"vp1 p1 0 {vdd * (p >> 1 & 1):g}",
+        f"vp2 p2 0 {vdd * (p >> 2 & 1):g}",
+        f"vs0 s0 0 {vdd * (s & 1):g}",
+        f"vs1 s1 0 {vdd * (s >> 1 & 1):g}",
+        "vcal cal 0 0",
+        f"vrestart restart 0 pwl(0 {vdd:g} {restart_fall_ps - 25:.0f}p {vdd:g} {restart_fall_ps + 25:.0f}p 0)",
+        "vtrim trim 0 0",
+        "vchop chop 0 0",
+        "",
+        "* REFERENCE, as in the loop deck, and the logic's load on it",
+        f"vref_source ref_source 0 {ref if ref_edge_ps is not None else vdd}",
+        "rref_source ref_source ref_drive 200",
+        "xref_driver ref ref_drive bench 0 sg13g2_inv_4",
+        "xlogic_ref logic_ref ref avdd 0 sg13g2_buf_8",
+        f"xlogic_ref_load logic_ref 0 cap_cmim w={LOGIC_REF_SIDE_UM}u l={LOGIC_REF_SIDE_UM}u",
+        "",
+        "* BLOCKS ON ref AND fb",
+        "xprescaler dco_out p0 p1 p2 s0 s1 cal restart q4 fb avdd 0 prescaler",
+        "cw_fb fb 0 7.5f",
+        "xbbpd ref fb early avdd 0 bbpd",
+        "xdcc dco_out trim trim trim trim trim trim trim chop ref clkp clkn dec avdd 0 dcc",
+        "cw_clkp clkp 0 3f",
+        "cw_clkn clkn 0 3f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "option method=trap rshunt=1e9 klu",
+        f"tran 2p {stop:.0f}p 0 {MAX_STEP_PS:.0f}p",
+        "let fb_edge = -1",
+        "let ref_edge = -1",
+        "let decision = -1",
+        f"meas tran fb_edge when v(fb)={vdd / 2:g} rise=1 td={restart_fall_ps:.0f}p",
+        *([f"meas tran ref_edge when v(ref)={vdd / 2:g} rise=1 td={restart_fall_ps:.0f}p",
+           f"meas tran decision find v(early) at={stop - 100:.0f}p"] if ref_edge_ps is not None else []),
+        "echo decision_deck $&fb_edge $&ref_edge $&decision",
+        ".endc",
+        ".end",
+    ]
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    log, cpu = run(["ngspice", "-b", deck], folder, os.path.join(folder, f"{name}.log"))
+    found = [line.split()[1:] for line in log.splitlines() if line.startswith("decision_deck ")]
+    if len(found) != 1 or len(found[0]) != 3:
+        raise BenchError(f"decision deck {name} printed no result, see {folder}/{name}.log")
+    fb_s, ref_s, decision = (float(v) for v in found[0])
+    if fb_s <= 0 or (ref_edge_ps is not None and (ref_s <= 0 or decision < -0.5)):
+        raise BenchError(f"decision deck {name}: a measure failed, see {folder}/{name}.log")
+    if ref_edge_ps is not None and 0.1 * vdd < decision < 0.9 * vdd:
+        raise BenchError(f"decision deck {name}: early sits at {decision:.2f} V, between the levels")
+    return fb_s * 1e12, ref_s * 1e12, decision > vdd / 2, cpu
+
+
+def threshold(trials):
+    """Phase error at which the bbpd turns from late to early, from (error, early) trials: midway
+    between the largest error decided late and the smallest decided early, which must lie above it."""
+    late = [e for e, early in trials if not early]
+    early = [e for e, early in trials if early]
+    if not late or not early:
+        raise BenchError("the decision trials did not find both decisions")
+    if max(late) >= min(early):
+        raise BenchError(f"the bbpd decided late at {max(late):.2f} ps and early at {min(early):.2f} ps")
+    return (max(late) + min(early)) / 2, min(early) - max(late)
+
+
+def decision_offset(env, period_ps):
+    """The bbpd's threshold with the deck's own ref and fb edges. The bbpd bench drives both pins
+    alike, but in the deck ref comes from a kit inverter in about 25 ps and fb from the prescaler's
+    flop in about 65 ps (20 to 80%), and the slower input's buffers switch later."""
+    folder = os.path.join(env["dir"], "decision")
+    os.makedirs(folder, exist_ok=True)
+    fb_ps, _, _, cpu = decision_deck(env, folder, "fb", period_ps, None)
+    low, high = DECISION_RANGE_PS
+    trials = []
+    for trial in range(DECISION_TRIALS):
+        lead = (low + high) / 2
+        fb_trial_ps, ref_ps, early, used = decision_deck(env, folder, f"trial{trial}", period_ps, fb_ps + lead)
+        cpu += used
+        trials.append((ref_ps - fb_trial_ps, early))
+        if early:
+            high = lead
+        else:
+            low = lead
+    found, width = threshold(trials)
+    return {"offset_ps": found, "bracket_ps": width, "trials": trials, "cpu_s": cpu}
 
 
 # SETTLING RUN
@@ -581,27 +743,87 @@ def closed_run(env, tuning, fine, start_count, opened, predicted_fb_ps, window, 
 
 # MODEL FROM THE CLOSED RUN'S START
 
-def model_run(env, closed, opened, tuning, fine, settled_count, start_count, target_ps, unit_ps):
-    """The loop model from the closed transistor run's start, on the bench's own sweeps and block
-    figures, and its phase-error trajectory against the deck's."""
-    if not os.access(MODEL, os.X_OK):
-        raise BenchError(f"{MODEL} is not built (make model-build)")
-    folder = os.path.join(env["dir"], "model")
-    os.makedirs(folder, exist_ok=True)
+def deck_rows(tuning, fine, runs):
+    """(count, period) of the deck's own open runs, checked to fall as the count rises."""
+    rows = sorted((run["count"], run["period_ps"]) for run in runs)
+    if len({count for count, _ in rows}) < 3:
+        raise BenchError("the model needs the deck's period at three counts or more")
+    for (a, pa), (b, pb) in zip(rows, rows[1:]):
+        if not pb < pa:
+            raise BenchError(f"band {tuning.band}, fine {fine}: the deck ran at {pa:.3f} ps at count {a} "
+                             f"and {pb:.3f} ps at count {b}")
+    return rows
+
+
+def model_count(rows, base, start_period_ps, target_ps):
+    """Count at which the least-squares quadratic through the deck rows, the curve that the model
+    fits to them, runs at the target, given that it runs at the start period at the base count."""
+    fit = quadratic(rows)
+    aim = fit(base) - (start_period_ps - target_ps)
+    low, high = rows[0][0], rows[-1][0]
+    if not fit(high) <= aim <= fit(low):
+        raise BenchError(f"the deck's start period {start_period_ps:.3f} ps puts the model outside counts "
+                         f"{low} to {high}")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if fit(middle) > aim:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def model_inputs(env, tuning, fine, pair, start_count, target_ps):
+    """What the model takes from the deck besides the pair: the bbpd bench's aperture and delay, the
+    bbpd's threshold in the decision deck, and two open runs at the ends of the kick from the base."""
     sys.path.insert(0, os.path.join(ROOT, "benches"))
     import model as model_bench
+    folder = os.path.join(env["dir"], "model")
+    os.makedirs(folder, exist_ok=True)
+    before = children_cpu_s()
     try:
         bbpd = model_bench.bbpd_figures(dict(env, dir=folder))
     except model_bench.BenchError as error:
         raise BenchError(f"bbpd figures: {error}")
-    blocks = {"fb_delay_ps": opened["out_delay_ps"], "q4_delay_ps": opened["q4_delay_ps"],
-              "latency_extra": opened["latency"] - env["n"], **bbpd}
+    decided = decision_offset(env, target_ps)
+
+    # The kick moves the count 16 units from the base, past the pair's 8, where the dco-alone fit
+    # strays from the deck by up to 20% (benches/loop.md), so the deck is run at both ends.
+    base = math.floor(start_count)
+    kick = stage_kick_units(START_STAGE)
+    ends = [open_run(env, f"kick_{name}", tuning, fine, count)
+            for name, count in (("low", max(base - kick, 0)), ("high", min(base + kick, FFINE_LINES)))]
+
+    opened = pair["lower"]
+    phases = {run["ck_rises_at_fb"] for run in (pair["lower"], pair["upper"], *ends)}
+    if len(phases) != 1:
+        raise BenchError("the open runs disagree on the divide-by-2 state at the first fb edge")
+    return {
+        "blocks": {"fb_delay_ps": opened["out_delay_ps"], "q4_delay_ps": opened["q4_delay_ps"],
+                   "latency_extra": opened["latency"] - env["n"], **bbpd,
+                   "bbpd_offset_ps": decided["offset_ps"]},
+        "bbpd_bench_offset_ps": bbpd["bbpd_offset_ps"],
+        "decision": decided,
+        "rows": deck_rows(tuning, fine, [pair["lower"], pair["upper"], *ends]),
+        "alternation_ps": (pair["lower"]["alternation_ps"] + pair["upper"]["alternation_ps"]) / 2,
+        "ck_rises_at_fb": phases.pop(),
+        "base": base,
+        "cpu_s": children_cpu_s() - before,
+    }
+
+
+def model_run(env, closed, tuning, fine, start_count, target_ps, inputs):
+    """The loop model from the closed transistor run's start, on the deck's own figures, and its
+    phase-error trajectory against the deck's."""
+    if not os.access(MODEL, os.X_OK):
+        raise BenchError(f"{MODEL} is not built (make model-build)")
+    folder = os.path.join(env["dir"], "model")
+    os.makedirs(folder, exist_ok=True)
     figures_file = os.path.join(folder, "figures.txt")
     with open(figures_file, "w") as handle:
-        handle.write("".join(f"{name} = {value:.4f}\n" for name, value in blocks.items()))
-
+        handle.write("".join(f"{name} = {value:.4f}\n" for name, value in inputs["blocks"].items()))
     table = os.path.join(folder, "table.csv")
-    scale = tuning.model_table(table, settled_count, unit_ps)
+    tuning.model_table(table, fine, inputs["rows"])
     errors = closed["errors"]
 
     # The deck holds the whole start count until the first decision acts after the second fb edge,
@@ -609,13 +831,15 @@ def model_run(env, closed, opened, tuning, fine, settled_count, start_count, tar
     # which is 15 ps of phase a frame, so the model starts from the closed run's own drift.
     drift_ps = (errors[FREE_FRAMES] - errors[0]) / FREE_FRAMES
     start_period_ps = target_ps - drift_ps / env["n"]
-    settled_count = math.floor(start_count) + (start_period_ps - target_ps) / unit_ps
+    settled_count = model_count(inputs["rows"], inputs["base"], start_period_ps, target_ps)
     command = [MODEL, "step", "--table", table,
                "--figures", figures_file, "--n", str(env["n"]), "--band", str(tuning.band), "--fine", str(fine),
                "--ffine", f"{settled_count:.4f}", "--stage", str(START_STAGE),
                "--step-units", f"{start_count - settled_count:.4f}", "--ref-offset-ps", f"{errors[0]:.2f}",
-               "--cycles", str(len(errors) - 1), "--deck-period-ps", f"{target_ps:.4f}"]
-    text, cpu = run(command, folder, os.path.join(folder, "model.log"))
+               "--cycles", str(len(errors) - 1), "--deck-period-ps", f"{target_ps:.4f}",
+               "--divider-alternation-ps", f"{inputs['alternation_ps']:.3f}",
+               "--ck-rises-at-fb", "1" if inputs["ck_rises_at_fb"] else "0"]
+    text, _ = run(command, folder, os.path.join(folder, "model.log"))
     trajectory = {}
     for line in text.splitlines():
         fields = line.split()
@@ -629,8 +853,6 @@ def model_run(env, closed, opened, tuning, fine, settled_count, start_count, tar
     compared = figures(meas("lock", "compare", closed["errors_file"], model_file,
                             "--hysteresis-ps", HYSTERESIS_PS))
     compared["trajectory"] = [trajectory[k] for k in range(len(errors))]
-    compared["bbpd"] = bbpd
-    compared["scale"] = scale
     compared["settled_count"] = settled_count
     return compared
 
@@ -745,13 +967,25 @@ def main():
 
         # the loop model from the same start
         try:
-            compared = model_run(env, closed, opened, tuning, fine, settled_count, start_count, target_ps, unit_ps)
+            inputs = model_inputs(env, tuning, fine, pair, start_count, target_ps)
+            print(f"bbpd_bench_offset_ps = {inputs['bbpd_bench_offset_ps']:.2f}")
+            print("decision trials, error ps and early: " + " ".join(
+                f"{e:.1f}:{1 if early else 0}" for e, early in inputs["decision"]["trials"]))
+            print(f"decision_offset_ps = {inputs['decision']['offset_ps']:.2f}")
+            print(f"decision_bracket_ps = {inputs['decision']['bracket_ps']:.2f}")
+            print("deck_periods_ps = " + ", ".join(f"{p:.3f} at {c}" for c, p in inputs["rows"]))
+            fit = quadratic(inputs["rows"])
+            base, kick = inputs["base"], stage_kick_units(START_STAGE)
+            print(f"deck_kick_slower_ps = {fit(base - kick) - fit(base):.3f}")
+            print(f"deck_kick_faster_ps = {fit(base) - fit(base + kick):.3f}")
+            print(f"divider_alternation_ps = {inputs['alternation_ps']:.2f}")
+            print(f"ck_rises_at_fb = {1 if inputs['ck_rises_at_fb'] else 0}")
+            print(f"model_inputs_cpu_s = {inputs['cpu_s']:.1f}")
+            compared = model_run(env, closed, tuning, fine, start_count, target_ps, inputs)
         except BenchError as error:
             print(f"model comparison not made: {error}")
         else:
             print("model run phase errors, ps: " + " ".join(f"{e:.1f}" for e in compared["trajectory"]))
-            print(f"bbpd_offset_ps = {compared['bbpd']['bbpd_offset_ps']:.2f}")
-            print(f"model_unit_scale = {compared['scale']:.3f}")
             print(f"model_settled_count = {compared['settled_count']:.3f}")
             print(f"limit_cycle_window = {compared['window']:g}")
             print(f"step_response_ps = {compared['response_ps']:.1f}")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Unit tests of the loop bench's ring period and model table (python3 benches/loop_test.py).
+# Unit tests of the loop bench's measurements and model inputs (python3 benches/loop_test.py).
 
 import os
 import sys
@@ -49,36 +49,149 @@ class RingPeriod(unittest.TestCase):
             self.period([1900.0] * 6)
 
 
+def write_divided(path, periods_ps, ck_from, ck_delay_ps=900.0, rise_ps=40.0):
+    """v(xtop.dco_out) with the given cycle lengths and v(ck) rising ck_delay_ps after every second
+    ring edge from edge ck_from, both on one time grid."""
+    starts = [1000.0]
+    for period in periods_ps:
+        starts.append(starts[-1] + period)
+    ck_rises = [starts[k] + ck_delay_ps for k in range(ck_from, len(starts), 2)]
+
+    def square(t, rises, high_ps):
+        level = 0.0
+        for edge in rises:
+            if edge <= t < edge + high_ps:
+                level = min(1.2, 1.2 * (t - edge) / rise_ps)
+            elif edge + high_ps <= t < edge + high_ps + rise_ps:
+                level = 1.2 * (1 - (t - edge - high_ps) / rise_ps)
+        return level
+
+    times = sorted({t for edge in starts + ck_rises for t in (edge, edge + rise_ps, edge + 900.0, edge + 900.0 + rise_ps)})
+    with open(path, "w") as handle:
+        handle.write("time v(xtop.dco_out) v(ck)\n")
+        for t in [0.0] + times + [times[-1] + 2000.0]:
+            handle.write(f"{t * 1e-12:.15e} {square(t, starts, 900.0):g} {square(t, ck_rises, 1800.0):g}\n")
+    return starts
+
+
+class DividerFigures(unittest.TestCase):
+    def figures(self, periods, ck_from, fb_edge):
+        with tempfile.TemporaryDirectory() as folder:
+            wave = os.path.join(folder, "wave.txt")
+            starts = write_divided(wave, periods, ck_from)
+            # fb follows its launching edge by 500 ps
+            return loop.divider_figures(wave, 500e-12, (starts[fb_edge] + 500.0) * 1e-12)
+
+    def test_longer_cycle_from_the_ck_edge(self):
+        # CK rises from edges 0, 2, 4, ..., which launch the 1910 ps cycles
+        alternation, rises = self.figures([1910.0, 1897.0] * 12, 0, 20)
+        self.assertAlmostEqual(alternation, 13.0, places=3)
+        self.assertTrue(rises)
+
+    def test_shorter_cycle_from_the_ck_edge(self):
+        alternation, rises = self.figures([1910.0, 1897.0] * 12, 1, 20)
+        self.assertAlmostEqual(alternation, -13.0, places=3)
+        self.assertFalse(rises)
+
+    def test_fb_from_the_other_edge(self):
+        alternation, rises = self.figures([1897.0, 1910.0] * 12, 0, 21)
+        self.assertAlmostEqual(alternation, -13.0, places=3)
+        self.assertFalse(rises)
+
+    def test_ck_missing_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            wave = os.path.join(folder, "wave.txt")
+            starts = write_divided(wave, [1900.0] * 20, 40)
+            with self.assertRaises(loop.BenchError):
+                loop.divider_figures(wave, 500e-12, (starts[18] + 500.0) * 1e-12)
+
+
+class Threshold(unittest.TestCase):
+    def test_midway_between_the_decisions(self):
+        found, width = loop.threshold([(24.1, True), (4.8, False), (14.8, False), (19.6, True), (17.2, True)])
+        self.assertAlmostEqual(found, 16.0, places=6)
+        self.assertAlmostEqual(width, 2.4, places=6)
+
+    def test_negative_threshold(self):
+        found, _ = loop.threshold([(-4.0, True), (-12.0, False), (-8.5, False), (-6.0, True)])
+        self.assertAlmostEqual(found, -7.25, places=6)
+
+    def test_one_decision_only_fails(self):
+        with self.assertRaises(loop.BenchError):
+            loop.threshold([(10.0, True), (20.0, True)])
+        with self.assertRaises(loop.BenchError):
+            loop.threshold([(10.0, False), (20.0, False)])
+
+    def test_crossed_decisions_fail(self):
+        with self.assertRaises(loop.BenchError):
+            loop.threshold([(10.0, True), (15.0, False)])
+
+
+class ModelCount(unittest.TestCase):
+    def rows(self, curve):
+        return [(count, 1905.0 + curve(count)) for count in (17, 39, 47, 49)]
+
+    def test_linear_deck(self):
+        # 0.4 ps a unit, start 0.8 ps slow at base 33: the target lies 2 units up
+        rows = self.rows(lambda g: -0.4 * (g - 33))
+        self.assertAlmostEqual(loop.model_count(rows, 33, 1905.8, 1905.0), 35.0, places=6)
+
+    def test_fast_start(self):
+        rows = self.rows(lambda g: -0.4 * (g - 33))
+        self.assertAlmostEqual(loop.model_count(rows, 33, 1904.6, 1905.0), 32.0, places=6)
+
+    def test_curved_deck(self):
+        # quadratic: from 33 to 35 the period falls 0.4 * 2 + 0.01 * 4 = 0.84 ps
+        rows = self.rows(lambda g: -0.4 * (g - 33) - 0.01 * (g - 33) ** 2)
+        self.assertAlmostEqual(loop.model_count(rows, 33, 1905.84, 1905.0), 35.0, places=6)
+
+    def test_outside_the_rows_fails(self):
+        rows = self.rows(lambda g: -0.4 * (g - 33))
+        with self.assertRaises(loop.BenchError):
+            loop.model_count(rows, 33, 1925.0, 1905.0)
+
+
+class DeckRows(unittest.TestCase):
+    def test_sorted(self):
+        runs = [{"count": 47, "period_ps": 1901.3}, {"count": 17, "period_ps": 1913.1},
+                {"count": 39, "period_ps": 1903.9}]
+        self.assertEqual([c for c, _ in loop.deck_rows(ModelTable().tuning(), 36, runs)], [17, 39, 47])
+
+    def test_rising_period_fails(self):
+        runs = [{"count": 47, "period_ps": 1905.3}, {"count": 17, "period_ps": 1913.1},
+                {"count": 39, "period_ps": 1903.9}]
+        with self.assertRaises(loop.BenchError):
+            loop.deck_rows(ModelTable().tuning(), 36, runs)
+
+    def test_two_counts_fail(self):
+        runs = [{"count": 47, "period_ps": 1901.3}, {"count": 17, "period_ps": 1913.1}]
+        with self.assertRaises(loop.BenchError):
+            loop.deck_rows(ModelTable().tuning(), 36, runs)
+
+
 class ModelTable(unittest.TestCase):
     def tuning(self):
         points = {(13, f, 32): 1900.0 + 7.0 * (f - 36) + 0.05 * (f - 36) ** 2 for f in range(33, 40)}
         points.update({(13, 36, g): 1900.0 - 0.3 * (g - 32) + 0.001 * (g - 32) ** 2 for g in loop.SWEEP_FFINE})
         return loop.Tuning(13, 36, points)
 
-    def rows(self, path):
-        with open(path) as handle:
-            lines = [line.strip().split(",") for line in handle if not line.startswith(("#", "tier"))]
-        return {(row[0], int(row[2]), int(row[3])): float(row[4]) for row in lines}
-
-    def test_deck_unit_sets_the_slope(self):
+    def test_deck_rows_follow_the_fits(self):
         tuning = self.tuning()
+        deck = [(17, 1913.1), (39, 1903.9), (47, 1901.3), (49, 1900.6)]
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "table.csv")
-            scale = tuning.model_table(path, 28.0, 0.45)
-            rows = self.rows(path)
-        unit = (rows[("ffine", 36, 24)] - rows[("ffine", 36, 32)]) / 8
-        self.assertGreater(scale, 1.4)
-        self.assertAlmostEqual(unit, 0.45, places=3)
-        self.assertAlmostEqual(rows[("ffine", 36, 32)], rows[("fine", 36, 32)], places=3)
+            tuning.model_table(path, 35, deck)
+            with open(path) as handle:
+                lines = [line.strip().split(",") for line in handle if not line.startswith(("#", "tier"))]
+        rows = self.rows_of(lines)
+        self.assertAlmostEqual(rows[("fine", 36, 32)], 1900.0, places=3)
+        self.assertAlmostEqual(rows[("ffine", 36, 40)], 1900.0 - 0.3 * 8 + 0.001 * 64, places=3)
+        written = [(int(line[3]), float(line[4])) for line in lines if line[0] == "deck"]
+        self.assertEqual(written, deck)
+        self.assertTrue(all(line[2] == "35" for line in lines if line[0] == "deck"))
 
-    def test_smaller_deck_unit(self):
-        tuning = self.tuning()
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "table.csv")
-            scale = tuning.model_table(path, 28.0, 0.15)
-            rows = self.rows(path)
-        self.assertLess(scale, 0.6)
-        self.assertLess(rows[("ffine", 36, 0)] - rows[("ffine", 36, 64)], 0.2 * 64)
+    def rows_of(self, lines):
+        return {(row[0], int(row[2]), int(row[3])): float(row[4]) for row in lines if row[0] != "deck"}
 
 
 if __name__ == "__main__":
