@@ -571,8 +571,8 @@ def decision_deck(env, folder, name, period_ps, ref_edge_ps):
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {STDCELL}",
-        # The package and decoupling of pll_top are left out: with them the threshold at tt moved by
-        # under 0.1 ps.
+        # The package and decoupling are left out. A trial deck with the package and 105 pF of MIM
+        # moved the threshold at tt by under 0.1 ps.
         "vsupply avdd 0 {vdd}",
         "vbench bench 0 {vdd}",
         "",

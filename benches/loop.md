@@ -11,6 +11,8 @@ The loop bench judges the closed loop in split form at one corner and N = 21. Os
 | open pair | whole deck at the fit's code, 4 units either side of its count | the deck's own unit, its settled count, the first `fb` edge, latency and delays |
 | settling run | behavioural, 200 cycles | lock held from its rise to the end |
 | closed run | whole deck, 12 reference edges | sign changes, swing against the bound, spur, power |
+| decision deck | bbpd with the loop deck's ref driver and loads and the prescaler's fb, 8 short runs | the bbpd's threshold with the deck's own edges |
+| kick ends | whole deck at the closed run's base count ±16 | the deck's own period where the stage-2 kick takes the ring |
 | model | the C++ loop model | `step_error_pct` |
 
 The open pair is run a second time at the code that the shifted sweep gives only when the settled count falls more than 12 units from the pair or within 4 units of a window edge.
@@ -20,7 +22,7 @@ We take these precautions in the whole deck:
 - Every deck holds the duty trim at its reset code (`trim_en` = 0). The search steps the dcc every three reference cycles in each acquisition stage, and within the closed run at tt it moved the ring's period by about 1.5 ps, more than the 3-unit step.
 - A period is taken over an even number of ring cycles, because the divide-by-2 loads the ring differently in its two states and successive cycles alternate by about 13 ps at tt and ss. A frame of 21 cycles therefore alternates by about 0.3 ps of period, which is 6.5 ps of phase.
 - Every deck carries 1 GΩ from each node to ground and is solved with KLU. Without the shunts the deck's operating point fails at tt, and a failed attempt cost 47 CPU seconds with KLU. With 1 TΩ the ff deck on the trimmed keepers failed its operating point with both solvers (`signoff sim` at ff, first open pair), and with 1 GΩ both found it in an `op` run of the same deck. The first deck whose operating point fails still sends every deck of that corner to the default solver.
-- The model's table is the bench's own fit with the fine-fine tier scaled to the deck's unit at the settled count, and the model starts from the closed run's own drift over its two frames without a decision.
+- The model's fine-fine tier is the least-squares quadratic through the deck's four open runs (the pair and the kick ends), written as `deck` rows of its table, and the model starts from the closed run's own drift over its two frames without a decision.
 
 ## Lock at tt
 
@@ -48,12 +50,26 @@ The tt and ss columns come from `signoff sim signoff/pll.toml loop --corner tt` 
 
 ## Model agreement
 
-The model and the deck now start from the same drift, and they agree to within about 20 ps through the first six edges at tt and ss. They part where the error first crosses zero. Two differences remain, and both come from the deck's tuning, which the model does not have:
+The model runs the closed run's start and `step_error_pct` compares the two trajectories edge by edge, as the specification's row defines it. The model's figures come from the deck of the same corner. Besides the delays and latency of the open pair and the bbpd bench's aperture and clock-to-output delay, it takes three properties that only the whole deck shows:
 
-- The kick spans 16 fine-fine units, while the deck's unit is measured over 8. Over the kick the model takes the curvature of the dco-alone fit, whose points scatter by 2 to 4 ps, and its kick came out about 15% smaller than the deck's at tt and 15% larger at ss.
-- The deck's frames alternate by about 6.5 ps of phase, which the model does not carry.
+| Figure | Measured on | tt | ss | ff |
+|---|---|---|---|---|
+| bbpd threshold, ps | decision deck | 15.85 | 24.35 | 11.20 |
+| bbpd offset on the bbpd bench, for comparison, ps | both pins alike through 2 kΩ | 1.05 | 1.45 | 0.82 |
+| slower kick, period change from the base to 16 units below, ps | quadratic through the four open runs | 6.92 | 9.22 | 6.78 |
+| faster kick, period change from the base to 16 units above, ps | same | 5.48 | 8.60 | 5.97 |
+| divider alternation, ps | open pair | 16.1 | 14.2 | 11.3 |
+| CK rises at the ring edge that launches the first fb edge | every open run | no | no | no |
 
-A one-cycle shift in the decision where the error first crosses zero then moves the rest of the trajectory, and the comparison of twelve edges gives 40 to 90%. The model needs the deck's own period over the kick span (two more open runs at 16 units either side of the base would give it).
+The bbpd's threshold is not its bench offset. The bbpd bench drives both pins alike, but in the deck ref comes from a kit inverter with a 25 ps edge (20 to 80%) and fb from the prescaler's flop with a 65 ps edge, and the slower input's buffers switch later. The decision deck keeps the loop deck's ref source, driver and loads (the bbpd, the dcc's comparator and the logic's buffer) and the prescaler's own fb output on its wire load, with the ring's output from a kit inverter at the ring's period. It leaves out the package, which moved the threshold at tt by under 0.1 ps, and divides by 14 to keep its runs short. Seven trials bisect the ref edge against the first fb edge after restart to within 0.6 ps. The saved closed runs bear it out: the deck decided late at 11.4 ps and early at 22.5 ps at tt, late at 21.3 ps and early at 33.7 ps at ss, and late at 7.5 ps and early at 37.9 ps at ff.
+
+The stage-2 kick takes the ring 16 units from the base, twice the pair's span, so two more open runs of the whole deck sit at the base ±16. The model fits the least-squares quadratic through the four runs in place of its fine-fine sweep. The dco-alone fit had given 4.7 ps for the slower kick at tt, and the deck gives 6.9 ps.
+
+The divide-by-2 makes the cycle launched by the ring edge that CK rises from longer than the next. A frame of 21 cycles therefore alternates in length by the whole alternation, and the phase error by half of it. The model steps its ring by the same rule and sets its divider at restart so that the first fb edge comes from the same ring edge as in the deck.
+
+The model's step start also had a fault, found with the threshold in place. It took the first edge within 1 ps of the lead as the aligned edge, and a locked error near the lead met it before the override had landed. It now waits for the edge that the alignment placed.
+
+With these figures the saved closed runs of the previous bench give 19.9% at tt, 16.1% at ss and 7.3% at ff (the bench's own comparison code on the saved folders, with the decision deck and the kick ends run on the same corner decks). Before, the same runs gave 45.8%, 80.1% and 65.9%. The tt figure is limited by the deck's own scatter. Against its codes and divider state each frame scatters by about 5 ps at tt and ss and about 8 ps at ff, and at tt the tenth frame ran 13 ps long, which moves the last window by about 15 ps against a response of 74 ps. Note also that the closed run's few cycles at the slower kick ran about 1.5 ps shorter than the open run at that count (1911.6 against 1913.1 ps at tt), so a kick of eight cycles does not reach the steady period fully.
 
 ## Cost
 
