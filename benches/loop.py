@@ -263,8 +263,11 @@ class Tuning:
             handle.write("tier,band,fine,ffine,period_ps,duty_pct\n")
             for code in range(self.fine_rows[0][0], self.fine_rows[-1][0] + 1):
                 handle.write(f"fine,{self.band},{code},{FFINE_MID},{self.fine_fit(code):.4f},50\n")
+            # The fine-fine rows leave out the deck's shift, so that the one at the middle count is the
+            # fine row at the sweep's code, which the model averages with it.
             for ffine in range(FFINE_LINES + 1):
-                handle.write(f"ffine,{self.band},{self.start_fine},{ffine},{self.period(self.start_fine, ffine):.4f},50\n")
+                period = self.fine_fit(self.start_fine) + self.ffine_fit(ffine) - self.ffine_fit(FFINE_MID)
+                handle.write(f"ffine,{self.band},{self.start_fine},{ffine},{period:.4f},50\n")
             for count, period in rows:
                 handle.write(f"deck,{self.band},{fine},{count},{period:.4f},50\n")
 

@@ -190,6 +190,18 @@ class ModelTable(unittest.TestCase):
         self.assertEqual(written, deck)
         self.assertTrue(all(line[2] == "35" for line in lines if line[0] == "deck"))
 
+    def test_deck_shift_stays_out_of_the_fine_tier(self):
+        tuning = self.tuning()
+        tuning.offset = -2.4
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "table.csv")
+            tuning.model_table(path, 36, [(17, 1913.1), (39, 1903.9), (47, 1901.3)])
+            with open(path) as handle:
+                lines = [line.strip().split(",") for line in handle if not line.startswith(("#", "tier"))]
+        rows = self.rows_of(lines)
+        self.assertAlmostEqual(rows[("ffine", 36, 32)], rows[("fine", 36, 32)], places=4)
+        self.assertAlmostEqual(rows[("fine", 36, 32)], 1900.0, places=3)
+
     def rows_of(self, lines):
         return {(row[0], int(row[2]), int(row[3])): float(row[4]) for row in lines if row[0] != "deck"}
 
