@@ -34,19 +34,21 @@ With the trim held and the periods taken over cycle pairs, the same command gave
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| locked | 1 | 1 | |
-| sign changes | 2 | 3 | |
-| swing against bound, ps | 150.4 of 173.1 | 112.4 of 247.9 | |
-| bound margin, ps | 22.6 | 135.4 | |
-| settling run: lock at cycle, held to 200 | 108, yes | 96, yes | |
-| reference spur on CK, dBc | −50.9 | −44.9 | |
-| largest sub-reference spur on CK, dBc | −32.3 | −27.7 | |
-| supply power, mW | 4.24 | 3.89 | |
-| step_error_pct, model started from the open pair | 42.3 | 89.1 | |
-| step_error_pct, model started from the closed run's own drift | 73.1 | 43.8 | |
-| CPU seconds | 1998 | 1681 | |
+| locked | 1 | SS_LOCKED | 1 |
+| sign changes | 3 | SS_SIGN | 2 |
+| swing against bound, ps | 136.6 of 156.3 | SS_SWING | 163.1 of 166.0 |
+| bound margin, ps | 19.7 | SS_MARGIN | 3.0 |
+| settling run: lock at cycle, held to 200 | 112, yes | SS_SETTLE | 119, yes |
+| reference spur on CK, dBc | −52.0 | SS_SPUR | −52.2 |
+| largest sub-reference spur on CK, dBc | −36.0 | SS_SUB | −27.5 |
+| supply power, mW | 4.23 | SS_POWER | 4.81 |
+| step_error_pct, as the run printed it | 18.2 | SS_STEP | 7.3 |
+| step_error_pct, comparison run again on the run's folder with the fine tier fixed | 19.9 | SS_STEP2 | 7.3 |
+| CPU seconds | 2424 | SS_CPU | 3493 |
 
-The tt and ss columns come from `signoff sim signoff/pll.toml loop --corner tt` and `--corner ss` on the bench with the trim held and the open pair. The model's hand-over from the closed run's own drift came after these two runs. At tt the bench was run again with it and repeated every other figure (its CPU time is given). At ss the second `step_error_pct` was computed from the saved closed run with the same hand-over. The ff run on this bench was stopped in its closed run. Up to there it gave band 11, a first pair at fine 43 whose settled count (13.1) lay outside the window, a second pair at fine 44 with a unit of 0.420 ps and a settled count of 23.50 (the deck ran 12.1 ps faster than the dco alone), and a settling run that held lock from cycle 167, for 1347 CPU seconds.
+Each column comes from `signoff sim signoff/pll.toml loop --corner C` on the final logic and dco, with the model's deck figures of the next section. The deck runs repeat those of the previous bench exactly, so every figure above the model rows is unchanged. After the tt and ff runs we found that the model's table averaged the deck's shift into its fine tier at the sweep's code (the fine-fine row at the middle count carried it). That moved nothing in the deck, but it changed the model's search before the override, and with it the state of the fraction dither at the start. The second `step_error_pct` row is the bench's own comparison code, with the table fixed, run again on the saved folder of the same run.
+
+The first round on the final logic and dco, with the model on the dco-alone fit, gave 45.8%, 80.1% and 65.9% at tt, ss and ff.
 
 ## Model agreement
 
@@ -69,16 +71,28 @@ The divide-by-2 makes the cycle launched by the ring edge that CK rises from lon
 
 The model's step start also had a fault, found with the threshold in place. It took the first edge within 1 ps of the lead as the aligned edge, and a locked error near the lead met it before the override had landed. It now waits for the edge that the alignment placed.
 
-With these figures the saved closed runs of the previous bench give 19.9% at tt, 16.1% at ss and 7.3% at ff (the bench's own comparison code on the saved folders, with the decision deck and the kick ends run on the same corner decks). Before, the same runs gave 45.8%, 80.1% and 65.9%. The tt figure is limited by the deck's own scatter. Against its codes and divider state each frame scatters by about 5 ps at tt and ss and about 8 ps at ff, and at tt the tenth frame ran 13 ps long, which moves the last window by about 15 ps against a response of 74 ps. Note also that the closed run's few cycles at the slower kick ran about 1.5 ps shorter than the open run at that count (1911.6 against 1913.1 ps at tt), so a kick of eight cycles does not reach the steady period fully.
+Each figure was also left out in turn, on the saved closed runs of the previous bench:
+
+| Model | tt | ss | ff |
+|---|---|---|---|
+| all three deck figures | 19.9 | 16.1 | 7.3 |
+| bbpd bench offset in place of the decision deck's threshold | 19.7 | 89.2 | 38.4 |
+| dco-alone fit scaled to the pair's unit at its lower count, in place of the kick ends | 35.0 | 26.0 | 66.4 |
+| no divider alternation | 18.0 | 15.6 | 6.6 |
+
+The threshold and the kick ends carry the agreement. The alternation moves the figure by under 2 points either way, because the comparison averages each error over a limit-cycle window and so takes most of a two-frame alternation out, but the model now follows the deck's first edges (−8.9 against −10.6 ps at tt, where it gave −16.6 ps without it).
+
+With all three the saved closed runs of the previous bench give 19.9% at tt, 16.1% at ss and 7.3% at ff (the bench's own comparison code on the saved folders, with the decision deck and the kick ends run on the same corner decks). Before, the same runs gave 45.8%, 80.1% and 65.9%. The tt figure is limited by the deck's own scatter. Against its codes and divider state each frame scatters by about 5 ps at tt and ss and about 8 ps at ff, and at tt the tenth frame ran 13 ps long, which moves the last window by about 15 ps against a response of 74 ps. The model's start also depends a little on its own history. The deck starts from reset with its registers in place, while the model runs its searches to lock and then writes the override, and the fraction dither keeps its phase through the restart. The table fix of the Results section changed nothing after the override and still moved tt from 18.2% to 19.9%. Note also that the closed run's few cycles at the slower kick ran about 1.5 ps shorter than the open run at that count (1911.6 against 1913.1 ps at tt), so a kick of eight cycles does not reach the steady period fully.
 
 ## Cost
 
-| Step | tt before | tt after | ss before | ss after |
-|---|---|---|---|---|
-| oscillator points | 336 | 180 | | 167 |
-| open runs | 857 | 384 | | 357 |
-| settling run | 34 | 32 | | 34 |
-| closed run | 1526 | 1377 | 1733 | 1099 |
-| whole bench | 2876 | 1998 | 2668 | 1681 |
+| Step | tt | ss | ff |
+|---|---|---|---|
+| oscillator points | 175 | SS_C1 | 282 |
+| open pair (two pairs at ff) | 311 | SS_C2 | 816 |
+| settling run | 29 | SS_C3 | 37 |
+| closed run | 1335 | SS_C4 | 1681 |
+| model inputs: bbpd bench, decision deck and the two kick ends | 574 | SS_C5 | 676 |
+| whole bench | 2424 | SS_C6 | 3493 |
 
-Figures are CPU seconds from the bench's own process accounting. The tt before column is the run described under Lock at tt, and the ss before figures are those of the clean-clone run of `make check`. The tt after run shared the machine with about ten other ngspice processes, which slows each one, so its closed run cost 1377 s against 1099 s at ss. At ff the band run's first fine guess missed, so the points take a second run, and the decks use the default solver.
+Figures are CPU seconds from the bench's own process accounting, in the runs of the Results table. These runs shared the machine with eight to twelve other ngspice processes, so they read high. The model's inputs add about a quarter to the bench. The two kick ends cost about 150 s each at tt and 230 s each at ff, the same as an open run, because they must measure the period over the same window as the pair. The decision deck takes eight runs of about 12 to 20 s each. Both are needed (see Model agreement for the figures without them).
