@@ -1,6 +1,6 @@
 # Loop bench
 
-The loop bench judges the closed loop in split form at one corner and N = 21. Oscillator points on the dco alone give the band and the fine and fine-fine sweeps around the 525 MHz code, two open runs of the whole transistor deck give its own period and unit, a behavioural settling run closes `pll_ctrl` around the fitted sweeps, and a closed transistor run from the second acquisition stage with a 3-unit step is judged against its kick bound. The loop model then runs the same start.
+The loop bench judges the closed loop in split form at one corner and N = 21. Oscillator points on the dco alone give the band and the fine and fine-fine sweeps around the 525 MHz code, two open runs of the whole transistor deck give its own period and unit, a behavioural settling run closes `pll_ctrl` around the fitted sweeps, and a closed transistor run from the second acquisition stage with a 3-unit step is judged against its kick bound. The loop model then runs the same start, on figures that a decision deck and two more open runs measure on the deck of the same corner.
 
 ## Runs of one corner
 
@@ -20,7 +20,7 @@ The open pair is run a second time at the code that the shifted sweep gives only
 We take these precautions in the whole deck:
 
 - Every deck holds the duty trim at its reset code (`trim_en` = 0). The search steps the dcc every three reference cycles in each acquisition stage, and within the closed run at tt it moved the ring's period by about 1.5 ps, more than the 3-unit step.
-- A period is taken over an even number of ring cycles, because the divide-by-2 loads the ring differently in its two states and successive cycles alternate by about 13 ps at tt and ss. A frame of 21 cycles therefore alternates by about 0.3 ps of period, which is 6.5 ps of phase.
+- A period is taken over an even number of ring cycles, because the divide-by-2 loads the ring differently in its two states and successive cycles alternate by 16 ps at tt, 14 ps at ss and 11 ps at ff (`divider_alternation_ps`). A frame of 21 cycles therefore alternates in length by the whole alternation, and the phase error by half of it.
 - Every deck carries 1 GΩ from each node to ground and is solved with KLU. Without the shunts the deck's operating point fails at tt, and a failed attempt cost 47 CPU seconds with KLU. With 1 TΩ the ff deck on the trimmed keepers failed its operating point with both solvers (`signoff sim` at ff, first open pair), and with 1 GΩ both found it in an `op` run of the same deck. The first deck whose operating point fails still sends every deck of that corner to the default solver.
 - The model's fine-fine tier is the least-squares quadratic through the deck's four open runs (the pair and the kick ends), written as `deck` rows of its table, and the model starts from the closed run's own drift over its two frames without a decision.
 
@@ -34,19 +34,19 @@ With the trim held and the periods taken over cycle pairs, the same command gave
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| locked | 1 | SS_LOCKED | 1 |
-| sign changes | 3 | SS_SIGN | 2 |
-| swing against bound, ps | 136.6 of 156.3 | SS_SWING | 163.1 of 166.0 |
-| bound margin, ps | 19.7 | SS_MARGIN | 3.0 |
-| settling run: lock at cycle, held to 200 | 112, yes | SS_SETTLE | 119, yes |
-| reference spur on CK, dBc | −52.0 | SS_SPUR | −52.2 |
-| largest sub-reference spur on CK, dBc | −36.0 | SS_SUB | −27.5 |
-| supply power, mW | 4.23 | SS_POWER | 4.81 |
-| step_error_pct, as the run printed it | 18.2 | SS_STEP | 7.3 |
-| step_error_pct, comparison run again on the run's folder with the fine tier fixed | 19.9 | SS_STEP2 | 7.3 |
-| CPU seconds | 2424 | SS_CPU | 3493 |
+| locked | 1 | 1 | 1 |
+| sign changes | 3 | 3 | 2 |
+| swing against bound, ps | 136.6 of 156.3 | 169.8 of 241.3 | 163.1 of 166.0 |
+| bound margin, ps | 19.7 | 71.5 | 3.0 |
+| settling run: lock at cycle, held to 200 | 112, yes | 101, yes | 119, yes |
+| reference spur on CK, dBc | −52.0 | −44.4 | −52.2 |
+| largest sub-reference spur on CK, dBc | −36.0 | −29.4 | −27.5 |
+| supply power, mW | 4.23 | 3.88 | 4.81 |
+| step_error_pct, as the run printed it | 18.2 | 16.9 | 7.3 |
+| step_error_pct, comparison run again on the run's folder with the fine tier fixed | 19.9 | 16.1 | 7.3 |
+| CPU seconds | 2424 | 2243 | 3493 |
 
-Each column comes from `signoff sim signoff/pll.toml loop --corner C` on the final logic and dco, with the model's deck figures of the next section. The deck runs repeat those of the previous bench exactly, so every figure above the model rows is unchanged. After the tt and ff runs we found that the model's table averaged the deck's shift into its fine tier at the sweep's code (the fine-fine row at the middle count carried it). That moved nothing in the deck, but it changed the model's search before the override, and with it the state of the fraction dither at the start. The second `step_error_pct` row is the bench's own comparison code, with the table fixed, run again on the saved folder of the same run.
+Each column comes from `signoff sim signoff/pll.toml loop --corner C` on the final logic and dco, with the model's deck figures of the next section. The deck runs repeat those of the previous bench exactly, so every figure above the model rows is unchanged. The three runs were started before we found that the model's table averaged the deck's shift into its fine tier at the sweep's code (the fine-fine row at the middle count carried it). That moved nothing in the deck, but it changed the model's search before the override, and with it the state of the fraction dither at the start. The second `step_error_pct` row is the bench's own comparison code, with the table fixed, run again on the saved folder of the same run.
 
 The first round on the final logic and dco, with the model on the dco-alone fit, gave 45.8%, 80.1% and 65.9% at tt, ss and ff.
 
@@ -88,11 +88,11 @@ With all three the saved closed runs of the previous bench give 19.9% at tt, 16.
 
 | Step | tt | ss | ff |
 |---|---|---|---|
-| oscillator points | 175 | SS_C1 | 282 |
-| open pair (two pairs at ff) | 311 | SS_C2 | 816 |
-| settling run | 29 | SS_C3 | 37 |
-| closed run | 1335 | SS_C4 | 1681 |
-| model inputs: bbpd bench, decision deck and the two kick ends | 574 | SS_C5 | 676 |
-| whole bench | 2424 | SS_C6 | 3493 |
+| oscillator points | 175 | 297 | 282 |
+| open pair (two pairs at ff) | 311 | 331 | 816 |
+| settling run | 29 | 38 | 37 |
+| closed run | 1335 | 1110 | 1681 |
+| model inputs: bbpd bench, decision deck and the two kick ends | 574 | 466 | 676 |
+| whole bench | 2424 | 2243 | 3493 |
 
 Figures are CPU seconds from the bench's own process accounting, in the runs of the Results table. These runs shared the machine with eight to twelve other ngspice processes, so they read high. The model's inputs add about a quarter to the bench. The two kick ends cost about 150 s each at tt and 230 s each at ff, the same as an open run, because they must measure the period over the same window as the pair. The decision deck takes eight runs of about 12 to 20 s each. Both are needed (see Model agreement for the figures without them).

@@ -22,7 +22,7 @@ The loop bench measures each of these on the deck of its own corner and gives it
 
 The model's start also had a fault of its own. It took the first edge whose error came within 1 ps of the lead as the aligned edge, and with a bbpd offset near the lead, a locked error met it by chance before the override had landed. The start now waits for the edge that the alignment placed.
 
-The comparison is unchanged. The loop bench at tt and ff then gave 18.2% and 7.3%, and 19.9% and 7.3% with the comparison run again on the same folders after a fix to the model's fine tier (benches/loop.md, Results). The tt figure is set by the deck's last frames: the tenth frame runs 13 ps longer than its codes and divider state give, while the other frames scatter by about 5 ps.
+The comparison is unchanged. The loop bench then gave 18.2% at tt, 16.9% at ss and 7.3% at ff, and 19.9%, 16.1% and 7.3% with the comparison run again on the same folders after a fix to the model's fine tier (benches/loop.md, Results). The tt figure is set by the deck's last frames: the tenth frame runs 13 ps longer than its codes and divider state give, while the other frames scatter by about 5 ps.
 
 ## Run that showed it
 
