@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 SIGNOFF_CONFIG := signoff/pll.toml
 
-.PHONY: all meas tables dco loop prescaler bbpd dcc div2 clock clock-codes clock-test logic cosim model model-build layout datasheet check clean
+.PHONY: all meas tables dco loop prescaler bbpd dcc div2 clock clock-codes clock-test loop-test logic cosim model model-build layout datasheet check clean
 
 all: meas cosim
 
@@ -51,6 +51,9 @@ clock-codes: meas
 
 clock-test:
 	python3 benches/clock_test.py
+
+loop-test:
+	python3 benches/loop_test.py
 
 logic:
 	bash tb/run.sh

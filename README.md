@@ -64,7 +64,7 @@ Figures come from runs of `signoff sim signoff/pll.toml BENCH --corner C` on the
 | reference spur on CK | ≤ -35 dBc | -52.0 | -44.4 | not run | same |
 | largest sub-reference spur on CK | | -31.9 | -27.7 | not run | same |
 | supply power at 525 MHz, buffers included | ≤ 70 mW at tt | 4.23 | 3.88 |  | same |
-| model against transistors, step response | ≤ 20% | **45.8** | **80.1** | **65.9** | split loop and model |
+| model against transistors, step response | ≤ 20% | 18.2 (19.9 on the final table) | 16.9 (16.1) | 7.3 | split loop and model, the model on the deck's bbpd threshold, kick ends and divider alternation (benches/loop.md) |
 | lock time from reset, worst N | ≤ 20 µs | 15.21 | 17.77 | 17.29 | model with each corner's phase-noise estimate, tracking kick steered by the rate of decision changes (model bench at each corner) |
 | jitter-transfer bandwidth, worst N | ≤ 2.5 MHz | 2.187 | 2.097 | 2.324 | same |
 | random jitter of CK, 10 kHz to 12.5 MHz, N = 21 | ≤ 15 ps, stretch 10 ps | 9.38 | | | model, tt |
@@ -89,7 +89,7 @@ The closed loop is judged in the split form, because a whole transistor deck cos
 2. A pair of open transistor runs of the whole deck, 4 fine-fine units either side of the fitted count, measures the deck's own period and unit. Every deck holds the duty trim at its reset code, and periods are taken over pairs of ring cycles because the divide-by-2 makes successive cycles alternate (benches/loop.md).
 3. The settling run closes `pll_ctrl` (through d_cosim) around an oscillator fitted by least squares to those sweeps. It starts in acquisition with a 1% frequency offset and 200 ps on the reference, runs all of its 200 cycles, and must hold lock from its rise to the end.
 4. The closed transistor run starts at the second acquisition stage (`ovr_stage` = 2) with the integral 3 fine-fine units off the deck's settled count. `locked` is 1 only when both this run and the settling run pass.
-5. The model runs the same start on the bench's own fit, from the closed run's own drift over its two frames without a decision, and `step_error_pct` compares the two phase-error trajectories.
+5. The model runs the same start on the bench's own fit, with the deck's own figures: its period at the kick ends (two more open runs, 16 fine-fine units either side of the base), the divide-by-2's alternation and phase, and the bbpd's threshold under the deck's edges (a short decision deck). `step_error_pct` compares the two phase-error trajectories.
 
 The bound of the closed run follows from the kick. At the second stage each decision moves 16 fine-fine units for 2 `q4` cycles, so the kick is θp = 4·2·ΔP16, where ΔP16 is the period change of 16 units from the bench's own sweep. Uncorrected, the 3-unit offset drifts the phase by D = N·3·u a cycle, where u is the deck's own unit. A decision acts one cycle late, so once the error crosses zero it can run on for two cycles, and it peaks at 2(θp + |D|). With one more unit in D for the integral's own steps and the deck's residual drift, the bound is B = 2(θp + N(|Δn| + 1)u). `locked` needs |e| ≤ B at every reference edge and at least two sign changes, counted with 2 ps of hysteresis. A loop with no correction leaves B within the run and crosses zero at most once. The judgement (`strobe-meas lock`) has unit tests on made-up sequences: drift with noise, no correction, converging and diverging, each in both signs.
 
@@ -101,7 +101,7 @@ Crossing runs of each block's shortest bench (slow and cold, fast and hot at low
 |---|---|---|---|---|
 | dco | 2471 s | 1905 s | 2993 s | band tier, then the fine and fine-fine sweeps of the 525 MHz band |
 | dco350 | 2488 s | 1602 s | 3530 s | three neighbouring bands, then the sweeps of the 350 MHz band |
-| loop | 2093 s | 1748 s | not measured | of which the closed transistor run about 1100 to 1400 s |
+| loop | 2424 s | 2243 s | 3493 s | of which the closed transistor run about 1100 to 1600 s, and the model's deck figures 466 to 676 s |
 | model | 1098 s | 786 s | 1537 s | the phase-noise estimate (about 500 to 700 s) included |
 | clock, 10 samples | 1697 s | 1554 s | 3367 s | 169, 155 and 336 s a sample; at ff the search follows flips outside their window |
 | prescaler | 155 s | 221 s | 204 s | last round |
