@@ -62,14 +62,15 @@ First review of the plan
        latency the jitter transfer had its -3 dB point at 4 to 6 MHz for a 10 ps kick.
      - serious
      - The proportional kick is a pulse of M ``q4`` cycles on Kp fine-fine units (1.4 to 3 ps).
-     - Model bench row ``bandwidth`` with each corner's phase-noise estimate: 1.899 MHz at tt.
-       At ss no N held lock through the transfer runs, so the row is pending there.
+     - Model bench row ``bandwidth`` with each corner's phase-noise estimate: 2.187, 2.097 and
+       2.324 MHz (tt, ss, ff), with the tracking kick steered by the rate of decision changes
+       (``kick_gain``, doc/failures/loop-bandwidth-corner-noise.md).
    * - 7
      - A 10 ps kick gave a limit cycle of 10 to 13 ps rms on its own.
      - serious
      - The pulse kick of row 6, 4 ps in all.
-     - Model bench: ``limit_cycle_ps`` with the noise off (2.98 ps at tt), ``rj_ps`` with it on
-       (11.45 ps at tt, with tracking gains set for each N from the band's fine-fine unit).
+     - Model bench: ``limit_cycle_ps`` (2.40 ps at tt), ``rj_ps`` with the noise on (9.38 ps at
+       tt, with the kick gain).
    * - 8
      - The agreement step was 8 units against a loop step of 1 to 2, and the package drop ran the
        deck's ring 0.4% slower than the tables.
@@ -77,7 +78,9 @@ First review of the plan
      - A 1% step, trajectories against their own settled values averaged over whole limit cycles,
        and 4 open cycles that shift the model's table to the deck's own period.
      - The loop bench measures the deck's own period in open transistor runs and shifts the
-       settling run's table by it. The loop bench runs the model from the closed run's start and compares the two trajectories (row ``model_agreement``).
+       settling run's table by it. The loop bench runs the model from the closed run's start, on
+       the deck's own bbpd threshold, kick ends and divider alternation, and compares the two
+       trajectories (row ``model_agreement``: 18.2, 16.9 and 7.3% at tt, ss and ff).
    * - 9
      - Moving the trim only when both chop polarities agreed left a dead zone as wide as the
        comparator offset, 1.3 to 1.7 degrees.
@@ -247,6 +250,9 @@ run that covers each case now. A case whose run still misses is named so, with t
      - MOS, rppd and cmim mismatch, 10 samples a corner; trials of three reference cycles;
        ``duty_trim`` run through d_cosim for the nominal codes.
      - Clock bench in the sign-off run (rows ``ck_duty``, ``quadrature``, ``clock_search_window``).
+       With the dcc cross pair the quadrature row holds at tt and ss, and at ff it and the window
+       row miss through the trim's backward step at the carry from 31 to 32
+       (doc/failures/clock-trim-carry.md).
    * - 23
      - The phase measurement accepted a second clock at twice the rate.
      - serious
@@ -303,7 +309,8 @@ run that covers each case now. A case whose run still misses is named so, with t
      - serious
      - Pinned within 3 codes; a retry only for an unreachable target.
      - Logic bench ``midway_n18`` (locks, no ``cal_fail``) and unreachable N above and below.
-       Acquisition within 150 cycles is not met in the model at ss (``lock_time``).
+       Lock time from reset in the model is 15.21, 17.77 and 17.29 us (tt, ss, ff, row
+       ``lock_time``).
    * - 32
      - A count of ``fb`` saw neither S nor P.
      - moderate
