@@ -3,12 +3,13 @@
 
 #include "Vkick_gain.h"
 #include "check.hpp"
+#include "decisions.hpp"
 #include "verilated.h"
 
 namespace {
 
-// kick_gain alone, clocked once a decision, with the filter's change flag and run count worked
-// out here
+// kick_gain alone, clocked once a decision, with the filter's change flag and run count from
+// DecisionRun
 class Gain {
 public:
     Gain(int kp, int target) : context_(std::make_unique<VerilatedContext>()), top_(std::make_unique<Vkick_gain>(context_.get()))
@@ -30,13 +31,10 @@ public:
     // one decision; returns the kick after the edge
     int decide(bool early)
     {
-        bool changed = have_last_ && early != last_;
-        run_ = changed || !have_last_ ? 1 : std::min(run_ + 1, 63);
-        have_last_ = true;
-        last_ = early;
+        decisions_.next(early);
         top_->active = 1;
-        top_->changed = changed;
-        top_->run_next = run_;
+        top_->changed = decisions_.changed;
+        top_->run_next = decisions_.length;
         top_->eval();
         top_->ref_clk = 1;
         top_->eval();
@@ -73,8 +71,7 @@ public:
 private:
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vkick_gain> top_;
-    bool have_last_ = false, last_ = false;
-    int run_ = 0;
+    DecisionRun decisions_;
 };
 
 }  // namespace

@@ -4,11 +4,12 @@
 
 #include "Vlock_detect.h"
 #include "check.hpp"
+#include "decisions.hpp"
 #include "verilated.h"
 
 namespace {
 
-// lock_detect alone, clocked once a decision, with the filter's run count worked out here
+// lock_detect alone, clocked once a decision, with the filter's run count from DecisionRun
 class Detector {
 public:
     Detector() : context_(std::make_unique<VerilatedContext>()), top_(std::make_unique<Vlock_detect>(context_.get()))
@@ -30,13 +31,10 @@ public:
     // one decision; returns lock after the edge
     bool decide(bool early)
     {
-        bool changed = have_last_ && early != last_;
-        run_ = changed || !have_last_ ? 1 : std::min(run_ + 1, 63);
-        have_last_ = true;
-        last_ = early;
+        decisions_.next(early);
         top_->active = 1;
-        top_->changed = changed;
-        top_->run_next = run_;
+        top_->changed = decisions_.changed;
+        top_->run_next = decisions_.length;
         top_->eval();
         lose_ = lose_ || top_->lose;
         recover_ = recover_ || top_->recover;
@@ -63,8 +61,8 @@ public:
 private:
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vlock_detect> top_;
-    bool have_last_ = false, last_ = false, lose_ = false, recover_ = false;
-    int run_ = 0;
+    DecisionRun decisions_;
+    bool lose_ = false, recover_ = false;
 };
 
 // alternating decisions until lock rises, at most this many
