@@ -14,7 +14,7 @@ Because the model is the logic itself plus measured block figures, one descripti
 
 ## Oscillator table
 
-The model reads rows of `tier,band,fine,ffine,period_ps,duty_pct`, either the `--points` output of benches/dco.py or the whole table of `make dco`. For each band it takes the fine sweep at the fine-fine count that most rows share, and the fine-fine sweep at the fine code that most of the other rows share. Rows of tier `probe` only place their band.
+The model reads rows of `tier,band,fine,ffine,period_ps,duty_pct`, either the `--points` output of benches/dco.py or the whole table of `make dco`. For each band it takes the fine sweep at the fine-fine count that most rows share, and the fine-fine sweep at the fine code that most of the other rows share. Rows of tier `probe` only place their band. Rows of tier `deck` are the whole transistor deck's own periods at fine-fine counts of one fine code (the loop bench's open runs); where a band has them, a least-squares quadratic through them takes the place of its fine-fine sweep.
 
 - A band without both sweeps is visited only by the searches. Its period at fine 32 and fine-fine 32 is interpolated in the band between the swept bands and the probe rows, and it takes the mean fine and fine-fine slopes of the swept bands. A table of one swept band and no probe rows places the other bands a coarse step apart, taken as 63 fine steps over 1.6 (the plan's fine span), which only lets the searches run before an override start.
 
@@ -158,6 +158,8 @@ strobe-model step --table T --figures F --n 21 --band 14 --fine 33 --ffine 31.40
 | `--cycles` | reference cycles printed after that edge |
 | `--fb-delay-ps --q4-delay-ps --latency-extra` | the measured prescaler figures, in place of those in the figures file (the bbpd figures likewise) |
 | `--offset-pct` | optional further period offset in percent, for a settling run from an off-frequency start |
+| `--divider-alternation-ps` | the deck's difference between successive ring cycles, which the divide-by-2 causes by loading the ring differently in its two states |
+| `--ck-rises-at-fb` | the divide-by-2's state at the first `fb` edge (1 if CK rises there), which sets the phase of that alternation |
 
 Each cycle prints `cycle K error_ps E early D fine F ffine G lock L`, where E is `ref` minus `fb` in ps (positive when `fb` leads). Cycle 0 is the aligned edge, and cycles 1 to C follow. The run ends with `lock_cycle` and `held_to_end`.
 
