@@ -59,12 +59,12 @@ Figures come from runs of `signoff sim signoff/pll.toml BENCH --corner C` on the
 | CK to DQS90 error after trim, mean ± 3σ | ±2° | -0.93 to 1.38 | -1.32 to 1.29 | **-2.17 to 2.18** | same |
 | trim flips not bracketed in the search window (project row) | 0 | 0 | 0 | **1 in 5 samples** | same |
 | locked, split form | 1 | 1 | 1 | 1 | split loop, N = 21 |
-| settling run: lock at cycle, held to cycle 200 | | 113, yes | 96, yes (run before the logic merge) | 167, yes (before the shunt change) | same, settling run |
-| closed transistor run: sign changes, swing against bound | ≥ 2, within | 3, 136.6 of 156.3 ps | 3, 169.8 of 241.3 ps | 2, 163.1 of 166.0 ps | same, closed run |
-| reference spur on CK | ≤ -35 dBc | -52.0 | -44.4 | not run | same |
-| largest sub-reference spur on CK | | -31.9 | -27.7 | not run | same |
-| supply power at 525 MHz, buffers included | ≤ 70 mW at tt | 4.23 | 3.88 |  | same |
-| model against transistors, step response | ≤ 20% | 18.2 (19.9 on the final table) | 16.9 (16.1) | 7.3 | split loop and model, the model on the deck's bbpd threshold, kick ends and divider alternation (benches/loop.md) |
+| settling run: lock at cycle, held to cycle 200 | | 103, yes | 98, yes | 97, yes | same, settling run |
+| closed transistor run: sign changes, swing against bound | ≥ 2, within | 3, 70.2 of 169.3 ps | 3, 152.8 of 237.4 ps | 2, 125.7 of 169.9 ps | same, closed run |
+| reference spur on CK | ≤ -35 dBc | -59.9 | -44.3 | -56.0 | same |
+| largest sub-reference spur on CK | | -38.4 | -30.3 | -33.2 | same |
+| supply power at 525 MHz, buffers included | ≤ 70 mW at tt | 4.24 | 3.89 | 4.82 | same |
+| model against transistors, step response | ≤ 20% | **29.1** | **20.5** | **50.9** | split loop and model, the model on the deck's bbpd threshold, kick ends and divider alternation; 18.2, 16.9 and 7.3 on the deck before the dcc cross pair (benches/loop.md) |
 | lock time from reset, worst N | ≤ 20 µs | 15.21 | 17.77 | 17.29 | model with each corner's phase-noise estimate, tracking kick steered by the rate of decision changes (model bench at each corner) |
 | jitter-transfer bandwidth, worst N | ≤ 2.5 MHz | 2.187 | 2.097 | 2.324 | same |
 | random jitter of CK, 10 kHz to 12.5 MHz, N = 21 | ≤ 15 ps, stretch 10 ps | 9.38 | | | model, tt |
