@@ -97,18 +97,19 @@ Crossing runs of each block's shortest bench (slow and cold, fast and hot at low
 
 ## Cost of the check
 
+The clean-clone run of `.ci/run` at the end of this round took 112 min 57 s on 8 cores, of which `signoff run` took 6605 s, against the 45 minutes that the plan allows. Its CPU a bench and corner:
+
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| dco | 2471 s | 1905 s | 2993 s | band tier, then the fine and fine-fine sweeps of the 525 MHz band |
-| dco350 | 2488 s | 1602 s | 3530 s | three neighbouring bands, then the sweeps of the 350 MHz band |
-| loop | 2424 s | 2243 s | 3493 s | of which the closed transistor run about 1100 to 1600 s, and the model's deck figures 466 to 676 s |
-| model | 1098 s | 786 s | 1537 s | the phase-noise estimate (about 500 to 700 s) included |
-| clock, 10 samples | 1697 s | 1554 s | 3367 s | 169, 155 and 336 s a sample; at ff the search follows flips outside their window |
-| prescaler | 155 s | 221 s | 204 s | last round |
-| bbpd | 108 s | 97 s | 76 s | last round |
-| logic | 85 s | | | no corners |
+| dco | 2550 s | 2002 s | 3127 s | band tier, then the fine and fine-fine sweeps of the 525 MHz band |
+| dco350 | 2267 s | 1375 s | 3640 s | three neighbouring bands, then the sweeps of the 350 MHz band |
+| loop | 2341 s | 2032 s | 3343 s | of which the closed transistor run about 1100 to 1600 s, and the model's deck figures 466 to 676 s |
+| model | 1185 s | 928 s | 1498 s | the phase-noise estimate (about 500 to 700 s) included |
+| clock, 10 samples | 2250 s | 2146 s | 4117 s | at most 244, 238 and 454 s a sample; at ff the search follows flips outside their window |
+| prescaler | 145 s | 214 s | 163 s | |
+| bbpd | 87 s | 83 s | 83 s | |
 
-CPU is user and system time of the bench and its children from the process accounting, one core a bench and corner, as signoff runs them. These runs shared the machine with up to twelve other processes, which raises the CPU time of each, so they read high. The dco bench was split in two so that the bands run side by side, and its steps follow the ring's edges (doc/failures/dco-bench-step.md). The clean-clone run of `.ci/run` gives the whole check's time.
+CPU is user and system time of the bench and its children from the process accounting, one core a bench and corner, as signoff runs them. In that run signoff started the benches in the order of their first rows, the locked rows first, so dco350 started about 46 minutes in, and its ff corner ended the run. The dco bench was split in two so that the bands run side by side, and its steps follow the ring's edges (doc/failures/dco-bench-step.md).
 
 ## Use
 
