@@ -97,7 +97,7 @@ Crossing runs of each block's shortest bench (slow and cold, fast and hot at low
 
 ## Cost of the check
 
-The clean-clone run of `.ci/run` at the end of this round took 112 min 57 s on 8 cores, of which `signoff run` took 6605 s, against the 45 minutes that the plan allows. Its CPU a bench and corner:
+The clean-clone run of `.ci/run` at the end of this round took 112 min 57 s on 8 cores, of which `signoff run` took 6605 s, against the 45 minutes that the plan allows. It ended SIGNOFF FAIL on two pending rows, which were then mended and not run again in a whole check: the model agreement row had been taken out on earlier runs of the loop bench, and the search window row, which had no corner list, was judged at tt alone and now lists every corner. Its CPU a bench and corner:
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
