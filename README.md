@@ -109,7 +109,7 @@ The clean-clone run of `.ci/run` at the end of this round took 112 min 57 s on 8
 | prescaler | 145 s | 214 s | 163 s | |
 | bbpd | 87 s | 83 s | 83 s | |
 
-CPU is user and system time of the bench and its children from the process accounting, one core a bench and corner, as signoff runs them. In that run signoff started the benches in the order of their first rows, the locked rows first, so dco350 started about 46 minutes in, and its ff corner ended the run. The dco bench was split in two so that the bands run side by side, and its steps follow the ring's edges (doc/failures/dco-bench-step.md).
+CPU is user and system time of the bench and its children from the process accounting, one core a bench and corner, as signoff runs them. In that run signoff started the benches in the order of their first rows, the locked rows first, so dco350 started about 49 minutes in, and its ff corner ended the run. The dco bench was split in two so that the bands run side by side, and its steps follow the ring's edges (doc/failures/dco-bench-step.md).
 
 ## Use
 
