@@ -1,11 +1,13 @@
 #include "dco.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <fstream>
 #include <sstream>
 
 #include "error.hpp"
+#include "linear.hpp"
 
 namespace model {
 
@@ -222,27 +224,13 @@ void DcoTable::fit_deck(int band, const std::vector<DcoRow>& rows)
                 targets[k] += power * y;
         }
     }
-    double a[3][4];
+    std::array<std::array<double, 4>, 3> normal;
     for (int i = 0; i < 3; ++i) {
         for (int j = 0; j < 3; ++j)
-            a[i][j] = moments[i + j];
-        a[i][3] = targets[i];
+            normal[i][j] = moments[i + j];
+        normal[i][3] = targets[i];
     }
-    for (int i = 0; i < 3; ++i) {
-        int pivot = i;
-        for (int r = i + 1; r < 3; ++r)
-            if (std::abs(a[r][i]) > std::abs(a[pivot][i]))
-                pivot = r;
-        std::swap(a[i], a[pivot]);
-        for (int r = 0; r < 3; ++r) {
-            if (r == i)
-                continue;
-            double f = a[r][i] / a[i][i];
-            for (int c = i; c < 4; ++c)
-                a[r][c] -= f * a[i][c];
-        }
-    }
-    double c0 = a[0][3] / a[0][0], c1 = a[1][3] / a[1][1], c2 = a[2][3] / a[2][2];
+    auto [c0, c1, c2] = solve<3>(normal, "dco table: the deck rows of band " + std::to_string(band) + " give no fit");
 
     Sweep fitted;
     int low = sums.begin()->first, high = sums.rbegin()->first;

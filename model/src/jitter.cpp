@@ -5,6 +5,7 @@
 #include <complex>
 
 #include "error.hpp"
+#include "linear.hpp"
 
 namespace model {
 
@@ -34,28 +35,6 @@ void fft(std::vector<std::complex<double>>& a)
             }
         }
     }
-}
-
-// solves the 4x4 normal equations by elimination with partial pivoting
-std::array<double, 4> solve(std::array<std::array<double, 5>, 4> m)
-{
-    for (int c = 0; c < 4; ++c) {
-        int pivot = c;
-        for (int r = c + 1; r < 4; ++r)
-            if (std::abs(m[r][c]) > std::abs(m[pivot][c]))
-                pivot = r;
-        std::swap(m[c], m[pivot]);
-        if (std::abs(m[c][c]) < 1e-300)
-            throw Error("tone fit: singular, the record is too short for the frequency");
-        for (int r = 0; r < 4; ++r) {
-            if (r == c)
-                continue;
-            double f = m[r][c] / m[c][c];
-            for (int k = c; k < 5; ++k)
-                m[r][k] -= f * m[c][k];
-        }
-    }
-    return {m[0][4] / m[0][0], m[1][4] / m[1][1], m[2][4] / m[2][2], m[3][4] / m[3][3]};
 }
 
 }  // namespace
@@ -137,7 +116,7 @@ Tone fit_tone(const std::vector<double>& t_s, const std::vector<double>& x, doub
             m[r][4] += basis[r] * x[k];
         }
     }
-    auto solution = solve(m);
+    auto solution = solve<4>(m, "tone fit: singular, the record is too short for the frequency");
     // phase referred to t = 0 of the time axis
     double phase = std::atan2(-solution[1], solution[0]) - 2 * M_PI * f_hz * t0;
     return {std::hypot(solution[0], solution[1]), phase};
