@@ -343,7 +343,7 @@ def ref_source(edges_ps, vdd, stop_ps):
     return "pwl(" + " ".join(f"{t:.3f}p {v:g}" for t, v in points) + ")"
 
 
-def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None):
+def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None, probes=()):
     vdd = env["vdd"]
     folder = os.path.join(env["dir"], name)
     os.makedirs(folder, exist_ok=True)
@@ -411,7 +411,7 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None)
         "let fine_code = (" + "+".join(f"v(f{i})" for i in range(FINE_LINES)) + f")/{vdd:g}",
         "let ffine_code = (" + "+".join(f"v(g{i})" for i in range(FFINE_LINES)) + f")/{vdd:g}",
         f"wrdata {wave} v(ref) v(fb) v(early) v(q4) v(en) v(restart) v(lock) v(xtop.dco_out) v(ck) v(dqs90) "
-        "v(ref_source) i(vsupply) fine_code ffine_code",
+        "v(ref_source) i(vsupply) fine_code ffine_code" + "".join(f" {probe}" for probe in probes),
         *([f"meas tran supply_current avg i(vsupply) from={power_window[0]:.0f}p to={power_window[1]:.0f}p"]
           if power_window else []),
         ".endc",
@@ -431,7 +431,7 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None)
             raise
         env["sparse"] = True
         print("sparse_solver = 1", flush=True)
-        return transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window)
+        return transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window, probes)
     for bad in ("Error", "error:", "aborted", "Timestep too small", "time reversal"):
         if bad in log:
             raise BenchError(f"{name}: ngspice reported '{bad}', see {folder}/ngspice.log")

@@ -2,7 +2,6 @@
 # Runs outside CI: signoff sim benches/ripple.toml supply_ripple --corner C
 
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -13,20 +12,6 @@ OPEN_CYCLES = 15
 RUN_REF_CYCLES = 1.5
 # The package and decoupling ring up within a few ns; the window starts well after the enable
 WINDOW_AFTER_ENABLE_PS = 15000.0
-
-
-def with_avdd(run):
-    """The loop bench's deck writes no supply node, so v(avdd) is added to its wrdata line."""
-    def wrapped(command, cwd, log, env=None):
-        if command[0] == "ngspice":
-            deck = command[-1] if os.path.isabs(command[-1]) else os.path.join(cwd, command[-1])
-            with open(deck) as handle:
-                text = handle.read()
-            text = re.sub(r"^(wrdata .*)$", r"\1 v(avdd)", text, count=1, flags=re.MULTILINE)
-            with open(deck, "w") as handle:
-                handle.write(text)
-        return run(command, cwd, log, env)
-    return wrapped
 
 
 def column(wave, name):
@@ -56,7 +41,7 @@ def ripple_run(env, n):
     startup = loop.FAST_EDGES_PS
     stop = startup[-1] + RUN_REF_CYCLES * loop.REF_PS
     ref = loop.reference(startup, startup[-1] + loop.REF_PS, stop)
-    wave, _, cpu_deck = loop.transistor_deck(env, "ripple", fields, ref, stop)
+    wave, _, cpu_deck = loop.transistor_deck(env, "ripple", fields, ref, stop, probes=["v(avdd)"])
 
     stop_s = stop * 1e-12
     en = loop.edges(wave, "v(en)", 0, stop_s)[0]
@@ -97,7 +82,6 @@ def ripple_run(env, n):
 
 
 def main():
-    loop.run = with_avdd(loop.run)
     try:
         env = loop.environment()
         results = {}
