@@ -143,15 +143,21 @@ module pll_core (
     .lock(lock_q), .lose, .recover, .step_back
   );
 
+  // KICK LENGTH
+  // The kick of the stage after this edge lasts at most P - 1 q4 cycles.
+  logic [2:0] length, kick_len_next;
+
+  always_comb begin
+    length        = (stage_next <= 3'd1) ? m_acq : m_len;
+    kick_len_next = (length > p - 3'd1) ? p - 3'd1 : length;
+  end
+
   // KICK GAIN
   logic [3:0] track_kick;
-  logic [2:0] track_len;
-
-  assign track_len = (m_len > p - 3'd1) ? p - 3'd1 : m_len;
 
   kick_gain gain (
     .ref_clk, .rstb(rstb_ref), .clear(r_clear), .active, .tracking(stage == 3'd4 && stage_next == 3'd4),
-    .changed, .run_next, .kp, .n, .kick_len(track_len), .ki_shift, .target(kick_target), .kick(track_kick)
+    .changed, .run_next, .kp, .n, .kick_len(kick_len_next), .ki_shift, .target(kick_target), .kick(track_kick)
   );
 
   // DUTY TRIM
@@ -165,12 +171,7 @@ module pll_core (
 
   // TO THE Q4 DOMAIN
   logic       update, ref_toggle;
-  logic [2:0] kick_len, length, p_less;
-
-  always_comb begin
-    length = (stage_next <= 3'd1) ? m_acq : m_len;
-    p_less = p - 3'd1;
-  end
+  logic [2:0] kick_len;
 
   always_ff @(posedge ref_clk or negedge rstb_ref)
     if (!rstb_ref) begin
@@ -182,7 +183,7 @@ module pll_core (
     end else begin
       p          <= n[4:2];
       s          <= n[1:0];
-      kick_len   <= (length > p_less) ? p_less : length;
+      kick_len   <= kick_len_next;
       update     <= ~update;
       ref_toggle <= ~ref_toggle;
     end
