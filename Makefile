@@ -26,13 +26,14 @@ cosim:
 
 # BENCHES AT ONE CORNER
 # The two dco benches run one after the other, and the table is written even when a row misses.
+# The band for 350 MHz has its own configuration, because the check leaves its sweeps to this target.
 DCO_RUN = build/signoff/pll.sim.dco/spec/dco/$(CORNER)
-DCO350_RUN = build/signoff/pll.sim.dco350/spec/dco350/$(CORNER)
+DCO350_RUN = build/signoff/pll-dco350.sim.dco350/spec/dco350/$(CORNER)
 
 dco: meas
 	status=0; \
 	signoff sim $(SIGNOFF_CONFIG) dco --corner $(CORNER) || status=1; \
-	signoff sim $(SIGNOFF_CONFIG) dco350 --corner $(CORNER) || status=1; \
+	signoff sim benches/dco350.toml dco350 --corner $(CORNER) || status=1; \
 	mkdir -p build/tables; \
 	{ cat $(DCO_RUN)/dco_table.csv && grep -E '^(fine|ffine),' $(DCO350_RUN)/dco_table.csv; } \
 	    > build/tables/dco_$(CORNER).csv || status=1; \

@@ -48,4 +48,9 @@ cat "$out/logic.log"
 for figure in failures cases cal_fail_raised; do
   grep -q "^$figure = [0-9]" "$out/logic.log" || { echo "logic bench: no $figure line" >&2; exit 1; }
 done
+
+# CPU of the shell and its children
+times > "$out/times.txt"
+awk '{ for (i = 1; i <= NF; i++) { split($i, t, /[ms]/); cpu += 60 * t[1] + t[2] } }
+     END { printf "cpu_s = %.1f\n", cpu }' "$out/times.txt"
 exit $status

@@ -13,6 +13,10 @@ make meas cosim model-build clock-test loop-test || exit 1
 signoff run signoff/pll.toml
 verdict=$?
 
+# COST OF EACH BENCH AND CORNER
+echo
+python3 benches/cost.py build/signoff/pll || echo "cost table not made"
+
 # OPEN ITEMS AND TIME
 echo
 echo "signoff/pending:"
