@@ -9,6 +9,7 @@ import sys
 from collections import defaultdict
 
 CPU_LINE = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$")
+SAMPLE = re.compile(r"_sample_[0-9]+$")
 
 
 def runs(top):
@@ -22,7 +23,7 @@ def runs(top):
         if len(parts) < 3:
             continue
         bench = "/".join(parts[:-2]) if parts[0] != "spec" else parts[1]
-        corner = parts[2] if parts[0] == "spec" else parts[-1]
+        corner = SAMPLE.sub("", parts[2] if parts[0] == "spec" else parts[-1])
         paths = [os.path.join(folder, name) for name in files]
         start = min(os.path.getmtime(path) for path in paths)
         end = max(os.path.getmtime(path) for path in paths)
