@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 SIGNOFF_CONFIG := signoff/pll.toml
 
-.PHONY: all meas tables dco loop prescaler bbpd dcc div2 clock clock-codes clock-test loop-test logic cosim model model-build layout datasheet check clean
+.PHONY: all meas tables dco loop prescaler bbpd dcc div2 clock clock-codes clock-test loop-test logic cosim model model-build model-codes model-test layout datasheet check clean
 
 all: meas cosim
 
@@ -78,6 +78,14 @@ ifdef STEP
 		--table $(MODEL_RUN)/model_table.csv --figures $(MODEL_RUN)/model_figures.txt \
 		--out build/model/step_$(N)_$(STEP)_$(CORNER).csv | tee build/model/step_$(N)_$(STEP)_$(CORNER).txt
 endif
+
+# OPERATING CODES
+# The model bench's probe search at every corner, written to benches/model_codes.csv.
+model-codes: meas model-build
+	python3 benches/model_codes.py
+
+model-test:
+	python3 benches/model_test.py
 
 # NOT BUILT YET
 layout datasheet:

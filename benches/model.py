@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import csv
 import os
 import resource
 import subprocess
@@ -9,16 +10,17 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "build", "model", "strobe-model")
 MEAS = os.path.join(ROOT, "build", "meas", "strobe-meas")
 OSC_NOISE = os.path.join(ROOT, "benches", "osc_noise.py")
+CODES = os.path.join(ROOT, "benches", "model_codes.csv")
 
 REF_PS = 40000.0
 N_LOW, N_HIGH = 14, 21
 JITTER_N = 21
 SEEDS = 4
 
-# Oscillator points. Three probe bands place every target period, and the fine slope is taken in the
-# middle one, as the keepers add the same delay in every band. Each N then gets a fine sweep around its
-# own code and fine-fine counts at that code. The 525 MHz code, where jitter is read, gets two more
-# fine-fine counts.
+# Oscillator points. Each N gets a fine sweep around its own code and fine-fine counts at that code,
+# and the 525 MHz code, where jitter is read, gets two more fine-fine counts. The codes come from
+# benches/model_codes.csv. Where they miss, three probe bands place every target period, and the fine
+# slope is taken in the middle one, as the keepers add the same delay in every band.
 PROBE_BANDS = (7, 11, 15)
 PROBE_FINE = (16, 48)
 FINE_HALF = 1
@@ -44,12 +46,16 @@ def environment():
     for path in (MODEL, MEAS, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]):
         if not os.path.exists(path):
             raise BenchError(f"{path} is missing (make meas model-build)")
+    search = os.environ.get("MODEL_SEARCH", "recorded")
+    if search not in ("recorded", "probe"):
+        raise BenchError(f"MODEL_SEARCH is '{search}', not recorded or probe")
     return {
         "dir": os.environ["SIGNOFF_DIR"],
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "corner": os.environ["SIGNOFF_CORNER"],
+        "search": search,
     }
 
 
@@ -165,15 +171,39 @@ def operating_codes(probe):
     return codes
 
 
+def recorded_codes(corner):
+    """Band and fine code for each N from benches/model_codes.csv, or None for a corner that the file
+    does not hold."""
+    if not os.path.isfile(CODES):
+        raise BenchError(f"{CODES} is missing (make model-codes)")
+    with open(CODES) as handle:
+        rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))
+                if row.get("corner") == corner]
+    codes = {}
+    for row in rows:
+        try:
+            n, band, fine = int(row["n"]), int(row["band"]), int(row["fine"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise BenchError(f"{CODES}: unreadable row for corner {corner}: {error}")
+        if n in codes or not (N_LOW <= n <= N_HIGH and 0 <= band < 16 and 0 <= fine <= 63):
+            raise BenchError(f"{CODES}: bad row for corner {corner} at N = {n}")
+        codes[n] = (band, fine)
+    if codes and set(codes) != set(range(N_LOW, N_HIGH + 1)):
+        raise BenchError(f"{CODES} holds N = {sorted(codes)} for corner {corner}")
+    return codes or None
+
+
+def probe_search(points):
+    points.probes = points.measure(probe_codes(), keep=False)
+    return operating_codes(points.probes)
+
+
 def sweep_codes(band, fine, half, counts):
     fines = [f for f in range(fine - half, fine + half + 1) if 0 <= f <= 63]
     return [(band, f, 32) for f in fines] + [(band, fine, g) for g in counts]
 
 
-def dco_points(env):
-    points = Points(env)
-    points.probes = points.measure(probe_codes(), keep=False)
-    placed = operating_codes(points.probes)
+def measure_sweeps(points, placed):
     wanted = []
     for n, (band, fine) in placed.items():
         wide = n == JITTER_N
@@ -181,21 +211,60 @@ def dco_points(env):
                               FFINE_COUNTS_525 if wide else FFINE_COUNTS)
     points.measure(wanted)
 
-    # The model reaches one code past a sweep on its slope, with the fine-fine count anywhere in
-    # 16 to 48. A target beyond that moves its sweep in one more run.
-    again = []
+
+def misses(periods, placed):
+    """N whose sweep does not reach its target, each with the code that the sweep's own slope puts
+    the target at. The model reaches one code past a sweep on its slope, with the fine-fine count
+    anywhere in 16 to 48."""
+    moved = {}
     for n, (band, fine) in placed.items():
         target = REF_PS / n
-        fines = sorted(f for b, f, g in points.periods if b == band and g == 32 and abs(f - fine) <= FINE_HALF)
-        step = (points.periods[(band, fines[-1], 32)] - points.periods[(band, fines[0], 32)]) / (len(fines) - 1)
-        half_span = (points.periods[(band, fine, 16)] - points.periods[(band, fine, 48)]) / 2
-        lowest = points.periods[(band, fines[0], 32)] - step - half_span
-        highest = points.periods[(band, fines[-1], 32)] + step + half_span
+        fines = sorted(f for b, f, g in periods if b == band and g == 32 and abs(f - fine) <= FINE_HALF)
+        step = (periods[(band, fines[-1], 32)] - periods[(band, fines[0], 32)]) / (len(fines) - 1)
+        half_span = (periods[(band, fine, 16)] - periods[(band, fine, 48)]) / 2
+        lowest = periods[(band, fines[0], 32)] - step - half_span
+        highest = periods[(band, fines[-1], 32)] + step + half_span
         if not lowest <= target <= highest:
-            moved = min(max(round(fine + (target - points.periods[(band, fine, 32)]) / step), 0), 63)
-            again += sweep_codes(band, moved, FINE_HALF, FFINE_COUNTS)
+            moved[n] = (band, min(max(round(fine + (target - periods[(band, fine, 32)]) / step), 0), 63))
+    return moved
+
+
+def show(title, placed):
+    print(title + ": " + ", ".join(f"N {n} band {b} fine {f}" for n, (b, f) in sorted(placed.items())))
+
+
+def dco_points(env):
+    points = Points(env)
+    recorded = recorded_codes(env["corner"]) if env["search"] == "recorded" else None
+    if recorded:
+        placed = dict(recorded)
+        show("recorded operating codes", placed)
+    else:
+        if env["search"] == "recorded":
+            print(f"no recorded operating codes for corner {env['corner']}, fell back to the probe search")
+        placed = probe_search(points)
+        show("operating codes from the probe", placed)
+    measure_sweeps(points, placed)
+
+    # A recorded code whose sweep misses its target is placed by the probe instead
+    missed = misses(points.periods, placed) if recorded else {}
+    if missed:
+        print(f"recorded codes miss N = {' '.join(str(n) for n in sorted(missed))}, fell back to the probe search")
+        probed = probe_search(points)
+        placed.update({n: probed[n] for n in missed})
+        show("operating codes from the probe", {n: placed[n] for n in missed})
+        measure_sweeps(points, {n: placed[n] for n in missed})
+
+    # A sweep that still misses moves in one more run
+    moved = misses(points.periods, placed)
+    again = []
+    for n, (band, fine) in moved.items():
+        again += sweep_codes(band, fine, FINE_HALF, FFINE_COUNTS)
     points.measure(again)
-    return points
+    placed.update(moved)
+    if moved:
+        show("moved operating codes", moved)
+    return points, placed
 
 
 # PRESCALER
@@ -254,6 +323,7 @@ def prescaler_deck(env, folder, period_ps, wave):
         "option method=trap",
         f"tran {step:.3f}p {stop_ps:.1f}p 0 {step:.3f}p",
         f"wrdata {wave} v(clk) v(fb) v(q4) v(restart)",
+        "rusage traniter tranpoints trantime",
         ".endc",
         ".end",
     ]
@@ -403,6 +473,7 @@ foreach side -1 1
   end
   echo resolved $side $far
 end
+rusage traniter tranpoints trantime
 .endc
 .end
 """
@@ -442,18 +513,21 @@ def bbpd_figures(env):
 
 # PHASE NOISE
 
-def phase_noise(env, args):
+def phase_noise(env, args, code):
     if args.pn_white is not None and args.pn_flicker is not None:
         return args.pn_white, args.pn_flicker, "command line"
     if not os.path.exists(OSC_NOISE):
         return None
     folder = os.path.join(env["dir"], "osc_noise")
     os.makedirs(folder, exist_ok=True)
-    values = figures(run([sys.executable, OSC_NOISE], folder, "osc_noise.log", dict(os.environ, SIGNOFF_DIR=folder)))
-    for name in ("pn_white_dbc_hz2", "pn_flicker_dbc_hz3"):
+    command = [sys.executable, OSC_NOISE, "--code", ",".join(str(c) for c in code)]
+    values = figures(run(command, folder, "osc_noise.log", dict(os.environ, SIGNOFF_DIR=folder)))
+    for name in ("pn_white_dbc_hz2", "pn_flicker_dbc_hz3", "freq_mhz"):
         if name not in values:
             raise BenchError(f"osc_noise.py printed no {name}, see {folder}/osc_noise.log")
-    return values["pn_white_dbc_hz2"], values["pn_flicker_dbc_hz3"], "benches/osc_noise.py"
+    return (values["pn_white_dbc_hz2"], values["pn_flicker_dbc_hz3"],
+            f"benches/osc_noise.py at band {code[0]}, fine {code[1]}, fine-fine {code[2]}, "
+            f"{values['freq_mhz']:.2f} MHz")
 
 
 def main():
@@ -465,7 +539,7 @@ def main():
         parser.error("--pn-white and --pn-flicker go together")
     try:
         env = environment()
-        points = dco_points(env)
+        points, placed = dco_points(env)
         table = os.path.join(env["dir"], "model_table.csv")
         points.write(table)
         print(f"dco_points = {len(points.periods)}")
@@ -481,7 +555,7 @@ def main():
 
         command = [MODEL, "figures", "--table", table, "--figures", corner_file,
                    "--n-low", str(N_LOW), "--n-high", str(N_HIGH), "--seeds", str(SEEDS)]
-        noise = phase_noise(env, args)
+        noise = phase_noise(env, args, (*placed[JITTER_N], 32))
         if noise:
             command += ["--pn-white", f"{noise[0]:g}", "--pn-flicker", f"{noise[1]:g}"]
             print(f"pn_white_dbc_hz2 = {noise[0]:g}")

@@ -2,7 +2,10 @@
 # Phase noise of the free-running dco at its 525 MHz code, an estimate from impulse sensitivity
 # and device noise, because ngspice has no periodic noise analysis and its devices are silent in
 # transient. Runs standalone in the signoff command environment, or through estimate(env).
+#   python3 benches/osc_noise.py [--code BAND,FINE,FFINE]
+# --code skips the search for the 525 MHz code, for a caller that has measured it already.
 
+import argparse
 import math
 import os
 import re
@@ -176,6 +179,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 wrdata ring.txt {probes}
+rusage traniter tranpoints trantime
 quit
 .endc
 .end
@@ -403,7 +407,7 @@ def noise_deck(env, code, nodes, biases):
                     "setplot previous",
                     f"write noise{index}.raw",
                     "destroy all"]
-    control += ["quit", ".endc", ".end"]
+    control += ["rusage totiter", "quit", ".endc", ".end"]
     return netlist + "\n".join(lines) + "\n" + "\n".join(control) + "\n"
 
 
@@ -477,12 +481,14 @@ def environment():
     return env
 
 
-def estimate(env, folder=None):
+def estimate(env, folder=None, code=None):
     """Runs the estimate under folder (default env["dir"]) and returns its figures. env is what
-    environment() gives, which other benches can call in the same command environment."""
+    environment() gives, which other benches can call in the same command environment. Without a
+    code the estimate searches for the 525 MHz code first."""
     env = dict(env, dir=folder or env["dir"])
     os.makedirs(env["dir"], exist_ok=True)
-    code = find_code(env)
+    if code is None:
+        code = find_code(env)
     nodes = ring_nodes(code[0])
     guess_ps = 1e6 / TARGET_MHZ
     wave, period, origin, window, crossings, step_ps = reference_run(env, code, nodes, guess_ps)
@@ -528,9 +534,23 @@ def estimate(env, folder=None):
     return result
 
 
+def parse_code(text):
+    fields = text.split(",")
+    if len(fields) != 3 or not all(field.strip().isdigit() for field in fields):
+        raise BenchError(f"code '{text}' is not BAND,FINE,FFINE")
+    band, fine, ffine = (int(field) for field in fields)
+    if not (band < dco.BANDS and fine <= dco.FINE_LINES and ffine <= dco.FFINE_LINES):
+        raise BenchError(f"code '{text}' is out of range")
+    return band, fine, ffine
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--code", help="BAND,FINE,FFINE of the 525 MHz code, in place of the search")
+    args = parser.parse_args()
     try:
-        result = estimate(environment())
+        code = parse_code(args.code) if args.code else None
+        result = estimate(environment(), code=code)
     except BenchError as error:
         print(f"osc_noise bench: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+# Unit tests of the model bench's operating codes: recorded table, fallback to the probe and moved sweeps (make model-test).
+
+import os
+import shutil
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model  # noqa: E402
+
+
+def ring_ps(band, fine, ffine):
+    """A made-up dco: 300 ps a band, 8 ps a fine code, 0.3 ps a fine-fine count."""
+    return 1000 + (15 - band) * 300 + (fine - 32) * 8 - (ffine - 32) * 0.3
+
+
+class FakeRing:
+    """Stands in for model.run: writes the rows that dco.py --points would write."""
+
+    def __init__(self):
+        self.runs = []
+
+    def __call__(self, command, folder, log_name, env=None):
+        codes = [tuple(int(v) for v in item.split(",")) for item in command[command.index("--points") + 1].split(";")]
+        self.runs.append(codes)
+        with open(command[command.index("--out") + 1], "w") as handle:
+            handle.write("# made up\ntier,band,fine,ffine,period_ps,duty_pct\n")
+            for code in codes:
+                handle.write(f"point,{code[0]},{code[1]},{code[2]},{ring_ps(*code):.4f},50.000\n")
+        return ""
+
+
+class OperatingCodes(unittest.TestCase):
+    # what the probe places on the made-up ring
+    PLACED = {14: (9, 39), 15: (9, 15), 16: (10, 32), 17: (10, 14), 18: (11, 35),
+              19: (11, 20), 20: (12, 44), 21: (12, 33)}
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.saved = (model.run, model.CODES)
+        self.ring = FakeRing()
+        model.run = self.ring
+        model.CODES = os.path.join(self.folder, "codes.csv")
+        self.env = {"dir": self.folder, "corner": "tt", "search": "recorded"}
+
+    def tearDown(self):
+        model.run, model.CODES = self.saved
+        shutil.rmtree(self.folder)
+
+    def write_codes(self, codes, corner="tt"):
+        with open(model.CODES, "w") as handle:
+            handle.write("# made up\ncorner,n,band,fine\n")
+            handle.write("".join(f"{corner},{n},{b},{f}\n" for n, (b, f) in sorted(codes.items())))
+
+    def probe_runs(self):
+        return sum(1 for codes in self.ring.runs if sorted(codes) == sorted(model.probe_codes()))
+
+    def test_probe_places_codes(self):
+        self.env["search"] = "probe"
+        points, placed = model.dco_points(self.env)
+        self.assertEqual(placed, self.PLACED)
+        self.assertEqual(self.probe_runs(), 1)
+        self.assertEqual(points.runs, 2)
+
+    def test_recorded_codes_skip_the_probe(self):
+        self.write_codes(self.PLACED)
+        points, placed = model.dco_points(self.env)
+        self.assertEqual(placed, self.PLACED)
+        self.assertEqual(self.probe_runs(), 0)
+        self.assertEqual(points.runs, 1)
+        self.assertEqual(points.probes, {})
+
+    def test_same_table_either_way(self):
+        self.write_codes(self.PLACED)
+        recorded, _ = model.dco_points(self.env)
+        self.env["search"] = "probe"
+        probed, _ = model.dco_points(self.env)
+        self.assertEqual(recorded.periods, probed.periods)
+
+    def test_missed_code_falls_back(self):
+        codes = {**self.PLACED, 17: (10, 40)}
+        self.write_codes(codes)
+        points, placed = model.dco_points(self.env)
+        self.assertEqual(self.probe_runs(), 1)
+        self.assertEqual(placed, self.PLACED)
+        self.assertIn((10, 14, 16), points.periods)
+
+    def test_missing_corner_falls_back(self):
+        self.write_codes(self.PLACED, corner="ss")
+        _, placed = model.dco_points(self.env)
+        self.assertEqual(self.probe_runs(), 1)
+        self.assertEqual(placed, self.PLACED)
+
+    def test_bad_tables_fail(self):
+        for rows in ("tt,14,9\n", "tt,14,9,x\n", "tt,14,9,64\n", "tt,14,9,24\n",
+                     "tt,14,9,24\n" * 2):
+            with open(model.CODES, "w") as handle:
+                handle.write("corner,n,band,fine\n" + rows)
+            with self.assertRaises(model.BenchError):
+                model.recorded_codes("tt")
+        os.remove(model.CODES)
+        with self.assertRaises(model.BenchError):
+            model.recorded_codes("tt")
+
+    def test_sweep_moves(self):
+        periods = {code: ring_ps(*code) for n, (b, f) in self.PLACED.items()
+                   for code in model.sweep_codes(b, f, model.FINE_HALF, model.FFINE_COUNTS)}
+        self.assertEqual(model.misses(periods, self.PLACED), {})
+        # N = 17 lies at fine 13.6: out of reach of a sweep from 16 to 18, within reach from 15 to 17
+        for fine in (16, 17):
+            periods.update({code: ring_ps(*code) for code in model.sweep_codes(10, fine, 1, (16, 48))})
+        self.assertEqual(model.misses(periods, {17: (10, 17)}), {17: (10, 14)})
+        self.assertEqual(model.misses(periods, {17: (10, 16)}), {})
+
+
+if __name__ == "__main__":
+    unittest.main(buffer=True)
