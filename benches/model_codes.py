@@ -56,6 +56,21 @@ def operating_codes(corner):
     return placed
 
 
+def lock_bands(corner):
+    """The bands that the model's runs locked in at each N, from the bench's log."""
+    log = os.path.join(OUT, corner, "spec", "model", corner, "command.log")
+    if not os.path.isfile(log):
+        sys.exit(f"model codes: no log {log}")
+    bands = {}
+    for line in open(log):
+        name, colon, values = line.partition(":")
+        if colon and name.startswith("lock_bands_n"):
+            bands[int(name[len("lock_bands_n"):])] = {int(v) for v in values.split()}
+    if set(bands) != set(range(model.N_LOW, model.N_HIGH + 1)):
+        sys.exit(f"model codes: {log} gives lock bands for N = {sorted(bands)}")
+    return bands
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("corners", nargs="*", default=["tt", "ss", "ff"])
@@ -69,7 +84,17 @@ def main():
              "# The runs are named in the loop model's notes, section Model bench.",
              "corner,n,band,fine"]
     for corner in args.corners:
-        for n, (band, fine) in sorted(operating_codes(corner).items()):
+        codes = operating_codes(corner)
+
+        # A sweep outside the band that the loop locks in leaves the model without points at its code
+        locked = lock_bands(corner)
+        apart = [n for n, (band, _) in codes.items() if locked[n] != {band}]
+        if apart:
+            print(f"{corner}: left out, " + ", ".join(
+                f"N = {n} locked in band {' '.join(str(b) for b in sorted(locked[n]))}, not {codes[n][0]}"
+                for n in apart))
+            continue
+        for n, (band, fine) in sorted(codes.items()):
             lines.append(f"{corner},{n},{band},{fine}")
     with open(model.CODES, "w") as handle:
         handle.write("\n".join(lines) + "\n")
