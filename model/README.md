@@ -167,15 +167,17 @@ Each cycle prints `cycle K error_ps E early D fine F ffine G lock L`, where E is
 
 `benches/model.py` is the command bench `model`, with every block in its cell list. At each corner it measures through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` only what the model reads, one ngspice run at a time:
 
-1. Four dco points: band 11 at fine 16 and 48 for the fine slope, which the keepers make the same in every band, and bands 7 and 15 at fine 32. A quadratic in the band places each target period of N = 14 to 21 in a band and a fine code.
-2. One points run for every N: the fine codes within 1 of its code at fine-fine 32, and fine-fine 16 and 48 at its code (fine-fine 16, 24, 40 and 48 at N = 21). A target more than one fine code past its sweep moves the sweep in one more run. That makes 42 points in all, or 47 with the extra run.
+1. The band and fine code of each N, recorded for each corner in benches/model_codes.csv. benches/model_codes.py (`make model-codes`) writes the file from the bench's own probe search, which it runs with `MODEL_SEARCH=probe`. The probe measures four dco points: band 11 at fine 16 and 48 for the fine slope, which the keepers make the same in every band, and bands 7 and 15 at fine 32. A quadratic in the band then places each target period of N = 14 to 21 in a band and a fine code. The file records a code where the bench moved its sweep (step 2), and where a moved sweep still missed, the fine code at which the target lies between the measured codes of its band. A corner where the model's loop locked an N in another band than its code is left out, so the bench probes there (ff at present, below).
+2. One points run for every N: the fine codes within 1 of its code at fine-fine 32, and fine-fine 16 and 48 at its code (fine-fine 16, 24, 40 and 48 at N = 21), 42 points in all. The model reaches one fine code past a sweep on its slope, with the fine-fine count anywhere in 16 to 48. A recorded code whose sweep does not reach its target is placed by the probe instead, and the bench prints that it fell back, as it does for a corner that the file does not hold. A target that is still out of reach moves its sweep in one more run.
 
-The time step of a dco points run follows its fastest code, and it moves every period of the run by up to 1% (band 10, fine 16 read 2869.6 ps in a run that held band 13 and 2894.1 ps in a run of band 10 alone). The table therefore takes its sweeps from the runs of step 2 only, and an extra run repeats the fastest code of the first one so that it takes the same step. The probe points go into the table as rows of tier `probe`, which only place the bands that the searches visit.
+The time step of a dco points run follows its fastest code, and it moves every period of the run by up to 1% (band 10, fine 16 read 2869.6 ps in a run that held band 13 and 2894.1 ps in a run of band 10 alone). The table therefore takes its sweeps from the runs of step 2 only, and an extra run repeats the fastest code of the first one so that it takes the same step. This fails when the extra run holds a faster code. At ff the probe placed N = 21 six fine codes slow, and the moved sweep ran at 36.3 ps against 37.0 ps and read the repeated code 4.7 ps shorter. With the recorded codes every sweep lies in one run.
+
+When the probe runs, its points go into the table as rows of tier `probe`, which only place the bands that the searches visit. Without them the model places those bands from the swept ones. The band each N locks in stays the same, but the searches pass through the unswept bands at other periods, so every seeded run takes another path (below).
 3. The prescaler at N = 21 on a 525 MHz clock: the delays from the clock edge to `fb` and to `q4`, and the clock edges from `restart` falling to the first `fb` edge.
 4. The bbpd flip search: offset and aperture by bisection to 0.08 ps, and the delay from the falling `ref` edge to `early`.
 5. `strobe-model figures` with the table and figures it wrote (model_table.csv and model_figures.txt in its run folder).
 
-At tt the phase-noise coefficients come from benches/osc_noise.py when it is present, or from `--pn-white` and `--pn-flicker` when the bench is run by hand. Without them `rj_ps` is not printed, and the transfer runs with the limit cycle alone, which gives a smaller tone and so a wider bandwidth than with noise.
+The phase-noise coefficients come from benches/osc_noise.py when it is present, or from `--pn-white` and `--pn-flicker` when the bench is run by hand. Without them `rj_ps` is not printed, and the transfer runs with the limit cycle alone, which gives a smaller tone and so a wider bandwidth than with noise. The bench gives osc_noise.py the code of the N = 21 sweep at fine-fine 32 whose period lies nearest 525 MHz (`--code`). osc_noise.py run alone searches for its own code.
 
 `make model CORNER=tt` runs the bench through `signoff sim` and keeps its output in build/model/result_tt.txt. `make model N=18 STEP=19` then locks at N = 18, writes N = 19 in lock and records the trajectory (phase error, codes, period and `lock` each cycle) in build/model/step_18_19_tt.csv, with a short result in build/model/step_18_19_tt.txt: the cycles at which lock fell and returned, the settling time (from the write to the return of lock) and the largest phase error over the 24 locked cycles that end the run. The write of the new N restarts the searches, as it does on the chip.
 
@@ -226,3 +228,38 @@ With the kick gain (attempt 14) the same tables, block figures and estimates gav
 The model bench through `signoff sim signoff/pll.toml model` measured its table, block figures and phase-noise estimate again and gave the same figures at ss (17.77 µs, 2.097 MHz, 0 unlocked N) and at tt (15.21 µs, 2.187 MHz, `rj_ps` 9.376), with 785.6 and 1098.1 CPU seconds from process accounting. At ff its own estimate (14.7071 dBc·Hz², 76.7865 dBc·Hz³, against the rounded 14.71 and 76.79 above) gave 17.29 µs, 2.324 MHz (N = 14) and 0 unlocked N, with 1537.2 CPU seconds. The loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`, 1884.0 CPU seconds) on this logic kept `locked` at 1, with the settling run locked at cycle 112 and held.
 
 On the first dco, and on the redesigned dco before this work, the bench gave at tt 28 and 18 of 32 runs unlocked with the phase-noise estimate, which attempt 1 records.
+
+### Recorded operating codes
+
+We recorded the operating codes from the bench's own probe search and ran the bench from them. benches/model_codes.csv comes from three runs of `signoff sim signoff/pll.toml model`, each with the probe: at tt and ff on the bench of commit f8741a4, whose probe search is the one that `MODEL_SEARCH=probe` runs (its osc_noise.py already printed the ngspice counts below and searched for its own code), and at ss through `python3 benches/model_codes.py ss`. `python3 benches/model_codes.py --collect tt ss ff` then wrote the file from the three run folders.
+
+The generator leaves out a corner where the model's loop locked an N in another band than its recorded code. At ff N = 14 was placed in band 6 and locked in band 7, and N = 15 was placed in band 7 and locked in band 8, in every seed. The probe run's table held points in those bands only because the sweeps of N = 15 and 16 lay there twice, once where the probe had placed them and once where they moved. A first ff file recorded the codes in the probe's bands. Its table held one sweep in band 7, that of N = 15, from which the model had to reach the code of N = 14, and one of four runs at N = 14 did not lock (43.11 µs). The bench therefore still runs the probe at ff and prints that it fell back. Codes at ff need a sweep in the band that the loop locks in, which the recorded table cannot yet say.
+
+| | tt, probe | tt, recorded | ss, probe | ss, recorded | ff, probe | ff, recorded (withdrawn) | ff, final (probe) |
+|---|---|---|---|---|---|---|---|
+| dco points runs, points | 3, 57 | 1, 42 | 2, 42 | 1, 42 | 3, 82 | 1, 42 | 3, 82 |
+| time points of the dco points runs | 15,492 | 9,461 | 11,009 | 9,187 | 21,727 | 10,062 | 21,727 |
+| code of the phase-noise estimate | 13, 37, 32 (own search) | 13, 37, 32 | 15, 47, 32 (as its own search found before) | 15, 47, 32 | 11, 42, 32 (own search) | 11, 41, 32 | 11, 41, 32 |
+| frequency of that code in the estimate, MHz | 525.16 | 525.16 | 526.20 | 526.20 | 531.10 | 532.91 | 532.91 |
+| L·f², dBc·Hz² | 16.2407 | 16.2407 | 16.7432 | 16.7432 | 14.7071 | 13.9770 | 13.9770 |
+| L·f³, dBc·Hz³ | 78.1068 | 78.1068 | 83.9761 | 83.9761 | 76.7865 | 79.9534 | 79.9534 |
+| `lock_time_us`, worst N | 15.21 (N = 14) | 14.89 (N = 19) | 17.77 (N = 21) | 17.77 (N = 21) | 17.29 (N = 19) | 43.11 (N = 14), 1 run unlocked | 16.97 (N = 19) |
+| `bandwidth_mhz` | 2.187 | 2.216 | 2.097 | 2.116 | 2.324 | 2.233 | 2.295 |
+| `rj_ps` | 9.376 | 9.280 | 14.615 | 15.294 | 8.452 | 9.535 | 10.170 |
+| `cpu_s` of the bench | 1798.7 | 1424.0 | 1186.9 | 1153.6 | 2456.6 | 1686.4 | 2337.3 |
+
+In the recorded tt run the points run took 771 s of the wall time, the osc_noise.py kick run 644 s, its noise run 94 s, the prescaler 55 s, the osc_noise.py reference run 45 s, the bbpd 38 s and `strobe-model figures` 28 s. The machine was loaded to 8 or 9 processes on 8 cores throughout, so the CPU seconds read about 1.5 times those of an idle core. The decks that the bench ran at both tt settings took the same time points: the prescaler 4,730, the osc_noise.py reference run 657 and its kick run 11,165 (42,714 Newton iterations), and its noise run 5,167 iterations. The osc_noise.py search of its own code took two points runs of 614 and 463 time points at tt and of 631 and 664 at ff, which the bench no longer runs. At ff that is the whole saving, because the bench still probes there.
+
+At tt the move of the figures comes from the table alone, because the estimate ran at the code that osc_noise.py had found. `strobe-model figures` on the tables and block figures of these runs, with the same estimate, splits it. The probe-run table without its four probe rows, which the model then places from the swept bands, gave 15.81 µs, 2.238 MHz and 9.130 ps. The recorded-code table, which lacks the probe rows and the three sweeps that had missed, gave the bench's 14.89 µs, 2.216 MHz and 9.280 ps. Every N locked in the same band with the same start code in all three. The searches pass through unswept bands, such as band 8 where the binary search starts, at other periods, so each seeded run takes another path, and the moves lie within the scatter over seed bases.
+
+| Table, tt | seed base 0 | 10 | 20 | 30 |
+|---|---|---|---|---|
+| probe run | 15.21, 2.187, 9.376 | 16.17, 2.221, 9.194 | 15.13, 2.218, 9.548 | 16.01, 2.227, 9.308 |
+| probe run without probe rows | 15.81, 2.238, 9.130 | 16.29, 2.250, 9.215 | 15.13, 2.207, 9.034 | 15.77, 2.233, 9.553 |
+| recorded codes | 14.89, 2.216, 9.280 | 16.49, 2.215, 9.001 | 15.29, 2.172, 9.374 | 15.49, 2.276, 9.795 |
+
+Each cell gives `lock_time_us`, `bandwidth_mhz` and `rj_ps`.
+
+At ss the recorded run measured the same 42 points to the last digit as the probe run, so its moves (2.097 to 2.116 MHz, 14.615 to 15.294 ps) come from the probe rows alone. At seed bases 10, 20 and 30 the lock times were the same on both tables (18.49, 18.33 and 15.81 µs), the bandwidths 2.161, 2.087 and 2.066 MHz with the probe rows and 2.096, 2.065 and 2.145 MHz without, and `rj_ps` 14.107, 14.916 and 15.120 against 14.556, 14.814 and 15.213 ps. The jitter rows are judged at tt only.
+
+At ff the N = 21 code differs from the one osc_noise.py found by its own search, fine 41 against 42. They ran at 532.91 and 531.10 MHz in the estimate's own runs at 80 steps a cycle, because a points run at about 50 steps reads every period 0.7 to 1.1% long (band 11, fine 42 read 1903.3 ps there against 1882.9 ps). One fine code moved the estimate by −0.73 dB in L·f² and +3.17 dB in L·f³, with the peak of the ISF 20% higher (2.82 against 2.35·10¹³ rad/C). The final ff run fell back to the probe and measured the probe run's table to the last digit, so its figures move with the estimate alone: 17.29 to 16.97 µs, 2.324 to 2.295 MHz and 8.452 to 10.170 ps. At ff the choice between neighbouring codes near 525 MHz thus moves the flicker part by more than 3 dB, far more than the 20·log(f0/525 MHz) that the model applies to the estimate.
