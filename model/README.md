@@ -172,12 +172,12 @@ Each cycle prints `cycle K error_ps E early D fine F ffine G lock L`, where E is
 
 The time step of a dco points run follows its fastest code, and it moves every period of the run by up to 1% (band 10, fine 16 read 2869.6 ps in a run that held band 13 and 2894.1 ps in a run of band 10 alone). The table therefore takes its sweeps from the runs of step 2 only, and an extra run repeats the fastest code of the first one so that it takes the same step. This fails when the extra run holds a faster code. At ff the probe placed N = 21 six fine codes slow, and the moved sweep ran at 36.3 ps against 37.0 ps and read the repeated code 4.7 ps shorter. With the recorded codes every sweep lies in one run.
 
-When the probe runs, its points go into the table as rows of tier `probe`, which only place the bands that the searches visit. Without them the model places those bands from the swept ones. The band each N locks in stays the same, but the searches pass through the unswept bands at other periods, so every seeded run takes another path (below).
+When the probe runs, its points go into the table as rows of tier `probe`, which only place the bands that the searches visit. Without them the model places those bands from the swept ones. At tt and ss the band each N locks in stays the same, but the searches pass through the unswept bands at other periods, so every seeded run takes another path (below).
 3. The prescaler at N = 21 on a 525 MHz clock: the delays from the clock edge to `fb` and to `q4`, and the clock edges from `restart` falling to the first `fb` edge.
 4. The bbpd flip search: offset and aperture by bisection to 0.08 ps, and the delay from the falling `ref` edge to `early`.
 5. `strobe-model figures` with the table and figures it wrote (model_table.csv and model_figures.txt in its run folder).
 
-The phase-noise coefficients come from benches/osc_noise.py when it is present, or from `--pn-white` and `--pn-flicker` when the bench is run by hand. Without them `rj_ps` is not printed, and the transfer runs with the limit cycle alone, which gives a smaller tone and so a wider bandwidth than with noise. The bench gives osc_noise.py the code of the N = 21 sweep at fine-fine 32 whose period lies nearest 525 MHz (`--code`). osc_noise.py run alone searches for its own code.
+The phase-noise coefficients come from benches/osc_noise.py when it is present, or from `--pn-white` and `--pn-flicker` when the bench is run by hand. Without them `rj_ps` is not printed, and the transfer runs with the limit cycle alone, which gives a smaller tone and so a wider bandwidth than with noise. The bench gives osc_noise.py the operating code of N = 21, the centre of its sweep, at fine-fine 32 (`--code`), because the neighbouring code that read nearest 525 MHz in the points run stopped the estimate at tt (doc/failures/osc-noise-gmin-singular.md). osc_noise.py run alone searches for its own code.
 
 `make model CORNER=tt` runs the bench through `signoff sim` and keeps its output in build/model/result_tt.txt. `make model N=18 STEP=19` then locks at N = 18, writes N = 19 in lock and records the trajectory (phase error, codes, period and `lock` each cycle) in build/model/step_18_19_tt.csv, with a short result in build/model/step_18_19_tt.txt: the cycles at which lock fell and returned, the settling time (from the write to the return of lock) and the largest phase error over the 24 locked cycles that end the run. The write of the new N restarts the searches, as it does on the chip.
 
