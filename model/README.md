@@ -177,7 +177,7 @@ When the probe runs, its points go into the table as rows of tier `probe`, which
 4. The bbpd flip search: offset and aperture by bisection to 0.08 ps, and the delay from the falling `ref` edge to `early`.
 5. `strobe-model figures` with the table and figures it wrote (model_table.csv and model_figures.txt in its run folder).
 
-The phase-noise coefficients come from benches/osc_noise.py when it is present, or from `--pn-white` and `--pn-flicker` when the bench is run by hand. Without them `rj_ps` is not printed, and the transfer runs with the limit cycle alone, which gives a smaller tone and so a wider bandwidth than with noise. The bench gives osc_noise.py the operating code of N = 21, the centre of its sweep, at fine-fine 32 (`--code`), because the neighbouring code that read nearest 525 MHz in the points run stopped the estimate at tt (doc/failures/osc-noise-gmin-singular.md). osc_noise.py run alone searches for its own code.
+The phase-noise coefficients come from benches/osc_noise.py when it is present, or from `--pn-white` and `--pn-flicker` when the bench is run by hand. Without them `rj_ps` is not printed, and the transfer runs with the limit cycle alone, which gives a smaller tone and so a wider bandwidth than with noise. The bench gives osc_noise.py the operating code of N = 21, the centre of its sweep, at fine-fine 32 (`--code`), because the neighbouring code that read nearest 525 MHz in the points run stopped the estimate at tt (failure note "osc_noise: a singular matrix in gmin stepping at band 13, fine 36"). osc_noise.py run alone searches for its own code.
 
 `make model CORNER=tt` runs the bench through `signoff sim` and keeps its output in build/model/result_tt.txt. `make model N=18 STEP=19` then locks at N = 18, writes N = 19 in lock and records the trajectory (phase error, codes, period and `lock` each cycle) in build/model/step_18_19_tt.csv, with a short result in build/model/step_18_19_tt.txt: the cycles at which lock fell and returned, the settling time (from the write to the return of lock) and the largest phase error over the 24 locked cycles that end the run. The write of the new N restarts the searches, as it does on the chip.
 
