@@ -7,7 +7,7 @@ export SPICE_USERINIT_DIR="$PWD/benches/ngspice"
 export TMPDIR=/tmp
 
 # BUILD AND UNIT TESTS
-make meas cosim model-build clock-test loop-test || exit 1
+make meas cosim model-build clock-test loop-test model-test || exit 1
 
 # SIGN-OFF
 signoff run signoff/pll.toml
