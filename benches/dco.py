@@ -152,8 +152,15 @@ cdcc_in dcc_in 0 3f
 """
 
 
-def deck(env, title, segments, stop_ps, step_ps, wave):
-    vdd = env["vdd"]
+def code_levels(band, fine, ffine):
+    """Line name and level (0 or 1) of every code line."""
+    levels = {f"b{k}": int(band == k) for k in range(BANDS)}
+    levels.update({f"f{k}": int(fine > k) for k in range(FINE_LINES)})
+    levels.update({f"g{k}": int(ffine > k) for k in range(FFINE_LINES)})
+    return levels
+
+
+def circuit(env, title, en_source, line_sources):
     lines = [f"* dco {title}, corner {env['corner']}",
              f".include {env['header']}",
              f".include {env['netlist']}",
@@ -162,20 +169,11 @@ def deck(env, title, segments, stop_ps, step_ps, wave):
              "vsupply supply 0 {vdd}",
              "",
              "* CODE LINES",
-             f"ven en_drive 0 {pwl(en_events(segments), vdd)}",
+             f"ven en_drive 0 {en_source}",
              "ren en_drive en 2k"]
-
-    def line(name, level):
-        events = [(segment.change_ps, 1 if level(segment) else 0) for segment in segments]
-        lines.append(f"v{name} {name}_drive 0 {pwl(events, vdd)}")
+    for name, source in line_sources:
+        lines.append(f"v{name} {name}_drive 0 {source}")
         lines.append(f"r{name} {name}_drive {name} 2k")
-
-    for k in range(BANDS):
-        line(f"b{k}", lambda segment: segment.band == k)
-    for k in range(FINE_LINES):
-        line(f"f{k}", lambda segment: segment.fine > k)
-    for k in range(FFINE_LINES):
-        line(f"g{k}", lambda segment: segment.ffine > k)
 
     # The supply net is not called vdd: ngspice 45 substitutes a parameter of that name
     # for a net past about the hundredth node of an instance line.
@@ -190,8 +188,19 @@ def deck(env, title, segments, stop_ps, step_ps, wave):
     lines += [LOAD,
               # The looser absolute tolerances save a tenth of the Newton iterations and move a
               # fine-fine step by 0.02 ps at most
-              ".options method=trap abstol=1e-10 vntol=1e-5",
-              ".control",
+              ".options method=trap abstol=1e-10 vntol=1e-5"]
+    return lines
+
+
+def deck(env, title, segments, stop_ps, step_ps, wave):
+    vdd = env["vdd"]
+    line_sources = []
+    for name in code_levels(0, 0, 0):
+        events = [(segment.change_ps, code_levels(segment.band, segment.fine, segment.ffine)[name])
+                  for segment in segments]
+        line_sources.append((name, pwl(events, vdd)))
+    lines = circuit(env, title, pwl(en_events(segments), vdd), line_sources)
+    lines += [".control",
               "set num_threads=1",
               f"tran {step_ps:.4g}p {stop_ps:.6g}p 0 {step_ps:.4g}p",
               "set wr_singlescale",
@@ -252,6 +261,222 @@ class Run:
         return rows
 
 
+# CODE CHANGES AT A FIXED PHASE
+# The transient stops once a held code has given its edges, and the next change is placed a tenth
+# of a period after the last output edge, where the changed lines are altered to a 50 ps ramp.
+# Output edges follow n3 by about 60 ps and n4 follows them by 35 to 60 ps, so the lines have settled
+# before n2 moves again, and every interval between the following output edges sees the new code
+# alone. Four edges give a rising and a falling cycle.
+
+EDGES = 4
+CHANGE_PHASE = 0.1     # of a period after the last output edge
+STOP_MARGIN = 1 / 40   # of a period past the predicted last edge
+WAIT_STOPS = 40
+
+
+class Step:
+    """One held code of a stepped run. A restart drops en across a band change, as the fixed schedule does."""
+
+    def __init__(self, band, fine, ffine, guess_ps, restart=False, gap_ps=0.0):
+        self.band, self.fine, self.ffine = band, fine, ffine
+        self.guess_ps = guess_ps
+        self.restart = restart
+        self.gap_ps = gap_ps
+
+
+def stepped(env, codes):
+    """Steps for codes in order, with a restart at each band change."""
+    steps = []
+    for band, fine, ffine in codes:
+        guess = guess_period_ps(env, band, fine) / GUESS_MARGIN
+        if steps and band != steps[-1].band:
+            previous = steps[-1]
+            gap = 1.3 * max(guess_period_ps(env, previous.band, previous.fine), guess_period_ps(env, band, fine))
+            steps.append(Step(band, fine, ffine, guess, True, gap))
+        else:
+            steps.append(Step(band, fine, ffine, guess))
+    return steps
+
+
+def ramp(name, old, new, at, vdd):
+    """alter a line to a 50 ps ramp at the ngspice vector named by at"""
+    return [f"let ramp_end = {at} + 50p",
+            f"alter @v{name}[pwl] = [ 0 {old * vdd:g} $&{at} {old * vdd:g} $&ramp_end {new * vdd:g} ]"]
+
+
+def wait_lines(index, need, first_stop):
+    """Stop until need output edges have come after t0, then keep the last one (last_edge) and the
+    period of the last three (period). Once three edges are in, the next stop is predicted from the
+    last edge of the same direction, so the duty does not move it. A stop too late to place the next
+    change waits for one more edge."""
+    return [f"let need = {need}",
+            "let count = 0",
+            "let stops = 0",
+            f"let stop_at = t0 + {first_stop}",
+            "while count lt need",
+            "  let stops = stops + 1",
+            f"  if stops gt {WAIT_STOPS}",
+            f"    echo dco_wait_failed {index}",
+            "    quit",
+            "  end",
+            "  delete all",
+            "  stop when time = $&stop_at",
+            "  resume",
+            "  let high = v(out) ge level",
+            "  let points = length(high)",
+            "  let after = time ge t0",
+            "  let toggles = abs(high[1,points-1] - high[0,points-2]) * after[1,points-1]",
+            "  let count = floor(mean(toggles) * (points - 1) + 0.5)",
+            "  if count gt 0",
+            "    meas tran last_edge when v(out)=$&level cross=$&count td=$&t0",
+            "  end",
+            "  let period = estimate",
+            "  if count ge 3",
+            "    let back = count - 2",
+            "    let prior = count - 1",
+            "    meas tran back_edge when v(out)=$&level cross=$&back td=$&t0",
+            "    meas tran prior_edge when v(out)=$&level cross=$&prior td=$&t0",
+            "    let period = last_edge - back_edge",
+            "  end",
+            "  if count ge need",
+            f"    if stop_at gt last_edge + period * {CHANGE_PHASE - STOP_MARGIN / 2:g}",
+            "      let need = count + 1",
+            "    end",
+            "  end",
+            "  if count lt need",
+            "    if count ge 3",
+            "      let left = need - count",
+            "      if left eq 2 * floor(left / 2)",
+            f"        let stop_at = last_edge + (left / 2 + {STOP_MARGIN:g}) * period",
+            "      else",
+            f"        let stop_at = prior_edge + ((left + 1) / 2 + {STOP_MARGIN:g}) * period",
+            "      end",
+            "    else",
+            "      let stop_at = stop_at + 0.4 * period",
+            "    end",
+            "  end",
+            "end"]
+
+
+def stepped_deck(env, title, steps, step_ps, wave, warmup):
+    vdd = env["vdd"]
+    levels = code_levels(steps[0].band, steps[0].fine, steps[0].ffine)
+    start_ps = 1000.0
+    en = pwl([(0.0, 0), (start_ps, 1)], vdd)
+    lines = circuit(env, title, en, [(name, f"dc {level * vdd:g}") for name, level in levels.items()])
+    # generous end, the run is stopped and written at its last edge
+    stop_ps = start_ps + sum(4 * step.guess_ps + step.gap_ps for step in steps) * GUESS_MARGIN
+    lines += [".control",
+              "set num_threads=1",
+              "save v(out)",
+              f"let level = {vdd / 2:g}",
+              f"stop when time = {start_ps / 2:g}p",
+              f"tran {step_ps:.4g}p {stop_ps:.6g}p 0 {step_ps:.4g}p"]
+
+    for index, step in enumerate(steps):
+        lines.append(f"* CODE {index}: band {step.band} fine {step.fine} ffine {step.ffine}")
+        new = code_levels(step.band, step.fine, step.ffine)
+        changed = [(name, levels[name], new[name]) for name in levels if levels[name] != new[name]]
+        levels = new
+        if index == 0:
+            lines += [f"let t0 = {start_ps:g}p", f"let estimate = {step.guess_ps:g}p"]
+        else:
+            lines.append(f"let change = last_edge + {CHANGE_PHASE:g} * period")
+        if index > 0 and step.restart:
+            # en low for a slow cycle on each side of the band change, so no edge is left in the line
+            lines += ["let en_low = change + 50p",
+                      f"let swap = change + {step.gap_ps / 2:g}p",
+                      f"let en_up = change + {step.gap_ps:g}p",
+                      "let en_high = en_up + 50p",
+                      f"alter @ven[pwl] = [ 0 {vdd:g} $&change {vdd:g} $&en_low 0 $&en_up 0 $&en_high {vdd:g} ]",
+                      f"echo dco_window {index - 1} $&window $&change"]
+            for name, old, level in changed:
+                lines += ramp(name, old, level, "swap", vdd)
+            lines += ["let t0 = en_up", f"let estimate = {step.guess_ps:g}p"]
+        elif index > 0:
+            lines.append(f"echo dco_window {index - 1} $&window $&change")
+            for name, old, level in changed:
+                lines += ramp(name, old, level, "change", vdd)
+            ratio = step.guess_ps / steps[index - 1].guess_ps
+            lines += ["let t0 = change", f"let estimate = period * {ratio:.6g}"]
+
+        if index == 0 or step.restart:
+            skip = warmup if index == 0 else 1
+            lines += wait_lines(index, EDGES + skip, "0.9 * estimate")
+            lines += [f"meas tran first_edge when v(out)=$&level cross={skip} td=$&t0",
+                      f"meas tran second_edge when v(out)=$&level cross={skip + 1} td=$&t0",
+                      "let window = (first_edge + second_edge) / 2"]
+        else:
+            # Within a tier the period moves by a step or two, so the first stop lands past the
+            # fourth edge. Between the ends of a band it is only guessed.
+            first = "1.2 * estimate" if abs(ratio - 1) > 0.02 else f"{2 - CHANGE_PHASE + STOP_MARGIN:g} * estimate"
+            lines += wait_lines(index, EDGES, first)
+            lines.append("let window = t0")
+
+    lines += [f"let change = last_edge + {CHANGE_PHASE:g} * period",
+              f"echo dco_window {len(steps) - 1} $&window $&change",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "set numdgt=15",
+              f"wrdata {wave} v(out)",
+              "rusage all",
+              "quit",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class SteppedRun(Run):
+    """One transient whose code changes are placed from its own output edges."""
+
+    def __init__(self, env, name, steps, step_ps, warmup):
+        self.env, self.name, self.steps = env, name, steps
+        self.folder = os.path.join(env["dir"], name)
+        os.makedirs(self.folder, exist_ok=True)
+        self.wave = os.path.join(self.folder, "out.txt")
+        self.log = os.path.join(self.folder, "ngspice.log")
+        with open(os.path.join(self.folder, "deck.cir"), "w") as handle:
+            handle.write(stepped_deck(env, name, steps, step_ps, self.wave, warmup))
+
+    def measure(self, tier):
+        text = open(self.log, errors="replace").read()
+        if "dco_wait_failed" in text:
+            raise BenchError(f"{self.name}: a held code gave too few edges, see {self.log}")
+        windows = {}
+        for line in text.splitlines():
+            fields = line.split()
+            if fields[:1] != ["dco_window"]:
+                continue
+            if len(fields) != 4:
+                raise BenchError(f"{self.name}: unexpected window line '{line}'")
+            windows[int(fields[1])] = (float(fields[2]), float(fields[3]))
+        if sorted(windows) != list(range(len(self.steps))):
+            raise BenchError(f"{self.name}: {len(windows)} windows for {len(self.steps)} codes")
+        path = os.path.join(self.folder, "segments.txt")
+        with open(path, "w") as handle:
+            for index in range(len(self.steps)):
+                handle.write(f"{windows[index][0]:.9g} {windows[index][1]:.9g}\n")
+        lines = meas("dco-segments", self.wave, "v(out)", path, "--level", f"{self.env['vdd'] / 2:g}",
+                     "--every-edge").splitlines()
+        if len(lines) != len(self.steps):
+            raise BenchError(f"{self.name}: {len(lines)} segment results for {len(self.steps)} codes")
+        rows = []
+        for step, line in zip(self.steps, lines):
+            fields = line.split()
+            if len(fields) != 4:
+                raise BenchError(f"{self.name}: unexpected segment output '{line}'")
+            rows.append((tier, step.band, step.fine, step.ffine, float(fields[1]) * 1e12, float(fields[2])))
+        return rows
+
+
+def simulate_stepped(env, name, codes, step_ps, tier, warmup=1):
+    """warmup output edges are left out after en first rises, and one after each restart. The first
+    edge starts from rest."""
+    run = SteppedRun(env, name, stepped(env, codes), step_ps, warmup)
+    run.simulate()
+    return run.measure(tier)
+
+
 def meas(*args):
     result = subprocess.run([MEAS, *args], capture_output=True, text=True)
     if result.returncode != 0:
@@ -270,7 +495,7 @@ def simulate(env, name, segments, step_ps, tier):
 def band_tier(env):
     """Both ends of every band in one run, fastest first. Every band takes the step of band 15,
     because a period bias that changed with the band would show up as a coarse step."""
-    return simulate(env, "band", band_ends(env, range(BANDS)), band_step_ps(env), "band")
+    return simulate_stepped(env, "band", band_ends(range(BANDS)), band_step_ps(env), "band")
 
 
 def band_probe(env, target_mhz):
@@ -281,7 +506,7 @@ def band_probe(env, target_mhz):
                                                     - target))
     for attempt in range(PROBE_ATTEMPTS):
         bands = range(max(centre - PROBE_BANDS // 2, 0), min(centre + PROBE_BANDS // 2, BANDS - 1) + 1)
-        rows = simulate(env, f"probe{attempt}", band_ends(env, bands), band_step_ps(env), "band")
+        rows = simulate_stepped(env, f"probe{attempt}", band_ends(bands), band_step_ps(env), "band")
         if any(fast <= target <= slow for fast, slow in (band_range(rows, band) for band in bands)):
             return rows
         slowest = max(row[4] for row in rows)
@@ -291,14 +516,12 @@ def band_probe(env, target_mhz):
     raise BenchError(f"no probed band holds {target_mhz} MHz")
 
 
-def band_ends(env, bands):
+def band_ends(bands):
     """Fast and slow end of each band, fastest band first."""
-    segments = []
+    codes = []
     for band in reversed(bands):
-        segments.append(held(band, 0, FFINE_LINES, guess_period_ps(env, band, 0)))
-        segments.append(held(band, FINE_LINES, 0, guess_period_ps(env, band, FINE_LINES)))
-    restart_gaps(env, segments)
-    return segments
+        codes += [(band, 0, FFINE_LINES), (band, FINE_LINES, 0)]
+    return codes
 
 
 def band_step_ps(env):
@@ -328,13 +551,9 @@ def pick_band(rows, target_mhz):
     return best[1]
 
 
-def fine_tier(env, band_rows, band):
-    """Holds follow a straight line from the fast to the slow end of the band, which lies above the
-    measured curve, with 10% to spare."""
-    fast, slow = band_range(band_rows, band)
-    segments = [held(band, fine, 32, 1.1 * (fast + (slow - fast) * fine / FINE_LINES))
-                for fine in range(FINE_LINES + 1)]
-    return simulate(env, "fine", segments, edge_step_ps(env, FINE_STEPS), "fine")
+def fine_tier(env, band):
+    codes = [(band, fine, 32) for fine in range(FINE_LINES + 1)]
+    return simulate_stepped(env, "fine", codes, edge_step_ps(env, FINE_STEPS), "fine")
 
 
 def pick_fine(fine_rows, band, target_mhz):
@@ -347,9 +566,9 @@ def pick_fine(fine_rows, band, target_mhz):
 
 
 def ffine_tier(env, fine_rows, band, target_mhz):
-    fine, period = pick_fine(fine_rows, band, target_mhz)
-    segments = [held(band, fine, ffine, 1.05 * period) for ffine in range(FFINE_LINES + 1)]
-    return simulate(env, "ffine", segments, edge_step_ps(env, FFINE_STEPS), "ffine"), fine
+    fine, _ = pick_fine(fine_rows, band, target_mhz)
+    codes = [(band, fine, ffine) for ffine in range(FFINE_LINES + 1)]
+    return simulate_stepped(env, "ffine", codes, edge_step_ps(env, FFINE_STEPS), "ffine"), fine
 
 
 def edge_step_ps(env, steps):
@@ -372,7 +591,7 @@ def full_bench(env, target_mhz):
     else:
         band_rows = band_probe(env, target_mhz)
     band = pick_band(band_rows, target_mhz)
-    fine_rows = fine_tier(env, band_rows, band)
+    fine_rows = fine_tier(env, band)
     ffine_rows, fine = ffine_tier(env, fine_rows, band, target_mhz)
 
     table = os.path.join(env["dir"], "dco_table.csv")

@@ -328,6 +328,39 @@ SegmentResult segment_result(const std::vector<double>& rising, const std::vecto
     return {sum_s / intervals, 100 * high_s / span_s, cycles};
 }
 
+SegmentResult edge_result(const std::vector<double>& rising, const std::vector<double>& falling, Window window)
+{
+    auto up = inside(rising, window);
+    auto down = inside(falling, window);
+    if (up.size() < 2 || down.size() < 2)
+        throw Error("segment from " + std::to_string(window.from) + " s has " + std::to_string(up.size()) +
+                    " rising and " + std::to_string(down.size()) + " falling edges, fewer than two of each");
+
+    // edges must alternate, so the counts differ by one at most and the first edge sets the order
+    bool rising_first = up.front() < down.front();
+    const auto& first = rising_first ? up : down;
+    const auto& second = rising_first ? down : up;
+    if (first.size() < second.size() || first.size() > second.size() + 1)
+        throw Error("segment from " + std::to_string(window.from) + " s: edges do not alternate");
+    for (std::size_t k = 0; k < first.size(); ++k)
+        if ((k < second.size() && !(first[k] < second[k])) || (k > 0 && !(second[k - 1] < first[k])))
+            throw Error("segment from " + std::to_string(window.from) + " s: edges do not alternate");
+
+    int intervals = static_cast<int>(up.size() + down.size()) - 2;
+    double period_s = (up.back() - up.front() + down.back() - down.front()) / intervals;
+
+    double high_s = 0;
+    int highs = 0;
+    for (std::size_t k = 0; k < up.size(); ++k) {
+        std::size_t next = rising_first ? k : k + 1;
+        if (next < down.size()) {
+            high_s += down[next] - up[k];
+            ++highs;
+        }
+    }
+    return {period_s, 100 * high_s / highs / period_s, intervals};
+}
+
 std::vector<Window> read_segments(const std::string& path)
 {
     std::ifstream in(path);

@@ -57,6 +57,11 @@ struct SegmentResult {
 SegmentResult segment_result(const std::vector<double>& rising, const std::vector<double>& falling,
                              Window window);
 
+// One held code from every edge in the window, which must hold at least two of each and
+// alternate. The period averages the rising and the falling spans, and the duty averages every
+// high phase against that period, so four edges give a rising and a falling cycle.
+SegmentResult edge_result(const std::vector<double>& rising, const std::vector<double>& falling, Window window);
+
 std::vector<Window> read_segments(const std::string& path);
 
 }  // namespace strobe

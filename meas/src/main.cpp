@@ -33,7 +33,7 @@ const char* usage =
     "  lock closed ERRORS --kick-ps K --drift-ps D [--hysteresis-ps H]\n"
     "  lock settle TRACE --cycles C --hold H [--ref-period S]\n"
     "  lock compare DECK_ERRORS MODEL_ERRORS [--hysteresis-ps H]\n"
-    "  dco-segments FILE COL SEGMENTS [--level V]\n";
+    "  dco-segments FILE COL SEGMENTS [--level V] [--every-edge]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -167,15 +167,17 @@ int phase_noise_command(int argc, char** argv)
 // One line a held code: index, period, duty and whole cycles, crossings through a cubic
 int dco_segments(int argc, char** argv)
 {
-    auto args = parse(argc, argv, 3, {"level"}, {});
+    auto args = parse(argc, argv, 3, {"level"}, {"every-edge"});
     auto wave = read_waveform(args.positional[0]);
     const auto& value = wave.column(args.positional[1]);
     double level = args.value("level", 0.6);
     auto rising = cubic_crossings(wave.time(), value, level, Edge::rising);
     auto falling = cubic_crossings(wave.time(), value, level, Edge::falling);
     auto segments = read_segments(args.positional[2]);
+    bool every_edge = args.flags.count("every-edge") > 0;
     for (std::size_t k = 0; k < segments.size(); ++k) {
-        auto result = segment_result(rising, falling, segments[k]);
+        auto result = every_edge ? edge_result(rising, falling, segments[k])
+                                 : segment_result(rising, falling, segments[k]);
         std::printf("%zu %.12g %.10g %d\n", k, result.period_s, result.duty_pct, result.cycles);
     }
     return 0;

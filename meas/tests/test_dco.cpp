@@ -352,6 +352,21 @@ void test_segment_result()
     CHECK_THROWS(segment_result(rising, {1.8e-9, 2.5e-9, 3.8e-9, 5.8e-9}, {0.5e-9, 7.5e-9}));
     CHECK_THROWS(segment_result(rising, {1.8e-9, 5.8e-9}, {0.5e-9, 7.5e-9}));
 
+    // every edge: a rising and a falling cycle from four edges
+    result = edge_result(rising, falling, {0.5e-9, 4e-9});
+    CHECK_NEAR(result.period_s, 2e-9, 1e-21);
+    CHECK_NEAR(result.duty_pct, 40, 1e-9);
+    CHECK(result.cycles == 2);
+
+    // falling first, with one high phase between the two rising edges
+    result = edge_result(rising, {1.8e-9, 3.7e-9, 5.8e-9}, {1.5e-9, 5.5e-9});
+    CHECK_NEAR(result.period_s, (2e-9 + 1.9e-9) / 2, 1e-21);
+    CHECK_NEAR(result.duty_pct, 100 * 0.7 / 1.95, 1e-9);
+
+    // too few edges of one kind, and two falling edges in a row
+    CHECK_THROWS(edge_result(rising, falling, {0.5e-9, 3.5e-9}));
+    CHECK_THROWS(edge_result(rising, {1.8e-9, 2.5e-9, 3.8e-9, 5.8e-9}, {0.5e-9, 4e-9}));
+
     // Segment files
     std::ofstream(scratch + "/dco_segments.txt") << "# windows\n1e-9 3e-9\n\n4e-9 6e-9\n";
     auto segments = read_segments(scratch + "/dco_segments.txt");

@@ -33,6 +33,7 @@ Every command prints `name = number` lines, except `edges` and `steps`. The thre
 | `spur FILE COL --fref F [--from T] [--to T]` | `spur_dbc`, `subspur_dbc`, `subspur_mhz`, `ref_periods` | phase modulation line at fref, and the largest line at m fref / M for m = 1 .. M-1 |
 | `dco-figures TABLE.csv` | the dco figures below | from the dco code table |
 | `dco-segments FILE COL SEGMENTS` | rows `k period_s duty_pct cycles` | one row a held code; SEGMENTS holds a `start stop` window a line, and crossings are found through a cubic in time |
+| `dco-segments FILE COL SEGMENTS --every-edge` | rows `k period_s duty_pct intervals` | as above, from every edge in the window: the rising and the falling span are averaged, and at least two edges of each kind are needed |
 | `ring-period WAVE --from T --to T` | `period_s`, `origin_s` | free-running period of the ring from a least-squares fit to its crossings |
 | `isf WAVE KICKS.csv ISF.csv --from T --to T` | `period_s`, `isf_points`, `isf_peak_rad_per_c` | impulse sensitivity of each kicked node and phase from the edge shifts that the kicks leave, fitted by least squares; written to ISF.csv |
 | `phase-noise ISF.csv NOISE.csv --carrier F --low F --high F` | `pn_white_dbc_hz2`, `pn_flicker_dbc_hz3`, `pn_1mhz_dbc`, `flicker_corner_hz`, `free_running_jitter_estimate_ps`, and the white and flicker parts by device type | phase noise of the free-running ring from the ISF and the device noise at the cycle's bias points, an estimate |
