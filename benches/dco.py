@@ -264,9 +264,12 @@ class Run:
 # CODE CHANGES AT A FIXED PHASE
 # The transient stops once a held code has given its edges, and the next change is placed a tenth
 # of a period after the last output edge, where the changed lines are altered to a 50 ps ramp.
-# Output edges follow n3 by about 60 ps and n4 follows them by 35 to 60 ps, so the lines have settled
-# before n2 moves again, and every interval between the following output edges sees the new code
-# alone. Four edges give a rising and a falling cycle.
+# In the 525 MHz band at tt, n4 settles 35 to 41 ps after an output edge and n0 moves again 550 ps
+# after it, so the keepers and units are switched while their nodes rest, and every interval
+# between the following output edges sees the new code alone. Four edges give a rising and a
+# falling cycle.
+# ngspice prints "Too many iterations without convergence" at the first stop. The transient goes on
+# without rejected points, and the operating point before it needed gmin stepping.
 
 EDGES = 4
 CHANGE_PHASE = 0.1     # of a period after the last output edge
