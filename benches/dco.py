@@ -307,11 +307,12 @@ def ramp(name, old, new, at, vdd):
             f"alter @v{name}[pwl] = [ 0 {old * vdd:g} $&{at} {old * vdd:g} $&ramp_end {new * vdd:g} ]"]
 
 
-def wait_lines(index, need, first_stop):
+def wait_lines(index, need, first_stop, step_ps):
     """Stop until need output edges have come after t0, then keep the last one (last_edge) and the
     period of the last three (period). Once three edges are in, the next stop is predicted from the
     last edge of the same direction, so the duty does not move it. A stop too late to place the next
-    change waits for one more edge."""
+    change waits for one more edge.
+    The stop takes "time >", because "time =" was once passed over and the transient ran to its end."""
     return [f"let need = {need}",
             "let count = 0",
             "let stops = 0",
@@ -323,8 +324,13 @@ def wait_lines(index, need, first_stop):
             "    quit",
             "  end",
             "  delete all",
-            "  stop when time = $&stop_at",
+            "  stop when time > $&stop_at",
             "  resume",
+            "  let now = time[length(time) - 1]",
+            f"  if now gt stop_at + {4 * step_ps:.4g}p",
+            f"    echo dco_wait_failed {index}",
+            "    quit",
+            "  end",
             "  let high = v(out) ge level",
             "  let points = length(high)",
             "  let after = time ge t0",
@@ -342,7 +348,7 @@ def wait_lines(index, need, first_stop):
             "    let period = last_edge - back_edge",
             "  end",
             "  if count ge need",
-            f"    if stop_at gt last_edge + period * {CHANGE_PHASE - STOP_MARGIN / 2:g}",
+            f"    if now gt last_edge + period * {CHANGE_PHASE - STOP_MARGIN / 2:g}",
             "      let need = count + 1",
             "    end",
             "  end",
@@ -373,7 +379,7 @@ def stepped_deck(env, title, steps, step_ps, wave, warmup):
               "set num_threads=1",
               "save v(out)",
               f"let level = {vdd / 2:g}",
-              f"stop when time = {start_ps / 2:g}p",
+              f"stop when time > {start_ps / 2:g}p",
               f"tran {step_ps:.4g}p {stop_ps:.6g}p 0 {step_ps:.4g}p"]
 
     for index, step in enumerate(steps):
@@ -405,7 +411,7 @@ def stepped_deck(env, title, steps, step_ps, wave, warmup):
 
         if index == 0 or step.restart:
             skip = warmup if index == 0 else 1
-            lines += wait_lines(index, EDGES + skip, "0.9 * estimate")
+            lines += wait_lines(index, EDGES + skip, "0.9 * estimate", step_ps)
             lines += [f"meas tran first_edge when v(out)=$&level cross={skip} td=$&t0",
                       f"meas tran second_edge when v(out)=$&level cross={skip + 1} td=$&t0",
                       "let window = (first_edge + second_edge) / 2"]
@@ -413,7 +419,7 @@ def stepped_deck(env, title, steps, step_ps, wave, warmup):
             # Within a tier the period moves by a step or two, so the first stop lands past the
             # fourth edge. Between the ends of a band it is only guessed.
             first = "1.2 * estimate" if abs(ratio - 1) > 0.02 else f"{2 - CHANGE_PHASE + STOP_MARGIN:g} * estimate"
-            lines += wait_lines(index, EDGES, first)
+            lines += wait_lines(index, EDGES, first, step_ps)
             lines.append("let window = t0")
 
     lines += [f"let change = last_edge + {CHANGE_PHASE:g} * period",

@@ -17,3 +17,36 @@ The target of 900 CPU seconds a corner is not met. About 60% of the time is the 
 ## Run that showed it
 
 `signoff sim signoff/pll.toml dco --corner tt` on the first schematic, and the tier runs of the second design at tt, outside the repository.
+
+## Code changes at a fixed phase
+
+### Symptom
+
+After the split into `dco` and `dco350`, the bench `dco` still cost 2550, 2002 and 3127 CPU seconds at tt, ss and ff on a loaded machine. The band tier took about 24,700 time points a corner, and the fine and fine-fine tiers 48,800 at tt and 68,900 at ff, where the step follows band 15's edges while the 525 MHz period stays.
+
+### Cause
+
+A code change fell at any phase of the ring, so each code was held three guessed periods (5 to 15% over the period), and the edges of the first quarter cycle were dropped.
+
+### Fix
+
+The transient stops once a held code has given four output edges (`stop when time`), and the next change is placed a tenth of a period after the last of them. The changed lines are altered to the same 50 ps ramp through their 2 kOhm (`alter` of the source's pwl) and the run resumes. A code is then held two periods and is measured over a rising and a falling cycle (`strobe-meas dco-segments --every-edge`). The band tier does the same between the two ends of a band and keeps the en restart across a band change, with the first edge after en rises left out. The points mode, which serves the loop, model and osc_noise benches, keeps the fixed schedule, and its decks are unchanged.
+
+The change falls where the code-sensitive stages rest. A scratch run at tt in band 13, with the ring's nodes written, showed n4 settling 35 to 41 ps after an output edge and n0 moving again 550 ps after it. The old code's window ends at the edge before the change and the lines settle before n2 moves, so every interval of the new code's window sees the new code alone.
+
+The time grid also starts again at each ramp, at the same phase of the ring for every code. The grid's share of a period's error is then common to neighbouring codes and falls out of their step. At ff the fine-fine steps lay within 0.007 ps rms of a smooth curve, against 0.022 ps before.
+
+### Runs that showed it
+
+The runs before the change are `signoff sim signoff/pll.toml dco --corner tt` and the bench script in the same environment at ff. The runs after it are the bench script at tt and ff and `signoff sim signoff/pll.toml dco --corner ss`. All ran on one loaded machine, which read 3568 CPU seconds for the tt run before the change, against the 2550 quoted above.
+
+| Corner | Time points before (band, fine, fine-fine) | Time points after | CPU s before | CPU s after |
+|---|---|---|---|---|
+| tt | 24,699, 21,063, 27,768 | TT_POINTS | 3568 | TT_CPU |
+| ff | 24,734, 29,254, 39,629 | 17,224, 18,009, 25,539 | 4487 | 2779 |
+| ss | not run | 15,821, 8,272, 12,041 | not run | 1762 |
+
+Code by code, the periods after the change differ from those before by at most TT_DIFFS at tt, and by 0.32 ps (band tier), 0.20 ps (fine) and 0.077 ps (fine-fine) at ff. The largest change of a step is TT_STEPS at tt, and 0.26 ps of a 6.4 ps fine step and 0.06 ps of a 0.47 ps fine-fine step at ff, where the steps before the change scattered by 0.056 ps at most about their curve. Duty moved by 0.024% at most, and a duty step by 0.009%.
+
+| Figure | tt before | tt after | ff before | ff after | ss after |
+|---|---|---|---|---|---|

@@ -25,3 +25,13 @@ The fine steps of band 10 (fine 28 to 37) read 6.67 to 8.57 ps at 9.5 ps and 6.7
 - Every tier now takes a share of band 15's period at the corner, which follows the edge rate: 50 steps for the band tier, 52 for the fine tier and 70 for the fine-fine tier (about 20, 19 and 14 ps at tt).
 - To keep the check's time, the bench is split in two, so the bands run side by side. The bench `dco` runs the band tier and the band for 525 MHz, and the bench `dco350` finds the band for 350 MHz from three neighbouring bands and sweeps it. The rows of the 350 MHz band are held to the same limits under dco350.
 - The decks use `abstol=1e-10 vntol=1e-5`, which saved a tenth of the Newton iterations and moved a fine-fine step by 0.02 ps at most.
+
+## Band tier step
+
+The band tier stays at 50 steps a band-15 cycle. At 25 steps its periods moved by up to 1.1% (fmax at tt 1008.5 MHz against 1020.1 MHz at 50 steps, so band 15 read 1.1% long), for a third fewer band-tier points, which is about 9% of the bench's points at ff.
+
+- If the slow bands read long as band 15 does, fmin reads low, which flatters the row fmin <= 332 MHz.
+- The smallest overlap is 7.03, 3.94 and 10.45 MHz at tt, ss and ff. At tt and ff it lies between the fast end of band 0 and the slow end of band 1, where 7.03 MHz is 4.0% of 176 MHz. The two ends carry different stages (16 cells and no keeper on, against 15 cells and every keeper on), so an error of 1.1% need not cancel between them, and part of it is of the order of the 3.94 MHz at ss.
+- The fine span in coarse steps divides by the largest coarse step, so a coarse-step error enters it directly.
+
+No band tier at 25 steps was run at ss, where the overlap is smallest. The cut is therefore not backed by a measurement, and the rule of 50 steps a cycle for frequency applies.
