@@ -34,19 +34,37 @@ The transient stops once a held code has given four output edges (`stop when tim
 
 The change falls where the code-sensitive stages rest. A scratch run at tt in band 13, with the ring's nodes written, showed n4 settling 35 to 41 ps after an output edge and n0 moving again 550 ps after it. The old code's window ends at the edge before the change and the lines settle before n2 moves, so every interval of the new code's window sees the new code alone.
 
-The time grid also starts again at each ramp, at the same phase of the ring for every code. The grid's share of a period's error is then common to neighbouring codes and falls out of their step. At ff the fine-fine steps lay within 0.007 ps rms of a smooth curve, against 0.022 ps before.
+The steps also scatter less. The ramp's breakpoints set the time grid again at each change, at the same phase of the ring for every code, and we take it that the grid's share of a period's error is then common to neighbouring codes and falls out of their step. At ff the fine-fine steps lay within 0.007 ps rms of a smooth curve, against 0.022 ps before.
 
 ### Runs that showed it
 
-The runs before the change are `signoff sim signoff/pll.toml dco --corner tt` and the bench script in the same environment at ff. The runs after it are the bench script at tt and ff and `signoff sim signoff/pll.toml dco --corner ss`. All ran on one loaded machine, which read 3568 CPU seconds for the tt run before the change, against the 2550 quoted above.
+The runs before the change are `signoff sim signoff/pll.toml dco --corner tt` and the bench script in the same environment at ff. After the change, the bench script ran at ff and `signoff sim signoff/pll.toml dco --corner ss` ran, both before the stop was fixed (dco-bench-stop-passed.md). At tt the three tiers ran apart with the fixed stop, at the band and fine code that both sweeps picked (band 13, fine 38). One loaded machine served all of them, and it read 3568 CPU seconds for the tt run before the change against the 2550 quoted above. The tt tiers after the change ran three at once on a less loaded machine, so their CPU seconds compare less well than their time points.
 
 | Corner | Time points before (band, fine, fine-fine) | Time points after | CPU s before | CPU s after |
 |---|---|---|---|---|
-| tt | 24,699, 21,063, 27,768 | TT_POINTS | 3568 | TT_CPU |
+| tt | 24,699, 21,063, 27,768 | 16,616, 13,057, 18,020 | 3568 | 2172 |
 | ff | 24,734, 29,254, 39,629 | 17,224, 18,009, 25,539 | 4487 | 2779 |
 | ss | not run | 15,821, 8,272, 12,041 | not run | 1762 |
 
-Code by code, the periods after the change differ from those before by at most TT_DIFFS at tt, and by 0.32 ps (band tier), 0.20 ps (fine) and 0.077 ps (fine-fine) at ff. The largest change of a step is TT_STEPS at tt, and 0.26 ps of a 6.4 ps fine step and 0.06 ps of a 0.47 ps fine-fine step at ff, where the steps before the change scattered by 0.056 ps at most about their curve. Duty moved by 0.024% at most, and a duty step by 0.009%.
+The time points fell by 35% at tt and ff. Newton iterations were not written before the change. After it they were 163,622 at tt, 207,061 at ff and 124,259 at ss, about 3.4 a point.
+
+Code by code, the periods after the change differ from those before by at most 0.75 ps in the band tier (0.03%), 0.42 ps in the fine tier and 0.135 ps in the fine-fine tier at tt, and by 0.32, 0.20 and 0.077 ps at ff. The largest change of a step is 0.29 ps of an 8.6 ps fine step and 0.13 ps of a 0.53 ps fine-fine step at tt, and 0.26 ps of a 6.4 ps fine step and 0.06 ps of a 0.47 ps fine-fine step at ff. These are the scatter of the steps before the change, which lay within 0.047 ps rms (0.130 ps at most) of a smooth curve at tt, where the steps after the change lie within 0.012 ps rms (0.032 ps at most). Duty moved by 0.024% at most, and a duty step by 0.009%.
 
 | Figure | tt before | tt after | ff before | ff after | ss after |
 |---|---|---|---|---|---|
+| fmin_mhz | 160.44 | 160.44 | 219.88 | 219.89 | 113.13 |
+| fmax_mhz | 1020.12 | 1020.47 | 1405.26 | 1405.44 | 715.33 |
+| overlap_min_mhz | 7.029 | 7.029 | 10.451 | 10.441 | 3.933 |
+| coarse_step_ps | 314.82 | 315.07 | 228.89 | 229.10 | 450.74 |
+| fine_reversals | 0 | 0 | 0 | 0 | 0 |
+| finefine_reversals | 0 | 0 | 0 | 0 | 0 |
+| fine_span_steps | 1.652 | 1.652 | 1.703 | 1.702 | 1.501 |
+| finefine_span_steps | 2.803 | 2.811 | 3.775 | 3.712 | 3.040 |
+| fine_step_ps | 9.558 | 9.525 | 7.354 | 7.489 | 12.117 |
+| finefine_step_ps | 0.5348 | 0.5219 | 0.5332 | 0.5099 | 0.6469 |
+| fine_step_ratio | 1.346 | 1.330 | 1.341 | 1.361 | 1.278 |
+| finefine_step_spread | 1.533 | 1.247 | 1.229 | 1.175 | 1.147 |
+| duty_pct | 46.973 | 46.972 | 46.449 | 46.449 | 45.105 |
+| duty_min_pct | 46.848 | 46.847 | 46.349 | 46.346 | 45.078 |
+| duty_max_pct | 47.166 | 47.170 | 46.601 | 46.603 | 45.143 |
+| duty_code_step_pct | 0.042 | 0.043 | 0.030 | 0.031 | 0.036 |
