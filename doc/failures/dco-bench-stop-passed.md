@@ -10,7 +10,7 @@ The wait stopped on `stop when time = T`. That condition was met 55 times in a r
 
 ## Fix
 
-- The wait stops on `stop when time > T`, which holds at every point past T, so it can't be passed over. In a scratch run of seven codes at tt the periods moved by 0.005 ps at most against `time =`, and in the fine tier at ff (band 11) by 0.020 ps at most, with the same 18,009 time points. The 350 MHz probe at tt then found band 10.
+- The wait stops on `stop when time > T`, which holds at every point past T, so it can't be passed over. In a scratch run of seven codes at tt the periods moved by 0.005 ps at most against `time =`, and at ff (band 11) by 0.020 ps at most in the fine tier and 0.003 ps in the fine-fine tier, with the same time points within one. The 350 MHz probe at tt then found band 10, and its fine tier had no reversal.
 - After each resume the wait checks that the run stopped within four time steps of T, and otherwise prints `dco_wait_failed`, which the bench reports as a failure.
 
 ## Runs that showed it
