@@ -2,11 +2,13 @@
 # Clock path from the dcc input to both PHY trees at 525 MHz, with the duty trim searched in the deck.
 #   python3 benches/clock.py            one mismatch sample, searched from the nominal code in benches/clock_codes.csv
 #   CLOCK_SEARCH=nominal python3 ...    the full search from 44% and 56% input duty, which make clock-codes runs
+#   CLOCK_SEARCH=full python3 ...       one mismatch sample with the full search in place of the windows
 #   CLOCK_SEARCH=logic python3 ...      duty_trim's own search through d_cosim from the same duties
 #   CLOCK_SEARCH=fixed CLOCK_TRIM="26 28" python3 ...   no search, the split of the error at each code given
 # CLOCK_DUTIES (for example "44") narrows the duties of the last two.
 
 import csv
+import math
 import os
 import re
 import resource
@@ -20,7 +22,7 @@ TRIM_LINK = os.path.join(ROOT, "build", "cosim", "trim.inc")
 
 SAMPLE_DUTY = 44
 NOMINAL_DUTIES = tuple(int(duty) for duty in os.environ.get("CLOCK_DUTIES", "44 56").split())
-WINDOW_BITS = 3  # 8 codes in chop 0, centred on the flip that the sample's own offset predicts
+WINDOW_BITS = 2  # 4 codes in chop 0, centred on the flip that the sample's own pair means and offset predict
 FOLLOW_BITS = 2  # 4 codes in chop 1, centred on the chop 0 flip less the predicted separation
 WINDOW_EXTEND = 4  # trials that follow a flip past an end of its window
 
@@ -28,12 +30,19 @@ WINDOW_EXTEND = 4  # trials that follow a flip past an end of its window
 # samples at tt), so the chop 0 window is centred on half of it. A window that misses still shows in window_edges.
 OFFSET_SHARE = 0.5
 
+# The sample's own pair means at trim 0 move its flips against the nominal ones by their difference over the slope.
+PAIR_SHARE = 1.0
+
 # A line through the flip separations of the 30 samples of the clean-clone run gave 0.66 to 0.69 of the
 # stopped-clock offset over the slope, and the chop 1 window is placed from the chop 0 flip with that share.
 SEPARATION_SHARE = 0.67
 OFFSET_RANGE_MV = 64
 OFFSET_STEPS = 7
 SLOPE_SPAN = 8  # codes either side of the nominal midpoint for the detector slope
+CONFIRM_TRIALS = 8  # trials that follow a flip of the full search after its test again
+MAX_TRIALS = WINDOW_BITS + FOLLOW_BITS + 2 * WINDOW_EXTEND
+FULL_TRIALS = 14
+FULL_MOST = FULL_TRIALS + 2 * (1 + CONFIRM_TRIALS)
 
 # Waveform windows. CK runs at 262.5 MHz, so 7 to 22 ns holds three whole CK cycles.
 MEASURE_FROM = 7e-9
@@ -59,8 +68,8 @@ def environment():
     if not os.access(MEAS, os.X_OK):
         raise BenchError(f"{MEAS} is not built (make meas)")
     mode = os.environ.get("CLOCK_SEARCH", "sample")
-    if mode not in ("sample", "nominal", "logic", "fixed"):
-        raise BenchError(f"CLOCK_SEARCH is '{mode}', not sample, nominal, logic or fixed")
+    if mode not in ("sample", "full", "nominal", "logic", "fixed"):
+        raise BenchError(f"CLOCK_SEARCH is '{mode}', not sample, full, nominal, logic or fixed")
     return {
         "dir": os.environ["SIGNOFF_DIR"],
         "header": os.environ["SIGNOFF_HEADER"],
@@ -72,7 +81,7 @@ def environment():
 
 
 def nominal_code(corner, duty):
-    """Midpoint and detector slope that the nominal search left for this corner and input duty."""
+    """Midpoint, detector slope and trim 0 pair means that the nominal search left for this corner and duty."""
     if not os.path.isfile(CODES):
         raise BenchError(f"{CODES} is missing (make clock-codes)")
     with open(CODES) as handle:
@@ -81,13 +90,13 @@ def nominal_code(corner, duty):
     if len(found) != 1:
         raise BenchError(f"{CODES} holds {len(found)} rows for corner {corner} at {duty}%")
     try:
-        midpoint = float(found[0]["midpoint"])
-        slope = float(found[0]["slope_mv"])
-    except (KeyError, ValueError) as error:
+        nominal = {"midpoint": float(found[0]["midpoint"]), "slope": float(found[0]["slope_mv"]),
+                   "pair_mv": float(found[0]["pair_mv_trim0"])}
+    except (KeyError, TypeError, ValueError) as error:
         raise BenchError(f"{CODES}: unreadable row for corner {corner}: {error}")
-    if not slope > 0:
-        raise BenchError(f"{CODES}: slope {slope} mV a code for corner {corner} is not positive")
-    return midpoint, slope
+    if not nominal["slope"] > 0:
+        raise BenchError(f"{CODES}: slope {nominal['slope']} mV a code for corner {corner} is not positive")
+    return nominal
 
 
 # DECK
@@ -131,16 +140,18 @@ rfn fnsrc xdcc.fn1 {force > 0.5 ? 0.01 : 1e12}
 
 SOURCE_LINES = """\
 * REFERENCE AND CODE LINES
+* The search alters each code source to a pulse from its present level to the new one, so every code change
+* keeps a 50 ps edge behind the 2 kOhm.
 vref refsrc 0 pulse(0 {vdd} {refdelay} 50p 50p {20n-50p} 40n)
 rref refsrc ref 2k
-vt0 t0src 0 {bit(0)}
-vt1 t1src 0 {bit(1)}
-vt2 t2src 0 {bit(2)}
-vt3 t3src 0 {bit(3)}
-vt4 t4src 0 {bit(4)}
-vt5 t5src 0 {bit(5)}
-vt6 t6src 0 {bit(6)}
-vchop chopsrc 0 {vdd*chop}
+vt0 t0src 0 pulse({bit(0)} {bit(0)} 0 50p 50p 1 2)
+vt1 t1src 0 pulse({bit(1)} {bit(1)} 0 50p 50p 1 2)
+vt2 t2src 0 pulse({bit(2)} {bit(2)} 0 50p 50p 1 2)
+vt3 t3src 0 pulse({bit(3)} {bit(3)} 0 50p 50p 1 2)
+vt4 t4src 0 pulse({bit(4)} {bit(4)} 0 50p 50p 1 2)
+vt5 t5src 0 pulse({bit(5)} {bit(5)} 0 50p 50p 1 2)
+vt6 t6src 0 pulse({bit(6)} {bit(6)} 0 50p 50p 1 2)
+vchop chopsrc 0 pulse({vdd*chop} {vdd*chop} 0 50p 50p 1 2)
 rt0 t0src t0 2k
 rt1 t1src t1 2k
 rt2 t2src t2 2k
@@ -167,51 +178,89 @@ rrun runsrc trim_run 2k
 
 """
 
-# A trial holds its code for three ref cycles: ref rises at 40, 80 and 120 ns, and dec is read at the
-# last time point, after the third decision has been latched. The filter state is carried to the next trial.
-# Vectors belong to the plot of one run, so whatever outlives a run is kept in a variable.
-TRIAL = """\
-  set trial = "$&trial"
-  alterparam trim=$trial
-  alterparam vfp1=$fp1
-  alterparam vfn1=$fn1
-  alterparam vcp=$cp
-  alterparam vcn=$cn
-  reset
-  tran 20p 122n 0 40p
-  let last = length(time) - 1
-  let endfp1 = v(xdcc.fp1)[last]
-  let endfn1 = v(xdcc.fn1)[last]
-  let endcp = v(xdcc.cp)[last]
-  let endcn = v(xdcc.cn)[last]
-  set fp1 = "$&endfp1"
-  set fn1 = "$&endfn1"
-  set cp = "$&endcp"
-  set cn = "$&endcn"
-  let decision = v(dec)[last]
-  let high = decision gt half
-  echo "clockbench trial chop $chop code $trial dec $&high"
-  if decision lt half
-    set base = $trial
-  end
-"""
+# The whole search is one transient, as in the running loop. A trial holds its code for three ref cycles and
+# reads dec 2 ns after the third rising ref edge, where the latch holds that edge's decision, as duty_trim does
+# with HOLD = 3. Two cycles are not enough, because the slow pole of cp and cn (about 45 ns) leaves a quarter of
+# a code step at the second edge. The transient then stops, the code and chop sources are altered to step 0.5 ns
+# later, and it resumes. The first trial starts at the operating point with the filter at vdd/2.
+TRIAL_NS = 120
+FIRST_READ_NS = 122
+STEP_AFTER_NS = 0.5
+SEARCH_SAVE = ("save v(dec) v(chopsrc) " + " ".join(f"v(t{bit}src)" for bit in range(7)) +
+               " v(xdcc.fp1) v(xdcc.fn1) v(xdcc.cp) v(xdcc.cn)")
 
 
-def search_block(chop, start, bits, extend=0):
+def trial_start(trials):
+    """The first trial: the code by parameter, a stop at the end of every trial that may follow, and the run."""
+    return "\n".join([
+        "  set trial = \"$&trial\"",
+        "  alterparam trim=$trial",
+        "  alterparam chop=$chop",
+        "  alterparam vfp1=$fp1",
+        "  alterparam vfn1=$fn1",
+        "  alterparam vcp=$cp",
+        "  alterparam vcn=$cn",
+        "  reset",
+        f"  {SEARCH_SAVE}",
+        *(f"  stop when time = {FIRST_READ_NS + TRIAL_NS * trial}n" for trial in range(trials)),
+        "  set reads = 0",
+        f"  tran 20p {FIRST_READ_NS + TRIAL_NS * trials}n 0 40p",
+        trial_read()])
+
+
+def trial_next():
+    """A later trial: each source steps from its present level to the new code's, and the run resumes."""
+    lines = ["  set trial = \"$&trial\"",
+             "  let last = length(time) - 1",
+             f"  let edge = time[last] + {STEP_AFTER_NS}e-9",
+             "  let code = trial + 128"]
+    for bit in range(7):
+        lines += [f"  let level = 2*half*(floor(code/{1 << bit}) - 2*floor(code/{2 << bit}))",
+                  f"  let was = v(t{bit}src)[last]",
+                  f"  alter @vt{bit}[pulse] = [ $&was $&level $&edge 50p 50p 1 2 ]"]
+    lines += ["  let level = 2*half*$chop",
+              "  let was = v(chopsrc)[last]",
+              "  alter @vchop[pulse] = [ $&was $&level $&edge 50p 50p 1 2 ]",
+              "  resume",
+              trial_read()]
+    return "\n".join(lines)
+
+
+def trial_read():
+    """dec at the end of the trial, after a check that the run stopped there."""
+    return "\n".join([
+        "  let reads = $reads + 1",
+        "  set reads = \"$&reads\"",
+        f"  let due = {FIRST_READ_NS}e-9 + {TRIAL_NS}e-9*(reads - 1)",
+        "  let last = length(time) - 1",
+        "  let late = abs(time[last] - due)",
+        "  if late gt 1e-12",
+        "    echo \"clockbench missed_stop $&due\"",
+        "  end",
+        "  let decision = v(dec)[last]",
+        "  let high = decision gt half",
+        "  echo \"clockbench trial chop $chop code $trial dec $&high\"",
+        "  if decision lt half",
+        "    set base = $trial",
+        "  end"])
+
+
+def search_block(chop, start, bits, extend=0, first=0, confirm=0):
     """Successive approximation upward from start: the largest code in the window with dec low.
 
-    A flip found on an end of the window is followed outward one code a trial, at most extend trials.
+    A flip found on an end of the window is followed outward one code a trial, at most extend trials. With
+    first, the block starts the transient and prepares a stop for that many trials. With confirm, the flip is
+    tested again after the bisection and followed for at most that many trials until it is bracketed.
     """
     window = 1 << bits
     lines = [f"* CHOP {chop}",
-             f"alterparam chop={chop}",
              f"set chop = {chop}",
              f"set base = {start}",
              f"let top = $base + {window - 1}",
              "set top = \"$&top\""]
     for bit in reversed(range(bits)):
         lines.append(f"let trial = $base + {1 << bit}")
-        lines.append(TRIAL.rstrip("\n"))
+        lines.append(trial_start(first) if first and bit == bits - 1 else trial_next())
     if extend:
         lines += [
             "* WINDOW ENDS",
@@ -222,42 +271,74 @@ def search_block(chop, start, bits, extend=0):
             f"if $base eq {start}",
             "  set going = 2",
             "end",
-            f"repeat {extend}",
-            "  let trial = $base + 1",
-            "  if $going eq 2",
-            "    let trial = $base",
-            "  end",
-            "  if trial gt 63",
-            "    set going = 0",
-            "  end",
-            "  if trial lt -64",
-            "    set going = 0",
-            "  end",
-            "  if $going ne 0",
-            TRIAL.rstrip("\n").replace("\n  ", "\n    ").replace("  set trial", "    set trial", 1),
-            "    if $going eq 1",
-            "      if decision gt half",
-            "        set going = 0",
-            "      end",
-            "    else",
-            "      if decision lt half",
-            "        set going = 0",
-            "      else",
-            "        let lower = $base - 1",
-            "        set base = \"$&lower\"",
-            "      end",
-            "    end",
+            follow_block(extend)]
+    if confirm:
+        lines += [
+            "* CONFIRM",
+            "* A large code step leaves a tenth of itself at the decision, so the bisection's flip is tested again",
+            "* from the code above it and followed one code a trial.",
+            f"set bisect{chop} = $base",
+            "set going = 0",
+            "if $base ge -64",
+            "  let trial = $base",
+            indent(trial_next()),
+            "  if decision gt half",
+            "    let lower = $base - 1",
+            "    set base = \"$&lower\"",
+            "    set going = 2",
+            "  else",
+            "    set going = 1",
             "  end",
             "end",
-        ]
+            follow_block(confirm)]
     lines.append(f"set flip{chop} = $base")
     return "\n".join(lines)
+
+
+def indent(block):
+    return "\n".join("  " + line for line in block.split("\n"))
+
+
+def follow_block(trials):
+    """Follows the flip one code a trial, upward while going is 1 and downward while it is 2."""
+    return "\n".join([
+        f"repeat {trials}",
+        "  let trial = $base + 1",
+        "  if $going eq 2",
+        "    let trial = $base",
+        "  end",
+        "  if trial gt 63",
+        "    set going = 0",
+        "  end",
+        "  if trial lt -64",
+        "    set going = 0",
+        "  end",
+        "  if $going ne 0",
+        indent(trial_next()),
+        "    if $going eq 1",
+        "      if decision gt half",
+        "        set going = 0",
+        "      end",
+        "    else",
+        "      if decision lt half",
+        "        set going = 0",
+        "      else",
+        "        let lower = $base - 1",
+        "        set base = \"$&lower\"",
+        "      end",
+        "    end",
+        "  end",
+        "end"])
+
+
+USAGE = "rusage tranpoints traniter"
 
 
 def run_block(name, trim, stop_ns, vectors, step_ps=10):
     return "\n".join([f"alterparam trim={trim}",
                       "reset",
                       f"tran {step_ps}p {stop_ns}n 0 {step_ps}p",
+                      USAGE,
                       f"wrdata {name} {vectors}"])
 
 
@@ -288,8 +369,11 @@ INNER = f"{TREES} {PAIR} v(ck_int) v(dqs_int) v(ck) v(dqs90)"
 FILTER_AT_HALF = "\n".join(f"set {node} = \"$&half\"" for node in ("fp1", "fn1", "cp", "cn"))
 
 
-def sample_control(env, midpoint, slope):
-    """Offset with the clock stopped, then a window search in each chop state around its predicted flip."""
+def sample_control(env, nominal, full=False):
+    """Offset with the clock stopped, then a window search in each chop state around its predicted flip.
+
+    With full, both chop states are bisected over every code instead, for comparison.
+    """
     window = 1 << WINDOW_BITS
     follow = 1 << FOLLOW_BITS
     low = -OFFSET_RANGE_MV / 1000
@@ -297,6 +381,8 @@ def sample_control(env, midpoint, slope):
         "* UNTRIMMED",
         f"alterparam duty={SAMPLE_DUTY / 100}",
         run_block("clock_raw", 0, RUN_NS, TREES),
+        pair_average("raw"),
+        "set pair_raw = \"$&pair_mv\"",
         "",
         "* COMPARATOR OFFSET",
         "* dec rises at the ref edge of 4 ns when dv is above the offset, and each run starts with the",
@@ -320,6 +406,7 @@ def sample_control(env, midpoint, slope):
         "  alterparam vcn=$&fnforce",
         "  reset",
         "  tran 20p 8n 0 100p",
+        f"  {USAGE}",
         "  let last = length(time) - 1",
         "  let decision = v(dec)[last]",
         "  if decision gt half",
@@ -334,27 +421,37 @@ def sample_control(env, midpoint, slope):
         "alterparam force=0",
         "alterparam dv=0",
         "alterparam refdelay=40n",
-        "",
-        "* WINDOWS",
-        "* The flips sit near the nominal midpoint, shifted up in chop 0 and down in chop 1 by part of the",
-        "* offset over the detector slope. Each window is centred on its predicted flip, so a found code on",
-        "* either end of it means that the flip may lie outside.",
-        f"let shift = {OFFSET_SHARE:g}*offset_mv/{slope:.6g}",
-        f"let start0 = floor({midpoint:.6g} + shift - {window / 2:g} + 0.5)",
-        *clamp_start(0, window),
-        "* Vectors do not outlive the next run, so the predicted separation is kept in a variable.",
-        f"let separation = {2 * SEPARATION_SHARE:g}*offset_mv/{slope:.6g}",
-        "set separation = \"$&separation\"",
         FILTER_AT_HALF,
         "",
-        search_block(0, "$start0", WINDOW_BITS, WINDOW_EXTEND),
-        "",
-        "* CHOP 1 WINDOW",
-        "* Both flips move together with the sample's own duty error, so the chop 0 flip places this window",
-        "* better than the nominal midpoint does.",
-        f"let start1 = floor($flip0 - ($separation) - {follow / 2 - 1:g} + 0.5)",
-        *clamp_start(1, follow),
-        search_block(1, "$start1", FOLLOW_BITS, WINDOW_EXTEND),
+    ]
+    if full:
+        lines += [search_block(0, -65, 7, first=FULL_MOST, confirm=CONFIRM_TRIALS),
+                  search_block(1, -65, 7, confirm=CONFIRM_TRIALS),
+                  "echo \"clockbench bisect_chop0 = $bisect0\"",
+                  "echo \"clockbench bisect_chop1 = $bisect1\""]
+    else:
+        lines += [
+            "* WINDOWS",
+            "* The chop 0 flip sits near the nominal midpoint, moved by the sample's own pair means at trim 0",
+            "* against the nominal ones and by part of the comparator offset, both over the detector slope.",
+            f"let shift = ({OFFSET_SHARE:g}*offset_mv - {PAIR_SHARE:g}*($pair_raw - {nominal['pair_mv']:.6g}))"
+            f"/{nominal['slope']:.6g}",
+            f"let start0 = floor({nominal['midpoint']:.6g} + shift - {window / 2:g} + 0.5)",
+            *clamp_start(0, window),
+            "* Vectors do not outlive the next run, so the predicted separation is kept in a variable.",
+            f"let separation = {2 * SEPARATION_SHARE:g}*offset_mv/{nominal['slope']:.6g}",
+            "set separation = \"$&separation\"",
+            "",
+            search_block(0, "$start0", WINDOW_BITS, WINDOW_EXTEND, first=MAX_TRIALS),
+            "",
+            "* CHOP 1 WINDOW",
+            "* Both flips move together with the sample's own duty error, so the chop 0 flip places this window",
+            "* better than the nominal midpoint does.",
+            f"let start1 = floor($flip0 - ($separation) - {follow / 2 - 1:g} + 0.5)",
+            *clamp_start(1, follow),
+            search_block(1, "$start1", FOLLOW_BITS, WINDOW_EXTEND)]
+    lines += [
+        USAGE,
         "echo \"clockbench flip_chop0 = $flip0\"",
         "echo \"clockbench flip_chop1 = $flip1\"",
         "",
@@ -369,6 +466,14 @@ def sample_control(env, midpoint, slope):
         pair_average("trim"),
     ]
     return "\n".join(lines)
+
+
+def window_start(nominal, offset_mv, pair_mv):
+    """First code of the chop 0 window, as the deck places it."""
+    window = 1 << WINDOW_BITS
+    shift = (OFFSET_SHARE * offset_mv - PAIR_SHARE * (pair_mv - nominal["pair_mv"])) / nominal["slope"]
+    start = math.floor(nominal["midpoint"] + shift - window / 2 + 0.5)
+    return min(max(start, -65), 64 - window)
 
 
 def clamp_start(chop, window):
@@ -398,9 +503,13 @@ def nominal_control():
         lines += [
             f"* INPUT DUTY {duty}%",
             f"alterparam duty={duty / 100}",
+            "alterparam chop=0",
+            run_block(f"clock_raw_{duty}", 0, RUN_NS, PAIR),
+            pair_average(f"raw_{duty}"),
             FILTER_AT_HALF,
-            search_block(0, -65, 7),
-            search_block(1, -65, 7),
+            search_block(0, -65, 7, first=FULL_MOST, confirm=CONFIRM_TRIALS),
+            search_block(1, -65, 7, confirm=CONFIRM_TRIALS),
+            USAGE,
             "let middle = floor(($flip0 + $flip1 + 1)/2 + 0.5)",
             "let midpoint = ($flip0 + $flip1 + 1)/2",
             f"let below = middle - {SLOPE_SPAN}",
@@ -415,6 +524,8 @@ def nominal_control():
             f"echo \"clockbench midpoint_{duty} = $&midpoint\"",
             f"echo \"clockbench flip_chop0_{duty} = $flip0\"",
             f"echo \"clockbench flip_chop1_{duty} = $flip1\"",
+            f"echo \"clockbench bisect_chop0_{duty} = $bisect0\"",
+            f"echo \"clockbench bisect_chop1_{duty} = $bisect1\"",
             f"echo \"clockbench below_{duty} = $&below\"",
             f"echo \"clockbench above_{duty} = $&above\"",
             "set middle = \"$&middle\"",
@@ -485,14 +596,19 @@ def run_ngspice(env, control, logic=False):
     for marker in ("Error", "error:", "Timestep too small", "singular matrix", "aborted"):
         if marker in text:
             raise BenchError(f"ngspice reported '{marker}', see {log}")
-    figures = {}
+    figures = {"time_points": 0, "newton_iterations": 0}
     trials = []
     for line in text.splitlines():
         match = re.match(r"clockbench (\w+) = (\S+)$", line.strip())
+        usage = re.match(r"Transient (timepoints|iterations) = (\d+)$", line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
         elif line.strip().startswith("clockbench trial"):
             trials.append(line.strip()[len("clockbench "):])
+        elif line.strip().startswith("clockbench missed_stop"):
+            raise BenchError(f"the search did not stop at {line.split()[-1]} s, see {log}")
+        elif usage:
+            figures["time_points" if usage.group(1) == "timepoints" else "newton_iterations"] += int(usage.group(2))
     return figures, trials
 
 
@@ -581,6 +697,16 @@ def unbracketed(trials, flips):
     return count
 
 
+def split_searches(trials):
+    """The trials of each search, which starts in chop 0 after a trial in chop 1 or at the first trial."""
+    searches = []
+    for index, trial in enumerate(trials):
+        if index == 0 or (trial[0] == 0 and trials[index - 1][0] == 1):
+            searches.append([])
+        searches[-1].append(trial)
+    return searches
+
+
 def midpoint_code(flip0, flip1):
     """The code nearest the midpoint of the two flips, each half a code above its found code."""
     return (int(flip0) + int(flip1) + 2) // 2
@@ -592,11 +718,18 @@ def need(figures, name):
     return figures[name]
 
 
-def sample_bench(env):
-    midpoint, slope = nominal_code(env["corner"], SAMPLE_DUTY)
-    figures, trials = run_ngspice(env, sample_control(env, midpoint, slope))
-    if not WINDOW_BITS + FOLLOW_BITS <= len(trials) <= WINDOW_BITS + FOLLOW_BITS + 2 * WINDOW_EXTEND:
-        raise BenchError(f"{len(trials)} search trials ran")
+def sample_bench(env, full=False):
+    nominal = None if full else nominal_code(env["corner"], SAMPLE_DUTY)
+    figures, trials = run_ngspice(env, sample_control(env, nominal, full))
+    if full:
+        if not FULL_TRIALS + 2 <= len(trials) <= FULL_MOST:
+            raise BenchError(f"{len(trials)} search trials ran")
+    else:
+        if not WINDOW_BITS + FOLLOW_BITS <= len(trials) <= MAX_TRIALS:
+            raise BenchError(f"{len(trials)} search trials ran")
+        start = window_start(nominal, need(figures, "cmp_offset_mv"), need(figures, "pair_mv_raw"))
+        if need(figures, "start_chop0") != start:
+            raise BenchError(f"the deck placed the chop 0 window at {need(figures, 'start_chop0'):g}, not {start}")
 
     flips = [need(figures, f"flip_chop{chop}") for chop in (0, 1)]
     if need(figures, "trim_code") != midpoint_code(*flips):
@@ -613,19 +746,32 @@ def sample_bench(env):
     print(f"trim_code = {need(figures, 'trim_code'):.0f}")
     print(f"flip_chop0 = {need(figures, 'flip_chop0'):.0f}")
     print(f"flip_chop1 = {need(figures, 'flip_chop1'):.0f}")
+    if full:
+        print(f"bisect_chop0 = {need(figures, 'bisect_chop0'):.0f}")
+        print(f"bisect_chop1 = {need(figures, 'bisect_chop1'):.0f}")
+    else:
+        print(f"start_chop0 = {need(figures, 'start_chop0'):.0f}")
+        print(f"start_chop1 = {need(figures, 'start_chop1'):.0f}")
     print(f"cmp_offset_mv = {need(figures, 'cmp_offset_mv'):.3f}")
+    print(f"pair_raw_mv = {need(figures, 'pair_mv_raw'):.4f}")
     print(f"window_edges = {edges}")
+    print(f"trials = {len(trials)}")
     for name, value in split.items():
         print(f"{name} = {value:.4f}")
+    print(f"time_points = {figures['time_points']}")
+    print(f"newton_iterations = {figures['newton_iterations']}")
     for line in trials:
         print(f"# {line}")
 
 
 def nominal_bench(env):
-    figures, trials = run_ngspice(env, nominal_control())
-    if len(trials) != 14 * len(NOMINAL_DUTIES):
-        raise BenchError(f"{len(trials)} search trials ran, not {14 * len(NOMINAL_DUTIES)}")
-    for duty in NOMINAL_DUTIES:
+    figures, lines = run_ngspice(env, nominal_control())
+    searches = split_searches(parse_trials(lines))
+    if len(searches) != len(NOMINAL_DUTIES):
+        raise BenchError(f"{len(searches)} searches ran for {len(NOMINAL_DUTIES)} input duties")
+    for duty, trials in zip(NOMINAL_DUTIES, searches):
+        if not FULL_TRIALS + 2 <= len(trials) <= FULL_MOST:
+            raise BenchError(f"{len(trials)} search trials ran from {duty}%")
         middle = need(figures, f"trim_code_{duty}")
         trimmed, quad = clock_figures(env, f"clock_trim_{duty}")
         below = pair_duties(env, f"slope_{duty}_below")
@@ -633,15 +779,21 @@ def nominal_bench(env):
         # the detector compares the averages of clkp and clkn, vdd times the difference of their duties
         span = need(figures, f"above_{duty}") - need(figures, f"below_{duty}")
         slope = env["vdd"] * 1000 * ((above[0] - above[1]) - (below[0] - below[1])) / 100 / span
-        edges = sum(need(figures, f"flip_chop{chop}_{duty}") in (-65, 62) for chop in (0, 1))
+        flips = [need(figures, f"flip_chop{chop}_{duty}") for chop in (0, 1)]
+        edges = sum(flip in (-65, 63) for flip in flips) + unbracketed(trials, flips)
         print(f"trim_code_{duty} = {middle:.0f}")
         print(f"midpoint_{duty} = {need(figures, f'midpoint_{duty}'):.1f}")
         print(f"flip_chop0_{duty} = {need(figures, f'flip_chop0_{duty}'):.0f}")
         print(f"flip_chop1_{duty} = {need(figures, f'flip_chop1_{duty}'):.0f}")
+        print(f"bisect_chop0_{duty} = {need(figures, f'bisect_chop0_{duty}'):.0f}")
+        print(f"bisect_chop1_{duty} = {need(figures, f'bisect_chop1_{duty}'):.0f}")
         print(f"slope_mv_{duty} = {slope:.4f}")
         print(f"duty_pct_{duty} = {trimmed:.4f}")
         print(f"quad_error_deg_{duty} = {quad:.4f}")
         print(f"search_edges_{duty} = {edges}")
+        print(f"pair_mv_trim0_{duty} = {need(figures, f'pair_mv_raw_{duty}'):.4f}")
+    print(f"time_points = {figures['time_points']}")
+    print(f"newton_iterations = {figures['newton_iterations']}")
 
 
 def logic_bench(env):
@@ -693,7 +845,7 @@ def main():
         elif env["mode"] == "fixed":
             fixed_bench(env)
         else:
-            sample_bench(env)
+            sample_bench(env, env["mode"] == "full")
     except BenchError as error:
         print(f"clock bench: {error}", file=sys.stderr)
         return 1

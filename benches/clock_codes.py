@@ -15,7 +15,7 @@ OUT = os.path.join(ROOT, "build", "clock_codes")
 # The mismatch samples start from 44% alone, so the table holds that duty unless CLOCK_DUTIES says otherwise.
 DUTIES = tuple(int(duty) for duty in os.environ.get("CLOCK_DUTIES", "44").split())
 COLUMNS = ("corner", "duty_pct", "midpoint", "slope_mv", "trim_code", "flip_chop0", "flip_chop1",
-           "trimmed_duty_pct", "quad_error_deg", "search_edges")
+           "trimmed_duty_pct", "quad_error_deg", "search_edges", "pair_mv_trim0")
 
 
 def run(corner):
@@ -43,7 +43,7 @@ def rows(corner):
     values = figures(corner)
     names = {"midpoint": "midpoint", "slope_mv": "slope_mv", "trim_code": "trim_code",
              "flip_chop0": "flip_chop0", "flip_chop1": "flip_chop1", "trimmed_duty_pct": "duty_pct",
-             "quad_error_deg": "quad_error_deg", "search_edges": "search_edges"}
+             "quad_error_deg": "quad_error_deg", "search_edges": "search_edges", "pair_mv_trim0": "pair_mv_trim0"}
     for duty in DUTIES:
         row = {"corner": corner, "duty_pct": str(duty)}
         for column, figure in names.items():

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-# Unit tests of the clock bench: window judgement, midpoint, split of the error and code table (make clock-test).
+# Unit tests of the clock bench: window judgement and placement, searches, midpoint, split of the error and code table (make clock-test).
 
+import math
 import os
 import shutil
 import sys
@@ -55,6 +56,24 @@ class Bracketing(unittest.TestCase):
         for line in ("trial chop 0 code 24", "trial chop 0 code x dec 1", "trial chip 0 code 24 dec 1"):
             with self.assertRaises(clock.BenchError):
                 clock.parse_trials([line])
+
+
+class Searches(unittest.TestCase):
+    def test_two_duties(self):
+        first = [(0, -1, 0), (0, 31, 1), (1, -1, 0), (1, 31, 1)]
+        second = [(0, -1, 1), (0, -33, 0), (1, -1, 1)]
+        self.assertEqual(clock.split_searches(first + second), [first, second])
+
+    def test_one_search(self):
+        trials = [(0, -1, 0), (0, 31, 1), (1, 31, 1), (1, 15, 0)]
+        self.assertEqual(clock.split_searches(trials), [trials])
+
+    def test_confirmed_flip_is_bracketed(self):
+        # the bisection left 31 low after the step from -1, and the test again from 32 reads it high
+        trials = [(0, -1, 0), (0, 31, 0), (0, 32, 1), (0, 31, 1), (0, 30, 1), (0, 29, 0),
+                  (1, -1, 0), (1, 28, 0), (1, 29, 1)]
+        self.assertEqual(clock.unbracketed(trials, [29, 28]), 0)
+        self.assertEqual(clock.unbracketed(trials, [31, 28]), 1)
 
 
 class Midpoint(unittest.TestCase):
@@ -146,7 +165,7 @@ class Split(unittest.TestCase):
 
 
 class CodeTable(unittest.TestCase):
-    HEADER = "# comment\ncorner,duty_pct,midpoint,slope_mv\n"
+    HEADER = "# comment\ncorner,duty_pct,midpoint,slope_mv,pair_mv_trim0\n"
 
     def table(self, body):
         handle = tempfile.NamedTemporaryFile("w", suffix=".csv", delete=False)
@@ -156,27 +175,32 @@ class CodeTable(unittest.TestCase):
         clock.CODES = handle.name
 
     def test_row(self):
-        self.table("tt,44,24.5,5.1\nff,44,20.0,4.1\ntt,56,-23.5,5.0\n")
-        self.assertEqual(clock.nominal_code("tt", 44), (24.5, 5.1))
-        self.assertEqual(clock.nominal_code("ff", 44), (20.0, 4.1))
+        self.table("tt,44,24.5,5.1,-150.2\nff,44,20.0,4.1,-98.5\ntt,56,-23.5,5.0,149.0\n")
+        self.assertEqual(clock.nominal_code("tt", 44), {"midpoint": 24.5, "slope": 5.1, "pair_mv": -150.2})
+        self.assertEqual(clock.nominal_code("ff", 44), {"midpoint": 20.0, "slope": 4.1, "pair_mv": -98.5})
 
     def test_missing_row(self):
-        self.table("tt,44,24.5,5.1\n")
+        self.table("tt,44,24.5,5.1,-150.2\n")
         with self.assertRaises(clock.BenchError):
             clock.nominal_code("ss", 44)
 
     def test_repeated_row(self):
-        self.table("tt,44,24.5,5.1\ntt,44,25.5,5.1\n")
+        self.table("tt,44,24.5,5.1,-150.2\ntt,44,25.5,5.1,-150.2\n")
         with self.assertRaises(clock.BenchError):
             clock.nominal_code("tt", 44)
 
     def test_garbled_value(self):
-        self.table("tt,44,24.x,5.1\n")
+        self.table("tt,44,24.x,5.1,-150.2\n")
+        with self.assertRaises(clock.BenchError):
+            clock.nominal_code("tt", 44)
+
+    def test_missing_pair_mean(self):
+        self.table("tt,44,24.5,5.1\n")
         with self.assertRaises(clock.BenchError):
             clock.nominal_code("tt", 44)
 
     def test_slope_not_positive(self):
-        self.table("tt,44,24.5,-5.1\n")
+        self.table("tt,44,24.5,-5.1,-150.2\n")
         with self.assertRaises(clock.BenchError):
             clock.nominal_code("tt", 44)
 
@@ -184,6 +208,39 @@ class CodeTable(unittest.TestCase):
         clock.CODES = os.path.join(tempfile.gettempdir(), "no_such_clock_codes.csv")
         with self.assertRaises(clock.BenchError):
             clock.nominal_code("tt", 44)
+
+
+class WindowPlacement(unittest.TestCase):
+    # 4 mV a code, so 8 mV of pair mean moves the window by 2 codes and 8 mV of offset by 1
+    NOMINAL = {"midpoint": 26.5, "slope": 4.0, "pair_mv": -150.0}
+
+    def start(self, offset_mv, pair_mv, midpoint=26.5):
+        return clock.window_start(dict(self.NOMINAL, midpoint=midpoint), offset_mv, pair_mv)
+
+    def centred(self, centre):
+        return math.floor(centre - (1 << clock.WINDOW_BITS) / 2 + 0.5)
+
+    def test_nominal_sample(self):
+        self.assertEqual(self.start(0, -150.0), self.centred(26.5))
+
+    def test_pair_means_both_signs(self):
+        self.assertEqual(self.start(0, -142.0), self.centred(26.5) - 2)
+        self.assertEqual(self.start(0, -158.0), self.centred(26.5) + 2)
+
+    def test_offset_both_signs(self):
+        self.assertEqual(self.start(8, -150.0), self.centred(26.5) + 1)
+        self.assertEqual(self.start(-8, -150.0), self.centred(26.5) - 1)
+
+    def test_offset_against_pair(self):
+        self.assertEqual(self.start(16, -142.0), self.centred(26.5))
+        self.assertEqual(self.start(-16, -158.0), self.centred(26.5))
+
+    def test_negative_midpoint(self):
+        self.assertEqual(self.start(-8, -146.0, midpoint=-20.5), self.centred(-22.5))
+
+    def test_clamped_to_the_code_range(self):
+        self.assertEqual(self.start(0, -150.0, midpoint=70), 64 - (1 << clock.WINDOW_BITS))
+        self.assertEqual(self.start(0, -150.0, midpoint=-70), -65)
 
 
 if __name__ == "__main__":

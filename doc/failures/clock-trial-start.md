@@ -12,4 +12,4 @@ The same disturbance is present in the three-cycle trials that the bench uses, w
 
 ## Fix
 
-Not made yet. One continuous transient for the whole search, which stops at each trial's end, alters the code sources and resumes, would remove the disturbance at the same cost a trial, because the running loop never restarts the clock.
+The search now runs as one transient that stops at the end of each trial, alters the code and chop sources and resumes, as the running loop never restarts the clock. Only the first trial of a search starts from the operating point. Each trial still holds three reference cycles, because a code step needs them (doc/failures/clock-trial-cycles.md).
