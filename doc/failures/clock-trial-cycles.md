@@ -17,4 +17,4 @@ A trial that continues from the one before it therefore carries about a quarter 
 
 ## Fix
 
-Each trial holds its code for three reference cycles in the continuous transient, as duty_trim does. The restart at every trial is still gone, which removes the disturbance of doc/failures/clock-trial-start.md and about a sixth of a trial's time points.
+Each trial holds its code for three reference cycles in the continuous transient, as duty_trim does. The restart at every trial is still gone, which removes the disturbance of doc/failures/clock-trial-start.md. A trial in the one transient costs about as many time points as a restarted one (7,490 against 7,400 to 7,680 at ff, seed 1).
