@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 SIGNOFF_CONFIG := signoff/pll.toml
 
-.PHONY: all meas tables dco loop prescaler bbpd dcc div2 clock clock-codes clock-test loop-test logic cosim model model-build layout datasheet check clean
+.PHONY: all meas tables dco loop prescaler bbpd dcc div2 clock clock-codes clock-test loop-codes loop-test logic cosim model model-build layout datasheet check clean
 
 all: meas cosim
 
@@ -48,6 +48,11 @@ prescaler bbpd dcc div2 clock: meas
 # The clock bench's full search on nominal devices at every corner, written to benches/clock_codes.csv.
 clock-codes: meas
 	python3 benches/clock_codes.py
+
+# RECORDED LOOP STARTS
+# The loop bench's band-middle search at every corner, written to benches/loop_codes.csv.
+loop-codes: meas cosim model-build
+	python3 benches/loop_codes.py
 
 clock-test:
 	python3 benches/clock_test.py

@@ -26,6 +26,12 @@ SWEEP_FINE = 3
 SWEEP_FFINE = list(range(8, 57, 8))
 FINE_SPAN_STEPS = 1.6
 
+# Recorded starts: the band and sweep code, and the deck's shift from the dco alone, of an earlier run
+# of this bench with the band-middle search (benches/loop_codes.py). They only place the sweep and the
+# first open pair, which still run. LOOP_START=search ignores them, as the generator needs.
+CODES = os.path.join(ROOT, "benches", "loop_codes.csv")
+CODE_COLUMNS = ("corner", "n", "band", "sweep_fine", "deck_shift_ps")
+
 # Deck slope: two open runs, this many fine-fine units either side of the start count
 SLOPE_UNITS = 4
 
@@ -112,6 +118,33 @@ def environment():
         "corner": os.environ["SIGNOFF_CORNER"],
         "n": n,
     }
+
+
+def recorded_start(path, corner, n):
+    """The recorded band, sweep code and deck shift for the corner and N, or None where there is no row."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing")
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip() and not line.startswith("#")]
+    if not lines or tuple(lines[0].split(",")) != CODE_COLUMNS:
+        raise BenchError(f"{path}: the header must be {','.join(CODE_COLUMNS)}")
+    found = None
+    for line in lines[1:]:
+        fields = line.split(",")
+        try:
+            if len(fields) != len(CODE_COLUMNS):
+                raise ValueError(f"{len(fields)} fields")
+            row = {"corner": fields[0], "n": int(fields[1]), "band": int(fields[2]), "fine": int(fields[3]),
+                   "shift_ps": float(fields[4])}
+        except ValueError as error:
+            raise BenchError(f"{path}: cannot read '{line}' ({error})")
+        if not (0 <= row["band"] < 16 and SWEEP_FINE <= row["fine"] <= FINE_LINES - SWEEP_FINE):
+            raise BenchError(f"{path}: '{line}' is out of range")
+        if (row["corner"], row["n"]) == (corner, n):
+            if found:
+                raise BenchError(f"{path}: two rows for {corner} at N = {n}")
+            found = row
+    return found
 
 
 def children_cpu_s():
@@ -282,35 +315,62 @@ class Tuning:
                 handle.write(f"ffine,{self.band},{self.start_fine},{ffine},{self.period(self.start_fine, ffine):.4f},50\n")
 
 
-def sweep(env, target_ps):
-    """Band middles first, then the fine and fine-fine sweeps around the start code of the chosen band.
-    The second run needs the band and the first guess of the fine code, so the points take two runs."""
-    candidates = BAND_CANDIDATES
-    middles, cpu_bands = dco_points(env, [(b, 32, FFINE_MID) for b in candidates], "points_bands")
-    aim = target_ps
-    band = min(candidates, key=lambda b: abs(middles[(b, 32, FFINE_MID)] - aim))
-    slowest, fastest = candidates[0], candidates[-1]
-    coarse = (middles[(slowest, 32, FFINE_MID)] - middles[(fastest, 32, FFINE_MID)]) / (fastest - slowest)
-    guess = 32 + (aim - middles[(band, 32, FFINE_MID)]) / (FINE_SPAN_STEPS * coarse / FINE_LINES)
-    start = min(max(round(guess), SWEEP_FINE), FINE_LINES - SWEEP_FINE)
-
+def fine_sweep(env, band, start, name):
     codes = [(band, f, FFINE_MID) for f in range(start - SWEEP_FINE, start + SWEEP_FINE + 1)]
     codes += [(band, start, g) for g in SWEEP_FFINE if g != FFINE_MID]
-    points, cpu_sweep = dco_points(env, codes, "points_sweep")
-    tuning = Tuning(band, start, points)
+    points, cpu = dco_points(env, codes, name)
+    return Tuning(band, start, points), cpu
+
+
+def covers(tuning, target_ps):
+    """Whether the fine sweep at the middle fine-fine count spans the target period."""
+    periods = [period for _, period in tuning.fine_rows]
+    return min(periods) <= target_ps <= max(periods)
+
+
+def band_search(env, target_ps):
+    """Band middles first, then the fine and fine-fine sweeps around the first guess in the chosen band.
+    The second run needs the band and the guess, so the points take two runs."""
+    candidates = BAND_CANDIDATES
+    middles, cpu_bands = dco_points(env, [(b, 32, FFINE_MID) for b in candidates], "points_bands")
+    band = min(candidates, key=lambda b: abs(middles[(b, 32, FFINE_MID)] - target_ps))
+    slowest, fastest = candidates[0], candidates[-1]
+    coarse = (middles[(slowest, 32, FFINE_MID)] - middles[(fastest, 32, FFINE_MID)]) / (fastest - slowest)
+    guess = 32 + (target_ps - middles[(band, 32, FFINE_MID)]) / (FINE_SPAN_STEPS * coarse / FINE_LINES)
+    start = min(max(round(guess), SWEEP_FINE), FINE_LINES - SWEEP_FINE)
+    tuning, cpu_sweep = fine_sweep(env, band, start, "points_sweep")
+    return tuning, cpu_bands + cpu_sweep
+
+
+def sweep(env, target_ps, recorded=None):
+    """Fine and fine-fine sweeps of the band for the target, from the recorded start where there is one
+    and it spans the target, else from the band-middle search. Returns the fits, their CPU seconds and
+    whether the recorded start served."""
+    cpu = 0.0
+    tuning, from_record = None, False
+    if recorded:
+        band, start = recorded["band"], recorded["fine"]
+        tuning, cpu = fine_sweep(env, band, start, "points_recorded")
+        if not covers(tuning, target_ps):
+            print(f"sweep_start: fell back to the band-middle search, {target_ps:.1f} ps lies outside "
+                  f"band {band} at fine {start - SWEEP_FINE} to {start + SWEEP_FINE}")
+            tuning = None
+        else:
+            from_record = True
+    if tuning is None:
+        tuning, cpu_search = band_search(env, target_ps)
+        cpu += cpu_search
 
     # The fine-fine sweep serves the fine codes next to its own. A first guess that missed by more
     # is moved once and measured again.
+    start = tuning.start_fine
     best = min(range(start - SWEEP_FINE, start + SWEEP_FINE + 1),
-               key=lambda f: abs(tuning.period(f, FFINE_MID) - aim))
+               key=lambda f: abs(tuning.period(f, FFINE_MID) - target_ps))
     if abs(best - start) > 1:
         start = min(max(best, SWEEP_FINE), FINE_LINES - SWEEP_FINE)
-        codes = [(band, f, FFINE_MID) for f in range(start - SWEEP_FINE, start + SWEEP_FINE + 1)]
-        codes += [(band, start, g) for g in SWEEP_FFINE if g != FFINE_MID]
-        points, cpu_again = dco_points(env, codes, "points_sweep_again")
-        cpu_sweep += cpu_again
-        tuning = Tuning(band, start, points)
-    return tuning, cpu_bands + cpu_sweep
+        tuning, cpu_again = fine_sweep(env, tuning.band, start, "points_sweep_again")
+        cpu += cpu_again
+    return tuning, cpu, from_record
 
 
 # TRANSISTOR DECK
@@ -414,6 +474,7 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None,
         "v(ref_source) i(vsupply) fine_code ffine_code" + "".join(f" {probe}" for probe in probes),
         *([f"meas tran supply_current avg i(vsupply) from={power_window[0]:.0f}p to={power_window[1]:.0f}p"]
           if power_window else []),
+        "rusage traniter tranpoints",
         ".endc",
         ".end",
     ]
@@ -435,7 +496,28 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None,
     for bad in ("Error", "error:", "aborted", "Timestep too small", "time reversal"):
         if bad in log:
             raise BenchError(f"{name}: ngspice reported '{bad}', see {folder}/ngspice.log")
+    env.setdefault("counts", {})[name] = solver_counts(log)
     return wave, log, cpu
+
+
+def solver_counts(log):
+    """Transient time points and Newton iterations from ngspice's rusage, or None where it printed none."""
+    found = {}
+    for line in log.splitlines():
+        for key, name in (("Transient timepoints =", "points"), ("Transient iterations =", "iterations")):
+            if line.strip().startswith(key):
+                found[name] = int(float(line.split("=")[1]))
+    return (found["points"], found["iterations"]) if len(found) == 2 else None
+
+
+def print_counts(env, step, prefixes):
+    """Summed time points and iterations of the step's decks, whose names start with the prefixes."""
+    chosen = [value for name, value in env.get("counts", {}).items() if name.startswith(prefixes)]
+    if not chosen or None in chosen:
+        print(f"{step}: ngspice printed no time points or iterations for some deck")
+        return
+    print(f"{step}_time_points = {sum(points for points, _ in chosen)}")
+    print(f"{step}_iterations = {sum(iterations for _, iterations in chosen)}")
 
 
 def base_fields(env, tuning, fine, ffine_count):
@@ -540,6 +622,14 @@ def open_figures(wave, name, stop):
             "alternation_ps": alternation, "ck_rises_at_fb": ck_rises}
 
 
+def pair_kept(settled_count, centre):
+    """Whether a pair serves: its settled count lies within 12 units of its centre and at least 4 units
+    inside the tracking window."""
+    near = abs(settled_count - centre) <= 3 * SLOPE_UNITS
+    inside = TRACK_LOW + SLOPE_UNITS <= settled_count <= TRACK_HIGH - SLOPE_UNITS
+    return near and inside
+
+
 def open_pair(env, tuning, fine, centre, target_ps, tag=""):
     """Two open runs alike, SLOPE_UNITS either side of the centre count, for the deck's own unit and
     the count at which it runs at the target period."""
@@ -622,6 +712,7 @@ def decision_deck(env, folder, name, period_ps, ref_edge_ps):
         *([f"meas tran ref_edge when v(ref)={vdd / 2:g} rise=1 td={restart_fall_ps:.0f}p",
            f"meas tran decision find v(early) at={stop - 100:.0f}p"] if ref_edge_ps is not None else []),
         "echo decision_deck $&fb_edge $&ref_edge $&decision",
+        "rusage traniter tranpoints",
         ".endc",
         ".end",
     ]
@@ -629,6 +720,7 @@ def decision_deck(env, folder, name, period_ps, ref_edge_ps):
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     log, cpu = run(["ngspice", "-b", deck], folder, os.path.join(folder, f"{name}.log"))
+    env.setdefault("counts", {})[f"decision_{name}"] = solver_counts(log)
     found = [line.split()[1:] for line in log.splitlines() if line.startswith("decision_deck ")]
     if len(found) != 1 or len(found[0]) != 3:
         raise BenchError(f"decision deck {name} printed no result, see {folder}/{name}.log")
@@ -812,6 +904,8 @@ def model_inputs(env, tuning, fine, pair, start_count, target_ps):
         "ck_rises_at_fb": phases.pop(),
         "base": base,
         "cpu_s": children_cpu_s() - before,
+        "decision_cpu_s": decided["cpu_s"],
+        "kick_cpu_s": sum(end["cpu_s"] for end in ends),
     }
 
 
@@ -866,8 +960,32 @@ def main():
         target_ps = REF_PS / env["n"]
 
         # oscillator points on the dco alone
-        tuning, cpu_points = sweep(env, target_ps)
-        fine, ffine = tuning.code(target_ps)
+        recorded = None
+        if os.environ.get("LOOP_START") == "search":
+            print("sweep_start: band-middle search, as LOOP_START asks")
+        else:
+            recorded = recorded_start(CODES, env["corner"], env["n"])
+            if recorded is None:
+                print(f"sweep_start: fell back to the band-middle search, no recorded start for N {env['n']} "
+                      f"at {env['corner']}")
+        tuning, cpu_points, from_record = sweep(env, target_ps, recorded)
+        print(f"start_recorded = {1 if from_record else 0}")
+        print(f"sweep_band = {tuning.band}")
+        print(f"sweep_fine = {tuning.start_fine}")
+
+        # The whole deck runs a little off the dco alone (package drop, real loads), so the first pair
+        # is centred on the sweep shifted by the recorded deck shift where the recorded start served.
+        expected_shift = recorded["shift_ps"] if from_record else 0.0
+        tuning.offset = expected_shift
+        try:
+            fine, ffine = tuning.code(target_ps)
+        except BenchError as error:
+            if not expected_shift:
+                raise
+            print(f"first_pair: fell back to the dco's own code, the recorded shift gives no code ({error})")
+            expected_shift = tuning.offset = 0.0
+            fine, ffine = tuning.code(target_ps)
+        print(f"expected_shift_ps = {expected_shift:.3f}")
         print(f"band = {tuning.band}")
         print(f"fine = {fine}")
         print(f"fine_step_ps = {tuning.fine_step_ps():.3f}")
@@ -875,19 +993,21 @@ def main():
         print(f"r_carry = {tuning.carry(ffine)}")
         print(f"points_cpu_s = {cpu_points:.1f}")
 
-        # The deck's unit and settled count come from two open runs alike around the dco's own code.
-        # The whole deck runs a little off the dco alone (package drop, real loads). Where its count
-        # lands near a window edge or far from the pair, the pair is run again at the code that the
-        # shifted sweep gives.
+        # The deck's unit and settled count come from two open runs alike around that code. Where its
+        # count lands near a window edge or far from the pair, the pair is run again at the code that
+        # the sweep shifted by the first pair gives.
         centre = round(ffine)
         pair = open_pair(env, tuning, fine, centre, target_ps)
         cpu_open = pair["cpu_s"]
+        tuning.offset = 0.0
         tuning.offset = pair["lower"]["period_ps"] - tuning.period(fine, pair["low"])
         print(f"first_pair = fine {fine}, counts {pair['low']} and {pair['high']}, "
               f"settled count {pair['settled_count']:.3f}")
-        near = abs(pair["settled_count"] - centre) <= 3 * SLOPE_UNITS
-        inside = TRACK_LOW + SLOPE_UNITS <= pair["settled_count"] <= TRACK_HIGH - SLOPE_UNITS
-        if not (near and inside):
+        second = not pair_kept(pair["settled_count"], centre)
+        print(f"second_pair = {1 if second else 0}")
+        if second:
+            print(f"second_pair: fell back to a second pair, the first settles at count "
+                  f"{pair['settled_count']:.2f} against its centre {centre}")
             fine, moved_count = tuning.code(target_ps)
             pair = open_pair(env, tuning, fine, round(moved_count), target_ps, "_again")
             cpu_open += pair["cpu_s"]
@@ -902,6 +1022,7 @@ def main():
         print(f"deck_shift_ps = {tuning.offset:.3f}")
         print(f"settled_count = {settled_count:.3f}")
         print(f"open_cpu_s = {cpu_open:.1f}")
+        print_counts(env, "open", ("open",))
         if not 1 <= settled_count <= FFINE_LINES - 1:
             raise BenchError(f"the deck settles at fine-fine count {settled_count:.2f}, outside 1..63")
 
@@ -956,6 +1077,7 @@ def main():
         print(f"bound_margin_ps = {judged['bound_ps'] - judged['swing_ps']:.1f}")
         print(f"closed_locked = {judged['locked']:g}")
         print(f"closed_cpu_s = {closed['cpu_s']:.1f}")
+        print_counts(env, "closed", ("closed",))
 
         right_count = (closed["count_min"] == closed["count_max"] == env["n"]
                        and closed["fb_min"] == closed["fb_max"] == env["n"])
@@ -984,6 +1106,10 @@ def main():
             print(f"divider_alternation_ps = {inputs['alternation_ps']:.2f}")
             print(f"ck_rises_at_fb = {1 if inputs['ck_rises_at_fb'] else 0}")
             print(f"model_inputs_cpu_s = {inputs['cpu_s']:.1f}")
+            print(f"decision_cpu_s = {inputs['decision_cpu_s']:.1f}")
+            print(f"kick_ends_cpu_s = {inputs['kick_cpu_s']:.1f}")
+            print_counts(env, "decision", ("decision_",))
+            print_counts(env, "kick_ends", ("kick_",))
             compared = model_run(env, closed, tuning, fine, start_count, target_ps, inputs)
         except BenchError as error:
             print(f"model comparison not made: {error}")

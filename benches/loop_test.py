@@ -206,5 +206,102 @@ class ModelTable(unittest.TestCase):
         return {(row[0], int(row[2]), int(row[3])): float(row[4]) for row in lines if row[0] != "deck"}
 
 
+class RecordedStart(unittest.TestCase):
+    HEADER = "# generated\ncorner,n,band,sweep_fine,deck_shift_ps\n"
+
+    def read(self, text, corner="ff", n=21):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "codes.csv")
+            with open(path, "w") as handle:
+                handle.write(text)
+            return loop.recorded_start(path, corner, n)
+
+    def test_row_of_the_corner(self):
+        found = self.read(self.HEADER + "tt,21,13,36,7.95\nff,21,11,40,6.213\n")
+        self.assertEqual((found["band"], found["fine"]), (11, 40))
+        self.assertAlmostEqual(found["shift_ps"], 6.213, places=6)
+
+    def test_no_row_for_the_n(self):
+        self.assertIsNone(self.read(self.HEADER + "ff,21,11,40,6.2\n", n=14))
+        self.assertIsNone(self.read(self.HEADER, corner="ss"))
+
+    def test_bad_rows_fail(self):
+        for text in (self.HEADER + "ff,21,11,forty,6.2\n", self.HEADER + "ff,21,11,40\n",
+                     self.HEADER + "ff,21,16,40,6.2\n", self.HEADER + "ff,21,11,62,6.2\n",
+                     self.HEADER + "ff,21,11,40,6.2\nff,21,11,41,6.0\n", "corner,band\nff,11\n"):
+            with self.assertRaises(loop.BenchError):
+                self.read(text)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(loop.BenchError):
+            loop.recorded_start("/nonexistent/loop_codes.csv", "ff", 21)
+
+    def test_committed_table_reads(self):
+        for corner in ("tt", "ss", "ff"):
+            loop.recorded_start(loop.CODES, corner, 21)
+
+
+class StartJudgements(unittest.TestCase):
+    def test_sweep_covers_the_target(self):
+        tuning = ModelTable().tuning()
+        self.assertTrue(loop.covers(tuning, 1905.0))
+        self.assertTrue(loop.covers(tuning, 1879.5))
+        self.assertFalse(loop.covers(tuning, 1930.0))
+        self.assertFalse(loop.covers(tuning, 1870.0))
+
+    def test_pair_kept(self):
+        self.assertTrue(loop.pair_kept(31.4, 31))
+        self.assertTrue(loop.pair_kept(22.0, 30))
+        self.assertFalse(loop.pair_kept(17.5, 30))
+        self.assertFalse(loop.pair_kept(45.0, 44))
+        self.assertFalse(loop.pair_kept(38.5, 26))
+
+
+class SweepStart(unittest.TestCase):
+    """The sweep on a synthetic dco: 120 ps a band, 3.05 ps a fine code, 0.3 ps a fine-fine unit."""
+
+    def setUp(self):
+        self.runs = []
+        self.saved = loop.dco_points
+
+        def points(env, codes, name):
+            self.runs.append(name)
+            return {code: self.period(*code) for code in codes}, 10.0
+        loop.dco_points = points
+
+    def tearDown(self):
+        loop.dco_points = self.saved
+
+    @staticmethod
+    def period(band, fine, ffine):
+        return 3500.0 - 120.0 * band + 3.05 * (fine - 31) - 0.3 * (ffine - 32)
+
+    def test_recorded_start_serves(self):
+        tuning, cpu, from_record = loop.sweep({}, 1904.8, {"band": 13, "fine": 20, "shift_ps": 6.0})
+        self.assertTrue(from_record)
+        self.assertEqual((tuning.band, tuning.start_fine), (13, 20))
+        self.assertEqual(self.runs, ["points_recorded"])
+        self.assertEqual(cpu, 10.0)
+
+    def test_recorded_start_moves_once(self):
+        tuning, _, from_record = loop.sweep({}, 1904.8, {"band": 13, "fine": 22, "shift_ps": 6.0})
+        self.assertTrue(from_record)
+        self.assertEqual(tuning.start_fine, 19)
+        self.assertEqual(self.runs, ["points_recorded", "points_sweep_again"])
+
+    def test_target_outside_falls_back(self):
+        tuning, cpu, from_record = loop.sweep({}, 1904.8, {"band": 12, "fine": 20, "shift_ps": 6.0})
+        self.assertFalse(from_record)
+        self.assertEqual(self.runs[:3], ["points_recorded", "points_bands", "points_sweep"])
+        self.assertEqual((tuning.band, tuning.start_fine), (13, 19))
+        self.assertGreaterEqual(cpu, 30.0)
+
+    def test_no_record_searches(self):
+        tuning, _, from_record = loop.sweep({}, 1904.8)
+        self.assertFalse(from_record)
+        self.assertEqual((tuning.band, tuning.start_fine), (13, 19))
+        self.assertEqual(self.runs[:2], ["points_bands", "points_sweep"])
+
+
 if __name__ == "__main__":
     unittest.main()
