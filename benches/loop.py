@@ -26,11 +26,12 @@ SWEEP_FINE = 3
 SWEEP_FFINE = list(range(8, 57, 8))
 FINE_SPAN_STEPS = 1.6
 
-# Recorded starts: the band and sweep code, and the deck's shift from the dco alone, of an earlier run
-# of this bench with the band-middle search (benches/loop_codes.py). They only place the sweep and the
-# first open pair, which still run. LOOP_START=search ignores them, as the generator needs.
+# Recorded starts from an earlier run of this bench with the band-middle search (benches/loop_codes.py):
+# the band and sweep code, the deck's shift from the dco alone, and the decision deck's fb edge and
+# threshold lead. They only place the sweep, the first open pair and the decision trials, which still
+# run. LOOP_START=search ignores them, as the generator needs.
 CODES = os.path.join(ROOT, "benches", "loop_codes.csv")
-CODE_COLUMNS = ("corner", "n", "band", "sweep_fine", "deck_shift_ps")
+CODE_COLUMNS = ("corner", "n", "band", "sweep_fine", "deck_shift_ps", "decision_fb_ps", "decision_lead_ps")
 
 # Deck slope: two open runs, this many fine-fine units either side of the start count
 SLOPE_UNITS = 4
@@ -41,6 +42,8 @@ SLOPE_UNITS = 4
 DECISION_N = 14
 DECISION_RANGE_PS = (-20.0, 60.0)
 DECISION_TRIALS = 7
+# Levels that a recorded start skips; its bracket of 5 ps then takes two end trials and three more
+DECISION_SKIPPED = 4
 DECISION_HIGH_PS = 2000.0
 
 # Closed transistor run. It starts at the second acquisition stage with the integral stepped by a
@@ -121,7 +124,7 @@ def environment():
 
 
 def recorded_start(path, corner, n):
-    """The recorded band, sweep code and deck shift for the corner and N, or None where there is no row."""
+    """The recorded row for the corner and N, or None where there is none."""
     if not os.path.isfile(path):
         raise BenchError(f"{path} is missing")
     with open(path) as handle:
@@ -135,7 +138,8 @@ def recorded_start(path, corner, n):
             if len(fields) != len(CODE_COLUMNS):
                 raise ValueError(f"{len(fields)} fields")
             row = {"corner": fields[0], "n": int(fields[1]), "band": int(fields[2]), "fine": int(fields[3]),
-                   "shift_ps": float(fields[4])}
+                   "shift_ps": float(fields[4]), "decision_fb_ps": float(fields[5]),
+                   "decision_lead_ps": float(fields[6])}
         except ValueError as error:
             raise BenchError(f"{path}: cannot read '{line}' ({error})")
         if not (0 <= row["band"] < 16 and SWEEP_FINE <= row["fine"] <= FINE_LINES - SWEEP_FINE):
@@ -744,26 +748,69 @@ def threshold(trials):
     return (max(late) + min(early)) / 2, min(early) - max(late)
 
 
-def decision_offset(env, period_ps):
+def bisect_decisions(decide, low, high, levels, ends=False):
+    """Bisects the ref lead between low and high in the given number of levels, with decide(name, lead)
+    giving (error, early). With ends, both ends are decided first, and None is returned unless the
+    lower end is late and the upper one early."""
+    trials = []
+    if ends:
+        for name, lead in (("end_low", low), ("end_high", high)):
+            trials.append(decide(name, lead))
+        if trials[0][1] or not trials[1][1]:
+            return None
+    for trial in range(levels):
+        lead = (low + high) / 2
+        error, early = decide(f"trial{trial}", lead)
+        trials.append((error, early))
+        if early:
+            high = lead
+        else:
+            low = lead
+    return trials
+
+
+def recorded_bracket(lead_ps):
+    """The bracket of the full bisection, DECISION_SKIPPED levels down, that holds the recorded lead."""
+    low, high = DECISION_RANGE_PS
+    span = (high - low) / 2 ** DECISION_SKIPPED
+    index = min(max(math.floor((lead_ps - low) / span), 0), 2 ** DECISION_SKIPPED - 1)
+    return low + index * span, low + (index + 1) * span
+
+
+def decision_offset(env, period_ps, recorded=None):
     """The bbpd's threshold with the deck's own ref and fb edges. The bbpd bench drives both pins
     alike, but in the deck ref comes from a kit inverter in about 25 ps and fb from the prescaler's
     flop in about 65 ps (20 to 80%), and the slower input's buffers switch later."""
     folder = os.path.join(env["dir"], "decision")
     os.makedirs(folder, exist_ok=True)
-    fb_ps, _, _, cpu = decision_deck(env, folder, "fb", period_ps, None)
-    low, high = DECISION_RANGE_PS
-    trials = []
-    for trial in range(DECISION_TRIALS):
-        lead = (low + high) / 2
-        fb_trial_ps, ref_ps, early, used = decision_deck(env, folder, f"trial{trial}", period_ps, fb_ps + lead)
+    cpu = 0.0
+
+    def decide(name, lead):
+        nonlocal cpu
+        fb_trial_ps, ref_ps, early, used = decision_deck(env, folder, name, period_ps, fb_ps + lead)
         cpu += used
-        trials.append((ref_ps - fb_trial_ps, early))
-        if early:
-            high = lead
-        else:
-            low = lead
+        return ref_ps - fb_trial_ps, early
+
+    # The recorded fb edge and lead start the bisection DECISION_SKIPPED levels down. Its bracket
+    # is a bracket of the full bisection, so both end on the same pair of trials.
+    trials = None
+    if recorded:
+        fb_ps = recorded["decision_fb_ps"]
+        low, high = recorded_bracket(recorded["decision_lead_ps"])
+        trials = bisect_decisions(decide, low, high, DECISION_TRIALS - DECISION_SKIPPED, ends=True)
+        from_record = trials is not None
+        if not from_record:
+            print(f"decision_start: fell back to the whole bisection, the recorded bracket {low:g} to "
+                  f"{high:g} ps does not hold the threshold")
+    elif not recorded:
+        print("decision_start: the whole bisection, no recorded start")
+    if trials is None:
+        from_record = False
+        fb_ps, _, _, used = decision_deck(env, folder, "fb", period_ps, None)
+        cpu += used
+        trials = bisect_decisions(decide, *DECISION_RANGE_PS, DECISION_TRIALS)
     found, width = threshold(trials)
-    return {"offset_ps": found, "bracket_ps": width, "trials": trials, "cpu_s": cpu}
+    return {"offset_ps": found, "bracket_ps": width, "trials": trials, "cpu_s": cpu, "recorded": from_record}
 
 
 # SETTLING RUN
@@ -868,7 +915,7 @@ def model_count(rows, base, start_period_ps, target_ps):
     return (low + high) / 2
 
 
-def model_inputs(env, tuning, fine, pair, start_count, target_ps):
+def model_inputs(env, tuning, fine, pair, start_count, target_ps, recorded=None):
     """What the model takes from the deck besides the pair: the bbpd bench's aperture and delay, the
     bbpd's threshold in the decision deck, and two open runs at the ends of the kick from the base."""
     sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -880,7 +927,7 @@ def model_inputs(env, tuning, fine, pair, start_count, target_ps):
         bbpd = model_bench.bbpd_figures(dict(env, dir=folder))
     except model_bench.BenchError as error:
         raise BenchError(f"bbpd figures: {error}")
-    decided = decision_offset(env, target_ps)
+    decided = decision_offset(env, target_ps, recorded)
 
     # The kick moves the count 16 units from the base, past the pair's 8, where the dco-alone fit
     # strays from the deck by up to 20% (benches/loop.md), so the deck is run at both ends.
@@ -1092,10 +1139,11 @@ def main():
 
         # the loop model from the same start
         try:
-            inputs = model_inputs(env, tuning, fine, pair, start_count, target_ps)
+            inputs = model_inputs(env, tuning, fine, pair, start_count, target_ps, recorded)
             print(f"bbpd_bench_offset_ps = {inputs['bbpd_bench_offset_ps']:.2f}")
             print("decision trials, error ps and early: " + " ".join(
                 f"{e:.1f}:{1 if early else 0}" for e, early in inputs["decision"]["trials"]))
+            print(f"decision_recorded = {1 if inputs['decision']['recorded'] else 0}")
             print(f"decision_offset_ps = {inputs['decision']['offset_ps']:.2f}")
             print(f"decision_bracket_ps = {inputs['decision']['bracket_ps']:.2f}")
             print("deck_periods_ps = " + ", ".join(f"{p:.3f} at {c}" for c, p in inputs["rows"]))

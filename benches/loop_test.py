@@ -207,7 +207,7 @@ class ModelTable(unittest.TestCase):
 
 
 class RecordedStart(unittest.TestCase):
-    HEADER = "# generated\ncorner,n,band,sweep_fine,deck_shift_ps\n"
+    HEADER = "# generated\ncorner,n,band,sweep_fine,deck_shift_ps,decision_fb_ps,decision_lead_ps\n"
 
     def read(self, text, corner="ff", n=21):
         with tempfile.TemporaryDirectory() as folder:
@@ -217,18 +217,20 @@ class RecordedStart(unittest.TestCase):
             return loop.recorded_start(path, corner, n)
 
     def test_row_of_the_corner(self):
-        found = self.read(self.HEADER + "tt,21,13,36,7.95\nff,21,11,40,6.213\n")
+        found = self.read(self.HEADER + "tt,21,13,36,7.95,30412.3,-3.1\nff,21,11,40,6.213,29876.5,-8.4\n")
         self.assertEqual((found["band"], found["fine"]), (11, 40))
         self.assertAlmostEqual(found["shift_ps"], 6.213, places=6)
+        self.assertAlmostEqual(found["decision_fb_ps"], 29876.5, places=6)
+        self.assertAlmostEqual(found["decision_lead_ps"], -8.4, places=6)
 
     def test_no_row_for_the_n(self):
-        self.assertIsNone(self.read(self.HEADER + "ff,21,11,40,6.2\n", n=14))
+        self.assertIsNone(self.read(self.HEADER + "ff,21,11,40,6.2,29876.5,-8.4\n", n=14))
         self.assertIsNone(self.read(self.HEADER, corner="ss"))
 
     def test_bad_rows_fail(self):
-        for text in (self.HEADER + "ff,21,11,forty,6.2\n", self.HEADER + "ff,21,11,40\n",
-                     self.HEADER + "ff,21,16,40,6.2\n", self.HEADER + "ff,21,11,62,6.2\n",
-                     self.HEADER + "ff,21,11,40,6.2\nff,21,11,41,6.0\n", "corner,band\nff,11\n"):
+        for text in (self.HEADER + "ff,21,11,forty,6.2,1,1\n", self.HEADER + "ff,21,11,40,6.2,1\n",
+                     self.HEADER + "ff,21,16,40,6.2,1,1\n", self.HEADER + "ff,21,11,62,6.2,1,1\n",
+                     self.HEADER + "ff,21,11,40,6.2,29876.5,-8.4\nff,21,11,41,6.0,1,1\n", "corner,band\nff,11\n"):
             with self.assertRaises(loop.BenchError):
                 self.read(text)
 
@@ -301,6 +303,40 @@ class SweepStart(unittest.TestCase):
         self.assertFalse(from_record)
         self.assertEqual((tuning.band, tuning.start_fine), (13, 19))
         self.assertEqual(self.runs[:2], ["points_bands", "points_sweep"])
+
+
+class DecisionStart(unittest.TestCase):
+    """A bbpd that turns early above the given lead, with the ref chain adding 7.3 ps to the error."""
+
+    def decider(self, turn_ps, names):
+        def decide(name, lead):
+            names.append(name)
+            return lead + 7.3, lead > turn_ps
+        return decide
+
+    def both(self, turn_ps, recorded_ps):
+        whole, narrow = [], []
+        full = loop.bisect_decisions(self.decider(turn_ps, whole), *loop.DECISION_RANGE_PS, loop.DECISION_TRIALS)
+        low, high = loop.recorded_bracket(recorded_ps)
+        started = loop.bisect_decisions(self.decider(turn_ps, narrow), low, high,
+                                        loop.DECISION_TRIALS - loop.DECISION_SKIPPED, ends=True)
+        return full, started, whole, narrow
+
+    def test_recorded_start_gives_the_same_threshold(self):
+        for turn in (-18.9, -8.41, 0.2, 3.9, 8.55, 14.99, 15.01, 37.3, 58.9):
+            full, started, _, narrow = self.both(turn, turn)
+            self.assertEqual(loop.threshold(started), loop.threshold(full), turn)
+            self.assertEqual(len(narrow), 5)
+
+    def test_stale_record_misses(self):
+        _, started, _, narrow = self.both(8.55, 16.0)
+        self.assertIsNone(started)
+        self.assertEqual(narrow, ["end_low", "end_high"])
+
+    def test_bracket_on_the_grid(self):
+        self.assertEqual(loop.recorded_bracket(11.2), (10.0, 15.0))
+        self.assertEqual(loop.recorded_bracket(-25.0), (-20.0, -15.0))
+        self.assertEqual(loop.recorded_bracket(60.0), (55.0, 60.0))
 
 
 if __name__ == "__main__":
