@@ -1,21 +1,38 @@
 # Loop bench
 
-The loop bench judges the closed loop in split form at one corner and N = 21. Oscillator points on the dco alone give the band and the fine and fine-fine sweeps around the 525 MHz code, two open runs of the whole transistor deck give its own period and unit, a behavioural settling run closes `pll_ctrl` around the fitted sweeps, and a closed transistor run from the second acquisition stage with a 3-unit step is judged against its kick bound. The loop model then runs the same start, on figures that a decision deck and two more open runs measure on the deck of the same corner.
+The loop bench judges the closed loop in split form at one corner and N = 21. Oscillator points on the dco alone give the fine and fine-fine sweeps around the 525 MHz code of the recorded band, two open runs of the whole transistor deck give its own period and unit, a behavioural settling run closes `pll_ctrl` around the fitted sweeps, and a closed transistor run from the second acquisition stage with a 3-unit step is judged against its kick bound. The loop model then runs the same start, on figures that a decision deck and two more open runs measure on the deck of the same corner.
 
 ## Runs of one corner
 
 | Step | Decks | What it gives |
 |---|---|---|
-| band points | dco alone, bands 10 to 15 at fine 32 | the band nearest 525 MHz |
-| sweep points | dco alone, 7 fine codes and 7 fine-fine counts | least-squares quadratics of both tiers |
-| open pair | whole deck at the fit's code, 4 units either side of its count | the deck's own unit, its settled count, the first `fb` edge, latency and delays |
+| sweep points | dco alone, 7 fine codes and 7 fine-fine counts around the recorded code | least-squares quadratics of both tiers |
+| open pair | whole deck at the code of the fit shifted by the recorded deck shift, 4 units either side of its count | the deck's own unit, its settled count, the first `fb` edge, latency and delays |
 | settling run | behavioural, 200 cycles | lock held from its rise to the end |
 | closed run | whole deck, 12 reference edges | sign changes, swing against the bound, spur, power |
-| decision deck | bbpd with the loop deck's ref driver and loads and the prescaler's fb, 8 short runs | the bbpd's threshold with the deck's own edges |
+| decision deck | bbpd with the loop deck's ref driver and loads and the prescaler's fb, 5 short runs from the recorded lead | the bbpd's threshold with the deck's own edges |
 | kick ends | whole deck at the closed run's base count ±16 | the deck's own period where the stage-2 kick takes the ring |
 | model | the C++ loop model | `step_error_pct` |
 
 The open pair is run a second time at the code that the shifted sweep gives only when the settled count falls more than 12 units from the pair or within 4 units of a window edge.
+
+## Recorded starts
+
+The sweep, the first open pair and the decision trials start from `benches/loop_codes.csv`. The table is written by `benches/loop_codes.py` (`make loop-codes`) from runs of this bench with the band-middle search of the earlier bench (`LOOP_START=search`), one row a corner at N = 21:
+
+| Column | Taken from the search run | Starts |
+|---|---|---|
+| `band`, `sweep_fine` | band and fine code of the sweep that the search kept | the sweep points |
+| `deck_shift_ps` | the printed deck shift | the centre of the first open pair |
+| `decision_fb_ps`, `decision_lead_ps` | the decision deck's fb edge, and the middle of the last ref lead bracket | the decision trials |
+
+Each recorded figure only places runs that still happen, and where it misses, the bench runs the search of the earlier bench and prints that it fell back:
+
+- The sweep runs at the recorded code and still moves once when its best fine code lies more than one code from it. Where the target lies outside the sweep's fine codes, or there is no row for the corner and N (`make loop` takes N = 14 to 21), the band middles are run first as before (`start_recorded = 0` and a `sweep_start` line).
+- The first pair is centred on the count that the sweep gives once shifted by the recorded shift. Where its settled count still falls more than 12 units from the pair or within 4 units of a window edge, the second pair is run (`second_pair = 1`).
+- The decision trials start four levels down the bisection. The recorded lead picks the 5 ps bracket of the whole bisection that holds it, a trial at each end must decide late and early, and three more bisect it. Because the bracket is one of the whole bisection's own, both end on the same two trials and give the same threshold. Where the ends do not hold the threshold, the fb run and the seven trials follow (`decision_recorded = 0` and a `decision_start` line).
+
+Every transistor and decision deck prints ngspice's transient time points and iterations, and the bench sums them for each step (`open_time_points`, `closed_iterations` and so on).
 
 We take these precautions in the whole deck:
 
