@@ -366,10 +366,12 @@ def sweep(env, target_ps, recorded=None):
         cpu += cpu_search
 
     # The fine-fine sweep serves the fine codes next to its own. A first guess that missed by more
-    # is moved once and measured again.
+    # is moved once and measured again. From a recorded start it aims at the period that the dco
+    # alone runs where the deck runs at the target, because the deck's shift can exceed a fine step.
+    aim = target_ps - (recorded["shift_ps"] if from_record else 0.0)
     start = tuning.start_fine
     best = min(range(start - SWEEP_FINE, start + SWEEP_FINE + 1),
-               key=lambda f: abs(tuning.period(f, FFINE_MID) - target_ps))
+               key=lambda f: abs(tuning.period(f, FFINE_MID) - aim))
     if abs(best - start) > 1:
         start = min(max(best, SWEEP_FINE), FINE_LINES - SWEEP_FINE)
         tuning, cpu_again = fine_sweep(env, tuning.band, start, "points_sweep_again")

@@ -279,15 +279,23 @@ class SweepStart(unittest.TestCase):
         return 3500.0 - 120.0 * band + 3.05 * (fine - 31) - 0.3 * (ffine - 32)
 
     def test_recorded_start_serves(self):
-        tuning, cpu, from_record = loop.sweep({}, 1904.8, {"band": 13, "fine": 20, "shift_ps": 6.0})
+        tuning, cpu, from_record = loop.sweep({}, 1904.8, {"band": 13, "fine": 20, "shift_ps": 0.0})
         self.assertTrue(from_record)
         self.assertEqual((tuning.band, tuning.start_fine), (13, 20))
         self.assertEqual(self.runs, ["points_recorded"])
         self.assertEqual(cpu, 10.0)
 
     def test_recorded_start_moves_once(self):
-        tuning, _, from_record = loop.sweep({}, 1904.8, {"band": 13, "fine": 22, "shift_ps": 6.0})
+        tuning, _, from_record = loop.sweep({}, 1904.8, {"band": 13, "fine": 22, "shift_ps": 0.0})
         self.assertTrue(from_record)
+        self.assertEqual(tuning.start_fine, 19)
+
+    def test_recorded_shift_sets_the_aim(self):
+        # the deck runs 6 ps slow, so the dco alone must run at 1898.8 ps, near fine 17
+        tuning, _, _ = loop.sweep({}, 1904.8, {"band": 13, "fine": 17, "shift_ps": 6.0})
+        self.assertEqual(tuning.start_fine, 17)
+        self.assertEqual(self.runs, ["points_recorded"])
+        tuning, _, _ = loop.sweep({}, 1904.8, {"band": 13, "fine": 17, "shift_ps": 0.0})
         self.assertEqual(tuning.start_fine, 19)
         self.assertEqual(self.runs, ["points_recorded", "points_sweep_again"])
 
