@@ -289,6 +289,7 @@ class SweepStart(unittest.TestCase):
         tuning, _, from_record = loop.sweep({}, 1904.8, {"band": 13, "fine": 22, "shift_ps": 0.0})
         self.assertTrue(from_record)
         self.assertEqual(tuning.start_fine, 19)
+        self.assertEqual(self.runs, ["points_recorded", "points_sweep_again"])
 
     def test_recorded_shift_sets_the_aim(self):
         # the deck runs 6 ps slow, so the dco alone must run at 1898.8 ps, near fine 17
@@ -297,7 +298,6 @@ class SweepStart(unittest.TestCase):
         self.assertEqual(self.runs, ["points_recorded"])
         tuning, _, _ = loop.sweep({}, 1904.8, {"band": 13, "fine": 17, "shift_ps": 0.0})
         self.assertEqual(tuning.start_fine, 19)
-        self.assertEqual(self.runs, ["points_recorded", "points_sweep_again"])
 
     def test_target_outside_falls_back(self):
         tuning, cpu, from_record = loop.sweep({}, 1904.8, {"band": 12, "fine": 20, "shift_ps": 6.0})
