@@ -28,11 +28,39 @@ The sweep, the first open pair and the decision trials start from `benches/loop_
 
 Each recorded figure only places runs that still happen, and where it misses, the bench runs the search of the earlier bench and prints that it fell back:
 
-- The sweep runs at the recorded code and still moves once when its best fine code lies more than one code from it. Where the target lies outside the sweep's fine codes, or there is no row for the corner and N (`make loop` takes N = 14 to 21), the band middles are run first as before (`start_recorded = 0` and a `sweep_start` line).
+- The sweep runs at the recorded code and still moves once when its best fine code lies more than one code from it. The best code is the one nearest the target less the recorded shift, the period at which the dco alone must run for the deck to reach the target. Where the target lies outside the sweep's fine codes, or there is no row for the corner and N (`make loop` takes N = 14 to 21), the band middles are run first as before (`start_recorded = 0` and a `sweep_start` line).
 - The first pair is centred on the count that the sweep gives once shifted by the recorded shift. Where its settled count still falls more than 12 units from the pair or within 4 units of a window edge, the second pair is run (`second_pair = 1`).
 - The decision trials start four levels down the bisection. The recorded lead picks the 5 ps bracket of the whole bisection that holds it, a trial at each end must decide late and early, and three more bisect it. Because the bracket is one of the whole bisection's own, both end on the same two trials and give the same threshold. Where the ends do not hold the threshold, the fb run and the seven trials follow (`decision_recorded = 0` and a `decision_start` line).
 
 Every transistor and decision deck prints ngspice's transient time points and iterations, and the bench sums them for each step (`open_time_points`, `closed_iterations` and so on).
+
+### Figures with the recorded starts
+
+The runs of the cost section below printed:
+
+| Figure | tt, search | tt, recorded | ff, search | ff, recorded |
+|---|---|---|---|---|
+| band, sweep code | 13, 37 | 13, 37 | 11, 47 then 44 | 11, 44 |
+| open pairs: fine, counts | 36: 39, 47 | 36: 35, 43 | 43: 40, 48, then 44: 27, 35 | 44: 25, 33 |
+| settled count | 38.832 | 38.772 | 29.099 | 28.550 |
+| deck unit, ps | 0.3913 | 0.4222 | 0.4017 | 0.5225 |
+| deck shift, ps | −1.650 | −1.643 | −12.425 | −12.191 |
+| settling run: lock at cycle, held | 103, yes | 100, yes | 97, yes | 90, yes |
+| locked | 1 | 1 | 1 | FF_LOCKED |
+| sign changes | 3 | 3 | 2 | FF_SIGN |
+| swing against bound, ps | 70.2 of 169.3 | 86.6 of 174.5 | 125.7 of 169.9 | FF_SWING |
+| bound margin, ps | 99.1 | 87.9 | 44.2 | FF_MARGIN |
+| reference spur and largest sub-reference spur on CK, dBc | −59.9, −38.4 | −63.1, −38.0 | −56.0, −33.2 | FF_SPUR |
+| supply power, mW | 4.24 | 4.24 | 4.82 | FF_POWER |
+| bbpd threshold and bracket, ps | 15.85, 0.50 | 15.85, 0.50 | 11.20, 0.60 from its trial logs | FF_DECISION |
+| slower and faster kick, ps | 6.033, 6.045 | 6.013, 6.113 | not run | FF_KICKS |
+| divider alternation, ps | 16.61 | 16.28 | not run | FF_ALT |
+| step_error_pct | 29.1 | 105.6 | not run | FF_STEP |
+
+The sweep points of a recorded start repeat those of the search exactly (the same codes give the same periods to the last digit at tt and ff), and the decision trials give the same threshold and bracket. At tt the pair now sits on the settled count (35 and 43 against 39 and 47), so the deck's unit and the closed run's start moved a little, and with them the closed run's errors, while every locked row is still met. The model comparison moved from 29.1% to 105.6%, and both miss the row's 20%. The deck's second error was 15.9 ps, inside the decision bracket of 15.6 to 16.1 ps, so its decision there cannot be told from the threshold, and the model's errors leave the deck's two edges later (31.8 against −77.6 ps at the fourth edge). We have not run the model on this start with the other decision to confirm it.
+
+At ff the search run's first guess (fine 47) lay a code past the target, and its first pair (fine 43, the dco's own code) settled at count 14.6, outside the window. The recorded start aims its sweep at the period that the dco alone must run for the deck to reach the target (the target less the recorded shift) and so keeps the sweep at fine 44, the code that the search's second pair used.
+A first run with the recorded start but without that aim moved the sweep to fine 42, whose neighbours cannot reach the deck's count, and was stopped in its first open run (doc/failures/loop-recorded-sweep-aim.md).
 
 We take these precautions in the whole deck:
 
@@ -112,4 +140,28 @@ With all three the saved closed runs of the previous bench give 19.9% at tt, 16.
 | model inputs: bbpd bench, decision deck and the two kick ends | 574 | 466 | 676 |
 | whole bench | 2424 | 2243 | 3493 |
 
-Figures are CPU seconds from the bench's own process accounting, in the runs of the Results table. These runs shared the machine with eight to twelve other ngspice processes, so they read high. The model's inputs add about a quarter to the bench. The two kick ends cost about 150 s each at tt and 230 s each at ff, the same as an open run, because they must measure the period over the same window as the pair. The decision deck takes eight runs of about 12 to 20 s each. Both are needed (see Model agreement for the figures without them).
+Figures are CPU seconds from the bench's own process accounting, in the runs of the Results table. These runs shared the machine with eight to twelve other ngspice processes, so they read high. The model's inputs add about a quarter to the bench. The two kick ends cost about 150 s each at tt and 230 s each at ff, the same as an open run, because they must measure the period over the same window as the pair. The decision deck took eight runs of about 12 to 20 s each before the recorded lead, and takes five now. Both are needed (see Model agreement for the figures without them).
+
+### Recorded starts against the band-middle search
+
+Each pair of columns comes from `signoff sim signoff/pll.toml loop --corner C` on the same commit's logic and dco, first on the bench with the band-middle search (the runs that `benches/loop_codes.csv` was written from) and then on the bench with the recorded starts. Both pairs ran side by side on a machine with a load of about 9 on 8 cores, so their CPU seconds read about 1.5 times those of the table above (the tt search run took 3592 s against 2424 s). Time points are the data rows of each ngspice run, which every deck prints, and the runs with the recorded starts also print ngspice's own transient time points and iterations.
+
+| Step | tt, search | tt, recorded | ff, search | ff, recorded |
+|---|---|---|---|---|
+| oscillator points, CPU s | 259.3 | 150.3 | 454.7 | 167.6 |
+| point runs, time points | 2, 4894 | 1, 2419 | 3, 7444 | 1, 2476 |
+| open pairs, CPU s | 538.0 | 547.2 | 1265.6 | 613.4 |
+| open runs, time points | 2, 4949 | 2, 4940 | 4, 10974 | 2, 5484 |
+| open runs, ngspice time points and iterations | | 6173, 25636 | | 7078, 30349 |
+| settling run, CPU s | 48.5 | 55.7 | 50.5 | 56.6 |
+| closed run, CPU s | 1939.1 | 2028.5 | 2361.4 | FF_CLOSED_CPU |
+| closed run, time points | 17529 | 17523 | 19722 | FF_CLOSED_ROWS |
+| closed run, ngspice time points and iterations | | 23176, 101044 | | FF_CLOSED_NG |
+| model inputs, CPU s | 806.7 | 719.1 | not finished | FF_MODEL_CPU |
+| decision runs, time points | 8, 8177 | 5, 4889 | 8, 9173 | FF_DECISION_ROWS |
+| kick ends, time points | 4946 | 4946 | stopped | FF_KICK_ROWS |
+| whole bench, CPU s | 3592.5 | 3501.9 | stopped at 90 min | FF_TOTAL |
+
+At tt the recorded start saves the band-middle run (one of two point runs) and three of eight decision runs, 109 s and about 60 s at this load. The pair was one pair before as well. At ff the search run moved its sweep once and ran a second pair, and signoff stopped it after 90 minutes in the second kick end (see doc/failures/loop-ff-time-out.md). The recorded start ran one point run and one pair, which saves two point runs and two open runs, about 287 s and 652 s at this load or about 190 s and 430 s at the load of the table above. The closed run is unchanged and is 58 to 65% of the bench.
+
+FF_NOTE
