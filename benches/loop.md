@@ -57,7 +57,7 @@ The runs of the cost section below printed:
 | divider alternation, ps | 16.61 | 16.28 | stopped | FF_ALT |
 | step_error_pct | 29.1 | 105.6 | stopped | FF_STEP |
 
-The sweep points of a recorded start repeat those of the search exactly (the same codes give the same periods to the last digit at tt and ff), and the decision trials give the same threshold and bracket. At tt the pair now sits on the settled count (35 and 43 against 39 and 47), so the deck's unit and the closed run's start moved a little, and with them the closed run's errors. Every row that the search run met is still met. The model comparison moved from 29.1% to 105.6%, and both miss the row's 20%. The deck's second error was 15.9 ps, inside the decision bracket of 15.6 to 16.1 ps, so its decision there cannot be told from the threshold, and the model's errors leave the deck's two edges later (31.8 against −77.6 ps at the fourth edge). We have not run the model on this start with the other decision to confirm it.
+The sweep points of a recorded start repeat those of the search exactly (the same codes give the same periods to the last digit at tt and ff), and the decision trials give the same threshold and bracket. At tt the pair now sits on the settled count (35 and 43 against 39 and 47), so the deck's unit and the closed run's start moved a little, and with them the closed run's errors. Every row that the search run met is still met. The model comparison moved from 29.1% to 105.6%, and both miss the row's 20%. The closed run starts from the same base count (35) with a smaller fraction, and its reference is placed from the fb edge of the open run at 35 rather than 39, so its first error is 36.8 ps against 25.3 ps. The deck's early output and the model agree at the first four edges (early, early, late, late), but after the third edge the deck's faster kick raised its error by 48 ps (to 31.8 ps), while the model's fell by 61 ps (to −77.6 ps). We have not looked further, because the model comparison is to be reworked separately.
 
 At ff the search run's first guess (fine 47) lay a code past the target, and its first pair (fine 43, the dco's own code) settled at count 14.6, outside the window. The recorded start aims its sweep at the period that the dco alone must run for the deck to reach the target (the target less the recorded shift) and so keeps the sweep at fine 44, the code that the search's second pair used.
 A first run with the recorded start but without that aim moved the sweep to fine 42, whose neighbours cannot reach the deck's count, and was stopped in its first open run (doc/failures/loop-recorded-sweep-aim.md).
