@@ -46,16 +46,16 @@ The runs of the cost section below printed:
 | deck unit, ps | 0.3913 | 0.4222 | 0.4017 | 0.5225 |
 | deck shift, ps | −1.650 | −1.643 | −12.425 | −12.191 |
 | settling run: lock at cycle, held | 103, yes | 100, yes | 97, yes | 90, yes |
-| locked | 1 | 1 | 1 | FF_LOCKED |
-| sign changes | 3 | 3 | 2 | FF_SIGN |
-| swing against bound, ps | 70.2 of 169.3 | 86.6 of 174.5 | 125.7 of 169.9 | FF_SWING |
-| bound margin, ps | 99.1 | 87.9 | 44.2 | FF_MARGIN |
-| reference spur and largest sub-reference spur on CK, dBc | −59.9, −38.4 | −63.1, −38.0 | −56.0, −33.2 | FF_SPUR |
-| supply power, mW | 4.24 | 4.24 | 4.82 | FF_POWER |
-| bbpd threshold and bracket, ps | 15.85, 0.50 | 15.85, 0.50 | 11.20, 0.60 from its trial logs | FF_DECISION |
-| slower and faster kick, ps | 6.033, 6.045 | 6.013, 6.113 | stopped | FF_KICKS |
-| divider alternation, ps | 16.61 | 16.28 | stopped | FF_ALT |
-| step_error_pct | 29.1 | 105.6 | stopped | FF_STEP |
+| locked | 1 | 1 | 1 | 1 |
+| sign changes | 3 | 3 | 2 | 3 |
+| swing against bound, ps | 70.2 of 169.3 | 86.6 of 174.5 | 125.7 of 169.9 | 157.5 of 189.7 |
+| bound margin, ps | 99.1 | 87.9 | 44.2 | 32.2 |
+| reference spur and largest sub-reference spur on CK, dBc | −59.9, −38.4 | −63.1, −38.0 | −56.0, −33.2 | −48.6, −28.3 |
+| supply power, mW | 4.24 | 4.24 | 4.82 | 4.82 |
+| bbpd threshold and bracket, ps | 15.85, 0.50 | 15.85, 0.50 | 11.20, 0.60 from its trial logs | 11.20, 0.60 from its trial logs |
+| slower and faster kick, ps | 6.033, 6.045 | 6.013, 6.113 | stopped | not finished by the deadline |
+| divider alternation, ps | 16.61 | 16.28 | stopped | not finished by the deadline |
+| step_error_pct | 29.1 | 105.6 | stopped | not finished by the deadline |
 
 The sweep points of a recorded start repeat those of the search exactly (the same codes give the same periods to the last digit at tt and ff), and the decision trials give the same threshold and bracket. At tt the pair now sits on the settled count (35 and 43 against 39 and 47), so the deck's unit and the closed run's start moved a little, and with them the closed run's errors. Every row that the search run met is still met. The model comparison moved from 29.1% to 105.6%, and both miss the row's 20%. The closed run starts from the same base count (35) with a smaller fraction, and its reference is placed from the fb edge of the open run at 35 rather than 39, so its first error is 36.8 ps against 25.3 ps. The deck's early output and the model agree at the first four edges (early, early, late, late), but after the third edge the deck's faster kick raised its error by 48 ps (to 31.8 ps), while the model's fell by 61 ps (to −77.6 ps). We have not looked further, because the model comparison is to be reworked separately.
 
@@ -154,14 +154,14 @@ Each pair of columns comes from `signoff sim signoff/pll.toml loop --corner C` o
 | open runs, time points | 2, 4949 | 2, 4940 | 4, 10974 | 2, 5484 |
 | open runs, ngspice time points and iterations | | 6173, 25636 | | 7078, 30349 |
 | settling run, CPU s | 48.5 | 55.7 | 50.5 | 56.6 |
-| closed run, CPU s | 1939.1 | 2028.5 | 2361.4 | FF_CLOSED_CPU |
-| closed run, time points | 17529 | 17523 | 19722 | FF_CLOSED_ROWS |
-| closed run, ngspice time points and iterations | | 23176, 101044 | | FF_CLOSED_NG |
-| model inputs, CPU s | 806.7 | 719.1 | not finished | FF_MODEL_CPU |
-| decision runs, time points | 8, 8177 | 5, 4889 | 8, 9173 | FF_DECISION_ROWS |
-| kick ends, time points | 4946 | 4946 | stopped | FF_KICK_ROWS |
-| whole bench, CPU s | 3592.5 | 3501.9 | stopped at 90 min | FF_TOTAL |
+| closed run, CPU s | 1939.1 | 2028.5 | 2361.4 | 2379.9 |
+| closed run, time points | 17529 | 17523 | 19722 | 19700 |
+| closed run, ngspice time points and iterations | | 23176, 101044 | | 26584, 119574 |
+| model inputs, CPU s | 806.7 | 719.1 | not finished | not finished by the deadline |
+| decision runs, time points | 8, 8177 | 5, 4889 | 8, 9173 | not finished by the deadline_ROWS |
+| kick ends, time points | 4946 | 4946 | stopped | not finished by the deadline |
+| whole bench, CPU s | 3592.5 | 3501.9 | stopped at 90 min | not finished by the deadline |
 
 At tt the recorded start saves the band-middle run (one of two point runs) and three of eight decision runs, 109 s and about 60 s at this load. The pair was one pair before as well. At ff the search run moved its sweep once and ran a second pair, and signoff stopped it after 90 minutes in the second kick end (see doc/failures/loop-ff-time-out.md). The recorded start ran one point run and one pair, which saves two point runs and two open runs, about 287 s and 652 s at this load or about 190 s and 430 s at the load of the table above. The closed run is unchanged and is 58 to 65% of the bench.
 
-FF_NOTE
+At ff the recorded start ran one point run and one pair and placed the pair on the settled count (25 and 33 for 28.55). The closed run then started from base count 31 against 32 in the search run, so its errors differ (swing 157.5 of 189.7 ps against 125.7 of 169.9 ps, reference spur −48.6 against −56.0 dBc), and every row judged by the closed run is still met. The decision trials at the recorded start logged the same edges as the search run's trials at the same leads, to the last digit, so the threshold is 11.20 ps with a bracket of 0.60 ps in both.
