@@ -158,7 +158,7 @@ Each pair of columns comes from `signoff sim signoff/pll.toml loop --corner C` o
 | closed run, time points | 17529 | 17523 | 19722 | 19700 |
 | closed run, ngspice time points and iterations | | 23176, 101044 | | 26584, 119574 |
 | model inputs, CPU s | 806.7 | 719.1 | not finished | not finished by the deadline |
-| decision runs, time points | 8, 8177 | 5, 4889 | 8, 9173 | not finished by the deadline_ROWS |
+| decision runs, time points | 8, 8177 | 5, 4889 | 8, 9173 | 5, 5482 |
 | kick ends, time points | 4946 | 4946 | stopped | not finished by the deadline |
 | whole bench, CPU s | 3592.5 | 3501.9 | stopped at 90 min | not finished by the deadline |
 
