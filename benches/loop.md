@@ -162,6 +162,6 @@ Each pair of columns comes from `signoff sim signoff/pll.toml loop --corner C` o
 | kick ends, time points | 4946 | 4946 | stopped | not finished by the deadline |
 | whole bench, CPU s | 3592.5 | 3501.9 | stopped at 90 min | not finished by the deadline |
 
-At tt the recorded start saves the band-middle run (one of two point runs) and three of eight decision runs, 109 s and about 60 s at this load. The pair was one pair before as well. At ff the search run moved its sweep once and ran a second pair, and signoff stopped it after 90 minutes in the second kick end (see doc/failures/loop-ff-time-out.md). The recorded start ran one point run and one pair, which saves two point runs and two open runs, about 287 s and 652 s at this load or about 190 s and 430 s at the load of the table above. The closed run is unchanged and is 58 to 65% of the bench.
+At tt the recorded start saves the band-middle run (one of two point runs) and three of eight decision runs, 109 s and about 85 s at this load (model inputs 806.7 against 719.1 s). The pair was one pair before as well. At ff the search run moved its sweep once and ran a second pair, and signoff stopped it after 90 minutes in the second kick end (see doc/failures/loop-ff-time-out.md). The recorded start ran one point run and one pair, which saves two point runs and two open runs, about 287 s and 652 s at this load or about 190 s and 430 s at the load of the table above. The closed run, whose deck is unchanged, is 58% of the bench at tt and about 60% at ff.
 
 At ff the recorded start ran one point run and one pair and placed the pair on the settled count (25 and 33 for 28.55). The closed run then started from base count 31 against 32 in the search run, so its errors differ (swing 157.5 of 189.7 ps against 125.7 of 169.9 ps, reference spur −48.6 against −56.0 dBc), and every row judged by the closed run is still met. The decision trials at the recorded start logged the same edges as the search run's trials at the same leads, to the last digit, so the threshold is 11.20 ps with a bracket of 0.60 ps in both.
