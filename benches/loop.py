@@ -804,7 +804,7 @@ def decision_offset(env, period_ps, recorded=None):
         if not from_record:
             print(f"decision_start: fell back to the whole bisection, the recorded bracket {low:g} to "
                   f"{high:g} ps does not hold the threshold")
-    elif not recorded:
+    else:
         print("decision_start: the whole bisection, no recorded start")
     if trials is None:
         from_record = False
