@@ -53,9 +53,9 @@ The runs of the cost section below printed:
 | reference spur and largest sub-reference spur on CK, dBc | −59.9, −38.4 | −63.1, −38.0 | −56.0, −33.2 | −48.6, −28.3 |
 | supply power, mW | 4.24 | 4.24 | 4.82 | 4.82 |
 | bbpd threshold and bracket, ps | 15.85, 0.50 | 15.85, 0.50 | 11.20, 0.60 from its trial logs | 11.20, 0.60 from its trial logs |
-| slower and faster kick, ps | 6.033, 6.045 | 6.013, 6.113 | stopped | not finished by the deadline |
-| divider alternation, ps | 16.61 | 16.28 | stopped | not finished by the deadline |
-| step_error_pct | 29.1 | 105.6 | stopped | not finished by the deadline |
+| slower and faster kick, ps | 6.033, 6.045 | 6.013, 6.113 | stopped | 7.748, 5.881 |
+| divider alternation, ps | 16.61 | 16.28 | stopped | 10.03 |
+| step_error_pct | 29.1 | 105.6 | stopped | 25.4 |
 
 The sweep points of a recorded start repeat those of the search exactly (the same codes give the same periods to the last digit at tt and ff), and the decision trials give the same threshold and bracket. At tt the pair now sits on the settled count (35 and 43 against 39 and 47), so the deck's unit and the closed run's start moved a little, and with them the closed run's errors. Every row that the search run met is still met. The model comparison moved from 29.1% to 105.6%, and both miss the row's 20%. The closed run starts from the same base count (35) with a smaller fraction, and its reference is placed from the fb edge of the open run at 35 rather than 39, so its first error is 36.8 ps against 25.3 ps. The deck's early output and the model agree at the first four edges (early, early, late, late), but after the third edge the deck's faster kick raised its error by 48 ps (to 31.8 ps), while the model's fell by 61 ps (to −77.6 ps). We have not looked further, because the model comparison is to be reworked separately.
 
@@ -157,11 +157,11 @@ Each pair of columns comes from `signoff sim signoff/pll.toml loop --corner C` o
 | closed run, CPU s | 1939.1 | 2028.5 | 2361.4 | 2379.9 |
 | closed run, time points | 17529 | 17523 | 19722 | 19700 |
 | closed run, ngspice time points and iterations | | 23176, 101044 | | 26584, 119574 |
-| model inputs, CPU s | 806.7 | 719.1 | not finished | not finished by the deadline |
+| model inputs, CPU s | 806.7 | 719.1 | not finished | 826.8 |
 | decision runs, time points | 8, 8177 | 5, 4889 | 8, 9173 | 5, 5482 |
-| kick ends, time points | 4946 | 4946 | stopped | not finished by the deadline |
-| whole bench, CPU s | 3592.5 | 3501.9 | stopped at 90 min | not finished by the deadline |
+| kick ends, time points | 4946 | 4946 | stopped | 5464 |
+| whole bench, CPU s | 3592.5 | 3501.9 | stopped at 90 min | 4045.2 |
 
-At tt the recorded start saves the band-middle run (one of two point runs) and three of eight decision runs, 109 s and about 85 s at this load (model inputs 806.7 against 719.1 s). The pair was one pair before as well. At ff the search run moved its sweep once and ran a second pair, and signoff stopped it after 90 minutes in the second kick end (see doc/failures/loop-ff-time-out.md). The recorded start ran one point run and one pair, which saves two point runs and two open runs, about 287 s and 652 s at this load or about 190 s and 430 s at the load of the table above. The closed run, whose deck is unchanged, is 58% of the bench at tt and about 60% at ff.
+At tt the recorded start saves the band-middle run (one of two point runs) and three of eight decision runs, 109 s and about 85 s at this load (model inputs 806.7 against 719.1 s). The pair was one pair before as well. At ff the search run moved its sweep once and ran a second pair, and signoff stopped it after 90 minutes in the second kick end (see doc/failures/loop-ff-time-out.md). The recorded start ran one point run and one pair, which saves two point runs and two open runs, about 287 s and 652 s at this load or about 190 s and 430 s at the load of the table above. The closed run, whose deck is unchanged, is 58% of the bench at tt and 59% at ff. At ff the bench took 4045 CPU s at this load, about 2700 s at the load of the table above if the tt ratio of 1.48 holds, so it is still above 2500 s.
 
-At ff the recorded start ran one point run and one pair and placed the pair on the settled count (25 and 33 for 28.55). The closed run then started from base count 31 against 32 in the search run, so its errors differ (swing 157.5 of 189.7 ps against 125.7 of 169.9 ps, reference spur −48.6 against −56.0 dBc), and every row judged by the closed run is still met. The decision trials at the recorded start logged the same edges as the search run's trials at the same leads, to the last digit, so the threshold is 11.20 ps with a bracket of 0.60 ps in both.
+At ff the recorded start ran one point run and one pair and placed the pair on the settled count (25 and 33 for 28.55). The closed run then started from base count 31 against 32 in the search run, so its errors differ (swing 157.5 of 189.7 ps against 125.7 of 169.9 ps, reference spur −48.6 against −56.0 dBc), and every row judged by the closed run is still met. The model comparison gave 25.4%, which misses the row's 20%, where the search run had not reached it. The decision trials at the recorded start logged the same edges as the search run's trials at the same leads, to the last digit, so the threshold is 11.20 ps with a bracket of 0.60 ps in both.
