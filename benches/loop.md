@@ -1,21 +1,66 @@
 # Loop bench
 
-The loop bench judges the closed loop in split form at one corner and N = 21. Oscillator points on the dco alone give the band and the fine and fine-fine sweeps around the 525 MHz code, two open runs of the whole transistor deck give its own period and unit, a behavioural settling run closes `pll_ctrl` around the fitted sweeps, and a closed transistor run from the second acquisition stage with a 3-unit step is judged against its kick bound. The loop model then runs the same start, on figures that a decision deck and two more open runs measure on the deck of the same corner.
+The loop bench judges the closed loop in split form at one corner and N = 21. Oscillator points on the dco alone give the fine and fine-fine sweeps around the 525 MHz code of the recorded band, two open runs of the whole transistor deck give its own period and unit, a behavioural settling run closes `pll_ctrl` around the fitted sweeps, and a closed transistor run from the second acquisition stage with a 3-unit step is judged against its kick bound. The loop model then runs the same start, on figures that a decision deck and two more open runs measure on the deck of the same corner.
 
 ## Runs of one corner
 
 | Step | Decks | What it gives |
 |---|---|---|
-| band points | dco alone, bands 10 to 15 at fine 32 | the band nearest 525 MHz |
-| sweep points | dco alone, 7 fine codes and 7 fine-fine counts | least-squares quadratics of both tiers |
-| open pair | whole deck at the fit's code, 4 units either side of its count | the deck's own unit, its settled count, the first `fb` edge, latency and delays |
+| sweep points | dco alone, 7 fine codes and 7 fine-fine counts around the recorded code | least-squares quadratics of both tiers |
+| open pair | whole deck at the code of the fit shifted by the recorded deck shift, 4 units either side of its count | the deck's own unit, its settled count, the first `fb` edge, latency and delays |
 | settling run | behavioural, 200 cycles | lock held from its rise to the end |
 | closed run | whole deck, 12 reference edges | sign changes, swing against the bound, spur, power |
-| decision deck | bbpd with the loop deck's ref driver and loads and the prescaler's fb, 8 short runs | the bbpd's threshold with the deck's own edges |
+| decision deck | bbpd with the loop deck's ref driver and loads and the prescaler's fb, 5 short runs from the recorded lead | the bbpd's threshold with the deck's own edges |
 | kick ends | whole deck at the closed run's base count ±16 | the deck's own period where the stage-2 kick takes the ring |
 | model | the C++ loop model | `step_error_pct` |
 
 The open pair is run a second time at the code that the shifted sweep gives only when the settled count falls more than 12 units from the pair or within 4 units of a window edge.
+
+## Recorded starts
+
+The sweep, the first open pair and the decision trials start from `benches/loop_codes.csv`. The table is written by `benches/loop_codes.py` (`make loop-codes`) from runs of this bench with the band-middle search of the earlier bench (`LOOP_START=search`), one row a corner at N = 21:
+
+| Column | Taken from the search run | Starts |
+|---|---|---|
+| `band`, `sweep_fine` | band and fine code of the sweep that the search kept | the sweep points |
+| `deck_shift_ps` | the printed deck shift | the centre of the first open pair |
+| `decision_fb_ps`, `decision_lead_ps` | the decision deck's fb edge, and the middle of the last ref lead bracket | the decision trials |
+
+Each recorded figure only places runs that still happen, and where it misses, the bench runs the search of the earlier bench and prints that it fell back:
+
+- The sweep runs at the recorded code and still moves once when its best fine code lies more than one code from it. The best code is the one nearest the target less the recorded shift, the period at which the dco alone must run for the deck to reach the target. Where the target lies outside the sweep's fine codes, or there is no row for the corner and N (`make loop` takes N = 14 to 21), the band middles are run first as before (`start_recorded = 0` and a `sweep_start` line).
+- The first pair is centred on the count that the sweep gives once shifted by the recorded shift. Where its settled count still falls more than 12 units from the pair or within 4 units of a window edge, the second pair is run (`second_pair = 1`).
+- The decision trials start four levels down the bisection. The recorded lead picks the 5 ps bracket of the whole bisection that holds it, a trial at each end must decide late and early, and three more bisect it. Because the bracket is one of the whole bisection's own, both end on the same two trials and give the same threshold. Where the ends do not hold the threshold, the fb run and the seven trials follow (`decision_recorded = 0` and a `decision_start` line).
+
+Every transistor and decision deck prints ngspice's transient time points and iterations, and the bench sums them for each step (`open_time_points`, `closed_iterations` and so on).
+
+### Figures with the recorded starts
+
+The runs of the cost section below printed:
+
+| Figure | tt, search | tt, recorded | ff, search | ff, recorded |
+|---|---|---|---|---|
+| band, sweep code | 13, 37 | 13, 37 | 11, 47 then 44 | 11, 44 |
+| open pairs: fine, counts | 36: 39, 47 | 36: 35, 43 | 43: 40, 48, then 44: 27, 35 | 44: 25, 33 |
+| settled count | 38.832 | 38.772 | 29.099 | 28.550 |
+| deck unit, ps | 0.3913 | 0.4222 | 0.4017 | 0.5225 |
+| deck shift, ps | −1.650 | −1.643 | −12.425 | −12.191 |
+| settling run: lock at cycle, held | 103, yes | 100, yes | 97, yes | 90, yes |
+| locked | 1 | 1 | 1 | 1 |
+| sign changes | 3 | 3 | 2 | 3 |
+| swing against bound, ps | 70.2 of 169.3 | 86.6 of 174.5 | 125.7 of 169.9 | 157.5 of 189.7 |
+| bound margin, ps | 99.1 | 87.9 | 44.2 | 32.2 |
+| reference spur and largest sub-reference spur on CK, dBc | −59.9, −38.4 | −63.1, −38.0 | −56.0, −33.2 | −48.6, −28.3 |
+| supply power, mW | 4.24 | 4.24 | 4.82 | 4.82 |
+| bbpd threshold and bracket, ps | 15.85, 0.50 | 15.85, 0.50 | 11.20, 0.60 from its trial logs | 11.20, 0.60 from its trial logs |
+| slower and faster kick, ps | 6.033, 6.045 | 6.013, 6.113 | stopped | 7.748, 5.881 |
+| divider alternation, ps | 16.61 | 16.28 | stopped | 10.03 |
+| step_error_pct | 29.1 | 105.6 | stopped | 25.4 |
+
+The sweep points of a recorded start repeat those of the search exactly (the same codes give the same periods to the last digit at tt and ff), and the decision trials give the same threshold and bracket. At tt the pair now sits on the settled count (35 and 43 against 39 and 47), so the deck's unit and the closed run's start moved a little, and with them the closed run's errors. Every row that the search run met is still met. The model comparison moved from 29.1% to 105.6%, and both miss the row's 20%. The closed run starts from the same base count (35) with a smaller fraction, and its reference is placed from the fb edge of the open run at 35 rather than 39, so its first error is 36.8 ps against 25.3 ps. The deck's early output and the model agree at the first four edges (early, early, late, late), but after the third edge the deck's faster kick raised its error by 48 ps (to 31.8 ps), while the model's fell by 61 ps (to −77.6 ps). We have not looked further, because the model comparison is to be reworked separately.
+
+At ff the search run's first guess (fine 47) lay a code past the target, and its first pair (fine 43, the dco's own code) settled at count 14.6, outside the window. The recorded start aims its sweep at the period that the dco alone must run for the deck to reach the target (the target less the recorded shift) and so keeps the sweep at fine 44, the code that the search's second pair used.
+A first run with the recorded start but without that aim moved the sweep to fine 42, whose neighbours cannot reach the deck's count, and was stopped in its first open run (doc/failures/loop-recorded-sweep-aim.md).
 
 We take these precautions in the whole deck:
 
@@ -95,4 +140,28 @@ With all three the saved closed runs of the previous bench give 19.9% at tt, 16.
 | model inputs: bbpd bench, decision deck and the two kick ends | 574 | 466 | 676 |
 | whole bench | 2424 | 2243 | 3493 |
 
-Figures are CPU seconds from the bench's own process accounting, in the runs of the Results table. These runs shared the machine with eight to twelve other ngspice processes, so they read high. The model's inputs add about a quarter to the bench. The two kick ends cost about 150 s each at tt and 230 s each at ff, the same as an open run, because they must measure the period over the same window as the pair. The decision deck takes eight runs of about 12 to 20 s each. Both are needed (see Model agreement for the figures without them).
+Figures are CPU seconds from the bench's own process accounting, in the runs of the Results table. These runs shared the machine with eight to twelve other ngspice processes, so they read high. The model's inputs add about a quarter to the bench. The two kick ends cost about 150 s each at tt and 230 s each at ff, the same as an open run, because they must measure the period over the same window as the pair. The decision deck took eight runs of about 12 to 20 s each before the recorded lead, and takes five now. Both are needed (see Model agreement for the figures without them).
+
+### Recorded starts against the band-middle search
+
+Each pair of columns comes from `signoff sim signoff/pll.toml loop --corner C` on the same commit's logic and dco, first on the bench with the band-middle search (the runs that `benches/loop_codes.csv` was written from) and then on the bench with the recorded starts. Both pairs ran side by side on a machine with a load of about 9 on 8 cores, so their CPU seconds read about 1.5 times those of the table above (the tt search run took 3592 s against 2424 s). Time points are the data rows of each ngspice run, which every deck prints, and the runs with the recorded starts also print ngspice's own transient time points and iterations.
+
+| Step | tt, search | tt, recorded | ff, search | ff, recorded |
+|---|---|---|---|---|
+| oscillator points, CPU s | 259.3 | 150.3 | 454.7 | 167.6 |
+| point runs, time points | 2, 4894 | 1, 2419 | 3, 7444 | 1, 2476 |
+| open pairs, CPU s | 538.0 | 547.2 | 1265.6 | 613.4 |
+| open runs, time points | 2, 4949 | 2, 4940 | 4, 10974 | 2, 5484 |
+| open runs, ngspice time points and iterations | | 6173, 25636 | | 7078, 30349 |
+| settling run, CPU s | 48.5 | 55.7 | 50.5 | 56.6 |
+| closed run, CPU s | 1939.1 | 2028.5 | 2361.4 | 2379.9 |
+| closed run, time points | 17529 | 17523 | 19722 | 19700 |
+| closed run, ngspice time points and iterations | | 23176, 101044 | | 26584, 119574 |
+| model inputs, CPU s | 806.7 | 719.1 | not finished | 826.8 |
+| decision runs, time points | 8, 8177 | 5, 4889 | 8, 9173 | 5, 5482 |
+| kick ends, time points | 4946 | 4946 | stopped | 5464 |
+| whole bench, CPU s | 3592.5 | 3501.9 | stopped at 90 min | 4045.2 |
+
+At tt the recorded start saves the band-middle run (one of two point runs) and three of eight decision runs, 109 s and about 85 s at this load (model inputs 806.7 against 719.1 s). The pair was one pair before as well. At ff the search run moved its sweep once and ran a second pair, and signoff stopped it after 90 minutes in the second kick end (see doc/failures/loop-ff-time-out.md). The recorded start ran one point run and one pair, which saves two point runs and two open runs, about 287 s and 652 s at this load or about 190 s and 430 s at the load of the table above. The closed run, whose deck is unchanged, is 58% of the bench at tt and 59% at ff. At ff the bench took 4045 CPU s at this load, about 2700 s at the load of the table above if the tt ratio of 1.48 holds, so it is still above 2500 s.
+
+At ff the recorded start ran one point run and one pair and placed the pair on the settled count (25 and 33 for 28.55). The closed run then started from base count 31 against 32 in the search run, so its errors differ (swing 157.5 of 189.7 ps against 125.7 of 169.9 ps, reference spur −48.6 against −56.0 dBc), and every row judged by the closed run is still met. The model comparison gave 25.4%, which misses the row's 20%, where the search run had not reached it. The decision trials at the recorded start logged the same edges as the search run's trials at the same leads, to the last digit, so the threshold is 11.20 ps with a bracket of 0.60 ps in both.
