@@ -316,3 +316,124 @@ run that covers each case now. A case whose run still misses is named so, with t
      - moderate
      - Count CK divided by four, a fixed division of the oscillator.
      - Logic bench divider at 20 or 22 from reset; filter bench ``wrong_s``.
+
+Review of the calibrating loop
+------------------------------
+
+The calibrating loop (searches, FLL, staged bang-bang filter, C++ model, clock bench with mismatch,
+split loop at every corner) was reviewed by reading its netlists, logic, model and benches, with
+short probes on the built design. Most of these cases are not repaired yet. The last column says
+which test or run covers each one today, or the part of the work that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - A write of N 2 to 5 us after reset raises ``cal_fail`` for N = 14 and 15, because the rerun
+       restarts the sequencer while the band search and the FLL run on.
+     - serious
+     - The rerun aborts the band search and the FLL as well.
+     - Not repaired yet. A logic-bench case will write N at delays of 0 to 250 reference cycles and
+       require lock within the lock-time limit after the write.
+   * - 34
+     - The closed transistor run at tt passed while its error climbed to 150 ps after an early
+       crossing, and the stage step drops part of the frequency error that the kick carried.
+     - serious
+     - The stage step adds the kick's mean contribution to the integral, and ``locked`` fits the
+       run's drift and correction from its own decisions.
+     - Not repaired yet. A unit test of the judgement on that sequence will have to give 0, and
+       the loop bench will run at every corner on the new rule.
+   * - 35
+     - The model's lock time and bandwidth can pass a loop that drops lock or leaves out an N.
+     - serious
+     - Any unlocked run or left-out N withholds the figure, and a transfer with no -3 dB point is
+       an error.
+     - Not repaired yet. Model tests on a loop that drops lock and on a flat transfer will cover it.
+   * - 36
+     - The loop bench exits 0 after a failed model-input run, and the model bench runs without
+       noise when the estimate is missing.
+     - moderate
+     - Both fail.
+     - Not repaired yet. A unit test of each bench with the input removed will cover it.
+   * - 37
+     - The logic bench's dco tables come from an earlier dco, and its unreachable case at ss is
+       reachable today.
+     - moderate
+     - Tables regenerated with the dco netlist's hash in each, and a project row that fails on a
+       stale hash.
+     - Not repaired yet. The logic bench's hash row will cover it.
+   * - 38
+     - The duty trim steps back by about 5 codes at its major carries, because the legs' charge
+       kicks the code lines.
+     - serious
+     - A local driver on each code bit, or thermometer-coded upper bits.
+     - Not repaired. Listed in ``signoff/pending`` (``dcc_trim_carry``). The clock rows pass at ff
+       only because the nominal search now lands above the step.
+   * - 39
+     - The chopper's nmos switches in series with the filter leave the detector far from settled by
+       the third decision at cold ss.
+     - serious
+     - Chop ahead of the filter with full-swing muxes.
+     - Not repaired yet. A dcc deck row on the detector's settling and a clock-bench crossing at ss,
+       -40 C will cover it.
+   * - 40
+     - A trim trial moves the ring period by about 1.5 ps, while every loop deck and the model run
+       with the trim off.
+     - moderate
+     - A period-per-trim-code term measured on the deck, in the model and the settling oscillator.
+     - Not repaired yet. The model bench's lock time and the logic bench with the trim on will
+       cover it.
+   * - 41
+     - The model comparison moves by 20% or more when a single decision of a 12-edge trajectory
+       flips.
+     - serious
+     - The model, driven by the deck's own ``early`` sequence, reproduces the deck's trajectory.
+     - Not repaired. Row ``model_agreement`` misses and is listed in ``signoff/pending``.
+   * - 42
+     - Fine-fine units on the loop stage would let the ring run at reset and at a band change.
+     - moderate
+     - Gate the units with ``dco_en``, or feed the n1 keepers from their own inverter.
+     - Comes with the dco redesign for the fine-fine span at 350 MHz, with a stop check at every
+       corner.
+   * - 43
+     - The locked row ``dco_high_extracted`` is in no configuration, while a project row of the
+       same name judges the schematic.
+     - moderate
+     - Rename the project row, and list the locked row until the drawn dco's configuration exists.
+     - Not repaired yet.
+   * - 44
+     - Cell 15 is instanced with m = 1.5, and some sizing notes and the prescaler bench's clocks are
+       out of date.
+     - moderate
+     - Widths in place of m = 1.5; the notes and the clocks from today's bands.
+     - Not repaired yet. The dco bench and the prescaler bench will cover it.
+   * - 45
+     - The check took 113 to 118 of CI's 120 minutes.
+     - serious
+     - Code changes at a fixed ring phase in the dco bench, the 350 MHz sweeps left to ``make dco``,
+       one clock transient a sample with its window placed from the sample's own trim-0 means,
+       recorded starts for the loop and model benches, and the loop rows first in the locked file.
+     - The test command prints the CPU of each bench and corner and CI its wall time (README, Cost
+       of the check). Still over 45 minutes, listed in ``signoff/pending`` (``ci_time``).
+   * - 46
+     - ``make model N=18 STEP=19`` steps N in the model alone.
+     - moderate
+     - The target also runs the transistor deck through the same step and records both.
+     - Not repaired yet.
+   * - 47
+     - Over 40 further reference phases a N at ss, starts took up to 23.2 us.
+     - serious
+     - The worst over at least 16 phases a N at every corner, and a shorter acquisition.
+     - Not repaired yet. The model bench at every corner will cover it.
+   * - 48
+     - The loop bench at N = 14 at ss never locks, because its settling run starts 9.5 ns from
+       ``ref`` and slips cycles.
+     - serious
+     - Mend the start or the acquisition at low N.
+     - Not repaired yet. ``make loop CORNER=C N=14``, recorded in the README, will cover it.

@@ -115,12 +115,13 @@ CPU is user and system time of the bench and its children from the process accou
 
 | Command | What it does |
 |---|---|
-| `make check` | the test command: builds the measurement tool, the logic link and the model, runs the unit tests, runs `signoff run signoff/pll.toml` whole, and prints `signoff/pending` and the total time |
+| `make check` | the test command: builds the measurement tool, the logic link and the model, runs the unit tests, runs `signoff run signoff/pll.toml` whole, and prints the CPU of each bench and corner, `signoff/pending` and the total time |
 | `make loop CORNER=ss N=21` | the loop bench at one corner (split form, see Results) |
-| `make dco CORNER=ff` | the two oscillator benches at one corner (the band tier and the 525 MHz band, then the 350 MHz band), leaving their code table in `build/tables/` for the model |
+| `make dco CORNER=ff` | the two oscillator benches at one corner (the band tier and the 525 MHz band, then the 350 MHz band through benches/dco350.toml, which the check does not run), leaving their code table in `build/tables/` for the model |
 | `make model N=18 STEP=19` | the model bench at `CORNER` (tt by default), recorded in `build/model/result_CORNER.txt`; with `STEP` it also steps N from 18 to 19 in lock and records the response in `build/model/step_*` |
 | `make logic` | the Verilator lint, the stock Yosys reader, the filter, reset and trim benches in Icarus, and the logic bench around the model |
 | `make clock CORNER=ss`, `make clock-codes` | the clock bench's mismatch samples at one corner; the full trim search on nominal devices that writes benches/clock_codes.csv |
+| `make loop-codes`, `make model-codes` | the loop bench's band-middle search and the model bench's probe search at every corner, which write the recorded starts benches/loop_codes.csv and benches/model_codes.csv |
 | `make tables` | the gm/ID and gate-delay sweeps that size the circuits |
 | `make layout`, `make datasheet` | not built yet |
 
