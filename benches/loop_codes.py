@@ -3,14 +3,14 @@
 #   python3 benches/loop_codes.py [CORNER ...] [--collect]
 # --collect reads the folders of an earlier make loop-codes under build/loop_codes instead of running again.
 
-import argparse
 import os
 import re
-import subprocess
 import sys
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import recorded  # noqa: E402
 TABLE = os.path.join(ROOT, "benches", "loop_codes.csv")
 OUT = os.path.join(ROOT, "build", "loop_codes")
 N = 21
@@ -22,22 +22,7 @@ def folder(corner):
 
 
 def run(corner):
-    environ = dict(os.environ, LOOP_START="search", N=str(N),
-                   SPICE_USERINIT_DIR=os.path.join(ROOT, "benches", "ngspice"))
-    command = ["signoff", "sim", "signoff/pll.toml", "loop", "--corner", corner, "-j", "1",
-               "--out", os.path.join(OUT, corner)]
-    print(" ".join(command), flush=True)
-    if subprocess.run(command, cwd=ROOT, env=environ).returncode != 0:
-        sys.exit(f"loop codes: signoff sim failed at {corner}")
-
-
-def figures(path):
-    values = {}
-    for line in open(path):
-        match = re.match(r"(\w+) = (-?[0-9.]+)$", line.strip())
-        if match:
-            values[match.group(1)] = match.group(2)
-    return values
+    recorded.signoff_sim("loop", corner, os.path.join(OUT, corner), {"LOOP_START": "search", "N": str(N)})
 
 
 def sweep_code(run_folder):
@@ -100,7 +85,7 @@ def row(corner):
     title = open(deck).readline()
     if f"corner {corner}, N = {N}" not in title:
         sys.exit(f"loop codes: {deck} is not a run at {corner} and N = {N}")
-    values = figures(log)
+    values = recorded.printed_figures(log)
     band, fine = sweep_code(run_folder)
     if values.get("band") != str(band) or "deck_shift_ps" not in values:
         sys.exit(f"loop codes: {log} disagrees with its sweep or printed no deck_shift_ps")
@@ -109,15 +94,9 @@ def row(corner):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("corners", nargs="*", default=["tt", "ss", "ff"])
-    parser.add_argument("--collect", action="store_true")
-    args = parser.parse_args()
-    if not args.collect:
-        for corner in args.corners:
-            run(corner)
+    chosen = recorded.corners(run)
     rows, runs = [], []
-    for corner in args.corners:
+    for corner in chosen:
         values, stamp = row(corner)
         rows.append(",".join(values))
         runs.append(f"{corner} logged {stamp} UTC")
