@@ -250,9 +250,9 @@ run that covers each case now. A case whose run still misses is named so, with t
      - MOS, rppd and cmim mismatch, 10 samples a corner; trials of three reference cycles;
        ``duty_trim`` run through d_cosim for the nominal codes.
      - Clock bench in the sign-off run (rows ``ck_duty``, ``quadrature``, ``clock_search_window``).
-       With the dcc cross pair the quadrature row holds at tt and ss, and at ff it and the window
-       row miss through the trim's backward step at the carry from 31 to 32
-       (doc/failures/clock-trim-carry.md).
+       With the search in one transient the quadrature row holds at tt and ff and misses at ss
+       (-1.41 to 2.20 degrees), and the window row holds at every corner. The trim's backward step
+       at the carry from 31 to 32 is not mended (doc/failures/clock-trim-carry.md).
    * - 23
      - The phase measurement accepted a second clock at twice the rate.
      - serious
