@@ -353,6 +353,7 @@ def deck(env, control, logic=False):
         *includes,
         "",
         CIRCUIT.replace("{code_lines}", LOGIC_LINES if logic else SOURCE_LINES),
+        ".options klu noopiter",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -41,6 +41,8 @@ With `CLOCK_SEARCH=fixed CLOCK_TRIM="26 28"` the bench skips the search and meas
 
 Duty and phase are measured over whole CK cycles from 7 ns to 22 ns, with a 10 ps maximum step. The means of clkp and clkn are taken over 7 dco cycles from 7 ns. The five parts of the split add up to quad_error_deg.
 
+The decks solve with KLU and find each operating point by gmin stepping (`.options klu noopiter`). KLU saves about a tenth of a sample's CPU against Sparse 1.3, and two samples at tt gave the same figures to every printed digit (doc/failures/clock-klu-singular.md).
+
 ## Results
 
 Schematic with junction areas and estimated wire loads, with the cross pair of 1.5/1.0 um at the dcc outputs. The nominal search ran as `make clock-codes` runs it (`signoff sim signoff/pll.toml clock --samples 0 -j 1` with `CLOCK_SEARCH=nominal CLOCK_DUTIES=44` at each corner), and the table was written from those logs with `python3 benches/clock_codes.py tt ss ff --collect`. The tt and ss runs used the present search with the test again of each flip. The ff row comes from the run before that test was added, which found the same flips by bisection alone.
