@@ -53,6 +53,7 @@ vfn fnsrc 0 {vdd/2 - dv/2}
 rfp fpsrc xdcc.fp1 {force > 0.5 ? 0.01 : 1e12}
 rfn fnsrc xdcc.fn1 {force > 0.5 ? 0.01 : 1e12}
 
+.options klu noopiter
 .control
 set num_threads=1
 set wr_singlescale

@@ -125,6 +125,7 @@ cbbpd_in bbpd_in 0 1f
 * q4 clocks the logic: 2.8 fF of sg13g2_dfrbp_1 CLK pin (kit Liberty, typical) and about 50 um of wire.
 cq4 q4 0 10.3f
 
+.options klu noopiter
 .control
 set num_threads=1
 set wr_singlescale
