@@ -25,4 +25,4 @@ The deck starts each operating point with gmin stepping (`noopiter`), so the dir
 
 Every other printed figure of both samples matched to its last digit. The Sparse figures come from a machine carrying 8 jobs and the KLU ones from one carrying about 8, so the CPU saving is read from a scratch run of sample 1's deck side by side on both solvers, 244 s on Sparse against 221 s on KLU, with the same four decisions and cp - cn within 0.3 mV at each.
 
-The prescaler and dcc decks take the same options. `signoff sim signoff/pll.toml prescaler --corner tt` gave the same errors (0, 0, 0) and restart latency (21 cycles) in 204 s against 253 s in the clean-clone run, and `signoff sim signoff/pll.toml dcc --corner tt` gave the same range (11.020% at 350 MHz, 16.522% at 525 MHz), decisions and comparator resolution (0.01 mV), with the trim's end duties within 0.0002% and every decision edge within 8 fs.
+The prescaler and dcc decks take the same options. `signoff sim signoff/pll.toml prescaler --corner tt` gave the same errors (0, 0, 0) and restart latency (21 cycles) in 204 s against 253 s in the clean-clone run, and `signoff sim signoff/pll.toml dcc --corner tt` gave the same range (11.020% at 350 MHz, 16.522% at 525 MHz), decisions and comparator resolution (0.01 mV), with the trim's end duties within 0.0002%.
