@@ -25,4 +25,4 @@ The deck starts each operating point with gmin stepping (`noopiter`), so the dir
 
 Every other printed figure of both samples matched to its last digit, and so did every figure of samples 1 and 2 at ff (`--corner ff --samples 2 -j 1`), with 35,900 and 35,601 time points against 35,873 and 35,661. The Sparse figures come from a machine carrying 8 jobs and the KLU ones from one carrying about 8, so the CPU saving is read from a scratch run of sample 1's deck side by side on both solvers, 244 s on Sparse against 221 s on KLU, with the same four decisions and cp - cn within 0.3 mV at each.
 
-The prescaler and dcc decks take the same options. `signoff sim signoff/pll.toml prescaler --corner tt` gave the same errors (0, 0, 0) and restart latency (21 cycles) in 204 s against 253 s in the clean-clone run, and the same at ss, and `signoff sim signoff/pll.toml dcc --corner tt` and `--corner ff` gave the same range (11.020% and 8.073% at 350 MHz), decisions and comparator resolution (0.01 mV), with the trim's end duties within 0.0002%.
+The prescaler and dcc decks take the same options. `signoff sim signoff/pll.toml prescaler --corner tt` gave the same errors (0, 0, 0) and restart latency (21 cycles) in 204 s against 253 s in the clean-clone run, and the same at ss, and `signoff sim signoff/pll.toml dcc --corner tt` and `--corner ff` gave the same range (11.020% and 8.073% at 350 MHz), decisions and comparator resolution (0.01 and 0.1 mV), with the trim's end duties within 0.0002%.
