@@ -2,7 +2,10 @@
 # Writes benches/model_codes.csv from the model bench's probe search (make model-codes).
 #   python3 benches/model_codes.py [CORNER ...] [--collect]
 # --collect reads the run folders of an earlier make model-codes under build/model_codes instead of running again.
+# Corners not named keep their rows in the file.
 
+import collections
+import csv
 import os
 import sys
 
@@ -18,71 +21,91 @@ def run(corner):
     recorded.signoff_sim("model", corner, os.path.join(OUT, corner), {"MODEL_SEARCH": "probe"})
 
 
-def operating_codes(corner):
-    """The codes that the probe placed, with each sweep that missed its target moved as the bench moved
-    it, from the rows of the bench's table. The table holds every period as the bench read it back."""
-    table = os.path.join(OUT, corner, "spec", "model", corner, "model_table.csv")
+def run_folder(corner):
+    return os.path.join(OUT, corner, "spec", "model", corner)
+
+
+def placed_codes(corner):
+    """The codes that the probe placed, from the probe rows of the bench's table."""
+    table = os.path.join(run_folder(corner), "model_table.csv")
     if not os.path.isfile(table):
         sys.exit(f"model codes: no table {table}")
-    rows = {"point": {}, "probe": {}}
+    probes = {}
     with open(table) as handle:
         for line in handle:
             fields = line.strip().split(",")
-            if fields[0] in rows:
-                rows[fields[0]][tuple(int(v) for v in fields[1:4])] = float(fields[4])
-    if set(rows["probe"]) != set(model.probe_codes()):
-        sys.exit(f"model codes: {table} holds probe rows {sorted(rows['probe'])}, not the probe codes")
-    placed = model.operating_codes(rows["probe"])
-    placed.update(model.misses(rows["point"], placed))
-
-    # A moved sweep can still miss where the fine steps are uneven, and its code is then read
-    # between the measured codes of its band that hold the target
-    for n, (band, _) in model.misses(rows["point"], placed).items():
-        target = model.REF_PS / n
-        sweep = sorted((fine, period) for (b, fine, g), period in rows["point"].items() if b == band and g == 32)
-        found = [f0 + (target - p0) / (p1 - p0) * (f1 - f0) for (f0, p0), (f1, p1) in zip(sweep, sweep[1:])
-                 if p0 <= target <= p1]
-        if not found:
-            sys.exit(f"model codes: at {corner} no measured codes of band {band} hold N = {n}")
-        placed[n] = (band, round(found[0]))
-        print(f"{corner}: N = {n} read between the codes of band {band} at fine {found[0]:.2f}")
-    return placed
+            if fields[0] == "probe":
+                probes[tuple(int(v) for v in fields[1:4])] = float(fields[4])
+    if set(probes) != set(model.probe_codes()):
+        sys.exit(f"model codes: {table} holds probe rows {sorted(probes)}, not the probe codes")
+    return model.operating_codes(probes)
 
 
-def lock_bands(corner):
-    """The bands that the model's runs locked in at each N, from the bench's log."""
-    log = os.path.join(OUT, corner, "spec", "model", corner, "command.log")
+def lock_codes(corner):
+    """Band and fine code at lock of every seeded run of the model at each N, from the bench's log."""
+    log = os.path.join(run_folder(corner), "command.log")
     if not os.path.isfile(log):
         sys.exit(f"model codes: no log {log}")
-    bands = {}
+    found = {"lock_bands_n": {}, "lock_fines_n": {}}
     for line in open(log):
         name, colon, values = line.partition(":")
-        if colon and name.startswith("lock_bands_n"):
-            bands[int(name[len("lock_bands_n"):])] = {int(v) for v in values.split()}
-    if set(bands) != set(range(model.N_LOW, model.N_HIGH + 1)):
-        sys.exit(f"model codes: {log} gives lock bands for N = {sorted(bands)}")
-    return bands
+        for prefix, into in found.items():
+            if colon and name.startswith(prefix) and name[len(prefix):].isdigit():
+                into[int(name[len(prefix):])] = [int(v) for v in values.split()]
+    bands, fines = found["lock_bands_n"], found["lock_fines_n"]
+    every_n = set(range(model.N_LOW, model.N_HIGH + 1))
+    if set(bands) != every_n or set(fines) != every_n:
+        sys.exit(f"model codes: {log} gives lock bands for N = {sorted(bands)} and fines for N = {sorted(fines)}")
+    if any(len(bands[n]) != model.SEEDS or len(fines[n]) != model.SEEDS for n in every_n):
+        sys.exit(f"model codes: {log} does not give {model.SEEDS} runs at every N")
+    return {n: list(zip(bands[n], fines[n])) for n in sorted(every_n)}
+
+
+def chosen_code(runs):
+    """The code at which most runs locked, the lower fine code on a tie. None where a run did not lock
+    or the runs locked in more than one band."""
+    if len({band for band, _ in runs}) != 1 or runs[0][0] < 0:
+        return None
+    counts = collections.Counter(runs)
+    return max(sorted(counts), key=lambda code: counts[code])
+
+
+def file_rows():
+    """Rows of the file as it stands, by corner."""
+    rows = {}
+    if os.path.isfile(model.CODES):
+        with open(model.CODES) as handle:
+            for row in csv.DictReader(line for line in handle if not line.startswith("#")):
+                rows.setdefault(row["corner"], []).append(f"{row['corner']},{row['n']},{row['band']},{row['fine']}")
+    return rows
 
 
 def main():
     chosen = recorded.corners(run)
     lines = ["# Generated by benches/model_codes.py (make model-codes) from the model bench's probe search",
-             "# (MODEL_SEARCH=probe), with each sweep that missed moved. The bench starts its sweeps here.",
-             "# The runs are named in the loop model's notes, section Recorded operating codes.",
+             "# (MODEL_SEARCH=probe): the band and fine code at which the model's loop locked at each N.",
+             "# The bench starts its sweeps here. The runs are named in the loop model's notes, section",
+             "# Recorded operating codes.",
              "corner,n,band,fine"]
+    rows = file_rows()
     for corner in chosen:
-        codes = operating_codes(corner)
+        rows.pop(corner, None)
+        placed = placed_codes(corner)
+        runs = lock_codes(corner)
 
-        # A sweep outside the band that the loop locks in leaves the model without points at its code
-        locked = lock_bands(corner)
-        apart = [n for n, (band, _) in codes.items() if locked[n] != {band}]
+        # The sweeps go where the loop locked, so the table holds points in the band that the logic picks
+        codes = {n: chosen_code(locked) for n, locked in runs.items()}
+        apart = [n for n, code in codes.items() if code is None]
         if apart:
             print(f"{corner}: left out, " + ", ".join(
-                f"N = {n} locked in band {' '.join(str(b) for b in sorted(locked[n]))}, not {codes[n][0]}"
-                for n in apart))
+                f"N = {n} locked at " + " ".join(f"{b}/{f}" for b, f in runs[n]) for n in apart))
             continue
-        for n, (band, fine) in sorted(codes.items()):
-            lines.append(f"{corner},{n},{band},{fine}")
+        for n, (band, fine) in codes.items():
+            note = "" if (band, fine) == placed[n] else f", the probe placed band {placed[n][0]} fine {placed[n][1]}"
+            print(f"{corner}: N = {n} locked at band {band} fine {fine}{note}")
+            rows.setdefault(corner, []).append(f"{corner},{n},{band},{fine}")
+    for corner in sorted(rows, key=lambda c: (["tt", "ss", "ff"] + [c]).index(c)):
+        lines += rows[corner]
     with open(model.CODES, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"wrote {model.CODES}")

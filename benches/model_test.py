@@ -9,6 +9,7 @@ import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model  # noqa: E402
+import model_codes  # noqa: E402
 
 
 def ring_ps(band, fine, ffine):
@@ -113,6 +114,47 @@ class OperatingCodes(unittest.TestCase):
             periods.update({code: ring_ps(*code) for code in model.sweep_codes(10, fine, 1, (16, 48))})
         self.assertEqual(model.misses(periods, {17: (10, 17)}), {17: (10, 14)})
         self.assertEqual(model.misses(periods, {17: (10, 16)}), {})
+
+
+class LockCodes(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.saved = (model_codes.OUT, model.CODES)
+        model_codes.OUT = self.folder
+        model.CODES = os.path.join(self.folder, "codes.csv")
+        os.makedirs(model_codes.run_folder("ff"))
+
+    def tearDown(self):
+        model_codes.OUT, model.CODES = self.saved
+        shutil.rmtree(self.folder)
+
+    def write_log(self, lines):
+        with open(os.path.join(model_codes.run_folder("ff"), "command.log"), "w") as handle:
+            handle.write("lock_time_us = 16.970\n" + "".join(line + "\n" for line in lines))
+
+    def test_codes_at_lock(self):
+        lines = []
+        for n in range(model.N_LOW, model.N_HIGH + 1):
+            lines += [f"lock_bands_n{n}: 7 7 7 7", f"lock_fines_n{n}: {n} {n + 1} {n} {n + 1}"]
+        self.write_log(lines)
+        runs = model_codes.lock_codes("ff")
+        self.assertEqual(runs[14], [(7, 14), (7, 15), (7, 14), (7, 15)])
+        self.assertEqual(model_codes.chosen_code(runs[14]), (7, 14))
+        self.assertEqual(model_codes.chosen_code([(8, 20), (8, 21), (8, 21), (8, 22)]), (8, 21))
+
+    def test_apart_or_unlocked_runs(self):
+        self.assertIsNone(model_codes.chosen_code([(7, 14), (8, 50), (7, 14), (7, 14)]))
+        self.assertIsNone(model_codes.chosen_code([(-1, -1)] * 4))
+
+    def test_short_log_fails(self):
+        self.write_log(["lock_bands_n14: 7 7 7 7", "lock_fines_n14: 14 14 14 14"])
+        with self.assertRaises(SystemExit):
+            model_codes.lock_codes("ff")
+
+    def test_other_corners_kept(self):
+        with open(model.CODES, "w") as handle:
+            handle.write("# made up\ncorner,n,band,fine\ntt,14,10,35\nff,14,6,14\n")
+        self.assertEqual(model_codes.file_rows(), {"tt": ["tt,14,10,35"], "ff": ["ff,14,6,14"]})
 
 
 if __name__ == "__main__":

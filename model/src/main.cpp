@@ -149,7 +149,8 @@ struct LockRun {
     int lock_cycle = -1;
     double lock_time_us = 0;
     bool held = false;
-    int band = -1;  // band at lock
+    int band = -1;  // codes at lock
+    int fine = -1;
 };
 
 unsigned seed_base = 0;  // --seed-base, added to every seed of the figures
@@ -236,6 +237,7 @@ LockRun run_to_lock(Loop& loop, int cycles_max = lock_cycles_max)
             result.lock_cycle = record.cycle;
             result.lock_time_us = (record.ref_ps - loop.reset_release_ps()) * 1e-6;
             result.band = record.codes.band;
+            result.fine = record.codes.fine;
         }
         if (result.lock_cycle >= 0) {
             held = record.codes.lock ? held + 1 : -1000000;
@@ -474,7 +476,7 @@ int command_figures(const Options& options)
     int unlocked = 0, worst_n = 0, unswept = 0;
     for (int n = n_low; n <= n_high; ++n) {
         double worst_here = 0;
-        std::string bands;
+        std::string bands, fines;
         for (int seed = 1; seed <= seeds; ++seed) {
             auto loop = reset_start(corner, n, seed_base + seed);
             LockRun result = run_to_lock(*loop);
@@ -484,6 +486,7 @@ int command_figures(const Options& options)
             if (result.held && !corner.table.has_band(result.band))
                 ++unswept;
             bands += " " + std::to_string(result.band);
+            fines += " " + std::to_string(result.fine);
             worst_here = std::max(worst_here, time);
         }
         auto code = corner.table.code_for(ref_period_ps / n);
@@ -494,6 +497,7 @@ int command_figures(const Options& options)
         Registers gains = tracking_registers(corner, n);
         std::printf("gains_n%d: kp %d m_len %d ki_shift %d\n", n, gains.get("kp"), gains.get("m_len"), gains.get("ki_shift"));
         std::printf("lock_bands_n%d:%s\n", n, bands.c_str());
+        std::printf("lock_fines_n%d:%s\n", n, fines.c_str());
         std::printf("lock_time_n%d_us = %.3f\n", n, worst_here);
         if (worst_here > worst_lock) {
             worst_lock = worst_here;
