@@ -139,12 +139,12 @@ class LockCodes(unittest.TestCase):
         self.write_log(lines)
         runs = model_codes.lock_codes("ff")
         self.assertEqual(runs[14], [(7, 14), (7, 15), (7, 14), (7, 15)])
-        self.assertEqual(model_codes.chosen_code(runs[14]), (7, 14))
-        self.assertEqual(model_codes.chosen_code([(8, 20), (8, 21), (8, 21), (8, 22)]), (8, 21))
+        self.assertEqual(model_codes.lock_code(runs[14]), (7, 14))
+        self.assertEqual(model_codes.lock_code([(8, 20), (8, 21), (8, 21), (8, 22)]), (8, 21))
 
     def test_apart_or_unlocked_runs(self):
-        self.assertIsNone(model_codes.chosen_code([(7, 14), (8, 50), (7, 14), (7, 14)]))
-        self.assertIsNone(model_codes.chosen_code([(-1, -1)] * 4))
+        self.assertIsNone(model_codes.lock_code([(7, 14), (8, 50), (7, 14), (7, 14)]))
+        self.assertIsNone(model_codes.lock_code([(-1, -1)] * 4))
 
     def test_short_log_fails(self):
         self.write_log(["lock_bands_n14: 7 7 7 7", "lock_fines_n14: 14 14 14 14"])
