@@ -170,8 +170,10 @@ def dco_netlist(env, code):
 def transient_deck(env, code, nodes, stop_ps, step_ps, kick_sources):
     netlist, _ = dco_netlist(env, code)
     probes = " ".join(f"v(xdco.{node})" for node in nodes)
+    # The transients take KLU, which finds the same time points and Newton iterations as the default
+    # solver here in less CPU. The noise deck keeps the default solver, because KLU breaks .noise.
     return netlist + "\n".join(kick_sources) + f"""
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 tran {step_ps:.4g}p {stop_ps:.6g}p 0 {step_ps:.4g}p
