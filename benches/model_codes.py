@@ -57,7 +57,8 @@ def placed_codes(corner):
 
 
 def lock_codes(corner):
-    """Band and fine code at lock of every seeded run of the model at each N, from the bench's log."""
+    """Band and fine code at lock of every seeded run of the model at each N, and the count of runs that
+    did not hold lock, from the bench's log."""
     log = os.path.join(run_folder(corner), "command.log")
     if not os.path.isfile(log):
         sys.exit(f"model codes: no log {log}")
@@ -73,11 +74,14 @@ def lock_codes(corner):
         sys.exit(f"model codes: {log} gives lock bands for N = {sorted(bands)} and fines for N = {sorted(fines)}")
     if any(len(bands[n]) != model.SEEDS or len(fines[n]) != model.SEEDS for n in every_n):
         sys.exit(f"model codes: {log} does not give {model.SEEDS} runs at every N")
-    return {n: list(zip(bands[n], fines[n])) for n in sorted(every_n)}
+    unlocked = [line for line in open(log) if line.startswith("unlocked_runs = ")]
+    if len(unlocked) != 1:
+        sys.exit(f"model codes: {log} gives no unlocked_runs")
+    return {n: list(zip(bands[n], fines[n])) for n in sorted(every_n)}, int(unlocked[0].split("=")[1])
 
 
 def lock_code(runs):
-    """The code at which most runs locked, the lower fine code on a tie. None where a run did not lock
+    """The code at which most runs locked, the lower fine code on a tie. None where a run never locked
     or the runs locked in more than one band."""
     if len({band for band, _ in runs}) != 1 or runs[0][0] < 0:
         return None
@@ -105,9 +109,12 @@ def main():
     for corner in chosen:
         rows.pop(corner, None)
         placed = placed_codes(corner)
-        runs = lock_codes(corner)
+        runs, unlocked = lock_codes(corner)
 
         # A sweep outside the band that the loop locks in leaves the model without points at its code
+        if unlocked:
+            print(f"{corner}: left out, {unlocked} runs of the model did not hold lock")
+            continue
         locked = {n: lock_code(codes) for n, codes in runs.items()}
         apart = [n for n, code in locked.items() if code is None]
         if apart:

@@ -130,14 +130,15 @@ class LockCodes(unittest.TestCase):
 
     def write_log(self, lines):
         with open(os.path.join(model_codes.run_folder("ff"), "command.log"), "w") as handle:
-            handle.write("lock_time_us = 16.970\n" + "".join(line + "\n" for line in lines))
+            handle.write("unlocked_runs = 0\n" + "".join(line + "\n" for line in lines))
 
     def test_codes_at_lock(self):
         lines = []
         for n in range(model.N_LOW, model.N_HIGH + 1):
             lines += [f"lock_bands_n{n}: 7 7 7 7", f"lock_fines_n{n}: {n} {n + 1} {n} {n + 1}"]
         self.write_log(lines)
-        runs = model_codes.lock_codes("ff")
+        runs, unlocked = model_codes.lock_codes("ff")
+        self.assertEqual(unlocked, 0)
         self.assertEqual(runs[14], [(7, 14), (7, 15), (7, 14), (7, 15)])
         self.assertEqual(model_codes.lock_code(runs[14]), (7, 14))
         self.assertEqual(model_codes.lock_code([(8, 20), (8, 21), (8, 21), (8, 22)]), (8, 21))
