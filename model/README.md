@@ -167,7 +167,7 @@ Each cycle prints `cycle K error_ps E early D fine F ffine G lock L`, where E is
 
 `benches/model.py` is the command bench `model`, with every block in its cell list. At each corner it measures through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` only what the model reads, one ngspice run at a time:
 
-1. The band and fine code of each N, recorded for each corner in benches/model_codes.csv. benches/model_codes.py (`make model-codes`) writes the file from the bench's own probe search, which it runs with `MODEL_SEARCH=probe`. The probe measures four dco points: band 11 at fine 16 and 48 for the fine slope, which the keepers make the same in every band, and bands 7 and 15 at fine 32. A quadratic in the band then places each target period of N = 14 to 21 in a band and a fine code. The file records a code where the bench moved its sweep (step 2), and where a moved sweep still missed, the fine code at which the target lies between the measured codes of its band. A corner where the model's loop locked an N in another band than its code is left out, so the bench probes there (ff at present, below).
+1. The band and fine code of each N, recorded for each corner in benches/model_codes.csv. benches/model_codes.py (`make model-codes`) writes the file from the bench's own probe search, which it runs with `MODEL_SEARCH=probe`. The probe measures four dco points: band 11 at fine 16 and 48 for the fine slope, which the keepers make the same in every band, and bands 7 and 15 at fine 32. A quadratic in the band then places each target period of N = 14 to 21 in a band and a fine code. The file puts each N in the band where the model's loop locked in that run. In the probe's own band it keeps the probe's code, moved where the bench moved its sweep (step 2), and where a moved sweep still missed, the fine code at which the target lies between the measured codes of its band. In another band it takes the fine code at lock. A corner where the runs of one N locked in different bands, or one did not lock, is left out, so the bench probes there (below).
 2. One points run for every N: the fine codes within 1 of its code at fine-fine 32, and fine-fine 16 and 48 at its code (fine-fine 16, 24, 40 and 48 at N = 21), 42 points in all. The model reaches one fine code past a sweep on its slope, with the fine-fine count anywhere in 16 to 48. A recorded code whose sweep does not reach its target is placed by the probe instead, and the bench prints that it fell back, as it does for a corner that the file does not hold. A target that is still out of reach moves its sweep in one more run.
 
 The time step of a dco points run follows its fastest code, and it moves every period of the run by up to 1% (band 10, fine 16 read 2869.6 ps in a run that held band 13 and 2894.1 ps in a run of band 10 alone). The table therefore takes its sweeps from the runs of step 2 only, and an extra run repeats the fastest code of the first one so that it takes the same step. This fails when the extra run holds a faster code. At ff the probe placed N = 21 six fine codes slow, and the moved sweep ran at 36.3 ps against 37.0 ps and read the repeated code 4.7 ps shorter. With the recorded codes every sweep lies in one run.
@@ -233,7 +233,7 @@ On the first dco, and on the redesigned dco before this work, the bench gave at 
 
 We recorded the operating codes from the bench's own probe search and ran the bench from them. benches/model_codes.csv comes from three runs of `signoff sim signoff/pll.toml model`, each with the probe: at tt and ff on the bench of commit f8741a4, whose probe search is the one that `MODEL_SEARCH=probe` runs (its osc_noise.py already printed the ngspice counts below and searched for its own code), and at ss through `python3 benches/model_codes.py ss`. `python3 benches/model_codes.py --collect tt ss ff` then wrote the file from the three run folders.
 
-The generator leaves out a corner where the model's loop locked an N in another band than its recorded code. At ff N = 14 was placed in band 6 and locked in band 7, and N = 15 was placed in band 7 and locked in band 8, in every seed. The probe run's table held points in those bands only because the sweeps of N = 15 and 16 lay there twice, once where the probe had placed them and once where they moved. A first ff file recorded the codes in the probe's bands. Its table held one sweep in band 7, that of N = 15, from which the model had to reach the code of N = 14, and one of four runs at N = 14 did not lock (43.11 µs). The bench therefore still runs the probe at ff and prints that it fell back. Codes at ff need a sweep in the band that the loop locks in, which the recorded table cannot yet say.
+The first generator left out a corner where the model's loop locked an N in another band than its recorded code. At ff N = 14 was placed in band 6 and locked in band 7, and N = 15 was placed in band 7 and locked in band 8, in every seed. The probe run's table held points in those bands only because the sweeps of N = 15 and 16 lay there twice, once where the probe had placed them and once where they moved. A first ff file recorded the codes in the probe's bands. Its table held one sweep in band 7, that of N = 15, from which the model had to reach the code of N = 14, and one of four runs at N = 14 did not lock (43.11 µs). The bench therefore ran the probe at ff until the generator took the band from the loop (below, "Codes at lock").
 
 | | tt, probe | tt, recorded | ss, probe | ss, recorded | ff, probe | ff, recorded (withdrawn) | ff, final (probe) |
 |---|---|---|---|---|---|---|---|
@@ -263,3 +263,52 @@ Each cell gives `lock_time_us`, `bandwidth_mhz` and `rj_ps`.
 At ss the recorded run measured the same 42 points to the last digit as the probe run, so its moves (2.097 to 2.116 MHz, 14.615 to 15.294 ps) come from the probe rows alone. At seed bases 10, 20 and 30 the lock times were the same on both tables (18.49, 18.33 and 15.81 µs), the bandwidths 2.161, 2.087 and 2.066 MHz with the probe rows and 2.096, 2.065 and 2.145 MHz without, and `rj_ps` 14.107, 14.916 and 15.120 against 14.556, 14.814 and 15.213 ps. The jitter rows are judged at tt only.
 
 At ff the N = 21 code differs from the one osc_noise.py found by its own search, fine 41 against 42. They ran at 532.91 and 531.10 MHz in the estimate's own runs at 80 steps a cycle, because a points run at about 50 steps reads every period 0.7 to 1.1% long (band 11, fine 42 read 1903.3 ps there against 1882.9 ps). One fine code moved the estimate by −0.73 dB in L·f² and +3.17 dB in L·f³, with the peak of the ISF 20% higher (2.82 against 2.35·10¹³ rad/C). The final ff run fell back to the probe and measured the probe run's table to the last digit, so its figures move with the estimate alone: 17.29 to 16.97 µs, 2.324 to 2.295 MHz and 8.452 to 10.170 ps. At ff the choice between neighbouring codes near 525 MHz thus moves the flicker part by more than 3 dB, far more than the 20·log(f0/525 MHz) that the model applies to the estimate.
+
+#### Codes at lock
+
+The model prints the band and fine code at which each seeded run locked (`lock_bands_nN` and `lock_fines_nN` in the bench's log). benches/model_codes.py now puts every N in the band where all four runs locked, so the recorded table holds a sweep in the band that the logic picks. In the probe's band the probe's code stays, because the model locked from that sweep. In another band the sweep goes to the fine code at lock, which most runs share. A corner is left out where the runs of one N locked in different bands or one run did not lock. The generator rewrites only the corners that it is given.
+
+The fine code at lock is not taken in the probe's band. At tt the loop locked every N there, but 1 to 3 fine codes below the probe's code (N = 21 at fine 36 against 37). Taking those codes would move every tt sweep and start the phase-noise estimate at band 13, fine 36, where its noise run stopped before (failure note "osc_noise: a singular matrix in gmin stepping at band 13, fine 36"). A probe run at tt on this generator gave back the tt rows of the file. The ss rows were written by the first generator, whose check had found every ss N locked in its recorded band, so both generators give the same rows there. ss was not run again.
+
+At ff the probe run locked N = 14 at band 7, fine 44 and N = 15 at band 8, fine 53, in all four runs, and every other N in the probe's band. The generator wrote ff from that run. The bench from those codes measured its 42 points in one run with no miss, and its model locked all 32 runs, each N in its recorded band.
+
+| | tt, probe | ff, probe | ff, recorded | tt, recorded, KLU | ff, recorded, KLU |
+|---|---|---|---|---|---|
+| dco points runs, points | 3, 57 | 3, 82 | 1, 42 | 1, 42 | 1, 42 |
+| time points of the dco points runs | 15,492 | 21,727 | 9,865 | 9,461 | 9,865 |
+| code of the phase-noise estimate | 13, 37, 32 | 11, 41, 32 | 11, 41, 32 | 13, 37, 32 | 11, 41, 32 |
+| L·f², dBc·Hz² | 16.2407 | 13.977 | 13.977 | 16.2407 | 13.977 |
+| L·f³, dBc·Hz³ | 78.1068 | 79.9534 | 79.9534 | 78.1068 | 79.9534 |
+| `lock_time_us`, worst N | 15.21 (N = 14) | 16.97 (N = 19) | 19.57 (N = 14) | 14.89 (N = 19) | 19.57 (N = 14) |
+| `lock_time_us` at N = 14 | 15.21 | 15.77 | 19.57 | 14.41 | 19.57 |
+| `bandwidth_mhz` | 2.187 | 2.295 | 2.233 | 2.216 | 2.233 |
+| `rj_ps` | 9.376 | 10.170 | 10.031 | 9.280 | 10.031 |
+| `limit_cycle_ps` | 2.397 | 2.739 | 3.196 | 2.397 | 3.196 |
+| `cpu_s` of the bench | 1494.2 | 2036.4 | 1505.2 | 1209.8 | 1436.1 |
+
+Each column is one `signoff sim signoff/pll.toml model` run of this work, the probe runs through benches/model_codes.py. The KLU columns ran with the solver change below, side by side. The machine was loaded to 4 to 7 processes on 8 cores. In the ff probe run the points runs took 1,214 s of the wall time, the kick run 580 s, the noise run 109 s, the prescaler 56 s, the reference run 43 s and the bbpd 27 s. In the recorded ff run the points run took 562 s and the kick run 691 s, on a more loaded machine.
+
+The block figures and the estimate were the same in both ff runs, so the figures move with the table alone. The recorded table has a measured sweep in band 7 at fine 43 to 45, where the probe run's table reached N = 14 from the sweeps of N = 15 at fine 10 to 22. The sweep gives a fine step of 5.03 ps there against 6.11 ps, and the tracking gains of N = 14 now come from band 7 (kp 2 against 3 from band 6). The 19.57 µs at N = 14 is one slow seed: at other seed bases the same table gives 17.0 to 17.3 µs at N = 14.
+
+| Table, ff | seed base 0 | 10 | 20 | 30 |
+|---|---|---|---|---|
+| probe run | 16.97, 2.295, 10.170 | 17.29, 2.297, 10.078 | 16.97, 2.323, 9.995 | 17.33, 2.326, 10.840 |
+| recorded codes | 19.57, 2.233, 10.031 | 17.77, 2.235, 9.413 | 17.61, 2.199, 9.927 | 17.45, 2.287, 9.994 |
+
+Each cell gives `lock_time_us`, `bandwidth_mhz` and `rj_ps` from `strobe-model figures` on the run's table and block figures with the ff estimate. The worst N is 19 in every cell but the recorded table at seed base 0. At N = 14 the probe table gave 15.77, 15.81, 15.93 and 15.85 µs, and the recorded table 19.57, 17.17, 17.01 and 17.25 µs.
+
+#### Solvers
+
+The osc_noise.py reference and kick transients run on KLU. In standalone runs of the bench's own decks at tt and ff KLU took the same time points and Newton iterations as Sparse 1.3 (tt kick run 11,165 and 42,714, ff 13,420 and 52,866, reference 657 and 2,512 at tt, 668 and 2,612 at ff). The tt kick waves agreed to 4·10⁻¹⁸ s in time and 0.3 µV. In the bench runs on KLU every figure that osc_noise.py printed was that of the Sparse 1.3 runs to its last digit, and so was every figure of the bench at both corners (last two columns of the table above, against the recorded tt run of the first table and the recorded ff run). Run side by side on the same machine, the tt kick deck took 545.2 s of user time on KLU against 570.1 s on Sparse 1.3 (4.4% less), and at ff, where the two runs overlapped for most of their length, 642.9 against 682.2 s of analysis time (5.8% less). The reference run took 22.0 against 30.4 s at tt and 31.1 against 34.2 s at ff, from runs at different times.
+
+The other decks stay on Sparse 1.3:
+
+- The noise deck, because KLU breaks `.noise`. osc_noise.py stops where its log names KLU.
+- The prescaler deck. On KLU it gave 557.5683 and 168.8880 ps at tt (against 557.5685 and 168.8881 ps) and 394.7443 and 125.0020 ps at ff (against 394.7442 and 125.0021 ps), which lies well inside the 0.08 ps by which the 11 `q4` delays of one run differ. But it took 33.1 against 34.0 s at tt and 48.4 against 46.6 and 50.7 s at ff, so it saved nothing.
+- The bbpd deck, because at tt KLU found the other power-up state of the latch and every figure moved (failure note "model bench: the bbpd deck on KLU powers up the other way").
+
+#### Cuts that were not taken
+
+- The prescaler deck with one frame in place of two took 3,428 time points against 4,730 at tt and gave `fb_delay_ps` 557.5686 against 557.5685, but `q4_delay_ps` 168.8841 against 168.8881, because the mean runs over fewer of the `q4` edges. The deck costs about 35 s a corner, so the cut was left out.
+- The kick run holds no cycle that the estimate does not use. At each grid phase one cycle kicks every node of that phase with +q and then one cycle for each node flips its sign, which is the least that separates the nodes and cancels the breakpoints' own shift. At tt that is 114 kicked cycles of about 140 simulated. The rest are the start-up, the settling and reference cycles, whose grid the ISF extraction fits, and 1.7 cycles after the last kick.
+- Fewer settling cycles in the reference run would save about two of those 140 cycles and move the grid that every kick is read against, so they were not tried.
