@@ -102,6 +102,10 @@ class BenchError(Exception):
     pass
 
 
+class MissingEdge(BenchError):
+    pass
+
+
 def environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
     missing = [name for name in names if not os.environ.get(name)]
@@ -592,14 +596,34 @@ def open_stop_ps(n):
     return FAST_EDGES_PS[-1] + (n + OPEN_EXTRA_CYCLES) * REF_PS / n
 
 
-def open_run(env, name, tuning, fine, ffine_count):
+def open_run(env, name, tuning, fine, ffine_count, stop=None):
     """Holds the code through reset, load, one open cycle and restart, to time the deck's own
     oscillator and its first fb edge. The first decision acts after the second fb edge."""
     startup = FAST_EDGES_PS
-    stop = open_stop_ps(env["n"])
+    stop = stop or open_stop_ps(env["n"])
     fields = base_fields(env, tuning, fine, ffine_count)
     wave, _, cpu = transistor_deck(env, name, fields, reference(startup, startup[-1] + REF_PS, stop), stop)
     return dict(open_figures(wave, name, stop), cpu_s=cpu, count=ffine_count)
+
+
+def kick_stop_ps(env, opened, tuning, fine, count):
+    """End of a kick-end run, one ring cycle past the first fb edge that the open run predicts at the
+    count, as the closed run places its reference."""
+    period = tuning.period(fine, count)
+    predicted = opened["fb_ps"] + opened["cycles_to_fb"] * (period - opened["period_ps"])
+    return min(predicted + period, open_stop_ps(env["n"]))
+
+
+def kick_end(env, name, tuning, fine, count, opened):
+    """Open run at a kick end, stopped just past its first fb edge, so that its period is taken over
+    the same window as the pair's. Where the edge has not come by then, the run is made again to the
+    pair's stop."""
+    stop = kick_stop_ps(env, opened, tuning, fine, count)
+    try:
+        return open_run(env, name, tuning, fine, count, stop)
+    except MissingEdge as error:
+        print(f"kick_end: fell back to the pair's stop, {error}")
+    return open_run(env, name, tuning, fine, count)
 
 
 def open_figures(wave, name, stop):
@@ -610,7 +634,7 @@ def open_figures(wave, name, stop):
         raise BenchError(f"{name}: restart fell at {restart_fall * 1e9:.2f} ns, off the logic's start-up sequence")
     fb = edges(wave, "v(fb)", restart_fall, stop_s)
     if not fb:
-        raise BenchError(f"{name}: no fb edge by {stop / 1000:.1f} ns")
+        raise MissingEdge(f"{name}: no fb edge by {stop / 1000:.1f} ns")
     en = edges(wave, "v(en)", 0, stop_s)[0]
     period = ring_period_ps(wave, en + SETTLE_AFTER_ENABLE_PS * 1e-12, fb[0])
     alternation, ck_rises = divider_figures(wave, en + SETTLE_AFTER_ENABLE_PS * 1e-12, fb[0])
@@ -933,9 +957,11 @@ def model_inputs(env, tuning, fine, pair, start_count, target_ps, recorded=None)
 
     # The kick moves the count 16 units from the base, past the pair's 8, where the dco-alone fit
     # strays from the deck by up to 20% (benches/loop.md), so the deck is run at both ends.
+    # A shorter window moves their periods by up to 0.4 ps at ff and step_error_pct by up to 19
+    # points (benches/loop.md), so only the cycles past the first fb edge are left out.
     base = math.floor(start_count)
     kick = stage_kick_units(START_STAGE)
-    ends = [open_run(env, f"kick_{name}", tuning, fine, count)
+    ends = [kick_end(env, f"kick_{name}", tuning, fine, count, pair["lower"])
             for name, count in (("low", max(base - kick, 0)), ("high", min(base + kick, FFINE_LINES)))]
 
     opened = pair["lower"]
