@@ -957,8 +957,8 @@ def model_inputs(env, tuning, fine, pair, start_count, target_ps, recorded=None)
 
     # The kick moves the count 16 units from the base, past the pair's 8, where the dco-alone fit
     # strays from the deck by up to 20% (benches/loop.md), so the deck is run at both ends.
-    # A shorter window moves their periods by up to 0.4 ps at ff and step_error_pct by up to 19
-    # points (benches/loop.md), so only the cycles past the first fb edge are left out.
+    # A window of 12 to 20 cycles moves their periods by up to 0.7 ps and step_error_pct by up to 19
+    # points (Loop bench, section Kick ends), so only the cycles past the first fb edge are left out.
     base = math.floor(start_count)
     kick = stage_kick_units(START_STAGE)
     ends = [kick_end(env, f"kick_{name}", tuning, fine, count, pair["lower"])

@@ -11,7 +11,7 @@ The loop bench judges the closed loop in split form at one corner and N = 21. Os
 | settling run | behavioural, 200 cycles | lock held from its rise to the end |
 | closed run | whole deck, 12 reference edges | sign changes, swing against the bound, spur, power |
 | decision deck | bbpd with the loop deck's ref driver and loads and the prescaler's fb, 5 short runs from the recorded lead | the bbpd's threshold with the deck's own edges |
-| kick ends | whole deck at the closed run's base count ±16 | the deck's own period where the stage-2 kick takes the ring |
+| kick ends | whole deck at the closed run's base count ±16, to one ring cycle past the first `fb` edge | the deck's own period where the stage-2 kick takes the ring |
 | model | the C++ loop model | `step_error_pct` |
 
 The open pair is run a second time at the code that the shifted sweep gives only when the settled count falls more than 12 units from the pair or within 4 units of a window edge.
@@ -140,7 +140,7 @@ With all three the saved closed runs of the previous bench give 19.9% at tt, 16.
 | model inputs: bbpd bench, decision deck and the two kick ends | 574 | 466 | 676 |
 | whole bench | 2424 | 2243 | 3493 |
 
-Figures are CPU seconds from the bench's own process accounting, in the runs of the Results table. These runs shared the machine with eight to twelve other ngspice processes, so they read high. The model's inputs add about a quarter to the bench. The two kick ends cost about 150 s each at tt and 230 s each at ff, the same as an open run, because they must measure the period over the same window as the pair. The decision deck took eight runs of about 12 to 20 s each before the recorded lead, and takes five now. Both are needed (see Model agreement for the figures without them).
+Figures are CPU seconds from the bench's own process accounting, in the runs of the Results table. These runs shared the machine with eight to twelve other ngspice processes, so they read high. The model's inputs add about a quarter to the bench. The two kick ends cost about 150 s each at tt and 230 s each at ff, nearly as much as an open run, because they must measure the period over the same window as the pair (see Kick ends below). The decision deck took eight runs of about 12 to 20 s each before the recorded lead, and takes five now. Both are needed (see Model agreement for the figures without them).
 
 ### Recorded starts against the band-middle search
 
@@ -165,3 +165,34 @@ Each pair of columns comes from `signoff sim signoff/pll.toml loop --corner C` o
 At tt the recorded start saves the band-middle run (one of two point runs) and three of eight decision runs, 109 s and about 85 s at this load (model inputs 806.7 against 719.1 s). The pair was one pair before as well. At ff the search run moved its sweep once and ran a second pair, and signoff stopped it after 90 minutes in the second kick end (see doc/failures/loop-ff-time-out.md). The recorded start ran one point run and one pair, which saves two point runs and two open runs, about 287 s and 652 s at this load or about 190 s and 430 s at the load of the table above. The closed run, whose deck is unchanged, is 58% of the bench at tt and 59% at ff. At ff the bench took 4045 CPU s at this load, about 2700 s at the load of the table above if the tt ratio of 1.48 holds, so it is still above 2500 s.
 
 At ff the recorded start ran one point run and one pair and placed the pair on the settled count (25 and 33 for 28.55). The closed run then started from base count 31 against 32 in the search run, so its errors differ (swing 157.5 of 189.7 ps against 125.7 of 169.9 ps, reference spur −48.6 against −56.0 dBc), and every row judged by the closed run is still met. The model comparison gave 25.4%, which misses the row's 20%, where the search run had not reached it. The decision trials at the recorded start logged the same edges as the search run's trials at the same leads, to the last digit, so the threshold is 11.20 ps with a bracket of 0.60 ps in both.
+
+### Kick ends
+
+The kick ends take the period over the pair's window, from `en` + 5 ns to the first `fb` edge, 22 ring cycles at N = 21. They used to run to the pair's stop, N + 3 ring cycles after restart (72.7 ns), about three cycles past the edge. They now stop one ring cycle past the `fb` edge that the lower open run predicts at their count, with the sweep shifted to the deck for the period change over its 26 cycles to `fb`, as the closed run places its reference. On the saved runs of the clean-clone check the prediction fell within 30 ps of the edge at every corner. Where the edge has not come by the stop, the run is made again to the pair's stop and the bench prints `kick_end: fell back`.
+
+Up to its stop the deck is the same as before, and so is every time point. The new runs below wrote the same rows to the last digit up to the last one, which ngspice cuts to the stop, so the periods, the first `fb` edge and the divider state are those of the old runs.
+
+| Kick ends, from the inputs of the clean-clone run | tt, old | tt, new | ff, old | ff, new |
+|---|---|---|---|---|
+| stop, ns | 72.71, 72.71 | 68.94, 68.59 | 72.71, 72.71 | 68.63, 68.29 |
+| periods, ps | 1912.201, 1900.170 | 1912.201, 1900.170 | 1911.221, 1897.761 | 1911.221, 1897.761 |
+| first `fb` edge, ns | 67.0241, 66.7087 | 67.0241, 66.7087 | 66.7418, 66.3908 | 66.7418, 66.3908 |
+| ngspice time points | 6209 | 5858 | 7044 | 6598 |
+| ngspice iterations | 25768 | 24215 | 30303 | 28267 |
+| CPU s | 495.5 | 438.3 | 575.5 | 535.5 |
+
+The old columns are the clean-clone check's runs, the new ones are the bench's own kick-end code run on the saved sweep points and open pair of the same folders with signoff's ngspice start-up file, one deck at a time beside one loop bench at a load of about 8. The cut saves 6% of the kick ends' time points and iterations.
+
+A shorter window would save more, but it moves the model's figure far beyond its own scatter. We took the periods of the same saved kick ends over the first K cycles from `en` + 5 ns and ran the bench's model comparison again on each folder with them in place of the old ones. The run lengths of the shorter windows are estimates, half a cycle past the last edge:
+
+| Cycles from `en` + 5 ns | run length against the old | largest period move, ps (tt, ss, ff) | step_error_pct (tt, ss, ff) |
+|---|---|---|---|
+| 22, to the first `fb` edge | 0.94 | 0, 0, 0 | 105.6, 20.5, 25.4 |
+| 20 | 0.87 | 0.19, 0.08, 0.23 | 114.5, 23.1, 6.1 |
+| 18 | 0.82 | 0.11, 0.13, 0.13 | 110.1, 16.4, 3.6 |
+| 16 | 0.76 | 0.15, 0.15, 0.37 | 106.7, 17.3, 6.4 |
+| 14 | 0.71 | 0.30, 0.39, 0.41 | 104.8, 13.5, 4.2 |
+| 12 | 0.66 | 0.03, 0.28, 0.72 | 106.9, 11.1, 17.7 |
+
+The cycle pairs of an open run scatter by about ±2 ps, and after restart they alternate long and short, so a window two cycles shorter moves the period by up to 0.2 ps. That is below the 0.3 ps to which the pair predicts the closed run's own period, but the model's figure moved by up to 19 points at ff and 9 at tt, where the table fix of the Results section moved it by under 2. The kick ends therefore keep the window. Note that the model comparison is this sensitive to its inputs: at ff a change of 0.2 ps in one kick end takes `step_error_pct` across the row's 20%.
+
