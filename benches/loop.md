@@ -166,6 +166,42 @@ At tt the recorded start saves the band-middle run (one of two point runs) and t
 
 At ff the recorded start ran one point run and one pair and placed the pair on the settled count (25 and 33 for 28.55). The closed run then started from base count 31 against 32 in the search run, so its errors differ (swing 157.5 of 189.7 ps against 125.7 of 169.9 ps, reference spur −48.6 against −56.0 dBc), and every row judged by the closed run is still met. The model comparison gave 25.4%, which misses the row's 20%, where the search run had not reached it. The decision trials at the recorded start logged the same edges as the search run's trials at the same leads, to the last digit, so the threshold is 11.20 ps with a bracket of 0.60 ps in both.
 
+### ss from its recorded start
+
+The ss row was written from a run of `python3 benches/loop_codes.py ss` (the search run, logged in the table's header), and the bench then ran from it by `signoff sim signoff/pll.toml loop --corner ss`, with the kick ends of the next section. The search run repeated every figure of the clean-clone check's ss run, which had no row and searched as well. Both runs shared the machine with about six other ngspice processes.
+
+| Figure | ss, search | ss, recorded |
+|---|---|---|
+| band, sweep code | 15, 46 then 47 | 15, 47 |
+| open pair: fine, counts | 47: 31, 39 | 46: 20, 28 |
+| settled count | 42.824 | 23.689 |
+| deck unit, ps | 0.5586 | 0.5347 |
+| deck shift, ps | 4.187 | 3.712 |
+| r_carry | 19 | 18 |
+| settling run: lock at cycle, held | 98, yes | 96, yes |
+| locked | 1 | 0 |
+| sign changes | 3 | 2 |
+| swing against bound, ps | 152.8 of 237.4 | 242.7 of 236.6 |
+| bound margin, ps | 84.7 | −6.1 |
+| reference spur and largest sub-reference spur on CK, dBc | −44.3, −30.3 | −56.6, −31.3 |
+| supply power, mW | 3.89 | 3.90 |
+| bbpd threshold and bracket, ps | 24.35, 0.50 | 24.35, 0.50 |
+| slower and faster kick, ps | 9.017, 8.258 | 8.918, 8.775 |
+| divider alternation, ps | 13.71 | 14.03 |
+| step_error_pct | 20.5 | 11.9 |
+| oscillator points, CPU s (point runs, data rows) | 360.1 (3, 7265) | 126.8 (1, 2399) |
+| open pair, CPU s (ngspice time points, iterations) | 386.5 (5208, 20741) | 428.7 (5198, 20740) |
+| settling run, CPU s | 38.5 | 54.1 |
+| closed run, CPU s (ngspice time points, iterations) | 1387.8 (18849, 79229) | 1457.7 (18908, 79619) |
+| decision deck, CPU s (runs, ngspice time points, iterations) | 164.6 (8, 8043, 31526) | 117.7 (5, 4814, 18844) |
+| kick ends, CPU s (ngspice time points, iterations) | 390.6 (5201, 20735) | 384.0 (4925, 19633) |
+| model inputs, CPU s | 584.7 | 538.1 |
+| whole bench, CPU s | 2758.2 | 2606.4 |
+
+The recorded start served at every step (`start_recorded` = 1, `second_pair` = 0, `decision_recorded` = 1). It saved two of three point runs (233 s) and three of eight decision runs (47 s), and the kick ends saved 5% of their time points. The search had started its sweep at fine 46 and moved it to 47, and the recorded sweep at 47 repeated its points. The decision trials logged the same errors as the search's trials at the same leads, so the threshold and bracket are the same.
+
+The deck's code is not the same. With no shift to go on, the search's pair took fine 47, where the deck settles at count 42.8, near the top of the window. With the recorded shift the code rule picks the fine code whose count lies nearest the window's middle, fine 46 at count 23.7, so the closed run starts at count 26.7 with a step of +3 units instead of at 39.8 with −3. Its error rose at every edge after the step to stage 3 (78.3, 182.1, 206.5, 218.0 and 242.7 ps) and passed the bound at the last edge, so `locked` and the bound margin missed at ss, where the search run met them and missed `model_agreement` by 0.5 points. The model followed the deck (to 211.1 ps) and gave 11.9%. This is the stage-3 residue of doc/failures/loop-stage-step-residue.md at a code where it runs past the bound (doc/failures/loop-recorded-ss-lock.md). Note that the table's ss row decides which of the two codes the check judges.
+
 ### Kick ends
 
 The kick ends take the period over the pair's window, from `en` + 5 ns to the first `fb` edge, 22 ring cycles at N = 21. They used to run to the pair's stop, N + 3 ring cycles after restart (72.7 ns), about three cycles past the edge. They now stop one ring cycle past the `fb` edge that the lower open run predicts at their count, with the sweep shifted to the deck for the period change over its 26 cycles to `fb`, as the closed run places its reference. On the saved runs of the clean-clone check the prediction fell within 30 ps of the edge at every corner. Where the edge has not come by the stop, the run is made again to the pair's stop and the bench prints `kick_end: fell back`.
@@ -182,6 +218,8 @@ Up to its stop the deck is the same as before, and so is every time point. The n
 | CPU s | 495.5 | 438.3 | 575.5 | 535.5 |
 
 The old columns are the clean-clone check's runs, the new ones are the bench's own kick-end code run on the saved sweep points and open pair of the same folders with signoff's ngspice start-up file, one deck at a time beside one loop bench at a load of about 8. The cut saves 6% of the kick ends' time points and iterations.
+
+The whole bench at ff on this code (`signoff sim signoff/pll.toml loop --corner ff`, beside the ss run above) printed every figure of the clean-clone check's ff run to the last digit, `step_error_pct` 25.4 included, except the kick ends' time points and iterations (6598 and 28267 against 7044 and 30303). Its CPU seconds were 144.7 for the points, 552.7 for the pair, 58.5 for the settling run, 2192.0 for the closed run, 147.8 for the decision deck and 518.6 for the kick ends, 3650.6 in all against 3825.9 in the check, at a lighter load.
 
 A shorter window would save more, but it moves the model's figure far beyond its own scatter. We took the periods of the same saved kick ends over the first K cycles from `en` + 5 ns and ran the bench's model comparison again on each folder with them in place of the old ones. The run lengths of the shorter windows are estimates, half a cycle past the last edge:
 
