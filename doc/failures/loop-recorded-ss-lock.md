@@ -6,7 +6,7 @@ With the ss row of the recorded starts, the loop bench at ss gave `locked` = 0. 
 
 ## Cause
 
-The recorded start served as designed (`start_recorded` = 1, `second_pair` = 0, `decision_recorded` = 1). The search's pair had no shift to go on and took fine 47, where the deck settles at count 42.8, near the top of the window. With the recorded shift of 4.187 ps the code rule picks the fine code whose count lies nearest the middle of the window, which is fine 46 at count 23.7, and the closed run then starts at count 26.7 with a step of +3 units. After the step to stage 3 the error rose at every edge, as at tt in the note on the stage-3 step residue, and here it ran past the bound at the last edge. The row's judgement therefore depends on which of two fine codes the bench lands on.
+The recorded start served as designed (`start_recorded` = 1, `second_pair` = 0, `decision_recorded` = 1). The search's pair had no shift to go on and took fine 47, where the deck settles at count 42.8, near the top of the window. With the recorded shift of 4.187 ps the code rule picks the fine code whose count lies nearest the middle of the window, which is fine 46 at count 23.7, and the closed run then starts at count 26.7 with a step of +3 units. The fine-fine code 1 ns before each reference edge stayed at 26 through the run and fell to 25 only at the last edge, so the integral had taken up about one of the three units of the step. After the step to stage 3 the error rose at every edge, as at tt in the note on the stage-3 step residue, and here it ran past the bound at the last edge. The row's judgement therefore depends on which of two fine codes the bench lands on.
 
 ## Fix
 
