@@ -200,7 +200,7 @@ The ss row was written from a run of `python3 benches/loop_codes.py ss` (the sea
 
 The recorded start served at every step (`start_recorded` = 1, `second_pair` = 0, `decision_recorded` = 1). It saved two of three point runs (233 s) and three of eight decision runs (47 s), and the kick ends, at counts 10 and 42 against 23 and 55, took 4925 time points against 5201. The search had started its sweep at fine 45 and moved it to 47, and the recorded sweep at 47 repeated its points to the last digit. The decision trials logged the same errors as the search's trials at the same leads, to the printed digit, so the threshold and bracket are the same.
 
-The deck's code is not the same. With no shift to go on, the search's pair took fine 47, where the deck settles at count 42.8, near the top of the window. With the recorded shift the code rule picks the fine code whose count lies nearest the window's middle, fine 46 at count 23.7, so the closed run starts at count 26.7 with a step of +3 units instead of at 39.8 with −3. Its error rose at every edge after the step to stage 3 (78.3, 182.1, 206.5, 218.0 and 242.7 ps) and passed the bound at the last edge, so `locked` and the bound margin missed at ss, where the search run met them and missed `model_agreement` by 0.5 points. The model followed the deck (to 211.1 ps) and gave 11.9%. This is the stage-3 residue of doc/failures/loop-stage-step-residue.md at a code where it runs past the bound (doc/failures/loop-recorded-ss-lock.md). Note that the table's ss row decides which of the two codes the check judges.
+The deck's code is not the same. With no shift to go on, the search's pair took fine 47, where the deck settles at count 42.8, near the top of the window. With the recorded shift the code rule picks the fine code whose count lies nearest the window's middle, fine 46 at count 23.7, so the closed run starts at count 26.7 with a step of +3 units instead of at 39.8 with −3. Its error rose at every edge after the step to stage 3 (78.3, 182.1, 206.5, 218.0 and 242.7 ps) and passed the bound at the last edge, so `locked` and the bound margin missed at ss, where the search run met them and missed `model_agreement` by 0.5 points. The model followed the deck (to 211.1 ps) and gave 11.9%. This is the stage-3 residue of doc/failures/loop-stage-step-residue.md at a code where it runs past the bound (doc/failures/loop-recorded-ss-lock.md). Note that the table's ss row decides which of the two codes the check judges. The row stays, because fine 46 is the code the bench's rule picks with the deck's shift known, and the miss at ss is listed in signoff/pending.
 
 ### Kick ends
 

@@ -10,7 +10,7 @@ The recorded start served as designed (`start_recorded` = 1, `second_pair` = 0, 
 
 ## Fix
 
-None yet. The bench's code rule and the row are unchanged, and the logic's stage step is the open fault of the stage-3 residue note. The lead must decide whether the ss row stays in the table.
+None yet. The ss row stays in the table, because fine 46 is the code that the bench's own rule picks once the deck's shift is known, and the search reached fine 47 only for want of it. The miss of `lock` and `loop_bound_margin` at ss is listed in signoff/pending. The repair belongs to the logic's stage step, which is to carry the kick's mean contribution into the integral it loads (the open fault of the note on the stage-3 step residue).
 
 ## Runs that showed it
 
