@@ -68,3 +68,55 @@ Code by code, the periods after the change differ from those before by at most 0
 | duty_min_pct | 46.848 | 46.847 | 46.349 | 46.346 | 45.078 |
 | duty_max_pct | 47.166 | 47.170 | 46.601 | 46.603 | 45.143 |
 | duty_code_step_pct | 0.042 | 0.043 | 0.030 | 0.031 | 0.036 |
+
+## Holds of one cycle, and KLU
+
+### Symptom
+
+In the clean-clone check the bench `dco` cost 2125, 1602 and 2662 CPU seconds at tt, ss and ff. At ff the band, fine and fine-fine tiers took 17,225, 18,009 and 25,540 time points, with every fine and fine-fine code held two periods.
+
+### Shorter holds
+
+We tried two shorter holds in the fine and fine-fine tiers. Both keep the change at a tenth of a period after an output edge, the 52 and 70 steps a band-15 cycle and every code of the sweep.
+
+- One period, or 1.1 periods counted from the edge before the change. A code waits for two edges, and its cycle runs from the last edge of the code before to the second edge after the change.
+- One and a half periods. A code waits for three edges and is measured over the cycle from the first to the third. `dco-segments --every-edge` needs four edges, so these runs were measured with a scratch build that takes three.
+
+Neither holds, and the bench keeps two periods.
+
+The interval that spans the change still sees the old code. Cut from the two-period runs, the cycle that starts at the edge before a fine change read on average 1.9 ps (ff) and 2.7 ps (tt) shorter than the same code's later cycle, and up to 5.7 ps, which is about a third of the step on average. In the one-period run at ff the fine steps spread from 2.97 to 10.03 ps against 5.50 to 7.49 ps, and the duty change a code reached 0.104%, above its 0.07% limit. The fine-fine steps of the same run looked clean (0.3705 to 0.5064 ps against 0.3697 to 0.5070 ps), because the error follows the step and these steps are smooth.
+
+With three edges the changes fall after edges of both directions, so neighbouring codes are measured over a rising and a falling cycle in turn. One cycle of a held code differs from its two-cycle mean by 0.042 ps (ff) and 0.045 ps (tt) rms in the fine tier and by 0.015 and 0.021 ps rms in the fine-fine tier, and that alternation goes into every step. The fine-fine steps then lay 0.029 ps rms from a cubic fit over the count at ff and 0.066 ps at tt, against 0.007 and 0.012 ps with two periods. Four rows lost more margin than that scatter (tt, then ff): finefine_step_ps by 0.019 and 0.042 ps, finefine_step_spread by 0.387 and 0.092, fine_step_ratio by 0.058 and 0.037, and finefine_span_steps by 0.020 and 0.018.
+
+| Figure | tt, 2 periods | tt, 1.5 periods | ff, 2 periods | ff, 1.5 periods | ff, 1.1 periods |
+|---|---|---|---|---|---|
+| fine_step_ps | 9.5249 | 9.6059 | 7.4889 | 7.5123 | 10.0268 |
+| smallest fine step, ps | 7.163 | 6.923 | 5.503 | 5.373 | 2.974 |
+| fine_step_ratio | 1.3297 | 1.3875 | 1.3608 | 1.3982 | 3.3714 |
+| fine_span_steps | 1.6517 | 1.6522 | 1.7017 | 1.7019 | 1.7012 |
+| finefine_step_ps | 0.5219 | 0.5413 | 0.5070 | 0.5489 | 0.5064 |
+| smallest fine-fine step, ps | 0.3602 | 0.2563 | 0.3697 | 0.3423 | 0.3705 |
+| finefine_step_spread | 1.2475 | 1.6345 | 1.1749 | 1.2667 | 1.1724 |
+| finefine_span_steps | 2.8111 | 2.7910 | 3.7121 | 3.6939 | 2.7725 |
+| fine-fine steps from a cubic, rms, ps | 0.012 | 0.066 | 0.007 | 0.029 | 0.005 |
+| fine and fine-fine reversals | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| duty_min_pct, duty_max_pct | 46.847, 47.170 | 46.847, 47.169 | 46.346, 46.603 | 46.347, 46.600 | 46.271, 46.601 |
+| duty_code_step_pct | 0.043 | 0.044 | 0.031 | 0.034 | 0.104 |
+| time points, fine and fine-fine tiers | 13,057, 18,020 | 9,973, 13,702 | 18,009, 25,540 | 13,674, 19,345 | 9,420, 13,236 |
+| Newton iterations, fine and fine-fine tiers | 47,183, 59,629 | 35,975, 45,329 | 64,911, 83,333 | 49,199, 63,046 | 33,741, 43,034 |
+
+Code by code, the one-and-a-half-period hold moved a fine step by up to 0.257 ps (tt) and 0.289 ps (ff), and a fine-fine step by up to 0.146 and 0.070 ps. Duty alternates little. One cycle's duty differed from the two-cycle mean by 0.005% at most in the fine tier and 0.0014% in the fine-fine tier, and the duty rows moved by 0.003% at most.
+
+The hold would have saved about a quarter of the sweep points (1.5 periods) or half of them (1.1 periods). A same-direction cycle from the edge after the change needs four edges, which is the present hold.
+
+### KLU
+
+The stepped decks (band, fine and fine-fine tiers, and the 350 MHz probe) run on KLU (`.options ... klu`). The points mode keeps the default solver, because osc_noise cuts its `.noise` deck from that deck and KLU breaks `.noise`. On the fine tier at ff (band 11) KLU gave the same 18,009 time points and 64,911 Newton iterations, and every period and duty within 0.0001 ps and 0.001% of the default solver. Factoring and solving fell from 53.3 to 28.5 s, but loading the devices takes about 90% of the run (658 s of 717 s), so KLU saves about 3.5% of a dco transient, against 9.5% in the clock deck. The process CPU of the two runs read 710 s on the default solver and 717 s on KLU, because the load time moves by more than the saving with the machine's load.
+
+### Runs that showed it
+
+All on a loaded machine with 8 cores, one thread a run and at most three of them at once:
+
+- `signoff sim signoff/pll.toml dco --corner tt` on the bench before this change, which reproduced the clean-clone figures and time points exactly.
+- The fine and fine-fine tiers at ff (band 11, fine 47), with the bench's own decks from a scratch driver in the signoff environment at ff: two periods, 1.1 periods, 1.5 periods, and two periods on KLU (fine tier only). The band tier at ff on the default solver.
+- The fine and fine-fine tiers at tt (band 13, fine 38) with 1.5 periods, from the same driver.
