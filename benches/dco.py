@@ -160,7 +160,7 @@ def code_levels(band, fine, ffine):
     return levels
 
 
-def circuit(env, title, en_source, line_sources, klu=False):
+def circuit(env, title, en_source, line_sources):
     lines = [f"* dco {title}, corner {env['corner']}",
              f".include {env['header']}",
              f".include {env['netlist']}",
@@ -188,7 +188,7 @@ def circuit(env, title, en_source, line_sources, klu=False):
     lines += [LOAD,
               # The looser absolute tolerances save a tenth of the Newton iterations and move a
               # fine-fine step by 0.02 ps at most
-              ".options method=trap abstol=1e-10 vntol=1e-5" + (" klu" if klu else "")]
+              ".options method=trap abstol=1e-10 vntol=1e-5"]
     return lines
 
 
@@ -372,9 +372,7 @@ def stepped_deck(env, title, steps, step_ps, wave, warmup):
     levels = code_levels(steps[0].band, steps[0].fine, steps[0].ffine)
     start_ps = 1000.0
     en = pwl([(0.0, 0), (start_ps, 1)], vdd)
-    # KLU gives the same periods as the default solver here. The points mode keeps the default
-    # solver, because osc_noise cuts its .noise deck from that deck and KLU breaks .noise.
-    lines = circuit(env, title, en, [(name, f"dc {level * vdd:g}") for name, level in levels.items()], klu=True)
+    lines = circuit(env, title, en, [(name, f"dc {level * vdd:g}") for name, level in levels.items()])
     # generous end, the run is stopped and written at its last edge
     stop_ps = start_ps + sum(4 * step.guess_ps + step.gap_ps for step in steps) * GUESS_MARGIN
     lines += [".control",
