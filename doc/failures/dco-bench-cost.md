@@ -111,12 +111,38 @@ The hold would have saved about a quarter of the sweep points (1.5 periods) or h
 
 ### KLU
 
-The stepped decks (band, fine and fine-fine tiers, and the 350 MHz probe) run on KLU (`.options ... klu`). The points mode keeps the default solver, because osc_noise cuts its `.noise` deck from that deck and KLU breaks `.noise`. On the fine tier at ff (band 11) KLU gave the same 18,009 time points and 64,911 Newton iterations, and every period and duty within 0.0001 ps and 0.001% of the default solver. Factoring and solving fell from 53.3 to 28.5 s, but loading the devices takes about 90% of the run (658 s of 717 s), so KLU saves about 3.5% of a dco transient, against 9.5% in the clock deck. The process CPU of the two runs read 710 s on the default solver and 717 s on KLU, because the load time moves by more than the saving with the machine's load.
+We also ran the stepped decks (band, fine and fine-fine tiers) on KLU (`.options ... klu`), and the bench stays on the default solver. KLU gave the same time points and Newton iterations in every tier at tt and ff, and the same periods and duties to the table's last digit (0.0001 ps, 0.001%). Factoring and solving fell by about half (53.3 to 28.5 s in the fine tier at ff), but loading the devices takes about 90% of a run, so KLU saves about 3.5% of a dco transient, against 9.5% in the clock deck. At tt the whole bench on KLU read 1902.6 CPU seconds against 1921.5 s on the default solver.
+
+At ff the fine-fine tier's operating point on KLU (band 11, fine 47, every fine-fine line low) printed "Warning: singular matrix: check node xdco.xunit63.foot" during gmin stepping. The bench fails any run whose log holds "singular matrix", so `signoff sim` at ff failed, although the transient that followed gave the same periods as the default solver. The foot of a unit whose lines are all low is left to leakage. A shunt from every node, as the loop deck has (`rshunt=1e9`), would likely clear the warning, but it changes the deck and was not run.
+
+The points mode was not touched in either case, because osc_noise cuts its `.noise` deck from that deck and KLU breaks `.noise`.
 
 ### Runs that showed it
 
-All on a loaded machine with 8 cores, one thread a run and at most three of them at once:
+All ran on a loaded machine with 8 cores, one thread a run and at most three of them at once:
 
-- `signoff sim signoff/pll.toml dco --corner tt` on the bench before this change, which reproduced the clean-clone figures and time points exactly.
+- `signoff sim signoff/pll.toml dco --corner tt` on the bench as it stands, which reproduced the clean-clone figures and time points exactly.
 - The fine and fine-fine tiers at ff (band 11, fine 47), with the bench's own decks from a scratch driver in the signoff environment at ff: two periods, 1.1 periods, 1.5 periods, and two periods on KLU (fine tier only). The band tier at ff on the default solver.
 - The fine and fine-fine tiers at tt (band 13, fine 38) with 1.5 periods, from the same driver.
+- The whole bench on KLU at tt, from the bench script in the signoff environment, and `signoff sim signoff/pll.toml dco --corner ff` on KLU, which failed in its fine-fine tier.
+- `signoff sim signoff/pll.toml dco --corner ff` on the bench as it stands.
+
+The tt run printed the same figures as the clean-clone check. At ff the three tiers of the scratch driver, on the same decks, did the same.
+
+| Figure | tt, clean clone | tt, this run | ff, clean clone | ff, tiers on the driver |
+|---|---|---|---|---|
+| fmin_mhz | 160.44 | 160.44 | 219.89 | 219.89 |
+| fmax_mhz | 1020.47 | 1020.47 | 1405.44 | 1405.44 |
+| overlap_min_mhz | 7.029 | 7.029 | 10.441 | 10.441 |
+| fine_span_steps | 1.652 | 1.652 | 1.702 | 1.702 |
+| finefine_span_steps | 2.811 | 2.811 | 3.712 | 3.712 |
+| finefine_step_ps | 0.522 | 0.5219 | 0.507 | 0.5070 |
+| fine_step_ratio | 1.330 | 1.3297 | 1.361 | 1.3608 |
+| finefine_step_spread | 1.247 | 1.2475 | 1.175 | 1.1749 |
+| duty_min_pct, duty_max_pct | 46.85, 47.17 | 46.847, 47.170 | 46.35, 46.60 | 46.346, 46.603 |
+| duty_code_step_pct | 0.043 | 0.043 | 0.031 | 0.031 |
+| reversals, fine and fine-fine | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| band, fine | 13 | 13, 38 | 11 | 11, 47 |
+| time points, band, fine, fine-fine | | 16,616, 13,057, 18,020 | | 17,225, 18,009, 25,540 |
+| Newton iterations, band, fine, fine-fine | | 56,810, 47,183, 59,629 | | 58,808, 64,911, 83,333 |
+| cpu_s | 2125 | 1921.5 | 2662 | 2397.8, summed over the three tiers |
