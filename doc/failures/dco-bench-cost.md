@@ -113,7 +113,7 @@ The hold would have saved about a quarter of the sweep points (1.5 periods) or h
 
 We also ran the stepped decks (band, fine and fine-fine tiers) on KLU (`.options ... klu`), and the bench stays on the default solver. KLU gave the same time points and Newton iterations in every tier at tt and ff, and the same periods and duties to the table's last digit (0.0001 ps, 0.001%). Factoring and solving fell by about half (53.3 to 28.5 s in the fine tier at ff), but loading the devices takes about 90% of a run, so KLU saves about 3.5% of a dco transient, against 9.5% in the clock deck. At tt the whole bench on KLU read 1902.6 CPU seconds against 1921.5 s on the default solver.
 
-At ff the fine-fine tier's operating point on KLU (band 11, fine 47, every fine-fine line low) printed "Warning: singular matrix: check node xdco.xunit63.foot" during gmin stepping. The bench fails any run whose log holds "singular matrix", so `signoff sim` at ff failed, although the transient that followed gave the same periods as the default solver. The foot of a unit whose lines are all low is left to leakage. A shunt from every node, as the loop deck has (`rshunt=1e9`), would likely clear the warning, but it changes the deck and was not run.
+At ff the fine-fine tier's operating point on KLU (band 11, fine 47, every fine-fine line low) printed "Warning: singular matrix: check node xdco.xunit63.foot" during gmin stepping. The bench fails any run whose log holds "singular matrix", so `signoff sim` at ff failed, although the transient that followed gave the same periods as the default solver. The foot of a unit whose lines are all low is left to leakage. In an operating point of that deck alone, a shunt from every node as the loop deck has (`rshunt=1e9`) cleared the warning and moved v(out) by 3 µV. It loads every node of the ring, and no transient was run with it.
 
 The points mode was not touched in either case, because osc_noise cuts its `.noise` deck from that deck and KLU breaks `.noise`.
 
@@ -131,9 +131,9 @@ The tt run printed the same figures as the clean-clone check. At ff the three ti
 
 | Figure | tt, clean clone | tt, this run | ff, clean clone | ff, tiers on the driver |
 |---|---|---|---|---|
-| fmin_mhz | 160.44 | 160.44 | 219.89 | 219.89 |
-| fmax_mhz | 1020.47 | 1020.47 | 1405.44 | 1405.44 |
-| overlap_min_mhz | 7.029 | 7.029 | 10.441 | 10.441 |
+| fmin_mhz | 160.4 | 160.44 | 219.9 | 219.89 |
+| fmax_mhz | 1020.5 | 1020.47 | 1405.4 | 1405.44 |
+| overlap_min_mhz | 7.03 | 7.029 | 10.44 | 10.441 |
 | fine_span_steps | 1.652 | 1.652 | 1.702 | 1.702 |
 | finefine_span_steps | 2.811 | 2.811 | 3.712 | 3.712 |
 | finefine_step_ps | 0.522 | 0.5219 | 0.507 | 0.5070 |
