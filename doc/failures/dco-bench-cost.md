@@ -127,7 +127,7 @@ All ran on a loaded machine with 8 cores, one thread a run and at most three of 
 - The whole bench on KLU at tt, from the bench script in the signoff environment, and `signoff sim signoff/pll.toml dco --corner ff` on KLU, which failed in its fine-fine tier.
 - `signoff sim signoff/pll.toml dco --corner ff` on the bench as it stands.
 
-The tt run printed the same figures as the clean-clone check. At ff the three tiers of the scratch driver, on the same decks, did the same. The `signoff sim` run at ff gave the same band and fine tiers as the driver, period for period, with the same time points, and picked band 11 and fine 47. Its fine-fine tier had not ended when these notes were written.
+The tt run printed the same figures as the clean-clone check. At ff the three tiers of the scratch driver, on the same decks, did the same. The `signoff sim` run at ff gave the same band and fine tiers as the driver, period for period, with the same time points, and picked band 11 and fine 47. It printed the same figures as the driver's tiers and read 2554.8 CPU seconds.
 
 | Figure | tt, clean clone | tt, this run | ff, clean clone | ff, tiers on the driver |
 |---|---|---|---|---|
