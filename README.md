@@ -34,7 +34,7 @@ The loop model (model/) is the Verilated `pll_ctrl` clocked by an event-driven C
 
 ## Results
 
-Figures come from the clean-clone run of `.ci/run` at the end of this round, on commit 1b0bb37 (its verdict and time are under Cost of the check). Later commits of the round change documents, the pending list and the generators of the recorded starts only. The rows on the band for 350 MHz come from the last recorded runs of its bench, which the check no longer runs. "Schematic" means transistor benches on the schematic, "split loop" the loop bench's runs, and "model" the C++ loop model with block figures measured at that corner.
+Figures come from the clean-clone run of `.ci/run` at the end of this round, on commit 8226d91 (its verdict and time are under Cost of the check). Later commits of the round change documents and the pending list only. The rows on the band for 350 MHz come from the last recorded runs of its bench, which the check no longer runs. "Schematic" means transistor benches on the schematic, "split loop" the loop bench's runs, and "model" the C++ loop model with block figures measured at that corner.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -58,17 +58,17 @@ Figures come from the clean-clone run of `.ci/run` at the end of this round, on 
 | CK duty before trim, mean ± 3σ | 48.5 to 51.5% | 49.69 to 50.21 | 49.39 to 50.11 | 49.76 to 50.14 | same |
 | CK to DQS90 error after trim, mean ± 3σ | ±2° | -1.33 to 1.70 | **-1.41 to 2.20** | -0.79 to 1.16 | same |
 | trim flips not bracketed in the search window (project row) | 0 | 0 | 0 | 0 | same |
-| locked, split form | 1 | 1 | 1 | 1 | split loop, N = 21 |
-| settling run: lock at cycle, held to cycle 200 | | 100, yes | 98, yes | 90, yes | same, settling run |
-| closed transistor run: sign changes, swing against bound | ≥ 2, within | 3, 86.6 of 174.5 ps | 3, 152.8 of 237.4 ps | 3, 157.5 of 189.7 ps | same, closed run |
-| reference spur on CK | ≤ -35 dBc | -63.1 | -44.3 | -48.6 | same |
-| largest sub-reference spur on CK | | -38.0 | -30.3 | -28.3 | same |
-| supply power at 525 MHz, buffers included | ≤ 70 mW at tt | 4.24 | 3.89 | 4.82 | same |
-| model against transistors, step response | ≤ 20% | **105.6** | **20.5** | **25.4** | split loop and model, the model on the deck's bbpd threshold, kick ends and divider alternation; 18.2, 16.9 and 7.3 on the deck before the dcc cross pair (benches/loop.md) |
-| lock time from reset, worst N | ≤ 20 µs | 14.89 | 17.77 | 16.97 | model with each corner's phase-noise estimate, tracking kick steered by the rate of decision changes (model bench at each corner) |
-| jitter-transfer bandwidth, worst N | ≤ 2.5 MHz | 2.216 | 2.116 | 2.295 | same |
+| locked, split form | 1 | 1 | **0** | 1 | split loop, N = 21; ss from its recorded start at fine 46 (doc/failures/loop-recorded-ss-lock.md) |
+| settling run: lock at cycle, held to cycle 200 | | 100, yes | 96, yes | 90, yes | same, settling run |
+| closed transistor run: sign changes, swing against bound | ≥ 2, within | 3, 86.6 of 174.5 ps | 2, **242.7 of 236.6 ps** | 3, 157.5 of 189.7 ps | same, closed run |
+| reference spur on CK | ≤ -35 dBc | -63.1 | -56.6 | -48.6 | same |
+| largest sub-reference spur on CK | | -38.0 | -31.3 | -28.3 | same |
+| supply power at 525 MHz, buffers included | ≤ 70 mW at tt | 4.24 | 3.90 | 4.82 | same |
+| model against transistors, step response | ≤ 20% | **105.6** | 11.9 | **25.4** | split loop and model, the model on the deck's bbpd threshold, kick ends and divider alternation; 18.2, 16.9 and 7.3 on the deck before the dcc cross pair (benches/loop.md) |
+| lock time from reset, worst N | ≤ 20 µs | 14.89 | 17.77 | 19.57 | model with each corner's phase-noise estimate, tracking kick steered by the rate of decision changes (model bench at each corner) |
+| jitter-transfer bandwidth, worst N | ≤ 2.5 MHz | 2.216 | 2.116 | 2.233 | same |
 | random jitter of CK, 10 kHz to 12.5 MHz, N = 21 | ≤ 15 ps, stretch 10 ps | 9.28 | | | model, tt |
-| noiseless limit cycle of CK (not random jitter) | | 2.40 ps | 2.84 ps | 2.74 ps | model |
+| noiseless limit cycle of CK (not random jitter) | | 2.40 ps | 2.84 ps | 3.20 ps | model |
 | oscillator phase noise at the 525 MHz code, white and flicker | | 16.2 dBc·Hz², 78.1 dBc·Hz³ | 16.7 dBc·Hz², 84.0 dBc·Hz³ | 14.0 dBc·Hz², 80.0 dBc·Hz³ | estimate from the ISF and `.noise` at the model's own code for N = 21, schematic, inside the model bench |
 | logic bench failures, cases, cal_fail raised | 0, ≥ 9, 1 | 0, 67, 1 | | | logic bench around the model, tables of every corner |
 | worst lock time from reset in the logic bench | ≤ 20 µs | 15.69 | | | same |
@@ -81,11 +81,13 @@ Figures come from the clean-clone run of `.ci/run` at the end of this round, on 
 
 Figures in bold miss their limit and are listed in signoff/pending with their reasons.
 
+At ff the model's lock time rose from 16.97 to 19.57 µs when its codes came from the record instead of the probe search. The recorded run measures a sweep in band 7 at fine 43 to 45, where the probe's table reached that code by extrapolation from the sweeps of N = 15, and one of the four seeded runs at N = 14 is slow. With seed bases 10, 20 and 30 the worst N gave 17.77, 17.61 and 17.45 µs on the recorded table (model/README.md), so the margin at ff is thin.
+
 Every figure is on the schematic, with junction areas and estimated wire loads, or from the model where the row says so. None is extracted yet. The model's figures come from the model bench in the same run (model/README.md). Jitter and phase noise are estimates from the oscillator's impulse sensitivity and `.noise`, because ngspice's devices are silent in transient.
 
 The closed loop is judged in the split form, because a whole transistor deck costs about 85 CPU seconds a reference cycle. The loop bench makes these runs at each corner, and each figure names its run:
 
-1. Oscillator points on the dco alone give the fine and fine-fine sweeps around the code for 525 MHz. The sweep starts from the band and code recorded for the corner (benches/loop_codes.csv), and falls back to a search of the band middles where the recorded start misses or has no row, as at ss today.
+1. Oscillator points on the dco alone give the fine and fine-fine sweeps around the code for 525 MHz. The sweep starts from the band and code recorded for the corner (benches/loop_codes.csv), and falls back to a search of the band middles where the recorded start misses or has no row.
 2. A pair of open transistor runs of the whole deck, 4 fine-fine units either side of the fitted count shifted by the deck's recorded shift from the dco alone, measures the deck's own period and unit. A second pair follows where the first settles far from its centre. Every deck holds the duty trim at its reset code, and periods are taken over pairs of ring cycles because the divide-by-2 makes successive cycles alternate (benches/loop.md).
 3. The settling run closes `pll_ctrl` (through d_cosim) around an oscillator fitted by least squares to those sweeps. It starts in acquisition with a 1% frequency offset and 200 ps on the reference, runs all of its 200 cycles, and must hold lock from its rise to the end.
 4. The closed transistor run starts at the second acquisition stage (`ovr_stage` = 2) with the integral 3 fine-fine units off the deck's settled count. `locked` is 1 only when both this run and the settling run pass.
@@ -97,29 +99,56 @@ Crossing runs of each block's shortest bench (slow and cold, fast and hot at low
 
 ## Cost of the check
 
-The clean-clone run of `.ci/run` at the end of this round (commit 1b0bb37, 8 cores) took 75 min 12 s, of which the spec checks of `signoff run` took 4156 s and its fault check 262 s, against the 45 minutes that the plan allows. It ended SIGNOFF OPEN, with every failing item in signoff/pending. The bench and corner that set the time is the loop bench at ff, which starts first and ran 64.5 minutes. The CPU of each bench and corner in that run is below, as the test command prints it (benches/cost.py).
+The clean-clone run of `.ci/run` at the end of this round (commit 8226d91, 8 cores, `CI=true` and an empty HOME) took 70 min 5 s, against the 45 minutes that the plan allows. The spec checks of `signoff run` took 3814 s and its fault check 282 s. It ended SIGNOFF OPEN, with 45 of 53 spec items passed, every failing item in signoff/pending and all 3 faults caught. The loop bench at ff started first and ended at minute 61.2, and the last spec job (the prescaler at ss, started at minute 57.3) ended at minute 63.6. For about its first 25 minutes the machine also carried one dco run of a helper, so it had 9 jobs on 8 cores. The CPU of each bench and corner in that run is below, as the test command prints it (benches/cost.py).
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| loop | 3252 s | 3036 s | 3826 s | closed transistor run 2247 s at ff; ss has no recorded start yet and ran the band-middle search |
-| dco | 2125 s | 1602 s | 2662 s | band tier, then the fine and fine-fine sweeps of the 525 MHz band, codes changed at a fixed phase of the ring |
-| model | 1328 s | 1142 s | 2239 s | ff has no recorded operating codes yet and ran the probe search |
-| clock, 10 samples | 2660 s | 2686 s | 2966 s | one transient a sample, about 4.1 trials a sample |
-| prescaler | 253 s | 352 s | 267 s | |
-| bbpd | 135 s | 139 s | 133 s | |
-| logic | 214 s | | | the logic bench has no corners |
-| faults | 239 s, 239 s, 394 s | | | the two logic faults and the bbpd fault at its three corners |
+| loop | 2868 s | 2373 s | 3431 s | closed transistor run 1732, 1352 and 2040 s; every corner from its recorded start |
+| dco | 1858 s | 1376 s | 2393 s | band tier, then the fine and fine-fine sweeps of the 525 MHz band |
+| model | 1093 s | 942 s | 1364 s | every corner from its recorded operating codes |
+| clock, 10 samples | 2615 s | 2417 s | 2754 s | 234 to 328 s a sample, 4.1 to 5.1 trials a sample |
+| prescaler | 273 s | 374 s | 291 s | |
+| bbpd | 142 s | 128 s | 128 s | |
+| logic | 234 s | | | the logic bench has no corners |
+| faults | 243 s, 245 s | | | the two logic faults; the bbpd fault took 132, 138 and 145 s at its three corners |
 
-CPU is the user and system time of the bench and its children from the process accounting (`cpu_s` of each bench), one core a bench and corner as signoff runs them. The dcc and div2 decks print no CPU. Their runs took about 3.5 to 4 minutes and 0.5 minutes of wall time a corner. The printed CPU adds up to 31,888 s. The machine carried 8 jobs for most of the run, and the same work on idle cores costs 1.3 to 1.8 times less, so the figures read high against earlier rounds. In that round's clean-clone run the same benches, without dco350, cost about 29,700 s.
+CPU is the user and system time of the bench and its children from the process accounting (`cpu_s` of each bench), one core a bench and corner as signoff runs them. The dcc and div2 decks print no CPU. Their runs took about 4 to 4.5 minutes and 0.5 minutes of wall time a corner. The printed CPU adds up to 27,956 s, against 31,888 s in the last round's clean-clone run on a machine that carried 8 jobs.
 
-These cuts were made against that round, and no row was eased:
+### Cuts of this round
 
-- The dco bench changes each code at a fixed phase of the ring, with `stop`, `alter` and `resume`, and holds it two periods, for 35% fewer time points. The periods moved by at most 0.75 ps in the band tier and 0.135 ps in the fine-fine tier (doc/failures/dco-bench-cost.md). The band tier keeps its 50 steps a cycle (doc/failures/dco-bench-step.md).
-- The eight rows on the band for 350 MHz left the check for `make dco` (benches/dco350.toml, about 1,400 to 3,600 CPU s a corner). A landing is no longer judged on that band, so a dco change can break it without failing CI. Their last recorded figures are in the Results table and in signoff/pending (`dco350_rows`). The fixed-phase code changes have run through that bench's probe and fine tier at tt only.
-- The clock bench runs a sample as one transient and places its chop 0 window from the sample's own pair means at trim 0, so ff takes 4.1 trials a sample instead of 8.7. A trial still holds three reference cycles, because after a code step the detector keeps about a quarter of the step at the second edge (doc/failures/clock-trial-cycles.md).
-- The loop and model benches start their searches from recorded codes, committed with their generators (`make loop-codes`, `make model-codes`). A recorded code only places a search that still runs, and a bench that finds it missing or off falls back to the full search and prints so. The loop bench has rows for tt and ff, and the model bench for tt and ss.
+No row was eased, and each cut gave the same figures where it was compared:
 
-A machine with 2 cores cannot hold this check inside CI's 120 minutes. At the idle rate of 1.8 times less CPU, 31,888 s still takes about 8,900 s, or 148 minutes, on 2 cores.
+- The clock, prescaler and dcc decks solve with KLU and start each operating point by gmin stepping, and so do the reference and kick transients of the phase-noise estimate. Two clock samples at tt and two at ff, the prescaler at tt and ss and the dcc at tt and ff gave every printed figure of the Sparse 1.3 runs (doc/failures/clock-klu-singular.md, model/README.md). A clock sample costs about a tenth less.
+- The model bench has recorded codes at ff, taken where the model's loop locked (model/README.md, section Recorded operating codes), so no corner runs the probe search. The model at ff fell from 2239 to 1364 s.
+- The loop bench has a recorded start at ss, so no corner runs the band-middle search (points 147 s against 405 s). The deck then runs at fine 46, where the search had reached fine 47, and the closed run at ss misses its bound (Results, and doc/failures/loop-recorded-ss-lock.md).
+- The kick-end runs stop one ring cycle past the first `fb` edge instead of three, for 6% fewer of their time points with the same periods to the last digit (benches/loop.md, section Kick ends).
+
+### Cuts tried and left out
+
+Each of these moved a row's figure by more than the bench's own scatter:
+
+| Cut | Saving | What moved |
+|---|---|---|
+| loop deck, `xtrtol` 14 in place of 7 | 32% of the time points | the ring's period in the whole deck by 19 ps (1%) over 20 to 48 ns at ff |
+| loop deck, `reltol` 3e-3 | 37% of the time points | not compared further |
+| clock deck, `trtol` 14 | 34% of the search's time points | cp - cn at each decision by 1.4 to 2.4 mV, a third to half a code |
+| clock deck, `reltol` 3e-3 | 39% of the search's time points | the decision at code 30 from high to low, and the flips by one code |
+| dco sweeps held 1.1 periods | 48% of the sweeps' time points | fine steps spread from 2.97 to 10.03 ps at ff, fine_step_ratio 3.37, duty change a code 0.104% (limit 0.07%) |
+| dco sweeps held 1.5 periods | 24% of the sweeps' time points | largest fine-fine step 0.507 to 0.549 ps at ff, their spread 1.247 to 1.635 at tt |
+| kick ends over 12 to 20 ring cycles in place of 22 | 7 to 30% more of their time points | step_error_pct by up to 22 points (25.4 to 3.6 at ff with 18 cycles) |
+| KLU in the dco decks | about 3.5% | none, but the fine-fine tier's operating point at ff warned of a singular matrix |
+| KLU in the model's bbpd deck | none | the latch came up in its other state, and clk_to_early_ps moved from 380.9 to 284.2 ps |
+
+The dco runs are in doc/failures/dco-bench-cost.md (section Holds of one cycle, and KLU), the kick ends in benches/loop.md, and the tolerance runs were scratch copies of the clean-clone decks, the loop deck cut to 48 ns at ff and the clock deck of tt sample 1, run side by side.
+
+### Why 45 minutes is out of reach on 8 cores
+
+A deck's time is its time points, and about 89% of each point is the evaluation of the PSP devices (the whole deck at ff: 19.9 s of device load in 22.4 s of transient over 12 ns). The design fixes their count, about 1,400 in the whole deck and two thirds of them in the dco, and the rows with their accuracy rules fix the simulated time. Two floors follow from this round's figures.
+
+- The work. The benches printed 27,956 CPU s and the dcc and div2 decks about 900 s more. On 8 cores that is at least 60 minutes of spec checks, with the 5 minutes of the fault check and the build on top. The 45 minutes would need about 18,500 CPU s at this load, a third less than the rows allow today.
+- The longest chain. The loop bench at one corner runs its closed transistor run after the open pair that places it, and its model comparison after both, and the rows it prints are all the loop bench's. At ff it took 3431 s, 57 minutes on its own core, of which the closed run took 2040 s.
+
+The cuts above that keep every figure are made, and the ones that are left save time by moving a figure. Faster device evaluation, a smaller dco or a larger machine would change this. On 16 cores the work would take about 30 minutes, but the loop bench at ff would still take 57 minutes at this load. A machine with 2 cores cannot hold the check inside CI's 120 minutes. At the idle rate of 1.8 times less CPU, about 28,900 s takes about 8,000 s, or 134 minutes, on 2 cores.
 
 ## Use
 
