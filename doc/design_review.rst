@@ -418,9 +418,12 @@ which test or run covers each one today, or the part of the work that will.
      - serious
      - Code changes at a fixed ring phase in the dco bench, the 350 MHz sweeps left to ``make dco``,
        one clock transient a sample with its window placed from the sample's own trim-0 means,
-       recorded starts for the loop and model benches, and the loop rows first in the locked file.
+       recorded starts for the loop and model benches at every corner, KLU in the clock, prescaler,
+       dcc and phase-noise decks, shorter kick-end runs, and the loop rows first in the locked file.
      - The test command prints the CPU of each bench and corner and CI its wall time (README, Cost
-       of the check). Still over 45 minutes, listed in ``signoff/pending`` (``ci_time``).
+       of the check). The last clean-clone run took 70 minutes. The README shows that the rows as
+       judged today need at least 60 minutes of work on 8 cores and 57 minutes for the loop bench at
+       ff alone, so the row stays in ``signoff/pending`` (``ci_time``) with its attempts.
    * - 46
      - ``make model N=18 STEP=19`` steps N in the model alone.
      - moderate
