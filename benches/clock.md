@@ -55,33 +55,33 @@ Schematic with junction areas and estimated wire loads, with the cross pair of 1
 
 The CPU figures were taken with the machine loaded to about 9 runnable processes on 8 cores. At ss the bisection's second trial, code 31 straight after code -1, still read low, because a tenth of the 32-code step is left at its decision, and the bisection closed on 31. Tested again from 32, code 31 read high and the flip was followed down to 26. duty_trim's own search from its widest window takes the same path, so a running part would be trimmed near 32 at ss unless its window is narrower. At tt the bisection's flips held. At ff the search found the upper of the two crossings that the backward step at the carry from 31 to 32 leaves (near 30.4 and 36.7, doc/failures/clock-trim-carry.md), where the restarted trials of the old bench had found the lower one (30, 30).
 
-The mismatch samples ran through `signoff sim signoff/pll.toml clock --corner C -j 1` (10 samples, seeds 1 to 10) with the one-transient search, beside other benches on the same loaded machine. They are given as mean, sigma and the mean minus and plus 3 sigma. ss was not run with this search.
+The mismatch samples ran through `signoff sim signoff/pll.toml clock --corner C -j 1` (10 samples, seeds 1 to 10) with the one-transient search, beside other benches on the same loaded machine. The ss column comes from the clean-clone check at the end of the following round (commit 8226d91), with the decks on KLU, whose duty, quadrature and trim figures at tt and ff repeat the columns beside it to the printed digit. They are given as mean, sigma and the mean minus and plus 3 sigma.
 
-| Figure | tt | ff |
-|---|---|---|
-| CK duty before trim (%) | 49.949, 0.086, 49.69 to 50.21 | 49.949, 0.064, 49.76 to 50.14 |
-| CK duty after trim (%) | 49.946, 0.086, 49.69 to 50.20 | 49.947, 0.064, 49.76 to 50.14 |
-| quadrature error before trim (°) | -12.10, 0.476, -13.52 to -10.67 | -9.94, 0.36, -11.03 to -8.84 |
-| quadrature error after trim (°) | 0.184, 0.504, -1.33 to 1.70 | 0.185, 0.324, -0.79 to 1.16 |
-| trim codes found | 25 to 28 | 36 to 39 |
-| comparator offset, clock stopped (mV) | 6.0, 8.8 | 5.9, 8.7 |
-| flips not bracketed | 0 | 0 |
-| trials a sample | 4.1 (4 to 5) | 4.1 (4 to 5) |
-| time points a sample | 32,324 (31,215 to 37,760) | 36,381 (35,258 to 42,805) |
-| Newton iterations a sample | 125,625 (121,350 to 148,003) | 140,913 (136,489 to 166,325) |
-| CPU a sample (s) | 280 (264 to 331) | 338 (298 to 409) |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| CK duty before trim (%) | 49.949, 0.086, 49.69 to 50.21 | 49.750, 0.120, 49.39 to 50.11 | 49.949, 0.064, 49.76 to 50.14 |
+| CK duty after trim (%) | 49.946, 0.086, 49.69 to 50.20 | 49.749, 0.119, 49.39 to 50.11 | 49.947, 0.064, 49.76 to 50.14 |
+| quadrature error before trim (°) | -12.10, 0.476, -13.52 to -10.67 | -18.41, 0.629, -20.30 to -16.53 | -9.94, 0.36, -11.03 to -8.84 |
+| quadrature error after trim (°) | 0.184, 0.504, -1.33 to 1.70 | 0.396, 0.602, -1.41 to 2.20 | 0.185, 0.324, -0.79 to 1.16 |
+| trim codes found | 25 to 28 | 27 to 29 | 36 to 39 |
+| comparator offset, clock stopped (mV) | 6.0, 8.8 | 6.0, 8.7 | 5.9, 8.7 |
+| flips not bracketed | 0 | 0 | 0 |
+| trials a sample | 4.1 (4 to 5) | 5.1 (4 to 6) | 4.1 (4 to 5) |
+| time points a sample | 32,324 (31,215 to 37,760) | 32,890 (26,609 to 38,184) | 36,381 (35,258 to 42,805) |
+| Newton iterations a sample | 125,625 (121,350 to 148,003) | 123,730 (99,401 to 144,341) | 140,913 (136,489 to 166,325) |
+| CPU a sample (s) | 280 (264 to 331) | 242 (186 to 275), KLU | 338 (298 to 409) |
 
-The limits are 48.5 to 51.5% for the trimmed duty and ±2° for the quadrature error. Both are met at tt and ff. At ff every chop 0 window was placed above the backward step at code 32, and every flip was bracketed inside its window or one code past its lowest code. The step itself is not fixed. A sample whose chop 0 window reaches across code 32 can still find the lower crossing, and the sample with the most negative offset (seed 7, -12.5 mV) came closest with a window from 31 to 34, in which it flipped at 33. In the old bench the same seed was trimmed to 32 and read -1.93°. The stretch of ±1° is missed at both corners. At tt the trimmed error's sigma came out at 0.50° against 0.39° in the old bench's run of the same seeds, with trim codes 25 to 28 against 26 to 28, and seed 7 (offset -12.5 mV) was trimmed to 25 and read -0.95°. We have not looked into the cause, and with 10 samples a sigma is only known to about a quarter of itself.
+The limits are 48.5 to 51.5% for the trimmed duty and ±2° for the quadrature error. Both are met at tt and ff, and at ss the quadrature error misses at 2.20° (doc/failures/clock-quadrature-ss.md). At ff every chop 0 window was placed above the backward step at code 32, and every flip was bracketed inside its window or one code past its lowest code. The step itself is not fixed. A sample whose chop 0 window reaches across code 32 can still find the lower crossing, and the sample with the most negative offset (seed 7, -12.5 mV) came closest with a window from 31 to 34, in which it flipped at 33. In the old bench the same seed was trimmed to 32 and read -1.93°. The stretch of ±1° is missed at both corners. At tt the trimmed error's sigma came out at 0.50° against 0.39° in the old bench's run of the same seeds, with trim codes 25 to 28 against 26 to 28, and seed 7 (offset -12.5 mV) was trimmed to 25 and read -0.95°. We have not looked into the cause, and with 10 samples a sigma is only known to about a quarter of itself.
 
 The split of the trimmed error in the runs above shows where it comes from (mean and sigma, in degrees). The parts add up to the quadrature error after trim.
 
-| Part of the trimmed error (°), mean and sigma | tt | ff |
-|---|---|---|
-| detector view | +0.11, 0.25 | +0.11, 0.15 |
-| pair skew | -0.28, 0.09 | -0.20, 0.06 |
-| div2 | +0.30, 0.18 | +0.25, 0.14 |
-| ckbuf | +0.04, 0.29 | +0.01, 0.22 |
-| PHY tree | +0.00, 0.28 | +0.02, 0.22 |
+| Part of the trimmed error (°), mean and sigma | tt | ss | ff |
+|---|---|---|---|
+| detector view | +0.11, 0.25 | +0.32, 0.41 | +0.11, 0.15 |
+| pair skew | -0.28, 0.09 | -0.41, 0.11 | -0.20, 0.06 |
+| div2 | +0.30, 0.18 | +0.43, 0.25 | +0.25, 0.14 |
+| ckbuf | +0.04, 0.29 | +0.05, 0.39 | +0.01, 0.22 |
+| PHY tree | +0.00, 0.28 | +0.01, 0.33 | +0.02, 0.22 |
 
 The pair skew and the div2 part cancel within 0.05° at both corners. The ckbuf and tree parts are random. The split of the old bench's runs at tt, ss and ff is in doc/failures/clock-quadrature-ss.md.
 
