@@ -957,7 +957,7 @@ def model_inputs(env, tuning, fine, pair, start_count, target_ps, recorded=None)
 
     # The kick moves the count 16 units from the base, past the pair's 8, where the dco-alone fit
     # strays from the deck by up to 20% (benches/loop.md), so the deck is run at both ends.
-    # A window of 12 to 20 cycles moves their periods by up to 0.7 ps and step_error_pct by up to 19
+    # A window of 12 to 20 cycles moves their periods by up to 0.7 ps and step_error_pct by up to 22
     # points (Loop bench, section Kick ends), so only the cycles past the first fb edge are left out.
     base = math.floor(start_count)
     kick = stage_kick_units(START_STAGE)
