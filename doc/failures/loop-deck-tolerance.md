@@ -10,7 +10,7 @@ While looking for cheaper settings for the check, a scratch copy of the loop ben
 | 7, as in the bench | 2,240 | 9,286 | 1905.01 ps |
 | 14 | 1,513 | 6,654 | 1924.07 ps |
 
-The same test on the clock deck of tt sample 1 held its decisions: `reltol` 3e-4 or `trtol` 3.5 in place of the defaults gave the same four decisions, with cp - cn within 1.1 mV of the bench's at each (about a quarter of a code).
+The same test on the clock deck of tt sample 1 held its decisions: `reltol` 3e-4 or `trtol` 3.5 in place of the defaults gave the same four decisions, with cp - cn within 1.4 mV of the bench's at each (a third of a code).
 
 ## Cause
 
