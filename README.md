@@ -139,7 +139,7 @@ Each of these moved a row's figure by more than the bench's own scatter:
 | KLU in the dco decks | about 3.5% | none, but the fine-fine tier's operating point at ff warned of a singular matrix |
 | KLU in the model's bbpd deck | none | the latch came up in its other state, and clk_to_early_ps moved from 380.9 to 284.2 ps |
 
-The dco runs are in doc/failures/dco-bench-cost.md (section Holds of one cycle, and KLU), the kick ends in benches/loop.md, and the tolerance runs were scratch copies of the clean-clone decks, the loop deck cut to 48 ns at ff and the clock deck of tt sample 1, run side by side.
+The dco runs are in doc/failures/dco-bench-cost.md (section Holds of one cycle, and KLU), the kick ends in benches/loop.md, and the tolerance runs were scratch copies of the clean-clone decks, the loop deck cut to 48 ns at ff and the clock deck of tt sample 1, run side by side. At a tighter setting the clock deck kept its decisions, but the loop deck's period moved again by 13 ps from xtrtol 7 to 3.5, so the whole deck's period is not converged at the bench's setting (doc/failures/loop-deck-tolerance.md, and `loop_deck_tolerance` in signoff/pending).
 
 ### Why 45 minutes is out of reach on 8 cores
 
