@@ -125,12 +125,12 @@ No row was eased, and each cut gave the same figures where it was compared:
 
 ### Cuts tried and left out
 
-Each of these moved a row's figure by more than the bench's own scatter:
+Each of these moved a figure by more than the bench's own scatter, or could not run as the bench stands:
 
 | Cut | Saving | What moved |
 |---|---|---|
 | loop deck, `xtrtol` 14 in place of 7 | 32% of the time points | the ring's period in the whole deck by 19 ps (1%) over 20 to 48 ns at ff |
-| loop deck, `reltol` 3e-3 | 37% of the time points | not compared further |
+| loop deck, `reltol` 3e-3 | 37% of the time points | its period was not measured, after the result of `xtrtol` |
 | clock deck, `trtol` 14 | 34% of the search's time points | cp - cn at each decision by 1.4 to 2.4 mV, a third to half a code |
 | clock deck, `reltol` 3e-3 | 39% of the search's time points | the decision at code 30 from high to low, and the flips by one code |
 | dco sweeps held 1.1 periods | 48% of the sweeps' time points | fine steps spread from 2.97 to 10.03 ps at ff, fine_step_ratio 3.37, duty change a code 0.104% (limit 0.07%) |
@@ -148,7 +148,7 @@ A deck's time is its time points, and about 89% of each point is the evaluation 
 - The work. The benches printed 27,956 CPU s and the dcc and div2 decks about 900 s more. On 8 cores that is at least 60 minutes of spec checks, with the 5 minutes of the fault check and the build on top. The 45 minutes would need about 18,500 CPU s at this load, a third less than the rows allow today.
 - The longest chain. The loop bench at one corner runs its closed transistor run after the open pair that places it, and its model comparison after both, and the rows it prints are all the loop bench's. At ff it took 3431 s, 57 minutes on its own core, of which the closed run took 2040 s.
 
-The cuts above that keep every figure are made, and the ones that are left save time by moving a figure. Faster device evaluation, a smaller dco or a larger machine would change this. On 16 cores the work would take about 30 minutes, but the loop bench at ff would still take 57 minutes at this load. A machine with 2 cores cannot hold the check inside CI's 120 minutes. At the idle rate of 1.8 times less CPU, about 28,900 s takes about 8,000 s, or 134 minutes, on 2 cores.
+The cuts that keep every figure are made, and each one left out saves time by moving a figure. Faster device evaluation, a smaller dco or a larger machine would change this. On 16 cores the work would take about 30 minutes, but the loop bench at ff would still take 57 minutes at this load. A machine with 2 cores cannot hold the check inside CI's 120 minutes. At the idle rate of 1.8 times less CPU, about 28,900 s takes about 8,000 s, or 134 minutes, on 2 cores.
 
 ## Use
 
