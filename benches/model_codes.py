@@ -132,7 +132,7 @@ def main():
                 print(f"{corner}: N = {n} locked at band {band} fine {fine}, "
                       f"where the probe placed band {placed[n][0]} fine {placed[n][1]}")
             rows.setdefault(corner, []).append(f"{corner},{n},{band},{fine}")
-    for corner in sorted(rows, key=lambda c: (["tt", "ss", "ff"] + [c]).index(c)):
+    for corner in sorted(rows, key=recorded.corner_order):
         lines += rows[corner]
     with open(model.CODES, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -31,6 +31,11 @@ def printed_figures(path):
     return values
 
 
+def corner_order(corner):
+    """Sort key that puts the table's rows in the order tt, ss, ff, and any other corner after them."""
+    return ("tt", "ss", "ff").index(corner) if corner in ("tt", "ss", "ff") else 3
+
+
 def corners(run):
     """The corners named on the command line (all three by default), each run first unless --collect."""
     parser = argparse.ArgumentParser()
