@@ -145,9 +145,9 @@ cwire out 0 15f
 xprescaler_p prescaler_in out supply supply sg13_lv_pmos w=3.9u l=0.13u ad=1.326p as=1.326p pd=8.48u ps=8.48u
 xprescaler_n prescaler_in out 0 0 sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
 cprescaler_in prescaler_in 0 5f
-* dcc input inverter
-xdcc_p dcc_in out supply supply sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdcc_n dcc_in out 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* dcc input inverter, as drawn in the dcc
+xdcc_p dcc_in out supply supply sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xdcc_n dcc_in out 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 cdcc_in dcc_in 0 3f
 """
 

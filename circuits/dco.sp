@@ -1,20 +1,20 @@
 * COARSE CELL
 * Non-inverting 2:1 mux, out = sel ? core : prev. Cells below the selected one rest at 0 because
 * cell 0 takes vss as prev, so the prev path needs no select complement. The band code must be one-hot.
-.subckt dco_cell core sel prev out vdd vss l=0.26u le=0.26u m=1
+.subckt dco_cell core sel prev out vdd vss l=0.26u le=0.26u ws=1
 * entry NAND, core input next to the output (tables/gates_tt.csv: nand2 at L 0.26 is 65 ps at FO1)
-xpe1 entry core vdd vdd sg13_lv_pmos w=0.9u l={le} ad=0.306p as=0.306p pd=2.48u ps=2.48u m={m}
-xpe2 entry sel vdd vdd sg13_lv_pmos w=0.9u l={le} ad=0.306p as=0.306p pd=2.48u ps=2.48u m={m}
-xne1 entry core entry_tail vss sg13_lv_nmos w=0.6u l={le} ad=0.204p as=0.204p pd=1.88u ps=1.88u m={m}
-xne2 entry_tail sel vss vss sg13_lv_nmos w=0.6u l={le} ad=0.204p as=0.204p pd=1.88u ps=1.88u m={m}
+xpe1 entry core vdd vdd sg13_lv_pmos w={0.9u*ws} l={le} ad={0.306p*ws} as={0.306p*ws} pd={2*0.9u*ws+0.68u} ps={2*0.9u*ws+0.68u}
+xpe2 entry sel vdd vdd sg13_lv_pmos w={0.9u*ws} l={le} ad={0.306p*ws} as={0.306p*ws} pd={2*0.9u*ws+0.68u} ps={2*0.9u*ws+0.68u}
+xne1 entry core entry_tail vss sg13_lv_nmos w={0.6u*ws} l={le} ad={0.204p*ws} as={0.204p*ws} pd={2*0.6u*ws+0.68u} ps={2*0.6u*ws+0.68u}
+xne2 entry_tail sel vss vss sg13_lv_nmos w={0.6u*ws} l={le} ad={0.204p*ws} as={0.204p*ws} pd={2*0.6u*ws+0.68u} ps={2*0.6u*ws+0.68u}
 * prev inverter, wide enough that the 1 fF local wire adds under 10% (tables/inv_delay_tt.csv, L 0.26)
-xpp pass prev vdd vdd sg13_lv_pmos w=1.2u l={l} ad=0.408p as=0.408p pd=3.08u ps=3.08u m={m}
-xnp pass prev vss vss sg13_lv_nmos w=0.8u l={l} ad=0.272p as=0.272p pd=2.28u ps=2.28u m={m}
+xpp pass prev vdd vdd sg13_lv_pmos w={1.2u*ws} l={l} ad={0.408p*ws} as={0.408p*ws} pd={2*1.2u*ws+0.68u} ps={2*1.2u*ws+0.68u}
+xnp pass prev vss vss sg13_lv_nmos w={0.8u*ws} l={l} ad={0.272p*ws} as={0.272p*ws} pd={2*0.8u*ws+0.68u} ps={2*0.8u*ws+0.68u}
 * output NAND, the pass input next to the output because it carries every band's edge
-xpo1 out entry vdd vdd sg13_lv_pmos w=1.6u l={l} ad=0.544p as=0.544p pd=3.88u ps=3.88u m={m}
-xpo2 out pass vdd vdd sg13_lv_pmos w=1.6u l={l} ad=0.544p as=0.544p pd=3.88u ps=3.88u m={m}
-xno1 out pass out_tail vss sg13_lv_nmos w=1.2u l={l} ad=0.408p as=0.408p pd=3.08u ps=3.08u m={m}
-xno2 out_tail entry vss vss sg13_lv_nmos w=1.2u l={l} ad=0.408p as=0.408p pd=3.08u ps=3.08u m={m}
+xpo1 out entry vdd vdd sg13_lv_pmos w={1.6u*ws} l={l} ad={0.544p*ws} as={0.544p*ws} pd={2*1.6u*ws+0.68u} ps={2*1.6u*ws+0.68u}
+xpo2 out pass vdd vdd sg13_lv_pmos w={1.6u*ws} l={l} ad={0.544p*ws} as={0.544p*ws} pd={2*1.6u*ws+0.68u} ps={2*1.6u*ws+0.68u}
+xno1 out pass out_tail vss sg13_lv_nmos w={1.2u*ws} l={l} ad={0.408p*ws} as={0.408p*ws} pd={2*1.2u*ws+0.68u} ps={2*1.2u*ws+0.68u}
+xno2 out_tail entry vss vss sg13_lv_nmos w={1.2u*ws} l={l} ad={0.408p*ws} as={0.408p*ws} pd={2*1.2u*ws+0.68u} ps={2*1.2u*ws+0.68u}
 * local wires, 1 fF each
 centry entry vss 1f
 centry_tail entry_tail vss 1f
@@ -89,9 +89,9 @@ xp4 n4 n3 vdd vdd sg13_lv_pmos w=20u l=0.13u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xn4 n4 n3 vss vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * COARSE LINE
-* Band b enters at cell b, so 16 - b cells are in the loop. Cell 15 has its pass and output gates at
-* the minimum length and 1.5 times wider, so band 15 clears 690 MHz at ss; its entry NAND stays at
-* L 0.26, which keeps the step from band 14 to 15 equal to the others (309 against 313 ps at tt).
+* Band b enters at cell b, so 16 - b cells are in the loop. Every device of cell 15 is 1.5 times wider
+* and its pass and output gates are at the minimum length, so band 15 clears 690 MHz at ss; its entry
+* NAND stays at L 0.26, which keeps the step from band 14 to 15 equal to the others.
 xcell0 n4 b0 vss c0 vdd vss dco_cell
 xcell1 n4 b1 c0 c1 vdd vss dco_cell
 xcell2 n4 b2 c1 c2 vdd vss dco_cell
@@ -107,7 +107,7 @@ xcell11 n4 b11 c10 c11 vdd vss dco_cell
 xcell12 n4 b12 c11 c12 vdd vss dco_cell
 xcell13 n4 b13 c12 c13 vdd vss dco_cell
 xcell14 n4 b14 c13 c14 vdd vss dco_cell
-xcell15 n4 b15 c14 loop vdd vss dco_cell l=0.13u le=0.26u m=1.5
+xcell15 n4 b15 c14 loop vdd vss dco_cell l=0.13u le=0.26u ws=1.5
 
 * KEEPER ARRAY
 * Line k holds n1 for even k and n3 for odd k. A keeper fights harder the more keepers already hold
