@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import math
 import os
 import resource
 import subprocess
@@ -71,11 +72,13 @@ def figures(text):
     return values
 
 
-def run(command, folder, log_name, env=None):
+def run(command, folder, log_name, env=None, echo=False):
     log = os.path.join(folder, log_name)
     with open(log, "w") as handle:
         result = subprocess.run(command, cwd=ROOT, env=env, stdout=handle, stderr=subprocess.STDOUT)
     text = open(log, errors="replace").read()
+    if echo:
+        print(text.strip())
     if result.returncode != 0:
         raise BenchError(f"{' '.join(command[:2])} failed, see {log}")
     return text
@@ -514,16 +517,17 @@ def bbpd_figures(env):
 # PHASE NOISE
 
 def phase_noise(env, args, code):
+    # A noiseless ring's lock time and transfer say nothing about the loop, so no estimate fails the bench
     if args.pn_white is not None and args.pn_flicker is not None:
         return args.pn_white, args.pn_flicker, "command line"
     if not os.path.exists(OSC_NOISE):
-        return None
+        raise BenchError(f"no phase-noise estimate, {OSC_NOISE} is missing")
     folder = os.path.join(env["dir"], "osc_noise")
     os.makedirs(folder, exist_ok=True)
     command = [sys.executable, OSC_NOISE, "--code", ",".join(str(c) for c in code)]
     values = figures(run(command, folder, "osc_noise.log", dict(os.environ, SIGNOFF_DIR=folder)))
     for name in ("pn_white_dbc_hz2", "pn_flicker_dbc_hz3", "freq_mhz"):
-        if name not in values:
+        if name not in values or not math.isfinite(values[name]):
             raise BenchError(f"osc_noise.py printed no {name}, see {folder}/osc_noise.log")
     return (values["pn_white_dbc_hz2"], values["pn_flicker_dbc_hz3"],
             f"benches/osc_noise.py at band {code[0]}, fine {code[1]}, fine-fine {code[2]}, "
@@ -555,16 +559,13 @@ def main():
 
         command = [MODEL, "figures", "--table", table, "--figures", corner_file,
                    "--n-low", str(N_LOW), "--n-high", str(N_HIGH), "--seeds", str(SEEDS)]
-        noise = phase_noise(env, args, (*placed[JITTER_N], 32))
-        if noise:
-            command += ["--pn-white", f"{noise[0]:g}", "--pn-flicker", f"{noise[1]:g}"]
-            print(f"pn_white_dbc_hz2 = {noise[0]:g}")
-            print(f"pn_flicker_dbc_hz3 = {noise[1]:g}")
-            print(f"phase noise from {noise[2]}")
-        else:
-            print("no phase-noise estimate at this corner: rj_ps is not printed and the transfer runs without noise")
-        print(run(command, env["dir"], "model.log").strip())
-    except BenchError as error:
+        white, flicker, source = phase_noise(env, args, (*placed[JITTER_N], 32))
+        command += ["--pn-white", f"{white:g}", "--pn-flicker", f"{flicker:g}"]
+        print(f"pn_white_dbc_hz2 = {white:g}")
+        print(f"pn_flicker_dbc_hz3 = {flicker:g}")
+        print(f"phase noise from {source}")
+        run(command, env["dir"], "model.log", echo=True)
+    except (BenchError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     finally:

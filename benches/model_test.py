@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-# Unit tests of the model bench's operating codes: recorded table, fallback to the probe and moved sweeps (make model-test).
+# Unit tests of the model bench's operating codes (recorded table, fallback to the probe, moved sweeps) and of its failing inputs (make model-test).
 
+import contextlib
+import io
 import os
 import shutil
 import sys
@@ -157,6 +159,114 @@ class LockCodes(unittest.TestCase):
             handle.write("# made up\ncorner,n,band,fine\ntt,14,10,35\nff,14,6,14\n")
         self.assertEqual(model_codes.file_rows(), {"tt": ["tt,14,10,35"], "ff": ["ff,14,6,14"]})
 
+
+class ModelInputs(unittest.TestCase):
+    """The bench fails when an input of the model is missing or failed, and keeps what it printed."""
+
+    NOISE = "pn_white_dbc_hz2 = 16.2407\npn_flicker_dbc_hz3 = 78.1068\nfreq_mhz = 525.16\n"
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.saved = {name: getattr(model, name) for name in
+                      ("environment", "dco_points", "prescaler_figures", "bbpd_figures", "run", "OSC_NOISE")}
+        self.env = {"dir": self.folder, "corner": "tt", "search": "recorded"}
+        self.noise_text = self.NOISE
+        self.noise_fails = False
+        self.commands = []
+        model.environment = lambda: self.env
+        model.dco_points = self.fake_points
+        model.prescaler_figures = lambda env, period: {"fb_delay_ps": 557.5685, "q4_delay_ps": 168.8881,
+                                                       "latency_extra": 1}
+        model.bbpd_figures = lambda env: {"bbpd_offset_ps": 0.3, "bbpd_aperture_ps": 0.1, "clk_to_early_ps": 60.0}
+        model.run = self.fake_run
+        model.OSC_NOISE = os.path.join(self.folder, "osc_noise.py")
+        open(model.OSC_NOISE, "w").close()
+        self.argv = sys.argv
+        sys.argv = ["model.py"]
+
+    def tearDown(self):
+        for name, value in self.saved.items():
+            setattr(model, name, value)
+        sys.argv = self.argv
+        shutil.rmtree(self.folder)
+
+    def fake_points(self, env):
+        points = model.Points(env)
+        points.periods = {(12, 33, 32): 1905.0}
+        points.duties = {(12, 33, 32): 50.0}
+        return points, {n: (12, 33) for n in range(model.N_LOW, model.N_HIGH + 1)}
+
+    def fake_run(self, command, folder, log_name, env=None, echo=False):
+        self.commands.append(command)
+        if command[1] == model.OSC_NOISE:
+            if self.noise_fails:
+                raise model.BenchError("osc_noise.py failed")
+            return self.noise_text
+        text = "lock_time_us = 14.890\nbandwidth_mhz = 2.216\n"
+        if echo:
+            print(text.strip())
+        return text
+
+    def bench(self):
+        """Exit code, printed lines and the model's command line, if it ran."""
+        with contextlib.redirect_stdout(io.StringIO()) as out, contextlib.redirect_stderr(io.StringIO()):
+            code = model.main()
+        ran = [c for c in self.commands if c[0] == model.MODEL]
+        return code, out.getvalue(), ran[0] if ran else None
+
+    def test_every_input(self):
+        code, out, command = self.bench()
+        self.assertEqual(code, 0)
+        self.assertEqual(command[command.index("--pn-white") + 1], "16.2407")
+        self.assertEqual(command[command.index("--pn-flicker") + 1], "78.1068")
+        self.assertIn("lock_time_us = 14.890", out)
+
+    def test_estimate_removed(self):
+        os.remove(model.OSC_NOISE)
+        code, out, command = self.bench()
+        self.assertEqual(code, 1)
+        self.assertIsNone(command)
+        self.assertIn("fb_delay_ps = 557.5685", out)
+        self.assertNotIn("lock_time_us", out)
+
+    def test_estimate_failed(self):
+        self.noise_fails = True
+        code, _, command = self.bench()
+        self.assertEqual(code, 1)
+        self.assertIsNone(command)
+
+    def test_estimate_short_or_not_a_number(self):
+        for text in ("pn_white_dbc_hz2 = 16.2407\nfreq_mhz = 525.16\n",
+                     self.NOISE.replace("78.1068", "nan"), ""):
+            self.commands = []
+            self.noise_text = text
+            code, _, command = self.bench()
+            self.assertEqual(code, 1, text)
+            self.assertIsNone(command)
+
+    def test_estimate_from_command_line(self):
+        os.remove(model.OSC_NOISE)
+        sys.argv = ["model.py", "--pn-white", "16.5", "--pn-flicker", "80"]
+        code, _, command = self.bench()
+        self.assertEqual(code, 0)
+        self.assertEqual(command[command.index("--pn-white") + 1], "16.5")
+
+    def test_block_run_failed(self):
+        def failed(env, period):
+            raise model.BenchError("prescaler deck: restart did not fall once")
+        model.prescaler_figures = failed
+        code, out, command = self.bench()
+        self.assertEqual(code, 1)
+        self.assertIsNone(command)
+        self.assertIn("dco_points = 1", out)
+
+    def test_model_failed(self):
+        model.run = self.saved["run"]
+        script = "print('lock_time_us = 14.890'); raise SystemExit(2)"
+        with contextlib.redirect_stdout(io.StringIO()) as out:
+            with self.assertRaises(model.BenchError):
+                model.run([sys.executable, "-c", script], self.folder, "model.log", echo=True)
+        self.assertIn("lock_time_us = 14.890", out.getvalue())
 
 if __name__ == "__main__":
     unittest.main(buffer=True)

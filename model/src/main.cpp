@@ -4,6 +4,7 @@
 #include <fstream>
 #include <limits>
 #include <map>
+#include <optional>
 #include <random>
 #include <string>
 #include <vector>
@@ -12,6 +13,7 @@
 #include "figures.hpp"
 #include "jitter.hpp"
 #include "loop.hpp"
+#include "runs.hpp"
 
 using namespace model;
 
@@ -145,14 +147,6 @@ Registers start_registers(const Corner& corner, int n, const DcoTable::Code& cod
     return r;
 }
 
-struct LockRun {
-    int lock_cycle = -1;
-    double lock_time_us = 0;
-    bool held = false;
-    int band = -1;  // codes at lock
-    int fine = -1;
-};
-
 unsigned seed_base = 0;  // --seed-base, added to every seed of the figures
 
 double first_ref_ps(unsigned seed)
@@ -229,31 +223,23 @@ std::unique_ptr<Loop> reset_start(const Corner& corner, int n, unsigned seed)
 
 LockRun run_to_lock(Loop& loop, int cycles_max = lock_cycles_max)
 {
-    LockRun result;
-    int held = 0;
+    LockWatch watch(hold_cycles);
     for (int k = 0; k < cycles_max; ++k) {
         const CycleRecord& record = loop.cycle();
-        if (result.lock_cycle < 0 && record.codes.lock) {
-            result.lock_cycle = record.cycle;
-            result.lock_time_us = (record.ref_ps - loop.reset_release_ps()) * 1e-6;
-            result.band = record.codes.band;
-            result.fine = record.codes.fine;
-        }
-        if (result.lock_cycle >= 0) {
-            held = record.codes.lock ? held + 1 : -1000000;
-            if (held >= hold_cycles || held < 0)
-                break;
-        }
+        if (watch.cycle(record.cycle, (record.ref_ps - loop.reset_release_ps()) * 1e-6, record.codes.lock,
+                        record.codes.band, record.codes.fine))
+            break;
     }
-    result.held = held >= hold_cycles;
-    return result;
+    return watch.run();
 }
 
 // FIGURES
 
 struct Transfer {
-    bool held = true;  // lock held without the relaxed checks over the untoned run
-    double bandwidth_mhz;
+    bool held = true;       // lock held without the relaxed checks over the untoned run
+    bool tone_held = true;  // and with them under every tone
+    std::optional<double> bandwidth_mhz;
+    std::string left_out;  // why the N has no bandwidth
     double rms_error_ps;
     double change_rate = 0;  // share of decisions that differ from the one before
     std::vector<std::pair<double, double>> points;  // MHz, |H|
@@ -315,8 +301,13 @@ Transfer jitter_transfer(const Corner& corner, int n, unsigned seed)
         }
         transfer.rms_error_ps = rms_about_mean(errors);
         transfer.change_rate = static_cast<double>(changes) / (errors.size() - 1);
-        if (!transfer.held)
+        if (!transfer.held) {
+            char text[160];
+            std::snprintf(text, sizeof text, "lock fell within %d cycles of the untoned run (rms error %.3f ps, "
+                          "change rate %.3f)", untoned_cycles, transfer.rms_error_ps, transfer.change_rate);
+            transfer.left_out = text;
             return transfer;
+        }
     }
 
     double amplitude = transfer.rms_error_ps;
@@ -329,8 +320,13 @@ Transfer jitter_transfer(const Corner& corner, int n, unsigned seed)
         int cycles = std::max(tone_cycles_min, static_cast<int>(std::ceil(20 / (f * ref_period_ps * 1e-12))));
         std::vector<double> t, out;
         for (const auto& record : loop->run(cycles)) {
-            if (!record.codes.lock)
-                throw Error("bandwidth: lock fell under the tone at N = " + std::to_string(n));
+            if (!record.codes.lock) {
+                char text[80];
+                std::snprintf(text, sizeof text, "lock fell under the %g MHz tone", f_mhz);
+                transfer.tone_held = false;
+                transfer.left_out = text;
+                return transfer;
+            }
             // fb moves with ref less the phase error that the loop leaves
             double modulation = amplitude * std::sin(2 * M_PI * f * (record.ref_ps * 1e-12));
             t.push_back(record.ref_ps * 1e-12);
@@ -339,25 +335,11 @@ Transfer jitter_transfer(const Corner& corner, int n, unsigned seed)
         transfer.points.push_back({f_mhz, fit_tone(t, out, f).amplitude / amplitude});
     }
 
-    // The highest frequency at which the gain still reaches 1/sqrt(2), interpolated in log frequency
-    // toward the next point, so that the wander of a slow limit cycle at the lowest tones does not
-    // pass for the corner.
-    const double corner_gain = 1 / std::sqrt(2.0);
-    double bandwidth = frequencies_mhz.front();
-    for (std::size_t i = transfer.points.size(); i-- > 0;) {
-        auto [f_low, h_low] = transfer.points[i];
-        if (h_low < corner_gain)
-            continue;
-        if (i + 1 == transfer.points.size()) {
-            bandwidth = f_low;
-        } else {
-            auto [f_high, h_high] = transfer.points[i + 1];
-            double x = (h_low - corner_gain) / (h_low - h_high);
-            bandwidth = std::exp(std::log(f_low) + x * (std::log(f_high) - std::log(f_low)));
-        }
-        break;
-    }
-    transfer.bandwidth_mhz = bandwidth;
+    // The wander of a slow limit cycle pulls single low tones under 1/sqrt(2), so the corner is
+    // taken below the highest tone that still reaches it.
+    transfer.bandwidth_mhz = corner_frequency_mhz(transfer.points);
+    if (!transfer.bandwidth_mhz)
+        transfer.left_out = "no -3 dB point between the lowest and the highest tone";
     return transfer;
 }
 
@@ -472,22 +454,25 @@ int command_figures(const Options& options)
         throw Error("N must lie in 14 to 21 and seeds be at least 1");
 
     // lock time from reset, worst over N and reference phases
-    double worst_lock = 0;
+    std::vector<LockRun> runs;
+    std::optional<double> worst_lock;
     int unlocked = 0, worst_n = 0, unswept = 0;
     for (int n = n_low; n <= n_high; ++n) {
-        double worst_here = 0;
+        std::vector<LockRun> here;
         std::string bands, fines;
         for (int seed = 1; seed <= seeds; ++seed) {
             auto loop = reset_start(corner, n, seed_base + seed);
             LockRun result = run_to_lock(*loop);
-            double time = result.held ? result.lock_time_us : (loop->now_ps() - loop->reset_release_ps()) * 1e-6;
+            result.n = n;
+            result.seed = seed_base + seed;
             if (!result.held)
                 ++unlocked;
             if (result.held && !corner.table.has_band(result.band))
                 ++unswept;
             bands += " " + std::to_string(result.band);
             fines += " " + std::to_string(result.fine);
-            worst_here = std::max(worst_here, time);
+            here.push_back(result);
+            runs.push_back(result);
         }
         auto code = corner.table.code_for(ref_period_ps / n);
         double units = corner.table.fine_step_ps(code.band) / -corner.table.ffine_step_ps(code.band);
@@ -498,50 +483,76 @@ int command_figures(const Options& options)
         std::printf("gains_n%d: kp %d m_len %d ki_shift %d\n", n, gains.get("kp"), gains.get("m_len"), gains.get("ki_shift"));
         std::printf("lock_bands_n%d:%s\n", n, bands.c_str());
         std::printf("lock_fines_n%d:%s\n", n, fines.c_str());
-        std::printf("lock_time_n%d_us = %.3f\n", n, worst_here);
-        if (worst_here > worst_lock) {
-            worst_lock = worst_here;
-            worst_n = n;
+        for (const LockRun& run : here) {
+            if (run.held)
+                continue;
+            if (run.lock_cycle < 0)
+                std::printf("unlocked_run_n%d: seed %u, no lock within %d cycles\n", n, run.seed, lock_cycles_max);
+            else
+                std::printf("unlocked_run_n%d: seed %u, locked at cycle %d (%.3f us) and fell at cycle %d\n", n,
+                            run.seed, run.lock_cycle, run.lock_time_us, run.fell_cycle);
+        }
+        auto worst_here = worst_lock_time_us(here);
+        if (worst_here) {
+            std::printf("lock_time_n%d_us = %.3f\n", n, *worst_here);
+            if (!worst_lock || *worst_here > *worst_lock) {
+                worst_lock = worst_here;
+                worst_n = n;
+            }
         }
     }
-    std::printf("lock_runs = %d\n", (n_high - n_low + 1) * seeds);
+    std::printf("lock_runs = %d\n", static_cast<int>(runs.size()));
     std::printf("unlocked_runs = %d\n", unlocked);
     std::printf("unswept_lock_runs = %d\n", unswept);
-    std::printf("lock_time_worst_n = %d\n", worst_n);
-    std::printf("lock_time_us = %.3f\n", worst_lock);
+    if (worst_lock_time_us(runs)) {
+        std::printf("lock_time_worst_n = %d\n", worst_n);
+        std::printf("lock_time_us = %.3f\n", *worst_lock);
+    } else {
+        std::printf("%d of %d runs did not hold lock, so lock_time_us is not printed\n", unlocked,
+                    static_cast<int>(runs.size()));
+    }
 
     // jitter transfer at every N
     if (bandwidth) {
-        double worst_bandwidth = 0;
-        int skipped = 0;
+        std::vector<std::optional<double>> bandwidths;
+        int unlocked_n = 0, no_corner_n = 0;
         for (int n = n_low; n <= n_high; ++n) {
+            bandwidths.emplace_back();
             unsigned seed = locking_seed(corner, n);
             if (seed == 0) {
                 std::printf("transfer_n%d: no lock in four runs, left out\n", n);
-                ++skipped;
+                ++unlocked_n;
                 continue;
             }
             Transfer transfer = jitter_transfer(corner, n, seed);
-            if (!transfer.held) {
-                std::printf("transfer_n%d: lock fell within %d cycles of the untoned run, left out (rms error %.3f ps, "
-                            "change rate %.3f)\n", n, untoned_cycles, transfer.rms_error_ps, transfer.change_rate);
-                ++skipped;
-                continue;
+            bandwidths.back() = transfer.bandwidth_mhz;
+            if (transfer.bandwidth_mhz)
+                std::printf("bandwidth_n%d_mhz = %.3f\n", n, *transfer.bandwidth_mhz);
+            if (transfer.held) {
+                std::printf("pd_rms_error_n%d_ps = %.3f\n", n, transfer.rms_error_ps);
+                std::printf("pd_change_rate_n%d = %.3f\n", n, transfer.change_rate);
             }
-            std::printf("bandwidth_n%d_mhz = %.3f\n", n, transfer.bandwidth_mhz);
-            std::printf("pd_rms_error_n%d_ps = %.3f\n", n, transfer.rms_error_ps);
-            std::printf("pd_change_rate_n%d = %.3f\n", n, transfer.change_rate);
-            std::printf("transfer_n%d:", n);
-            for (const auto& [f, h] : transfer.points)
-                std::printf(" %g MHz %.3f", f, h);
-            std::printf("\n");
-            worst_bandwidth = std::max(worst_bandwidth, transfer.bandwidth_mhz);
+            if (!transfer.points.empty()) {
+                std::printf("transfer_n%d:", n);
+                for (const auto& [f, h] : transfer.points)
+                    std::printf(" %g MHz %.3f", f, h);
+                std::printf("\n");
+            }
+            if (!transfer.bandwidth_mhz) {
+                std::printf("transfer_n%d: %s, left out\n", n, transfer.left_out.c_str());
+                if (transfer.held && transfer.tone_held)
+                    ++no_corner_n;
+                else
+                    ++unlocked_n;
+            }
         }
-        std::printf("bandwidth_unlocked_n = %d\n", skipped);
-        if (skipped == n_high - n_low + 1)
-            std::printf("no N held lock, so bandwidth_mhz is not printed\n");
+        std::printf("bandwidth_unlocked_n = %d\n", unlocked_n);
+        std::printf("bandwidth_no_corner_n = %d\n", no_corner_n);
+        if (auto worst = worst_bandwidth_mhz(bandwidths))
+            std::printf("bandwidth_mhz = %.3f\n", *worst);
         else
-            std::printf("bandwidth_mhz = %.3f\n", worst_bandwidth);
+            std::printf("%d of %d N left out, so bandwidth_mhz is not printed\n", unlocked_n + no_corner_n,
+                        n_high - n_low + 1);
     }
 
     // CK jitter with and without the oscillator's noise

@@ -33,14 +33,14 @@ Both parts are worked out at every cycle from the period that cycle runs at. Awa
 
 | Figure | Definition |
 |---|---|
-| `lock_time_us` | Worst time from reset release to the rising `lock`, over N = 14 to 21 and 4 seeded reference phases each, where `lock` must then hold for 24 cycles. The registers (N, R and `m_acq`) are written at reset release and the tracking gains 80 cycles later, so the time holds the searches, the trim search and about 1 µs of frames. A run that does not lock within 1,000 cycles counts with its whole length. |
-| `bandwidth_mhz` | Worst over N of the −3 dB point of the jitter transfer from `ref` to `fb`. The reference is phase-modulated by a tone whose amplitude is the rms bbpd phase error of the locked loop, and the tone in `fb` is fitted by least squares at 13 frequencies from 0.1 to 11 MHz, over 4,000 reference cycles and at least 20 tone periods. The point is the highest frequency at which the gain still reaches 1/√2, interpolated in log frequency toward the next point, because the slow wander of some limit cycles pulls single low-frequency points under it. |
+| `lock_time_us` | Worst time from reset release to the rising `lock`, over N = 14 to 21 and 4 seeded reference phases each, where `lock` must then hold for 24 cycles. The registers (N, R and `m_acq`) are written at reset release and the tracking gains 80 cycles later, so the time holds the searches, the trim search and about 1 µs of frames. A run that does not lock within 1,000 cycles, or whose `lock` falls within the 24 cycles, withholds the figure, and each such run is printed on its own line (`unlocked_run_nN`). |
+| `bandwidth_mhz` | Worst over N of the −3 dB point of the jitter transfer from `ref` to `fb`. The reference is phase-modulated by a tone whose amplitude is the rms bbpd phase error of the locked loop, and the tone in `fb` is fitted by least squares at 13 frequencies from 0.1 to 11 MHz, over 4,000 reference cycles and at least 20 tone periods. The point is the highest frequency at which the gain still reaches 1/√2, interpolated in log frequency toward the next point, because the slow wander of some limit cycles pulls single low-frequency points under it. An N that is left out withholds the figure. |
 | `rj_ps` | rms time error of the CK rising edges (every second oscillator edge) from 10 kHz to 12.5 MHz at N = 21, with the oscillator noise on. It comes from a Hann-windowed periodogram of 2^18 edges (1 ms) after a straight line is removed. |
 | `limit_cycle_ps` | The same integral with the noise off, which is the bang-bang limit cycle alone. |
 
 `rj_ps` includes the limit cycle, because in a noisy bang-bang loop the two cannot be separated. Jitter added by the dcc, the divider and the buffers is not included.
 
-The transfer at each N starts from the first of four seeded runs that locks. Its rms phase error is taken over 4,000 cycles with the usual loss-of-lock checks, and an N whose lock falls in that time is left out and counted in `bandwidth_unlocked_n`. The flicker wander makes shorter records scatter: at N = 20 on the tt table of the clean-clone run, eight seeds gave 1.86 to 2.49 MHz with records of 1,000 and 1,500 cycles, and 1.92 to 2.29 MHz with 4,000. Under the tone the transfer runs then set `lol_run` to 63, which switches the run checks off, and `freq_tol` to 7, because a long run of equal decisions at a low tone frequency would otherwise restart the loop, which a transfer measurement cannot follow. These fields do not enter the loop's dynamics.
+The transfer at each N starts from the first of four seeded runs that locks. Its rms phase error is taken over 4,000 cycles with the usual loss-of-lock checks. An N is left out when none of the four runs locks, or lock falls in that time or under a tone (`bandwidth_unlocked_n`), and when no tone reaches 1/√2 or the 11 MHz tone still does (`bandwidth_no_corner_n`), because the −3 dB point then lies outside the tones. Such a transfer withholds `bandwidth_mhz` alone and leaves the lock time and the jitter, which come from runs of their own, as they are. The flicker wander makes shorter records scatter: at N = 20 on the tt table of the clean-clone run, eight seeds gave 1.86 to 2.49 MHz with records of 1,000 and 1,500 cycles, and 1.92 to 2.29 MHz with 4,000. Under the tone the transfer runs then set `lol_run` to 63, which switches the run checks off, and `freq_tol` to 7, because a long run of equal decisions at a low tone frequency would otherwise restart the loop, which a transfer measurement cannot follow. These fields do not enter the loop's dynamics.
 
 Every run starts from reset through the searches. `m_acq` is set to P − 1 (at most 4) and R to the whole number of fine-fine units in the measured fine step of the band that the table gives for the target, at most 31. These go out with N at reset release. The tracking gains for N (below) follow 80 reference cycles later, past the frame of N, because every frame ahead of N lets the search run longer at the reset N (doc/failures/model-register-frames-before-n.md). The figures command prints the band each run locked in, and `unswept_lock_runs` counts the runs that locked in a band without sweeps.
 
@@ -58,7 +58,7 @@ The tt estimate of the ring (L·f² = 16.4 dBc·Hz², L·f³ = 79.7 dBc·Hz³) g
 - **Lock rules.** One long run therefore no longer drops lock (doc/failures/loop-lock-rule-noise.md). Lock falls on two runs in a row longer than `lol_run` (48), on one run longer than twice `lol_run` or one that fills the 6-bit count, on a wrong frequency count and on a lost reference, and it rises on 4 changes in a 32-decision window. A phase that slips at a frequency error δ gives runs of about 1/(2δ), so the run checks catch slips under 1.04%. The frequency checks (CK against 8N and `q4` against 64P, 3 counts) catch the larger errors, such as the 3.75% jumps and the divider slipped to 20 or 22 in the logic bench, and the reference watch catches a stopped reference. Slips from 1.04% to 1.17% at N = 16 to 19 and to 1.56% at N = 14 and 15 are left to neither check.
 - **Jitter.** CK's random jitter is close to σ at the bbpd, because the loop leaves the noise above its bandwidth as it is and the limit cycle (3.0 ps without noise) adds little.
 
-Without noise (ss and ff, which have no estimate) the tone is as small as the limit cycle, K is large and the bandwidth reads 4 to 6 MHz. Those figures say nothing about the loop with its noise.
+Without noise (ss and ff, before they had an estimate) the tone is as small as the limit cycle, K is large and the bandwidth reads 4 to 6 MHz. Those figures say nothing about the loop with its noise.
 
 ### Attempts
 
@@ -177,7 +177,7 @@ When the probe runs, its points go into the table as rows of tier `probe`, which
 4. The bbpd flip search: offset and aperture by bisection to 0.08 ps, and the delay from the falling `ref` edge to `early`.
 5. `strobe-model figures` with the table and figures it wrote (model_table.csv and model_figures.txt in its run folder).
 
-The phase-noise coefficients come from benches/osc_noise.py when it is present, or from `--pn-white` and `--pn-flicker` when the bench is run by hand. Without them `rj_ps` is not printed, and the transfer runs with the limit cycle alone, which gives a smaller tone and so a wider bandwidth than with noise. The bench gives osc_noise.py the operating code of N = 21, the centre of its sweep, at fine-fine 32 (`--code`), because the neighbouring code that read nearest 525 MHz in the points run stopped the estimate at tt (failure note "osc_noise: a singular matrix in gmin stepping at band 13, fine 36"). osc_noise.py run alone searches for its own code.
+The phase-noise coefficients come from benches/osc_noise.py, or from `--pn-white` and `--pn-flicker` when the bench is run by hand. The bench fails when the estimate is missing or failed, as it does when any other input run fails, after it has printed the figures it has. Without noise the transfer runs with the limit cycle alone, which gives a smaller tone and so a wider bandwidth, and the lock time does not see the wander. The bench gives osc_noise.py the operating code of N = 21, the centre of its sweep, at fine-fine 32 (`--code`), because the neighbouring code that read nearest 525 MHz in the points run stopped the estimate at tt (failure note "osc_noise: a singular matrix in gmin stepping at band 13, fine 36"). osc_noise.py run alone searches for its own code.
 
 `make model CORNER=tt` runs the bench through `signoff sim` and keeps its output in build/model/result_tt.txt. `make model N=18 STEP=19` then locks at N = 18, writes N = 19 in lock and records the trajectory (phase error, codes, period and `lock` each cycle) in build/model/step_18_19_tt.csv, with a short result in build/model/step_18_19_tt.txt: the cycles at which lock fell and returned, the settling time (from the write to the return of lock) and the largest phase error over the 24 locked cycles that end the run. The write of the new N restarts the searches, as it does on the chip.
 
