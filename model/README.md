@@ -229,6 +229,22 @@ The model bench through `signoff sim signoff/pll.toml model` measured its table,
 
 On the first dco, and on the redesigned dco before this work, the bench gave at tt 28 and 18 of 32 runs unlocked with the phase-noise estimate, which attempt 1 records.
 
+### Figures withheld past failed runs
+
+With a failed run withholding the lock time and a left-out N the bandwidth, the bench ran once at tt (`make model CORNER=tt`), on the dco with cell 15 drawn wider and on the recorded codes. It measured its 42 points in one run of 9,451 time points, and the estimate at band 13, fine 37 (526.38 MHz) gave L·f² = 16.0799 dBc·Hz² and L·f³ = 78.343 dBc·Hz³. The prescaler took 4,730 time points, the osc_noise.py reference run 657 and its kick run 11,161 (42,657 Newton iterations), and its noise run 5,118 iterations.
+
+| Figure | tt |
+|---|---|
+| `lock_time_us`, worst N | 15.85 (N = 14) |
+| unlocked runs of 32 | 0 |
+| `bandwidth_mhz`, worst N | 2.242 (N = 20) |
+| `bandwidth_unlocked_n`, `bandwidth_no_corner_n` | 0, 0 |
+| `rj_ps` at N = 21 | 9.345 |
+| `limit_cycle_ps` at N = 21, noiseless | 2.147 |
+| `cpu_s` of the bench | 1200.8 |
+
+Every run held lock and every N had a −3 dB point, so the change prints the same figures as before. `strobe-model figures` built from the previous commit gave every line of the bench's model.log on the same table, block figures and estimate, and lacked only `bandwidth_no_corner_n`. The figures differ from the recorded tt run above (14.89 µs, 2.216 MHz, 9.280 ps) because the wider cell 15 moved the table and the estimate (16.2407 dBc·Hz² and 78.1068 dBc·Hz³ before). On this table with a larger noise (L·f² of 30 and 31 dBc·Hz², L·f³ of 92 and 93 dBc·Hz³) the previous build printed 1.190 and 1.096 MHz with 3 and 4 N left out, and at L·f² of 33 to 35 dBc·Hz² (L·f³ of 95 to 97 dBc·Hz³) 43.11 µs with 5 to 9 runs unlocked. This build withholds both figures there.
+
 ### Recorded operating codes
 
 We recorded the operating codes from the bench's own probe search and ran the bench from them. benches/model_codes.csv comes from three runs of `signoff sim signoff/pll.toml model`, each with the probe: at tt and ff on the bench of commit f8741a4, whose probe search is the one that `MODEL_SEARCH=probe` runs (its osc_noise.py already printed the ngspice counts below and searched for its own code), and at ss through `python3 benches/model_codes.py ss`. `python3 benches/model_codes.py --collect tt ss ff` then wrote the file from the three run folders.
