@@ -103,6 +103,7 @@ In attempt 5 the slow cases sat on a nearly flat segment of the measured fine-fi
 | kick_gain | the Verilated kick_gain on made-up decision sequences: target 0 holds kp, runs of 8 raise the level by 3/32 a window and runs of 2 lower it by 21/32 (both signs), runs of 5 and 6 hold it, the floor at N = 14 for ki_shift 4 and 3 and kick_len 2, a run of 12 doubles the kick and a run of 11 does not (both signs), the level follows kp outside tracking and returns to it on a new sequence |
 | lock_detect | the Verilated lock_detect on made-up decision sequences, each in both signs: lock rises on a window of enough changes and a right count and not otherwise, isolated runs of 49 to 62 keep it and a run of 63 drops it, two runs in a row over `lol_run` drop it and runs of `lol_run` or a short run between long ones do not, a run of twice a smaller `lol_run` drops it, `lol_run` = 63 switches the run checks off, a wrong count or a lost reference drops it, recovery before lock at twice `lol_run` or 63 |
 | loop | the period of a held override code on CK, lock at N = 21 from reset, a slip of one oscillator period a cycle with the prescaler forced to N − 1, loss of lock on a stopped reference and its return, no lock with a fine-fine tier of the wrong sign, a small frequency step absorbed in lock, band 12 kept by the searches for 1905 ps |
+| runs | made-up lock sequences held for the 24 cycles, one cycle short of them and never locked; the worst lock time given by held runs and withheld by one that drops early or late or never locks; a model loop at N = 20 whose reference stops inside the hold; the −3 dB point interpolated by hand, a low tone pulled under 1/√2, and no point for flat transfers above and below 1/√2, one whose highest tone still reaches it and one with a NaN; the worst bandwidth withheld by a missing or NaN N |
 
 ## Library
 
@@ -122,6 +123,7 @@ The logic bench and the loop bench can use the model through `loop.hpp`.
 | `align_after_restart(ps)` | places `ref` this far behind the first `fb` edge after `restart` falls |
 | `record_ck(true)`, `ck_edges()` | CK edge times for jitter |
 | `ctrl()` | the adapter of the Verilated pll_ctrl, with `sdo()` for reading registers |
+| `LockWatch`, `worst_lock_time_us`, `corner_frequency_mhz`, `worst_bandwidth_mhz` (`runs.hpp`) | the judgements of the figures: whether a run locked and held, and the worst figures, each empty when a run behind it failed |
 
 ## Commands
 
@@ -133,7 +135,7 @@ The figures file holds `name = number` lines: `fb_delay_ps`, `q4_delay_ps`, `lat
 
 | Command | Prints |
 |---|---|
-| `figures [--n-low 14 --n-high 21 --seeds 4 --seed-base 0 --jitter-n 21 --bandwidth 1 --kick-ps 3.0 --integral-ps 0.416 --reg FIELD=VALUE,...]` | the start code, fine step, fine-fine unit, R and tracking gains at each N, lock time at each N and the worst, the transfer at each N with the rms phase error and the share of decisions that change (`pd_change_rate`) in its untoned run, and the worst bandwidth, `limit_cycle_ps`, and with noise `rj_ps` and the free-running ring's jitter in the same band; `--seed-base` moves every seed, `--kick-ps` and `--integral-ps` set the targets of the gain rule, and `--reg` writes other register values with the gains, for trials |
+| `figures [--n-low 14 --n-high 21 --seeds 4 --seed-base 0 --jitter-n 21 --bandwidth 1 --kick-ps 3.0 --integral-ps 0.416 --reg FIELD=VALUE,...]` | the start code, fine step, fine-fine unit, R and tracking gains at each N, lock time at each N and the worst (each failed run on its own line in place of them), the transfer at each N with the rms phase error and the share of decisions that change (`pd_change_rate`) in its untoned run, and the worst bandwidth (not printed when an N is left out), `limit_cycle_ps`, and with noise `rj_ps` and the free-running ring's jitter in the same band; `--seed-base` moves every seed, `--kick-ps` and `--integral-ps` set the targets of the gain rule, and `--reg` writes other register values with the gains, for trials |
 | `lock --n N [--seed S --trace FILE --after C --reg FIELD=VALUE,...]` | lock cycle and time of one run, and a CSV of every cycle; `--after` runs C more cycles and prints each cycle at which lock fell |
 | `step` (below) | the phase error at each reference cycle of the closed transistor run's start |
 | `nstep --n N --to M --out FILE.csv [--cycles 1000]` | the response to a change of N in lock, with the tracking gains of M written with it |
