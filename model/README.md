@@ -33,14 +33,14 @@ Both parts are worked out at every cycle from the period that cycle runs at. Awa
 
 | Figure | Definition |
 |---|---|
-| `lock_time_us` | Worst time from reset release to the rising `lock`, over N = 14 to 21 and 4 seeded reference phases each, where `lock` must then hold for 24 cycles. The registers (N, R and `m_acq`) are written at reset release and the tracking gains 80 cycles later, so the time holds the searches, the trim search and about 1 µs of frames. A run that does not lock within 1,000 cycles counts with its whole length. |
-| `bandwidth_mhz` | Worst over N of the −3 dB point of the jitter transfer from `ref` to `fb`. The reference is phase-modulated by a tone whose amplitude is the rms bbpd phase error of the locked loop, and the tone in `fb` is fitted by least squares at 13 frequencies from 0.1 to 11 MHz, over 4,000 reference cycles and at least 20 tone periods. The point is the highest frequency at which the gain still reaches 1/√2, interpolated in log frequency toward the next point, because the slow wander of some limit cycles pulls single low-frequency points under it. |
+| `lock_time_us` | Worst time from reset release to the rising `lock`, over N = 14 to 21 and 4 seeded reference phases each, where `lock` must then hold for 24 cycles. The registers (N, R and `m_acq`) are written at reset release and the tracking gains 80 cycles later, so the time holds the searches, the trim search and about 1 µs of frames. A run that does not lock within 1,000 cycles, or whose `lock` falls within the 24 cycles, withholds the figure, and each such run is printed on its own line (`unlocked_run_nN`). |
+| `bandwidth_mhz` | Worst over N of the −3 dB point of the jitter transfer from `ref` to `fb`. The reference is phase-modulated by a tone whose amplitude is the rms bbpd phase error of the locked loop, and the tone in `fb` is fitted by least squares at 13 frequencies from 0.1 to 11 MHz, over 4,000 reference cycles and at least 20 tone periods. The point is the highest frequency at which the gain still reaches 1/√2, interpolated in log frequency toward the next point, because the slow wander of some limit cycles pulls single low-frequency points under it. An N that is left out withholds the figure. |
 | `rj_ps` | rms time error of the CK rising edges (every second oscillator edge) from 10 kHz to 12.5 MHz at N = 21, with the oscillator noise on. It comes from a Hann-windowed periodogram of 2^18 edges (1 ms) after a straight line is removed. |
 | `limit_cycle_ps` | The same integral with the noise off, which is the bang-bang limit cycle alone. |
 
 `rj_ps` includes the limit cycle, because in a noisy bang-bang loop the two cannot be separated. Jitter added by the dcc, the divider and the buffers is not included.
 
-The transfer at each N starts from the first of four seeded runs that locks. Its rms phase error is taken over 4,000 cycles with the usual loss-of-lock checks, and an N whose lock falls in that time is left out and counted in `bandwidth_unlocked_n`. The flicker wander makes shorter records scatter: at N = 20 on the tt table of the clean-clone run, eight seeds gave 1.86 to 2.49 MHz with records of 1,000 and 1,500 cycles, and 1.92 to 2.29 MHz with 4,000. Under the tone the transfer runs then set `lol_run` to 63, which switches the run checks off, and `freq_tol` to 7, because a long run of equal decisions at a low tone frequency would otherwise restart the loop, which a transfer measurement cannot follow. These fields do not enter the loop's dynamics.
+The transfer at each N starts from the first of four seeded runs that locks. Its rms phase error is taken over 4,000 cycles with the usual loss-of-lock checks. An N is left out when none of the four runs locks, or lock falls in that time or under a tone (`bandwidth_unlocked_n`), and when no tone reaches 1/√2 or the 11 MHz tone still does (`bandwidth_no_corner_n`), because the −3 dB point then lies outside the tones. Such a transfer withholds `bandwidth_mhz` alone and leaves the lock time and the jitter, which come from runs of their own, as they are. The flicker wander makes shorter records scatter: at N = 20 on the tt table of the clean-clone run, eight seeds gave 1.86 to 2.49 MHz with records of 1,000 and 1,500 cycles, and 1.92 to 2.29 MHz with 4,000. Under the tone the transfer runs then set `lol_run` to 63, which switches the run checks off, and `freq_tol` to 7, because a long run of equal decisions at a low tone frequency would otherwise restart the loop, which a transfer measurement cannot follow. These fields do not enter the loop's dynamics.
 
 Every run starts from reset through the searches. `m_acq` is set to P − 1 (at most 4) and R to the whole number of fine-fine units in the measured fine step of the band that the table gives for the target, at most 31. These go out with N at reset release. The tracking gains for N (below) follow 80 reference cycles later, past the frame of N, because every frame ahead of N lets the search run longer at the reset N (doc/failures/model-register-frames-before-n.md). The figures command prints the band each run locked in, and `unswept_lock_runs` counts the runs that locked in a band without sweeps.
 
@@ -58,7 +58,7 @@ The tt estimate of the ring (L·f² = 16.4 dBc·Hz², L·f³ = 79.7 dBc·Hz³) g
 - **Lock rules.** One long run therefore no longer drops lock (doc/failures/loop-lock-rule-noise.md). Lock falls on two runs in a row longer than `lol_run` (48), on one run longer than twice `lol_run` or one that fills the 6-bit count, on a wrong frequency count and on a lost reference, and it rises on 4 changes in a 32-decision window. A phase that slips at a frequency error δ gives runs of about 1/(2δ), so the run checks catch slips under 1.04%. The frequency checks (CK against 8N and `q4` against 64P, 3 counts) catch the larger errors, such as the 3.75% jumps and the divider slipped to 20 or 22 in the logic bench, and the reference watch catches a stopped reference. Slips from 1.04% to 1.17% at N = 16 to 19 and to 1.56% at N = 14 and 15 are left to neither check.
 - **Jitter.** CK's random jitter is close to σ at the bbpd, because the loop leaves the noise above its bandwidth as it is and the limit cycle (3.0 ps without noise) adds little.
 
-Without noise (ss and ff, which have no estimate) the tone is as small as the limit cycle, K is large and the bandwidth reads 4 to 6 MHz. Those figures say nothing about the loop with its noise.
+Without noise (ss and ff, before they had an estimate) the tone is as small as the limit cycle, K is large and the bandwidth reads 4 to 6 MHz. Those figures say nothing about the loop with its noise.
 
 ### Attempts
 
@@ -103,6 +103,7 @@ In attempt 5 the slow cases sat on a nearly flat segment of the measured fine-fi
 | kick_gain | the Verilated kick_gain on made-up decision sequences: target 0 holds kp, runs of 8 raise the level by 3/32 a window and runs of 2 lower it by 21/32 (both signs), runs of 5 and 6 hold it, the floor at N = 14 for ki_shift 4 and 3 and kick_len 2, a run of 12 doubles the kick and a run of 11 does not (both signs), the level follows kp outside tracking and returns to it on a new sequence |
 | lock_detect | the Verilated lock_detect on made-up decision sequences, each in both signs: lock rises on a window of enough changes and a right count and not otherwise, isolated runs of 49 to 62 keep it and a run of 63 drops it, two runs in a row over `lol_run` drop it and runs of `lol_run` or a short run between long ones do not, a run of twice a smaller `lol_run` drops it, `lol_run` = 63 switches the run checks off, a wrong count or a lost reference drops it, recovery before lock at twice `lol_run` or 63 |
 | loop | the period of a held override code on CK, lock at N = 21 from reset, a slip of one oscillator period a cycle with the prescaler forced to N − 1, loss of lock on a stopped reference and its return, no lock with a fine-fine tier of the wrong sign, a small frequency step absorbed in lock, band 12 kept by the searches for 1905 ps |
+| runs | made-up lock sequences held for the 24 cycles, one cycle short of them and never locked; the worst lock time given by held runs and withheld by one that drops early or late or never locks; a model loop at N = 20 whose reference stops inside the hold; the −3 dB point interpolated by hand, a low tone pulled under 1/√2, and no point for flat transfers above and below 1/√2, one whose highest tone still reaches it and one with a NaN; the worst bandwidth withheld by a missing or NaN N |
 
 ## Library
 
@@ -122,6 +123,7 @@ The logic bench and the loop bench can use the model through `loop.hpp`.
 | `align_after_restart(ps)` | places `ref` this far behind the first `fb` edge after `restart` falls |
 | `record_ck(true)`, `ck_edges()` | CK edge times for jitter |
 | `ctrl()` | the adapter of the Verilated pll_ctrl, with `sdo()` for reading registers |
+| `LockWatch`, `worst_lock_time_us`, `corner_frequency_mhz`, `worst_bandwidth_mhz` (`runs.hpp`) | the judgements of the figures: whether a run locked and held, and the worst figures, each empty when a run behind it failed |
 
 ## Commands
 
@@ -133,7 +135,7 @@ The figures file holds `name = number` lines: `fb_delay_ps`, `q4_delay_ps`, `lat
 
 | Command | Prints |
 |---|---|
-| `figures [--n-low 14 --n-high 21 --seeds 4 --seed-base 0 --jitter-n 21 --bandwidth 1 --kick-ps 3.0 --integral-ps 0.416 --reg FIELD=VALUE,...]` | the start code, fine step, fine-fine unit, R and tracking gains at each N, lock time at each N and the worst, the transfer at each N with the rms phase error and the share of decisions that change (`pd_change_rate`) in its untoned run, and the worst bandwidth, `limit_cycle_ps`, and with noise `rj_ps` and the free-running ring's jitter in the same band; `--seed-base` moves every seed, `--kick-ps` and `--integral-ps` set the targets of the gain rule, and `--reg` writes other register values with the gains, for trials |
+| `figures [--n-low 14 --n-high 21 --seeds 4 --seed-base 0 --jitter-n 21 --bandwidth 1 --kick-ps 3.0 --integral-ps 0.416 --reg FIELD=VALUE,...]` | the start code, fine step, fine-fine unit, R and tracking gains at each N, lock time at each N and the worst (each failed run on its own line in place of them), the transfer at each N with the rms phase error and the share of decisions that change (`pd_change_rate`) in its untoned run, and the worst bandwidth (not printed when an N is left out), `limit_cycle_ps`, and with noise `rj_ps` and the free-running ring's jitter in the same band; `--seed-base` moves every seed, `--kick-ps` and `--integral-ps` set the targets of the gain rule, and `--reg` writes other register values with the gains, for trials |
 | `lock --n N [--seed S --trace FILE --after C --reg FIELD=VALUE,...]` | lock cycle and time of one run, and a CSV of every cycle; `--after` runs C more cycles and prints each cycle at which lock fell |
 | `step` (below) | the phase error at each reference cycle of the closed transistor run's start |
 | `nstep --n N --to M --out FILE.csv [--cycles 1000]` | the response to a change of N in lock, with the tracking gains of M written with it |
@@ -177,7 +179,7 @@ When the probe runs, its points go into the table as rows of tier `probe`, which
 4. The bbpd flip search: offset and aperture by bisection to 0.08 ps, and the delay from the falling `ref` edge to `early`.
 5. `strobe-model figures` with the table and figures it wrote (model_table.csv and model_figures.txt in its run folder).
 
-The phase-noise coefficients come from benches/osc_noise.py when it is present, or from `--pn-white` and `--pn-flicker` when the bench is run by hand. Without them `rj_ps` is not printed, and the transfer runs with the limit cycle alone, which gives a smaller tone and so a wider bandwidth than with noise. The bench gives osc_noise.py the operating code of N = 21, the centre of its sweep, at fine-fine 32 (`--code`), because the neighbouring code that read nearest 525 MHz in the points run stopped the estimate at tt (failure note "osc_noise: a singular matrix in gmin stepping at band 13, fine 36"). osc_noise.py run alone searches for its own code.
+The phase-noise coefficients come from benches/osc_noise.py, or from `--pn-white` and `--pn-flicker` when the bench is run by hand. The bench fails when the estimate is missing or failed, as it does when any other input run fails, after it has printed the figures it has. Without noise the transfer runs with the limit cycle alone, which gives a smaller tone and so a wider bandwidth, and the lock time does not see the wander. The bench gives osc_noise.py the operating code of N = 21, the centre of its sweep, at fine-fine 32 (`--code`), because the neighbouring code that read nearest 525 MHz in the points run stopped the estimate at tt (failure note "osc_noise: a singular matrix in gmin stepping at band 13, fine 36"). osc_noise.py run alone searches for its own code.
 
 `make model CORNER=tt` runs the bench through `signoff sim` and keeps its output in build/model/result_tt.txt. `make model N=18 STEP=19` then locks at N = 18, writes N = 19 in lock and records the trajectory (phase error, codes, period and `lock` each cycle) in build/model/step_18_19_tt.csv, with a short result in build/model/step_18_19_tt.txt: the cycles at which lock fell and returned, the settling time (from the write to the return of lock) and the largest phase error over the 24 locked cycles that end the run. The write of the new N restarts the searches, as it does on the chip.
 
@@ -228,6 +230,22 @@ With the kick gain (attempt 14) the same tables, block figures and estimates gav
 The model bench through `signoff sim signoff/pll.toml model` measured its table, block figures and phase-noise estimate again and gave the same figures at ss (17.77 µs, 2.097 MHz, 0 unlocked N) and at tt (15.21 µs, 2.187 MHz, `rj_ps` 9.376), with 785.6 and 1098.1 CPU seconds from process accounting. At ff its own estimate (14.7071 dBc·Hz², 76.7865 dBc·Hz³, against the rounded 14.71 and 76.79 above) gave 17.29 µs, 2.324 MHz (N = 14) and 0 unlocked N, with 1537.2 CPU seconds. The loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`, 1884.0 CPU seconds) on this logic kept `locked` at 1, with the settling run locked at cycle 112 and held.
 
 On the first dco, and on the redesigned dco before this work, the bench gave at tt 28 and 18 of 32 runs unlocked with the phase-noise estimate, which attempt 1 records.
+
+### Figures withheld past failed runs
+
+With a failed run withholding the lock time and a left-out N the bandwidth, the bench ran once at tt (`make model CORNER=tt`), on the dco with cell 15 drawn wider and on the recorded codes. It measured its 42 points in one run of 9,451 time points, and the estimate at band 13, fine 37 (526.38 MHz) gave L·f² = 16.0799 dBc·Hz² and L·f³ = 78.343 dBc·Hz³. The prescaler took 4,730 time points, the osc_noise.py reference run 657 and its kick run 11,161 (42,657 Newton iterations), and its noise run 5,118 iterations.
+
+| Figure | tt |
+|---|---|
+| `lock_time_us`, worst N | 15.85 (N = 14) |
+| unlocked runs of 32 | 0 |
+| `bandwidth_mhz`, worst N | 2.242 (N = 20) |
+| `bandwidth_unlocked_n`, `bandwidth_no_corner_n` | 0, 0 |
+| `rj_ps` at N = 21 | 9.345 |
+| `limit_cycle_ps` at N = 21, noiseless | 2.147 |
+| `cpu_s` of the bench | 1200.8 |
+
+Every run held lock and every N had a −3 dB point, so the change prints the same figures as before. `strobe-model figures` built from the previous commit gave every line of the bench's model.log on the same table, block figures and estimate, and lacked only `bandwidth_no_corner_n`. The figures differ from the recorded tt run above (14.89 µs, 2.216 MHz, 9.280 ps) because the wider cell 15 moved the table and the estimate (16.2407 dBc·Hz² and 78.1068 dBc·Hz³ before). On this table with a larger noise (L·f² of 30 and 31 dBc·Hz², L·f³ of 92 and 93 dBc·Hz³) the previous build printed 1.190 and 1.096 MHz with 3 and 4 N left out, and at L·f² of 33 to 35 dBc·Hz² (L·f³ of 95 to 97 dBc·Hz³) 43.11 µs with 5 to 9 runs unlocked. This build withholds both figures there.
 
 ### Recorded operating codes
 
