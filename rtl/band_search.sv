@@ -3,6 +3,7 @@
 module band_search (
   input  logic        ref_clk,
   input  logic        rstb,
+  input  logic        abort,              // N was written: drop the search at once
   input  logic        search,             // pulse: binary search, then the nearer of two bands
   input  logic        move,               // pulse: go to move_band
   input  logic [3:0]  move_band,
@@ -68,6 +69,10 @@ module band_search (
       band        <= 4'd8;
       dco_en      <= 1'b0;
       done        <= 1'b0;
+    end else if (abort) begin
+      phase     <= IDLE;
+      searching <= 1'b0;
+      done      <= 1'b0;
     end else begin
       done <= 1'b0;
       case (phase)

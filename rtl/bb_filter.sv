@@ -24,6 +24,11 @@ module bb_filter #(
   input  logic [2:0]              ki_shift,
   input  logic [2:0]              ki_acq,
   input  logic [2:0]              settle_run,
+  input  logic [7:0]              kick_units,    // fine-fine kick of this stage, stages 1 to 3
+  input  logic [1:0]              kp_acq,
+  input  logic [2:0]              kick_len,      // q4 cycles of this stage's kick
+  input  logic [2:0]              p,
+  input  logic [4:0]              n,
   input  logic [5:0]              track_low,
   input  logic [6:0]              track_high,
 
@@ -57,6 +62,8 @@ module bb_filter #(
   logic signed [DRIFT_W-1:0] drift, last_turn, prev_turn;
   logic                      step_pending;
   logic [5:0]                step_wait;
+  logic [5:0]                last_run, prev_run; // the last two complete runs
+  logic                      last_late;          // the last complete run was of late decisions
 
   // CARRY STATE
   logic                      ramp_up;
@@ -77,7 +84,9 @@ module bb_filter #(
   endfunction
 
   // NEXT STATE
-  logic                      have_prev_n, early_prev_n, step_pending_n;
+  logic                      have_prev_n, early_prev_n, step_pending_n, last_late_n;
+  logic [5:0]                last_run_n, prev_run_n;
+  logic signed [DRIFT_W-1:0] kick_mean;
   logic [5:0]                run_len_n, step_wait_n, fine_code_n;
   logic [1:0]                short_runs_n;
   logic signed [DRIFT_W-1:0] drift_n, last_turn_n, prev_turn_n;
@@ -100,16 +109,49 @@ module bb_filter #(
     have_prev_n  = have_prev;
     early_prev_n = early_prev;
     run_len_n    = run_len;
+    last_run_n   = last_run;
+    prev_run_n   = prev_run;
+    last_late_n  = last_late;
     changed      = 1'b0;
     if (start) begin
       have_prev_n = 1'b0;
       run_len_n   = '0;
+      last_run_n  = '0;
+      prev_run_n  = '0;
     end else if (active) begin
       changed      = have_prev && early != early_prev;
       run_len_n    = changed ? 6'd1 : (run_len == 6'd63) ? run_len : run_len + 6'd1;
       have_prev_n  = 1'b1;
       early_prev_n = early;
+      if (changed) begin
+        last_run_n  = run_len;
+        prev_run_n  = last_run;
+        last_late_n = !early_prev;
+      end
     end
+  end
+
+  // KICK MEAN
+  // Over a limit cycle the kick adds kick x (its ring cycles / N) x the mean decision to the
+  // integral's own frequency, so a stage step carries that into the integral. The mean decision
+  // is taken over the last two complete runs, late +1 and early -1 as for the integral. A kick
+  // that reaches the frame's last position is cut half a q4 cycle early (kick_timer). Stage 0
+  // kicks kp_acq fine codes, R fine-fine units each.
+  always_comb begin
+    logic [5:0]         late_len, early_len;
+    logic [7:0]         size;
+    logic [4:0]         cycles;
+    logic signed [7:0]  imbalance;
+    logic signed [27:0] product;
+    logic signed [13:0] divisor;
+    late_len  = last_late_n ? last_run_n : prev_run_n;
+    early_len = last_late_n ? prev_run_n : last_run_n;
+    size      = (stage == 3'd0) ? 8'(kp_acq * r_up) : kick_units;
+    cycles    = {kick_len, 2'b00} - (({1'b0, kick_len} + 4'd1 >= {1'b0, p}) ? 5'd2 : 5'd0);
+    imbalance = $signed({2'b00, late_len}) - $signed({2'b00, early_len});
+    product   = $signed({14'd0, size, 6'd0}) * $signed({23'd0, cycles}) * 28'(imbalance);
+    divisor   = $signed({1'b0, 13'(n) * (13'(late_len) + 13'(early_len))});
+    kick_mean = (divisor == 14'sd0 || kick_len == 3'd0) ? '0 : DRIFT_W'(product / 28'(divisor));
   end
 
   always_comb begin
@@ -172,9 +214,9 @@ module bb_filter #(
 
       // The gains step when the phase should next cross zero, two cycles of loop latency before
       // the flip that a repeat of the last run would bring. The integral is then loaded with the
-      // mean of the last peak and trough, which stands for both.
+      // mean of the last peak and trough, which stands for both, and the kick's mean.
       if (step_pending_n && (step_wait_n == 6'd0 || (changed && step_pending))) begin
-        mean           = (last_turn_n + prev_turn_n) >>> 1;
+        mean           = ((last_turn_n + prev_turn_n) >>> 1) + kick_mean;
         delta          = mean - drift;
         stage_n        = stage + 3'd1;
         last_turn_n    = mean;
@@ -312,6 +354,9 @@ module bb_filter #(
       prev_turn    <= '0;
       step_pending <= 1'b0;
       step_wait    <= '0;
+      last_run     <= '0;
+      prev_run     <= '0;
+      last_late    <= 1'b0;
       stage        <= '0;
       fine_code    <= 6'd32;
       acc          <= ACC_W'(32 << FRAC);
@@ -334,6 +379,9 @@ module bb_filter #(
       prev_turn    <= prev_turn_n;
       step_pending <= step_pending_n;
       step_wait    <= step_wait_n;
+      last_run     <= last_run_n;
+      prev_run     <= prev_run_n;
+      last_late    <= last_late_n;
       stage        <= stage_n;
       fine_code    <= fine_code_n;
       acc          <= acc_n;

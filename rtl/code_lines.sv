@@ -8,8 +8,7 @@ module code_lines (
   input  logic [6:0]  base,
   input  logic        kicks,              // masks in use, the loop runs
   input  logic [2:0]  stage,
-  input  logic [2:0]  kp,
-  input  logic [3:0]  track_kick,         // tracking kick, fine-fine units
+  input  logic [7:0]  kick_size,          // fine-fine kick of the stage
   input  logic [1:0]  kp_acq,
   input  logic        ramp_on,
   input  logic        ramp_up,
@@ -30,17 +29,6 @@ module code_lines (
       ones[i] = i < count;
   endfunction
 
-  // Kicks fall by four a stage toward tracking, capped at 16 fine-fine units. Tracking takes the
-  // steered kick.
-  function automatic logic [7:0] stage_kick(input logic [2:0] stage_now);
-    logic [10:0] size;
-    size = {8'd0, kp} << (4'd2 * (4'd4 - {1'b0, stage_now}));
-    if (stage_now == 3'd4)
-      stage_kick = {4'd0, track_kick};
-    else
-      stage_kick = (stage_now == 3'd0) ? 8'd0 : (size > 11'd16) ? 8'd16 : 8'(size);
-  endfunction
-
   // MASKS
   // Each pulse owns its own lines next to the base, so the counts add: the kick lies next to
   // the base and the ramp beyond it.
@@ -55,7 +43,7 @@ module code_lines (
   always_comb begin
     fine8         = {2'd0, fine_code};
     base8         = {1'b0, base};
-    kick          = kicks ? stage_kick(stage) : 8'd0;
+    kick          = kicks ? kick_size : 8'd0;
     acq           = (kicks && stage == 3'd0) ? {6'd0, kp_acq} : 8'd0;
     size          = ramp_on ? {2'd0, ramp_size} : 8'd0;
     fine_ones     = ones(fine8);

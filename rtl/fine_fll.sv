@@ -3,6 +3,7 @@
 module fine_fll (
   input  logic        ref_clk,
   input  logic        rstb,
+  input  logic        abort,              // N was written: stop without a result
   input  logic        start,              // pulse, with the ring running at its band
   input  logic [4:0]  n,
   input  logic [11:0] total,
@@ -54,7 +55,7 @@ module fine_fll (
     delta      = (rounded > 26'sd63) ? 9'sd63 : (rounded < -26'sd63) ? -9'sd63 : 9'(rounded);
     moved      = $signed({3'b000, fine}) + delta;
     fine_value = (moved < 9'sd0) ? 6'd0 : (moved > 9'sd63) ? 6'd63 : 6'(moved);
-    fine_load  = busy && tick == window + 7'd2;
+    fine_load  = busy && !abort && tick == window + 7'd2;
 
     // A window counted at an end code that still asks to go past it by more than two counts of
     // q4 ends the FLL early. Every later window would find the same end, so the pinned test that
@@ -72,6 +73,9 @@ module fine_fll (
       tick       <= '0;
       mark       <= '0;
       done       <= 1'b0;
+    end else if (abort) begin
+      busy <= 1'b0;
+      done <= 1'b0;
     end else begin
       done <= 1'b0;
       if (start) begin

@@ -99,16 +99,16 @@ module pll_core (
   );
 
   band_search coarse (
-    .ref_clk, .rstb(rstb_ref), .search, .move, .move_band, .n, .total,
+    .ref_clk, .rstb(rstb_ref), .abort(rerun), .search, .move, .move_band, .n, .total,
     .band(band_code), .dco_en, .done(band_done)
   );
 
   fine_fll fll (
-    .ref_clk, .rstb(rstb_ref), .start(fll_start), .n, .total, .fine(fine_code),
+    .ref_clk, .rstb(rstb_ref), .abort(rerun), .start(fll_start), .n, .total, .fine(fine_code),
     .fine_load(fll_load), .fine_value(fll_value), .done(fll_done)
   );
 
-  // FILTER
+  // FILTER STATE
   logic signed [8+FRAC:0] acc;
   logic [5:0]             fine_next, run_next, ramp_size_next;
   logic [6:0]             base_next;
@@ -116,6 +116,45 @@ module pll_core (
   logic                   changed, ramp_on, ramp_next, ramp_up_next;
   logic [7:0]             ramp_level;
 
+  // GAIN LIMITS
+  // ki_shift above 6 would shift the tracking gain, and with it every later stage's, to 0, and a
+  // ki_acq of 0 would stop acquisition, so both are clamped where the integral still moves.
+  logic [2:0] ki_shift_used, ki_acq_used;
+
+  assign ki_shift_used = (ki_shift > 3'd6) ? 3'd6 : ki_shift;
+  assign ki_acq_used   = (ki_acq == 3'd0) ? 3'd1 : ki_acq;
+
+  // KICK SIZE
+  // Kicks fall by four a stage toward tracking, capped at 16 fine-fine units. Tracking takes the
+  // steered kick, and stage 0 kicks fine codes instead.
+  function automatic logic [7:0] stage_kick(input logic [2:0] stage_now, input logic [2:0] kp_now,
+                                            input logic [3:0] track_now);
+    logic [10:0] size;
+    size = {8'd0, kp_now} << (4'd2 * (4'd4 - {1'b0, stage_now}));
+    if (stage_now == 3'd4)
+      stage_kick = {4'd0, track_now};
+    else
+      stage_kick = (stage_now == 3'd0) ? 8'd0 : (size > 11'd16) ? 8'd16 : 8'(size);
+  endfunction
+
+  // KICK LENGTH
+  // The kick of the stage after this edge lasts at most P - 1 q4 cycles.
+  logic [2:0] length, kick_len_next, length_now, kick_len_now;
+
+  always_comb begin
+    length        = (stage_next <= 3'd1) ? m_acq : m_len;
+    kick_len_next = (length > p - 3'd1) ? p - 3'd1 : length;
+    length_now    = (stage <= 3'd1) ? m_acq : m_len;
+    kick_len_now  = (length_now > p - 3'd1) ? p - 3'd1 : length_now;
+  end
+
+  logic [3:0] track_kick;
+  logic [7:0] kick_now, kick_next;
+
+  assign kick_now  = stage_kick(stage, kp, 4'd0);
+  assign kick_next = stage_kick(stage_next, kp, track_kick);
+
+  // FILTER
   assign base = 7'(acc >>> FRAC);
 
   bb_filter #(.FRAC(FRAC)) filter (
@@ -124,7 +163,9 @@ module pll_core (
     .start_frac(start_keep ? acc[FRAC-1:0] : start_frac), .start_stage,
     .fine_load(seq_fine_load | fll_load), .fine_value(fll_load ? fll_value : seq_fine_value),
     .r_clear, .active, .restage(recover), .step_back, .early,
-    .r_carry, .ki_shift, .ki_acq, .settle_run, .track_low, .track_high,
+    .r_carry, .ki_shift(ki_shift_used), .ki_acq(ki_acq_used), .settle_run,
+    .kick_units(kick_now), .kp_acq, .kick_len(kick_len_now), .p, .n,
+    .track_low, .track_high,
     .fine_code, .fine_next, .base_next, .acc, .stage, .stage_next, .changed, .run_next, .fine_end,
     .ramp_on, .ramp_next, .ramp_up_next, .ramp_size_next, .ramp_level
   );
@@ -143,21 +184,11 @@ module pll_core (
     .lock(lock_q), .lose, .recover, .step_back
   );
 
-  // KICK LENGTH
-  // The kick of the stage after this edge lasts at most P - 1 q4 cycles.
-  logic [2:0] length, kick_len_next;
-
-  always_comb begin
-    length        = (stage_next <= 3'd1) ? m_acq : m_len;
-    kick_len_next = (length > p - 3'd1) ? p - 3'd1 : length;
-  end
-
   // KICK GAIN
-  logic [3:0] track_kick;
-
   kick_gain gain (
     .ref_clk, .rstb(rstb_ref), .clear(r_clear), .active, .tracking(stage == 3'd4 && stage_next == 3'd4),
-    .changed, .run_next, .kp, .n, .kick_len(kick_len_next), .ki_shift, .target(kick_target), .kick(track_kick)
+    .changed, .run_next, .kp, .n, .kick_len(kick_len_next), .ki_shift(ki_shift_used), .target(kick_target),
+    .kick(track_kick)
   );
 
   // DUTY TRIM
@@ -196,12 +227,12 @@ module pll_core (
     .kick_up, .kick_down, .fraction_bit, .ramp_bit
   );
 
-  ref_watch watch (.q4, .rstb_q4, .ref_toggle, .lock(lock_q), .ref_lost);
+  ref_watch watch (.q4, .rstb_q4, .ref_toggle, .p, .lock(lock_q), .ref_lost);
 
   // CODE LINES
   code_lines lines (
     .ref_clk, .rstb(rstb_ref), .band_code, .fine_code(fine_next), .base(base_next),
-    .kicks(active), .stage(stage_next), .kp, .track_kick, .kp_acq,
+    .kicks(active), .stage(stage_next), .kick_size(kick_next), .kp_acq,
     .ramp_on(ramp_next), .ramp_up(ramp_up_next), .ramp_size(ramp_size_next),
     .kick_up, .kick_down, .fraction_bit, .ramp_bit,
     .band, .fine, .ffine

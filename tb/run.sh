@@ -10,6 +10,7 @@ rtl=(rtl/*.sv)
 iverilog -g2012 -Wall -o "$out/filter.vvp" -s tb_pll_ctrl tb/tb_pll_ctrl.sv benches/cosim/pll_behav.sv "${rtl[@]}" || exit 1
 iverilog -g2012 -Wall -o "$out/reset.vvp" -s tb_reset tb/tb_reset.sv "${rtl[@]}" || exit 1
 iverilog -g2012 -Wall -o "$out/trim.vvp" -s tb_duty_trim tb/tb_duty_trim.sv "${rtl[@]}" || exit 1
+iverilog -g2012 -Wall -o "$out/step.vvp" -s tb_stage_step tb/tb_stage_step.sv "${rtl[@]}" || exit 1
 
 # The top must lint clean for the C++ model and read with the flow's stock front end.
 verilator --lint-only -Wall --top-module pll_ctrl "${rtl[@]}" > "$out/lint.log" 2>&1
@@ -24,10 +25,11 @@ echo "synth_errors = $synth_errors"
 vvp -n "$out/filter.vvp" | tee "$out/filter.log" || status=1
 vvp -n "$out/reset.vvp" | tee "$out/reset.log" || status=1
 vvp -n "$out/trim.vvp" | tee "$out/trim.log" || status=1
+vvp -n "$out/step.vvp" | tee "$out/step.log" || status=1
 
 # A missing figure fails the bench; the figures themselves are judged by signoff.
 for pair in filter:filter_failures filter:filter_cases reset:reset_code_errors reset:reset_unknowns \
-            reset:reset_serial_errors trim:trim_failures trim:trim_cases; do
+            reset:reset_serial_errors trim:trim_failures trim:trim_cases step:step_failures step:step_cases; do
   grep -q "^${pair#*:} = [0-9]" "$out/${pair%%:*}.log" || { echo "logic: no ${pair#*:} line" >&2; status=1; }
 done
 

@@ -142,6 +142,49 @@ Case lock_from_reset(const std::string& name, const model::Corner& corner, int n
     return result;
 }
 
+// A WRITE OF N SOON AFTER RESET
+// The loop starts at from_n and N is written delay cycles after reset release, while the band
+// search or the FLL of from_n runs. Lock must follow inside the lock-time limit from the write,
+// at the new N, and cal_fail must stay low.
+
+Case write_after_reset(const std::string& name, const model::Corner& corner, int from_n, int n, int delay,
+                       std::vector<double>& times)
+{
+    Case result{name, {}, {}};
+    Loop loop(corner, 19);
+    Registers registers;
+    if (from_n != registers.get("n")) {
+        registers.set("n", from_n);
+        loop.write(registers);
+    }
+    loop.start(first_ref_ps(19));
+
+    std::vector<CycleRecord> records;
+    while (records.empty() || records.back().ref_ps < loop.reset_release_ps() + delay * model::ref_period_ps)
+        records.push_back(loop.cycle());
+    registers.set("n", n);
+    loop.write(registers);
+    double written = loop.now_ps();
+    int from = static_cast<int>(records.size());
+
+    int rise = run_to_lock(loop, records, from);
+    result.expect(rise >= 0, "no lock that held 24 cycles after the write");
+    if (rise >= 0) {
+        double time = records[rise].ref_ps - written;
+        times.push_back(time);
+        result.note(format("lock %.2f us after the write", time * 1e-6));
+        result.expect(time <= lock_limit_ps, format("lock %.2f us after the write, past 20 us", time * 1e-6));
+        double error = loop.dco_period_ps() * n / model::ref_period_ps - 1.0;
+        result.expect(std::abs(error) < 0.005, format("locked %.2f%% off the new N", error * 100.0));
+        append(records, loop.run(200));
+        result.expect(logic::held(locks(records), rise, static_cast<int>(records.size())),
+                      "lock fell within 200 cycles of its rise");
+    }
+    std::vector<CycleRecord> after(records.begin() + from, records.end());
+    result.expect(!any_cal_fail(after), "cal_fail raised");
+    return result;
+}
+
 // AN N THAT NO BAND REACHES
 
 Case unreachable(const std::string& name, const model::Corner& corner, int n, bool& raised)
@@ -359,13 +402,17 @@ Case wrong_modulus(const std::string& name, const model::Corner& corner, int mod
     return result;
 }
 
-Case ref_stop(const std::string& name, const model::Corner& corner)
+// Lock must hold 200 cycles with ref present before the stop, so the watch does not fire on a
+// running reference either.
+Case ref_stop(const std::string& name, const model::Corner& corner, int n)
 {
     Case result{name, {}, {}};
-    Locked locked(corner, 21, 9);
+    Locked locked(corner, n, 9);
     result.expect(locked.rise >= 0, "no lock before ref stopped");
     if (locked.rise < 0)
         return result;
+    auto before = locked.loop.run(drop_within);
+    result.expect(logic::first_drop(locks(before), 0) < 0, "lock fell with ref present");
     locked.loop.ref_gap(10);
     auto after = locked.loop.run(600);
     result.expect(!after.front().codes.lock, "lock high at the first ref edge after 400 ns without ref");
@@ -542,6 +589,16 @@ Case guarded(const std::string& name, const std::function<Case()>& body)
     }
 }
 
+// The worst time is withheld when a run behind it did not lock, so its row fails.
+void worst(const char* figure, const std::vector<double>& times)
+{
+    auto value = logic::worst_of(times);
+    if (value)
+        std::printf("%s = %.3f\n", figure, *value * 1e-6);
+    else
+        std::fprintf(stderr, "logic bench: %s withheld, a run behind it gave no lock time\n", figure);
+}
+
 model::Corner load(const std::string& folder, const std::string& table, const std::string& figures)
 {
     return model::read_corner(folder + "/" + table, folder + "/" + figures);
@@ -557,7 +614,7 @@ int main(int argc, char** argv)
     }
     std::string folder = argv[1];
     std::vector<Case> cases;
-    std::vector<double> lock_times;
+    std::vector<double> lock_times, write_times;
     bool raised_all = true;
 
     try {
@@ -569,10 +626,18 @@ int main(int argc, char** argv)
         auto add = [&](const std::string& name, const std::function<Case(const std::string&)>& body) {
             cases.push_back(guarded(name, [&] { return body(name); }));
         };
+        // A timed case that gives no time, because it did not lock or its run stopped, leaves a NaN.
+        auto timed = [&](std::vector<double>& times, const std::string& name,
+                         const std::function<Case(const std::string&)>& body) {
+            std::size_t before = times.size();
+            add(name, body);
+            if (times.size() == before)
+                times.push_back(std::nan(""));
+        };
 
         for (const char* corner : {"tt", "ss", "ff"})
             for (int n = 14; n <= 21; ++n)
-                add(std::string("lock_") + corner + "_n" + std::to_string(n), [&](const std::string& name) {
+                timed(lock_times, std::string("lock_") + corner + "_n" + std::to_string(n), [&](const std::string& name) {
                     return lock_from_reset(name, corners[corner], n, 1, lock_times);
                 });
 
@@ -587,7 +652,7 @@ int main(int argc, char** argv)
             raised_all = raised_all && raised;
         }
 
-        add("midway_n" + std::to_string(midway_n),
+        timed(lock_times, "midway_n" + std::to_string(midway_n),
             [&](const std::string& name) { return lock_from_reset(name, midway, midway_n, 1, lock_times); });
 
         // tt keeps its case names, and ss adds its own with the corner in the name
@@ -611,7 +676,16 @@ int main(int argc, char** argv)
         }
 
         add("ref_gap_acquisition", [&](const std::string& name) { return acquisition_gap(name, tt); });
-        add("ref_stop_locked", [&](const std::string& name) { return ref_stop(name, tt); });
+        add("ref_stop_locked", [&](const std::string& name) { return ref_stop(name, tt, 21); });
+        add("ref_stop_locked_n14", [&](const std::string& name) { return ref_stop(name, tt, 14); });
+
+        for (const char* corner : {"tt", "ss", "ff"})
+            for (int n : {14, 21})
+                for (int delay : {0, 10, 50, 80, 120, 180, 250})
+                    timed(write_times, std::string("write_") + corner + "_n" + std::to_string(n) + "_after_" + std::to_string(delay),
+                        [&](const std::string& name) {
+                            return write_after_reset(name, corners[corner], n == 14 ? 21 : 14, n, delay, write_times);
+                        });
 
         for (int n : {14, 21})
             for (double percent : {3.75, -3.75})
@@ -652,8 +726,8 @@ int main(int argc, char** argv)
         std::printf("case %s: MISS: %s%s\n", c.name.c_str(), what.c_str(), notes.empty() ? "" : (" (" + notes + ")").c_str());
     }
 
-    if (!lock_times.empty())
-        std::printf("lock_time_worst_us = %.3f\n", *std::max_element(lock_times.begin(), lock_times.end()) * 1e-6);
+    worst("lock_time_worst_us", lock_times);
+    worst("write_lock_worst_us", write_times);
     std::printf("drift_failures = %d\n", drift_failures);
     std::printf("failures = %d\n", failures);
     std::printf("cases = %d\n", static_cast<int>(cases.size()));

@@ -150,4 +150,11 @@ void keep_worst(Worst& worst, double value, const std::string& name)
     }
 }
 
+std::optional<double> worst_of(const std::vector<double>& values)
+{
+    if (values.empty() || std::any_of(values.begin(), values.end(), [](double v) { return std::isnan(v); }))
+        return std::nullopt;
+    return *std::max_element(values.begin(), values.end());
+}
+
 }  // namespace logic

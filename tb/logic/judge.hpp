@@ -1,5 +1,6 @@
 #pragma once
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -78,5 +79,9 @@ struct Worst {
 
 // Larger is worse.
 void keep_worst(Worst& worst, double value, const std::string& name);
+
+// Largest of the runs' values, or nothing when there is no run or a run gave no value (NaN),
+// so that a figure behind a failed run is withheld.
+std::optional<double> worst_of(const std::vector<double>& values);
 
 }  // namespace logic

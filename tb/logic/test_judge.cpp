@@ -213,6 +213,13 @@ void worst_tests()
     logic::keep_worst(negative, -5.0, "d");
     EXPECT(negative.name == "c");
     EXPECT(throws([&] { logic::keep_worst(worst, std::nan(""), "e"); }));
+
+    // withheld on a run without a value, or without runs
+    EXPECT(logic::worst_of({14.2, 15.9, 13.0}).value_or(0.0) == 15.9);
+    EXPECT(logic::worst_of({-3.0, -5.0}).value_or(0.0) == -3.0);
+    EXPECT(!logic::worst_of({14.2, std::nan(""), 13.0}).has_value());
+    EXPECT(!logic::worst_of({std::nan("")}).has_value());
+    EXPECT(!logic::worst_of({}).has_value());
 }
 
 }  // namespace

@@ -23,7 +23,7 @@ The main logic runs on `ref`. The kick and the dithers run on `q4`, the frequenc
 | code_lines | code_lines.sv | band, fine and fine-fine lines from registered masks gated by the `q4`-domain pulses |
 | lock_detect | lock_detect.sv | lock, loss of lock and recovery before lock |
 | freq_monitor | freq_monitor.sv | 64-cycle count of CK divided by four against 8N |
-| ref_watch | ref_watch.sv | `ref` timeout in the `q4` domain |
+| ref_watch | ref_watch.sv | `ref` timeout of six reference cycles in the `q4` domain |
 | duty_trim | duty_trim.sv | flip code in each chop state and their midpoint |
 | pll_sync | pll_sync.sv | two-flop synchroniser |
 
@@ -62,7 +62,7 @@ A frame is 16 bits, sent MSB first with `csb` low. `sdi` is sampled on the risin
 | 14:8 | address |
 | 7:0 | data, driven on `sdo` in a read |
 
-The fields reach the `ref` domain two to three reference cycles after the write, through a write strobe that toggles once a frame. Writes must therefore be at least three running reference cycles apart, which holds for any `sclk` up to 100 MHz while `ref` runs. Two writes with `ref` stopped between them toggle the strobe back, and neither reaches the `ref` domain. A write to address 0x00 (N) restarts the whole sequence from the band search, or from the override start if `ovr_en` is set. Status bits pass a two-flop synchroniser on `sclk`, so a multi-bit status value can change during a read and is read until two reads agree.
+The fields reach the `ref` domain two to three reference cycles after the write, through a write strobe that toggles once a frame. Writes must therefore be at least three running reference cycles apart, which holds for any `sclk` up to 100 MHz while `ref` runs. Two writes with `ref` stopped between them toggle the strobe back, and neither reaches the `ref` domain. A write to address 0x00 (N) restarts the whole sequence from the band search, or from the override start if `ovr_en` is set. It aborts a band search or FLL in progress at the same edge. Status bits pass a two-flop synchroniser on `sclk`, so a multi-bit status value can change during a read and is read until two reads agree.
 
 The frame logic is reset by `rstb` while `csb` is low and by `csb` rising. In Icarus, where a flop sees its reset only on an edge, a bench must raise `csb` once before the first frame, as tb/tb_reset.sv does.
 
@@ -83,10 +83,10 @@ Unused bits read 0. The reset values are those of the `ref`-domain fields after 
 | 0x06 | 5:0 | r_carry | 17 | starting R, the fine step in fine-fine units, used as 4 to 48 |
 | 0x07 | 2:0 | kp | 1 | starting tracking kick, fine-fine units (set for each N, see below), and 4 kp as the stage-3 kick |
 | 0x07 | 5:3 | m_len | 2 | kick length from stage 2 on, `q4` cycles |
-| 0x08 | 2:0 | ki_shift | 4 | tracking integral gain, 2^-ki_shift units a decision, also scaling stages 1 to 3; 4 or above |
+| 0x08 | 2:0 | ki_shift | 4 | tracking integral gain, 2^-ki_shift units a decision, also scaling stages 1 to 3; 4 or above, and used as 6 when set to 7 |
 | 0x08 | 4:3 | kp_acq | 2 | acquisition kick, fine codes |
 | 0x09 | 2:0 | m_acq | 4 | kick length in stages 0 and 1, `q4` cycles |
-| 0x09 | 5:3 | ki_acq | 4 | acquisition integral gain, units a decision |
+| 0x09 | 5:3 | ki_acq | 4 | acquisition integral gain, units a decision; used as 1 when set to 0 |
 | 0x0a | 3:0 | open_cycles | 4 | ref cycles run open before restart under override |
 | 0x0b | 2:0 | settle_run | 6 | longest run of equal decisions that counts as settled |
 | 0x0b | 5:3 | freq_tol | 2 | allowed error of the fdco/8 count over 64 ref cycles |
@@ -126,14 +126,14 @@ The cycle counts below are reference cycles. The totals were taken from the filt
 | Fine FLL | 7, 8 | 134 | windows of 8, 16, 32 and 64 cycles on the free-running count, fine moved by the error after each, ended early at a pinned end |
 | Pinned check | 8 | | a fine code within 3 of an end moves one band (state 9) and repeats the FLL once |
 | Hand-over | 3, 4 | 3 | `cal` falls with `restart` high for one cycle, then two cycles blanked |
-| Acquisition and lock detect | 5 (RUN) | 74 to 103 | staged gains with the duty trim search in parallel, then one lock window under tracking gains and a frequency count of 64 cycles |
-| Total to lock | | 338 to 367 | 13.5 to 14.7 µs against the specification's 20 µs |
+| Acquisition and lock detect | 5 (RUN) | 85 to 121 | staged gains with the duty trim search in parallel, then one lock window under tracking gains and a frequency count of 64 cycles |
+| Total to lock | | 349 to 385 | 14.0 to 15.4 µs against the specification's 20 µs |
 
 Each band trial costs its window plus five cycles: one to switch the band with `dco_en` low, one to wake the ring, and three for the count's two-cycle latency and the stop. `dco_en` falls one cycle before the band changes and rises one cycle after, because a new entry point in a running line can trap a second edge. Each FLL window costs its window plus three cycles, because the count is read two cycles late and the first cycle after a code change is not counted. The count of `q4` is compared as 4 count against N W oscillator cycles, with `cal` high so that `q4` is exactly fdco/4.
 
 The FLL moves fine by the window's error times a gain taken from a table over N for a nominal fine step of 7 ps. A fine step of half or twice that still converges, because each window measures the error left by the one before. A window counted at fine 0 or 63 that still asks to go past that end by more than two counts of `q4` (8 oscillator cycles) ends the FLL at once, because every later window would find the same end. The pinned check then moves the band about 100 cycles sooner than after the full FLL.
 
-A band retry also follows when the filter drives fine to an end before lock. A second pinned result, or a pinned end in band 0 or 15, raises `cal_fail` and stops in state 10 (FAIL) with lock low. Writing N clears `cal_fail` and starts again.
+A band retry also follows when the filter drives fine to an end before lock. A second pinned result, or a pinned end in band 0 or 15, raises `cal_fail` and stops in state 10 (FAIL) with lock low. Writing N clears `cal_fail` and starts again. The write also stops band_search and fine_fll where they are, because a search left running with the old N handed its band to the new sequence and raised `cal_fail` for a reachable N (doc/failures/logic-rerun-during-search.md).
 
 Under override (`ovr_en`) the searches are skipped:
 
@@ -161,7 +161,7 @@ The gains fall in stages:
 | 3 | 4 fine-fine | m_len | 1/8 |
 | 4, tracking | kick gain level, from kp | m_len | 1/16 |
 
-Acquisition steps to stage 1 after three runs in a row no longer than settle_run, and later stages after two. A step waits until the phase should cross zero, and it then loads the integral with the mean of the last peak and trough. Before lock, a run that passes lol_run steps the gains back one stage with the codes kept, and a run longer than twice lol_run in any stage returns the loop to stage 0, so a disturbance during acquisition cannot strand it.
+Acquisition steps to stage 1 after three runs in a row no longer than settle_run, and later stages after two. A step waits until the phase should cross zero, and it then loads the integral with the mean of the last peak and trough plus the kick's mean. In a limit cycle whose runs are unequal the kick's duty carries part of the frequency error, kick × (ring cycles of the kick / N) × the mean decision in integral units, so we take the mean decision over the last two complete runs. The kick lasts 4 ring cycles a `q4` cycle, 2 fewer when it reaches the frame's last position, and the stage-0 kick of kp_acq fine codes counts kp_acq·R units. Without this term the step into stage 3 kept about 2.5 units of a 3-unit error, which the stage-3 kick could not hold (doc/failures/logic-stage-step-kick-mean.md). Before lock, a run that passes lol_run steps the gains back one stage with the codes kept, and a run longer than twice lol_run in any stage returns the loop to stage 0, so a disturbance during acquisition cannot strand it.
 
 The step back is needed on a graded fine-fine tier. The up kick and the down kick of stages 1 and 2 use different lines, so the limit cycle of a stage centres its integral a few units away from where the next stage needs it (3.4 units between stages 2 and 4 on the ff table of the model bench at N = 21). The tracking gain pulls such an offset in so slowly that the run used to reach recovery and the whole acquisition was repeated (doc/failures/logic-stage-offset.md).
 
@@ -194,7 +194,7 @@ Lock is judged under tracking gains only. At the end of each lock_window, lock r
 
 - two runs of equal decisions in a row exceed lol_run, or one run exceeds twice lol_run or fills the count (63);
 - the count of fdco/8 over 64 ref cycles differs from 8N by more than freq_tol, the count of `q4` over the same window differs from 64P by more than freq_tol, or no count has arrived for 80 ref cycles;
-- `ref` has stopped, seen as 31 `q4` cycles without a ref edge. The `lock` output falls at once, because the ref domain cannot act until `ref` returns.
+- `ref` has stopped, seen as 6P + 1 `q4` cycles without a ref edge (six reference cycles in lock, with P taken as at least 3). The `lock` output falls at once, because the ref domain cannot act until `ref` returns. A fixed 31 cycles took 440 ns at N = 14 (doc/failures/logic-ref-watch-n14.md).
 
 The oscillator noise gives a locked loop isolated runs of up to about 50 equal decisions at tt, so one long run is not taken as loss of lock. A phase that slips keeps every run long, about 1/(2δ) decisions at a frequency error δ, so two runs in a row over 48 catch a slip under 1.04%. The `q4` count catches an error of 3 counts in 64P (0.94% at P = 5, 1.17% at P = 4, 1.56% at P = 3), which leaves slips from 1.04% to 1.17% at N = 16 to 19 and to 1.56% at N = 14 and 15 to neither check. Before lock, a run of twice lol_run, or one that fills the count (63), returns the loop to stage 0.
 
@@ -247,7 +247,7 @@ The RTL reads with the stock front end: `yosys -p "read_verilog -sv rtl/*.sv; sy
 
 ## Verification
 
-`tb/run.sh` lints pll_ctrl with `verilator --lint-only -Wall` (`lint_errors`), reads and synthesises it with `yosys read_verilog -sv` (`synth_errors`), builds and runs the three Icarus benches, and fails unless it sees `filter_failures = 0`, `reset_unknowns = 0`, `trim_failures = 0` and no lint or synthesis error. The filter bench closes pll_core around the behavioural oscillator, prescaler, divide-by-2 and detector of benches/cosim/pll_behav.sv on a linear table (1.905 ns at band 12, fine 32, ffine 32, 250 ps a band, 6 ps a fine code, 0.35 ps a fine-fine unit), with `dcc_dec` held low.
+`tb/run.sh` lints pll_ctrl with `verilator --lint-only -Wall` (`lint_errors`), reads and synthesises it with `yosys read_verilog -sv` (`synth_errors`), builds and runs the four Icarus benches, and fails unless it sees every figure line of them and no lint or synthesis error. The figures are judged by signoff. The filter bench closes pll_core around the behavioural oscillator, prescaler, divide-by-2 and detector of benches/cosim/pll_behav.sv on a linear table (1.905 ns at band 12, fine 32, ffine 32, 250 ps a band, 6 ps a fine code, 0.35 ps a fine-fine unit), with `dcc_dec` held low.
 
 | Case | Checks |
 |---|---|
@@ -273,6 +273,8 @@ The RTL reads with the stock front end: `yosys -p "read_verilog -sv rtl/*.sv; sy
 
 The r_off case replaces r_too_large, which checked that the step check saw wrong-sign carries with R = 20. With ramped carries a wrong R no longer makes a wrong-sign step in lock, so the step check can no longer be shown to fail that way.
 
+`tb/tb_stage_step.sv` drives bb_filter alone with a made-up limit cycle of unequal runs (2 late and 4 early decisions, the mirror, and 3 and 3), once without a kick and once with one, so that the two step at the same decision. The difference of the integrals after the step must be the kick's mean to the lsb: stage 1 with 16 units for 4 `q4` cycles at N = 21 (cut to 14 ring cycles, −227, +227 and 0 lsb), stage 2 with 16 units for 2 cycles (+130), stage 3 at N = 14 with 4 units for 2 cycles, which reach P − 1 (−36), and stage 0 with 2 fine codes of R = 17 (−483 and +483). It prints `step_failures` and `step_cases`.
+
 `tb/tb_duty_trim.sv` runs the trim search around a detector that settles 87% of a step each reference cycle and a comparator with an offset that changes sign with `dchop`. Its cases search the full range at 44%, 50% and 56% input duty with offsets of about ±5 and ±7 codes, a window of 12 codes around a nominal code in both directions, a window that misses the flip and a duty beyond the trim range (both must raise `miss`), and an aborted search. The result must lie within one code of the true centre, each flip within one code of its own, and every trial must be held at least four edges (`trim_failures`).
 
 `tb/tb_reset.sv` holds pll_ctrl in reset with and without clocks, checks the reset codes, releases it into the searches, reads every field register back against the reset values of the register map, writes three registers with packed fields and r_carry with a value above 31, and checks the fields in the `ref` domain, then writes `ovr_en` and N and checks that the sequence restarted under override with the new P and S. It counts unknown output bits (`reset_unknowns`), reset codes that differ (`reset_code_errors`) and serial errors (`reset_serial_errors`). A bench must give `rstb` a falling edge, or Icarus never applies the asynchronous reset to the domains whose clocks are stopped during reset.
@@ -293,14 +295,14 @@ The self-checking bench around the C++ model is built separately. Each part of t
 | duty_trim | a simulated comparator offset in both directions |
 | all | acquisition within 150 reference cycles at every N; lock time at every N and corner |
 
-Results after the changes to the kick, the frequency check, R and the FLL, with the linear table:
+Results of tb/run.sh after the stage step's kick mean, the abort on a write of N and the six-cycle ref timeout, with the linear table. The two ngspice rows are from the logic before these changes and were not rerun.
 
 | Run | Figures |
 |---|---|
-| tb/run.sh | lint_errors = 0, synth_errors = 0, filter_failures = 0, filter_cases = 36, reset_unknowns = 0, reset_code_errors = 0, reset_serial_errors = 0, trim_failures = 0, trim_cases = 12 |
-| filter bench, override start, lock cycle from reset release | 105 to 184 over N = 14 to 21, against the limit of 260 (184 at N = 15 and 14, against 143 and 158 before; the longest kick there is now 7 clk cycles, against 10 and 9) |
-| filter bench, full start, lock cycle from reset release | 338 to 367 over N = 14 to 21, 360 in the midway case |
-| filter bench, ref_gap | lock 103 cycles after `ref` returns |
+| tb/run.sh | lint_errors = 0, synth_errors = 0, filter_failures = 0, filter_cases = 36, reset_unknowns = 0, reset_code_errors = 0, reset_serial_errors = 0, trim_failures = 0, trim_cases = 12, step_failures = 0, step_cases = 14 |
+| filter bench, override start, lock cycle from reset release | 113 to 197 over N = 14 to 21, against the limit of 260 (105 to 184 without the kick's mean at the stage steps) |
+| filter bench, full start, lock cycle from reset release | 349 to 385 over N = 14 to 21, 358 in the midway case (338 to 367 and 360 without the kick's mean) |
+| filter bench, ref_gap | lock 111 cycles after `ref` returns (103 without the kick's mean) |
 | filter bench, r_off | R of the step crossed both ways learned as 14 (true 17.1) |
 | settle.py --linear, N = 21, 1% and 200 ps, 170 cycles | lock_cycle = 109, held = 1, no drop (148 and held = 0 before), 26 CPU seconds |
 | link_check.py | link_errors = 0 over 161 lines and 26 trim lines, code line 200 ps after the ref edge, 23 CPU seconds |

@@ -27,7 +27,8 @@ dco_tables.py writes the corner's header from the specification's corner list an
 | drift_ss_largest_step, _r_low, drift_ss_smallest_step, _r_high | the same four on the ss table, whose steps reach 35 units |
 | drift_[ss_]largest_step_r_minus10, _r_minus5, _r_plus5, _r_plus10, and the same for smallest_step | the same with R 5 or 10 units either way, on both tables |
 | ref_gap_acquisition | a 1 µs gap of `ref` 20 cycles after the hand-over: lock within 20 µs of its return |
-| ref_stop_locked | lock low at the first `ref` edge after 400 ns without `ref`, and regained |
+| ref_stop_locked, _n14 | at N = 21 and 14, lock held 200 cycles with `ref` present, low at the first `ref` edge after 400 ns without `ref`, and regained |
+| write_CORNER_nN_after_D | the loop starts at the other N (21 for N = 14, 14 for N = 21) and N is written D = 0, 10, 50, 80, 120, 180 or 250 cycles after reset release, during its band search or FLL: lock rises within 20 µs of the write at the new N (period within 0.5%), holds 24 and then 200 cycles, and `cal_fail` stays low (each table) |
 | jump_n14_slower, _faster, jump_n21_slower, _faster | a period step of 3.75% in lock drops lock within 200 cycles |
 | wrong_s_locked_divider_20, _22 | the divider slips to 20 or 22 in lock at N = 21: lock falls within 200 cycles and does not rise in the next 600 |
 | wrong_s_reset_divider_20, _22 | the divider runs at 20 or 22 from reset at N = 21: lock never rises in 1000 cycles |
@@ -41,6 +42,7 @@ Every case runs with a fixed seed and stays in the bench when it fails. Its line
 judge.cpp holds the decisions the cases rest on, each with unit tests in test_judge.cpp on made-up sequences:
 
 - `lock_rise`, `held` and `first_drop` read the lock sequence.
+- `worst_of` gives the largest of the runs' lock times, or nothing when there is no run or one gave no time.
 - `period_steps` takes the mean oscillator period of each reference cycle from the `fb` edges (`ref` minus the phase error) and flags a change of more than 1.5 ps against the decision two cycles earlier, after the drift the bench applied. It is judged in lock only.
 - `find_kicks` finds a kick as a fine-fine step of at least 8 units that the ring sees one code delay after a `q4` edge of either sign, because the logic starts a kick on a rising edge and can cut it on a falling one. The base moving on a `ref` edge is passed over. `aligned_kicks` keeps kicks in cycles whose phase error is within 2 ns, and `judge_kicks` counts each kick's `q4` edges and any `ref` edge inside it.
 
@@ -54,23 +56,27 @@ The kick and duty trim cases need the code lines between `ref` edges, which `Loo
 | `cases` | cases run |
 | `cal_fail_raised` | 1 when every unreachable case raised `cal_fail` |
 | `drift_failures` | failed checks of the four drift cases |
-| `lock_time_worst_us` | longest lock time from reset release over the lock cases that locked |
+| `lock_time_worst_us` | longest lock time from reset release over the lock cases and midway_n18, withheld when any of them did not lock |
+| `write_lock_worst_us` | longest lock time from the write of N over the write cases, withheld when any of them did not lock |
 
 ## Results
 
-`bash tb/run.sh` on the committed tables gave `failures = 0`, `cases = 67`, `cal_fail_raised = 1`, `drift_failures = 0` and `lock_time_worst_us = 15.65`. The whole script took 82 CPU seconds (user and system time from /usr/bin/time, on empty build folders, so the build of the bench and the model is included).
+`bash tb/run.sh` on the committed tables, after the abort on a write of N, the stage step's kick mean and the six-cycle ref timeout, gave `failures = 1`, `cases = 110`, `cal_fail_raised = 1`, `drift_failures = 1`, `lock_time_worst_us = 15.89` and `write_lock_worst_us = 17.86`. The whole script took 205 CPU seconds (the shell's `times`, with the build of the bench and the model). Before these changes the same tables gave `failures = 0` over the 67 cases then in the bench and `lock_time_worst_us = 15.69`, and the new cases on that logic missed 17 checks (below).
 
 | Cases | Result |
 |---|---|
-| lock from reset, every table and N | pass, 11.8 to 15.7 µs, 72 to 131 cycles from the hand-over |
-| unreachable N at tt (5), ff (8) and ss (25) | pass, `cal_fail` at 7.8, 10.5 and 4.9 µs |
-| midway_n18 | pass, lock at 13.65 µs |
-| 24 drift cases | pass, a carry each way across 11.70 ps (tt, fine 61, R 38) and 5.64 ps (tt, fine 1, R 18), 11.77 ps (ss, fine 60, R 35) and 8.12 ps (ss, fine 1, R 24), each with R right and 5 and 10 units off either way, and the largest 8 below and the smallest 8 above |
-| ref_gap_acquisition, ref_stop_locked | pass, lock 5.36 µs after the gap, and 100 cycles after `ref` returned |
-| four jumps | pass, lock fell after 36 to 80 cycles |
+| lock from reset, every table and N | pass, 13.9 to 15.9 µs, 77 to 126 cycles from the hand-over (11.8 to 15.7 µs before, because the write of N at reset release now restarts the search) |
+| unreachable N at tt (5), ff (8) and ss (25) | pass, `cal_fail` at 8.2, 10.9 and 5.3 µs |
+| midway_n18 | pass, lock at 14.21 µs |
+| 24 drift cases | 23 pass, a carry each way across 11.70 ps (tt, fine 61, R 38) and 5.64 ps (tt, fine 1, R 18), 11.77 ps (ss, fine 60, R 35) and 8.12 ps (ss, fine 1, R 24). drift_ss_largest_step_r_minus10 misses with one period change of 1.50 ps against its decision (doc/failures/logic-drift-ss-margin.md) |
+| ref_gap_acquisition, ref_stop_locked, _n14 | pass, lock 5.52 µs after the gap, and 85 and 81 cycles after `ref` returned |
+| 42 write cases | pass, lock 12.6 to 17.9 µs after the write. On the logic before the abort 8 missed with `cal_fail` (doc/failures/logic-rerun-during-search.md) |
+| four jumps | pass, lock fell after 32 to 74 cycles |
 | wrong_s_reset_divider_20, _22 | pass, lock never rose |
-| wrong_s_locked_divider_20, _22 | pass, lock fell 19 cycles after the slip |
+| wrong_s_locked_divider_20, _22 | pass, lock fell 31 cycles after the slip |
 | kick_window_n14, _n15, _n21 | pass, 160 kicks each, none over a `ref` edge, the longest 2, 2 and 4 `q4` cycles |
 | duty_trim_offset_up, _down | pass, `dtrim` on the flip code |
+
+ref_stop_locked_n14 missed on the logic before the ref timeout was made six reference cycles (doc/failures/logic-ref-watch-n14.md).
 
 The vote of the most common fine code in 64-cycle windows can change twice during one ramp, when the dither density passes one half, so some drift cases print two carries each way for one real carry.
