@@ -30,19 +30,79 @@ int sign_changes(const std::vector<double>& errors_ps, double hysteresis_ps)
     return changes;
 }
 
-ClosedJudgement judge_closed(const std::vector<double>& errors_ps, double bound_ps, double hysteresis_ps)
+LoopFit fit_loop(const std::vector<ClosedEdge>& edges)
 {
-    if (errors_ps.size() < 3)
-        throw Error("fewer than three phase errors to judge");
+    int count = static_cast<int>(edges.size()) - 2;
+    if (count < least_acting_edges)
+        throw Error("fewer than " + std::to_string(least_acting_edges) + " acting edges to fit the loop");
+    for (const auto& edge : edges) {
+        if (!std::isfinite(edge.error_ps) || !std::isfinite(edge.kick_ps) || edge.kick_ps < 0)
+            throw Error("every error and kick must be finite, and no kick negative");
+        if (edge.early != 0 && edge.early != 1)
+            throw Error("a decision is neither 0 nor 1");
+    }
+
+    // acting edges
+    std::vector<double> x, y;
+    for (int k = 1; k <= count; ++k) {
+        x.push_back(edges[k].kick_ps * (edges[k - 1].early ? 1 : -1));
+        y.push_back(edges[k + 1].error_ps - edges[k].error_ps);
+    }
+
+    // least squares of y = D - g x
+    double mean_x = 0, mean_y = 0, square = 0;
+    for (int i = 0; i < count; ++i) {
+        mean_x += x[i] / count;
+        mean_y += y[i] / count;
+        square += x[i] * x[i];
+    }
+    double sxx = 0, sxy = 0;
+    for (int i = 0; i < count; ++i) {
+        sxx += (x[i] - mean_x) * (x[i] - mean_x);
+        sxy += (x[i] - mean_x) * (y[i] - mean_y);
+    }
+    if (!(sxx > 1e-9 * square))
+        throw Error("the kicks and decisions never vary, so the drift and the gain cannot be told apart");
+    LoopFit fit{};
+    fit.acting = count;
+    fit.gain = -sxy / sxx;
+    fit.drift_ps = mean_y + fit.gain * mean_x;
+
+    // last stage
+    fit.kick_last_ps = edges[count].kick_ps;
+    int first = count;
+    while (first > 1 && std::abs(edges[first - 1].kick_ps - fit.kick_last_ps) <= 1e-9 * (1 + fit.kick_last_ps))
+        --first;
+    fit.last_stage = count - first + 1;
+    if (fit.last_stage < least_last_stage_edges)
+        throw Error("the last stage holds fewer than " + std::to_string(least_last_stage_edges) + " acting edges");
+    double sum = 0;
+    for (int k = first; k <= count; ++k)
+        sum += y[k - 1] + fit.gain * x[k - 1];
+    fit.drift_last_ps = sum / fit.last_stage;
+    return fit;
+}
+
+ClosedJudgement judge_closed(const std::vector<ClosedEdge>& edges, double bound_ps, double hysteresis_ps)
+{
     if (!(bound_ps > 0) || !(hysteresis_ps >= 0) || hysteresis_ps >= bound_ps)
         throw Error("the bound must be positive and above the hysteresis");
 
     ClosedJudgement result{};
+    result.fit = fit_loop(edges);
     result.bound_ps = bound_ps;
-    result.sign_changes = sign_changes(errors_ps, hysteresis_ps);
-    for (double e : errors_ps)
+    std::vector<double> errors;
+    for (const auto& edge : edges)
+        errors.push_back(edge.error_ps);
+    result.sign_changes = sign_changes(errors, hysteresis_ps);
+    for (double e : errors)
         result.swing_ps = std::max(result.swing_ps, std::abs(e));
-    result.locked = result.sign_changes >= 2 && result.swing_ps <= bound_ps;
+    result.correction_last_ps = result.fit.gain * result.fit.kick_last_ps;
+
+    // A bang-bang loop holds phase only while its kick outruns the drift a cycle
+    bool bounded = result.sign_changes >= 2 && result.swing_ps <= bound_ps;
+    bool correcting = result.fit.gain >= gain_low && result.fit.gain <= gain_high;
+    result.locked = bounded && correcting && result.correction_last_ps > std::abs(result.fit.drift_last_ps);
     return result;
 }
 
@@ -65,6 +125,34 @@ std::vector<double> read_errors(const std::string& path)
         errors.push_back(value);
     }
     return errors;
+}
+
+std::vector<ClosedEdge> read_closed_edges(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw Error(path + ": cannot open");
+    std::vector<ClosedEdge> edges;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        auto fields = split_fields(line);
+        if (fields.empty())
+            continue;
+        double values[3];
+        if (fields.size() != 3 || !parse_number(fields[0], values[0]) || !parse_number(fields[1], values[1]) ||
+            !parse_number(fields[2], values[2]))
+            throw Error(path + ":" + std::to_string(number) + ": not three numbers (error, early, kick)");
+        if (values[1] != 0 && values[1] != 1)
+            throw Error(path + ":" + std::to_string(number) + ": early is neither 0 nor 1");
+        if (values[2] < 0)
+            throw Error(path + ":" + std::to_string(number) + ": negative kick");
+        edges.push_back({values[0], static_cast<int>(values[1]), values[2]});
+    }
+    if (edges.empty())
+        throw Error(path + ": no edges");
+    return edges;
 }
 
 int limit_cycle_window(const std::vector<double>& errors_ps, double hysteresis_ps)

@@ -7,11 +7,37 @@ namespace strobe {
 
 // CLOSED TRANSISTOR RUN
 
+// One reference edge of the closed run: the phase error there (ref less fb), the deck's decision
+// at that edge, and the phase kick of the frame that follows it, which a decision one edge back set.
+struct ClosedEdge {
+    double error_ps;
+    int early;      // 1 early, 0 late
+    double kick_ps; // designed phase kick of the frame's stage, 0 before the first decision acts
+};
+
+// Fit of e(k+1) - e(k) = D - g kick(k) s(k-1) over the acting edges, s = +1 early and -1 late
+struct LoopFit {
+    double gain;            // g, 1 as designed
+    double drift_ps;        // D over the whole run
+    double drift_last_ps;   // mean of e(k+1) - e(k) + g kick(k) s(k-1) over the last stage
+    double kick_last_ps;    // kick of the last stage
+    int acting;             // edges in the fit
+    int last_stage;         // of them, edges of the last stage
+};
+
+// Band of the fitted gain that a correcting loop must fall in (benches/loop.md, Lock judgement)
+constexpr double gain_low = 0.5;
+constexpr double gain_high = 2.0;
+constexpr int least_acting_edges = 4;
+constexpr int least_last_stage_edges = 2;
+
 struct ClosedJudgement {
     int locked;
     int sign_changes;
     double swing_ps;  // largest |phase error|
     double bound_ps;
+    LoopFit fit;
+    double correction_last_ps;  // g kick of the last stage
 };
 
 // Peak phase error of a bang-bang loop with a kick of kick_ps and a phase drift of drift_ps a
@@ -22,10 +48,18 @@ double kick_bound_ps(double kick_ps, double drift_ps);
 // -hysteresis or back, so noise about a single zero crossing counts once.
 int sign_changes(const std::vector<double>& errors_ps, double hysteresis_ps);
 
-// locked = 1 when the error changes sign at least twice and never leaves the bound.
-ClosedJudgement judge_closed(const std::vector<double>& errors_ps, double bound_ps, double hysteresis_ps);
+// Frame k acts from k = 1, its kick set by the decision at edge k - 1. The last stage is the
+// trailing run of acting edges with the last edge's kick.
+LoopFit fit_loop(const std::vector<ClosedEdge>& edges);
+
+// locked = 1 when the error changes sign at least twice and never leaves the bound, the fitted gain
+// lies within [gain_low, gain_high], and the last stage's correction outruns its drift.
+ClosedJudgement judge_closed(const std::vector<ClosedEdge>& edges, double bound_ps, double hysteresis_ps);
 
 std::vector<double> read_errors(const std::string& path);
+
+// One edge a line: error_ps, early (0 or 1), kick_ps
+std::vector<ClosedEdge> read_closed_edges(const std::string& path);
 
 // MODEL AGREEMENT
 

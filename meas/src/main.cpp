@@ -30,7 +30,7 @@ const char* usage =
     "  ring-period WAVE --from T --to T [--level V]\n"
     "  isf WAVE KICKS.csv ISF.csv --from T --to T [--level V]\n"
     "  phase-noise ISF.csv NOISE.csv --carrier F --low F --high F\n"
-    "  lock closed ERRORS --kick-ps K --drift-ps D [--hysteresis-ps H]\n"
+    "  lock closed EDGES --kick-ps K --drift-ps D [--hysteresis-ps H]\n"
     "  lock settle TRACE --cycles C --hold H [--ref-period S]\n"
     "  lock compare DECK_ERRORS MODEL_ERRORS [--hysteresis-ps H]\n"
     "  dco-segments FILE COL SEGMENTS [--level V] [--every-edge]\n";
@@ -202,11 +202,18 @@ int run_lock(int argc, char** argv)
 
     if (form == "closed") {
         double bound = kick_bound_ps(args.required("kick-ps"), args.required("drift-ps"));
-        auto result = judge_closed(read_errors(args.positional[1]), bound, args.value("hysteresis-ps", 2.0));
+        auto result = judge_closed(read_closed_edges(args.positional[1]), bound, args.value("hysteresis-ps", 2.0));
         print("locked", result.locked);
         print("sign_changes", result.sign_changes);
         print("swing_ps", result.swing_ps);
         print("bound_ps", result.bound_ps);
+        print("gain", result.fit.gain);
+        print("fit_drift_ps", result.fit.drift_ps);
+        print("drift_last_ps", result.fit.drift_last_ps);
+        print("kick_last_ps", result.fit.kick_last_ps);
+        print("correction_last_ps", result.correction_last_ps);
+        print("acting_edges", result.fit.acting);
+        print("last_stage_edges", result.fit.last_stage);
         return 0;
     }
 

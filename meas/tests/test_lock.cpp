@@ -83,104 +83,186 @@ void test_sign_changes()
     CHECK(sign_changes(negate(swing), hysteresis) == 2);
 }
 
-void test_converging()
-{
-    for (double step : {drift, -drift}) {
-        auto e = bang_bang(20, step, ki, 10);
-        auto j = judge_closed(e, bound, hysteresis);
-        CHECK(j.locked == 1);
-        CHECK(j.sign_changes >= 2);
-        CHECK(j.swing_ps <= bound);
-        CHECK_NEAR(j.bound_ps, bound, 1e-12);
+// Closed run from e(k+1) = e(k) + D - g kick(k) s(k-1), with the step from stage 2 to stage 3
+// at step_edge and decisions about a threshold
+constexpr double kick2 = 48.5;  // ps, the tt run's stage-2 kick
+constexpr double kick3 = kick2 / 4;
+constexpr double closed_bound = 2 * (kick2 + drift);
 
-        auto mirrored = judge_closed(negate(e), bound, hysteresis);
-        CHECK(mirrored.locked == 1);
+std::vector<ClosedEdge> closed_run(double start, double drift_ps, double gain, int step_edge = 6,
+                                   double noise_amplitude = 0, double threshold = 0, double last_kick = kick3)
+{
+    Noise noise;
+    std::vector<ClosedEdge> edges;
+    double e = start;
+    for (int k = 0; k < 12; ++k) {
+        double kick = k == 0 ? 0 : k < step_edge ? kick2 : last_kick;
+        edges.push_back({e, e > threshold ? 1 : 0, kick});
+        int s = k == 0 ? 0 : edges[k - 1].early ? 1 : -1;
+        e += drift_ps - gain * kick * s + noise(noise_amplitude);
+    }
+    return edges;
+}
+
+void test_tt_run()
+{
+    // The tt run that the old rule passed: it drifts away after the step to stage 3
+    std::vector<double> e{16.4, 49.3, 60.5, 47.9, 13.7, -7.5, 40.9, 112.6, 119.3, 136.8, 140.3, 150.4};
+    for (int step = 4; step <= 7; ++step) {
+        std::vector<ClosedEdge> edges;
+        for (std::size_t k = 0; k < e.size(); ++k)
+            edges.push_back({e[k], e[k] > 0 ? 1 : 0, k == 0 ? 0 : static_cast<int>(k) < step ? kick2 : kick2 / 4});
+        auto j = judge_closed(edges, 173.1, hysteresis);
+        CHECK(j.sign_changes == 2);
+        CHECK_NEAR(j.swing_ps, 150.4, 1e-9);
+        CHECK(j.locked == 0);
+        CHECK(j.correction_last_ps < std::abs(j.fit.drift_last_ps));
+        CHECK(j.fit.last_stage == 11 - step);
+        CHECK_NEAR(j.fit.kick_last_ps, kick2 / 4, 1e-12);
     }
 }
 
-void test_no_correction()
+void test_converging()
 {
-    // frequency step with nothing pulling it back, from either side of zero
-    for (double step : {drift, -drift}) {
+    for (double d : {8.0, -8.0}) {
         for (double start : {20.0, -20.0}) {
-            auto e = ramp(start, step, 11, 0);
-            CHECK(judge_closed(e, bound, hysteresis).locked == 0);
+            auto edges = closed_run(start, d, 1);
+            auto j = judge_closed(edges, closed_bound, hysteresis);
+            CHECK(j.locked == 1);
+            CHECK(j.sign_changes >= 2);
+            CHECK(j.swing_ps <= closed_bound);
+            CHECK_NEAR(j.bound_ps, closed_bound, 1e-12);
+            CHECK_NEAR(j.fit.gain, 1, 1e-9);
+            CHECK_NEAR(j.fit.drift_ps, d, 1e-9);
+            CHECK_NEAR(j.fit.drift_last_ps, d, 1e-9);
+            CHECK_NEAR(j.correction_last_ps, kick3, 1e-9);
+            CHECK(j.fit.acting == 10);
+            CHECK(j.fit.last_stage == 5);
+
+            // 1.5 ps of noise on every frame, and the bbpd's threshold 15 ps off zero
+            auto noisy = judge_closed(closed_run(start, d, 1, 6, 1.5, 15), closed_bound, hysteresis);
+            CHECK(noisy.locked == 1);
+            CHECK(std::abs(noisy.fit.gain - 1) < 0.1);
+        }
+    }
+}
+
+void test_dead_loop()
+{
+    for (double d : {8.0, -8.0}) {
+        for (double start : {20.0, -20.0}) {
+            auto j = judge_closed(closed_run(start, d, 0), closed_bound, hysteresis);
+            CHECK(j.locked == 0);
+            CHECK_NEAR(j.fit.gain, 0, 1e-9);
+            CHECK_NEAR(j.fit.drift_last_ps, d, 1e-9);
         }
     }
 
-    // a small step that stays inside the bound still crosses zero at most once
-    for (double step : {6.0, -6.0}) {
-        auto e = ramp(-step * 5, step, 11, 0);
-        auto j = judge_closed(e, bound, hysteresis);
-        CHECK(j.swing_ps < bound);
-        CHECK(j.sign_changes == 1);
-        CHECK(j.locked == 0);
+    // noise about zero crosses it often enough for the old rule, within the bound
+    auto wander = closed_run(0, 0.5, 0, 6, 8);
+    auto mirrored = wander;
+    for (auto& edge : mirrored) {
+        edge.error_ps = -edge.error_ps;
+        edge.early = edge.error_ps > 0;
     }
-
-    // proportional kick with the wrong sign
-    std::vector<double> e{20};
-    int late = 0;
-    for (int k = 0; k < 10; ++k) {
-        int now = e.back() > 0 ? 1 : -1;
-        e.push_back(e.back() + drift + kick * late);
-        late = now;
-    }
-    CHECK(judge_closed(e, bound, hysteresis).locked == 0);
-}
-
-void test_drift_with_noise()
-{
-    // 1.5 ps of noise on a slow drift through zero, both ways
-    for (double slope : {3.0, -3.0}) {
-        auto e = ramp(-slope * 5, slope, 11, 1.5);
-        CHECK(sign_changes(e, 0) >= 1);
-        auto j = judge_closed(e, bound, hysteresis);
-        CHECK(j.sign_changes <= 1);
-        CHECK(j.locked == 0);
-    }
-
-    // noise alone about a fixed offset never changes sign
-    for (double offset : {10.0, -10.0}) {
-        auto e = ramp(offset, 0, 11, 1.5);
-        CHECK(judge_closed(e, bound, hysteresis).locked == 0);
-    }
-}
-
-void test_diverging()
-{
-    for (double start : {10.0, -10.0}) {
-        std::vector<double> e{start};
-        for (int k = 0; k < 10; ++k)
-            e.push_back(-1.6 * e.back());
-        auto j = judge_closed(e, bound, hysteresis);
+    for (const auto& edges : {wander, mirrored}) {
+        auto j = judge_closed(edges, closed_bound, hysteresis);
         CHECK(j.sign_changes >= 2);
-        CHECK(j.swing_ps > bound);
+        CHECK(j.swing_ps < closed_bound);
+        CHECK(j.fit.gain < gain_low);
         CHECK(j.locked == 0);
     }
+}
 
-    // integral of the wrong sign, which pushes the step further
-    for (double step : {drift, -drift}) {
-        auto e = bang_bang(20, step, -10 * ki, 10);
-        CHECK(judge_closed(e, bound, hysteresis).locked == 0);
+void test_wrong_sign()
+{
+    for (double d : {8.0, -8.0}) {
+        for (double start : {20.0, -20.0}) {
+            auto j = judge_closed(closed_run(start, d, -1), closed_bound, hysteresis);
+            CHECK(j.locked == 0);
+            CHECK_NEAR(j.fit.gain, -1, 1e-9);
+        }
     }
+
+    // The wrong sign held within the bound still fails on its gain
+    for (double start : {20.0, -20.0}) {
+        auto edges = closed_run(start, 8, -1);
+        auto j = judge_closed(edges, 1e4, hysteresis);
+        CHECK(j.locked == 0);
+        CHECK(j.swing_ps <= 1e4);
+    }
+}
+
+void test_drift_past_the_last_kick()
+{
+    // The stage-2 kick holds a drift of 20 ps a cycle and the stage-3 kick of 12.1 ps does not
+    for (double d : {20.0, -20.0}) {
+        for (double start : {20.0, -20.0}) {
+            auto j = judge_closed(closed_run(start, d, 1, 7), closed_bound, hysteresis);
+            CHECK(j.locked == 0);
+            CHECK_NEAR(j.fit.gain, 1, 1e-9);
+            CHECK_NEAR(j.fit.drift_last_ps, d, 1e-9);
+            CHECK(j.correction_last_ps < std::abs(j.fit.drift_last_ps));
+        }
+    }
+
+    // the same loop with a last kick of half the stage-2 kick holds
+    CHECK(judge_closed(closed_run(20, 20, 1, 7, 0, 0, kick2 / 2), closed_bound, hysteresis).locked == 1);
+    CHECK(judge_closed(closed_run(-20, -20, 1, 7, 0, 0, kick2 / 2), closed_bound, hysteresis).locked == 1);
+}
+
+void test_fit_needs()
+{
+    auto edges = closed_run(20, 8, 1);
+    CHECK_THROWS(fit_loop(std::vector<ClosedEdge>(edges.begin(), edges.begin() + 5)));
+    CHECK(fit_loop(std::vector<ClosedEdge>(edges.begin(), edges.begin() + 6)).acting == 4);
+
+    // one decision and one kick throughout: drift and gain cannot be told apart
+    std::vector<ClosedEdge> same;
+    for (int k = 0; k < 12; ++k)
+        same.push_back({10.0 + 3 * k, 1, k == 0 ? 0 : kick2});
+    CHECK_THROWS(fit_loop(same));
+
+    // a stage that starts at the last acting edge
+    CHECK_THROWS(fit_loop(closed_run(20, 8, 1, 10)));
+    CHECK(fit_loop(closed_run(20, 8, 1, 9)).last_stage == 2);
+
+    auto negative = edges;
+    negative[4].kick_ps = -kick2;
+    CHECK_THROWS(fit_loop(negative));
+    auto undecided = edges;
+    undecided[3].early = 2;
+    CHECK_THROWS(fit_loop(undecided));
+    auto broken = edges;
+    broken[5].error_ps = std::nan("");
+    CHECK_THROWS(fit_loop(broken));
 }
 
 void test_swing()
 {
-    std::vector<double> e{40, -90, 60, -20};
-    CHECK_NEAR(judge_closed(e, bound, hysteresis).swing_ps, 90, 1e-12);
-    std::vector<double> reversed(e.rbegin(), e.rend());
-    CHECK_NEAR(judge_closed(reversed, bound, hysteresis).swing_ps, 90, 1e-12);
+    auto edges = closed_run(20, 8, 1);
+    edges[3].error_ps = -90;
+    CHECK_NEAR(judge_closed(edges, closed_bound, hysteresis).swing_ps, 90, 1e-12);
 
     // just outside the bound at either end of the run
-    std::vector<double> late_peak{20, -40, 40, -bound - 0.5};
-    std::vector<double> early_peak{bound + 0.5, -40, 40, -20};
-    CHECK(judge_closed(late_peak, bound, hysteresis).locked == 0);
-    CHECK(judge_closed(early_peak, bound, hysteresis).locked == 0);
+    auto late_peak = closed_run(20, 8, 1);
+    late_peak.back().error_ps = -closed_bound - 0.5;
+    auto early_peak = closed_run(20, 8, 1);
+    early_peak.front().error_ps = closed_bound + 0.5;
+    CHECK(judge_closed(late_peak, closed_bound, hysteresis).locked == 0);
+    CHECK(judge_closed(early_peak, closed_bound, hysteresis).locked == 0);
 
-    CHECK_THROWS(judge_closed({10, -10}, bound, hysteresis));
-    CHECK_THROWS(judge_closed(e, 0, hysteresis));
-    CHECK_THROWS(judge_closed(e, 1, hysteresis));
+    // one sign change only
+    auto once = closed_run(20, 8, 1);
+    for (auto& edge : once)
+        edge.error_ps = std::abs(edge.error_ps) + 3;
+    once.back().error_ps = -10;
+    auto j = judge_closed(once, closed_bound, hysteresis);
+    CHECK(j.sign_changes == 1);
+    CHECK(j.locked == 0);
+
+    CHECK_THROWS(judge_closed(edges, 0, hysteresis));
+    CHECK_THROWS(judge_closed(edges, 1, hysteresis));
 }
 
 // MODEL AGREEMENT
@@ -342,6 +424,37 @@ void test_files()
     write(garbled, "20.5\n-3 4\n");
     CHECK_THROWS(read_errors(garbled));
     CHECK_THROWS(read_errors(scratch + "/no_such_errors.txt"));
+
+    std::string edges = scratch + "/edges_good.txt";
+    write(edges, "20.5 1 0\n\n-3 0 48.5\n12 1 12.125\n");
+    auto read = read_closed_edges(edges);
+    CHECK(read.size() == 3);
+    CHECK(read[1].early == 0);
+    CHECK_NEAR(read[2].kick_ps, 12.125, 1e-12);
+    std::string two = scratch + "/edges_two.txt";
+    write(two, "20.5 1 0\n-3 0\n");
+    CHECK_THROWS(read_closed_edges(two));
+    std::string half = scratch + "/edges_half.txt";
+    write(half, "20.5 0.5 0\n");
+    CHECK_THROWS(read_closed_edges(half));
+    std::string negative = scratch + "/edges_negative.txt";
+    write(negative, "20.5 1 -48.5\n");
+    CHECK_THROWS(read_closed_edges(negative));
+    std::string word = scratch + "/edges_word.txt";
+    write(word, "20.5 early 48.5\n");
+    CHECK_THROWS(read_closed_edges(word));
+    std::string empty = scratch + "/edges_empty.txt";
+    write(empty, "\n");
+    CHECK_THROWS(read_closed_edges(empty));
+    CHECK_THROWS(read_closed_edges(scratch + "/no_such_edges.txt"));
+}
+
+std::string edges_text(const std::vector<ClosedEdge>& edges)
+{
+    std::string text;
+    for (const auto& edge : edges)
+        text += std::to_string(edge.error_ps) + " " + std::to_string(edge.early) + " " + std::to_string(edge.kick_ps) + "\n";
+    return text;
 }
 
 // COMMAND
@@ -373,19 +486,39 @@ void test_command()
     write(converging, text);
 
     int code;
-    auto closed = run("lock closed " + converging + " --kick-ps 45 --drift-ps 22", code);
+    std::string holding = scratch + "/edges_converging.txt";
+    write(holding, edges_text(closed_run(-20, 8, 1)));
+    auto closed = run("lock closed " + holding + " --kick-ps 48.5 --drift-ps 19", code);
     CHECK(code == 0);
     CHECK(closed["locked"] == 1);
-    CHECK_NEAR(closed["bound_ps"], bound, 1e-9);
+    CHECK_NEAR(closed["bound_ps"], closed_bound, 1e-9);
     CHECK(closed["sign_changes"] >= 2);
+    CHECK_NEAR(closed["gain"], 1, 1e-4);
+    CHECK_NEAR(closed["drift_last_ps"], 8, 1e-3);
+    CHECK_NEAR(closed["correction_last_ps"], kick3, 1e-3);
+
+    std::string drifting = scratch + "/edges_drifting.txt";
+    write(drifting, edges_text(closed_run(20, -20, 1, 7)));
+    auto away = run("lock closed " + drifting + " --kick-ps 48.5 --drift-ps 19", code);
+    CHECK(code == 0);
+    CHECK(away["locked"] == 0);
+    CHECK_NEAR(away["drift_last_ps"], -20, 1e-3);
+
+    // the old file of errors alone, and a run too short to fit
+    run("lock closed " + converging + " --kick-ps 48.5 --drift-ps 19", code);
+    CHECK(code != 0);
+    auto cut_edges = closed_run(-20, 8, 1);
+    cut_edges.resize(5);
+    std::string short_run = scratch + "/edges_short.txt";
+    write(short_run, edges_text(cut_edges));
+    run("lock closed " + short_run + " --kick-ps 48.5 --drift-ps 19", code);
+    CHECK(code != 0);
 
     std::string dead = scratch + "/errors_dead.txt";
     text.clear();
     for (double e : ramp(20, -drift, 11, 0))
         text += std::to_string(e) + "\n";
     write(dead, text);
-    CHECK(run("lock closed " + dead + " --kick-ps 45 --drift-ps 22", code)["locked"] == 0);
-    CHECK(code == 0);
 
     std::string cut = scratch + "/trace_cut.txt";
     text = "cycle time_fs lock\n";
@@ -416,7 +549,7 @@ void test_command()
     run("lock compare " + converging, code);
     CHECK(code != 0);
 
-    run("lock closed " + dead, code);
+    run("lock closed " + holding, code);
     CHECK(code != 0);
     run("lock settle " + scratch + "/no_such_trace.txt --cycles 200 --hold 24", code);
     CHECK(code != 0);
@@ -436,10 +569,12 @@ int main(int argc, char** argv)
     scratch = argv[2];
     test_bound();
     test_sign_changes();
+    test_tt_run();
     test_converging();
-    test_no_correction();
-    test_drift_with_noise();
-    test_diverging();
+    test_dead_loop();
+    test_wrong_sign();
+    test_drift_past_the_last_kick();
+    test_fit_needs();
     test_swing();
     test_window();
     test_compare();
