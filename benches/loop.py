@@ -458,7 +458,7 @@ def transistor_deck(env, name, fields, ref_edges_ps, stop_ps, power_window=None,
         "+ " + " ".join(f"g{i}" for i in range(64)),
         "+ p0 p1 p2 s0 s1 cal restart " + " ".join(f"t{i}" for i in range(7)),
         "+ chop early q4 fb dec ck dqs90 avdd 0 pll_top",
-        # The keepers make the ring's enabled-low state bistable, so the operating point is given it
+        # With en low the ring has this one state, given here to help the operating point converge
         ".nodeset v(xtop.xdco.n0)={vdd} v(xtop.xdco.n1)=0 v(xtop.xdco.n2)={vdd} v(xtop.xdco.n3)=0 "
         "v(xtop.xdco.n4)={vdd}",
         "xload_ck ck bench 0 phy_load",
@@ -882,7 +882,7 @@ def closed_run(env, tuning, fine, start_count, opened, predicted_fb_ps, window, 
                    "track_low": window[0], "track_high": window[1],
                    "ovr_frac": min(int((start_count - whole) * 2 ** FRAC_BITS), 2 ** FRAC_BITS - 1)})
     settled = (stop - SETTLED_CYCLES * REF_PS, stop)
-    wave, log, cpu = transistor_deck(env, "closed", fields, ref, stop, settled)
+    wave, log, cpu = transistor_deck(env, "closed", fields, ref, stop, settled, probes=(f"v(g{FFINE_LINES - 1})",))
 
     start_s, stop_s = (aligned + REF_PS / 2) * 1e-12, stop * 1e-12
     counted = figures(meas("count", wave, "v(ref)", "v(xtop.dco_out)", "--from", start_s, "--to", stop_s))
@@ -896,6 +896,7 @@ def closed_run(env, tuning, fine, start_count, opened, predicted_fb_ps, window, 
     folder = os.path.join(env["dir"], "closed")
     with open(os.path.join(folder, "errors.txt"), "w") as handle:
         handle.write("\n".join(f"{e:.3f}" for e in errors) + "\n")
+    frames = closed_frames(wave, ref_edges, (aligned - 1000) * 1e-12, stop_s, env["vdd"])
 
     power = None
     for line in log.splitlines():
@@ -905,8 +906,53 @@ def closed_run(env, tuning, fine, start_count, opened, predicted_fb_ps, window, 
         raise BenchError("closed run: the supply current was not measured")
     return {"count_min": counted["count_min"], "count_max": counted["count_max"],
             "fb_min": divided["count_min"], "fb_max": divided["count_max"],
-            "errors": errors, "errors_file": os.path.join(folder, "errors.txt"),
+            "errors": errors, "errors_file": os.path.join(folder, "errors.txt"), "frames": frames,
             "spur": spur, "power_mw": power, "cpu_s": cpu}
+
+
+def closed_frames(wave, ref_edges, start_s, stop_s, vdd):
+    """Decision and fine-fine kick of every reference edge but the last, whose frame the run cuts."""
+    rows = []
+    for line in meas("lock", "frames", wave, "--from", start_s, "--to", stop_s, "--vdd", vdd).splitlines():
+        fields = line.split()
+        if len(fields) != 4:
+            raise BenchError(f"closed run frames: cannot read '{line}'")
+        rows.append({"ref_s": float(fields[0]), "early": int(fields[1]), "base": int(fields[2]),
+                     "kick_units": int(fields[3])})
+    if len(rows) != len(ref_edges) - 1 or any(abs(row["ref_s"] - r) > 1e-15 for row, r in zip(rows, ref_edges)):
+        raise BenchError(f"closed run: {len(rows)} frames for {len(ref_edges)} reference edges")
+    return rows
+
+
+def kick_phase_ps(tuning, fine, base, units):
+    """Designed phase kick of a stage: its units either side of the base from the sweep, over the
+    kick's M_LEN q4 cycles."""
+    return 4 * M_LEN * (tuning.period(fine, max(base - units, 0)) - tuning.period(fine, min(base + units, FFINE_LINES))) / 2
+
+
+def judgement_edges(errors, frames, kick_ps_of):
+    """Rows of `lock closed`: each edge's error, its decision and the kick of the frame after it. The
+    first decision to act is the one at the second fb edge, and a kick lowers the count when the
+    decision before it was early."""
+    if len(frames) != len(errors) - 1:
+        raise BenchError(f"{len(frames)} frames for {len(errors)} phase errors")
+    for k, frame in enumerate(frames[:FREE_FRAMES]):
+        if frame["kick_units"] != 0:
+            raise BenchError(f"frame {k} kicked {frame['kick_units']} units before any decision acted")
+    rows = []
+    for k, frame in enumerate(frames):
+        units = frame["kick_units"]
+        if k > 0 and units != 0 and (units < 0) != (frames[k - 1]["early"] == 1):
+            raise BenchError(f"frame {k} kicked {units} units against the decision "
+                             f"{'early' if frames[k - 1]['early'] else 'late'} before it")
+        rows.append((errors[k], frame["early"], kick_ps_of(abs(units)) if units else 0.0))
+    return rows + [(errors[-1], None, None)]
+
+
+def write_judgement_edges(path, rows):
+    with open(path, "w") as handle:
+        for error, early, kick in rows:
+            handle.write(f"{error:.3f}\n" if early is None else f"{error:.3f} {early} {kick:.4f}\n")
 
 
 # MODEL FROM THE CLOSED RUN'S START
@@ -1029,174 +1075,201 @@ def model_run(env, closed, tuning, fine, start_count, target_ps, inputs):
     return compared
 
 
+def deck_runs(env, target_ps):
+    """Oscillator points, open pair, settling run and closed transistor run, with their figures
+    printed. Returns what the model comparison takes from them."""
+    # oscillator points on the dco alone
+    recorded = None
+    if os.environ.get("LOOP_START") == "search":
+        print("sweep_start: band-middle search, as LOOP_START asks")
+    else:
+        recorded = recorded_start(CODES, env["corner"], env["n"])
+        if recorded is None:
+            print(f"sweep_start: fell back to the band-middle search, no recorded start for N {env['n']} "
+                  f"at {env['corner']}")
+    tuning, cpu_points, from_record = sweep(env, target_ps, recorded)
+    print(f"start_recorded = {1 if from_record else 0}")
+    print(f"sweep_band = {tuning.band}")
+    print(f"sweep_fine = {tuning.start_fine}")
+
+    # The whole deck runs a little off the dco alone (package drop, real loads), so the first pair
+    # is centred on the sweep shifted by the recorded deck shift where the recorded start served.
+    expected_shift = recorded["shift_ps"] if from_record else 0.0
+    tuning.offset = expected_shift
+    try:
+        fine, ffine = tuning.code(target_ps)
+    except BenchError as error:
+        if not expected_shift:
+            raise
+        print(f"first_pair: fell back to the dco's own code, the recorded shift gives no code ({error})")
+        expected_shift = tuning.offset = 0.0
+        fine, ffine = tuning.code(target_ps)
+    print(f"expected_shift_ps = {expected_shift:.3f}")
+    print(f"band = {tuning.band}")
+    print(f"fine = {fine}")
+    print(f"fine_step_ps = {tuning.fine_step_ps():.3f}")
+    print(f"finefine_unit_ps = {tuning.unit_ps(ffine):.4f}")
+    print(f"r_carry = {tuning.carry(ffine)}")
+    print(f"points_cpu_s = {cpu_points:.1f}")
+
+    # The deck's unit and settled count come from two open runs alike around that code. Where its
+    # count lands near a window edge or far from the pair, the pair is run again at the code that
+    # the sweep shifted by the first pair gives.
+    centre = round(ffine)
+    pair = open_pair(env, tuning, fine, centre, target_ps)
+    cpu_open = pair["cpu_s"]
+    tuning.offset = 0.0
+    tuning.offset = pair["lower"]["period_ps"] - tuning.period(fine, pair["low"])
+    print(f"first_pair = fine {fine}, counts {pair['low']} and {pair['high']}, "
+          f"settled count {pair['settled_count']:.3f}")
+    second = not pair_kept(pair["settled_count"], centre)
+    print(f"second_pair = {1 if second else 0}")
+    if second:
+        print(f"second_pair: fell back to a second pair, the first settles at count "
+              f"{pair['settled_count']:.2f} against its centre {centre}")
+        fine, moved_count = tuning.code(target_ps)
+        pair = open_pair(env, tuning, fine, round(moved_count), target_ps, "_again")
+        cpu_open += pair["cpu_s"]
+        tuning.offset += pair["lower"]["period_ps"] - tuning.period(fine, pair["low"])
+    opened, low, unit_ps = pair["lower"], pair["low"], pair["unit_ps"]
+    settled_count = pair["settled_count"]
+    print(f"deck_fine = {fine}")
+    print(f"open_period_ps = {opened['period_ps']:.3f}")
+    print(f"slope_periods_ps = {opened['period_ps']:.3f} at {low}, "
+          f"{pair['upper']['period_ps']:.3f} at {pair['high']}")
+    print(f"deck_unit_ps = {unit_ps:.4f}")
+    print(f"deck_shift_ps = {tuning.offset:.3f}")
+    print(f"settled_count = {settled_count:.3f}")
+    print(f"open_cpu_s = {cpu_open:.1f}")
+    print_counts(env, "open", ("open",))
+    if not 1 <= settled_count <= FFINE_LINES - 1:
+        raise BenchError(f"the deck settles at fine-fine count {settled_count:.2f}, outside 1..63")
+
+    # behavioural settling run on the shifted sweeps
+    # Where the fine step exceeds the tracking window, the target can fall between the windows of
+    # two fine codes. The window is then widened just enough to hold the settled count.
+    window = (min(TRACK_LOW, math.floor(settled_count) - 1), max(TRACK_HIGH, math.ceil(settled_count) + 1))
+    print(f"track_window = {window[0]} to {window[1]}")
+
+    settled = settle_run(env, tuning, target_ps, opened, window)
+    print(f"settle_lock_cycle = {settled['lock_cycle']:g}")
+    print(f"settle_cycles = {settled['cycles']:g}")
+    print(f"settle_complete = {settled['complete']:g}")
+    print(f"settle_held = {settled['held']:g}")
+    print(f"settle_cpu_s = {settled['cpu_s']:.1f}")
+
+    # closed transistor run from the second acquisition stage with a frequency step
+    step = STEP_UNITS if settled_count < FFINE_MID else -STEP_UNITS
+    start_count = settled_count + step
+    if not window[0] <= start_count <= window[1]:
+        raise BenchError(f"the closed run would start at fine-fine count {start_count:.2f}, outside the window")
+
+    # The fraction is dithered only once the filter runs, so the ring holds the whole count
+    # up to the first fb edge.
+    change_ps = -(math.floor(start_count) - low) * unit_ps
+    predicted = opened["fb_ps"] + opened["cycles_to_fb"] * change_ps
+    closed = closed_run(env, tuning, fine, start_count, opened, predicted, window, FAST_EDGES_PS)
+    # The kick spans 16 graded units, so it is taken from the sweep either side of the start base.
+    kick = stage_kick_units(START_STAGE)
+    base = math.floor(start_count)
+    kick_ps = kick_phase_ps(tuning, fine, base, kick)
+    drift_ps = env["n"] * (abs(start_count - settled_count) + DRIFT_MARGIN_UNITS) * unit_ps
+    rows = judgement_edges(closed["errors"], closed["frames"], lambda units: kick_phase_ps(tuning, fine, base, units))
+    edges_file = os.path.join(env["dir"], "closed", "edges.txt")
+    write_judgement_edges(edges_file, rows)
+    verdict = meas("lock", "closed", edges_file, "--kick-ps", f"{kick_ps:.4f}",
+                   "--drift-ps", f"{drift_ps:.4f}", "--hysteresis-ps", HYSTERESIS_PS)
+    with open(os.path.join(env["dir"], "closed", "judgement.txt"), "w") as handle:
+        handle.write(verdict)
+    judged = figures(verdict)
+    errors = closed["errors"]
+    print("closed run phase errors, ps: " + " ".join(f"{e:.1f}" for e in errors))
+    print(f"step_units = {start_count - settled_count:.2f}")
+    print(f"kick_ps = {kick_ps:.1f}")
+    print(f"count_min = {closed['count_min']:g}")
+    print(f"count_max = {closed['count_max']:g}")
+    print(f"dco_per_fb_min = {closed['fb_min']:g}")
+    print(f"dco_per_fb_max = {closed['fb_max']:g}")
+    print(f"first_error_ps = {errors[0]:.1f}")
+    print(f"last_error_ps = {errors[-1]:.1f}")
+    print(f"sign_changes = {judged['sign_changes']:g}")
+    print(f"swing_ps = {judged['swing_ps']:.1f}")
+    print(f"bound_ps = {judged['bound_ps']:.1f}")
+    print(f"bound_margin_ps = {judged['bound_ps'] - judged['swing_ps']:.1f}")
+    print("closed run decisions, early: " + " ".join(str(frame["early"]) for frame in closed["frames"]))
+    print("closed run kicks, units: " + " ".join(f"{frame['kick_units']:+d}" for frame in closed["frames"]))
+    print(f"gain = {judged['gain']:.3f}")
+    print(f"fit_drift_ps = {judged['fit_drift_ps']:.1f}")
+    print(f"drift_last_ps = {judged['drift_last_ps']:.1f}")
+    print(f"kick_last_ps = {judged['kick_last_ps']:.1f}")
+    print(f"correction_last_ps = {judged['correction_last_ps']:.1f}")
+    print(f"last_stage_edges = {judged['last_stage_edges']:g}")
+    print(f"closed_locked = {judged['locked']:g}")
+    print(f"closed_cpu_s = {closed['cpu_s']:.1f}")
+    print_counts(env, "closed", ("closed",))
+
+    right_count = (closed["count_min"] == closed["count_max"] == env["n"]
+                   and closed["fb_min"] == closed["fb_max"] == env["n"])
+    locked = settled["held"] == 1 and right_count and judged["locked"] == 1
+    print("figures: locked from the settling run (behavioural oscillator and dividers on the deck's own "
+          "period and slope) and the closed transistor run; spur, sub-spur and power from the last "
+          f"{SETTLED_CYCLES} reference cycles of the closed transistor run")
+    print(f"locked = {1 if locked else 0}")
+    print(f"spur_dbc = {closed['spur']['spur_dbc']:.1f}")
+    print(f"subspur_dbc = {closed['spur']['subspur_dbc']:.1f}")
+    print(f"power_mw = {closed['power_mw']:.2f}")
+    return {"tuning": tuning, "fine": fine, "pair": pair, "start_count": start_count, "recorded": recorded,
+            "closed": closed}
+
+
+def model_comparison(env, deck, target_ps):
+    """The loop model from the closed run's start. Returns False, with step_error_pct withheld, where
+    a model input or the model fails."""
+    tuning, fine, pair, start_count = deck["tuning"], deck["fine"], deck["pair"], deck["start_count"]
+
+    try:
+        inputs = model_inputs(env, tuning, fine, pair, start_count, target_ps, deck["recorded"])
+        print(f"bbpd_bench_offset_ps = {inputs['bbpd_bench_offset_ps']:.2f}")
+        print("decision trials, error ps and early: " + " ".join(
+            f"{e:.1f}:{1 if early else 0}" for e, early in inputs["decision"]["trials"]))
+        print(f"decision_recorded = {1 if inputs['decision']['recorded'] else 0}")
+        print(f"decision_offset_ps = {inputs['decision']['offset_ps']:.2f}")
+        print(f"decision_bracket_ps = {inputs['decision']['bracket_ps']:.2f}")
+        print("deck_periods_ps = " + ", ".join(f"{p:.3f} at {c}" for c, p in inputs["rows"]))
+        fit = quadratic(inputs["rows"])
+        base, kick = inputs["base"], stage_kick_units(START_STAGE)
+        print(f"deck_kick_slower_ps = {fit(base - kick) - fit(base):.3f}")
+        print(f"deck_kick_faster_ps = {fit(base) - fit(base + kick):.3f}")
+        print(f"divider_alternation_ps = {inputs['alternation_ps']:.2f}")
+        print(f"ck_rises_at_fb = {1 if inputs['ck_rises_at_fb'] else 0}")
+        print(f"model_inputs_cpu_s = {inputs['cpu_s']:.1f}")
+        print(f"decision_cpu_s = {inputs['decision_cpu_s']:.1f}")
+        print(f"kick_ends_cpu_s = {inputs['kick_cpu_s']:.1f}")
+        print_counts(env, "decision", ("decision_",))
+        print_counts(env, "kick_ends", ("kick_",))
+        compared = model_run(env, deck["closed"], tuning, fine, start_count, target_ps, inputs)
+    except BenchError as error:
+        print(f"model comparison not made: {error}")
+        print(f"loop bench: model comparison not made: {error}", file=sys.stderr)
+        return False
+
+    print("model run phase errors, ps: " + " ".join(f"{e:.1f}" for e in compared["trajectory"]))
+    print(f"model_settled_count = {compared['settled_count']:.3f}")
+    print(f"limit_cycle_window = {compared['window']:g}")
+    print(f"step_response_ps = {compared['response_ps']:.1f}")
+    print("figures: step_error_pct from the loop model against the closed transistor run, each phase "
+          "error averaged over one limit-cycle period of the deck and taken against its own last window")
+    print(f"step_error_pct = {compared['step_error_pct']:.1f}")
+    return True
+
+
 def main():
     try:
         env = environment()
         target_ps = REF_PS / env["n"]
-
-        # oscillator points on the dco alone
-        recorded = None
-        if os.environ.get("LOOP_START") == "search":
-            print("sweep_start: band-middle search, as LOOP_START asks")
-        else:
-            recorded = recorded_start(CODES, env["corner"], env["n"])
-            if recorded is None:
-                print(f"sweep_start: fell back to the band-middle search, no recorded start for N {env['n']} "
-                      f"at {env['corner']}")
-        tuning, cpu_points, from_record = sweep(env, target_ps, recorded)
-        print(f"start_recorded = {1 if from_record else 0}")
-        print(f"sweep_band = {tuning.band}")
-        print(f"sweep_fine = {tuning.start_fine}")
-
-        # The whole deck runs a little off the dco alone (package drop, real loads), so the first pair
-        # is centred on the sweep shifted by the recorded deck shift where the recorded start served.
-        expected_shift = recorded["shift_ps"] if from_record else 0.0
-        tuning.offset = expected_shift
-        try:
-            fine, ffine = tuning.code(target_ps)
-        except BenchError as error:
-            if not expected_shift:
-                raise
-            print(f"first_pair: fell back to the dco's own code, the recorded shift gives no code ({error})")
-            expected_shift = tuning.offset = 0.0
-            fine, ffine = tuning.code(target_ps)
-        print(f"expected_shift_ps = {expected_shift:.3f}")
-        print(f"band = {tuning.band}")
-        print(f"fine = {fine}")
-        print(f"fine_step_ps = {tuning.fine_step_ps():.3f}")
-        print(f"finefine_unit_ps = {tuning.unit_ps(ffine):.4f}")
-        print(f"r_carry = {tuning.carry(ffine)}")
-        print(f"points_cpu_s = {cpu_points:.1f}")
-
-        # The deck's unit and settled count come from two open runs alike around that code. Where its
-        # count lands near a window edge or far from the pair, the pair is run again at the code that
-        # the sweep shifted by the first pair gives.
-        centre = round(ffine)
-        pair = open_pair(env, tuning, fine, centre, target_ps)
-        cpu_open = pair["cpu_s"]
-        tuning.offset = 0.0
-        tuning.offset = pair["lower"]["period_ps"] - tuning.period(fine, pair["low"])
-        print(f"first_pair = fine {fine}, counts {pair['low']} and {pair['high']}, "
-              f"settled count {pair['settled_count']:.3f}")
-        second = not pair_kept(pair["settled_count"], centre)
-        print(f"second_pair = {1 if second else 0}")
-        if second:
-            print(f"second_pair: fell back to a second pair, the first settles at count "
-                  f"{pair['settled_count']:.2f} against its centre {centre}")
-            fine, moved_count = tuning.code(target_ps)
-            pair = open_pair(env, tuning, fine, round(moved_count), target_ps, "_again")
-            cpu_open += pair["cpu_s"]
-            tuning.offset += pair["lower"]["period_ps"] - tuning.period(fine, pair["low"])
-        opened, low, unit_ps = pair["lower"], pair["low"], pair["unit_ps"]
-        settled_count = pair["settled_count"]
-        print(f"deck_fine = {fine}")
-        print(f"open_period_ps = {opened['period_ps']:.3f}")
-        print(f"slope_periods_ps = {opened['period_ps']:.3f} at {low}, "
-              f"{pair['upper']['period_ps']:.3f} at {pair['high']}")
-        print(f"deck_unit_ps = {unit_ps:.4f}")
-        print(f"deck_shift_ps = {tuning.offset:.3f}")
-        print(f"settled_count = {settled_count:.3f}")
-        print(f"open_cpu_s = {cpu_open:.1f}")
-        print_counts(env, "open", ("open",))
-        if not 1 <= settled_count <= FFINE_LINES - 1:
-            raise BenchError(f"the deck settles at fine-fine count {settled_count:.2f}, outside 1..63")
-
-        # behavioural settling run on the shifted sweeps
-        # Where the fine step exceeds the tracking window, the target can fall between the windows of
-        # two fine codes. The window is then widened just enough to hold the settled count.
-        window = (min(TRACK_LOW, math.floor(settled_count) - 1), max(TRACK_HIGH, math.ceil(settled_count) + 1))
-        print(f"track_window = {window[0]} to {window[1]}")
-
-        settled = settle_run(env, tuning, target_ps, opened, window)
-        print(f"settle_lock_cycle = {settled['lock_cycle']:g}")
-        print(f"settle_cycles = {settled['cycles']:g}")
-        print(f"settle_complete = {settled['complete']:g}")
-        print(f"settle_held = {settled['held']:g}")
-        print(f"settle_cpu_s = {settled['cpu_s']:.1f}")
-
-        # closed transistor run from the second acquisition stage with a frequency step
-        step = STEP_UNITS if settled_count < FFINE_MID else -STEP_UNITS
-        start_count = settled_count + step
-        if not window[0] <= start_count <= window[1]:
-            raise BenchError(f"the closed run would start at fine-fine count {start_count:.2f}, outside the window")
-
-        # The fraction is dithered only once the filter runs, so the ring holds the whole count
-        # up to the first fb edge.
-        change_ps = -(math.floor(start_count) - low) * unit_ps
-        predicted = opened["fb_ps"] + opened["cycles_to_fb"] * change_ps
-        closed = closed_run(env, tuning, fine, start_count, opened, predicted, window, FAST_EDGES_PS)
-        # The kick spans 16 graded units, so it is taken from the sweep either side of the start base.
-        kick = stage_kick_units(START_STAGE)
-        base = math.floor(start_count)
-        kick_ps = 4 * M_LEN * (tuning.period(fine, max(base - kick, 0))
-                               - tuning.period(fine, min(base + kick, FFINE_LINES))) / 2
-        drift_ps = env["n"] * (abs(start_count - settled_count) + DRIFT_MARGIN_UNITS) * unit_ps
-        verdict = meas("lock", "closed", closed["errors_file"], "--kick-ps", f"{kick_ps:.4f}",
-                       "--drift-ps", f"{drift_ps:.4f}", "--hysteresis-ps", HYSTERESIS_PS)
-        with open(os.path.join(env["dir"], "closed", "judgement.txt"), "w") as handle:
-            handle.write(verdict)
-        judged = figures(verdict)
-        errors = closed["errors"]
-        print("closed run phase errors, ps: " + " ".join(f"{e:.1f}" for e in errors))
-        print(f"step_units = {start_count - settled_count:.2f}")
-        print(f"kick_ps = {kick_ps:.1f}")
-        print(f"count_min = {closed['count_min']:g}")
-        print(f"count_max = {closed['count_max']:g}")
-        print(f"dco_per_fb_min = {closed['fb_min']:g}")
-        print(f"dco_per_fb_max = {closed['fb_max']:g}")
-        print(f"first_error_ps = {errors[0]:.1f}")
-        print(f"last_error_ps = {errors[-1]:.1f}")
-        print(f"sign_changes = {judged['sign_changes']:g}")
-        print(f"swing_ps = {judged['swing_ps']:.1f}")
-        print(f"bound_ps = {judged['bound_ps']:.1f}")
-        print(f"bound_margin_ps = {judged['bound_ps'] - judged['swing_ps']:.1f}")
-        print(f"closed_locked = {judged['locked']:g}")
-        print(f"closed_cpu_s = {closed['cpu_s']:.1f}")
-        print_counts(env, "closed", ("closed",))
-
-        right_count = (closed["count_min"] == closed["count_max"] == env["n"]
-                       and closed["fb_min"] == closed["fb_max"] == env["n"])
-        locked = settled["held"] == 1 and right_count and judged["locked"] == 1
-        print("figures: locked from the settling run (behavioural oscillator and dividers on the deck's own "
-              "period and slope) and the closed transistor run; spur, sub-spur and power from the last "
-              f"{SETTLED_CYCLES} reference cycles of the closed transistor run")
-        print(f"locked = {1 if locked else 0}")
-        print(f"spur_dbc = {closed['spur']['spur_dbc']:.1f}")
-        print(f"subspur_dbc = {closed['spur']['subspur_dbc']:.1f}")
-        print(f"power_mw = {closed['power_mw']:.2f}")
-
-        # the loop model from the same start
-        try:
-            inputs = model_inputs(env, tuning, fine, pair, start_count, target_ps, recorded)
-            print(f"bbpd_bench_offset_ps = {inputs['bbpd_bench_offset_ps']:.2f}")
-            print("decision trials, error ps and early: " + " ".join(
-                f"{e:.1f}:{1 if early else 0}" for e, early in inputs["decision"]["trials"]))
-            print(f"decision_recorded = {1 if inputs['decision']['recorded'] else 0}")
-            print(f"decision_offset_ps = {inputs['decision']['offset_ps']:.2f}")
-            print(f"decision_bracket_ps = {inputs['decision']['bracket_ps']:.2f}")
-            print("deck_periods_ps = " + ", ".join(f"{p:.3f} at {c}" for c, p in inputs["rows"]))
-            fit = quadratic(inputs["rows"])
-            base, kick = inputs["base"], stage_kick_units(START_STAGE)
-            print(f"deck_kick_slower_ps = {fit(base - kick) - fit(base):.3f}")
-            print(f"deck_kick_faster_ps = {fit(base) - fit(base + kick):.3f}")
-            print(f"divider_alternation_ps = {inputs['alternation_ps']:.2f}")
-            print(f"ck_rises_at_fb = {1 if inputs['ck_rises_at_fb'] else 0}")
-            print(f"model_inputs_cpu_s = {inputs['cpu_s']:.1f}")
-            print(f"decision_cpu_s = {inputs['decision_cpu_s']:.1f}")
-            print(f"kick_ends_cpu_s = {inputs['kick_cpu_s']:.1f}")
-            print_counts(env, "decision", ("decision_",))
-            print_counts(env, "kick_ends", ("kick_",))
-            compared = model_run(env, closed, tuning, fine, start_count, target_ps, inputs)
-        except BenchError as error:
-            print(f"model comparison not made: {error}")
-        else:
-            print("model run phase errors, ps: " + " ".join(f"{e:.1f}" for e in compared["trajectory"]))
-            print(f"model_settled_count = {compared['settled_count']:.3f}")
-            print(f"limit_cycle_window = {compared['window']:g}")
-            print(f"step_response_ps = {compared['response_ps']:.1f}")
-            print("figures: step_error_pct from the loop model against the closed transistor run, each phase "
-                  "error averaged over one limit-cycle period of the deck and taken against its own last window")
-            print(f"step_error_pct = {compared['step_error_pct']:.1f}")
+        deck = deck_runs(env, target_ps)
+        if not model_comparison(env, deck, target_ps):
+            return 1
     except BenchError as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1

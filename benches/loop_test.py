@@ -1,13 +1,18 @@
 #!/usr/bin/env python3
 # Unit tests of the loop bench's measurements and model inputs (python3 benches/loop_test.py).
 
+import contextlib
+import io
+import math
 import os
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop  # noqa: E402
+import model  # noqa: E402
 
 
 def write_ring(path, periods_ps, rise_ps=40.0):
@@ -424,6 +429,170 @@ class DecisionStart(unittest.TestCase):
         self.assertEqual(loop.recorded_bracket(11.2), (10.0, 15.0))
         self.assertEqual(loop.recorded_bracket(-25.0), (-20.0, -15.0))
         self.assertEqual(loop.recorded_bracket(60.0), (55.0, 60.0))
+
+
+def write_frames(path, plan, vdd=1.2):
+    """Closed-run wave: reference edges every 40 ns from 10 ns, each edge's decision from 20 ns past it,
+    its base count from the edge and its kick from 10 to 25 ns, the dither line on in every other
+    7.6 ns slot. plan holds (early, base, kick) for each edge."""
+    with open(path, "w") as handle:
+        handle.write("time v(ref) v(early) ffine_code v(g63)\n")
+        for i in range(int((10 + 40 * len(plan) + 25) / 0.25) + 1):
+            t = i * 0.25
+            k = math.floor((t - 10) / 40)
+            into = t - 10 - 40 * k
+            inside = 0 <= k < len(plan)
+            ref = vdd if 0 <= k <= len(plan) and into < 20 else 0.0
+            early = 0.0
+            if inside:
+                early = plan[k][0] * vdd if into >= 20 else (plan[k - 1][0] * vdd if k > 0 else 0.0)
+            count = plan[k][1] + (plan[k][2] if 10 <= into < 25 else 0) if inside else 30
+            dither = vdd if int(t / 7.6) % 2 else 0.0
+            handle.write(f"{t * 1e-9:.6e} {ref:g} {early:g} {count + dither / vdd:g} {dither:g}\n")
+
+
+class ClosedFrames(unittest.TestCase):
+    """The closed run's decisions and kicks read from its wave by strobe-meas."""
+
+    plan = [(1, 30, 0), (1, 30, 0), (1, 29, -16), (0, 29, -16), (0, 30, 16), (1, 30, 16), (1, 30, -4)]
+
+    def read(self, plan):
+        with tempfile.TemporaryDirectory() as folder:
+            wave = os.path.join(folder, "wave.txt")
+            write_frames(wave, plan)
+            ref_edges = loop.edges(wave, "v(ref)", 5e-9, 1e-6)
+            return loop.closed_frames(wave, ref_edges, 5e-9, 1e-6, 1.2)
+
+    def test_frames(self):
+        frames = self.read(self.plan)
+        self.assertEqual([(f["early"], f["base"], f["kick_units"]) for f in frames], self.plan)
+
+    def test_rows_from_the_wave(self):
+        frames = self.read(self.plan)
+        errors = [18.6, 42.1, 42.8, 22.6, -15.2, -36.1, 33.9, 104.6]
+        rows = loop.judgement_edges(errors, frames, lambda units: units * 3.4375)
+        self.assertEqual([kick for _, _, kick in rows[:-1]], [0.0, 0.0, 55.0, 55.0, 55.0, 55.0, 13.75])
+
+    def test_undecided_frame_fails(self):
+        plan = list(self.plan)
+        with tempfile.TemporaryDirectory() as folder:
+            wave = os.path.join(folder, "wave.txt")
+            write_frames(wave, plan)
+            with open(wave) as handle:
+                lines = handle.readlines()
+            # v(early) held at half the supply from 70 to 90 ns
+            for i in range(1 + 280, 1 + 360):
+                fields = lines[i].split()
+                fields[2] = "0.6"
+                lines[i] = " ".join(fields) + "\n"
+            with open(wave, "w") as handle:
+                handle.writelines(lines)
+            ref_edges = loop.edges(wave, "v(ref)", 5e-9, 1e-6)
+            with self.assertRaises(loop.BenchError):
+                loop.closed_frames(wave, ref_edges, 5e-9, 1e-6, 1.2)
+
+    def test_edges_must_match(self):
+        with tempfile.TemporaryDirectory() as folder:
+            wave = os.path.join(folder, "wave.txt")
+            write_frames(wave, self.plan)
+            ref_edges = loop.edges(wave, "v(ref)", 5e-9, 1e-6)
+            with self.assertRaises(loop.BenchError):
+                loop.closed_frames(wave, ref_edges[:-1], 5e-9, 1e-6, 1.2)
+
+
+class JudgementEdges(unittest.TestCase):
+    """Rows of the closed run's judgement from its errors and frames."""
+
+    def frames(self, early, kicks):
+        return [{"ref_s": 1e-7 + 4e-8 * k, "early": e, "base": 30, "kick_units": u}
+                for k, (e, u) in enumerate(zip(early, kicks))]
+
+    def test_rows(self):
+        rows = loop.judgement_edges([16.4, 49.3, 60.5, 47.9, -7.5], self.frames([1, 1, 1, 0], [0, 0, -16, -4]),
+                                    lambda units: units * 3.0)
+        self.assertEqual(rows, [(16.4, 1, 0.0), (49.3, 1, 0.0), (60.5, 1, 48.0), (47.9, 0, 12.0), (-7.5, None, None)])
+
+    def test_late_decision_raises_the_count(self):
+        rows = loop.judgement_edges([-30.0, -20.0, -12.0, -5.0], self.frames([0, 0, 0], [0, 0, 16]), lambda units: 48.5)
+        self.assertEqual(rows[2], (-12.0, 0, 48.5))
+
+    def test_kick_against_the_decision_fails(self):
+        with self.assertRaises(loop.BenchError):
+            loop.judgement_edges([16.4, 49.3, 60.5, 40.0], self.frames([1, 1, 1], [0, 0, 16]), lambda units: 48.5)
+        with self.assertRaises(loop.BenchError):
+            loop.judgement_edges([-16.4, -49.3, -60.5, -40.0], self.frames([0, 0, 0], [0, 0, -16]), lambda units: 48.5)
+
+    def test_kick_before_any_decision_fails(self):
+        for kicks in ([-16, 0, -16], [0, -16, -16]):
+            with self.assertRaises(loop.BenchError):
+                loop.judgement_edges([16.4, 49.3, 60.5, 40.0], self.frames([1, 1, 1], kicks), lambda units: 48.5)
+
+    def test_frames_must_match_the_errors(self):
+        with self.assertRaises(loop.BenchError):
+            loop.judgement_edges([16.4, 49.3, 60.5, 47.9], self.frames([1, 1], [0, -16]), lambda units: 48.5)
+
+    def test_written_rows(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "edges.txt")
+            loop.write_judgement_edges(path, [(16.4, 1, 0.0), (49.3, 1, 48.5), (-7.5, None, None)])
+            with open(path) as handle:
+                self.assertEqual(handle.read(), "16.400 1 0.0000\n49.300 1 48.5000\n-7.500\n")
+
+
+class ModelInputFailure(unittest.TestCase):
+    """The bench after its closed run, with each model input run failing in turn."""
+
+    def main(self, *patches):
+        deck = {"tuning": None, "fine": 36, "pair": {"lower": {}, "upper": {}}, "start_count": 26.7,
+                "recorded": None, "closed": {"errors": [10.0, -10.0]}}
+        printed, complained = io.StringIO(), io.StringIO()
+        with tempfile.TemporaryDirectory() as folder, contextlib.ExitStack() as stack:
+            env = {"dir": folder, "n": 21, "corner": "tt", "vdd": 1.2}
+            stack.enter_context(mock.patch.object(loop, "environment", return_value=env))
+            stack.enter_context(mock.patch.object(loop, "deck_runs", return_value=deck))
+            for patch in patches:
+                stack.enter_context(patch)
+            stack.enter_context(contextlib.redirect_stdout(printed))
+            stack.enter_context(contextlib.redirect_stderr(complained))
+            status = loop.main()
+        return status, printed.getvalue(), complained.getvalue()
+
+    def test_failed_bbpd_run_fails_the_bench(self):
+        status, printed, complained = self.main(
+            mock.patch.object(model, "bbpd_figures", side_effect=model.BenchError("bbpd deck failed")))
+        self.assertEqual(status, 1)
+        self.assertIn("model comparison not made: bbpd figures: bbpd deck failed", printed)
+        self.assertIn("model comparison not made", complained)
+        self.assertNotIn("step_error_pct", printed)
+        self.assertIn("cpu_s = ", printed)
+
+    def test_failed_decision_run_fails_the_bench(self):
+        bbpd = {"bbpd_offset_ps": 1.05, "bbpd_aperture_ps": 2.0, "clk_to_early_ps": 40.0}
+        status, printed, _ = self.main(
+            mock.patch.object(model, "bbpd_figures", return_value=bbpd),
+            mock.patch.object(loop, "decision_offset", side_effect=loop.BenchError("decision deck trial3: no fb edge")))
+        self.assertEqual(status, 1)
+        self.assertIn("model comparison not made: decision deck trial3", printed)
+        self.assertNotIn("step_error_pct", printed)
+
+    def test_missing_model_input_fails_the_bench(self):
+        status, printed, _ = self.main(
+            mock.patch.object(loop, "model_inputs", side_effect=loop.BenchError("kick_low: no fb edge by 68.9 ns")))
+        self.assertEqual(status, 1)
+        self.assertNotIn("step_error_pct", printed)
+
+    def test_comparison_made_passes(self):
+        inputs = {"bbpd_bench_offset_ps": 1.05, "decision": {"trials": [(11.4, False), (22.5, True)],
+                                                             "recorded": True, "offset_ps": 15.85, "bracket_ps": 0.5},
+                  "rows": [(10, 1912.0), (22, 1905.0), (30, 1901.0), (42, 1895.0)], "base": 26,
+                  "alternation_ps": 16.1, "ck_rises_at_fb": False, "cpu_s": 500.0, "decision_cpu_s": 100.0,
+                  "kick_cpu_s": 300.0}
+        compared = {"trajectory": [10.0, -10.0], "settled_count": 26.1, "window": 4, "response_ps": 70.0,
+                    "step_error_pct": 12.5}
+        status, printed, _ = self.main(mock.patch.object(loop, "model_inputs", return_value=inputs),
+                                       mock.patch.object(loop, "model_run", return_value=compared))
+        self.assertEqual(status, 0)
+        self.assertIn("step_error_pct = 12.5", printed)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <map>
 
 #include "waveform.hpp"
 
@@ -32,19 +33,30 @@ int sign_changes(const std::vector<double>& errors_ps, double hysteresis_ps)
 
 LoopFit fit_loop(const std::vector<ClosedEdge>& edges)
 {
-    int count = static_cast<int>(edges.size()) - 2;
-    if (count < least_acting_edges)
-        throw Error("fewer than " + std::to_string(least_acting_edges) + " acting edges to fit the loop");
-    for (const auto& edge : edges) {
-        if (!std::isfinite(edge.error_ps) || !std::isfinite(edge.kick_ps) || edge.kick_ps < 0)
-            throw Error("every error and kick must be finite, and no kick negative");
-        if (edge.early != 0 && edge.early != 1)
+    int last = static_cast<int>(edges.size()) - 2;
+    if (last < 1)
+        throw Error("fewer than three edges to fit the loop");
+    // the last edge's decision and kick act past the run
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        if (!std::isfinite(edges[k].error_ps))
+            throw Error("every error must be finite");
+        if (k + 1 == edges.size())
+            continue;
+        if (!std::isfinite(edges[k].kick_ps) || edges[k].kick_ps < 0)
+            throw Error("every kick must be finite and none negative");
+        if (edges[k].early != 0 && edges[k].early != 1)
             throw Error("a decision is neither 0 nor 1");
     }
 
-    // acting edges
+    // acting edges, from the first frame with a kick
+    int begin = 1;
+    while (begin <= last && !(edges[begin].kick_ps > 0))
+        ++begin;
+    int count = last - begin + 1;
+    if (count < least_acting_edges)
+        throw Error("fewer than " + std::to_string(least_acting_edges) + " acting edges to fit the loop");
     std::vector<double> x, y;
-    for (int k = 1; k <= count; ++k) {
+    for (int k = begin; k <= last; ++k) {
         x.push_back(edges[k].kick_ps * (edges[k - 1].early ? 1 : -1));
         y.push_back(edges[k + 1].error_ps - edges[k].error_ps);
     }
@@ -69,16 +81,16 @@ LoopFit fit_loop(const std::vector<ClosedEdge>& edges)
     fit.drift_ps = mean_y + fit.gain * mean_x;
 
     // last stage
-    fit.kick_last_ps = edges[count].kick_ps;
-    int first = count;
-    while (first > 1 && std::abs(edges[first - 1].kick_ps - fit.kick_last_ps) <= 1e-9 * (1 + fit.kick_last_ps))
+    fit.kick_last_ps = edges[last].kick_ps;
+    int first = last;
+    while (first > begin && std::abs(edges[first - 1].kick_ps - fit.kick_last_ps) <= 1e-9 * (1 + fit.kick_last_ps))
         --first;
-    fit.last_stage = count - first + 1;
+    fit.last_stage = last - first + 1;
     if (fit.last_stage < least_last_stage_edges)
         throw Error("the last stage holds fewer than " + std::to_string(least_last_stage_edges) + " acting edges");
     double sum = 0;
-    for (int k = first; k <= count; ++k)
-        sum += y[k - 1] + fit.gain * x[k - 1];
+    for (int k = first; k <= last; ++k)
+        sum += y[k - begin] + fit.gain * x[k - begin];
     fit.drift_last_ps = sum / fit.last_stage;
     return fit;
 }
@@ -140,10 +152,16 @@ std::vector<ClosedEdge> read_closed_edges(const std::string& path)
         auto fields = split_fields(line);
         if (fields.empty())
             continue;
+        if (edges.size() && std::isnan(edges.back().kick_ps))
+            throw Error(path + ":" + std::to_string(number) + ": an edge follows the one with its error alone");
         double values[3];
+        if (fields.size() == 1 && parse_number(fields[0], values[0])) {
+            edges.push_back({values[0], -1, std::nan("")});
+            continue;
+        }
         if (fields.size() != 3 || !parse_number(fields[0], values[0]) || !parse_number(fields[1], values[1]) ||
             !parse_number(fields[2], values[2]))
-            throw Error(path + ":" + std::to_string(number) + ": not three numbers (error, early, kick)");
+            throw Error(path + ":" + std::to_string(number) + ": not three numbers (error, early, kick) or the last error alone");
         if (values[1] != 0 && values[1] != 1)
             throw Error(path + ":" + std::to_string(number) + ": early is neither 0 nor 1");
         if (values[2] < 0)
@@ -153,6 +171,74 @@ std::vector<ClosedEdge> read_closed_edges(const std::string& path)
     if (edges.empty())
         throw Error(path + ": no edges");
     return edges;
+}
+
+namespace {
+
+double value_at(const Waveform& wave, const std::vector<double>& value, double t)
+{
+    const auto& time = wave.time();
+    auto after = std::upper_bound(time.begin(), time.end(), t);
+    if (after == time.begin() || after == time.end())
+        throw Error(wave.path + ": no sample around " + std::to_string(t * 1e9) + " ns");
+    std::size_t i = static_cast<std::size_t>(after - time.begin()) - 1;
+    double share = (t - time[i]) / (time[i + 1] - time[i]);
+    return value[i] + share * (value[i + 1] - value[i]);
+}
+
+}  // namespace
+
+std::vector<ClosedFrame> closed_frames(const Waveform& wave, Window window, const FrameReading& reading)
+{
+    const auto& time = wave.time();
+    const auto& ref = wave.column("v(ref)");
+    const auto& early = wave.column("v(early)");
+    const auto& lines = wave.column("ffine_code");
+    const auto& dither = wave.column("v(g63)");
+    auto edges = crossings(time, ref, reading.level_v, Edge::rising);
+
+    std::vector<ClosedFrame> frames;
+    for (std::size_t k = 0; k + 1 < edges.size(); ++k) {
+        double start = edges[k];
+        if (!window.contains(start))
+            continue;
+        double decided = start + reading.decision_delay_s;
+        if (decided >= time.back())
+            throw Error(wave.path + ": the wave ends before the decision of the edge at " +
+                        std::to_string(start * 1e9) + " ns");
+
+        ClosedFrame frame{start, 0, 0, 0};
+        double level = value_at(wave, early, decided);
+        if (level > 0.8 * reading.vdd)
+            frame.early = 1;
+        else if (level >= 0.2 * reading.vdd)
+            throw Error(wave.path + ": v(early) is " + std::to_string(level) + " V at " + std::to_string(decided * 1e9) +
+                        " ns, between the levels");
+
+        // time held at each count
+        std::map<long, double> held;
+        double from = start + reading.settle_s, to = edges[k + 1];
+        for (std::size_t i = 0; i + 1 < time.size(); ++i) {
+            double span = std::min(time[i + 1], to) - std::max(time[i], from);
+            if (span > 0)
+                held[std::lround(lines[i] - dither[i] / reading.vdd)] += span;
+        }
+        std::vector<std::pair<double, long>> counts;
+        for (auto [count, span] : held)
+            if (span >= reading.least_hold_s)
+                counts.push_back({span, count});
+        std::sort(counts.rbegin(), counts.rend());
+        if (counts.empty() || counts.size() > 2)
+            throw Error(wave.path + ": the frame from " + std::to_string(start * 1e9) + " ns holds " +
+                        std::to_string(counts.size()) + " fine-fine counts, not a base and at most one kick");
+        frame.base = static_cast<int>(counts[0].second);
+        if (counts.size() == 2)
+            frame.kick_units = static_cast<int>(counts[1].second - counts[0].second);
+        frames.push_back(frame);
+    }
+    if (frames.empty())
+        throw Error(wave.path + ": no whole frame between reference edges in the window");
+    return frames;
 }
 
 int limit_cycle_window(const std::vector<double>& errors_ps, double hysteresis_ps)

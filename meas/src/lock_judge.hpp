@@ -3,6 +3,9 @@
 #include <string>
 #include <vector>
 
+#include "clock.hpp"
+#include "waveform.hpp"
+
 namespace strobe {
 
 // CLOSED TRANSISTOR RUN
@@ -12,7 +15,7 @@ namespace strobe {
 struct ClosedEdge {
     double error_ps;
     int early;      // 1 early, 0 late
-    double kick_ps; // designed phase kick of the frame's stage, 0 before the first decision acts
+    double kick_ps; // designed phase kick of the frame's stage, 0 in the frames before the first one acts
 };
 
 // Fit of e(k+1) - e(k) = D - g kick(k) s(k-1) over the acting edges, s = +1 early and -1 late
@@ -48,8 +51,9 @@ double kick_bound_ps(double kick_ps, double drift_ps);
 // -hysteresis or back, so noise about a single zero crossing counts once.
 int sign_changes(const std::vector<double>& errors_ps, double hysteresis_ps);
 
-// Frame k acts from k = 1, its kick set by the decision at edge k - 1. The last stage is the
-// trailing run of acting edges with the last edge's kick.
+// Frame k has its kick set by the decision at edge k - 1, and the edges act from the first frame
+// with a kick to the second last edge. The last stage is the trailing run of acting edges with the
+// kick of the second last.
 LoopFit fit_loop(const std::vector<ClosedEdge>& edges);
 
 // locked = 1 when the error changes sign at least twice and never leaves the bound, the fitted gain
@@ -58,8 +62,30 @@ ClosedJudgement judge_closed(const std::vector<ClosedEdge>& edges, double bound_
 
 std::vector<double> read_errors(const std::string& path);
 
-// One edge a line: error_ps, early (0 or 1), kick_ps
+// One edge a line: error_ps, early (0 or 1), kick_ps. The last line may hold the error alone,
+// because the run ends before its decision and frame.
 std::vector<ClosedEdge> read_closed_edges(const std::string& path);
+
+// Each reference edge of the closed run's wave that has the next one after it: the decision there and
+// the fine-fine lines of the frame up to the next edge. The lines are counted without the dither
+// line, so the frame holds the base and at most one kick.
+struct ClosedFrame {
+    double ref_s;
+    int early;
+    int base;
+    int kick_units;  // against the base, + for more lines (faster ring), 0 without a kick
+};
+
+struct FrameReading {
+    double level_v = 0.6;              // ref crossing
+    double vdd = 1.2;
+    double decision_delay_s = 30e-9;   // past the ref edge, after the bbpd retimes on the falling ref edge
+    double settle_s = 2e-9;            // past the ref edge, for the lines registered on it
+    double least_hold_s = 1e-9;        // a count held for less is a transition
+};
+
+// Columns v(ref), v(early), ffine_code (the line count) and v(g63) (the dither line)
+std::vector<ClosedFrame> closed_frames(const Waveform& wave, Window window, const FrameReading& reading);
 
 // MODEL AGREEMENT
 

@@ -33,6 +33,7 @@ const char* usage =
     "  lock closed EDGES --kick-ps K --drift-ps D [--hysteresis-ps H]\n"
     "  lock settle TRACE --cycles C --hold H [--ref-period S]\n"
     "  lock compare DECK_ERRORS MODEL_ERRORS [--hysteresis-ps H]\n"
+    "  lock frames WAVE [--from T] [--to T] [--level V] [--vdd V]\n"
     "  dco-segments FILE COL SEGMENTS [--level V] [--every-edge]\n";
 
 struct UsageError : std::runtime_error {
@@ -185,7 +186,8 @@ int dco_segments(int argc, char** argv)
 
 int run_lock(int argc, char** argv)
 {
-    std::set<std::string> options{"kick-ps", "drift-ps", "hysteresis-ps", "cycles", "hold", "ref-period"};
+    std::set<std::string> options{"kick-ps", "drift-ps", "hysteresis-ps", "cycles", "hold", "ref-period",
+                                  "from", "to", "level", "vdd"};
     if (argc > 2 && std::string(argv[2]) == "compare") {
         auto args = parse(argc, argv, 3, options, {});
         auto result = compare_steps(read_errors(args.positional[1]), read_errors(args.positional[2]),
@@ -217,6 +219,16 @@ int run_lock(int argc, char** argv)
         return 0;
     }
 
+    // One line a frame: ref edge, decision, base and kick
+    if (form == "frames") {
+        FrameReading reading;
+        reading.level_v = args.value("level", reading.level_v);
+        reading.vdd = args.value("vdd", reading.vdd);
+        for (const auto& frame : closed_frames(read_waveform(args.positional[1]), window_of(args), reading))
+            std::printf("%.12g %d %d %d\n", frame.ref_s, frame.early, frame.base, frame.kick_units);
+        return 0;
+    }
+
     if (form == "settle") {
         double cycles = args.required("cycles");
         double hold = args.required("hold");
@@ -232,7 +244,7 @@ int run_lock(int argc, char** argv)
         return 0;
     }
 
-    throw UsageError("lock takes closed, settle or compare, not '" + form + "'");
+    throw UsageError("lock takes closed, frames, settle or compare, not '" + form + "'");
 }
 
 int run(int argc, char** argv)

@@ -90,15 +90,16 @@ constexpr double kick3 = kick2 / 4;
 constexpr double closed_bound = 2 * (kick2 + drift);
 
 std::vector<ClosedEdge> closed_run(double start, double drift_ps, double gain, int step_edge = 6,
-                                   double noise_amplitude = 0, double threshold = 0, double last_kick = kick3)
+                                   double noise_amplitude = 0, double threshold = 0, double last_kick = kick3,
+                                   int free_frames = 1)
 {
     Noise noise;
     std::vector<ClosedEdge> edges;
     double e = start;
     for (int k = 0; k < 12; ++k) {
-        double kick = k == 0 ? 0 : k < step_edge ? kick2 : last_kick;
+        double kick = k < free_frames ? 0 : k < step_edge ? kick2 : last_kick;
         edges.push_back({e, e > threshold ? 1 : 0, kick});
-        int s = k == 0 ? 0 : edges[k - 1].early ? 1 : -1;
+        int s = k < free_frames ? 0 : edges[k - 1].early ? 1 : -1;
         e += drift_ps - gain * kick * s + noise(noise_amplitude);
     }
     return edges;
@@ -226,6 +227,22 @@ void test_fit_needs()
     // a stage that starts at the last acting edge
     CHECK_THROWS(fit_loop(closed_run(20, 8, 1, 10)));
     CHECK(fit_loop(closed_run(20, 8, 1, 9)).last_stage == 2);
+
+    // the deck's two frames before the first decision acts
+    auto deck_start = fit_loop(closed_run(20, 8, 1, 6, 0, 0, kick3, 2));
+    CHECK(deck_start.acting == 9);
+    CHECK_NEAR(deck_start.gain, 1, 1e-9);
+    CHECK_NEAR(deck_start.drift_last_ps, 8, 1e-9);
+    std::vector<ClosedEdge> unkicked(12, ClosedEdge{10, 1, 0});
+    CHECK_THROWS(fit_loop(unkicked));
+
+    auto ended = edges;
+    ended.back().early = -1;
+    ended.back().kick_ps = std::nan("");
+    CHECK_NEAR(fit_loop(ended).gain, fit_loop(edges).gain, 1e-12);
+    auto early_end = edges;
+    early_end[10].kick_ps = std::nan("");
+    CHECK_THROWS(fit_loop(early_end));
 
     auto negative = edges;
     negative[4].kick_ps = -kick2;
@@ -443,6 +460,14 @@ void test_files()
     std::string word = scratch + "/edges_word.txt";
     write(word, "20.5 early 48.5\n");
     CHECK_THROWS(read_closed_edges(word));
+    std::string last = scratch + "/edges_last.txt";
+    write(last, "20.5 1 0\n-3 0 48.5\n12\n");
+    auto ended = read_closed_edges(last);
+    CHECK(ended.size() == 3);
+    CHECK(ended[2].early == -1);
+    std::string inner = scratch + "/edges_inner.txt";
+    write(inner, "20.5 1 0\n-3\n12 1 48.5\n");
+    CHECK_THROWS(read_closed_edges(inner));
     std::string empty = scratch + "/edges_empty.txt";
     write(empty, "\n");
     CHECK_THROWS(read_closed_edges(empty));
@@ -451,10 +476,99 @@ void test_files()
 
 std::string edges_text(const std::vector<ClosedEdge>& edges)
 {
+    // the last error alone, as the bench writes it
     std::string text;
-    for (const auto& edge : edges)
-        text += std::to_string(edge.error_ps) + " " + std::to_string(edge.early) + " " + std::to_string(edge.kick_ps) + "\n";
+    for (std::size_t k = 0; k + 1 < edges.size(); ++k)
+        text += std::to_string(edges[k].error_ps) + " " + std::to_string(edges[k].early) + " " +
+                std::to_string(edges[k].kick_ps) + "\n";
+    return text + std::to_string(edges.back().error_ps) + "\n";
+}
+
+// CLOSED RUN FRAMES
+
+struct FramePlan {
+    int early;
+    int base;
+    int kick;
+};
+
+// Reference edges every 40 ns from 10 ns, the decision set 20 ns after each edge, the base from the
+// edge, the kick from 10 to 25 ns into the frame, and the dither line on in every other 7.6 ns slot
+std::string frames_wave(const std::vector<FramePlan>& plan, double early_level = -1)
+{
+    std::string text = "time v(ref) v(early) ffine_code v(g63)\n";
+    double vdd = 1.2;
+    double end = 10e-9 + 40e-9 * plan.size() + 5e-9;
+    for (int i = 0; i * 0.25e-9 <= end; ++i) {
+        double t = i * 0.25e-9;
+        int k = static_cast<int>(std::floor((t - 10e-9) / 40e-9));
+        double into = t - 10e-9 - 40e-9 * k;
+        bool inside = k >= 0 && k < static_cast<int>(plan.size());
+        double ref = inside && into < 20e-9 ? vdd : 0;
+        if (k == static_cast<int>(plan.size()) && into < 20e-9)
+            ref = vdd;
+        double early = 0;
+        if (inside)
+            early = into >= 20e-9 ? plan[k].early * vdd : k > 0 ? plan[k - 1].early * vdd : 0;
+        if (early_level >= 0 && inside && k == 1 && into >= 20e-9)
+            early = early_level;
+        int count = inside ? plan[k].base + (into >= 10e-9 && into < 25e-9 ? plan[k].kick : 0) : 30;
+        double g63 = static_cast<int>(t / 7.6e-9) % 2 ? vdd : 0;
+        char line[160];
+        std::snprintf(line, sizeof line, "%.6e %g %g %g %g\n", t, ref, early, count + g63 / vdd, g63);
+        text += line;
+    }
     return text;
+}
+
+void test_frames()
+{
+    std::vector<FramePlan> plan{{1, 30, 0}, {1, 30, -16}, {0, 29, -16}, {1, 29, 16}, {0, 30, -4}};
+    std::string path = scratch + "/frames.txt";
+    write(path, frames_wave(plan));
+    auto frames = closed_frames(read_waveform(path), {}, FrameReading{});
+    CHECK(frames.size() == plan.size());
+    for (std::size_t k = 0; k < frames.size() && k < plan.size(); ++k) {
+        CHECK_NEAR(frames[k].ref_s, 10e-9 + 40e-9 * k, 0.3e-9);
+        CHECK(frames[k].early == plan[k].early);
+        CHECK(frames[k].base == plan[k].base);
+        CHECK(frames[k].kick_units == plan[k].kick);
+    }
+
+    Window later;
+    later.from = 60e-9;
+    CHECK(closed_frames(read_waveform(path), later, FrameReading{}).size() == 3);
+
+    // a decision between the levels, a frame of three counts, and a wave without the dither line
+    std::string undecided = scratch + "/frames_undecided.txt";
+    write(undecided, frames_wave(plan, 0.6));
+    CHECK_THROWS(closed_frames(read_waveform(undecided), {}, FrameReading{}));
+
+    std::string text = frames_wave(plan);
+    std::string three = scratch + "/frames_three.txt";
+    std::string changed;
+    std::size_t at = 0;
+    int row = 0;
+    while (at < text.size()) {
+        std::size_t stop = text.find('\n', at);
+        std::string line = text.substr(at, stop - at);
+        at = stop + 1;
+        // 60 to 62 ns, inside the second frame, at count 40
+        if (row >= 240 && row < 248) {
+            auto fields = split_fields(line);
+            double g63;
+            parse_number(fields[4], g63);
+            line = fields[0] + " " + fields[1] + " " + fields[2] + " " + std::to_string(40 + g63 / 1.2) + " " + fields[4];
+        }
+        changed += line + "\n";
+        ++row;
+    }
+    write(three, changed);
+    CHECK_THROWS(closed_frames(read_waveform(three), {}, FrameReading{}));
+
+    std::string plain = scratch + "/frames_plain.txt";
+    write(plain, "time v(ref) v(early) ffine_code\n0 0 0 30\n1e-9 1.2 0 30\n");
+    CHECK_THROWS(closed_frames(read_waveform(plain), {}, FrameReading{}));
 }
 
 // COMMAND
@@ -551,6 +665,10 @@ void test_command()
 
     run("lock closed " + holding, code);
     CHECK(code != 0);
+    run("lock frames " + scratch + "/frames.txt --from 0 --to 1e-6", code);
+    CHECK(code == 0);
+    run("lock frames " + scratch + "/frames_plain.txt", code);
+    CHECK(code != 0);
     run("lock settle " + scratch + "/no_such_trace.txt --cycles 200 --hold 24", code);
     CHECK(code != 0);
     run("lock sideways " + dead, code);
@@ -580,6 +698,7 @@ int main(int argc, char** argv)
     test_compare();
     test_settle_scan();
     test_files();
+    test_frames();
     test_command();
     return check::finish();
 }

@@ -9,7 +9,7 @@ The loop bench judges the closed loop in split form at one corner and N = 21. Os
 | sweep points | dco alone, 7 fine codes and 7 fine-fine counts around the recorded code | least-squares quadratics of both tiers |
 | open pair | whole deck at the code of the fit shifted by the recorded deck shift, 4 units either side of its count | the deck's own unit, its settled count, the first `fb` edge, latency and delays |
 | settling run | behavioural, 200 cycles | lock held from its rise to the end |
-| closed run | whole deck, 12 reference edges | sign changes, swing against the bound, spur, power |
+| closed run | whole deck, 12 reference edges | sign changes, swing against the bound, gain and last-stage drift fitted from its own decisions and kicks, spur, power |
 | decision deck | bbpd with the loop deck's ref driver and loads and the prescaler's fb, 5 short runs from the recorded lead | the bbpd's threshold with the deck's own edges |
 | kick ends | whole deck at the closed run's base count ±16, to one ring cycle past the first `fb` edge | the deck's own period where the stage-2 kick takes the ring |
 | model | the C++ loop model | `step_error_pct` |
@@ -74,6 +74,28 @@ We take these precautions in the whole deck:
 The third attempt at `lock_typical` on the redesigned dco was the run by `signoff sim signoff/pll.toml loop --corner tt` on the bench before these changes. It gave the errors 26.6 to −41.0 ps over seven edges and then ran to 298.4 ps against a bound of 152.2 ps, so `locked` was 0 (see doc/failures/loop-closed-tt-drift.md).
 
 With the trim held and the periods taken over cycle pairs, the same command gave locked = 1. Its errors were 16.4, 49.3, 60.5, 47.9, 13.7, −7.5, 40.9, 112.6, 119.3, 136.8, 140.3 and 150.4 ps, with 2 sign changes and a swing of 150.4 ps against a bound of 173.1 ps. Note that the error still rose at the last edge. After the step to stage 3 the integral still holds about 2.5 units of the step, and the stage-3 kick of 4 units does not outrun it (see doc/failures/loop-stage-step-residue.md).
+
+## Lock judgement
+
+The closed run is judged on its own decisions. At each reference edge k the bench reads the phase error e_k (ref less fb) and the deck's decision s_k, +1 for early and −1 for late, from `v(early)` 30 ns after the edge, once the bbpd has retimed it on the falling ref edge. The decision at edge k − 1 sets the kick of frame k, which the logic starts at the frame's second `q4` edge, so the first decision acts in the frame after the second `fb` edge. Outside its kick the ring runs at the integral's count, and over a frame
+
+e_{k+1} − e_k = D − g θ_k s_{k−1}
+
+where D is the phase that the integral's frequency error adds in a frame, θ_k the designed phase kick of the frame's stage, and g the correction's gain, 1 when the deck's kick has its designed size.
+
+θ_k comes from the deck's own code lines. In each frame, from 2 ns past the ref edge to the next edge, the fine-fine count without the dither line (`g63`, a probe of the closed run) holds the base and at most one kick. The kick's size u in units gives θ = 4 M_LEN (P(b − u) − P(b + u)) / 2 from the sweep about the run's base count b. For the 16 units of stage 2 this is the bench's `kick_ps`, and the 4 units of stage 3 give about a quarter of it. A kick that lowers the count must follow an early decision and one that raises it a late decision, and the first frame must hold no kick. Otherwise the bench fails, because the edges and the decisions would be paired wrongly.
+
+g and D are fitted by least squares over the acting edges, k = 1 to the second last. The last stage is the run of trailing edges with the last kick, and its drift D_last is the mean of e_{k+1} − e_k + g θ_k s_{k−1} over them. `locked` is 1 when:
+
+- the error changes sign at least twice (with 2 ps of hysteresis) and stays within 2 (kick + |drift|), as before;
+- g lies within 0.5 to 2;
+- g θ_last exceeds |D_last|.
+
+The first condition shows that the error came back and held its swing. On its own it passes a loop whose first crossing came from its drift, or one that drifts away inside the bound after a crossing. The second shows that the decisions are what moves the phase. A dead loop fits g near 0 and a loop that kicks the wrong way g near −1, even where its errors happen to stay in the bound. The band allows for the deck's own departures from the designed kick. The slower and faster kicks differ by about 20% (6.9 and 5.5 ps a cycle at tt), a kick of eight cycles falls about 1.5 ps a cycle short of the steady period, and in stage 2 the integral moves 1/4 unit with every decision in the direction of the kick, which the fit partly counts as correction. The third is the condition under which a bang-bang loop holds phase. Each kick must outrun the drift that builds up between decisions. Where g θ_last is below |D_last|, decisions all one way still leave the error growing by |D_last| − g θ_last a frame, so the loop has lost phase even if the run ends inside the bound.
+
+The judgement needs at least 4 acting edges and 2 in the last stage, and kicks and decisions that vary, because with one kick and one decision throughout D and g cannot be told apart. An unmet need, an unparsed line, a decision between the levels or a frame with more than a base and one kick makes the bench fail.
+
+The run of the Lock at tt section above (errors 16.4 to 150.4 ps) had passed with 2 sign changes and a swing of 150.4 ps against 173.1 ps. Its decisions and kicks were not saved. Taking each decision as the sign of its error, θ = 48.5 ps in stage 2 and a quarter of it in stage 3, with the step placed anywhere from edge 4 to edge 7, the fit gives g = 0.67 to 1.14 and D_last = 17.5 to 35.5 ps against g θ_last = 8.1 to 13.8 ps, so `locked` is 0. This sequence is a unit test of `strobe-meas`.
 
 ## Results
 

@@ -38,6 +38,7 @@ Every command prints `name = number` lines, except `edges` and `steps`. The thre
 | `isf WAVE KICKS.csv ISF.csv --from T --to T` | `period_s`, `isf_points`, `isf_peak_rad_per_c` | impulse sensitivity of each kicked node and phase from the edge shifts that the kicks leave, fitted by least squares; written to ISF.csv |
 | `phase-noise ISF.csv NOISE.csv --carrier F --low F --high F` | `pn_white_dbc_hz2`, `pn_flicker_dbc_hz3`, `pn_1mhz_dbc`, `flicker_corner_hz`, `free_running_jitter_estimate_ps`, and the white and flicker parts by device type | phase noise of the free-running ring from the ISF and the device noise at the cycle's bias points, an estimate |
 | `lock closed EDGES --kick-ps K --drift-ps D` | `locked`, `sign_changes`, `swing_ps`, `bound_ps`, `gain`, `fit_drift_ps`, `drift_last_ps`, `kick_last_ps`, `correction_last_ps`, `acting_edges`, `last_stage_edges` | closed transistor run, one edge a line of EDGES: phase error in ps, the decision there (1 early, 0 late) and the phase kick in ps of the frame after it. A least-squares fit of e(k+1) - e(k) = D - g kick(k) s(k-1) over the edges from 1 gives the gain g, and the last stage (the trailing edges with the last kick) its drift, the mean of e(k+1) - e(k) + g kick(k) s(k-1). locked is 1 when the error changes sign at least twice (with 2 ps of hysteresis), never leaves 2 (K + abs(D)), g lies within 0.5 to 2 and g times the last kick exceeds the last drift. Fewer than 4 fitted edges, fewer than 2 in the last stage, or kicks and decisions that never vary are errors |
+| `lock frames WAVE [--from T] [--to T] [--vdd V]` | rows `ref_s early base kick` | closed transistor run, one row for every rising `v(ref)` edge in the window that has a next edge: `v(early)` 30 ns past the edge (1 above 0.8 V, 0 below 0.2 V at 1.2 V, an error between), and the fine-fine count `ffine_code` less the dither line `v(g63)` from 2 ns past the edge to the next. Counts held under 1 ns are transitions. The count held longest is the base, and a second count is the kick (signed, + for more lines). A third count is an error |
 | `lock settle TRACE --cycles C --hold H` | `lock_cycle`, `held`, `cycles`, `complete`, `drops` | settling run: held is 1 only when every cycle up to C is traced one reference period apart and lock, once risen, holds at least H cycles and to the end |
 | `lock compare DECK MODEL` | `step_error_pct`, `difference_ps`, `response_ps`, `window` | model agreement: both trajectories averaged over one limit-cycle period of the deck, each against its own settled value, largest difference as a share of the deck's response |
 
