@@ -924,10 +924,9 @@ def closed_frames(wave, ref_edges, start_s, stop_s, vdd):
     return rows
 
 
-def kick_phase_ps(tuning, fine, base, units):
-    """Designed phase kick of a stage: its units either side of the base from the sweep, over the
-    kick's M_LEN q4 cycles."""
-    return 4 * M_LEN * (tuning.period(fine, max(base - units, 0)) - tuning.period(fine, min(base + units, FFINE_LINES))) / 2
+def kick_phase_ps(units, unit_ps):
+    """Designed phase kick of a stage: its units at the deck's unit for the kick's M_LEN q4 cycles."""
+    return 4 * M_LEN * units * unit_ps
 
 
 def judgement_edges(errors, frames, kick_ps_of):
@@ -1172,9 +1171,11 @@ def deck_runs(env, target_ps):
     # The kick spans 16 graded units, so it is taken from the sweep either side of the start base.
     kick = stage_kick_units(START_STAGE)
     base = math.floor(start_count)
-    kick_ps = kick_phase_ps(tuning, fine, base, kick)
+    kick_ps = 4 * M_LEN * (tuning.period(fine, max(base - kick, 0))
+                           - tuning.period(fine, min(base + kick, FFINE_LINES))) / 2
     drift_ps = env["n"] * (abs(start_count - settled_count) + DRIFT_MARGIN_UNITS) * unit_ps
-    rows = judgement_edges(closed["errors"], closed["frames"], lambda units: kick_phase_ps(tuning, fine, base, units))
+    # The fit takes each kick at its designed size, so that its gain shows how far the deck departs from it
+    rows = judgement_edges(closed["errors"], closed["frames"], lambda units: kick_phase_ps(units, unit_ps))
     edges_file = os.path.join(env["dir"], "closed", "edges.txt")
     write_judgement_edges(edges_file, rows)
     verdict = meas("lock", "closed", edges_file, "--kick-ps", f"{kick_ps:.4f}",

@@ -83,7 +83,7 @@ e_{k+1} − e_k = D − g θ_k s_{k−1}
 
 where D is the phase that the integral's frequency error adds in a frame, θ_k the designed phase kick of the frame's stage, and g the correction's gain, 1 when the deck's kick has its designed size.
 
-θ_k comes from the deck's own code lines. In each frame, from 2 ns past the ref edge to the next edge, the fine-fine count without the dither line (`g63`, a probe of the closed run) holds the base and at most one kick. The kick's size u in units gives θ = 4 M_LEN (P(b − u) − P(b + u)) / 2 from the sweep about the run's base count b. For the 16 units of stage 2 this is the bench's `kick_ps`, and the 4 units of stage 3 give about a quarter of it. A kick that lowers the count must follow an early decision and one that raises it a late decision, and the first frame must hold no kick. Otherwise the bench fails, because the edges and the decisions would be paired wrongly.
+θ_k comes from the deck's own code lines. In each frame, from 2 ns past the ref edge to the next edge, the fine-fine count without the dither line (`g63`, a probe of the closed run) holds the base and at most one kick. The kick's size u in units gives θ = 4 M_LEN u a, with the deck's unit a from the open pair and M_LEN = 2 `q4` cycles, so that stage 3 (4 units) kicks a quarter of stage 2 (16 units). The bound keeps the bench's `kick_ps`, which takes the 16 units from the sweep about the run's base count. A kick that lowers the count must follow an early decision and one that raises it a late decision, and the first frame must hold no kick. Otherwise the bench fails, because the edges and the decisions would be paired wrongly.
 
 g and D are fitted by least squares over the acting edges, k = 1 to the second last. The last stage is the run of trailing edges with the last kick, and its drift D_last is the mean of e_{k+1} − e_k + g θ_k s_{k−1} over them. `locked` is 1 when:
 
