@@ -91,11 +91,22 @@ g and D are fitted by least squares over the acting edges, k = 1 to the second l
 - g lies within 0.5 to 2;
 - g θ_last exceeds |D_last|.
 
-The first condition shows that the error came back and held its swing. On its own it passes a loop whose first crossing came from its drift, or one that drifts away inside the bound after a crossing. The second shows that the decisions are what moves the phase. A dead loop fits g near 0 and a loop that kicks the wrong way g near −1, even where its errors happen to stay in the bound. The band allows for the deck's own departures from the designed kick. The slower and faster kicks differ by about 20% (6.9 and 5.5 ps a cycle at tt), a kick of eight cycles falls about 1.5 ps a cycle short of the steady period, and in stage 2 the integral moves 1/4 unit with every decision in the direction of the kick, which the fit partly counts as correction. The third is the condition under which a bang-bang loop holds phase. Each kick must outrun the drift that builds up between decisions. Where g θ_last is below |D_last|, decisions all one way still leave the error growing by |D_last| − g θ_last a frame, so the loop has lost phase even if the run ends inside the bound.
+The first condition shows that the error came back and held its swing. On its own it passes a loop whose first crossing came from its drift, or one that drifts away inside the bound after a crossing. The second shows that the decisions are what moves the phase. A dead loop fits g near 0 and a loop that kicks the wrong way g near −1, even where its errors happen to stay in the bound. The band allows for the deck's own departures from the designed kick. The slower and faster kicks differ by about 20% (6.9 and 5.5 ps a cycle at tt), a kick of eight cycles falls about 1.5 ps a cycle short of the steady period, and in stage 2 the integral moves 1/4 unit with every decision in the direction of the kick, which the fit partly counts as correction. The deck at tt gave g = 1.14 (below), and a band of a factor of 2 either way leaves room for these departures at every corner while a dead or reversed loop stays well outside it. The third is the condition under which a bang-bang loop holds phase. Each kick must outrun the drift that builds up between decisions. Where g θ_last is below |D_last|, decisions all one way still leave the error growing by |D_last| − g θ_last a frame, so the loop has lost phase even if the run ends inside the bound.
 
 The judgement needs at least 4 acting edges and 2 in the last stage, and kicks and decisions that vary, because with one kick and one decision throughout D and g cannot be told apart. An unmet need, an unparsed line, a decision between the levels or a frame with more than a base and one kick makes the bench fail.
 
 The run of the Lock at tt section above (errors 16.4 to 150.4 ps) had passed with 2 sign changes and a swing of 150.4 ps against 173.1 ps. Its decisions and kicks were not saved. Taking each decision as the sign of its error, θ = 48.5 ps in stage 2 and a quarter of it in stage 3, with the step placed anywhere from edge 4 to edge 7, the fit gives g = 0.67 to 1.14 and D_last = 17.5 to 35.5 ps against g θ_last = 8.1 to 13.8 ps, so `locked` is 0. This sequence is a unit test of `strobe-meas`.
+
+### On the deck at tt
+
+`signoff sim signoff/pll.toml loop --corner tt` on the bench before the change (the logic and dco of the same commit) gave the errors 18.6, 42.1, 42.8, 22.6, −15.2, −36.1, 33.9, 104.6, 93.4, 101.7, 95.6 and 98.2 ps, `locked` = 1 by the old rule, 2 sign changes and a swing of 104.6 ps against a bound of 165.9 ps. We read its decisions and kicks from the saved wave, with the dither line taken out by hand, because that run did not probe `g63`:
+
+| Edge | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| decision | early | early | early | early | late | late | early | early | early | early | early |
+| kick of the frame, units | none | none | −16 | −16 | −16 | +16 | +16 | −4 | −4 | −4 | −4 |
+
+Every kick followed the decision one edge back, and frames 0 and 1 held none, as the logic is designed. At the deck's unit of 0.3327 ps the stage-2 kick is 42.6 ps and the stage-3 kick 10.6 ps. The fit gives g = 1.14 over 9 acting edges, and over the 4 edges of stage 3 a drift of 10.5 ps against a correction of 12.1 ps, so the new rule also gives `locked` = 1. The deck's own kick ends bear the gain out, because their slower and faster kicks (6.51 and 6.10 ps a cycle) make 50.4 ps over eight cycles, 1.18 times the designed kick. Note that the margin of the last stage is 1.6 ps, below the 5 ps by which the deck's frames scatter at tt. The error held near 98 ps with every decision early, and the loop had not yet taken up the stage-3 residue of doc/failures/loop-stage-step-residue.md.
 
 ## Results
 
