@@ -77,15 +77,15 @@ With the trim held and the periods taken over cycle pairs, the same command gave
 
 ## Lock judgement
 
-The closed run is judged on its own decisions. At each reference edge k the bench reads the phase error e_k (ref less fb) and the deck's decision s_k, +1 for early and −1 for late, from `v(early)` 30 ns after the edge, once the bbpd has retimed it on the falling ref edge. The decision at edge k − 1 sets the kick of frame k, which the logic starts at the frame's second `q4` edge, so the first decision acts in the frame after the second `fb` edge. Outside its kick the ring runs at the integral's count, and over a frame
+The closed run is judged on its own decisions. At each reference edge k the bench reads the phase error e_k (ref less fb) and the deck's decision s_k, +1 for early and −1 for late, from `v(early)` 30 ns after the edge, once the bbpd has retimed it on the falling ref edge. The decision at edge k − 1 sets the kick of frame k, which the logic starts at the frame's second `q4` edge. The first decision to act is the one at edge 1, the second `fb` edge, so frames 0 and 1 run free. Outside its kick the ring runs at the integral's count, and over a frame
 
 e_{k+1} − e_k = D − g θ_k s_{k−1}
 
 where D is the phase that the integral's frequency error adds in a frame, θ_k the designed phase kick of the frame's stage, and g the correction's gain, 1 when the deck's kick has its designed size.
 
-θ_k comes from the deck's own code lines. In each frame, from 2 ns past the ref edge to the next edge, the fine-fine count without the dither line (`g63`, a probe of the closed run) holds the base and at most one kick. The kick's size u in units gives θ = 4 M_LEN u a, with the deck's unit a from the open pair and M_LEN = 2 `q4` cycles, so that stage 3 (4 units) kicks a quarter of stage 2 (16 units). The bound keeps the bench's `kick_ps`, which takes the 16 units from the sweep about the run's base count. A kick that lowers the count must follow an early decision and one that raises it a late decision, and the first frame must hold no kick. Otherwise the bench fails, because the edges and the decisions would be paired wrongly.
+θ_k comes from the deck's own code lines. In each frame, from 2 ns past the ref edge to the next edge, the fine-fine count without the dither line (`g63`, a probe of the closed run) holds the base and at most one kick. The kick's size u in units gives θ = 4 M_LEN u a, with the deck's unit a from the open pair and M_LEN = 2 `q4` cycles, so that stage 3 (4 units) kicks a quarter of stage 2 (16 units). The bound keeps the bench's `kick_ps`, which takes the 16 units from the sweep about the run's base count. A kick that lowers the count must follow an early decision and one that raises it a late decision, and frames 0 and 1 must hold none. Otherwise the bench fails, because the edges and the decisions would be paired wrongly.
 
-g and D are fitted by least squares over the acting edges, k = 1 to the second last. The last stage is the run of trailing edges with the last kick, and its drift D_last is the mean of e_{k+1} − e_k + g θ_k s_{k−1} over them. `locked` is 1 when:
+g and D are fitted by least squares over the acting edges, from the first frame with a kick to the second last edge. The last stage is the run of trailing edges with the last kick, and its drift D_last is the mean of e_{k+1} − e_k + g θ_k s_{k−1} over them. `locked` is 1 when:
 
 - the error changes sign at least twice (with 2 ps of hysteresis) and stays within 2 (kick + |drift|), as before;
 - g lies within 0.5 to 2;
