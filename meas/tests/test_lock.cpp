@@ -19,7 +19,6 @@ std::string scratch;
 constexpr double kick = 45;     // ps, second acquisition stage
 constexpr double drift = 19;    // ps a cycle, three fine-fine units at N = 21
 constexpr double ki = 1.5;      // ps a cycle a decision
-constexpr double bound = 2 * (kick + drift + 2 * ki);
 constexpr double hysteresis = 2;
 
 // Uniform noise in [-amplitude, amplitude] from a fixed-seed LCG
