@@ -30,9 +30,10 @@ const char* usage =
     "  ring-period WAVE --from T --to T [--level V]\n"
     "  isf WAVE KICKS.csv ISF.csv --from T --to T [--level V]\n"
     "  phase-noise ISF.csv NOISE.csv --carrier F --low F --high F\n"
-    "  lock closed ERRORS --kick-ps K --drift-ps D [--hysteresis-ps H]\n"
+    "  lock closed EDGES --kick-ps K --drift-ps D [--hysteresis-ps H]\n"
     "  lock settle TRACE --cycles C --hold H [--ref-period S]\n"
     "  lock compare DECK_ERRORS MODEL_ERRORS [--hysteresis-ps H]\n"
+    "  lock frames WAVE [--from T] [--to T] [--level V] [--vdd V]\n"
     "  dco-segments FILE COL SEGMENTS [--level V] [--every-edge]\n";
 
 struct UsageError : std::runtime_error {
@@ -185,7 +186,8 @@ int dco_segments(int argc, char** argv)
 
 int run_lock(int argc, char** argv)
 {
-    std::set<std::string> options{"kick-ps", "drift-ps", "hysteresis-ps", "cycles", "hold", "ref-period"};
+    std::set<std::string> options{"kick-ps", "drift-ps", "hysteresis-ps", "cycles", "hold", "ref-period",
+                                  "from", "to", "level", "vdd"};
     if (argc > 2 && std::string(argv[2]) == "compare") {
         auto args = parse(argc, argv, 3, options, {});
         auto result = compare_steps(read_errors(args.positional[1]), read_errors(args.positional[2]),
@@ -202,11 +204,28 @@ int run_lock(int argc, char** argv)
 
     if (form == "closed") {
         double bound = kick_bound_ps(args.required("kick-ps"), args.required("drift-ps"));
-        auto result = judge_closed(read_errors(args.positional[1]), bound, args.value("hysteresis-ps", 2.0));
+        auto result = judge_closed(read_closed_edges(args.positional[1]), bound, args.value("hysteresis-ps", 2.0));
         print("locked", result.locked);
         print("sign_changes", result.sign_changes);
         print("swing_ps", result.swing_ps);
         print("bound_ps", result.bound_ps);
+        print("gain", result.fit.gain);
+        print("fit_drift_ps", result.fit.drift_ps);
+        print("drift_last_ps", result.fit.drift_last_ps);
+        print("kick_last_ps", result.fit.kick_last_ps);
+        print("correction_last_ps", result.correction_last_ps);
+        print("acting_edges", result.fit.acting);
+        print("last_stage_edges", result.fit.last_stage);
+        return 0;
+    }
+
+    // One line a frame: ref edge, decision, base and kick
+    if (form == "frames") {
+        FrameReading reading;
+        reading.level_v = args.value("level", reading.level_v);
+        reading.vdd = args.value("vdd", reading.vdd);
+        for (const auto& frame : closed_frames(read_waveform(args.positional[1]), window_of(args), reading))
+            std::printf("%.12g %d %d %d\n", frame.ref_s, frame.early, frame.base, frame.kick_units);
         return 0;
     }
 
@@ -225,7 +244,7 @@ int run_lock(int argc, char** argv)
         return 0;
     }
 
-    throw UsageError("lock takes closed, settle or compare, not '" + form + "'");
+    throw UsageError("lock takes closed, frames, settle or compare, not '" + form + "'");
 }
 
 int run(int argc, char** argv)

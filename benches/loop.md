@@ -9,7 +9,7 @@ The loop bench judges the closed loop in split form at one corner and N = 21. Os
 | sweep points | dco alone, 7 fine codes and 7 fine-fine counts around the recorded code | least-squares quadratics of both tiers |
 | open pair | whole deck at the code of the fit shifted by the recorded deck shift, 4 units either side of its count | the deck's own unit, its settled count, the first `fb` edge, latency and delays |
 | settling run | behavioural, 200 cycles | lock held from its rise to the end |
-| closed run | whole deck, 12 reference edges | sign changes, swing against the bound, spur, power |
+| closed run | whole deck, 12 reference edges | sign changes, swing against the bound, gain and last-stage drift fitted from its own decisions and kicks, spur, power |
 | decision deck | bbpd with the loop deck's ref driver and loads and the prescaler's fb, 5 short runs from the recorded lead | the bbpd's threshold with the deck's own edges |
 | kick ends | whole deck at the closed run's base count ±16, to one ring cycle past the first `fb` edge | the deck's own period where the stage-2 kick takes the ring |
 | model | the C++ loop model | `step_error_pct` |
@@ -74,6 +74,39 @@ We take these precautions in the whole deck:
 The third attempt at `lock_typical` on the redesigned dco was the run by `signoff sim signoff/pll.toml loop --corner tt` on the bench before these changes. It gave the errors 26.6 to −41.0 ps over seven edges and then ran to 298.4 ps against a bound of 152.2 ps, so `locked` was 0 (see doc/failures/loop-closed-tt-drift.md).
 
 With the trim held and the periods taken over cycle pairs, the same command gave locked = 1. Its errors were 16.4, 49.3, 60.5, 47.9, 13.7, −7.5, 40.9, 112.6, 119.3, 136.8, 140.3 and 150.4 ps, with 2 sign changes and a swing of 150.4 ps against a bound of 173.1 ps. Note that the error still rose at the last edge. After the step to stage 3 the integral still holds about 2.5 units of the step, and the stage-3 kick of 4 units does not outrun it (see doc/failures/loop-stage-step-residue.md).
+
+## Lock judgement
+
+The closed run is judged on its own decisions. At each reference edge k the bench reads the phase error e_k (ref less fb) and the deck's decision s_k, +1 for early and −1 for late, from `v(early)` 30 ns after the edge, once the bbpd has retimed it on the falling ref edge. The decision at edge k − 1 sets the kick of frame k, which the logic starts at the frame's second `q4` edge. The first decision to act is the one at edge 1, the second `fb` edge, so frames 0 and 1 run free. Outside its kick the ring runs at the integral's count, and over a frame
+
+e_{k+1} − e_k = D − g θ_k s_{k−1}
+
+where D is the phase that the integral's frequency error adds in a frame, θ_k the designed phase kick of the frame's stage, and g the correction's gain, 1 when the deck's kick has its designed size.
+
+θ_k comes from the deck's own code lines. In each frame, from 2 ns past the ref edge to the next edge, the fine-fine count without the dither line (`g63`, a probe of the closed run) holds the base and at most one kick. The kick's size u in units gives θ = 4 M_LEN u a, with the deck's unit a from the open pair and M_LEN = 2 `q4` cycles, so that stage 3 (4 units) kicks a quarter of stage 2 (16 units). The bound keeps the bench's `kick_ps`, which takes the 16 units from the sweep about the run's base count. A kick that lowers the count must follow an early decision and one that raises it a late decision, and frames 0 and 1 must hold none. Otherwise the bench fails, because the edges and the decisions would be paired wrongly.
+
+g and D are fitted by least squares over the acting edges, from the first frame with a kick to the second last edge. The last stage is the run of trailing edges with the last kick, and its drift D_last is the mean of e_{k+1} − e_k + g θ_k s_{k−1} over them. `locked` is 1 when:
+
+- the error changes sign at least twice (with 2 ps of hysteresis) and stays within 2 (kick + |drift|), as before;
+- g lies within 0.5 to 2;
+- g θ_last exceeds |D_last|.
+
+The first condition shows that the error came back and held its swing. On its own it passes a loop whose first crossing came from its drift, or one that drifts away inside the bound after a crossing. The second shows that the decisions are what moves the phase. A dead loop fits g near 0 and a loop that kicks the wrong way g near −1, even where its errors happen to stay in the bound. The band allows for the deck's own departures from the designed kick. The slower and faster kicks differ by about 20% (6.9 and 5.5 ps a cycle at tt), a kick of eight cycles falls about 1.5 ps a cycle short of the steady period, and in stage 2 the integral moves 1/4 unit with every decision in the direction of the kick, which the fit partly counts as correction. The deck at tt gave g = 1.14 (below), and a band of a factor of 2 either way leaves room for these departures at every corner while a dead or reversed loop stays well outside it. The third is the condition under which a bang-bang loop holds phase. Each kick must outrun the drift that builds up between decisions. Where g θ_last is below |D_last|, decisions all one way still leave the error growing by |D_last| − g θ_last a frame, so the loop has lost phase even if the run ends inside the bound.
+
+The judgement needs at least 4 acting edges and 2 in the last stage, and kicks and decisions that vary, because with one kick and one decision throughout D and g cannot be told apart. An unmet need, an unparsed line, a decision between the levels or a frame with more than a base and one kick makes the bench fail.
+
+The run of the Lock at tt section above (errors 16.4 to 150.4 ps) had passed with 2 sign changes and a swing of 150.4 ps against 173.1 ps. Its decisions and kicks were not saved. Taking each decision as the sign of its error, θ = 48.5 ps in stage 2 and a quarter of it in stage 3, with the step placed anywhere from edge 4 to edge 7, the fit gives g = 0.67 to 1.14 and D_last = 17.5 to 35.5 ps against g θ_last = 8.1 to 13.8 ps, so `locked` is 0. This sequence is a unit test of `strobe-meas`.
+
+### On the deck at tt
+
+`signoff sim signoff/pll.toml loop --corner tt` on the bench before the change (the logic and dco of the same commit) gave the errors 18.6, 42.1, 42.8, 22.6, −15.2, −36.1, 33.9, 104.6, 93.4, 101.7, 95.6 and 98.2 ps, `locked` = 1 by the old rule, 2 sign changes and a swing of 104.6 ps against a bound of 165.9 ps. We read its decisions and kicks from the saved wave, with the dither line taken out by hand, because that run did not probe `g63`:
+
+| Edge | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| decision | early | early | early | early | late | late | early | early | early | early | early |
+| kick of the frame, units | none | none | −16 | −16 | −16 | +16 | +16 | −4 | −4 | −4 | −4 |
+
+Every kick followed the decision one edge back, and frames 0 and 1 held none, as the logic is designed. At the deck's unit of 0.3327 ps the stage-2 kick is 42.6 ps and the stage-3 kick 10.6 ps. The fit gives g = 1.14 over 9 acting edges, and over the 4 edges of stage 3 a drift of 10.5 ps against a correction of 12.1 ps, so the new rule also gives `locked` = 1. The deck's own kick ends bear the gain out, because their slower and faster kicks (6.51 and 6.10 ps a cycle) make 50.4 ps over eight cycles, 1.18 times the designed kick. Note that the margin of the last stage is 1.6 ps, below the 5 ps by which the deck's frames scatter at tt. The error held near 98 ps with every decision early, and the loop had not yet taken up the stage-3 residue of doc/failures/loop-stage-step-residue.md.
 
 ## Results
 
