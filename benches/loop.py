@@ -20,8 +20,9 @@ FRAC_BITS = 6
 
 # Oscillator sweep around the start code, one band. The fine span is about 1.6 coarse steps,
 # which gives the first guess of the fine step. The band for 525 MHz is 13 at tt, 15 at ss and 11
-# at ff, so the slower bands are left out of the band run.
-BAND_CANDIDATES = list(range(10, 16))
+# at ff, and the band for 350 MHz (N = 14) is 10, 13 and 7, so the slower bands are left out of
+# the band run.
+BAND_CANDIDATES = list(range(6, 16))
 SWEEP_FINE = 3
 SWEEP_FFINE = list(range(8, 57, 8))
 FINE_SPAN_STEPS = 1.6
@@ -73,6 +74,10 @@ FREE_FRAMES = 2
 RESET_FALL_PS = 300.0
 RESET_RISE_PS = 1000.0
 FAST_EDGES_PS = [2000.0 + 5000.0 * k for k in range(6)]
+# The prescaler must see restart for at least 4 clk cycles, so the last fast edge, at which restart
+# falls, waits this many ring cycles at the target. Held for 5 ns at N = 14 (under two cycles), the
+# first frame came 3 cycles short and the settling run started 9.5 ns off.
+RESTART_RING_CYCLES = 5
 OPEN_CYCLES = 1
 SETTLE_AFTER_ENABLE_PS = 5000.0
 # The first fb edge comes about N + 1 oscillator cycles after restart falls
@@ -592,18 +597,23 @@ def divider_figures(wave, start_s, fb_s):
 
 # OPEN TRANSISTOR RUNS
 
+def startup_edges(n):
+    held = max(FAST_EDGES_PS[-1] - FAST_EDGES_PS[-2], RESTART_RING_CYCLES * REF_PS / n)
+    return FAST_EDGES_PS[:-1] + [FAST_EDGES_PS[-2] + held]
+
+
 def open_stop_ps(n):
-    return FAST_EDGES_PS[-1] + (n + OPEN_EXTRA_CYCLES) * REF_PS / n
+    return startup_edges(n)[-1] + (n + OPEN_EXTRA_CYCLES) * REF_PS / n
 
 
 def open_run(env, name, tuning, fine, ffine_count, stop=None):
     """Holds the code through reset, load, one open cycle and restart, to time the deck's own
     oscillator and its first fb edge. The first decision acts after the second fb edge."""
-    startup = FAST_EDGES_PS
+    startup = startup_edges(env["n"])
     stop = stop or open_stop_ps(env["n"])
     fields = base_fields(env, tuning, fine, ffine_count)
     wave, _, cpu = transistor_deck(env, name, fields, reference(startup, startup[-1] + REF_PS, stop), stop)
-    return dict(open_figures(wave, name, stop), cpu_s=cpu, count=ffine_count)
+    return dict(open_figures(wave, name, stop, startup), cpu_s=cpu, count=ffine_count)
 
 
 def kick_stop_ps(env, opened, tuning, fine, count):
@@ -626,8 +636,7 @@ def kick_end(env, name, tuning, fine, count, opened):
     return open_run(env, name, tuning, fine, count)
 
 
-def open_figures(wave, name, stop):
-    startup = FAST_EDGES_PS
+def open_figures(wave, name, stop, startup):
     stop_s = stop * 1e-12
     restart_fall = edges(wave, "v(restart)", 0, stop_s, falling=True)[0]
     if not startup[-1] < restart_fall * 1e12 < startup[-1] + 1000:
@@ -1124,7 +1133,8 @@ def main():
         # up to the first fb edge.
         change_ps = -(math.floor(start_count) - low) * unit_ps
         predicted = opened["fb_ps"] + opened["cycles_to_fb"] * change_ps
-        closed = closed_run(env, tuning, fine, start_count, opened, predicted, window, FAST_EDGES_PS)
+        closed = closed_run(env, tuning, fine, start_count, opened, predicted, window,
+                            startup_edges(env["n"]))
         # The kick spans 16 graded units, so it is taken from the sweep either side of the start base.
         kick = stage_kick_units(START_STAGE)
         base = math.floor(start_count)
