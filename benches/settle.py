@@ -250,6 +250,11 @@ def main():
             handle.write("\n".join(f"{value:.4f}" for value in band_row) + "\n")
         handle.write("\n".join(f"{value:.4f}" for value in shift) + "\n")
     latency = args.latency if args.latency else args.n
+    # Held for 4 clk cycles or more, restart gives a first frame of N cycles, or N + 1 or N + 2 where
+    # it falls just before a clk edge. A shorter frame comes from a deck whose restart was too short
+    # to hold the prescaler, and it would start this run several ns off the reference.
+    if not args.n <= latency <= args.n + 2:
+        raise SystemExit(f"restart latency {latency} at N = {args.n}: the first frame must take N to N + 2 cycles")
     (run / "behav.txt").write_text(f"{latency} {args.out_delay_ps} {args.pd_delay_ps}\n")
 
     fields = {"n": args.n, "ovr_en": 1, "ovr_band": band, "ovr_fine": start_fine, "ovr_ffine": start_ffine,

@@ -30,6 +30,7 @@ module pll_behav (
   logic clk = 1'b0;
   int   position = 0;           // clk cycles since the last fb edge
   logic fresh = 1'b0;           // fb held low until the first edge after restart
+  int   held_edges = 0;         // clk edges after restart that the count waits, for a latency above N
   logic sample = 1'b0;
 
   initial begin
@@ -118,15 +119,22 @@ module pll_behav (
     return ((pos - 5 * swallow) % 4) < 2;
   endfunction
 
+  // A latency above N is taken as N with the count held for the extra edges. A position below zero
+  // would reach 0 at once and raise fb at the first edge.
   always @(posedge restart) begin
-    position = modulus() - ((restart_latency != 0) ? restart_latency : modulus());
+    int latency;
+    latency = (restart_latency != 0) ? restart_latency : modulus();
+    held_edges = (latency > modulus()) ? latency - modulus() : 0;
+    position = modulus() - latency + held_edges;
     fresh = 1'b1;
     q4 <= #(out_delay_ps) 1'b0;
     fb <= #(out_delay_ps) 1'b0;
   end
 
   always @(posedge clk) begin
-    if (!restart) begin
+    if (!restart && held_edges > 0) begin
+      held_edges--;
+    end else if (!restart) begin
       position = (position + 1 >= modulus()) ? 0 : position + 1;
       if (position == 0)
         fresh = 1'b0;
