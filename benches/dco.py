@@ -182,7 +182,9 @@ def circuit(env, title, en_source, line_sources):
     lines += ["", "* OSCILLATOR", "xdco"]
     lines += ["+ " + " ".join(ports[first:first + 16]) for first in range(0, len(ports), 16)]
     lines[-1] += " dco"
-    # The keepers make the enabled-low state bistable, so the operating point gets the enable-low levels
+    # With en low the enable NAND holds n0 high and every other node follows, so the stopped ring has
+    # one operating point. The nodeset starts Newton there, because from zero both gmin steppings fail
+    # and source stepping takes five times the iterations at tt.
     lines.append(".nodeset v(xdco.n0)={vdd} v(xdco.n1)=0 v(xdco.n2)={vdd} v(xdco.n3)=0 v(xdco.n4)={vdd}")
 
     lines += [LOAD,

@@ -40,13 +40,13 @@ chold_n hold_n vss 0.5f
 .ends
 
 * FINE-FINE UNIT
-* Tri-state inverter with both halves, in parallel with the core stage from n1 to n2. All 64 units
-* hang on n1, so the input devices take the least gate area the rules allow.
+* Tri-state inverter with both halves, in parallel with the core stage from n1 to n2. The input
+* devices are 0.15 um wide at L 0.26, twice the least length, and all 64 units hang them on n1.
 .subckt dco_unit from node ffine vdd vss
 * enable complement, off the ring
 xpc ffine_b ffine vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xnc ffine_b ffine vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* Enables at the rails at L 0.4 set the step to about 0.35 ps at tt. A longer enable does not weaken
+* Enables at the rails at L 0.4 set the mean step to about 0.42 ps at tt. A longer enable does not weaken
 * the unit in proportion, because its channel charge feeds the edge, so the enable stays short.
 xpe head ffine_b vdd vdd sg13_lv_pmos w=0.15u l=0.4u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xpu node from head vdd sg13_lv_pmos w=0.15u l=0.26u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -89,9 +89,11 @@ xp4 n4 n3 vdd vdd sg13_lv_pmos w=20u l=0.13u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xn4 n4 n3 vss vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * COARSE LINE
-* Band b enters at cell b, so 16 - b cells are in the loop. Every device of cell 15 is 1.5 times wider
-* and its pass and output gates are at the minimum length, so band 15 clears 690 MHz at ss; its entry
-* NAND stays at L 0.26, which keeps the step from band 14 to 15 equal to the others.
+* Band b enters at cell b, so 16 - b cells are in the loop. Cell 15 is drawn with every device 1.5
+* times as wide as in the other cells (ws, with the areas and perimeters of the wider diffusions), and
+* its prev inverter and output NAND are at L 0.13, so band 15 clears 690 MHz at ss. Its entry NAND
+* stays at L 0.26, which keeps the step from band 14 to 15 close to the others (307 against 313 to
+* 314 ps in the dco bench at tt).
 xcell0 n4 b0 vss c0 vdd vss dco_cell
 xcell1 n4 b1 c0 c1 vdd vss dco_cell
 xcell2 n4 b2 c1 c2 vdd vss dco_cell

@@ -13,7 +13,7 @@ A half period of band 15 passes seven gates. Probing the node crossings in a poi
 
 ## Fix
 
-The NAND is now 4/6 um, and the pass and output gates of cell 15 are at L 0.13 and 1.5 times wider. The fine-fine units also left n0 (see dco-unit-gate-load). Point runs gave band 15 at 986 ps (1014 MHz) at tt and 1406 ps (711 MHz) at ss. The entry NAND of cell 15 was kept at L 0.26 (see dco-band15-step).
+The NAND is now 4/6 um, and cell 15 is 1.5 times wider with its pass and output gates at L 0.13. The fine-fine units also left n0 (see dco-unit-gate-load). Point runs gave band 15 at 986 ps (1014 MHz) at tt and 1406 ps (711 MHz) at ss. The entry NAND of cell 15 was kept at L 0.26 (see dco-band15-step).
 
 ## Runs that showed it
 

@@ -10,7 +10,7 @@ Band 14 enters at cell 14 and passes the pass inverter of cell 15, while band 15
 
 ## Fix
 
-The entry NAND of cell 15 stays at L 0.26 like every other cell, and only its pass and output gates are at L 0.13 and 1.5 times wider. A point run at tt gave 309 ps from band 14 to 15 against 313 ps from band 13 to 14, and band 15 at 986 ps. At 1.5 times width with the entry at L 0.13 the step was 380 ps.
+The entry NAND of cell 15 stays at L 0.26 like every other cell, and only its pass and output gates are at L 0.13. Every device of the cell is 1.5 times wider, the entry NAND included. A point run at tt gave 309 ps from band 14 to 15 against 313 ps from band 13 to 14, and band 15 at 986 ps. At 1.5 times width with the entry at L 0.13 the step was 380 ps.
 
 ## Runs that showed it
 

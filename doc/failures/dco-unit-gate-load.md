@@ -10,7 +10,7 @@ Every unit hangs its input gates on a core node whether it is enabled or not. At
 
 ## Fix
 
-All 64 units now sit on the stage from n1 to n2, whose driver is 22/44 um so that one unit is a small share of its current. The input devices are 0.15/0.26 um, the least gate area the rules allow, and the enables are 0.15/0.4 um. In point runs at tt an enable length of 0.6 um gave 19.1 ps over 64 units and 1.2 um gave 12.6 ps, so 0.4 um was chosen for about 24 ps.
+All 64 units now sit on the stage from n1 to n2, whose driver is 22/44 um so that one unit is a small share of its current. The input devices are 0.15/0.26 um, the least width at twice the least length, and the enables are 0.15/0.4 um. In point runs at tt an enable length of 0.6 um gave 19.1 ps over 64 units and 1.2 um gave 12.6 ps, so 0.4 um was chosen for about 24 ps.
 
 ## Runs that showed it
 
