@@ -480,19 +480,12 @@ class SteppedRun(Run):
         return rows
 
 
-def simulate_stepped(env, name, codes, step_ps, tier, warmup=1, lead_in=False):
+def simulate_stepped(env, name, codes, step_ps, tier, warmup=1):
     """warmup output edges are left out after en first rises, and one after each restart. The first
-    edge starts from rest.
-    A sweep's first code has no change before it, so its window sits on another time grid than the
-    rest and its error does not fall out of the first step (at ss the first fine-fine step read
-    0.36 ps against 0.65 ps next to it). With lead_in the sweep starts on its second code, changes
-    to the first at the fixed phase, and the lead-in's row is dropped."""
-    if lead_in:
-        codes = [codes[1]] + list(codes)
+    edge starts from rest."""
     run = SteppedRun(env, name, stepped(env, codes), step_ps, warmup)
     run.simulate()
-    rows = run.measure(tier)
-    return rows[1:] if lead_in else rows
+    return run.measure(tier)
 
 
 def meas(*args):
@@ -571,7 +564,7 @@ def pick_band(rows, target_mhz):
 
 def fine_tier(env, band):
     codes = [(band, fine, 32) for fine in range(FINE_LINES + 1)]
-    return simulate_stepped(env, "fine", codes, edge_step_ps(env, FINE_STEPS), "fine", lead_in=True)
+    return simulate_stepped(env, "fine", codes, edge_step_ps(env, FINE_STEPS), "fine")
 
 
 def pick_fine(fine_rows, band, target_mhz):
@@ -586,7 +579,7 @@ def pick_fine(fine_rows, band, target_mhz):
 def ffine_tier(env, fine_rows, band, target_mhz):
     fine, _ = pick_fine(fine_rows, band, target_mhz)
     codes = [(band, fine, ffine) for ffine in range(FFINE_LINES + 1)]
-    return simulate_stepped(env, "ffine", codes, edge_step_ps(env, FFINE_STEPS), "ffine", lead_in=True), fine
+    return simulate_stepped(env, "ffine", codes, edge_step_ps(env, FFINE_STEPS), "ffine"), fine
 
 
 def edge_step_ps(env, steps):
