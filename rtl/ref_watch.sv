@@ -13,7 +13,7 @@ module ref_watch (
   // The timeout is six reference cycles of q4, 6P + 1 q4 cycles, so it takes the same time at
   // every N. A fixed 31 cycles took 440 ns with the synchroniser at N = 14, so lock stood through
   // a stop of ten reference cycles. P is held at 3 or more because q4 runs at fdco/4 in the
-  // searches, up to about 12 cycles a reference cycle in the fastest band.
+  // searches, up to 14 cycles a reference cycle in band 15 at ff.
   logic [2:0] frame;
   logic [5:0] timeout;
 

@@ -45,9 +45,11 @@ if ! { cmake -S tb/logic -B "$logic" -DCMAKE_BUILD_TYPE=Release && cmake --build
   exit 1
 fi
 "$logic/test_judge" > "$out/logic_judge.log" || { cat "$out/logic_judge.log"; exit 1; }
-"$logic/logic-bench" tests/cases/logic > "$out/logic.log" || { cat "$out/logic.log"; exit 1; }
+# The tables must come from today's dco netlist. An empty hash fails every table.
+dco_hash=$(sha256sum circuits/dco.sp | cut -d ' ' -f 1)
+"$logic/logic-bench" tests/cases/logic "$dco_hash" > "$out/logic.log" || { cat "$out/logic.log"; exit 1; }
 cat "$out/logic.log"
-for figure in failures cases cal_fail_raised; do
+for figure in failures cases cal_fail_raised plant_hash_mismatches; do
   grep -q "^$figure = [0-9]" "$out/logic.log" || { echo "logic bench: no $figure line" >&2; exit 1; }
 done
 

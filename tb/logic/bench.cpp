@@ -1,6 +1,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <functional>
 #include <map>
 #include <string>
@@ -187,9 +188,17 @@ Case write_after_reset(const std::string& name, const model::Corner& corner, int
 
 // AN N THAT NO BAND REACHES
 
+// The target must lie at least 1% beyond the table's fastest code (band 15, fine 0) or its slowest
+// (band 0, fine 63), at either end of fine-fine, so that a faster dco fails the case instead of
+// passing a reachable N.
 Case unreachable(const std::string& name, const model::Corner& corner, int n, bool& raised)
 {
     Case result{name, {}, {}};
+    double target = model::ref_period_ps / n;
+    double fastest = std::min(corner.table.period_ps(15, 0, 0), corner.table.period_ps(15, 0, 64));
+    double slowest = std::max(corner.table.period_ps(0, 63, 0), corner.table.period_ps(0, 63, 64));
+    result.note(format("target %.1f ps", target) + format(", table %.1f", fastest) + format(" to %.1f ps", slowest));
+    result.expect(target < 0.99 * fastest || target > 1.01 * slowest, "N is within 1% of the table's range");
     Loop loop(corner, 1);
     Registers registers;
     registers.set("n", n);
@@ -608,11 +617,24 @@ model::Corner load(const std::string& folder, const std::string& table, const st
 
 int main(int argc, char** argv)
 {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: logic-bench CASE_FOLDER\n");
+    if (argc != 3) {
+        std::fprintf(stderr, "usage: logic-bench CASE_FOLDER DCO_SHA256\n");
         return 1;
     }
     std::string folder = argv[1];
+
+    // PLANT TABLES
+    // Each table must name the sha256 of today's circuits/dco.sp. A missing table has no first line.
+    std::vector<std::string> first_lines;
+    for (const char* table : {"dco_tt.csv", "dco_ss.csv", "dco_ff.csv", "dco_midway.csv", "figures_tt.txt",
+                              "figures_ss.txt", "figures_ff.txt"}) {
+        std::ifstream file(folder + "/" + table);
+        std::string line;
+        if (!file || !std::getline(file, line))
+            line.clear();
+        first_lines.push_back(line);
+    }
+    int plant_mismatches = logic::hash_mismatches(first_lines, argv[2]);
     std::vector<Case> cases;
     std::vector<double> lock_times, write_times;
     bool raised_all = true;
@@ -641,8 +663,9 @@ int main(int argc, char** argv)
                     return lock_from_reset(name, corners[corner], n, 1, lock_times);
                 });
 
-        // below the slowest band at tt and ff, above the fastest at ss
-        for (const auto& entry : std::vector<std::pair<std::string, int>>{{"tt", 5}, {"ff", 8}, {"ss", 25}}) {
+        // Below the slowest band at tt and ff, above the fastest at ss. The ss case was N = 25
+        // (625 MHz) until band 15 at ss reached 716 MHz, and N = 31 (775 MHz) now lies 7% beyond.
+        for (const auto& entry : std::vector<std::pair<std::string, int>>{{"tt", 5}, {"ff", 8}, {"ss", 31}}) {
             std::string corner = entry.first;
             int n = entry.second;
             bool raised = false;
@@ -728,6 +751,7 @@ int main(int argc, char** argv)
 
     worst("lock_time_worst_us", lock_times);
     worst("write_lock_worst_us", write_times);
+    std::printf("plant_hash_mismatches = %d\n", plant_mismatches);
     std::printf("drift_failures = %d\n", drift_failures);
     std::printf("failures = %d\n", failures);
     std::printf("cases = %d\n", static_cast<int>(cases.size()));

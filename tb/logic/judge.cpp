@@ -1,6 +1,7 @@
 #include "judge.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <stdexcept>
 
@@ -155,6 +156,43 @@ std::optional<double> worst_of(const std::vector<double>& values)
     if (values.empty() || std::any_of(values.begin(), values.end(), [](double v) { return std::isnan(v); }))
         return std::nullopt;
     return *std::max_element(values.begin(), values.end());
+}
+
+// PLANT TABLES
+
+namespace {
+
+bool is_hash(const std::string& text)
+{
+    return text.size() == 64 &&
+           std::all_of(text.begin(), text.end(), [](char c) { return (c >= '0' && c <= '9') || (c >= 'a' && c <= 'f'); });
+}
+
+}  // namespace
+
+std::optional<std::string> table_hash(const std::string& first_line)
+{
+    const std::string key = "sha256 ";
+    auto at = first_line.find(key);
+    if (at == std::string::npos)
+        return std::nullopt;
+    std::string hash = first_line.substr(at + key.size(), 64);
+    std::size_t end = at + key.size() + 64;
+    bool ends = end == first_line.size() || !std::isxdigit(static_cast<unsigned char>(first_line[end]));
+    if (!is_hash(hash) || !ends)
+        return std::nullopt;
+    return hash;
+}
+
+int hash_mismatches(const std::vector<std::string>& first_lines, const std::string& expected)
+{
+    int count = 0;
+    for (const auto& line : first_lines) {
+        auto hash = table_hash(line);
+        if (!is_hash(expected) || !hash || *hash != expected)
+            ++count;
+    }
+    return count;
 }
 
 }  // namespace logic

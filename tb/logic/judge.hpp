@@ -84,4 +84,13 @@ void keep_worst(Worst& worst, double value, const std::string& name);
 // so that a figure behind a failed run is withheld.
 std::optional<double> worst_of(const std::vector<double>& values);
 
+// PLANT TABLES
+// The sha256 of the dco netlist that a table's first line names ("sha256 " and 64 lowercase hex
+// digits), or nothing.
+std::optional<std::string> table_hash(const std::string& first_line);
+
+// Tables whose first line names no hash or another one than expected. Every table counts when
+// expected is not a hash itself.
+int hash_mismatches(const std::vector<std::string>& first_lines, const std::string& expected);
+
 }  // namespace logic

@@ -2,7 +2,7 @@
 
 The logic bench closes pll_ctrl around the loop model (model/) and judges the loop from reset, through the band search, the fine FLL and acquisition, to lock and beyond. The logic is the Verilated RTL itself, and the oscillator, prescaler and bbpd are the model's blocks on tables measured on the transistor decks. Registers are written through the serial port as the model does it, with N last.
 
-`bash tb/run.sh` builds the bench with CMake into build/logic (the model library `strobe_model` is built with it), runs the unit tests of the judgements and then `logic-bench tests/cases/logic`. The cases take under a CPU second, and the whole script about 80 with the build.
+`bash tb/run.sh` builds the bench with CMake into build/logic (the model library `strobe_model` is built with it), runs the unit tests of the judgements and then `logic-bench tests/cases/logic`. The cases take about 6 CPU seconds, and the whole script about 200 with the build.
 
 ## Tables
 
@@ -13,6 +13,8 @@ The logic bench closes pll_ctrl around the loop model (model/) and judges the lo
 | dco_ff.csv, figures_ff.txt | `python3 tb/logic/dco_tables.py --corner ff --fine-every 4` | the same |
 | dco_midway.csv | `python3 tb/logic/midway_table.py` | the tt table with every fine sweep scaled about code 32 to 1.3 coarse steps, shifted so that N = 18 lies midway between the fine-32 periods of bands 12 and 13 |
 
+Each table's first line names the sha256 of the circuits/dco.sp it was measured on, and the midway table keeps the hash of its tt table. tb/run.sh hands the bench the hash of today's netlist, and the bench counts the tables (the three dco tables, the midway table and the three figure files) that name no hash or another one as `plant_hash_mismatches`. A missing table counts too. dco_tables.py stops if the netlist changes during its run.
+
 dco_tables.py writes the corner's header from the specification's corner list and runs benches/dco.py and the prescaler and bbpd decks of benches/model.py, one ngspice at a time. Each band is a run of its own, because the time step of a points run moves every period in it by up to 1% (doc/failures/model-points-step.md), and a sweep run repeats fine code 0 of its band so that it takes the band's own step. An interrupted run is finished from the folders it left in build/logic_tables.
 
 ## Cases
@@ -20,7 +22,7 @@ dco_tables.py writes the corner's header from the specification's corner list an
 | Case | Pass when |
 |---|---|
 | lock_CORNER_nN | from reset, lock rises within 20 µs of reset release and at most 182 cycles (150 of acquisition and one lock window) after the hand-over `restart`, holds for 200 cycles, and `cal_fail` stays low (every N from 14 to 21 on each table) |
-| unreachable_low_tt_n5, unreachable_low_ff_n8, unreachable_high_ss_n25 | `cal_fail` rises within 1200 cycles and lock never does |
+| unreachable_low_tt_n5, unreachable_low_ff_n8, unreachable_high_ss_n31 | the target lies at least 1% beyond the table's slowest (band 0, fine 63) or fastest (band 15, fine 0) period at either fine-fine end, `cal_fail` rises within 1200 cycles and lock never does. The ss case was at N = 25 (625 MHz) until today's dco reached 716 MHz in band 15 at ss |
 | midway_n18 | as a lock case, on the midway table |
 | drift_largest_step, drift_smallest_step | locked in tracking at the lower code of the step of the tt table, the natural period drifts down at 0.004 ps a cycle until the base is half a step past the low carry edge, then up by the whole span between the carry edges: a carry each way across the step, lock held, and no period step of the wrong sign |
 | drift_largest_step_r_low, drift_smallest_step_r_high | the same with R 8 units below or above the true step |
@@ -43,6 +45,7 @@ judge.cpp holds the decisions the cases rest on, each with unit tests in test_ju
 
 - `lock_rise`, `held` and `first_drop` read the lock sequence.
 - `worst_of` gives the largest of the runs' lock times, or nothing when there is no run or one gave no time.
+- `table_hash` reads the netlist hash from a table's first line, and `hash_mismatches` counts the tables without today's.
 - `period_steps` takes the mean oscillator period of each reference cycle from the `fb` edges (`ref` minus the phase error) and flags a change of more than 1.5 ps against the decision two cycles earlier, after the drift the bench applied. It is judged in lock only.
 - `find_kicks` finds a kick as a fine-fine step of at least 8 units that the ring sees one code delay after a `q4` edge of either sign, because the logic starts a kick on a rising edge and can cut it on a falling one. The base moving on a `ref` edge is passed over. `aligned_kicks` keeps kicks in cycles whose phase error is within 2 ns, and `judge_kicks` counts each kick's `q4` edges and any `ref` edge inside it.
 
@@ -55,7 +58,8 @@ The kick and duty trim cases need the code lines between `ref` edges, which `Loo
 | `failures` | failed checks over every case |
 | `cases` | cases run |
 | `cal_fail_raised` | 1 when every unreachable case raised `cal_fail` |
-| `drift_failures` | failed checks of the four drift cases |
+| `drift_failures` | failed checks of the drift cases |
+| `plant_hash_mismatches` | tables that do not name the sha256 of today's circuits/dco.sp |
 | `lock_time_worst_us` | longest lock time from reset release over the lock cases and midway_n18, withheld when any of them did not lock |
 | `write_lock_worst_us` | longest lock time from the write of N over the write cases, withheld when any of them did not lock |
 
