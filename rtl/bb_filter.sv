@@ -25,7 +25,6 @@ module bb_filter #(
   input  logic [2:0]              ki_acq,
   input  logic [2:0]              settle_run,
   input  logic [7:0]              kick_units,    // fine-fine kick of this stage, stages 1 to 3
-  input  logic [1:0]              kp_acq,
   input  logic [2:0]              kick_len,      // q4 cycles of this stage's kick
   input  logic [2:0]              p,
   input  logic [4:0]              n,
@@ -133,10 +132,12 @@ module bb_filter #(
 
   // KICK MEAN
   // Over a limit cycle the kick adds kick x (its ring cycles / N) x the mean decision to the
-  // integral's own frequency, so a stage step carries that into the integral. The mean decision
-  // is taken over the last two complete runs, late +1 and early -1 as for the integral. A kick
-  // that reaches the frame's last position is cut half a q4 cycle early (kick_timer). Stage 0
-  // kicks kp_acq fine codes, R fine-fine units each.
+  // integral's own frequency, so the steps out of stages 2 and 3 carry that into the integral.
+  // The mean decision is taken over the last two complete runs, late +1 and early -1 as for the
+  // integral. A kick that reaches the frame's last position is cut half a q4 cycle early
+  // (kick_timer). The steps out of stages 0 and 1 carry nothing: their long kicks on a graded
+  // fine-fine tier, and runs that are still unequal from the pull-in, moved a centred integral
+  // by units and left the loop unlocked at N = 21 on the ff table.
   always_comb begin
     logic [5:0]         late_len, early_len;
     logic [7:0]         size;
@@ -146,7 +147,7 @@ module bb_filter #(
     logic signed [13:0] divisor;
     late_len  = last_late_n ? last_run_n : prev_run_n;
     early_len = last_late_n ? prev_run_n : last_run_n;
-    size      = (stage == 3'd0) ? 8'(kp_acq * r_up) : kick_units;
+    size      = (stage < 3'd2) ? 8'd0 : kick_units;
     cycles    = {kick_len, 2'b00} - (({1'b0, kick_len} + 4'd1 >= {1'b0, p}) ? 5'd2 : 5'd0);
     imbalance = $signed({2'b00, late_len}) - $signed({2'b00, early_len});
     product   = $signed({14'd0, size, 6'd0}) * $signed({23'd0, cycles}) * 28'(imbalance);

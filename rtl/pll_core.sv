@@ -164,7 +164,7 @@ module pll_core (
     .fine_load(seq_fine_load | fll_load), .fine_value(fll_load ? fll_value : seq_fine_value),
     .r_clear, .active, .restage(recover), .step_back, .early,
     .r_carry, .ki_shift(ki_shift_used), .ki_acq(ki_acq_used), .settle_run,
-    .kick_units(kick_now), .kp_acq, .kick_len(kick_len_now), .p, .n,
+    .kick_units(kick_now), .kick_len(kick_len_now), .p, .n,
     .track_low, .track_high,
     .fine_code, .fine_next, .base_next, .acc, .stage, .stage_next, .changed, .run_next, .fine_end,
     .ramp_on, .ramp_next, .ramp_up_next, .ramp_size_next, .ramp_level

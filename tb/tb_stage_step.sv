@@ -9,7 +9,6 @@ module tb_stage_step;
   logic             start = 1'b0, active = 1'b0, early = 1'b0;
   logic [2:0]       start_stage = '0;
   logic [7:0]       kick_units = '0;
-  logic [1:0]       kp_acq = '0;
   logic [2:0]       kick_len = '0;
   logic [2:0]       p = 3'd5;
   logic [4:0]       n = 5'd21;
@@ -25,7 +24,7 @@ module tb_stage_step;
   bb_filter #(.FRAC(FRAC)) dut (
     .ref_clk, .rstb, .start, .start_base(7'd32), .start_frac('0), .start_stage,
     .fine_load(1'b0), .fine_value(6'd32), .r_clear(start), .active, .restage(1'b0), .step_back(1'b0),
-    .early, .r_carry, .ki_shift(3'd4), .ki_acq(3'd1), .settle_run(3'd6), .kick_units, .kp_acq,
+    .early, .r_carry, .ki_shift(3'd4), .ki_acq(3'd1), .settle_run(3'd6), .kick_units,
     .kick_len, .p, .n, .track_low(6'd16), .track_high(7'd48),
     .fine_code, .fine_next, .base_next, .acc, .stage, .stage_next, .changed, .run_next, .fine_end,
     .ramp_on, .ramp_next, .ramp_up_next, .ramp_size_next, .ramp_level
@@ -73,17 +72,15 @@ module tb_stage_step;
   // The same decisions with and without a kick step at the same cycle, so the difference of the
   // integrals is the kick's mean alone.
   task automatic carried(input string name, input logic [2:0] first_stage, input logic [7:0] units,
-                         input logic [1:0] acq, input logic [2:0] length, input logic [4:0] divide,
+                         input logic [2:0] length, input logic [4:0] divide,
                          input int late_len, input int early_len, input int expected);
     int plain, kicked, plain_at, kicked_at;
     n = divide;
     p = divide[4:2];
     kick_units = '0;
-    kp_acq = '0;
     kick_len = '0;
     limit_cycle(first_stage, late_len, early_len, plain, plain_at);
     kick_units = units;
-    kp_acq = acq;
     kick_len = length;
     limit_cycle(first_stage, late_len, early_len, kicked, kicked_at);
     $display("case %s: stage %0d steps at decision %0d, integral %0d lsb against %0d without the kick, %0d expected",
@@ -97,22 +94,23 @@ module tb_stage_step;
     rstb = 1'b1;
     repeat (3) @(posedge ref_clk);
 
-    // Stage 1, 16 units for 4 q4 cycles at N = 21, cut half a q4 cycle at P - 1: 14 ring cycles.
-    // 16 x 64 x 14 x (2 - 4) / (21 x 6) = -227.6, truncated toward 0.
-    carried("stage1_early_heavy", 3'd1, 8'd16, 2'd0, 3'd4, 5'd21, 2, 4, -227);
-    carried("stage1_late_heavy", 3'd1, 8'd16, 2'd0, 3'd4, 5'd21, 4, 2, 227);
-    carried("stage1_even", 3'd1, 8'd16, 2'd0, 3'd4, 5'd21, 3, 3, 0);
+    // Stage 2, 16 units for 2 q4 cycles at N = 21, not cut: 8 ring cycles.
+    // 16 x 64 x 8 x (4 - 2) / (21 x 6) = 130.0
+    carried("stage2_late_heavy", 3'd2, 8'd16, 3'd2, 5'd21, 4, 2, 130);
+    carried("stage2_early_heavy", 3'd2, 8'd16, 3'd2, 5'd21, 2, 4, -130);
+    carried("stage2_even", 3'd2, 8'd16, 3'd2, 5'd21, 3, 3, 0);
 
-    // Stage 2, 16 units for 2 q4 cycles at N = 21, not cut: 8 ring cycles. 16 x 64 x 8 x 2 / (21 x 6) = 130.0
-    carried("stage2_late_heavy", 3'd2, 8'd16, 2'd0, 3'd2, 5'd21, 4, 2, 130);
+    // Stage 2 with 4 q4 cycles at N = 21, which reach P - 1 and are cut to 14 ring cycles.
+    // 16 x 64 x 14 x (2 - 4) / (21 x 6) = -227.6, truncated toward 0
+    carried("stage2_cut_early_heavy", 3'd2, 8'd16, 3'd4, 5'd21, 2, 4, -227);
 
-    // Stage 3 at N = 14, 4 units for 2 q4 cycles, which reaches P - 1 = 2: 6 ring cycles.
+    // Stage 3 at N = 14, 4 units for 2 q4 cycles, which reach P - 1 = 2: 6 ring cycles.
     // 4 x 64 x 6 x (-2) / (14 x 6) = -36.6
-    carried("stage3_n14_early_heavy", 3'd3, 8'd4, 2'd0, 3'd2, 5'd14, 2, 4, -36);
+    carried("stage3_n14_early_heavy", 3'd3, 8'd4, 3'd2, 5'd14, 2, 4, -36);
 
-    // Stage 0 kicks 2 fine codes of R = 17 units: 34 x 64 x 14 x (-2) / (21 x 6) = -483.6
-    carried("stage0_early_heavy", 3'd0, 8'd0, 2'd2, 3'd4, 5'd21, 2, 4, -483);
-    carried("stage0_late_heavy", 3'd0, 8'd0, 2'd2, 3'd4, 5'd21, 4, 2, 483);
+    // The steps out of stages 0 and 1 carry nothing.
+    carried("stage1_early_heavy", 3'd1, 8'd16, 3'd4, 5'd21, 2, 4, 0);
+    carried("stage0_early_heavy", 3'd0, 8'd16, 3'd4, 5'd21, 2, 4, 0);
 
     $display("step_failures = %0d", failures);
     $display("step_cases = %0d", cases);

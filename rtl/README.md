@@ -126,8 +126,8 @@ The cycle counts below are reference cycles. The totals were taken from the filt
 | Fine FLL | 7, 8 | 134 | windows of 8, 16, 32 and 64 cycles on the free-running count, fine moved by the error after each, ended early at a pinned end |
 | Pinned check | 8 | | a fine code within 3 of an end moves one band (state 9) and repeats the FLL once |
 | Hand-over | 3, 4 | 3 | `cal` falls with `restart` high for one cycle, then two cycles blanked |
-| Acquisition and lock detect | 5 (RUN) | 85 to 121 | staged gains with the duty trim search in parallel, then one lock window under tracking gains and a frequency count of 64 cycles |
-| Total to lock | | 349 to 385 | 14.0 to 15.4 µs against the specification's 20 µs |
+| Acquisition and lock detect | 5 (RUN) | 74 to 113 | staged gains with the duty trim search in parallel, then one lock window under tracking gains and a frequency count of 64 cycles |
+| Total to lock | | 338 to 377 | 13.5 to 15.1 µs against the specification's 20 µs |
 
 Each band trial costs its window plus five cycles: one to switch the band with `dco_en` low, one to wake the ring, and three for the count's two-cycle latency and the stop. `dco_en` falls one cycle before the band changes and rises one cycle after, because a new entry point in a running line can trap a second edge. Each FLL window costs its window plus three cycles, because the count is read two cycles late and the first cycle after a code change is not counted. The count of `q4` is compared as 4 count against N W oscillator cycles, with `cal` high so that `q4` is exactly fdco/4.
 
@@ -161,7 +161,7 @@ The gains fall in stages:
 | 3 | 4 fine-fine | m_len | 1/8 |
 | 4, tracking | kick gain level, from kp | m_len | 1/16 |
 
-Acquisition steps to stage 1 after three runs in a row no longer than settle_run, and later stages after two. A step waits until the phase should cross zero, and it then loads the integral with the mean of the last peak and trough plus the kick's mean. In a limit cycle whose runs are unequal the kick's duty carries part of the frequency error, kick × (ring cycles of the kick / N) × the mean decision in integral units, so we take the mean decision over the last two complete runs. The kick lasts 4 ring cycles a `q4` cycle, 2 fewer when it reaches the frame's last position, and the stage-0 kick of kp_acq fine codes counts kp_acq·R units. Without this term the step into stage 3 kept about 2.5 units of a 3-unit error, which the stage-3 kick could not hold (doc/failures/logic-stage-step-kick-mean.md). Before lock, a run that passes lol_run steps the gains back one stage with the codes kept, and a run longer than twice lol_run in any stage returns the loop to stage 0, so a disturbance during acquisition cannot strand it.
+Acquisition steps to stage 1 after three runs in a row no longer than settle_run, and later stages after two. A step waits until the phase should cross zero, and it then loads the integral with the mean of the last peak and trough. The steps out of stages 2 and 3 add the kick's mean. In a limit cycle whose runs are unequal the kick's duty carries part of the frequency error, kick × (ring cycles of the kick / N) × the mean decision in integral units, and we take the mean decision over the last two complete runs. The kick lasts 4 ring cycles a `q4` cycle, 2 fewer when it reaches the frame's last position. Without this term the step into stage 3 kept about 2.5 units of a 3-unit error, which the stage-3 kick could not hold. The steps out of stages 0 and 1 do not add it, because there it left the loop unlocked at N = 21 on the ff table (doc/failures/logic-stage-step-kick-mean.md). Before lock, a run that passes lol_run steps the gains back one stage with the codes kept, and a run longer than twice lol_run in any stage returns the loop to stage 0, so a disturbance during acquisition cannot strand it.
 
 The step back is needed on a graded fine-fine tier. The up kick and the down kick of stages 1 and 2 use different lines, so the limit cycle of a stage centres its integral a few units away from where the next stage needs it (3.4 units between stages 2 and 4 on the ff table of the model bench at N = 21). The tracking gain pulls such an offset in so slowly that the run used to reach recovery and the whole acquisition was repeated (doc/failures/logic-stage-offset.md).
 
@@ -273,7 +273,7 @@ The RTL reads with the stock front end: `yosys -p "read_verilog -sv rtl/*.sv; sy
 
 The r_off case replaces r_too_large, which checked that the step check saw wrong-sign carries with R = 20. With ramped carries a wrong R no longer makes a wrong-sign step in lock, so the step check can no longer be shown to fail that way.
 
-`tb/tb_stage_step.sv` drives bb_filter alone with a made-up limit cycle of unequal runs (2 late and 4 early decisions, the mirror, and 3 and 3), once without a kick and once with one, so that the two step at the same decision. The difference of the integrals after the step must be the kick's mean to the lsb: stage 1 with 16 units for 4 `q4` cycles at N = 21 (cut to 14 ring cycles, −227, +227 and 0 lsb), stage 2 with 16 units for 2 cycles (+130), stage 3 at N = 14 with 4 units for 2 cycles, which reach P − 1 (−36), and stage 0 with 2 fine codes of R = 17 (−483 and +483). It prints `step_failures` and `step_cases`.
+`tb/tb_stage_step.sv` drives bb_filter alone with a made-up limit cycle of unequal runs (2 late and 4 early decisions, the mirror, and 3 and 3), once without a kick and once with one, so that the two step at the same decision. The difference of the integrals after the step must be the kick's mean to the lsb: stage 2 with 16 units for 2 `q4` cycles at N = 21 (+130, −130 and 0 lsb), the same for 4 cycles, which reach P − 1 and are cut to 14 ring cycles (−227), and stage 3 at N = 14 with 4 units for 2 cycles, which also reach P − 1 (−36). The steps out of stages 0 and 1 must carry 0. It prints `step_failures` and `step_cases`.
 
 `tb/tb_duty_trim.sv` runs the trim search around a detector that settles 87% of a step each reference cycle and a comparator with an offset that changes sign with `dchop`. Its cases search the full range at 44%, 50% and 56% input duty with offsets of about ±5 and ±7 codes, a window of 12 codes around a nominal code in both directions, a window that misses the flip and a duty beyond the trim range (both must raise `miss`), and an aborted search. The result must lie within one code of the true centre, each flip within one code of its own, and every trial must be held at least four edges (`trim_failures`).
 
@@ -299,10 +299,10 @@ Results of tb/run.sh after the stage step's kick mean, the abort on a write of N
 
 | Run | Figures |
 |---|---|
-| tb/run.sh | lint_errors = 0, synth_errors = 0, filter_failures = 0, filter_cases = 36, reset_unknowns = 0, reset_code_errors = 0, reset_serial_errors = 0, trim_failures = 0, trim_cases = 12, step_failures = 0, step_cases = 14 |
-| filter bench, override start, lock cycle from reset release | 113 to 197 over N = 14 to 21, against the limit of 260 (105 to 184 without the kick's mean at the stage steps) |
-| filter bench, full start, lock cycle from reset release | 349 to 385 over N = 14 to 21, 358 in the midway case (338 to 367 and 360 without the kick's mean) |
-| filter bench, ref_gap | lock 111 cycles after `ref` returns (103 without the kick's mean) |
+| tb/run.sh | lint_errors = 0, synth_errors = 0, filter_failures = 0, filter_cases = 36, reset_unknowns = 0, reset_code_errors = 0, reset_serial_errors = 0, trim_failures = 0, trim_cases = 12, step_failures = 0, step_cases = 14, 194 CPU seconds with the logic bench |
+| filter bench, override start, lock cycle from reset release | 105 to 184 over N = 14 to 21, against the limit of 260 (132 at N = 20, against 105 without the kick's mean at the stage steps) |
+| filter bench, full start, lock cycle from reset release | 338 to 377 over N = 14 to 21, 360 in the midway case (338 to 367 without the kick's mean) |
+| filter bench, ref_gap | lock 84 cycles after `ref` returns (103 without the kick's mean) |
 | filter bench, r_off | R of the step crossed both ways learned as 14 (true 17.1) |
 | settle.py --linear, N = 21, 1% and 200 ps, 170 cycles | lock_cycle = 109, held = 1, no drop (148 and held = 0 before), 26 CPU seconds |
 | link_check.py | link_errors = 0 over 161 lines and 26 trim lines, code line 200 ps after the ref edge, 23 CPU seconds |

@@ -8,10 +8,10 @@ The logic bench closes pll_ctrl around the loop model (model/) and judges the lo
 
 | File | Made by | Contents |
 |---|---|---|
-| dco_tt.csv, figures_tt.txt | `python3 tb/logic/dco_tables.py --corner tt` | fine 0, 32 and 63 and fine-fine 64 in every band, every fine code and five fine-fine counts in the band of N = 21 (14), every fourth fine code in the band of N = 14 (11), prescaler delays at N = 21 and the bbpd flip search |
+| dco_tt.csv, figures_tt.txt | `python3 tb/logic/dco_tables.py --corner tt` | fine 0, 32 and 63 and fine-fine 64 in every band, every fine code and five fine-fine counts in the band of N = 21 (13), every fourth fine code in the band of N = 14 (10), prescaler delays at N = 21 and the bbpd flip search |
 | dco_ss.csv, figures_ss.txt | `python3 tb/logic/dco_tables.py --corner ss --fine-every 4` | the same with every fourth code in the band of N = 21 |
 | dco_ff.csv, figures_ff.txt | `python3 tb/logic/dco_tables.py --corner ff --fine-every 4` | the same |
-| dco_midway.csv | `python3 tb/logic/midway_table.py` | the tt table with every fine sweep scaled about code 32 to 1.3 coarse steps, shifted so that N = 18 lies midway between the fine-32 periods of bands 12 and 13 |
+| dco_midway.csv | `python3 tb/logic/midway_table.py` | the tt table with every fine sweep scaled about code 32 to 1.3 coarse steps, shifted so that N = 18 lies midway between the fine-32 periods of bands 11 and 12 |
 
 Each table's first line names the sha256 of the circuits/dco.sp it was measured on, and the midway table keeps the hash of its tt table. tb/run.sh hands the bench the hash of today's netlist, and the bench counts the tables (the three dco tables, the midway table and the three figure files) that name no hash or another one as `plant_hash_mismatches`. A missing table counts too. dco_tables.py stops if the netlist changes during its run.
 
@@ -65,22 +65,20 @@ The kick and duty trim cases need the code lines between `ref` edges, which `Loo
 
 ## Results
 
-`bash tb/run.sh` on the committed tables, after the abort on a write of N, the stage step's kick mean and the six-cycle ref timeout, gave `failures = 1`, `cases = 110`, `cal_fail_raised = 1`, `drift_failures = 1`, `lock_time_worst_us = 15.89` and `write_lock_worst_us = 17.86`. The whole script took 205 CPU seconds (the shell's `times`, with the build of the bench and the model). Before these changes the same tables gave `failures = 0` over the 67 cases then in the bench and `lock_time_worst_us = 15.69`, and the new cases on that logic missed 17 checks (below).
+`bash tb/run.sh` on the tables regenerated on today's dco gave `failures = 11`, `cases = 110`, `cal_fail_raised = 1`, `plant_hash_mismatches = 0`, `drift_failures = 9` and `lock_time_worst_us = 17.25`, and withheld `write_lock_worst_us` because two write cases did not lock. The whole script took 194 CPU seconds (the shell's `times`, with the build of the bench and the model), of which the logic bench's cases take about 6. On the earlier tables and the logic before this round, the bench gave `failures = 0` over its 67 cases then, `drift_failures = 0` and `lock_time_worst_us = 15.69`, and the cases added since missed 17 checks there (8 write cases with `cal_fail`, and ref_stop_locked_n14).
 
 | Cases | Result |
 |---|---|
-| lock from reset, every table and N | pass, 13.9 to 15.9 µs, 77 to 126 cycles from the hand-over (11.8 to 15.7 µs before, because the write of N at reset release now restarts the search) |
-| unreachable N at tt (5), ff (8) and ss (25) | pass, `cal_fail` at 8.2, 10.9 and 5.3 µs |
-| midway_n18 | pass, lock at 14.21 µs |
-| 24 drift cases | 23 pass, a carry each way across 11.70 ps (tt, fine 61, R 38) and 5.64 ps (tt, fine 1, R 18), 11.77 ps (ss, fine 60, R 35) and 8.12 ps (ss, fine 1, R 24). drift_ss_largest_step_r_minus10 misses with one period change of 1.50 ps against its decision (doc/failures/logic-drift-ss-margin.md) |
-| ref_gap_acquisition, ref_stop_locked, _n14 | pass, lock 5.52 µs after the gap, and 85 and 81 cycles after `ref` returned |
-| 42 write cases | pass, lock 12.6 to 17.9 µs after the write. On the logic before the abort 8 missed with `cal_fail` (doc/failures/logic-rerun-during-search.md) |
-| four jumps | pass, lock fell after 32 to 74 cycles |
+| lock from reset, every table and N | pass, 13.65 to 17.25 µs, 70 to 160 cycles from the hand-over, the longest lock_ff_n21 (11.8 to 15.7 µs and 72 to 131 cycles on the earlier tables and logic) |
+| unreachable N at tt (5), ff (8) and ss (31) | pass, targets 17%, 3% and 7% beyond the tables, `cal_fail` at 8.2, 10.9 and 5.3 µs |
+| midway_n18 | pass, lock at 13.97 µs |
+| 24 drift cases | 15 pass and 9 miss with period changes of up to 1.75 ps against their decisions, at the largest step of the tt table (11.90 ps at fine 54 of band 13) with R 8 and 10 low, and at seven of the twelve ss cases (doc/failures/logic-drift-ss-margin.md) |
+| ref_gap_acquisition, ref_stop_locked, _n14 | pass, lock 5.28 µs after the gap, and 81 and 89 cycles after `ref` returned |
+| 42 write cases | 40 pass, lock 13.9 to 17.3 µs after the write. write_ff_n21_after_50 and _after_180 do not lock (doc/failures/logic-stage-step-kick-mean.md) |
+| four jumps | pass, lock fell after 32 to 85 cycles |
 | wrong_s_reset_divider_20, _22 | pass, lock never rose |
-| wrong_s_locked_divider_20, _22 | pass, lock fell 31 cycles after the slip |
+| wrong_s_locked_divider_20, _22 | pass, lock fell 33 cycles after the slip |
 | kick_window_n14, _n15, _n21 | pass, 160 kicks each, none over a `ref` edge, the longest 2, 2 and 4 `q4` cycles |
 | duty_trim_offset_up, _down | pass, `dtrim` on the flip code |
-
-ref_stop_locked_n14 missed on the logic before the ref timeout was made six reference cycles (doc/failures/logic-ref-watch-n14.md).
 
 The vote of the most common fine code in 64-cycle windows can change twice during one ramp, when the dither density passes one half, so some drift cases print two carries each way for one real carry.
