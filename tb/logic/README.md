@@ -2,16 +2,18 @@
 
 The logic bench closes pll_ctrl around the loop model (model/) and judges the loop from reset, through the band search, the fine FLL and acquisition, to lock and beyond. The logic is the Verilated RTL itself, and the oscillator, prescaler and bbpd are the model's blocks on tables measured on the transistor decks. Registers are written through the serial port as the model does it, with N last.
 
-`bash tb/run.sh` builds the bench with CMake into build/logic (the model library `strobe_model` is built with it), runs the unit tests of the judgements and then `logic-bench tests/cases/logic`. The cases take under a CPU second, and the whole script about 80 with the build.
+`bash tb/run.sh` builds the bench with CMake into build/logic (the model library `strobe_model` is built with it), runs the unit tests of the judgements and then `logic-bench tests/cases/logic`. The cases take about 6 CPU seconds, and the whole script about 200 with the build.
 
 ## Tables
 
 | File | Made by | Contents |
 |---|---|---|
-| dco_tt.csv, figures_tt.txt | `python3 tb/logic/dco_tables.py --corner tt` | fine 0, 32 and 63 and fine-fine 64 in every band, every fine code and five fine-fine counts in the band of N = 21 (14), every fourth fine code in the band of N = 14 (11), prescaler delays at N = 21 and the bbpd flip search |
+| dco_tt.csv, figures_tt.txt | `python3 tb/logic/dco_tables.py --corner tt` | fine 0, 32 and 63 and fine-fine 64 in every band, every fine code and five fine-fine counts in the band of N = 21 (13), every fourth fine code in the band of N = 14 (10), prescaler delays at N = 21 and the bbpd flip search |
 | dco_ss.csv, figures_ss.txt | `python3 tb/logic/dco_tables.py --corner ss --fine-every 4` | the same with every fourth code in the band of N = 21 |
 | dco_ff.csv, figures_ff.txt | `python3 tb/logic/dco_tables.py --corner ff --fine-every 4` | the same |
-| dco_midway.csv | `python3 tb/logic/midway_table.py` | the tt table with every fine sweep scaled about code 32 to 1.3 coarse steps, shifted so that N = 18 lies midway between the fine-32 periods of bands 12 and 13 |
+| dco_midway.csv | `python3 tb/logic/midway_table.py` | the tt table with every fine sweep scaled about code 32 to 1.3 coarse steps, shifted so that N = 18 lies midway between the fine-32 periods of bands 11 and 12 |
+
+Each table's first line names the sha256 of the circuits/dco.sp it was measured on, and the midway table keeps the hash of its tt table. tb/run.sh hands the bench the hash of today's netlist, and the bench counts the tables (the three dco tables, the midway table and the three figure files) that name no hash or another one as `plant_hash_mismatches`. A missing table counts too. dco_tables.py stops if the netlist changes during its run.
 
 dco_tables.py writes the corner's header from the specification's corner list and runs benches/dco.py and the prescaler and bbpd decks of benches/model.py, one ngspice at a time. Each band is a run of its own, because the time step of a points run moves every period in it by up to 1% (doc/failures/model-points-step.md), and a sweep run repeats fine code 0 of its band so that it takes the band's own step. An interrupted run is finished from the folders it left in build/logic_tables.
 
@@ -20,7 +22,7 @@ dco_tables.py writes the corner's header from the specification's corner list an
 | Case | Pass when |
 |---|---|
 | lock_CORNER_nN | from reset, lock rises within 20 µs of reset release and at most 182 cycles (150 of acquisition and one lock window) after the hand-over `restart`, holds for 200 cycles, and `cal_fail` stays low (every N from 14 to 21 on each table) |
-| unreachable_low_tt_n5, unreachable_low_ff_n8, unreachable_high_ss_n25 | `cal_fail` rises within 1200 cycles and lock never does |
+| unreachable_low_tt_n5, unreachable_low_ff_n8, unreachable_high_ss_n31 | the target lies at least 1% beyond the table's slowest (band 0, fine 63) or fastest (band 15, fine 0) period at either fine-fine end, `cal_fail` rises within 1200 cycles and lock never does. The ss case was at N = 25 (625 MHz) until today's dco reached 716 MHz in band 15 at ss |
 | midway_n18 | as a lock case, on the midway table |
 | drift_largest_step, drift_smallest_step | locked in tracking at the lower code of the step of the tt table, the natural period drifts down at 0.004 ps a cycle until the base is half a step past the low carry edge, then up by the whole span between the carry edges: a carry each way across the step, lock held, and no period step of the wrong sign |
 | drift_largest_step_r_low, drift_smallest_step_r_high | the same with R 8 units below or above the true step |
@@ -43,6 +45,7 @@ judge.cpp holds the decisions the cases rest on, each with unit tests in test_ju
 
 - `lock_rise`, `held` and `first_drop` read the lock sequence.
 - `worst_of` gives the largest of the runs' lock times, or nothing when there is no run or one gave no time.
+- `table_hash` reads the netlist hash from a table's first line, and `hash_mismatches` counts the tables without today's.
 - `period_steps` takes the mean oscillator period of each reference cycle from the `fb` edges (`ref` minus the phase error) and flags a change of more than 1.5 ps against the decision two cycles earlier, after the drift the bench applied. It is judged in lock only.
 - `find_kicks` finds a kick as a fine-fine step of at least 8 units that the ring sees one code delay after a `q4` edge of either sign, because the logic starts a kick on a rising edge and can cut it on a falling one. The base moving on a `ref` edge is passed over. `aligned_kicks` keeps kicks in cycles whose phase error is within 2 ns, and `judge_kicks` counts each kick's `q4` edges and any `ref` edge inside it.
 
@@ -55,28 +58,27 @@ The kick and duty trim cases need the code lines between `ref` edges, which `Loo
 | `failures` | failed checks over every case |
 | `cases` | cases run |
 | `cal_fail_raised` | 1 when every unreachable case raised `cal_fail` |
-| `drift_failures` | failed checks of the four drift cases |
+| `drift_failures` | failed checks of the drift cases |
+| `plant_hash_mismatches` | tables that do not name the sha256 of today's circuits/dco.sp |
 | `lock_time_worst_us` | longest lock time from reset release over the lock cases and midway_n18, withheld when any of them did not lock |
 | `write_lock_worst_us` | longest lock time from the write of N over the write cases, withheld when any of them did not lock |
 
 ## Results
 
-`bash tb/run.sh` on the committed tables, after the abort on a write of N, the stage step's kick mean and the six-cycle ref timeout, gave `failures = 1`, `cases = 110`, `cal_fail_raised = 1`, `drift_failures = 1`, `lock_time_worst_us = 15.89` and `write_lock_worst_us = 17.86`. The whole script took 205 CPU seconds (the shell's `times`, with the build of the bench and the model). Before these changes the same tables gave `failures = 0` over the 67 cases then in the bench and `lock_time_worst_us = 15.69`, and the new cases on that logic missed 17 checks (below).
+`bash tb/run.sh` on the tables regenerated on today's dco gave `failures = 11`, `cases = 110`, `cal_fail_raised = 1`, `plant_hash_mismatches = 0`, `drift_failures = 9` and `lock_time_worst_us = 17.25`, and withheld `write_lock_worst_us` because two write cases did not lock. The whole script took 194 CPU seconds (the shell's `times`, with the build of the bench and the model), of which the logic bench's cases take about 6. On the earlier tables and the logic before this round, the bench gave `failures = 0` over its 67 cases then, `drift_failures = 0` and `lock_time_worst_us = 15.69`, and the cases added since missed 17 checks there (8 write cases with `cal_fail`, and ref_stop_locked_n14).
 
 | Cases | Result |
 |---|---|
-| lock from reset, every table and N | pass, 13.9 to 15.9 µs, 77 to 126 cycles from the hand-over (11.8 to 15.7 µs before, because the write of N at reset release now restarts the search) |
-| unreachable N at tt (5), ff (8) and ss (25) | pass, `cal_fail` at 8.2, 10.9 and 5.3 µs |
-| midway_n18 | pass, lock at 14.21 µs |
-| 24 drift cases | 23 pass, a carry each way across 11.70 ps (tt, fine 61, R 38) and 5.64 ps (tt, fine 1, R 18), 11.77 ps (ss, fine 60, R 35) and 8.12 ps (ss, fine 1, R 24). drift_ss_largest_step_r_minus10 misses with one period change of 1.50 ps against its decision (doc/failures/logic-drift-ss-margin.md) |
-| ref_gap_acquisition, ref_stop_locked, _n14 | pass, lock 5.52 µs after the gap, and 85 and 81 cycles after `ref` returned |
-| 42 write cases | pass, lock 12.6 to 17.9 µs after the write. On the logic before the abort 8 missed with `cal_fail` (doc/failures/logic-rerun-during-search.md) |
-| four jumps | pass, lock fell after 32 to 74 cycles |
+| lock from reset, every table and N | pass, 13.65 to 17.25 µs, 70 to 160 cycles from the hand-over, the longest lock_ff_n21 (11.8 to 15.7 µs and 72 to 131 cycles on the earlier tables and logic) |
+| unreachable N at tt (5), ff (8) and ss (31) | pass, targets 17%, 3% and 7% beyond the tables, `cal_fail` at 8.2, 10.9 and 5.3 µs |
+| midway_n18 | pass, lock at 13.97 µs |
+| 24 drift cases | 15 pass and 9 miss with period changes of up to 1.75 ps against their decisions, at the largest step of the tt table (11.90 ps at fine 54 of band 13) with R 8 and 10 low, and at seven of the twelve ss cases (doc/failures/logic-drift-ss-margin.md) |
+| ref_gap_acquisition, ref_stop_locked, _n14 | pass, lock 5.28 µs after the gap, and 81 and 89 cycles after `ref` returned |
+| 42 write cases | 40 pass, lock 13.9 to 17.3 µs after the write. write_ff_n21_after_50 and _after_180 do not lock (doc/failures/logic-stage-step-kick-mean.md) |
+| four jumps | pass, lock fell after 32 to 85 cycles |
 | wrong_s_reset_divider_20, _22 | pass, lock never rose |
-| wrong_s_locked_divider_20, _22 | pass, lock fell 31 cycles after the slip |
+| wrong_s_locked_divider_20, _22 | pass, lock fell 33 cycles after the slip |
 | kick_window_n14, _n15, _n21 | pass, 160 kicks each, none over a `ref` edge, the longest 2, 2 and 4 `q4` cycles |
 | duty_trim_offset_up, _down | pass, `dtrim` on the flip code |
-
-ref_stop_locked_n14 missed on the logic before the ref timeout was made six reference cycles (doc/failures/logic-ref-watch-n14.md).
 
 The vote of the most common fine code in 64-cycle windows can change twice during one ramp, when the dither density passes one half, so some drift cases print two carries each way for one real carry.
