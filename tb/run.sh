@@ -45,8 +45,10 @@ if ! { cmake -S tb/logic -B "$logic" -DCMAKE_BUILD_TYPE=Release && cmake --build
   exit 1
 fi
 "$logic/test_judge" > "$out/logic_judge.log" || { cat "$out/logic_judge.log"; exit 1; }
-# The tables must come from today's dco netlist. An empty hash fails every table.
-dco_hash=$(sha256sum circuits/dco.sp | cut -d ' ' -f 1)
+# The tables must come from today's dco netlist, hashed without its comments and blank lines as
+# tb/logic/dco_tables.py does. An empty hash fails every table.
+dco_hash=$(sed -e 's/;.*$//' -e 's/[[:space:]]*$//' circuits/dco.sp | grep -v -e '^[[:space:]]*\*' -e '^[[:space:]]*$' \
+           | sha256sum | cut -d ' ' -f 1)
 "$logic/logic-bench" tests/cases/logic "$dco_hash" > "$out/logic.log" || { cat "$out/logic.log"; exit 1; }
 cat "$out/logic.log"
 for figure in failures cases cal_fail_raised plant_hash_mismatches; do

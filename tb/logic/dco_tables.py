@@ -28,8 +28,12 @@ set numdgt=10
 
 
 def netlist_hash():
-    with open(os.path.join(ROOT, "circuits", "dco.sp"), "rb") as handle:
-        return hashlib.sha256(handle.read()).hexdigest()
+    """sha256 of the dco netlist without its comments and blank lines, so that a note does not stale
+    the tables. tb/run.sh takes the same hash."""
+    with open(os.path.join(ROOT, "circuits", "dco.sp")) as handle:
+        lines = [line.split(";", 1)[0].rstrip() for line in handle]
+    kept = [line for line in lines if line.strip() and not line.lstrip().startswith("*")]
+    return hashlib.sha256("".join(line + "\n" for line in kept).encode()).hexdigest()
 
 
 def load_model_bench():

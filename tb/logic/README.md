@@ -13,7 +13,7 @@ The logic bench closes pll_ctrl around the loop model (model/) and judges the lo
 | dco_ff.csv, figures_ff.txt | `python3 tb/logic/dco_tables.py --corner ff --fine-every 4` | the same |
 | dco_midway.csv | `python3 tb/logic/midway_table.py` | the tt table with every fine sweep scaled about code 32 to 1.3 coarse steps, shifted so that N = 18 lies midway between the fine-32 periods of bands 11 and 12 |
 
-Each table's first line names the sha256 of the circuits/dco.sp it was measured on, and the midway table keeps the hash of its tt table. tb/run.sh hands the bench the hash of today's netlist, and the bench counts the tables (the three dco tables, the midway table and the three figure files) that name no hash or another one as `plant_hash_mismatches`. A missing table counts too. dco_tables.py stops if the netlist changes during its run.
+Each table's first line names the sha256 of the circuits/dco.sp it was measured on, taken without the netlist's comments and blank lines so that a note does not stale the plant, and the midway table keeps the hash of its tt table. tb/run.sh hands the bench the hash of today's netlist, and the bench counts the tables (the three dco tables, the midway table and the three figure files) that name no hash or another one as `plant_hash_mismatches`. A missing table counts too. dco_tables.py stops if the netlist changes during its run.
 
 dco_tables.py writes the corner's header from the specification's corner list and runs benches/dco.py and the prescaler and bbpd decks of benches/model.py, one ngspice at a time. Each band is a run of its own, because the time step of a points run moves every period in it by up to 1% (doc/failures/model-points-step.md), and a sweep run repeats fine code 0 of its band so that it takes the band's own step. An interrupted run is finished from the folders it left in build/logic_tables.
 
