@@ -52,7 +52,7 @@ module bb_filter #(
   localparam logic [4:0] LEARN_DELAY = 5'd16;   // ref cycles after a ramp before R is read
   localparam logic [5:0] R_MIN = 6'd4;
   localparam logic [5:0] R_MAX = 6'd48;
-  localparam logic [6:0] HYSTERESIS = 7'd3;      // fine-fine units between the two carry edges, less R
+  localparam logic [6:0] HYSTERESIS = 7'd6;      // fine-fine units between the two carry edges, less R
 
   // HISTORY
   logic                      have_prev, early_prev;
@@ -323,7 +323,9 @@ module bb_filter #(
   // The edges are track_low and track_high, moved out from their centre where the R of the step
   // to be carried across would not fit between them with a few units of hysteresis. A fixed wide
   // window would take away the room outside the edges that the base needs during a ramp, for
-  // the drift and for the residue of a wrong R.
+  // the drift and for the residue of a wrong R. With 3 units of hysteresis a count that settled
+  // within 2 units of an edge carried back and forth at every few decisions where R was near the
+  // window's width (ss, N = 15 and 16, R 30.5), so the hysteresis is 6 units.
   always_comb begin
     logic [7:0] half_up, half_down, wide_high;
     centre    = 7'(({1'b0, track_high} + {2'd0, track_low}) >> 1);
