@@ -99,14 +99,14 @@ The run of the Lock at tt section above (errors 16.4 to 150.4 ps) had passed wit
 
 ### On the deck at tt
 
-`signoff sim signoff/pll.toml loop --corner tt` on the bench before the change (the logic and dco of the same commit) gave the errors 18.6, 42.1, 42.8, 22.6, −15.2, −36.1, 33.9, 104.6, 93.4, 101.7, 95.6 and 98.2 ps, `locked` = 1 by the old rule, 2 sign changes and a swing of 104.6 ps against a bound of 165.9 ps. We read its decisions and kicks from the saved wave, with the dither line taken out by hand, because that run did not probe `g63`:
+`signoff sim signoff/pll.toml loop --corner tt` on the bench before the change (the logic and dco of the same commit) gave the errors 18.6, 42.1, 42.8, 22.6, −15.2, −36.1, 33.9, 104.6, 93.4, 101.7, 95.6 and 98.2 ps, `locked` = 1 by the old rule, 2 sign changes and a swing of 104.6 ps against a bound of 165.9 ps. We first read its decisions and kicks from the saved wave by hand, and the same command on the changed bench then printed the same errors and these decisions and kicks:
 
 | Edge | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | decision | early | early | early | early | late | late | early | early | early | early | early |
 | kick of the frame, units | none | none | −16 | −16 | −16 | +16 | +16 | −4 | −4 | −4 | −4 |
 
-Every kick followed the decision one edge back, and frames 0 and 1 held none, as the logic is designed. At the deck's unit of 0.3327 ps the stage-2 kick is 42.6 ps and the stage-3 kick 10.6 ps. The fit gives g = 1.14 over 9 acting edges, and over the 4 edges of stage 3 a drift of 10.5 ps against a correction of 12.1 ps, so the new rule also gives `locked` = 1. The deck's own kick ends bear the gain out, because their slower and faster kicks (6.51 and 6.10 ps a cycle) make 50.4 ps over eight cycles, 1.18 times the designed kick. Note that the margin of the last stage is 1.6 ps, below the 5 ps by which the deck's frames scatter at tt. The error held near 98 ps with every decision early, and the loop had not yet taken up the stage-3 residue of doc/failures/loop-stage-step-residue.md.
+Every kick followed the decision one edge back, and frames 0 and 1 held none, as the logic is designed. At the deck's unit of 0.3327 ps the stage-2 kick is 42.6 ps and the stage-3 kick 10.6 ps. The fit gives g = 1.14 over 9 acting edges, and over the 4 edges of stage 3 a drift of 10.5 ps against a correction of 12.1 ps, so the new rule also gives `locked` = 1 (`gain` = 1.141, `drift_last_ps` = 10.5, `correction_last_ps` = 12.1). The base count read 29 in every frame. The probe of `g63` left the closed run's ngspice time points and iterations as they were (23181 and 101287 in both runs). The deck's own kick ends bear the gain out, because their slower and faster kicks (6.51 and 6.10 ps a cycle) make 50.4 ps over eight cycles, 1.18 times the designed kick. Note that the margin of the last stage is 1.6 ps, below the 5 ps by which the deck's frames scatter at tt. The error held near 98 ps with every decision early, and the loop had not yet taken up the stage-3 residue of doc/failures/loop-stage-step-residue.md.
 
 ## Results
 
