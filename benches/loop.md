@@ -106,7 +106,7 @@ The run of the Lock at tt section above (errors 16.4 to 150.4 ps) had passed wit
 | decision | early | early | early | early | late | late | early | early | early | early | early |
 | kick of the frame, units | none | none | −16 | −16 | −16 | +16 | +16 | −4 | −4 | −4 | −4 |
 
-Every kick followed the decision one edge back, and frames 0 and 1 held none, as the logic is designed. At the deck's unit of 0.3327 ps the stage-2 kick is 42.6 ps and the stage-3 kick 10.6 ps. The fit gives g = 1.14 over 9 acting edges, and over the 4 edges of stage 3 a drift of 10.5 ps against a correction of 12.1 ps, so the new rule also gives `locked` = 1 (`gain` = 1.141, `drift_last_ps` = 10.5, `correction_last_ps` = 12.1). The base count read 29 in every frame. The probe of `g63` left the closed run's ngspice time points and iterations as they were (23181 and 101287 in both runs), and reading the frames takes 0.06 CPU seconds. The closed run took 1920.9 and 1799.9 CPU seconds and the whole bench 2995.3 and 3035.2, at a load of 9 to 15 on 8 cores. Both runs gave `step_error_pct` = 41.7, and the changed bench exited 0 with every model input made. The deck's own kick ends bear the gain out, because their slower and faster kicks (6.51 and 6.10 ps a cycle) make 50.4 ps over eight cycles, 1.18 times the designed kick. Note that the margin of the last stage is 1.6 ps, below the 5 ps by which the deck's frames scatter at tt. The error held near 98 ps with every decision early, and the loop had not yet taken up the stage-3 residue of doc/failures/loop-stage-step-residue.md.
+Every kick followed the decision one edge back, and frames 0 and 1 held none, as the logic is designed. At the deck's unit of 0.3327 ps the stage-2 kick is 42.6 ps and the stage-3 kick 10.6 ps. The fit gives g = 1.14 over 9 acting edges, and over the 4 edges of stage 3 a drift of 10.5 ps against a correction of 12.1 ps, so the new rule also gives `locked` = 1 (`gain` = 1.141, `drift_last_ps` = 10.5, `correction_last_ps` = 12.1). The base count read 29 in every frame. The probe of `g63` left the closed run's ngspice time points and iterations as they were (23181 and 101287 in both runs), and reading the frames takes 0.06 CPU seconds. The closed run took 1920.9 and 1799.9 CPU seconds and the whole bench 2995.3 and 3035.2, at a load of 9 to 15 on 8 cores. Both runs gave `step_error_pct` = 41.7. The changed bench made every model input, the path on which it exits 0, and signoff read all its rows. The deck's own kick ends bear the gain out, because their slower and faster kicks (6.51 and 6.10 ps a cycle) make 50.4 ps over eight cycles, 1.18 times the designed kick. Note that the margin of the last stage is 1.6 ps, below the 5 ps by which the deck's frames scatter at tt. The error held near 98 ps with every decision early, and the loop had not yet taken up the stage-3 residue of doc/failures/loop-stage-step-residue.md.
 
 ## Results
 
