@@ -11,15 +11,17 @@ vdd=$SIGNOFF_VDD
 level=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
 # CLOCK RATES
-# The fastest dco band is about 1.0 GHz at tt, 0.69 GHz at ss and 1.47 GHz at ff, and the clock
-# here runs about 20% above it. The slowest band at ss (300 MHz) is run as well, because that is
-# where the dynamic nodes of the 4/5 stage hold longest at the highest leakage.
+# The fast clock runs at least 20% above the fastest dco code of the corner, band 15 at 1020.5 MHz (tt),
+# 715.3 MHz (ss) and 1405.4 MHz (ff) in the dco bench of the README's last clean-clone run. 1.24 and
+# 0.87 GHz keep 20% should the band move by 1%. ff stays at 1.8 GHz, 28% above.
+# The slow run at ss sits below the slowest code, band 0 at 113.1 MHz in the same run, because the
+# dynamic nodes of the 4/5 stage hold longest there, at 125 C.
 # The crossing corners scale the fast clock by their FO4 inverter delay (99.6 ps at ss and -40 C,
 # 66.7 ps at ff, 1.14 V and 125 C, against 52.8 ps at ff). ff at 125 C leaks most, so its slow run
-# goes down to 100 MHz, below the lowest band of any corner.
+# goes down to 100 MHz, below the lowest code of any corner.
 case $SIGNOFF_CORNER in
-    tt) runs="fast:1.2e9" ;;
-    ss | ss_bcs) runs="fast:0.85e9 slow:0.3e9" ;;
+    tt) runs="fast:1.24e9" ;;
+    ss | ss_bcs) runs="fast:0.87e9 slow:0.11e9" ;;
     ff | ff_wcs) runs="fast:1.8e9" ;;
     ss_cold) runs="fast:0.95e9" ;;
     ff_hot_low) runs="fast:1.45e9 slow:0.1e9" ;;

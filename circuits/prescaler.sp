@@ -9,7 +9,7 @@ xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*(wp
 * qb is dynamic while clk is low, so it drives gates only.
 * A stage of 0.6 um nmos is close to the 0.5 um fanout-of-one inverter, 27 ps at tt
 * (tables/inv_delay_tt.csv), so three stages settle well inside 555 ps at 1.8 GHz (ff) and inside
-* 1.18 ns at 850 MHz (ss, delays 1.45 times tt). pmos are 0.8 um because they are in series.
+* 1.15 ns at 870 MHz (ss, delays 1.45 times tt). pmos are 0.8 um because they are in series.
 .subckt prescaler_tspc a b clk qb vdd vss
 * input stage, transparent while clk is low
 xpa pre a vdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u

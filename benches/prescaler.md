@@ -41,11 +41,11 @@ The delays were read from the bench waveforms at the bench clock rates. The 4/5 
 
 ## Bench
 
-`benches/prescaler.sh` is a command bench. The clock runs about 20% above the fastest dco band of the corner: 1.2 GHz at tt, 0.85 GHz at ss and 1.8 GHz at ff, against about 1.0, 0.69 and 1.47 GHz for band 15. At ss a second run at 300 MHz covers the slowest band, where the dynamic TSPC nodes hold longest at the highest leakage.
+`benches/prescaler.sh` is a command bench. The clock runs at least 20% above the fastest dco code of the corner. The dco bench of the last clean-clone run (commit 8226d91, README) put band 15 at 1020.5 MHz at tt, 715.3 MHz at ss and 1405.4 MHz at ff, so the clock is 1.24 GHz at tt, 0.87 GHz at ss and 1.8 GHz at ff, which is 21.5%, 21.6% and 28% above. A move of the bands by 1% still leaves 20%. At ss a second run at 110 MHz sits below the slowest code, band 0 at 113.1 MHz in the same run, because the dynamic TSPC nodes hold longest there, at 125 °C.
 
 The clock comes from a pulse source through 2 kOhm and two inverters, the second standing in for the dco output buffer, with the 15 fF of dco output wire and the dcc input inverter on the same net. fb carries 7.5 fF of wire and the bbpd input inverter. q4 carries 10.3 fF, the CLK pin of sg13g2_dfrbp_1 (2.8 fF from the kit Liberty) and about 50 um of wire. The control lines are driven through 2 kOhm with 50 ps edges.
 
-One transient first holds cal high and checks 11 or more q4 periods. It then steps N from 14 to 21. For each N, restart rises, p, s and cal change, restart falls at a new phase of clk, and three fb edges follow. The first restart lasts one 25 MHz reference cycle and the others 8 clk cycles. The 300 MHz run does N = 14 and 21 only. Edges and counts come from `build/meas/strobe-meas`.
+One transient first holds cal high and checks 11 or more q4 periods. It then steps N from 14 to 21. For each N, restart rises, p, s and cal change, restart falls at a new phase of clk, and three fb edges follow. The first restart lasts one 25 MHz reference cycle and the others 8 clk cycles. The 110 MHz run does N = 14 and 21 only. Edges and counts come from `build/meas/strobe-meas`.
 
 | Figure | Meaning |
 |---|---|
@@ -57,16 +57,16 @@ One transient first holds cal high and checks 11 or more q4 periods. It then ste
 
 ## Results
 
-Schematic with junction areas and estimated wire loads, run through `signoff sim` of the prescaler bench at each corner, one corner a run, with the prescaler as the only cell in the netlist.
+Schematic with junction areas and estimated wire loads, run through `signoff sim signoff/pll.toml prescaler --corner C` at each corner, one corner a run, with the prescaler as the only cell in the netlist. The machine carried other jobs. Time points are the data rows of each transient.
 
-| Corner | Clock | count_errors | restart_errors | q4_errors | restart_latency_cycles | cpu_s |
-|---|---|---|---|---|---|---|
-| tt | 1.2 GHz | 0 | 0 | 0 | 21 | 266 |
-| ss | 0.85 GHz and 300 MHz | 0 | 0 | 0 | 21 | 368 |
-| ff | 1.8 GHz | 0 | 0 | 0 | 21 | 276 |
+| Corner | Clock | count_errors | restart_errors | q4_errors | restart_latency_cycles | cpu_s | Time points |
+|---|---|---|---|---|---|---|---|
+| tt | 1.24 GHz | 0 | 0 | 0 | 21 | 216 | 26,993 |
+| ss | 0.87 GHz and 110 MHz | 0 | 0 | 0 | 21 | 323 | 26,326 and 10,801 |
+| ff | 1.8 GHz | 0 | 0 | 0 | 21 | 251 | 27,987 |
 
-Every restart gave a latency of exactly N, except N = 15 at ff, which gave 16 because restart fell 0.03 cycle before a clock edge.
+Every restart gave a latency of exactly N, except N = 15 at ff, which gave 16 because restart fell 0.03 cycle before a clock edge. In the last clean-clone run, with the clocks at 1.2 GHz (tt) and 0.85 GHz and 300 MHz (ss), the bench gave 0 count, restart and q4 errors at every corner with 273, 374 and 291 CPU seconds, under the load of the whole check.
 
 To see the margin, we also ran the bench with the clock at 1.3 GHz at ss and 2.6 GHz at ff, for N = 14, 15, 18 and 21. The fb and q4 counts were right in both. The latency read N + 1, because the clk to fb delay exceeds one clock period at those rates, and N + 2 for one restart in each run that fell 0.03 cycle (ss) and 0.04 cycle (ff) before a clock edge. Those runs are not part of the bench.
 
-Not run: slower clocks than 300 MHz at ss, and mismatch.
+Not run: the slowest code at tt and ff (160.4 and 219.9 MHz), and mismatch. The crossing at ff, 1.14 V and 125 °C runs 100 MHz (doc/crossings.md).
