@@ -127,6 +127,14 @@ xckbuf ck_int dqs_int ck dqs90 vdd 0 ckbuf
 xtree_ck ck vdd 0 phy_load
 xtree_dqs dqs90 vdd 0 phy_load
 cw_dec dec 0 15f  ; 100 um to the logic
+* The code lines run beside dec, 100 um from the logic at 0.15 fF/um.
+cw_t0 t0 0 15f
+cw_t1 t1 0 15f
+cw_t2 t2 0 15f
+cw_t3 t3 0 15f
+cw_t4 t4 0 15f
+cw_t5 t5 0 15f
+cw_t6 t6 0 15f
 
 * FILTER STATE AND FORCING
 * Each trial starts from the filter voltages that the trial before it ended with, as the running loop would.

@@ -41,6 +41,14 @@ xdiv2 clkp clkn ck dqs90 vdd 0 div2
 cl_ck ck 0 12f  ; ckbuf input and 30 um of wire
 cl_dqs dqs90 0 12f
 cw_dec dec 0 15f  ; 100 um to the logic
+* The code lines run beside dec, 100 um from the logic at 0.15 fF/um.
+cw_t0 t0 0 15f
+cw_t1 t1 0 15f
+cw_t2 t2 0 15f
+cw_t3 t3 0 15f
+cw_t4 t4 0 15f
+cw_t5 t5 0 15f
+cw_t6 t6 0 15f
 
 * FILTER PRESET AND FORCING
 * Both filters start at vdd/2 so the decision runs settle in two ref cycles. In the resolution runs the clock is stopped

@@ -166,6 +166,12 @@ Xdec_n dec mx vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.
 Cw_a a vss 1f  ; local
 Cw_b b vss 3f  ; 20 um along the stage 1 input devices
 Cw_t6b t6b vss 4.5f  ; 30 um to both stages
+Cw_t0 t0 vss 4.5f  ; 30 um to both stages
+Cw_t1 t1 vss 4.5f  ; 30 um to both stages
+Cw_t2 t2 vss 4.5f  ; 30 um to both stages
+Cw_t3 t3 vss 4.5f  ; 30 um to both stages
+Cw_t4 t4 vss 4.5f  ; 30 um to both stages
+Cw_t5 t5 vss 4.5f  ; 30 um to both stages
 Cw_x1 x1 vss 4.5f  ; 30 um along the legs
 Cw_i1 i1 vss 3f  ; 20 um along the stage 2 input devices
 Cw_x2 x2 vss 4.5f  ; 30 um along the legs
