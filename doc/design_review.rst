@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed by reading only, before any circuit existed, against the specification. Each
 case below was worked through in numbers. The fix is carried by the design, and the last column
-names the test or run that covers it now, or the part of the work that will.
+names the test or run that covers it now, or the part of the work that will. Figures in that column
+come from the clean-clone run of ``.ci/run`` on commit 8226d91 (README, Results) where no other run
+is named.
 
 First review of the plan
 ------------------------
@@ -62,14 +64,14 @@ First review of the plan
        latency the jitter transfer had its -3 dB point at 4 to 6 MHz for a 10 ps kick.
      - serious
      - The proportional kick is a pulse of M ``q4`` cycles on Kp fine-fine units (1.4 to 3 ps).
-     - Model bench row ``bandwidth`` with each corner's phase-noise estimate: 2.187, 2.097 and
-       2.324 MHz (tt, ss, ff), with the tracking kick steered by the rate of decision changes
+     - Model bench row ``bandwidth`` with each corner's phase-noise estimate: 2.216, 2.116 and
+       2.233 MHz (tt, ss, ff), with the tracking kick steered by the rate of decision changes
        (``kick_gain``, doc/failures/loop-bandwidth-corner-noise.md).
    * - 7
      - A 10 ps kick gave a limit cycle of 10 to 13 ps rms on its own.
      - serious
      - The pulse kick of row 6, 4 ps in all.
-     - Model bench: ``limit_cycle_ps`` (2.40 ps at tt), ``rj_ps`` with the noise on (9.38 ps at
+     - Model bench: ``limit_cycle_ps`` (2.40 ps at tt), ``rj_ps`` with the noise on (9.28 ps at
        tt, with the kick gain).
    * - 8
      - The agreement step was 8 units against a loop step of 1 to 2, and the package drop ran the
@@ -80,7 +82,9 @@ First review of the plan
      - The loop bench measures the deck's own period in open transistor runs and shifts the
        settling run's table by it. The loop bench runs the model from the closed run's start, on
        the deck's own bbpd threshold, kick ends and divider alternation, and compares the two
-       trajectories (row ``model_agreement``: 18.2, 16.9 and 7.3% at tt, ss and ff).
+       trajectories (row ``model_agreement``). It read 105.6, 11.9 and 25.4% at tt, ss and ff,
+       so the row misses at tt and ff (case 41), against 18.2, 16.9 and 7.3% on the deck before
+       the dcc cross pair.
    * - 9
      - Moving the trim only when both chop polarities agreed left a dead zone as wide as the
        comparator offset, 1.3 to 1.7 degrees.
@@ -145,10 +149,12 @@ that shows each is named where one was made.
      - Defined: a positive ``dtrim`` raises the duty of the dcc's ``outp``, and ``dcc_dec`` = 1
        means the duty of ``outp`` is above 50% in both chop states, because ``dchop`` swaps the
        comparator inputs and inverts its output.
-     - The polarity is fixed in the dcc's port list and checked by the dcc deck. The quadrature
-       figure with the trim that ``pll_ctrl`` finds against the transistor dcc, from 44% and 56%
-       input duty, comes from ``duty_trim`` run through d_cosim against the transistor dcc in the
-       nominal-code runs of the clock bench (``make clock-codes``).
+     - The polarity is fixed in the dcc's port list and checked by the dcc deck. The nominal trim
+       codes come from the clock bench's own full search in the deck on nominal devices
+       (``benches/clock_codes.py``, ``make clock-codes``), which follows ``duty_trim``'s steps.
+       ``duty_trim`` itself, closed through d_cosim around the same deck (``CLOCK_SEARCH=logic``),
+       ran once, at tt from 44% and before the dcc cross pair, and found the flips and trim code of
+       the search in the deck (benches/clock.md). It has not run on today's dcc.
    * - 4
      - Lock stays high when ``ref`` stops, because the lock logic runs on ``ref``, and after a 5%
        frequency drop, because early and late decisions alternate too often for any run threshold.
@@ -185,16 +191,16 @@ run that covers each case now. A case whose run still misses is named so, with t
        551 MHz.
      - serious
      - Cell 15 with its pass and output gates at L 0.13 and wider, and a 4/6 um enable NAND.
-     - dco bench row ``dco_high_extracted`` (690 MHz at every corner). A points run at ss gave
-       710.8 MHz; the crossing run at ss with bcs passives gave the same.
+     - dco bench row ``dco_high_extracted`` (690 MHz at every corner). The dco bench gave
+       715.3 MHz at ss.
    * - 14
      - Fine steps ran from 5.2 to 12.1 ps at tt against one R for every code, so a carry left 7 to
        12 units and lock dropped in a drift.
      - serious
      - Keepers tapered by 0.96 a code; R learned for each fine transition; tracking window as
        registers; integral frozen at a blocked carry.
-     - dco bench rows ``fine_step_ratio`` and ``fine_step_ratio_350`` (≤ 1.6; 1.35 at tt and
-       1.28 at ss in the band for 525 MHz). Logic bench drift cases across the largest and smallest
+     - dco bench rows ``fine_step_ratio`` and ``fine_step_ratio_350`` (≤ 1.6; 1.330 at tt and
+       1.277 at ss in the band for 525 MHz). Logic bench drift cases across the largest and smallest
        step of the tt and ss tables, with R right and 5 to 10 units off (row ``logic_drift``).
        ``r_carry`` is 6 bits and learned R is held to 4 to 48 units, over the 38 that ss needs.
    * - 15
@@ -202,14 +208,14 @@ run that covers each case now. A case whose run still misses is named so, with t
      - serious
      - Tri-state keepers with both halves, spread over n1 and n3 with a pmos ratio set a node.
      - dco bench rows ``dco_duty_low``, ``dco_duty_high``, ``dco_duty_code_step`` and their
-       ``_350`` rows. After a per-keeper trim of both pairs the largest change a code is 0.042% at
-       tt and 0.034% at ss in the band for 525 MHz (``signoff sim`` of the dco bench).
+       ``_350`` rows. After a per-keeper trim of both pairs the largest change a code is 0.043% at
+       tt and 0.036% at ss in the band for 525 MHz.
    * - 16
      - Fine-fine units only pulled down, and their step was measured at the wrong code and spread
        fivefold.
      - serious
      - 64 tri-state units with both halves on the stage from n1 to n2, swept at the 525 MHz code.
-     - dco bench rows ``finefine_step`` and ``finefine_step_spread`` (1.53 at tt, 1.34 at ss),
+     - dco bench rows ``finefine_step`` and ``finefine_step_spread`` (1.247 at tt, 1.147 at ss),
        with the fine-fine tier at a step of about 14 ps at tt.
    * - 17
      - The kick crossed into the ``q4`` domain through a synchroniser and raced the next ``ref``
@@ -248,7 +254,7 @@ run that covers each case now. A case whose run still misses is named so, with t
      - The clock bench drew no mismatch and held each trial 60 ns.
      - serious
      - MOS, rppd and cmim mismatch, 10 samples a corner; trials of three reference cycles;
-       ``duty_trim`` run through d_cosim for the nominal codes.
+       nominal codes from a full search in the deck.
      - Clock bench in the sign-off run (rows ``ck_duty``, ``quadrature``, ``clock_search_window``).
        With the search in one transient the quadrature row holds at tt and ff and misses at ss
        (-1.41 to 2.20 degrees), and the window row holds at every corner. The trim's backward step
@@ -301,15 +307,16 @@ run that covers each case now. A case whose run still misses is named so, with t
    * - 30
      - A full trim search at three cycles a trial cost 500 to 1,500 CPU seconds a sample.
      - serious
-     - The nominal code comes from ``duty_trim`` once a corner (``make clock-codes``), and each
-       mismatch sample searches in the deck over a window around it.
+     - The nominal code comes from a full search in the clock deck on nominal devices once a
+       corner (``make clock-codes``), and each mismatch sample searches in the deck over a window
+       around it.
      - Clock bench CPU a sample, printed as ``clock.cpu_s`` and in the README.
    * - 31
      - A pinned zone of 8 codes raised ``cal_fail`` for a reachable target midway between bands.
      - serious
      - Pinned within 3 codes; a retry only for an unreachable target.
      - Logic bench ``midway_n18`` (locks, no ``cal_fail``) and unreachable N above and below.
-       Lock time from reset in the model is 15.21, 17.77 and 17.29 us (tt, ss, ff, row
+       Lock time from reset in the model is 14.89, 17.77 and 19.57 us (tt, ss, ff, row
        ``lock_time``).
    * - 32
      - A count of ``fb`` saw neither S nor P.
@@ -369,26 +376,34 @@ which test or run covers each one today, or the part of the work that will.
        stale hash.
      - Not repaired yet. The logic bench's hash row will cover it.
    * - 38
-     - The duty trim steps back by about 5 codes at its major carries, because the legs' charge
-       kicks the code lines.
+     - The duty trim steps back at its major carries, because the legs' charge kicks the code
+       lines.
      - serious
      - A local driver on each code bit, or thermometer-coded upper bits.
-     - Not repaired. Listed in ``signoff/pending`` (``dcc_trim_carry``). The clock rows pass at ff
-       only because the nominal search now lands above the step.
+     - Repaired after the layout and the flow. Listed in ``signoff/pending`` (``dcc_trim_carry``).
+       The clock rows pass at ff only because the nominal search lands above the step. A scratch
+       sweep of every code at ff with each line driven by a kit flop and its wire stepped back by
+       3.3 codes at 31 to 32, 0.17 at 15 to 16, 0.29 at 47 to 48 and 7.2 at -1 to 0
+       (doc/failures/dcc-trim-records.md).
    * - 39
      - The chopper's nmos switches in series with the filter leave the detector far from settled by
        the third decision at cold ss.
      - serious
      - Chop ahead of the filter with full-swing muxes.
-     - Not repaired yet. A dcc deck row on the detector's settling and a clock-bench crossing at ss,
-       -40 C will cover it.
+     - Repaired after the layout and the flow. In scratch runs of the dcc deck the detector had
+       moved 89.8% (tt), 77.7% (ss) and 39.9% (ss, -40 C, 1.14 V) of an 8-code step by the third
+       decision (doc/failures/dcc-trim-records.md). A dcc deck row on the settling and a
+       clock-bench crossing at ss, -40 C will cover the repair.
    * - 40
      - A trim trial moves the ring period by about 1.5 ps, while every loop deck and the model run
        with the trim off.
      - moderate
      - A period-per-trim-code term measured on the deck, in the model and the settling oscillator.
-     - Not repaired yet. The model bench's lock time and the logic bench with the trim on will
-       cover it.
+     - Repaired after the layout and the flow. Until then every loop figure is taken with the trim
+       off: the loop decks hold ``trim_en`` at 0, the kick-end and threshold decks tie the code
+       lines low (benches/loop.py, benches/loop.md), and the model sees the dcc only as its
+       decision (model/README.md). The model bench's lock time and the logic bench with the trim
+       on will cover the repair.
    * - 41
      - The model comparison moves by 20% or more when a single decision of a 12-edge trajectory
        flips.
@@ -399,8 +414,9 @@ which test or run covers each one today, or the part of the work that will.
      - Fine-fine units on the loop stage would let the ring run at reset and at a band change.
      - moderate
      - Gate the units with ``dco_en``, or feed the n1 keepers from their own inverter.
-     - Comes with the dco redesign for the fine-fine span at 350 MHz, with a stop check at every
-       corner.
+     - Repaired after the layout and the flow, with the dco redesign for the fine-fine span at
+       350 MHz and a stop check at every corner. The units still sit on the stage from n1 to n2, so
+       today's dco does not have the fault.
    * - 43
      - The locked row ``dco_high_extracted`` is in no configuration, while a project row of the
        same name judges the schematic.
@@ -412,7 +428,11 @@ which test or run covers each one today, or the part of the work that will.
        out of date.
      - moderate
      - Widths in place of m = 1.5; the notes and the clocks from today's bands.
-     - Not repaired yet. The dco bench and the prescaler bench will cover it.
+     - The prescaler bench runs its fast clock at 1.24 GHz (tt), 0.87 GHz (ss) and 1.8 GHz (ff),
+       at least 20% above band 15 at 1020.5, 715.3 and 1405.4 MHz, and a slow run at ss at
+       110 MHz, below band 0 at 113.1 MHz. Every error count read 0 at each corner
+       (benches/prescaler.md). Cell 15 is drawn 1.5 times wider in place of m = 1.5, and the dco's
+       notes and figures follow with its bench rerun.
    * - 45
      - The check took 113 to 118 of CI's 120 minutes.
      - serious
