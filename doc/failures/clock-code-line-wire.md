@@ -19,10 +19,12 @@ The run without the wire was a scratch copy of the same sample, with the same he
 
 Over the 10 samples the quadrature error read -1.13 to 1.85° (mean ± 3σ) against -1.33 to 1.70° in the last clean-clone run, and the CK duty 49.69 to 50.20% in both. The printed cpu_s of the 10 samples add up to 3032 s (388,341 time points, 51 trials) against 2615 s in the clean-clone run, which was made under a different load. Without sample 2's extra 7 trials the sum would be near 2650 s.
 
+At ff the same command held every row: CK duty 49.76 to 50.14%, quadrature error -0.97 to 1.44° against -0.79 to 1.16° in the clean-clone run, no flip outside its window, 4 to 6 trials a sample, and flips at 33 to 42, all above the step at 31 to 32. Its samples' trim 0 pair means read -151.9 to -137.8 mV against the nominal -136.4 mV, so every window was placed from a shifted reference there too. Its printed cpu_s add up to 3348 s (437,516 time points, 51 trials) against 2754 s in the clean-clone run.
+
 ## Cause
 
 The wire stiffens the lines, so the legs' gate-drain charge kicks them less, and the pair means at each code move. At trim 0 sample 2 moved by -6.7 mV, about 1.5 codes at the nominal slope of 4.33 mV a code. The sample's window is placed from its own trim 0 pair means against those of benches/clock_codes.csv, which were measured without the wire, so it now started 2 codes higher. Its first trial in chop 0, at code 32, lay above the backward step at the carry from 31 to 32 (doc/failures/clock-trim-carry.md) and read low. The search followed the upper crossing to 35, and the trim landed inside the step.
 
 ## Fix
 
-Not made. The nominal codes must be regenerated on the loaded lines (`make clock-codes`) before the clock bench runs at ss and ff with the wire, and the carry step itself is review case 38. The clock bench was not run at ss or ff with the wire, and at ff the nominal midpoint (36.5) lies close above the step.
+Not made. The nominal codes should be regenerated on the loaded lines (`make clock-codes`), so that each window is placed from a reference with the same loads, and the carry step itself is review case 38. The clock bench was not run at ss with the wire.
