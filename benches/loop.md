@@ -128,6 +128,29 @@ Each column comes from `signoff sim signoff/pll.toml loop --corner C` on the fin
 
 The first round on the final logic and dco, with the model on the dco-alone fit, gave 45.8%, 80.1% and 65.9% at tt, ss and ff.
 
+## N = 14
+
+`make loop CORNER=C N=14` runs the bench at the slow end of the range (2857.14 ps), which the check leaves out. The table has no row for N = 14, so the bench runs the band-middle search. Two corners cannot run at once through `make loop`, because signoff holds build/signoff/pll.sim.loop for one run, so tt and ff ran as `signoff sim signoff/pll.toml loop --corner C --out DIR` with N = 14, the target's own command.
+
+The first run at ss started its settling run 9.5 ns off the reference and never locked. The decks held restart for 5 ns, under two ring cycles at N = 14, so the prescaler was not reloaded and its first frame came 3 cycles short (doc/failures/loop-restart-short-n14.md). Restart now lasts five ring cycles at the target. On commit 1ee282d the runs then gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, sweep code | 10, 38 then 35 | 13, 51 | 6, 14 |
+| stopped in | the sweep | the lock judgement | the sweep |
+| open pairs: fine, counts | | 51: 32, 40, then 52: 23, 31 | |
+| deck unit, ps, and deck shift, ps | | 0.6177, −21.381 | |
+| settled count | | 23.767 | |
+| settling run: first phase, lock at cycle, held | | −911.5 ps, 153, yes | |
+| closed run errors, ps | | 22.1, 41.7, 52.7, 46.4, 4.1, −40.5, −30.1, 48.3, 126.8, 145.0, 144.4, 140.8 | |
+| closed run supply current, mA | | 2.437 (2.78 mW) | |
+| locked, spur, step_error_pct | not printed | not printed | not printed |
+| CPU s (points, open pairs, settling run) | 565.7 in all | 2675.8 in all (385.5, 843.4, 31.9) | 433.8 in all |
+
+At tt and ff the sweep stopped because the dco points of the 350 MHz bands read 65 to 150 ps slow at the points command's time step (doc/failures/loop-n14-points-step.md). At ss the closed run ran to its end (16991 time points, 71356 iterations), but the judgement refused it. Its frame from 277.28 ns held the counts 10, 26 and 42, because the stage-2 kick of the frame before started at its third `q4` edge (268.12 ns, position 2) and ran to 285.38 ns, 8.1 ns past the `ref` edge at 277.28 ns, and the next kick followed at 308.43 ns (doc/failures/loop-n14-kick-over-ref.md). The errors themselves stay within about 145 ps, and the error sat near 140 ps over the last four edges.
+
+The longer restart adds time points to every open run. The four open runs at ss took 11152 time points and 44448 iterations (843.4 CPU s) against 10002 and 39570 (788.4 CPU s) with the 5 ns restart, at the same codes. At N = 21 restart now lasts 9.5 ns in place of 5 ns. A run at tt on the recorded start, stopped after its settling run, gave a latency of 21, a first phase of −58.9 ps and lock at cycle 103, held, with the recorded start serving (deck shift −2.253 ps, settled count 27.313, no second pair) and 6624 time points and 27576 iterations for the pair.
+
 ## Model agreement
 
 The model runs the closed run's start and `step_error_pct` compares the two trajectories edge by edge, as the specification's row defines it. The model's figures come from the deck of the same corner. Besides the delays and latency of the open pair and the bbpd bench's aperture and clock-to-output delay, it takes three properties that only the whole deck shows:
