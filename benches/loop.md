@@ -147,7 +147,7 @@ The first run at ss started its settling run 9.5 ns off the reference and never 
 | locked, spur, step_error_pct | not printed | not printed | not printed |
 | CPU s (points, open pairs, settling run) | 565.7 in all | 2675.8 in all (385.5, 843.4, 31.9) | 433.8 in all |
 
-At tt and ff the sweep stopped because the dco points of the 350 MHz bands read 65 to 150 ps slow at the points command's time step (doc/failures/loop-n14-points-step.md). At ss the closed run ran to its end (16991 time points, 71356 iterations), but the judgement refused it. Its frame from 277.28 ns held the counts 10, 26 and 42, because the stage-2 kick of the frame before started at its third `q4` edge (268.12 ns, position 2) and ran to 285.38 ns, 8.1 ns past the `ref` edge at 277.28 ns, and the next kick followed at 308.43 ns (doc/failures/loop-n14-kick-over-ref.md). The errors themselves stay within about 145 ps, and the error sat near 140 ps over the last four edges.
+At tt and ff the sweep stopped because the dco points of the 350 MHz bands read 65 to 150 ps slow at the points command's time step (doc/failures/loop-n14-points-step.md). With the tiers' step in a scratch copy, both sweeps held the target, and both benches then stopped at the second pair, because the deck ran 23.7 ps (tt) and 46.0 ps (ff) slower than the fits, beyond the sweep's reach. At ss the closed run ran to its end (16991 time points, 71356 iterations), but the judgement refused it. Its frame from 277.28 ns held the counts 10, 26 and 42, because the stage-2 kick of the frame before started at its third `q4` edge (268.12 ns, position 2) and ran to 285.38 ns, 8.1 ns past the `ref` edge at 277.28 ns, and the next kick followed at 308.43 ns (doc/failures/loop-n14-kick-over-ref.md). The errors themselves stay within about 145 ps, and the error sat near 140 ps over the last four edges.
 
 The longer restart adds time points to every open run. The four open runs at ss took 11152 time points and 44448 iterations (843.4 CPU s) against 10002 and 39570 (788.4 CPU s) with the 5 ns restart, at the same codes. At N = 21 restart now lasts 9.5 ns in place of 5 ns. A run at tt on the recorded start, stopped after its settling run, gave a latency of 21, a first phase of −58.9 ps and lock at cycle 103, held, with the recorded start serving (deck shift −2.253 ps, settled count 27.313, no second pair) and 6624 time points and 27576 iterations for the pair.
 

@@ -17,6 +17,8 @@ Not made, because the points command also serves the model bench at every N and 
 
 The settling, closed and model runs start from the deck's own open pair, so at ss, where the sweep survived, the bias went into the deck shift (−21.1 ps at N = 14 against +4.2 ps at N = 21) and into the fitted slopes.
 
+We ran the whole bench at tt and ff with that one change, from a scratch copy of commit 1ee282d. Both sweeps then held the target (band 10 at fine 39 at tt, band 6 at fine 15 at ff), and both benches stopped at the second pair. The first pair ran 23.7 ps (tt, 2880.88 ps at fine 38 and count 24) and 46.0 ps (ff, 2903.16 ps at fine 16 and count 32) slower than the target, more than the three fine codes either side of the sweep can take up, so the code for the second pair left the sweep ("fine-fine count 62.94 at fine 38" at tt, "64.00 at fine 14" at ff). At ff the pair's unit was 0.05 ps, a quarter of the sweep's. A recorded deck shift would aim the sweep, as it does at N = 21, but the generator needs a search run that gets past its pairs.
+
 ## Runs that showed it
 
-`signoff sim signoff/pll.toml loop --corner tt --out build/signoff/loop-n14-tt` and the same at ff, with N = 14, on commit 1ee282d. The scratch points run of `benches/dco.py --points` with the changed step, on the ff run's own header and cells.
+`signoff sim signoff/pll.toml loop --corner tt --out build/signoff/loop-n14-tt` and the same at ff, with N = 14, on commit 1ee282d. The scratch points run of `benches/dco.py --points` with the changed step, on the ff run's own header and cells, and the scratch bench runs in /tmp/n14/runs/tt and /tmp/n14/runs/ff.
