@@ -329,8 +329,8 @@ Review of the calibrating loop
 
 The calibrating loop (searches, FLL, staged bang-bang filter, C++ model, clock bench with mismatch,
 split loop at every corner) was reviewed by reading its netlists, logic, model and benches, with
-short probes on the built design. Most of these cases are not repaired yet. The last column says
-which test or run covers each one today, or the part of the work that will.
+short probes on the built design. The last column says which test or run covers each one today,
+or the part of the work that will.
 
 .. list-table::
    :header-rows: 1
@@ -346,35 +346,55 @@ which test or run covers each one today, or the part of the work that will.
        restarts the sequencer while the band search and the FLL run on.
      - serious
      - The rerun aborts the band search and the FLL as well.
-     - Not repaired yet. A logic-bench case will write N at delays of 0 to 250 reference cycles and
-       require lock within the lock-time limit after the write.
+     - Repaired: a write of N aborts the band search and the FLL (rtl/band_search.sv, rtl/fine_fll.sv). The
+       logic bench writes N = 14 and 21 at 0 to 250 reference cycles after reset on the tables of
+       each corner (42 cases) and requires lock within 20 us of the write. The old logic raised
+       ``cal_fail`` in 8 of them. In the logic bench run of this round 40 pass, locking 13.9 to 17.3
+       us after the write, and ``write_ff_n21_after_50`` and ``_after_180`` never hold lock, so rows
+       ``logic_bench`` and ``logic_lock_after_write`` are listed in ``signoff/pending``.
    * - 34
      - The closed transistor run at tt passed while its error climbed to 150 ps after an early
        crossing, and the stage step drops part of the frequency error that the kick carried.
      - serious
      - The stage step adds the kick's mean contribution to the integral, and ``locked`` fits the
        run's drift and correction from its own decisions.
-     - Not repaired yet. A unit test of the judgement on that sequence will have to give 0, and
-       the loop bench will run at every corner on the new rule.
+     - Repaired in part. The steps out of stages 2 and 3 add the kick's mean (its units, its ring cycles
+       over N and the mean decision of the last two runs) to the integral they load. At the steps
+       out of stages 0 and 1 the same term lost lock at ff, N = 21, in the logic bench, because
+       unequal runs there are not yet a frequency error (doc/failures/logic-stage-step-kick-
+       mean.md). ``locked`` fits the run's gain and drift from its own decisions and kicks (README,
+       benches/loop.md), a unit test gives 0 on that sequence, and the loop bench runs the new rule
+       at every corner in the check. At ss the repaired loop held with a gain of 1.06 and a last-
+       stage drift of 5.5 ps against a correction of 18.5 ps (loop bench run of this round), where
+       it had left its bound before.
    * - 35
      - The model's lock time and bandwidth can pass a loop that drops lock or leaves out an N.
      - serious
      - Any unlocked run or left-out N withholds the figure, and a transfer with no -3 dB point is
        an error.
-     - Not repaired yet. Model tests on a loop that drops lock and on a flat transfer will cover it.
+     - Repaired: the model prints no ``lock_time_us`` after any run that did not hold lock and no
+       ``bandwidth_mhz`` where an N is left out or has no -3 dB point, and names the failed runs.
+       Model tests cover a run that drops lock and flat transfers (model/tests, ctest ``runs``).
    * - 36
      - The loop bench exits 0 after a failed model-input run, and the model bench runs without
        noise when the estimate is missing.
      - moderate
      - Both fail.
-     - Not repaired yet. A unit test of each bench with the input removed will cover it.
+     - Repaired: the loop bench exits 1 after a failed model-input run and the model bench after a missing
+       or failed noise estimate, each with its figures printed. Unit tests with the input removed
+       are in benches/loop_test.py and benches/model_test.py.
    * - 37
      - The logic bench's dco tables come from an earlier dco, and its unreachable case at ss is
        reachable today.
      - moderate
      - Tables regenerated with the dco netlist's hash in each, and a project row that fails on a
        stale hash.
-     - Not repaired yet. The logic bench's hash row will cover it.
+     - Repaired: the tables were regenerated at every corner and name the sha256 of circuits/dco.sp without
+       its comments, and row ``logic_plant_hash`` fails on a table of another netlist. The ss
+       unreachable case moved to N = 31 (775 MHz), and every unreachable case checks its target
+       against its table. On today's tables 9 of the 24 drift cases leave a period step of the wrong
+       sign of 1.54 to 1.75 ps against 1.5 ps, with the old logic too, so row ``logic_drift`` is
+       listed in ``signoff/pending``.
    * - 38
      - The duty trim steps back at its major carries, because the legs' charge kicks the code
        lines.
@@ -422,7 +442,8 @@ which test or run covers each one today, or the part of the work that will.
        same name judges the schematic.
      - moderate
      - Rename the project row, and list the locked row until the drawn dco's configuration exists.
-     - Not repaired yet.
+     - Repaired: the project row is ``dco_high_schematic``, and the locked row is listed in
+       ``signoff/pending`` (``dco_high_extracted``) until the drawn dco's configuration exists.
    * - 44
      - Cell 15 is instanced with m = 1.5, and some sizing notes and the prescaler bench's clocks are
        out of date.
@@ -431,8 +452,10 @@ which test or run covers each one today, or the part of the work that will.
      - The prescaler bench runs its fast clock at 1.24 GHz (tt), 0.87 GHz (ss) and 1.8 GHz (ff),
        at least 20% above band 15 at 1020.5, 715.3 and 1405.4 MHz, and a slow run at ss at
        110 MHz, below band 0 at 113.1 MHz. Every error count read 0 at each corner
-       (benches/prescaler.md). Cell 15 is drawn 1.5 times wider in place of m = 1.5, and the dco's
-       notes and figures follow with its bench rerun.
+       (benches/prescaler.md). Cell 15 is drawn 1.5 times wider in place of m = 1.5, and the
+       dco bench at every corner kept every row with it (band 15 at 1023.7, 718.5 and 1408.7 MHz in
+       the dco bench runs of this round). The notes on the stopped ring and the units' gate length
+       are corrected.
    * - 45
      - The check took 113 to 118 of CI's 120 minutes.
      - serious
@@ -459,4 +482,11 @@ which test or run covers each one today, or the part of the work that will.
        ``ref`` and slips cycles.
      - serious
      - Mend the start or the acquisition at low N.
-     - Not repaired yet. ``make loop CORNER=C N=14``, recorded in the README, will cover it.
+     - Mended in the bench, not yet shown. The loop decks held ``restart`` for 5 ns, under two ring cycles
+       at N = 14, so the prescaler was not reloaded and the settling run took a latency of 11 and
+       started 9.5 ns off. ``restart`` is now held five ring cycles, and the settling run fails on a
+       latency outside N to N + 2. ``make loop`` at N = 14 then got through the settling run at ss
+       (lock at cycle 153) and the closed run, and stopped in the judgement, because the stage-2
+       kick ran past the next ``ref`` edge. At tt and ff it stopped in the dco sweep, whose step
+       follows the 350 MHz band's own period (doc/failures/loop-n14-kick-over-ref.md,
+       loop-n14-points-step.md). Listed in ``signoff/pending`` (``loop_n14``).

@@ -93,7 +93,17 @@ The closed loop is judged in the split form, because a whole transistor deck cos
 4. The closed transistor run starts at the second acquisition stage (`ovr_stage` = 2) with the integral 3 fine-fine units off the deck's settled count. `locked` is 1 only when both this run and the settling run pass.
 5. The model runs the same start on the bench's own fit, with the deck's own figures: its period at the kick ends (two more open runs, 16 fine-fine units either side of the base), the divide-by-2's alternation and phase, and the bbpd's threshold under the deck's edges (a short decision deck). `step_error_pct` compares the two phase-error trajectories.
 
-The bound of the closed run follows from the kick. At the second stage each decision moves 16 fine-fine units for 2 `q4` cycles, so the kick is θp = 4·2·ΔP16, where ΔP16 is the period change of 16 units from the bench's own sweep. Uncorrected, the 3-unit offset drifts the phase by D = N·3·u a cycle, where u is the deck's own unit. A decision acts one cycle late, so once the error crosses zero it can run on for two cycles, and it peaks at 2(θp + |D|). With one more unit in D for the integral's own steps and the deck's residual drift, the bound is B = 2(θp + N(|Δn| + 1)u). `locked` needs |e| ≤ B at every reference edge and at least two sign changes, counted with 2 ps of hysteresis. A loop with no correction leaves B within the run and crosses zero at most once. The judgement (`strobe-meas lock`) has unit tests on made-up sequences: drift with noise, no correction, converging and diverging, each in both signs.
+The closed run is judged on its own decisions. A bang-bang loop holds phase only while its kick outruns the frequency error that builds up between decisions, so two sign changes inside a bound are not enough: a loop whose first crossing came from drift, or one that drifts away after an early crossing, passes them. At each reference edge k the bench reads the phase error e_k, the deck's decision s_k (`v(early)` 30 ns after the edge, +1 early, −1 late) and the kick of the frame that follows (the deck's fine-fine count less its base and the dither line). A decision acts on the frame after the next edge, so over a frame
+
+    e_{k+1} − e_k = D − g·θ_k·s_{k−1}
+
+where D is the phase that the integral's frequency error adds in a frame, θ_k = 4·M·u·K_k the designed kick of the frame's stage (K_k units for M = 2 `q4` cycles at the deck's unit u, 16 units in stage 2 and 4 in stage 3), and g the correction's gain, 1 when the deck kicks as designed. g and D are fitted by least squares over the acting edges, and the drift of the last stage D_last is the mean of e_{k+1} − e_k + g·θ_k·s_{k−1} over its edges. `locked` needs all of:
+
+- at least two sign changes, counted with 2 ps of hysteresis, and |e| ≤ B at every edge, where B = 2(θp + N(|Δn| + 1)u) is the peak of a loop whose decision acts one cycle late, θp the stage-2 kick from the bench's own sweep and Δn the 3-unit start offset, with one more unit for the integral's own steps;
+- g within 0.5 to 2, so the decisions are what moves the phase (a dead loop fits g near 0 and a reversed one near −1, even inside the bound), with room for the deck's own departures from the designed kick (its slower and faster kicks differ by about 20%);
+- g·θ_last > |D_last| at the run's last stage, the condition under which the loop holds phase.
+
+Fewer than 4 acting edges or 2 in the last stage, decisions and kicks that never vary, a kick of the wrong sign or in a free frame, or an unparsed line fail the bench. The judgement (`strobe-meas lock closed`) has unit tests on made-up sequences (converging, dead and reversed loops, and one that holds at stage 2 and drifts at stage 3, each in both signs) and on the tt sequence of the review of the calibrating loop (16.4 to 150.4 ps against 173.1 ps), which passed the old rule and gives 0 (benches/loop.md, Lock judgement).
 
 Crossing runs of each block's shortest bench (slow and cold, fast and hot at low supply, and passives against transistors) are in doc/crossings.md. They run outside CI, and every block held its rows. The supply-ripple run at N = 19 and 20, where the first decoupling resonated with the package, is in doc/supply_ripple.md. It also runs outside CI, and the ripple there stays within 1.19 times that at N = 21 at every corner.
 
