@@ -45,15 +45,15 @@ The decks solve with KLU and find each operating point by gmin stepping (`.optio
 
 ## Results
 
-Schematic with junction areas and estimated wire loads, with the cross pair of 1.5/1.0 um at the dcc outputs. The nominal search ran as `make clock-codes` runs it (`signoff sim signoff/pll.toml clock --samples 0 -j 1` with `CLOCK_SEARCH=nominal CLOCK_DUTIES=44` at each corner), and the table was written from those logs with `python3 benches/clock_codes.py tt ss ff --collect`. The tt and ss runs used the present search with the test again of each flip. The ff row comes from the run before that test was added, which found the same flips by bisection alone.
+Schematic with junction areas and estimated wire loads, with the cross pair of 1.5/1.0 um at the dcc outputs and 15 fF of wire on each trim code line (doc/failures/clock-code-line-wire.md). The nominal search ran as `make clock-codes` runs it (`python3 benches/clock_codes.py C` at each corner, which runs `signoff sim signoff/pll.toml clock --samples 0 -j 1` with `CLOCK_SEARCH=nominal CLOCK_DUTIES=44`), and the table was written from those logs with `python3 benches/clock_codes.py --collect`, three corners at once on a machine loaded to about 12 runnable processes.
 
-| Corner | Flips by bisection | Flips tested again | Midpoint | Slope | Pair means at trim 0 | Trimmed duty | Quadrature error | Trials | Time points | CPU |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 26, 26 | 26, 26 | 26.5 | 4.327 mV | -157.33 mV | 49.906% | 0.349° | 18 | 122,063 | 1,114 s |
-| ss | 31, 31 | 26, 26 | 26.5 | 6.595 mV | -226.39 mV | 49.705% | 0.002° | 26 | 141,327 | 1,287 s |
-| ff | 36, 36 | not run | 36.5 | 3.293 mV | -136.43 mV | 49.916% | 0.217° | 14 | 110,228 | 938 s |
+| Corner | Flips by bisection | Flips tested again | Midpoint | Slope | Pair means at trim 0 | Trimmed duty | Quadrature error | Time points | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 27, 27 | 27, 27 | 27.5 | 4.621 mV | -164.06 mV | 49.906% | 0.427° | 121,358 | 921 s |
+| ss | 31, 31 | 27, 27 | 27.5 | 6.941 mV | -232.68 mV | 49.706% | 0.288° | 130,907 | 956 s |
+| ff | 37, 37 | 37, 37 | 37.5 | 3.557 mV | -143.59 mV | 49.914% | 0.470° | 140,085 | 1,105 s |
 
-The CPU figures were taken with the machine loaded to about 9 runnable processes on 8 cores. At ss the bisection's second trial, code 31 straight after code -1, still read low, because a tenth of the 32-code step is left at its decision, and the bisection closed on 31. Tested again from 32, code 31 read high and the flip was followed down to 26. duty_trim's own search from its widest window takes the same path, so a running part would be trimmed near 32 at ss unless its window is narrower. At tt the bisection's flips held. At ff the search found the upper of the two crossings that the backward step at the carry from 31 to 32 leaves (near 30.4 and 36.7, doc/failures/clock-trim-carry.md), where the restarted trials of the old bench had found the lower one (30, 30).
+Without the wire on the code lines the same search had found the flips one code lower at every corner (26, 26 and 36 after the tests again) with pair means at trim 0 of -157.33, -226.39 and -136.43 mV. The CPU figures were taken with the machine loaded to about 9 runnable processes on 8 cores. At ss the bisection's second trial, code 31 straight after code -1, still read low, because a tenth of the 32-code step is left at its decision, and the bisection closed on 31. Tested again from 32, code 31 read high and the flip was followed down to 26. duty_trim's own search from its widest window takes the same path, so a running part would be trimmed near 32 at ss unless its window is narrower. At tt the bisection's flips held. At ff the search found the upper of the two crossings that the backward step at the carry from 31 to 32 leaves (near 30.4 and 36.7, doc/failures/clock-trim-carry.md), where the restarted trials of the old bench had found the lower one (30, 30).
 
 The mismatch samples ran through `signoff sim signoff/pll.toml clock --corner C -j 1` (10 samples, seeds 1 to 10) with the one-transient search, beside other benches on the same loaded machine. The ss column comes from the clean-clone check at the end of the following round (commit 8226d91), with the decks on KLU, whose duty, quadrature and trim figures at tt and ff repeat the columns beside it to the printed digit. They are given as mean, sigma and the mean minus and plus 3 sigma.
 
