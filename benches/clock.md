@@ -53,7 +53,7 @@ Schematic with junction areas and estimated wire loads, with the cross pair of 1
 | ss | 31, 31 | 27, 27 | 27.5 | 6.941 mV | -232.68 mV | 49.706% | 0.288° | 130,907 | 956 s |
 | ff | 37, 37 | 37, 37 | 37.5 | 3.557 mV | -143.59 mV | 49.914% | 0.470° | 140,085 | 1,105 s |
 
-Without the wire on the code lines the same search had found the flips one code lower at every corner (26, 26 and 36 after the tests again) with pair means at trim 0 of -157.33, -226.39 and -136.43 mV. The CPU figures were taken with the machine loaded to about 9 runnable processes on 8 cores. At ss the bisection's second trial, code 31 straight after code -1, still read low, because a tenth of the 32-code step is left at its decision, and the bisection closed on 31. Tested again from 32, code 31 read high and the flip was followed down to 26. duty_trim's own search from its widest window takes the same path, so a running part would be trimmed near 32 at ss unless its window is narrower. At tt the bisection's flips held. At ff the search found the upper of the two crossings that the backward step at the carry from 31 to 32 leaves (near 30.4 and 36.7, doc/failures/clock-trim-carry.md), where the restarted trials of the old bench had found the lower one (30, 30).
+Without the wire on the code lines the same search had found the flips one code lower at every corner (26, 26 and 36 after the tests again) with pair means at trim 0 of -157.33, -226.39 and -136.43 mV. At ss the bisection's second trial, code 31 straight after code -1, still read low, because a tenth of the 32-code step is left at its decision, and the bisection closed on 31. Tested again from 32, code 31 read high and the flip was followed down to 27. duty_trim's own search from its widest window takes the same path, so a running part would be trimmed near 32 at ss unless its window is narrower. At tt the bisection's flips held. At ff the search found the upper of the two crossings that the backward step at the carry from 31 to 32 leaves (near 30.4 and 36.7, doc/failures/clock-trim-carry.md), where the restarted trials of the old bench had found the lower one (30, 30).
 
 The mismatch samples ran through `signoff sim signoff/pll.toml clock --corner C -j 1` (10 samples, seeds 1 to 10) with the one-transient search, beside other benches on the same loaded machine. The ss column comes from the clean-clone check at the end of the following round (commit 8226d91), with the decks on KLU, whose duty, quadrature and trim figures at tt and ff repeat the columns beside it to the printed digit. They are given as mean, sigma and the mean minus and plus 3 sigma.
 
