@@ -81,7 +81,11 @@ Figures come from the clean-clone run of `.ci/run` at the end of this round, on 
 
 Figures in bold miss their limit and are listed in signoff/pending with their reasons.
 
-At ff the model's lock time rose from 16.97 to 19.57 µs when its codes came from the record instead of the probe search. The recorded run measures a sweep in band 7 at fine 43 to 45, where the probe's table reached that code by extrapolation from the sweeps of N = 15, and one of the four seeded runs at N = 14 is slow. With seed bases 10, 20 and 30 the worst N gave 17.77, 17.61 and 17.45 µs on the recorded table (model/README.md), so the margin at ff is thin.
+The logic's repairs of this round move the lock time. A write of N now aborts the band search and the FLL, so the write of N at reset release in the model restarts a search that had begun with the reset N, and a stage step carries the kick's mean into the integral. On today's dco the model at ss then missed two starts at N = 16 and took 28.5 µs at N = 15: the loop carried back and forth between two fine codes, because with R = 30.5 units, nearly the window's width, a carried count landed about 1.5 units inside the other edge. The old logic missed N = 16 on the same table too. The carry hysteresis is now 6 units (doc/failures/logic-carry-hysteresis.md), and the model bench runs of this round, with the model built at commit e702944, gave 16.69, 18.13 and 16.97 µs at tt, ss and ff with every run locked.
+
+The logic bench runs on tables regenerated from today's dco at every corner, each naming the hash of the dco netlist without its comments, and its row `logic_plant_hash` fails on a table of another netlist. On them 9 of the 24 drift cases leave a period step of the wrong sign of 1.54 to 1.75 ps against 1.5 ps, at the largest fine steps of the tt and ss tables, with the logic before this round's repairs too. Two of the 42 cases that write N after reset (ff, N = 21, at 50 and 180 cycles) never hold lock, and the other 40 lock 13.9 to 17.3 µs after the write. These rows and the carry-sign fault, whose row now fails without it, are in signoff/pending (doc/failures/logic-drift-ss-margin.md, logic-stage-step-kick-mean.md).
+
+`make loop` at N = 14 (review of the calibrating loop, case 48) started its settling run 9.5 ns off, because the loop decks held `restart` for 5 ns, under two ring cycles at N = 14, and the prescaler was not reloaded. The decks now hold it five ring cycles. In the runs of this round at commit 1ee282d the bench at ss then locked its settling run at cycle 153 and ran its closed run (errors 22.1 to 145.0 ps), and stopped in the judgement, because the stage-2 kick began at the frame's third `q4` edge and ran 8.3 ns past the next `ref` edge. At tt and ff it stopped in the dco sweep, whose time step follows the 350 MHz band's own period. N = 14 is not shown locked at any corner (`loop_n14` in signoff/pending, benches/loop.md section N = 14).
 
 Every figure is on the schematic, with junction areas and estimated wire loads, or from the model where the row says so. None is extracted yet. The model's figures come from the model bench in the same run (model/README.md). Jitter and phase noise are estimates from the oscillator's impulse sensitivity and `.noise`, because ngspice's devices are silent in transient.
 
