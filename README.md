@@ -34,50 +34,53 @@ The loop model (model/) is the Verilated `pll_ctrl` clocked by an event-driven C
 
 ## Results
 
-Figures come from the clean-clone run of `.ci/run` at the end of this round, on commit 8226d91 (its verdict and time are under Cost of the check). Later commits of the round change documents, the pending list, one comment in benches/loop.py and a shared sort key of the generators of the recorded starts only. The rows on the band for 350 MHz come from the last recorded runs of its bench, which the check no longer runs. "Schematic" means transistor benches on the schematic, "split loop" the loop bench's runs, and "model" the C++ loop model with block figures measured at that corner.
+Figures come from the clean-clone run of `.ci/run` at the end of this round, on commit d4aab54, which ended SIGNOFF FAIL: the closed run at tt and ff missed under the new judgement, and those rows, with the model comparison that now met at every corner, were not yet right in signoff/pending. The list was corrected after the run, and no whole check has run on it. Later commits change only documents and the pending list. The rows on the band for 350 MHz come from the last recorded runs of its bench, which the check no longer runs. "Schematic" means transistor benches on the schematic, "split loop" the loop bench's runs, and "model" the C++ loop model with block figures measured at that corner.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| lowest oscillator frequency | ≤ 332 MHz | 160.4 | 113.1 | 219.9 | schematic, dco bench |
-| highest oscillator frequency | ≥ 551 MHz | 1020.5 | 715.3 | 1405.4 | same |
-| highest frequency, room for 20% extraction loss (project row) | ≥ 690 MHz | 1020.5 | 715.3 | 1405.4 | same |
-| smallest band overlap | ≥ 0 MHz | 7.03 | 3.93 | 10.44 | same |
+| lowest oscillator frequency | ≤ 332 MHz | 160.6 | 113.2 | 220.0 | schematic, dco bench |
+| highest oscillator frequency | ≥ 551 MHz | 1023.7 | 718.5 | 1408.7 | same |
+| highest frequency, room for 20% extraction loss (project row `dco_high_schematic`) | ≥ 690 MHz | 1023.7 | 718.5 | 1408.7 | same |
+| smallest band overlap | ≥ 0 MHz | 7.05 | 3.95 | 10.47 | same |
 | bands for 525 and 350 MHz | | 13, 10 | 15, 13 | 11, 6 | dco bench, and the 350 MHz band's last recorded run |
 | fine and fine-fine reversals, 525 MHz band | 0 | 0, 0 | 0, 0 | 0, 0 | dco bench |
 | fine and fine-fine reversals, 350 MHz band (project rows) | 0 | 0, 0 | 0, 0 | 0, 0 | `make dco` (benches/dco350.toml), last recorded run |
-| fine span, 525 MHz band | ≥ 1.3 coarse steps | 1.652 | 1.501 | 1.702 | dco bench, against the largest coarse step of all bands |
+| fine span, 525 MHz band | ≥ 1.3 coarse steps | 1.653 | 1.502 | 1.702 | dco bench, against the largest coarse step of all bands |
 | fine span, 350 MHz band (project row) | ≥ 1.3 coarse steps | 1.658 | 1.513 | 1.709 | `make dco`, last recorded run, against the largest coarse step next to the band |
-| fine-fine span over the largest fine step, 525 MHz code | ≥ 1.5, and ≥ 2.5 (project row) | 2.811 | 3.040 | 3.712 | dco bench |
+| fine-fine span over the largest fine step, 525 MHz code | ≥ 1.5, and ≥ 2.5 (project row) | 2.757 | 3.025 | 3.833 | dco bench |
 | the same at the 350 MHz code (project row) | ≥ 2.5 | 2.844 | 3.330 | **1.884** | `make dco`, last recorded run |
-| largest fine-fine step at 525 MHz | ≤ 1 ps | 0.522 | 0.647 | 0.507 | dco bench |
-| largest fine-fine step over their mean, 525 MHz code (project row) | ≤ 2 | 1.247 | 1.147 | 1.175 | same |
-| largest over smallest fine step (project rows) | ≤ 1.6 | 1.330, 1.324 | 1.277, 1.328 | 1.361, 1.373 | dco bench and `make dco`, 525 and 350 MHz bands |
-| dco duty over the fine tier (project rows) | 44 to 56% | 46.85 to 47.17 | 45.08 to 45.14 | 46.35 to 46.60 | dco bench, 525 MHz band; with the 350 MHz band of the last recorded `make dco` run 46.85 to 47.17, 45.08 to 47.04 and 46.02 to 46.60 |
-| largest duty change a fine code (project rows) | ≤ 0.07% | 0.043, 0.028 | 0.036, 0.026 | 0.031, 0.020 | dco bench and `make dco`, 525 and 350 MHz bands |
-| CK duty after trim, 10 samples, mean ± 3σ | 48.5 to 51.5% | 49.69 to 50.20 | 49.39 to 50.11 | 49.76 to 50.14 | schematic with mismatch, clock bench with the search in one transient, dcc cross pair 1.5/1.0 µm |
+| largest fine-fine step at 525 MHz | ≤ 1 ps | 0.484 | 0.665 | 0.540 | dco bench |
+| largest fine-fine step over their mean, 525 MHz code (project row) | ≤ 2 | 1.160 | 1.630 | 1.231 | same |
+| largest over smallest fine step (project rows) | ≤ 1.6 | 1.332, 1.324 | 1.323, 1.328 | 1.354, 1.373 | dco bench and `make dco`, 525 and 350 MHz bands |
+| dco duty over the fine tier (project rows) | 44 to 56% | 46.88 to 47.21 | 45.07 to 45.13 | 46.38 to 46.64 | dco bench, 525 MHz band; with the 350 MHz band of the last recorded `make dco` run 46.85 to 47.17, 45.08 to 47.04 and 46.02 to 46.60 |
+| largest duty change a fine code (project rows) | ≤ 0.07% | 0.047, 0.028 | 0.037, 0.026 | 0.036, 0.020 | dco bench and `make dco`, 525 and 350 MHz bands |
+| CK duty after trim, 10 samples, mean ± 3σ | 48.5 to 51.5% | 49.69 to 50.20 | 49.39 to 50.11 | 49.76 to 50.14 | schematic with mismatch, clock bench with the search in one transient, dcc cross pair 1.5/1.0 µm, 15 fF of wire on each trim line |
 | CK duty before trim, mean ± 3σ | 48.5 to 51.5% | 49.69 to 50.21 | 49.39 to 50.11 | 49.76 to 50.14 | same |
-| CK to DQS90 error after trim, mean ± 3σ | ±2° | -1.33 to 1.70 | **-1.41 to 2.20** | -0.79 to 1.16 | same |
+| CK to DQS90 error after trim, mean ± 3σ | ±2° | -1.33 to 1.94 | -1.32 to 1.85 | -0.97 to 1.44 | same |
 | trim flips not bracketed in the search window (project row) | 0 | 0 | 0 | 0 | same |
-| locked, split form | 1 | 1 | **0** | 1 | split loop, N = 21; ss from its recorded start at fine 46 (doc/failures/loop-recorded-ss-lock.md) |
-| settling run: lock at cycle, held to cycle 200 | | 100, yes | 96, yes | 90, yes | same, settling run |
-| closed transistor run: sign changes, swing against bound | ≥ 2, within | 3, 86.6 of 174.5 ps | 2, **242.7 of 236.6 ps** | 3, 157.5 of 189.7 ps | same, closed run |
-| reference spur on CK | ≤ -35 dBc | -63.1 | -56.6 | -48.6 | same |
-| largest sub-reference spur on CK | | -38.0 | -31.3 | -28.3 | same |
+| locked, split form | 1 | **0** | 1 | **0** | split loop, N = 21, under the judgement on the closed run's own decisions |
+| settling run: lock at cycle, held to cycle 200 | | 103, yes | 100, yes | 124, yes | same, settling run |
+| closed transistor run: sign changes, swing against bound | ≥ 2, within | 2, 111.8 of 176.7 ps | 3, 108.9 of 245.5 ps | 2, **151.2 of 148.2 ps** | same, closed run |
+| closed run: gain, last-stage drift against correction | 0.5 to 2, correction larger | 1.05, **15.4 against 13.3 ps** | 1.06, 3.9 against 18.9 ps | 1.11, 4.0 against 13.3 ps | same |
+| reference spur on CK | ≤ -35 dBc | -49.1 | -48.9 | -47.2 | same |
+| largest sub-reference spur on CK | | -36.5 | -26.9 | -31.4 | same |
 | supply power at 525 MHz, buffers included | ≤ 70 mW at tt | 4.24 | 3.90 | 4.82 | same |
-| model against transistors, step response | ≤ 20% | **105.6** | 11.9 | **25.4** | split loop and model, the model on the deck's bbpd threshold, kick ends and divider alternation; 18.2, 16.9 and 7.3 on the deck before the dcc cross pair (benches/loop.md) |
-| lock time from reset, worst N | ≤ 20 µs | 14.89 | 17.77 | 19.57 | model with each corner's phase-noise estimate, tracking kick steered by the rate of decision changes (model bench at each corner) |
-| jitter-transfer bandwidth, worst N | ≤ 2.5 MHz | 2.216 | 2.116 | 2.233 | same |
-| random jitter of CK, 10 kHz to 12.5 MHz, N = 21 | ≤ 15 ps, stretch 10 ps | 9.28 | | | model, tt |
-| noiseless limit cycle of CK (not random jitter) | | 2.40 ps | 2.84 ps | 3.20 ps | model |
-| oscillator phase noise at the 525 MHz code, white and flicker | | 16.2 dBc·Hz², 78.1 dBc·Hz³ | 16.7 dBc·Hz², 84.0 dBc·Hz³ | 14.0 dBc·Hz², 80.0 dBc·Hz³ | estimate from the ISF and `.noise` at the model's own code for N = 21, schematic, inside the model bench |
-| logic bench failures, cases, cal_fail raised | 0, ≥ 9, 1 | 0, 67, 1 | | | logic bench around the model, tables of every corner |
-| worst lock time from reset in the logic bench | ≤ 20 µs | 15.69 | | | same |
+| model against transistors, step response | ≤ 20% | 14.9 | 6.6 | 8.4 | split loop and model, the model on the deck's bbpd threshold, kick ends and divider alternation; 18.2, 16.9 and 7.3 on the deck before the dcc cross pair (benches/loop.md) |
+| lock time from reset, worst N | ≤ 20 µs | 16.69 | 18.13 | 16.97 | model with each corner's phase-noise estimate, tracking kick steered by the rate of decision changes, every run held (model bench at each corner) |
+| jitter-transfer bandwidth, worst N | ≤ 2.5 MHz | 2.232 | 2.169 | 2.470 | same |
+| random jitter of CK, 10 kHz to 12.5 MHz, N = 21 | ≤ 15 ps, stretch 10 ps | 9.58 | | | model, tt |
+| noiseless limit cycle of CK (not random jitter) | | 1.94 ps | 2.64 ps | 3.22 ps | model |
+| oscillator phase noise at the 525 MHz code, white and flicker | | 16.1 dBc·Hz², 78.3 dBc·Hz³ | 16.7 dBc·Hz², 84.0 dBc·Hz³ | 12.7 dBc·Hz², 74.3 dBc·Hz³ | estimate from the ISF and `.noise` at the model's own code for N = 21, schematic, inside the model bench |
+| logic bench failures, cases, cal_fail raised | 0, ≥ 9, 1 | **11**, 110, 1 | | | logic bench around the model, tables of every corner regenerated from today's dco |
+| drift cases missed, plant hash mismatches, stage-step failures (project rows) | 0 | **9**, 0, 0 | | | same, and the stage-step bench in Icarus |
+| worst lock after a write of N (project row) | ≤ 20 µs | **withheld**, 2 of 42 cases never lock | | | same |
+| worst lock time from reset in the logic bench | ≤ 20 µs | 17.25 | | | same |
 | reset unknowns, filter, trim and lint failures | 0 | 0, 0, 0, 0 | | | Icarus, Verilator and Yosys (`make logic`) |
 | prescaler count, restart and q4 errors | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, prescaler bench |
 | bbpd wrong decisions at ±5 ps, offset | 0 | 0, 1.05 ps | 0, 1.45 ps | 0, 0.82 ps | schematic, bbpd bench (offset from the model bench) |
-| dcc correction at 350 MHz, weaker side | ≥ 6% | 11.02 | 14.53 | 8.07 | schematic, dcc bench, with the cross pair |
+| dcc correction at 350 MHz, weaker side | ≥ 6% | 11.08 | 14.59 | 8.13 | schematic, dcc bench, with the cross pair and the trim lines' wire |
 | div2 quadrature error from a 50% input | ±0.5° | 0.19 | 0.30 | 0.13 | schematic, div2 bench |
-| faults caught (bbpd latch phase, frequency check sign, carry sign) | 3 of 3 | 3 | | | the sign-off run's fault check |
+| faults caught (bbpd latch phase, frequency check sign, carry sign) | 3 of 3 | **2** | | | the sign-off run's fault check; the carry-sign fault's row fails without it |
 
 Figures in bold miss their limit and are listed in signoff/pending with their reasons.
 
@@ -113,28 +116,28 @@ Crossing runs of each block's shortest bench (slow and cold, fast and hot at low
 
 ## Cost of the check
 
-The clean-clone run of `.ci/run` at the end of this round (commit 8226d91, 8 cores, `CI=true` and an empty HOME) took 70 min 5 s, against the 45 minutes that the plan allows. The spec checks of `signoff run` took 3814 s and its fault check 282 s. It ended SIGNOFF OPEN, with 45 of 53 spec items passed, every failing item in signoff/pending and all 3 faults caught. The loop bench at ff started first and ended at minute 61.2, and the last spec job (the prescaler at ss, started at minute 57.3) ended at minute 63.6. For about its first 25 minutes the machine also carried one dco run of a helper, so it had 9 jobs on 8 cores. The CPU of each bench and corner in that run is below, as the test command prints it (benches/cost.py).
+The clean-clone run of `.ci/run` at the end of this round (commit d4aab54, 8 cores, `CI=true` and an empty HOME) took 66 min 28 s, against the 45 minutes that the plan allows. The spec checks of `signoff run` took 3659 s and its fault check 236 s. It ended SIGNOFF FAIL with 46 of 57 spec items passed, because the closed run at tt and ff and the model comparison had moved and signoff/pending did not yet say so (Results). The loop bench at ff started first and ended at minute 60.7, and the last spec job (the prescaler at ss) ended at minute 61.0. The CPU of each bench and corner in that run is below, as the test command prints it (benches/cost.py).
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| loop | 2868 s | 2373 s | 3431 s | closed transistor run 1732, 1352 and 2040 s; every corner from its recorded start |
-| dco | 1858 s | 1376 s | 2393 s | band tier, then the fine and fine-fine sweeps of the 525 MHz band |
-| model | 1093 s | 942 s | 1364 s | every corner from its recorded operating codes |
-| clock, 10 samples | 2615 s | 2417 s | 2754 s | 234 to 328 s a sample, 4.1 to 5.1 trials a sample |
-| prescaler | 273 s | 374 s | 291 s | |
-| bbpd | 142 s | 128 s | 128 s | |
-| logic | 234 s | | | the logic bench has no corners |
-| faults | 243 s, 245 s | | | the two logic faults; the bbpd fault took 132, 138 and 145 s at its three corners |
+| loop | 3140 s | 2607 s | 3623 s | every corner from its recorded start, `restart` held five ring cycles |
+| dco | 2024 s | 1543 s | 2534 s | band tier, then the fine and fine-fine sweeps of the 525 MHz band |
+| model | 1286 s | 1129 s | 1385 s | every corner from its recorded operating codes |
+| clock, 10 samples | 2783 s | 2026 s | 2381 s | 212 to 644 s a sample; tt sample 2 fell into the trim's backward step and took 644 s |
+| prescaler | 205 s | 284 s | 228 s | |
+| bbpd | 106 s | 107 s | 111 s | |
+| logic | 203 s | | | the logic bench has no corners |
+| faults | 229 s, 234 s | | | the two logic faults; the bbpd fault took 97, 97 and 109 s at its three corners |
 
-CPU is the user and system time of the bench and its children from the process accounting (`cpu_s` of each bench), one core a bench and corner as signoff runs them. The dcc and div2 decks print no CPU. Their runs took about 4 to 4.5 minutes and 0.5 minutes of wall time a corner. The printed CPU adds up to 27,956 s, against 31,888 s in the last round's clean-clone run on a machine that carried 8 jobs.
+CPU is the user and system time of the bench and its children from the process accounting (`cpu_s` of each bench), one core a bench and corner as signoff runs them. The dcc and div2 decks print no CPU. Their runs took about 4 to 4.5 minutes and 0.5 minutes of wall time a corner. The printed CPU adds up to 28,469 s, against 27,956 s in the previous round's clean-clone run.
 
-### Cuts of this round
+### Cuts of the previous round
 
 No row was eased, and each cut gave the same figures where it was compared:
 
 - The clock, prescaler and dcc decks solve with KLU and start each operating point by gmin stepping, and so do the reference and kick transients of the phase-noise estimate. Two clock samples at tt and two at ff, the prescaler at tt and ss and the dcc at tt and ff gave every printed figure of the Sparse 1.3 runs (doc/failures/clock-klu-singular.md, model/README.md). A clock sample costs about a tenth less.
 - The model bench has recorded codes at ff, taken where the model's loop locked (model/README.md, section Recorded operating codes), so no corner runs the probe search. The model at ff fell from 2239 to 1364 s.
-- The loop bench has a recorded start at ss, so no corner runs the band-middle search (points 147 s against 405 s). The deck then runs at fine 46, where the search had reached fine 47, and the closed run at ss misses its bound (Results, and doc/failures/loop-recorded-ss-lock.md).
+- The loop bench has a recorded start at ss, so no corner runs the band-middle search (points 147 s against 405 s). The deck then runs at fine 46, where the search had reached fine 47; the closed run at ss missed its bound there until the stage step carried the kick's mean (doc/failures/loop-recorded-ss-lock.md).
 - The kick-end runs stop one ring cycle past the first `fb` edge instead of three, for 6% fewer of their time points with the same periods to the last digit (benches/loop.md, section Kick ends).
 
 ### Cuts tried and left out
@@ -159,10 +162,10 @@ The dco runs are in doc/failures/dco-bench-cost.md (section Holds of one cycle, 
 
 A deck's time is its time points, and about 89% of each point is the evaluation of the PSP devices (the whole deck at ff: 19.9 s of device load in 22.4 s of transient over 12 ns). The design fixes their count, about 1,400 in the whole deck and two thirds of them in the dco, and the rows with their accuracy rules fix the simulated time. Two floors follow from this round's figures.
 
-- The work. The benches printed 27,956 CPU s and the dcc and div2 decks about 900 s more. On 8 cores that is at least 60 minutes of spec checks, with the 5 minutes of the fault check and the build on top. The 45 minutes would need about 18,500 CPU s at this load, a third less than the rows allow today.
-- The longest chain. The loop bench at one corner runs its closed transistor run after the open pair that places it, and its model comparison after both, and the rows it prints are all the loop bench's. At ff it took 3431 s, 57 minutes on its own core, of which the closed run took 2040 s.
+- The work. The benches printed 28,469 CPU s in this round's run and the dcc and div2 decks about 900 s more. On 8 cores that is at least 60 minutes of spec checks, with the 5 minutes of the fault check and the build on top. The 45 minutes would need about 18,500 CPU s at this load, a third less than the rows allow today.
+- The longest chain. The loop bench at one corner runs its closed transistor run after the open pair that places it, and its model comparison after both, and the rows it prints are all the loop bench's. At ff it took 3623 s in this round's run, 61 minutes on its own core.
 
-The cuts that keep every figure are made, and each one left out saves time by moving a figure. Faster device evaluation, a smaller dco or a larger machine would change this. On 16 cores the work would take about 30 minutes, but the loop bench at ff would still take 57 minutes at this load. A machine with 2 cores cannot hold the check inside CI's 120 minutes. At the idle rate of 1.8 times less CPU, about 28,900 s takes about 8,000 s, or 134 minutes, on 2 cores.
+The cuts that keep every figure are made, and each one left out saves time by moving a figure. Faster device evaluation, a smaller dco or a larger machine would change this. On 16 cores the work would take about 30 minutes, but the loop bench at ff would still take about 60 minutes at this load. A machine with 2 cores cannot hold the check inside CI's 120 minutes. At the idle rate of 1.8 times less CPU, about 28,900 s takes about 8,000 s, or 134 minutes, on 2 cores.
 
 ## Use
 
