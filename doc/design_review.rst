@@ -429,7 +429,8 @@ or the part of the work that will.
        flips.
      - serious
      - The model, driven by the deck's own ``early`` sequence, reproduces the deck's trajectory.
-     - Not repaired. Row ``model_agreement`` misses and is listed in ``signoff/pending``.
+     - Not repaired. Row ``model_agreement`` read 14.9, 6.6 and 8.4% in the clean-clone run of
+       this round, inside its 20%, but a single decision can still move it by that much.
    * - 42
      - Fine-fine units on the loop stage would let the ring run at reset and at a band change.
      - moderate
