@@ -3,6 +3,7 @@
 #include <vector>
 
 #include "check.hpp"
+#include "corners.hpp"
 #include "loop.hpp"
 #include "runs.hpp"
 
@@ -22,23 +23,6 @@ LockRun made_up_run(int rise, int fall, int cycles = 1000)
             break;
     }
     return watch.run();
-}
-
-// Bands 12 to 15: 250 ps a band, 6 ps a fine code, 0.35 ps a fine-fine unit
-Corner linear_corner()
-{
-    std::vector<DcoRow> rows;
-    for (int band = 12; band <= 15; ++band) {
-        for (int fine = 0; fine <= 63; ++fine)
-            rows.push_back({band, fine, 32, 1905.0 + (12 - band) * 250.0 + (fine - 32) * 6.0});
-        for (int ffine = 0; ffine <= 64; ffine += 8)
-            rows.push_back({band, 32, ffine, 1905.0 + (12 - band) * 250.0 - (ffine - 32) * 0.35});
-    }
-    Corner corner;
-    corner.table = DcoTable(rows);
-    corner.bbpd.offset_ps = 1.0;
-    corner.bbpd.aperture_ps = 0.1;
-    return corner;
 }
 
 // Run from reset at N = 20, with the reference stopped for 12 cycles gap_after cycles after lock
