@@ -5,6 +5,7 @@
 #   CLOCK_SEARCH=full python3 ...       one mismatch sample with the full search in place of the windows
 #   CLOCK_SEARCH=logic python3 ...      duty_trim's own search through d_cosim from the same duties
 #   CLOCK_SEARCH=fixed CLOCK_TRIM="26 28" python3 ...   no search, the split of the error at each code given
+#   CLOCK_SEARCH=balance python3 ...    one mismatch sample at the code where the settled pair means balance
 # CLOCK_DUTIES (for example "44") narrows the duties of the last two.
 
 import csv
@@ -68,8 +69,8 @@ def environment():
     if not os.access(MEAS, os.X_OK):
         raise BenchError(f"{MEAS} is not built (make meas)")
     mode = os.environ.get("CLOCK_SEARCH", "sample")
-    if mode not in ("sample", "full", "nominal", "logic", "fixed"):
-        raise BenchError(f"CLOCK_SEARCH is '{mode}', not sample, full, nominal, logic or fixed")
+    if mode not in ("sample", "full", "nominal", "logic", "fixed", "balance"):
+        raise BenchError(f"CLOCK_SEARCH is '{mode}', not sample, full, nominal, logic, fixed or balance")
     return {
         "dir": os.environ["SIGNOFF_DIR"],
         "header": os.environ["SIGNOFF_HEADER"],
@@ -350,7 +351,18 @@ def run_block(name, trim, stop_ns, vectors, step_ps=10):
                       f"wrdata {name} {vectors}"])
 
 
-def deck(env, control, logic=False):
+# The balance runs take the pair means from this integral. meas avg read them 0.9 to 1.4 mV away from the
+# converged figure at a 10 ps step, while the integral holds within 0.2 mV from 10 ps to 1.25 ps.
+PAIR_PROBE = """\
+* PAIR INTEGRAL
+bpair 0 pairint i = v(clkp) - v(clkn)
+cpair pairint 0 1
+rpair pairint 0 1e15
+.ic v(pairint)=0
+"""
+
+
+def deck(env, control, logic=False, probe=False):
     includes = [f".include {env['header']}",
                 f".include {env['netlist']}",
                 f".include {os.path.join(ROOT, 'benches', 'phy_load.sp')}"]
@@ -361,6 +373,7 @@ def deck(env, control, logic=False):
         *includes,
         "",
         CIRCUIT.replace("{code_lines}", LOGIC_LINES if logic else SOURCE_LINES),
+        PAIR_PROBE if probe else "",
         ".options klu noopiter",
         ".control",
         "set num_threads=1",
@@ -557,6 +570,104 @@ def fixed_control(codes):
     return "\n".join(lines)
 
 
+# BALANCE
+# The code at which the settled means of clkp and clkn change sign, where the chopped search lands once the
+# detector has settled and the comparator offset cancels. The first filter sections are held at half supply
+# through 10 mOhm, because from the operating point they settle over about 60 ns and load the pair meanwhile.
+BALANCE_NS = 13
+BALANCE_FROM = 5e-9
+BALANCE_CYCLES = 4
+BALANCE_RUNS = 8
+
+
+def balance_control(code):
+    tag = f"{code}".replace("-", "m")
+    end = BALANCE_FROM + BALANCE_CYCLES / FREQUENCY
+    return "\n".join([f"alterparam duty={SAMPLE_DUTY / 100}",
+                      "alterparam force=1",
+                      run_block(f"clock_balance_{tag}", code, BALANCE_NS, INNER),
+                      f"meas tran start_int find v(pairint) at={BALANCE_FROM:g}",
+                      f"meas tran end_int find v(pairint) at={end:.6g}",
+                      f"let pair_mv = (end_int - start_int)/{end - BALANCE_FROM:.6g}*1000",
+                      f"echo \"clockbench pair_mv_{tag} = $&pair_mv\""])
+
+
+def balance_next(pairs, slope):
+    """The next code to run, or None once a code reading low lies just below one reading high.
+
+    pairs maps each code run to its pair means in mV. Codes are only ever tried between the highest code
+    seen low and the lowest seen high, so the two stay in order. The estimate is the line through those two
+    where both are known, and before that the line through the last two codes run, or the last code with the
+    nominal slope while only one has run or the two do not rise.
+    """
+    lows = [code for code, pair in pairs.items() if pair < 0]
+    highs = [code for code, pair in pairs.items() if pair >= 0]
+    low = max(lows) if lows else None
+    high = min(highs) if highs else None
+    if low is not None and high is not None:
+        if high - low == 1:
+            return None
+        crossing = low + (high - low) * -pairs[low] / (pairs[high] - pairs[low])
+        return min(max(math.ceil(crossing), low + 1), high - 1)
+    runs = list(pairs)
+    last = runs[-1]
+    if len(runs) > 1 and (pairs[last] - pairs[runs[-2]]) / (last - runs[-2]) > 0:
+        slope = (pairs[last] - pairs[runs[-2]]) / (last - runs[-2])
+    crossing = last - pairs[last] / slope
+    if high is None:
+        code = max(math.ceil(crossing), low + 1)
+    else:
+        code = min(math.ceil(crossing) - 1, high - 1)
+    if not -64 <= code <= 63:
+        raise BenchError(f"the pair means do not change sign inside the code range (next code {code})")
+    return code
+
+
+def balance_trim(pairs):
+    """The lowest code reading high above the highest reading low, which the logic's rounding gives there."""
+    lows = [code for code, pair in pairs.items() if pair < 0]
+    if not lows:
+        raise BenchError("no code reads low")
+    low = max(lows)
+    if pairs.get(low + 1, -1) < 0:
+        raise BenchError(f"no code reading high just above code {low}")
+    return low + 1
+
+
+def balance_bench(env):
+    nominal = nominal_code(env["corner"], SAMPLE_DUTY)
+    pairs = {}
+    code = math.floor(nominal["midpoint"]) + 1
+    totals = {"time_points": 0, "newton_iterations": 0}
+    while code is not None:
+        if len(pairs) == BALANCE_RUNS:
+            raise BenchError(f"no crossing bracketed in {BALANCE_RUNS} runs: {pairs}")
+        figures, _ = run_ngspice(env, balance_control(code), probe=True)
+        for name in totals:
+            totals[name] += figures[name]
+        pairs[code] = need(figures, f"pair_mv_{code}".replace("-", "m"))
+        code = balance_next(pairs, nominal["slope"])
+    for code, pair in pairs.items():
+        print(f"# balance code {code} pair_mv {pair:.4f}")
+
+    trim = balance_trim(pairs)
+    wave = f"clock_balance_{trim}".replace("-", "m")
+    duty, quad = clock_figures(env, wave, BALANCE_FROM)
+    outputs = pick(meas(env, "phase", os.path.join(env["dir"], wave), "v(ck)", "v(dqs90)",
+                        "--from", f"{BALANCE_FROM:g}"), "phase_deg", wave) - 90
+    print(f"duty_pct = {duty:.4f}")
+    print(f"quad_error_deg = {quad:.4f}")
+    print(f"quad_outputs_deg = {outputs:.4f}")
+    print(f"trim_code = {trim}")
+    print(f"pair_mv = {pairs[trim]:.4f}")
+    print(f"pair_below_mv = {pairs[trim - 1]:.4f}")
+    print(f"balance_runs = {len(pairs)}")
+    for name, value in split_figures(env, wave, pairs[trim], BALANCE_FROM).items():
+        print(f"{name} = {value:.4f}")
+    print(f"time_points = {totals['time_points']}")
+    print(f"newton_iterations = {totals['newton_iterations']}")
+
+
 # The search starts at a ref edge soon after 90 ns and takes 57 ref cycles, so done rises near 2.4 us.
 LOGIC_DONE_BY = 2.48e-6
 LOGIC_STOP_NS = 2540
@@ -589,10 +700,10 @@ def logic_control():
 
 # RUN AND MEASUREMENT
 
-def run_ngspice(env, control, logic=False):
+def run_ngspice(env, control, logic=False, probe=False):
     path = os.path.join(env["dir"], "clock.sp")
     with open(path, "w") as handle:
-        handle.write(deck(env, control, logic))
+        handle.write(deck(env, control, logic, probe))
     log = os.path.join(env["dir"], "clock.log")
     environ = dict(os.environ)
     environ.setdefault("SPICE_USERINIT_DIR", os.path.join(ROOT, "benches", "ngspice"))
@@ -651,7 +762,7 @@ def clock_figures(env, name, start=MEASURE_FROM):
     return duty, phase - 90
 
 
-def split_figures(env, name, pair_mv):
+def split_figures(env, name, pair_mv, start=MEASURE_FROM):
     """The trimmed error taken apart at the pair, the div2 outputs and the far ends, in degrees of CK.
 
     The detector balances the means of clkp and clkn, and skew between the two edges is invisible to it.
@@ -659,7 +770,7 @@ def split_figures(env, name, pair_mv):
     wave = os.path.join(env["dir"], name)
     if not os.path.isfile(wave):
         raise BenchError(f"no waveform {wave}")
-    window = ["--from", f"{MEASURE_FROM:g}"]
+    window = ["--from", f"{start:g}"]
     pair = pick(meas(env, "phase", wave, "v(clkp)", "v(clkn)", *window), "phase_deg", name) / 2 - 90
     inner = pick(meas(env, "phase", wave, "v(ck_int)", "v(dqs_int)", *window), "phase_deg", name) - 90
     near = pick(meas(env, "phase", wave, "v(ck)", "v(dqs90)", *window), "phase_deg", name) - 90
@@ -853,6 +964,8 @@ def main():
             logic_bench(env)
         elif env["mode"] == "fixed":
             fixed_bench(env)
+        elif env["mode"] == "balance":
+            balance_bench(env)
         else:
             sample_bench(env, env["mode"] == "full")
     except BenchError as error:

@@ -210,6 +210,55 @@ class CodeTable(unittest.TestCase):
             clock.nominal_code("tt", 44)
 
 
+class Balance(unittest.TestCase):
+    def settle(self, crossing, slope, start, nominal_slope=6.0):
+        """Runs balance_next against pair means on a line through crossing, as the bench does."""
+        pairs = {}
+        code = start
+        while code is not None:
+            self.assertLess(len(pairs), clock.BALANCE_RUNS)
+            pairs[code] = slope * (code - crossing)
+            code = clock.balance_next(pairs, nominal_slope)
+        return clock.balance_trim(pairs), len(pairs)
+
+    def test_crossing_from_either_side(self):
+        for crossing in (27.3, 27.9, -12.6, 35.01):
+            for start in (28, 20, 40, -5):
+                trim, _ = self.settle(crossing, 6.0, start)
+                self.assertEqual(trim, math.ceil(crossing))
+
+    def test_slope_unlike_the_nominal(self):
+        for slope in (3.0, 12.0):
+            trim, runs = self.settle(35.4, slope, 28)
+            self.assertEqual(trim, 36)
+            self.assertLessEqual(runs, 4)
+
+    def test_zero_reads_high(self):
+        self.assertEqual(self.settle(30.0, 6.0, 28)[0], 30)
+
+    def test_bracketed(self):
+        self.assertIsNone(clock.balance_next({28: -1.0, 29: 2.0}, 6.0))
+        self.assertEqual(clock.balance_trim({28: -1.0, 29: 2.0}), 29)
+        self.assertEqual(clock.balance_trim({-3: -0.5, -2: 0.0}), -2)
+
+    def test_next_stays_inside_the_bracket(self):
+        self.assertEqual(clock.balance_next({20: -30.0, 30: 30.0}, 6.0), 25)
+        self.assertEqual(clock.balance_next({20: -1.0, 30: 59.0}, 6.0), 21)
+        self.assertEqual(clock.balance_next({20: -59.0, 30: 1.0}, 6.0), 29)
+
+    def test_no_crossing_in_range(self):
+        with self.assertRaises(clock.BenchError):
+            clock.balance_next({60: -30.0}, 6.0)
+        with self.assertRaises(clock.BenchError):
+            clock.balance_next({-60: 30.0}, 6.0)
+
+    def test_no_high_above_the_low(self):
+        with self.assertRaises(clock.BenchError):
+            clock.balance_trim({28: -1.0, 30: 2.0})
+        with self.assertRaises(clock.BenchError):
+            clock.balance_trim({28: 1.0, 29: 2.0})
+
+
 class WindowPlacement(unittest.TestCase):
     # 4 mV a code, so 8 mV of pair mean moves the window by 2 codes and 8 mV of offset by 1
     NOMINAL = {"midpoint": 26.5, "slope": 4.0, "pair_mv": -150.0}

@@ -256,9 +256,9 @@ run that covers each case now. A case whose run still misses is named so, with t
      - MOS, rppd and cmim mismatch, 10 samples a corner; trials of three reference cycles;
        nominal codes from a full search in the deck.
      - Clock bench in the sign-off run (rows ``ck_duty``, ``quadrature``, ``clock_search_window``).
-       With the search in one transient the quadrature row holds at tt and ff and misses at ss
-       (-1.41 to 2.20 degrees), and the window row holds at every corner. The trim's backward step
-       at the carry from 31 to 32 is not mended (doc/failures/clock-trim-carry.md).
+       With the search in one transient the quadrature row holds at tt and ff, at ss it fails with
+       mismatch (case 49), and the window row holds at every corner. The trim's backward step at the
+       carry from 31 to 32 is not mended (doc/failures/clock-trim-carry.md).
    * - 23
      - The phase measurement accepted a second clock at twice the rate.
      - serious
@@ -491,3 +491,8 @@ or the part of the work that will.
        kick ran past the next ``ref`` edge. At tt and ff it stopped in the dco sweep, whose step
        follows the 350 MHz band's own period (doc/failures/loop-n14-kick-over-ref.md,
        loop-n14-points-step.md). Listed in ``signoff/pending`` (``loop_n14``).
+   * - 49
+     - Ten clock samples leave 0.45 degrees of scatter in the 3 sigma figure, so ss passed by the draw.
+     - serious
+     - 100 samples at the balance code, ss at 125 and -40 C.
+     - Rows ``quadrature_outputs``, ``quadrature_far`` at 2.30, 2.74 degrees, pending.

@@ -57,6 +57,7 @@ Figures come from the clean-clone run of `.ci/run` at the end of this round, on 
 | CK duty after trim, 10 samples, mean ± 3σ | 48.5 to 51.5% | 49.69 to 50.20 | 49.39 to 50.11 | 49.76 to 50.14 | schematic with mismatch, clock bench with the search in one transient, dcc cross pair 1.5/1.0 µm, 15 fF of wire on each trim line |
 | CK duty before trim, mean ± 3σ | 48.5 to 51.5% | 49.69 to 50.21 | 49.39 to 50.11 | 49.76 to 50.14 | same |
 | CK to DQS90 error after trim, mean ± 3σ | ±2° | -1.33 to 1.94 | -1.32 to 1.85 | -0.97 to 1.44 | same |
+| CK to DQS90 error at the balance code, 100 samples, ckbuf outputs and far end (project rows `quadrature_outputs`, `quadrature_far`) | ±2° | | -1.16 to **2.30**, -1.58 to **2.74**; at -40 °C -0.89 to **2.19**, -1.28 to **2.61** | | schematic with mismatch, bench `quadrature` (benches/clock.md, Balance runs) |
 | trim flips not bracketed in the search window (project row) | 0 | 0 | 0 | 0 | same |
 | locked, split form | 1 | **0** | 1 | **0** | split loop, N = 21, under the judgement on the closed run's own decisions |
 | settling run: lock at cycle, held to cycle 200 | | 103, yes | 100, yes | 124, yes | same, settling run |
@@ -83,6 +84,8 @@ Figures come from the clean-clone run of `.ci/run` at the end of this round, on 
 | faults caught (bbpd latch phase, frequency check sign, carry sign) | 3 of 3 | **2** | | | the sign-off run's fault check; the carry-sign fault's row fails without it |
 
 Figures in bold miss their limit and are listed in signoff/pending with their reasons.
+
+The quadrature row fails at ss with mismatch. Its 10 samples of the search met it at 1.85°, but 100 samples at the balance code, where the chopped search lands once the detector has settled, give 2.30° at the ckbuf outputs and 2.74° at the far end at ss, and 2.19° and 2.61° at ss, −40 °C. The spread comes after the detector, from the ckbuf chains, the div2 and the trees, and the trim step adds half a step of mean. The clock path is not mended yet.
 
 The logic's repairs of this round move the lock time. A write of N now aborts the band search and the FLL, so the write of N at reset release in the model restarts a search that had begun with the reset N, and a stage step carries the kick's mean into the integral. On today's dco the model at ss then missed two starts at N = 16 and took 28.5 µs at N = 15: the loop carried back and forth between two fine codes, because with R = 30.5 units, nearly the window's width, a carried count landed about 1.5 units inside the other edge. The old logic missed N = 16 on the same table too. The carry hysteresis is now 6 units (doc/failures/logic-carry-hysteresis.md), and the model bench runs of this round, with the model built at commit e702944, gave 16.69, 18.13 and 16.97 µs at tt, ss and ff with every run locked.
 

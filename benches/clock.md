@@ -21,6 +21,12 @@ With `CLOCK_SEARCH=logic` the bench instead closes duty_trim (through build/cosi
 
 With `CLOCK_SEARCH=fixed CLOCK_TRIM="26 28"` the bench skips the search and measures the trimmed clock and its split at each code given, about 13 CPU seconds a code.
 
+## Balance runs
+
+Ten samples leave about ±0.45° of scatter in a mean ± 3σ figure, so the quadrature row is also judged on 100 samples at ss, at 125 °C and at −40 °C, in the bench `quadrature` (`CLOCK_SEARCH=balance`, rows `quadrature_outputs` and `quadrature_far`). These samples skip the search and take the trim where the chopped search lands once the detector has settled and the comparator offset cancels. Both flips then sit at the highest code whose settled pair means read low, and the logic's rounding sets the code above it.
+
+Each run holds one code for 13 ns at a 10 ps step, with the first filter sections held at half supply through 10 mOhm. Left free from the operating point, they settle over about 60 ns and load the pair meanwhile, and the pair means at 5 ns read 1.2 mV above the settled ones at ss. Held, the pair reads its settled means from 5 ns. The means come from an integral of clkp less clkn in the deck over 4 dco cycles from 5 ns, because meas avg read them 0.9 to 1.4 mV from the converged figure at a 10 ps step, while the integral held within 0.2 mV from 10 ps down to 1.25 ps. At a 5 ps step the errors at a given code moved by at most 0.02°. The first code is the nominal trim, and each further code comes from the line through the last two runs, until a code reading low lies just below one reading high. The error is read at the ckbuf outputs (`quad_outputs_deg`) and at the far end of the trees (`quad_error_deg`) over the CK cycles from 5 ns.
+
 ## Figures
 
 | Figure | Meaning |
@@ -71,7 +77,7 @@ The mismatch samples ran through `signoff sim signoff/pll.toml clock --corner C 
 | Newton iterations a sample | 125,625 (121,350 to 148,003) | 123,730 (99,401 to 144,341) | 140,913 (136,489 to 166,325) |
 | CPU a sample (s) | 280 (264 to 331) | 242 (186 to 275), KLU | 338 (298 to 409) |
 
-The limits are 48.5 to 51.5% for the trimmed duty and ±2° for the quadrature error. Both are met at tt and ff, and at ss the quadrature error misses at 2.20° (doc/failures/clock-quadrature-ss.md). At ff every chop 0 window was placed above the backward step at code 32, and every flip was bracketed inside its window or one code past its lowest code. The step itself is not fixed. A sample whose chop 0 window reaches across code 32 can still find the lower crossing, and the sample with the most negative offset (seed 7, -12.5 mV) came closest with a window from 31 to 34, in which it flipped at 33. In the old bench the same seed was trimmed to 32 and read -1.93°. The stretch of ±1° is missed at both corners. At tt the trimmed error's sigma came out at 0.50° against 0.39° in the old bench's run of the same seeds, with trim codes 25 to 28 against 26 to 28, and seed 7 (offset -12.5 mV) was trimmed to 25 and read -0.95°. We have not looked into the cause, and with 10 samples a sigma is only known to about a quarter of itself.
+The limits are 48.5 to 51.5% for the trimmed duty and ±2° for the quadrature error. Both are met at tt and ff. At ss the 10 samples missed at 2.20° here and met at 1.85° in the clean-clone run of commit d4aab54 (README), and the balance runs below show that the quadrature row fails at ss with mismatch. At ff every chop 0 window was placed above the backward step at code 32, and every flip was bracketed inside its window or one code past its lowest code. The step itself is not fixed. A sample whose chop 0 window reaches across code 32 can still find the lower crossing, and the sample with the most negative offset (seed 7, -12.5 mV) came closest with a window from 31 to 34, in which it flipped at 33. In the old bench the same seed was trimmed to 32 and read -1.93°. The stretch of ±1° is missed at both corners. At tt the trimmed error's sigma came out at 0.50° against 0.39° in the old bench's run of the same seeds, with trim codes 25 to 28 against 26 to 28, and seed 7 (offset -12.5 mV) was trimmed to 25 and read -0.95°. We have not looked into the cause, and with 10 samples a sigma is only known to about a quarter of itself.
 
 The split of the trimmed error in the runs above shows where it comes from (mean and sigma, in degrees). The parts add up to the quadrature error after trim.
 
@@ -84,6 +90,25 @@ The split of the trimmed error in the runs above shows where it comes from (mean
 | PHY tree | +0.00, 0.28 | +0.01, 0.33 | +0.02, 0.22 |
 
 The pair skew and the div2 part cancel within 0.05° at both corners. The ckbuf and tree parts are random. The split of the old bench's runs at tt, ss and ff is in doc/failures/clock-quadrature-ss.md.
+
+### Balance runs at ss
+
+`signoff sim signoff/pll.toml quadrature --corner ss --samples 100 -j 8` on the clock path of commit ff1ea83 (seeds 1 to 100, mean, sigma and mean ± 3σ in degrees):
+
+| Figure | ss, 125 °C | ss, −40 °C |
+|---|---|---|
+| error at the ckbuf outputs | +0.573, 0.576, −1.16 to **2.30** | +0.652, 0.513, −0.89 to **2.19** |
+| error at the far end | +0.582, 0.721, −1.58 to **2.74** | +0.665, 0.648, −1.28 to **2.61** |
+| detector view | +0.360, 0.226 | +0.344, 0.178 |
+| pair skew | −0.260, 0.124 | −0.142, 0.133 |
+| div2 | +0.406, 0.266 | +0.378, 0.277 |
+| ckbuf | +0.066, 0.397 | +0.072, 0.385 |
+| PHY tree | +0.009, 0.372 | +0.013, 0.348 |
+| CK duty at the far end (%) | 49.72, 0.16 | 50.03, 0.16 |
+| trim codes | 27 to 35 | 29 to 38 |
+| runs and CPU a sample | 2.4, 9.5 s | 3.7, 16.5 s |
+
+Both rows miss at both temperatures. The detector view holds half a trim step of mean, because the code above the crossing is taken, and the spread comes after the detector, from the ckbuf chains, the div2 and the trees. At −40 °C the first code lies about 8 codes below the balance, and the second often falls into the backward step at the carry to 32, which takes the extra runs.
 
 ### Windows against the full search
 

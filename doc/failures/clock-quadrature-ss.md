@@ -55,3 +55,7 @@ The dcc bench still meets its rows at every corner (correction at 350 MHz on the
 The row is met at ss and tt. At ff it is missed by 0.18°, because the duty trim steps back at the carry from code 31 to 32 and one sample was trimmed inside the step (doc/failures/clock-trim-carry.md). That step is in the circuit before the change as well. Its ff samples all flipped above the step, which is why it did not show there.
 
 The tree's own mismatch (0.33° sigma at ss) remains, and the ckbuf part (0.39° at ss) comes from pmos length mismatch in the rising stages. Making those stages faster would add margin at ss.
+
+## One hundred samples
+
+The fix above was judged on 10 samples, whose mean ± 3σ figure scatters by about ±0.45°. The bench `quadrature` takes 100 samples at ss, at 125 °C and −40 °C, at the code where the settled pair means balance (benches/clock.md, Balance runs). On the clock path with the 1.5/1.0 um cross pair it gave 2.30° and 2.19° at the ckbuf outputs and 2.74° and 2.61° at the far end, so the row still fails at ss. The sigma after the detector is 0.40° in the ckbuf chains, 0.27° in the div2 and 0.12° in the pair skew, and the code above the crossing leaves half a trim step (0.36°) of mean.
