@@ -11,7 +11,7 @@ export SPICE_USERINIT_DIR=$root/benches/ngspice
 
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
 build=$root/build/tables
-decks=(gmid inv_delay gates)
+decks=(gmid inv_delay gates length)
 max_runs=2
 
 if (( $# )); then corners=("$@"); else corners=(tt ss ff); fi
@@ -159,11 +159,35 @@ write_gates() {
     mv "$out.tmp" "$out"
 }
 
+write_length() {
+    local corner=$1
+    local out=tables/length_$corner.csv
+    {
+        header length
+        echo "l_um,nmos_ua_per_um,pmos_ua_per_um,nmos_change_pct_2nm,pmos_change_pct_2nm"
+        awk '
+            function bad(message) { print "sweep.sh: length: " message > "/dev/stderr"; failed = 1; exit 1 }
+            $1 != "row" { bad("unparsed line: " $0) }
+            {
+                if (NF != 6) bad("short row: " $0)
+                for (i = 2; i <= NF; i++)
+                    if ($i !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/) bad("not a number: " $0)
+                if ($3 <= 0 || $4 <= 0 || $5 >= 0 || $6 >= 0) bad("failed current measurement: " $0)
+                printf "%s,%.2f,%.2f,%.3f,%.3f\n", $2, $3 / 1.5 * 1e6, -$5 / 2.25 * 1e6, 100 * ($4 / $3 - 1), 100 * ($6 / $5 - 1)
+                rows++
+            }
+            END { if (failed) exit 1; if (rows != 5) { print "sweep.sh: length: " rows + 0 " rows, 5 expected" > "/dev/stderr"; exit 1 } }
+        ' "$build/$corner/length/length.txt"
+    } > "$out.tmp"
+    mv "$out.tmp" "$out"
+}
+
 for corner in "${corners[@]}"; do
     read -r _ _ vdd < <(corner_settings "$corner")
     write_gmid "$corner" nmos "$vdd"
     write_gmid "$corner" pmos "$vdd"
     write_inv_delay "$corner" "$vdd"
     write_gates "$corner" "$vdd"
+    write_length "$corner"
     echo "tables: $corner written"
 done

@@ -1,6 +1,6 @@
 # Sizing tables
 
-The circuits are sized from these tables of sg13_lv_nmos and sg13_lv_pmos at L = 0.13 and 0.26 um. Every CSV is written by `bash tables/sweep.sh` (one or more of `tt ss ff` as arguments, all three by default) from the deck named in its first line, and must not be edited by hand. The script runs at most two ngspice processes at once, each in its own folder under build/tables/, and takes about two minutes for all corners.
+The circuits are sized from these tables of sg13_lv_nmos and sg13_lv_pmos at L = 0.13 and 0.26 um, and from 0.13 to 0.35 um in the length table. Every CSV is written by `bash tables/sweep.sh` (one or more of `tt ss ff` as arguments, all three by default) from the deck named in its first line, and must not be edited by hand. The script runs at most two ngspice processes at once, each in its own folder under build/tables/, and takes about two minutes for all corners.
 
 | Corner | Models | Temperature | vdd |
 |---|---|---|---|
@@ -15,6 +15,7 @@ The circuits are sized from these tables of sg13_lv_nmos and sg13_lv_pmos at L =
 | gmid_nmos_CORNER.csv, gmid_pmos_CORNER.csv | gmid.sp | VGS swept from 0 to vdd in 20 mV steps at VDS = vdd/2, W = 1 um: id_per_um (A/um), gm_over_id (1/V), ft_ghz, gds_over_id (1/V), gm_over_gds, cgg_ff_per_um |
 | inv_delay_CORNER.csv | inv_delay.sp | Inverter with Wn = 0.5 um and Wp/Wn = 1, 1.5, 2, 2.5 at fanout 1 and 4: tphl_ps, tplh_ps, tavg_ps, switching point vm_v, input capacitance cin_ff_per_um |
 | gates_CORNER.csv | gates.sp | NAND2 and tri-state inverter with every device at W = 0.15 um, fanout 1 and 4: delays and cin_ff of the switched input |
+| length_CORNER.csv | length.sp | nmos at W = 1.5 um and pmos at W = 2.25 um, gate and drain at the rail, L from 0.13 to 0.35 um: current per um and its change for 2 nm more length, the kit's length mismatch sigma |
 
 For the pmos, vgs, id_per_um and gm are magnitudes (VSG and VSD = vdd/2, bulk at the source).
 
@@ -39,5 +40,6 @@ Some points worth knowing when sizing:
 - At L = 0.13 um, Wp/Wn = 1.5 gives equal rising and falling delay at every corner.
 - At L = 0.26 um the rising output stays slower than the falling one up to Wp/Wn = 2.5 (tt FO4: 158 ps falling, 201 ps rising), because the pmos loses more drive at the longer length.
 - The inverter input capacitance is about 2.0 fF/um at L = 0.13 um and 3.2 fF/um at L = 0.26 um (tt), much of it overlap and fringe.
+- The kit draws one length error per device, 2 nm sigma whatever its width. At L = 0.13 um it moves the pmos current by 1.9 to 2.8% and the nmos current by about 0.2%, and at L = 0.2 um the pmos current by 1.0% for 0.62 of the drive (ss).
 
 The tables hold no mismatch, wire or layout effects, and the gm/ID sweep is taken at a single VDS with the source at the bulk.
