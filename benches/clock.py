@@ -77,6 +77,7 @@ def environment():
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "corner": os.environ["SIGNOFF_CORNER"],
+        "process": os.environ.get("SIGNOFF_PROCESS", os.environ["SIGNOFF_CORNER"]),
         "mode": mode,
     }
 
@@ -107,6 +108,7 @@ CIRCUIT = """\
 .param period={1/freq} code={trim+128}
 .param vfp1={vdd/2} vfn1={vdd/2} vcp={vdd/2} vcn={vdd/2}
 .func bit(k) {vdd*(floor(code/pow(2,k)) - 2*floor(code/pow(2,k+1)))}
+.func halfbit() {vdd*2*(code - floor(code))}
 .csparam half={vdd/2}
 
 vdd vdd 0 {vdd}
@@ -118,12 +120,12 @@ xdrv in src vdd 0 sg13g2_inv_4
 cw_in in 0 9f  ; 60 um from the dco
 
 {code_lines}* CLOCK PATH
-xdcc in t0 t1 t2 t3 t4 t5 t6 chop ref clkp clkn dec vdd 0 dcc
-cw_clkp clkp 0 3f  ; 20 um into div2
-cw_clkn clkn 0 3f
+xdcc in t0 t1 t2 t3 t4 t5 t6 th chop ref clkp clkn dec vdd 0 dcc
+cw_clkp clkp 0 4.5f  ; 30 um into div2
+cw_clkn clkn 0 4.5f
 xdiv2 clkp clkn ck_int dqs_int vdd 0 div2
-cw_ck ck_int 0 4.5f  ; 30 um to the buffers
-cw_dqs dqs_int 0 4.5f
+cw_ck ck_int 0 6f  ; 40 um to the buffers
+cw_dqs dqs_int 0 6f
 xckbuf ck_int dqs_int ck dqs90 vdd 0 ckbuf
 xtree_ck ck vdd 0 phy_load
 xtree_dqs dqs90 vdd 0 phy_load
@@ -136,6 +138,7 @@ cw_t3 t3 0 15f
 cw_t4 t4 0 15f
 cw_t5 t5 0 15f
 cw_t6 t6 0 15f
+cw_th th 0 15f
 
 * FILTER STATE AND FORCING
 * Each trial starts from the filter voltages that the trial before it ended with, as the running loop would.
@@ -160,6 +163,7 @@ vt3 t3src 0 pulse({bit(3)} {bit(3)} 0 50p 50p 1 2)
 vt4 t4src 0 pulse({bit(4)} {bit(4)} 0 50p 50p 1 2)
 vt5 t5src 0 pulse({bit(5)} {bit(5)} 0 50p 50p 1 2)
 vt6 t6src 0 pulse({bit(6)} {bit(6)} 0 50p 50p 1 2)
+vth thsrc 0 pulse({halfbit()} {halfbit()} 0 50p 50p 1 2)
 vchop chopsrc 0 pulse({vdd*chop} {vdd*chop} 0 50p 50p 1 2)
 rt0 t0src t0 2k
 rt1 t1src t1 2k
@@ -168,6 +172,7 @@ rt3 t3src t3 2k
 rt4 t4src t4 2k
 rt5 t5src t5 2k
 rt6 t6src t6 2k
+rth thsrc th 2k
 rchop chopsrc chop 2k
 
 """
@@ -478,8 +483,8 @@ def sample_control(env, nominal, full=False):
         "echo \"clockbench flip_chop1 = $flip1\"",
         "",
         "* MIDPOINT",
-        "* Each flip lies half a code above its found code, so the midpoint code is the rounded mean plus one half.",
-        "let middle = floor(($flip0 + $flip1 + 1)/2 + 0.5)",
+        "* Each flip lies half a code above its found code, and the half leg sets the midpoint to half a code.",
+        "let middle = ($flip0 + $flip1 + 1)/2",
         "echo \"clockbench trim_code = $&middle\"",
         "",
         "* TRIMMED",
@@ -532,7 +537,7 @@ def nominal_control():
             search_block(0, -65, 7, first=FULL_MOST, confirm=CONFIRM_TRIALS),
             search_block(1, -65, 7, confirm=CONFIRM_TRIALS),
             USAGE,
-            "let middle = floor(($flip0 + $flip1 + 1)/2 + 0.5)",
+            "let middle = ($flip0 + $flip1 + 1)/2",
             "let midpoint = ($flip0 + $flip1 + 1)/2",
             f"let below = middle - {SLOPE_SPAN}",
             f"let above = middle + {SLOPE_SPAN}",
@@ -565,15 +570,16 @@ def nominal_control():
 def fixed_control(codes):
     lines = [f"alterparam duty={SAMPLE_DUTY / 100}"]
     for code in codes:
-        tag = f"{code}".replace("-", "m")
+        tag = code_tag(code)
         lines += [run_block(f"clock_fixed_{tag}", code, RUN_NS, INNER), pair_average(tag)]
     return "\n".join(lines)
 
 
 # BALANCE
-# The code at which the settled means of clkp and clkn change sign, where the chopped search lands once the
-# detector has settled and the comparator offset cancels. The first filter sections are held at half supply
-# through 10 mOhm, because from the operating point they settle over about 60 ns and load the pair meanwhile.
+# The trim where the chopped search lands once the detector has settled and the comparator offset cancels:
+# both flips at the highest whole code whose settled pair means read low, and the half leg above it. The
+# first filter sections are held at half supply through 10 mOhm, because from the operating point they settle
+# over about 60 ns and load the pair meanwhile.
 BALANCE_NS = 13
 BALANCE_FROM = 5e-9
 BALANCE_CYCLES = 4
@@ -581,7 +587,7 @@ BALANCE_RUNS = 8
 
 
 def balance_control(code):
-    tag = f"{code}".replace("-", "m")
+    tag = code_tag(code)
     end = BALANCE_FROM + BALANCE_CYCLES / FREQUENCY
     return "\n".join([f"alterparam duty={SAMPLE_DUTY / 100}",
                       "alterparam force=1",
@@ -624,18 +630,22 @@ def balance_next(pairs, slope):
 
 
 def balance_trim(pairs):
-    """The lowest code reading high above the highest reading low, which the logic's rounding gives there."""
+    """Half a code above the highest whole code reading low, which must have one reading high just above it."""
     lows = [code for code, pair in pairs.items() if pair < 0]
     if not lows:
         raise BenchError("no code reads low")
     low = max(lows)
     if pairs.get(low + 1, -1) < 0:
         raise BenchError(f"no code reading high just above code {low}")
-    return low + 1
+    return low + 0.5
 
 
 def balance_bench(env):
-    nominal = nominal_code(env["corner"], SAMPLE_DUTY)
+    # A crossing has no nominal row of its own and starts from that of its process corner.
+    try:
+        nominal = nominal_code(env["corner"], SAMPLE_DUTY)
+    except BenchError:
+        nominal = nominal_code(env["process"], SAMPLE_DUTY)
     pairs = {}
     code = math.floor(nominal["midpoint"]) + 1
     totals = {"time_points": 0, "newton_iterations": 0}
@@ -645,24 +655,29 @@ def balance_bench(env):
         figures, _ = run_ngspice(env, balance_control(code), probe=True)
         for name in totals:
             totals[name] += figures[name]
-        pairs[code] = need(figures, f"pair_mv_{code}".replace("-", "m"))
+        pairs[code] = need(figures, f"pair_mv_{code_tag(code)}")
         code = balance_next(pairs, nominal["slope"])
     for code, pair in pairs.items():
         print(f"# balance code {code} pair_mv {pair:.4f}")
 
     trim = balance_trim(pairs)
-    wave = f"clock_balance_{trim}".replace("-", "m")
+    figures, _ = run_ngspice(env, balance_control(trim), probe=True)
+    for name in totals:
+        totals[name] += figures[name]
+    pair = need(figures, f"pair_mv_{code_tag(trim)}")
+    wave = f"clock_balance_{code_tag(trim)}"
     duty, quad = clock_figures(env, wave, BALANCE_FROM)
     outputs = pick(meas(env, "phase", os.path.join(env["dir"], wave), "v(ck)", "v(dqs90)",
                         "--from", f"{BALANCE_FROM:g}"), "phase_deg", wave) - 90
     print(f"duty_pct = {duty:.4f}")
     print(f"quad_error_deg = {quad:.4f}")
     print(f"quad_outputs_deg = {outputs:.4f}")
-    print(f"trim_code = {trim}")
-    print(f"pair_mv = {pairs[trim]:.4f}")
-    print(f"pair_below_mv = {pairs[trim - 1]:.4f}")
-    print(f"balance_runs = {len(pairs)}")
-    for name, value in split_figures(env, wave, pairs[trim], BALANCE_FROM).items():
+    print(f"trim_code = {trim:.1f}")
+    print(f"pair_mv = {pair:.4f}")
+    print(f"pair_below_mv = {pairs[trim - 0.5]:.4f}")
+    print(f"pair_above_mv = {pairs[trim + 0.5]:.4f}")
+    print(f"balance_runs = {len(pairs) + 1}")
+    for name, value in split_figures(env, wave, pair, BALANCE_FROM).items():
         print(f"{name} = {value:.4f}")
     print(f"time_points = {totals['time_points']}")
     print(f"newton_iterations = {totals['newton_iterations']}")
@@ -671,7 +686,7 @@ def balance_bench(env):
 # The search starts at a ref edge soon after 90 ns and takes 57 ref cycles, so done rises near 2.4 us.
 LOGIC_DONE_BY = 2.48e-6
 LOGIC_STOP_NS = 2540
-LOGIC_OUTPUTS = ["t6", "t5", "t4", "t3", "t2", "t1", "t0", "trim_done", "trim_miss",
+LOGIC_OUTPUTS = ["t6", "t5", "t4", "t3", "t2", "t1", "t0", "th", "trim_done", "trim_miss",
                  *(f"flip0_{bit}" for bit in range(7, -1, -1)), *(f"flip1_{bit}" for bit in range(7, -1, -1))]
 
 
@@ -828,8 +843,13 @@ def split_searches(trials):
 
 
 def midpoint_code(flip0, flip1):
-    """The code nearest the midpoint of the two flips, each half a code above its found code."""
-    return (int(flip0) + int(flip1) + 2) // 2
+    """The midpoint of the two flips, each half a code above its found code, in half codes as the logic sets it."""
+    return (int(flip0) + int(flip1) + 1) / 2
+
+
+def code_tag(code):
+    """A code as it stands in a vector or file name: 28.5 as 28p5, -3 as m3."""
+    return f"{code:g}".replace("-", "m").replace(".", "p")
 
 
 def need(figures, name):
@@ -863,7 +883,7 @@ def sample_bench(env, full=False):
     print(f"quad_error_raw_deg = {quad_raw:.4f}")
     print(f"duty_pct = {duty:.4f}")
     print(f"quad_error_deg = {quad:.4f}")
-    print(f"trim_code = {need(figures, 'trim_code'):.0f}")
+    print(f"trim_code = {need(figures, 'trim_code'):.1f}")
     print(f"flip_chop0 = {need(figures, 'flip_chop0'):.0f}")
     print(f"flip_chop1 = {need(figures, 'flip_chop1'):.0f}")
     if full:
@@ -901,7 +921,7 @@ def nominal_bench(env):
         slope = env["vdd"] * 1000 * ((above[0] - above[1]) - (below[0] - below[1])) / 100 / span
         flips = [need(figures, f"flip_chop{chop}_{duty}") for chop in (0, 1)]
         edges = sum(flip in (-65, 63) for flip in flips) + unbracketed(trials, flips)
-        print(f"trim_code_{duty} = {middle:.0f}")
+        print(f"trim_code_{duty} = {middle:.1f}")
         print(f"midpoint_{duty} = {need(figures, f'midpoint_{duty}'):.1f}")
         print(f"flip_chop0_{duty} = {need(figures, f'flip_chop0_{duty}'):.0f}")
         print(f"flip_chop1_{duty} = {need(figures, f'flip_chop1_{duty}'):.0f}")
@@ -930,7 +950,8 @@ def logic_bench(env):
         if need(figures, f"done_{duty}") < half:
             raise BenchError(f"duty_trim had not raised done by {LOGIC_DONE_BY * 1e6:g} us from {duty}%")
         trimmed, quad = clock_figures(env, f"logic_{duty}", LOGIC_DONE_BY)
-        print(f"logic_trim_code_{duty} = {word('t', duty, 7)}")
+        half = need(figures, f"line_th_{duty}") > env["vdd"] / 2
+        print(f"logic_trim_code_{duty} = {word('t', duty, 7) + 0.5 * half:.1f}")
         print(f"logic_flip_chop0_{duty} = {word('flip0_', duty, 8)}")
         print(f"logic_flip_chop1_{duty} = {word('flip1_', duty, 8)}")
         print(f"logic_miss_{duty} = {int(need(figures, f'line_trim_miss_{duty}') > half)}")
@@ -940,14 +961,14 @@ def logic_bench(env):
 
 def fixed_bench(env):
     try:
-        codes = [int(code) for code in os.environ.get("CLOCK_TRIM", "").split()]
+        codes = [float(code) for code in os.environ.get("CLOCK_TRIM", "").split()]
     except ValueError:
         raise BenchError(f"CLOCK_TRIM is '{os.environ.get('CLOCK_TRIM')}', not a list of codes")
-    if not codes or any(not -64 <= code <= 63 for code in codes):
-        raise BenchError("CLOCK_TRIM must list codes from -64 to 63")
+    if not codes or any(not -64 <= code <= 63.5 or 2 * code != int(2 * code) for code in codes):
+        raise BenchError("CLOCK_TRIM must list codes from -64 to 63.5 in half codes")
     figures, _ = run_ngspice(env, fixed_control(codes))
     for code in codes:
-        tag = f"{code}".replace("-", "m")
+        tag = code_tag(code)
         duty, quad = clock_figures(env, f"clock_fixed_{tag}")
         print(f"duty_pct_{tag} = {duty:.4f}")
         print(f"quad_error_deg_{tag} = {quad:.4f}")

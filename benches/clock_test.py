@@ -77,14 +77,20 @@ class Searches(unittest.TestCase):
 
 
 class Midpoint(unittest.TestCase):
-    def test_rounding_both_signs(self):
-        # flips 24 and 21 lie at 24.5 and 21.5, whose midpoint 23 is a code
+    def test_half_codes_both_signs(self):
+        # flips 24 and 21 lie at 24.5 and 21.5, whose midpoint 23 is a whole code
         self.assertEqual(clock.midpoint_code(24, 21), 23)
         self.assertEqual(clock.midpoint_code(21, 24), 23)
-        # flips 24 and 22 put the midpoint at 23.5, which rounds up as the logic does
-        self.assertEqual(clock.midpoint_code(24, 22), 24)
-        self.assertEqual(clock.midpoint_code(-24, -22), -22)
+        # flips 24 and 22 put the midpoint at 23.5, which the half leg sets
+        self.assertEqual(clock.midpoint_code(24, 22), 23.5)
+        self.assertEqual(clock.midpoint_code(-24, -22), -22.5)
         self.assertEqual(clock.midpoint_code(-3, 2), 0)
+        self.assertEqual(clock.midpoint_code(7, 7), 7.5)
+
+    def test_code_tags(self):
+        self.assertEqual(clock.code_tag(28), "28")
+        self.assertEqual(clock.code_tag(28.5), "28p5")
+        self.assertEqual(clock.code_tag(-3.5), "m3p5")
 
 
 PERIOD = 1 / 525e6
@@ -225,21 +231,21 @@ class Balance(unittest.TestCase):
         for crossing in (27.3, 27.9, -12.6, 35.01):
             for start in (28, 20, 40, -5):
                 trim, _ = self.settle(crossing, 6.0, start)
-                self.assertEqual(trim, math.ceil(crossing))
+                self.assertEqual(trim, math.ceil(crossing) - 0.5)
 
     def test_slope_unlike_the_nominal(self):
         for slope in (3.0, 12.0):
             trim, runs = self.settle(35.4, slope, 28)
-            self.assertEqual(trim, 36)
+            self.assertEqual(trim, 35.5)
             self.assertLessEqual(runs, 4)
 
     def test_zero_reads_high(self):
-        self.assertEqual(self.settle(30.0, 6.0, 28)[0], 30)
+        self.assertEqual(self.settle(30.0, 6.0, 28)[0], 29.5)
 
     def test_bracketed(self):
         self.assertIsNone(clock.balance_next({28: -1.0, 29: 2.0}, 6.0))
-        self.assertEqual(clock.balance_trim({28: -1.0, 29: 2.0}), 29)
-        self.assertEqual(clock.balance_trim({-3: -0.5, -2: 0.0}), -2)
+        self.assertEqual(clock.balance_trim({28: -1.0, 29: 2.0}), 28.5)
+        self.assertEqual(clock.balance_trim({-3: -0.5, -2: 0.0}), -2.5)
 
     def test_next_stays_inside_the_bracket(self):
         self.assertEqual(clock.balance_next({20: -30.0, 30: 30.0}, 6.0), 25)

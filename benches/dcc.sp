@@ -2,6 +2,7 @@ dcc trim range, detector decisions and comparator resolution
 .param freq=525e6 duty=0.5 trim=0 chop=0 clock=1 force=0 dv=0 refdelay=20n
 .param period={1/freq} code={trim+128}
 .func bit(k) {vdd*(floor(code/pow(2,k)) - 2*floor(code/pow(2,k+1)))}
+.func halfbit() {vdd*2*(code - floor(code))}
 .csparam half={vdd/2}
 
 vdd vdd 0 {vdd}
@@ -22,6 +23,7 @@ vt3 t3src 0 {bit(3)}
 vt4 t4src 0 {bit(4)}
 vt5 t5src 0 {bit(5)}
 vt6 t6src 0 {bit(6)}
+vth thsrc 0 {halfbit()}
 vchop chopsrc 0 {vdd*chop}
 rt0 t0src t0 2k
 rt1 t1src t1 2k
@@ -30,16 +32,17 @@ rt3 t3src t3 2k
 rt4 t4src t4 2k
 rt5 t5src t5 2k
 rt6 t6src t6 2k
+rth thsrc th 2k
 rchop chopsrc chop 2k
 
 * DEVICE UNDER TEST AND ITS LOAD
 vidcc vdd vdd_dcc 0  ; supply current of the dcc alone
-xdcc in t0 t1 t2 t3 t4 t5 t6 chop ref clkp clkn dec vdd_dcc 0 dcc
-cw_clkp clkp 0 3f  ; 20 um into div2
-cw_clkn clkn 0 3f
+xdcc in t0 t1 t2 t3 t4 t5 t6 th chop ref clkp clkn dec vdd_dcc 0 dcc
+cw_clkp clkp 0 4.5f  ; 30 um into div2
+cw_clkn clkn 0 4.5f
 xdiv2 clkp clkn ck dqs90 vdd 0 div2
-cl_ck ck 0 12f  ; ckbuf input and 30 um of wire
-cl_dqs dqs90 0 12f
+cl_ck ck 0 36f  ; ckbuf input and 40 um of wire
+cl_dqs dqs90 0 36f
 cw_dec dec 0 15f  ; 100 um to the logic
 * The code lines run beside dec, 100 um from the logic at 0.15 fF/um.
 cw_t0 t0 0 15f
@@ -49,6 +52,7 @@ cw_t3 t3 0 15f
 cw_t4 t4 0 15f
 cw_t5 t5 0 15f
 cw_t6 t6 0 15f
+cw_th th 0 15f
 
 * FILTER PRESET AND FORCING
 * Both filters start at vdd/2 so the decision runs settle in two ref cycles. In the resolution runs the clock is stopped

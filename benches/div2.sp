@@ -7,18 +7,19 @@ div2 and ckbuf into the PHY tree loads, 525 MHz pair at 44, 50 and 56 percent du
 vdd vdd 0 {vdd}
 
 * CLOCK PAIR
-* Each source feeds a kit inverter, so the pair arrives with real edges and a real source impedance.
+* Each source feeds kit inverters as strong as the dcc's output drivers (4.5/3 um, m = 3), so the pair arrives
+* with real edges and a real source impedance.
 vsp srcp 0 pulse(0 {vdd} 0.5n 50p 50p {(1-duty)*period-50p} {period})
 vsn srcn 0 pulse(0 {vdd} {0.5n+(1-duty)*period} 50p 50p {duty*period-50p} {period})
-xdrvp clkp srcp vdd 0 sg13g2_inv_4
-xdrvn clkn srcn vdd 0 sg13g2_inv_4
-cw_clkp clkp 0 3f  ; 20 um into div2
-cw_clkn clkn 0 3f
+xdrvp clkp srcp vdd 0 sg13g2_inv_4 m=3
+xdrvn clkn srcn vdd 0 sg13g2_inv_4 m=3
+cw_clkp clkp 0 4.5f  ; 30 um into div2
+cw_clkn clkn 0 4.5f
 
 * DEVICE UNDER TEST
 xdiv2 clkp clkn ck_int dqs_int vdd 0 div2
-cw_ck ck_int 0 4.5f  ; 30 um to the buffers
-cw_dqs dqs_int 0 4.5f
+cw_ck ck_int 0 6f  ; 40 um to the buffers
+cw_dqs dqs_int 0 6f
 xckbuf ck_int dqs_int ck dqs90 vdd 0 ckbuf
 xtree_ck ck vdd 0 phy_load
 xtree_dqs dqs90 vdd 0 phy_load

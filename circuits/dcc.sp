@@ -1,4 +1,4 @@
-.subckt dcc in t0 t1 t2 t3 t4 t5 t6 chop ref outp outn dec vdd vss
+.subckt dcc in t0 t1 t2 t3 t4 t5 t6 th chop ref outp outn dec vdd vss
 
 * INPUT BUFFERS
 Xin0_p a in vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u  ; 10 fF on the dco output (2 fF/um, inv_delay_tt.csv)
@@ -17,6 +17,11 @@ Xs1_plb x1 vss s1pb vdd sg13_lv_pmos w=0.42u l=0.35u ad=0.1428p as=0.1428p pd=1.
 Xs1_pib s1pb b vdd vdd sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u m=48
 Xs1_nlb x1 vdd s1nb vss sg13_lv_nmos w=0.15u l=0.35u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=48
 Xs1_nib s1nb b vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=48
+* th adds a half leg, so the trim sits half a code above a whole code when both chop flips are equal.
+Xs1_plh x1 th s1ph vdd sg13_lv_pmos w=0.42u l=1.2u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u  ; half leg, L 1.2 for half a unit leg's current at every corner (0.46 to 0.56 of a code step in nominal balance runs)
+Xs1_pih s1ph b vdd vdd sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Xs1_nlh x1 th s1nh vss sg13_lv_nmos w=0.15u l=1.2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xs1_nih s1nh b vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 Xs1_pl0 x1 t0 s1p0 vdd sg13_lv_pmos w=0.42u l=0.35u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u  ; unit leg: the long device sets the current, L 0.35 makes it weak enough for 6% at ff and 350 MHz (inv_delay_ff.csv, FO4 2.4x slower at L 0.26)
 Xs1_pi0 s1p0 b vdd vdd sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 Xs1_nl0 x1 t0 s1n0 vss sg13_lv_nmos w=0.15u l=0.35u ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; Wp/Wn 2.8, the pmos loses more drive at long L (inv_delay_tt.csv, rise still slower at 2.5 and L 0.26)
@@ -55,6 +60,10 @@ Xs2_plb x2 vss s2pb vdd sg13_lv_pmos w=0.42u l=0.35u ad=0.1428p as=0.1428p pd=1.
 Xs2_pib s2pb i1 vdd vdd sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u m=48
 Xs2_nlb x2 vdd s2nb vss sg13_lv_nmos w=0.15u l=0.35u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=48
 Xs2_nib s2nb i1 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u m=48
+Xs2_plh x2 th s2ph vdd sg13_lv_pmos w=0.42u l=1.2u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Xs2_pih s2ph i1 vdd vdd sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+Xs2_nlh x2 th s2nh vss sg13_lv_nmos w=0.15u l=1.2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xs2_nih s2nh i1 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 Xs2_pl0 x2 t0 s2p0 vdd sg13_lv_pmos w=0.42u l=0.35u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 Xs2_pi0 s2p0 i1 vdd vdd sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 Xs2_nl0 x2 t0 s2n0 vss sg13_lv_nmos w=0.15u l=0.35u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -86,23 +95,24 @@ Xs2_ni6 s2n6 i1 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98
 
 * PAIR GENERATOR
 * The pass gate stands in for the first inverter of the other path, so outp and outn switch together.
-Xr2_p y x2 vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-Xr2_n y x2 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xa1_p ya y vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-Xa1_n ya y vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xa2_p outp ya vdd vdd sg13_lv_pmos w=4.5u l=0.13u ad=1.53p as=1.53p pd=9.68u ps=9.68u  ; FO2 into 12.5 fF of div2 clock gates
-Xa2_n outp ya vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-Xtg_p yb vss y vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-Xtg_n yb vdd y vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Xb2_p outn yb vdd vdd sg13_lv_pmos w=4.5u l=0.13u ad=1.53p as=1.53p pd=9.68u ps=9.68u
-Xb2_n outn yb vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* The cross pair pulls the slower outn crossing onto outp, which the pass gate would otherwise leave 12 ps apart
-* at ss. It is a third of a2 and b2, a strength taken from nominal clock bench runs at every corner: 0.75/0.5 um left
-* -0.41 deg of pair skew and div2 error at ss, 1.5/1.0 um left +0.02 deg.
-Xxp_p outn outp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; Wp/Wn 1.5, equal edges at every corner (inv_delay_ss.csv)
-Xxp_n outn outp vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xxn_p outp outn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-Xxn_n outp outn vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xr2_p y x2 vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u m=3
+Xr2_n y x2 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=3
+Xa1_p ya y vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u m=3
+Xa1_n ya y vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=3
+Xa2_p outp ya vdd vdd sg13_lv_pmos w=4.5u l=0.13u ad=1.53p as=1.53p pd=9.68u ps=9.68u m=3  ; FO2.4 into 53 fF of div2 clock gates
+Xa2_n outp ya vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u m=3
+Xtg_p yb vss y vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u m=3
+Xtg_n yb vdd y vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=3
+Xb2_p outn yb vdd vdd sg13_lv_pmos w=4.5u l=0.13u ad=1.53p as=1.53p pd=9.68u ps=9.68u m=3
+Xb2_n outn yb vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u m=3
+* The cross pair pulls the slower outn crossing onto outp, which the pass gate would otherwise leave apart. Its
+* strength sets the mean error after the detector, and was taken from nominal balance runs at the corners and
+* crossings: 1.5/1.0 um left -0.25 deg at ss, 4.5/3.0 um +0.32 deg, and 2.25/1.5 um -0.05 deg at ss and
+* +0.21 deg at ss, -40 C.
+Xxp_p outn outp vdd vdd sg13_lv_pmos w=2.25u l=0.13u ad=0.765p as=0.765p pd=5.18u ps=5.18u  ; Wp/Wn 1.5, equal edges at every corner (inv_delay_ss.csv)
+Xxp_n outn outp vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+Xxn_p outp outn vdd vdd sg13_lv_pmos w=2.25u l=0.13u ad=0.765p as=0.765p pd=5.18u ps=5.18u
+Xxn_n outp outn vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * AVERAGING FILTERS AND CHOPPER
 * Two sections of 15 ns each (poles near 7.5 and 30 ns) settle to 2.5% of a step in 120 ns, so a trim step should be
@@ -172,12 +182,13 @@ Cw_t2 t2 vss 4.5f  ; 30 um to both stages
 Cw_t3 t3 vss 4.5f  ; 30 um to both stages
 Cw_t4 t4 vss 4.5f  ; 30 um to both stages
 Cw_t5 t5 vss 4.5f  ; 30 um to both stages
+Cw_th th vss 4.5f  ; 30 um to both stages
 Cw_x1 x1 vss 4.5f  ; 30 um along the legs
 Cw_i1 i1 vss 3f  ; 20 um along the stage 2 input devices
 Cw_x2 x2 vss 4.5f  ; 30 um along the legs
-Cw_y y vss 1.5f  ; 10 um to both paths
-Cw_ya ya vss 1f  ; local
-Cw_yb yb vss 1f  ; local
+Cw_y y vss 3f  ; 20 um to both paths
+Cw_ya ya vss 1.5f  ; 10 um to the output stage
+Cw_yb yb vss 1.5f  ; 10 um to the output stage
 Cw_fp1 fp1 vss 4.5f  ; 30 um to the capacitor and chopper
 Cw_fn1 fn1 vss 4.5f  ; 30 um to the capacitor and chopper
 Cw_sa sa vss 1.5f  ; 10 um from the chopper

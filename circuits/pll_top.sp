@@ -7,7 +7,7 @@
 + f62 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25
 + g26 g27 g28 g29 g30 g31 g32 g33 g34 g35 g36 g37 g38 g39 g40 g41 g42 g43 g44 g45 g46 g47 g48 g49 g50
 + g51 g52 g53 g54 g55 g56 g57 g58 g59 g60 g61 g62 g63 p0 p1 p2 s0 s1 cal restart t0 t1 t2 t3 t4 t5 t6
-+ chop early q4 fb dec ck dqs90 avdd vss
++ th chop early q4 fb dec ck dqs90 avdd vss
 
 * OSCILLATOR
 Xdco en
@@ -24,19 +24,19 @@ Xprescaler dco_out p0 p1 p2 s0 s1 cal restart q4 fb avdd vss prescaler
 Xbbpd ref fb early avdd vss bbpd
 
 * CLOCK PATH
-Xdcc dco_out t0 t1 t2 t3 t4 t5 t6 chop ref clkp clkn dec avdd vss dcc
+Xdcc dco_out t0 t1 t2 t3 t4 t5 t6 th chop ref clkp clkn dec avdd vss dcc
 Xdiv2 clkp clkn ck_int dqs_int avdd vss div2
 Xckbuf ck_int dqs_int ck dqs90 avdd vss ckbuf
 
 * WIRE LOADS BETWEEN BLOCKS
 * dco out runs about 40 um to the prescaler and 60 um to the dcc
 Cw_dco_out dco_out vss 15f
-* pair into div2 kept short and matched, about 20 um each
-Cw_clkp clkp vss 3f
-Cw_clkn clkn vss 3f
-* divider outputs to the buffer chains, about 30 um each
-Cw_ck ck_int vss 4.5f
-Cw_dqs dqs_int vss 4.5f
+* pair into div2 kept short and matched, about 30 um each along the latch stacks
+Cw_clkp clkp vss 4.5f
+Cw_clkn clkn vss 4.5f
+* divider outputs to the buffer chains, about 40 um each
+Cw_ck ck_int vss 6f
+Cw_dqs dqs_int vss 6f
 * fb to the bbpd, about 50 um
 Cw_fb fb vss 7.5f
 

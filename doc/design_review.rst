@@ -256,8 +256,8 @@ run that covers each case now. A case whose run still misses is named so, with t
      - MOS, rppd and cmim mismatch, 10 samples a corner; trials of three reference cycles;
        nominal codes from a full search in the deck.
      - Clock bench in the sign-off run (rows ``ck_duty``, ``quadrature``, ``clock_search_window``).
-       With the search in one transient the quadrature row holds at tt and ff, at ss it fails with
-       mismatch (case 49), and the window row holds at every corner. The trim's backward step at the
+       With the search in one transient the quadrature row and the window row hold at every corner,
+       and the 100 samples of case 49 hold the quadrature at every corner and crossing. The trim's backward step at the
        carry from 31 to 32 is not mended (doc/failures/clock-trim-carry.md).
    * - 23
      - The phase measurement accepted a second clock at twice the rate.
@@ -494,5 +494,5 @@ or the part of the work that will.
    * - 49
      - Ten clock samples leave 0.45 degrees of scatter in the 3 sigma figure, so ss passed by the draw.
      - serious
-     - 100 samples at the balance code, ss at 125 and -40 C.
-     - Rows ``quadrature_outputs``, ``quadrature_far`` at 2.30, 2.74 degrees, pending.
+     - 100 samples at the balance code, a half-code trim and a resized div2 and ckbuf.
+     - Rows ``quadrature_outputs``, ``quadrature_far``: 1.37 and 1.75 degrees at worst.

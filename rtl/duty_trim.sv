@@ -1,4 +1,4 @@
-// Duty trim search: the flip code in each chop state, then the midpoint of the two.
+// Duty trim search: the flip code in each chop state, then the midpoint of the two to half a code.
 `timescale 1ns/1ps
 module duty_trim #(
   parameter int HOLD = 3                        // ref cycles a trial settles before its decision
@@ -11,6 +11,7 @@ module duty_trim #(
   input  logic [6:0]        half_width,
 
   output logic signed [6:0] dtrim,
+  output logic              dhalf,              // adds half a code to dtrim
   output logic              dchop,
   output logic              done,
   output logic              miss,               // a flip code at a window bound
@@ -28,6 +29,7 @@ module duty_trim #(
   logic signed [8:0] below, above;              // dcc_dec known low at below, high at above
   logic signed [8:0] first, last;               // window, clamped to the trim range
   logic signed [6:0] result;
+  logic              result_half;
 
   // WINDOW
 
@@ -46,8 +48,10 @@ module duty_trim #(
 
   logic signed [8:0] below_n, above_n, sum;
   logic signed [6:0] middle, centre_code;
+  logic              centre_half;
 
-  // Each flip lies half a code above its found code, so the midpoint rounds the mean up.
+  // Each flip lies half a code above its found code, so the midpoint, in half codes, is the sum of
+  // the flips plus one.
   always_comb begin
     below_n = below;
     above_n = above;
@@ -56,9 +60,11 @@ module duty_trim #(
     else
       below_n = 9'(dtrim);
     middle      = 7'((below_n + above_n) >>> 1);
-    sum         = 9'(flip_chop0) + below_n + 9'sd2;
-    centre_code = (sum >>> 1 > 9'sd63) ? 7'sd63 : 7'(sum >>> 1);
+    sum         = 9'(flip_chop0) + below_n + 9'sd1;
+    centre_code = (sum >>> 1 < -9'sd64) ? -7'sd64 : 7'(sum >>> 1);
   end
+
+  assign centre_half = sum[0] && (sum >>> 1 >= -9'sd64);
 
   // SEARCH
 
@@ -74,7 +80,9 @@ module duty_trim #(
       first      <= '0;
       last       <= '0;
       dtrim      <= '0;
+      dhalf      <= 1'b0;
       result     <= '0;
+      result_half <= 1'b0;
       dchop      <= 1'b0;
       done       <= 1'b0;
       miss       <= 1'b0;
@@ -90,6 +98,7 @@ module duty_trim #(
             below <= window_low - 9'sd1;
             above <= window_high + 9'sd1;
             dtrim <= 7'((window_low + window_high) >>> 1);
+            dhalf <= 1'b0;
             hold  <= '0;
             dchop <= 1'b0;
             done  <= 1'b0;
@@ -100,6 +109,7 @@ module duty_trim #(
         TRIAL:
           if (!run) begin
             dtrim <= result;
+            dhalf <= result_half;
             dchop <= 1'b0;
             state <= IDLE;
           end else if (hold != HOLD_W'(HOLD)) begin
@@ -122,7 +132,9 @@ module duty_trim #(
               end else begin
                 flip_chop1 <= 8'(below_n);
                 result     <= centre_code;
+                result_half <= centre_half;
                 dtrim      <= centre_code;
+                dhalf      <= centre_half;
                 dchop      <= 1'b0;
                 done       <= 1'b1;
                 state      <= IDLE;

@@ -49,6 +49,7 @@ module pll_core (
   output logic        lock,
   output logic        cal_fail,
   output logic [6:0]  dtrim,
+  output logic        dhalf,
   output logic        dchop,
 
   // status
@@ -197,7 +198,7 @@ module pll_core (
   duty_trim trim (
     .ref_clk, .rstb(rstb_ref), .run(trim_en && active && !lock_q), .dcc_dec,
     .centre(trim_centre), .half_width(trim_half),
-    .dtrim, .dchop, .done(trim_done), .miss(trim_miss), .flip_chop0, .flip_chop1
+    .dtrim, .dhalf, .dchop, .done(trim_done), .miss(trim_miss), .flip_chop0, .flip_chop1
   );
 
   // TO THE Q4 DOMAIN

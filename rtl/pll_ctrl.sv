@@ -23,6 +23,7 @@ module pll_ctrl (
   output logic        lock,
   output logic        cal_fail,
   output logic [6:0]  dtrim,
+  output logic        dhalf,
   output logic        dchop
 );
 
@@ -49,7 +50,7 @@ module pll_ctrl (
     .sclk, .sdi, .csb, .sdo, .rstb, .ref_clk, .rstb_ref,
     .status_flags({2'd0, cal, dco_en, trim_miss, trim_done, cal_fail, lock}),
     .status_state({stage, state_code}), .status_band(band_code), .status_fine(fine_code),
-    .status_base(base), .status_dtrim(dtrim), .status_flip0(flip_chop0), .status_flip1(flip_chop1),
+    .status_base(base), .status_dtrim(dtrim), .status_dhalf(dhalf), .status_flip0(flip_chop0), .status_flip1(flip_chop1),
     .rerun, .n, .ovr_en, .ovr_track, .ovr_stage, .ovr_band, .ovr_fine, .ovr_ffine, .ovr_frac,
     .r_carry, .kp, .m_len, .ki_shift, .kp_acq, .m_acq, .ki_acq, .open_cycles, .settle_run,
     .freq_tol, .lock_window, .lock_toggles, .lol_run, .trim_en, .trim_centre, .trim_half,
@@ -61,7 +62,7 @@ module pll_ctrl (
     .n, .ovr_en, .ovr_track, .ovr_band, .ovr_fine, .ovr_ffine, .ovr_frac, .r_carry, .kp, .m_len,
     .ki_shift, .kp_acq, .m_acq, .ki_acq, .open_cycles, .settle_run, .lock_window, .lock_toggles,
     .lol_run, .freq_tol, .ovr_stage, .trim_en, .trim_centre, .trim_half, .track_low, .track_high,
-    .kick_target, .band, .fine, .ffine, .dco_en, .p, .s, .cal, .restart, .lock, .cal_fail, .dtrim, .dchop,
+    .kick_target, .band, .fine, .ffine, .dco_en, .p, .s, .cal, .restart, .lock, .cal_fail, .dtrim, .dhalf, .dchop,
     .state_code, .stage, .band_code, .fine_code, .base, .trim_done, .trim_miss, .flip_chop0,
     .flip_chop1
   );

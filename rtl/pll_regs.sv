@@ -16,6 +16,7 @@ module pll_regs (
   input  logic [5:0]  status_fine,
   input  logic [6:0]  status_base,
   input  logic [6:0]  status_dtrim,
+  input  logic        status_dhalf,
   input  logic [7:0]  status_flip0,
   input  logic [7:0]  status_flip1,
 
@@ -64,7 +65,7 @@ module pll_regs (
   logic [14:0]           shift;
   logic [7:0]            read_data;
   logic                  write_toggle, wrote_n, reading;
-  logic [54:0]           status_meta, status_s;
+  logic [55:0]           status_meta, status_s;
 
   wire [6:0] address    = {shift[5:0], sdi};
   wire [6:0] write_data = {shift[5:0], sdi};
@@ -102,7 +103,7 @@ module pll_regs (
       7'h22: read_register = {4'd0, status_s[18:15]};
       7'h23: read_register = {2'd0, status_s[24:19]};
       7'h24: read_register = {1'b0, status_s[31:25]};
-      7'h25: read_register = {1'b0, status_s[38:32]};
+      7'h25: read_register = {status_s[55], status_s[38:32]};
       7'h26: read_register = status_s[46:39];
       7'h27: read_register = status_s[54:47];
       default: read_register = 8'd0;
@@ -114,7 +115,7 @@ module pll_regs (
       status_meta <= '0;
       status_s    <= '0;
     end else begin
-      status_meta <= {status_flip1, status_flip0, status_dtrim, status_base, status_fine,
+      status_meta <= {status_dhalf, status_flip1, status_flip0, status_dtrim, status_base, status_fine,
                       status_band, status_state, status_flags};
       status_s    <= status_meta;
     end

@@ -10,6 +10,7 @@ module tb_duty_trim;
   logic signed [6:0] centre = '0;
   logic [6:0]        half_width = 7'd64;
   wire signed [6:0]  dtrim;
+  wire               dhalf;
   wire signed [7:0]  flip_chop0, flip_chop1;
   wire               dchop, done, miss;
 
@@ -19,14 +20,18 @@ module tb_duty_trim;
 
   // DETECTOR AND COMPARATOR
 
-  real input_duty = 50.0;                      // percent, at dtrim 0
+  real input_duty = 50.0;                      // percent, at trim 0
   real offset_codes = 0.0;                     // comparator offset in trim codes, chop 0 sign
   real seen = 50.0;                            // filtered duty at the comparator
+
+  function automatic real trim_value();
+    return $itor(dtrim) + 0.5 * dhalf;
+  endfunction
 
   // The offset acts before the chop undo, so it changes sign with dchop.
   always @(posedge ref_clk) begin
     real offset;
-    seen = seen + SETTLE * (input_duty + STEP_PCT * $itor(dtrim) - seen);
+    seen = seen + SETTLE * (input_duty + STEP_PCT * trim_value() - seen);
     offset = (dchop ? -offset_codes : offset_codes) * STEP_PCT;
     dcc_dec <= #500 (seen + offset > 50.0);
   end
@@ -77,11 +82,11 @@ module tb_duty_trim;
     wait (done === 1'b0);
     wait (done === 1'b1);
     took = $time / REF_PERIOD - start;
-    $display("case %s: flips %0d %0d, dtrim %0d against %.2f, miss %b, %0d ref cycles", name,
-             flip_chop0, flip_chop1, dtrim, truth, miss, took);
+    $display("case %s: flips %0d %0d, trim %.1f against %.2f, miss %b, %0d ref cycles", name,
+             flip_chop0, flip_chop1, trim_value(), truth, miss, took);
     check(miss === expect_miss, $sformatf("%s: miss flag %b", name, expect_miss));
     if (!expect_miss) begin
-      check($abs($itor(dtrim) - truth) <= 1.0, $sformatf("%s: dtrim within one code of the true centre", name));
+      check($abs(trim_value() - truth) <= 0.5, $sformatf("%s: trim within half a code of the true centre", name));
       check($abs($itor(flip_chop0) + 0.5 - (truth - offset)) <= 1.0, $sformatf("%s: chop 0 flip", name));
       check($abs($itor(flip_chop1) + 0.5 - (truth + offset)) <= 1.0, $sformatf("%s: chop 1 flip", name));
     end
@@ -96,11 +101,12 @@ module tb_duty_trim;
 
   initial begin
     logic signed [6:0] held;
+    logic held_half;
 
     #(REF_PERIOD * 2.3) rstb = 1'b1;
     repeat (2) @(posedge ref_clk);
     cases++;
-    check(dtrim === 7'sd0 && done === 1'b0 && dchop === 1'b0, "reset: dtrim 0, done and dchop low");
+    check(dtrim === 7'sd0 && dhalf === 1'b0 && done === 1'b0 && dchop === 1'b0, "reset: trim 0, done and dchop low");
 
     // full range, both input duties and both offset signs
     search("full_44_pos", 44.0, 5.3, 0, 64, 1'b0);
@@ -113,6 +119,12 @@ module tb_duty_trim;
     search("window_pos", 44.3, 7.5, 41, 12, 1'b0);
     search("window_neg", 55.6, -7.5, -40, 12, 1'b0);
 
+    // equal flips end on a half code, flips a code apart on a whole one
+    search("half_code", 47.13, 0.0, 0, 64, 1'b0);
+    check(dtrim === 7'sd20 && dhalf === 1'b1, "half_code: trim 20.5");
+    search("whole_code", 47.2, 0.5, 0, 64, 1'b0);
+    check(dtrim === 7'sd20 && dhalf === 1'b0, "whole_code: trim 20");
+
     // a flip outside the window and one beyond the trim range
     search("window_miss", 44.0, 0.0, 0, 8, 1'b1);
     search("range_miss", 40.0, 0.0, 0, 64, 1'b1);
@@ -121,6 +133,7 @@ module tb_duty_trim;
     cases++;
     search("before_abort", 47.0, 2.0, 0, 64, 1'b0);
     held = dtrim;
+    held_half = dhalf;
     input_duty = 53.0;
     @(posedge ref_clk);
     run <= 1'b1;
@@ -128,7 +141,7 @@ module tb_duty_trim;
     run <= 1'b0;
     repeat (2) @(posedge ref_clk);
     #1000;
-    check(dtrim === held && dchop === 1'b0, "abort: dtrim back to the last result, dchop low");
+    check(dtrim === held && dhalf === held_half && dchop === 1'b0, "abort: trim back to the last result, dchop low");
 
     $display("trim_failures = %0d", failures);
     $display("trim_cases = %0d", cases);

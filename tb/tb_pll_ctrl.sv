@@ -39,7 +39,7 @@ module tb_pll_ctrl;
   wire  [2:0]  p;
   wire  [1:0]  s;
   wire  [6:0]  dtrim;
-  wire         dco_en, cal, restart, lock, cal_fail, dchop, q4, fb, early, ck_mon;
+  wire         dco_en, cal, restart, lock, cal_fail, dhalf, dchop, q4, fb, early, ck_mon;
 
   logic dcc_dec = 1'b0;
 
@@ -49,7 +49,7 @@ module tb_pll_ctrl;
     .kp, .m_len, .ki_shift, .kp_acq, .m_acq, .ki_acq, .open_cycles, .settle_run,
     .lock_window, .lock_toggles, .lol_run, .freq_tol, .ovr_stage, .trim_en, .trim_centre, .trim_half,
     .track_low, .track_high, .kick_target,
-    .band, .fine, .ffine, .dco_en, .p, .s, .cal, .restart, .lock, .cal_fail, .dtrim, .dchop,
+    .band, .fine, .ffine, .dco_en, .p, .s, .cal, .restart, .lock, .cal_fail, .dtrim, .dhalf, .dchop,
     .state_code(), .stage(), .band_code(), .fine_code(), .base(), .trim_done(), .trim_miss(),
     .flip_chop0(), .flip_chop1()
   );
@@ -60,13 +60,13 @@ module tb_pll_ctrl;
 
   // DUTY DETECTOR
   // Off, dcc_dec stays low. On, it settles 87% of a step each ref cycle toward the duty that
-  // dtrim sets (0.14% a code) and adds a comparator offset that changes sign with dchop.
+  // dtrim and dhalf set (0.14% a code) and adds a comparator offset that changes sign with dchop.
   logic dcc_on = 1'b0;
   real  dcc_duty = 50.0, dcc_offset = 0.0, dcc_seen = 50.0;
 
   always @(posedge ref_clk) begin
     real offset;
-    dcc_seen = dcc_seen + 0.87 * (dcc_duty + 0.14 * $itor($signed(dtrim)) - dcc_seen);
+    dcc_seen = dcc_seen + 0.87 * (dcc_duty + 0.14 * ($itor($signed(dtrim)) + 0.5 * dhalf) - dcc_seen);
     offset = (dchop ? -dcc_offset : dcc_offset) * 0.14;
     dcc_dec <= #500 dcc_on && (dcc_seen + offset > 50.0);
   end
@@ -332,18 +332,21 @@ module tb_pll_ctrl;
     wait_lock("trim_in_loop");
     begin
       logic signed [6:0] at_lock;
+      logic half_at_lock;
       int moves;
       at_lock = dtrim;
+      half_at_lock = dhalf;
       moves = 0;
       repeat (200) begin
         @(posedge ref_clk);
-        if (dtrim !== at_lock || dchop !== 1'b0)
+        if (dtrim !== at_lock || dhalf !== half_at_lock || dchop !== 1'b0)
           moves++;
       end
-      $display("  dtrim %0d at lock against %.2f, flips %0d and %0d", at_lock, 6.0 / 0.14,
-               $signed(dut.flip_chop0), $signed(dut.flip_chop1));
-      check($abs($itor(at_lock) - 6.0 / 0.14) <= 1.0, "trim_in_loop: dtrim within one code of the centre");
-      check(moves == 0, "trim_in_loop: dtrim and dchop held in lock");
+      $display("  dtrim %0d, dhalf %b at lock against %.2f, flips %0d and %0d", at_lock, half_at_lock,
+               6.0 / 0.14, $signed(dut.flip_chop0), $signed(dut.flip_chop1));
+      check($abs($itor(at_lock) + 0.5 * half_at_lock - 6.0 / 0.14) <= 0.5,
+            "trim_in_loop: trim within half a code of the centre");
+      check(moves == 0, "trim_in_loop: dtrim, dhalf and dchop held in lock");
     end
     dcc_on = 1'b0;
 

@@ -10,14 +10,14 @@ module tb_reset;
   wire  [2:0]  p;
   wire  [1:0]  s;
   wire  [6:0]  dtrim;
-  wire         dco_en, cal, restart, lock, cal_fail, dchop, sdo;
+  wire         dco_en, cal, restart, lock, cal_fail, dhalf, dchop, sdo;
 
   pll_ctrl dut (
     .ref_clk, .q4, .rstb, .early, .dcc_dec, .ck_mon, .sclk, .sdi, .csb, .sdo,
-    .band, .fine, .ffine, .dco_en, .p, .s, .cal, .restart, .lock, .cal_fail, .dtrim, .dchop
+    .band, .fine, .ffine, .dco_en, .p, .s, .cal, .restart, .lock, .cal_fail, .dtrim, .dhalf, .dchop
   );
 
-  wire [168:0] outputs = {band, fine, ffine, dco_en, p, s, cal, restart, lock, cal_fail, dtrim, dchop, sdo};
+  wire [169:0] outputs = {band, fine, ffine, dco_en, p, s, cal, restart, lock, cal_fail, dtrim, dhalf, dchop, sdo};
 
   int unknowns = 0, samples = 0, code_errors = 0, serial_errors = 0;
 

@@ -58,7 +58,7 @@ CTRL_INPUTS = ["ref", "q4", "early", "dec", "rstb", "ckmon"] + [
 CTRL_OUTPUTS = (
     bus("b", 15, 0) + bus("f", 62, 0) + bus("g", 63, 0)
     + ["en"] + bus("p", 2, 0) + bus("s", 1, 0)
-    + ["cal", "restart", "lock", "cal_fail"] + bus("t", 6, 0) + ["chop"]
+    + ["cal", "restart", "lock", "cal_fail"] + bus("t", 6, 0) + ["th", "chop"]
 )
 
 # In the settling image the behavioural loop sits beside the logic and drives q4, fb and early.
@@ -68,7 +68,7 @@ SETTLE_OUTPUTS = CTRL_OUTPUTS + ["q4", "fb", "early"]
 TRIM_INPUTS = ["ref", "rstb", "trim_run", "dec"] + [
     net for name, width, _, _ in TRIM_FIELDS for net in bus(name, width - 1, 0)
 ]
-TRIM_OUTPUTS = bus("t", 6, 0) + ["chop", "trim_done", "trim_miss"] + bus("flip0_", 7, 0) + bus("flip1_", 7, 0)
+TRIM_OUTPUTS = bus("t", 6, 0) + ["th", "chop", "trim_done", "trim_miss"] + bus("flip0_", 7, 0) + bus("flip1_", 7, 0)
 
 GROUP = 32                    # bridge nodes an instance
 

@@ -56,6 +56,7 @@ module ctrl_cosim #(
   output logic        lock,
   output logic        cal_fail,
   output logic [6:0]  dtrim,
+  output logic        dhalf,
   output logic        dchop
 );
 
@@ -65,7 +66,7 @@ module ctrl_cosim #(
   wire [2:0]  p_w;
   wire [1:0]  s_w;
   wire [6:0]  dtrim_w;
-  wire        dco_en_w, cal_w, restart_w, lock_w, cal_fail_w, dchop_w;
+  wire        dco_en_w, cal_w, restart_w, lock_w, cal_fail_w, dhalf_w, dchop_w;
 
   // Status outputs are read by hierarchy in the settling image.
   /* verilator lint_off PINCONNECTEMPTY */
@@ -77,7 +78,7 @@ module ctrl_cosim #(
     .track_low, .track_high, .kick_target,
     .band(band_w), .fine(fine_w), .ffine(ffine_w), .dco_en(dco_en_w), .p(p_w), .s(s_w),
     .cal(cal_w), .restart(restart_w), .lock(lock_w), .cal_fail(cal_fail_w), .dtrim(dtrim_w),
-    .dchop(dchop_w), .state_code(), .stage(), .band_code(), .fine_code(), .base(), .trim_done(),
+    .dhalf(dhalf_w), .dchop(dchop_w), .state_code(), .stage(), .band_code(), .fine_code(), .base(), .trim_done(),
     .trim_miss(), .flip_chop0(), .flip_chop1()
   );
   /* verilator lint_on PINCONNECTEMPTY */
@@ -100,6 +101,7 @@ module ctrl_cosim #(
   assign #(OUT_DELAY) lock     = lock_w;
   assign #(OUT_DELAY) cal_fail = cal_fail_w;
   assign #(OUT_DELAY) dtrim    = dtrim_w;
+  assign #(OUT_DELAY) dhalf    = dhalf_w;
   assign #(OUT_DELAY) dchop    = dchop_w;
 
 endmodule

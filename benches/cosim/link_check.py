@@ -202,11 +202,12 @@ def main():
         return [f"{prefix}{i}" for i in range(width - 1, -1, -1)]
 
     t = RESET_RELEASE - 20e-9
-    expect("dtrim at reset", signed_code("t", 7, t), 0)
+    expect("dtrim, dhalf at reset", [signed_code("t", 7, t), bits(names, rows, ["th"], t)], [0, [False]])
     expect("chop, done at reset", bits(names, rows, ["chop", "trim_done"], t), [False, False])
     t = TRIM_STOP - 1e-9
     expect("trim flips", [signed_code("flip0_", 8, t), signed_code("flip1_", 8, t)], [-1, -1])
-    expect("dtrim after the search", signed_code("t", 7, t), 0)
+    # equal flips at -1 set the trim half a code above it, -0.5
+    expect("dtrim, dhalf after the search", [signed_code("t", 7, t), bits(names, rows, ["th"], t)], [-1, [True]])
     expect("chop, done, miss after the search", bits(names, rows, ["chop", "trim_done", "trim_miss"], t),
            [False, True, False])
     chop_high = [row[0] for row in rows if row[names.index("v(chop)")] > VDD / 2]

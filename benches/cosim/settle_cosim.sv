@@ -22,6 +22,7 @@ module settle_cosim (
   output logic        lock,
   output logic        cal_fail,
   output logic [6:0]  dtrim,
+  output logic        dhalf,
   output logic        dchop,
 
   output logic        q4,

@@ -11,6 +11,7 @@ module trim_cosim #(
   input  logic [6:0]  half_width,
 
   output logic [6:0]  dtrim,
+  output logic        dhalf,
   output logic        dchop,
   output logic        done,
   output logic        miss,
@@ -20,16 +21,17 @@ module trim_cosim #(
 
   wire [6:0] dtrim_w;
   wire [7:0] flip_chop0_w, flip_chop1_w;
-  wire       dchop_w, done_w, miss_w;
+  wire       dhalf_w, dchop_w, done_w, miss_w;
 
   duty_trim trim (
     .ref_clk, .rstb, .run, .dcc_dec, .centre, .half_width,
-    .dtrim(dtrim_w), .dchop(dchop_w), .done(done_w), .miss(miss_w),
+    .dtrim(dtrim_w), .dhalf(dhalf_w), .dchop(dchop_w), .done(done_w), .miss(miss_w),
     .flip_chop0(flip_chop0_w), .flip_chop1(flip_chop1_w)
   );
 
   // OUTPUT DELAY
   assign #(OUT_DELAY) dtrim      = dtrim_w;
+  assign #(OUT_DELAY) dhalf      = dhalf_w;
   assign #(OUT_DELAY) dchop      = dchop_w;
   assign #(OUT_DELAY) done       = done_w;
   assign #(OUT_DELAY) miss       = miss_w;

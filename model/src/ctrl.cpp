@@ -84,7 +84,7 @@ bool Codes::operator==(const Codes& o) const
 {
     return band == o.band && fine == o.fine && ffine == o.ffine && dco_en == o.dco_en && p == o.p &&
            s == o.s && cal == o.cal && restart == o.restart && lock == o.lock && cal_fail == o.cal_fail &&
-           dtrim == o.dtrim && dchop == o.dchop;
+           dtrim == o.dtrim && dhalf == o.dhalf && dchop == o.dchop;
 }
 
 // ADAPTER
@@ -173,6 +173,7 @@ Codes Ctrl::codes() const
     c.lock = t.lock;
     c.cal_fail = t.cal_fail;
     c.dtrim = (t.dtrim & 0x40) ? static_cast<int>(t.dtrim) - 128 : static_cast<int>(t.dtrim);
+    c.dhalf = t.dhalf;
     c.dchop = t.dchop;
     return c;
 }

@@ -40,6 +40,7 @@ struct Codes {
     bool lock = false;
     bool cal_fail = false;
     int dtrim = 0;        // two's complement
+    bool dhalf = false;   // half a code above dtrim
     bool dchop = false;
 
     bool operator==(const Codes& other) const;

@@ -237,7 +237,7 @@ void Loop::step()
             --gap_;
             break;
         }
-        ctrl_.dcc_dec(logic_.dtrim >= corner_.dcc_flip_code);
+        ctrl_.dcc_dec(2 * logic_.dtrim + logic_.dhalf >= 2 * corner_.dcc_flip_code);
         ctrl_.ref(true);
         observe(now_);
         CycleRecord record;

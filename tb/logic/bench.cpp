@@ -4,6 +4,7 @@
 #include <fstream>
 #include <functional>
 #include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -574,15 +575,19 @@ Case duty_trim(const std::string& name, const model::Corner& corner, int flip_co
     result.expect(rise >= 0, "no lock, which waits for the trim search");
     if (rise < 0)
         return result;
-    int trim = records[rise].codes.dtrim;
-    result.note("dtrim " + std::to_string(trim) + " for a flip at " + std::to_string(flip_code) + " and an offset of " +
-                std::to_string(offset) + " codes");
-    result.expect(std::abs(trim - flip_code) <= 1, "dtrim more than one code from the flip");
+    // The decision reads high from flip_code up, so the crossing lies half a code below it.
+    int dtrim = records[rise].codes.dtrim;
+    bool dhalf = records[rise].codes.dhalf;
+    double trim = dtrim + (dhalf ? 0.5 : 0.0);
+    std::ostringstream text;
+    text << "trim " << trim << " for a flip at " << flip_code << " and an offset of " << offset << " codes";
+    result.note(text.str());
+    result.expect(std::abs(trim - (flip_code - 0.5)) <= 0.5, "trim more than half a code from the crossing");
     result.expect(!records[rise].codes.dchop, "dchop high in lock");
     bool moved = false;
     for (int k = rise; k < static_cast<int>(records.size()); ++k)
-        moved |= records[k].codes.dtrim != trim;
-    result.expect(!moved, "dtrim moved in lock");
+        moved |= records[k].codes.dtrim != dtrim || records[k].codes.dhalf != dhalf;
+    result.expect(!moved, "trim moved in lock");
     return result;
 }
 

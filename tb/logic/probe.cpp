@@ -160,7 +160,7 @@ void Probe::step()
         push(ref_origin_ps_ + ref_index_ * model::ref_period_ps, Kind::ref_rise, true, ref_tag_);
         // The comparator offset changes sign with the chop, and the dcc undoes the chop at its output.
         int flip = flip_code_ + (logic_.dchop ? -offset_codes_ : offset_codes_);
-        ctrl_.dcc_dec(logic_.dtrim >= flip);
+        ctrl_.dcc_dec(2 * logic_.dtrim + logic_.dhalf >= 2 * flip);
         ctrl_.ref(true);
         observe(now_);
         ref_rises_.push_back(now_);

@@ -9,7 +9,7 @@ abbey-strobe is the clock IP of a DDR PHY on IHP SG13G2 at 1.2 V. An all-digital
         │                       │ FLL, BB PI filter, lock, │
   prescaler ◄─ p s cal restart ─│ duty trim, registers     │◄── ck_mon (CK)
    │   ▲  └── q4 ──────────────►└──────────────────────────┘
-   │   │                          │band  │fine   │ffine  │dtrim dchop
+   │   │                          │band  │fine   │ffine  │dtrim dhalf dchop
    │   dco ◄──────────────────────┴──────┴───────┘       ▼
    │   └──► dcc ──► div2 ──► ckbuf ──► CK, DQS90 (each into a PHY tree load)
 ```
@@ -21,14 +21,14 @@ abbey-strobe is the clock IP of a DDR PHY on IHP SG13G2 at 1.2 V. An all-digital
 | dco | circuits/dco.sp | 938 | enable NAND and 4 inverters, 16 NAND-NAND mux cells (one-hot band, cell 15 faster), 63 tri-state keepers on n1 and n3 in a fixed permutation, tapered by 0.96 a keeper on each node, with the pull-down and pull-up pairs trimmed keeper by keeper so that a fine code moves the duty little at every corner (fine), 64 tri-state units with both halves on the stage from n1 to n2 (fine-fine, n of 64) |
 | prescaler | circuits/prescaler.sp | 213 | TSPC 4/5 stage, static 2-bit swallow counter and 3-bit program counter, `cal` and `restart` |
 | bbpd | circuits/bbpd.sp | 56 | NAND arbiter with a capture latch, retimed on the falling `ref` edge |
-| dcc | circuits/dcc.sp | 121 | two trim stages of 7-bit two's-complement legs, pair generator, two-section RC detector of rppd and cmim, chopped StrongARM comparator |
-| div2 | circuits/div2.sp | 26 | C2MOS master-slave toggle on the matched pair, CK from the slave, DQS90 from the inverted master |
-| ckbuf | circuits/ckbuf.sp | 16 | two identical chains into the PHY tree load |
+| dcc | circuits/dcc.sp | 129 | two trim stages of 7-bit two's-complement legs and a half leg, pair generator, two-section RC detector of rppd and cmim, chopped StrongARM comparator |
+| div2 | circuits/div2.sp | 26 | C2MOS master-slave toggle on the matched pair, CK from the slave, DQS90 from the inverted master, output pmos at L 0.2 µm |
+| ckbuf | circuits/ckbuf.sp | 16 | two identical chains into the PHY tree load, the second stage's pmos at L 0.2 µm |
 | pll_top | circuits/pll_top.sp | | the wiring above, wire loads between blocks, and 105 pF of MIM decoupling behind 3.1 Ω of rsil to damp the package resonance |
 
 The logic `pll_ctrl` (rtl/) starts the ring, searches the band on `q4` counts, sets the fine code with an FLL, hands over with `restart`, runs the bang-bang PI filter on the fine and fine-fine codes with staged gains and ramped carries, trims the duty of the clock path during acquisition, and reports lock. Its registers are written through a serial port. rtl/README.md holds the modules, the register map and the start-up sequence.
 
-Polarity of the duty trim: a positive `dtrim` raises the duty of the dcc's `outp`, and `dcc_dec` = 1 means the duty of `outp` is above 50% in both chop states.
+Polarity of the duty trim: a positive trim raises the duty of the dcc's `outp`, and `dcc_dec` = 1 means the duty of `outp` is above 50% in both chop states. The trim is `dtrim` plus half a code when `dhalf` is high, so the search sets it to the exact midpoint of its two flips.
 
 The loop model (model/) is the Verilated `pll_ctrl` clocked by an event-driven C++ loop that steps the oscillator from the dco points of the same corner, counts through the prescaler with its measured delays, and takes the bbpd decision with the measured offset and aperture. The same model closes the self-checking logic bench (tb/logic/) and the loop bench's comparison run.
 

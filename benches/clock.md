@@ -4,7 +4,7 @@ The clock bench runs the whole clock path on transistors: a 525 MHz clock at 44%
 
 ## Search
 
-The whole search runs as one transient, as in the running loop. A trial sets a code, holds it for three reference cycles and reads the decision of the third rising `ref` edge, as duty_trim does with HOLD = 3. The transient then stops, each code source and the chop source are altered to step from their present level to the next trial's 0.5 ns later, with the 50 ps edge behind 2 kOhm, and the transient resumes. Only the first trial starts from the operating point, with the filter at vdd/2. Three cycles are needed because cp - cn settles with a time constant of about 45 ns, so a quarter of a code step is still left at the second edge and a tenth at the third (doc/failures/clock-trial-cycles.md). In each chop state a bisection finds the flip code, which is the largest code at which `dec` is still low, and the trim is set to (flip0 + flip1 + 2) / 2 rounded down, as in duty_trim.
+The whole search runs as one transient, as in the running loop. A trial sets a code, holds it for three reference cycles and reads the decision of the third rising `ref` edge, as duty_trim does with HOLD = 3. The transient then stops, each code source and the chop source are altered to step from their present level to the next trial's 0.5 ns later, with the 50 ps edge behind 2 kOhm, and the transient resumes. Only the first trial starts from the operating point, with the filter at vdd/2. Three cycles are needed because cp - cn settles with a time constant of about 45 ns, so a quarter of a code step is still left at the second edge and a tenth at the third (doc/failures/clock-trial-cycles.md). In each chop state a bisection finds the flip code, which is the largest code at which `dec` is still low, and the trim is set to (flip0 + flip1 + 1) / 2, in half codes as in duty_trim. The deck drives the half leg's line `th` for the half.
 
 We use two forms of the search.
 
@@ -23,9 +23,9 @@ With `CLOCK_SEARCH=fixed CLOCK_TRIM="26 28"` the bench skips the search and meas
 
 ## Balance runs
 
-Ten samples leave about ±0.45° of scatter in a mean ± 3σ figure, so the quadrature row is also judged on 100 samples at ss, at 125 °C and at −40 °C, in the bench `quadrature` (`CLOCK_SEARCH=balance`, rows `quadrature_outputs` and `quadrature_far`). These samples skip the search and take the trim where the chopped search lands once the detector has settled and the comparator offset cancels. Both flips then sit at the highest code whose settled pair means read low, and the logic's rounding sets the code above it.
+Ten samples leave about ±0.45° of scatter in a mean ± 3σ figure, so the quadrature row is also judged on 100 samples at ss, at 125 °C and at −40 °C, in the bench `quadrature` (`CLOCK_SEARCH=balance`, rows `quadrature_outputs` and `quadrature_far`). These samples skip the search and take the trim where the chopped search lands once the detector has settled and the comparator offset cancels. Both flips then sit at the highest code whose settled pair means read low, and the logic sets the trim half a code above it.
 
-Each run holds one code for 13 ns at a 10 ps step, with the first filter sections held at half supply through 10 mOhm. Left free from the operating point, they settle over about 60 ns and load the pair meanwhile, and the pair means at 5 ns read 1.2 mV above the settled ones at ss. Held, the pair reads its settled means from 5 ns. The means come from an integral of clkp less clkn in the deck over 4 dco cycles from 5 ns, because meas avg read them 0.9 to 1.4 mV from the converged figure at a 10 ps step, while the integral held within 0.2 mV from 10 ps down to 1.25 ps. At a 5 ps step the errors at a given code moved by at most 0.02°. The first code is the nominal trim, and each further code comes from the line through the last two runs, until a code reading low lies just below one reading high. The error is read at the ckbuf outputs (`quad_outputs_deg`) and at the far end of the trees (`quad_error_deg`) over the CK cycles from 5 ns.
+Each run holds one code for 13 ns at a 10 ps step, with the first filter sections held at half supply through 10 mOhm. Left free from the operating point, they settle over about 60 ns and load the pair meanwhile, and the pair means at 5 ns read 1.2 mV above the settled ones at ss. Held, the pair reads its settled means from 5 ns. The means come from an integral of clkp less clkn in the deck over 4 dco cycles from 5 ns, because meas avg read them 0.9 to 1.4 mV from the converged figure at a 10 ps step, while the integral held within 0.2 mV from 10 ps down to 1.25 ps. At a 5 ps step the errors at a given code moved by at most 0.02°. The first code is the whole code above the nominal midpoint of benches/clock_codes.csv (that of the process corner at a crossing), and each further code comes from the line through the last two runs, until a code reading low lies just below one reading high. One more run at the half code between them gives the trimmed clock. The error is read at the ckbuf outputs (`quad_outputs_deg`) and at the far end of the trees (`quad_error_deg`) over the CK cycles from 5 ns.
 
 ## Figures
 
@@ -51,68 +51,64 @@ The decks solve with KLU and find each operating point by gmin stepping (`.optio
 
 ## Results
 
-Schematic with junction areas and estimated wire loads, with the cross pair of 1.5/1.0 um at the dcc outputs and 15 fF of wire on each trim code line (doc/failures/clock-code-line-wire.md). The nominal search ran as `make clock-codes` runs it (`python3 benches/clock_codes.py C` at each corner, which runs `signoff sim signoff/pll.toml clock --samples 0 -j 1` with `CLOCK_SEARCH=nominal CLOCK_DUTIES=44`), and the table was written from those logs with `python3 benches/clock_codes.py --collect`, three corners at once on a machine loaded to about 12 runnable processes.
+Schematic with junction areas and estimated wire loads, on the clock path of this round: a half leg in each trim stage, the dcc's pair generator three times its unit with a cross pair of 2.25/1.5 um, the div2's latch stacks four times and its output pmos at L 0.2 um, and the ckbuf chains of 4, 9, 18 and 81 units with the second stage's pmos at L 0.2 um (doc/failures/clock-quadrature-ss.md). The nominal search ran as `make clock-codes` runs it (`python3 benches/clock_codes.py C` at each corner, which runs `signoff sim signoff/pll.toml clock --samples 0 -j 1` with `CLOCK_SEARCH=nominal CLOCK_DUTIES=44`), three corners at once, and the table was written from those logs with `python3 benches/clock_codes.py --collect`.
 
-| Corner | Flips by bisection | Flips tested again | Midpoint | Slope | Pair means at trim 0 | Trimmed duty | Quadrature error | Time points | CPU |
+| Corner | Flips by bisection | Flips tested again | Trim | Slope | Pair means at trim 0 | Trimmed duty | Quadrature error | Time points | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 27, 27 | 27, 27 | 27.5 | 4.621 mV | -164.06 mV | 49.906% | 0.427° | 121,358 | 921 s |
-| ss | 31, 31 | 27, 27 | 27.5 | 6.941 mV | -232.68 mV | 49.706% | 0.288° | 130,907 | 956 s |
-| ff | 37, 37 | 37, 37 | 37.5 | 3.557 mV | -143.59 mV | 49.914% | 0.470° | 140,085 | 1,105 s |
+| tt | 27, 27 | 26, 26 | 26.5 | 4.669 mV | -164.28 mV | 49.924% | -0.132° | 149,448 | 479 s |
+| ss | 31, 31 | 27, 27 | 27.5 | 7.052 mV | -236.38 mV | 49.820% | 0.073° | 149,591 | 472 s |
+| ff | 36, 36 | 36, 36 | 36.5 | 3.556 mV | -142.67 mV | 49.692% | 0.051° | 170,905 | 538 s |
 
-Without the wire on the code lines the same search had found the flips one code lower at every corner (26, 26 and 36 after the tests again) with pair means at trim 0 of -157.33, -226.39 and -136.43 mV. At ss the bisection's second trial, code 31 straight after code -1, still read low, because a tenth of the 32-code step is left at its decision, and the bisection closed on 31. Tested again from 32, code 31 read high and the flip was followed down to 27. duty_trim's own search from its widest window takes the same path, so a running part would be trimmed near 32 at ss unless its window is narrower. At tt the bisection's flips held. At ff the search found the upper of the two crossings that the backward step at the carry from 31 to 32 leaves (near 30.4 and 36.7, doc/failures/clock-trim-carry.md), where the restarted trials of the old bench had found the lower one (30, 30).
+At ss the bisection's second trial, code 31 straight after code -1, still read low, because a tenth of the 32-code step is left at its decision, and the bisection closed on 31. Tested again from 32, code 31 read high and the flip was followed down to 27. duty_trim's own search from its widest window takes the same path, so a running part would be trimmed near 32 at ss unless its window is narrower.
 
-The mismatch samples ran through `signoff sim signoff/pll.toml clock --corner C -j 1` (10 samples, seeds 1 to 10) with the one-transient search, beside other benches on the same loaded machine. The ss column comes from the clean-clone check at the end of the following round (commit 8226d91), with the decks on KLU, whose duty, quadrature and trim figures at tt and ff repeat the columns beside it to the printed digit. They are given as mean, sigma and the mean minus and plus 3 sigma.
+The mismatch samples ran through `signoff sim signoff/pll.toml clock -j 5` (10 samples, seeds 1 to 10, every corner at once) with the one-transient search. They are given as mean, sigma and the mean minus and plus 3 sigma.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| CK duty before trim (%) | 49.949, 0.086, 49.69 to 50.21 | 49.750, 0.120, 49.39 to 50.11 | 49.949, 0.064, 49.76 to 50.14 |
-| CK duty after trim (%) | 49.946, 0.086, 49.69 to 50.20 | 49.749, 0.119, 49.39 to 50.11 | 49.947, 0.064, 49.76 to 50.14 |
-| quadrature error before trim (°) | -12.10, 0.476, -13.52 to -10.67 | -18.41, 0.629, -20.30 to -16.53 | -9.94, 0.36, -11.03 to -8.84 |
-| quadrature error after trim (°) | 0.184, 0.504, -1.33 to 1.70 | 0.396, 0.602, -1.41 to 2.20 | 0.185, 0.324, -0.79 to 1.16 |
-| trim codes found | 25 to 28 | 27 to 29 | 36 to 39 |
-| comparator offset, clock stopped (mV) | 6.0, 8.8 | 6.0, 8.7 | 5.9, 8.7 |
+| CK duty before trim (%) | 49.90, 0.091, 49.63 to 50.17 | 49.79, 0.112, 49.46 to 50.13 | 49.67, 0.070, 49.46 to 49.88 |
+| CK duty after trim (%) | 49.90, 0.091, 49.62 to 50.17 | 49.79, 0.111, 49.46 to 50.12 | 49.67, 0.070, 49.46 to 49.88 |
+| quadrature error before trim (°) | -12.36, 0.53, -13.95 to -10.77 | -18.80, 0.64, -20.73 to -16.87 | -10.21, 0.42, -11.48 to -8.95 |
+| quadrature error after trim (°) | 0.048, 0.475, -1.38 to 1.47 | -0.042, 0.473, -1.46 to 1.38 | 0.002, 0.330, -0.99 to 0.99 |
+| trim codes found | 25 to 27.5 | 26 to 28 | 34.5 to 37.5 |
+| comparator offset, clock stopped (mV) | 2.9, 8.8 | 2.8, 9.1 | 2.7, 8.8 |
 | flips not bracketed | 0 | 0 | 0 |
-| trials a sample | 4.1 (4 to 5) | 5.1 (4 to 6) | 4.1 (4 to 5) |
-| time points a sample | 32,324 (31,215 to 37,760) | 32,890 (26,609 to 38,184) | 36,381 (35,258 to 42,805) |
-| Newton iterations a sample | 125,625 (121,350 to 148,003) | 123,730 (99,401 to 144,341) | 140,913 (136,489 to 166,325) |
-| CPU a sample (s) | 280 (264 to 331) | 242 (186 to 275), KLU | 338 (298 to 409) |
+| trials a sample | 4.4 (4 to 5) | 4.7 (4 to 6) | 4.1 (4 to 5) |
+| time points a sample | 41,300 (37,800 to 46,000) | 33,600 (29,200 to 41,300) | 43,300 (41,800 to 52,000) |
+| CPU a sample (s) | 147 (126 to 173) | 108 (90 to 136) | 132 (126 to 157) |
 
-The limits are 48.5 to 51.5% for the trimmed duty and ±2° for the quadrature error. Both are met at tt and ff. At ss the 10 samples missed at 2.20° here and met at 1.85° in the clean-clone run of commit d4aab54 (README), and the balance runs below show that the quadrature row fails at ss with mismatch. At ff every chop 0 window was placed above the backward step at code 32, and every flip was bracketed inside its window or one code past its lowest code. The step itself is not fixed. A sample whose chop 0 window reaches across code 32 can still find the lower crossing, and the sample with the most negative offset (seed 7, -12.5 mV) came closest with a window from 31 to 34, in which it flipped at 33. In the old bench the same seed was trimmed to 32 and read -1.93°. The stretch of ±1° is missed at both corners. At tt the trimmed error's sigma came out at 0.50° against 0.39° in the old bench's run of the same seeds, with trim codes 25 to 28 against 26 to 28, and seed 7 (offset -12.5 mV) was trimmed to 25 and read -0.95°. We have not looked into the cause, and with 10 samples a sigma is only known to about a quarter of itself.
+The limits are 48.5 to 51.5% for the trimmed duty and ±2° for the quadrature error, and both are met at every corner. The stretch of ±1° is met at ff alone.
 
-The split of the trimmed error in the runs above shows where it comes from (mean and sigma, in degrees). The parts add up to the quadrature error after trim.
+The split of the trimmed error in these runs (mean and sigma, in degrees) adds up to the quadrature error after trim:
 
 | Part of the trimmed error (°), mean and sigma | tt | ss | ff |
 |---|---|---|---|
-| detector view | +0.11, 0.25 | +0.32, 0.41 | +0.11, 0.15 |
-| pair skew | -0.28, 0.09 | -0.41, 0.11 | -0.20, 0.06 |
-| div2 | +0.30, 0.18 | +0.43, 0.25 | +0.25, 0.14 |
-| ckbuf | +0.04, 0.29 | +0.05, 0.39 | +0.01, 0.22 |
-| PHY tree | +0.00, 0.28 | +0.01, 0.33 | +0.02, 0.22 |
+| detector view | +0.08, 0.13 | +0.07, 0.13 | +0.01, 0.10 |
+| pair skew | -0.55, 0.13 | -0.76, 0.16 | -0.42, 0.10 |
+| div2 | +0.44, 0.10 | +0.56, 0.15 | +0.35, 0.07 |
+| ckbuf | +0.00, 0.20 | +0.00, 0.28 | +0.01, 0.16 |
+| PHY tree | +0.08, 0.29 | +0.09, 0.35 | +0.06, 0.25 |
 
-The pair skew and the div2 part cancel within 0.05° at both corners. The ckbuf and tree parts are random. The split of the old bench's runs at tt, ss and ff is in doc/failures/clock-quadrature-ss.md.
+The detector view and the pair skew are taken from the pair means of meas avg at a 10 ps step, which read up to 1.4 mV (0.1°) off, so the split between those two parts carries that much. Their sum is a phase measurement.
 
-### Balance runs at ss
+### Balance runs
 
-`signoff sim signoff/pll.toml quadrature --corner ss --samples 100 -j 8` on the clock path of commit ff1ea83 (seeds 1 to 100, mean, sigma and mean ± 3σ in degrees):
+`signoff sim signoff/pll.toml quadrature --corner C --samples 100 -j 8` at ss (125 and -40 °C as the rows run), and with `--at temp=27` at tt and `--at temp=-40` at ff, and `signoff sim benches/crossings.toml quadrature --corner C --samples 100 -j 8` at the other crossings (seeds 1 to 100). The figures are mean, sigma and mean ± 3σ in degrees, and the CK duty at the far end in percent.
 
-| Figure | ss, 125 °C | ss, −40 °C |
-|---|---|---|
-| error at the ckbuf outputs | +0.573, 0.576, −1.16 to **2.30** | +0.652, 0.513, −0.89 to **2.19** |
-| error at the far end | +0.582, 0.721, −1.58 to **2.74** | +0.665, 0.648, −1.28 to **2.61** |
-| detector view | +0.360, 0.226 | +0.344, 0.178 |
-| pair skew | −0.260, 0.124 | −0.142, 0.133 |
-| div2 | +0.406, 0.266 | +0.378, 0.277 |
-| ckbuf | +0.066, 0.397 | +0.072, 0.385 |
-| PHY tree | +0.009, 0.372 | +0.013, 0.348 |
-| CK duty at the far end (%) | 49.72, 0.16 | 50.03, 0.16 |
-| trim codes | 27 to 35 | 29 to 38 |
-| runs and CPU a sample | 2.4, 9.5 s | 3.7, 16.5 s |
+| Corner | Error at the ckbuf outputs | Error at the far end | CK duty | Trims | Runs and CPU a sample |
+|---|---|---|---|---|---|
+| tt | +0.014, 0.294, -0.87 to 0.90 | +0.016, 0.384, -1.14 to 1.17 | 49.92, 0.094 | 24.5 to 28.5 | 3.5, 16.1 s |
+| ss | +0.000, 0.434, -1.30 to 1.30 | -0.003, 0.573, -1.72 to 1.71 | 49.81, 0.111 | 25.5 to 28.5 | 3.7, 17.5 s |
+| ss, -40 °C (ss_cold) | +0.258, 0.372, -0.86 to 1.37 | +0.256, 0.499, -1.24 to 1.75 | 50.54, 0.110 | 26.5 to 35.5 | 4.1, 20.8 s |
+| ss_bcs | -0.004, 0.435, -1.31 to 1.30 | -0.005, 0.516, -1.55 to 1.54 | 49.88, 0.110 | 25.5 to 28.5 | 3.7, 16.1 s |
+| ff | +0.058, 0.253, -0.70 to 0.82 | +0.057, 0.336, -0.95 to 1.06 | 49.69, 0.073 | 34.5 to 38.5 | 3.8, 17.2 s |
+| ff_hot_low | +0.015, 0.332, -0.98 to 1.01 | +0.016, 0.404, -1.20 to 1.23 | 49.05, 0.100 | 23.5 to 28.5 | 5.1, 22.8 s |
+| ff_wcs | +0.063, 0.250, -0.69 to 0.81 | +0.060, 0.405, -1.16 to 1.28 | 49.66, 0.074 | 34.5 to 38.5 | 3.8, 18.1 s |
 
-Both rows miss at both temperatures. The detector view holds half a trim step of mean, because the code above the crossing is taken, and the spread comes after the detector, from the ckbuf chains, the div2 and the trees. At −40 °C the first code lies about 8 codes below the balance, and the second often falls into the backward step at the carry to 32, which takes the extra runs.
+The ss runs were made before the nominal codes of this table were written. The codes only place a sample's first run. Both rows are met at every corner and crossing, with the least room at ss at the far end (0.28°). The trees' own rppd mismatch takes 0.33 to 0.35° of sigma at the far end there, and the trim step 0.22°. At ss_cold the mean sits 0.26° above the other corners, because the pair skew changes with temperature. At ff_hot_low the CK duty at the far end is the lowest, 48.75% at 3 sigma against the 48.5% of the duty rows.
 
 ### Windows against the full search
 
-We checked the windows at ff against the full search of the same samples (`CLOCK_SEARCH=full signoff sim signoff/pll.toml clock --corner ff --samples 2 -j 1`, seeds 1 and 2), which bisects all 128 codes in each chop state in the same transient and then tests each flip again.
+These runs, and the costs below, were made on the clock path before this round's repair. We checked the windows at ff against the full search of the same samples (`CLOCK_SEARCH=full signoff sim signoff/pll.toml clock --corner ff --samples 2 -j 1`, seeds 1 and 2), which bisects all 128 codes in each chop state in the same transient and then tests each flip again.
 
 | ff | Windows: flips, trim, quadrature error | Full search: flips by bisection, flips tested again, trim, quadrature error | Trials, windows and full |
 |---|---|---|---|

@@ -55,25 +55,33 @@ The aperture at ss_cold is four times that at ss (0.488 ps), and its cause was n
 
 ### dcc
 
-| Crossing | range_350_pct | range_525_pct | dec 45%, chop 0 and 1 | dec 55%, chop 0 and 1 | cmp_resolution_mv | CPU |
+`signoff sim benches/crossings.toml dcc -j 4`, on the clock path with the half leg and the larger pair generator:
+
+| Crossing | range_350_pct | range_525_pct | dec 45%, chop 0 and 1 | dec 55%, chop 0 and 1 | cmp_resolution_mv | current at 525 MHz |
 |---|---|---|---|---|---|---|
-| ss_cold | 12.13 | 18.17 | 0, 0 | 1, 1 | 0.01 | 143 s |
-| ff_hot_low | 11.01 | 16.49 | 0, 0 | 1, 1 | 0.2 | 158 s |
-| ss_bcs | 14.60 | 22.03 | 0, 0 | 1, 1 | 0.01 | 134 s |
-| ff_wcs | 8.12 | 12.16 | 0, 0 | 1, 1 | 0.1 | 153 s |
+| ss_cold | 12.53 | 18.76 | 0, 0 | 1, 1 | 0.01 | 930 uA |
+| ff_hot_low | 11.29 | 16.95 | 0, 0 | 1, 1 | 0.2 | 1088 uA |
+| ss_bcs | 15.01 | 22.63 | 0, 0 | 1, 1 | 0.01 | 971 uA |
+| ff_wcs | 8.43 | 12.61 | 0, 0 | 1, 1 | 0.1 | 1163 uA |
 
 The smallest range is at ff_wcs, as at ff, where the trim acts through the fastest gates.
 
 ### div2 and ckbuf
 
-| Crossing | quad_error_deg | CK duty from 50% | DQS90 duty from 50% | CK rise, fall at the far end | CPU |
-|---|---|---|---|---|---|
-| ss_cold | 0.302 | 49.93% | 49.85% | 606, 556 ps | 20 s |
-| ff_hot_low | 0.247 | 49.83% | 49.79% | 428, 410 ps | 21 s |
-| ss_bcs | 0.294 | 49.86% | 49.80% | 464, 418 ps | 21 s |
-| ff_wcs | 0.127 | 49.84% | 49.82% | 560, 539 ps | 15 s |
+`signoff sim benches/crossings.toml div2 -j 4`, with the pair driven as strongly as the dcc drives it:
+
+| Crossing | quad_error_deg | CK duty from 50% | DQS90 duty from 50% | CK rise, fall at the far end |
+|---|---|---|---|---|
+| ss_cold | 0.361 | 50.40% | 50.29% | 540, 519 ps |
+| ff_hot_low | 0.245 | 49.10% | 49.05% | 387, 377 ps |
+| ss_bcs | 0.288 | 49.84% | 49.77% | 397, 376 ps |
+| ff_wcs | 0.116 | 49.64% | 49.61% | 523, 513 ps |
 
 The far-end edges are slowest at the two wcs crossings, where the tree's rppd is highest.
+
+### Clock path with mismatch
+
+The quadrature bench of the clock path (benches/clock.md, Balance runs) ran 100 mismatch samples at ff_hot_low, ss_bcs and ff_wcs, and at ss, −40 °C through signoff/pll.toml, whose rows hold it there. Both of its rows are met at every crossing, with the least room at ss, −40 °C (1.37° at the ckbuf outputs and 1.75° at the far end, mean + 3σ). CK duty at the far end is lowest at ff_hot_low (48.75% at 3 sigma).
 
 ### dco
 
@@ -94,4 +102,4 @@ The prescaler clocks above stay at least 20% above the fastest code: 0.95 GHz ag
 
 - The prescaler at ss_bcs and ff_wcs, and the bbpd at ff_wcs. Their decks hold no kit resistor or capacitor, so these runs would repeat the ss and ff runs. The bbpd at ss_bcs was run to confirm this, and gave exactly the figures of ss (1.461 ps offset, 0.4883 ps aperture, 0.544 ns to early, 0 sign errors) in 93 s.
 - The full dco bench, at any crossing.
-- Mismatch, at any crossing.
+- Mismatch, at any crossing, except in the quadrature bench of the clock path.

@@ -7,7 +7,7 @@ The loop model is an event-driven C++17 simulation of the closed abbey-strobe lo
 - The bbpd is an arbiter between the rising `ref` and `fb` edges. `early` is 1 when `fb` rose first by more than the measured offset and is still high at the `ref` edge. Inside the measured aperture the decision is a seeded coin. `early` changes the measured delay after the falling `ref` edge.
 - The code lines reach the blocks 200 ps after the logic's clock edge. This delay is assumed, because no netlist of the logic exists yet.
 - `ck_mon` toggles at every rising oscillator edge, so the logic's frequency check counts CK.
-- The dcc is represented by its decision only: `dcc_dec` is 1 when `dtrim` is at or above a flip code (0 unless the corner gives `dcc_flip_code`). The trim search takes the same number of cycles wherever the flip lies, and lock waits for it.
+- The dcc is represented by its decision only: `dcc_dec` is 1 when the trim, `dtrim` with its half code `dhalf`, is at or above a flip code (0 unless the corner gives `dcc_flip_code`). The trim search takes the same number of cycles wherever the flip lies, and lock waits for it.
 - Registers are written through the serial port (`sclk` at 50 MHz, a 16-bit frame W, A6..A0, D7..D0 for each register that changed, `csb` high for one period between frames), and N is written last because that write restarts the sequence.
 
 Because the model is the logic itself plus measured block figures, one description of the loop serves the model bench, the loop bench's comparison run and the logic bench.

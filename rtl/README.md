@@ -48,7 +48,7 @@ The main logic runs on `ref`. The kick and the dithers run on `q4`, the frequenc
 | restart | out | 1 | prescaler reload, one ref cycle |
 | lock | out | 1 | lock flag |
 | cal_fail | out | 1 | calibration failed |
-| dtrim, dchop | out | 7, 1 | duty trim (two's complement) and detector chop |
+| dtrim, dhalf, dchop | out | 7, 1, 1 | duty trim (two's complement), its half code and the detector chop |
 
 Every output is a flop output except these. `band` is decoded from the band register, which changes only while `dco_en` is low. `fine` and `ffine` gate registered `ref`-domain masks with the `q4`-domain kick and dither flops. `lock` is the registered flag gated by the `ref` timeout.
 
@@ -107,7 +107,7 @@ Unused bits read 0. The reset values are those of the `ref`-domain fields after 
 | 0x22 | 3:0 | band | | read only |
 | 0x23 | 5:0 | fine code | | read only |
 | 0x24 | 6:0 | fine-fine base | | read only |
-| 0x25 | 6:0 | dtrim | | read only |
+| 0x25 | 6:0, 7 | dtrim, dhalf | | read only |
 | 0x26, 0x27 | 7:0 | trim flip codes, chop 0 and 1 | | read only, two's complement |
 
 The kick lengths are clamped to P − 1 in the logic, so m_acq = 4 is safe at every N. An R wider than the window moves the carry edges out (see Carries), so r_carry can be set to the measured step of any corner up to 48 units.
@@ -120,7 +120,7 @@ The cycle counts below are reference cycles. The totals were taken from the filt
 
 | Step | State code | Cycles | Action |
 |---|---|---|---|
-| Reset | 0 (IDLE) | | band 8, fine 32, ffine 32, dtrim 0, `dco_en` and lock low, `cal` high |
+| Reset | 0 (IDLE) | | band 8, fine 32, ffine 32, dtrim 0, dhalf 0, `dco_en` and lock low, `cal` high |
 | Reset release | 0 | 3 | synchroniser and one idle cycle |
 | Band search | 6 (SEARCH) | 123 | four binary steps with windows of 8, 8, 16 and 32 cycles, then the other band of the last pair for 32 cycles, and the nearer of the two is kept |
 | Fine FLL | 7, 8 | 134 | windows of 8, 16, 32 and 64 cycles on the free-running count, fine moved by the error after each, ended early at a pinned end |
@@ -209,11 +209,11 @@ A P that is wrong with S = 0 both in the register and in the divider keeps `q4` 
 
 ## Duty trim search
 
-`duty_trim` runs on `ref` and finds the trim code at which `dcc_dec` flips in each chop state, then sets `dtrim` to the midpoint of the two flips, which cancels the comparator offset to one code. A positive `dtrim` raises the duty of `outp`. The dcc undoes its own chop at the comparator output, so `dcc_dec` = 1 means the duty of `outp` is above 50% in both chop states, and the search reads it the same way in both.
+`duty_trim` runs on `ref` and finds the trim code at which `dcc_dec` flips in each chop state, then sets the trim to the midpoint of the two flips, which cancels the comparator offset to half a code. The trim is `dtrim` plus half a code when `dhalf` is high, and the dcc adds a half leg for it. A positive trim raises the duty of `outp`. The dcc undoes its own chop at the comparator output, so `dcc_dec` = 1 means the duty of `outp` is above 50% in both chop states, and the search reads it the same way in both.
 
-In pll_core the search starts when RUN starts and runs only until lock, which waits for it. `dtrim` is held in lock, because a search steps it to both chop flips, which would move DQS90 by the comparator offset.
+In pll_core the search starts when RUN starts and runs only until lock, which waits for it. `dtrim` and `dhalf` are held in lock, because a search steps the trim to both chop flips, which would move DQS90 by the comparator offset.
 
-A rising edge of `run` starts a search in chop state 0. Inside the window it bisects for the largest code at which `dcc_dec` is still low (the flip code). Each trial code is held for three reference cycles, and the decision of the third rising edge is read at the fourth, which also sets the next trial, so a trial takes four cycles. The same search is then made with `dchop` high. `dtrim` is set to (flip0 + flip1 + 2) >> 1, because each flip lies half a code above its found code, `dchop` returns low and `done` rises. If `run` falls during a search, `dtrim` returns to the last result and `dchop` to 0.
+A rising edge of `run` starts a search in chop state 0. Inside the window it bisects for the largest code at which `dcc_dec` is still low (the flip code). Each trial code is held for three reference cycles, and the decision of the third rising edge is read at the fourth, which also sets the next trial, so a trial takes four cycles. The trials use whole codes with `dhalf` low. The same search is then made with `dchop` high. Each flip lies half a code above its found code, so the trim is set to (flip0 + flip1 + 1) / 2 in half codes: `dtrim` takes (flip0 + flip1 + 1) >> 1 and `dhalf` its lowest bit, at least −64. `dchop` returns low and `done` rises. If `run` falls during a search, `dtrim` and `dhalf` return to the last result and `dchop` to 0.
 
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
@@ -223,6 +223,7 @@ A rising edge of `run` starts a search in chop state 0. Inside the window it bis
 | centre | in | 7 | window centre, two's complement |
 | half_width | in | 7 | window half width, the window is clamped to -64 to 63 |
 | dtrim | out | 7 | trim code, two's complement, 0 at reset |
+| dhalf | out | 1 | adds half a code to `dtrim`, 0 at reset and during a search |
 | dchop | out | 1 | detector chop, high during the second search |
 | done | out | 1 | the result is set, cleared when a search starts |
 | miss | out | 1 | a flip code lay at a window bound (no flip inside the window) |
@@ -256,7 +257,7 @@ The RTL reads with the stock front end: `yosys -p "read_verilog -sv rtl/*.sv; sy
 | midway | fine span of 1.3 coarse steps and a target midway between two bands: no `cal_fail`, lock |
 | unreachable_high, unreachable_low | table scaled so no band reaches N, above and below: `cal_fail` raised, lock low, no retry from band 0 or 15 |
 | retry_fail | fine span of 0.7 coarse steps and a midway target: one band retry, then `cal_fail` |
-| trim_in_loop | 44% input duty and 6 codes of comparator offset: `dtrim` within one code of the true centre at lock, `dtrim` and `dchop` unchanged for 200 cycles in lock |
+| trim_in_loop | 44% input duty and 6 codes of comparator offset: the trim within half a code of the true centre at lock, `dtrim`, `dhalf` and `dchop` unchanged for 200 cycles in lock |
 | kick_window_n14, _n15, _n21 | in lock no kick is on 1 ns after a ref edge, and kicks of both signs occur |
 | ref_gap | a 1 µs gap of `ref` in stage 2: lock within 182 cycles after it returns |
 | stages | four gain steps before tracking |
@@ -275,7 +276,7 @@ The r_off case replaces r_too_large, which checked that the step check saw wrong
 
 `tb/tb_stage_step.sv` drives bb_filter alone with a made-up limit cycle of unequal runs (2 late and 4 early decisions, the mirror, and 3 and 3), once without a kick and once with one, so that the two step at the same decision. The difference of the integrals after the step must be the kick's mean to the lsb: stage 2 with 16 units for 2 `q4` cycles at N = 21 (+130, −130 and 0 lsb), the same for 4 cycles, which reach P − 1 and are cut to 14 ring cycles (−227), and stage 3 at N = 14 with 4 units for 2 cycles, which also reach P − 1 (−36). The steps out of stages 0 and 1 must carry 0. It prints `step_failures` and `step_cases`.
 
-`tb/tb_duty_trim.sv` runs the trim search around a detector that settles 87% of a step each reference cycle and a comparator with an offset that changes sign with `dchop`. Its cases search the full range at 44%, 50% and 56% input duty with offsets of about ±5 and ±7 codes, a window of 12 codes around a nominal code in both directions, a window that misses the flip and a duty beyond the trim range (both must raise `miss`), and an aborted search. The result must lie within one code of the true centre, each flip within one code of its own, and every trial must be held at least four edges (`trim_failures`).
+`tb/tb_duty_trim.sv` runs the trim search around a detector that settles 87% of a step each reference cycle and a comparator with an offset that changes sign with `dchop`. Its cases search the full range at 44%, 50% and 56% input duty with offsets of about ±5 and ±7 codes, a window of 12 codes around a nominal code in both directions, a window that misses the flip and a duty beyond the trim range (both must raise `miss`), equal flips that must end on a half code and flips a code apart that must end on a whole one, and an aborted search. The result must lie within half a code of the true centre, each flip within one code of its own, and every trial must be held at least four edges (`trim_failures`).
 
 `tb/tb_reset.sv` holds pll_ctrl in reset with and without clocks, checks the reset codes, releases it into the searches, reads every field register back against the reset values of the register map, writes three registers with packed fields and r_carry with a value above 31, and checks the fields in the `ref` domain, then writes `ovr_en` and N and checks that the sequence restarted under override with the new P and S. It counts unknown output bits (`reset_unknowns`), reset codes that differ (`reset_code_errors`) and serial errors (`reset_serial_errors`). A bench must give `rstb` a falling edge, or Icarus never applies the asynchronous reset to the domains whose clocks are stopped during reset.
 
@@ -299,13 +300,13 @@ Results of tb/run.sh after the stage step's kick mean, the abort on a write of N
 
 | Run | Figures |
 |---|---|
-| tb/run.sh | lint_errors = 0, synth_errors = 0, filter_failures = 0, filter_cases = 36, reset_unknowns = 0, reset_code_errors = 0, reset_serial_errors = 0, trim_failures = 0, trim_cases = 12, step_failures = 0, step_cases = 14, 194 CPU seconds with the logic bench |
+| tb/run.sh | lint_errors = 0, synth_errors = 0, filter_failures = 0, filter_cases = 36, reset_unknowns = 0, reset_code_errors = 0, reset_serial_errors = 0, trim_failures = 0, trim_cases = 14, step_failures = 0, step_cases = 14, 81 CPU seconds with the logic bench |
 | filter bench, override start, lock cycle from reset release | 105 to 184 over N = 14 to 21, against the limit of 260 (132 at N = 20, against 105 without the kick's mean at the stage steps) |
 | filter bench, full start, lock cycle from reset release | 338 to 377 over N = 14 to 21, 360 in the midway case (338 to 367 without the kick's mean) |
 | filter bench, ref_gap | lock 84 cycles after `ref` returns (103 without the kick's mean) |
 | filter bench, r_off | R of the step crossed both ways learned as 14 (true 17.1) |
 | settle.py --linear, N = 21, 1% and 200 ps, 170 cycles | lock_cycle = 109, held = 1, no drop (148 and held = 0 before), 26 CPU seconds |
-| link_check.py | link_errors = 0 over 161 lines and 26 trim lines, code line 200 ps after the ref edge, 23 CPU seconds |
+| link_check.py | link_errors = 0 over 162 lines and 27 trim lines, the trim at −0.5 after the search (equal flips at −1), code line 200 ps after the ref edge, 17 CPU seconds |
 
 Both ngspice runs use the logic as benches/cosim/build.sh compiles it. Its wrappers still pass a 5-bit r_carry, and Icarus pads the sixth bit with 0.
 

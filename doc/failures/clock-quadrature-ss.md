@@ -59,3 +59,21 @@ The tree's own mismatch (0.33° sigma at ss) remains, and the ckbuf part (0.39°
 ## One hundred samples
 
 The fix above was judged on 10 samples, whose mean ± 3σ figure scatters by about ±0.45°. The bench `quadrature` takes 100 samples at ss, at 125 °C and −40 °C, at the code where the settled pair means balance (benches/clock.md, Balance runs). On the clock path with the 1.5/1.0 um cross pair it gave 2.30° and 2.19° at the ckbuf outputs and 2.74° and 2.61° at the far end, so the row still fails at ss. The sigma after the detector is 0.40° in the ckbuf chains, 0.27° in the div2 and 0.12° in the pair skew, and the code above the crossing leaves half a trim step (0.36°) of mean.
+
+## Cause of the spread
+
+One-at-a-time runs moved each device of the pair generator, the div2 and the ckbuf by one kit sigma in length, width, threshold or mobility, at ss at a fixed code on nominal devices (scratch runs outside the check, 170 runs a design). Their root sum gave 0.49° at the ckbuf outputs and 0.58° at the far end, close to the 100 samples. The largest terms were the length of the output pmos of the ckbuf (0.21° each chain at the far end, through its resistance into the tree), the length of the second stage's pmos (0.18°), the threshold of the latch's clocked nmos and of the first ckbuf nmos (0.15° each) and the length of the div2's output pmos (0.12°). The kit draws one length error of 2 nm sigma a device whatever its width, and at L 0.13 um that moves a pmos current by 1.9% at ss (tables/length_ss.csv), so widening a stage helps only as far as it makes the stage faster. The trees' own mismatch (0.32° at ss) comes almost all from their 2 x 0.5 um rppd sections. Half a trim step of mean (0.36° at ss) came from the logic's rounding of the flips' midpoint up to a whole code.
+
+## Second repair
+
+- **Half code.** Each trim stage has a half leg (L 1.2 um, 0.46 to 0.56 of a code step in nominal balance runs) on a new line `th`, and duty_trim sets the trim to (flip0 + flip1 + 1) / 2 in half codes through `dhalf`. The mean of the detector view fell from +0.36° to +0.03° at ss.
+- **Sizes.** The div2's latch stacks are four times their unit and its output pmos L 0.2 um at 1.6 times the width. The ckbuf chains are 4, 9, 18 and 81 units, the second stage's pmos at L 0.2 um. The dcc's pair generator is three times its unit so that it drives the larger latch clocks.
+- **Duty and mean.** Strengthening the rising path moved CK duty up to 51.4% at ss, -40 °C, so the nmos of the div2 output and of the second ckbuf stage are a third larger and the output stage's nmos half larger. The cross pair of 2.25/1.5 um sets the mean after the detector to -0.05° at ss and +0.21° at ss, -40 °C (1.5/1.0 um gave -0.25° and 4.5/3.0 um +0.32° at ss).
+
+The one-sigma runs gave 0.35° at the far end and 0.33° at the ckbuf outputs on the repaired path. Designs between were tried on the same runs: every size doubled 0.44°, tripled 0.38°, the latch nmos alone four times 0.37° (CK duty 51.5% at ss), and L 0.2 um on the second stage's pmos alone 0.42°, because the first stage then drove a larger load.
+
+The div2 bench now drives its pair from kit inverters with m = 3, as strong as the dcc's output drivers. With one kit inverter each, the four times larger latch clocks slowed the pair's edges and the div2 error read -0.71° at ss.
+
+## Result
+
+The 100 balance samples meet both rows at every corner and crossing (benches/clock.md, Balance runs), at ss -1.30 to 1.30° at the ckbuf outputs and -1.72 to 1.71° at the far end, and at ss, -40 °C -0.86 to 1.37° and -1.24 to 1.75°. The clock bench's 10 samples with the search give -1.38 to 1.47°, -1.46 to 1.38° and -0.99 to 0.99° at tt, ss and ff. The dcc bench keeps its rows (correction at 350 MHz on the weaker side 11.40, 15.00 and 8.42% at tt, ss and ff) and draws 1056 uA at tt against 898 uA, and the div2 bench reads 0.18, 0.29 and 0.12°.

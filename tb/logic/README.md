@@ -35,7 +35,7 @@ dco_tables.py writes the corner's header from the specification's corner list an
 | wrong_s_locked_divider_20, _22 | the divider slips to 20 or 22 in lock at N = 21: lock falls within 200 cycles and does not rise in the next 600 |
 | wrong_s_reset_divider_20, _22 | the divider runs at 20 or 22 from reset at N = 21: lock never rises in 1000 cycles |
 | kick_window_n14, _n15, _n21 | restarted in stage 1 at the searched code with the longest kick the fields allow: at least 5 kicks of each sign, none longer than P − 1 `q4` cycles, none on at the ring across a `ref` edge |
-| duty_trim_offset_up, _down | the dcc decision flips at code 20 (or −17) and a comparator offset moves it by 6 codes one way with `dchop` low and the other way with it high: `dtrim` at lock within one code of the flip, `dchop` low, `dtrim` held in lock |
+| duty_trim_offset_up, _down | the dcc decision flips at code 20 (or −17) and a comparator offset moves it by 6 codes one way with `dchop` low and the other way with it high: the trim at lock within half a code of the crossing half a code below the flip, `dchop` low, `dtrim` and `dhalf` held in lock |
 
 Every case runs with a fixed seed and stays in the bench when it fails. Its line names what failed. A run that stops with an error is a miss of its case.
 
@@ -79,6 +79,6 @@ The kick and duty trim cases need the code lines between `ref` edges, which `Loo
 | wrong_s_reset_divider_20, _22 | pass, lock never rose |
 | wrong_s_locked_divider_20, _22 | pass, lock fell 33 cycles after the slip |
 | kick_window_n14, _n15, _n21 | pass, 160 kicks each, none over a `ref` edge, the longest 2, 2 and 4 `q4` cycles |
-| duty_trim_offset_up, _down | pass, `dtrim` on the flip code |
+| duty_trim_offset_up, _down | pass, the trim at 19.5 and −17.5, half a code below the flip |
 
 The vote of the most common fine code in 64-cycle windows can change twice during one ramp, when the dither density passes one half, so some drift cases print two carries each way for one real carry.
