@@ -284,8 +284,8 @@ run that covers each case now. A case whose run still misses is named so, with t
        loop bench, CPU from process accounting.
      - The test command prints its own time and the README gives CPU a bench. The dco bench is
        split in two benches, one for each target band, so that they run side by side, and its
-       steps follow the ring's edges. The check is still over the 45 minutes that the plan allows
-       (listed in ``signoff/pending``).
+       steps follow the ring's edges. The check meets the 45 minutes that the plan allows only on
+       an idle machine (listed in ``signoff/pending``).
    * - 27
      - One R a transition still left a residue of a unit, enough to drop lock at N = 21.
      - serious
@@ -465,9 +465,9 @@ or the part of the work that will.
        recorded starts for the loop and model benches at every corner, KLU in the clock, prescaler,
        dcc and phase-noise decks, shorter kick-end runs, and the loop rows first in the locked file.
      - The test command prints the CPU of each bench and corner and CI its wall time (README, Cost
-       of the check). The last clean-clone run took 70 minutes. The README shows that the rows as
-       judged today need at least 60 minutes of work on 8 cores and 57 minutes for the loop bench at
-       ff alone, so the row stays in ``signoff/pending`` (``ci_time``) with its attempts.
+       of the check). The last clean-clone run took 41 minutes on an idle machine, and the one
+       before 66 minutes on a loaded one, with the loop bench at ff the longest chain, so the row
+       stays in ``signoff/pending`` (``ci_time``) with its attempts.
    * - 46
      - ``make model N=18 STEP=19`` steps N in the model alone.
      - moderate

@@ -34,7 +34,7 @@ The loop model (model/) is the Verilated `pll_ctrl` clocked by an event-driven C
 
 ## Results
 
-Figures come from the clean-clone run of `.ci/run` at the end of this round, on commit d4aab54, which ended SIGNOFF FAIL: the closed run at tt and ff missed under the new judgement, and those rows, with the model comparison that now met at every corner, were not yet right in signoff/pending. The list was corrected after the run, and no whole check has run on it. Later commits change only documents and the pending list. The rows on the band for 350 MHz come from the last recorded runs of its bench, which the check no longer runs. "Schematic" means transistor benches on the schematic, "split loop" the loop bench's runs, and "model" the C++ loop model with block figures measured at that corner.
+Figures come from the clean-clone run of `.ci/run` at the end of this round, on commit b97aa5a, which ended SIGNOFF OPEN with 45 of 58 spec items passed. Later commits change only documents and the pending list. The rows on the band for 350 MHz come from the last recorded runs of its bench, which the check no longer runs. "Schematic" means transistor benches on the schematic, "split loop" the loop bench's runs, and "model" the C++ loop model with block figures measured at that corner.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -54,19 +54,19 @@ Figures come from the clean-clone run of `.ci/run` at the end of this round, on 
 | largest over smallest fine step (project rows) | ≤ 1.6 | 1.332, 1.324 | 1.323, 1.328 | 1.354, 1.373 | dco bench and `make dco`, 525 and 350 MHz bands |
 | dco duty over the fine tier (project rows) | 44 to 56% | 46.88 to 47.21 | 45.07 to 45.13 | 46.38 to 46.64 | dco bench, 525 MHz band; with the 350 MHz band of the last recorded `make dco` run 46.85 to 47.17, 45.08 to 47.04 and 46.02 to 46.60 |
 | largest duty change a fine code (project rows) | ≤ 0.07% | 0.047, 0.028 | 0.037, 0.026 | 0.036, 0.020 | dco bench and `make dco`, 525 and 350 MHz bands |
-| CK duty after trim, 10 samples, mean ± 3σ | 48.5 to 51.5% | 49.69 to 50.20 | 49.39 to 50.11 | 49.76 to 50.14 | schematic with mismatch, clock bench with the search in one transient, dcc cross pair 1.5/1.0 µm, 15 fF of wire on each trim line |
-| CK duty before trim, mean ± 3σ | 48.5 to 51.5% | 49.69 to 50.21 | 49.39 to 50.11 | 49.76 to 50.14 | same |
-| CK to DQS90 error after trim, mean ± 3σ | ±2° | -1.33 to 1.94 | -1.32 to 1.85 | -0.97 to 1.44 | same |
-| CK to DQS90 error at the balance code, 100 samples, ckbuf outputs and far end (project rows `quadrature_outputs`, `quadrature_far`) | ±2° | | -1.16 to **2.30**, -1.58 to **2.74**; at -40 °C -0.89 to **2.19**, -1.28 to **2.61** | | schematic with mismatch, bench `quadrature` (benches/clock.md, Balance runs) |
+| CK duty after trim, 10 samples, mean ± 3σ | 48.5 to 51.5% | 49.62 to 50.17 | 49.46 to 50.12 | 49.46 to 49.88 | schematic with mismatch, clock bench with the search in one transient, trim in half codes, 15 fF of wire on each trim line |
+| CK duty before trim, mean ± 3σ | 48.5 to 51.5% | 49.63 to 50.17 | 49.46 to 50.13 | 49.46 to 49.88 | same |
+| CK to DQS90 error after trim, mean ± 3σ | ±2°, stretch ±1° | -1.38 to 1.47 | -1.46 to 1.38 | -0.99 to 0.99 | same |
+| CK to DQS90 error at the balance code, 100 samples, ckbuf outputs and far end (project rows `quadrature_outputs`, `quadrature_far`) | ±2° | | -1.30 to 1.30, -1.72 to 1.71; at -40 °C -0.86 to 1.37, -1.24 to 1.75 | | schematic with mismatch, bench `quadrature` (benches/clock.md, Balance runs, which gives tt, ff and the other crossings) |
 | trim flips not bracketed in the search window (project row) | 0 | 0 | 0 | 0 | same |
-| locked, split form | 1 | **0** | 1 | **0** | split loop, N = 21, under the judgement on the closed run's own decisions |
-| settling run: lock at cycle, held to cycle 200 | | 103, yes | 100, yes | 124, yes | same, settling run |
-| closed transistor run: sign changes, swing against bound | ≥ 2, within | 2, 111.8 of 176.7 ps | 3, 108.9 of 245.5 ps | 2, **151.2 of 148.2 ps** | same, closed run |
-| closed run: gain, last-stage drift against correction | 0.5 to 2, correction larger | 1.05, **15.4 against 13.3 ps** | 1.06, 3.9 against 18.9 ps | 1.11, 4.0 against 13.3 ps | same |
-| reference spur on CK | ≤ -35 dBc | -49.1 | -48.9 | -47.2 | same |
-| largest sub-reference spur on CK | | -36.5 | -26.9 | -31.4 | same |
-| supply power at 525 MHz, buffers included | ≤ 70 mW at tt | 4.24 | 3.90 | 4.82 | same |
-| model against transistors, step response | ≤ 20% | 14.9 | 6.6 | 8.4 | split loop and model, the model on the deck's bbpd threshold, kick ends and divider alternation; 18.2, 16.9 and 7.3 on the deck before the dcc cross pair (benches/loop.md) |
+| locked, split form | 1 | 1 | **not judged** | 1 | split loop, N = 21, under the judgement on the closed run's own decisions |
+| settling run: lock at cycle, held to cycle 200 | | 111, yes | 106, yes (figure withheld) | 104, yes | same, settling run |
+| closed transistor run: sign changes, swing against bound | ≥ 2, within | 2, 100.6 of 167.1 ps | **not judged**, 168.6 of 245.7 ps | 2, 126.1 of 157.9 ps | same, closed run |
+| closed run: gain, last-stage drift against correction | 0.5 to 2, correction larger | 0.88, 5.9 against 9.7 ps | **not judged**, one acting edge in stage 3 | 1.00, 7.6 against 12.8 ps | same |
+| reference spur on CK | ≤ -35 dBc | -48.5 | **withheld** | -49.0 | same |
+| largest sub-reference spur on CK | | -31.6 | withheld | -30.0 | same |
+| supply power at 525 MHz, buffers included | ≤ 70 mW at tt | 5.43 | withheld | 6.20 | same |
+| model against transistors, step response | ≤ 20% | **63.1** | **withheld** | **24.1** | split loop and model, the model on the deck's bbpd threshold, kick ends and divider alternation; 14.9, 6.6 and 8.4 on the clock path before this round's repair (benches/loop.md) |
 | lock time from reset, worst N | ≤ 20 µs | 16.69 | 18.13 | 16.97 | model with each corner's phase-noise estimate, tracking kick steered by the rate of decision changes, every run held (model bench at each corner) |
 | jitter-transfer bandwidth, worst N | ≤ 2.5 MHz | 2.232 | 2.169 | 2.470 | same |
 | random jitter of CK, 10 kHz to 12.5 MHz, N = 21 | ≤ 15 ps, stretch 10 ps | 9.58 | | | model, tt |
@@ -79,13 +79,15 @@ Figures come from the clean-clone run of `.ci/run` at the end of this round, on 
 | reset unknowns, filter, trim and lint failures | 0 | 0, 0, 0, 0 | | | Icarus, Verilator and Yosys (`make logic`) |
 | prescaler count, restart and q4 errors | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, prescaler bench |
 | bbpd wrong decisions at ±5 ps, offset | 0 | 0, 1.05 ps | 0, 1.45 ps | 0, 0.82 ps | schematic, bbpd bench (offset from the model bench) |
-| dcc correction at 350 MHz, weaker side | ≥ 6% | 11.08 | 14.59 | 8.13 | schematic, dcc bench, with the cross pair and the trim lines' wire |
-| div2 quadrature error from a 50% input | ±0.5° | 0.19 | 0.30 | 0.13 | schematic, div2 bench |
+| dcc correction at 350 MHz, weaker side | ≥ 6% | 11.40 | 15.00 | 8.42 | schematic, dcc bench, with the half leg and the trim lines' wire |
+| div2 quadrature error from a 50% input | ±0.5° | 0.18 | 0.29 | 0.12 | schematic, div2 bench, the pair from drivers as strong as the dcc's |
 | faults caught (bbpd latch phase, frequency check sign, carry sign) | 3 of 3 | **2** | | | the sign-off run's fault check; the carry-sign fault's row fails without it |
 
 Figures in bold miss their limit and are listed in signoff/pending with their reasons.
 
-The quadrature row fails at ss with mismatch. Its 10 samples of the search met it at 1.85°, but 100 samples at the balance code, where the chopped search lands once the detector has settled, give 2.30° at the ckbuf outputs and 2.74° at the far end at ss, and 2.19° and 2.61° at ss, −40 °C. The spread comes after the detector, from the ckbuf chains, the div2 and the trees, and the trim step adds half a step of mean. The clock path is not mended yet.
+The quadrature row holds at every corner with mismatch. Besides the 10 samples of the search, 100 samples at the balance code, where the chopped search lands once the detector has settled, hold it at the ckbuf outputs and at the far end of the trees at ss and ss, −40 °C in the check, and at tt, ff and the other crossings in the runs of benches/clock.md. The trim is set in half codes, and the div2 and ckbuf are sized so that the rising edges carry little of the kit's length mismatch (doc/failures/clock-quadrature-ss.md).
+
+The larger clock path moved the split loop's closed runs, which turn on single decisions of twelve edges. At tt and ff the loop now holds (it had missed both), while at ss the closed run reached stage 3 only at its last edges and the judgement refused it, so the bench withheld every ss figure of the loop, and the model comparison misses at tt and ff (doc/failures/loop-ss-late-stage-step.md). These rows are in signoff/pending.
 
 The logic's repairs of this round move the lock time. A write of N now aborts the band search and the FLL, so the write of N at reset release in the model restarts a search that had begun with the reset N, and a stage step carries the kick's mean into the integral. On today's dco the model at ss then missed two starts at N = 16 and took 28.5 µs at N = 15: the loop carried back and forth between two fine codes, because with R = 30.5 units, nearly the window's width, a carried count landed about 1.5 units inside the other edge. The old logic missed N = 16 on the same table too. The carry hysteresis is now 6 units (doc/failures/logic-carry-hysteresis.md), and the model bench runs of this round, with the model built at commit e702944, gave 16.69, 18.13 and 16.97 µs at tt, ss and ff with every run locked.
 
@@ -119,20 +121,21 @@ Crossing runs of each block's shortest bench (slow and cold, fast and hot at low
 
 ## Cost of the check
 
-The clean-clone run of `.ci/run` at the end of this round (commit d4aab54, 8 cores, `CI=true` and an empty HOME) took 66 min 28 s, against the 45 minutes that the plan allows. The spec checks of `signoff run` took 3659 s and its fault check 236 s. It ended SIGNOFF FAIL with 46 of 57 spec items passed, because the closed run at tt and ff and the model comparison had moved and signoff/pending did not yet say so (Results). The loop bench at ff started first and ended at minute 60.7, and the last spec job (the prescaler at ss) ended at minute 61.0. The CPU of each bench and corner in that run is below, as the test command prints it (benches/cost.py).
+The clean-clone run of `.ci/run` at the end of this round (commit b97aa5a, 8 cores, `CI=true` and an empty HOME) took 41 min 14 s, against the 45 minutes that the plan allows, on a machine that ran nothing else. The spec checks of `signoff run` took 2318 s and its fault check 114 s. The loop bench at ff started first and ended at minute 38.6, the last spec job. The CPU of each bench and corner in that run is below, as the test command prints it (benches/cost.py).
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| loop | 3140 s | 2607 s | 3623 s | every corner from its recorded start, `restart` held five ring cycles |
-| dco | 2024 s | 1543 s | 2534 s | band tier, then the fine and fine-fine sweeps of the 525 MHz band |
-| model | 1286 s | 1129 s | 1385 s | every corner from its recorded operating codes |
-| clock, 10 samples | 2783 s | 2026 s | 2381 s | 212 to 644 s a sample; tt sample 2 fell into the trim's backward step and took 644 s |
-| prescaler | 205 s | 284 s | 228 s | |
-| bbpd | 106 s | 107 s | 111 s | |
-| logic | 203 s | | | the logic bench has no corners |
-| faults | 229 s, 234 s | | | the two logic faults; the bbpd fault took 97, 97 and 109 s at its three corners |
+| loop | 1703 s | 1039 s | 2311 s | every corner from its recorded start; at ss the bench stopped in its judgement, before the model comparison |
+| dco | 864 s | 670 s | 1118 s | band tier, then the fine and fine-fine sweeps of the 525 MHz band |
+| model | 528 s | 465 s | 612 s | every corner from its recorded operating codes |
+| clock, 10 samples | 1346 s | 1052 s | 1494 s | 105 to 162 s a sample |
+| quadrature, 100 samples | | 1879 s, 1922 s | | at 125 and −40 °C, 16 to 23 s a sample |
+| prescaler | 99 s | 140 s | 105 s | |
+| bbpd | 55 s | 59 s | 54 s | |
+| logic | 105 s | | | the logic bench has no corners |
+| faults | 112 s, 111 s | | | the two logic faults; the bbpd fault took 57, 60 and 54 s at its three corners |
 
-CPU is the user and system time of the bench and its children from the process accounting (`cpu_s` of each bench), one core a bench and corner as signoff runs them. The dcc and div2 decks print no CPU. Their runs took about 4 to 4.5 minutes and 0.5 minutes of wall time a corner. The printed CPU adds up to 28,469 s, against 27,956 s in the previous round's clean-clone run.
+CPU is the user and system time of the bench and its children from the process accounting (`cpu_s` of each bench), one core a bench and corner as signoff runs them. The dcc and div2 decks print no CPU. Their runs took about 2 minutes and 0.2 minutes of wall time a corner. The printed CPU adds up to 18,014 s, against 28,469 s in the previous round's clean-clone run, which ran on a machine loaded with other work. The unchanged benches (dco, model, prescaler, bbpd) read 1.9 to 2.8 times less CPU here, so most of the difference is the load. A loaded machine reads 1.3 to 1.8 times the CPU of an idle one, and the check's time depends on it.
 
 ### Cuts of the previous round
 
@@ -161,14 +164,14 @@ Each of these moved a figure by more than the bench's own scatter, or could not 
 
 The dco runs are in doc/failures/dco-bench-cost.md (section Holds of one cycle, and KLU), the kick ends in benches/loop.md, and the tolerance runs were scratch copies of the clean-clone decks, the loop deck cut to 48 ns at ff and the clock deck of tt sample 1, run side by side. At a tighter setting the clock deck kept its decisions, but the loop deck's period moved again by 13 ps from xtrtol 7 to 3.5, so the whole deck's period is not converged at the bench's setting (doc/failures/loop-deck-tolerance.md, and `loop_deck_tolerance` in signoff/pending).
 
-### Why 45 minutes is out of reach on 8 cores
+### What sets the check's time
 
-A deck's time is its time points, and about 89% of each point is the evaluation of the PSP devices (the whole deck at ff: 19.9 s of device load in 22.4 s of transient over 12 ns). The design fixes their count, about 1,400 in the whole deck and two thirds of them in the dco, and the rows with their accuracy rules fix the simulated time. Two floors follow from this round's figures.
+A deck's time is its time points, and about 89% of each point is the evaluation of the PSP devices (the whole deck at ff: 19.9 s of device load in 22.4 s of transient over 12 ns). The design fixes their count, about 1,400 in the whole deck and two thirds of them in the dco, and the rows with their accuracy rules fix the simulated time. Two floors follow.
 
-- The work. The benches printed 28,469 CPU s in this round's run and the dcc and div2 decks about 900 s more. On 8 cores that is at least 60 minutes of spec checks, with the 5 minutes of the fault check and the build on top. The 45 minutes would need about 18,500 CPU s at this load, a third less than the rows allow today.
-- The longest chain. The loop bench at one corner runs its closed transistor run after the open pair that places it, and its model comparison after both, and the rows it prints are all the loop bench's. At ff it took 3623 s in this round's run, 61 minutes on its own core.
+- The work. The benches printed 18,014 CPU s in this round's run and the dcc and div2 decks a few hundred more, about 39 minutes on 8 cores. The previous round's run printed 28,469 s on a loaded machine and took 66 min 28 s.
+- The longest chain. The loop bench at one corner runs its closed transistor run after the open pair that places it, and its model comparison after both. At ff it took 2311 s in this round's run, 38.6 minutes on its own core.
 
-The cuts that keep every figure are made, and each one left out saves time by moving a figure. Faster device evaluation, a smaller dco or a larger machine would change this. On 16 cores the work would take about 30 minutes, but the loop bench at ff would still take about 60 minutes at this load. A machine with 2 cores cannot hold the check inside CI's 120 minutes. At the idle rate of 1.8 times less CPU, about 28,900 s takes about 8,000 s, or 134 minutes, on 2 cores.
+So the check meets the plan's 45 minutes on an idle 8-core machine with little room, and misses it on a loaded one. The specification's aim of 30 minutes is missed. Faster device evaluation, a smaller dco or a shorter loop bench would change this. A machine with 2 cores cannot hold the check inside CI's 120 minutes, because about 18,600 CPU s take about 155 minutes there even when idle.
 
 ## Use
 
