@@ -538,7 +538,6 @@ def nominal_control():
             search_block(1, -65, 7, confirm=CONFIRM_TRIALS),
             USAGE,
             "let middle = ($flip0 + $flip1 + 1)/2",
-            "let midpoint = ($flip0 + $flip1 + 1)/2",
             f"let below = middle - {SLOPE_SPAN}",
             f"let above = middle + {SLOPE_SPAN}",
             "if below lt -64",
@@ -548,7 +547,7 @@ def nominal_control():
             "  let above = 63",
             "end",
             f"echo \"clockbench trim_code_{duty} = $&middle\"",
-            f"echo \"clockbench midpoint_{duty} = $&midpoint\"",
+            f"echo \"clockbench midpoint_{duty} = $&middle\"",
             f"echo \"clockbench flip_chop0_{duty} = $flip0\"",
             f"echo \"clockbench flip_chop1_{duty} = $flip1\"",
             f"echo \"clockbench bisect_chop0_{duty} = $bisect0\"",
@@ -646,25 +645,26 @@ def balance_bench(env):
         nominal = nominal_code(env["corner"], SAMPLE_DUTY)
     except BenchError:
         nominal = nominal_code(env["process"], SAMPLE_DUTY)
-    pairs = {}
-    code = math.floor(nominal["midpoint"]) + 1
     totals = {"time_points": 0, "newton_iterations": 0}
-    while code is not None:
-        if len(pairs) == BALANCE_RUNS:
-            raise BenchError(f"no crossing bracketed in {BALANCE_RUNS} runs: {pairs}")
+
+    def pair_at(code):
         figures, _ = run_ngspice(env, balance_control(code), probe=True)
         for name in totals:
             totals[name] += figures[name]
-        pairs[code] = need(figures, f"pair_mv_{code_tag(code)}")
+        return need(figures, f"pair_mv_{code_tag(code)}")
+
+    pairs = {}
+    code = math.floor(nominal["midpoint"]) + 1
+    while code is not None:
+        if len(pairs) == BALANCE_RUNS:
+            raise BenchError(f"no crossing bracketed in {BALANCE_RUNS} runs: {pairs}")
+        pairs[code] = pair_at(code)
         code = balance_next(pairs, nominal["slope"])
     for code, pair in pairs.items():
         print(f"# balance code {code} pair_mv {pair:.4f}")
 
     trim = balance_trim(pairs)
-    figures, _ = run_ngspice(env, balance_control(trim), probe=True)
-    for name in totals:
-        totals[name] += figures[name]
-    pair = need(figures, f"pair_mv_{code_tag(trim)}")
+    pair = pair_at(trim)
     wave = f"clock_balance_{code_tag(trim)}"
     duty, quad = clock_figures(env, wave, BALANCE_FROM)
     outputs = pick(meas(env, "phase", os.path.join(env["dir"], wave), "v(ck)", "v(dqs90)",
@@ -950,8 +950,8 @@ def logic_bench(env):
         if need(figures, f"done_{duty}") < half:
             raise BenchError(f"duty_trim had not raised done by {LOGIC_DONE_BY * 1e6:g} us from {duty}%")
         trimmed, quad = clock_figures(env, f"logic_{duty}", LOGIC_DONE_BY)
-        half = need(figures, f"line_th_{duty}") > env["vdd"] / 2
-        print(f"logic_trim_code_{duty} = {word('t', duty, 7) + 0.5 * half:.1f}")
+        dhalf = need(figures, f"line_th_{duty}") > half
+        print(f"logic_trim_code_{duty} = {word('t', duty, 7) + 0.5 * dhalf:.1f}")
         print(f"logic_flip_chop0_{duty} = {word('flip0_', duty, 8)}")
         print(f"logic_flip_chop1_{duty} = {word('flip1_', duty, 8)}")
         print(f"logic_miss_{duty} = {int(need(figures, f'line_trim_miss_{duty}') > half)}")
