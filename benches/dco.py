@@ -11,6 +11,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MEAS = os.path.join(ROOT, "build", "meas", "strobe-meas")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 BANDS = 16
 FINE_LINES = 63
@@ -38,6 +39,11 @@ SETTLE_CYCLES = 0.25
 FREQUENCY_STEPS = 50
 FINE_STEPS = 52
 FFINE_STEPS = 70
+
+# The fine-fine span is read at the code where the loop settles for each N (the model bench's codes in
+# benches/model_codes.csv) and at the lowest fine code at which the FLL hands over in the band for
+# 525 MHz, with the fine-fine tier's step.
+SPAN_LOW_FINE = 4
 
 
 class BenchError(Exception):
@@ -582,6 +588,29 @@ def ffine_tier(env, fine_rows, band, target_mhz):
     return simulate_stepped(env, "ffine", codes, edge_step_ps(env, FFINE_STEPS), "ffine"), fine
 
 
+def settled_codes(corner):
+    """Band and fine code of each N at the corner, from the model bench's recorded codes."""
+    import model
+    try:
+        codes = model.recorded_codes(corner)
+    except model.BenchError as error:
+        raise BenchError(str(error))
+    if codes is None:
+        raise BenchError(f"{model.CODES} holds no codes for corner {corner}")
+    return sorted(set(codes.values()))
+
+
+def span_tier(env, band):
+    """Fine-fine ends and the fine codes either side at every settled code and at the low fine code of
+    the band for 525 MHz, in one run, fastest band first."""
+    codes = set()
+    for centre_band, centre in settled_codes(env["corner"]) + [(band, SPAN_LOW_FINE)]:
+        codes |= {(centre_band, code, 32) for code in (centre - 1, centre, centre + 1) if 0 <= code <= FINE_LINES}
+        codes |= {(centre_band, centre, 0), (centre_band, centre, FFINE_LINES)}
+    codes = sorted(codes, key=lambda code: (-code[0], code[1], code[2]))
+    return simulate_stepped(env, "span", codes, edge_step_ps(env, FFINE_STEPS), "span")
+
+
 def edge_step_ps(env, steps):
     """A share of band 15's period at the corner. The step must follow the ring's edges, which scale
     with the corner as that period does, and not the period of the band under test."""
@@ -604,9 +633,10 @@ def full_bench(env, target_mhz):
     band = pick_band(band_rows, target_mhz)
     fine_rows = fine_tier(env, band)
     ffine_rows, fine = ffine_tier(env, fine_rows, band, target_mhz)
+    span_rows = span_tier(env, band) if target_mhz == TARGETS_MHZ[-1] else []
 
     table = os.path.join(env["dir"], "dco_table.csv")
-    write_table(table, env, f"dco bench, {target_mhz} MHz band", band_rows + fine_rows + ffine_rows)
+    write_table(table, env, f"dco bench, {target_mhz} MHz band", band_rows + fine_rows + ffine_rows + span_rows)
     print(meas("dco-figures", table).strip())
     print(f"band = {band}")
     print(f"fine = {fine}")

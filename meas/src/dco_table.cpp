@@ -6,6 +6,7 @@
 #include <limits>
 #include <map>
 #include <set>
+#include <tuple>
 
 #include "waveform.hpp"
 
@@ -112,7 +113,7 @@ std::vector<DcoPoint> read_dco_table(const std::string& path)
 
         DcoPoint p;
         p.tier = fields[column[0]];
-        if (p.tier != "band" && p.tier != "fine" && p.tier != "ffine")
+        if (p.tier != "band" && p.tier != "fine" && p.tier != "ffine" && p.tier != "span")
             throw Error(where + "unknown tier '" + p.tier + "'");
         p.band = parse_code(fields[column[1]], where);
         p.fine = parse_code(fields[column[2]], where);
@@ -242,6 +243,51 @@ DcoFigures dco_figures(const std::vector<DcoPoint>& points)
     }
     fig.duty_pct = fast_sweep.duty[32];
     return fig;
+}
+
+std::vector<SpanCode> span_codes(const std::vector<DcoPoint>& points)
+{
+    std::map<std::tuple<int, int, int>, double> period;
+    for (const auto& p : points) {
+        if (p.tier != "span")
+            continue;
+        if (p.fine >= fine_codes || p.ffine >= ffine_codes)
+            throw Error("span tier, band " + std::to_string(p.band) + ": code out of range");
+        if (!period.emplace(std::make_tuple(p.band, p.fine, p.ffine), p.period_ps).second)
+            throw Error("span tier, band " + std::to_string(p.band) + " fine " + std::to_string(p.fine) +
+                        " fine-fine " + std::to_string(p.ffine) + " given twice");
+    }
+    auto at = [&](int band, int fine, int ffine) {
+        auto found = period.find(std::make_tuple(band, fine, ffine));
+        if (found == period.end())
+            throw Error("span tier, band " + std::to_string(band) + " fine " + std::to_string(fine) +
+                        ": no row at fine-fine " + std::to_string(ffine));
+        return found->second;
+    };
+
+    std::vector<SpanCode> codes;
+    for (const auto& [code, value] : period) {
+        auto [band, fine, ffine] = code;
+        if (ffine != 0 && ffine != ffine_codes - 1)
+            continue;
+        if (ffine == ffine_codes - 1) {
+            at(band, fine, 0);  // the other end, or a throw
+            continue;
+        }
+        SpanCode span{band, fine, value - at(band, fine, ffine_codes - 1), 0.0, 0.0};
+        double centre = at(band, fine, 32);
+        for (int side : {-1, 1})
+            if (fine + side >= 0 && fine + side < fine_codes)
+                span.step_ps = std::max(span.step_ps, std::abs(at(band, fine + side, 32) - centre));
+        if (!(span.step_ps > 0))
+            throw Error("span tier, band " + std::to_string(band) + " fine " + std::to_string(fine) +
+                        ": the fine codes either side hold the same period");
+        span.ratio = span.span_ps / span.step_ps;
+        codes.push_back(span);
+    }
+    if (codes.empty() && !period.empty())
+        throw Error("span tier holds no code at both fine-fine ends");
+    return codes;
 }
 
 std::vector<double> cubic_crossings(const std::vector<double>& time, const std::vector<double>& value,

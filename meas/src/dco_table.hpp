@@ -41,6 +41,20 @@ struct DcoFigures {
 
 DcoFigures dco_figures(const std::vector<DcoPoint>& points);
 
+// Fine-fine span at one fine code (span tier): the period at fine-fine 0 less that at 64, over the
+// larger step to the fine codes either side at fine-fine 32 (one side at fine 0 or 63).
+struct SpanCode {
+    int band;
+    int fine;
+    double span_ps;
+    double step_ps;
+    double ratio;
+};
+
+// Every code of the span tier that holds both fine-fine ends, in band and fine order. Throws where
+// a code lacks its other end, a neighbour or its own row at fine-fine 32, or a row is given twice.
+std::vector<SpanCode> span_codes(const std::vector<DcoPoint>& points);
+
 // Threshold crossings through a cubic fitted to the two samples on each side. The crossing
 // falls between the same two samples as a linear one, so edges still alternate.
 std::vector<double> cubic_crossings(const std::vector<double>& time, const std::vector<double>& value,

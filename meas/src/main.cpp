@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <map>
@@ -346,7 +347,8 @@ int run(int argc, char** argv)
 
     if (command == "dco-figures") {
         auto args = parse(argc, argv, 1, {}, {});
-        auto fig = dco_figures(read_dco_table(args.positional[0]));
+        auto points = read_dco_table(args.positional[0]);
+        auto fig = dco_figures(points);
         if (fig.whole_band_tier) {
             print("fmin_mhz", fig.fmin_mhz);
             print("fmax_mhz", fig.fmax_mhz);
@@ -365,6 +367,18 @@ int run(int argc, char** argv)
         print("duty_code_step_pct", fig.duty_code_step_pct);
         print("fine_step_ratio", fig.fine_step_ratio);
         print("finefine_step_spread", fig.finefine_step_spread);
+
+        // The span tier is printed only where the bench ran it, so a row on it fails without it
+        auto spans = span_codes(points);
+        if (!spans.empty()) {
+            auto worst = std::min_element(spans.begin(), spans.end(),
+                                          [](const auto& a, const auto& b) { return a.ratio < b.ratio; });
+            for (const auto& span : spans)
+                std::printf("finefine_span_b%d_f%d = %.10g\n", span.band, span.fine, span.ratio);
+            print("finefine_span_settled", worst->ratio);
+            print("finefine_span_settled_band", worst->band);
+            print("finefine_span_settled_fine", worst->fine);
+        }
         return 0;
     }
 

@@ -379,6 +379,79 @@ void test_segment_result()
     CHECK_THROWS(read_segments(cases + "/dco_segments_backwards.txt"));
 }
 
+// Span rows at band 13 fine 4 (steps 8 and 10 ps either side, span 15 ps) and band 9 fine 0 (one
+// side only, step 9 ps, span 20 ps)
+std::vector<DcoPoint> span_rows()
+{
+    return {{"span", 13, 3, 32, 1000, 47}, {"span", 13, 4, 32, 1008, 47}, {"span", 13, 5, 32, 1018, 47},
+            {"span", 13, 4, 0, 1020, 47},  {"span", 13, 4, 64, 1005, 47}, {"span", 9, 0, 32, 900, 47},
+            {"span", 9, 1, 32, 909, 47},   {"span", 9, 0, 0, 910, 47},    {"span", 9, 0, 64, 890, 47}};
+}
+
+void test_span_codes()
+{
+    auto spans = span_codes(span_rows());
+    CHECK(spans.size() == 2);
+    CHECK(spans[0].band == 9 && spans[0].fine == 0);
+    CHECK_NEAR(spans[0].span_ps, 20, 1e-9);
+    CHECK_NEAR(spans[0].step_ps, 9, 1e-9);
+    CHECK_NEAR(spans[0].ratio, 20.0 / 9, 1e-9);
+    CHECK(spans[1].band == 13 && spans[1].fine == 4);
+    CHECK_NEAR(spans[1].span_ps, 15, 1e-9);
+    CHECK_NEAR(spans[1].step_ps, 10, 1e-9);
+    CHECK_NEAR(spans[1].ratio, 1.5, 1e-9);
+
+    // The larger step is taken on either side, and a step of either sign counts by its size
+    auto rows = span_rows();
+    rows[2].period_ps = 1012;  // fine 5 now 4 ps above, so fine 3 (8 ps) is the larger
+    CHECK_NEAR(span_codes(rows)[1].ratio, 15.0 / 8, 1e-9);
+    rows[0].period_ps = 1020;  // fine 3 now 12 ps above fine 4, a reversal
+    CHECK_NEAR(span_codes(rows)[1].ratio, 15.0 / 12, 1e-9);
+
+    // A fine-fine tier that lengthens the period gives a span below zero
+    rows = span_rows();
+    rows[3].period_ps = 1000;
+    CHECK_NEAR(span_codes(rows)[1].ratio, -0.5, 1e-9);
+
+    // The top fine code has only its lower neighbour
+    std::vector<DcoPoint> top{{"span", 2, 62, 32, 3000, 47}, {"span", 2, 63, 32, 3011, 47},
+                              {"span", 2, 63, 0, 3020, 47},  {"span", 2, 63, 64, 2998, 47}};
+    CHECK_NEAR(span_codes(top)[0].ratio, 2.0, 1e-9);
+
+    // Other tiers are left alone, and a table without span rows gives none
+    auto points = points_of(baseline());
+    CHECK(span_codes(points).empty());
+    auto whole = points;
+    for (const auto& p : span_rows())
+        whole.push_back(p);
+    CHECK_NEAR(dco_figures(whole).finefine_span_steps, dco_figures(points).finefine_span_steps, 1e-12);
+    CHECK(span_codes(whole).size() == 2);
+    write_csv(scratch + "/dco_span.csv", whole);
+    CHECK_NEAR(span_codes(read_dco_table(scratch + "/dco_span.csv"))[1].ratio, 1.5, 1e-9);
+
+    // Incomplete or doubled codes
+    auto without = [](int index) {
+        auto kept = span_rows();
+        kept.erase(kept.begin() + index);
+        return kept;
+    };
+    CHECK_THROWS(span_codes(without(0)));  // fine 3 missing beside fine 4
+    CHECK_THROWS(span_codes(without(1)));  // fine 4 at fine-fine 32
+    CHECK_THROWS(span_codes(without(3)));  // fine-fine 0 without its 64
+    CHECK_THROWS(span_codes(without(4)));  // fine-fine 64 without its 0
+    rows = span_rows();
+    rows.push_back({"span", 13, 4, 64, 1004, 47});
+    CHECK_THROWS(span_codes(rows));
+    rows = span_rows();
+    rows[0].period_ps = rows[2].period_ps = 1008;  // no fine step either side
+    CHECK_THROWS(span_codes(rows));
+    rows = {{"span", 13, 4, 32, 1008, 47}, {"span", 13, 5, 32, 1018, 47}};
+    CHECK_THROWS(span_codes(rows));  // span rows, but no code at both fine-fine ends
+    rows = span_rows();
+    rows[0].ffine = 65;
+    CHECK_THROWS(span_codes(rows));
+}
+
 void test_incomplete()
 {
     auto points = points_of(baseline());
@@ -445,5 +518,6 @@ int main(int argc, char** argv)
     test_cubic_crossings();
     test_segment_result();
     test_incomplete();
+    test_span_codes();
     return check::finish();
 }

@@ -49,6 +49,7 @@ Figures come from the clean-clone run of `.ci/run` at the end of this round, on 
 | fine span, 350 MHz band (project row) | ≥ 1.3 coarse steps | 1.658 | 1.513 | 1.709 | `make dco`, last recorded run, against the largest coarse step next to the band |
 | fine-fine span over the largest fine step, 525 MHz code | ≥ 1.5, and ≥ 2.5 (project row) | 2.757 | 3.025 | 3.833 | dco bench |
 | the same at the 350 MHz code (project row) | ≥ 2.5 | 2.844 | 3.330 | **1.884** | `make dco`, last recorded run |
+| fine-fine span over the larger fine step either side, worst of the settled code of every N and fine 4 of the 525 MHz band (project row `finefine_span_settled`) | ≥ 1.5 | | **1.061** (band 15, fine 4) | | dco bench at ss alone, on the landing of the row; tt and ff not yet run |
 | largest fine-fine step at 525 MHz | ≤ 1 ps | 0.484 | 0.665 | 0.540 | dco bench |
 | largest fine-fine step over their mean, 525 MHz code (project row) | ≤ 2 | 1.160 | 1.630 | 1.231 | same |
 | largest over smallest fine step (project rows) | ≤ 1.6 | 1.332, 1.324 | 1.323, 1.328 | 1.354, 1.373 | dco bench and `make dco`, 525 and 350 MHz bands |
@@ -126,7 +127,7 @@ The clean-clone run of `.ci/run` at the end of this round (commit b97aa5a, 8 cor
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
 | loop | 1703 s | 1039 s | 2311 s | every corner from its recorded start; at ss the bench stopped in its judgement, before the model comparison |
-| dco | 864 s | 670 s | 1118 s | band tier, then the fine and fine-fine sweeps of the 525 MHz band |
+| dco | 864 s | 670 s | 1118 s | band tier, then the fine and fine-fine sweeps of the 525 MHz band; the span tier, landed after that run, took 162 s of ngspice analysis at ss (33,412 Newton iterations, against 40,000 for the fine-fine sweep) in signoff sim of the bench at ss, on a machine running other work |
 | model | 528 s | 465 s | 612 s | every corner from its recorded operating codes |
 | clock, 10 samples | 1346 s | 1052 s | 1494 s | 105 to 162 s a sample |
 | quadrature, 100 samples | | 1879 s, 1922 s | | at 125 and −40 °C, 16 to 23 s a sample |

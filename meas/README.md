@@ -56,7 +56,7 @@ The line fit also takes up the part of a tone that correlates with a ramp. A ton
 
 ## dco table
 
-The table has the header `tier,band,fine,ffine,period_ps,duty_pct` (columns in any order) and lines starting with `#` are comments. Tier `band` must hold every band 0 to 15 at both ends: fast (fine 0, ffine 64) and slow (fine 63, ffine 0). Tiers `fine` and `ffine` must each hold exactly two bands, with every fine code 0 to 63 at one ffine count, and every ffine count 0 to 64 at one fine code. A missing, repeated or extra row stops the tool with exit code 2.
+The table has the header `tier,band,fine,ffine,period_ps,duty_pct` (columns in any order) and lines starting with `#` are comments. Tier `band` must hold every band 0 to 15 at both ends: fast (fine 0, ffine 64) and slow (fine 63, ffine 0). Tiers `fine` and `ffine` must each hold exactly two bands, with every fine code 0 to 63 at one ffine count, and every ffine count 0 to 64 at one fine code. A missing, repeated or extra row stops the tool with exit code 2. Tier `span` is optional: each code (band, fine) that it holds at fine-fine 0 and 64 also needs its own row and the rows of the fine codes either side (one side at fine 0 or 63) at fine-fine 32, and a missing or repeated row stops the tool the same way.
 
 | Figure | Definition |
 |---|---|
@@ -70,6 +70,8 @@ The table has the header `tier,band,fine,ffine,period_ps,duty_pct` (columns in a
 | `finefine_span_steps` | least of (T(0) - T(64)) / fine step over the two bands |
 | `finefine_step_ps` | largest absolute fine-fine step of the faster band |
 | `duty_pct` | duty of the faster band at ffine 32 |
+| `finefine_span_bB_fF` | span tier only: (T(F, 0) - T(F, 64)) over the larger of abs(T(F ± 1, 32) - T(F, 32)) at band B |
+| `finefine_span_settled`, `_band`, `_fine` | span tier only: the least of those, and its band and fine code |
 
 The faster band is the one with the shorter period at ffine 32, which is the band near 525 MHz.
 
