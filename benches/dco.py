@@ -280,6 +280,10 @@ class Run:
 # without rejected points, and the operating point before it needed gmin stepping.
 
 EDGES = 4
+# Output edges left out after en rises, at the first code and after each restart, because the ring's
+# first cycles from rest run short: fine 0 of band 15 at ss read 1.5 ps short and 0.034% high in duty
+# with one edge left out, and 3, 5 and 9 edges gave the same period within 0.3 ps.
+START_EDGES = 3
 CHANGE_PHASE = 0.1     # of a period after the last output edge
 STOP_MARGIN = 1 / 40   # of a period past the predicted last edge
 WAIT_STOPS = 40
@@ -375,7 +379,7 @@ def wait_lines(index, need, first_stop, step_ps):
             "end"]
 
 
-def stepped_deck(env, title, steps, step_ps, wave, warmup):
+def stepped_deck(env, title, steps, step_ps, wave):
     vdd = env["vdd"]
     levels = code_levels(steps[0].band, steps[0].fine, steps[0].ffine)
     start_ps = 1000.0
@@ -418,7 +422,7 @@ def stepped_deck(env, title, steps, step_ps, wave, warmup):
             lines += ["let t0 = change", f"let estimate = period * {ratio:.6g}"]
 
         if index == 0 or step.restart:
-            skip = warmup if index == 0 else 1
+            skip = START_EDGES
             lines += wait_lines(index, EDGES + skip, "0.9 * estimate", step_ps)
             lines += [f"meas tran first_edge when v(out)=$&level cross={skip} td=$&t0",
                       f"meas tran second_edge when v(out)=$&level cross={skip + 1} td=$&t0",
@@ -446,14 +450,14 @@ def stepped_deck(env, title, steps, step_ps, wave, warmup):
 class SteppedRun(Run):
     """One transient whose code changes are placed from its own output edges."""
 
-    def __init__(self, env, name, steps, step_ps, warmup):
+    def __init__(self, env, name, steps, step_ps):
         self.env, self.name, self.steps = env, name, steps
         self.folder = os.path.join(env["dir"], name)
         os.makedirs(self.folder, exist_ok=True)
         self.wave = os.path.join(self.folder, "out.txt")
         self.log = os.path.join(self.folder, "ngspice.log")
         with open(os.path.join(self.folder, "deck.cir"), "w") as handle:
-            handle.write(stepped_deck(env, name, steps, step_ps, self.wave, warmup))
+            handle.write(stepped_deck(env, name, steps, step_ps, self.wave))
 
     def measure(self, tier):
         text = open(self.log, errors="replace").read()
@@ -486,10 +490,9 @@ class SteppedRun(Run):
         return rows
 
 
-def simulate_stepped(env, name, codes, step_ps, tier, warmup=1):
-    """warmup output edges are left out after en first rises, and one after each restart. The first
-    edge starts from rest."""
-    run = SteppedRun(env, name, stepped(env, codes), step_ps, warmup)
+def simulate_stepped(env, name, codes, step_ps, tier):
+    """START_EDGES output edges are left out after en first rises and after each restart."""
+    run = SteppedRun(env, name, stepped(env, codes), step_ps)
     run.simulate()
     return run.measure(tier)
 
@@ -611,6 +614,65 @@ def span_tier(env, band):
     return simulate_stepped(env, "span", codes, edge_step_ps(env, FFINE_STEPS), "span")
 
 
+# STOPPED RING
+# The fine-fine units drive n0 from loop beside the enable NAND, so a stop must hold with every unit
+# on. Each run starts the ring, drops en after a few cycles and reads how far out still moves once a
+# slow cycle has passed, at both ends of the band line.
+STOP_CODES = ((BANDS - 1, 0, FFINE_LINES), (0, FINE_LINES, FFINE_LINES))
+STOP_RUN_CYCLES = 3
+STOP_HELD_CYCLES = 4
+
+
+def stop_deck(env, title, code, step_ps):
+    vdd = env["vdd"]
+    period = guess_period_ps(env, code[0], code[1])
+    start, low = 500.0, 500.0 + STOP_RUN_CYCLES * period
+    stop = low + STOP_HELD_CYCLES * period
+    en = pwl([(0.0, 0), (start, 1), (low, 0)], vdd)
+    lines = circuit(env, title, en, [(name, f"dc {level * vdd:g}") for name, level in code_levels(*code).items()])
+    lines += [".control",
+              "set num_threads=1",
+              f"tran {step_ps:.4g}p {stop:.6g}p 0 {step_ps:.4g}p",
+              f"meas tran stop_low min v(out) from={low + period:.6g}p to={stop:.6g}p",
+              f"meas tran stop_high max v(out) from={low + period:.6g}p to={stop:.6g}p",
+              f"meas tran run_low min v(out) from={start + period:.6g}p to={low:.6g}p",
+              f"meas tran run_high max v(out) from={start + period:.6g}p to={low:.6g}p",
+              "quit",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def stop_tier(env):
+    """Largest swing of out, in % of the supply, over the stopped part of each run. A run whose ring
+    did not swing before the stop proves nothing and is an error."""
+    swings = []
+    for code in STOP_CODES:
+        name = f"stop_b{code[0]}"
+        folder = os.path.join(env["dir"], name)
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, "deck.cir"), "w") as handle:
+            handle.write(stop_deck(env, name, code, band_step_ps(env)))
+        log = os.path.join(folder, "ngspice.log")
+        with open(log, "w") as handle:
+            code_run = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=handle,
+                                      stderr=subprocess.STDOUT).returncode
+        text = open(log, errors="replace").read()
+        if code_run != 0 or any(marker in text for marker in ("Error", "error:", "Timestep too small")):
+            raise BenchError(f"{name}: ngspice failed, see {log}")
+        values = {}
+        for line in text.splitlines():
+            fields = line.split()
+            if len(fields) >= 3 and fields[1] == "=" and fields[0] in ("stop_low", "stop_high", "run_low", "run_high"):
+                values[fields[0]] = float(fields[2])
+        if len(values) != 4:
+            raise BenchError(f"{name}: {len(values)} of 4 measurements in {log}")
+        if values["run_high"] - values["run_low"] < 0.8 * env["vdd"]:
+            raise BenchError(f"{name}: the ring did not run before the stop, see {log}")
+        swings.append(100 * (values["stop_high"] - values["stop_low"]) / env["vdd"])
+    return max(swings)
+
+
 def edge_step_ps(env, steps):
     """A share of band 15's period at the corner. The step must follow the ring's edges, which scale
     with the corner as that period does, and not the period of the band under test."""
@@ -640,6 +702,8 @@ def full_bench(env, target_mhz):
     print(meas("dco-figures", table).strip())
     print(f"band = {band}")
     print(f"fine = {fine}")
+    if target_mhz == TARGETS_MHZ[-1]:
+        print(f"stopped_swing_pct = {stop_tier(env):.4g}")
 
 
 def points_bench(env, text, out):

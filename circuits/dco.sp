@@ -1,7 +1,7 @@
 * COARSE CELL
 * Non-inverting 2:1 mux, out = sel ? core : prev. Cells below the selected one rest at 0 because
 * cell 0 takes vss as prev, so the prev path needs no select complement. The band code must be one-hot.
-.subckt dco_cell core sel prev out vdd vss l=0.26u le=0.26u ws=1
+.subckt dco_cell core sel prev out vdd vss l=0.26u le=0.26u ws=1 wo=1
 * entry NAND, core input next to the output (tables/gates_tt.csv: nand2 at L 0.26 is 65 ps at FO1)
 xpe1 entry core vdd vdd sg13_lv_pmos w={0.9u*ws} l={le} ad={0.306p*ws} as={0.306p*ws} pd={2*0.9u*ws+0.68u} ps={2*0.9u*ws+0.68u}
 xpe2 entry sel vdd vdd sg13_lv_pmos w={0.9u*ws} l={le} ad={0.306p*ws} as={0.306p*ws} pd={2*0.9u*ws+0.68u} ps={2*0.9u*ws+0.68u}
@@ -10,11 +10,12 @@ xne2 entry_tail sel vss vss sg13_lv_nmos w={0.6u*ws} l={le} ad={0.204p*ws} as={0
 * prev inverter, wide enough that the 1 fF local wire adds under 10% (tables/inv_delay_tt.csv, L 0.26)
 xpp pass prev vdd vdd sg13_lv_pmos w={1.2u*ws} l={l} ad={0.408p*ws} as={0.408p*ws} pd={2*1.2u*ws+0.68u} ps={2*1.2u*ws+0.68u}
 xnp pass prev vss vss sg13_lv_nmos w={0.8u*ws} l={l} ad={0.272p*ws} as={0.272p*ws} pd={2*0.8u*ws+0.68u} ps={2*0.8u*ws+0.68u}
-* output NAND, the pass input next to the output because it carries every band's edge
-xpo1 out entry vdd vdd sg13_lv_pmos w={1.6u*ws} l={l} ad={0.544p*ws} as={0.544p*ws} pd={2*1.6u*ws+0.68u} ps={2*1.6u*ws+0.68u}
-xpo2 out pass vdd vdd sg13_lv_pmos w={1.6u*ws} l={l} ad={0.544p*ws} as={0.544p*ws} pd={2*1.6u*ws+0.68u} ps={2*1.6u*ws+0.68u}
-xno1 out pass out_tail vss sg13_lv_nmos w={1.2u*ws} l={l} ad={0.408p*ws} as={0.408p*ws} pd={2*1.2u*ws+0.68u} ps={2*1.2u*ws+0.68u}
-xno2 out_tail entry vss vss sg13_lv_nmos w={1.2u*ws} l={l} ad={0.408p*ws} as={0.408p*ws} pd={2*1.2u*ws+0.68u} ps={2*1.2u*ws+0.68u}
+* output NAND, the pass input next to the output because it carries every band's edge, wo times as wide
+* again where it drives a heavy load
+xpo1 out entry vdd vdd sg13_lv_pmos w={1.6u*ws*wo} l={l} ad={0.544p*ws*wo} as={0.544p*ws*wo} pd={2*1.6u*ws*wo+0.68u} ps={2*1.6u*ws*wo+0.68u}
+xpo2 out pass vdd vdd sg13_lv_pmos w={1.6u*ws*wo} l={l} ad={0.544p*ws*wo} as={0.544p*ws*wo} pd={2*1.6u*ws*wo+0.68u} ps={2*1.6u*ws*wo+0.68u}
+xno1 out pass out_tail vss sg13_lv_nmos w={1.2u*ws*wo} l={l} ad={0.408p*ws*wo} as={0.408p*ws*wo} pd={2*1.2u*ws*wo+0.68u} ps={2*1.2u*ws*wo+0.68u}
+xno2 out_tail entry vss vss sg13_lv_nmos w={1.2u*ws*wo} l={l} ad={0.408p*ws*wo} as={0.408p*ws*wo} pd={2*1.2u*ws*wo+0.68u} ps={2*1.2u*ws*wo+0.68u}
 * local wires, 1 fF each
 centry entry vss 1f
 centry_tail entry_tail vss 1f
@@ -40,18 +41,21 @@ chold_n hold_n vss 0.5f
 .ends
 
 * FINE-FINE UNIT
-* Tri-state inverter with both halves, in parallel with the core stage from n1 to n2. The input
-* devices are 0.15 um wide at L 0.26, twice the least length, and all 64 units hang them on n1.
-.subckt dco_unit from node ffine vdd vss
+* Tri-state inverter with both halves, in parallel with the enable NAND from loop to n0. No keeper holds
+* n0 or is driven from it, so a unit's step does not depend on the number of keepers that are on. The
+* pull-down returns through the NAND's enable device (tail), so with en low and loop high the units
+* leave n0 at the supply.
+.subckt dco_unit from node ffine tail vdd vss
 * enable complement, off the ring
 xpc ffine_b ffine vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xnc ffine_b ffine vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* Enables at the rails at L 0.4 set the mean step to about 0.42 ps at tt. A longer enable does not weaken
-* the unit in proportion, because its channel charge feeds the edge, so the enable stays short.
-xpe head ffine_b vdd vdd sg13_lv_pmos w=0.15u l=0.4u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xpu node from head vdd sg13_lv_pmos w=0.15u l=0.26u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xnu node from foot vss sg13_lv_nmos w=0.15u l=0.26u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xne foot ffine vss vss sg13_lv_nmos w=0.15u l=0.4u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* Input devices at the least size, because loop drives all 128 of their gates. The enables at L 1.6 give
+* a mean step of about 0.55 ps at tt and 0.67 ps at ss. A longer enable does not weaken the unit, because
+* its channel charge feeds the edge (at L 3 the span grew by 30% at tt).
+xpe head ffine_b vdd vdd sg13_lv_pmos w=0.15u l=1.6u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xpu node from head vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xnu node from foot vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xne foot ffine tail vss sg13_lv_nmos w=0.15u l=1.6u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 chead head vss 1f
 cfoot foot vss 1f
 .ends
@@ -70,18 +74,20 @@ cfoot foot vss 1f
 + out vdd vss
 
 * CORE
-* enable NAND with the loop input next to the output, twice the first design's width because at
-* 2/3 um the rising n0 edge took 148 ps into inverter 1
+* enable NAND with the loop input next to the output. The 64 fine-fine units drive n0 beside it, and
+* the loop pair at 4.5/6.75 um sets their span near 35 ps at tt and 43 ps at ss: over 2.5 of the largest
+* fine steps, with the largest unit step under 0.8 ps. The enable nmos carries the units' pull-down
+* current too, so it is the wider.
 xpen n0 en vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xplp n0 loop vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xnlp n0 loop n0_tail vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xnen n0_tail en vss vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xplp n0 loop vdd vdd sg13_lv_pmos w=4.5u l=0.13u ad=1.53p as=1.53p pd=9.68u ps=9.68u
+xnlp n0 loop n0_tail vss sg13_lv_nmos w=6.75u l=0.13u ad=2.295p as=2.295p pd=14.18u ps=14.18u
+xnen n0_tail en vss vss sg13_lv_nmos w=9u l=0.13u ad=3.06p as=3.06p pd=18.68u ps=18.68u
 * n1 and n3 carry the keepers, so their drivers stay small and a keeper moves the period about 8 ps
 xp1 n1 n0 vdd vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xn1 n1 n0 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-* n2 carries the 64 fine-fine units, so its driver is 4.4 times wider and one unit is a small share
-xp2 n2 n1 vdd vdd sg13_lv_pmos w=44u l=0.13u ad=14.96p as=14.96p pd=88.68u ps=88.68u
-xn2 n2 n1 vss vss sg13_lv_nmos w=22u l=0.13u ad=7.48p as=7.48p pd=44.68u ps=44.68u
+* n2 drives the gates of the 32 keepers on n1, the n3 driver and the output buffer
+xp2 n2 n1 vdd vdd sg13_lv_pmos w=30u l=0.13u ad=10.2p as=10.2p pd=60.68u ps=60.68u
+xn2 n2 n1 vss vss sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
 xp3 n3 n2 vdd vdd sg13_lv_pmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xn3 n3 n2 vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
 * n4 drives the 16 entry NANDs and the gates of the 31 keepers on n3
@@ -91,9 +97,10 @@ xn4 n4 n3 vss vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 * COARSE LINE
 * Band b enters at cell b, so 16 - b cells are in the loop. Cell 15 is drawn with every device 1.5
 * times as wide as in the other cells (ws, with the areas and perimeters of the wider diffusions), and
-* its prev inverter and output NAND are at L 0.13, so band 15 clears 690 MHz at ss. Its entry NAND
-* stays at L 0.26, which keeps the step from band 14 to 15 close to the others (307 against 313 to
-* 314 ps in the dco bench at tt).
+* its prev inverter and output NAND are at L 0.13, so band 15 clears 690 MHz at ss. Its output NAND
+* drives loop, which carries the gates of the 64 fine-fine units, so it is twice as wide again (wo).
+* Its entry NAND is at L 0.18, which keeps the step from band 14 to 15 close to the others (460 against
+* 449 ps at ss and 315 against 312 to 314 ps at tt in the dco bench).
 xcell0 n4 b0 vss c0 vdd vss dco_cell
 xcell1 n4 b1 c0 c1 vdd vss dco_cell
 xcell2 n4 b2 c1 c2 vdd vss dco_cell
@@ -109,13 +116,13 @@ xcell11 n4 b11 c10 c11 vdd vss dco_cell
 xcell12 n4 b12 c11 c12 vdd vss dco_cell
 xcell13 n4 b13 c12 c13 vdd vss dco_cell
 xcell14 n4 b14 c13 c14 vdd vss dco_cell
-xcell15 n4 b15 c14 loop vdd vss dco_cell l=0.13u le=0.26u ws=1.5
+xcell15 n4 b15 c14 loop vdd vss dco_cell l=0.13u le=0.18u ws=1.5 wo=2
 
 * KEEPER ARRAY
 * Line k holds n1 for even k and n3 for odd k. A keeper fights harder the more keepers already hold
 * its node, so the k-th keeper of a node is 0.96^k as wide as the first, and widths below 0.15 um
 * become a longer channel instead. The first keeper on n1 is 0.342 um, which holds the last n1 steps,
-* the largest of the tier, at about 9.7 ps at tt. The first on n3 is 0.336 um, because n3 steps ran 20%
+* the largest of the tier, at about 10.2 ps at tt. The first on n3 is 0.336 um, because n3 steps ran 20%
 * smaller than those of n1 at 0.317 um.
 * The pull-up pair holds a falling node until the next stage has risen through its pmos, so its share
 * of a step grows at ss against tt. kn and kp are trimmed per keeper so that a code moves the duty by
@@ -187,71 +194,71 @@ xkeep61 n3 n4 f61 vdd vss dco_keeper wn=0.15u kp=3.673 kn=1.011 l=0.395u
 xkeep62 n1 n2 f62 vdd vss dco_keeper wn=0.15u kp=3.161 kn=1.084 l=0.404u
 
 * FINE-FINE UNITS
-* Every unit sits on the same stage, so the steps differ only by the slow change of n2's edge.
-xunit0 n1 n2 g0 vdd vss dco_unit
-xunit1 n1 n2 g1 vdd vss dco_unit
-xunit2 n1 n2 g2 vdd vss dco_unit
-xunit3 n1 n2 g3 vdd vss dco_unit
-xunit4 n1 n2 g4 vdd vss dco_unit
-xunit5 n1 n2 g5 vdd vss dco_unit
-xunit6 n1 n2 g6 vdd vss dco_unit
-xunit7 n1 n2 g7 vdd vss dco_unit
-xunit8 n1 n2 g8 vdd vss dco_unit
-xunit9 n1 n2 g9 vdd vss dco_unit
-xunit10 n1 n2 g10 vdd vss dco_unit
-xunit11 n1 n2 g11 vdd vss dco_unit
-xunit12 n1 n2 g12 vdd vss dco_unit
-xunit13 n1 n2 g13 vdd vss dco_unit
-xunit14 n1 n2 g14 vdd vss dco_unit
-xunit15 n1 n2 g15 vdd vss dco_unit
-xunit16 n1 n2 g16 vdd vss dco_unit
-xunit17 n1 n2 g17 vdd vss dco_unit
-xunit18 n1 n2 g18 vdd vss dco_unit
-xunit19 n1 n2 g19 vdd vss dco_unit
-xunit20 n1 n2 g20 vdd vss dco_unit
-xunit21 n1 n2 g21 vdd vss dco_unit
-xunit22 n1 n2 g22 vdd vss dco_unit
-xunit23 n1 n2 g23 vdd vss dco_unit
-xunit24 n1 n2 g24 vdd vss dco_unit
-xunit25 n1 n2 g25 vdd vss dco_unit
-xunit26 n1 n2 g26 vdd vss dco_unit
-xunit27 n1 n2 g27 vdd vss dco_unit
-xunit28 n1 n2 g28 vdd vss dco_unit
-xunit29 n1 n2 g29 vdd vss dco_unit
-xunit30 n1 n2 g30 vdd vss dco_unit
-xunit31 n1 n2 g31 vdd vss dco_unit
-xunit32 n1 n2 g32 vdd vss dco_unit
-xunit33 n1 n2 g33 vdd vss dco_unit
-xunit34 n1 n2 g34 vdd vss dco_unit
-xunit35 n1 n2 g35 vdd vss dco_unit
-xunit36 n1 n2 g36 vdd vss dco_unit
-xunit37 n1 n2 g37 vdd vss dco_unit
-xunit38 n1 n2 g38 vdd vss dco_unit
-xunit39 n1 n2 g39 vdd vss dco_unit
-xunit40 n1 n2 g40 vdd vss dco_unit
-xunit41 n1 n2 g41 vdd vss dco_unit
-xunit42 n1 n2 g42 vdd vss dco_unit
-xunit43 n1 n2 g43 vdd vss dco_unit
-xunit44 n1 n2 g44 vdd vss dco_unit
-xunit45 n1 n2 g45 vdd vss dco_unit
-xunit46 n1 n2 g46 vdd vss dco_unit
-xunit47 n1 n2 g47 vdd vss dco_unit
-xunit48 n1 n2 g48 vdd vss dco_unit
-xunit49 n1 n2 g49 vdd vss dco_unit
-xunit50 n1 n2 g50 vdd vss dco_unit
-xunit51 n1 n2 g51 vdd vss dco_unit
-xunit52 n1 n2 g52 vdd vss dco_unit
-xunit53 n1 n2 g53 vdd vss dco_unit
-xunit54 n1 n2 g54 vdd vss dco_unit
-xunit55 n1 n2 g55 vdd vss dco_unit
-xunit56 n1 n2 g56 vdd vss dco_unit
-xunit57 n1 n2 g57 vdd vss dco_unit
-xunit58 n1 n2 g58 vdd vss dco_unit
-xunit59 n1 n2 g59 vdd vss dco_unit
-xunit60 n1 n2 g60 vdd vss dco_unit
-xunit61 n1 n2 g61 vdd vss dco_unit
-xunit62 n1 n2 g62 vdd vss dco_unit
-xunit63 n1 n2 g63 vdd vss dco_unit
+* Every unit sits on the same stage, so the steps differ only by the slow change of n0's edge.
+xunit0 loop n0 g0 n0_tail vdd vss dco_unit
+xunit1 loop n0 g1 n0_tail vdd vss dco_unit
+xunit2 loop n0 g2 n0_tail vdd vss dco_unit
+xunit3 loop n0 g3 n0_tail vdd vss dco_unit
+xunit4 loop n0 g4 n0_tail vdd vss dco_unit
+xunit5 loop n0 g5 n0_tail vdd vss dco_unit
+xunit6 loop n0 g6 n0_tail vdd vss dco_unit
+xunit7 loop n0 g7 n0_tail vdd vss dco_unit
+xunit8 loop n0 g8 n0_tail vdd vss dco_unit
+xunit9 loop n0 g9 n0_tail vdd vss dco_unit
+xunit10 loop n0 g10 n0_tail vdd vss dco_unit
+xunit11 loop n0 g11 n0_tail vdd vss dco_unit
+xunit12 loop n0 g12 n0_tail vdd vss dco_unit
+xunit13 loop n0 g13 n0_tail vdd vss dco_unit
+xunit14 loop n0 g14 n0_tail vdd vss dco_unit
+xunit15 loop n0 g15 n0_tail vdd vss dco_unit
+xunit16 loop n0 g16 n0_tail vdd vss dco_unit
+xunit17 loop n0 g17 n0_tail vdd vss dco_unit
+xunit18 loop n0 g18 n0_tail vdd vss dco_unit
+xunit19 loop n0 g19 n0_tail vdd vss dco_unit
+xunit20 loop n0 g20 n0_tail vdd vss dco_unit
+xunit21 loop n0 g21 n0_tail vdd vss dco_unit
+xunit22 loop n0 g22 n0_tail vdd vss dco_unit
+xunit23 loop n0 g23 n0_tail vdd vss dco_unit
+xunit24 loop n0 g24 n0_tail vdd vss dco_unit
+xunit25 loop n0 g25 n0_tail vdd vss dco_unit
+xunit26 loop n0 g26 n0_tail vdd vss dco_unit
+xunit27 loop n0 g27 n0_tail vdd vss dco_unit
+xunit28 loop n0 g28 n0_tail vdd vss dco_unit
+xunit29 loop n0 g29 n0_tail vdd vss dco_unit
+xunit30 loop n0 g30 n0_tail vdd vss dco_unit
+xunit31 loop n0 g31 n0_tail vdd vss dco_unit
+xunit32 loop n0 g32 n0_tail vdd vss dco_unit
+xunit33 loop n0 g33 n0_tail vdd vss dco_unit
+xunit34 loop n0 g34 n0_tail vdd vss dco_unit
+xunit35 loop n0 g35 n0_tail vdd vss dco_unit
+xunit36 loop n0 g36 n0_tail vdd vss dco_unit
+xunit37 loop n0 g37 n0_tail vdd vss dco_unit
+xunit38 loop n0 g38 n0_tail vdd vss dco_unit
+xunit39 loop n0 g39 n0_tail vdd vss dco_unit
+xunit40 loop n0 g40 n0_tail vdd vss dco_unit
+xunit41 loop n0 g41 n0_tail vdd vss dco_unit
+xunit42 loop n0 g42 n0_tail vdd vss dco_unit
+xunit43 loop n0 g43 n0_tail vdd vss dco_unit
+xunit44 loop n0 g44 n0_tail vdd vss dco_unit
+xunit45 loop n0 g45 n0_tail vdd vss dco_unit
+xunit46 loop n0 g46 n0_tail vdd vss dco_unit
+xunit47 loop n0 g47 n0_tail vdd vss dco_unit
+xunit48 loop n0 g48 n0_tail vdd vss dco_unit
+xunit49 loop n0 g49 n0_tail vdd vss dco_unit
+xunit50 loop n0 g50 n0_tail vdd vss dco_unit
+xunit51 loop n0 g51 n0_tail vdd vss dco_unit
+xunit52 loop n0 g52 n0_tail vdd vss dco_unit
+xunit53 loop n0 g53 n0_tail vdd vss dco_unit
+xunit54 loop n0 g54 n0_tail vdd vss dco_unit
+xunit55 loop n0 g55 n0_tail vdd vss dco_unit
+xunit56 loop n0 g56 n0_tail vdd vss dco_unit
+xunit57 loop n0 g57 n0_tail vdd vss dco_unit
+xunit58 loop n0 g58 n0_tail vdd vss dco_unit
+xunit59 loop n0 g59 n0_tail vdd vss dco_unit
+xunit60 loop n0 g60 n0_tail vdd vss dco_unit
+xunit61 loop n0 g61 n0_tail vdd vss dco_unit
+xunit62 loop n0 g62 n0_tail vdd vss dco_unit
+xunit63 loop n0 g63 n0_tail vdd vss dco_unit
 
 * OUTPUT BUFFER
 * taps n2, away from the tap line, and drives about 30 fF of prescaler, dcc and wire
@@ -261,17 +268,17 @@ xpb2 out buffer vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=
 xnb2 out buffer vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * WIRE LOADS
-* n0 runs about 20 um to the first inverter
-cn0 n0 vss 3f
-cn0_tail n0_tail vss 1f
-* n1 and n2 run along the 64 units and 32 keepers, about 90 um
+* n0, n0_tail and loop run along the 64 fine-fine units, about 90 um
+cn0 n0 vss 13.5f
+cn0_tail n0_tail vss 13.5f
+* n1 and n2 run along the keeper array, about 90 um
 cn1 n1 vss 13.5f
 cn2 n2 vss 13.5f
 * n3 runs along 31 keepers, about 60 um
 cn3 n3 vss 9f
 * n4 runs past the 16 cells and 31 keeper gates, about 90 um
 cn4 n4 vss 13.5f
-* cell outputs abut the next cell, cell 15 returns about 10 um to the NAND
+* cell outputs abut the next cell
 cc0 c0 vss 1f
 cc1 c1 vss 1f
 cc2 c2 vss 1f
@@ -287,6 +294,6 @@ cc11 c11 vss 1f
 cc12 c12 vss 1f
 cc13 c13 vss 1f
 cc14 c14 vss 1f
-cloop loop vss 1.5f
+cloop loop vss 13.5f
 cbuffer buffer vss 1f
 .ends

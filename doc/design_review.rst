@@ -214,7 +214,8 @@ run that covers each case now. A case whose run still misses is named so, with t
      - Fine-fine units only pulled down, and their step was measured at the wrong code and spread
        fivefold.
      - serious
-     - 64 tri-state units with both halves on the stage from n1 to n2, swept at the 525 MHz code.
+     - 64 tri-state units with both halves beside the enable NAND, from loop to n0, swept at the
+       525 MHz code and read at the settled code of every N.
      - dco bench rows ``finefine_step`` and ``finefine_step_spread`` (1.247 at tt, 1.147 at ss),
        with the fine-fine tier at a step of about 14 ps at tt.
    * - 17
@@ -435,9 +436,9 @@ or the part of the work that will.
      - Fine-fine units on the loop stage would let the ring run at reset and at a band change.
      - moderate
      - Gate the units with ``dco_en``, or feed the n1 keepers from their own inverter.
-     - Repaired after the layout and the flow, with the dco redesign for the fine-fine span at
-       350 MHz and a stop check at every corner. The units still sit on the stage from n1 to n2, so
-       today's dco does not have the fault.
+     - The units now sit on the loop stage, their pull-down returned through the NAND's enable
+       device. Row ``dco_stopped`` (dco bench, every corner): out moves under 0.01% of the supply
+       after en falls with every unit on, in bands 0 and 15.
    * - 43
      - The locked row ``dco_high_extracted`` is in no configuration, while a project row of the
        same name judges the schematic.
@@ -496,3 +497,9 @@ or the part of the work that will.
      - serious
      - 100 samples at the balance code, a half-code trim and a resized div2 and ckbuf.
      - Rows ``quadrature_outputs``, ``quadrature_far``: 1.37 and 1.75 degrees at worst.
+   * - 50
+     - The fine-fine span fell to 1.06 fine steps low on the fine tier at ss, because the units
+       acted through the keepers on n1.
+     - serious
+     - The units move beside the enable NAND, from loop to n0.
+     - Row ``finefine_span_settled``: at least 2.88 fine steps at every settled code and fine 4.

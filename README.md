@@ -18,7 +18,7 @@ abbey-strobe is the clock IP of a DDR PHY on IHP SG13G2 at 1.2 V. An all-digital
 
 | Block | File | MOS | Design |
 |---|---|---|---|
-| dco | circuits/dco.sp | 938 | enable NAND and 4 inverters, 16 NAND-NAND mux cells (one-hot band, cell 15 faster), 63 tri-state keepers on n1 and n3 in a fixed permutation, tapered by 0.96 a keeper on each node, with the pull-down and pull-up pairs trimmed keeper by keeper so that a fine code moves the duty little at every corner (fine), 64 tri-state units with both halves on the stage from n1 to n2 (fine-fine, n of 64) |
+| dco | circuits/dco.sp | 938 | enable NAND and 4 inverters, 16 NAND-NAND mux cells (one-hot band, cell 15 faster), 63 tri-state keepers on n1 and n3 in a fixed permutation, tapered by 0.96 a keeper on each node, with the pull-down and pull-up pairs trimmed keeper by keeper so that a fine code moves the duty little at every corner (fine), 64 tri-state units with both halves beside the enable NAND on the stage from loop to n0, their pull-down returned through the NAND's enable device (fine-fine, n of 64) |
 | prescaler | circuits/prescaler.sp | 213 | TSPC 4/5 stage, static 2-bit swallow counter and 3-bit program counter, `cal` and `restart` |
 | bbpd | circuits/bbpd.sp | 56 | NAND arbiter with a capture latch, retimed on the falling `ref` edge |
 | dcc | circuits/dcc.sp | 129 | two trim stages of 7-bit two's-complement legs and a half leg, pair generator, two-section RC detector of rppd and cmim, chopped StrongARM comparator |

@@ -249,6 +249,8 @@ Every run held lock and every N had a −3 dB point, so the change prints the sa
 
 ### Recorded operating codes
 
+benches/model_codes.csv now comes from three probe runs on the dco whose fine-fine units sit on the loop stage: `signoff sim signoff/pll.toml model --corner C` with `MODEL_SEARCH=probe` at tt, ss and ff, one core each, then `python3 benches/model_codes.py --collect tt ss ff`. Two N locked outside the probe's band in every seed and took the code at lock: at ss N = 20 in band 14, fine 9 (probe: band 15, fine 52), and at ff N = 15 in band 8, fine 47 (probe: band 7, fine 8). The probe runs gave `lock_time_us` 17.57, 17.81 and 16.81, `bandwidth_mhz` 2.263, 2.296 and 2.510, and `rj_ps` 9.394, 14.569 and 7.399 at tt, ss and ff, on a machine running other work (`cpu_s` 661, 591 and 987). The ff bandwidth of the probe run comes from N = 15, whose sweep lay in band 7 while its loop locked in band 8. The rest of this section and its tables describe the runs on the dco before, with the units on the stage from n1 to n2.
+
 We recorded the operating codes from the bench's own probe search and ran the bench from them. benches/model_codes.csv comes from three runs of `signoff sim signoff/pll.toml model`, each with the probe: at tt and ff on the bench of commit f8741a4, whose probe search is the one that `MODEL_SEARCH=probe` runs (its osc_noise.py already printed the ngspice counts below and searched for its own code), and at ss through `python3 benches/model_codes.py ss`. `python3 benches/model_codes.py --collect tt ss ff` then wrote the file from the three run folders.
 
 The first generator left out a corner where the model's loop locked an N in another band than its recorded code. At ff N = 14 was placed in band 6 and locked in band 7, and N = 15 was placed in band 7 and locked in band 8, in every seed. The probe run's table held points in those bands only because the sweeps of N = 15 and 16 lay there twice, once where the probe had placed them and once where they moved. A first ff file recorded the codes in the probe's bands. Its table held one sweep in band 7, that of N = 15, from which the model had to reach the code of N = 14, and one of four runs at N = 14 did not lock (43.11 µs). The bench therefore ran the probe at ff until the generator took the band from the loop (below, "Codes at lock").

@@ -27,6 +27,12 @@ The lead-in added about 1.5% to the time points of the two sweeps (13,199 and 18
 
 A sweep that starts a few codes earlier, or holds its first code for several periods before the first change, is the next thing to try. Either must be judged on all three corners, because the error at tt and ff is about 0.03 ps and sits in the second step once the first is cleared.
 
+## Fix, in part
+
+The ring's first cycles from rest run short, and on the dco of this round (units on the loop stage) the error grew: at band 15, ss the first fine step read 14.6 ps against 12.7 ps beside it, and its duty change 0.076% against the limit of 0.07%. Scratch runs of fine 0 to 3 at ss gave fine 0 at 1427.46 ps with 1 edge left out, and 1429.15, 1429.31 and 1429.03 ps with 3, 5 and 9, against 1428.94 ps with a lead-in code; the later codes stayed within 0.01 ps. The first fine-fine step at band 15, fine 44 read 0.40 ps with 1 edge and 0.77 ps with 5, against 0.78 ps beside it. The stepped runs now leave 3 edges out after each start (START_EDGES in benches/dco.py), at the first code and after every restart.
+
+In signoff sim of the dco bench at each corner after the change, the first steps at ss read in line. At tt the first fine-fine step reads 0.606 against 0.676 ps next, and at ff 0.596 against 0.577 ps, where it sets the largest fine-fine step, so a residue of up to 0.07 ps stays.
+
 ## Runs that showed it
 
 `signoff sim signoff/pll.toml dco --corner C` at tt, ss and ff (dco-cell15-multiplier). A scratch driver that calls the bench's own sweep in the signoff environment of the same corner ran the first seven fine-fine codes at ss with 1, 3 and 5 edges left out and with the lead-in, and at tt with 3 edges left out and with the lead-in. With 1 edge left out it gave the periods of the `signoff sim` run to the table's last digit. The same driver ran the fine and fine-fine tiers with the lead-in at tt, ss and ff on the band tier of the `signoff sim` runs (1245, 813 and 1783 CPU seconds).

@@ -19,4 +19,4 @@ The keepers on n1 are driven from n2, so n1, n2 and the enabled keepers form a l
 
 ## Fix
 
-Not made yet. A band rule cannot mend it alone: the next faster band holds the same target about 37 codes higher, at fine 53, with little room left for drift. The candidates are circuit changes. The units could sit on a stage outside the keeper latches (in parallel with the enable NAND from the coarse line to n0), or the units could be weighted so that the low codes gain span. Either needs every dco row, the loop and the model again at all three corners. The row is listed in signoff/pending.
+The units now sit beside the enable NAND, on the stage from loop to n0, where no keeper acts (doc/failures/dco-finefine-span-settled.md). The 350 MHz band's bench has not been run on that dco, so the row stays in signoff/pending.

@@ -65,19 +65,19 @@ The kick and duty trim cases need the code lines between `ref` edges, which `Loo
 
 ## Results
 
-`bash tb/run.sh` on the tables regenerated on today's dco gave `failures = 11`, `cases = 110`, `cal_fail_raised = 1`, `plant_hash_mismatches = 0`, `drift_failures = 9` and `lock_time_worst_us = 17.25`, and withheld `write_lock_worst_us` because two write cases did not lock. The whole script took 194 CPU seconds (the shell's `times`, with the build of the bench and the model), of which the logic bench's cases take about 6. On the earlier tables and the logic before this round, the bench gave `failures = 0` over its 67 cases then, `drift_failures = 0` and `lock_time_worst_us = 15.69`, and the cases added since missed 17 checks there (8 write cases with `cal_fail`, and ref_stop_locked_n14).
+`bash tb/run.sh` on the tables regenerated on today's dco, whose fine-fine units sit on the loop stage, gave `failures = 15`, `cases = 110`, `cal_fail_raised = 1`, `plant_hash_mismatches = 0`, `drift_failures = 15`, `lock_time_worst_us = 16.09` and `write_lock_worst_us = 16.42`. The bench's own CPU was 73 s (`cpu_s`, cases and build on a machine running other work). On the tables of the dco before, with the units on the stage from n1 to n2, the bench gave 11 failures, 9 of them drift cases and 2 write cases at ff, N = 21 that never held lock.
 
 | Cases | Result |
 |---|---|
-| lock from reset, every table and N | pass, 13.65 to 17.25 µs, 70 to 160 cycles from the hand-over, the longest lock_ff_n21 (11.8 to 15.7 µs and 72 to 131 cycles on the earlier tables and logic) |
-| unreachable N at tt (5), ff (8) and ss (31) | pass, targets 17%, 3% and 7% beyond the tables, `cal_fail` at 8.2, 10.9 and 5.3 µs |
-| midway_n18 | pass, lock at 13.97 µs |
-| 24 drift cases | 15 pass and 9 miss with period changes of up to 1.75 ps against their decisions, at the largest step of the tt table (11.90 ps at fine 54 of band 13) with R 8 and 10 low, and at seven of the twelve ss cases (doc/failures/logic-drift-ss-margin.md) |
-| ref_gap_acquisition, ref_stop_locked, _n14 | pass, lock 5.28 µs after the gap, and 81 and 89 cycles after `ref` returned |
-| 42 write cases | 40 pass, lock 13.9 to 17.3 µs after the write. write_ff_n21_after_50 and _after_180 do not lock (doc/failures/logic-stage-step-kick-mean.md) |
-| four jumps | pass, lock fell after 32 to 85 cycles |
+| lock from reset, every table and N | pass, 13.73 to 16.09 µs, 72 to 131 cycles from the hand-over, the longest lock_ss_n15 |
+| unreachable N at tt (5), ff (8) and ss (31) | pass, `cal_fail` at 8.21, 10.89 and 5.33 µs |
+| midway_n18 | pass, lock at 13.93 µs |
+| 24 drift cases | 9 pass and 15 miss with period changes of the wrong sign of 1.57 to 2.11 ps: the three tt cases at the largest step (10.64 ps at fine 8 of band 13) with R 5 to 10 units low, and all twelve ss cases (doc/failures/logic-drift-ss-margin.md) |
+| ref_gap_acquisition, ref_stop_locked, _n14 | pass, lock 4.80 µs after the gap, and 101 cycles after `ref` returned |
+| 42 write cases | pass, lock 13.7 to 16.4 µs after the write |
+| four jumps | pass, lock fell after 31 to 83 cycles |
 | wrong_s_reset_divider_20, _22 | pass, lock never rose |
-| wrong_s_locked_divider_20, _22 | pass, lock fell 33 cycles after the slip |
+| wrong_s_locked_divider_20, _22 | pass, lock fell 31 cycles after the slip |
 | kick_window_n14, _n15, _n21 | pass, 160 kicks each, none over a `ref` edge, the longest 2, 2 and 4 `q4` cycles |
 | duty_trim_offset_up, _down | pass, the trim at 19.5 and −17.5, half a code below the flip |
 
