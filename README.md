@@ -38,23 +38,24 @@ Figures come from the clean-clone run of `.ci/run` at the end of this round, on 
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| lowest oscillator frequency | ≤ 332 MHz | 160.6 | 113.2 | 220.0 | schematic, dco bench |
-| highest oscillator frequency | ≥ 551 MHz | 1023.7 | 718.5 | 1408.7 | same |
-| highest frequency, room for 20% extraction loss (project row `dco_high_schematic`) | ≥ 690 MHz | 1023.7 | 718.5 | 1408.7 | same |
-| smallest band overlap | ≥ 0 MHz | 7.05 | 3.95 | 10.47 | same |
-| bands for 525 and 350 MHz | | 13, 10 | 15, 13 | 11, 6 | dco bench, and the 350 MHz band's last recorded run |
+| lowest oscillator frequency | ≤ 332 MHz | 159.6 | 112.6 | 218.5 | schematic, dco bench |
+| highest oscillator frequency | ≥ 551 MHz | 1005.9 | 707.9 | 1382.2 | same |
+| highest frequency, room for 20% extraction loss (project row `dco_high_schematic`) | ≥ 690 MHz | 1005.9 | 707.9 | 1382.2 | same |
+| smallest band overlap | ≥ 0 MHz | 7.36 | 4.01 | 11.18 | same |
+| bands for 525 and 350 MHz | | 13, 10 | 15, 13 | 11, 7 | dco bench, and signoff sim of the 350 MHz band's bench (benches/dco350.toml) in this round |
 | fine and fine-fine reversals, 525 MHz band | 0 | 0, 0 | 0, 0 | 0, 0 | dco bench |
-| fine and fine-fine reversals, 350 MHz band (project rows) | 0 | 0, 0 | 0, 0 | 0, 0 | `make dco` (benches/dco350.toml), last recorded run |
-| fine span, 525 MHz band | ≥ 1.3 coarse steps | 1.653 | 1.502 | 1.702 | dco bench, against the largest coarse step of all bands |
-| fine span, 350 MHz band (project row) | ≥ 1.3 coarse steps | 1.658 | 1.513 | 1.709 | `make dco`, last recorded run, against the largest coarse step next to the band |
-| fine-fine span over the largest fine step, 525 MHz code | ≥ 1.5, and ≥ 2.5 (project row) | 2.757 | 3.025 | 3.833 | dco bench |
-| the same at the 350 MHz code (project row) | ≥ 2.5 | 2.844 | 3.330 | **1.884** | `make dco`, last recorded run |
-| fine-fine span over the larger fine step either side, worst of the settled code of every N and fine 4 of the 525 MHz band (project row `finefine_span_settled`) | ≥ 1.5 | | **1.061** (band 15, fine 4) | | dco bench at ss alone, on the landing of the row; tt and ff not yet run |
-| largest fine-fine step at 525 MHz | ≤ 1 ps | 0.484 | 0.665 | 0.540 | dco bench |
-| largest fine-fine step over their mean, 525 MHz code (project row) | ≤ 2 | 1.160 | 1.630 | 1.231 | same |
-| largest over smallest fine step (project rows) | ≤ 1.6 | 1.332, 1.324 | 1.323, 1.328 | 1.354, 1.373 | dco bench and `make dco`, 525 and 350 MHz bands |
-| dco duty over the fine tier (project rows) | 44 to 56% | 46.88 to 47.21 | 45.07 to 45.13 | 46.38 to 46.64 | dco bench, 525 MHz band; with the 350 MHz band of the last recorded `make dco` run 46.85 to 47.17, 45.08 to 47.04 and 46.02 to 46.60 |
-| largest duty change a fine code (project rows) | ≤ 0.07% | 0.047, 0.028 | 0.037, 0.026 | 0.036, 0.020 | dco bench and `make dco`, 525 and 350 MHz bands |
+| fine and fine-fine reversals, 350 MHz band (project rows) | 0 | 0, 0 | 0, 0 | 0, 0 | `make dco` (benches/dco350.toml), signoff sim of its bench in this round |
+| fine span, 525 MHz band | ≥ 1.3 coarse steps | 1.675 | 1.489 | 1.747 | dco bench, against the largest coarse step of all bands |
+| fine span, 350 MHz band (project row) | ≥ 1.3 coarse steps | 1.683 | 1.517 | 1.753 | same, against the largest coarse step next to the band |
+| fine-fine span over the largest fine step, 525 MHz code | ≥ 1.5, and ≥ 2.5 (project row) | 3.419 | 3.297 | 3.906 | dco bench |
+| the same at the 350 MHz code (project row) | ≥ 2.5 | 3.438 | 2.913 | 3.958 | same |
+| fine-fine span over the larger fine step either side, worst of the settled code of every N and fine 4 of the 525 MHz band (project row `finefine_span_settled`) | ≥ 1.5 | 3.343 | 2.880 | 4.083 | dco bench, span tier |
+| largest fine-fine step at 525 MHz | ≤ 1 ps | 0.676 | 0.784 | 0.596 | dco bench |
+| largest fine-fine step over their mean, 525 MHz code (project row) | ≤ 2 | 1.236 | 1.212 | 1.271 | same |
+| output swing once en falls with every fine-fine unit on, bands 0 and 15 (project row `dco_stopped`) | ≤ 10% of supply | 0.0058 | 0.0062 | 0.0043 | dco bench, stop runs |
+| largest over smallest fine step (project rows) | ≤ 1.6 | 1.548, 1.517 | 1.413, 1.507 | 1.548, 1.520 | dco bench and the 350 MHz band's bench, 525 and 350 MHz bands |
+| dco duty over the fine tier (project rows) | 44 to 56% | 47.03 to 47.54 | 46.10 to 46.76 | 46.65 to 46.86 | dco bench, 525 MHz band; with the 350 MHz band 46.57 to 46.80, 46.87 to 47.52 and 46.27 to 46.35 |
+| largest duty change a fine code (project rows) | ≤ 0.07% | 0.047, 0.029 | 0.043, 0.034 | 0.032, 0.022 | dco bench and the 350 MHz band's bench, 525 and 350 MHz bands |
 | CK duty after trim, 10 samples, mean ± 3σ | 48.5 to 51.5% | 49.62 to 50.17 | 49.46 to 50.12 | 49.46 to 49.88 | schematic with mismatch, clock bench with the search in one transient, trim in half codes, 15 fF of wire on each trim line |
 | CK duty before trim, mean ± 3σ | 48.5 to 51.5% | 49.63 to 50.17 | 49.46 to 50.13 | 49.46 to 49.88 | same |
 | CK to DQS90 error after trim, mean ± 3σ | ±2°, stretch ±1° | -1.38 to 1.47 | -1.46 to 1.38 | -0.99 to 0.99 | same |
