@@ -216,8 +216,8 @@ run that covers each case now. A case whose run still misses is named so, with t
      - serious
      - 64 tri-state units with both halves beside the enable NAND, from loop to n0, swept at the
        525 MHz code and read at the settled code of every N.
-     - dco bench rows ``finefine_step`` and ``finefine_step_spread`` (1.247 at tt, 1.147 at ss),
-       with the fine-fine tier at a step of about 14 ps at tt.
+     - dco bench rows ``finefine_step`` (0.676, 0.784 and 0.596 ps) and ``finefine_step_spread``
+       (1.236, 1.212 and 1.271 at tt, ss and ff), and ``finefine_span_settled``.
    * - 17
      - The kick crossed into the ``q4`` domain through a synchroniser and raced the next ``ref``
        edge at N = 14.

@@ -34,7 +34,7 @@ The loop model (model/) is the Verilated `pll_ctrl` clocked by an event-driven C
 
 ## Results
 
-Figures come from the clean-clone run of `.ci/run` at the end of this round, on commit b97aa5a, which ended SIGNOFF OPEN with 45 of 58 spec items passed. Later commits change only documents and the pending list. The rows on the band for 350 MHz come from the last recorded runs of its bench, which the check no longer runs. "Schematic" means transistor benches on the schematic, "split loop" the loop bench's runs, and "model" the C++ loop model with block figures measured at that corner.
+Figures come from the clean-clone run of `.ci/run` at the end of this round, on commit b8095c1, which ended SIGNOFF OPEN with 53 of 60 spec items passed. Later commits change only documents, plots and the pending list's wording. The rows on the band for 350 MHz come from `signoff sim benches/dco350.toml dco350` at each corner on commit 6d22659, which the check does not run. "Schematic" means transistor benches on the schematic, "split loop" the loop bench's runs, and "model" the C++ loop model with block figures measured at that corner.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Figures come from the clean-clone run of `.ci/run` at the end of this round, on 
 | fine span, 350 MHz band (project row) | ≥ 1.3 coarse steps | 1.683 | 1.517 | 1.753 | same, against the largest coarse step next to the band |
 | fine-fine span over the largest fine step, 525 MHz code | ≥ 1.5, and ≥ 2.5 (project row) | 3.419 | 3.297 | 3.906 | dco bench |
 | the same at the 350 MHz code (project row) | ≥ 2.5 | 3.438 | 2.913 | 3.958 | same |
-| fine-fine span over the larger fine step either side, worst of the settled code of every N and fine 4 of the 525 MHz band (project row `finefine_span_settled`) | ≥ 1.5 | 3.343 | 2.880 | 4.083 | dco bench, span tier |
+| fine-fine span over the larger fine step either side, worst of the settled code of every N and fine 4 of the 525 MHz band (project row `finefine_span_settled`) | ≥ 1.5 | 3.343 (band 13, fine 4) | 2.880 (band 13, fine 14) | 4.083 (band 11, fine 4) | dco bench, span tier |
 | largest fine-fine step at 525 MHz | ≤ 1 ps | 0.676 | 0.784 | 0.596 | dco bench |
 | largest fine-fine step over their mean, 525 MHz code (project row) | ≤ 2 | 1.236 | 1.212 | 1.271 | same |
 | output swing once en falls with every fine-fine unit on, bands 0 and 15 (project row `dco_stopped`) | ≤ 10% of supply | 0.0058 | 0.0062 | 0.0043 | dco bench, stop runs |
@@ -61,23 +61,23 @@ Figures come from the clean-clone run of `.ci/run` at the end of this round, on 
 | CK to DQS90 error after trim, mean ± 3σ | ±2°, stretch ±1° | -1.38 to 1.47 | -1.46 to 1.38 | -0.99 to 0.99 | same |
 | CK to DQS90 error at the balance code, 100 samples, ckbuf outputs and far end (project rows `quadrature_outputs`, `quadrature_far`) | ±2° | | -1.30 to 1.30, -1.72 to 1.71; at -40 °C -0.86 to 1.37, -1.24 to 1.75 | | schematic with mismatch, bench `quadrature` (benches/clock.md, Balance runs, which gives tt, ff and the other crossings) |
 | trim flips not bracketed in the search window (project row) | 0 | 0 | 0 | 0 | same |
-| locked, split form | 1 | 1 | **not judged** | 1 | split loop, N = 21, under the judgement on the closed run's own decisions |
-| settling run: lock at cycle, held to cycle 200 | | 111, yes | 106, yes (figure withheld) | 104, yes | same, settling run |
-| closed transistor run: sign changes, swing against bound | ≥ 2, within | 2, 100.6 of 167.1 ps | **not judged**, 168.6 of 245.7 ps | 2, 126.1 of 157.9 ps | same, closed run |
-| closed run: gain, last-stage drift against correction | 0.5 to 2, correction larger | 0.88, 5.9 against 9.7 ps | **not judged**, one acting edge in stage 3 | 1.00, 7.6 against 12.8 ps | same |
-| reference spur on CK | ≤ -35 dBc | -48.5 | **withheld** | -49.0 | same |
-| largest sub-reference spur on CK | | -31.6 | withheld | -30.0 | same |
-| supply power at 525 MHz, buffers included | ≤ 70 mW at tt | 5.43 | withheld | 6.20 | same |
-| model against transistors, step response | ≤ 20% | **63.1** | **withheld** | **24.1** | split loop and model, the model on the deck's bbpd threshold, kick ends and divider alternation; 14.9, 6.6 and 8.4 on the clock path before this round's repair (benches/loop.md) |
-| lock time from reset, worst N | ≤ 20 µs | 16.69 | 18.13 | 16.97 | model with each corner's phase-noise estimate, tracking kick steered by the rate of decision changes, every run held (model bench at each corner) |
-| jitter-transfer bandwidth, worst N | ≤ 2.5 MHz | 2.232 | 2.169 | 2.470 | same |
-| random jitter of CK, 10 kHz to 12.5 MHz, N = 21 | ≤ 15 ps, stretch 10 ps | 9.58 | | | model, tt |
-| noiseless limit cycle of CK (not random jitter) | | 1.94 ps | 2.64 ps | 3.22 ps | model |
-| oscillator phase noise at the 525 MHz code, white and flicker | | 16.1 dBc·Hz², 78.3 dBc·Hz³ | 16.7 dBc·Hz², 84.0 dBc·Hz³ | 12.7 dBc·Hz², 74.3 dBc·Hz³ | estimate from the ISF and `.noise` at the model's own code for N = 21, schematic, inside the model bench |
-| logic bench failures, cases, cal_fail raised | 0, ≥ 9, 1 | **11**, 110, 1 | | | logic bench around the model, tables of every corner regenerated from today's dco |
-| drift cases missed, plant hash mismatches, stage-step failures (project rows) | 0 | **9**, 0, 0 | | | same, and the stage-step bench in Icarus |
-| worst lock after a write of N (project row) | ≤ 20 µs | **withheld**, 2 of 42 cases never lock | | | same |
-| worst lock time from reset in the logic bench | ≤ 20 µs | 17.25 | | | same |
+| locked, split form | 1 | 1 | 1 | 1 | split loop, N = 21, under the judgement on the closed run's own decisions |
+| settling run: lock at cycle, held to cycle 200 | | 88, yes | 102, yes | 137, yes | same, settling run |
+| closed transistor run: sign changes, swing against bound | ≥ 2, within | 2, 176.4 of 238.6 ps | 2, 169.8 of 274.8 ps | 3, 94.3 of 197.7 ps | same, closed run |
+| closed run: gain, last-stage drift against correction | 0.5 to 2, correction larger | 1.05, 8.5 against 18.6 ps | 1.01, 12.5 against 20.1 ps | 1.06, -7.8 against 15.8 ps | same |
+| reference spur on CK | ≤ -35 dBc | -44.8 | -43.7 | -55.4 | same, in the locked closed run |
+| largest sub-reference spur on CK | | -28.9 | -25.9 | -28.1 | same |
+| supply power at 525 MHz, buffers included | ≤ 70 mW at tt | 5.33 | 4.87 | 6.08 | same |
+| model against transistors, step response | ≤ 20% | 11.9 | 9.2 | 8.1 | split loop and model, the model on the deck's bbpd threshold, kick ends and divider alternation (benches/loop.md) |
+| lock time from reset, worst N | ≤ 20 µs | 17.37 | **22.25** (N = 17) | 17.81 | model with each corner's phase-noise estimate, tracking kick steered by the rate of decision changes, every run held (model bench at each corner) |
+| jitter-transfer bandwidth, worst N | ≤ 2.5 MHz | 2.280 | 2.258 | 2.291 | same |
+| random jitter of CK, 10 kHz to 12.5 MHz, N = 21 | ≤ 15 ps, stretch 10 ps | 9.28 | | | model, tt |
+| noiseless limit cycle of CK (not random jitter) | | 2.53 ps | 2.91 ps | 4.07 ps | model |
+| oscillator phase noise at the 525 MHz code, white and flicker | | 16.0 dBc·Hz², 78.8 dBc·Hz³ | 16.3 dBc·Hz², 83.9 dBc·Hz³ | 14.4 dBc·Hz², 79.0 dBc·Hz³ | estimate from the ISF and `.noise` at the model's own code for N = 21, schematic, inside the model bench |
+| logic bench failures, cases, cal_fail raised | 0, ≥ 9, 1 | **15**, 110, 1 | | | logic bench around the model, tables of every corner regenerated from today's dco |
+| drift cases missed, plant hash mismatches, stage-step failures (project rows) | 0 | **15**, 0, 0 | | | same, and the stage-step bench in Icarus |
+| worst lock after a write of N (project row) | ≤ 20 µs | 16.42 | | | same |
+| worst lock time from reset in the logic bench | ≤ 20 µs | 16.09 | | | same |
 | reset unknowns, filter, trim and lint failures | 0 | 0, 0, 0, 0 | | | Icarus, Verilator and Yosys (`make logic`) |
 | prescaler count, restart and q4 errors | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, prescaler bench |
 | bbpd wrong decisions at ±5 ps, offset | 0 | 0, 1.05 ps | 0, 1.45 ps | 0, 0.82 ps | schematic, bbpd bench (offset from the model bench) |
@@ -89,9 +89,9 @@ Figures in bold miss their limit and are listed in signoff/pending with their re
 
 The quadrature row holds at every corner with mismatch. Besides the 10 samples of the search, 100 samples at the balance code, where the chopped search lands once the detector has settled, hold it at the ckbuf outputs and at the far end of the trees at ss and ss, −40 °C in the check, and at tt, ff and the other crossings in the runs of benches/clock.md. The trim is set in half codes, and the div2 and ckbuf are sized so that the rising edges carry little of the kit's length mismatch (doc/failures/clock-quadrature-ss.md).
 
-The larger clock path moved the split loop's closed runs, which turn on single decisions of twelve edges. At tt and ff the loop now holds (it had missed both), while at ss the closed run reached stage 3 only at its last edges and the judgement refused it, so the bench withheld every ss figure of the loop, and the model comparison misses at tt and ff (doc/failures/loop-ss-late-stage-step.md). These rows are in signoff/pending.
+The split loop holds at every corner on the dco of this round, whose fine-fine units sit on the loop stage (doc/failures/dco-finefine-span-settled.md), and the model follows the closed runs within 8.1 to 11.9%. Those closed runs still turn on single decisions of twelve edges (design review, case 41): on the dco before, the larger clock path had moved them so that ss was refused (doc/failures/loop-ss-late-stage-step.md).
 
-The logic's repairs of this round move the lock time. A write of N now aborts the band search and the FLL, so the write of N at reset release in the model restarts a search that had begun with the reset N, and a stage step carries the kick's mean into the integral. On today's dco the model at ss then missed two starts at N = 16 and took 28.5 µs at N = 15: the loop carried back and forth between two fine codes, because with R = 30.5 units, nearly the window's width, a carried count landed about 1.5 units inside the other edge. The old logic missed N = 16 on the same table too. The carry hysteresis is now 6 units (doc/failures/logic-carry-hysteresis.md), and the model bench runs of this round, with the model built at commit e702944, gave 16.69, 18.13 and 16.97 µs at tt, ss and ff with every run locked.
+The logic's repairs of this round move the lock time. A write of N now aborts the band search and the FLL, so the write of N at reset release in the model restarts a search that had begun with the reset N, and a stage step carries the kick's mean into the integral. On today's dco the model at ss then missed two starts at N = 16 and took 28.5 µs at N = 15: the loop carried back and forth between two fine codes, because with R = 30.5 units, nearly the window's width, a carried count landed about 1.5 units inside the other edge. The old logic missed N = 16 on the same table too. The carry hysteresis is now 6 units (doc/failures/logic-carry-hysteresis.md), and the model bench runs with the model built at commit e702944 gave 16.69, 18.13 and 16.97 µs at tt, ss and ff with every run locked. On the dco of this round the model at ss takes 22.25 µs at N = 17, every run locked, against 20 µs (listed in signoff/pending).
 
 The logic bench runs on tables regenerated from today's dco at every corner, each naming the hash of the dco netlist without its comments, and its row `logic_plant_hash` fails on a table of another netlist. On them 9 of the 24 drift cases leave a period step of the wrong sign of 1.54 to 1.75 ps against 1.5 ps, at the largest fine steps of the tt and ss tables, with the logic before this round's repairs too. Two of the 42 cases that write N after reset (ff, N = 21, at 50 and 180 cycles) never hold lock, and the other 40 lock 13.9 to 17.3 µs after the write. These rows and the carry-sign fault, whose row now fails without it, are in signoff/pending (doc/failures/logic-drift-ss-margin.md, logic-stage-step-kick-mean.md).
 
@@ -123,21 +123,21 @@ Crossing runs of each block's shortest bench (slow and cold, fast and hot at low
 
 ## Cost of the check
 
-The clean-clone run of `.ci/run` at the end of this round (commit b97aa5a, 8 cores, `CI=true` and an empty HOME) took 41 min 14 s, against the 45 minutes that the plan allows, on a machine that ran nothing else. The spec checks of `signoff run` took 2318 s and its fault check 114 s. The loop bench at ff started first and ended at minute 38.6, the last spec job. The CPU of each bench and corner in that run is below, as the test command prints it (benches/cost.py).
+The clean-clone run of `.ci/run` at the end of this round (commit b8095c1, 8 cores, `CI=true` and an empty HOME) took 41 min 13 s, against the 45 minutes that the plan allows, on a machine that ran nothing else. The spec checks of `signoff run` took 2324 s and its fault check 102 s. The quadrature bench at ss, −40 °C ended at minute 38.7, the last spec job, and the loop bench at ff at minute 31.7. The CPU of each bench and corner in that run is below, as the test command prints it (benches/cost.py).
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
-| loop | 1703 s | 1039 s | 2311 s | every corner from its recorded start; at ss the bench stopped in its judgement, before the model comparison |
-| dco | 864 s | 670 s | 1118 s | band tier, then the fine and fine-fine sweeps of the 525 MHz band; the span tier, landed after that run, took 162 s of ngspice analysis at ss (33,412 Newton iterations, against 40,000 for the fine-fine sweep) in signoff sim of the bench at ss, on a machine running other work |
-| model | 528 s | 465 s | 612 s | every corner from its recorded operating codes |
-| clock, 10 samples | 1346 s | 1052 s | 1494 s | 105 to 162 s a sample |
-| quadrature, 100 samples | | 1879 s, 1922 s | | at 125 and −40 °C, 16 to 23 s a sample |
-| prescaler | 99 s | 140 s | 105 s | |
-| bbpd | 55 s | 59 s | 54 s | |
-| logic | 105 s | | | the logic bench has no corners |
-| faults | 112 s, 111 s | | | the two logic faults; the bbpd fault took 57, 60 and 54 s at its three corners |
+| loop | 1732 s | 1291 s | 1899 s | every corner from its recorded start |
+| dco | 1255 s | 946 s | 1590 s | band tier, the fine and fine-fine sweeps of the 525 MHz band, the span tier at the settled codes and the two stop runs |
+| model | 495 s | 444 s | 744 s | every corner from its recorded operating codes |
+| clock, 10 samples | 1313 s | 1000 s | 1327 s | |
+| quadrature, 100 samples | | 1609 s, 1848 s | | at 125 and −40 °C |
+| prescaler | 96 s | 138 s | 99 s | |
+| bbpd | 60 s | 55 s | 55 s | |
+| logic | 96 s | | | the logic bench has no corners |
+| faults | 101 s, 98 s | | | the two logic faults; the bbpd fault took 50, 51 and 50 s at its three corners |
 
-CPU is the user and system time of the bench and its children from the process accounting (`cpu_s` of each bench), one core a bench and corner as signoff runs them. The dcc and div2 decks print no CPU. Their runs took about 2 minutes and 0.2 minutes of wall time a corner. The printed CPU adds up to 18,014 s, against 28,469 s in the previous round's clean-clone run, which ran on a machine loaded with other work. The unchanged benches (dco, model, prescaler, bbpd) read 1.9 to 2.8 times less CPU here, so most of the difference is the load. A loaded machine reads 1.3 to 1.8 times the CPU of an idle one, and the check's time depends on it.
+CPU is the user and system time of the bench and its children from the process accounting (`cpu_s` of each bench), one core a bench and corner as signoff runs them. The dcc and div2 decks print no CPU. Their runs took about 2 minutes and 0.2 minutes of wall time a corner. The printed CPU adds up to 18,441 s, against 18,014 s in the clean-clone run of commit b97aa5a on the dco before. The dco bench grew by 1,139 s with its span tier, its stop runs and the 3 edges left out after each start, and the loop bench, which now runs its model comparison at ss too, by 29 s at tt and 252 s at ss, and fell by 412 s at ff. A loaded machine reads 1.3 to 1.8 times the CPU of an idle one, and the check's time depends on it.
 
 ### Cuts of the previous round
 
@@ -170,8 +170,8 @@ The dco runs are in doc/failures/dco-bench-cost.md (section Holds of one cycle, 
 
 A deck's time is its time points, and about 89% of each point is the evaluation of the PSP devices (the whole deck at ff: 19.9 s of device load in 22.4 s of transient over 12 ns). The design fixes their count, about 1,400 in the whole deck and two thirds of them in the dco, and the rows with their accuracy rules fix the simulated time. Two floors follow.
 
-- The work. The benches printed 18,014 CPU s in this round's run and the dcc and div2 decks a few hundred more, about 39 minutes on 8 cores. The previous round's run printed 28,469 s on a loaded machine and took 66 min 28 s.
-- The longest chain. The loop bench at one corner runs its closed transistor run after the open pair that places it, and its model comparison after both. At ff it took 2311 s in this round's run, 38.6 minutes on its own core.
+- The work. The benches printed 18,441 CPU s in this round's run and the dcc and div2 decks a few hundred more, about 39 minutes on 8 cores.
+- The longest chain. The loop bench at one corner runs its closed transistor run after the open pair that places it, and its model comparison after both. At ff it took 1899 s in this round's run, 31.7 minutes on its own core.
 
 So the check meets the plan's 45 minutes on an idle 8-core machine with little room, and misses it on a loaded one. The specification's aim of 30 minutes is missed. Faster device evaluation, a smaller dco or a shorter loop bench would change this. A machine with 2 cores cannot hold the check inside CI's 120 minutes, because about 18,600 CPU s take about 155 minutes there even when idle.
 
