@@ -221,6 +221,21 @@ def deck(env, title, segments, stop_ps, step_ps, wave):
     return "\n".join(lines) + "\n"
 
 
+def run_ngspice(name, folder, log):
+    """ngspice on deck.cir in folder, its output in log, whose text is returned. An exit code other than
+    0 or an error in the log stops the bench."""
+    with open(log, "w") as handle:
+        code = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder,
+                              stdout=handle, stderr=subprocess.STDOUT).returncode
+    text = open(log, errors="replace").read()
+    if code != 0:
+        raise BenchError(f"{name}: ngspice exited with {code}, see {log}")
+    for marker in ("Error", "error:", "Timestep too small", "singular matrix", "aborted"):
+        if marker in text:
+            raise BenchError(f"{name}: ngspice reported '{marker}', see {log}")
+    return text
+
+
 class Run:
     """One transient over a list of segments, in its own folder under $SIGNOFF_DIR."""
 
@@ -235,15 +250,7 @@ class Run:
             handle.write(deck(env, name, segments, stop_ps, step_ps, self.wave))
 
     def simulate(self):
-        with open(self.log, "w") as log:
-            code = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=self.folder,
-                                  stdout=log, stderr=subprocess.STDOUT).returncode
-        text = open(self.log, errors="replace").read()
-        if code != 0:
-            raise BenchError(f"{self.name}: ngspice exited with {code}, see {self.log}")
-        for marker in ("Error", "error:", "Timestep too small", "singular matrix", "aborted"):
-            if marker in text:
-                raise BenchError(f"{self.name}: ngspice reported '{marker}', see {self.log}")
+        run_ngspice(self.name, self.folder, self.log)
         if not os.path.isfile(self.wave):
             raise BenchError(f"{self.name}: no waveform written, see {self.log}")
 
@@ -654,12 +661,7 @@ def stop_tier(env):
         with open(os.path.join(folder, "deck.cir"), "w") as handle:
             handle.write(stop_deck(env, name, code, band_step_ps(env)))
         log = os.path.join(folder, "ngspice.log")
-        with open(log, "w") as handle:
-            code_run = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=handle,
-                                      stderr=subprocess.STDOUT).returncode
-        text = open(log, errors="replace").read()
-        if code_run != 0 or any(marker in text for marker in ("Error", "error:", "Timestep too small")):
-            raise BenchError(f"{name}: ngspice failed, see {log}")
+        text = run_ngspice(name, folder, log)
         values = {}
         for line in text.splitlines():
             fields = line.split()

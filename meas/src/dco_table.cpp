@@ -290,6 +290,15 @@ std::vector<SpanCode> span_codes(const std::vector<DcoPoint>& points)
     return codes;
 }
 
+const SpanCode* worst_span(const std::vector<SpanCode>& spans)
+{
+    const SpanCode* worst = nullptr;
+    for (const auto& span : spans)
+        if (!worst || span.ratio < worst->ratio)
+            worst = &span;
+    return worst;
+}
+
 std::vector<double> cubic_crossings(const std::vector<double>& time, const std::vector<double>& value,
                                     double level, Edge edge)
 {

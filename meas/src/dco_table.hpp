@@ -55,6 +55,9 @@ struct SpanCode {
 // a code lacks its other end, a neighbour or its own row at fine-fine 32, or a row is given twice.
 std::vector<SpanCode> span_codes(const std::vector<DcoPoint>& points);
 
+// The code of least ratio, the first on a tie, or nullptr for none.
+const SpanCode* worst_span(const std::vector<SpanCode>& spans);
+
 // Threshold crossings through a cubic fitted to the two samples on each side. The crossing
 // falls between the same two samples as a linear one, so edges still alternate.
 std::vector<double> cubic_crossings(const std::vector<double>& time, const std::vector<double>& value,

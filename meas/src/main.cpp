@@ -1,4 +1,3 @@
-#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <map>
@@ -370,9 +369,7 @@ int run(int argc, char** argv)
 
         // The span tier is printed only where the bench ran it, so a row on it fails without it
         auto spans = span_codes(points);
-        if (!spans.empty()) {
-            auto worst = std::min_element(spans.begin(), spans.end(),
-                                          [](const auto& a, const auto& b) { return a.ratio < b.ratio; });
+        if (const SpanCode* worst = worst_span(spans)) {
             for (const auto& span : spans)
                 std::printf("finefine_span_b%d_f%d = %.10g\n", span.band, span.fine, span.ratio);
             print("finefine_span_settled", worst->ratio);

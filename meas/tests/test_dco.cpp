@@ -429,6 +429,17 @@ void test_span_codes()
     write_csv(scratch + "/dco_span.csv", whole);
     CHECK_NEAR(span_codes(read_dco_table(scratch + "/dco_span.csv"))[1].ratio, 1.5, 1e-9);
 
+    // The worst code is the least ratio, a negative one included, and the first on a tie
+    CHECK(worst_span({}) == nullptr);
+    auto two = span_codes(span_rows());
+    CHECK(worst_span(two) == &two[1]);  // 1.5 against 20/9
+    two[0].ratio = -0.5;
+    CHECK(worst_span(two) == &two[0]);
+    two[1].ratio = -0.5;
+    CHECK(worst_span(two) == &two[0]);
+    two[0].ratio = 3.0;
+    CHECK(worst_span(two) == &two[1]);
+
     // Incomplete or doubled codes
     auto without = [](int index) {
         auto kept = span_rows();
