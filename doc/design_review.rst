@@ -503,3 +503,9 @@ or the part of the work that will.
      - serious
      - The units move beside the enable NAND, from loop to n0.
      - Row ``finefine_span_settled``: at least 2.88 fine steps at every settled code and fine 4.
+   * - 51
+     - The shipped trim search fails the quadrature row at ss, −40 °C, 1.14 V; a trim held in lock
+       drifts with temperature and supply.
+     - serious
+     - Chop ahead of the filter; a write of N searches again.
+     - Not repaired; ``signoff/pending`` (``dcc_detector_settling``).

@@ -28,7 +28,7 @@ abbey-strobe is the clock IP of a DDR PHY on IHP SG13G2 at 1.2 V. An all-digital
 
 The logic `pll_ctrl` (rtl/) starts the ring, searches the band on `q4` counts, sets the fine code with an FLL, hands over with `restart`, runs the bang-bang PI filter on the fine and fine-fine codes with staged gains and ramped carries, trims the duty of the clock path during acquisition, and reports lock. Its registers are written through a serial port. rtl/README.md holds the modules, the register map and the start-up sequence.
 
-Polarity of the duty trim: a positive trim raises the duty of the dcc's `outp`, and `dcc_dec` = 1 means the duty of `outp` is above 50% in both chop states. The trim is `dtrim` plus half a code when `dhalf` is high, so the search sets it to the exact midpoint of its two flips.
+Polarity of the duty trim: a positive trim raises the duty of the dcc's `outp`, and `dcc_dec` = 1 means the duty of `outp` is above 50% in both chop states. The trim is `dtrim` plus half a code when `dhalf` is high, so the search sets it to the exact midpoint of its two flips. The search runs in acquisition and `dtrim` and `dhalf` are held in lock, so the quadrature is trimmed at the temperature and supply of the search: a change across the specification's ranges after lock can take the CK to DQS90 error beyond its 2°, and a write of N searches again, with the whole start (as does a loss of lock).
 
 The loop model (model/) is the Verilated `pll_ctrl` clocked by an event-driven C++ loop that steps the oscillator from the dco points of the same corner, counts through the prescaler with its measured delays, and takes the bbpd decision with the measured offset and aperture. The same model closes the self-checking logic bench (tb/logic/) and the loop bench's comparison run.
 
@@ -58,7 +58,7 @@ Figures come from the clean-clone run of `.ci/run` at the end of this round, on 
 | largest duty change a fine code (project rows) | ≤ 0.07% | 0.047, 0.029 | 0.043, 0.034 | 0.032, 0.022 | dco bench and the 350 MHz band's bench, 525 and 350 MHz bands |
 | CK duty after trim, 10 samples, mean ± 3σ | 48.5 to 51.5% | 49.62 to 50.17 | 49.46 to 50.12 | 49.46 to 49.88 | schematic with mismatch, clock bench with the search in one transient, trim in half codes, 15 fF of wire on each trim line |
 | CK duty before trim, mean ± 3σ | 48.5 to 51.5% | 49.63 to 50.17 | 49.46 to 50.13 | 49.46 to 49.88 | same |
-| CK to DQS90 error after trim, mean ± 3σ | ±2°, stretch ±1° | -1.38 to 1.47 | -1.46 to 1.38 | -0.99 to 0.99 | same |
+| CK to DQS90 error after trim, mean ± 3σ | ±2°, stretch ±1° | -1.38 to 1.47 | -1.46 to 1.38 | -0.99 to 0.99 | same, the search in windows of 4 codes centred for each sample, not duty_trim's shipped search from its reset window, with which the row fails at ss, −40 °C, 1.14 V (below) |
 | CK to DQS90 error at the balance code, 100 samples, ckbuf outputs and far end (project rows `quadrature_outputs`, `quadrature_far`) | ±2° | | -1.30 to 1.30, -1.72 to 1.71; at -40 °C -0.86 to 1.37, -1.24 to 1.75 | | schematic with mismatch, bench `quadrature` (benches/clock.md, Balance runs, which gives tt, ff and the other crossings) |
 | trim flips not bracketed in the search window (project row) | 0 | 0 | 0 | 0 | same |
 | locked, split form | 1 | 1 | 1 | 1 | split loop, N = 21, under the judgement on the closed run's own decisions |
@@ -87,13 +87,13 @@ Figures come from the clean-clone run of `.ci/run` at the end of this round, on 
 
 Figures in bold miss their limit and are listed in signoff/pending with their reasons.
 
-The quadrature row holds at every corner with mismatch. Besides the 10 samples of the search, 100 samples at the balance code, where the chopped search lands once the detector has settled, hold it at the ckbuf outputs and at the far end of the trees at ss and ss, −40 °C in the check, and at tt, ff and the other crossings in the runs of benches/clock.md. The trim is set in half codes, and the div2 and ckbuf are sized so that the rising edges carry little of the kit's length mismatch (doc/failures/clock-quadrature-ss.md).
+The quadrature row holds at every corner with mismatch for a trim found as the clock bench finds it, in narrow windows centred for each sample. duty_trim's reset window (centre 0, half width 64) is wider: the clock notes already expect it to trim near 32 against a balance of 27.5 at ss (benches/clock.md, Results), and at ss, −40 °C, 1.14 V its trials read the detector before it has settled, so the search ends too far from the balance code (signoff/pending, `dcc_detector_settling`). Besides the 10 samples of the search, 100 samples at the balance code, where the chopped search lands once the detector has settled, hold it at the ckbuf outputs and at the far end of the trees at ss and ss, −40 °C in the check, and at tt, ff and the other crossings in the runs of benches/clock.md. The trim is set in half codes, and the div2 and ckbuf are sized so that the rising edges carry little of the kit's length mismatch (doc/failures/clock-quadrature-ss.md).
 
 The split loop holds at every corner on the dco of this round, whose fine-fine units sit on the loop stage (doc/failures/dco-finefine-span-settled.md), and the model follows the closed runs within 8.1 to 11.9%. Those closed runs still turn on single decisions of twelve edges (design review, case 41): on the dco before, the larger clock path had moved them so that ss was refused (doc/failures/loop-ss-late-stage-step.md).
 
 The logic's repairs of this round move the lock time. A write of N now aborts the band search and the FLL, so the write of N at reset release in the model restarts a search that had begun with the reset N, and a stage step carries the kick's mean into the integral. On today's dco the model at ss then missed two starts at N = 16 and took 28.5 µs at N = 15: the loop carried back and forth between two fine codes, because with R = 30.5 units, nearly the window's width, a carried count landed about 1.5 units inside the other edge. The old logic missed N = 16 on the same table too. The carry hysteresis is now 6 units (doc/failures/logic-carry-hysteresis.md), and the model bench runs with the model built at commit e702944 gave 16.69, 18.13 and 16.97 µs at tt, ss and ff with every run locked. On the dco of this round the model at ss takes 22.25 µs at N = 17, every run locked, against 20 µs (listed in signoff/pending).
 
-The logic bench runs on tables regenerated from today's dco at every corner, each naming the hash of the dco netlist without its comments, and its row `logic_plant_hash` fails on a table of another netlist. On them 9 of the 24 drift cases leave a period step of the wrong sign of 1.54 to 1.75 ps against 1.5 ps, at the largest fine steps of the tt and ss tables, with the logic before this round's repairs too. Two of the 42 cases that write N after reset (ff, N = 21, at 50 and 180 cycles) never hold lock, and the other 40 lock 13.9 to 17.3 µs after the write. These rows and the carry-sign fault, whose row now fails without it, are in signoff/pending (doc/failures/logic-drift-ss-margin.md, logic-stage-step-kick-mean.md).
+The logic bench runs on tables regenerated from today's dco at every corner, each naming the hash of the dco netlist without its comments, and its row `logic_plant_hash` fails on a table of another netlist. In the clean-clone run of commit b8095c1, 15 of the 24 drift cases on them leave a period step of the wrong sign of 1.57 to 2.11 ps against 1.5 ps: the three tt cases at the largest step and all twelve ss cases. All 42 cases that write N after reset lock, 13.7 to 16.4 µs after the write. The drift rows and the carry-sign fault, whose row fails without it, are in signoff/pending (doc/failures/logic-drift-ss-margin.md, logic-stage-step-kick-mean.md).
 
 `make loop` at N = 14 (review of the calibrating loop, case 48) started its settling run 9.5 ns off, because the loop decks held `restart` for 5 ns, under two ring cycles at N = 14, and the prescaler was not reloaded. The decks now hold it five ring cycles. In the runs of this round at commit 1ee282d the bench at ss then locked its settling run at cycle 153 and ran its closed run (errors 22.1 to 145.0 ps), and stopped in the judgement, because the stage-2 kick began at the frame's third `q4` edge and ran 8.3 ns past the next `ref` edge. At tt and ff it stopped in the dco sweep, whose time step follows the 350 MHz band's own period. N = 14 is not shown locked at any corner (`loop_n14` in signoff/pending, benches/loop.md section N = 14).
 
@@ -119,7 +119,7 @@ where D is the phase that the integral's frequency error adds in a frame, θ_k =
 
 Fewer than 4 acting edges or 2 in the last stage, decisions and kicks that never vary, a kick of the wrong sign or in a free frame, or an unparsed line fail the bench. The judgement (`strobe-meas lock closed`) has unit tests on made-up sequences (converging, dead and reversed loops, and one that holds at stage 2 and drifts at stage 3, each in both signs) and on the tt sequence of the review of the calibrating loop (16.4 to 150.4 ps against 173.1 ps), which passed the old rule and gives 0 (benches/loop.md, Lock judgement).
 
-Crossing runs of each block's shortest bench (slow and cold, fast and hot at low supply, and passives against transistors) are in doc/crossings.md. They run outside CI, and every block held its rows. The supply-ripple run at N = 19 and 20, where the first decoupling resonated with the package, is in doc/supply_ripple.md. It also runs outside CI, and the ripple there stays within 1.19 times that at N = 21 at every corner.
+Crossing runs of each block's shortest bench (slow and cold, fast and hot at low supply, and passives against transistors) are in doc/crossings.md. They run outside CI, and every block held its rows. The clock path's quadrature ran there at its balance code, and its trim search did not run there (see the quadrature row above). The supply-ripple run at N = 19 and 20, where the first decoupling resonated with the package, is in doc/supply_ripple.md. It also runs outside CI, and the ripple there stays within 1.19 times that at N = 21 at every corner.
 
 ## Cost of the check
 

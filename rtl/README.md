@@ -211,7 +211,7 @@ A P that is wrong with S = 0 both in the register and in the divider keeps `q4` 
 
 `duty_trim` runs on `ref` and finds the trim code at which `dcc_dec` flips in each chop state, then sets the trim to the midpoint of the two flips, which cancels the comparator offset to half a code. The trim is `dtrim` plus half a code when `dhalf` is high, and the dcc adds a half leg for it. A positive trim raises the duty of `outp`. The dcc undoes its own chop at the comparator output, so `dcc_dec` = 1 means the duty of `outp` is above 50% in both chop states, and the search reads it the same way in both.
 
-In pll_core the search starts when RUN starts and runs only until lock, which waits for it. `dtrim` and `dhalf` are held in lock, because a search steps the trim to both chop flips, which would move DQS90 by the comparator offset.
+In pll_core the search starts when RUN starts and runs only until lock, which waits for it. `dtrim` and `dhalf` are held in lock, because a search steps the trim to both chop flips, which would move DQS90 by the comparator offset. The quadrature is therefore trimmed at the temperature and supply of the search, and a change across the specification's ranges after lock can take the CK to DQS90 error beyond its 2°. A write of N searches again, with the whole start, and so does a loss of lock, which raises `run` again.
 
 A rising edge of `run` starts a search in chop state 0. Inside the window it bisects for the largest code at which `dcc_dec` is still low (the flip code). Each trial code is held for three reference cycles, and the decision of the third rising edge is read at the fourth, which also sets the next trial, so a trial takes four cycles. The trials use whole codes with `dhalf` low. The same search is then made with `dchop` high. Each flip lies half a code above its found code, so the trim is set to (flip0 + flip1 + 1) / 2 in half codes: `dtrim` takes (flip0 + flip1 + 1) >> 1 and `dhalf` its lowest bit, at least −64. `dchop` returns low and `done` rises. If `run` falls during a search, `dtrim` and `dhalf` return to the last result and `dchop` to 0.
 
