@@ -71,17 +71,10 @@ def figures(text):
 def ngspice(folder, deck_text):
     with open(os.path.join(folder, "deck.cir"), "w") as handle:
         handle.write(deck_text)
-    log = os.path.join(folder, "ngspice.log")
-    with open(log, "w") as handle:
-        code = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT).returncode
-    text = open(log, errors="replace").read()
-    if code != 0:
-        raise BenchError(f"ngspice exited with {code}, see {log}")
-    for marker in ("Error", "error:", "Timestep too small", "singular matrix", "aborted"):
-        if marker in text:
-            raise BenchError(f"ngspice reported '{marker}', see {log}")
-    return text
+    try:
+        return dco.run_ngspice(os.path.basename(folder), folder, os.path.join(folder, "ngspice.log"))
+    except dco.BenchError as error:
+        raise BenchError(str(error))
 
 
 def read_table(path):
