@@ -16,7 +16,10 @@ CODES = os.path.join(ROOT, "benches", "model_codes.csv")
 REF_PS = 40000.0
 N_LOW, N_HIGH = 14, 21
 JITTER_N = 21
-SEEDS = 4
+# Seeded starts a N, each with its own reference phase and noise. The lock time at ss turns on the
+# phase, and four starts a N passed a row that 40 more missed.
+SEEDS = 64
+PHASES_MIN = 16
 
 # Oscillator points. Each N gets a fine sweep around its own code and fine-fine counts at that code,
 # and the 525 MHz code, where jitter is read, gets two more fine-fine counts. The codes come from
@@ -534,6 +537,15 @@ def phase_noise(env, args, code):
             f"{values['freq_mhz']:.2f} MHz")
 
 
+def phases_lock_time(values):
+    """The worst lock time for the project's row, None unless every N ran at least PHASES_MIN phases and
+    every run held lock."""
+    phases = values.get("lock_phases", 0)
+    if phases < PHASES_MIN or values.get("lock_runs") != phases * (N_HIGH - N_LOW + 1):
+        return None
+    return values.get("lock_time_us")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--pn-white", type=float, help="L(f) f^2 of the 1/f^2 part, dBc Hz^2")
@@ -564,7 +576,13 @@ def main():
         print(f"pn_white_dbc_hz2 = {white:g}")
         print(f"pn_flicker_dbc_hz3 = {flicker:g}")
         print(f"phase noise from {source}")
-        run(command, env["dir"], "model.log", echo=True)
+        values = figures(run(command, env["dir"], "model.log", echo=True))
+        worst = phases_lock_time(values)
+        if worst is None:
+            print(f"lock_time_phases_us is not printed: {values.get('lock_phases', 0):g} phases a N of at least "
+                  f"{PHASES_MIN}, or a run did not hold lock")
+        else:
+            print(f"lock_time_phases_us = {worst:.3f}")
     except (BenchError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

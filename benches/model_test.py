@@ -137,11 +137,12 @@ class LockCodes(unittest.TestCase):
     def test_codes_at_lock(self):
         lines = []
         for n in range(model.N_LOW, model.N_HIGH + 1):
-            lines += [f"lock_bands_n{n}: 7 7 7 7", f"lock_fines_n{n}: {n} {n + 1} {n} {n + 1}"]
+            fines = " ".join(str(n + seed % 2) for seed in range(model.SEEDS))
+            lines += [f"lock_bands_n{n}: " + " ".join(["7"] * model.SEEDS), f"lock_fines_n{n}: {fines}"]
         self.write_log(lines)
         runs, unlocked = model_codes.lock_codes("ff")
         self.assertEqual(unlocked, 0)
-        self.assertEqual(runs[14], [(7, 14), (7, 15), (7, 14), (7, 15)])
+        self.assertEqual(runs[14][:4], [(7, 14), (7, 15), (7, 14), (7, 15)])
         self.assertEqual(model_codes.lock_code(runs[14]), (7, 14))
         self.assertEqual(model_codes.lock_code([(8, 20), (8, 21), (8, 21), (8, 22)]), (8, 21))
 
@@ -202,7 +203,7 @@ class ModelInputs(unittest.TestCase):
             if self.noise_fails:
                 raise model.BenchError("osc_noise.py failed")
             return self.noise_text
-        text = "lock_time_us = 14.890\nbandwidth_mhz = 2.216\n"
+        text = f"lock_runs = {8 * model.SEEDS}\nlock_phases = {model.SEEDS}\nlock_time_us = 14.890\nbandwidth_mhz = 2.216\n"
         if echo:
             print(text.strip())
         return text
@@ -220,6 +221,14 @@ class ModelInputs(unittest.TestCase):
         self.assertEqual(command[command.index("--pn-white") + 1], "16.2407")
         self.assertEqual(command[command.index("--pn-flicker") + 1], "78.1068")
         self.assertIn("lock_time_us = 14.890", out)
+        self.assertIn("lock_time_phases_us = 14.890", out)
+
+    def test_phases_lock_time(self):
+        self.assertEqual(model.phases_lock_time({"lock_runs": 128, "lock_phases": 16, "lock_time_us": 19.9}), 19.9)
+        self.assertIsNone(model.phases_lock_time({"lock_runs": 120, "lock_phases": 15, "lock_time_us": 19.9}))
+        self.assertIsNone(model.phases_lock_time({"lock_runs": 127, "lock_phases": 16, "lock_time_us": 19.9}))
+        self.assertIsNone(model.phases_lock_time({"lock_runs": 128, "lock_phases": 16}))
+        self.assertIsNone(model.phases_lock_time({"lock_time_us": 19.9}))
 
     def test_estimate_removed(self):
         os.remove(model.OSC_NOISE)

@@ -478,7 +478,8 @@ or the part of the work that will.
      - Over 40 further reference phases a N at ss, starts took up to 23.2 us.
      - serious
      - The worst over at least 16 phases a N at every corner, and a shorter acquisition.
-     - Not repaired yet. The model bench at every corner will cover it.
+     - Row ``lock_time_phases``, over 64 phases a N: 20.69, 22.33 and 18.73 us at tt, ss and ff
+       in signoff sim runs of the model bench, listed in ``signoff/pending``.
    * - 48
      - The loop bench at N = 14 at ss never locks, because its settling run starts 9.5 ns from
        ``ref`` and slips cycles.

@@ -502,6 +502,7 @@ int command_figures(const Options& options)
         }
     }
     std::printf("lock_runs = %d\n", static_cast<int>(runs.size()));
+    std::printf("lock_phases = %d\n", seeds);
     std::printf("unlocked_runs = %d\n", unlocked);
     std::printf("unswept_lock_runs = %d\n", unswept);
     if (worst_lock_time_us(runs)) {
