@@ -478,8 +478,8 @@ or the part of the work that will.
      - Over 40 further reference phases a N at ss, starts took up to 23.2 us.
      - serious
      - The worst over at least 16 phases a N at every corner, and a shorter acquisition.
-     - Row ``lock_time_phases``, over 64 phases a N: 20.69, 22.33 and 18.73 us at tt, ss and ff
-       in signoff sim runs of the model bench, listed in ``signoff/pending``.
+     - Row ``lock_time_phases``, over 64 phases a N: 16.49, 18.93 and 16.53 us at tt, ss and ff
+       in signoff sim runs of the model bench, after the repair of case 52.
    * - 48
      - The loop bench at N = 14 at ss never locks, because its settling run starts 9.5 ns from
        ``ref`` and slips cycles.
@@ -510,3 +510,9 @@ or the part of the work that will.
      - serious
      - Chop ahead of the filter; a write of N searches again.
      - Not repaired; ``signoff/pending`` (``dcc_detector_settling``).
+   * - 52
+     - Lock needed 4 changes in 32 decisions and refused slow limit cycles at ss; recovery came
+       at 63.
+     - serious
+     - Two changes in a row within 30 decisions; recovery at twice ``lol_run``.
+     - Row ``lock_time_phases``: 16.49, 18.93, 16.53 us.

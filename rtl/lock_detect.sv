@@ -3,7 +3,7 @@
 module lock_detect (
   input  logic       ref_clk,
   input  logic       rstb,
-  input  logic       clear,              // new hand-over: window, count and lock cleared
+  input  logic       clear,              // new hand-over: count and lock cleared
   input  logic       active,             // a decision arrives at this edge
   input  logic       tracking,           // stage 4 before and after this edge
   input  logic       changed,
@@ -22,8 +22,9 @@ module lock_detect (
   output logic       step_back           // a run before lock just passed lol_run: back one stage
 );
 
-  logic [5:0] window, toggles;
+  logic [5:0] streak;                    // changes in a row, each ending a run of at most lock_window
   logic [5:0] run_last;                  // run_next at the previous decision
+  logic [6:0] run_whole, run_whole_next; // the run past the filter's count, which stops at 63
   logic       long_last;                 // the run before this one exceeded lol_run
   logic       runs_on, long_pair, too_long;
 
@@ -35,36 +36,43 @@ module lock_detect (
   assign long_pair = runs_on && long_last && run_next > lol_run;
   assign too_long  = runs_on && ({1'b0, run_next} > {lol_run, 1'b0} || run_next == 6'd63);
 
+  assign run_whole_next = (run_next != 6'd63) ? {1'b0, run_next} :
+                          (run_whole < 7'd63) ? 7'd63 :
+                          (run_whole == 7'd127) ? run_whole : run_whole + 7'd1;
+
+  // LOCK
+  // At ss a loop that holds phase makes slow limit cycles with runs of 20 to 45 decisions until
+  // the kick gain has risen, so lock asks for changes that follow each other within lock_window,
+  // not for a rate of changes. A slip whose runs fit in lock_window (30) has a frequency error
+  // above 1.6%, which the q4 count refuses at every P.
   always_ff @(posedge ref_clk or negedge rstb)
     if (!rstb) begin
-      window    <= '0;
-      toggles   <= '0;
+      streak    <= '0;
       lock      <= 1'b0;
       run_last  <= '0;
+      run_whole <= '0;
       long_last <= 1'b0;
     end else begin
       if (clear) begin
-        window    <= '0;
-        toggles   <= '0;
+        streak    <= '0;
         lock      <= 1'b0;
         run_last  <= '0;
+        run_whole <= '0;
         long_last <= 1'b0;
       end else if (active) begin
-        run_last <= run_next;
+        run_last  <= run_next;
+        run_whole <= run_whole_next;
         if (changed)
           long_last <= run_last > lol_run;
 
         if (!tracking) begin
-          window  <= '0;
-          toggles <= '0;
+          streak <= '0;
         end else if (!lock) begin
-          if (window + 6'd1 >= lock_window) begin
-            lock    <= ready && freq_ok && (toggles + {5'd0, changed} >= lock_toggles);
-            window  <= '0;
-            toggles <= '0;
-          end else begin
-            window  <= window + 6'd1;
-            toggles <= (toggles == 6'd63) ? toggles : toggles + {5'd0, changed};
+          if (changed && run_last > lock_window) begin
+            streak <= '0;
+          end else if (changed) begin
+            streak <= (streak == 6'd63) ? streak : streak + 6'd1;
+            lock   <= ready && freq_ok && streak + 6'd1 >= lock_toggles;
           end
         end else if (lose) begin
           lock <= 1'b0;
@@ -72,10 +80,13 @@ module lock_detect (
       end
     end
 
-  assign lose    = active && tracking && lock && (long_pair || too_long || !freq_ok || ref_lost);
+  assign lose = active && tracking && lock && (long_pair || too_long || !freq_ok || ref_lost);
+
+  // RECOVERY
   // Before lock a stage may legitimately run for lol_run decisions while its integral settles,
-  // so recovery waits for twice that.
-  assign recover = active && !lock && too_long;
+  // so recovery waits for twice that. The run is counted past 63 here, because at 63 the stage
+  // that stepped back at lol_run had had only 14 decisions to pull the phase in.
+  assign recover = active && !lock && runs_on && (run_whole_next > {lol_run, 1'b0} || run_whole_next == 7'd127);
 
   // A stage can enter with its integral a unit or two off, when the larger kick of the stage
   // before centred its limit cycle on a fine-fine step of another size. The lower gain then

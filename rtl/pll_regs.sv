@@ -55,7 +55,7 @@ module pll_regs (
 
   // Field vector, low address first. The reset values are the ones in the register map.
   localparam logic [FIELD_BITS-1:0] RESET = {
-    6'd11, 7'd48, 6'd16, 7'd64, 7'd0, 1'b1, 6'd48, 6'd4, 6'd32, 3'd2, 3'd6, 4'd4, 3'd4, 3'd4, 2'd2, 3'd4,
+    6'd11, 7'd48, 6'd16, 7'd64, 7'd0, 1'b1, 6'd48, 6'd2, 6'd30, 3'd2, 3'd6, 4'd4, 3'd4, 3'd4, 2'd2, 3'd4,
     3'd2, 3'd1, 6'd17, 6'd0, 7'd32, 6'd32, 4'd8, 3'd0, 1'b0, 1'b0, 5'd21
   };
 

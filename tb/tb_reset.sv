@@ -63,7 +63,7 @@ module tb_reset;
 
   // Register map at reset, address 0x00 to 0x14
   logic [7:0] reset_map [21] = '{8'd21, 8'h00, 8'd8, 8'd32, 8'd32, 8'd0, 8'd17, 8'h11, 8'h14, 8'h24,
-                                 8'd4, 8'h16, 8'd32, 8'd4, 8'd48, 8'd1, 8'd0, 8'd64, 8'd16, 8'd48,
+                                 8'd4, 8'h16, 8'd30, 8'd2, 8'd48, 8'd1, 8'd0, 8'd64, 8'd16, 8'd48,
                                  8'd11};
 
   initial begin

@@ -29,7 +29,7 @@ const std::map<std::string, Field>& field_list()
         {"kp", {1, 3, 0x07, 0}},           {"m_len", {2, 3, 0x07, 3}},        {"ki_shift", {4, 3, 0x08, 0}},
         {"kp_acq", {2, 2, 0x08, 3}},       {"m_acq", {4, 3, 0x09, 0}},        {"ki_acq", {4, 3, 0x09, 3}},
         {"open_cycles", {4, 4, 0x0a, 0}},  {"settle_run", {6, 3, 0x0b, 0}},   {"freq_tol", {2, 3, 0x0b, 3}},
-        {"lock_window", {32, 6, 0x0c, 0}}, {"lock_toggles", {4, 6, 0x0d, 0}}, {"lol_run", {48, 6, 0x0e, 0}},
+        {"lock_window", {30, 6, 0x0c, 0}}, {"lock_toggles", {2, 6, 0x0d, 0}}, {"lol_run", {48, 6, 0x0e, 0}},
         {"trim_en", {1, 1, 0x0f, 0}},      {"trim_centre", {0, 7, 0x10, 0}},  {"trim_half", {64, 7, 0x11, 0}},
         {"track_low", {16, 6, 0x12, 0}},   {"track_high", {48, 7, 0x13, 0}},  {"kick_target", {11, 6, 0x14, 0}},
     };

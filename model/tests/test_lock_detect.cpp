@@ -14,8 +14,8 @@ class Detector {
 public:
     Detector() : context_(std::make_unique<VerilatedContext>()), top_(std::make_unique<Vlock_detect>(context_.get()))
     {
-        top_->lock_window = 32;
-        top_->lock_toggles = 4;
+        top_->lock_window = 30;
+        top_->lock_toggles = 2;
         top_->lol_run = 48;
         top_->freq_ok = 1;
         top_->ready = 1;
@@ -42,6 +42,7 @@ public:
         top_->eval();
         top_->ref_clk = 0;
         top_->eval();
+        locked_ = locked_ || top_->lock;
         return top_->lock;
     }
 
@@ -56,13 +57,14 @@ public:
 
     Vlock_detect& top() { return *top_; }
     bool lost() const { return lose_; }
+    bool locked() const { return locked_; }  // lock was high after any decision
     bool recovered() const { return recover_; }
 
 private:
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vlock_detect> top_;
     DecisionRun decisions_;
-    bool lose_ = false, recover_ = false;
+    bool lose_ = false, recover_ = false, locked_ = false;
 };
 
 // alternating decisions until lock rises, at most this many
@@ -93,6 +95,18 @@ bool noisy_run_holds(bool first, int long_run)
     return held && !detector.lost();
 }
 
+// Runs of one length, each sign in turn, from reset; returns whether lock rose
+bool run_locks(bool first, int length)
+{
+    Detector detector;
+    bool sign = first;
+    for (int k = 0; k < 8; ++k) {
+        detector.run(sign, length);
+        sign = !sign;
+    }
+    return detector.locked();
+}
+
 // A slipping phase: every run is about 1 / (2 delta) decisions, each sign in turn
 bool slip_holds(bool first, int length)
 {
@@ -112,22 +126,33 @@ bool slip_holds(bool first, int length)
 
 int main()
 {
-    // lock rises on a window with enough changes and a right count, and not without them
+    // lock rises on two changes in a row within lock_window of each other and a right count, and
+    // not without the count, the trim or tracking gains
     {
         Detector detector;
         CHECK(lock_up(detector, 40));
     }
-    {
+    for (int off = 0; off < 3; ++off) {
         Detector detector;
-        detector.top().freq_ok = 0;
+        (off == 0 ? detector.top().freq_ok : off == 1 ? detector.top().ready : detector.top().tracking) = 0;
         CHECK(!lock_up(detector));
     }
-    {
+
+    // Runs of 30, a slip of 1.7% that the q4 count refuses, lock in both signs. One decision
+    // longer they never lock, and a long run starts the count again.
+    CHECK(run_locks(true, 30));
+    CHECK(run_locks(false, 30));
+    CHECK(!run_locks(true, 31));
+    CHECK(!run_locks(false, 31));
+    CHECK(!run_locks(true, 48));
+    for (bool sign : {true, false}) {
         Detector detector;
-        bool locked = false;
-        for (int k = 0; k < 200; ++k)
-            locked = detector.decide(k % 22 < 11) || locked;  // at most three changes in 32
-        CHECK(!locked);
+        detector.run(sign, 10);
+        detector.run(!sign, 40);  // its first decision ends a short run
+        detector.run(sign, 10);   // and this one's the long run
+        detector.run(!sign, 10);
+        CHECK(!detector.locked());
+        CHECK(detector.decide(sign));
     }
 
     // A noisy locked loop keeps lock through isolated runs longer than lol_run, in both signs.
@@ -189,14 +214,23 @@ int main()
         CHECK(!detector.decide(true));
     }
 
-    // before lock a run twice lol_run long, or one that fills the count, returns the loop to
-    // stage 0, and a shorter one does not
+    // Before lock a run twice lol_run long returns the loop to stage 0, and a shorter one does not.
+    // The run is counted past the filter's 63, up to 127.
     {
         Detector detector;
         detector.top().tracking = 0;
-        detector.run(true, 62);
+        detector.run(true, 96);
         CHECK(!detector.recovered());
         detector.run(true, 1);
+        CHECK(detector.recovered());
+    }
+    {
+        Detector detector;
+        detector.top().lol_run = 62;
+        detector.top().tracking = 0;
+        detector.run(false, 124);
+        CHECK(!detector.recovered());
+        detector.run(false, 1);
         CHECK(detector.recovered());
     }
     {

@@ -24,7 +24,7 @@ using model::Registers;
 constexpr double lock_limit_ps = 20e6;        // the specification's lock time
 constexpr int lock_hold = 24;                  // cycles lock must hold once it rises
 constexpr int drop_within = 200;               // cycles for a disturbance to drop lock
-constexpr int acquisition_limit = 150 + 32;    // hand-over to lock: acquisition and one lock window
+constexpr int acquisition_limit = 150 + 32;    // hand-over to lock: acquisition and 32 cycles of lock detection
 constexpr double step_tolerance_ps = 1.5;      // mean period change against a decision
 constexpr int decision_lag = 2;                // decision to the fb interval it moves
 constexpr int midway_n = 18;                   // the midway table is placed for this N

@@ -91,7 +91,7 @@ The quadrature row holds at every corner with mismatch for a trim found as the c
 
 The split loop holds at every corner on the dco of this round, whose fine-fine units sit on the loop stage (doc/failures/dco-finefine-span-settled.md), and the model follows the closed runs within 8.1 to 11.9%. Those closed runs still turn on single decisions of twelve edges (design review, case 41): on the dco before, the larger clock path had moved them so that ss was refused (doc/failures/loop-ss-late-stage-step.md).
 
-The logic's repairs of this round move the lock time. A write of N now aborts the band search and the FLL, so the write of N at reset release in the model restarts a search that had begun with the reset N, and a stage step carries the kick's mean into the integral. On today's dco the model at ss then missed two starts at N = 16 and took 28.5 µs at N = 15: the loop carried back and forth between two fine codes, because with R = 30.5 units, nearly the window's width, a carried count landed about 1.5 units inside the other edge. The old logic missed N = 16 on the same table too. The carry hysteresis is now 6 units (doc/failures/logic-carry-hysteresis.md), and the model bench runs with the model built at commit e702944 gave 16.69, 18.13 and 16.97 µs at tt, ss and ff with every run locked. On the dco of this round the model at ss takes 22.25 µs at N = 17, every run locked, against 20 µs (listed in signoff/pending).
+The model's lock time is the worst over 64 seeded reference phases a N at each corner, and the project row `lock_time_phases` holds it to 20 µs only where every N ran at least 16. Lock rises on two decision changes in a row that each end a run of at most 30 decisions (rtl/README.md, Lock), because at ss a loop that holds phase makes runs of 20 to 45 decisions until the kick gain has risen. The slowest starts at ss now come from acquisition, where a run past `lol_run` steps a stage back. Over three sets of 256 phases a N at ss the worst was 18.33 to 19.25 µs (doc/failures/model-lock-rule-ss.md).
 
 The logic bench runs on tables regenerated from today's dco at every corner, each naming the hash of the dco netlist without its comments, and its row `logic_plant_hash` fails on a table of another netlist. In the clean-clone run of commit b8095c1, 15 of the 24 drift cases on them leave a period step of the wrong sign of 1.57 to 2.11 ps against 1.5 ps: the three tt cases at the largest step and all twelve ss cases. All 42 cases that write N after reset lock, 13.7 to 16.4 µs after the write. The drift rows and the carry-sign fault, whose row fails without it, are in signoff/pending (doc/failures/logic-drift-ss-margin.md, logic-stage-step-kick-mean.md).
 

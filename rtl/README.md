@@ -90,9 +90,9 @@ Unused bits read 0. The reset values are those of the `ref`-domain fields after 
 | 0x0a | 3:0 | open_cycles | 4 | ref cycles run open before restart under override |
 | 0x0b | 2:0 | settle_run | 6 | longest run of equal decisions that counts as settled |
 | 0x0b | 5:3 | freq_tol | 2 | allowed error of the fdco/8 count over 64 ref cycles |
-| 0x0c | 5:0 | lock_window | 32 | lock window, ref cycles |
-| 0x0d | 5:0 | lock_toggles | 4 | decision changes in the window needed for lock |
-| 0x0e | 5:0 | lol_run | 48 | two runs in a row longer than this, or one of twice this or 63, drop lock; before lock the long run returns the loop to stage 0; 63 switches the run checks off |
+| 0x0c | 5:0 | lock_window | 30 | longest run of equal decisions that counts toward lock |
+| 0x0d | 5:0 | lock_toggles | 2 | decision changes in a row, each ending a run of at most lock_window, needed for lock |
+| 0x0e | 5:0 | lol_run | 48 | two runs in a row longer than this, or one of twice this or 63, drop lock; before lock a run of twice this returns the loop to stage 0; 63 switches the run checks off |
 | 0x0f | 0 | trim_en | 1 | duty trim search in acquisition, and lock waits for it |
 | 0x10 | 6:0 | trim_centre | 0 | trim search window centre, two's complement |
 | 0x11 | 6:0 | trim_half | 64 | trim search window half width |
@@ -116,7 +116,7 @@ The starting tracking kick and the integral are set for each N from the mean fin
 
 ## Start-up sequence
 
-The cycle counts below are reference cycles. The totals were taken from the filter bench's full-start cases on the linear table.
+The cycle counts below are reference cycles. The totals were taken from the filter bench's full-start cases on the linear table, which ask for six changes in a row (lock_toggles = 6). At the reset values lock follows the first frequency count, 69 to 124 cycles after the hand-over in the logic bench's lock cases.
 
 | Step | State code | Cycles | Action |
 |---|---|---|---|
@@ -126,8 +126,8 @@ The cycle counts below are reference cycles. The totals were taken from the filt
 | Fine FLL | 7, 8 | 134 | windows of 8, 16, 32 and 64 cycles on the free-running count, fine moved by the error after each, ended early at a pinned end |
 | Pinned check | 8 | | a fine code within 3 of an end moves one band (state 9) and repeats the FLL once |
 | Hand-over | 3, 4 | 3 | `cal` falls with `restart` high for one cycle, then two cycles blanked |
-| Acquisition and lock detect | 5 (RUN) | 74 to 113 | staged gains with the duty trim search in parallel, then one lock window under tracking gains and a frequency count of 64 cycles |
-| Total to lock | | 338 to 377 | 13.5 to 15.1 µs against the specification's 20 µs |
+| Acquisition and lock detect | 5 (RUN) | 70 to 101 | staged gains with the duty trim search in parallel, then decision changes in a row under tracking gains and a frequency count of 64 cycles |
+| Total to lock | | 334 to 365 | 13.4 to 14.6 µs against the specification's 20 µs |
 
 Each band trial costs its window plus five cycles: one to switch the band with `dco_en` low, one to wake the ring, and three for the count's two-cycle latency and the stop. `dco_en` falls one cycle before the band changes and rises one cycle after, because a new entry point in a running line can trap a second edge. Each FLL window costs its window plus three cycles, because the count is read two cycles late and the first cycle after a code change is not counted. The count of `q4` is compared as 4 count against N W oscillator cycles, with `cal` high so that `q4` is exactly fdco/4.
 
@@ -190,13 +190,15 @@ Each kick and ramp owns its own lines next to the base (the kick first, the ramp
 
 ## Lock
 
-Lock is judged under tracking gains only. At the end of each lock_window, lock rises if the decisions changed at least lock_toggles times, the last frequency count was right, and the duty trim is done. Once locked, lock falls and the loop restarts from acquisition when any of these hold:
+Lock is judged under tracking gains only. It rises at a decision change when this change and the lock_toggles − 1 before it each ended a run of at most lock_window decisions, the last frequency count was right, and the duty trim is done. Once locked, lock falls and the loop restarts from acquisition when any of these hold:
 
 - two runs of equal decisions in a row exceed lol_run, or one run exceeds twice lol_run or fills the count (63);
 - the count of fdco/8 over 64 ref cycles differs from 8N by more than freq_tol, the count of `q4` over the same window differs from 64P by more than freq_tol, or no count has arrived for 80 ref cycles;
 - `ref` has stopped, seen as 6P + 1 `q4` cycles without a ref edge (six reference cycles in lock, with P taken as at least 3). The `lock` output falls at once, because the ref domain cannot act until `ref` returns. A fixed 31 cycles took 440 ns at N = 14 (doc/failures/logic-ref-watch-n14.md).
 
-The oscillator noise gives a locked loop isolated runs of up to about 50 equal decisions at tt, so one long run is not taken as loss of lock. A phase that slips keeps every run long, about 1/(2δ) decisions at a frequency error δ, so two runs in a row over 48 catch a slip under 1.04%. The `q4` count catches an error of 3 counts in 64P (0.94% at P = 5, 1.17% at P = 4, 1.56% at P = 3), which leaves slips from 1.04% to 1.17% at N = 16 to 19 and to 1.56% at N = 14 and 15 to neither check. Before lock, a run of twice lol_run, or one that fills the count (63), returns the loop to stage 0.
+The oscillator noise gives a locked loop isolated runs of up to about 50 equal decisions at tt, so one long run is not taken as loss of lock. A phase that slips keeps every run long, about 1/(2δ) decisions at a frequency error δ, so two runs in a row over 48 catch a slip under 1.04%. The `q4` count catches an error of 3 counts in 64P (0.94% at P = 5, 1.17% at P = 4, 1.56% at P = 3), which leaves slips from 1.04% to 1.17% at N = 16 to 19 and to 1.56% at N = 14 and 15 to neither check. Before lock, a run of twice lol_run returns the loop to stage 0. lock_detect counts that run past the filter's count, which stops at 63, because recovery at 63 left the stage that stepped back at lol_run only 14 decisions to pull the phase in (doc/failures/model-lock-rule-ss.md).
+
+Under the ring's flicker wander a loop that holds phase can make slow limit cycles at ss, with runs of 20 to 45 decisions and a phase error within about 100 ps, until the kick gain has risen from kp. Lock therefore asks for changes that follow each other within lock_window, not for a rate of changes in a window. A slip gives every run about 1/(2δ) long, so two runs in a row of at most 30 decisions mean δ above 1/62 (1.6%), and the `q4` count refuses that at every P. Lock therefore never rises on a slip, although a slip from 1.04% to 1.56% that starts after lock still holds it, as above.
 
 The frequency window restarts with every `restart`, and the count it cuts short is dropped, so the first count of the loop covers 64 cycles of its own and lock cannot rise before it. The window counter restarts at 0, because a restart at 1 made that first window 63 cycles long and its count 2.6 low at N = 21 (doc/failures/logic-freq-window-short.md). freq_monitor divides `ck_mon` by four in a 2-bit ripple and counts the result in its own clock domain. freq_tol = 2 is 1.2% at N = 21 and 1.8% at N = 14.
 
@@ -296,14 +298,14 @@ The self-checking bench around the C++ model is built separately. Each part of t
 | duty_trim | a simulated comparator offset in both directions |
 | all | acquisition within 150 reference cycles at every N; lock time at every N and corner |
 
-Results of tb/run.sh after the stage step's kick mean, the abort on a write of N and the six-cycle ref timeout, with the linear table. The two ngspice rows are from the logic before these changes and were not rerun.
+Results of tb/run.sh with the lock rule of changes in a row and recovery at twice lol_run, on the linear table. The two ngspice rows are from the logic before the stage step's kick mean, the abort on a write of N, the six-cycle ref timeout and the lock rule, and were not rerun.
 
 | Run | Figures |
 |---|---|
-| tb/run.sh | lint_errors = 0, synth_errors = 0, filter_failures = 0, filter_cases = 36, reset_unknowns = 0, reset_code_errors = 0, reset_serial_errors = 0, trim_failures = 0, trim_cases = 14, step_failures = 0, step_cases = 14, 81 CPU seconds with the logic bench |
-| filter bench, override start, lock cycle from reset release | 105 to 184 over N = 14 to 21, against the limit of 260 (132 at N = 20, against 105 without the kick's mean at the stage steps) |
-| filter bench, full start, lock cycle from reset release | 338 to 377 over N = 14 to 21, 360 in the midway case (338 to 367 without the kick's mean) |
-| filter bench, ref_gap | lock 84 cycles after `ref` returns (103 without the kick's mean) |
+| tb/run.sh | lint_errors = 0, synth_errors = 0, filter_failures = 0, filter_cases = 36, reset_unknowns = 0, reset_code_errors = 0, reset_serial_errors = 0, trim_failures = 0, trim_cases = 14, step_failures = 0, step_cases = 14, 240 CPU seconds with the logic bench and its build |
+| filter bench, override start, lock cycle from reset release | 100 to 178 over N = 14 to 21, against the limit of 260 |
+| filter bench, full start, lock cycle from reset release | 334 to 365 over N = 14 to 21, 350 in the midway case |
+| filter bench, ref_gap | lock 84 cycles after `ref` returns |
 | filter bench, r_off | R of the step crossed both ways learned as 14 (true 17.1) |
 | settle.py --linear, N = 21, 1% and 200 ps, 170 cycles | lock_cycle = 109, held = 1, no drop (148 and held = 0 before), 26 CPU seconds |
 | link_check.py | link_errors = 0 over 162 lines and 27 trim lines, the trim at −0.5 after the search (equal flips at −1), code line 200 ps after the ref edge, 17 CPU seconds |

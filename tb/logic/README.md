@@ -21,7 +21,7 @@ dco_tables.py writes the corner's header from the specification's corner list an
 
 | Case | Pass when |
 |---|---|
-| lock_CORNER_nN | from reset, lock rises within 20 µs of reset release and at most 182 cycles (150 of acquisition and one lock window) after the hand-over `restart`, holds for 200 cycles, and `cal_fail` stays low (every N from 14 to 21 on each table) |
+| lock_CORNER_nN | from reset, lock rises within 20 µs of reset release and at most 182 cycles (150 of acquisition and 32 of lock detection) after the hand-over `restart`, holds for 200 cycles, and `cal_fail` stays low (every N from 14 to 21 on each table) |
 | unreachable_low_tt_n5, unreachable_low_ff_n8, unreachable_high_ss_n31 | the target lies at least 1% beyond the table's slowest (band 0, fine 63) or fastest (band 15, fine 0) period at either fine-fine end, `cal_fail` rises within 1200 cycles and lock never does. The ss case was at N = 25 (625 MHz) until today's dco reached 716 MHz in band 15 at ss |
 | midway_n18 | as a lock case, on the midway table |
 | drift_largest_step, drift_smallest_step | locked in tracking at the lower code of the step of the tt table, the natural period drifts down at 0.004 ps a cycle until the base is half a step past the low carry edge, then up by the whole span between the carry edges: a carry each way across the step, lock held, and no period step of the wrong sign |
@@ -65,19 +65,19 @@ The kick and duty trim cases need the code lines between `ref` edges, which `Loo
 
 ## Results
 
-`bash tb/run.sh` on the tables regenerated on today's dco, whose fine-fine units sit on the loop stage, gave `failures = 15`, `cases = 110`, `cal_fail_raised = 1`, `plant_hash_mismatches = 0`, `drift_failures = 15`, `lock_time_worst_us = 16.09` and `write_lock_worst_us = 16.42`. The bench's own CPU was 73 s (`cpu_s`, cases and build on a machine running other work). On the tables of the dco before, with the units on the stage from n1 to n2, the bench gave 11 failures, 9 of them drift cases and 2 write cases at ff, N = 21 that never held lock.
+`bash tb/run.sh` with the lock rule of two changes in a row, on the tables regenerated on today's dco, gave `failures = 15`, `cases = 110`, `cal_fail_raised = 1`, `plant_hash_mismatches = 0`, `drift_failures = 15`, `lock_time_worst_us = 15.81` and `write_lock_worst_us = 16.18`. The bench's own CPU was 240 s (`cpu_s`, cases and build on a machine running other work). The lock rule of 4 changes in a 32-decision window gave the same 15 failures, 16.09 and 16.42 µs.
 
 | Cases | Result |
 |---|---|
-| lock from reset, every table and N | pass, 13.73 to 16.09 µs, 72 to 131 cycles from the hand-over, the longest lock_ss_n15 |
+| lock from reset, every table and N | pass, 13.61 to 15.81 µs, 69 to 124 cycles from the hand-over, the longest lock_ss_n15 |
 | unreachable N at tt (5), ff (8) and ss (31) | pass, `cal_fail` at 8.21, 10.89 and 5.33 µs |
-| midway_n18 | pass, lock at 13.93 µs |
+| midway_n18 | pass, lock at 13.65 µs |
 | 24 drift cases | 9 pass and 15 miss with period changes of the wrong sign of 1.57 to 2.11 ps: the three tt cases at the largest step (10.64 ps at fine 8 of band 13) with R 5 to 10 units low, and all twelve ss cases (doc/failures/logic-drift-ss-margin.md) |
-| ref_gap_acquisition, ref_stop_locked, _n14 | pass, lock 4.80 µs after the gap, and 101 cycles after `ref` returned |
-| 42 write cases | pass, lock 13.7 to 16.4 µs after the write |
-| four jumps | pass, lock fell after 31 to 83 cycles |
+| ref_gap_acquisition, ref_stop_locked, _n14 | pass, lock 4.52 µs after the gap, and 71 and 72 cycles after `ref` returned |
+| 42 write cases | pass, lock 13.7 to 16.2 µs after the write |
+| four jumps | pass, lock fell after 40 to 42 cycles |
 | wrong_s_reset_divider_20, _22 | pass, lock never rose |
-| wrong_s_locked_divider_20, _22 | pass, lock fell 31 cycles after the slip |
+| wrong_s_locked_divider_20, _22 | pass, lock fell 41 cycles after the slip |
 | kick_window_n14, _n15, _n21 | pass, 160 kicks each, none over a `ref` edge, the longest 2, 2 and 4 `q4` cycles |
 | duty_trim_offset_up, _down | pass, the trim at 19.5 and −17.5, half a code below the flip |
 
