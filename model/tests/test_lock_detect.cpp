@@ -214,34 +214,18 @@ int main()
         CHECK(!detector.decide(true));
     }
 
-    // Before lock a run twice lol_run long returns the loop to stage 0, and a shorter one does not.
-    // The run is counted past the filter's 63, up to 127.
-    {
-        Detector detector;
-        detector.top().tracking = 0;
-        detector.run(true, 96);
-        CHECK(!detector.recovered());
-        detector.run(true, 1);
-        CHECK(detector.recovered());
-    }
-    {
-        Detector detector;
-        detector.top().lol_run = 62;
-        detector.top().tracking = 0;
-        detector.run(false, 124);
-        CHECK(!detector.recovered());
-        detector.run(false, 1);
-        CHECK(detector.recovered());
-    }
-    {
-        Detector detector;
-        detector.top().lol_run = 16;
-        detector.top().tracking = 0;
-        detector.run(false, 32);
-        CHECK(!detector.recovered());
-        detector.run(false, 1);
-        CHECK(detector.recovered());
-    }
+    // Before lock a run twice lol_run long returns the loop to stage 0, and a shorter one does not,
+    // in both signs. The run is counted past the filter's 63, up to 127.
+    for (int lol_run : {48, 62, 16})
+        for (bool sign : {true, false}) {
+            Detector detector;
+            detector.top().lol_run = lol_run;
+            detector.top().tracking = 0;
+            detector.run(sign, 2 * lol_run);
+            CHECK(!detector.recovered());
+            detector.run(sign, 1);
+            CHECK(detector.recovered());
+        }
 
     return check::finish();
 }

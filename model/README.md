@@ -102,7 +102,7 @@ In attempt 5 the slow cases sat on a nearly flat segment of the measured fine-fi
 | bbpd | early for `fb` ahead of the offset and not behind it, in both signs of the lead and of the offset, a coin inside the aperture only, the sign of the phase error |
 | jitter | a tone in and out of the band, white samples, a ramp removed, the phase-noise integral worked by hand, the white period error against √(L·f²/f0³) and at half the period, the edge jitter of a free-running ring against the integral of its own phase-noise curve, the same for a source set up at a period 1.7 times longer, and an estimate made at twice the frequency moved down by 6.02 dB |
 | kick_gain | the Verilated kick_gain on made-up decision sequences: target 0 holds kp, runs of 8 raise the level by 3/32 a window and runs of 2 lower it by 21/32 (both signs), runs of 5 and 6 hold it, the floor at N = 14 for ki_shift 4 and 3 and kick_len 2, a run of 12 doubles the kick and a run of 11 does not (both signs), the level follows kp outside tracking and returns to it on a new sequence |
-| lock_detect | the Verilated lock_detect on made-up decision sequences, each in both signs: lock rises on two changes in a row within `lock_window` and a right count, and not without the count, the trim or tracking gains, runs of 30 lock and runs of 31 or 48 do not, a long run starts the count again, isolated runs of 49 to 62 keep it and a run of 63 drops it, two runs in a row over `lol_run` drop it and runs of `lol_run` or a short run between long ones do not, a run of twice a smaller `lol_run` drops it, `lol_run` = 63 switches the run checks off, a wrong count or a lost reference drops it, recovery before lock at twice `lol_run`, counted past 63 |
+| lock_detect | the Verilated lock_detect on made-up decision sequences, each in both signs: lock rises on two changes in a row within `lock_window` and a right count, and not without the count, the trim or tracking gains, runs of 30 lock and runs of 31 or 48 do not, a long run starts the count again, isolated runs of 49 to 62 keep it and a run of 63 drops it, two runs in a row over `lol_run` drop it and runs of `lol_run` or a short run between long ones do not, a run of twice a smaller `lol_run` drops it, `lol_run` = 63 switches the run checks off, a wrong count or a lost reference drops it, recovery before lock at twice `lol_run` (48, 62 and 16), counted past 63 |
 | loop | the period of a held override code on CK, lock at N = 21 from reset, a slip of one oscillator period a cycle with the prescaler forced to N − 1, loss of lock on a stopped reference and its return, no lock with a fine-fine tier of the wrong sign, a small frequency step absorbed in lock, band 12 kept by the searches for 1905 ps |
 | runs | made-up lock sequences held for the 24 cycles, one cycle short of them and never locked; the worst lock time given by held runs and withheld by one that drops early or late or never locks; a model loop at N = 20 whose reference stops inside the hold; the −3 dB point interpolated by hand, a low tone pulled under 1/√2, and no point for flat transfers above and below 1/√2, one whose highest tone still reaches it and one with a NaN; the worst bandwidth withheld by a missing or NaN N |
 
