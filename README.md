@@ -34,7 +34,7 @@ The loop model (model/) is the Verilated `pll_ctrl` clocked by an event-driven C
 
 ## Results
 
-Figures come from the clean-clone run of `.ci/run` at the end of this round, on commit b8095c1, which ended SIGNOFF OPEN with 53 of 60 spec items passed. Later commits change only documents, plots and the pending list's wording. The rows on the band for 350 MHz come from `signoff sim benches/dco350.toml dco350` at each corner on commit 6d22659, which the check does not run. "Schematic" means transistor benches on the schematic, "split loop" the loop bench's runs, and "model" the C++ loop model with block figures measured at that corner.
+Figures come from the clean-clone run of `.ci/run` at the end of this round, on commit 62840ac, which ended SIGNOFF OPEN with 55 of 61 spec items passed. Later commits change only documents. The lock transient in doc/plots comes from the same run, and the tuning curves and phase noise from the runs of commit 6d22659, which the lock rule does not touch. The rows on the band for 350 MHz come from `signoff sim benches/dco350.toml dco350` at each corner on commit 6d22659, which the check does not run. "Schematic" means transistor benches on the schematic, "split loop" the loop bench's runs, and "model" the C++ loop model with block figures measured at that corner.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -62,22 +62,22 @@ Figures come from the clean-clone run of `.ci/run` at the end of this round, on 
 | CK to DQS90 error at the balance code, 100 samples, ckbuf outputs and far end (project rows `quadrature_outputs`, `quadrature_far`) | ±2° | | -1.30 to 1.30, -1.72 to 1.71; at -40 °C -0.86 to 1.37, -1.24 to 1.75 | | schematic with mismatch, bench `quadrature` (benches/clock.md, Balance runs, which gives tt, ff and the other crossings) |
 | trim flips not bracketed in the search window (project row) | 0 | 0 | 0 | 0 | same |
 | locked, split form | 1 | 1 | 1 | 1 | split loop, N = 21, under the judgement on the closed run's own decisions |
-| settling run: lock at cycle, held to cycle 200 | | 88, yes | 102, yes | 137, yes | same, settling run |
+| settling run: lock at cycle, held to cycle 200 | | 80, yes | 79, yes | 108, yes | same, settling run |
 | closed transistor run: sign changes, swing against bound | ≥ 2, within | 2, 176.4 of 238.6 ps | 2, 169.8 of 274.8 ps | 3, 94.3 of 197.7 ps | same, closed run |
 | closed run: gain, last-stage drift against correction | 0.5 to 2, correction larger | 1.05, 8.5 against 18.6 ps | 1.01, 12.5 against 20.1 ps | 1.06, -7.8 against 15.8 ps | same |
 | reference spur on CK | ≤ -35 dBc | -44.8 | -43.7 | -55.4 | same, in the locked closed run |
 | largest sub-reference spur on CK | | -28.9 | -25.9 | -28.1 | same |
 | supply power at 525 MHz, buffers included | ≤ 70 mW at tt | 5.33 | 4.87 | 6.08 | same |
-| model against transistors, step response | ≤ 20% | 11.9 | 9.2 | 8.1 | split loop and model, the model on the deck's bbpd threshold, kick ends and divider alternation (benches/loop.md) |
-| lock time from reset, worst N | ≤ 20 µs | 17.37 | **22.25** (N = 17) | 17.81 | model with each corner's phase-noise estimate, tracking kick steered by the rate of decision changes, every run held (model bench at each corner) |
-| jitter-transfer bandwidth, worst N | ≤ 2.5 MHz | 2.280 | 2.258 | 2.291 | same |
+| model against transistors, step response | ≤ 20% | 11.9 | 10.4 | 8.1 | split loop and model, the model on the deck's bbpd threshold, kick ends and divider alternation (benches/loop.md) |
+| lock time from reset, worst N and 64 reference phases a N (and project row `lock_time_phases`) | ≤ 20 µs | 16.49 | 18.93 (N = 16) | 16.53 | model with each corner's phase-noise estimate, tracking kick steered by the rate of decision changes, every run held (model bench at each corner) |
+| jitter-transfer bandwidth, worst N | ≤ 2.5 MHz | 2.255 | 2.239 | 2.366 | same |
 | random jitter of CK, 10 kHz to 12.5 MHz, N = 21 | ≤ 15 ps, stretch 10 ps | 9.28 | | | model, tt |
 | noiseless limit cycle of CK (not random jitter) | | 2.53 ps | 2.91 ps | 4.07 ps | model |
 | oscillator phase noise at the 525 MHz code, white and flicker | | 16.0 dBc·Hz², 78.8 dBc·Hz³ | 16.3 dBc·Hz², 83.9 dBc·Hz³ | 14.4 dBc·Hz², 79.0 dBc·Hz³ | estimate from the ISF and `.noise` at the model's own code for N = 21, schematic, inside the model bench |
 | logic bench failures, cases, cal_fail raised | 0, ≥ 9, 1 | **15**, 110, 1 | | | logic bench around the model, tables of every corner regenerated from today's dco |
 | drift cases missed, plant hash mismatches, stage-step failures (project rows) | 0 | **15**, 0, 0 | | | same, and the stage-step bench in Icarus |
-| worst lock after a write of N (project row) | ≤ 20 µs | 16.42 | | | same |
-| worst lock time from reset in the logic bench | ≤ 20 µs | 16.09 | | | same |
+| worst lock after a write of N (project row) | ≤ 20 µs | 16.18 | | | same |
+| worst lock time from reset in the logic bench | ≤ 20 µs | 15.81 | | | same |
 | reset unknowns, filter, trim and lint failures | 0 | 0, 0, 0, 0 | | | Icarus, Verilator and Yosys (`make logic`) |
 | prescaler count, restart and q4 errors | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, prescaler bench |
 | bbpd wrong decisions at ±5 ps, offset | 0 | 0, 1.05 ps | 0, 1.45 ps | 0, 0.82 ps | schematic, bbpd bench (offset from the model bench) |
@@ -93,7 +93,7 @@ The split loop holds at every corner on the dco of this round, whose fine-fine u
 
 The model's lock time is the worst over 64 seeded reference phases a N at each corner, and the project row `lock_time_phases` holds it to 20 µs only where every N ran at least 16. Lock rises on two decision changes in a row that each end a run of at most 30 decisions (rtl/README.md, Lock), because at ss a loop that holds phase makes runs of 20 to 45 decisions until the kick gain has risen. The slowest starts at ss now come from acquisition, where a run past `lol_run` steps a stage back. Over three sets of 256 phases a N at ss the worst was 18.33 to 19.25 µs (doc/failures/model-lock-rule-ss.md).
 
-The logic bench runs on tables regenerated from today's dco at every corner, each naming the hash of the dco netlist without its comments, and its row `logic_plant_hash` fails on a table of another netlist. In the clean-clone run of commit b8095c1, 15 of the 24 drift cases on them leave a period step of the wrong sign of 1.57 to 2.11 ps against 1.5 ps: the three tt cases at the largest step and all twelve ss cases. All 42 cases that write N after reset lock, 13.7 to 16.4 µs after the write. The drift rows and the carry-sign fault, whose row fails without it, are in signoff/pending (doc/failures/logic-drift-ss-margin.md, logic-stage-step-kick-mean.md).
+The logic bench runs on tables regenerated from today's dco at every corner, each naming the hash of the dco netlist without its comments, and its row `logic_plant_hash` fails on a table of another netlist. In the clean-clone run of commit b8095c1, 15 of the 24 drift cases on them leave a period step of the wrong sign of 1.57 to 2.11 ps against 1.5 ps: the three tt cases at the largest step and all twelve ss cases. All 42 cases that write N after reset lock, 13.7 to 16.2 µs after the write. The drift rows and the carry-sign fault, whose row fails without it, are in signoff/pending (doc/failures/logic-drift-ss-margin.md, logic-stage-step-kick-mean.md).
 
 `make loop` at N = 14 (review of the calibrating loop, case 48) started its settling run 9.5 ns off, because the loop decks held `restart` for 5 ns, under two ring cycles at N = 14, and the prescaler was not reloaded. The decks now hold it five ring cycles. In the runs of this round at commit 1ee282d the bench at ss then locked its settling run at cycle 153 and ran its closed run (errors 22.1 to 145.0 ps), and stopped in the judgement, because the stage-2 kick began at the frame's third `q4` edge and ran 8.3 ns past the next `ref` edge. At tt and ff it stopped in the dco sweep, whose time step follows the 350 MHz band's own period. N = 14 is not shown locked at any corner (`loop_n14` in signoff/pending, benches/loop.md section N = 14).
 
@@ -123,7 +123,7 @@ Crossing runs of each block's shortest bench (slow and cold, fast and hot at low
 
 ## Cost of the check
 
-The clean-clone run of `.ci/run` at the end of this round (commit b8095c1, 8 cores, `CI=true` and an empty HOME) took 41 min 13 s, against the 45 minutes that the plan allows, on a machine that ran nothing else. The spec checks of `signoff run` took 2324 s and its fault check 102 s. The quadrature bench at ss, −40 °C ended at minute 38.7, the last spec job, and the loop bench at ff at minute 31.7. The CPU of each bench and corner in that run is below, as the test command prints it (benches/cost.py).
+The clean-clone run of `.ci/run` on commit b8095c1 (8 cores, `CI=true` and an empty HOME) took 41 min 13 s, against the 45 minutes that the plan allows, on a machine that ran nothing else. The run of commit 62840ac, whose figures the table above gives, took 88 min 0 s (39,594 CPU s printed) on a machine that ran the same decks about 1.7 times slower, and its costs are not given here. The spec checks of `signoff run` took 2324 s and its fault check 102 s. The quadrature bench at ss, −40 °C ended at minute 38.7, the last spec job, and the loop bench at ff at minute 31.7. The CPU of each bench and corner in that run is below, as the test command prints it (benches/cost.py).
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|
