@@ -65,7 +65,7 @@ The kick and duty trim cases need the code lines between `ref` edges, which `Loo
 
 ## Results
 
-`bash tb/run.sh` with the lock rule of two changes in a row, on the tables regenerated on today's dco, gave `failures = 15`, `cases = 110`, `cal_fail_raised = 1`, `plant_hash_mismatches = 0`, `drift_failures = 15`, `lock_time_worst_us = 15.81` and `write_lock_worst_us = 16.18`. The bench's own CPU was 240 s (`cpu_s`, cases and build on a machine running other work). The lock rule of 4 changes in a 32-decision window gave the same 15 failures, 16.09 and 16.42 µs.
+`bash tb/run.sh` with the lock rule of two changes in a row, on the tables regenerated on today's dco, gave `failures = 15`, `cases = 110`, `cal_fail_raised = 1`, `plant_hash_mismatches = 0`, `drift_failures = 15`, `lock_time_worst_us = 15.81` and `write_lock_worst_us = 16.18`. The bench's own CPU was 240 s (`cpu_s`, cases and build on a machine running other work).
 
 | Cases | Result |
 |---|---|
