@@ -17,9 +17,10 @@ REF_PS = 40000.0
 N_LOW, N_HIGH = 14, 21
 JITTER_N = 21
 # Seeded starts a N, each with its own reference phase and noise. The lock time at ss turns on the
-# phase, and four starts a N passed a row that 40 more missed.
-SEEDS = 64
-PHASES_MIN = 16
+# phase: four starts a N passed a row that 40 more missed, and 64 a N passed where about one start
+# in 4,000 missed. A start costs about 20 ms of CPU, so the 32,768 starts take about 11 minutes.
+SEEDS = 4096
+PHASES_MIN = 4096
 
 # Oscillator points. Each N gets a fine sweep around its own code and fine-fine counts at that code,
 # and the 525 MHz code, where jitter is read, gets two more fine-fine counts. The codes come from

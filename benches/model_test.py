@@ -224,10 +224,14 @@ class ModelInputs(unittest.TestCase):
         self.assertIn("lock_time_phases_us = 14.890", out)
 
     def test_phases_lock_time(self):
-        self.assertEqual(model.phases_lock_time({"lock_runs": 128, "lock_phases": 16, "lock_time_us": 19.9}), 19.9)
-        self.assertIsNone(model.phases_lock_time({"lock_runs": 120, "lock_phases": 15, "lock_time_us": 19.9}))
-        self.assertIsNone(model.phases_lock_time({"lock_runs": 127, "lock_phases": 16, "lock_time_us": 19.9}))
-        self.assertIsNone(model.phases_lock_time({"lock_runs": 128, "lock_phases": 16}))
+        least = model.PHASES_MIN
+        self.assertEqual(least, 4096)
+        self.assertEqual(model.phases_lock_time({"lock_runs": 8 * least, "lock_phases": least, "lock_time_us": 19.9}), 19.9)
+        self.assertEqual(model.phases_lock_time({"lock_runs": 8 * least, "lock_phases": least, "lock_time_us": 20.3}), 20.3)
+        self.assertIsNone(model.phases_lock_time({"lock_runs": 8 * (least - 1), "lock_phases": least - 1,
+                                                  "lock_time_us": 19.9}))
+        self.assertIsNone(model.phases_lock_time({"lock_runs": 8 * least - 1, "lock_phases": least, "lock_time_us": 19.9}))
+        self.assertIsNone(model.phases_lock_time({"lock_runs": 8 * least, "lock_phases": least}))
         self.assertIsNone(model.phases_lock_time({"lock_time_us": 19.9}))
 
     def test_estimate_removed(self):

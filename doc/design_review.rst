@@ -477,9 +477,8 @@ or the part of the work that will.
    * - 47
      - Over 40 further reference phases a N at ss, starts took up to 23.2 us.
      - serious
-     - The worst over at least 16 phases a N at every corner, and a shorter acquisition.
-     - Row ``lock_time_phases``, over 64 phases a N: 16.49, 18.93 and 16.53 us at tt, ss and ff
-       in signoff sim runs of the model bench, after the repair of case 52.
+     - The worst over many phases a N at every corner, and a shorter acquisition.
+     - Row ``lock_time_phases``, now over 4,096 phases a N (case 53).
    * - 48
      - The loop bench at N = 14 at ss never locks, because its settling run starts 9.5 ns from
        ``ref`` and slips cycles.
@@ -515,4 +514,9 @@ or the part of the work that will.
        at 63.
      - serious
      - Two changes in a row within 30 decisions; recovery at twice ``lol_run``.
-     - Row ``lock_time_phases``: 16.49, 18.93, 16.53 us.
+     - Row ``lock_time_phases`` over 64 phases a N: 16.49, 18.93, 16.53 us.
+   * - 53
+     - Over 4,096 phases a N at ss, about one start in 4,000 locked after 20 us.
+     - serious
+     - The row runs 4,096 phases a N; faster settling into tracking.
+     - Not repaired; ``signoff/pending`` (``lock_time_phases``).

@@ -495,6 +495,10 @@ int command_figures(const Options& options)
         auto worst_here = worst_lock_time_us(here);
         if (worst_here) {
             std::printf("lock_time_n%d_us = %.3f\n", n, *worst_here);
+            auto slowest = std::max_element(here.begin(), here.end(), [](const LockRun& a, const LockRun& b) {
+                return a.lock_time_us < b.lock_time_us;
+            });
+            std::printf("lock_time_seed_n%d = %u\n", n, slowest->seed);
             if (!worst_lock || *worst_here > *worst_lock) {
                 worst_lock = worst_here;
                 worst_n = n;

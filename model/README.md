@@ -33,8 +33,8 @@ Both parts are worked out at every cycle from the period that cycle runs at. Awa
 
 | Figure | Definition |
 |---|---|
-| `lock_time_us` | Worst time from reset release to the rising `lock`, over N = 14 to 21 and `--seeds` seeded reference phases each (`lock_phases`, 64 in the model bench), where `lock` must then hold for 24 cycles. The registers (N, R and `m_acq`) are written at reset release and the tracking gains 80 cycles later, so the time holds the searches, the trim search and about 1 µs of frames. A run that does not lock within 1,000 cycles, or whose `lock` falls within the 24 cycles, withholds the figure, and each such run is printed on its own line (`unlocked_run_nN`). |
-| `lock_time_phases_us` | The same worst, printed by the model bench only when every N ran at least 16 phases and every run held lock. The project's row `lock_time_phases` holds it to 20 µs at every corner, because four phases a N passed at ss while further phases missed (design review, case 47). |
+| `lock_time_us` | Worst time from reset release to the rising `lock`, over N = 14 to 21 and `--seeds` seeded reference phases each (`lock_phases`, 4,096 in the model bench), where `lock` must then hold for 24 cycles. The registers (N, R and `m_acq`) are written at reset release and the tracking gains 80 cycles later, so the time holds the searches, the trim search and about 1 µs of frames. A run that does not lock within 1,000 cycles, or whose `lock` falls within the 24 cycles, withholds the figure, and each such run is printed on its own line (`unlocked_run_nN`). The slowest start of each N is printed as `lock_time_nN_us` with its seed, `lock_time_seed_nN`, which `strobe-model lock --seed` runs again. |
+| `lock_time_phases_us` | The same worst, printed by the model bench only when every N ran at least 4,096 phases and every run held lock. The project's row `lock_time_phases` holds it to 20 µs at every corner, because four phases a N, and then 64, passed at ss while further phases missed (design review, cases 47 and 53). |
 | `bandwidth_mhz` | Worst over N of the −3 dB point of the jitter transfer from `ref` to `fb`. The reference is phase-modulated by a tone whose amplitude is the rms bbpd phase error of the locked loop, and the tone in `fb` is fitted by least squares at 13 frequencies from 0.1 to 11 MHz, over 4,000 reference cycles and at least 20 tone periods. The point is the highest frequency at which the gain still reaches 1/√2, interpolated in log frequency toward the next point, because the slow wander of some limit cycles pulls single low-frequency points under it. An N that is left out withholds the figure. |
 | `rj_ps` | rms time error of the CK rising edges (every second oscillator edge) from 10 kHz to 12.5 MHz at N = 21, with the oscillator noise on. It comes from a Hann-windowed periodogram of 2^18 edges (1 ms) after a straight line is removed. |
 | `limit_cycle_ps` | The same integral with the noise off, which is the bang-bang limit cycle alone. |
