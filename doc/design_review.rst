@@ -516,7 +516,7 @@ or the part of the work that will.
      - Two changes in a row within 30 decisions; recovery at twice ``lol_run``.
      - Row ``lock_time_phases`` over 64 phases a N: 16.49, 18.93, 16.53 us.
    * - 53
-     - Over 4,096 phases a N at ss, about one start in 4,000 locked after 20 us.
+     - At ss about one start in 4,000 a N locked after 20 us.
      - serious
-     - The row runs 4,096 phases a N; faster settling into tracking.
-     - Not repaired; ``signoff/pending`` (``lock_time_phases``).
+     - The row runs 4,096 phases a N; before lock a run of 24 quadruples the kick.
+     - Row ``lock_time_phases``: 17.85, 18.89, 17.25 us.

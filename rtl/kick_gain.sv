@@ -3,7 +3,7 @@
 module kick_gain #(
   parameter int FRAC       = 5,                  // level bits below one fine-fine unit
   parameter int WINDOW_LOG = 6,                  // decisions in a counting window
-  parameter int BOOST_RUN  = 12,                 // run of equal decisions that doubles the kick
+  parameter int BOOST_RUN  = 12,                 // run of equal decisions that doubles the kick, twice this quadruples it before lock
   parameter int FLOOR      = 4                   // least ratio of the kick's phase step to the integral's
 ) (
   input  logic       ref_clk,
@@ -11,6 +11,7 @@ module kick_gain #(
   input  logic       clear,                      // new sequence: the level follows kp again
   input  logic       active,                     // a decision arrives at this edge
   input  logic       tracking,                   // stage 4 before and after this edge
+  input  logic       locked,                     // the lock flag
   input  logic       changed,
   input  logic [5:0] run_next,                   // run of equal decisions with this one
   input  logic [2:0] kp,
@@ -71,12 +72,25 @@ module kick_gain #(
   // A long run means the phase is slewing after a burst of flicker wander, so the kick is doubled
   // until the decision flips. Without it a loop set to the target lost lock at a few runs in ten
   // thousand cycles at ss.
+  // Before lock a run of twice BOOST_RUN quadruples the kick. Stage 3 can hand over with its
+  // integral a unit off, which at ss is 7 to 16 ps of phase a reference cycle against a doubled
+  // kick of one unit, 4.4 to 5.2 ps, while the level is still at kp, so the phase would swing in
+  // runs of 35 to 61 decisions until the integral caught up. In lock the kick is not quadrupled,
+  // so the loop's transfer and jitter stay those of the steered level.
   logic [LEVEL_W:0]   doubled;
+  logic [LEVEL_W+1:0] quadrupled;
   logic [LEVEL_W-1:0] kick_level;
 
   assign doubled    = {level, 1'b0};
-  assign kick_level = (run_next < 6'(BOOST_RUN)) ? level :
-                      (doubled > {1'b0, LEVEL_MAX}) ? LEVEL_MAX : LEVEL_W'(doubled);
+  assign quadrupled = {level, 2'b00};
+  always_comb begin
+    if (run_next < 6'(BOOST_RUN))
+      kick_level = level;
+    else if (locked || run_next < 6'(2 * BOOST_RUN))
+      kick_level = (doubled > {1'b0, LEVEL_MAX}) ? LEVEL_MAX : LEVEL_W'(doubled);
+    else
+      kick_level = (quadrupled > {2'b00, LEVEL_MAX}) ? LEVEL_MAX : LEVEL_W'(quadrupled);
+  end
 
   // LEVEL
   always_ff @(posedge ref_clk or negedge rstb)

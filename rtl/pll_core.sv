@@ -188,7 +188,7 @@ module pll_core (
   // KICK GAIN
   kick_gain gain (
     .ref_clk, .rstb(rstb_ref), .clear(r_clear), .active, .tracking(stage == 3'd4 && stage_next == 3'd4),
-    .changed, .run_next, .kp, .n, .kick_len(kick_len_next), .ki_shift(ki_shift_used), .target(kick_target),
+    .locked(lock_q), .changed, .run_next, .kp, .n, .kick_len(kick_len_next), .ki_shift(ki_shift_used), .target(kick_target),
     .kick(track_kick)
   );
 

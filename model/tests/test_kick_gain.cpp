@@ -20,6 +20,7 @@ public:
         top_->kick_len = 1;
         top_->ki_shift = 7;
         top_->tracking = 1;
+        top_->locked = 0;
         top_->rstb = 0;
         top_->eval();
         top_->rstb = 1;
@@ -162,6 +163,35 @@ int main()
         CHECK(kicks[11] == 4);  // run of 12
         CHECK(kicks[13] == 4);
         CHECK(gain.decide(!sign) == 2);
+    }
+
+    // Before lock a run of 24 quadruples the kick until the decision flips, and a run of 23 only
+    // doubles it; in lock a run of 24 or more still only doubles it. Both signs.
+    for (bool sign : {true, false}) {
+        for (bool locked : {false, true}) {
+            Gain gain(2, 11);
+            gain.top().locked = locked;
+            gain.decide(!sign);
+            std::vector<int> kicks;
+            for (int k = 0; k < 30; ++k)
+                kicks.push_back(gain.decide(sign));
+            CHECK(kicks[11] == 4);  // run of 12
+            CHECK(kicks[22] == 4);  // run of 23
+            CHECK(kicks[23] == (locked ? 4 : 8));  // run of 24
+            CHECK(kicks[29] == (locked ? 4 : 8));
+            CHECK(gain.decide(!sign) == 2);
+        }
+    }
+
+    // The quadrupled kick stops at 15 units.
+    for (bool sign : {true, false}) {
+        Gain gain(5, 11);
+        gain.decide(!sign);
+        std::vector<int> kicks;
+        for (int k = 0; k < 24; ++k)
+            kicks.push_back(gain.decide(sign));
+        CHECK(kicks[22] == 10);
+        CHECK(kicks[23] == 15);
     }
 
     // outside tracking the level follows kp, and a new sequence returns an adapted level to kp

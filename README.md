@@ -69,7 +69,7 @@ Figures come from the clean-clone run of `.ci/run` at the end of this round, on 
 | largest sub-reference spur on CK | | -28.9 | -25.9 | -28.1 | same |
 | supply power at 525 MHz, buffers included | ≤ 70 mW at tt | 5.33 | 4.87 | 6.08 | same |
 | model against transistors, step response | ≤ 20% | 11.9 | 10.4 | 8.1 | split loop and model, the model on the deck's bbpd threshold, kick ends and divider alternation (benches/loop.md) |
-| lock time from reset, worst N and 4,096 reference phases a N (and project row `lock_time_phases`) | ≤ 20 µs | 18.13 (N = 16) | **20.25 (N = 20)** | 17.33 (N = 17) | model with each corner's phase-noise estimate, tracking kick steered by the rate of decision changes, every run held (`strobe-model figures` over the model bench's seeds 1 to 4,096 a N, on the inputs of signoff sim runs of the model bench at each corner, this round) |
+| lock time from reset, worst N and 4,096 reference phases a N (and project row `lock_time_phases`) | ≤ 20 µs | 17.85 (N = 14) | 18.89 (N = 20) | 17.25 (N = 15) | model with each corner's phase-noise estimate, tracking kick steered by the rate of decision changes, every run held (signoff sim of the model bench at each corner, this round) |
 | jitter-transfer bandwidth, worst N | ≤ 2.5 MHz | 2.255 | 2.239 | 2.366 | same |
 | random jitter of CK, 10 kHz to 12.5 MHz, N = 21 | ≤ 15 ps, stretch 10 ps | 9.28 | | | model, tt |
 | noiseless limit cycle of CK (not random jitter) | | 2.53 ps | 2.91 ps | 4.07 ps | model |
@@ -77,7 +77,7 @@ Figures come from the clean-clone run of `.ci/run` at the end of this round, on 
 | logic bench failures, cases, cal_fail raised | 0, ≥ 9, 1 | **15**, 110, 1 | | | logic bench around the model, tables of every corner regenerated from today's dco |
 | drift cases missed, plant hash mismatches, stage-step failures (project rows) | 0 | **15**, 0, 0 | | | same, and the stage-step bench in Icarus |
 | worst lock after a write of N (project row) | ≤ 20 µs | 16.18 | | | same |
-| worst lock time from reset in the logic bench | ≤ 20 µs | 15.81 | | | same |
+| worst lock time from reset in the logic bench | ≤ 20 µs | 15.33 | | | same |
 | reset unknowns, filter, trim and lint failures | 0 | 0, 0, 0, 0 | | | Icarus, Verilator and Yosys (`make logic`) |
 | prescaler count, restart and q4 errors | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic, prescaler bench |
 | bbpd wrong decisions at ±5 ps, offset | 0 | 0, 1.05 ps | 0, 1.45 ps | 0, 0.82 ps | schematic, bbpd bench (offset from the model bench) |
@@ -91,7 +91,7 @@ The quadrature row holds at every corner with mismatch for a trim found as the c
 
 The split loop holds at every corner on the dco of this round, whose fine-fine units sit on the loop stage (doc/failures/dco-finefine-span-settled.md), and the model follows the closed runs within 8.1 to 11.9%. Those closed runs still turn on single decisions of twelve edges (design review, case 41): on the dco before, the larger clock path had moved them so that ss was refused (doc/failures/loop-ss-late-stage-step.md).
 
-The model's lock time is the worst over 4,096 seeded reference phases a N at each corner, and the project row `lock_time_phases` holds it to 20 µs only where every N ran at least 4,096. At ss about one start in 4,000 a N locks after 20 µs: the integral enters tracking a unit or more off, and under the tracking gains the phase swings in runs of 35 to 61 decisions before two short runs follow (doc/failures/model-lock-tail-ss.md). Lock rises on two decision changes in a row that each end a run of at most 30 decisions (rtl/README.md, Lock).
+The model's lock time is the worst over 4,096 seeded reference phases a N at each corner, and the project row `lock_time_phases` holds it to 20 µs only where every N ran at least 4,096. Before lock a run of 24 equal decisions quadruples the tracking kick, because stage 3 can hand over with its integral a unit off, which the tracking gains alone pull in slowly at ss (rtl/README.md, Kick gain). Lock rises on two decision changes in a row that each end a run of at most 30 decisions (rtl/README.md, Lock).
 
 The logic bench runs on tables regenerated from today's dco at every corner, each naming the hash of the dco netlist without its comments, and its row `logic_plant_hash` fails on a table of another netlist. In the clean-clone run of commit b8095c1, 15 of the 24 drift cases on them leave a period step of the wrong sign of 1.57 to 2.11 ps against 1.5 ps: the three tt cases at the largest step and all twelve ss cases. All 42 cases that write N after reset lock, 13.7 to 16.2 µs after the write. The drift rows and the carry-sign fault, whose row fails without it, are in signoff/pending (doc/failures/logic-drift-ss-margin.md, logic-stage-step-kick-mean.md).
 

@@ -53,7 +53,7 @@ The tt estimate of the ring (L·f² = 16.4 dBc·Hz², L·f³ = 79.7 dBc·Hz³) g
 
 - **Detector gain.** With noise the bbpd acts as a gain K = √(2/π)/σ, where σ is the rms phase error at its input. A decision moves the phase two reference edges later, because the kick runs in the next frame and the integral acts from the next edge. With a proportional loop gain g = K·θp a cycle, this latency puts the −3 dB point of the transfer near 2.5 MHz at g ≈ 0.3, and the peaking grows fast above that. The bandwidth tone has the amplitude σ, which lowers K by √1.5 during the measurement. The model's transfer runs about 20% above this linear estimate.
 - **Starting kick.** The kick θp must stay near 0.4σ. With σ of 9 to 11 ps this is about 3 ps, 4·kp·m_len·u, where u is the mean fine-fine unit of the band of N. At tt u is 0.24 ps in bands 10 and 11 and 0.32 to 0.34 ps in bands 12 and 13, so one setting cannot serve every N (doc/failures/loop-gain-band-unit.md). The gains are set for each N: kp is the whole number nearest 3 ps/(4u), with m_len = 1. At tt this gives kp 3 for N = 14 to 19 and kp 2 for N = 20 and 21. This kick holds through acquisition, and it is where the kick gain starts.
-- **Kick gain.** A fixed kick cannot serve every corner, because σ follows the ring's noise (the flicker part is 5.9 dB higher at ss than at tt) and the unit at the code differs from the band's mean by up to 2 times. With the fixed kick the transfer read 1.4 to 2.75 MHz over N at tt, 1.0 to 4.3 MHz at ff, and no N held lock at ss (doc/failures/loop-bandwidth-corner-noise.md). The logic now steers the tracking kick to hold the rate of decision changes at `kick_target` (11) in 64 decisions (rtl/README.md, Kick gain). The rate falls as the loop gain falls against the noise, and in the fixed-kick sweeps below one curve of transfer against rate served all three corners. A run of 12 doubles the kick, and the level stays at or above one unit and four times the integral's phase step. Because of that floor m_len is 1: at m_len 2 one unit lay above the kick that the noise asked for at N = 20 and 21 at tt.
+- **Kick gain.** A fixed kick cannot serve every corner, because σ follows the ring's noise (the flicker part is 5.9 dB higher at ss than at tt) and the unit at the code differs from the band's mean by up to 2 times. With the fixed kick the transfer read 1.4 to 2.75 MHz over N at tt, 1.0 to 4.3 MHz at ff, and no N held lock at ss (doc/failures/loop-bandwidth-corner-noise.md). The logic now steers the tracking kick to hold the rate of decision changes at `kick_target` (11) in 64 decisions (rtl/README.md, Kick gain). The rate falls as the loop gain falls against the noise, and in the fixed-kick sweeps below one curve of transfer against rate served all three corners. A run of 12 doubles the kick, and before lock a run of 24 quadruples it, and the level stays at or above one unit and four times the integral's phase step. Because of that floor m_len is 1: at m_len 2 one unit lay above the kick that the noise asked for at N = 20 and 21 at tt.
 - **Integral.** A decision moves the phase by N·u·2^-ki_shift a reference cycle through the integral. At about 0.42 ps (ki_shift 4 at tt) the loop's natural frequency lies near 0.7 MHz with a damping of about 0.5, which shows as 1.2 to 1.4 of peaking at 0.5 to 1 MHz in the transfer. ki_shift also sets the gains of acquisition stages 1 to 3, and at 3 the ff loop at N = 17 did not lock (doc/failures/loop-ki-acquisition.md), so it stays at 4 or above.
 - **Runs of decisions.** The remaining phase error rests on components near 0.5 to 1 MHz, whose half periods are 12 to 25 reference cycles. In 50,000 locked cycles at every N and two seeds the longest run of equal decisions was 46 (N = 16), and no two runs in a row were both longer than 38 (a scratch command around `Loop`). Many 32-decision windows hold fewer than 6 changes.
 - **Lock rules.** One long run therefore no longer drops lock (doc/failures/loop-lock-rule-noise.md). Lock falls on two runs in a row longer than `lol_run` (48), on one run longer than twice `lol_run` or one that fills the 6-bit count, on a wrong frequency count and on a lost reference. It rises on two decision changes in a row that each end a run of at most 30 decisions, because at ss a loop that holds phase makes runs of 20 to 45 decisions until the kick gain has risen (doc/failures/model-lock-rule-ss.md), and two such runs of a slip mean an error above 1.6%, which the `q4` count refuses. A phase that slips at a frequency error δ gives runs of about 1/(2δ), so the run checks catch slips under 1.04%. The frequency checks (CK against 8N and `q4` against 64P, 3 counts) catch the larger errors, such as the 3.75% jumps and the divider slipped to 20 or 22 in the logic bench, and the reference watch catches a stopped reference. Slips from 1.04% to 1.17% at N = 16 to 19 and to 1.56% at N = 14 and 15 that start after lock are left to neither check.
@@ -101,7 +101,7 @@ In attempt 5 the slow cases sat on a nearly flat segment of the measured fine-fi
 | prescaler | N edges a frame for N = 14 to 21 with S sub-cycles of 5, q4 at exactly a quarter of the clock with `cal`, the first `fb` edge N plus the latency after `restart`, a forced modulus |
 | bbpd | early for `fb` ahead of the offset and not behind it, in both signs of the lead and of the offset, a coin inside the aperture only, the sign of the phase error |
 | jitter | a tone in and out of the band, white samples, a ramp removed, the phase-noise integral worked by hand, the white period error against √(L·f²/f0³) and at half the period, the edge jitter of a free-running ring against the integral of its own phase-noise curve, the same for a source set up at a period 1.7 times longer, and an estimate made at twice the frequency moved down by 6.02 dB |
-| kick_gain | the Verilated kick_gain on made-up decision sequences: target 0 holds kp, runs of 8 raise the level by 3/32 a window and runs of 2 lower it by 21/32 (both signs), runs of 5 and 6 hold it, the floor at N = 14 for ki_shift 4 and 3 and kick_len 2, a run of 12 doubles the kick and a run of 11 does not (both signs), the level follows kp outside tracking and returns to it on a new sequence |
+| kick_gain | the Verilated kick_gain on made-up decision sequences: target 0 holds kp, runs of 8 raise the level by 3/32 a window and runs of 2 lower it by 21/32 (both signs), runs of 5 and 6 hold it, the floor at N = 14 for ki_shift 4 and 3 and kick_len 2, a run of 12 doubles the kick and a run of 11 does not (both signs), before lock a run of 24 quadruples it and a run of 23 does not, in lock a run of 24 only doubles it (both signs), the quadrupled kick stops at 15 units, the level follows kp outside tracking and returns to it on a new sequence |
 | lock_detect | the Verilated lock_detect on made-up decision sequences, each in both signs: lock rises on two changes in a row within `lock_window` and a right count, and not without the count, the trim or tracking gains, runs of 30 lock and runs of 31 or 48 do not, a long run starts the count again, isolated runs of 49 to 62 keep it and a run of 63 drops it, two runs in a row over `lol_run` drop it and runs of `lol_run` or a short run between long ones do not, a run of twice a smaller `lol_run` drops it, `lol_run` = 63 switches the run checks off, a wrong count or a lost reference drops it, recovery before lock at twice `lol_run` (48, 62 and 16), counted past 63 |
 | loop | the period of a held override code on CK, lock at N = 21 from reset, a slip of one oscillator period a cycle with the prescaler forced to N − 1, loss of lock on a stopped reference and its return, no lock with a fine-fine tier of the wrong sign, a small frequency step absorbed in lock, band 12 kept by the searches for 1905 ps |
 | runs | made-up lock sequences held for the 24 cycles, one cycle short of them and never locked; the worst lock time given by held runs and withheld by one that drops early or late or never locks; a model loop at N = 20 whose reference stops inside the hold; the −3 dB point interpolated by hand, a low tone pulled under 1/√2, and no point for flat transfers above and below 1/√2, one whose highest tone still reaches it and one with a NaN; the worst bandwidth withheld by a missing or NaN N |

@@ -116,7 +116,7 @@ The starting tracking kick and the integral are set for each N from the mean fin
 
 ## Start-up sequence
 
-The cycle counts below are reference cycles. The totals were taken from the filter bench's full-start cases on the linear table, which ask for six changes in a row (lock_toggles = 6). At the reset values lock follows the first frequency count, 69 to 124 cycles after the hand-over in the logic bench's lock cases.
+The cycle counts below are reference cycles. The totals were taken from the filter bench's full-start cases on the linear table, which ask for six changes in a row (lock_toggles = 6). At the reset values lock follows the first frequency count, 69 to 112 cycles after the hand-over in the logic bench's lock cases.
 
 | Step | State code | Cycles | Action |
 |---|---|---|---|
@@ -171,6 +171,7 @@ With the ring's noise the bbpd acts as a gain of about √(2/π)/σ, where σ is
 
 - The level goes onto the tracking kick by a first-order sigma-delta, one step a decision, so the mean kick follows it between whole units (1 to 15 units). The kick of a decision reaches the code lines registered at the same edge.
 - A run of 12 equal decisions doubles the kick until the decision flips. Such a run means the phase is slewing after a burst of flicker wander, which at the target's loop gain otherwise dropped lock a few times in 640,000 cycles at ss.
+- Before lock a run of 24 quadruples the kick until the decision flips. Stage 3 can hand over with its integral a unit off, 7 to 16 ps of phase a reference cycle at ss against a doubled kick of one unit (4.4 to 5.2 ps), while the level is still at kp. The phase then swung in runs of 35 to 61 decisions for up to 200 cycles, and about one start in 4,000 a N locked after 20 µs (doc/failures/model-lock-tail-ss.md). In lock the kick is only doubled, so the transfer and the jitter are those of the steered level.
 - The level does not step down below one unit, nor below the point where the kick's phase step, 4·level·m_len·u, is four times the integral's, N·u·2^-ki_shift. A ring far quieter than the kick keeps the decisions changing at any kick, so in the noiseless benches the level sits on this floor. Below about three times the integral a drifting period grows the limit cycle into runs that drop lock (the filter bench's ramp case), and with a kick dithered under one unit the carry-ramp dither stepped the period against the decisions by more than 1.5 ps (the logic bench's drift cases). The floor is the reason m_len is 1 in the gain rule.
 - kick_target = 0 holds the tracking kick at kp, as in the logic before the kick gain.
 

@@ -65,11 +65,11 @@ The kick and duty trim cases need the code lines between `ref` edges, which `Loo
 
 ## Results
 
-`bash tb/run.sh` with the lock rule of two changes in a row, on the tables regenerated on today's dco, gave `failures = 15`, `cases = 110`, `cal_fail_raised = 1`, `plant_hash_mismatches = 0`, `drift_failures = 15`, `lock_time_worst_us = 15.81` and `write_lock_worst_us = 16.18`. The bench's own CPU was 240 s (`cpu_s`, cases and build on a machine running other work).
+`bash tb/run.sh` with the kick quadrupled on a run of 24 before lock, on the tables regenerated on today's dco, gave `failures = 15`, `cases = 110`, `cal_fail_raised = 1`, `plant_hash_mismatches = 0`, `drift_failures = 15`, `lock_time_worst_us = 15.33` and `write_lock_worst_us = 16.18`. The bench's own CPU was 234 s (`cpu_s`, cases and build on a machine running other work).
 
 | Cases | Result |
 |---|---|
-| lock from reset, every table and N | pass, 13.61 to 15.81 µs, 69 to 124 cycles from the hand-over, the longest lock_ss_n15 |
+| lock from reset, every table and N | pass, 13.61 to 15.33 µs, 69 to 112 cycles from the hand-over, the longest lock_ss_n15 |
 | unreachable N at tt (5), ff (8) and ss (31) | pass, `cal_fail` at 8.21, 10.89 and 5.33 µs |
 | midway_n18 | pass, lock at 13.65 µs |
 | 24 drift cases | 9 pass and 15 miss with period changes of the wrong sign of 1.57 to 2.11 ps: the three tt cases at the largest step (10.64 ps at fine 8 of band 13) with R 5 to 10 units low, and all twelve ss cases (doc/failures/logic-drift-ss-margin.md) |
