@@ -151,22 +151,9 @@ int main()
         CHECK(level >= 1 - lsb && level < 1 + 22 * lsb);
     }
 
-    // A run of 12 doubles the kick until the decision flips, and a run of 11 does not, in both
-    // signs.
-    for (bool sign : {true, false}) {
-        Gain gain(2, 11);
-        gain.decide(!sign);
-        std::vector<int> kicks;
-        for (int k = 0; k < 14; ++k)
-            kicks.push_back(gain.decide(sign));
-        CHECK(kicks[10] == 2);  // run of 11
-        CHECK(kicks[11] == 4);  // run of 12
-        CHECK(kicks[13] == 4);
-        CHECK(gain.decide(!sign) == 2);
-    }
-
-    // Before lock a run of 24 quadruples the kick until the decision flips, and a run of 23 only
-    // doubles it; in lock a run of 24 or more still only doubles it. Both signs.
+    // A run of 12 doubles the kick until the decision flips, and a run of 11 does not. Before lock
+    // a run of 24 quadruples it, and a run of 23 only doubles it; in lock a run of 24 or more still
+    // only doubles it. Both signs.
     for (bool sign : {true, false}) {
         for (bool locked : {false, true}) {
             Gain gain(2, 11);
@@ -175,6 +162,7 @@ int main()
             std::vector<int> kicks;
             for (int k = 0; k < 30; ++k)
                 kicks.push_back(gain.decide(sign));
+            CHECK(kicks[10] == 2);  // run of 11
             CHECK(kicks[11] == 4);  // run of 12
             CHECK(kicks[22] == 4);  // run of 23
             CHECK(kicks[23] == (locked ? 4 : 8));  // run of 24
