@@ -34,7 +34,7 @@ The loop model (model/) is the Verilated `pll_ctrl` clocked by an event-driven C
 
 ## Results
 
-Figures come from the clean-clone run of `.ci/run` at the end of this round, on commit 62840ac, which ended SIGNOFF OPEN with 55 of 61 spec items passed. Later commits change only documents. The lock transient in doc/plots comes from the same run, and the tuning curves and phase noise from the runs of commit 6d22659, which the lock rule does not touch. The rows on the band for 350 MHz come from `signoff sim benches/dco350.toml dco350` at each corner on commit 6d22659, which the check does not run. "Schematic" means transistor benches on the schematic, "split loop" the loop bench's runs, and "model" the C++ loop model with block figures measured at that corner.
+Figures come from the clean-clone run of `.ci/run` at the end of this round, on commit 8993113, which ended SIGNOFF OPEN with 55 of 61 spec items passed. Later commits change only documents and a unit test. The lock transient in doc/plots comes from the run of commit 62840ac, whose settling run locked at the same cycles, and the tuning curves and phase noise from the runs of commit 6d22659, which the logic does not touch. The rows on the band for 350 MHz come from `signoff sim benches/dco350.toml dco350` at each corner on commit 6d22659, which the check does not run. "Schematic" means transistor benches on the schematic, "split loop" the loop bench's runs, and "model" the C++ loop model with block figures measured at that corner.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Figures come from the clean-clone run of `.ci/run` at the end of this round, on 
 | largest sub-reference spur on CK | | -28.9 | -25.9 | -28.1 | same |
 | supply power at 525 MHz, buffers included | ≤ 70 mW at tt | 5.33 | 4.87 | 6.08 | same |
 | model against transistors, step response | ≤ 20% | 11.9 | 10.4 | 8.1 | split loop and model, the model on the deck's bbpd threshold, kick ends and divider alternation (benches/loop.md) |
-| lock time from reset, worst N and 4,096 reference phases a N (and project row `lock_time_phases`) | ≤ 20 µs | 17.85 (N = 14) | 18.89 (N = 20) | 17.25 (N = 15) | model with each corner's phase-noise estimate, tracking kick steered by the rate of decision changes, every run held (signoff sim of the model bench at each corner, this round) |
+| lock time from reset, worst N and 4,096 reference phases a N (and project row `lock_time_phases`) | ≤ 20 µs | 17.85 (N = 14) | 18.89 (N = 20) | 17.25 (N = 15) | model with each corner's phase-noise estimate, tracking kick steered by the rate of decision changes, every run held (model bench at each corner) |
 | jitter-transfer bandwidth, worst N | ≤ 2.5 MHz | 2.255 | 2.239 | 2.366 | same |
 | random jitter of CK, 10 kHz to 12.5 MHz, N = 21 | ≤ 15 ps, stretch 10 ps | 9.28 | | | model, tt |
 | noiseless limit cycle of CK (not random jitter) | | 2.53 ps | 2.91 ps | 4.07 ps | model |
@@ -123,7 +123,7 @@ Crossing runs of each block's shortest bench (slow and cold, fast and hot at low
 
 ## Cost of the check
 
-The clean-clone run of `.ci/run` on commit b8095c1 (8 cores, `CI=true` and an empty HOME) took 41 min 13 s, against the 45 minutes that the plan allows, on a machine that ran nothing else. The run of commit 62840ac, whose figures the table above gives, took 88 min 0 s (39,594 CPU s printed) on a machine that ran the same decks about 1.7 times slower, and its costs are not given here. The spec checks of `signoff run` took 2324 s and its fault check 102 s. The quadrature bench at ss, −40 °C ended at minute 38.7, the last spec job, and the loop bench at ff at minute 31.7. The CPU of each bench and corner in that run is below, as the test command prints it (benches/cost.py).
+The clean-clone run of `.ci/run` on commit b8095c1 (8 cores, `CI=true` and an empty HOME) took 41 min 13 s, against the 45 minutes that the plan allows, on a machine that ran nothing else. The run of commit 8993113, whose figures the table above gives, took 77 min 8 s (34,643 CPU s printed) on a machine that ran the same decks about 1.7 times slower (the loop bench at tt took 2897 CPU s against 1732 s), and its costs are not given here, except that its model bench, with 4,096 lock starts a N, took 1272, 1144 and 1636 CPU s at tt, ss and ff. The spec checks of `signoff run` took 2324 s and its fault check 102 s. The quadrature bench at ss, −40 °C ended at minute 38.7, the last spec job, and the loop bench at ff at minute 31.7. The CPU of each bench and corner in that run is below, as the test command prints it (benches/cost.py).
 
 | Bench | tt | ss | ff | Notes |
 |---|---|---|---|---|

@@ -112,7 +112,7 @@ Unused bits read 0. The reset values are those of the `ref`-domain fields after 
 
 The kick lengths are clamped to P − 1 in the logic, so m_acq = 4 is safe at every N. An R wider than the window moves the carry edges out (see Carries), so r_carry can be set to the measured step of any corner up to 48 units.
 
-The starting tracking kick and the integral are set for each N from the mean fine-fine unit u of its band, which the dco tables give. The kick kp·4u should be about 3 ps with m_len = 1, and the integral N·u·2^-ki_shift about 0.42 ps of phase a reference cycle, with ki_shift not below 4. At tt the rule gives kp 3 for N = 14 to 19 and kp 2 for N = 20 and 21, with ki_shift 4, and 5 at N = 20 and 21. The kick gain then moves the tracking kick away from kp to suit the ring's noise (see Kick gain). model/README.md holds the analysis.
+The starting tracking kick and the integral are set for each N from the mean fine-fine unit u of its band, which the dco tables give. The kick kp·4u should be about 3 ps with m_len = 1, and the integral N·u·2^-ki_shift about 0.42 ps of phase a reference cycle, with ki_shift not below 4. On the model bench's tables of this round the rule gives kp 1 at tt and ss and kp 2 at ff at every N, with ki_shift 4 or 5. The kick gain then moves the tracking kick away from kp to suit the ring's noise (see Kick gain). model/README.md holds the analysis.
 
 ## Start-up sequence
 
